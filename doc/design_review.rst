@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work, and each fault was shown with a concrete case. This table keeps
+each finding, its fix, and the test or run that covers it now. A finding whose covering part is not built
+yet says so, and the part is listed in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The receive clock path (clk_rx, ring, clk_buf, sampler clock-to-aperture) is 0.5 to 1.1 ns at ss and
+       moves by 0.4 UI or more from ff to ss, so codes chosen without it sample off the eye.
+     - blocking
+     - The clock-path bench measures d_ck per tap, code and rot at each corner, and the code choice uses it.
+     - The lane bench prints the sampling point's distance from its eye centre (``lane.sampling_error_ui``) at
+       tt, ss and ff. The model's side of the comparison is not built yet (``model``).
+   * - R2
+     - Separate rot sweeps of a 0.8 UI ring leave eye centres 0.2 to 0.28 UI from nominal with no whole
+       error-free window, so most 16-lane draws leave a lane untrained.
+     - blocking
+     - Training joins both rot sweeps into one phase map of at least 1.1 UI.
+     - Not yet covered. The logic bench and model case that step the eye centre over a whole UI come with
+       the logic and the model (``logic``, ``model``).
+   * - R3
+     - ser8to4 updating all four outputs on one ph0 edge leaks a stale bit for 0.25 to 0.4 UI at ss.
+     - blocking
+     - q2 and q3 launch on ph90, q0 and q1 on ph270.
+     - The TX bench (``benches/tx.sp``) prints each q's setup and hold to its mux window and the jitter at
+       the mux output.
+   * - R4
+     - A PMOS StrongARM's outputs idle low, which forces a NAND SR latch to q = qb = 1 every reset half.
+     - blocking
+     - A NOR SR latch holds the decision.
+     - The sampler bench (``benches/sampler.sp``) prints ``q_hold_ok`` and the largest glitch on q in the
+       reset half.
+   * - R5
+     - Injection at one stage makes the taps uneven when the ring is detuned, so odd taps sit 0.47 or
+       0.53 UI after the even ones.
+     - major
+     - The ring and clock-path benches measure all eight taps, and only codes with abs(x) below 0.8 are used.
+     - The ring bench prints ``even_spacing_error_ui`` and ``odd_spacing_error_ui`` over the used codes, at
+       -40 and 125 C.
+   * - R6
+     - A 30% band overlap and centring on the code midpoint miss the window centre by up to 0.12 UI.
+     - blocking
+     - Bands overlap by at least half the fine range, the lock range is at least 6.5%, both lock edges are
+       found, and placement uses asin of the code's position between them.
+     - The ring bench finds both lock edges and places each code by asin. The sweep of the injection
+       frequency across a band spacing and the model case are not built yet (``model``).
+   * - R7
+     - An asynchronous rot change glitches a sampler clock on a quarter of changes, and mission words come
+       out rotated.
+     - major
+     - Glitch-free rot select, the recovered domain held in reset during band and rot changes, an 8-entry
+       FIFO started half full, and word alignment.
+     - The clk_buf bench (``benches/clk_buf.sp``) changes rot at instants across a whole period and counts
+       glitches. The cocotb case comes with the logic (``logic``).
+   * - R8
+     - rppd's temperature coefficient moves f_free by 2 to 3%, which moves a trained lane 0.13 to 0.26 UI.
+     - major
+     - The ring bench prints the drift at the trained code, and a retrain command exists.
+     - The ring bench prints ``drift_ui`` at -40 and 125 C. The retrain command and the model case come with
+       the logic and the model. Tracking in mission is case A2 below.
+   * - R9
+     - A calibration that fails restores mid-scale and throws away a usable rail code.
+     - minor
+     - Keep the rail code and flag the lane at range limit.
+     - Not yet covered. The logic-bench cases come with the logic (``logic``).
+   * - R10
+     - The CI budget left out the model's block simulations, which put one corner's lane past 30 minutes.
+     - blocking
+     - Block benches run on demand, as parallel ngspice processes.
+     - CI prints each bench's CPU and wall time. The lane bench runs its clock-path measurement on demand.
+   * - R11
+     - 16 lanes of FIFOs, checkers and counters come to about 15,000 cells.
+     - minor
+     - One majority counter per lane, a 14,000-cell budget and a 20-minute flow.
+     - Not yet covered. The flow comes with the logic (``flow``).
+
+Cases from the second review
+----------------------------
+
+These cases came from a second reading of the plan and were checked against the blocks built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - PRBS7's period of 127 bits shares no factor with the 16-bit word, so a far die that leaves reset 8 word
+       clocks early looks exactly one bit early. Alignment by PRBS offset picks a wrong boundary and sees no
+       error.
+     - blocking
+     - After deskew, every lane sends a marker word whose 16 rotations all differ, in the same word clock,
+       and each lane aligns its boundary and word delay to it.
+     - Not built yet. The logic must carry the marker, and its bench must run with independent resets
+       (``logic``).
+   * - A2
+     - A lane trained at one temperature drifts by asin(0.62), about 0.42 UI, when the die warms from 27 to
+       125 C, and a lane trained at x = 0.5 loses lock.
+     - major
+     - An uninjected replica ring counted against clk_word in mission, with each lane's detune code shifted
+       by the measured change.
+     - Still open. The ring bench prints the drift, and the replica and its tracking loop are listed
+       (``mission-drift-tracking``).
+   * - A3
+     - If des4to8's rstb is the recovered domain's reset, ck200 stops during the band scan, every code counts
+       zero and training times out.
+     - blocking
+     - des4to8's rstb resets its divider alone, and the logic drives it from a reset released before the band
+       scan. The gearbox and FIFO keep the recovered-domain reset.
+     - des4to8 is built with that reset. The logic's reset and a model that stops ck200 in reset come with
+       the logic and the model (``logic``, ``model``).
+   * - A4
+     - With a fine range 1.1 times the lock range, a lock centre midway between bands puts one lock edge
+       beyond the detune codes, so asin placement has one edge only.
+     - major
+     - Find the code that free-runs at 400 MHz with injection off, and mirror the visible edge about it.
+     - The ring bench measures the free-running frequency of every code and mirrors a missing edge. The
+       training case with the lock centre midway between bands comes with the logic (``logic``).
+   * - A5
+     - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge start half a word apart and
+       mix nibbles.
+     - major
+     - One divider, released synchronously to ph0, for every ser8to4, with clk_word derived from it.
+     - Still open. ser8to4 retimes its reset release to ph0, which fixes its phase to a ph0 edge, but two
+       lanes released near that edge can still resolve differently. The shared divider is listed
+       (``tx-shared-divider``).

@@ -1,0 +1,336 @@
+# Transistor lane
+import dataclasses
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+from model.prbs import prbs7
+
+UI = 625e-12
+PERIOD = 4 * UI
+BIT_RATE = 1 / UI
+CLOCK_EDGE = 50e-12
+DATA_EDGE = 60e-12
+PHASE_START = 1e-9
+TX_RESET_RELEASE = 3.3e-9
+LOGIC_LAUNCH = 0.45e-9
+AGGRESSOR_OFFSETS = (997, 2 * 997)
+CHANNEL = "benches/channel_20mm.sp"
+SUPPLIES = ("tx", "rx", "ring", "clock")
+LANES = 16
+SUPPLY_RAMP = 1e-9
+MAX_STEP = 20e-12
+SAVED = ["v(din)", "v(vref)", "v(rx_pad)", "v(ckp_rx)", "v(ckn_rx)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)",
+         *[f"v(rxd{pin})" for pin in range(8)], "v(rxck200)", "v(tout)", *[f"i(v{name})" for name in SUPPLIES]]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Codes:
+    band: int
+    detune: int
+    rot: int
+    trim: tuple = (0, 0, 0, 0, 1)
+    source: str = "stand-in"
+
+
+@dataclasses.dataclass
+class Plan:
+    """Times of one lane run, all in seconds."""
+    lock: float = 45e-9
+    halfwords: int = 17
+
+    def receive_release(self):
+        return self.lock - 8e-9
+
+    def stop(self, first_ck200):
+        return max(self.lock, first_ck200) + self.halfwords * 2 * PERIOD + 2e-9
+
+
+def bits_of(level):
+    return [int(code) for code in f"{level:b}"]
+
+
+def code_pins(value, count, high, low="0"):
+    """Tie levels of a binary code, LSB first."""
+    return [high if (value >> index) & 1 else low for index in range(count)]
+
+
+def phase_sources():
+    lines = ["* quarter-rate TX phases through 100 ohm"]
+    for index, name in enumerate(("ph0", "ph90", "ph180", "ph270")):
+        delay = PHASE_START + index * UI
+        lines.append(f"vsrc_{name} src_{name} 0 pulse(0 {{vdd}} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+                     f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g})")
+        lines.append(f"rsrc_{name} src_{name} {name} 100")
+    return lines
+
+
+def pwl(name, node, times, levels, edge, high="vdd", resistance=100):
+    """A bench source that holds each level from its time on, with linear edges, through a resistor."""
+    points = [f"0 {levels[0] * 1.0:g}"]
+    for when, level, previous in zip(times[1:], levels[1:], levels[:-1]):
+        if level != previous:
+            points.append(f"{when:.6g} {previous:g}")
+            points.append(f"{when + edge:.6g} {level:g}")
+    scaled = " ".join(f"{point.split()[0]} {{{point.split()[1]}*{high}}}" for point in points)
+    return [f"vsrc_{name} src_{name} 0 pwl({scaled})", f"rsrc_{name} src_{name} {node} {resistance}"]
+
+
+def halfword_sources(bits, ck200_edges):
+    """d0..d7 as the logic launches them after each rising edge of the transmitter's ck200."""
+    count = len(ck200_edges)
+    if len(bits) < 8 * count:
+        raise LaneError(f"{len(bits)} bits cannot fill {count} half-words")
+    lines = ["* logic half-words, launched after ck200 rises"]
+    times = [0.0] + [edge + LOGIC_LAUNCH for edge in ck200_edges]
+    for pin in range(8):
+        levels = [0] + [int(bits[8 * word + pin]) for word in range(count)]
+        lines += pwl(f"d{pin}", f"txd{pin}", times, levels, DATA_EDGE)
+    return lines
+
+
+def serial_sources(name, node, bits, first_edge, resistance=50):
+    times = first_edge + np.arange(len(bits)) * UI
+    return pwl(name, node, [0.0, *times], [0, *[int(bit) for bit in bits]], DATA_EDGE, resistance=resistance)
+
+
+def transmitter(prefix, data, supply, pad):
+    """ser8to4, mux4to1 and sst_driver of one lane, all segments enabled."""
+    return [
+        f"x{prefix}ser {' '.join(data)} ph0 ph90 ph270 rstb_tx {prefix}q0 {prefix}q1 {prefix}q2 {prefix}q3 "
+        f"{prefix}ck200 {supply} 0 ser8to4",
+        f"x{prefix}mux {prefix}q0 {prefix}q1 {prefix}q2 {prefix}q3 ph0 ph90 ph180 ph270 {prefix}out {supply} 0 mux4to1",
+        f"x{prefix}sst {prefix}out {supply} {supply} {supply} {supply} {pad} {supply} 0 sst_driver",
+        f"x{prefix}pad {pad} {supply} 0 pad_esd",
+        f"c{prefix}ck200 {prefix}ck200 0 10f",
+    ]
+
+
+def deck(corner, codes, bits, ck200_edges, plan, injection_load):
+    """The whole lane at one corner: data and clock transmitters, channels, receiver and clock path."""
+    first = ck200_edges[0]
+    stop = plan.stop(first)
+    aggressor_bits = [prbs7(len(bits), offset) for offset in AGGRESSOR_OFFSETS]
+    tx_first_bit = first + 2 * PERIOD
+    band = code_pins(codes.band, 3, "vdd_ring")
+    detune = code_pins(codes.detune, 6, "vdd_ring")
+    trim = ["vdd_rx" if level else "0" for level in codes.trim]
+    rot = "vdd_ring" if codes.rot else "0"
+    lines = [
+        f"swaplane lane at {corner}",
+        spice.header(corner),
+        ".include cells.spice",
+        f".include {CHANNEL}",
+        "",
+        "* supplies, one for each group, ramped up from an all-zero start",
+        *[f"v{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})" for name in SUPPLIES],
+        "",
+        *phase_sources(),
+        f"vsrc_rstb_tx src_rstb_tx 0 pwl(0 0 {TX_RESET_RELEASE:.6g} 0 {TX_RESET_RELEASE + DATA_EDGE:.6g} {{vdd}})",
+        "rsrc_rstb_tx src_rstb_tx rstb_tx 100",
+        f"vsrc_rstb_rx src_rstb_rx 0 pwl(0 0 {plan.receive_release():.6g} 0 "
+        f"{plan.receive_release() + DATA_EDGE:.6g} {{vdd}})",
+        "rsrc_rstb_rx src_rstb_rx rstb_rx 100",
+        "",
+        *halfword_sources(bits, ck200_edges),
+        "",
+        "* data lane transmitter",
+        *transmitter("t", [f"txd{pin}" for pin in range(8)], "vdd_tx", "tx_pad"),
+        "",
+        "* forwarded clock transmitters, 1100 and 0011",
+        *transmitter("cp", ["vdd_clock", "vdd_clock", "0", "0"] * 2, "vdd_clock", "ckp_tx_pad"),
+        *transmitter("cn", ["0", "0", "vdd_clock", "vdd_clock"] * 2, "vdd_clock", "ckn_tx_pad"),
+        "",
+        "* neighbouring lanes, PRBS7 at their own offsets through 50 ohm",
+        *serial_sources("agga", "agga_pad", aggressor_bits[0], tx_first_bit),
+        *serial_sources("aggb", "aggb_pad", aggressor_bits[1], tx_first_bit),
+        "xaggapad agga_pad vdd_tx 0 pad_esd",
+        "xaggbpad aggb_pad vdd_tx 0 pad_esd",
+        "",
+        "* package",
+        "xchannel agga_pad tx_pad aggb_pad agga_rx rx_pad aggb_rx 0 channel_data",
+        "xclockchannel ckp_tx_pad ckn_tx_pad ckp_rx ckn_rx 0 channel_clock",
+        "xaggarxpad agga_rx vdd_rx 0 pad_esd",
+        "xaggaterm agga_rx 0 rx_term",
+        "xaggbrxpad aggb_rx vdd_rx 0 pad_esd",
+        "xaggbterm aggb_rx 0 rx_term",
+        "",
+        "* receive data path",
+        "xrxpad rx_pad vdd_rx 0 pad_esd",
+        "xrxterm rx_pad 0 rx_term",
+        "xvref vref vdd_rx 0 vref_div",
+        "xcal rx_pad vref 0 din vdd_rx 0 cal_mux",
+        *[f"xsampler{index} din vref {clock} {' '.join(trim)} s{index} vdd_rx 0 sampler"
+          for index, clock in enumerate(("ck0", "ck90", "ck180", "ck270"))],
+        "xdes s0 s1 s2 s3 ck0 rstb_rx " + " ".join(f"rxd{pin}" for pin in range(8)) + " rxck200 vdd_rx 0 des4to8",
+        *[f"crxd{pin} rxd{pin} 0 3f" for pin in range(8)],
+        "crxck200 rxck200 0 10f",
+        "",
+        "* forwarded clock receiver, shared by 16 lanes",
+        "xckppad ckp_rx vdd_clock 0 pad_esd",
+        "xckpterm ckp_rx 0 rx_term",
+        "xcknpad ckn_rx vdd_clock 0 pad_esd",
+        "xcknterm ckn_rx 0 rx_term",
+        "xclkrx ckp_rx ckn_rx injp injn vdd_clock 0 clk_rx",
+        *injection_load,
+        "",
+        "* this lane's ring and clock buffers",
+        f"xring injp injn {' '.join(band)} {' '.join(detune)} vdd_ring "
+        + " ".join(f"p{tap}" for tap in range(8)) + " vdd_ring 0 ilro",
+        "xbuf " + " ".join(f"p{tap}" for tap in range(8)) + f" {rot} ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
+        "",
+        ".option method=gear klu",
+        ".control",
+        f"save {' '.join(SAVED)}",
+        f"tran 10p {stop:.6g} 0 {MAX_STEP:g} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"wrdata lane.txt {' '.join(SAVED)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def read_columns(path):
+    path = Path(path)
+    if not path.exists():
+        raise LaneError(f"the lane run wrote no waveforms at {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
+        raise LaneError(f"waveform file {path} is garbled: {data.shape} against {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def transmitter_clock(corner, folder):
+    """Rising edges of the data transmitter's ck200 after reset, from ser8to4 alone at this corner."""
+    text = "\n".join([
+        f"ser8to4 half-word clock at {corner}",
+        spice.header(corner),
+        ".include cells.spice",
+        "vdd vdd 0 {vdd}",
+        *phase_sources(),
+        f"vsrc_rstb src_rstb 0 pwl(0 0 {TX_RESET_RELEASE:.6g} 0 {TX_RESET_RELEASE + DATA_EDGE:.6g} {{vdd}})",
+        "rsrc_rstb src_rstb rstb_tx 100",
+        "xser 0 0 0 0 0 0 0 0 ph0 ph90 ph270 rstb_tx q0 q1 q2 q3 ck200 vdd 0 ser8to4",
+        "cck200 ck200 0 10f",
+        ".control",
+        "tran 5p 30n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ck200.txt v(ck200)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(spice.netlist(["ser8to4"]))
+    spice.run(text, folder, "ck200")
+    columns = read_columns(folder / "ck200.txt")
+    level = float(np.median(columns["v(ck200)"].max()) / 2)
+    edges = measure.crossings(columns["time"], columns["v(ck200)"], level)
+    edges = edges[edges > TX_RESET_RELEASE]
+    if len(edges) < 2:
+        raise LaneError("ser8to4's ck200 did not start after reset")
+    period = float(np.diff(edges).mean())
+    if abs(period - 2 * PERIOD) > 5e-12:
+        raise LaneError(f"ser8to4's ck200 period is {period * 1e9:.3f} ns, not 5 ns")
+    return float(edges[0])
+
+
+def received_bits(columns, start, level):
+    """Half-words of des4to8, read at each rising edge of its ck200 after start, d0 first."""
+    t = columns["time"]
+    edges = measure.crossings(t, columns["v(rxck200)"], level)
+    edges = edges[(edges > start) & (edges < t[-1] - 1e-10)]
+    if len(edges) < 2:
+        raise LaneError("the receiver's ck200 never ran after its reset")
+    words = []
+    for edge in edges:
+        words.append([int(np.interp(edge, t, columns[f"v(rxd{pin})"]) > level) for pin in range(8)])
+    return np.array(words, dtype=np.uint8).reshape(-1)
+
+
+def analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture):
+    """Bit errors, eye at the sampler input, sampling error and supply energy of one lane run."""
+    t = columns["time"]
+    stop = t[-1]
+    figures = {}
+
+    # compare the bits
+    received = received_bits(columns, plan.lock, vdd / 2)
+    errors, compared, offset = measure.compare_bits(bits, received)
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
+    figures["latency_bits"] = offset
+
+    # find the bits at the mux output, then at the sampler input
+    first_bit = ck200_first + 2 * PERIOD
+    tx_start = measure.locate(t, columns["v(tout)"], bits[:64], UI, first_bit - 2 * PERIOD, first_bit + 6 * PERIOD)
+    rx_start = measure.locate(t, columns["v(din)"], bits[:64], UI, tx_start, tx_start + 2e-9)
+    first = int(np.ceil((plan.lock - rx_start) / UI))
+    last = int(np.floor((stop - 2 * UI - rx_start) / UI))
+    if last - first < 127:
+        raise LaneError(f"only {last - first} bits at the sampler input after lock")
+    threshold = measure.average(t, columns["v(vref)"], plan.lock, stop)
+    opening = measure.eye(t, columns["v(din)"], bits[first:last], UI, rx_start + first * UI, threshold)
+    figures["eye_height_mv"] = opening["height"] * 1e3
+    figures["eye_width_ui"] = opening["width"] / UI
+    figures["eye_bits"] = last - first
+    figures["vref_mv"] = threshold * 1e3
+    centre = rx_start + opening["centre"]
+
+    # place each sampler's decisions against the eye centre
+    errors_ui = []
+    for index, clock in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        edges = measure.crossings(t, columns[f"v({clock})"], vdd / 2)
+        edges = edges[edges > plan.lock]
+        if len(edges) < 8:
+            raise LaneError(f"{clock} stopped after lock")
+        phases = [measure.phase_error(edge + clock_to_aperture, centre, UI) for edge in edges]
+        figures[f"sampling_error_ui_s{index}"] = float(np.mean(phases))
+        errors_ui.append(float(np.mean(phases)))
+    figures["sampling_error_ui"] = abs(measure.worst_magnitude(errors_ui))
+
+    # split the supply energy
+    power = {}
+    for name in SUPPLIES:
+        power[name] = -measure.average(t, columns[f"i(v{name})"], plan.lock, stop) * vdd
+    share = power["tx"] + power["rx"] + power["ring"] + power["clock"] / LANES
+    figures["energy_pj_per_bit"] = measure.energy_per_bit(share, BIT_RATE)
+    for name in SUPPLIES:
+        scale = 1 / LANES if name == "clock" else 1
+        figures[f"energy_{name}_pj_per_bit"] = measure.energy_per_bit(power[name] * scale, BIT_RATE)
+    return figures, opening, rx_start
+
+
+def run(corner, folder, codes, injection_load, clock_to_aperture, plan=None, progress=print):
+    plan = plan or Plan()
+    folder = Path(folder)
+    started = time.time()
+    progress(f"lane {corner}: finding the transmitter's ck200")
+    ck200_first = transmitter_clock(corner, folder / "ck200")
+    count = plan.halfwords + int(np.ceil((plan.stop(ck200_first) - ck200_first) / (2 * PERIOD)))
+    edges = ck200_first + np.arange(count) * 2 * PERIOD
+    bits = prbs7(8 * count)
+    text, stop = deck(corner, codes, bits, edges, plan, injection_load)
+    (folder / "cells.spice").write_text(spice.netlist())
+    progress(f"lane {corner}: {stop * 1e9:.0f} ns of transient, {int(stop / UI)} bit times, "
+             f"band {codes.band}, detune {codes.detune}, rot {codes.rot} ({codes.source})")
+    spice.run(text, folder, "lane")
+    columns = read_columns(folder / "lane.txt")
+    vdd = float(spice.corner(corner)["vdd"])
+    figures, opening, rx_start = analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture)
+    figures["lane_wall_s"] = time.time() - started
+    np.savez_compressed(folder / "eye.npz", time=columns["time"], din=columns["v(din)"], start=rx_start,
+                        bits=bits, lock=plan.lock, vref=figures["vref_mv"] / 1e3)
+    return figures

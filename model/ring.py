@@ -1,0 +1,636 @@
+# Ring bench driver
+import argparse
+import math
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import spice
+
+DECK = spice.ROOT / "benches" / "ring.sp"
+CELLS = ["ilro"]
+F_INJ = 400e6
+UI = 625e-12
+PERIOD_UI = 4.0
+BANDS = 8
+CODES = 64
+MID_CODE = 32
+TAPS = 8
+X_LIMIT = 0.8
+EDGE = 50e-12
+TSTEP = "15p"
+REFERENCE_TEMP = 27.0
+
+BAND_SETTLE, BAND_MEASURE = 4, 6
+FREE_SETTLE, FREE_MEASURE = 2, 4
+LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
+WALK_CYCLES = 2
+START_CYCLES = 16
+
+LOCK_FREQUENCY_TOLERANCE = 1e-3
+LOCK_SPREAD_UI = 0.05
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+@dataclass
+class Segment:
+    band: int
+    code: int
+    cycles: int
+    measure: int = 0
+
+
+# --- waveforms
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file, by lower-case name."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"no waveform file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("latin-1")
+    variables = re.search(r"No\. Variables:\s*(\d+)", header)
+    points = re.search(r"No\. Points:\s*(\d+)", header)
+    flags = re.search(r"Flags:\s*(.*)", header)
+    if not variables or not points or (flags and "complex" in flags.group(1)):
+        raise MeasurementError(f"{path} has no real-valued header")
+    count, length = int(variables.group(1)), int(points.group(1))
+    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1])
+    if len(names) != count:
+        raise MeasurementError(f"{path} lists {len(names)} of {count} variables")
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if values.size < count * length:
+        raise MeasurementError(f"{path} is truncated")
+    table = values[: count * length].reshape(length, count)
+    return {name.lower(): table[:, k].copy() for k, name in enumerate(names)}
+
+
+def crossings(times, wave, level):
+    """Rising crossings of level, linearly interpolated."""
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if times.ndim != 1 or times.shape != wave.shape or times.size < 2:
+        raise MeasurementError("time and wave must be equal 1-d arrays")
+    if not np.all(np.isfinite(wave)) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("waveform is not finite or time is not increasing")
+    below = wave[:-1] < level
+    above = wave[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def frequency(edges, start, stop):
+    """Average frequency from the rising edges inside a window."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"only {inside.size} edges between {start:.4g} and {stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def wrap(phase, period=PERIOD_UI):
+    """Phase folded into [-period/2, period/2)."""
+    return (np.asarray(phase, dtype=float) + period / 2) % period - period / 2
+
+
+def phase_samples(reference, edges, start, stop, period=1 / F_INJ):
+    """Delay of each edge after the latest reference edge, in UI, for edges inside a window."""
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if reference.size < 2:
+        raise MeasurementError("too few reference edges to measure a phase")
+    inside = edges[(edges >= start) & (edges <= stop) & (edges > reference[0])]
+    if inside.size < 2:
+        raise MeasurementError("too few edges to measure a phase")
+    latest = reference[np.searchsorted(reference, inside, side="right") - 1]
+    return ((inside - latest) % period) / period * PERIOD_UI
+
+
+def mean_phase(samples, period=PERIOD_UI):
+    """Circular mean and spread (largest distance from the mean) of phase samples."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("no phase samples")
+    angle = 2 * np.pi * samples / period
+    centre = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) * period % period
+    spread = float(np.max(np.abs(wrap(samples - centre, period))))
+    return centre, spread
+
+
+def is_locked(f_ring, spread, f_inj=F_INJ):
+    return abs(f_ring / f_inj - 1) < LOCK_FREQUENCY_TOLERANCE and spread < LOCK_SPREAD_UI
+
+
+# --- lock range and deskew
+
+def code_at_frequency(f_free, f_target=F_INJ, codes=None):
+    """Fractional code whose free-running frequency is f_target, interpolated on the rising curve."""
+    f_free = np.asarray(f_free, dtype=float)
+    codes = np.arange(f_free.size) if codes is None else np.asarray(codes, dtype=float)
+    if f_free.size < 2 or not np.all(np.isfinite(f_free)):
+        raise MeasurementError("free-running curve is missing or not finite")
+    if np.any(np.diff(f_free) <= 0):
+        raise MeasurementError("free-running frequency does not rise with the code")
+    if not f_free[0] <= f_target <= f_free[-1]:
+        raise MeasurementError(f"{f_target / 1e6:g} MHz is outside {f_free[0] / 1e6:.1f} to {f_free[-1] / 1e6:.1f} MHz")
+    return float(np.interp(f_target, f_free, codes))
+
+
+def lock_edges(locked, f_free, f_inj=F_INJ):
+    """Lock edges as codes and frequencies, the hidden edge mirrored about the code free-running at f_inj."""
+    locked = np.asarray(locked, dtype=bool)
+    f_free = np.asarray(f_free, dtype=float)
+    if locked.shape != f_free.shape or locked.size < 2:
+        raise MeasurementError("lock flags and frequencies must cover the same codes")
+    centre = code_at_frequency(f_free, f_inj)
+    start = int(round(centre))
+    if not locked[start]:
+        nearby = np.nonzero(locked)[0]
+        if nearby.size == 0:
+            raise MeasurementError("no code locks")
+        start = int(nearby[np.argmin(np.abs(nearby - centre))])
+    # step over one unlocked code when the next one out locks again, because a carry in the
+    # detune DAC can upset a code near the edge for longer than its settle
+    low = start
+    while low > 0 and (locked[low - 1] or (low > 1 and locked[low - 2])):
+        low -= 1
+    high = start
+    last = locked.size - 1
+    while high < last and (locked[high + 1] or (high < last - 1 and locked[high + 2])):
+        high += 1
+    low_hidden = low == 0
+    high_hidden = high == locked.size - 1
+    if low_hidden and high_hidden:
+        raise MeasurementError("both lock edges lie beyond the codes")
+    f_low, f_high = f_free[low], f_free[high]
+    low_code, high_code = float(low), float(high)
+    if low_hidden:
+        low_code = 2 * centre - high
+        f_low = 2 * f_inj - f_high
+    if high_hidden:
+        high_code = 2 * centre - low
+        f_high = 2 * f_inj - f_low
+    return dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high,
+                centre_code=centre, mirrored=low_hidden or high_hidden)
+
+
+def detune(f_free, f_low, f_high):
+    """Position between the lock edges, +1 at the low edge and -1 at the high edge."""
+    half = (f_high - f_low) / 2
+    if not half > 0:
+        raise MeasurementError("lock range is empty")
+    # The lock range seen with the injection running is not centred on the free-running frequency
+    # measured with the injection held static, so the centre of the edges stands in for f_inj.
+    return ((f_high + f_low) / 2 - np.asarray(f_free, dtype=float)) / half
+
+
+def unwrap_codes(phase, period=PERIOD_UI):
+    """Phase along adjacent codes with whole periods removed."""
+    phase = np.asarray(phase, dtype=float)
+    return phase[0] + np.concatenate([[0], np.cumsum(wrap(np.diff(phase), period))])
+
+
+def deskew(phase_p0, x, limit=X_LIMIT):
+    """Phase span and largest step of p0 over the adjacent codes with |x| below the limit."""
+    phase_p0 = np.asarray(phase_p0, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if phase_p0.shape != x.shape:
+        raise MeasurementError("phases and x must cover the same codes")
+    used = np.abs(x) < limit
+    if used.sum() < 2:
+        raise MeasurementError(f"fewer than two codes with |x| < {limit}")
+    index = np.nonzero(used)[0]
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("the codes with small |x| are not adjacent")
+    if not np.all(np.isfinite(phase_p0[index])):
+        raise MeasurementError("a used code has no phase")
+    path = unwrap_codes(phase_p0[index])
+    return float(path.max() - path.min()), float(np.max(np.abs(np.diff(path))))
+
+
+def spacing_errors(phases):
+    """Worst even-tap error from 1 UI spacing and odd-tap error from its even tap plus 0.5 UI."""
+    phases = np.atleast_2d(np.asarray(phases, dtype=float))
+    if phases.shape[-1] != TAPS or phases.shape[0] == 0 or not np.all(np.isfinite(phases)):
+        raise MeasurementError(f"need {TAPS} finite tap phases per code")
+    even = phases[:, 0::2]
+    odd = phases[:, 1::2]
+    even_gap = (np.roll(even, -1, axis=1) - even) % PERIOD_UI
+    odd_gap = (odd - even) % PERIOD_UI
+    return float(np.max(np.abs(even_gap - 1.0))), float(np.max(np.abs(odd_gap - 0.5)))
+
+
+# --- decks
+
+def bit_sources(segments, period=1 / F_INJ):
+    """PWL sources for the band and detune bits that step at every segment boundary."""
+    lines = []
+    for name, width, field in [("b", 3, "band"), ("d", 6, "code")]:
+        for k in range(width):
+            level = [(getattr(segment, field) >> k) & 1 for segment in segments]
+            pwl = [f"0 {{vdd*{level[0]}}}"]
+            boundary = 0.0
+            for index in range(1, len(segments)):
+                boundary += segments[index - 1].cycles * period
+                if level[index] != level[index - 1]:
+                    pwl.append(f"{boundary:.6g} {{vdd*{level[index - 1]}}}")
+                    pwl.append(f"{boundary + EDGE:.6g} {{vdd*{level[index]}}}")
+            boundary += segments[-1].cycles * period
+            pwl.append(f"{boundary + 2 * EDGE:.6g} {{vdd*{level[-1]}}}")
+            lines.append(f"v{name}{k} {name}{k} 0 pwl({' '.join(pwl)})")
+    return lines
+
+
+def deck_text(segments, initial=None, template=None):
+    """The bench template with stepped codes and, if given, its own initial state."""
+    text = template if template is not None else DECK.read_text()
+    body, placed = [], False
+    for line in text.splitlines():
+        if re.match(r"(?i)^v[bd]\d\s", line):
+            if not placed:
+                body.extend(bit_sources(segments))
+                placed = True
+            continue
+        if re.match(r"(?i)^\.ic\s", line) and initial is not None:
+            line = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
+        body.append(line)
+    if not placed:
+        raise MeasurementError("the ring template holds no code sources")
+    return "\n".join(body) + "\n"
+
+
+def simulate(corner, temp, segments, inject, folder, name, initial=None, en_start=1, may_fail=(), ten=10e-9):
+    """One transient of the ring bench; the waveforms of injp and the taps."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    tstop = sum(segment.cycles for segment in segments) / F_INJ
+    params = dict(inject=inject, tstop=f"{tstop:.6g}", tstep=TSTEP, finj=f"{F_INJ:g}", en_start=en_start, ten=f"{ten:.6g}",
+                  band=segments[0].band, code=segments[0].code)
+    (folder / "cells.spice").write_text(spice.netlist(CELLS))
+    deck = spice.compose(deck_text(segments, initial), corner, temp, params)
+    text = spice.run(deck, folder, name, may_fail)
+    waves = read_raw(folder / "ring.raw")
+    waves["log"] = text
+    return waves
+
+
+def windows(segments, period=1 / F_INJ):
+    """Measurement window of every segment that measures."""
+    found = []
+    start = 0.0
+    for segment in segments:
+        stop = start + segment.cycles * period
+        if segment.measure:
+            found.append((segment, stop - segment.measure * period, stop))
+        start = stop
+    return found
+
+
+def vdd_of(corner):
+    return float(spice.corner(corner)["vdd"])
+
+
+def free_running(waves, segments, vdd):
+    """Free-running frequency of p0 in every measuring segment."""
+    edges = crossings(waves["time"], waves["v(p0)"], vdd / 2)
+    return [(segment, frequency(edges, start, stop)) for segment, start, stop in windows(segments)]
+
+
+def locked_phases(waves, segments, vdd):
+    """Frequency, lock flag and the eight tap phases of every measuring segment."""
+    time_axis = waves["time"]
+    reference = crossings(time_axis, waves["v(injp)"], vdd / 2)
+    taps = [crossings(time_axis, waves[f"v(p{k})"], vdd / 2) for k in range(TAPS)]
+    found = []
+    for segment, start, stop in windows(segments):
+        f_ring = frequency(taps[0], start - 1 / F_INJ, stop)
+        phases, spreads = [], []
+        for edges in taps:
+            centre, spread = mean_phase(phase_samples(reference, edges, start, stop))
+            phases.append(centre)
+            spreads.append(spread)
+        found.append(dict(code=segment.code, band=segment.band, f_ring=f_ring,
+                          locked=is_locked(f_ring, max(spreads)), phases=phases))
+    return found
+
+
+# --- runs
+
+class Runner:
+    def __init__(self, corner, temp, folder, pool, jobs):
+        self.corner = corner
+        self.temp = temp
+        self.folder = Path(folder)
+        self.pool = pool
+        self.jobs = jobs
+        self.vdd = vdd_of(corner)
+
+    def log(self, message):
+        print(f"ring {self.corner} {self.temp:g} C: {message}", flush=True)
+
+    def parallel(self, tasks):
+        futures = [self.pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+
+    def band_task(self, temp, bands):
+        segments = []
+        for index, band in enumerate(bands):
+            settle = BAND_SETTLE + (START_CYCLES if index == 0 else 0)
+            segments.append(Segment(band, MID_CODE, settle + BAND_MEASURE, BAND_MEASURE))
+        name = f"bands_{temp:g}C_{bands[0]}"
+
+        def task():
+            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring")
+            return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
+        return task
+
+    def code_task(self, temp, band, codes):
+        segments = [Segment(band, codes[0], START_CYCLES, 0)]
+        segments += [Segment(band, code, FREE_SETTLE + FREE_MEASURE, FREE_MEASURE) for code in codes]
+        name = f"free_{temp:g}C_b{band}_{codes[0]}"
+
+        def task():
+            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring")
+            return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
+        return task
+
+    def lock_task(self, temp, band, start, codes, tag):
+        """Settle at start, walk quickly to the first code, then measure each code in turn."""
+        segments = [Segment(band, start, LOCK_START, 0)]
+        step = 1 if codes[0] >= start else -1
+        for code in range(start + step, codes[0], step):
+            segments.append(Segment(band, code, WALK_CYCLES, 0))
+        segments += [Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE) for code in codes]
+        name = f"lock_{temp:g}C_b{band}_{tag}"
+
+        def task():
+            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring")
+            return locked_phases(waves, segments, self.vdd)
+        return task
+
+    def startup_task(self, band, code, state, inject):
+        vdd = self.vdd
+        cycles, measure = 24, 8
+        initial, en_start = None, 1
+        if state == "high":
+            initial = {f"p{k}": vdd for k in range(TAPS)}
+        elif state == "low":
+            initial = {f"p{k}": 0 for k in range(TAPS)}
+        elif state == "latched":
+            pattern = {0: vdd, 4: vdd, 5: 0, 1: 0, 2: vdd, 6: vdd, 7: 0, 3: 0}
+            initial = {f"p{k}": value for k, value in pattern.items()}
+        elif state == "enable":
+            en_start = 0
+        # hold en low for the first 8 cycles of the enable case
+        ten = 8 / F_INJ
+        segments = [Segment(band, code, cycles + (8 if state == "enable" else 0), measure)]
+        name = f"start_{state}_{'inj' if inject else 'static'}"
+        measures = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
+
+        def task():
+            waves = simulate(self.corner, self.temp, segments, inject, self.folder / name, "ring",
+                             initial=initial, en_start=en_start, may_fail=measures, ten=ten)
+            off = spice.values(waves["log"]).get("i_before_ua") if state == "enable" else None
+            return state, inject, oscillates(waves, segments, vdd), off
+        return task
+
+
+def oscillates(waves, segments, vdd):
+    """True when every tap swings rail to rail at a plausible rate with p4 opposite p0."""
+    (segment, start, stop), = windows(segments)
+    time_axis = waves["time"]
+    inside = (time_axis >= start) & (time_axis <= stop)
+    for k in range(TAPS):
+        wave = waves[f"v(p{k})"][inside]
+        if wave.max() - wave.min() < 0.8 * vdd:
+            return False
+    try:
+        edges = crossings(time_axis, waves["v(p0)"], vdd / 2)
+        f_ring = frequency(edges, start, stop)
+        opposite = phase_samples(edges, crossings(time_axis, waves["v(p4)"], vdd / 2), start, stop, 1 / f_ring)
+    except MeasurementError:
+        return False
+    centre, spread = mean_phase(opposite)
+    return 150e6 < f_ring < 900e6 and abs(centre - PERIOD_UI / 2) < 0.4
+
+
+def choose_band(f_bands, f_inj=F_INJ):
+    """Band whose mid-code frequency is nearest f_inj, which with a common fine slope is the band
+    whose lock centre is nearest mid-code."""
+    if len(f_bands) != BANDS:
+        raise MeasurementError(f"expected {BANDS} band frequencies, got {len(f_bands)}")
+    return min(f_bands, key=lambda band: abs(f_bands[band] - f_inj))
+
+
+def split(codes, parts):
+    size = math.ceil(len(codes) / parts)
+    return [codes[k:k + size] for k in range(0, len(codes), size)]
+
+
+def free_curve(runner, temp, band):
+    codes = list(range(CODES))
+    tasks = [runner.code_task(temp, band, part) for part in split(codes, runner.jobs)]
+    found = {}
+    for part in runner.parallel(tasks):
+        found.update(part)
+    return np.array([found[code] for code in codes])
+
+
+def lock_sweep(runner, temp, band, start):
+    """Locked phases of every code, swept outwards from start in up to four transients."""
+    upward = list(range(start, CODES))
+    downward = list(range(start - 1, -1, -1))
+    halves = max(1, runner.jobs // 2)
+    tasks = []
+    for index, part in enumerate(split(upward, halves)):
+        tasks.append(runner.lock_task(temp, band, start, part, f"up{index}"))
+    if downward:
+        for index, part in enumerate(split(downward, halves)):
+            tasks.append(runner.lock_task(temp, band, start, part, f"down{index}"))
+    found = {}
+    for part in runner.parallel(tasks):
+        for entry in part:
+            found[entry["code"]] = entry
+    return [found[code] for code in range(CODES)]
+
+
+def chosen(runner, temp):
+    """Band, free-running curve and the code that free-runs at f_inj."""
+    runner.log(f"bands at mid code, {temp:g} C")
+    f_bands = {}
+    for part in runner.parallel([runner.band_task(temp, bands) for bands in split(list(range(BANDS)), 2)]):
+        f_bands.update(part)
+    band = choose_band(f_bands)
+    runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes at {temp:g} C")
+    f_free = free_curve(runner, temp, band)
+    return f_bands, band, f_free, code_at_frequency(f_free)
+
+
+def sweep_curve(runner):
+    temp = runner.temp
+    f_bands, band, f_free, centre = chosen(runner, temp)
+    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every code")
+    sweep = lock_sweep(runner, temp, band, int(round(centre)))
+    locked = np.array([entry["locked"] for entry in sweep])
+    edges = lock_edges(locked, f_free)
+    x = detune(f_free, edges["f_low"], edges["f_high"])
+    inside = range(math.ceil(edges["low_code"]), math.floor(edges["high_code"]) + 1)
+    usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
+              for code in inside if abs(x[code]) < X_LIMIT]
+    return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
+                locked=locked, edges=edges, x=x, usable=usable)
+
+
+def curve(corner, temp=None, jobs=4, folder=None, log=True):
+    """Chosen band, lock edges and the usable codes with their x and tap phases at one corner and temperature."""
+    temp = float(spice.corner(corner)["temp"] if temp is None else temp)
+    folder = Path(folder or spice.ROOT / "build" / "runs" / "ring" / f"{corner}_{temp:g}C")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runner = Runner(corner, temp, folder, pool, jobs)
+        if not log:
+            runner.log = lambda message: None
+        found = sweep_curve(runner)
+    return dict(band=found["band"], lock_low_code=found["edges"]["low_code"],
+                lock_high_code=found["edges"]["high_code"], usable=found["usable"])
+
+
+def operating_point(runner, temp, band, code):
+    """Locked tap phases, supply current and injection charge at one code after a long settle."""
+    segments = [Segment(band, code, LOCK_START, 0), Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE)]
+    name = f"point_{temp:g}C_b{band}_{code}"
+
+    def task():
+        waves = simulate(runner.corner, temp, segments, 1, runner.folder / name, "ring")
+        entry, = locked_phases(waves, segments, runner.vdd)
+        entry.update(spice.values(waves["log"]))
+        return entry
+    return runner.parallel([task])[0]
+
+
+def reference_code(runner):
+    """Band and centre code chosen at the reference temperature, from five codes of that band."""
+    temp = REFERENCE_TEMP
+    runner.log(f"bands at mid code, {temp:g} C")
+    f_bands = {}
+    for part in runner.parallel([runner.band_task(temp, bands) for bands in split(list(range(BANDS)), 2)]):
+        f_bands.update(part)
+    band = choose_band(f_bands)
+    codes = [0, 16, 32, 48, CODES - 1]
+    found = runner.parallel([runner.code_task(temp, band, codes)])[0]
+    centre = code_at_frequency([found[code] for code in codes], F_INJ, codes)
+    runner.log(f"{temp:g} C chooses band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}")
+    return band, int(round(centre))
+
+
+def bench(corner, temp, jobs, folder):
+    started = time.time()
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as coordinators:
+        runner = Runner(corner, temp, folder, pool, jobs)
+
+        # check start-up while the sweeps run
+        states = [("high", 1), ("high", 0), ("low", 0), ("latched", 0), ("enable", 1)]
+        starts = [pool.submit(runner.startup_task(0, 0, state, inject)) for state, inject in states]
+
+        # sweep this temperature and, away from 27 C, find the code chosen there
+        reference = None
+        if temp != REFERENCE_TEMP:
+            reference = coordinators.submit(reference_code, runner)
+        sweep = coordinators.submit(sweep_curve, runner)
+        found = sweep.result()
+        if reference is not None:
+            band_ref, code_ref = reference.result()
+        else:
+            band_ref, code_ref = found["band"], int(round(found["edges"]["centre_code"]))
+
+        # settle at that code here and at 27 C
+        runner.log(f"operating point at band {band_ref} code {code_ref}")
+        points = [coordinators.submit(operating_point, runner, temp, band_ref, code_ref)]
+        if temp != REFERENCE_TEMP:
+            points.append(coordinators.submit(operating_point, runner, REFERENCE_TEMP, band_ref, code_ref))
+        points = [point.result() for point in points]
+
+        # collect the start-up checks
+        started_ok, disabled = [], None
+        for future in starts:
+            state, inject, ok, off = future.result()
+            disabled = off if off is not None else disabled
+            runner.log(f"start from {state} with injection {'running' if inject else 'static'}: {'ok' if ok else 'FAILED'}")
+            started_ok.append(ok)
+
+    for point in points:
+        if not point["locked"]:
+            raise MeasurementError(f"band {band_ref} code {code_ref} does not lock at {corner}")
+    drift = 0.0 if len(points) == 1 else float(wrap(points[0]["phases"][0] - points[1]["phases"][0]))
+
+    # reduce the usable codes to figures
+    used = found["usable"]
+    codes = [entry["code"] for entry in used]
+    x = found["x"][codes]
+    phases = np.array([entry["phases_ui"] for entry in used]) if used else np.zeros((0, TAPS))
+    deskew_range, max_step = deskew(phases[:, 0] if used else [], x)
+    even, odd = spacing_errors(phases)
+    edges = found["edges"]
+    figures = {f"f_free_mhz_b{band}": found["f_bands"][band] / 1e6 for band in range(BANDS)}
+    figures.update(
+        band=found["band"], lock_low_code=edges["low_code"], lock_high_code=edges["high_code"],
+        lock_centre_code=edges["centre_code"], lock_mirrored=int(edges["mirrored"]),
+        lock_range_pct=(edges["f_high"] - edges["f_low"]) / F_INJ * 100,
+        fine_range_mhz=(found["f_free"][-1] - found["f_free"][0]) / 1e6,
+        usable_codes=len(used), deskew_range_ui=deskew_range, max_step_ui=max_step,
+        even_spacing_error_ui=even, odd_spacing_error_ui=odd, startup_ok=int(all(started_ok)),
+        drift_ui=drift, i_ring_ua=points[0]["i_ring_ua"], c_injp_ff=points[0]["c_injp_ff"],
+    )
+    if disabled is None:
+        raise MeasurementError("the enable run printed no disabled current")
+    figures["i_disabled_ua"] = disabled
+    # count the CPU time of every ngspice run
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["wall_s"] = time.time() - started
+    return figures, found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="injection-locked ring bench at one corner and temperature")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's own)")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
+    parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
+    args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= 4:
+        parser.error("--jobs must be 1 to 4")
+    try:
+        temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
+        folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
+        print(f"ring bench at {args.corner}, {temp:g} C, {args.jobs} jobs, in {folder}", flush=True)
+        figures, found = bench(args.corner, temp, args.jobs, folder)
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    for entry, f_free, x in zip(found["sweep"], found["f_free"], found["x"]):
+        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz  x {x:+6.3f}  "
+              f"{'locked' if entry['locked'] else 'free  '}  p0 {entry['phases'][0]:.3f} UI")
+    if temp == REFERENCE_TEMP:
+        print("# drift_ui is zero by definition at the reference temperature")
+    else:
+        print(f"# drift_ui is the p0 phase here less its phase at {REFERENCE_TEMP:g} C, both at the code chosen at {REFERENCE_TEMP:g} C")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

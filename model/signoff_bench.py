@@ -1,0 +1,116 @@
+# Lane bench
+import argparse
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import clock_path, lane, measure, ring, spice
+
+CLOCK_PATH_CODES = 5
+
+
+def progress(message):
+    print(message, flush=True)
+
+
+def clock_to_aperture(corner, folder):
+    """The sampler's aperture centre after its clock's rising crossing, from the sampler bench at this corner."""
+    text = spice.run_deck(spice.ROOT / "benches" / "sampler.sp", corner, folder, cells=["sampler"])
+    found = spice.values(text)
+    if "clk_to_aperture_ps" not in found:
+        raise lane.LaneError("the sampler bench printed no clk_to_aperture_ps")
+    return found["clk_to_aperture_ps"] * 1e-12
+
+
+def measured_codes(usable, count=CLOCK_PATH_CODES):
+    codes = [entry["code"] for entry in usable]
+    if len(codes) < 2:
+        raise lane.LaneError("fewer than two usable detune codes")
+    picks = np.unique(np.round(np.linspace(0, len(codes) - 1, min(count, len(codes)))).astype(int))
+    return [codes[index] for index in picks]
+
+
+def clock_delays(curve, table):
+    """d_ck of every usable code and rot: measured codes as they are, the others carried along the ring's own tap curve."""
+    phases = {entry["code"]: np.array(entry["phases_ui"]) * lane.UI for entry in curve["usable"]}
+    measured = sorted(table[0])
+    delays = {}
+    for code in phases:
+        nearest = min(measured, key=lambda other: abs(other - code))
+        for rot in (0, 1):
+            taps = [2 * index + rot for index in range(4)]
+            moved = [phases[code][tap] - phases[nearest][tap] for tap in taps]
+            moved = [float(ring.wrap(shift / lane.UI) * lane.UI) for shift in moved]
+            delays[(rot, code)] = [table[rot][nearest][index] + moved[index] for index in range(4)]
+    return delays
+
+
+def stand_in(delays, aperture, target=0.5):
+    """Rot and code that put every sampler's aperture nearest the eye centre, target UI after a bit boundary."""
+    best, best_error = None, np.inf
+    for (rot, code), clocks in sorted(delays.items()):
+        errors = [measure.phase_error(delay + aperture, target * lane.UI, lane.UI) for delay in clocks]
+        worst = abs(measure.worst_magnitude(errors))
+        if worst < best_error:
+            best, best_error = (rot, code), worst
+    if best is None:
+        raise lane.LaneError("no code to choose from")
+    return best, best_error
+
+
+def injection_load():
+    """The injection inputs of the other 15 rings on clk_rx's outputs."""
+    return ["xotherp injp 0 cap_cmim w=7u l=7u", "xothern injn 0 cap_cmim w=7u l=7u"]
+
+
+def lane_bench(corner, folder, jobs):
+    folder = Path(folder)
+    started = time.time()
+    progress(f"lane {corner}: ring band and codes, sampler aperture")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        aperture_run = pool.submit(clock_to_aperture, corner, folder / "sampler")
+        curve = ring.curve(corner, jobs=jobs, folder=folder / "ring")
+        aperture = aperture_run.result()
+    codes = measured_codes(curve["usable"])
+    progress(f"lane {corner}: band {curve['band']}, lock edges at codes {curve['lock_low_code']:.1f} and "
+             f"{curve['lock_high_code']:.1f}, {len(curve['usable'])} usable codes, clock path at {codes}")
+    table = clock_path.delays(corner, curve["band"], codes, folder / "clock_path", jobs=2)
+    delays = clock_delays(curve, table)
+    (rot, code), expected = stand_in(delays, aperture)
+    progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, "
+             f"expected within {expected:.3f} UI of the eye centre")
+    codes = lane.Codes(band=curve["band"], detune=code, rot=rot)
+    figures = lane.run(corner, folder / "lane", codes, injection_load(), aperture, progress=progress)
+    figures.update(band=curve["band"], detune_code=code, rot=rot, expected_sampling_error_ui=expected,
+                   clock_to_aperture_ps=aperture * 1e12)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["wall_s"] = time.time() - started
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="swaplane benches on transistors")
+    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/lane/CORNER)")
+    parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs for the block benches")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner)
+    try:
+        figures = lane_bench(args.corner, folder, args.jobs)
+    except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

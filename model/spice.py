@@ -1,0 +1,173 @@
+# ngspice runs
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "swaplane.limits.toml"
+CONFIG = ROOT / "signoff" / "swaplane.toml"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = MODELS.parent / "osdi"
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with LIMITS.open("rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+    return table[name]
+
+
+def header(name, temp=None):
+    """Models, temperature and vdd of one corner, as signoff writes them; its own header wins under signoff."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER") == name:
+        text = Path(given).read_text()
+    else:
+        entry = corner(name)
+        process = entry["process"]
+        text = "\n".join([
+            f"* {name}",
+            f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+            f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
+            f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+            f".lib {MODELS}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
+            f".lib {MODELS}/cornerDIO.lib dio_{process}",
+            f".include {MODELS}/sg13g2_bondpad.lib",
+            ".option seed=1",
+            f".temp {entry['temp']}",
+            f".param vdd={entry['vdd']}",
+        ]) + "\n"
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+    return text
+
+
+def cell_names():
+    with CONFIG.open("rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def netlist(cells=None):
+    """The listed blocks, or those named; signoff's own netlist wins when it runs the bench."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    parts = []
+    for name in cells or cell_names():
+        path = ROOT / "circuits" / f"{name}.sp"
+        if not path.exists():
+            raise SimulationError(f"block {name} has no schematic at {path.relative_to(ROOT)}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def environment(folder):
+    env = dict(os.environ)
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    if not env.get("SPICE_USERINIT_DIR"):
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+        lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    env.setdefault("PDK", "ihp-sg13g2")
+    return env
+
+
+def run(deck, folder, name="run", may_fail=()):
+    """Run one deck in its own folder and return what ngspice printed; any error voids the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = done.stdout
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or (found := ERROR.search(text)):
+        line = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed in {path}: {line}; see {folder / (name + '.log')}")
+    failed = [a or b for a, b in FAILED_MEASURE.findall(text)]
+    failed = [measure for measure in failed if measure.lower() not in {m.lower() for m in may_fail}]
+    if failed:
+        raise SimulationError(f"measure {', '.join(failed)} failed in {path}")
+    return text
+
+
+def values(text):
+    """The figures a run printed as name = number."""
+    found = {}
+    for key, number in VALUE.findall(text):
+        found[key] = float(number)
+    return found
+
+
+def compose(deck_text, corner_name, temp=None, params=None, netlist_file="cells.spice"):
+    """A deck of benches/ with this corner's header and the blocks put in front, and parameters after."""
+    lines = deck_text.splitlines()
+    title, body = lines[0], lines[1:]
+    kept = [line for line in body if not re.match(r"(?i)^\s*\.(lib\b|include\s+\S*circuits/)", line)]
+    extra = [f".param {key}={value}" for key, value in (params or {}).items()]
+    return "\n".join([title, header(corner_name, temp), f".include {netlist_file}", *kept, *extra]) + "\n"
+
+
+def run_deck(deck_path, corner_name, folder, temp=None, params=None, may_fail=(), cells=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist(cells))
+    deck = compose(Path(deck_path).read_text(), corner_name, temp, params)
+    return run(deck, folder, Path(deck_path).stem, may_fail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run one bench deck of benches/ at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
+    parser.add_argument("--folder", help="run folder (default build/runs/DECK/CORNER)")
+    parser.add_argument("--cells", help="comma-separated blocks to include (default: every listed block)")
+    args = parser.parse_args(argv)
+    params = {}
+    for item in args.param:
+        if "=" not in item:
+            parser.error(f"--param {item}: expected NAME=VALUE")
+        key, value = item.split("=", 1)
+        params[key] = value
+    stem = Path(args.deck).stem
+    folder = Path(args.folder or ROOT / "build" / "runs" / stem / args.corner)
+    print(f"running {args.deck} at {args.corner} in {folder}", flush=True)
+    try:
+        cells = args.cells.split(",") if args.cells else None
+        text = run_deck(args.deck, args.corner, folder, args.temp, params, cells=cells)
+    except SimulationError as error:
+        print(f"{stem}: {error}", file=sys.stderr)
+        return 1
+    for key, number in values(text).items():
+        print(f"{key} = {number:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

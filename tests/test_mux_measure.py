@@ -1,0 +1,191 @@
+# mux4to1 crossing analysis tests
+import numpy as np
+import pytest
+
+from model import mux_measure
+from model.mux_measure import MeasureError, analyse, read_waves
+
+UI = 625e-12
+T0 = 1e-9
+VDD = 1.2
+BITS = 136
+
+
+def prbs7(count):
+    state = [1] * 7
+    bits = []
+    for _ in range(count):
+        state = state[1:] + [state[-6] ^ state[-7]]
+        bits.append(state[-1])
+    return bits
+
+
+def ramp(time, start, changes, edge):
+    """Piecewise-linear wave from an initial level and (time, level) changes with the given edge."""
+    points, levels, level = [0.0], [start], start
+    for when, new in changes:
+        points += [when - edge / 2, when + edge / 2]
+        levels += [level, new]
+        level = new
+    return np.interp(time, points, levels)
+
+
+def synthetic(delay=lambda n, bits: 100e-12, bits=None, out_bits=None, order=(0, 1, 2, 3), phases=(0, 1, 2, 3)):
+    """Bench-like waves with out switching at window n plus delay(n, bits)."""
+    bits = prbs7(BITS) if bits is None else bits
+    out_bits = bits if out_bits is None else out_bits
+    time = np.arange(0, T0 + (BITS + 1) * UI, 1e-12)
+    waves = {"time": time, "vdd": np.full_like(time, VDD)}
+
+    # Build the phases, ph180 and ph270 high at the start
+    for slot, number in enumerate(phases):
+        rise = T0 + number * UI
+        starts_high = number >= 2
+        changes = []
+        for cycle in range(-1, BITS // 4 + 2):
+            changes += [(rise + cycle * 4 * UI, VDD), (rise + cycle * 4 * UI + 2 * UI, 0.0)]
+        changes = [(when, level) for when, level in changes if when > 0]
+        waves[mux_measure.PHASES[slot]] = ramp(time, VDD if starts_high else 0.0, changes, 50e-12)
+
+    # Launch each q one or two UI ahead of its window
+    for q in range(4):
+        lag = 1 if q in (0, 2) else 2
+        changes = [(T0 + (n - lag) * UI + 350e-12, VDD * bits[n]) for n in range(q + 4, BITS, 4)]
+        waves[mux_measure.DATA[order[q]]] = ramp(time, VDD * bits[q], changes, 60e-12)
+
+    # Switch out on every change of the bits it carries
+    changes = [(T0 + n * UI + delay(n, out_bits), VDD * out_bits[n])
+               for n in range(1, BITS) if out_bits[n] != out_bits[n - 1]]
+    waves["out"] = ramp(time, VDD * out_bits[0], changes, 40e-12)
+    return waves
+
+
+def write(path, waves, names=None):
+    names = names or ["time", "vdd", *mux_measure.PHASES, *mux_measure.DATA, "out"]
+    header = " ".join(name if name == "time" else f"v({name})" for name in names)
+    table = np.column_stack([waves[name] for name in names])
+    np.savetxt(path, table, header=header, comments="")
+
+
+def test_rise_and_fall_delays_give_known_jitter():
+    bits = prbs7(BITS)
+    result = analyse(synthetic(lambda n, b: 100e-12 if b[n] else 130e-12))
+    print(f"ddj_pp_ui = {result['ddj_pp_ui']:.4f}")
+    analysed = [n for n in range(mux_measure.FIRST_WINDOW, BITS) if bits[n] != bits[n - 1]]
+    mean = np.mean([100.0 if bits[n] else 130.0 for n in analysed])
+    assert result["ddj_pp_ui"] == pytest.approx(30 / 625, abs=0.001)
+    assert result["delay_ps"] == pytest.approx(mean, abs=0.5)
+    assert result["pulse_error_ui"] == pytest.approx(30 / 625, abs=0.001)
+    assert result["path_skew_ps"] == pytest.approx(0, abs=0.5)
+    assert result["mux_errors"] == 0
+    assert result["bits_compared"] == 132
+
+
+def test_late_path_shows_as_skew_and_jitter():
+    result = analyse(synthetic(lambda n, b: 120e-12 if n % 4 == 2 else 100e-12))
+    print(f"path_skew_ps = {result['path_skew_ps']:.2f}")
+    assert result["path_skew_ps"] == pytest.approx(20, abs=0.5)
+    assert result["ddj_pp_ui"] == pytest.approx(20 / 625, abs=0.001)
+
+
+@pytest.mark.parametrize("one, zero", [(40e-12, 10e-12), (10e-12, 40e-12)])
+def test_worst_isolated_pulse_is_taken(one, zero):
+    def delay(n, b):
+        if b[n - 2] == 0 and b[n - 1] == 1 and b[n] == 0:
+            return 100e-12 + one
+        if b[n - 2] == 1 and b[n - 1] == 0 and b[n] == 1:
+            return 100e-12 + zero
+        return 100e-12
+
+    result = analyse(synthetic(delay))
+    print(f"pulse_error_ui = {result['pulse_error_ui']:.4f}")
+    assert result["pulse_error_ui"] == pytest.approx(40 / 625, abs=0.001)
+
+
+def test_wrong_bit_is_counted():
+    bits = prbs7(BITS)
+    wrong = list(bits)
+    wrong[60] ^= 1
+    result = analyse(synthetic(bits=bits, out_bits=wrong))
+    assert result["mux_errors"] == 2
+
+
+def test_glitch_is_counted():
+    waves = synthetic()
+    bits = prbs7(BITS)
+    n = next(n for n in range(20, BITS) if bits[n] == bits[n - 1] == 0)
+    glitch = (waves["time"] > T0 + n * UI + 150e-12) & (waves["time"] < T0 + n * UI + 200e-12)
+    waves["out"] = np.where(glitch, VDD, waves["out"])
+    assert analyse(waves)["mux_errors"] == 1
+
+
+def test_stream_order_must_be_prbs7():
+    with pytest.raises(MeasureError, match="PRBS7"):
+        analyse(synthetic(order=(0, 3, 2, 1)))
+
+
+def test_phase_order_is_checked():
+    with pytest.raises(MeasureError, match="order"):
+        analyse(synthetic(phases=(0, 3, 2, 1)))
+
+
+def test_flat_out_fails():
+    waves = synthetic()
+    waves["out"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="never crosses"):
+        analyse(waves)
+
+
+def test_short_run_fails():
+    waves = synthetic()
+    keep = waves["time"] < T0 + 100 * UI
+    with pytest.raises(MeasureError, match="phase edges"):
+        analyse({name: wave[keep] for name, wave in waves.items()})
+
+
+def test_file_round_trip(tmp_path):
+    waves = synthetic(lambda n, b: 100e-12 if b[n] else 110e-12)
+    write(tmp_path / "waves.txt", waves)
+    result = analyse(read_waves(tmp_path / "waves.txt"))
+    assert result["ddj_pp_ui"] == pytest.approx(10 / 625, abs=0.001)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        read_waves(tmp_path / "absent.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    names = ["time", "vdd", *mux_measure.PHASES, "q0", "q1", "q2", "out"]
+    write(tmp_path / "waves.txt", synthetic(), names)
+    with pytest.raises(MeasureError, match="missing columns q3"):
+        read_waves(tmp_path / "waves.txt")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    write(path, synthetic())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="unreadable value"):
+        read_waves(path)
+
+
+def test_truncated_row_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    write(path, synthetic())
+    lines = path.read_text().splitlines()
+    lines[500] = " ".join(lines[500].split()[:-1])
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="line 501 has 10 values"):
+        read_waves(path)
+
+
+def test_non_finite_sample_fails(tmp_path):
+    waves = synthetic()
+    waves["out"] = waves["out"].copy()
+    waves["out"][1000] = np.nan
+    write(tmp_path / "waves.txt", waves)
+    with pytest.raises(MeasureError, match="non-finite"):
+        read_waves(tmp_path / "waves.txt")

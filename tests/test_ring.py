@@ -1,0 +1,272 @@
+# Ring bench measurements
+import numpy as np
+import pytest
+
+from model import ring
+from model.ring import MeasurementError, Segment
+
+PERIOD = 2.5e-9
+VDD = 1.2
+
+
+def clock(frequency, delay=0.0, stop=40e-9, step=5e-12):
+    time_axis = np.arange(0, stop, step)
+    wave = VDD / 2 * (1 + np.sin(2 * np.pi * frequency * (time_axis - delay)))
+    return time_axis, wave
+
+
+def taps_waves(spacing_error=0.0, stop=40e-9):
+    """injp and eight taps at 400 MHz, p_k lagging p0 by k x 0.5 UI, p0 lagging injp by 0.3 ns."""
+    time_axis, injp = clock(400e6, stop=stop)
+    waves = {"time": time_axis, "v(injp)": injp}
+    for k in range(ring.TAPS):
+        delay = 0.3e-9 + k * ring.UI / 2 + (spacing_error if k == 2 else 0.0)
+        waves[f"v(p{k})"] = clock(400e6, delay, stop=stop)[1]
+    return waves
+
+
+def test_crossings_finds_rising_edges_only():
+    time_axis, wave = clock(400e6, delay=0.1e-9, stop=10e-9)
+    edges = ring.crossings(time_axis, wave, VDD / 2)
+    assert np.allclose(edges, 0.1e-9 + PERIOD * np.arange(4), atol=0.2e-12)
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        ring.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        ring.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        ring.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+def test_frequency_of_known_clocks():
+    for expected in (400e6, 200e6):
+        time_axis, wave = clock(expected)
+        edges = ring.crossings(time_axis, wave, VDD / 2)
+        assert ring.frequency(edges, 10e-9, 40e-9) == pytest.approx(expected, rel=1e-5)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(MeasurementError):
+        ring.frequency([1e-9, 2e-9], 0, 5e-9)
+
+
+def test_phase_sign_and_size():
+    time_axis, reference = clock(400e6)
+    reference_edges = ring.crossings(time_axis, reference, VDD / 2)
+    lagging = ring.crossings(time_axis, clock(400e6, 0.3e-9)[1], VDD / 2)
+    leading = ring.crossings(time_axis, clock(400e6, -0.3e-9)[1], VDD / 2)
+    centre, spread = ring.mean_phase(ring.phase_samples(reference_edges, lagging, 10e-9, 40e-9))
+    assert centre == pytest.approx(0.48, abs=1e-3)
+    assert spread < 1e-3
+    centre, _ = ring.mean_phase(ring.phase_samples(reference_edges, leading, 10e-9, 40e-9))
+    assert centre == pytest.approx(4 - 0.48, abs=1e-3)
+
+
+def test_mean_phase_across_the_wrap():
+    centre, spread = ring.mean_phase([3.98, 0.02, 3.99, 0.01])
+    assert min(centre, 4 - centre) < 1e-9
+    assert spread == pytest.approx(0.02, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        ring.mean_phase([])
+
+
+def test_lock_flag():
+    assert ring.is_locked(400e6, 0.01)
+    assert ring.is_locked(399.8e6, 0.01)
+    assert not ring.is_locked(400.6e6, 0.01)
+    assert not ring.is_locked(399.4e6, 0.01)
+    assert not ring.is_locked(400e6, 0.08)
+
+
+def test_code_at_frequency():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    assert ring.code_at_frequency(f_free) == pytest.approx(20.0)
+    with pytest.raises(MeasurementError):
+        ring.code_at_frequency(f_free[::-1])
+    with pytest.raises(MeasurementError):
+        ring.code_at_frequency(f_free + 100e6)
+
+
+def test_lock_edges_both_visible():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    locked = (np.arange(64) >= 8) & (np.arange(64) <= 33)
+    edges = ring.lock_edges(locked, f_free)
+    assert (edges["low_code"], edges["high_code"]) == (8, 33)
+    assert edges["f_low"] == pytest.approx(388e6)
+    assert edges["f_high"] == pytest.approx(413e6)
+    assert not edges["mirrored"]
+
+
+def test_lock_edges_step_over_one_upset_code():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    locked = (np.arange(64) >= 8) & (np.arange(64) <= 33)
+    locked[30] = False
+    locked[10] = False
+    edges = ring.lock_edges(locked, f_free)
+    assert (edges["low_code"], edges["high_code"]) == (8, 33)
+    locked[31] = False
+    assert ring.lock_edges(locked, f_free)["high_code"] == 29
+
+
+def test_lock_edges_mirror_a_hidden_edge():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    low_hidden = np.arange(64) <= 30
+    edges = ring.lock_edges(low_hidden, f_free)
+    assert edges["mirrored"]
+    assert edges["low_code"] == pytest.approx(10.0)
+    assert edges["f_low"] == pytest.approx(390e6)
+    high_hidden = np.arange(64) >= 12
+    edges = ring.lock_edges(high_hidden, f_free)
+    assert edges["high_code"] == pytest.approx(28.0)
+    assert edges["f_high"] == pytest.approx(408e6)
+
+
+def test_lock_edges_reject_missing_lock():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    with pytest.raises(MeasurementError):
+        ring.lock_edges(np.zeros(64, dtype=bool), f_free)
+    with pytest.raises(MeasurementError):
+        ring.lock_edges(np.ones(64, dtype=bool), f_free)
+    with pytest.raises(MeasurementError):
+        ring.lock_edges(np.ones(10, dtype=bool), f_free)
+
+
+def test_detune_sign_and_scale():
+    x = ring.detune([390e6, 400e6, 414e6], 386e6, 414e6)
+    assert np.allclose(x, [10 / 14, 0, -1])
+    x = ring.detune([384e6, 398e6, 405e6], 384e6, 412e6)
+    assert np.allclose(x, [1, 0, -0.5])
+    with pytest.raises(MeasurementError):
+        ring.detune([400e6], 414e6, 386e6)
+
+
+def test_deskew_range_and_step():
+    codes = np.arange(40)
+    x = (20 - codes) / 20
+    phase = 0.02 * codes
+    phase[25] += 0.01
+    span, step = ring.deskew(phase, x)
+    used = np.abs(x) < 0.8
+    assert span == pytest.approx(phase[used].max() - phase[used].min())
+    assert step == pytest.approx(0.03)
+    span_reversed, step_reversed = ring.deskew(phase[::-1], x[::-1])
+    assert (span_reversed, step_reversed) == pytest.approx((span, step))
+
+
+def test_deskew_unwraps_the_period():
+    x = np.linspace(0.5, -0.5, 11)
+    phase = (3.9 + 0.05 * np.arange(11)) % 4
+    span, step = ring.deskew(phase, x)
+    assert span == pytest.approx(0.5)
+    assert step == pytest.approx(0.05)
+
+
+def test_deskew_needs_codes():
+    with pytest.raises(MeasurementError):
+        ring.deskew([0.1, 0.2, 0.3], [0.9, 0.85, -0.9])
+    with pytest.raises(MeasurementError):
+        ring.deskew([0.1, 0.2], [0.1])
+    with pytest.raises(MeasurementError):
+        ring.deskew([0.1, np.nan, 0.3], [0.1, 0.0, -0.1])
+
+
+def test_spacing_errors_pick_the_worst_in_either_order():
+    ideal = 0.3 + 0.5 * np.arange(8)
+    assert ring.spacing_errors(ideal) == pytest.approx((0.0, 0.0), abs=1e-12)
+    even_off = ideal.copy()
+    even_off[2] += 0.02
+    odd_off = ideal.copy()
+    odd_off[5] -= 0.03
+    for order in ([even_off, odd_off], [odd_off, even_off]):
+        even, odd = ring.spacing_errors(np.array(order))
+        assert even == pytest.approx(0.02)
+        assert odd == pytest.approx(0.03)
+
+
+def test_spacing_errors_reject_garbled_phases():
+    with pytest.raises(MeasurementError):
+        ring.spacing_errors(np.zeros((2, 7)))
+    with pytest.raises(MeasurementError):
+        ring.spacing_errors(np.full(8, np.nan))
+
+
+def test_locked_phases_of_synthetic_taps():
+    waves = taps_waves(spacing_error=20e-12)
+    segments = [Segment(3, 31, 8), Segment(3, 32, 8, 4)]
+    entry, = ring.locked_phases(waves, segments, VDD)
+    assert entry["locked"]
+    assert entry["code"] == 32
+    assert entry["phases"][0] == pytest.approx(0.48, abs=1e-3)
+    assert entry["phases"][1] - entry["phases"][0] == pytest.approx(0.5, abs=1e-3)
+    even, odd = ring.spacing_errors(entry["phases"])
+    assert even == pytest.approx(0.032, abs=1e-3)
+
+
+def test_free_running_window_per_segment():
+    time_axis, wave = clock(350e6, stop=60e-9)
+    segments = [Segment(0, 0, 12, 0), Segment(0, 1, 12, 8)]
+    (segment, f_ring), = ring.free_running({"time": time_axis, "v(p0)": wave}, segments, VDD)
+    assert segment.code == 1
+    assert f_ring == pytest.approx(350e6, rel=1e-4)
+
+
+def test_oscillation_check():
+    waves = taps_waves()
+    segments = [Segment(0, 0, 16, 4)]
+    assert ring.oscillates(waves, segments, VDD)
+    waves["v(p5)"] = np.full_like(waves["time"], VDD)
+    assert not ring.oscillates(waves, segments, VDD)
+
+
+def test_choose_band_from_either_side():
+    below = {band: 292e6 + 25e6 * band for band in range(8)}
+    assert ring.choose_band(below) == 4
+    above = {band: 283e6 + 25e6 * band for band in range(8)}
+    assert ring.choose_band(above) == 5
+    with pytest.raises(MeasurementError):
+        ring.choose_band({0: 400e6})
+
+
+def test_bit_sources_follow_the_codes():
+    segments = [Segment(5, 37, 4), Segment(2, 38, 4)]
+    lines = {line.split()[0]: line for line in ring.bit_sources(segments)}
+    assert lines["vb0"].startswith("vb0 b0 0 pwl(0 {vdd*1} 1e-08 {vdd*1} 1.005e-08 {vdd*0}")
+    assert "pwl(0 {vdd*0} 1e-08 {vdd*0} 1.005e-08 {vdd*1}" in lines["vb1"]
+    assert "pwl(0 {vdd*1} 2.01e-08 {vdd*1})" in lines["vd5"]
+    assert "1.005e-08 {vdd*0}" in lines["vd0"]
+
+
+def test_deck_text_needs_code_sources():
+    deck = ring.deck_text([Segment(1, 2, 4)], {"p0": 0}, "title\n* hold band and detune codes\nvb0 b0 0 0\n.ic v(p0)=1\n")
+    assert "vd5 d5 0 pwl(" in deck and ".ic v(p0)=0" in deck
+    with pytest.raises(MeasurementError):
+        ring.deck_text([Segment(1, 2, 4)], None, "title\n.ic v(p0)=1\n")
+
+
+def write_raw(path, names, table, truncate=0):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    data = table.astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[: len(data) - truncate])
+
+
+def test_read_raw_round_trip(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-9, 5), np.arange(5.0), -np.arange(5.0)])
+    write_raw(tmp_path / "ok.raw", ["time", "v(injp)", "v(p0)"], table)
+    waves = ring.read_raw(tmp_path / "ok.raw")
+    assert np.array_equal(waves["v(p0)"], -np.arange(5.0))
+
+
+def test_read_raw_rejects_bad_files(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-9, 5), np.arange(5.0)])
+    write_raw(tmp_path / "short.raw", ["time", "v(p0)"], table, truncate=8)
+    with pytest.raises(MeasurementError):
+        ring.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: nothing\n")
+    with pytest.raises(MeasurementError):
+        ring.read_raw(tmp_path / "text.raw")
+    with pytest.raises(MeasurementError):
+        ring.read_raw(tmp_path / "missing.raw")

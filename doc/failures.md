@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry names what failed, why, and what changed. Entries are grouped by block and kept after the fix.
+
+## Channel
+
+- **Crosstalk fit with microstrip-like coupling.** With the capacitive coupling a third of the inductive, the fit to -25 dB of far-end crosstalk drove k_l to 0.91, and the inductance matrix stopped being positive definite. At 1.5 ohm/mm the line is close to its RC regime at 800 MHz, so inductive coupling alone barely separates the even and odd modes. The capacitive and inductive coupling are now equal, as for a line under the next build-up layer, and the fit gives k = 0.362.
+- **Delay of 8.2 ps/mm instead of 6.7.** With the (1+j) sqrt f skin term and 30 ohm of line, the internal impedance is comparable to the line's reactance at 800 MHz, so a 6.7 ps/mm flight time gave 8.2 ps/mm of group delay. The delay target is now the group delay at 800 MHz, and the flight time comes out at 6.13 ps/mm.
+
+## clk_rx
+
+- **Measures in a .control section saw no parameters.** `.meas` results and `.param` values are not vectors in a `.control` section, so every figure of the first clk_rx bench was void. The bench now runs `meas` inside `.control` and passes thresholds in with `.csparam`.
+
+## mux4to1
+
+- **Data-dependent load on the shared node.** The first cut used three-transistor clocked legs with the data device next to the shared node, so every idle leg hung its internal node on that node and the load depended on the other three bits. The bench showed 0.067 UI of data-dependent jitter at tt. Each slot is now decoded by a NOR2 and a NAND2 into a 1 UI select that drives a two-transistor leg with the select device next to the shared node (0.0185 UI).
+- **Stack nodes remembered the last bit.** The node between the select and data devices kept the previous bit of the same q and moved the edge by 8 ps. Small reset devices now hold those nodes at the rails outside the slot.
+- **Slot overlap.** Each slot closed about 22 ps after the next one opened, so the outgoing and incoming legs fought on every transition. The closing devices of the NOR and NAND are now wider than the opening ones, so a slot closes before the next opens at every corner. The 17 ps rise and fall imbalance that this exposed was removed by resizing the PMOS legs and the output NMOS.
+
+## sst_driver
+
+- **Rise and fall delays 88 ps apart.** The pull-up path ran through a NOR with series PMOS and a weak final inverter, so it was much slower than the pull-down path (308 against 220 ps at tt). The NAND and NOR are now the last stage, and the series pairs that turn each switch on are matched. The gap is 1.7, 9.4 and 0.2 ps at tt, ss and ff.
+- **Pull-up resistance of 42.6 ohm at ff.** The PMOS switch moves by +38% and -31% over the corners, against about 10% for rppd. The PMOS was widened from 88 to 104 um and the resistor recentred at 177 ohm.
+- **16 mV glitch on a disabled pad.** Weak hold devices let data couple onto the held switch gates. The holders were strengthened, which leaves a 3 to 6 mV peak and no average.
+- **Switches overlapping in transitions.** Each switch turned off after the other turned on, costing about 50 fC per edge per segment. Stronger turn-off devices bring it to 27 to 42 fC.
+- **Input capacitance of 31 fF.** The first inverter was 7 um, and the bench shared its source with a disabled copy. The first inverter is now 5 um and the copy has its own source (9.9 fF).
+
+## ser8to4
+
+- **ck200 stuck high after one edge.** The NMOS of the inverter after the divider had its source on vdd, so the toggle input was never pulled low. It now goes to vss, and every MOS line was checked for its bulk and supply.
+- **ck200 late by 295 ps.** ck200 came out two inverters behind the divider, on a node shared with eight capture clocks, which left the logic's data change only 0.30 ns after ck200. The divider now drives ck200 directly through a larger inverter, and the capture clock and toggle input each have their own inverter (198 ps at tt).
+
+## clk_buf
+
+- **rot 1 paths 2.6 to 3 ps slower.** The tristate inverters had their input devices next to the mux node, so the unselected side's inner node hung on it, the NMOS node under rot 0 and the PMOS node under rot 1. The enable devices are now next to the mux node (0.7 ps).
+- **ck0 4.3 ps slower than the other outputs.** Its extra des4to8 load caused it. The other three outputs carry a 4 fF MOS-gate dummy load.
+- **Wider tap inverters raised the mismatch to 0.0049 UI at ss.** Their Miller charge on the taps depends on what they drive, which differs between even and odd taps. They stay at 0.3 and 0.6 um.
+- **A stiffer select than its complement gave 0.004 UI of mismatch at ss.** Widening only the register's output inverter made sel stiffer than selb, and kickback on the enable gates then favoured rot 0. Both select inverters are now the same size.
+- **The first bench passed a stuck select.** Its tap-follow check compared each output with a delay taken after the first rot change. Each output is now compared with its own rot 0 delay, and the select margin can go negative.
+
+## des4to8
+
+- **Too slow to simulate in the lane.** The first cut used static master-slave flops with local clock inverters, 440 devices in all, which was more than the rest of the receive side together. It is now built from dynamic clocked-inverter latches that share one clock pair per bank (146 devices), with the same ports, edges and margins. Floating nodes at ss and 125 C lose at most 155 mV before their latch reopens, and that loss is clock feedthrough, not leakage.
+- **Four d bits inverted in the reworked block.** Every clocked-inverter latch inverts, and the paths differ by one latch. Four inverters inside the block restore the polarity.
+- **A short first ck200 pulse after reset.** A reset on the first divider latch alone, released while ck0 is low, would toggle the divider at once. The reset now also sets the second latch and gates the load clock.
