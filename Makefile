@@ -2,17 +2,35 @@
 CORNER ?= tt
 PYTHON ?= python3
 LENGTH_MM ?= 20
+BUILD := build
 
-.PHONY: lane test benches ring channel clean
+DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
+
+.PHONY: lane ring tx mux benches eye channel test clean
 
 lane:
-	$(PYTHON) -m model.signoff_bench lane --corner $(CORNER)
+	$(PYTHON) -m model.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
+	$(PYTHON) -m model.plots $(BUILD)/lane/$(CORNER)/lane/eye.npz $(BUILD)/lane/$(CORNER)/eye.png \
+		--title "sampler input, transistor lane at $(CORNER)"
 
 ring:
-	$(PYTHON) -m model.ring --corner $(CORNER)
+	$(PYTHON) -m model.ring --corner $(CORNER) --jobs 4
 
-benches:
-	$(PYTHON) -m model.benches --corner $(CORNER)
+tx:
+	$(PYTHON) -m model.tx_bench --corner $(CORNER)
+
+mux:
+	$(PYTHON) -m model.mux_measure --corner $(CORNER)
+
+benches: mux
+	set -e; for deck in $(DECKS); do \
+		echo "== $$deck at $(CORNER)"; \
+		$(PYTHON) -m model.spice benches/$$deck.sp --corner $(CORNER) --folder $(BUILD)/runs/$$deck/$(CORNER); \
+	done
+
+eye:
+	$(PYTHON) -m model.plots $(BUILD)/lane/tt/lane/eye.npz doc/eye_tt.png \
+		--title "sampler input, transistor lane at tt"
 
 channel:
 	$(PYTHON) -m model.channel --spice benches/channel_20mm.sp --length-mm $(LENGTH_MM) --plot doc/channel_loss.png
@@ -21,4 +39,4 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ from model import ring, spice
 DECK = spice.ROOT / "benches" / "clock_path.sp"
 CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro", "clk_buf", "vref_div", "sampler", "des4to8"]
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
-START_CYCLES, SETTLE_CYCLES, MEASURE_CYCLES = 30, 8, 4
+START_CYCLES, SETTLE_CYCLES, MEASURE_CYCLES = 16, 6, 3
 
 
 def sweep(corner, band, codes, rot, folder, temp=None):

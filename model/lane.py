@@ -42,8 +42,8 @@ class Codes:
 @dataclasses.dataclass
 class Plan:
     """Times of one lane run, all in seconds."""
-    lock: float = 45e-9
-    halfwords: int = 17
+    lock: float = 34e-9
+    halfwords: int = 16
 
     def receive_release(self):
         return self.lock - 8e-9
@@ -108,7 +108,7 @@ def transmitter(prefix, data, supply, pad):
         f"x{prefix}mux {prefix}q0 {prefix}q1 {prefix}q2 {prefix}q3 ph0 ph90 ph180 ph270 {prefix}out {supply} 0 mux4to1",
         f"x{prefix}sst {prefix}out {supply} {supply} {supply} {supply} {pad} {supply} 0 sst_driver",
         f"x{prefix}pad {pad} {supply} 0 pad_esd",
-        f"c{prefix}ck200 {prefix}ck200 0 10f",
+        f"x{prefix}ck200load {prefix}ck200 0 cparasitic c=10f",
     ]
 
 
@@ -169,8 +169,8 @@ def deck(corner, codes, bits, ck200_edges, plan, injection_load):
         *[f"xsampler{index} din vref {clock} {' '.join(trim)} s{index} vdd_rx 0 sampler"
           for index, clock in enumerate(("ck0", "ck90", "ck180", "ck270"))],
         "xdes s0 s1 s2 s3 ck0 rstb_rx " + " ".join(f"rxd{pin}" for pin in range(8)) + " rxck200 vdd_rx 0 des4to8",
-        *[f"crxd{pin} rxd{pin} 0 3f" for pin in range(8)],
-        "crxck200 rxck200 0 10f",
+        *[f"xrxd{pin}load rxd{pin} 0 cparasitic c=3f" for pin in range(8)],
+        "xrxck200load rxck200 0 cparasitic c=10f",
         "",
         "* forwarded clock receiver, shared by 16 lanes",
         "xckppad ckp_rx vdd_clock 0 pad_esd",
@@ -185,7 +185,9 @@ def deck(corner, codes, bits, ck200_edges, plan, injection_load):
         + " ".join(f"p{tap}" for tap in range(8)) + " vdd_ring 0 ilro",
         "xbuf " + " ".join(f"p{tap}" for tap in range(8)) + f" {rot} ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
         "",
-        ".option method=gear klu",
+        "* trtol of 14 runs the lane 20% faster than the default of 7, and moved the tt eye by 0.4 mV and",
+        "* the sampling point by 1.4 ps in a side-by-side run",
+        ".option method=gear klu trtol=14",
         ".control",
         f"save {' '.join(SAVED)}",
         f"tran 10p {stop:.6g} 0 {MAX_STEP:g} uic",
@@ -205,7 +207,10 @@ def read_columns(path):
         raise LaneError(f"the lane run wrote no waveforms at {path}")
     with path.open() as handle:
         names = handle.readline().split()
-        data = np.loadtxt(handle)
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise LaneError(f"waveform file {path} is garbled: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
         raise LaneError(f"waveform file {path} is garbled: {data.shape} against {len(names)} names")
     return {name: data[:, index] for index, name in enumerate(names)}
@@ -222,7 +227,7 @@ def transmitter_clock(corner, folder):
         f"vsrc_rstb src_rstb 0 pwl(0 0 {TX_RESET_RELEASE:.6g} 0 {TX_RESET_RELEASE + DATA_EDGE:.6g} {{vdd}})",
         "rsrc_rstb src_rstb rstb_tx 100",
         "xser 0 0 0 0 0 0 0 0 ph0 ph90 ph270 rstb_tx q0 q1 q2 q3 ck200 vdd 0 ser8to4",
-        "cck200 ck200 0 10f",
+        "xck200load ck200 0 cparasitic c=10f",
         ".control",
         "tran 5p 30n",
         "set wr_singlescale",

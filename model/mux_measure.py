@@ -168,12 +168,7 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
     parser.add_argument("--folder", help="run folder (default build/runs/mux4to1/CORNER)")
     args = parser.parse_args(argv)
-    params = {}
-    for item in args.param:
-        if "=" not in item:
-            parser.error(f"--param {item}: expected NAME=VALUE")
-        key, value = item.split("=", 1)
-        params[key] = value
+    params = spice.parse_params(parser, args.param)
     folder = Path(args.folder or spice.ROOT / "build" / "runs" / "mux4to1" / args.corner)
 
     print(f"running {DECK.relative_to(spice.ROOT)} at {args.corner} in {folder}", flush=True)

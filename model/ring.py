@@ -1,6 +1,7 @@
 # Ring bench driver
 import argparse
 import math
+import os
 import re
 import resource
 import sys
@@ -440,71 +441,129 @@ def split(codes, parts):
     return [codes[k:k + size] for k in range(0, len(codes), size)]
 
 
-def free_curve(runner, temp, band):
-    codes = list(range(CODES))
+def strided(first, last, stride):
+    """Codes from first to last in steps of stride, last included."""
+    codes = list(range(first, last, stride))
+    if not codes or codes[-1] != last:
+        codes.append(last)
+    return codes
+
+
+def free_curve(runner, temp, band, stride=1):
+    """Free-running frequency of every code, measured every stride codes and interpolated between."""
+    codes = strided(0, CODES - 1, stride)
     tasks = [runner.code_task(temp, band, part) for part in split(codes, runner.jobs)]
     found = {}
     for part in runner.parallel(tasks):
         found.update(part)
-    return np.array([found[code] for code in codes])
+    return np.interp(np.arange(CODES), codes, [found[code] for code in codes])
 
 
-def lock_sweep(runner, temp, band, start):
-    """Locked phases of every code, swept outwards from start in up to four transients."""
-    upward = list(range(start, CODES))
-    downward = list(range(start - 1, -1, -1))
-    halves = max(1, runner.jobs // 2)
+def shares(lengths, parts):
+    """Split parts among lists of the given lengths, in proportion and at least one each."""
+    count = [1 if length else 0 for length in lengths]
+    while sum(count) < parts:
+        loads = [length / number if number else 0 for length, number in zip(lengths, count)]
+        count[int(np.argmax(loads))] += 1
+    return count
+
+
+def fill_between(entries):
+    """Entries for the codes between measured ones, locked only where both neighbours are, phases
+    interpolated along the shorter way round."""
+    measured = sorted(entries)
+    full = {}
+    for code in range(CODES):
+        if code in entries:
+            full[code] = dict(entries[code], measured=True)
+            continue
+        lower = max((other for other in measured if other < code), default=None)
+        upper = min((other for other in measured if other > code), default=None)
+        if lower is None or upper is None:
+            near = entries[upper if lower is None else lower]
+            full[code] = dict(near, code=code, measured=False)
+            continue
+        share = (code - lower) / (upper - lower)
+        low, high = np.array(entries[lower]["phases"]), np.array(entries[upper]["phases"])
+        phases = low + wrap(high - low) * share
+        full[code] = dict(code=code, band=entries[lower]["band"], measured=False,
+                          f_ring=entries[lower]["f_ring"] + (entries[upper]["f_ring"] - entries[lower]["f_ring"]) * share,
+                          locked=entries[lower]["locked"] and entries[upper]["locked"],
+                          phases=[float(phase) for phase in phases])
+    return [full[code] for code in range(CODES)]
+
+
+def lock_sweep(runner, temp, band, start, stride=1):
+    """Locked phases of every code, swept outwards from start in as many transients as there are jobs."""
+    upward = strided(start, CODES - 1, stride)
+    downward = strided(start - stride, 0, -stride) if start - stride >= 0 else []
+    parts_up, parts_down = shares([len(upward), len(downward)], max(2, runner.jobs))
     tasks = []
-    for index, part in enumerate(split(upward, halves)):
+    for index, part in enumerate(split(upward, parts_up)):
         tasks.append(runner.lock_task(temp, band, start, part, f"up{index}"))
     if downward:
-        for index, part in enumerate(split(downward, halves)):
+        for index, part in enumerate(split(downward, parts_down)):
             tasks.append(runner.lock_task(temp, band, start, part, f"down{index}"))
     found = {}
     for part in runner.parallel(tasks):
         for entry in part:
             found[entry["code"]] = entry
-    return [found[code] for code in range(CODES)]
+    return fill_between(found)
 
 
-def chosen(runner, temp):
-    """Band, free-running curve and the code that free-runs at f_inj."""
+def chosen(runner, temp, stride=1, on_band=None):
+    """Band, free-running curve and the code that free-runs at f_inj; on_band hears the band once it is chosen."""
     runner.log(f"bands at mid code, {temp:g} C")
     f_bands = {}
-    for part in runner.parallel([runner.band_task(temp, bands) for bands in split(list(range(BANDS)), 2)]):
+    parts = split(list(range(BANDS)), min(4, max(2, runner.jobs)))
+    for part in runner.parallel([runner.band_task(temp, bands) for bands in parts]):
         f_bands.update(part)
     band = choose_band(f_bands)
+    if on_band:
+        on_band(band)
     runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes at {temp:g} C")
-    f_free = free_curve(runner, temp, band)
+    f_free = free_curve(runner, temp, band, stride)
     return f_bands, band, f_free, code_at_frequency(f_free)
 
 
-def sweep_curve(runner):
+def sweep_curve(runner, stride=1, choice=None):
+    """Lock sweep of the chosen band, from a band choice already made or made here."""
     temp = runner.temp
-    f_bands, band, f_free, centre = chosen(runner, temp)
-    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every code")
-    sweep = lock_sweep(runner, temp, band, int(round(centre)))
+    f_bands, band, f_free, centre = choice or chosen(runner, temp, stride)
+    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every "
+               + ("code" if stride == 1 else f"{stride} codes"))
+    # keep mid-code on the stride, since the lane bench measures its clock path there
+    start = int(round(centre)) if stride == 1 else MID_CODE + stride * int(round((centre - MID_CODE) / stride))
+    sweep = lock_sweep(runner, temp, band, start, stride)
     locked = np.array([entry["locked"] for entry in sweep])
     edges = lock_edges(locked, f_free)
     x = detune(f_free, edges["f_low"], edges["f_high"])
     inside = range(math.ceil(edges["low_code"]), math.floor(edges["high_code"]) + 1)
     usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
-              for code in inside if abs(x[code]) < X_LIMIT]
+              for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
     return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
                 locked=locked, edges=edges, x=x, usable=usable)
 
 
-def curve(corner, temp=None, jobs=4, folder=None, log=True):
-    """Chosen band, lock edges and the usable codes with their x and tap phases at one corner and temperature."""
+def summary(found):
+    """Band, lock edges, usable codes, and the tap phases of every code that was run and locked."""
+    locked = {entry["code"]: [float(phase) for phase in entry["phases"]]
+              for entry in found["sweep"] if entry["measured"] and entry["locked"]}
+    return dict(band=found["band"], lock_low_code=found["edges"]["low_code"],
+                lock_high_code=found["edges"]["high_code"], usable=found["usable"], locked=locked)
+
+
+def curve(corner, temp=None, jobs=4, folder=None, log=True, stride=1):
+    """Chosen band, lock edges and the usable codes with their x and tap phases at one corner and temperature.
+    With a stride above 1 only every stride-th code is run, and the usable codes are those run."""
     temp = float(spice.corner(corner)["temp"] if temp is None else temp)
     folder = Path(folder or spice.ROOT / "build" / "runs" / "ring" / f"{corner}_{temp:g}C")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runner = Runner(corner, temp, folder, pool, jobs)
         if not log:
             runner.log = lambda message: None
-        found = sweep_curve(runner)
-    return dict(band=found["band"], lock_low_code=found["edges"]["low_code"],
-                lock_high_code=found["edges"]["high_code"], usable=found["usable"])
+        found = sweep_curve(runner, stride)
+    return summary(found)
 
 
 def operating_point(runner, temp, band, code):
@@ -525,7 +584,7 @@ def reference_code(runner):
     temp = REFERENCE_TEMP
     runner.log(f"bands at mid code, {temp:g} C")
     f_bands = {}
-    for part in runner.parallel([runner.band_task(temp, bands) for bands in split(list(range(BANDS)), 2)]):
+    for part in runner.parallel([runner.band_task(temp, bands) for bands in split(list(range(BANDS)), min(4, max(2, runner.jobs)))]):
         f_bands.update(part)
     band = choose_band(f_bands)
     codes = [0, 16, 32, 48, CODES - 1]
@@ -605,8 +664,9 @@ def bench(corner, temp, jobs, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="injection-locked ring bench at one corner and temperature")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's own)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--temp", type=float, default=float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None,
+                        help="temperature in C (default: the corner's own)")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
     args = parser.parse_args(argv)
@@ -614,7 +674,7 @@ def main(argv=None):
         parser.error("--jobs must be 1 to 4")
     try:
         temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
-        folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
+        folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
         print(f"ring bench at {args.corner}, {temp:g} C, {args.jobs} jobs, in {folder}", flush=True)
         figures, found = bench(args.corner, temp, args.jobs, folder)
     except (spice.SimulationError, MeasurementError) as error:
@@ -629,6 +689,7 @@ def main(argv=None):
         print(f"# drift_ui is the p0 phase here less its phase at {REFERENCE_TEMP:g} C, both at the code chosen at {REFERENCE_TEMP:g} C")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    spice.record_time("ring", f"{args.corner} {temp:g}C", figures["cpu_s"], figures["wall_s"])
     return 0
 
 

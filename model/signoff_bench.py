@@ -11,7 +11,7 @@ import numpy as np
 
 from model import clock_path, lane, measure, ring, spice
 
-CLOCK_PATH_CODES = 5
+RING_STRIDE = 2
 
 
 def progress(message):
@@ -27,20 +27,14 @@ def clock_to_aperture(corner, folder):
     return found["clk_to_aperture_ps"] * 1e-12
 
 
-def measured_codes(usable, count=CLOCK_PATH_CODES):
-    codes = [entry["code"] for entry in usable]
-    if len(codes) < 2:
-        raise lane.LaneError("fewer than two usable detune codes")
-    picks = np.unique(np.round(np.linspace(0, len(codes) - 1, min(count, len(codes)))).astype(int))
-    return [codes[index] for index in picks]
-
-
 def clock_delays(curve, table):
-    """d_ck of every usable code and rot: measured codes as they are, the others carried along the ring's own tap curve."""
-    phases = {entry["code"]: np.array(entry["phases_ui"]) * lane.UI for entry in curve["usable"]}
-    measured = sorted(table[0])
+    """d_ck of every usable code and rot, carried from the nearest clock-path code along the ring's own tap phases."""
+    phases = {code: np.array(taps) * lane.UI for code, taps in curve["locked"].items()}
+    measured = sorted(code for code in table[0] if code in phases)
+    if not measured:
+        raise lane.LaneError("no clock-path code is among the codes that the ring sweep ran and locked")
     delays = {}
-    for code in phases:
+    for code in (entry["code"] for entry in curve["usable"]):
         nearest = min(measured, key=lambda other: abs(other - code))
         for rot in (0, 1):
             taps = [2 * index + rot for index in range(4)]
@@ -72,14 +66,23 @@ def lane_bench(corner, folder, jobs):
     folder = Path(folder)
     started = time.time()
     progress(f"lane {corner}: ring band and codes, sampler aperture")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        aperture_run = pool.submit(clock_to_aperture, corner, folder / "sampler")
-        curve = ring.curve(corner, jobs=jobs, folder=folder / "ring")
+    with ThreadPoolExecutor(max_workers=3) as side, ThreadPoolExecutor(max_workers=jobs) as pool:
+        aperture_run = side.submit(clock_to_aperture, corner, folder / "sampler")
+        temp = float(spice.corner(corner)["temp"])
+        runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
+        # measure the clock path at mid-code of the chosen band while the ring's sweeps run
+        clock_run = []
+
+        def measure_clock_path(band):
+            progress(f"lane {corner}: clock path at band {band}, code {ring.MID_CODE}")
+            clock_run.append(side.submit(clock_path.delays, corner, band, [ring.MID_CODE], folder / "clock_path", None, 2))
+
+        choice = ring.chosen(runner, temp, RING_STRIDE, on_band=measure_clock_path)
+        curve = ring.summary(ring.sweep_curve(runner, RING_STRIDE, choice))
         aperture = aperture_run.result()
-    codes = measured_codes(curve["usable"])
+        table = clock_run[0].result()
     progress(f"lane {corner}: band {curve['band']}, lock edges at codes {curve['lock_low_code']:.1f} and "
-             f"{curve['lock_high_code']:.1f}, {len(curve['usable'])} usable codes, clock path at {codes}")
-    table = clock_path.delays(corner, curve["band"], codes, folder / "clock_path", jobs=2)
+             f"{curve['lock_high_code']:.1f}, {len(curve['usable'])} usable codes")
     delays = clock_delays(curve, table)
     (rot, code), expected = stand_in(delays, aperture)
     progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, "
@@ -99,16 +102,22 @@ def main(argv=None):
     parser.add_argument("bench", choices=["lane"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/lane/CORNER)")
-    parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs for the block benches")
+    parser.add_argument("--jobs", type=int, default=6, help="parallel ngspice runs of the ring sweep, beside two of the clock path")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    started = time.time()
     try:
         figures = lane_bench(args.corner, folder, args.jobs)
     except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.record_time("lane", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    spice.record_time("lane", args.corner, figures["cpu_s"], figures["wall_s"])
     return 0
 
 

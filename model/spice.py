@@ -24,6 +24,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def record_time(bench, corner, cpu, wall):
+    """Append a bench's CPU and wall time to the file named by $SWAPLANE_TIMES, when it is set."""
+    path = os.environ.get("SWAPLANE_TIMES")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(f"{bench} {corner} cpu {cpu:.0f} s wall {wall:.0f} s\n")
+
+
 def corners():
     with LIMITS.open("rb") as handle:
         table = tomllib.load(handle)
@@ -140,6 +148,17 @@ def run_deck(deck_path, corner_name, folder, temp=None, params=None, may_fail=()
     return run(deck, folder, Path(deck_path).stem, may_fail)
 
 
+def parse_params(parser, items):
+    """NAME=VALUE pairs of --param options."""
+    params = {}
+    for item in items:
+        if "=" not in item:
+            parser.error(f"--param {item}: expected NAME=VALUE")
+        key, value = item.split("=", 1)
+        params[key] = value
+    return params
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run one bench deck of benches/ at one corner")
     parser.add_argument("deck")
@@ -149,12 +168,7 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default build/runs/DECK/CORNER)")
     parser.add_argument("--cells", help="comma-separated blocks to include (default: every listed block)")
     args = parser.parse_args(argv)
-    params = {}
-    for item in args.param:
-        if "=" not in item:
-            parser.error(f"--param {item}: expected NAME=VALUE")
-        key, value = item.split("=", 1)
-        params[key] = value
+    params = parse_params(parser, args.param)
     stem = Path(args.deck).stem
     folder = Path(args.folder or ROOT / "build" / "runs" / stem / args.corner)
     print(f"running {args.deck} at {args.corner} in {folder}", flush=True)

@@ -270,3 +270,30 @@ def test_read_raw_rejects_bad_files(tmp_path):
         ring.read_raw(tmp_path / "text.raw")
     with pytest.raises(MeasurementError):
         ring.read_raw(tmp_path / "missing.raw")
+
+
+def test_strided_codes_keep_both_ends():
+    assert ring.strided(0, 63, 2)[:3] == [0, 2, 4] and ring.strided(0, 63, 2)[-2:] == [62, 63]
+    assert ring.strided(41, 0, -2)[:2] == [41, 39] and ring.strided(41, 0, -2)[-2:] == [1, 0]
+    assert ring.strided(0, 63, 1) == list(range(64))
+
+
+def test_shares_follow_the_lengths():
+    print("task split: the longer sweep gets more transients, in either order")
+    assert ring.shares([10, 30], 4) == [1, 3]
+    assert ring.shares([30, 10], 4) == [3, 1]
+    assert ring.shares([5, 0], 4) == [4, 0]
+
+
+def test_fill_between_interpolates_phases_the_short_way_round():
+    print("filled codes: phases between 3.9 and 0.1 UI pass through 0, not through 2")
+    entries = {code: dict(code=code, band=2, f_ring=4e8, locked=True, phases=[3.9 if code == 10 else 0.1] * 8)
+               for code in (10, 12)}
+    entries[14] = dict(code=14, band=2, f_ring=4.1e8, locked=False, phases=[0.5] * 8)
+    full = ring.fill_between(entries)
+    assert len(full) == ring.CODES
+    assert full[11]["measured"] is False and full[10]["measured"] is True
+    assert ring.wrap(full[11]["phases"][0]) == pytest.approx(0.0, abs=1e-9)
+    assert full[11]["locked"] and not full[13]["locked"]
+    assert full[0]["code"] == 0 and full[0]["phases"] == entries[10]["phases"]
+    assert full[63]["locked"] is False

@@ -27,19 +27,35 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 ## ser8to4
 
-- **ck200 stuck high after one edge.** The NMOS of the inverter after the divider had its source on vdd, so the toggle input was never pulled low. It now goes to vss, and every MOS line was checked for its bulk and supply.
-- **ck200 late by 295 ps.** ck200 came out two inverters behind the divider, on a node shared with eight capture clocks, which left the logic's data change only 0.30 ns after ck200. The divider now drives ck200 directly through a larger inverter, and the capture clock and toggle input each have their own inverter (198 ps at tt).
+- **ck200 stuck high after one edge.** In the first cut the NMOS of the inverter after the divider had its source on vdd, so the toggle input was never pulled low. It went to vss, and every MOS line was checked for its bulk and supply.
+- **ck200 late by 295 ps.** ck200 came out two inverters behind the divider, on a node shared with eight capture clocks, which left the logic's data change only 0.30 ns after ck200. The divider was made to drive ck200 through its own two inverters, away from the capture clocks (210 ps at tt in the current block).
+- **Too slow to simulate in the lane.** The first cut used static master-slave flops with local clock inverters, 442 devices, and three copies of it (data lane and both sides of the clock lane) made up more than half of the lane deck. It is now built from clocked-inverter latches that share one clock pair per bank, with the first nibble held on a gate behind a transmission gate (150 devices). The q windows, launch edges and reset behaviour are unchanged, and the block bench shows at least 0.65 UI of setup and 1.1 UI of hold to the mux windows at tt, ss and ff.
 
 ## clk_buf
 
-- **rot 1 paths 2.6 to 3 ps slower.** The tristate inverters had their input devices next to the mux node, so the unselected side's inner node hung on it, the NMOS node under rot 0 and the PMOS node under rot 1. The enable devices are now next to the mux node (0.7 ps).
-- **ck0 4.3 ps slower than the other outputs.** Its extra des4to8 load caused it. The other three outputs carry a 4 fF MOS-gate dummy load.
-- **Wider tap inverters raised the mismatch to 0.0049 UI at ss.** Their Miller charge on the taps depends on what they drive, which differs between even and odd taps. They stay at 0.3 and 0.6 um.
-- **A stiffer select than its complement gave 0.004 UI of mismatch at ss.** Widening only the register's output inverter made sel stiffer than selb, and kickback on the enable gates then favoured rot 0. Both select inverters are now the same size.
+- **rot 1 paths 2.6 to 3 ps slower.** The first cut's tristate inverters had their input devices next to the mux node, so the unselected side's inner node hung on it, the NMOS node under rot 0 and the PMOS node under rot 1. Moving the enable devices next to the mux node brought it to 0.7 ps.
+- **ck0 4.3 ps slower than the other outputs.** Its extra des4to8 load caused it. The other three outputs carry a MOS-gate dummy load sized to the des4to8 clock input.
+- **Wider tap inverters raised the mismatch to 0.0049 UI at ss.** Their Miller charge on the taps depends on what they drive, which differs between even and odd taps. The first cut kept them at 0.3 and 0.6 um.
+- **A stiffer select than its complement gave 0.004 UI of mismatch at ss.** Widening only the register's output inverter made sel stiffer than selb, and kickback on the enable gates then favoured rot 0. Both select inverters were made the same size, as they are in the current block.
 - **The first bench passed a stuck select.** Its tap-follow check compared each output with a delay taken after the first rot change. Each output is now compared with its own rot 0 delay, and the select margin can go negative.
+- **Too slow to simulate in the lane.** The first cut took 184 devices, about as many as the ring. The current block (103 devices) passes inverted opposite taps through transmission gates into a two-inverter driver, and retimes rot through dynamic registers that are rewritten every period. The odd taps carry MOS-gate pads that match the even taps' register loads. Its bench shows 0.0062 UI of path mismatch at tt and no glitch.
 
 ## des4to8
 
 - **Too slow to simulate in the lane.** The first cut used static master-slave flops with local clock inverters, 440 devices in all, which was more than the rest of the receive side together. It is now built from dynamic clocked-inverter latches that share one clock pair per bank (146 devices), with the same ports, edges and margins. Floating nodes at ss and 125 C lose at most 155 mV before their latch reopens, and that loss is clock feedthrough, not leakage.
 - **Four d bits inverted in the reworked block.** Every clocked-inverter latch inverts, and the paths differ by one latch. Four inverters inside the block restore the polarity.
 - **A short first ck200 pulse after reset.** A reset on the first divider latch alone, released while ck0 is low, would toggle the divider at once. The reset now also sets the second latch and gates the load clock.
+
+## sampler
+
+- **Trim legs on vref nearly doubled the kickback there.** With the unused legs' gates on vref, every evaluation pulled charge through them into the reference. The leg gates now sit at vss, and the bench shows 11.6 mV of vref kick at tt into the 1 kohm and 1 pF that stand in for vref_div.
+- **A longer latch PMOS cost 200 ps at ss.** The regenerating PMOS pair stays at minimum length, and the input pair takes 0.15 um, which reduces its mismatch from length variation.
+
+## ilro
+
+- **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range. The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
+- **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
+
+## Lane bench
+
+- **Over 15 minutes at tt.** Sweeping the lock of all 64 detune codes took 8.5 minutes of wall time before the clock path and the lane itself started, and the first lane bench at tt took 24 minutes in all. The lane bench now locks every second code, spreads each sweep evenly over six runs, and measures the clock path at mid-code of the chosen band while the ring sweeps run. The lane transient waits 34 ns for lock (the ring's phase is within 0.01 UI of its final value by 33 ns at tt), compares 128 bits, and runs with trtol at 14. The ring bench still sweeps every code.
