@@ -15,11 +15,16 @@ vclock vdd_clock 0 {vdd}
 vring vdd_ring 0 {vdd}
 vrx vdd_rx 0 {vdd}
 
-* forwarded clock at the far pads, 150 ps edges through 50 ohm as the channel delivers it
-vckp ckp_src 0 pulse(0 {vdd*100/130} {period/4} 150p 150p {period/2-150p} {period})
-vckn ckn_src 0 pulse({vdd*100/130} 0 {period/4} 150p 150p {period/2-150p} {period})
-rckp ckp_src ckp_rx 50
-rckn ckn_src ckn_rx 50
+.include benches/channel_20mm.sp
+
+* forwarded clock from two 50 ohm drivers with 60 ps edges, through the transmit pads and the package
+vckp ckp_src 0 pulse(0 {vdd} {period/4} 60p 60p {period/2-60p} {period})
+vckn ckn_src 0 pulse({vdd} 0 {period/4} 60p 60p {period/2-60p} {period})
+rckp ckp_src ckp_tx 50
+rckn ckn_src ckn_tx 50
+xckptxpad ckp_tx vdd_clock 0 pad_esd
+xckntxpad ckn_tx vdd_clock 0 pad_esd
+xclockchannel ckp_tx ckn_tx ckp_rx ckn_rx 0 channel_clock
 xckppad ckp_rx vdd_clock 0 pad_esd
 xckpterm ckp_rx 0 rx_term
 xcknpad ckn_rx vdd_clock 0 pad_esd

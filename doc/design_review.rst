@@ -21,9 +21,11 @@ Findings on the plan
      - The receive clock path (clk_rx, ring, clk_buf, sampler clock-to-aperture) is 0.5 to 1.1 ns at ss and
        moves by 0.4 UI or more from ff to ss, so codes chosen without it sample off the eye.
      - blocking
-     - The clock-path bench measures d_ck per tap, code and rot at each corner, and the code choice uses it.
-     - The lane bench prints the sampling point's distance from its eye centre (``lane.sampling_error_ui``) at
-       tt, ss and ff. The model's side of the comparison is not built yet (``model``).
+     - The clock-path bench measures d_ck per tap, code and rot at each corner, with the clock driven through
+       the package model, and the code choice uses it.
+     - The lane bench measures the clock path at each corner, and prints the sampling point's distance from
+       its eye centre (``lane.sampling_error_ui``) at tt, ss and ff. The model's side of the comparison is not
+       built yet (``model``).
    * - R2
      - Separate rot sweeps of a 0.8 UI ring leave eye centres 0.2 to 0.28 UI from nominal with no whole
        error-free window, so most 16-lane draws leave a lane untrained.
@@ -131,8 +133,10 @@ These cases came from a second reading of the plan and were checked against the 
        beyond the detune codes, so asin placement has one edge only.
      - major
      - Find the code that free-runs at 400 MHz with injection off, and mirror the visible edge about it.
-     - The ring bench measures the free-running frequency of every code and mirrors a missing edge. The
-       training case with the lock centre midway between bands comes with the logic (``logic``).
+     - The ring bench measures the free-running frequency of every code with the injection held, and mirrors
+       a missing edge (``tests/test_ring.py``). At ss and 125 C both edges lie beyond the codes, which the
+       mirror cannot mend, so that corner is listed (``swaplane:spec:deskew_range``). The training case with the
+       lock centre midway between bands comes with the logic (``logic``).
    * - A5
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge start half a word apart and
        mix nibbles.

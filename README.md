@@ -26,28 +26,55 @@ Figures from the transistor lane and the block benches at the typical corner (tt
 figure comes from schematic simulation in ngspice with the kit's models, junction areas and estimated wire
 loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
 
-The lane figures come from `signoff sim signoff/swaplane.toml lane --corner tt`, run on 2026-12-20 (stand-in
-codes band 2, detune 32, rot 1). The ring figures come from `signoff sim signoff/swaplane.toml ring --corner tt`
-on the same day, at the two temperatures of its rows.
+The lane figures come from `signoff sim signoff/swaplane.toml lane`, run at tt and then at ss and ff on
+2026-12-20. The ring figures come from `signoff sim signoff/swaplane.toml ring`, at tt, ss and ff on the same
+day, at the two temperatures of its rows.
 
-| figure | result | specification | source |
-|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s, 20 mm | 0 of 128 bits | 0, at least 127 bits | lane bench, tt, schematic |
-| eye height at the sampler input | 373 mV | at least 100 mV | lane bench, tt, schematic |
-| eye width at the sampler input | 0.96 UI | at least 0.55 UI | lane bench, tt, schematic |
-| worst sampler's distance from the eye centre | 0.018 UI | | lane bench, tt, schematic |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.24 pJ/bit | at most 16 (stretch 10) | lane bench, tt, schematic |
-| of which transmitter, receiver, ring and clk_buf, clock share | 4.12, 0.28, 0.28, 0.56 pJ/bit | | lane bench, tt, schematic |
-| deskew range with lock held, -40 and 125 C | 0.77 and 0.62 UI | at least 0.5 UI | ring bench, tt, schematic |
-| largest step between adjacent detune codes, -40 and 125 C | 0.041 and 0.028 UI | at most 0.05 UI | ring bench, tt, schematic |
-| lock range at 400 MHz, -40 and 125 C | 9.4 and 9.5% | | ring bench, tt, schematic |
-| phase drift at the 27 C code, -40 and 125 C | 0.081 and -0.094 UI | | ring bench, tt, schematic |
-| lane bench wall time (one ngspice thread a run) | 13.7 min, of which 9.4 min the lane transient | | lane bench, tt |
+| lane figure (schematic) | tt | ss | ff | specification |
+|---|---|---|---|---|
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
+| eye height at the sampler input | 373 mV | 349 mV | 405 mV | at least 100 mV |
+| eye width at the sampler input | 0.96 UI | 0.96 UI | 0.96 UI | at least 0.55 UI |
+| worst sampler's distance from the eye centre | 0.018 UI | 0.056 UI | 0.121 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.24 pJ/bit | 4.38 pJ/bit | 6.17 pJ/bit | at most 16 at tt (stretch 10) |
+| of which transmitter, receiver, ring and clk_buf, clock share (pJ/bit) | 4.12, 0.28, 0.28, 0.56 | 3.41, 0.24, 0.27, 0.46 | 4.87, 0.33, 0.32, 0.66 | |
+| stand-in codes (band, detune, rot) | 2, 32, 1 | 7, 16, 1 | 0, 34, 1 | |
+| bench wall time | 13.7 min | 30 min | 32 min | |
+
+The tt run had the machine nearly to itself, and its lane transient took 9.4 minutes. The ss and ff runs
+shared the 8 cores with each other and with four ring benches. At ff the stand-in's codes sample 0.12 UI
+early, because the clock-path bench puts the sampler clocks about 70 ps later than they arrive in the lane.
+The cause is not found yet, and the eye is wide enough that no bit is lost.
+
+| ring figure (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+|---|---|---|---|---|---|---|---|
+| chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
+| deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | no figure | 0.56 UI | 0.54 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.041 UI | 0.028 UI | 0.046 UI | no figure | 0.032 UI | 0.030 UI | at most 0.05 UI |
+| lock range at 400 MHz | 9.4% | 9.5% | 9.0% | | 10.0% | 10.5% | |
+| even and odd tap spacing error (UI) | 0.023, 0.052 | 0.026, 0.031 | 0.015, 0.052 | | 0.029, 0.040 | 0.029, 0.024 | |
+| phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | | 0.068 UI | -0.137 UI | |
+| start-up from stuck states and from enable | all start | all start | all start | | all start | all start | |
+
+At ss and 125 C every detune code of band 7 locks, so the ring bench finds neither lock edge and prints no
+deskew figure. That corner is listed in `signoff/pending`.
+
+| block bench at tt (schematic, `make benches` and `make tx`, 2026-12-20) | result |
+|---|---|
+| TX: each q's setup and hold to its mux window | at least 0.72 UI and 1.17 UI |
+| TX: jitter at the mux output, pad eye | 0.0084 UI pp, 398 mV and 0.98 UI |
+| mux4to1 data-dependent jitter | 0.0055 UI pp |
+| sst_driver pull-up and pull-down resistance, 20-80% edges at the pad | 49.3 and 49.0 ohm, 0.051 and 0.065 UI |
+| pad_esd capacitance at 0.3 V | 260 fF with the pad metal |
+| sampler clock-to-q at 10 mV, aperture, trim LSB and range | 350 ps, 34 ps, 4.7 mV, +64 and -56 mV |
+| sampler q held through the reset half | yes, 2.2 mV largest glitch |
+| des4to8 setup and hold at the sampler outputs | 0.91 and 1.09 UI |
+| clk_rx delay and duty cycle | 303 ps, 0.50 |
+| clk_buf path mismatch, glitches over every rot change instant | 0.0062 UI, none |
 
 The lane run compares every bit that leaves des4to8 after the ring has locked, with the 16 ring
-injection loads on clk_rx and the two aggressors running. A run of this length proves that the lane
-works, not a low error rate. The slow and fast corners run in CI, and their rows are listed in
-`signoff/pending` until they are met.
+injection loads on clk_rx and the two aggressors running. A run of 128 bits proves that the lane works,
+not a low error rate. Every row that is not met yet is listed in `signoff/pending`.
 
 ## Blocks
 

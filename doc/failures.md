@@ -59,3 +59,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## Lane bench
 
 - **Over 15 minutes at tt.** Sweeping the lock of all 64 detune codes took 8.5 minutes of wall time before the clock path and the lane itself started, and the first lane bench at tt took 24 minutes in all. The lane bench now locks every second code, spreads each sweep evenly over six runs, and measures the clock path at mid-code of the chosen band while the ring sweeps run. The lane transient waits 34 ns for lock (the ring's phase is within 0.01 UI of its final value by 33 ns at tt), compares 128 bits, and runs with trtol at 14. The ring bench still sweeps every code.
+- **The stand-in missed the eye centre by 0.09 and 0.12 UI at ss and ff.** The clock-path bench drove the far clock pads with ideal 150 ps edges of 0.92 V, twice the 0.45 V that the lane's pads see, so clk_rx's delay in the bench was not its delay in the lane. A side-by-side look at the lane's waveforms showed the data eye centre within 0.008 UI of 0.5 UI after the clock pad crossing at every corner, which left the clock side. The bench now drives the clock pair from two 50 ohm sources with 60 ps edges through the transmit pads and the package model, which brought ss to 0.056 UI. The ff lane still samples 0.12 UI early with the same codes, and there the bench puts the sampler clocks about 70 ps later than the lane does. That cause is not found yet.
+
+## ilro at the corners
+
+- **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needs its top band, and there every detune code locks once one carry-upset code is stepped over, so the ring bench finds neither edge and cannot place the codes. The detune range there is about as wide as the lock range, against the plan's rule that it be wider. Not fixed yet. The lane at ss still runs error-free on the codes of its strided sweep, which saw one edge and mirrored the other, and the corner is listed in signoff/pending.
