@@ -22,36 +22,35 @@ follow its own detune code.
 
 ## Results
 
-Figures from the transistor lane and the block benches at the typical corner (tt, 1.2 V, 27 C). Every
-figure comes from schematic simulation in ngspice with the kit's models, junction areas and estimated wire
-loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+Figures from the transistor lane and the ring bench at the three corners (tt at 1.2 V and 27 C, ss at
+1.14 V and 125 C, ff at 1.26 V and -40 C), and from the block benches at tt. Every figure comes from
+schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
 
-The lane figures come from `signoff sim signoff/swaplane.toml lane`, run at tt and then at ss and ff on
-2026-12-20. The ring figures come from `signoff sim signoff/swaplane.toml ring`, at tt, ss and ff on the same
-day, at the two temperatures of its rows.
+The lane and ring figures come from the `.ci/run` of 2026-12-20 (`signoff run signoff/swaplane.toml -j 3`, 51
+minutes on 8 cores), and the tt lane's wall time from `signoff sim signoff/swaplane.toml lane --corner tt` on
+the same day, with the machine to itself.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
-| eye height at the sampler input | 373 mV | 349 mV | 405 mV | at least 100 mV |
+| eye height at the sampler input | 364 mV | 349 mV | 405 mV | at least 100 mV |
 | eye width at the sampler input | 0.96 UI | 0.96 UI | 0.96 UI | at least 0.55 UI |
-| worst sampler's distance from the eye centre | 0.018 UI | 0.056 UI | 0.121 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.24 pJ/bit | 4.38 pJ/bit | 6.17 pJ/bit | at most 16 at tt (stretch 10) |
-| of which transmitter, receiver, ring and clk_buf, clock share (pJ/bit) | 4.12, 0.28, 0.28, 0.56 | 3.41, 0.24, 0.27, 0.46 | 4.87, 0.33, 0.32, 0.66 | |
-| stand-in codes (band, detune, rot) | 2, 32, 1 | 7, 16, 1 | 0, 34, 1 | |
-| bench wall time | 13.7 min | 30 min | 32 min | |
+| worst sampler's distance from the eye centre | 0.056 UI | 0.056 UI | 0.121 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.25 pJ/bit | 4.38 pJ/bit | 6.17 pJ/bit | at most 16 at tt (stretch 10) |
+| of which transmitter, receiver, ring and clk_buf, clock share (pJ/bit) | 4.12, 0.28, 0.29, 0.56 | 3.41, 0.24, 0.27, 0.46 | 4.87, 0.33, 0.32, 0.66 | |
+| stand-in codes (band, detune, rot) | 2, 56, 0 | 7, 16, 1 | 0, 34, 1 | |
+| bench wall time in CI, three benches at a time | 22.6 min | 22.0 min | 24.0 min | |
 
-The tt run had the machine nearly to itself, and its lane transient took 9.4 minutes. The ss and ff runs
-shared the 8 cores with each other and with four ring benches. At ff the stand-in's codes sample 0.12 UI
-early, because the clock-path bench puts the sampler clocks about 70 ps later than they arrive in the lane.
-The cause is not found yet, and the eye is wide enough that no bit is lost.
+With the machine to itself, the tt bench took 13.2 minutes, of which 9.1 minutes were the lane transient. At ff the stand-in's codes sample 0.12 UI early, because the clock-path bench
+puts the sampler clocks about 70 ps later than they arrive in the lane. The cause is not found yet, and the
+eye is wide enough that no bit is lost.
 
 | ring figure (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
 | chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
 | deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | no figure | 0.56 UI | 0.54 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.041 UI | 0.028 UI | 0.046 UI | no figure | 0.032 UI | 0.030 UI | at most 0.05 UI |
-| lock range at 400 MHz | 9.4% | 9.5% | 9.0% | | 10.0% | 10.5% | |
+| largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | no figure | 0.032 UI | 0.030 UI | at most 0.05 UI |
+| lock range at 400 MHz | 9.4% | 9.6% | 9.0% | | 10.0% | 10.5% | |
 | even and odd tap spacing error (UI) | 0.023, 0.052 | 0.026, 0.031 | 0.015, 0.052 | | 0.029, 0.040 | 0.029, 0.024 | |
 | phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | | 0.068 UI | -0.137 UI | |
 | start-up from stuck states and from enable | all start | all start | all start | | all start | all start | |
@@ -71,6 +70,8 @@ deskew figure. That corner is listed in `signoff/pending`.
 | des4to8 setup and hold at the sampler outputs | 0.91 and 1.09 UI |
 | clk_rx delay and duty cycle | 303 ps, 0.50 |
 | clk_buf path mismatch, glitches over every rot change instant | 0.0062 UI, none |
+
+![eye at the sampler input, tt](doc/eye_tt.png)
 
 The lane run compares every bit that leaves des4to8 after the ring has locked, with the 16 ring
 injection loads on clk_rx and the two aggressors running. A run of 128 bits proves that the lane works,
@@ -117,9 +118,10 @@ compares the bits. It prints its progress and ends with the figures as `name = v
 or ff.
 
 The band, detune and rot codes come from a stand-in until the logic exists. The stand-in takes the band
-whose mid-code frequency lies nearest 400 MHz, measures the clock path at three detune codes, carries those
-delays to every usable code along the ring's measured tap phases, and picks the rot and code that put the
-worst of the four samplers nearest the eye centre. The trims stay at mid-scale. The stand-in is listed in
+whose mid-code frequency lies nearest 400 MHz and locks every second detune code of it. While that sweep
+runs, it measures the clock path at mid-code, from the clock pads (driven through the package model) to each
+sampler clock. It carries that delay to every usable code along the ring's measured tap phases, and picks the
+rot and code that put the worst of the four samplers' apertures nearest the eye centre. The trims stay at mid-scale. The stand-in is listed in
 `signoff/pending` as `lane-codes-from-logic`.
 
 Other targets:
