@@ -511,12 +511,16 @@ def lock_sweep(runner, temp, band, start, stride=1):
     return fill_between(found)
 
 
+def band_parts(runner):
+    """The eight bands split over two to four transients."""
+    return split(list(range(BANDS)), min(4, max(2, runner.jobs)))
+
+
 def chosen(runner, temp, stride=1, on_band=None):
     """Band, free-running curve and the code that free-runs at f_inj; on_band hears the band once it is chosen."""
     runner.log(f"bands at mid code, {temp:g} C")
     f_bands = {}
-    parts = split(list(range(BANDS)), min(4, max(2, runner.jobs)))
-    for part in runner.parallel([runner.band_task(temp, bands) for bands in parts]):
+    for part in runner.parallel([runner.band_task(temp, bands) for bands in band_parts(runner)]):
         f_bands.update(part)
     band = choose_band(f_bands)
     if on_band:
@@ -584,7 +588,7 @@ def reference_code(runner):
     temp = REFERENCE_TEMP
     runner.log(f"bands at mid code, {temp:g} C")
     f_bands = {}
-    for part in runner.parallel([runner.band_task(temp, bands) for bands in split(list(range(BANDS)), min(4, max(2, runner.jobs)))]):
+    for part in runner.parallel([runner.band_task(temp, bands) for bands in band_parts(runner)]):
         f_bands.update(part)
     band = choose_band(f_bands)
     codes = [0, 16, 32, 48, CODES - 1]
