@@ -9,23 +9,23 @@ DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start cl
 .PHONY: lane ring tx mux benches eye channel test clean
 
 lane:
-	$(PYTHON) -m model.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
+	$(PYTHON) -m benches.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
 	$(PYTHON) -m model.plots $(BUILD)/lane/$(CORNER)/lane/eye.npz $(BUILD)/lane/$(CORNER)/eye.png \
 		--title "sampler input, transistor lane at $(CORNER)"
 
 ring:
-	$(PYTHON) -m model.ring --corner $(CORNER) --jobs 4
+	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 4
 
 tx:
-	$(PYTHON) -m model.tx_bench --corner $(CORNER)
+	$(PYTHON) -m benches.tx --corner $(CORNER)
 
 mux:
-	$(PYTHON) -m model.mux_measure --corner $(CORNER)
+	$(PYTHON) -m benches.mux --corner $(CORNER)
 
 benches: mux
 	set -e; for deck in $(DECKS); do \
 		echo "== $$deck at $(CORNER)"; \
-		$(PYTHON) -m model.spice benches/$$deck.sp --corner $(CORNER) --folder $(BUILD)/runs/$$deck/$(CORNER); \
+		$(PYTHON) -m benches.spice benches/$$deck.sp --corner $(CORNER) --folder $(BUILD)/runs/$$deck/$(CORNER); \
 	done
 
 eye:

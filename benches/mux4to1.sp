@@ -128,7 +128,7 @@ meas tran charge integ i(vq3) from=$&tfrom to=$&tto
 let cin_q3_ff = -charge/vsupply*1e15
 echo "cin_q3_ff = $&cin_q3_ff"
 
-* Write the waveforms that model/mux_measure.py reads
+* Write the waveforms that benches/mux.py reads
 set wr_singlescale
 set wr_vecnames
 wrdata mux4to1_wave.txt v(vdd) v(ph0) v(ph90) v(ph180) v(ph270) v(q0) v(q1) v(q2) v(q3) v(out)

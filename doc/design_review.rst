@@ -37,7 +37,7 @@ Findings on the plan
      - ser8to4 updating all four outputs on one ph0 edge leaks a stale bit for 0.25 to 0.4 UI at ss.
      - blocking
      - q2 and q3 launch on ph90, q0 and q1 on ph270.
-     - The TX bench (``make tx``, ``model/tx_bench.py``) prints each q's setup and hold to its mux window and the jitter at
+     - The TX bench (``make tx``, ``benches/tx.py``) prints each q's setup and hold to its mux window and the jitter at
        the mux output.
    * - R4
      - A PMOS StrongARM's outputs idle low, which forces a NAND SR latch to q = qb = 1 every reset half.

@@ -8,7 +8,7 @@ import pytest
 
 from model import channel
 from model.channel import ChannelError
-from model.spice import run, values
+from benches.spice import run, values
 
 ROOT = Path(__file__).resolve().parents[1]
 LENGTH = 20

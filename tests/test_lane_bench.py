@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import lane, signoff_bench
+from benches import lane, signoff_bench
 
 UI = lane.UI
 

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 from model.prbs import prbs7
 
 UI = 625e-12

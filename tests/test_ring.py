@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from model import ring
-from model.ring import MeasurementError, Segment
+from benches import ring
+from benches.ring import MeasurementError, Segment
 
 PERIOD = 2.5e-9
 VDD = 1.2

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from benches import spice
 
 DECK = spice.ROOT / "benches" / "ring.sp"
 CELLS = ["ilro"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ring, spice
+from benches import ring, spice
 
 DECK = spice.ROOT / "benches" / "clock_path.sp"
 CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro", "clk_buf", "vref_div", "sampler", "des4to8"]

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from model import mux_measure
-from model.mux_measure import MeasureError, analyse, read_waves
+from benches import mux
+from benches.mux import MeasureError, analyse, read_waves
 
 UI = 625e-12
 T0 = 1e-9
@@ -45,13 +45,13 @@ def synthetic(delay=lambda n, bits: 100e-12, bits=None, out_bits=None, order=(0,
         for cycle in range(-1, BITS // 4 + 2):
             changes += [(rise + cycle * 4 * UI, VDD), (rise + cycle * 4 * UI + 2 * UI, 0.0)]
         changes = [(when, level) for when, level in changes if when > 0]
-        waves[mux_measure.PHASES[slot]] = ramp(time, VDD if starts_high else 0.0, changes, 50e-12)
+        waves[mux.PHASES[slot]] = ramp(time, VDD if starts_high else 0.0, changes, 50e-12)
 
     # Launch each q one or two UI ahead of its window
     for q in range(4):
         lag = 1 if q in (0, 2) else 2
         changes = [(T0 + (n - lag) * UI + 350e-12, VDD * bits[n]) for n in range(q + 4, BITS, 4)]
-        waves[mux_measure.DATA[order[q]]] = ramp(time, VDD * bits[q], changes, 60e-12)
+        waves[mux.DATA[order[q]]] = ramp(time, VDD * bits[q], changes, 60e-12)
 
     # Switch out on every change of the bits it carries
     changes = [(T0 + n * UI + delay(n, out_bits), VDD * out_bits[n])
@@ -61,7 +61,7 @@ def synthetic(delay=lambda n, bits: 100e-12, bits=None, out_bits=None, order=(0,
 
 
 def write(path, waves, names=None):
-    names = names or ["time", "vdd", *mux_measure.PHASES, *mux_measure.DATA, "out"]
+    names = names or ["time", "vdd", *mux.PHASES, *mux.DATA, "out"]
     header = " ".join(name if name == "time" else f"v({name})" for name in names)
     table = np.column_stack([waves[name] for name in names])
     np.savetxt(path, table, header=header, comments="")
@@ -71,7 +71,7 @@ def test_rise_and_fall_delays_give_known_jitter():
     bits = prbs7(BITS)
     result = analyse(synthetic(lambda n, b: 100e-12 if b[n] else 130e-12))
     print(f"ddj_pp_ui = {result['ddj_pp_ui']:.4f}")
-    analysed = [n for n in range(mux_measure.FIRST_WINDOW, BITS) if bits[n] != bits[n - 1]]
+    analysed = [n for n in range(mux.FIRST_WINDOW, BITS) if bits[n] != bits[n - 1]]
     mean = np.mean([100.0 if bits[n] else 130.0 for n in analysed])
     assert result["ddj_pp_ui"] == pytest.approx(30 / 625, abs=0.001)
     assert result["delay_ps"] == pytest.approx(mean, abs=0.5)
@@ -156,7 +156,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    names = ["time", "vdd", *mux_measure.PHASES, "q0", "q1", "q2", "out"]
+    names = ["time", "vdd", *mux.PHASES, "q0", "q1", "q2", "out"]
     write(tmp_path / "waves.txt", synthetic(), names)
     with pytest.raises(MeasureError, match="missing columns q3"):
         read_waves(tmp_path / "waves.txt")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from benches import spice
 
 UI = 625e-12
 PHASES = ("ph0", "ph90", "ph180", "ph270")
@@ -178,7 +178,7 @@ def main(argv=None):
         print(f"analysing {WAVES}", flush=True)
         figures.update(analyse(read_waves(folder / WAVES)))
     except (spice.SimulationError, MeasureError) as error:
-        print(f"mux_measure: {error}", file=sys.stderr)
+        print(f"mux bench: {error}", file=sys.stderr)
         return 1
     for key, number in figures.items():
         print(f"{key} = {number:g}")

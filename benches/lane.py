@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from benches import measure, spice
 from model.prbs import prbs7
 
 UI = 625e-12

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lane, measure, spice
+from benches import lane, measure, spice
 from model.prbs import prbs7
 
 CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term"]

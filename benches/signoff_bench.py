@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import clock_path, lane, measure, ring, spice
+from benches import clock_path, lane, measure, ring, spice
 
 RING_STRIDE = 2
 

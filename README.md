@@ -58,7 +58,7 @@ eye is wide enough that no bit is lost.
 At ss and 125 C every detune code of band 7 locks, so the ring bench finds neither lock edge and prints no
 deskew figure. That corner is listed in `signoff/pending`.
 
-| block bench at tt (schematic, 2026-12-20: `make tx`, `make mux`, and `python3 -m model.spice benches/DECK.sp --corner tt` for each deck) | result |
+| block bench at tt (schematic, 2026-12-20: `make tx`, `make mux`, and `python3 -m benches.spice benches/DECK.sp --corner tt` for each deck) | result |
 |---|---|
 | TX: each q's setup and hold to its mux window | at least 0.72 UI and 1.17 UI |
 | TX: jitter at the mux output, pad eye | 0.0084 UI pp, 398 mV and 0.98 UI |
