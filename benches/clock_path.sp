@@ -47,7 +47,7 @@ vd4 d4 0 {vdd*bit(code,4)}
 vd5 d5 0 {vdd*bit(code,5)}
 vrot rot 0 {vdd*rot}
 
-xring injp injn b0 b1 b2 d0 d1 d2 d3 d4 d5 vdd_ring p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
+xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 vdd_ring p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
 xbuf p0 p1 p2 p3 p4 p5 p6 p7 rot ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf
 
 * samplers and deserialiser as the clock's loads, deciding a steady 30 mV above vref

@@ -181,7 +181,7 @@ def deck(corner, codes, bits, ck200_edges, plan, injection_load):
         *injection_load,
         "",
         "* this lane's ring and clock buffers",
-        f"xring injp injn {' '.join(band)} {' '.join(detune)} vdd_ring "
+        f"xring injp injn vdd_ring {' '.join(band)} {' '.join(detune)} vdd_ring "
         + " ".join(f"p{tap}" for tap in range(8)) + " vdd_ring 0 ilro",
         "xbuf " + " ".join(f"p{tap}" for tap in range(8)) + f" {rot} ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
         "",

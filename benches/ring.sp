@@ -29,7 +29,7 @@ vd5 d5 0 {vdd*bit(code,5)}
 * raise enable at ten when en_start is 0
 ven en 0 pwl(0 {vdd*en_start} {ten} {vdd*en_start} {ten+50p} {vdd})
 
-xring injp injn b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
+xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
 
 * load every tap with one clk_buf input, about 3 fF of gate
 xload0 p0 0 cparasitic c=3f
