@@ -1,0 +1,170 @@
+# Sampler offset over mismatch samples
+import argparse
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches import spice
+
+DECK = spice.ROOT / "benches" / "sampler_offset.sp"
+CELLS = ["pad_esd", "rx_term", "vref_div", "cal_mux", "sampler", "des4to8"]
+MISMATCH_LIBS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
+LIB_LINE = re.compile(r"(?im)^(\.lib\s+\S*?(" + "|".join(MISMATCH_LIBS) + r")\.lib\s+)(\w+?)(_mismatch)?\s*$")
+SEED_LINE = re.compile(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$")
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+@dataclass
+class Sample:
+    seed: int
+    untrimmed_mv: float
+    trimmed_mv: float
+    trim_code: int
+    at_range_limit: bool
+
+
+def check_seed(seed):
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 1:
+        raise OffsetError(f"seed {seed!r}: a seed must be a positive integer")
+    return int(seed)
+
+
+def mismatch_header(deck, seed):
+    """A composed deck with the kit's mismatch sections and a fixed seed, as signoff runs a sample."""
+    seed = check_seed(seed)
+    libraries = {match.group(2).lower() for match in LIB_LINE.finditer(deck)}
+    if "cornermoslv" not in libraries:
+        raise OffsetError("the deck's header loads no cornerMOSlv.lib section, so mismatch cannot be turned on")
+    deck = LIB_LINE.sub(lambda match: f"{match.group(1)}{match.group(3)}_mismatch", deck)
+
+    # Replace the corner's seed, or add one after the title
+    if SEED_LINE.search(deck):
+        return SEED_LINE.sub(f".option seed={seed}", deck, count=1)
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def parse_sample(text, seed):
+    """The offsets, code and flag that one run of the deck printed."""
+    try:
+        found = spice.values(text)
+    except ValueError as error:
+        raise OffsetError(f"seed {seed}: a printed figure is garbled ({error})") from None
+    names = ["untrimmed_offset_mv", "trimmed_offset_mv", "trimmed_signed_offset_mv", "trim_code", "at_range_limit"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise OffsetError(f"seed {seed}: the deck printed no {', '.join(missing)}")
+    values = {name: found[name] for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise OffsetError(f"seed {seed}: a figure is not a number: {values}")
+    if abs(values["trimmed_offset_mv"] - abs(values["trimmed_signed_offset_mv"])) > 1e-6:
+        raise OffsetError(f"seed {seed}: trimmed_offset_mv is not the magnitude of trimmed_signed_offset_mv")
+    code = values["trim_code"]
+    if code != round(code) or abs(code) > 15:
+        raise OffsetError(f"seed {seed}: trim_code {code:g} is not a code from -15 to 15")
+    if values["at_range_limit"] not in (0, 1):
+        raise OffsetError(f"seed {seed}: at_range_limit {values['at_range_limit']:g} is neither 0 nor 1")
+    return Sample(seed, values["untrimmed_offset_mv"], values["trimmed_signed_offset_mv"], int(code),
+                  bool(values["at_range_limit"]))
+
+
+def run_sample(corner, seed, folder):
+    seed = check_seed(seed)
+    folder = Path(folder) / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(spice.netlist(CELLS))
+    deck = mismatch_header(spice.compose(DECK.read_text(), corner), seed)
+    text = spice.run(deck, folder, DECK.stem)
+    return parse_sample(text, seed)
+
+
+def measure(corner, seeds, folder, jobs=1):
+    """Every seed's sample at one corner, in the order of the seeds."""
+    seeds = [check_seed(seed) for seed in seeds]
+    if not seeds:
+        raise OffsetError("no seeds to run")
+    if len(set(seeds)) != len(seeds):
+        raise OffsetError("a seed is given twice")
+    spice.corner(corner)
+
+    def one(seed):
+        started = time.time()
+        sample = run_sample(corner, seed, folder)
+        print(f"sampler_offset {corner} seed {seed}: untrimmed {sample.untrimmed_mv:+.2f} mV, trimmed "
+              f"{sample.trimmed_mv:+.2f} mV at code {sample.trim_code:+d}"
+              f"{', at range limit' if sample.at_range_limit else ''} ({time.time() - started:.0f} s)", flush=True)
+        return sample
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, seeds))
+
+
+def offsets(corner, seeds, folder, jobs=1):
+    """Signed untrimmed offsets in mV, one for each seed."""
+    return [sample.untrimmed_mv for sample in measure(corner, seeds, folder, jobs)]
+
+
+def trimmed_offsets(corner, seeds, folder, jobs=1):
+    """Signed offsets in mV left at the code that the calibration found, one for each seed."""
+    return [sample.trimmed_mv for sample in measure(corner, seeds, folder, jobs)]
+
+
+def summary(samples):
+    """Sigma and mean of the untrimmed offsets, the worst trimmed offset and the flags."""
+    if len(samples) < 2:
+        raise OffsetError("a sigma needs at least two samples")
+    untrimmed = np.array([sample.untrimmed_mv for sample in samples])
+    worst = max(samples, key=lambda sample: abs(sample.trimmed_mv))
+    return {
+        "untrimmed_sigma_mv": float(np.std(untrimmed, ddof=1)),
+        "untrimmed_mean_mv": float(np.mean(untrimmed)),
+        "worst_trimmed_mv": abs(worst.trimmed_mv),
+        "worst_seed": worst.seed,
+        "at_range_limit": sum(sample.at_range_limit for sample in samples),
+    }
+
+
+def parse_seeds(text):
+    """Seeds as 1-30 or 1,4,9."""
+    seeds = []
+    for part in text.split(","):
+        match = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", part)
+        if not match:
+            raise OffsetError(f"seeds {text!r}: expected numbers and ranges such as 1-30 or 1,4,9")
+        first, last = int(match.group(1)), int(match.group(2) or match.group(1))
+        if last < first:
+            raise OffsetError(f"seeds {text!r}: range {first}-{last} runs backwards")
+        seeds.extend(range(first, last + 1))
+    return [check_seed(seed) for seed in seeds]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sampler offsets before and after trim over mismatch samples")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seeds", default="1-30", help="for example 1-30 or 1,4,9")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--folder", help="run folder (default build/sampler_offset/CORNER)")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or spice.ROOT / "build" / "sampler_offset" / args.corner)
+    try:
+        seeds = parse_seeds(args.seeds)
+        print(f"sampler_offset {args.corner}: {len(seeds)} samples in {folder}", flush=True)
+        figures = summary(measure(args.corner, seeds, folder, args.jobs))
+    except (OffsetError, spice.SimulationError) as error:
+        print(f"sampler_offset: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
