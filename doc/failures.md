@@ -64,3 +64,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## ilro at the corners
 
 - **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needs its top band, and there every detune code locks once one carry-upset code is stepped over, so the ring bench finds neither edge and cannot place the codes. The detune range there is about as wide as the lock range, against the plan's rule that it be wider. Not fixed yet. The lane at ss still runs error-free on the codes of its strided sweep, which saw one edge and mirrored the other, and the corner is listed in signoff/pending.
+
+## Sampler offset bench
+
+- **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
+- **One decision per transient.** Started from an operating point, every decision found the NOR latch metastable (q at 0.61 V) and vref without the kickback ripple that vref_div's 4.6 ns time constant builds up over several clock cycles. The bench now runs a single transient at 400 MHz and stops in every reset half to set the next input, so each decision carries the lane's history and ripple.
