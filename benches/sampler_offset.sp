@@ -82,6 +82,8 @@ let decisions_per_step = 2
 let cycle_limit = 120
 
 * Start in mission at mid-scale
+* lines holds t0..t4 and cal. A phase of 0 settles, 1 searches, 2 calibrates and 3 ends the run. A
+* decision's role is 1 in a search and 2 in a calibration step, and 0 for a settling or preset decision.
 let lines = vector(6)*0
 let lines[4] = 1
 let lines_was = lines
@@ -272,6 +274,8 @@ while phase lt 3
 end
 
 * Report the offsets, the code and the flag
+* An offset is the mean of the thresholds after a 0 and after a 1, taken at the pad against vref's
+* operating point.
 let trim_sign = sign
 let trim_magnitude = magnitude
 let trim_code = (2*sign - 1)*magnitude
