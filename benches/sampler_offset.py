@@ -157,7 +157,11 @@ def main(argv=None):
     try:
         seeds = parse_seeds(args.seeds)
         print(f"sampler_offset {args.corner}: {len(seeds)} samples in {folder}", flush=True)
-        figures = summary(measure(args.corner, seeds, folder, args.jobs))
+        samples = measure(args.corner, seeds, folder, args.jobs)
+        if len(samples) == 1:
+            figures = {"untrimmed_offset_mv": samples[0].untrimmed_mv, "trimmed_offset_mv": abs(samples[0].trimmed_mv)}
+        else:
+            figures = summary(samples)
     except (OffsetError, spice.SimulationError) as error:
         print(f"sampler_offset: {error}", file=sys.stderr)
         return 1

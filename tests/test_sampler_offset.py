@@ -117,6 +117,19 @@ def test_command_line_reports_bad_seeds(capsys):
     assert "runs backwards" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("seeds, expected", [
+    ("3", ["untrimmed_offset_mv = -41.5", "trimmed_offset_mv = 1.75"]),
+    ("3-4", ["untrimmed_sigma_mv = 2.12132", "worst_trimmed_mv = 3", "at_range_limit = 1"]),
+])
+def test_command_line_prints_figures(monkeypatch, capsys, seeds, expected):
+    made = {3: Sample(3, -41.5, -1.75, 9, False), 4: Sample(4, -38.5, 3.0, 15, True)}
+    monkeypatch.setattr(sampler_offset, "measure", lambda corner, seeds, folder, jobs: [made[seed] for seed in seeds])
+    assert sampler_offset.main(["--seeds", seeds]) == 0
+    printed = capsys.readouterr().out
+    for line in expected:
+        assert line in printed
+
+
 def test_one_sample_at_tt(tmp_path):
     """Slow: one mismatch sample of the deck, about half a minute of ngspice."""
     sample = sampler_offset.run_sample("tt", 1, tmp_path)
