@@ -1,5 +1,7 @@
 # Transistor lane
 import dataclasses
+import re
+import subprocess
 import time
 from pathlib import Path
 
@@ -22,8 +24,17 @@ SUPPLIES = ("tx", "rx", "ring", "clock")
 LANES = 16
 SUPPLY_RAMP = 1e-9
 MAX_STEP = 20e-12
-SAVED = ["v(din)", "v(vref)", "v(rx_pad)", "v(ckp_rx)", "v(ckn_rx)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)",
-         *[f"v(rxd{pin})" for pin in range(8)], "v(rxck200)", "v(tout)", *[f"i(v{name})" for name in SUPPLIES]]
+CLOCKS = ("ck0", "ck90", "ck180", "ck270")
+LOCK_VECTORS = ["v(ckp_rx)", "v(ckn_rx)", *[f"v({clock})" for clock in CLOCKS]]
+SAVED = ["v(din)", "v(vref)", "v(rx_pad)", *LOCK_VECTORS, *[f"v(rxd{pin})" for pin in range(8)], "v(rxck200)",
+         "v(tout)", *[f"i(v{name})" for name in SUPPLIES]]
+RECEIVE_RELEASE = 26e-9
+LOCK_TOLERANCE_UI = 0.01
+LOCK_PERIODS = 8
+FIRST_CHECK = 20e-9
+CHECK_PERIODS = 4
+PAD_MARGIN = 0.05
+PAD_SPAN = 150e-12
 
 
 class LaneError(RuntimeError):
@@ -41,15 +52,19 @@ class Codes:
 
 @dataclasses.dataclass
 class Plan:
-    """Times of one lane run, all in seconds."""
-    lock: float = 34e-9
+    """Lock wait and comparison of one lane run. The wait is counted in forwarded clock periods from
+    the first clock pad crossing, and the comparison runs for halfwords half-words after lock."""
+    limit_periods: int = 64
     halfwords: int = 16
 
-    def receive_release(self):
-        return self.lock - 8e-9
+    def latest_lock(self):
+        return PHASE_START + (self.limit_periods + 4) * PERIOD
 
-    def stop(self, first_ck200):
-        return max(self.lock, first_ck200) + self.halfwords * 2 * PERIOD + 2e-9
+    def stop(self, lock):
+        return lock + self.halfwords * 2 * PERIOD + 2e-9
+
+    def longest(self):
+        return self.stop(self.latest_lock())
 
 
 def bits_of(level):
@@ -112,40 +127,91 @@ def transmitter(prefix, data, supply, pad):
     ]
 
 
-def deck(corner, codes, bits, ck200_edges, plan, injection_load):
-    """The whole lane at one corner: data and clock transmitters, channels, receiver and clock path."""
-    first = ck200_edges[0]
-    stop = plan.stop(first)
-    aggressor_bits = [prbs7(len(bits), offset) for offset in AGGRESSOR_OFFSETS]
-    tx_first_bit = first + 2 * PERIOD
+def supplies(names=SUPPLIES):
+    return ["* supplies, one for each group, ramped up from an all-zero start",
+            *[f"v{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})" for name in names]]
+
+
+def reset_source(name, release):
+    return [f"vsrc_{name} src_{name} 0 pwl(0 0 {release:.6g} 0 {release + DATA_EDGE:.6g} {{vdd}})",
+            f"rsrc_{name} src_{name} {name} 100"]
+
+
+def clock_lane(injection_load):
+    """Forwarded clock from its two transmitters through the package to clk_rx and its 16 loads."""
+    return [
+        "* forwarded clock transmitters, 1100 and 0011",
+        *transmitter("cp", ["vdd_clock", "vdd_clock", "0", "0"] * 2, "vdd_clock", "ckp_tx_pad"),
+        *transmitter("cn", ["0", "0", "vdd_clock", "vdd_clock"] * 2, "vdd_clock", "ckn_tx_pad"),
+        "xclockchannel ckp_tx_pad ckn_tx_pad ckp_rx ckn_rx 0 channel_clock",
+        "",
+        "* forwarded clock receiver, shared by 16 lanes",
+        "xckppad ckp_rx vdd_clock 0 pad_esd",
+        "xckpterm ckp_rx 0 rx_term",
+        "xcknpad ckn_rx vdd_clock 0 pad_esd",
+        "xcknterm ckn_rx 0 rx_term",
+        "xclkrx ckp_rx ckn_rx injp injn vdd_clock 0 clk_rx",
+        *injection_load,
+    ]
+
+
+def ring_and_buffers(codes, rot=None):
+    """This lane's ring and clock buffers; rot is a node name when a source drives it."""
     band = code_pins(codes.band, 3, "vdd_ring")
     detune = code_pins(codes.detune, 6, "vdd_ring")
+    rot = rot or ("vdd_ring" if codes.rot else "0")
+    return [
+        "* this lane's ring and clock buffers",
+        f"xring injp injn vdd_ring {' '.join(band)} {' '.join(detune)} vdd_ring "
+        + " ".join(f"p{tap}" for tap in range(8)) + " vdd_ring 0 ilro",
+        "xbuf " + " ".join(f"p{tap}" for tap in range(8)) + f" {rot} ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
+    ]
+
+
+def receiver(codes):
+    """Pad, termination, reference, samplers and des4to8 of the data lane."""
     trim = ["vdd_rx" if level else "0" for level in codes.trim]
-    rot = "vdd_ring" if codes.rot else "0"
+    return [
+        "* receive data path",
+        "xrxpad rx_pad vdd_rx 0 pad_esd",
+        "xrxterm rx_pad 0 rx_term",
+        "xvref vref vdd_rx 0 vref_div",
+        "xcal rx_pad vref 0 din vdd_rx 0 cal_mux",
+        *[f"xsampler{index} din vref {clock} {' '.join(trim)} s{index} vdd_rx 0 sampler"
+          for index, clock in enumerate(CLOCKS)],
+        "xdes s0 s1 s2 s3 ck0 rstb_rx " + " ".join(f"rxd{pin}" for pin in range(8)) + " rxck200 vdd_rx 0 des4to8",
+        *[f"xrxd{pin}load rxd{pin} 0 cparasitic c=3f" for pin in range(8)],
+        "xrxck200load rxck200 0 cparasitic c=10f",
+    ]
+
+
+SETTINGS = [
+    "* trtol of 14 runs the lane 20% faster than the default of 7, and moved the tt eye by 0.4 mV and",
+    "* the sampling point by 1.4 ps in a side-by-side run",
+    ".option method=gear klu trtol=14",
+]
+
+
+def deck(corner, codes, bits, ck200_edges, injection_load):
+    """The whole lane at one corner: data and clock transmitters, channels, receiver and clock path."""
+    aggressor_bits = [prbs7(len(bits), offset) for offset in AGGRESSOR_OFFSETS]
+    tx_first_bit = ck200_edges[0] + 2 * PERIOD
     lines = [
         f"swaplane lane at {corner}",
         spice.header(corner),
         ".include cells.spice",
         f".include {CHANNEL}",
         "",
-        "* supplies, one for each group, ramped up from an all-zero start",
-        *[f"v{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP:g} {{vdd}})" for name in SUPPLIES],
+        *supplies(),
         "",
         *phase_sources(),
-        f"vsrc_rstb_tx src_rstb_tx 0 pwl(0 0 {TX_RESET_RELEASE:.6g} 0 {TX_RESET_RELEASE + DATA_EDGE:.6g} {{vdd}})",
-        "rsrc_rstb_tx src_rstb_tx rstb_tx 100",
-        f"vsrc_rstb_rx src_rstb_rx 0 pwl(0 0 {plan.receive_release():.6g} 0 "
-        f"{plan.receive_release() + DATA_EDGE:.6g} {{vdd}})",
-        "rsrc_rstb_rx src_rstb_rx rstb_rx 100",
+        *reset_source("rstb_tx", TX_RESET_RELEASE),
+        *reset_source("rstb_rx", RECEIVE_RELEASE),
         "",
         *halfword_sources(bits, ck200_edges),
         "",
         "* data lane transmitter",
         *transmitter("t", [f"txd{pin}" for pin in range(8)], "vdd_tx", "tx_pad"),
-        "",
-        "* forwarded clock transmitters, 1100 and 0011",
-        *transmitter("cp", ["vdd_clock", "vdd_clock", "0", "0"] * 2, "vdd_clock", "ckp_tx_pad"),
-        *transmitter("cn", ["0", "0", "vdd_clock", "vdd_clock"] * 2, "vdd_clock", "ckn_tx_pad"),
         "",
         "* neighbouring lanes, PRBS7 at their own offsets through 50 ohm",
         *serial_sources("agga", "agga_pad", aggressor_bits[0], tx_first_bit),
@@ -155,50 +221,200 @@ def deck(corner, codes, bits, ck200_edges, plan, injection_load):
         "",
         "* package",
         "xchannel agga_pad tx_pad aggb_pad agga_rx rx_pad aggb_rx 0 channel_data",
-        "xclockchannel ckp_tx_pad ckn_tx_pad ckp_rx ckn_rx 0 channel_clock",
         "xaggarxpad agga_rx vdd_rx 0 pad_esd",
         "xaggaterm agga_rx 0 rx_term",
         "xaggbrxpad aggb_rx vdd_rx 0 pad_esd",
         "xaggbterm aggb_rx 0 rx_term",
         "",
-        "* receive data path",
-        "xrxpad rx_pad vdd_rx 0 pad_esd",
-        "xrxterm rx_pad 0 rx_term",
-        "xvref vref vdd_rx 0 vref_div",
-        "xcal rx_pad vref 0 din vdd_rx 0 cal_mux",
-        *[f"xsampler{index} din vref {clock} {' '.join(trim)} s{index} vdd_rx 0 sampler"
-          for index, clock in enumerate(("ck0", "ck90", "ck180", "ck270"))],
-        "xdes s0 s1 s2 s3 ck0 rstb_rx " + " ".join(f"rxd{pin}" for pin in range(8)) + " rxck200 vdd_rx 0 des4to8",
-        *[f"xrxd{pin}load rxd{pin} 0 cparasitic c=3f" for pin in range(8)],
-        "xrxck200load rxck200 0 cparasitic c=10f",
+        *receiver(codes),
         "",
-        "* forwarded clock receiver, shared by 16 lanes",
-        "xckppad ckp_rx vdd_clock 0 pad_esd",
-        "xckpterm ckp_rx 0 rx_term",
-        "xcknpad ckn_rx vdd_clock 0 pad_esd",
-        "xcknterm ckn_rx 0 rx_term",
-        "xclkrx ckp_rx ckn_rx injp injn vdd_clock 0 clk_rx",
-        *injection_load,
+        *clock_lane(injection_load),
         "",
-        "* this lane's ring and clock buffers",
-        f"xring injp injn vdd_ring {' '.join(band)} {' '.join(detune)} vdd_ring "
-        + " ".join(f"p{tap}" for tap in range(8)) + " vdd_ring 0 ilro",
-        "xbuf " + " ".join(f"p{tap}" for tap in range(8)) + f" {rot} ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
+        *ring_and_buffers(codes),
         "",
-        "* trtol of 14 runs the lane 20% faster than the default of 7, and moved the tt eye by 0.4 mV and",
-        "* the sampling point by 1.4 ps in a side-by-side run",
-        ".option method=gear klu trtol=14",
-        ".control",
-        f"save {' '.join(SAVED)}",
-        f"tran 10p {stop:.6g} 0 {MAX_STEP:g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"wrdata lane.txt {' '.join(SAVED)}",
-        ".endc",
+        *SETTINGS,
         ".end",
     ]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n"
+
+
+class Transient:
+    """One ngspice process in pipe mode, so that a transient can pause, be looked at and go on."""
+
+    def __init__(self, deck, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder,
+                                        env=spice.environment(self.folder), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("echo loaded")
+
+    def command(self, line):
+        """Send one command and return what ngspice printed for it; any error voids the run."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        try:
+            self.process.stdin.write(f"{line}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise spice.SimulationError(f"ngspice exited before {line!r} in {self.folder}") from None
+        printed = []
+        for text in self.process.stdout:
+            if text.strip() == marker:
+                break
+            printed.append(text)
+        else:
+            self.log.write("".join(printed))
+            self.close()
+            raise spice.SimulationError(f"ngspice exited during {line!r}; see {self.folder / (self.name + '.log')}")
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        found = spice.ERROR.search(text)
+        if found:
+            self.close()
+            raise spice.SimulationError(f"ngspice failed in {self.folder}: {found.group(0).strip()}; "
+                                        f"see {self.folder / (self.name + '.log')}")
+        return text
+
+    def pause_at(self, when):
+        """Replace the pause condition, leaving the save list alone."""
+        for number in re.findall(r"(?m)^\s*(\d+)\s+stop\b", self.command("status")):
+            self.command(f"delete {number}")
+        self.command(f"stop when time > {when:.6g}")
+
+    def write(self, name, vectors):
+        """The vectors so far as columns; ngspice writes them to a file in the run folder."""
+        self.command(f"wrdata {name} {' '.join(vectors)}")
+        return read_columns(self.folder / name)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+
+def clock_phases(pad_edges, edges):
+    """Each clock edge after the first pad crossing, with its delay after the latest pad crossing in UI."""
+    pad_edges = np.asarray(pad_edges, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if pad_edges.size < 2:
+        raise LaneError("the clock pads have fewer than two crossings")
+    edges = edges[edges > pad_edges[0]]
+    latest = pad_edges[np.searchsorted(pad_edges, edges, side="right") - 1]
+    return edges, (edges - latest) / UI
+
+
+def unwrapped(phases):
+    """Phases in UI with whole forwarded clock periods taken out between neighbours."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0:
+        return phases
+    steps = np.diff(phases)
+    steps = steps - 4 * np.round(steps / 4)
+    return phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def lock_instant(pad_edges, clocks, tolerance=LOCK_TOLERANCE_UI, periods=LOCK_PERIODS):
+    """First clock edge by which every clock's phase has stayed within tolerance for the last
+    periods periods, or None while that has not happened."""
+    steady = []
+    for edges in clocks:
+        times, phases = clock_phases(pad_edges, edges)
+        path = unwrapped(phases)
+        flags = np.zeros(times.size, dtype=bool)
+        for index in range(periods, times.size):
+            window = path[index - periods:index + 1]
+            flags[index] = window.max() - window.min() <= tolerance
+        steady.append((times, flags))
+    candidates = np.unique(np.concatenate([times for times, _ in steady]))
+    for instant in candidates:
+        settled = True
+        for times, flags in steady:
+            latest = np.searchsorted(times, instant, side="right") - 1
+            if latest < 0 or not flags[latest]:
+                settled = False
+                break
+        if settled:
+            return float(instant)
+    return None
+
+
+def phase_drift(pad_edges, clocks, start, stop):
+    """Largest movement of any clock's phase between start and stop, in UI."""
+    drift = 0.0
+    for edges in clocks:
+        times, phases = clock_phases(pad_edges, edges)
+        inside = (times >= start) & (times <= stop)
+        if inside.sum() < 2:
+            raise LaneError("fewer than two clock edges over the compared bits")
+        path = unwrapped(phases[inside])
+        drift = max(drift, float(path.max() - path.min()))
+    return drift
+
+
+def pad_crossings(t, difference, margin=PAD_MARGIN, span=PAD_SPAN):
+    """Rising zero crossings of the clock pads' difference that swing from below -margin to above
+    +margin within span either side, so that the idle pads before the clock starts give none."""
+    t = np.asarray(t, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    edges = measure.crossings(t, difference, 0.0)
+    before = np.interp(edges - span, t, difference)
+    after = np.interp(edges + span, t, difference)
+    return edges[(before < -margin) & (after > margin) & (edges - span >= t[0]) & (edges + span <= t[-1])]
+
+
+def edges_of(columns, vdd):
+    """Rising crossings of the clock pads' difference and of each sampler clock."""
+    t = columns["time"]
+    pads = pad_crossings(t, columns["v(ckp_rx)"] - columns["v(ckn_rx)"])
+    clocks = [measure.crossings(t, columns[f"v({clock})"], vdd / 2) for clock in CLOCKS]
+    return pads, clocks
+
+
+def run_to_lock(transient, vdd, plan, stop_after, tmax, progress=print, label="lane"):
+    """Run a paused transient until its clocks show lock, then on to stop_after(lock). Returns the
+    lock instant and the periods waited from the first clock pad crossing."""
+    check = FIRST_CHECK
+    transient.pause_at(check)
+    transient.command(f"tran 10p {tmax:.6g} 0 {MAX_STEP:g} uic")
+    while True:
+        columns = transient.write("lock.txt", LOCK_VECTORS)
+        pads, clocks = edges_of(columns, vdd)
+        lock = lock_instant(pads, clocks) if pads.size >= 2 else None
+        if lock is not None:
+            break
+        waited = (check - pads[0]) / PERIOD if pads.size else 0.0
+        if check >= plan.latest_lock():
+            raise LaneError(f"{label}: the sampler clocks showed no lock within {plan.limit_periods} periods "
+                            f"({waited:.0f} periods after the first clock pad crossing)")
+        progress(f"{label}: no lock yet at {check * 1e9:.0f} ns")
+        check += CHECK_PERIODS * PERIOD
+        transient.pause_at(check)
+        transient.command("resume")
+    periods = int(np.count_nonzero((pads > pads[0]) & (pads <= lock)))
+    if periods > plan.limit_periods:
+        raise LaneError(f"{label}: lock came after {periods} periods, beyond the limit of {plan.limit_periods}")
+    progress(f"{label}: sampler clocks locked at {lock * 1e9:.1f} ns, {periods} periods after the first "
+             f"clock pad crossing")
+    stop = stop_after(lock)
+    if stop > tmax:
+        raise LaneError(f"{label}: the run would need {stop * 1e9:.0f} ns, past its {tmax * 1e9:.0f} ns")
+    if stop > check:
+        transient.pause_at(stop)
+        transient.command("resume")
+    return lock, periods
 
 
 def read_columns(path):
@@ -265,14 +481,14 @@ def received_bits(columns, start, level):
     return np.array(words, dtype=np.uint8).reshape(-1)
 
 
-def analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture):
-    """Bit errors, eye at the sampler input, sampling error and supply energy of one lane run."""
+def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
+    """Bit errors, eye at the sampler input, sampling error and supply energy of one lane run after lock."""
     t = columns["time"]
     stop = t[-1]
     figures = {}
 
     # compare the bits
-    received = received_bits(columns, plan.lock, vdd / 2)
+    received = received_bits(columns, lock, vdd / 2)
     errors, compared, offset = measure.compare_bits(bits, received)
     figures["bit_errors"] = errors
     figures["bits_compared"] = compared
@@ -282,11 +498,11 @@ def analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture):
     first_bit = ck200_first + 2 * PERIOD
     tx_start = measure.locate(t, columns["v(tout)"], bits[:64], UI, first_bit - 2 * PERIOD, first_bit + 6 * PERIOD)
     rx_start = measure.locate(t, columns["v(din)"], bits[:64], UI, tx_start, tx_start + 2e-9)
-    first = int(np.ceil((plan.lock - rx_start) / UI))
+    first = int(np.ceil((lock - rx_start) / UI))
     last = int(np.floor((stop - 2 * UI - rx_start) / UI))
     if last - first < 127:
         raise LaneError(f"only {last - first} bits at the sampler input after lock")
-    threshold = measure.average(t, columns["v(vref)"], plan.lock, stop)
+    threshold = measure.average(t, columns["v(vref)"], lock, stop)
     opening = measure.eye(t, columns["v(din)"], bits[first:last], UI, rx_start + first * UI, threshold)
     figures["eye_height_mv"] = opening["height"] * 1e3
     figures["eye_width_ui"] = opening["width"] / UI
@@ -295,21 +511,22 @@ def analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture):
     centre = rx_start + opening["centre"]
 
     # place each sampler's decisions against the eye centre
+    pads, clocks = edges_of(columns, vdd)
     errors_ui = []
-    for index, clock in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        edges = measure.crossings(t, columns[f"v({clock})"], vdd / 2)
-        edges = edges[edges > plan.lock]
+    for index, edges in enumerate(clocks):
+        edges = edges[edges > lock]
         if len(edges) < 8:
-            raise LaneError(f"{clock} stopped after lock")
+            raise LaneError(f"{CLOCKS[index]} stopped after lock")
         phases = [measure.phase_error(edge + clock_to_aperture, centre, UI) for edge in edges]
         figures[f"sampling_error_ui_s{index}"] = float(np.mean(phases))
         errors_ui.append(float(np.mean(phases)))
     figures["sampling_error_ui"] = abs(measure.worst_magnitude(errors_ui))
+    figures["phase_drift_ui"] = phase_drift(pads, clocks, lock, stop)
 
     # split the supply energy
     power = {}
     for name in SUPPLIES:
-        power[name] = -measure.average(t, columns[f"i(v{name})"], plan.lock, stop) * vdd
+        power[name] = -measure.average(t, columns[f"i(v{name})"], lock, stop) * vdd
     share = power["tx"] + power["rx"] + power["ring"] + power["clock"] / LANES
     figures["energy_pj_per_bit"] = measure.energy_per_bit(share, BIT_RATE)
     for name in SUPPLIES:
@@ -319,23 +536,37 @@ def analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture):
 
 
 def run(corner, folder, codes, injection_load, clock_to_aperture, plan=None, progress=print):
+    """The lane from reset: wait until its own sampler clocks lock, then compare plan.halfwords half-words."""
     plan = plan or Plan()
     folder = Path(folder)
     started = time.time()
     progress(f"lane {corner}: finding the transmitter's ck200")
     ck200_first = transmitter_clock(corner, folder / "ck200")
-    count = plan.halfwords + int(np.ceil((plan.stop(ck200_first) - ck200_first) / (2 * PERIOD)))
+    longest = plan.longest()
+    count = int(np.ceil((longest - ck200_first) / (2 * PERIOD))) + 2
     edges = ck200_first + np.arange(count) * 2 * PERIOD
     bits = prbs7(8 * count)
-    text, stop = deck(corner, codes, bits, edges, plan, injection_load)
+    text = deck(corner, codes, bits, edges, injection_load)
     (folder / "cells.spice").write_text(spice.netlist())
-    progress(f"lane {corner}: {stop * 1e9:.0f} ns of transient, {int(stop / UI)} bit times, "
-             f"band {codes.band}, detune {codes.detune}, rot {codes.rot} ({codes.source})")
-    spice.run(text, folder, "lane")
-    columns = read_columns(folder / "lane.txt")
     vdd = float(spice.corner(corner)["vdd"])
-    figures, opening, rx_start = analyse(columns, bits, ck200_first, plan, vdd, clock_to_aperture)
+    progress(f"lane {corner}: band {codes.band}, detune {codes.detune}, rot {codes.rot} ({codes.source}), "
+             f"lock awaited for up to {plan.limit_periods} periods, then {8 * plan.halfwords} bits")
+    transient = Transient(text, folder, "lane")
+    try:
+        transient.command(f"save {' '.join(SAVED)}")
+        transient.command("option numdgt=7")
+        transient.command("set wr_singlescale")
+        transient.command("set wr_vecnames")
+        lock, periods = run_to_lock(transient, vdd, plan, plan.stop, longest, progress, f"lane {corner}")
+        progress(f"lane {corner}: writing the waveforms")
+        columns = transient.write("lane.txt", SAVED)
+    finally:
+        transient.close()
+    figures, opening, rx_start = analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture)
+    figures["lock_wait_periods"] = periods
+    figures["lock_ns"] = lock * 1e9
+    figures["lane_ns"] = columns["time"][-1] * 1e9
     figures["lane_wall_s"] = time.time() - started
     np.savez_compressed(folder / "eye.npz", time=columns["time"], din=columns["v(din)"], start=rx_start,
-                        bits=bits, lock=plan.lock, vref=figures["vref_mv"] / 1e3)
+                        bits=bits, lock=lock, vref=figures["vref_mv"] / 1e3)
     return figures

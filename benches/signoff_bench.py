@@ -1,5 +1,6 @@
 # Lane bench
 import argparse
+import math
 import os
 import resource
 import sys
@@ -12,43 +13,53 @@ import numpy as np
 from benches import clock_path, lane, measure, ring, spice
 
 RING_STRIDE = 2
+ANCHOR_DETUNE = 0.02
 
 
 def progress(message):
     print(message, flush=True)
 
 
-def clock_to_aperture(corner, folder):
-    """The sampler's aperture centre after its clock's rising crossing, from the sampler bench at this corner."""
-    text = spice.run_deck(spice.ROOT / "benches" / "sampler.sp", corner, folder, cells=["sampler"])
-    found = spice.values(text)
-    if "clk_to_aperture_ps" not in found:
-        raise lane.LaneError("the sampler bench printed no clk_to_aperture_ps")
-    return found["clk_to_aperture_ps"] * 1e-12
+def anchor_codes(f_free, stride=RING_STRIDE, offset=ANCHOR_DETUNE):
+    """Two codes on the stride grid of mid-code whose free-running frequencies lie offset below and
+    above the forwarded clock, well inside the lock range."""
+    codes = []
+    for target in (ring.F_INJ * (1 - offset), ring.F_INJ * (1 + offset)):
+        f_free = np.asarray(f_free, dtype=float)
+        target = min(max(target, f_free[0]), f_free[-1])
+        code = ring.code_at_frequency(f_free, target)
+        code = ring.MID_CODE + stride * int(round((code - ring.MID_CODE) / stride))
+        codes.append(min(max(code, 0), ring.CODES - 1 - (ring.CODES - 1 - ring.MID_CODE) % stride))
+    if codes[0] == codes[1]:
+        raise lane.LaneError(f"both anchors fall on code {codes[0]}; the fine range is too narrow")
+    return codes
 
 
-def clock_delays(curve, table):
-    """d_ck of every usable code and rot, carried from the nearest clock-path code along the ring's own tap phases."""
-    phases = {code: np.array(taps) * lane.UI for code, taps in curve["locked"].items()}
-    measured = sorted(code for code in table[0] if code in phases)
-    if not measured:
-        raise lane.LaneError("no clock-path code is among the codes that the ring sweep ran and locked")
-    delays = {}
-    for code in (entry["code"] for entry in curve["usable"]):
-        nearest = min(measured, key=lambda other: abs(other - code))
-        for rot in (0, 1):
-            taps = [2 * index + rot for index in range(4)]
-            moved = [phases[code][tap] - phases[nearest][tap] for tap in taps]
-            moved = [float(ring.wrap(shift / lane.UI) * lane.UI) for shift in moved]
-            delays[(rot, code)] = [table[rot][nearest][index] + moved[index] for index in range(4)]
-    return delays
+def placed_codes(curve, f_free, stride=RING_STRIDE):
+    """Lock edges, x and the usable codes of a strided curve under clk_rx's injection."""
+    measured = sorted(curve)
+    locked = np.zeros(ring.CODES, dtype=bool)
+    for code in range(ring.CODES):
+        if code in curve:
+            locked[code] = curve[code] is not None
+            continue
+        lower = max((other for other in measured if other < code), default=None)
+        upper = min((other for other in measured if other > code), default=None)
+        locked[code] = (lower is not None and upper is not None and curve[lower] is not None
+                        and curve[upper] is not None)
+    edges = ring.lock_edges(locked, f_free)
+    x = ring.detune(f_free, edges["f_low"], edges["f_high"])
+    inside = range(math.ceil(edges["low_code"]), math.floor(edges["high_code"]) + 1)
+    usable = [code for code in inside if code in curve and curve[code] is not None and abs(x[code]) < ring.X_LIMIT]
+    return edges, x, usable
 
 
-def stand_in(delays, aperture, target=0.5):
-    """Rot and code that put every sampler's aperture nearest the eye centre, target UI after a bit boundary."""
+def stand_in(instants, target=0.5):
+    """Rot and code whose worst sampler decides nearest the eye centre, target UI after a bit boundary.
+    instants are decision instants in ps after the clock pad crossing."""
     best, best_error = None, np.inf
-    for (rot, code), clocks in sorted(delays.items()):
-        errors = [measure.phase_error(delay + aperture, target * lane.UI, lane.UI) for delay in clocks]
+    for (rot, code), values in sorted(instants.items()):
+        errors = [measure.phase_error(value * 1e-12, target * lane.UI, lane.UI) for value in values]
         worst = abs(measure.worst_magnitude(errors))
         if worst < best_error:
             best, best_error = (rot, code), worst
@@ -57,40 +68,42 @@ def stand_in(delays, aperture, target=0.5):
     return best, best_error
 
 
-def injection_load():
-    """The injection inputs of the other 15 rings on clk_rx's outputs."""
-    return ["xotherp injp 0 cap_cmim w=7u l=7u", "xothern injn 0 cap_cmim w=7u l=7u"]
-
-
 def lane_bench(corner, folder, jobs):
     folder = Path(folder)
     started = time.time()
-    progress(f"lane {corner}: ring band and codes, sampler aperture")
-    with ThreadPoolExecutor(max_workers=3) as side, ThreadPoolExecutor(max_workers=jobs) as pool:
-        aperture_run = side.submit(clock_to_aperture, corner, folder / "sampler")
-        temp = float(spice.corner(corner)["temp"])
+    temp = float(spice.corner(corner)["temp"])
+    progress(f"lane {corner}: sampler aperture, ring band and free-running codes")
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as side:
+        aperture_run = side.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
+        pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
         runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
-        # measure the clock path at mid-code of the chosen band while the ring's sweeps run
-        clock_run = []
-
-        def measure_clock_path(band):
-            progress(f"lane {corner}: clock path at band {band}, code {ring.MID_CODE}")
-            clock_run.append(side.submit(clock_path.delays, corner, band, [ring.MID_CODE], folder / "clock_path", None, 2))
-
-        choice = ring.chosen(runner, temp, RING_STRIDE, on_band=measure_clock_path)
-        curve = ring.summary(ring.sweep_curve(runner, RING_STRIDE, choice))
-        aperture = aperture_run.result()
-        table = clock_run[0].result()
-    progress(f"lane {corner}: band {curve['band']}, lock edges at codes {curve['lock_low_code']:.1f} and "
-             f"{curve['lock_high_code']:.1f}, {len(curve['usable'])} usable codes")
-    delays = clock_delays(curve, table)
-    (rot, code), expected = stand_in(delays, aperture)
-    progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, "
-             f"expected within {expected:.3f} UI of the eye centre")
-    codes = lane.Codes(band=curve["band"], detune=code, rot=rot)
-    figures = lane.run(corner, folder / "lane", codes, injection_load(), aperture, progress=progress)
-    figures.update(band=curve["band"], detune_code=code, rot=rot, expected_sampling_error_ui=expected,
-                   clock_to_aperture_ps=aperture * 1e12)
+        f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)
+        anchors = anchor_codes(f_free)
+        start = ring.MID_CODE + RING_STRIDE * int(round((centre - ring.MID_CODE) / RING_STRIDE))
+        codes = ring.strided(start % RING_STRIDE, ring.CODES - 1, RING_STRIDE)
+        progress(f"lane {corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, "
+                 f"cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
+        cut_run = side.submit(clock_path.cut, corner, band, anchors, folder / "clock_path", jobs, None, pool)
+        curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", max(jobs - 2, 2), None, start, pool,
+                                      pads_run.result())
+        cut_found = cut_run.result()
+        aperture_ps = aperture_run.result()
+    edges, x, usable = placed_codes(curve, f_free)
+    progress(f"lane {corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
+             f"clk_rx, {len(usable)} usable codes")
+    clock_path.report_check(corner, curve, cut_found)
+    check = clock_path.curve_check(curve, cut_found)
+    instants = clock_path.combine({code: curve[code] for code in usable + anchors}, cut_found, aperture_ps)
+    instants = {key: value for key, value in instants.items() if key[1] in usable}
+    (rot, code), expected = stand_in(instants)
+    progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, expected within {expected:.3f} UI of the eye centre")
+    codes = lane.Codes(band=band, detune=code, rot=rot)
+    figures = lane.run(corner, folder / "lane", codes, clock_path.injection_load(), aperture_ps * 1e-12,
+                       progress=progress)
+    figures.update(band=band, detune_code=code, rot=rot, expected_sampling_error_ui=expected,
+                   clock_to_aperture_ps=aperture_ps, anchor_low=anchors[0], anchor_high=anchors[1],
+                   curve_error_ps=max(abs(value) for values in check.values() for value in values),
+                   lock_low_code=edges["low_code"], lock_high_code=edges["high_code"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - started
@@ -102,7 +115,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["lane"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/lane/CORNER)")
-    parser.add_argument("--jobs", type=int, default=6, help="parallel ngspice runs of the ring sweep, beside two of the clock path")
+    parser.add_argument("--jobs", type=int, default=6, help="parallel ngspice runs, one thread each")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner)
     if args.jobs < 1:
@@ -110,7 +123,8 @@ def main(argv=None):
     started = time.time()
     try:
         figures = lane_bench(args.corner, folder, args.jobs)
-    except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError) as error:
+    except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError,
+            clock_path.ClockPathError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("lane", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)

@@ -1,0 +1,109 @@
+# Clock-path combination and checks
+import pytest
+
+from benches import clock_path
+
+UI_PS = 625.0
+
+
+def taps_at(code, base=300.0, slope=10.0):
+    """Eight taps 0.5 UI apart, all moving slope ps a code."""
+    return [base + slope * code + 0.5 * UI_PS * tap for tap in range(8)]
+
+
+def cut_at(code, buffer_ps, small_error=0.0, rot_extra=0.0):
+    """What the cut would measure: the taps (off the small deck by small_error) and each sampler clock
+    buffer_ps after the tap that feeds it, tap 2k + rot."""
+    taps = [value - small_error for value in taps_at(code)]
+    clocks = {rot: [taps[2 * index + rot] + buffer_ps + rot * rot_extra for index in range(4)] for rot in (0, 1)}
+    return dict(taps=taps, clocks=clocks)
+
+
+def test_combine_adds_buffer_and_aperture_on_the_right_taps():
+    print("d_ck: sampler k on rot 1 follows tap 2k + 1, plus the buffer and the aperture, each counted once")
+    curve = {code: taps_at(code) for code in (10, 20, 30)}
+    cut = {10: cut_at(10, 250.0, rot_extra=4.0), 30: cut_at(30, 250.0, rot_extra=4.0)}
+    found = clock_path.combine(curve, cut, aperture_ps=40.0)
+    for code in (10, 20, 30):
+        for index in range(4):
+            assert found[(0, code)][index] == pytest.approx(curve[code][2 * index] + 250.0 + 40.0)
+            assert found[(1, code)][index] == pytest.approx(curve[code][2 * index + 1] + 254.0 + 40.0)
+
+
+def test_combine_interpolates_the_correction_between_anchors():
+    print("d_ck: a small-deck error of 0 ps at code 10 and 20 ps at code 30 is 10 ps at code 20, 20 ps beyond")
+    curve = {code: taps_at(code) for code in (10, 20, 30, 40)}
+    cut = {10: cut_at(10, 250.0, small_error=0.0), 30: cut_at(30, 250.0, small_error=20.0)}
+    found = clock_path.combine(curve, cut, aperture_ps=0.0)
+    assert found[(0, 20)][0] == pytest.approx(curve[20][0] + 250.0 - 10.0)
+    assert found[(0, 40)][0] == pytest.approx(curve[40][0] + 250.0 - 20.0)
+    for order in ({30: cut[30], 10: cut[10]}, cut):
+        assert clock_path.combine(curve, order, 0.0)[(0, 20)][0] == pytest.approx(found[(0, 20)][0])
+
+
+def test_combine_skips_unlocked_codes_and_refuses_an_unlocked_anchor():
+    curve = {10: taps_at(10), 12: None, 30: taps_at(30)}
+    cut = {10: cut_at(10, 250.0), 30: cut_at(30, 250.0)}
+    found = clock_path.combine(curve, cut, 0.0)
+    assert (0, 12) not in found and (1, 12) not in found
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.combine({10: taps_at(10), 30: None}, cut, 0.0)
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.combine(curve, {}, 0.0)
+
+
+def test_curve_check_signs_and_wraps_the_difference():
+    print("check: small deck 6 ps later than the cut reads +6 ps, also across the period wrap")
+    curve = {10: [2497.0] + taps_at(10)[1:]}
+    cut_taps = [1.0] + [value - 6.0 for value in taps_at(10)[1:]]
+    found = clock_path.curve_check(curve, {10: dict(taps=cut_taps)})
+    assert found[10][0] == pytest.approx(-4.0)
+    assert found[10][1:] == pytest.approx([6.0] * 7)
+
+
+def test_choose_anchors_quarter_and_three_quarters():
+    assert clock_path.choose_anchors(list(range(10, 51, 2))) == [20, 40]
+    assert clock_path.choose_anchors([30, 32]) == [30, 32]
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.choose_anchors([30])
+
+
+def test_curve_parts_sweep_away_from_the_centre():
+    parts = clock_path.curve_parts([20, 22, 24, 26, 28, 30, 32], 26, 3)
+    assert [26, 28, 30, 32] in parts or any(part[0] == 26 for part in parts)
+    for part in parts:
+        assert part == sorted(part) if part[0] >= 26 else part == sorted(part, reverse=True)
+    assert sorted(code for part in parts for code in part) == [20, 22, 24, 26, 28, 30, 32]
+
+
+def test_ring_curve_refuses_codes_outside_the_dac(tmp_path):
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.ring_curve("tt", 3, [10, 64], tmp_path)
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.ring_curve("tt", 3, [], tmp_path)
+
+
+def test_simplified_keeps_the_corners_only():
+    print("pad sources: a triangle keeps its three corners, a straight line its two ends")
+    import numpy as np
+    times = np.linspace(0, 2e-9, 401)
+    triangle = np.interp(times, [0, 0.7e-9, 2e-9], [0.0, 0.45, 0.0])
+    assert list(times[clock_path.simplified(times, triangle)]) == pytest.approx([0, 0.7e-9, 2e-9])
+    assert len(clock_path.simplified(times, 0.2 + 0.1 * times / 2e-9)) == 2
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.simplified(times, triangle[:10])
+
+
+def test_pad_sources_double_the_pad_levels_through_50_ohm():
+    print("pad sources: a 0.45 V pad level needs a 0.9 V source behind 50 ohm, the other pad the opposite")
+    import numpy as np
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    lines = clock_path.pad_sources((grid, ckp, 0.45 - ckp))
+    source_p = [line for line in lines if line.startswith("vckp")][0]
+    values = [float(value) for value in source_p.split("pwl(")[1].split(")")[0].split()[1::2]]
+    assert max(values) == pytest.approx(0.9) and min(values) == pytest.approx(0.0)
+    assert values[1] == pytest.approx(0.9)
+    source_n = [line for line in lines if line.startswith("vckn")][0]
+    assert float(source_n.split("pwl(")[1].split()[1]) == pytest.approx(0.0)
+    assert "rckp ckp_src ckp_rx 50" in lines and "rckn ckn_src ckn_rx 50" in lines
