@@ -9,7 +9,7 @@ import numpy as np
 
 from benches import lane, ring, spice
 
-SMALL_CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro"]
+SMALL_CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro", "clk_buf"]
 PAD_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "clk_rx"]
 CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div", "cal_mux", "sampler",
              "des4to8", "clk_rx", "ilro", "clk_buf"]
@@ -131,7 +131,8 @@ def pad_sources(waveform, delay=PAD_DELAY):
 
 
 def small_deck(corner, band, code, tstop, waveform, temp=None):
-    """clk_rx with its 16 injection loads and one ring, its clock pads driven with the lane's waveform."""
+    """clk_rx with its 16 injection loads, one ring and its clk_buf, the clock pads driven with the lane's
+    waveform."""
     lines = [
         f"swaplane ring under clk_rx at {corner}",
         spice.header(corner, temp),
@@ -150,8 +151,10 @@ def small_deck(corner, band, code, tstop, waveform, temp=None):
         f"xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 vdd_ring "
         + " ".join(f"p{tap}" for tap in range(TAPS)) + " vdd_ring 0 ilro",
         "",
-        "* clk_buf's input on every tap, about 3 fF of gate",
-        *[f"xload{tap} p{tap} 0 cparasitic c=3f" for tap in range(TAPS)],
+        "* The taps carry clk_buf itself, because 3 fF stand-ins let the ring run fast enough to move",
+        "* its locked phase by 0.3 UI at ff. Each output carries about 8 fF, one sampler's clock inverter gate.",
+        "xbuf " + " ".join(f"p{tap}" for tap in range(TAPS)) + " 0 ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
+        *[f"xsamplerclock{index} {clock} 0 cparasitic c=8f" for index, clock in enumerate(CLOCKS)],
         "",
         ".ic v(p0)=0 v(p4)={vdd}",
         ".option method=gear",

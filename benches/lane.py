@@ -32,6 +32,8 @@ RECEIVE_RELEASE = 26e-9
 LOCK_TOLERANCE_UI = 0.01
 LOCK_PERIODS = 8
 FIRST_CHECK = 20e-9
+# The clock lane's pads start toggling about 17 ns in, once ser8to4 has passed its first words.
+CLOCK_START = 30e-9
 CHECK_PERIODS = 4
 PAD_MARGIN = 0.05
 PAD_SPAN = 150e-12
@@ -58,7 +60,7 @@ class Plan:
     halfwords: int = 16
 
     def latest_lock(self):
-        return PHASE_START + (self.limit_periods + 4) * PERIOD
+        return CLOCK_START + self.limit_periods * PERIOD
 
     def stop(self, lock):
         return lock + self.halfwords * 2 * PERIOD + 2e-9
@@ -396,7 +398,7 @@ def run_to_lock(transient, vdd, plan, stop_after, tmax, progress=print, label="l
         if lock is not None:
             break
         waited = (check - pads[0]) / PERIOD if pads.size else 0.0
-        if check >= plan.latest_lock():
+        if waited >= plan.limit_periods or check >= plan.latest_lock():
             raise LaneError(f"{label}: the sampler clocks showed no lock within {plan.limit_periods} periods "
                             f"({waited:.0f} periods after the first clock pad crossing)")
         progress(f"{label}: no lock yet at {check * 1e9:.0f} ns")

@@ -13,26 +13,21 @@ import numpy as np
 from benches import clock_path, lane, measure, ring, spice
 
 RING_STRIDE = 2
-ANCHOR_DETUNE = 0.02
+ANCHOR_X = (-0.4, 0.4)
 
 
 def progress(message):
     print(message, flush=True)
 
 
-def anchor_codes(f_free, stride=RING_STRIDE, offset=ANCHOR_DETUNE):
-    """Two codes on the stride grid of mid-code whose free-running frequencies lie offset below and
-    above the forwarded clock, well inside the lock range."""
-    codes = []
-    for target in (ring.F_INJ * (1 - offset), ring.F_INJ * (1 + offset)):
-        f_free = np.asarray(f_free, dtype=float)
-        target = min(max(target, f_free[0]), f_free[-1])
-        code = ring.code_at_frequency(f_free, target)
-        code = ring.MID_CODE + stride * int(round((code - ring.MID_CODE) / stride))
-        codes.append(min(max(code, 0), ring.CODES - 1 - (ring.CODES - 1 - ring.MID_CODE) % stride))
-    if codes[0] == codes[1]:
-        raise lane.LaneError(f"both anchors fall on code {codes[0]}; the fine range is too narrow")
-    return codes
+def anchor_codes(usable, x, targets=ANCHOR_X):
+    """The usable codes whose x lies nearest each target, one on either side of the lock centre."""
+    if len(usable) < 2:
+        raise lane.LaneError(f"only {len(usable)} usable codes, two anchors needed")
+    picks = [min(usable, key=lambda code: (abs(x[code] - target), code)) for target in targets]
+    if picks[0] == picks[1]:
+        raise lane.LaneError(f"both anchors fall on code {picks[0]}")
+    return sorted(picks)
 
 
 def placed_codes(curve, f_free, stride=RING_STRIDE):
@@ -78,23 +73,20 @@ def lane_bench(corner, folder, jobs):
         pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
         runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
         f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)
-        anchors = anchor_codes(f_free)
         start = ring.MID_CODE + RING_STRIDE * int(round((centre - ring.MID_CODE) / RING_STRIDE))
-        codes = ring.strided(start % RING_STRIDE, ring.CODES - 1, RING_STRIDE)
-        progress(f"lane {corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, "
-                 f"cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
-        cut_run = side.submit(clock_path.cut, corner, band, anchors, folder / "clock_path", jobs, None, pool)
-        curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", max(jobs - 2, 2), None, start, pool,
+        codes = list(range(start % RING_STRIDE, ring.CODES, RING_STRIDE))
+        progress(f"lane {corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f} on the ring bench")
+        curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
                                       pads_run.result())
-        cut_found = cut_run.result()
+        edges, x, usable = placed_codes(curve, f_free)
+        anchors = anchor_codes(usable, x)
+        progress(f"lane {corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
+                 f"clk_rx, {len(usable)} usable codes, cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
+        cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", jobs, None, pool)
         aperture_ps = aperture_run.result()
-    edges, x, usable = placed_codes(curve, f_free)
-    progress(f"lane {corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
-             f"clk_rx, {len(usable)} usable codes")
     clock_path.report_check(corner, curve, cut_found)
     check = clock_path.curve_check(curve, cut_found)
-    instants = clock_path.combine({code: curve[code] for code in usable + anchors}, cut_found, aperture_ps)
-    instants = {key: value for key, value in instants.items() if key[1] in usable}
+    instants = clock_path.combine({code: curve[code] for code in usable}, cut_found, aperture_ps)
     (rot, code), expected = stand_in(instants)
     progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, expected within {expected:.3f} UI of the eye centre")
     codes = lane.Codes(band=band, detune=code, rot=rot)

@@ -41,21 +41,19 @@ def test_stand_in_needs_codes():
         signoff_bench.stand_in({})
 
 
-def test_anchor_codes_sit_either_side_of_the_clock():
-    print("anchors: on a 1 MHz-a-code curve free-running 400 MHz at code 30, 2% either side is 8 codes away")
-    f_free = 370e6 + 1e6 * np.arange(64)
-    low, high = signoff_bench.anchor_codes(f_free)
-    assert (low, high) == (22, 38)
+def test_anchor_codes_sit_either_side_of_the_centre():
+    print("anchors: the usable codes nearest x = -0.4 and +0.4, in either order of the list")
+    x = {code: (30 - code) / 20 for code in range(10, 51)}
+    usable = list(range(16, 46, 2))
+    assert signoff_bench.anchor_codes(usable, x) == [22, 38]
+    assert signoff_bench.anchor_codes(list(reversed(usable)), x) == [22, 38]
 
 
-def test_anchor_codes_refuse_a_steep_or_garbled_curve():
-    print("anchors: a curve of 10 MHz a code puts both anchors on one code, which fails")
+def test_anchor_codes_need_two_codes():
     with pytest.raises(lane.LaneError):
-        signoff_bench.anchor_codes(300e6 + 10e6 * np.arange(64))
-    with pytest.raises(signoff_bench.ring.MeasurementError):
-        signoff_bench.anchor_codes(430e6 - 1e6 * np.arange(64))
-    with pytest.raises(signoff_bench.ring.MeasurementError):
-        signoff_bench.anchor_codes(np.full(64, np.nan))
+        signoff_bench.anchor_codes([30], {30: 0.0})
+    with pytest.raises(lane.LaneError):
+        signoff_bench.anchor_codes([], {})
 
 
 def test_placed_codes_keep_the_locked_codes_inside_x_limit():
