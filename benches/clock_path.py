@@ -427,7 +427,7 @@ def d_ck(corner, band, codes, folder, jobs=2, temp=None, anchors=None, aperture_
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as side:
         aperture_run = None
         if aperture_ps is None:
-            aperture_run = side.submit(clock_to_aperture_ps, corner, folder / "sampler", temp)
+            aperture_run = pool.submit(clock_to_aperture_ps, corner, folder / "sampler", temp)
         cut_future = side.submit(cut, corner, band, anchors, folder, jobs, temp, pool) if anchors else None
         curve = ring_curve(corner, band, codes, folder, jobs, temp, centre, pool)
         if anchors is None:

@@ -68,8 +68,8 @@ def lane_bench(corner, folder, jobs):
     started = time.time()
     temp = float(spice.corner(corner)["temp"])
     progress(f"lane {corner}: sampler aperture, ring band and free-running codes")
-    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as side:
-        aperture_run = side.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        aperture_run = pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
         pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
         runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
         f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)

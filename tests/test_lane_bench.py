@@ -98,3 +98,41 @@ def test_read_columns_rejects_a_garbled_file(tmp_path):
         lane.read_columns(tmp_path / "missing.txt")
 
 
+
+
+def test_lane_bench_runs_the_code_nearest_the_centre(monkeypatch, tmp_path):
+    print("lane bench: with the simulations stubbed, the stand-in's rot and code reach the lane run")
+    f_free = 370e6 + 1e6 * np.arange(64)
+    ring = signoff_bench.ring
+    clock_path = signoff_bench.clock_path
+    monkeypatch.setattr(ring, "chosen", lambda runner, temp, stride=1, on_band=None:
+                        ({band: 400e6 for band in range(8)}, 2, f_free, 30.0))
+    monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
+    monkeypatch.setattr(clock_path, "clock_to_aperture_ps", lambda corner, folder, temp=None: 35.0)
+
+    # taps move 10 ps a code, so code 34 puts sampler 0 at 0.5 UI + 5 UI with rot 0
+    def taps(code):
+        return [10.0 * code + 0.5 * UI_PS * tap for tap in range(8)]
+
+    def curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool=None, waveform=None):
+        assert waveform == "pads"
+        return {code: (taps(code) if 10 <= code <= 50 else None) for code in codes}
+
+    def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
+        return {code: dict(taps=taps(code), clocks={rot: [taps(code)[2 * index + rot] + 2812.5 - 35.0 - 340.0
+                                                        for index in range(4)] for rot in (0, 1)})
+                for code in anchors}
+
+    ran = {}
+
+    def run(corner, folder, codes, load, aperture, plan=None, progress=print):
+        ran.update(codes=codes, aperture=aperture)
+        return dict(bit_errors=0)
+
+    monkeypatch.setattr(clock_path, "ring_curve", curve)
+    monkeypatch.setattr(clock_path, "cut", cut)
+    monkeypatch.setattr(signoff_bench.lane, "run", run)
+    figures = signoff_bench.lane_bench("tt", tmp_path, 2)
+    assert (ran["codes"].band, ran["codes"].detune, ran["codes"].rot) == (2, 34, 0)
+    assert ran["aperture"] == pytest.approx(35e-12)
+    assert figures["expected_sampling_error_ui"] == pytest.approx(0.0, abs=1e-9)
