@@ -1,6 +1,5 @@
 # Receive clock path benches
 import argparse
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
