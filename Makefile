@@ -2,16 +2,21 @@
 CORNER ?= tt
 PYTHON ?= python3
 LENGTH_MM ?= 20
+JOBS ?= 4
 BUILD := build
 
 DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
 
-.PHONY: lane ring tx mux benches eye channel test clean
+.PHONY: lane model ring tx mux benches eye channel test clean
 
 lane:
 	$(PYTHON) -m benches.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
 	$(PYTHON) -m model.plots $(BUILD)/lane/$(CORNER)/lane/eye.npz $(BUILD)/lane/$(CORNER)/eye.png \
 		--title "sampler input, transistor lane at $(CORNER)"
+
+model:
+	$(PYTHON) -m benches.signoff_bench model --corner $(CORNER) --folder $(BUILD)/model/$(CORNER) --jobs $(JOBS)
+	$(PYTHON) -m model.eye $(BUILD)/model/$(CORNER)/bathtub.npz $(BUILD)/model/$(CORNER)/bathtub.png
 
 ring:
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 4

@@ -1,5 +1,6 @@
 # Lane bench
 import argparse
+import importlib
 import os
 import resource
 import sys
@@ -10,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import clock_path, lane, measure, ring, spice
+from benches import blocks
+from model import card, eye, pulse
 
 RING_STRIDE = 2
 
@@ -121,5 +124,88 @@ def main(argv=None):
     return 0
 
 
+# --- model bench
+
+def training(card_path, folder):
+    """Training figures from the cocotb training on the lane card, or None while benches.logic does not exist."""
+    try:
+        logic = importlib.import_module("benches.logic")
+    except ModuleNotFoundError as error:
+        if error.name != "benches.logic":
+            raise
+        return None
+    found = logic.train(card_path, folder)
+    missing = [name for name in ("training_word_clocks", "centre_error_ui") if name not in found]
+    if missing:
+        raise blocks.BlockError(f"the training printed no {', '.join(missing)}")
+    return {name: found[name] for name in ("training_word_clocks", "centre_error_ui")}
+
+
+def model_bench(corner, folder, jobs):
+    folder = Path(folder)
+    started = time.time()
+    progress(f"model {corner}: block benches, ring and clock path, {jobs} ngspice jobs")
+    found = blocks.measure(corner, folder / "blocks", jobs)
+    for name, seconds in found.seconds.items():
+        progress(f"model {corner}: {name} took {seconds:.0f} s")
+    if found.offsets is None:
+        progress(f"model {corner}: no mismatch bench yet, so the card's offset sigma is the sampler's "
+                 f"{blocks.OFFSET_SIGMA_BUDGET_MV:g} mV budget and lane 0's offsets are the sampler bench's own")
+    figures, bathtub = blocks.evaluate(found)
+    np.savez_compressed(folder / "bathtub.npz", corner=corner, jitter_ps=figures["jitter_ps"],
+                        noise_mv=figures["noise_mv"], **bathtub)
+
+    progress(f"model {corner}: lane card")
+    lane_card, spread = blocks.lane_card(found, figures)
+    card_path = card.write(lane_card, folder / f"card_{corner}.json")
+    progress(f"model {corner}: wrote {card_path}")
+    figures.update(tap_spread_ui=spread / lane.UI, window_ui=lane_card["data"]["window_ui"],
+                   curve_band=lane_card["ring"]["curve_band"],
+                   lock_mhz=lane_card["ring"]["lock_mhz"][str(lane_card["ring"]["curve_band"])],
+                   curve_codes=len(lane_card["ring"]["curve_codes"]),
+                   offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"],
+                   lane0_offset_mv=lane_card["sampler"]["lane0_offsets_mv"][0],
+                   trim_lsb_mv=lane_card["sampler"]["trim_lsb_mv"],
+                   aperture_ps=found.sampler["aperture_ps"], clk_to_aperture_ps=found.sampler["clk_to_aperture_ps"])
+
+    trained = training(card_path, folder / "training")
+    if trained is None:
+        progress(f"model {corner}: no training bench yet, so training_word_clocks and centre_error_ui are not printed")
+    else:
+        figures.update(trained)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["wall_s"] = time.time() - started
+    return figures
+
+
+def model_main(argv=None):
+    parser = argparse.ArgumentParser(description="swaplane statistical link model from same-corner block benches")
+    parser.add_argument("bench", choices=["model"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/model/CORNER)")
+    parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / args.corner)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    started = time.time()
+    try:
+        figures = model_bench(args.corner, folder, args.jobs)
+    except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
+            ring.MeasurementError, lane.LaneError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.record_time("model", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
+        return 1
+    print(f"# error rates are estimates with {figures['jitter_ps']:g} ps rms clock jitter and {figures['noise_mv']:g} mV "
+          f"rms noise at the sampler; horizontal_margin_ui is the opening at an estimated 1e-12 with "
+          f"{figures['margin_offset_mv']:.2f} mV of offset left after trim, of the worse sign")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    spice.record_time("model", args.corner, figures["cpu_s"], figures["wall_s"])
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(model_main() if sys.argv[1:2] == ["model"] else main())

@@ -1,0 +1,347 @@
+# Block parameters for the link model
+import importlib
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from benches import clock_path, ring, spice
+from model import card, pulse
+from model import eye as eye_model
+
+BENCHES = spice.ROOT / "benches"
+UI = pulse.UI
+
+# The sst_driver deck loads its pad with 30 ohm of line resistance and the 50 ohm termination.
+DRIVER_BENCH_LOAD_OHM = 80.0
+
+# The lane deck's aggressors are bench sources through 50 ohm with 60 ps linear edges.
+AGGRESSOR_OHM = 50.0
+AGGRESSOR_RAMP_S = 60e-12
+AGGRESSOR_OFFSETS = (997, 2 * 997)
+
+FREE_CODES = (0, 16, 32, 48, 63)
+RING_STRIDE = 2
+
+# Until the mismatch bench exists the untrimmed sigma is the sampler's own budget, not a measurement.
+OFFSET_SIGMA_BUDGET_MV = 8.0
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def progress(message):
+    print(message, flush=True)
+
+
+def figures_of(text, needed, bench):
+    """The named figures of one bench run, refused when any is missing or not finite."""
+    found = spice.values(text)
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise BlockError(f"the {bench} bench printed no {', '.join(missing)}")
+    bad = [name for name in needed if not np.isfinite(found[name])]
+    if bad:
+        raise BlockError(f"the {bench} bench printed {', '.join(bad)} as nan or inf")
+    return {name: found[name] for name in needed}
+
+
+def deck_figures(deck, cell, needed, corner, folder):
+    text = spice.run_deck(BENCHES / deck, corner, folder, cells=[cell])
+    return figures_of(text, needed, Path(deck).stem)
+
+
+# --- block benches
+
+def driver(corner, folder):
+    progress(f"blocks {corner}: sst_driver bench")
+    return deck_figures("sst_driver.sp", "sst_driver",
+                        ["pad_high_v", "r_pullup_ohm", "r_pulldown_ohm", "edge_rise_ui", "edge_fall_ui", "delay_ps"],
+                        corner, folder)
+
+
+def pad(corner, folder):
+    progress(f"blocks {corner}: pad_esd bench")
+    return deck_figures("pad_esd.sp", "pad_esd", ["pad_cap_ff"], corner, folder)
+
+
+def sampler(corner, folder):
+    progress(f"blocks {corner}: sampler bench")
+    return deck_figures("sampler.sp", "sampler",
+                        ["clk_to_aperture_ps", "aperture_ps", "trim_lsb_mv", "trim_up_mv", "trim_down_mv",
+                         "offset_code0_mv", "din_cap_eval_ff"], corner, folder)
+
+
+VREF_DECK = """vref_div level
+vdd vdd 0 {vdd}
+xdut vref vdd 0 vref_div
+.control
+op
+let level = v(vref)
+let ratio = v(vref)/v(vdd)
+echo "vref_v = $&level"
+echo "vref_ratio = $&ratio"
+.endc
+.end
+"""
+
+
+def vref(corner, folder):
+    progress(f"blocks {corner}: vref_div operating point")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(spice.netlist(["vref_div"]))
+    text = spice.run(spice.compose(VREF_DECK, corner), folder, "vref_div")
+    return figures_of(text, ["vref_v", "vref_ratio"], "vref_div")
+
+
+def sampler_offsets(corner, folder, jobs):
+    """Untrimmed offsets from the mismatch bench when it exists, otherwise None."""
+    try:
+        module = importlib.import_module("benches.sampler_offset")
+    except ModuleNotFoundError as error:
+        if error.name != "benches.sampler_offset":
+            raise
+        return None
+    return module.offsets(corner, list(range(1, 31)), folder, jobs)
+
+
+# --- clock side
+
+def free_running(runner, temp):
+    """Free-running frequency of FREE_CODES in every band, injection off."""
+    tasks = [runner.code_task(temp, band, list(FREE_CODES)) for band in range(ring.BANDS)]
+    curves = {}
+    for band, found in zip(range(ring.BANDS), runner.parallel(tasks)):
+        curves[band] = [found[code] for code in FREE_CODES]
+    return curves
+
+
+def carried_delays(curve, table):
+    """d_ck of every usable code from the clock-path codes, carried along the ring's own tap phases."""
+    from benches.signoff_bench import clock_delays
+    return clock_delays(curve, table)
+
+
+def clock_side(corner, folder, jobs):
+    """Free-running curves of every band, the chosen band's lock range, and the clock path's delay from the
+    clock pads to each sampler clock at its usable codes.
+
+    This is the one place that reaches the ring and clock-path benches, so it can move to their own
+    d_ck and ring_curve once those exist."""
+    folder = Path(folder)
+    temp = float(spice.corner(corner)["temp"])
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
+        runner.log("free-running frequency of five codes in every band")
+        curves = free_running(runner, temp)
+        f_bands = {band: float(np.interp(ring.MID_CODE, FREE_CODES, f)) for band, f in curves.items()}
+        band = ring.choose_band(f_bands)
+        f_free = np.interp(np.arange(ring.CODES), FREE_CODES, curves[band])
+        centre = ring.code_at_frequency(f_free)
+
+        # measure the clock path at mid-code in one of the pool's jobs while the lock sweep runs
+        runner.log(f"band {band}, clock path at code {ring.MID_CODE}")
+        clock_run = pool.submit(clock_path.delays, corner, band, [ring.MID_CODE], folder / "clock_path", None, 1)
+        found = ring.sweep_curve(runner, RING_STRIDE, (f_bands, band, f_free, centre))
+        table = clock_run.result()
+    curve = ring.summary(found)
+    delays = carried_delays(curve, table)
+    edges = found["edges"]
+    return dict(band=band, free_running=curves, lock_hz=(edges["f_high"] - edges["f_low"]) / 2,
+                lock_edges=(edges["low_code"], edges["high_code"]), mirrored=bool(edges["mirrored"]),
+                codes=sorted({code for _, code in delays}), delays=delays)
+
+
+# --- everything at one corner
+
+@dataclass
+class Blocks:
+    corner: str
+    vdd: float
+    driver: dict
+    pad: dict
+    sampler: dict
+    vref: dict
+    offsets: list = None
+    clock: dict = None
+    seconds: dict = field(default_factory=dict)
+
+    def link(self):
+        pad_cap = self.pad["pad_cap_ff"] * 1e-15
+        edge = (self.driver["edge_rise_ui"] + self.driver["edge_fall_ui"]) / 2 * UI
+        source = pulse.driver_from_bench(self.driver["pad_high_v"], DRIVER_BENCH_LOAD_OHM,
+                                         self.driver["r_pullup_ohm"], self.driver["r_pulldown_ohm"], edge, pad_cap)
+        aggressor = pulse.Source(high_v=self.vdd, resistance_ohm=AGGRESSOR_OHM, ramp_s=AGGRESSOR_RAMP_S)
+        return pulse.Link(driver=source, aggressor=aggressor, pad_cap_f=pad_cap)
+
+
+def timed(name, seconds, function, *args):
+    started = time.time()
+    result = function(*args)
+    seconds[name] = time.time() - started
+    return result
+
+
+def measure(corner, folder, jobs, clock=True):
+    """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes."""
+    folder = Path(folder)
+    vdd = float(spice.corner(corner)["vdd"])
+    seconds = {}
+    # split the jobs between the block benches and the ring, or run them in turn with one job
+    block_jobs = 1 if jobs < 4 else 2
+    clock_jobs = jobs - block_jobs if jobs > 1 else 1
+    with ThreadPoolExecutor(max_workers=block_jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
+        runs = {
+            "driver": pool.submit(timed, "driver", seconds, driver, corner, folder / "sst_driver"),
+            "sampler": pool.submit(timed, "sampler", seconds, sampler, corner, folder / "sampler"),
+            "pad": pool.submit(timed, "pad", seconds, pad, corner, folder / "pad_esd"),
+            "vref": pool.submit(timed, "vref", seconds, vref, corner, folder / "vref_div"),
+        }
+        if clock and jobs == 1:
+            for run in runs.values():
+                run.result()
+        clock_run = side.submit(timed, "clock", seconds, clock_side, corner, folder / "clock", clock_jobs) if clock else None
+        found = {name: run.result() for name, run in runs.items()}
+        clock_found = clock_run.result() if clock_run else None
+    offsets = sampler_offsets(corner, folder / "sampler_offset", jobs)
+    return Blocks(corner=corner, vdd=vdd, offsets=offsets, clock=clock_found, seconds=seconds, **found)
+
+
+# --- the model at one corner
+
+NOISE_V = 5e-3
+JITTER_S = 8e-12
+SEED = 1
+
+
+def receiver(blocks, noise=True, offset_v=0.0):
+    aperture = blocks.sampler["aperture_ps"] * 1e-12
+    if not noise:
+        return eye_model.Receiver(threshold_v=blocks.vref["vref_v"], aperture_s=aperture, offset_v=offset_v)
+    return eye_model.Receiver(threshold_v=blocks.vref["vref_v"], offset_v=offset_v, noise_v=NOISE_V,
+                              jitter_s=JITTER_S, aperture_s=aperture)
+
+
+def prbs7_eye(blocks, aggressor_delay_s=0.0, responses=None):
+    """The model's eye at the sampler input as the lane bench measures the transistor one: PRBS7 with both
+    aggressors at their own offsets, vref_div's level, no noise, no jitter and no aperture.
+
+    aggressor_delay_s is the aggressors' source edges less the victim driver's. Returns the height in mV,
+    the width in UI, and the eye centre after the clock pad crossing, modulo one UI, in ps."""
+    link = blocks.link()
+    _, victim, crosstalk = responses or pulse.responses(link)
+    bits, aggressors = eye_model.prbs7_patterns(AGGRESSOR_OFFSETS)
+    found = eye_model.pattern_eye(victim, crosstalk, bits, aggressors, blocks.vref["vref_v"], aggressor_delay_s)
+    step = UI / pulse.SAMPLES_PER_UI
+    centre = (found["centre_index"] * step - pulse.clock_crossing(link)) % UI
+    return dict(height_mv=found["height_v"] * 1e3, width_ui=found["width_ui"], centre_ps=centre * 1e12)
+
+
+def tap_spread(delays):
+    """Largest spread of the four samplers' decision instants about their ideal 1 UI spacing, over every
+    code and rot, in s."""
+    worst = 0.0
+    for clocks in delays.values():
+        errors = np.array([clocks[index] - clocks[0] - index * UI for index in range(len(clocks))])
+        errors = (errors + UI / 2) % UI - UI / 2
+        worst = max(worst, float(errors.max() - errors.min()))
+    return worst
+
+
+def tap_rows(delays, codes, clock_to_aperture):
+    """d_ck of all eight taps at each code: rot 0 gives taps 0, 2, 4, 6 and rot 1 taps 1, 3, 5, 7."""
+    rows = []
+    for code in codes:
+        row = [0.0] * 8
+        for rot in (0, 1):
+            for index, delay in enumerate(delays[(rot, code)]):
+                row[2 * index + rot] = (delay + clock_to_aperture) * 1e12
+        rows.append(row)
+    return rows
+
+
+def evaluate(blocks, progress=progress):
+    """Pulse responses, the three eyes, the bathtub and the margin at 1e-12 of one corner's blocks."""
+    link = blocks.link()
+    progress(f"model {blocks.corner}: pulse responses (driver {link.driver.resistance_ohm:.1f} ohm, "
+             f"{link.driver.ramp_s * 1e12:.1f} ps ramp, pads {link.pad_cap_f * 1e15:.0f} fF)")
+    found = pulse.responses(link)
+    _, victim, crosstalk = found
+    crossing = pulse.clock_crossing(link)
+    step = UI / pulse.SAMPLES_PER_UI
+    figures = dict(driver_ohm=link.driver.resistance_ohm, driver_high_v=link.driver.high_v,
+                   driver_ramp_ps=link.driver.ramp_s * 1e12, pad_cap_ff=link.pad_cap_f * 1e15,
+                   vref_mv=blocks.vref["vref_v"] * 1e3, pulse_peak_mv=victim.max() * 1e3,
+                   crosstalk_peak_mv=max(np.abs(wave).max() for wave in crosstalk) * 1e3,
+                   clock_crossing_ps=crossing * 1e12)
+
+    progress(f"model {blocks.corner}: peak-distortion eye")
+    peak = eye_model.peak_distortion(victim, crosstalk, eye_model.Receiver(blocks.vref["vref_v"]))
+    figures.update(pd_height_mv=peak["height_v"] * 1e3, pd_width_ui=peak["width_ui"])
+
+    progress(f"model {blocks.corner}: PRBS7 eye with both aggressors, no noise and no jitter")
+    pattern = prbs7_eye(blocks, responses=found)
+    figures.update(prbs7_height_mv=pattern["height_mv"], prbs7_width_ui=pattern["width_ui"],
+                   prbs7_centre_ps=pattern["centre_ps"])
+
+    # the margin takes the worse sign of the offset left after trim, half an LSB
+    progress(f"model {blocks.corner}: statistical eye, {NOISE_V * 1e3:g} mV rms noise, {JITTER_S * 1e12:g} ps rms "
+             f"jitter, {blocks.sampler['aperture_ps']:.0f} ps aperture")
+    centred = eye_model.statistical(victim, crosstalk, receiver(blocks))
+    residual = blocks.sampler["trim_lsb_mv"] / 2 * 1e-3
+    trimmed = [eye_model.statistical(victim, crosstalk, receiver(blocks, offset_v=sign * residual)) for sign in (1, -1)]
+    worst = min(trimmed, key=lambda entry: entry["width_ui"])
+    centre = (centred["centre_index"] * step - crossing) % UI
+    figures.update(stat_height_mv=centred["height_v"] * 1e3, stat_width_ui=centred["width_ui"],
+                   centre_ps=centre * 1e12, horizontal_margin_ui=worst["width_ui"],
+                   margin_offset_mv=residual * 1e3, noise_mv=NOISE_V * 1e3, jitter_ps=JITTER_S * 1e12)
+    bathtub = dict(phase_ui=centred["phase_ui"], rates=centred["rates"], trimmed=worst["rates"])
+    return figures, bathtub
+
+
+def lane_card(blocks, figures):
+    """The lane card of one corner for the 16-lane bit model."""
+    clock = blocks.clock
+    if clock is None:
+        raise BlockError("the lane card needs the ring and clock-path runs")
+    clock_to_aperture = blocks.sampler["clk_to_aperture_ps"] * 1e-12
+    spread = tap_spread(clock["delays"])
+    if blocks.offsets is None:
+        sigma = OFFSET_SIGMA_BUDGET_MV
+    else:
+        sigma = float(np.std(blocks.offsets))
+    lane0 = [blocks.sampler["offset_code0_mv"]] * card.SAMPLERS
+    return {
+        "corner": blocks.corner,
+        "ui_ps": UI * 1e12,
+        "f_inj_mhz": ring.F_INJ / 1e6,
+        "seed": SEED,
+        "lanes": card.LANES,
+        "skew_limit_ui": card.SKEW_LIMIT_UI,
+        "ring": {
+            "free_running": {str(band): {"codes": list(FREE_CODES), "f_mhz": [f / 1e6 for f in curve]}
+                             for band, curve in clock["free_running"].items()},
+            "lock_mhz": {str(clock["band"]): clock["lock_hz"] / 1e6},
+            "curve_band": clock["band"],
+            "curve_codes": clock["codes"],
+            "d_ck_ps": tap_rows(clock["delays"], clock["codes"], clock_to_aperture),
+        },
+        "data": {
+            "centre_ps": figures["centre_ps"],
+            "window_ui": figures["stat_width_ui"] - spread / UI,
+            "height_mv": figures["stat_height_mv"],
+            "noise_mv": NOISE_V * 1e3,
+            "jitter_ps": JITTER_S * 1e12,
+        },
+        "sampler": {
+            "offset_sigma_mv": sigma,
+            "lane0_offsets_mv": lane0,
+            "trim_lsb_mv": blocks.sampler["trim_lsb_mv"],
+            "trim_up_mv": blocks.sampler["trim_up_mv"],
+            "trim_down_mv": blocks.sampler["trim_down_mv"],
+        },
+    }, spread

@@ -1,0 +1,128 @@
+# Lane card and block parameter checks
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.blocks import BlockError
+from model import card
+from model.card import CardError
+
+UI = blocks.UI
+
+
+def fake_blocks(clock=True):
+    delays = {(rot, code): [300e-12 + rot * UI / 2 + index * UI + code * 1e-12 for index in range(4)]
+              for rot in (0, 1) for code in (20, 22, 24)}
+    found = blocks.Blocks(
+        corner="tt", vdd=1.2,
+        driver=dict(pad_high_v=0.7435, r_pullup_ohm=49.3, r_pulldown_ohm=49.0, edge_rise_ui=0.051,
+                    edge_fall_ui=0.065, delay_ps=246.0),
+        pad=dict(pad_cap_ff=260.0),
+        sampler=dict(clk_to_aperture_ps=350.0, aperture_ps=34.0, trim_lsb_mv=4.7, trim_up_mv=64.0,
+                     trim_down_mv=56.0, offset_code0_mv=-1.5, din_cap_eval_ff=6.0),
+        vref=dict(vref_v=0.2304, vref_ratio=0.192))
+    if clock:
+        found.clock = dict(band=3, free_running={band: [300e6 + 10e6 * band + code * 1e6 for code in blocks.FREE_CODES]
+                                                 for band in range(8)},
+                           lock_hz=37.5e6, lock_edges=(10.0, 40.0), mirrored=False, codes=[20, 22, 24], delays=delays)
+    return found
+
+
+def test_missing_figure_is_a_clear_error():
+    print("a bench that printed no aperture_ps is refused")
+    with pytest.raises(BlockError, match="aperture_ps"):
+        blocks.figures_of("clk_to_aperture_ps = 350\n", ["clk_to_aperture_ps", "aperture_ps"], "sampler")
+    with pytest.raises(BlockError, match="nan"):
+        blocks.figures_of("aperture_ps = nan\n", ["aperture_ps"], "sampler")
+    assert blocks.figures_of("aperture_ps = 34\n", ["aperture_ps"], "sampler") == {"aperture_ps": 34.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tap_spread_finds_the_worst_code_in_either_order(order):
+    print(f"tap spread of 5 ps and 12 ps codes, order {order}")
+    small = [0.0, UI + 5e-12, 2 * UI, 3 * UI]
+    large = [0.0, UI, 2 * UI - 4e-12, 3 * UI + 8e-12]
+    entries = [((0, 1), small), ((0, 2), large)][::order]
+    assert blocks.tap_spread(dict(entries)) == pytest.approx(12e-12)
+
+
+def test_tap_rows_put_rot_one_on_odd_taps():
+    print("rot 0 gives taps 0, 2, 4, 6 and rot 1 taps 1, 3, 5, 7, each with the clock-to-aperture added")
+    delays = {(0, 5): [1e-12, 2e-12, 3e-12, 4e-12], (1, 5): [10e-12, 20e-12, 30e-12, 40e-12]}
+    row, = blocks.tap_rows(delays, [5], 100e-12)
+    assert row == pytest.approx([101, 110, 102, 120, 103, 130, 104, 140])
+
+
+def test_lane_card_keeps_to_the_contract(tmp_path):
+    print("the card from fake blocks passes its own check and reads back")
+    found = fake_blocks()
+    figures = dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0)
+    lane_card, spread = blocks.lane_card(found, figures)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    path = card.write(lane_card, tmp_path / "card.json")
+    back = card.read(path)
+    assert back["ring"]["d_ck_ps"][0][1] - back["ring"]["d_ck_ps"][0][0] == pytest.approx(UI / 2 * 1e12)
+    assert back["ring"]["lock_mhz"] == {"3": pytest.approx(37.5)}
+    assert back["sampler"]["lane0_offsets_mv"] == [-1.5] * 4
+    assert back["data"]["window_ui"] == pytest.approx(0.74)
+
+
+def test_lane_card_needs_the_clock_side():
+    print("a card without the ring runs is refused")
+    with pytest.raises(BlockError):
+        blocks.lane_card(fake_blocks(clock=False), dict(centre_ps=1, stat_width_ui=0.5, stat_height_mv=1))
+
+
+@pytest.mark.parametrize("damage", ["drop seed", "drop band", "short taps", "nan window", "text sigma",
+                                    "lock of unknown band", "three offsets"])
+def test_malformed_card_is_refused(damage, tmp_path):
+    print(f"malformed card: {damage}")
+    lane_card, _ = blocks.lane_card(fake_blocks(), dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0))
+    broken = copy.deepcopy(lane_card)
+    if damage == "drop seed":
+        del broken["seed"]
+    elif damage == "drop band":
+        del broken["ring"]["free_running"]["7"]
+    elif damage == "short taps":
+        broken["ring"]["d_ck_ps"][1] = broken["ring"]["d_ck_ps"][1][:7]
+    elif damage == "nan window":
+        broken["data"]["window_ui"] = float("nan")
+    elif damage == "text sigma":
+        broken["sampler"]["offset_sigma_mv"] = "6"
+    elif damage == "lock of unknown band":
+        broken["ring"]["lock_mhz"] = {"9": 30.0}
+    elif damage == "three offsets":
+        broken["sampler"]["lane0_offsets_mv"] = [1.0, 2.0, 3.0]
+    with pytest.raises(CardError):
+        card.check(broken)
+    path = tmp_path / "broken.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(CardError):
+        card.read(path)
+
+
+def test_unreadable_card_is_refused(tmp_path):
+    print("a missing file and a file that is not JSON are refused")
+    with pytest.raises(CardError, match="no lane card"):
+        card.read(tmp_path / "none.json")
+    path = tmp_path / "garbled.json"
+    path.write_text("{corner: tt")
+    with pytest.raises(CardError, match="not JSON"):
+        card.read(path)
+
+
+def test_prbs7_eye_of_fake_blocks_is_near_the_transistor_eye():
+    print("the noiseless PRBS7 eye of tt-like blocks opens about 0.4 V and nearly a whole UI, centred near 0.5 UI")
+    found = blocks.prbs7_eye(fake_blocks())
+    assert 300 < found["height_mv"] < 450
+    assert found["width_ui"] > 0.85
+    assert 0.35 * UI * 1e12 < found["centre_ps"] < 0.65 * UI * 1e12
+
+
+def test_aggressor_delay_moves_the_prbs7_eye():
+    print("the aggressors' timing changes the PRBS7 eye height")
+    heights = [blocks.prbs7_eye(fake_blocks(), delay)["height_mv"] for delay in np.arange(4) * UI / 4]
+    assert max(heights) - min(heights) > 2
