@@ -345,3 +345,37 @@ def lane_card(blocks, figures):
             "trim_down_mv": blocks.sampler["trim_down_mv"],
         },
     }, spread
+
+
+# --- comparison with the transistor lane
+
+def aggressor_delay(blocks, victim_first_bit, aggressor_first_bit):
+    """The aggressors' source ramps less the victim driver's, for prbs7_eye.
+
+    victim_first_bit is where the lane finds the first bit at the mux output and aggressor_first_bit where
+    the aggressor sources start their first ramp. The driver's own ramp starts its input-to-pad delay,
+    less half the ramp, after the mux output crosses."""
+    ramp = blocks.link().driver.ramp_s
+    return aggressor_first_bit - (victim_first_bit + blocks.driver["delay_ps"] * 1e-12 - ramp / 2)
+
+
+def error_pct(model, transistor, name):
+    """Magnitude of the model's disagreement with the transistors, in % of the transistor figure."""
+    for value in (model, transistor):
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise BlockError(f"{name} needs finite model and transistor figures, not {value!r}")
+    if transistor <= 0:
+        raise BlockError(f"the transistor {name} must be positive to compare with, not {transistor!r}")
+    return abs(model - transistor) / transistor * 100
+
+
+def comparison(blocks, transistor, aggressor_delay_s=0.0):
+    """Model rows against the transistor lane's eye_height_mv and eye_width_ui."""
+    missing = [name for name in ("eye_height_mv", "eye_width_ui") if name not in transistor]
+    if missing:
+        raise BlockError(f"the transistor lane printed no {', '.join(missing)}")
+    model = prbs7_eye(blocks, aggressor_delay_s)
+    return dict(model_height_mv=model["height_mv"], model_width_ui=model["width_ui"],
+                model_centre_ps=model["centre_ps"],
+                model_height_error_pct=error_pct(model["height_mv"], transistor["eye_height_mv"], "eye height"),
+                model_width_error_pct=error_pct(model["width_ui"], transistor["eye_width_ui"], "eye width"))

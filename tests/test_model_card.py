@@ -126,3 +126,31 @@ def test_aggressor_delay_moves_the_prbs7_eye():
     print("the aggressors' timing changes the PRBS7 eye height")
     heights = [blocks.prbs7_eye(fake_blocks(), delay)["height_mv"] for delay in np.arange(4) * UI / 4]
     assert max(heights) - min(heights) > 2
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(400, 320, 25.0), (320, 400, 20.0), (0.96, 0.96, 0.0)])
+def test_error_pct_is_a_magnitude_of_the_transistor_figure(model, transistor, expected):
+    print(f"model {model} against transistors {transistor}")
+    assert blocks.error_pct(model, transistor, "eye height") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, transistor", [(float("nan"), 1.0), (1.0, 0.0), (None, 1.0)])
+def test_error_pct_refuses_bad_figures(model, transistor):
+    print(f"model {model} against transistors {transistor} is refused")
+    with pytest.raises(BlockError):
+        blocks.error_pct(model, transistor, "eye height")
+
+
+def test_comparison_against_the_last_tt_lane():
+    print("tt-like blocks against the lane's 364 mV and 0.96 UI")
+    found = blocks.comparison(fake_blocks(), dict(eye_height_mv=364.0, eye_width_ui=0.96))
+    assert found["model_height_error_pct"] == pytest.approx(abs(found["model_height_mv"] - 364) / 3.64)
+    with pytest.raises(BlockError, match="eye_width_ui"):
+        blocks.comparison(fake_blocks(), dict(eye_height_mv=364.0))
+
+
+def test_aggressor_delay_takes_the_driver_delay_off():
+    print("aggressors starting with the mux output lead the victim's driver ramp by its delay less half its ramp")
+    found = fake_blocks()
+    delay = blocks.aggressor_delay(found, 10e-9, 10e-9)
+    assert delay == pytest.approx(-(246e-12 - found.link().driver.ramp_s / 2))
