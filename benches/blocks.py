@@ -168,6 +168,7 @@ class Blocks:
     vref: dict
     offsets: list = None
     clock: dict = None
+    clock_error: str = None
     seconds: dict = field(default_factory=dict)
 
     def link(self):
@@ -206,9 +207,17 @@ def measure(corner, folder, jobs, clock=True):
                 run.result()
         clock_run = side.submit(timed, "clock", seconds, clock_side, corner, folder / "clock", clock_jobs) if clock else None
         found = {name: run.result() for name, run in runs.items()}
-        clock_found = clock_run.result() if clock_run else None
+
+        # keep the eye's blocks when the ring cannot be placed, so the eye figures still print
+        clock_found, clock_error = None, None
+        if clock_run:
+            try:
+                clock_found = clock_run.result()
+            except ring.MeasurementError as error:
+                clock_error = str(error)
     offsets = sampler_offsets(corner, folder / "sampler_offset", jobs)
-    return Blocks(corner=corner, vdd=vdd, offsets=offsets, clock=clock_found, seconds=seconds, **found)
+    return Blocks(corner=corner, vdd=vdd, offsets=offsets, clock=clock_found, clock_error=clock_error,
+                  seconds=seconds, **found)
 
 
 # --- the model at one corner
@@ -307,7 +316,7 @@ def lane_card(blocks, figures):
     """The lane card of one corner for the 16-lane bit model."""
     clock = blocks.clock
     if clock is None:
-        raise BlockError("the lane card needs the ring and clock-path runs")
+        raise BlockError(f"the lane card needs the ring and clock-path runs: {blocks.clock_error or 'not run'}")
     clock_to_aperture = blocks.sampler["clk_to_aperture_ps"] * 1e-12
     spread = tap_spread(clock["delays"])
     if blocks.offsets is None:

@@ -154,6 +154,10 @@ def model_bench(corner, folder, jobs):
     figures, bathtub = blocks.evaluate(found)
     np.savez_compressed(folder / "bathtub.npz", corner=corner, jitter_ps=figures["jitter_ps"],
                         noise_mv=figures["noise_mv"], **bathtub)
+    figures.update(aperture_ps=found.sampler["aperture_ps"], clk_to_aperture_ps=found.sampler["clk_to_aperture_ps"],
+                   trim_lsb_mv=found.sampler["trim_lsb_mv"], lane0_offset_mv=found.sampler["offset_code0_mv"])
+    if found.clock is None:
+        return figures, f"no lane card: {found.clock_error}"
 
     progress(f"model {corner}: lane card")
     lane_card, spread = blocks.lane_card(found, figures)
@@ -163,10 +167,7 @@ def model_bench(corner, folder, jobs):
                    curve_band=lane_card["ring"]["curve_band"],
                    lock_mhz=lane_card["ring"]["lock_mhz"][str(lane_card["ring"]["curve_band"])],
                    curve_codes=len(lane_card["ring"]["curve_codes"]),
-                   offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"],
-                   lane0_offset_mv=lane_card["sampler"]["lane0_offsets_mv"][0],
-                   trim_lsb_mv=lane_card["sampler"]["trim_lsb_mv"],
-                   aperture_ps=found.sampler["aperture_ps"], clk_to_aperture_ps=found.sampler["clk_to_aperture_ps"])
+                   offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"])
 
     trained = training(card_path, folder / "training")
     if trained is None:
@@ -176,7 +177,7 @@ def model_bench(corner, folder, jobs):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - started
-    return figures
+    return figures, None
 
 
 def model_main(argv=None):
@@ -191,19 +192,23 @@ def model_main(argv=None):
         parser.error("--jobs must be at least 1")
     started = time.time()
     try:
-        figures = model_bench(args.corner, folder, args.jobs)
+        figures, failure = model_bench(args.corner, folder, args.jobs)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
             ring.MeasurementError, lane.LaneError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("model", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
         return 1
-    print(f"# error rates are estimates with {figures['jitter_ps']:g} ps rms clock jitter and {figures['noise_mv']:g} mV "
-          f"rms noise at the sampler; horizontal_margin_ui is the opening at an estimated 1e-12 with "
-          f"{figures['margin_offset_mv']:.2f} mV of offset left after trim, of the worse sign")
+    print(f"# Error rates are estimates with {figures['jitter_ps']:g} ps rms clock jitter and {figures['noise_mv']:g} mV "
+          f"rms noise at the sampler. horizontal_margin_ui is the bathtub's opening at an estimated 1e-12 with "
+          f"{figures['margin_offset_mv']:.2f} mV of offset left after trim, of the worse sign.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    spice.record_time("model", args.corner, figures["cpu_s"], figures["wall_s"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.record_time("model", args.corner, usage.ru_utime + usage.ru_stime, time.time() - started)
+    if failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

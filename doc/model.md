@@ -1,0 +1,77 @@
+# Link model
+
+The link model predicts the data eye at the sampler input from block simulations at the same corner, and
+hands the logic's training a lane card that describes one corner's ring, clock path, data eye and
+samplers. It is plain NumPy in `model/` and imports no ngspice code. The benches that feed it are in
+`benches/blocks.py`, which runs them as parallel ngspice processes, one thread each, every time the model
+runs. Nothing is cached.
+
+## Pulse responses
+
+`model/pulse.py` turns the blocks into pulse responses at the receive pad. The victim's driver is a
+Thevenin source whose open-circuit level, output resistance and linear ramp come from the sst_driver bench.
+The bench's pad level into its 80 ohm load gives the open-circuit level, the pull-up and pull-down
+resistances are averaged, and the pad capacitance's own pole is taken out of the bench's 20-80% pad edge
+before the ramp is formed. Both aggressors are the lane deck's bench sources (vdd through 50 ohm, 60 ps
+linear edges). The pad_esd bench's capacitance sits at both ends of every line, and rx_term's 50 ohm loads
+each far end.
+
+The package is the coupled three-line channel of `model/channel.py`. Its scikit-rf S-parameters are turned
+into Y-parameters, and the terminations are added as nodal admittances, so one solve per frequency gives
+the victim's transfer and both crosstalk transfers together. Each is multiplied by the spectrum of a one-bit
+pulse with linear ramps and brought back to time by an inverse FFT of 64 UI at 128 samples a UI.
+
+The forwarded clock is modelled the same way on the two-line clock channel, with 1100 on p and 0011 on n.
+Its rising differential crossing gives the time origin of the lane card, because the clock lane leaves the
+transmitter through the same blocks as the data.
+
+cal_mux, the samplers' input load and their kickback on `din` are not modelled.
+
+## Eyes
+
+`model/eye.py` computes three eyes from the pulse responses. Each decision is tied to the UI that holds
+most of its pulse.
+
+| eye | bits | what it includes | used for |
+|---|---|---|---|
+| peak distortion | every other cursor and every aggressor cursor at its worst sign | nothing else | worst-case bound |
+| PRBS7 | the lane deck's PRBS7 on the victim and on both aggressors (offsets 997 and 1994) | vref_div's level, no noise, jitter or aperture | comparison with the transistor eye |
+| statistical | ISI and crosstalk as independent random bits | Gaussian noise at the sampler, a threshold offset, the aperture as a rectangular window, Gaussian clock jitter | margin, card |
+
+The statistical eye builds the voltage distribution of the ISI and crosstalk at each phase on a 0.2 mV
+grid, adds the noise and the offset in closed form with the normal CDF, and averages the error rate over
+the jitter. The bathtub is that error rate against phase. Its opening at 1e-12 is the horizontal margin,
+taken with half a trim LSB of offset left after calibration, of the worse sign. Every error rate is an
+estimate under the stated noise and jitter (5 mV and 8 ps rms), and the model prints them with it.
+
+## Lane card
+
+The model bench writes `card_CORNER.json` to its run folder. The 16-lane bit model reads it, and the card
+is checked on writing and on reading, so that a missing or malformed key stops both sides.
+
+| key | source |
+|---|---|
+| `ring.free_running` | ring deck with the injection off, codes 0, 16, 32, 48 and 63 of every band |
+| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, its lock sweep on every second code, half the distance between its lock edges |
+| `ring.d_ck_ps` | clock-path bench at mid-code, carried to every usable code along the ring's own tap phases, plus the sampler's clock-to-aperture delay |
+| `data.centre_ps`, `height_mv` | statistical eye centre after the clock pad crossing (modulo 1 UI), and its vertical opening at 1e-12 there |
+| `data.window_ui` | statistical opening at 1e-12 less the largest spread of the four samplers about their 1 UI spacing |
+| `sampler.trim_*`, `lane0_offsets_mv` | sampler bench at the corner, the same offset for all four samplers of lane 0 |
+| `sampler.offset_sigma_mv` | the mismatch bench when it exists, otherwise the sampler's 8 mV budget |
+
+## Running
+
+```
+make model CORNER=ss JOBS=4
+```
+
+The bench prints its progress, then its figures as `name = value` lines, and draws the bathtub to
+`build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. With one job the block
+benches run before the ring, and a tt run takes about 40 minutes. The figures that the sign-off rows read
+are `horizontal_margin_ui` and, once the cocotb training exists, `training_word_clocks` and
+`centre_error_ui`.
+
+The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
+PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
+`benches.blocks.aggressor_delay`, because the aggressors' alignment moves the PRBS7 eye's width by a few
+hundredths of a UI.
