@@ -194,7 +194,7 @@ def model_main(argv=None):
     try:
         figures, failure = model_bench(args.corner, folder, args.jobs)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
-            ring.MeasurementError, lane.LaneError) as error:
+            ring.MeasurementError, lane.LaneError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("model", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)

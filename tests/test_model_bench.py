@@ -1,0 +1,50 @@
+# Model bench checks
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from benches import blocks, signoff_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_training_is_skipped_until_the_logic_exists(monkeypatch, tmp_path):
+    print("no benches.logic: the training figures stay unprinted")
+    monkeypatch.delitem(sys.modules, "benches.logic", raising=False)
+    monkeypatch.setattr(signoff_bench.importlib, "import_module",
+                        lambda name: (_ for _ in ()).throw(ModuleNotFoundError(name=name)))
+    assert signoff_bench.training(tmp_path / "card.json", tmp_path) is None
+
+
+def test_training_figures_come_from_the_logic(monkeypatch, tmp_path):
+    print("a training that returns both figures is passed through, one that misses one is refused")
+    logic = types.ModuleType("benches.logic")
+    logic.train = lambda card_path, folder: dict(training_word_clocks=12600, centre_error_ui=0.02, other=1)
+    monkeypatch.setitem(sys.modules, "benches.logic", logic)
+    assert signoff_bench.training(tmp_path / "card.json", tmp_path) == dict(training_word_clocks=12600,
+                                                                            centre_error_ui=0.02)
+    logic.train = lambda card_path, folder: dict(training_word_clocks=12600)
+    with pytest.raises(blocks.BlockError, match="centre_error_ui"):
+        signoff_bench.training(tmp_path / "card.json", tmp_path)
+
+
+def test_model_bench_fails_without_ngspice(tmp_path):
+    print("the model bench exits non-zero with a clear message when ngspice cannot be started")
+    env = {"PATH": str(tmp_path), "HOME": str(tmp_path), "PDK_ROOT": "/nonexistent"}
+    done = subprocess.run([sys.executable, "-m", "benches.signoff_bench", "model", "--corner", "tt", "--jobs", "1",
+                           "--folder", str(tmp_path / "run")], cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode != 0
+    assert "model bench failed" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+def test_model_bench_refuses_an_unknown_corner(tmp_path):
+    print("corner nokit is refused")
+    done = subprocess.run([sys.executable, "-m", "benches.signoff_bench", "model", "--corner", "nokit", "--jobs", "1",
+                           "--folder", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "unknown corner" in done.stderr
