@@ -262,13 +262,21 @@ def tap_spread(delays):
 
 
 def tap_rows(delays, codes, clock_to_aperture):
-    """d_ck of all eight taps at each code: rot 0 gives taps 0, 2, 4, 6 and rot 1 taps 1, 3, 5, 7."""
+    """d_ck of all eight taps at each code: rot 0 gives taps 0, 2, 4, 6 and rot 1 taps 1, 3, 5, 7.
+
+    The clock path reports each delay modulo the 4 UI clock period, so every tap is placed within 2 UI of
+    tap 0 plus its nominal k x 0.5 UI, which keeps each row rising."""
+    period = 4 * UI
     rows = []
     for code in codes:
-        row = [0.0] * 8
+        raw = [0.0] * 8
         for rot in (0, 1):
             for index, delay in enumerate(delays[(rot, code)]):
-                row[2 * index + rot] = (delay + clock_to_aperture) * 1e12
+                raw[2 * index + rot] = delay + clock_to_aperture
+        row = []
+        for tap, delay in enumerate(raw):
+            nominal = raw[0] + tap * UI / 2
+            row.append((nominal + (delay - nominal + period / 2) % period - period / 2) * 1e12)
         rows.append(row)
     return rows
 

@@ -51,9 +51,19 @@ def test_tap_spread_finds_the_worst_code_in_either_order(order):
 
 def test_tap_rows_put_rot_one_on_odd_taps():
     print("rot 0 gives taps 0, 2, 4, 6 and rot 1 taps 1, 3, 5, 7, each with the clock-to-aperture added")
-    delays = {(0, 5): [1e-12, 2e-12, 3e-12, 4e-12], (1, 5): [10e-12, 20e-12, 30e-12, 40e-12]}
+    delays = {(0, 5): [(500 + 625 * index + index) * 1e-12 for index in range(4)],
+              (1, 5): [(812.5 + 625 * index - 2 * index) * 1e-12 for index in range(4)]}
     row, = blocks.tap_rows(delays, [5], 100e-12)
-    assert row == pytest.approx([101, 110, 102, 120, 103, 130, 104, 140])
+    assert row == pytest.approx([600, 912.5, 1226, 1535.5, 1852, 2158.5, 2478, 2781.5])
+
+
+def test_tap_rows_unwrap_the_clock_period():
+    print("a tap reported one clock period early is placed after the taps before it")
+    period = 4 * UI
+    delays = {(0, 5): [1000e-12 + index * UI for index in range(4)],
+              (1, 5): [1000e-12 + UI / 2 + index * UI - (period if index == 3 else 0) for index in range(4)]}
+    row, = blocks.tap_rows(delays, [5], 0.0)
+    assert row == pytest.approx([1000 + tap * UI / 2 * 1e12 for tap in range(8)])
 
 
 def test_lane_card_keeps_to_the_contract(tmp_path):
