@@ -25,7 +25,11 @@ The forwarded clock is modelled the same way on the two-line clock channel, with
 Its rising differential crossing gives the time origin of the lane card, because the clock lane leaves the
 transmitter through the same blocks as the data.
 
-cal_mux, the samplers' input load and their kickback on `din` are not modelled.
+cal_mux, the samplers' input load and their kickback on `din` are not modelled. The kickback is not
+small. `benches/din_kickback.sp` holds the pad at a level and clocks four samplers behind cal_mux, and at
+tt it shows 52 mV peak to peak on `din` against 2.4 mV on the pad. With the pad at 0.4 V (every decision a
+one) `din` sags up to 14 mV in the middle of the UI, and at 0.05 V (every decision a zero) only 7 mV, so
+part of the kickback depends on the data and closes the eye.
 
 ## Eyes
 
