@@ -171,11 +171,6 @@ def clock_crossing(link, samples_per_ui=SAMPLES_PER_UI, window_ui=WINDOW_UI):
     return float((index - wave[index] / (after - wave[index])) * step)
 
 
-def cursors(pulse, phase_index, samples_per_ui=SAMPLES_PER_UI):
-    """Samples of a pulse response one UI apart through the phase index, first cursor first."""
-    return np.asarray(pulse)[phase_index::samples_per_ui]
-
-
 def aperture_window(pulse, aperture_s, step):
     """The pulse as a sampler with a rectangular aperture of aperture_s sees it, centred on each instant."""
     width = int(round(aperture_s / step))
