@@ -23,6 +23,7 @@ AGGRESSOR_RAMP_S = 60e-12
 AGGRESSOR_OFFSETS = (997, 2 * 997)
 
 FREE_CODES = (0, 16, 32, 48, 63)
+FREE_SETTLE, FREE_MEASURE = 2, 8
 RING_STRIDE = 2
 
 # Until the mismatch bench exists the untrimmed sigma is the sampler's own budget, not a measurement.
@@ -111,13 +112,23 @@ def sampler_offsets(corner, folder, jobs):
 
 # --- clock side
 
+def free_task(runner, temp, band):
+    """One transient through FREE_CODES of a band with the injection held, measured over FREE_MEASURE cycles
+    of 400 MHz each, so that a slow band at ss and 125 C still shows three edges."""
+    segments = [ring.Segment(band, FREE_CODES[0], ring.START_CYCLES, 0)]
+    segments += [ring.Segment(band, code, FREE_SETTLE + FREE_MEASURE, FREE_MEASURE) for code in FREE_CODES]
+    name = f"free_{temp:g}C_b{band}"
+
+    def task():
+        waves = ring.simulate(runner.corner, temp, segments, 0, runner.folder / name, "ring")
+        return {segment.code: f for segment, f in ring.free_running(waves, segments, runner.vdd)}
+    return task
+
+
 def free_running(runner, temp):
     """Free-running frequency of FREE_CODES in every band, injection off."""
-    tasks = [runner.code_task(temp, band, list(FREE_CODES)) for band in range(ring.BANDS)]
-    curves = {}
-    for band, found in zip(range(ring.BANDS), runner.parallel(tasks)):
-        curves[band] = [found[code] for code in FREE_CODES]
-    return curves
+    found = runner.parallel([free_task(runner, temp, band) for band in range(ring.BANDS)])
+    return {band: [entry[code] for code in FREE_CODES] for band, entry in zip(range(ring.BANDS), found)}
 
 
 def carried_delays(curve, table):
