@@ -63,6 +63,34 @@ is checked on writing and on reading, so that a missing or malformed key stops b
 | `sampler.trim_*`, `lane0_offsets_mv` | sampler bench at the corner, the same offset for all four samplers of lane 0 |
 | `sampler.offset_sigma_mv` | the mismatch bench when it exists, otherwise the sampler's 8 mV budget |
 
+## Results
+
+The figures below come from the model on schematic block benches. tt and ss are from
+`make model CORNER=tt JOBS=1` and `make model CORNER=ss JOBS=1`. ff is from the same block benches and
+`benches.blocks.evaluate` without the ring runs. The transistor eyes are the lane bench's at the sampler
+input (CI run of the lane, 128 bits). No figure comes from an extracted layout.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| driver resistance, ramp, open-circuit level | 49.2 ohm, 58.5 ps, 1.20 V | 55.9 ohm, 85.8 ps, 1.14 V | 43.7 ohm, 40.6 ps, 1.26 V |
+| pad capacitance, vref | 260 fF, 231 mV | 277 fF, 218 mV | 244 fF, 244 mV |
+| peak-distortion eye | 390 mV, 0.91 UI | 356 mV, 0.88 UI | 424 mV, 0.91 UI |
+| PRBS7 eye with both aggressors, no noise or jitter | 404 mV, 0.92 UI | 368 mV, 0.90 UI | 440 mV, 0.91 UI |
+| transistor eye at the sampler input | 364 mV, 0.96 UI | 349 mV, 0.96 UI | 405 mV, 0.96 UI |
+| model against transistors, height and width | +11.1%, -4.0% | +5.4%, -6.4% | +8.7%, -4.8% |
+| statistical eye at an estimated 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI | 345 mV, 0.745 UI |
+| horizontal margin at an estimated 1e-12 | 0.744 UI | 0.722 UI | 0.743 UI |
+| eye centre after the clock pad crossing | 303 ps | 301 ps | 307 ps |
+
+Every error rate assumes 8 ps rms clock jitter and 5 mV rms noise at the sampler, with the sampler's own
+aperture (34, 50 and 24 ps). The comparison uses the aggressors aligned with the victim's driver, and the
+width moves by up to 0.07 UI with that alignment.
+
+The model's eye is higher than the transistor eye at every corner. The driver, pads and channel are not the
+cause, because the transmitter bench's far-pad eye with quiet neighbours at tt (398 mV) is within 2% of the
+model under the same conditions (406 mV). The rest lies at `din`, where the samplers' kickback, which the
+model leaves out, moves the level by a data-dependent amount (see above).
+
 ## Running
 
 ```
@@ -71,7 +99,7 @@ make model CORNER=ss JOBS=4
 
 The bench prints its progress, then its figures as `name = value` lines, and draws the bathtub to
 `build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. With one job the block
-benches run before the ring, and a tt run takes about 40 minutes. The figures that the sign-off rows read
+benches run before the ring, and a tt run took 37 minutes. The figures that the sign-off rows read
 are `horizontal_margin_ui` and, once the cocotb training exists, `training_word_clocks` and
 `centre_error_ui`.
 
