@@ -71,3 +71,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
 - **One decision per transient.** Started from an operating point, every decision found the NOR latch metastable (q at 0.61 V) and vref without the kickback ripple that vref_div's 4.6 ns time constant builds up over several clock cycles. The bench now runs a single transient at 400 MHz and stops in every reset half to set the next input, so each decision carries the lane's history and ripple.
+
+## Link model
+
+- **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI.
