@@ -32,6 +32,21 @@ def record_time(bench, corner, cpu, wall):
             handle.write(f"{bench} {corner} cpu {cpu:.0f} s wall {wall:.0f} s\n")
 
 
+# Crossed corners for runs by hand only. The signed-off corners stay those of the limits file.
+CROSSED = {
+    "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_res_bcs": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="wcs"),
+    "ff_res_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
+    "sf": dict(process="sf", vdd=1.2, temp=27),
+    "fs": dict(process="fs", vdd=1.2, temp=27),
+    "sf_cold": dict(process="sf", vdd=1.2, temp=-40),
+    "sf_hot": dict(process="sf", vdd=1.2, temp=125),
+    "fs_cold": dict(process="fs", vdd=1.2, temp=-40),
+    "fs_hot": dict(process="fs", vdd=1.2, temp=125),
+}
+
+
 def corners():
     with LIMITS.open("rb") as handle:
         table = tomllib.load(handle)
@@ -40,9 +55,17 @@ def corners():
 
 def corner(name):
     table = corners()
-    if name not in table:
-        raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(table)}")
-    return table[name]
+    if name in table:
+        return table[name]
+    if name in CROSSED:
+        return {"name": name, **CROSSED[name]}
+    raise SimulationError(f"unknown corner {name!r}; the corners are {', '.join(table)}, "
+                          f"and by hand {', '.join(CROSSED)}")
+
+
+def diode(process):
+    """The kit has diode corners for tt, ss and ff only, so a crossed MOS corner takes dio_tt."""
+    return process if process in ("tt", "ss", "ff") else "tt"
 
 
 def header(name, temp=None):
@@ -60,7 +83,7 @@ def header(name, temp=None):
             f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
             f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
             f".lib {MODELS}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
-            f".lib {MODELS}/cornerDIO.lib dio_{process}",
+            f".lib {MODELS}/cornerDIO.lib dio_{diode(process)}",
             f".include {MODELS}/sg13g2_bondpad.lib",
             ".option seed=1",
             f".temp {entry['temp']}",
