@@ -48,6 +48,7 @@ xq3 q3 0 cparasitic c=3f
 
 .csparam supply={vdd}
 .csparam line_high={2*high}
+.csparam line_mid={high}
 
 .control
 
@@ -79,21 +80,28 @@ alter vcal dc = 0
 alter vline dc = $&line_high
 
 * find the pole from the pad to din with two samplers evaluating, as the quarter-phase clocks hold
-* them at every instant, and again with all four evaluating
+* them at every instant, at the high level and at mid-level, then with all four evaluating
 alter vck0 dc = $&supply
 alter vck1 dc = $&supply
 ac dec 40 100meg 100g
 let gain_db = db(v(din)/v(pad))
 meas ac pole_two when gain_db=-3
-set pole_text = "$&pole_two"
+let pole_ghz = pole_two/1e9
+set results = ( $results "$&pole_ghz" )
+alter vline dc = $&line_mid
+ac dec 40 100meg 100g
+let gain_db = db(v(din)/v(pad))
+meas ac pole_mid when gain_db=-3
+let pole_ghz = pole_mid/1e9
+set results = ( $results "$&pole_ghz" )
+alter vline dc = $&line_high
 alter vck2 dc = $&supply
 alter vck3 dc = $&supply
 ac dec 40 100meg 100g
 let gain_db = db(v(din)/v(pad))
 meas ac pole_four when gain_db=-3
-let pole_two_ghz = $pole_text/1e9
-let pole_four_ghz = pole_four/1e9
-set results = ( $results "$&pole_two_ghz" "$&pole_four_ghz" )
+let pole_ghz = pole_four/1e9
+set results = ( $results "$&pole_ghz" )
 
 * run the samplers on 0101 data and watch vref
 alter vck0 dc = 0
@@ -119,9 +127,10 @@ echo "cal_mux_error_low_mv = $results[6]"
 echo "cal_mux_cal_error_high_mv = $results[7]"
 echo "cal_mux_cal_error_low_mv = $results[8]"
 echo "cal_mux_pole_ghz = $results[9]"
-echo "cal_mux_pole_all_eval_ghz = $results[10]"
-echo "vref_ripple_mv = $results[11]"
-echo "vref_kick_shift_mv = $results[12]"
-echo "vref_div_running_ua = $results[13]"
+echo "cal_mux_pole_mid_ghz = $results[10]"
+echo "cal_mux_pole_all_eval_ghz = $results[11]"
+echo "vref_ripple_mv = $results[12]"
+echo "vref_kick_shift_mv = $results[13]"
+echo "vref_div_running_ua = $results[14]"
 .endc
 .end

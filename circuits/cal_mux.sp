@@ -6,7 +6,7 @@ xmp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.6
 xmn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pass switches
-xmpad pad calb din vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; about 300 ohm at 0.45 V, pole above 5 GHz with 4 samplers
+xmpad din calb pad vss sg13_lv_nmos w=20u l=0.13u ng=10 m=1 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; pole above 5 GHz into 4 samplers with the pad at 0.45 V, 1.14 V and -40 C, inner strips on din
 xmref vref cal din vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; only settles din to vref while trimming
 
 * din wire

@@ -44,6 +44,7 @@ def test_switch_error_follows_the_leak(figures):
 def test_pole_of_a_known_rc(figures):
     expected = 1 / (2 * math.pi * 400 * 50e-15) / 1e9
     assert figures["cal_mux_pole_ghz"] == pytest.approx(expected, rel=0.02)
+    assert figures["cal_mux_pole_mid_ghz"] == pytest.approx(expected, rel=0.02)
     assert figures["cal_mux_pole_all_eval_ghz"] == pytest.approx(expected, rel=0.02)
 
 

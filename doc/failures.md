@@ -46,6 +46,14 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **Four d bits inverted in the reworked block.** Every clocked-inverter latch inverts, and the paths differ by one latch. Four inverters inside the block restore the polarity.
 - **A short first ck200 pulse after reset.** A reset on the first divider latch alone, released while ck0 is low, would toggle the divider at once. The reset now also sets the second latch and gates the load clock.
 
+## cal_mux
+
+- **Pole at 2.2 GHz at ss.** The first bench of cal_mux (`benches/rx_front.sp`, with four real samplers on din) put the pole from pad to din at 4.3 GHz at tt and 2.2 GHz at ss with the pad at its 0.45 V high level, where the 4 um NMOS switch has the least overdrive. Slow and cold (ss, 1.14 V, -40 C) is worse still, because the threshold rises. The switch is now 20 um in ten fingers with the inner strips on din, which gives 5.5 GHz at ss and -40 C and 9.8 GHz at ss. At mid-level the pole is above 35 GHz at every corner run.
+
+## vref_div
+
+- **Kickback ripple of 5.0 mV at tt and 6.4 mV at ff.** Four samplers clocked a quarter period apart kick vref at every clock edge, and 1.9 pF of cap_cmim held that ripple near the limit. The capacitor is now 48 um square (3.5 pF), which gives 3.0, 2.3 and 3.7 mV at tt, ss and ff.
+
 ## sampler
 
 - **Trim legs on vref nearly doubled the kickback there.** With the unused legs' gates on vref, every evaluation pulled charge through them into the reference. The leg gates now sit at vss, and the bench shows 11.6 mV of vref kick at tt into the 1 kohm and 1 pF that stand in for vref_div.
