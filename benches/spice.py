@@ -33,8 +33,11 @@ def record_time(bench, corner, cpu, wall):
 
 
 # Crossed corners for runs by hand only. The signed-off corners stay those of the limits file.
+# ss_cold_shunt hangs 1 Tohm on every node, because at ss and -40 C the operating point of the
+# dynamic latches in ser8to4 and des4to8 does not converge without it.
 CROSSED = {
     "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ss_cold_shunt": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs", rshunt="1e12"),
     "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
     "ss_res_bcs": dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="wcs"),
     "ff_res_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="bcs"),
@@ -86,6 +89,7 @@ def header(name, temp=None):
             f".lib {MODELS}/cornerDIO.lib dio_{diode(process)}",
             f".include {MODELS}/sg13g2_bondpad.lib",
             ".option seed=1",
+            *([f".option rshunt={entry['rshunt']}"] if "rshunt" in entry else []),
             f".temp {entry['temp']}",
             f".param vdd={entry['vdd']}",
         ]) + "\n"

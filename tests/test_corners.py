@@ -71,3 +71,9 @@ def test_unknown_corner_is_refused_with_the_choices():
 def test_command_line_reports_an_unknown_corner(tmp_path, capsys):
     assert spice.main([str(spice.ROOT / "benches" / "pad_esd.sp"), "--corner", "nokit", "--folder", str(tmp_path)]) == 1
     assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+def test_only_the_shunt_corner_adds_a_shunt():
+    assert ".option rshunt=1e12" in spice.header("ss_cold_shunt")
+    assert "rshunt" not in spice.header("ss_cold")
+    assert all("rshunt" not in spice.header(name) for name in spice.corners())
