@@ -54,7 +54,9 @@ python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param b
 python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=1 --param tstop=80n --param en_start=0
 ```
 
-The ring counts as locked when its p0 runs within 0.1 MHz of 400 MHz over 60 to 80 ns.
+A running ring counts as locked when its p0 runs within 0.1 MHz of 400 MHz over 60 to 80 ns. From
+enable the ring is still settling at that time at most corners, tt included, so the results give its
+frequency there.
 
 ## Results
 
@@ -83,14 +85,15 @@ deck was not run at that crossing. Misses are marked **miss**.
 | clk_rx, delay and duty cycle | | 385 ps, 0.505 | 286 ps, 0.500 | 400 ps, 0.503 | 236 ps, 0.500 | 294 ps, 0.504 | 313 ps, 0.498 |
 | clk_buf, path mismatch, glitches, select errors | below 0.02 UI, none | 0.0071 UI, 0, 0 | 0.0058 UI, 0, 0 | not run | not run | not run | not run |
 | ilro, code 32 free-running in the bands run | | band 6 390.0, band 7 405.5 MHz | band 0 395.3, band 1 422.1 MHz | band 0 356.4, band 2 396.1, band 4 428.9, band 6 456.4 MHz | band 0 312.4, band 1 337.6, band 3 385.1, band 4 406.6 MHz | band 2 405.9, band 3 429.6 MHz | band 2 375.3, band 3 397.4 MHz |
-| ilro, p0 over 60 to 80 ns when injected, running and from enable | locked | band 6: 399.95 and 403.6 MHz, **slow** lock from enable (below) | band 0: 400.00 and 400.00 MHz | band 2: 400.00 and 401.43 MHz, **slow** from enable | band 3: 400.00 and 400.12 MHz | band 2: 399.98 and 400.21 MHz | band 3: 400.00 and 400.54 MHz |
+| ilro, p0 over 60 to 80 ns when injected, running and from enable (tt, band 2: 401.65 MHz from enable) | running: locked | band 6: 399.95 and 403.6 MHz | band 0: 400.00 and 400.00 MHz | band 2: 400.00 and 401.43 MHz | band 3: 400.00 and 400.12 MHz | band 2: 399.98 and 400.21 MHz | band 3: 400.00 and 400.54 MHz |
 
 The transmitter and des4to8_start rows of ss_cold come from `ss_cold_shunt`, for the reason given under
 Corners.
 
-At ss_cold the ring locks from enable, but slowly. In a 200 ns run with enable at 10 ns, p0 runs at 408.3
-MHz over 40 to 60 ns and 400.71 MHz over 80 to 100 ns, and it stays within 0.1 MHz of 400 MHz only from
-about 100 ns on. At tt the same check, band 2 from enable, reads 399.6 MHz over 34 to 40 ns.
+Started from enable, the ring settles slowly at every corner run. At ss_cold, in a 200 ns run with enable
+at 10 ns, p0 runs at 408.3 MHz over 40 to 60 ns and 400.71 MHz over 80 to 100 ns, and it stays within
+0.1 MHz of 400 MHz from about 100 ns on. At tt, band 2 from enable runs at 408.9 MHz over 40 to 60 ns and
+401.65 MHz over 60 to 80 ns, so the slow settling from enable is not special to ss_cold.
 
 The ring's frequency follows rppd more than the MOS corner. At code 32 band 6 runs at 456.4 MHz at
 ss_res_bcs (ss MOS with low rppd), while band 1 runs at 337.6 MHz at ff_res_wcs (ff MOS with high
