@@ -1,0 +1,361 @@
+# Sixteen-lane bit model
+import json
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+SAMPLERS = 4
+TAPS = 8
+BANDS = 8
+CODES = 64
+MAGNITUDE_MAX = 15
+SIGN_BIT = 0x10
+MID_SCALE = SIGN_BIT
+
+
+class CardError(ValueError):
+    pass
+
+
+def _number(table, key, where, positive=False):
+    if key not in table:
+        raise CardError(f"lane card: {where} has no key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CardError(f"lane card: {where}.{key} is not a number ({value!r})")
+    if positive and value <= 0:
+        raise CardError(f"lane card: {where}.{key} must be positive ({value!r})")
+    return float(value)
+
+
+def _table(table, key, where):
+    if key not in table:
+        raise CardError(f"lane card: {where} has no key '{key}'")
+    if not isinstance(table[key], dict):
+        raise CardError(f"lane card: {where}.{key} is not a table")
+    return table[key]
+
+
+def _numbers(table, key, where, length=None):
+    if key not in table:
+        raise CardError(f"lane card: {where} has no key '{key}'")
+    values = table[key]
+    if not isinstance(values, list) or not values:
+        raise CardError(f"lane card: {where}.{key} is not a list of numbers")
+    if length is not None and len(values) != length:
+        raise CardError(f"lane card: {where}.{key} has {len(values)} entries, not {length}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CardError(f"lane card: {where}.{key} holds {value!r}, not a number")
+    return [float(value) for value in values]
+
+
+def _codes(table, key, where):
+    values = _numbers(table, key, where)
+    if any(value != int(value) or not 0 <= value < CODES for value in values):
+        raise CardError(f"lane card: {where}.{key} holds a code outside 0..{CODES - 1}")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CardError(f"lane card: {where}.{key} is not strictly increasing")
+    return [int(value) for value in values]
+
+
+@dataclass
+class Card:
+    corner: str
+    ui_ps: float
+    f_inj_mhz: float
+    seed: int
+    lanes: int
+    skew_limit_ui: float
+    free_codes: dict
+    free_mhz: dict
+    lock_mhz: dict
+    curve_band: int
+    curve_codes: list
+    d_ck_ps: np.ndarray
+    centre_ps: float
+    window_ui: float
+    height_mv: float
+    noise_mv: float
+    jitter_ps: float
+    offset_sigma_mv: float
+    lane0_offsets_mv: list
+    trim_lsb_mv: float
+    trim_up_mv: float
+    trim_down_mv: float
+
+
+def parse_card(data):
+    """Check every key of a lane card and return it as a Card."""
+    if not isinstance(data, dict):
+        raise CardError("lane card: the file does not hold a JSON object")
+    if not isinstance(data.get("corner"), str):
+        raise CardError("lane card: 'corner' is missing or not a string")
+    lanes = _number(data, "lanes", "card", positive=True)
+    seed = _number(data, "seed", "card")
+    if lanes != int(lanes) or seed != int(seed):
+        raise CardError("lane card: 'lanes' and 'seed' must be whole numbers")
+
+    ring = _table(data, "ring", "card")
+    free = _table(ring, "free_running", "ring")
+    free_codes, free_mhz = {}, {}
+    for band in range(BANDS):
+        entry = _table(free, str(band), "ring.free_running")
+        where = f"ring.free_running.{band}"
+        free_codes[band] = _codes(entry, "codes", where)
+        free_mhz[band] = _numbers(entry, "f_mhz", where, len(free_codes[band]))
+        if len(free_codes[band]) < 2:
+            raise CardError(f"lane card: {where} needs at least two codes")
+    lock_table = _table(ring, "lock_mhz", "ring")
+    lock_mhz = {int(band): _number(lock_table, band, "ring.lock_mhz", positive=True) for band in lock_table}
+    if not lock_mhz:
+        raise CardError("lane card: ring.lock_mhz names no band")
+    curve_band = _number(ring, "curve_band", "ring")
+    if curve_band not in lock_mhz:
+        raise CardError(f"lane card: ring.curve_band {curve_band:g} has no lock range in ring.lock_mhz")
+    curve_codes = _codes(ring, "curve_codes", "ring")
+    if "d_ck_ps" not in ring or not isinstance(ring["d_ck_ps"], list) or len(ring["d_ck_ps"]) != len(curve_codes):
+        raise CardError("lane card: ring.d_ck_ps must hold one row of taps per curve code")
+    rows = [_numbers({"row": row}, "row", "ring.d_ck_ps", TAPS) for row in ring["d_ck_ps"]]
+    if len(curve_codes) < 3:
+        raise CardError("lane card: ring.curve_codes needs at least three codes to fit the asin law")
+
+    data_table = _table(data, "data", "card")
+    sampler = _table(data, "sampler", "card")
+    card = Card(
+        corner=data["corner"],
+        ui_ps=_number(data, "ui_ps", "card", positive=True),
+        f_inj_mhz=_number(data, "f_inj_mhz", "card", positive=True),
+        seed=int(seed),
+        lanes=int(lanes),
+        skew_limit_ui=_number(data, "skew_limit_ui", "card"),
+        free_codes=free_codes,
+        free_mhz=free_mhz,
+        lock_mhz=lock_mhz,
+        curve_band=int(curve_band),
+        curve_codes=curve_codes,
+        d_ck_ps=np.array(rows),
+        centre_ps=_number(data_table, "centre_ps", "data"),
+        window_ui=_number(data_table, "window_ui", "data", positive=True),
+        height_mv=_number(data_table, "height_mv", "data", positive=True),
+        noise_mv=_number(data_table, "noise_mv", "data"),
+        jitter_ps=_number(data_table, "jitter_ps", "data"),
+        offset_sigma_mv=_number(sampler, "offset_sigma_mv", "sampler"),
+        lane0_offsets_mv=_numbers(sampler, "lane0_offsets_mv", "sampler", SAMPLERS),
+        trim_lsb_mv=_number(sampler, "trim_lsb_mv", "sampler", positive=True),
+        trim_up_mv=_number(sampler, "trim_up_mv", "sampler", positive=True),
+        trim_down_mv=_number(sampler, "trim_down_mv", "sampler", positive=True),
+    )
+    if not 0 < card.window_ui < 1:
+        raise CardError("lane card: data.window_ui must lie between 0 and 1 UI")
+    if card.noise_mv < 0 or card.offset_sigma_mv < 0 or card.skew_limit_ui < 0:
+        raise CardError("lane card: noise, offset sigma and skew limit must not be negative")
+    return card
+
+
+def load_card(path):
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+    except FileNotFoundError:
+        raise CardError(f"lane card {path} does not exist") from None
+    except json.JSONDecodeError as error:
+        raise CardError(f"lane card {path} is not valid JSON: {error}") from None
+    return parse_card(data)
+
+
+def trim_shift_mv(code, card):
+    """Threshold shift of a 5-bit sign-magnitude trim code (t4 = 1 raises the threshold)."""
+    if not 0 <= code < 32:
+        raise ValueError(f"trim code {code} is not a 5-bit code")
+    magnitude = code & MAGNITUDE_MAX
+    top = card.trim_up_mv if code & SIGN_BIT else card.trim_down_mv
+
+    # The DAC compresses: its first step is the measured LSB and its full code reaches the measured range.
+    fraction = magnitude / MAGNITUDE_MAX
+    shift = card.trim_lsb_mv * magnitude + (top - card.trim_lsb_mv * MAGNITUDE_MAX) * fraction ** 2
+    return shift if code & SIGN_BIT else -shift
+
+
+def wrap_ui(phase):
+    """Phase folded into [-0.5, 0.5) UI."""
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+def q_function(z):
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+LANE_KEYS = {"skew_ui", "offsets_mv", "f_shift_mhz", "lock_mhz", "window_ui", "noise_mv", "clock"}
+
+
+class Lane:
+    """One receive lane: its ring, its clock path, its samplers and its data window."""
+
+    def __init__(self, card, index, skew_ui, offsets_mv, f_shift_mhz=0.0, lock_mhz=None,
+                 window_ui=None, noise_mv=None, clock=True):
+        self.card = card
+        self.index = index
+        self.skew_ui = float(skew_ui)
+        self.offsets_mv = [float(value) for value in offsets_mv]
+        if len(self.offsets_mv) != SAMPLERS:
+            raise ValueError(f"lane {index} needs {SAMPLERS} sampler offsets")
+        self.f_shift_mhz = float(f_shift_mhz)
+        self.lock_override = lock_mhz
+        self.window_ui = card.window_ui if window_ui is None else float(window_ui)
+        self.noise_mv = card.noise_mv if noise_mv is None else float(noise_mv)
+        self.clock = bool(clock)
+        self._fit = self._fit_asin()
+
+    # ring
+    def free_running_mhz(self, band, code):
+        self._check_codes(band, code)
+        card = self.card
+        frequency = np.interp(code, card.free_codes[band], card.free_mhz[band])
+        return float(frequency) + self.f_shift_mhz
+
+    def lock_mhz(self, band):
+        if self.lock_override is not None:
+            return float(self.lock_override)
+        card = self.card
+        if band in card.lock_mhz:
+            return card.lock_mhz[band]
+
+        # Scale the curve band's lock range with the ring's frequency in bands that were not measured.
+        reference = self.card.curve_band
+        middle = CODES // 2
+        ratio = self.free_running_mhz(band, middle) / self.free_running_mhz(reference, middle)
+        return card.lock_mhz[reference] * ratio
+
+    def x(self, band, code):
+        lock = self.lock_mhz(band)
+        if lock <= 0:
+            return math.inf
+        return (self.card.f_inj_mhz - self.free_running_mhz(band, code)) / lock
+
+    def locked(self, band, code, ien=True, clock=None):
+        clock = self.clock if clock is None else clock
+        return bool(ien) and clock and abs(self.x(band, code)) < 1.0
+
+    def ring_mhz(self, band, code, ien=True, clock=None):
+        if self.locked(band, code, ien, clock):
+            return self.card.f_inj_mhz
+        return self.free_running_mhz(band, code)
+
+    # clock path
+    def _fit_asin(self):
+        card = self.card
+        asin_x = np.array([math.asin(max(-1.0, min(1.0, self._curve_x(code)))) for code in card.curve_codes])
+        design = np.column_stack([np.ones_like(asin_x), asin_x])
+        coefficients, *_ = np.linalg.lstsq(design, card.d_ck_ps, rcond=None)
+        return coefficients
+
+    def _curve_x(self, code):
+        card = self.card
+        frequency = float(np.interp(code, card.free_codes[card.curve_band], card.free_mhz[card.curve_band]))
+        return (card.f_inj_mhz - frequency) / card.lock_mhz[card.curve_band]
+
+    def tap_delay_ps(self, band, code, tap):
+        """Clock pad crossing to the decision instant of one tap's sampler, for a locked code."""
+        if not self.locked(band, code, True, True):
+            raise ValueError(f"lane {self.index}: band {band} code {code} does not lock, so it has no phase")
+        card = self.card
+        codes = card.curve_codes
+        simulated = band == card.curve_band and self.f_shift_mhz == 0 and self.lock_override is None
+        if simulated and codes[0] <= code <= codes[-1]:
+            return float(np.interp(code, codes, card.d_ck_ps[:, tap]))
+        offset, gain = self._fit[:, tap]
+        return float(offset + gain * math.asin(self.x(band, code)))
+
+    @staticmethod
+    def sampler_tap(rot, sampler):
+        return 2 * sampler + (1 if rot else 0)
+
+    def sampling_ui(self, band, code, rot, sampler):
+        """Decision instant against lane 0's window centre, less this lane's skew, in UI (not folded)."""
+        card = self.card
+        delay = self.tap_delay_ps(band, code, self.sampler_tap(rot, sampler))
+        return (delay - card.centre_ps) / card.ui_ps - self.skew_ui
+
+    def bit_and_phase(self, band, code, rot, sampler):
+        """Index of the bit that a sampler decides and its distance from that bit's window centre (UI)."""
+        position = self.sampling_ui(band, code, rot, sampler)
+        bit = math.floor(position + 0.5)
+        return bit, position - bit
+
+    def centre_error_ui(self, band, code, rot):
+        """Worst sampler's distance from the centre of its error-free window."""
+        return max(abs(self.bit_and_phase(band, code, rot, sampler)[1]) for sampler in range(SAMPLERS))
+
+    # decisions
+    def residual_mv(self, sampler, trim):
+        return self.offsets_mv[sampler] + trim_shift_mv(trim, self.card)
+
+    def one_probability(self, sampler, trim):
+        """Chance that a sampler decides 1 with din at vref (cal_mux on)."""
+        margin = -self.residual_mv(sampler, trim)
+        if self.noise_mv == 0:
+            return 1.0 if margin > 0 else 0.0
+        return 1.0 - q_function(margin / self.noise_mv)
+
+    def error_probability(self, band, code, rot, sampler, trim, ien=True):
+        """Chance that a mission decision is wrong (0.5 outside the window or unlocked)."""
+        if not self.locked(band, code, ien):
+            return 0.5
+        phase = self.bit_and_phase(band, code, rot, sampler)[1]
+        if abs(phase) >= self.window_ui / 2:
+            return 0.5
+        margin = self.card.height_mv / 2 - abs(self.residual_mv(sampler, trim))
+        if margin <= 0:
+            return 0.5
+        if self.noise_mv == 0:
+            return 0.0
+        return q_function(margin / self.noise_mv)
+
+    def cal_decisions(self, sampler, trim, count, rng):
+        return (rng.random(count) < self.one_probability(sampler, trim)).astype(np.uint8)
+
+    def _check_codes(self, band, code):
+        if not 0 <= band < BANDS or not 0 <= code < CODES:
+            raise ValueError(f"lane {self.index}: band {band} or code {code} is out of range")
+
+
+def build_lanes(card, overrides=None):
+    """The card's lanes, skews and offsets drawn from its seed, then any per-lane overrides."""
+    overrides = overrides or {}
+    rng = np.random.default_rng(card.seed)
+    skews = rng.uniform(-card.skew_limit_ui, card.skew_limit_ui, card.lanes)
+    skews[0] = 0.0
+    offsets = rng.normal(0.0, card.offset_sigma_mv, (card.lanes, SAMPLERS))
+    offsets[0] = card.lane0_offsets_mv
+    lanes = []
+    for index in range(card.lanes):
+        settings = dict(skew_ui=skews[index], offsets_mv=offsets[index])
+        extra = overrides.get(index, {})
+        unknown = set(extra) - LANE_KEYS
+        if unknown:
+            raise ValueError(f"lane {index}: unknown settings {sorted(unknown)}")
+        settings.update(extra)
+        lanes.append(Lane(card, index, **settings))
+    return lanes
+
+
+def calibrate(one_probability, decisions=64):
+    """The logic's offset calibration on a noiseless sampler: final trim code and the range flag.
+
+    one_probability(trim) gives the chance of a 1 with din at vref. Decisions are taken as their
+    expected count, so the result is that of a sampler without noise.
+    """
+    def majority(trim):
+        ones = round(one_probability(trim) * decisions)
+        return 1 if ones > decisions - ones else 0
+
+    side = majority(MID_SCALE)
+    trim = SIGN_BIT if side else 0
+    for bit in (8, 4, 2, 1):
+        if majority(trim | bit) == side:
+            trim |= bit
+
+    # Every bit kept means the majority never turned, so the rail code stays and is flagged.
+    return trim, (trim & MAGNITUDE_MAX) == MAGNITUDE_MAX
