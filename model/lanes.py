@@ -187,13 +187,13 @@ def q_function(z):
     return 0.5 * math.erfc(z / math.sqrt(2))
 
 
-LANE_KEYS = {"skew_ui", "offsets_mv", "f_shift_mhz", "lock_mhz", "window_ui", "noise_mv", "clock"}
+LANE_KEYS = {"skew_ui", "offsets_mv", "f_shift_mhz", "band_scale", "lock_mhz", "window_ui", "noise_mv", "clock"}
 
 
 class Lane:
     """One receive lane: its ring, its clock path, its samplers and its data window."""
 
-    def __init__(self, card, index, skew_ui, offsets_mv, f_shift_mhz=0.0, lock_mhz=None,
+    def __init__(self, card, index, skew_ui, offsets_mv, f_shift_mhz=0.0, band_scale=1.0, lock_mhz=None,
                  window_ui=None, noise_mv=None, clock=True):
         self.card = card
         self.index = index
@@ -202,6 +202,7 @@ class Lane:
         if len(self.offsets_mv) != SAMPLERS:
             raise ValueError(f"lane {index} needs {SAMPLERS} sampler offsets")
         self.f_shift_mhz = float(f_shift_mhz)
+        self.band_scale = float(band_scale)
         self.lock_override = lock_mhz
         self.window_ui = card.window_ui if window_ui is None else float(window_ui)
         self.noise_mv = card.noise_mv if noise_mv is None else float(noise_mv)
@@ -212,8 +213,16 @@ class Lane:
     def free_running_mhz(self, band, code):
         self._check_codes(band, code)
         card = self.card
-        frequency = np.interp(code, card.free_codes[band], card.free_mhz[band])
-        return float(frequency) + self.f_shift_mhz
+        frequency = float(np.interp(code, card.free_codes[band], card.free_mhz[band]))
+
+        # Scale the spacing of the bands about the curve band, as a steeper band DAC would.
+        if self.band_scale != 1.0:
+            middle = CODES // 2
+            reference = card.curve_band
+            spacing = (np.interp(middle, card.free_codes[band], card.free_mhz[band])
+                       - np.interp(middle, card.free_codes[reference], card.free_mhz[reference]))
+            frequency += (self.band_scale - 1.0) * float(spacing)
+        return frequency + self.f_shift_mhz
 
     def lock_mhz(self, band):
         if self.lock_override is not None:
@@ -227,6 +236,13 @@ class Lane:
         middle = CODES // 2
         ratio = self.free_running_mhz(band, middle) / self.free_running_mhz(reference, middle)
         return card.lock_mhz[reference] * ratio
+
+    def code_at(self, band, frequency_mhz):
+        """Fractional code whose free-running frequency is frequency_mhz, or None outside the codes."""
+        values = [self.free_running_mhz(band, code) for code in range(CODES)]
+        if not min(values) <= frequency_mhz <= max(values):
+            return None
+        return float(np.interp(frequency_mhz, values, np.arange(CODES)))
 
     def x(self, band, code):
         lock = self.lock_mhz(band)
@@ -262,7 +278,8 @@ class Lane:
             raise ValueError(f"lane {self.index}: band {band} code {code} does not lock, so it has no phase")
         card = self.card
         codes = card.curve_codes
-        simulated = band == card.curve_band and self.f_shift_mhz == 0 and self.lock_override is None
+        simulated = band == card.curve_band and self.f_shift_mhz == 0 and self.lock_override is None \
+            and self.band_scale == 1.0
         if simulated and codes[0] <= code <= codes[-1]:
             return float(np.interp(code, codes, card.d_ck_ps[:, tap]))
         offset, gain = self._fit[:, tap]
@@ -321,10 +338,10 @@ class Lane:
             raise ValueError(f"lane {self.index}: band {band} or code {code} is out of range")
 
 
-def build_lanes(card, overrides=None):
+def build_lanes(card, overrides=None, seed=None):
     """The card's lanes, skews and offsets drawn from its seed, then any per-lane overrides."""
     overrides = overrides or {}
-    rng = np.random.default_rng(card.seed)
+    rng = np.random.default_rng(card.seed if seed is None else seed)
     skews = rng.uniform(-card.skew_limit_ui, card.skew_limit_ui, card.lanes)
     skews[0] = 0.0
     offsets = rng.normal(0.0, card.offset_sigma_mv, (card.lanes, SAMPLERS))

@@ -229,3 +229,15 @@ def test_lanes_from_the_seed(card):
     assert changed[3].window_ui == 0.45 and changed[3].skew_ui == first[3].skew_ui
     with pytest.raises(ValueError, match="unknown"):
         lanes.build_lanes(card, {2: {"skew": 0.1}})
+
+
+def test_band_scale_and_code_at(card):
+    print("wider band spacing and the 400 MHz code")
+    plain = lane(card)
+    wide = lane(card, band_scale=1.6)
+    assert wide.free_running_mhz(3, 20) == pytest.approx(plain.free_running_mhz(3, 20))
+    spacing = plain.free_running_mhz(4, 32) - plain.free_running_mhz(3, 32)
+    assert wide.free_running_mhz(4, 32) - wide.free_running_mhz(3, 32) == pytest.approx(1.6 * spacing)
+    code = plain.code_at(3, 400.0)
+    assert code == pytest.approx(28.0, abs=0.2)
+    assert plain.code_at(3, 900.0) is None

@@ -1,0 +1,505 @@
+# Logic bench on the lane model
+import argparse
+import concurrent.futures
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from model import lanes as lane_model
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "tests" / "logic"
+HAND_CARD = ROOT / "tests" / "cases" / "lane_card_hand.json"
+WORD_PS = 10_000
+TRAINING_LIMIT_WORDS = 20_000
+CENTRE_LIMIT_UI = 0.05
+MISSION_WORDS = 64
+LANES = 16
+EYE_WINDOWS = (0.45, 0.6, 0.7)
+R9_NOISE_MV = 0.3
+
+# Registers that the bench reads after a run, by label. The addresses follow the register table in doc/logic.md.
+REGISTERS = {}
+
+# Cases that the logic cannot pass yet: each still runs and counts its failures.
+KNOWN_MISSES = {}
+
+
+class BenchError(Exception):
+    pass
+
+
+# The runner hands its own sys.path to the simulator's Python, so the test module's folder goes there.
+for path in (str(ROOT), str(BENCH)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
+
+
+def log(message):
+    print(f"[logic {time.strftime('%H:%M:%S')}] {message}", flush=True)
+
+
+# simulations
+
+def simulation(name, dies, stop, limit_words, release_words=None, overrides=None, **extra):
+    spec = dict(name=name, dies=dies, stop=stop, limit_words=limit_words,
+                release_words=release_words or {"a": 0, "b": 0}, overrides=overrides or {},
+                registers=REGISTERS)
+    spec.update(extra)
+    return spec
+
+
+def eye_settings(step_ui):
+    steps = round(1 / step_ui)
+    return [(window, round(step * step_ui, 6)) for window in EYE_WINDOWS for step in range(steps)]
+
+
+def eye_simulations(step_ui):
+    """Pack the stepped eye centres onto lanes 1..15 of as few one-die runs as they need."""
+    settings = eye_settings(step_ui)
+    runs = []
+    for first in range(0, len(settings), LANES - 1):
+        chunk = settings[first:first + LANES - 1]
+        overrides = {str(lane + 1): dict(window_ui=window, skew_ui=centre)
+                     for lane, (window, centre) in enumerate(chunk)}
+        runs.append(simulation(f"eye_{first // (LANES - 1):02d}", 1, "trained", 24_000,
+                               overrides={"a": overrides}, eye=[list(entry) for entry in chunk]))
+    return runs
+
+
+R9_LANES = {
+    # lane: (sampler 0 offset, sampler 1 offset, what they test)
+    1: (-(64.0 - 4.7), 56.0 - 4.7, "range less 1 LSB"),
+    2: (-(64.0 + 1.0), 56.0 + 1.0, "range plus 1 mV"),
+    3: (-(64.0 + 10.0), 56.0 + 10.0, "range plus 10 mV"),
+    4: (-(64.0 + 40.0), 56.0 + 40.0, "range plus 40 mV"),
+}
+BEYOND_LANE = 5
+BEYOND_OFFSETS = (-150.0, 150.0, 120.0, -120.0)
+
+
+def calibration_overrides(card):
+    overrides = {}
+    for lane, (first, second, _) in R9_LANES.items():
+        overrides[str(lane)] = dict(offsets_mv=[first, second, 2.0, -2.0], noise_mv=R9_NOISE_MV)
+    overrides[str(BEYOND_LANE)] = dict(offsets_mv=list(BEYOND_OFFSETS))
+    return overrides
+
+
+LOCK_OFFSETS = {1: 8, 2: 10, 3: 12, 4: 14, 5: 16, 6: -8, 7: -12, 8: -16}
+LOCK_BAND_SCALE = 1.6
+
+
+def lock_offset_overrides(card):
+    """Shift lanes so that their chosen band's 400 MHz code lies 8 to 16 codes from mid-code."""
+    overrides = {}
+    expected = {}
+    for lane_index, distance in LOCK_OFFSETS.items():
+        probe = lane_model.Lane(card, lane_index, 0.0, [0.0] * 4, band_scale=LOCK_BAND_SCALE)
+        target_code = lane_model.CODES // 2 + distance
+        best_band = min(range(lane_model.BANDS),
+                        key=lambda band: abs(probe.free_running_mhz(band, target_code) - card.f_inj_mhz))
+        shift = card.f_inj_mhz - probe.free_running_mhz(best_band, target_code)
+        shifted = lane_model.Lane(card, lane_index, 0.0, [0.0] * 4, band_scale=LOCK_BAND_SCALE, f_shift_mhz=shift)
+        centres = {band: shifted.code_at(band, card.f_inj_mhz) for band in range(lane_model.BANDS)}
+        nearest = min((band for band in centres if centres[band] is not None),
+                      key=lambda band: abs(centres[band] - lane_model.CODES // 2))
+        if nearest != best_band:
+            raise BenchError(f"lock-offset lane {lane_index}: band {nearest} lies nearer mid-code than band {best_band}")
+        overrides[str(lane_index)] = dict(band_scale=LOCK_BAND_SCALE, f_shift_mhz=round(shift, 4))
+        expected[str(lane_index)] = dict(band=best_band, centre_code=round(centres[best_band], 2))
+    return overrides, expected
+
+
+NEVER_LOCKS_LANE = 6
+
+
+def simulations(card_path, eye_step_ui=0.05, select=None):
+    card = lane_model.load_card(card_path)
+    lock_overrides, lock_expected = lock_offset_overrides(card)
+    runs = [
+        simulation("reset", 2, "mission", 24_000, mission_words=MISSION_WORDS, phase_step_ps=2500.0 / LANES),
+        simulation("gap_plus_500", 2, "mission", 24_500, {"a": 0, "b": 500}, mission_words=16),
+        simulation("gap_minus_500", 2, "mission", 24_500, {"a": 500, "b": 0}, mission_words=16),
+        simulation("gap_3000", 2, "mission", 27_000, {"a": 0, "b": 3000}, mission_words=16),
+        simulation("gap_15000", 2, "mission", 39_000, {"a": 0, "b": 15000}, mission_words=16),
+        simulation("calibration", 1, "trained", 24_000, overrides={"a": calibration_overrides(card)}),
+        simulation("lock_offset", 1, "trained", 24_000, overrides={"a": lock_overrides}, expected=lock_expected),
+        simulation("never_locks", 1, "train_error", 40_000,
+                   overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
+    ] + eye_simulations(eye_step_ui)
+    for run in runs:
+        run["card"] = str(Path(card_path).resolve())
+    if select:
+        runs = [run for run in runs if run["name"] in select or run["name"].split("_")[0] in select]
+    return runs
+
+
+# building and running
+
+def sources(rtl=RTL):
+    # compile packages ahead of the modules that import them
+    files = sorted(Path(rtl).glob("*.sv"), key=lambda path: (not path.name.endswith("_pkg.sv"), path.name))
+    if not any(path.name == "swaplane_logic.sv" for path in files):
+        raise BenchError(f"no swaplane_logic.sv in {rtl}")
+    return [str(path) for path in files] + [str(BENCH / "model_lane.sv"), str(BENCH / "tb_swaplane.sv")]
+
+
+def build(folder, dies, rtl=RTL):
+    from cocotb_tools.runner import get_runner
+
+    build_dir = folder / f"build_dies{dies}"
+    log(f"compiling the testbench with {dies} die(s) in {build_dir}")
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(rtl), hdl_toplevel="tb_swaplane", build_dir=build_dir,
+                     parameters={"DIES": dies}, timescale=("1ps", "1fs"), always=True,
+                     log_file=build_dir / "build.log")
+    except (SystemExit, subprocess.CalledProcessError, RuntimeError) as error:
+        raise BenchError(f"Icarus could not compile the logic ({error}); see {build_dir / 'build.log'}") from None
+    return build_dir
+
+
+def run_simulation(spec, folder, build_dirs):
+    from cocotb_tools.runner import get_runner
+
+    run_dir = folder / spec["name"]
+    run_dir.mkdir(parents=True, exist_ok=True)
+    result_path = run_dir / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+    environment = {
+        "SWAPLANE_CASE": json.dumps(spec),
+        "SWAPLANE_RESULT": str(result_path),
+    }
+    started = time.time()
+    runner = get_runner("icarus")
+    try:
+        runner.test(test_module="swaplane_cocotb", hdl_toplevel="tb_swaplane", hdl_toplevel_lang="verilog",
+                    build_dir=build_dirs[spec["dies"]],
+                    test_dir=run_dir, extra_env=environment, results_xml=str(run_dir / "results.xml"),
+                    log_file=run_dir / "sim.log", seed=1, timescale=("1ps", "1fs"))
+    except Exception as error:
+        return dict(name=spec["name"], error=f"simulation failed: {error!r}", seconds=time.time() - started)
+    seconds = time.time() - started
+    if not result_path.exists():
+        return dict(name=spec["name"], error=f"simulation wrote no result, see {run_dir / 'sim.log'}", seconds=seconds)
+    result = json.loads(result_path.read_text())
+    result["seconds"] = seconds
+    return result
+
+
+# checks
+
+def check(checks, label, ok, detail):
+    checks.append(dict(check=label, ok=bool(ok), detail=detail))
+
+
+def mission_ps(result):
+    times = [die["times_ps"].get("mission") for die in result["dies"].values()]
+    return None if None in times else max(times)
+
+
+def training_words(result):
+    """Word clocks from the later die's release until every die is in mission."""
+    end = mission_ps(result)
+    if end is None:
+        return None
+    return (end - result["later_release_ps"]) / WORD_PS
+
+
+def worst_centre(lanes):
+    errors = [lane["centre_error_ui"] for lane in lanes]
+    if any(error is None for error in errors):
+        return None
+    return max(errors)
+
+
+def check_training(result, label):
+    checks = []
+    words = training_words(result)
+    check(checks, f"{label}: every die in mission within {TRAINING_LIMIT_WORDS} word clocks of the later release",
+          words is not None and words <= TRAINING_LIMIT_WORDS,
+          f"{words:.0f} word clocks" if words is not None else "mission never asserted on every die")
+    for name, die in result["dies"].items():
+        worst = worst_centre(die["lanes"])
+        unlocked = [lane["lane"] for lane in die["lanes"] if not lane["locked"]]
+        check(checks, f"{label}: die {name} lanes within {CENTRE_LIMIT_UI} UI of their window centres",
+              worst is not None and worst <= CENTRE_LIMIT_UI,
+              f"worst {worst:.3f} UI" if worst is not None else f"lanes not locked: {unlocked}")
+        check(checks, f"{label}: die {name} shows no training error", die["train_error"] == 0,
+              f"train_error = {die['train_error']}")
+    return checks
+
+
+def check_mission_words(result, label):
+    checks = []
+    for key in ("mission_check", "mission_check_b"):
+        if key not in result and key == "mission_check_b" and len(result["dies"]) == 1:
+            continue
+        outcome = result.get(key)
+        direction = "die b to die a" if key == "mission_check" else "die a to die b"
+        if outcome is None:
+            check(checks, f"{label}: mission words {direction}", False, "no mission, so no words were checked")
+            continue
+        check(checks, f"{label}: mission words {direction} on every lane in the same word clock",
+              outcome["lanes_right"] == LANES,
+              f"{outcome['lanes_right']} of {LANES} lanes right over {outcome['words']} words, latency "
+              f"{outcome['latency']}, wrong lanes {outcome.get('wrong_lanes', 'all')}")
+    return checks
+
+
+def check_eye(results, window):
+    checks = []
+    label = f"eye centre stepped over 1 UI at W = {window} UI"
+    for result in results:
+        lanes = result["dies"]["a"]["lanes"]
+        for lane_index, (lane_window, centre) in enumerate(result["eye"], start=1):
+            if lane_window != window:
+                continue
+            lane = lanes[lane_index]
+            error = lane["centre_error_ui"]
+            check(checks, f"{label}: centre {centre:+.2f} UI (run {result['case']}, lane {lane_index})",
+                  error is not None and error <= CENTRE_LIMIT_UI,
+                  f"{error:.3f} UI from the window centre" if error is not None else "lane not locked")
+    return checks
+
+
+def read_flag(die, label, lane, sampler=None):
+    registers = die.get("registers", {})
+    key = f"{label}_{lane}"
+    if key not in registers or registers[key] is None:
+        return None
+    value = registers[key]
+    return bool((value >> sampler) & 1) if sampler is not None else bool(value)
+
+
+def check_r9(result):
+    checks = []
+    die = result["dies"]["a"]
+    for lane_index, (first, second, what) in R9_LANES.items():
+        lane = die["lanes"][lane_index]
+        for sampler, offset in ((0, first), (1, second)):
+            expected_code, expected_flag = lane["reference_trims"][sampler] if "reference_trims" in lane else (None, None)
+            code = lane["trims"][sampler]
+            check(checks, f"R9 {what}: lane {lane_index} sampler {sampler} ({offset:+.1f} mV) ends at code "
+                  f"{expected_code}", code is not None and code == expected_code, f"code {code}")
+            flag = read_flag(die, "range_limit", lane_index, sampler)
+            check(checks, f"R9 {what}: lane {lane_index} sampler {sampler} range flag {'set' if expected_flag else 'clear'}",
+                  flag is not None and flag == expected_flag,
+                  "no range flag register read" if flag is None else f"flag {int(flag)}")
+    return checks
+
+
+def check_beyond(result):
+    checks = []
+    die = result["dies"]["a"]
+    lane = die["lanes"][BEYOND_LANE]
+    for sampler, offset in enumerate(BEYOND_OFFSETS):
+        rail = 0x1F if offset < 0 else 0x0F
+        code = lane["trims"][sampler]
+        check(checks, f"calibration beyond range: lane {BEYOND_LANE} sampler {sampler} ({offset:+.0f} mV) keeps the "
+              f"rail code {rail}", code == rail, f"code {code}")
+        flag = read_flag(die, "range_limit", BEYOND_LANE, sampler)
+        check(checks, f"calibration beyond range: lane {BEYOND_LANE} sampler {sampler} flagged at range limit",
+              flag is True, "no range flag register read" if flag is None else f"flag {int(flag)}")
+
+    # every other sampler must trim to within 1.5 LSB
+    special = set(R9_LANES) | {BEYOND_LANE}
+    worst = 0.0
+    for lane in die["lanes"]:
+        if lane["lane"] in special:
+            continue
+        residuals = lane.get("residual_mv")
+        worst = max(worst, max(abs(value) for value in residuals)) if residuals else float("inf")
+    check(checks, "calibration: every ordinary sampler trimmed within 1.5 LSB (7.05 mV)", worst <= 1.5 * 4.7,
+          f"worst residual {worst:.1f} mV")
+    return checks
+
+
+def check_lock_offset(result):
+    checks = []
+    die = result["dies"]["a"]
+    label = "lock centre 8 to 16 codes from mid-code, one edge outside"
+    for lane_key, expected in result["expected"].items():
+        lane = die["lanes"][int(lane_key)]
+        check(checks, f"{label}: lane {lane_key} picks band {expected['band']} (400 MHz at code "
+              f"{expected['centre_code']})", lane["band"] == expected["band"], f"band {lane['band']}")
+        error = lane["centre_error_ui"]
+        check(checks, f"{label}: lane {lane_key} within {CENTRE_LIMIT_UI} UI of its window centre",
+              error is not None and error <= CENTRE_LIMIT_UI,
+              f"{error:.3f} UI" if error is not None else "lane not locked")
+    check(checks, f"{label}: die trained", die["trained"] == 1, f"trained = {die['trained']}")
+    return checks
+
+
+def check_never_locks(result):
+    checks = []
+    die = result["dies"]["a"]
+    label = f"ring of lane {NEVER_LOCKS_LANE} never locks"
+    error_ps = die["times_ps"].get("train_error")
+    check(checks, f"{label}: training ends in a time-out with train_error", error_ps is not None,
+          f"train_error at word {(error_ps - die['released_ps']) / WORD_PS:.0f}" if error_ps is not None
+          else f"no train_error within {result['words_run']} word clocks")
+    flag = read_flag(die, "lane_failed", NEVER_LOCKS_LANE)
+    check(checks, f"{label}: status names lane {NEVER_LOCKS_LANE}", flag is True,
+          "no lane status register read" if flag is None else f"flag {int(flag)}")
+    return checks
+
+
+def evaluate(results):
+    """Cases and their checks from the simulation results, by case name."""
+    by_name = {result["name"] if "error" in result else result["case"]: result for result in results}
+    cases = {}
+
+    def failed_run(name, label):
+        return [dict(check=f"{label}: simulation {name} ran", ok=False, detail=by_name[name]["error"])]
+
+    def case(label, names, function):
+        present = [name for name in names if name in by_name]
+        if not present:
+            return
+        broken = [name for name in present if "error" in by_name[name]]
+        if broken:
+            cases[label] = sum((failed_run(name, label) for name in broken), [])
+            return
+        cases[label] = function([by_name[name] for name in present])
+
+    case("training from reset", ["reset"], lambda runs: check_training(runs[0], "reset"))
+    case("rot changed at 16 instants across 4 UI (R7)", ["reset"],
+         lambda runs: check_mission_words(runs[0], "R7"))
+    for name, label in (("gap_plus_500", "die b released 500 word clocks after die a"),
+                        ("gap_minus_500", "die a released 500 word clocks after die b"),
+                        ("gap_3000", "die b released 3,000 word clocks after die a"),
+                        ("gap_15000", "die b released 15,000 word clocks after die a")):
+        case(label, [name], lambda runs, label=label: check_training(runs[0], label) + check_mission_words(runs[0], label))
+    eye_names = sorted(name for name in by_name if name.startswith("eye_"))
+    for window in EYE_WINDOWS:
+        case(f"eye centre stepped at W = {window} UI", eye_names, lambda runs, window=window: check_eye(runs, window))
+    case("calibration that cannot succeed", ["calibration"], lambda runs: check_beyond(runs[0]))
+    case("calibration at the range limit (R9)", ["calibration"], lambda runs: check_r9(runs[0]))
+    case("lock centre away from mid-code (L3, V2)", ["lock_offset"], lambda runs: check_lock_offset(runs[0]))
+    case("ring that never locks", ["never_locks"], lambda runs: check_never_locks(runs[0]))
+    return cases
+
+
+# the train() call of the model bench
+
+def train(card_path, folder):
+    """Train both dies from reset against a lane card, and return die a's lanes and the figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spec = next(run for run in simulations(card_path) if run["name"] == "reset")
+    build_dirs = {2: build(folder, 2)}
+    log("training both dies from reset")
+    result = run_simulation(spec, folder, build_dirs)
+    if "error" in result:
+        raise BenchError(result["error"])
+    die = result["dies"]["a"]
+    lanes = [dict(lane=lane["lane"], band=lane["band"], detune=lane["detune"], rot=lane["rot"], trims=lane["trims"],
+                  centre_error_ui=lane["centre_error_ui"]) for lane in die["lanes"]]
+    flags = {label: value for label, value in die.get("registers", {}).items()}
+    words = training_words(result)
+    worst = worst_centre(die["lanes"] + result["dies"]["b"]["lanes"])
+    return dict(lanes=lanes, flags=flags, training_word_clocks=words, centre_error_ui=worst,
+                train_error=die["train_error"], folder=str(folder))
+
+
+# command line
+
+def reset_test():
+    """logic.unknown_outputs from the Icarus reset test."""
+    command = [sys.executable, "-m", "benches.logic_reset"]
+    if not (ROOT / "benches" / "logic_reset.py").exists():
+        log("no reset test (benches/logic_reset.py) to run")
+        return None
+    log("running the Icarus reset test")
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(completed.stdout)
+    for line in completed.stdout.splitlines():
+        if line.startswith("logic.unknown_outputs"):
+            return int(line.split("=")[1])
+    log(f"the reset test printed no logic.unknown_outputs (exit {completed.returncode})")
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the logic's cocotb cases against the lane model.")
+
+    parser.add_argument("--card", default=str(HAND_CARD), help="lane card (JSON)")
+    parser.add_argument("--folder", default="build/logic", help="run folder")
+    parser.add_argument("--jobs", type=int, default=6, help="simulations at once")
+    parser.add_argument("--eye-step", type=float, default=0.05, help="eye centre step in UI")
+    parser.add_argument("--only", nargs="*", help="run only these simulations (names or prefixes)")
+    parser.add_argument("--no-reset-test", action="store_true", help="leave out the Icarus reset test")
+    parser.add_argument("--record", help="write the case table to this file")
+    parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(arguments.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        runs = simulations(arguments.card, arguments.eye_step, arguments.only)
+        build_dirs = {dies: build(folder, dies, arguments.rtl) for dies in sorted({run["dies"] for run in runs})}
+    except (BenchError, lane_model.CardError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        print("logic.failures = 1")
+        print("logic.cases = 0")
+        return 1
+
+    log(f"{len(runs)} simulations, {arguments.jobs} at a time, card {arguments.card}")
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {pool.submit(run_simulation, run, folder, build_dirs): run["name"] for run in runs}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            result = future.result()
+            state = result.get("error") or f"{result['words_run']} word clocks"
+            log(f"simulation {name} done in {result['seconds']:.0f} s: {state}")
+            results.append(result)
+    for run in runs:
+        for result in results:
+            if result.get("case") == run["name"] or result.get("name") == run["name"]:
+                result.update({key: run[key] for key in ("eye", "expected") if key in run})
+
+    cases = evaluate(results)
+    failures = 0
+    lines = []
+    for label, checks in cases.items():
+        missed = [entry for entry in checks if not entry["ok"]]
+        failures += len(missed)
+        state = "pass" if not missed else f"{len(missed)} of {len(checks)} checks failed"
+        if missed and label in KNOWN_MISSES:
+            state += f" (listed miss: {KNOWN_MISSES[label]})"
+        log(f"case {label}: {state}")
+        lines.append(f"| {label} | {len(checks) - len(missed)} of {len(checks)} | {state} |")
+        for entry in missed:
+            log(f"    failed: {entry['check']}: {entry['detail']}")
+    (folder / "cases.json").write_text(json.dumps(cases, indent=1))
+
+    reset = reset_test() if not arguments.no_reset_test else None
+    if arguments.record:
+        header = f"Logic bench, eye step {arguments.eye_step} UI, card {Path(arguments.card).name}\n\n"
+        table = "| case | checks passed | result |\n|---|---|---|\n" + "\n".join(lines) + "\n"
+        Path(arguments.record).write_text(header + table)
+        log(f"case table written to {arguments.record}")
+
+    words = training_words(next((result for result in results if result.get("case") == "reset"), {"dies": {}})) \
+        if any(result.get("case") == "reset" for result in results) else None
+    print(f"logic.failures = {failures}")
+    print(f"logic.cases = {len(cases)}")
+    if words is not None:
+        print(f"logic.training_word_clocks = {words:.0f}")
+    if reset is not None:
+        print(f"logic.unknown_outputs = {reset}")
+    broken = any("error" in result for result in results)
+    missing_reset = reset is None and not arguments.no_reset_test
+    return 1 if broken or missing_reset else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
