@@ -235,20 +235,26 @@ async def mission_words(dut, sender, receiver, words, seed):
     await listen()
     await sender_task
 
-    # Take the latency from lane 0 and hold every lane to it.
-    def matches(lane, latency):
-        hits = 0
-        for index in range(48, len(received)):
-            if received[index] is None or index - latency < 0:
-                return 0
-            if received[index][lane] != sent[index - latency][lane]:
-                return 0
-            hits += 1
-        return hits
+    return compare_words(sent, received, skip=48)
 
-    latencies = [latency for latency in range(0, 40) if matches(0, latency)]
+
+def compare_words(sent, received, skip, longest=40):
+    """Latency taken from lane 0, and the lanes whose words all match at that latency."""
+    if len(received) <= skip:
+        raise ValueError(f"only {len(received)} words received, fewer than the {skip} skipped")
+
+    def matches(lane, latency):
+        for index in range(skip, len(received)):
+            if received[index] is None or index - latency < 0 or index - latency >= len(sent):
+                return False
+            if received[index][lane] != sent[index - latency][lane]:
+                return False
+        return True
+
+    words = len(received) - skip
+    latencies = [latency for latency in range(0, longest) if matches(0, latency)]
     if not latencies:
-        return dict(latency=None, lanes_right=0, lanes_checked=LANES, words=words)
+        return dict(latency=None, lanes_right=0, lanes_checked=LANES, words=words, wrong_lanes=list(range(LANES)))
     latency = latencies[0]
     right = [lane for lane in range(LANES) if matches(lane, latency)]
     return dict(latency=latency, lanes_right=len(right), lanes_checked=LANES, words=words,
