@@ -40,3 +40,17 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+CARD ?= tests/cases/lane_card_hand.json
+
+.PHONY: train logic logic-sweep
+
+train:
+	$(PYTHON) -m benches.logic --train --card $(CARD) --folder $(BUILD)/train
+
+logic:
+	$(PYTHON) -m benches.logic --card $(CARD) --folder $(BUILD)/logic
+
+logic-sweep:
+	$(PYTHON) -m benches.logic --card $(CARD) --folder $(BUILD)/logic_sweep --eye-step 0.01 --only eye \
+		--no-reset-test --record doc/logic_eye_sweep.md

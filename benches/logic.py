@@ -411,6 +411,24 @@ def train(card_path, folder):
 
 # command line
 
+def print_training(card_path, folder):
+    try:
+        outcome = train(card_path, folder)
+    except (BenchError, lane_model.CardError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print("| lane | band | detune | rot | trims | distance from window centre (UI) |")
+    print("|---|---|---|---|---|---|")
+    for lane in outcome["lanes"]:
+        error = lane["centre_error_ui"]
+        print(f"| {lane['lane']} | {lane['band']} | {lane['detune']} | {lane['rot']} | {lane['trims']} | "
+              f"{'unlocked' if error is None else f'{error:.3f}'} |")
+    words, worst = outcome["training_word_clocks"], outcome["centre_error_ui"]
+    print(f"training_word_clocks = {'none' if words is None else f'{words:.0f}'}")
+    print(f"centre_error_ui = {'none' if worst is None else f'{worst:.4f}'}")
+    return 0 if words is not None and worst is not None else 1
+
+
 def reset_test():
     """logic.unknown_outputs from the Icarus reset test."""
     command = [sys.executable, "-m", "benches.logic_reset"]
@@ -438,7 +456,10 @@ def main(argv=None):
     parser.add_argument("--no-reset-test", action="store_true", help="leave out the Icarus reset test")
     parser.add_argument("--record", help="write the case table to this file")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
+    parser.add_argument("--train", action="store_true", help="only train both dies from reset and print the codes")
     arguments = parser.parse_args(argv)
+    if arguments.train:
+        return print_training(arguments.card, arguments.folder)
 
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -483,9 +504,13 @@ def main(argv=None):
 
     reset = reset_test() if not arguments.no_reset_test else None
     if arguments.record:
-        header = f"Logic bench, eye step {arguments.eye_step} UI, card {Path(arguments.card).name}\n\n"
+        header = (f"# Logic bench results\n\nWritten by `python3 -m benches.logic {' '.join(argv or sys.argv[1:])}` "
+                  f"on the lane card {Path(arguments.card).name}, eye centre step {arguments.eye_step} UI.\n\n")
         table = "| case | checks passed | result |\n|---|---|---|\n" + "\n".join(lines) + "\n"
-        Path(arguments.record).write_text(header + table)
+        every = "\n| check | result | figure |\n|---|---|---|\n" + "\n".join(
+            f"| {entry['check']} | {'pass' if entry['ok'] else 'fail'} | {entry['detail']} |"
+            for checks in cases.values() for entry in checks) + "\n"
+        Path(arguments.record).write_text(header + table + every)
         log(f"case table written to {arguments.record}")
 
     words = training_words(next((result for result in results if result.get("case") == "reset"), {"dies": {}})) \
