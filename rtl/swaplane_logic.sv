@@ -42,4 +42,337 @@ module swaplane_logic #(
     output logic [20*LANES-1:0]  trim
 );
 
+
+    import swaplane_pkg::*;
+
+    localparam int VIEW = 9;
+
+    // sequencer broadcast
+    logic [3:0]  state;
+    logic        state_init;
+    logic [1:0]  cal_sampler;
+    logic [2:0]  cal_step;
+    logic        cal_eval;
+    logic        cal_req;
+    logic [2:0]  band_index;
+    logic        meas_start, meas_end, step_eval;
+    logic        sweep_rot;
+    logic [5:0]  sweep_k;
+    logic        dwell_clear, dwell_active, dwell_end;
+    logic [6:0]  bin_index;
+    logic        bin_step;
+    logic [5:0]  query_k;
+    logic        phase_write;
+    logic [3:0]  phase_lane;
+    logic        phase_rot;
+    logic [5:0]  phase_k;
+    logic [7:0]  phase_value;
+    logic        prep_write;
+    logic [3:0]  prep_lane;
+    logic [11:0] prep_recip_lo, prep_recip_hi;
+    logic [5:0]  prep_first, prep_last;
+    logic        prep_fail;
+    logic [3:0]  slot;
+    logic        search_clear;
+    logic [3:0]  search_slip;
+    logic [3:0]  latest_slot;
+    logic        stall_start;
+    logic        hold;
+    logic        des_rstn_all;
+    logic [2:0]  tx_kind;
+    logic [6:0]  timeouts;
+    logic [15:0] train_clocks;
+
+    // control from registers
+    logic        retrain;
+    logic        prbs_test;
+    logic        pattern31;
+    logic        clear_errors;
+    logic [7:0]  gain;
+
+    // lane results
+    logic [LANES-1:0]          cal_ready;
+    logic [6*LANES-1:0]        code_400;
+    logic [7*LANES-1:0]        edge_lo, edge_hi;
+    logic [LANES-1:0]          visible_lo, visible_hi;
+    logic [9*LANES-1:0]        query_num;
+    logic [12*LANES-1:0]       query_recip;
+    logic [4*LANES-1:0]        marker_slot;
+    logic [LANES-1:0]          inverted_seen, marker_found, marker_confirmed, ack_seen;
+    logic [LANES-1:0]          cal_limit_any;
+    logic [LANES-1:0]          lane_fail;
+    logic [16*VIEW*LANES-1:0]  lane_view;
+    logic [16*LANES-1:0]       tx_words;
+
+    // reset release on clk_word
+    logic rst_n_word;
+
+    reset_sync word_reset (.clk(clk_word), .rst_n_in(rst_n), .rst_n_out(rst_n_word));
+
+    train_seq #(.LANES(LANES)) sequencer (
+        .clk              (clk_word),
+        .rst_n            (rst_n_word),
+        .retrain          (retrain),
+        .fwd_present      (fwd_present),
+        .gain             (gain),
+        .cal_ready        (cal_ready),
+        .code_400         (code_400),
+        .edge_lo          (edge_lo),
+        .edge_hi          (edge_hi),
+        .visible_lo       (visible_lo),
+        .visible_hi       (visible_hi),
+        .query_num        (query_num),
+        .query_recip      (query_recip),
+        .marker_slot      (marker_slot),
+        .inverted_seen    (inverted_seen),
+        .marker_found     (marker_found),
+        .marker_confirmed (marker_confirmed),
+        .ack_seen         (ack_seen),
+        .state            (state),
+        .state_init       (state_init),
+        .cal_sampler      (cal_sampler),
+        .cal_step         (cal_step),
+        .cal_eval         (cal_eval),
+        .cal_req          (cal_req),
+        .band_index       (band_index),
+        .meas_start       (meas_start),
+        .meas_end         (meas_end),
+        .step_eval        (step_eval),
+        .sweep_rot        (sweep_rot),
+        .sweep_k          (sweep_k),
+        .dwell_clear      (dwell_clear),
+        .dwell_active     (dwell_active),
+        .dwell_end        (dwell_end),
+        .bin_index        (bin_index),
+        .bin_step         (bin_step),
+        .query_k          (query_k),
+        .phase_write      (phase_write),
+        .phase_lane       (phase_lane),
+        .phase_rot        (phase_rot),
+        .phase_k          (phase_k),
+        .phase_value      (phase_value),
+        .prep_write       (prep_write),
+        .prep_lane        (prep_lane),
+        .prep_recip_lo    (prep_recip_lo),
+        .prep_recip_hi    (prep_recip_hi),
+        .prep_first       (prep_first),
+        .prep_last        (prep_last),
+        .prep_fail        (prep_fail),
+        .slot             (slot),
+        .search_clear     (search_clear),
+        .search_slip      (search_slip),
+        .latest_slot      (latest_slot),
+        .stall_start      (stall_start),
+        .hold             (hold),
+        .des_rstn         (des_rstn_all),
+        .tx_kind          (tx_kind),
+        .trained          (trained),
+        .mission          (mission),
+        .timeouts         (timeouts),
+        .train_clocks     (train_clocks)
+    );
+
+    assign train_error = |timeouts || |lane_fail;
+    assign rx_valid    = mission;
+
+    genvar i;
+    generate
+        for (i = 0; i < LANES; i++) begin : lane
+            logic [15:0] prbs7_word, prbs31_word;
+            logic [15:0] word;
+            logic        word_valid, word_bad, inverted_clean, plain_clean;
+            logic [15:0] error_count;
+            logic        fifo_error;
+            logic [10:0] clock_count;
+            logic [6:0]  cal_ones;
+            logic [3:0]  slip;
+            logic        stall;
+            logic [3:0]  cal_limit;
+            logic [7:0]  fail;
+            logic [7:0]  centre;
+            logic [6:0]  width;
+            logic [5:0]  first_code, last_code;
+            logic [3:0]  stall_words;
+            logic        lane_cal_ready;
+
+            // transmit
+            prbs_gen #(.OFFSET_BITS(i * 997)) generator (
+                .clk         (clk_word),
+                .rst_n       (rst_n_word),
+                .prbs7_word  (prbs7_word),
+                .prbs31_word (prbs31_word)
+            );
+
+            always_ff @(posedge clk_word or negedge rst_n_word) begin
+                if (!rst_n_word)
+                    tx_words[16*i +: 16] <= '0;
+                else
+                    case (tx_kind)
+                        TX_INV7:    tx_words[16*i +: 16] <= ~prbs7_word;
+                        TX_MARK_A:  tx_words[16*i +: 16] <= slot == 4'd0 ? MARK_A : ~prbs7_word;
+                        TX_MARK_B:  tx_words[16*i +: 16] <= slot == 4'd0 ? MARK_B : ~prbs7_word;
+                        TX_MISSION: tx_words[16*i +: 16] <= !prbs_test ? tx_word[16*i +: 16] :
+                                                            pattern31 ? prbs31_word : prbs7_word;
+                        default:    tx_words[16*i +: 16] <= prbs7_word;
+                    endcase
+            end
+
+            // receive
+            rx_lane receiver (
+                .clk_word    (clk_word),
+                .rst_n       (rst_n_word),
+                .rx_clk      (rx_clk[i]),
+                .rx_half     (rx_half[8*i +: 8]),
+                .hold        (hold),
+                .slip        (slip),
+                .stall       (stall),
+                .cal_req     (cal_req),
+                .cal_sampler (cal_sampler),
+                .cal_ready   (lane_cal_ready),
+                .cal_ones    (cal_ones),
+                .clock_count (clock_count),
+                .word        (word),
+                .word_valid  (word_valid),
+                .fifo_error  (fifo_error)
+            );
+
+            prbs_check pattern_check (
+                .clk            (clk_word),
+                .rst_n          (rst_n_word),
+                .word           (word),
+                .valid          (word_valid),
+                .pattern31      (mission && prbs_test && pattern31),
+                .clear          (clear_errors),
+                .word_bad       (word_bad),
+                .inverted_clean (inverted_clean),
+                .plain_clean    (plain_clean),
+                .error_count    (error_count)
+            );
+
+            lane_train #(.LANE(4'(i))) trainer (
+                .clk              (clk_word),
+                .rst_n            (rst_n_word),
+                .state            (state),
+                .state_init       (state_init),
+                .cal_sampler      (cal_sampler),
+                .cal_step         (cal_step),
+                .cal_eval         (cal_eval),
+                .band_index       (band_index),
+                .meas_start       (meas_start),
+                .meas_end         (meas_end),
+                .step_eval        (step_eval),
+                .sweep_rot        (sweep_rot),
+                .sweep_k          (sweep_k),
+                .dwell_clear      (dwell_clear),
+                .dwell_active     (dwell_active),
+                .dwell_end        (dwell_end),
+                .bin_index        (bin_index),
+                .bin_step         (bin_step),
+                .query_k          (query_k),
+                .phase_write      (phase_write),
+                .phase_lane       (phase_lane),
+                .phase_rot        (phase_rot),
+                .phase_k          (phase_k),
+                .phase_value      (phase_value),
+                .prep_write       (prep_write),
+                .prep_lane        (prep_lane),
+                .prep_recip_lo    (prep_recip_lo),
+                .prep_recip_hi    (prep_recip_hi),
+                .prep_first       (prep_first),
+                .prep_last        (prep_last),
+                .prep_fail        (prep_fail),
+                .slot             (slot),
+                .search_clear     (search_clear),
+                .search_slip      (search_slip),
+                .latest_slot      (latest_slot),
+                .stall_start      (stall_start),
+                .clock_count      (clock_count),
+                .cal_ready        (lane_cal_ready),
+                .cal_ones         (cal_ones),
+                .word             (word),
+                .word_valid       (word_valid),
+                .word_bad         (word_bad),
+                .inverted_clean   (inverted_clean),
+                .fifo_error       (fifo_error),
+                .band             (band[3*i +: 3]),
+                .detune           (detune[6*i +: 6]),
+                .rot              (rot[i]),
+                .ien              (ien[i]),
+                .cal              (cal[i]),
+                .trim             (trim[20*i +: 20]),
+                .slip             (slip),
+                .stall            (stall),
+                .code_400         (code_400[6*i +: 6]),
+                .edge_lo          (edge_lo[7*i +: 7]),
+                .edge_hi          (edge_hi[7*i +: 7]),
+                .visible_lo       (visible_lo[i]),
+                .visible_hi       (visible_hi[i]),
+                .query_num        (query_num[9*i +: 9]),
+                .query_recip      (query_recip[12*i +: 12]),
+                .marker_slot      (marker_slot[4*i +: 4]),
+                .cal_ready_out    (cal_ready[i]),
+                .inverted_seen    (inverted_seen[i]),
+                .marker_found     (marker_found[i]),
+                .marker_confirmed (marker_confirmed[i]),
+                .ack_seen         (ack_seen[i]),
+                .cal_limit        (cal_limit),
+                .fail             (fail),
+                .centre           (centre),
+                .width            (width),
+                .first_code       (first_code),
+                .last_code        (last_code),
+                .stall_words      (stall_words)
+            );
+
+            assign des_rstn[i]          = des_rstn_all;
+            assign rx_word[16*i +: 16]  = word;
+            assign cal_limit_any[i]     = |cal_limit;
+            assign lane_fail[i]         = |fail;
+
+            // register view of the lane
+            assign lane_view[16*VIEW*i +: 16*VIEW] = {
+                {1'b0, edge_hi[7*i +: 7], 1'b0, edge_lo[7*i +: 7]},
+                {4'd0, inverted_seen[i], ack_seen[i], marker_confirmed[i], marker_found[i], stall_words, slip},
+                error_count,
+                {1'b0, width, centre},
+                {3'd0, trim[20*i + 15 +: 5], 3'd0, trim[20*i + 10 +: 5]},
+                {3'd0, trim[20*i + 5 +: 5], 3'd0, trim[20*i +: 5]},
+                {2'd0, last_code, 2'd0, first_code},
+                {fail, visible_hi[i], visible_lo[i], code_400[6*i +: 6]},
+                {cal_limit, cal[i], ien[i], rot[i], band[3*i +: 3], detune[6*i +: 6]}
+            };
+        end
+    endgenerate
+
+    tx_gearbox #(.LANES(LANES)) transmit_gearbox (
+        .clk_word  (clk_word),
+        .clk_tx200 (clk_tx200),
+        .rst_n     (rst_n_word),
+        .words     (tx_words),
+        .halves    (tx_half)
+    );
+
+    reg_block #(.LANES(LANES), .VIEW(VIEW)) registers (
+        .clk          (clk_word),
+        .rst_n        (rst_n_word),
+        .addr         (reg_addr),
+        .wdata        (reg_wdata),
+        .write        (reg_write),
+        .rdata        (reg_rdata),
+        .retrain      (retrain),
+        .prbs_test    (prbs_test),
+        .pattern31    (pattern31),
+        .clear_errors (clear_errors),
+        .gain         (gain),
+        .state        (state),
+        .trained      (trained),
+        .mission      (mission),
+        .train_error  (train_error),
+        .timeouts     (timeouts),
+        .cal_limit    (cal_limit_any),
+        .lane_fail    (lane_fail),
+        .train_clocks (train_clocks),
+        .lane_view    (lane_view)
+    );
+
 endmodule

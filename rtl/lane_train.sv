@@ -1,0 +1,568 @@
+// Receive lane training state
+
+module lane_train
+    import swaplane_pkg::*;
+#(
+    parameter logic [3:0] LANE = 4'd0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // sequencer broadcast
+    input  logic [3:0]  state,
+    input  logic        state_init,
+    input  logic [1:0]  cal_sampler,
+    input  logic [2:0]  cal_step,
+    input  logic        cal_eval,
+    input  logic [2:0]  band_index,
+    input  logic        meas_start,
+    input  logic        meas_end,
+    input  logic        step_eval,
+    input  logic        sweep_rot,
+    input  logic [5:0]  sweep_k,
+    input  logic        dwell_clear,
+    input  logic        dwell_active,
+    input  logic        dwell_end,
+    input  logic [6:0]  bin_index,
+    input  logic        bin_step,
+    input  logic [5:0]  query_k,
+
+    // shared phase unit result
+    input  logic        phase_write,
+    input  logic [3:0]  phase_lane,
+    input  logic        phase_rot,
+    input  logic [5:0]  phase_k,
+    input  logic [7:0]  phase_value,
+
+    // shared scan preparation result
+    input  logic        prep_write,
+    input  logic [3:0]  prep_lane,
+    input  logic [11:0] prep_recip_lo,
+    input  logic [11:0] prep_recip_hi,
+    input  logic [5:0]  prep_first,
+    input  logic [5:0]  prep_last,
+    input  logic        prep_fail,
+
+    // alignment broadcast
+    input  logic [3:0]  slot,
+    input  logic        search_clear,
+    input  logic [3:0]  search_slip,
+    input  logic [3:0]  latest_slot,
+    input  logic        stall_start,
+
+    // recovered-domain results
+    input  logic [10:0] clock_count,
+    input  logic        cal_ready,
+    input  logic [6:0]  cal_ones,
+    input  logic [15:0] word,
+    input  logic        word_valid,
+    input  logic        word_bad,
+    input  logic        inverted_clean,
+    input  logic        fifo_error,
+
+    // analog boundary
+    output logic [2:0]  band,
+    output logic [5:0]  detune,
+    output logic        rot,
+    output logic        ien,
+    output logic        cal,
+    output logic [19:0] trim,
+
+    // recovered-domain control
+    output logic [3:0]  slip,
+    output logic        stall,
+
+    // to the shared units
+    output logic [5:0]  code_400,
+    output logic [6:0]  edge_lo,
+    output logic [6:0]  edge_hi,
+    output logic        visible_lo,
+    output logic        visible_hi,
+    output logic [8:0]  query_num,
+    output logic [11:0] query_recip,
+    output logic [3:0]  marker_slot,
+
+    // status
+    output logic        cal_ready_out,
+    output logic        inverted_seen,
+    output logic        marker_found,
+    output logic        marker_confirmed,
+    output logic        ack_seen,
+    output logic [3:0]  cal_limit,
+    output logic [7:0]  fail,
+    output logic [7:0]  centre,
+    output logic [6:0]  width,
+    output logic [5:0]  first_code,
+    output logic [5:0]  last_code,
+    output logic [3:0]  stall_words
+);
+
+    // fail flags
+    localparam int F_CAL_TIMEOUT = 0;
+    localparam int F_NO_CODE     = 1;
+    localparam int F_NO_EDGE     = 2;
+    localparam int F_NO_WINDOW   = 3;
+    localparam int F_VERIFY      = 4;
+    localparam int F_FIFO        = 5;
+    localparam int F_STALL       = 6;
+
+    assign cal_ready_out = cal_ready;
+
+    // offset calibration
+    logic [4:0] trims [0:3];
+    logic       side;
+    logic       majority;
+    logic [1:0] bit_index;
+    logic [4:0] trial;
+
+    assign majority  = cal_ready && cal_ones >= 7'd33;
+    assign bit_index = 2'd3 - (cal_step[1:0] - 2'd1);
+
+    always_comb begin
+        trial = trims[cal_sampler];
+        if (cal_step == 3'd0)
+            trial = 5'b10000;
+        else
+            trial[bit_index] = 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int s = 0; s < 4; s++)
+                trims[s] <= 5'b10000;
+            side      <= 1'b0;
+            cal_limit <= '0;
+            fail[F_CAL_TIMEOUT] <= 1'b0;
+        end else if (state == ST_CAL && state_init) begin
+            for (int s = 0; s < 4; s++)
+                trims[s] <= 5'b10000;
+            cal_limit <= '0;
+            fail[F_CAL_TIMEOUT] <= 1'b0;
+        end else if (state == ST_CAL && cal_eval) begin
+            if (!cal_ready)
+                fail[F_CAL_TIMEOUT] <= 1'b1;
+            if (cal_step == 3'd0) begin
+                side <= majority;
+                trims[cal_sampler] <= {majority, 4'b0000};
+            end else if (majority == side) begin
+                trims[cal_sampler] <= trial;
+                if (cal_step == 3'd4 && trial[3:0] == 4'hf)
+                    cal_limit[cal_sampler] <= 1'b1;
+            end
+        end
+    end
+
+    always_comb begin
+        for (int s = 0; s < 4; s++)
+            trim[5*s +: 5] = (state == ST_CAL && cal_sampler == 2'(s)) ? trial : trims[s];
+    end
+
+    assign cal = state == ST_CAL;
+
+    // frequency count over the sequencer's window
+    logic [10:0] count_start;
+    logic [10:0] count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_start <= '0;
+            count       <= '0;
+        end else begin
+            if (meas_start)
+                count_start <= clock_count;
+            if (meas_end)
+                count <= clock_count - count_start;
+        end
+    end
+
+    // band pick and binary searches
+    logic        [2:0]  best_band;
+    logic        [10:0] best_distance;
+    logic        [10:0] distance;
+    logic signed [7:0]  low;
+    logic signed [7:0]  high;
+    logic signed [8:0]  middle_sum;
+    logic        [5:0]  middle;
+    logic               searching;
+    logic               locked;
+    logic               free_slow;
+
+    assign distance   = count >= 11'(FREE_TARGET) ? count - 11'(FREE_TARGET) : 11'(FREE_TARGET) - count;
+    assign middle_sum = 9'(low) + 9'(high);
+    assign middle     = middle_sum[6:1];
+    assign searching  = high - low > 8'sd1;
+    assign locked     = count >= 11'(LOCK_TARGET - LOCK_TOLERANCE) && count <= 11'(LOCK_TARGET + LOCK_TOLERANCE);
+    assign free_slow  = count <= 11'(FREE_TARGET);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            best_band     <= 3'd3;
+            best_distance <= '1;
+            low           <= -8'sd1;
+            high          <= 8'sd64;
+            code_400      <= 6'd32;
+            edge_lo       <= '0;
+            edge_hi       <= '0;
+            visible_lo    <= 1'b0;
+            visible_hi    <= 1'b0;
+            fail[F_NO_CODE] <= 1'b0;
+        end else if (state_init) begin
+            case (state)
+                ST_BAND: begin
+                    best_distance   <= '1;
+                    fail[F_NO_CODE] <= 1'b0;
+                end
+                ST_CODE: begin
+                    low  <= -8'sd1;
+                    high <= 8'sd64;
+                end
+                ST_EDGE_LO: begin
+                    // the search leaves low at the last code at or below 400 MHz
+                    code_400 <= low < 8'sd0 ? 6'd0 : low[5:0];
+                    if (low < 8'sd0 || low > 8'sd62)
+                        fail[F_NO_CODE] <= 1'b1;
+                    low  <= -8'sd1;
+                    high <= low < 8'sd0 ? 8'sd0 : low;
+                end
+                ST_EDGE_HI: begin
+                    edge_lo    <= high[6:0];
+                    visible_lo <= low >= 8'sd0;
+                    low        <= {2'b00, code_400};
+                    high       <= 8'sd64;
+                end
+                ST_PREP: begin
+                    edge_hi    <= low[6:0];
+                    visible_hi <= high <= 8'sd63;
+                end
+                default: ;
+            endcase
+        end else if (step_eval) begin
+            case (state)
+                ST_BAND:
+                    if (distance < best_distance) begin
+                        best_distance <= distance;
+                        best_band     <= band_index;
+                    end
+                ST_CODE:
+                    if (searching) begin
+                        if (free_slow) low  <= 8'(middle);
+                        else           high <= 8'(middle);
+                    end
+                ST_EDGE_LO:
+                    if (searching) begin
+                        if (locked) high <= 8'(middle);
+                        else        low  <= 8'(middle);
+                    end
+                ST_EDGE_HI:
+                    if (searching) begin
+                        if (locked) low  <= 8'(middle);
+                        else        high <= 8'(middle);
+                    end
+                default: ;
+            endcase
+        end
+    end
+
+    // codes with |x| below 0.8
+    logic [11:0] recip_lo, recip_hi;
+    logic        in_range;
+    logic        query_in_range;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            recip_lo   <= '0;
+            recip_hi   <= '0;
+            first_code <= 6'd63;
+            last_code  <= 6'd0;
+            fail[F_NO_EDGE] <= 1'b0;
+        end else if (prep_write && prep_lane == LANE) begin
+            recip_lo   <= prep_recip_lo;
+            recip_hi   <= prep_recip_hi;
+            first_code <= prep_first;
+            last_code  <= prep_last;
+            fail[F_NO_EDGE] <= prep_fail;
+        end
+    end
+
+    assign in_range = !fail[F_NO_CODE] && sweep_k >= first_code && sweep_k <= last_code;
+
+    // x of the queried code, signed, before the reciprocal of its side's half-width
+    logic signed [8:0] twice_k;
+
+    assign twice_k     = {2'b00, query_k, 1'b0};
+    assign query_num   = twice_k - {2'b00, code_400, 1'b1};
+    assign query_recip = query_num[8] ? recip_lo : recip_hi;
+
+    // deskew dwell and phase map
+    localparam int BINS = 64;
+
+    logic             dwell_bad;
+    logic [7:0]       phase_now;
+    logic [BINS-1:0]  tested;
+    logic [BINS-1:0]  failed;
+    logic             verify_bad;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dwell_bad <= 1'b0;
+            phase_now <= '0;
+            tested    <= '0;
+            failed    <= '0;
+        end else begin
+            if (state == ST_DESKEW && state_init) begin
+                tested <= '0;
+                failed <= '0;
+            end
+            if (dwell_clear)
+                dwell_bad <= 1'b0;
+            else if (dwell_active && (!word_valid || word_bad))
+                dwell_bad <= 1'b1;
+            if (phase_write && phase_lane == LANE)
+                phase_now <= phase_value;
+            if (state == ST_DESKEW && dwell_end && in_range) begin
+                tested[phase_now[7:2]] <= 1'b1;
+                if (dwell_bad)
+                    failed[phase_now[7:2]] <= 1'b1;
+            end
+        end
+    end
+
+    // widest error-free window, two turns round the map
+    logic [5:0] bin;
+    logic       run_open;
+    logic [6:0] run_first;
+    logic [6:0] run_last;
+    logic [6:0] run_width;
+    logic       any_fail;
+    logic       any_pass;
+
+    assign bin       = bin_index[5:0];
+    assign run_width = run_last - run_first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run_open  <= 1'b0;
+            run_first <= '0;
+            run_last  <= '0;
+            width     <= '0;
+            centre    <= '0;
+            any_fail  <= 1'b0;
+            any_pass  <= 1'b0;
+        end else if (state == ST_WINDOW && state_init) begin
+            run_open <= 1'b0;
+            width    <= '0;
+            centre   <= '0;
+            any_fail <= 1'b0;
+            any_pass <= 1'b0;
+        end else if (state == ST_WINDOW && bin_step) begin
+            if (failed[bin]) begin
+                any_fail <= 1'b1;
+                run_open <= 1'b0;
+                if (run_open && (!any_pass || run_width >= width)) begin
+                    any_pass <= 1'b1;
+                    width    <= run_width;
+                    // centre of the run in 1/256 UI, bin centres two steps in
+                    centre   <= {run_first + run_last, 1'b0} + 8'd2;
+                end
+            end else if (tested[bin]) begin
+                if (!run_open) begin
+                    run_open  <= 1'b1;
+                    run_first <= bin_index;
+                end
+                run_last <= bin_index;
+            end
+        end
+    end
+
+    // nearest code to the centre, codes clear of the DAC ends preferred
+    logic [7:0] offset;
+    logic [7:0] gap;
+    logic       phase_in_range;
+    logic       clear_of_ends;
+    logic [7:0] best_gap, clear_gap;
+    logic [6:0] best_pick, clear_pick;
+    logic       have_best, have_clear;
+    logic       chosen_rot;
+    logic [5:0] chosen_k;
+
+    assign offset         = phase_value - centre;
+    assign gap            = offset[7] ? -offset : offset;
+    assign phase_in_range = phase_k >= first_code && phase_k <= last_code && !fail[F_NO_CODE];
+    assign clear_of_ends  = phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            best_gap   <= '1;
+            clear_gap  <= '1;
+            best_pick  <= {1'b0, 6'd32};
+            clear_pick <= {1'b0, 6'd32};
+            have_best  <= 1'b0;
+            have_clear <= 1'b0;
+            chosen_rot <= 1'b0;
+            chosen_k   <= 6'd32;
+            fail[F_NO_WINDOW] <= 1'b0;
+        end else if (state == ST_PICK && state_init) begin
+            best_gap   <= '1;
+            clear_gap  <= '1;
+            have_best  <= 1'b0;
+            have_clear <= 1'b0;
+        end else if (state == ST_PICK && phase_write && phase_lane == LANE && phase_in_range) begin
+            if (!have_best || gap < best_gap) begin
+                have_best <= 1'b1;
+                best_gap  <= gap;
+                best_pick <= {phase_rot, phase_k};
+            end
+            if (clear_of_ends && (!have_clear || gap < clear_gap)) begin
+                have_clear <= 1'b1;
+                clear_gap  <= gap;
+                clear_pick <= {phase_rot, phase_k};
+            end
+        end else if (state == ST_APPLY && state_init) begin
+            // a code clear of the DAC ends wins unless it lies a bin further from the centre
+            if (have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 9'd4)
+                {chosen_rot, chosen_k} <= clear_pick;
+            else
+                {chosen_rot, chosen_k} <= best_pick;
+            // a map with no failing bin keeps the centre at the 400 MHz code on rot 0
+            fail[F_NO_WINDOW] <= !have_best || (any_fail && !any_pass);
+        end
+    end
+
+    // verify the chosen code
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fail[F_VERIFY] <= 1'b0;
+        else if (state == ST_APPLY && state_init)
+            fail[F_VERIFY] <= 1'b0;
+        else if (state == ST_APPLY && dwell_end)
+            fail[F_VERIFY] <= dwell_bad;
+    end
+
+    // FIFO errors once the word path runs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fail[F_FIFO] <= 1'b0;
+        else if (state == ST_CAL && state_init)
+            fail[F_FIFO] <= 1'b0;
+        else if ((state == ST_LINK || state == ST_MISSION) && fifo_error)
+            fail[F_FIFO] <= 1'b1;
+    end
+
+    assign fail[7] = 1'b0;
+
+    // far die's inverted PRBS7
+    logic [3:0] inverted_run;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            inverted_run <= '0;
+        else if (state != ST_LINK)
+            inverted_run <= '0;
+        else if (inverted_clean)
+            inverted_run <= inverted_run == 4'd8 ? inverted_run : inverted_run + 4'd1;
+        else if (word_valid)
+            inverted_run <= '0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            inverted_seen <= 1'b0;
+        else if (state != ST_LINK)
+            inverted_seen <= 1'b0;
+        else if (inverted_run == 4'd8)
+            inverted_seen <= 1'b1;
+    end
+
+    // marker search, word delay and the far die's acknowledgement
+    logic       marker_now;
+    logic       match_valid;
+    logic [3:0] stall_left;
+
+    assign marker_now = word_valid && (word == MARK_A || word == MARK_B);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slip             <= '0;
+            marker_found     <= 1'b0;
+            marker_confirmed <= 1'b0;
+            ack_seen         <= 1'b0;
+            match_valid      <= 1'b0;
+            marker_slot      <= '0;
+            stall_words      <= '0;
+            stall_left       <= '0;
+            fail[F_STALL]    <= 1'b0;
+        end else if (state != ST_LINK && state != ST_MISSION) begin
+            slip             <= '0;
+            marker_found     <= 1'b0;
+            marker_confirmed <= 1'b0;
+            ack_seen         <= 1'b0;
+            match_valid      <= 1'b0;
+            stall_words      <= '0;
+            stall_left       <= '0;
+            fail[F_STALL]    <= 1'b0;
+        end else begin
+            if (search_clear && !marker_found) begin
+                slip        <= search_slip;
+                match_valid <= 1'b0;
+            end else if (marker_now && !marker_found) begin
+                // a marker twice in the same slot fixes the slip
+                match_valid <= 1'b1;
+                marker_slot <= slot;
+                if (match_valid && marker_slot == slot)
+                    marker_found <= 1'b1;
+            end
+
+            if (stall_start) begin
+                stall_words   <= latest_slot - marker_slot;
+                stall_left    <= latest_slot - marker_slot;
+                fail[F_STALL] <= latest_slot - marker_slot > 4'd3;
+            end else if (stall_left != 4'd0) begin
+                stall_left <= stall_left - 4'd1;
+            end
+
+            if (marker_now && marker_found && stall_left == 4'd0 && slot == latest_slot) begin
+                marker_confirmed <= 1'b1;
+                if (word == MARK_B)
+                    ack_seen <= 1'b1;
+            end
+        end
+    end
+
+    assign stall = stall_left != 4'd0;
+
+    // analog codes by state
+    always_comb begin
+        band   = best_band;
+        detune = code_400;
+        rot    = 1'b0;
+        ien    = 1'b1;
+        case (state)
+            ST_RESET, ST_CAL, ST_WAITCLK: begin
+                band   = 3'd3;
+                detune = 6'd32;
+                ien    = 1'b0;
+            end
+            ST_BAND: begin
+                band   = band_index;
+                detune = 6'd32;
+                ien    = 1'b0;
+            end
+            ST_CODE: begin
+                detune = middle;
+                ien    = 1'b0;
+            end
+            ST_EDGE_LO, ST_EDGE_HI:
+                detune = searching ? middle : code_400;
+            ST_DESKEW: begin
+                rot    = sweep_rot;
+                detune = sweep_k < first_code ? first_code : sweep_k > last_code ? last_code : sweep_k;
+            end
+            ST_APPLY, ST_LINK, ST_MISSION: begin
+                rot    = chosen_rot;
+                detune = chosen_k;
+            end
+            default: ;
+        endcase
+    end
+
+endmodule

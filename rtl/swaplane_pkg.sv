@@ -1,0 +1,44 @@
+// swaplane logic constants
+
+package swaplane_pkg;
+
+    // training states
+    localparam logic [3:0] ST_RESET   = 4'd0;
+    localparam logic [3:0] ST_CAL     = 4'd1;
+    localparam logic [3:0] ST_WAITCLK = 4'd2;
+    localparam logic [3:0] ST_BAND    = 4'd3;
+    localparam logic [3:0] ST_CODE    = 4'd4;
+    localparam logic [3:0] ST_EDGE_LO = 4'd5;
+    localparam logic [3:0] ST_EDGE_HI = 4'd6;
+    localparam logic [3:0] ST_PREP    = 4'd7;
+    localparam logic [3:0] ST_DESKEW  = 4'd8;
+    localparam logic [3:0] ST_WINDOW  = 4'd9;
+    localparam logic [3:0] ST_PICK    = 4'd10;
+    localparam logic [3:0] ST_APPLY   = 4'd11;
+    localparam logic [3:0] ST_LINK    = 4'd12;
+    localparam logic [3:0] ST_MISSION = 4'd13;
+
+    // transmit word kinds
+    localparam logic [2:0] TX_PRBS7   = 3'd0;
+    localparam logic [2:0] TX_INV7    = 3'd1;
+    localparam logic [2:0] TX_MARK_A  = 3'd2;
+    localparam logic [2:0] TX_MARK_B  = 3'd3;
+    localparam logic [2:0] TX_MISSION = 3'd4;
+    localparam logic [2:0] TX_TEST    = 3'd5;
+
+    // Markers have sixteen distinct rotations, runs of at most five and appear in
+    // neither PRBS7 nor its inverse at any rotation.
+    localparam logic [15:0] MARK_A = 16'h04df;
+    localparam logic [15:0] MARK_B = 16'hf138;
+
+    // free-running count window and the count of 400 MHz in it (rx_clk is ring/2)
+    localparam int FREE_WINDOW = 256;
+    localparam int FREE_TARGET = 512;
+    localparam int LOCK_WINDOW = 128;
+    localparam int LOCK_TARGET = 256;
+    localparam int LOCK_TOLERANCE = 3;
+
+    // codes kept clear of either DAC end for tracking
+    localparam int CODE_MARGIN = 11;
+
+endpackage

@@ -1,0 +1,536 @@
+// Training sequencer shared by the lanes
+
+module train_seq
+    import swaplane_pkg::*;
+#(
+    parameter int LANES = 16
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 retrain,
+    input  logic                 fwd_present,
+    input  logic [7:0]           gain,
+
+    // from the lanes
+    input  logic [LANES-1:0]     cal_ready,
+    input  logic [6*LANES-1:0]   code_400,
+    input  logic [7*LANES-1:0]   edge_lo,
+    input  logic [7*LANES-1:0]   edge_hi,
+    input  logic [LANES-1:0]     visible_lo,
+    input  logic [LANES-1:0]     visible_hi,
+    input  logic [9*LANES-1:0]   query_num,
+    input  logic [12*LANES-1:0]  query_recip,
+    input  logic [4*LANES-1:0]   marker_slot,
+    input  logic [LANES-1:0]     inverted_seen,
+    input  logic [LANES-1:0]     marker_found,
+    input  logic [LANES-1:0]     marker_confirmed,
+    input  logic [LANES-1:0]     ack_seen,
+
+    // broadcast to the lanes
+    output logic [3:0]           state,
+    output logic                 state_init,
+    output logic [1:0]           cal_sampler,
+    output logic [2:0]           cal_step,
+    output logic                 cal_eval,
+    output logic                 cal_req,
+    output logic [2:0]           band_index,
+    output logic                 meas_start,
+    output logic                 meas_end,
+    output logic                 step_eval,
+    output logic                 sweep_rot,
+    output logic [5:0]           sweep_k,
+    output logic                 dwell_clear,
+    output logic                 dwell_active,
+    output logic                 dwell_end,
+    output logic [6:0]           bin_index,
+    output logic                 bin_step,
+    output logic [5:0]           query_k,
+    output logic                 phase_write,
+    output logic [3:0]           phase_lane,
+    output logic                 phase_rot,
+    output logic [5:0]           phase_k,
+    output logic [7:0]           phase_value,
+    output logic                 prep_write,
+    output logic [3:0]           prep_lane,
+    output logic [11:0]          prep_recip_lo,
+    output logic [11:0]          prep_recip_hi,
+    output logic [5:0]           prep_first,
+    output logic [5:0]           prep_last,
+    output logic                 prep_fail,
+    output logic [3:0]           slot,
+    output logic                 search_clear,
+    output logic [3:0]           search_slip,
+    output logic [3:0]           latest_slot,
+    output logic                 stall_start,
+
+    // recovered domain and transmitters
+    output logic                 hold,
+    output logic                 des_rstn,
+    output logic [2:0]           tx_kind,
+
+    // status
+    output logic                 trained,
+    output logic                 mission,
+    output logic [6:0]           timeouts,
+    output logic [15:0]          train_clocks
+);
+
+    // link phases
+    localparam logic [2:0] LK_INVERTED = 3'd0;
+    localparam logic [2:0] LK_SEARCH   = 3'd1;
+    localparam logic [2:0] LK_DELAY    = 3'd2;
+    localparam logic [2:0] LK_CONFIRM  = 3'd3;
+    localparam logic [2:0] LK_ACK      = 3'd4;
+    localparam logic [2:0] LK_HOLD     = 3'd5;
+
+    // time-out flags
+    localparam int T_CAL     = 0;
+    localparam int T_CLOCK   = 1;
+    localparam int T_LOST    = 2;
+    localparam int T_INVERT  = 3;
+    localparam int T_SEARCH  = 4;
+    localparam int T_CONFIRM = 5;
+    localparam int T_ACK     = 6;
+
+    localparam logic [3:0] LAST_LANE = 4'(LANES - 1);
+
+    logic [3:0]  next_state;
+    logic        go;
+    logic [15:0] timer;
+    logic [7:0]  index;
+    logic [2:0]  link;
+    logic [3:0]  lane;
+    logic [3:0]  lane_count;
+    logic        lanes_done;
+
+    // forwarded clock, present for 64 clocks or lost for 16
+    logic       fwd_sync;
+    logic [6:0] fwd_high;
+    logic [4:0] fwd_low;
+    logic       fwd_good;
+    logic       fwd_lost;
+
+    sync_bit fwd_synchroniser (.clk(clk), .rst_n(rst_n), .d(fwd_present), .q(fwd_sync));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fwd_high <= '0;
+            fwd_low  <= '0;
+        end else begin
+            fwd_high <= !fwd_sync ? 7'd0 : fwd_high == 7'd64 ? fwd_high : fwd_high + 7'd1;
+            fwd_low  <= fwd_sync ? 5'd0 : fwd_low == 5'd16 ? fwd_low : fwd_low + 5'd1;
+        end
+    end
+
+    assign fwd_good = fwd_high == 7'd64;
+    assign fwd_lost = fwd_low == 5'd16;
+
+    // word slot of the marker period
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            slot <= '0;
+        else
+            slot <= slot + 4'd1;
+    end
+
+    // per-step timing
+    localparam int SETTLE = 16;
+
+    logic [15:0] measure_end;
+
+    assign measure_end = (state == ST_BAND || state == ST_CODE) ? 16'(SETTLE + FREE_WINDOW) : 16'(SETTLE + LOCK_WINDOW);
+
+    // deskew dwell: four held clocks after a rot change, 8 or 16 settle words, 32 checked words
+    logic [5:0]  dwell_settle;
+    logic [15:0] dwell_first, dwell_last;
+
+    assign dwell_settle = (state == ST_APPLY || sweep_k == 6'd0) ? 6'd20 : 6'd8;
+    assign dwell_first  = {10'd0, dwell_settle};
+    assign dwell_last   = dwell_first + 16'd32;
+
+    // shared scan preparation
+    logic prep_start;
+    logic prep_done;
+
+    prep_unit preparation (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (prep_start),
+        .code_400   (code_400[6*lane +: 6]),
+        .edge_lo    (edge_lo[7*lane +: 7]),
+        .edge_hi    (edge_hi[7*lane +: 7]),
+        .visible_lo (visible_lo[lane]),
+        .visible_hi (visible_hi[lane]),
+        .done       (prep_done),
+        .recip_lo   (prep_recip_lo),
+        .recip_hi   (prep_recip_hi),
+        .first      (prep_first),
+        .last       (prep_last),
+        .fail       (prep_fail)
+    );
+
+    assign prep_write = prep_done;
+    assign prep_lane  = lane;
+
+    // shared phase unit
+    logic       feed_valid;
+    logic [3:0] feed_lane;
+    logic       feed_rot;
+
+    phase_unit phases (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .gain      (gain),
+        .in_valid  (feed_valid),
+        .in_lane   (feed_lane),
+        .in_rot    (feed_rot),
+        .in_k      (query_k),
+        .in_num    (query_num[9*feed_lane +: 9]),
+        .in_recip  (query_recip[12*feed_lane +: 12]),
+        .out_valid (phase_write),
+        .out_lane  (phase_lane),
+        .out_rot   (phase_rot),
+        .out_k     (phase_k),
+        .out_phase (phase_value)
+    );
+
+    // marker slot of each lane against lane 0, as a signed word count
+    logic [3:0]        slot_zero;
+    logic signed [3:0] lead;
+    logic signed [3:0] latest_lead;
+
+    assign slot_zero = marker_slot[3:0];
+    assign lead      = marker_slot[4*lane +: 4] - slot_zero;
+
+    // pick order: lane, then rot, then code
+    logic       pick_feed;
+    logic [3:0] pick_lane;
+    logic       pick_rot;
+    logic [5:0] pick_k;
+
+    assign pick_feed = timer < 16'd2048;
+    assign pick_lane = timer[10:7];
+    assign pick_rot  = timer[6];
+    assign pick_k    = timer[5:0];
+
+    // step through the states
+    always_comb begin
+        next_state   = state;
+        go           = 1'b0;
+        cal_eval     = 1'b0;
+        meas_start   = 1'b0;
+        meas_end     = 1'b0;
+        step_eval    = 1'b0;
+        dwell_clear  = 1'b0;
+        dwell_active = 1'b0;
+        dwell_end    = 1'b0;
+        bin_step     = 1'b0;
+        feed_valid   = 1'b0;
+        feed_lane    = '0;
+        feed_rot     = sweep_rot;
+        query_k      = sweep_k;
+        prep_start   = 1'b0;
+        hold         = 1'b1;
+        lanes_done   = 1'b0;
+
+        case (state)
+            ST_RESET:
+                if (timer == 16'd31) begin
+                    next_state = ST_CAL;
+                    go         = 1'b1;
+                end
+
+            ST_CAL:
+                if (timer >= 16'd8 && (&cal_ready || timer == 16'd263)) begin
+                    cal_eval = 1'b1;
+                    if (cal_sampler == 2'd3 && cal_step == 3'd4) begin
+                        next_state = ST_WAITCLK;
+                        go         = 1'b1;
+                    end
+                end
+
+            ST_WAITCLK:
+                if (fwd_good) begin
+                    next_state = ST_BAND;
+                    go         = 1'b1;
+                end
+
+            ST_BAND, ST_CODE, ST_EDGE_LO, ST_EDGE_HI: begin
+                meas_start = timer == 16'(SETTLE);
+                meas_end   = timer == measure_end;
+                step_eval  = timer == measure_end + 16'd2;
+                if (step_eval && index == (state == ST_BAND ? 8'd7 : 8'd6)) begin
+                    next_state = state == ST_BAND ? ST_CODE : state == ST_CODE ? ST_EDGE_LO :
+                                 state == ST_EDGE_LO ? ST_EDGE_HI : ST_PREP;
+                    go         = 1'b1;
+                end
+            end
+
+            ST_PREP: begin
+                prep_start = timer == 16'd0;
+                if (prep_done && lane == LAST_LANE) begin
+                    next_state = ST_DESKEW;
+                    go         = 1'b1;
+                end
+            end
+
+            ST_DESKEW, ST_APPLY: begin
+                hold         = timer < 16'd4 && (state == ST_APPLY || sweep_k == 6'd0);
+                feed_valid   = state == ST_DESKEW && timer >= 16'd4 && timer < 16'd20;
+                feed_lane    = 4'(timer - 16'd4);
+                dwell_clear  = timer == dwell_first;
+                dwell_active = timer > dwell_first && timer <= dwell_last;
+                dwell_end    = timer == dwell_last + 16'd1;
+                if (dwell_end && (state == ST_APPLY || (sweep_rot && sweep_k == 6'd63))) begin
+                    next_state = state == ST_APPLY ? ST_LINK : ST_WINDOW;
+                    go         = 1'b1;
+                end
+            end
+
+            ST_WINDOW: begin
+                bin_step = 1'b1;
+                if (bin_index == 7'd127) begin
+                    next_state = ST_PICK;
+                    go         = 1'b1;
+                end
+            end
+
+            ST_PICK: begin
+                feed_valid = pick_feed;
+                feed_lane  = pick_lane;
+                feed_rot   = pick_rot;
+                query_k    = pick_k;
+                if (timer == 16'd2051) begin
+                    next_state = ST_APPLY;
+                    go         = 1'b1;
+                end
+            end
+
+            ST_LINK: begin
+                hold = 1'b0;
+                case (link)
+                    LK_CONFIRM:
+                        if (!(&marker_confirmed) && timer == 16'd96) begin
+                            next_state = ST_APPLY;
+                            go         = 1'b1;
+                        end
+                    LK_HOLD:
+                        if (timer == 16'd63) begin
+                            next_state = ST_MISSION;
+                            go         = 1'b1;
+                        end
+                    default: ;
+                endcase
+            end
+
+            ST_MISSION:
+                hold = 1'b0;
+
+            default: ;
+        endcase
+
+        // the receiver waits for the forwarded clock again whenever it is lost
+        if (state >= ST_BAND && fwd_lost) begin
+            next_state = ST_WAITCLK;
+            go         = 1'b1;
+        end
+
+        if (retrain) begin
+            next_state = ST_RESET;
+            go         = 1'b1;
+        end
+    end
+
+    // sequencer registers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= ST_RESET;
+            state_init   <= 1'b0;
+            timer        <= '0;
+            index        <= '0;
+            link         <= LK_INVERTED;
+            lane         <= '0;
+            cal_sampler  <= '0;
+            cal_step     <= '0;
+            cal_req      <= 1'b0;
+            band_index   <= '0;
+            sweep_rot    <= 1'b0;
+            sweep_k      <= '0;
+            bin_index    <= '0;
+            search_clear <= 1'b0;
+            search_slip  <= '0;
+            latest_slot  <= '0;
+            latest_lead  <= '0;
+            stall_start  <= 1'b0;
+            des_rstn     <= 1'b0;
+            timeouts     <= '0;
+        end else begin
+            state_init   <= go;
+            search_clear <= 1'b0;
+            stall_start  <= 1'b0;
+
+            if (go) begin
+                if (next_state == ST_WAITCLK && state >= ST_BAND)
+                    timeouts[T_LOST] <= 1'b1;
+                if (next_state == ST_RESET)
+                    timeouts <= '0;
+                state       <= next_state;
+                timer       <= '0;
+                index       <= '0;
+                lane        <= '0;
+                link        <= LK_INVERTED;
+                cal_sampler <= '0;
+                cal_step    <= '0;
+                band_index  <= '0;
+                sweep_rot   <= 1'b0;
+                sweep_k     <= '0;
+                bin_index   <= '0;
+                des_rstn    <= next_state != ST_RESET;
+            end else begin
+                timer <= timer == 16'hffff ? timer : timer + 16'd1;
+
+                case (state)
+                    ST_RESET:
+                        des_rstn <= timer >= 16'd8;
+
+                    // one request a step once the trial code has settled
+                    ST_CAL: begin
+                        if (timer == 16'd4)
+                            cal_req <= ~cal_req;
+                        if (cal_eval) begin
+                            if (!(&cal_ready))
+                                timeouts[T_CAL] <= 1'b1;
+                            timer <= '0;
+                            if (cal_step == 3'd4) begin
+                                cal_step    <= '0;
+                                cal_sampler <= cal_sampler + 2'd1;
+                            end else begin
+                                cal_step <= cal_step + 3'd1;
+                            end
+                        end
+                    end
+
+                    ST_WAITCLK:
+                        if (timer == 16'hfffe)
+                            timeouts[T_CLOCK] <= 1'b1;
+
+                    ST_BAND, ST_CODE, ST_EDGE_LO, ST_EDGE_HI:
+                        if (step_eval) begin
+                            timer      <= '0;
+                            index      <= index + 8'd1;
+                            band_index <= band_index + 3'd1;
+                        end
+
+                    ST_PREP:
+                        if (prep_done) begin
+                            timer <= '0;
+                            lane  <= lane + 4'd1;
+                        end
+
+                    ST_DESKEW:
+                        if (dwell_end) begin
+                            timer     <= '0;
+                            sweep_k   <= sweep_k + 6'd1;
+                            if (sweep_k == 6'd63)
+                                sweep_rot <= 1'b1;
+                        end
+
+                    ST_WINDOW:
+                        bin_index <= bin_index + 7'd1;
+
+                    ST_LINK:
+                        case (link)
+                            LK_INVERTED:
+                                if (&inverted_seen) begin
+                                    link         <= LK_SEARCH;
+                                    timer        <= '0;
+                                    index        <= '0;
+                                    search_slip  <= '0;
+                                    search_clear <= 1'b1;
+                                end else if (timer == 16'hfffe) begin
+                                    timeouts[T_INVERT] <= 1'b1;
+                                end
+
+                            // try each slip for two marker periods and the FIFO's delay
+                            LK_SEARCH:
+                                if (&marker_found) begin
+                                    link        <= LK_DELAY;
+                                    timer       <= '0;
+                                    lane        <= '0;
+                                    latest_lead <= '0;
+                                end else if (timer == 16'd47) begin
+                                    timer        <= '0;
+                                    search_slip  <= search_slip + 4'd1;
+                                    search_clear <= 1'b1;
+                                    if (search_slip == 4'd15) begin
+                                        index <= index + 8'd1;
+                                        if (index == 8'd7)
+                                            timeouts[T_SEARCH] <= 1'b1;
+                                    end
+                                end
+
+                            // the latest lane sets the word delay of all
+                            LK_DELAY: begin
+                                if (timer < 16'(LANES)) begin
+                                    lane <= lane + 4'd1;
+                                    if (lead > latest_lead)
+                                        latest_lead <= lead;
+                                end
+                                if (timer == 16'(LANES)) begin
+                                    latest_slot <= slot_zero + latest_lead;
+                                    stall_start <= 1'b1;
+                                end
+                                if (timer == 16'(LANES + 24)) begin
+                                    link  <= LK_CONFIRM;
+                                    timer <= '0;
+                                end
+                            end
+
+                            LK_CONFIRM:
+                                if (&marker_confirmed) begin
+                                    link  <= LK_ACK;
+                                    timer <= '0;
+                                end else if (timer == 16'd95) begin
+                                    timeouts[T_CONFIRM] <= 1'b1;
+                                end
+
+                            LK_ACK:
+                                if (&ack_seen) begin
+                                    link  <= LK_HOLD;
+                                    timer <= '0;
+                                end else if (timer == 16'hfffe) begin
+                                    timeouts[T_ACK] <= 1'b1;
+                                end
+
+                            default: ;
+                        endcase
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // transmit pattern
+    always_comb begin
+        tx_kind = TX_PRBS7;
+        if (state == ST_LINK)
+            tx_kind = (link == LK_INVERTED) ? TX_INV7 : (link == LK_ACK || link == LK_HOLD) ? TX_MARK_B : TX_MARK_A;
+        else if (state == ST_MISSION)
+            tx_kind = TX_MISSION;
+    end
+
+    assign trained = state == ST_LINK || state == ST_MISSION;
+    assign mission = state == ST_MISSION;
+
+    // word clocks from reset to trained
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            train_clocks <= '0;
+        else if (retrain)
+            train_clocks <= '0;
+        else if (!trained && train_clocks != 16'hffff)
+            train_clocks <= train_clocks + 16'd1;
+    end
+
+endmodule
