@@ -33,3 +33,93 @@ Lane i of a packed bus takes the slice shown, for example `detune[6*i +: 6]`.
 | cal | 1 per lane | out | clk_word | cal_mux select, din follows vref while high |
 | des_rstn | 1 per lane | out | clk_word | des4to8 rstb, the divider's own reset |
 | trim | 20 per lane | out | clk_word | sampler s of lane i takes `trim[20*i + 5*s +: 5]` as t0..t4, t4 the sign |
+
+## Training
+
+Training starts when reset is released, and a retrain request repeats it from the start. The sequencer in
+`train_seq` steps every lane through the same states at the same time, and each lane's own results are kept
+in its `lane_train`. STATUS gives the current state.
+
+| state | code | what every lane does |
+|---|---|---|
+| RESET | 0 | holds des_rstn low for 8 word clocks, then releases it so the recovered clocks run |
+| CAL | 1 | offset calibration with cal high, samplers 0 to 3 in turn (below) |
+| WAITCLK | 2 | waits until fwd_present has been high for 64 word clocks |
+| BAND | 3 | ien low, detune 32, counts rx_clk over 256 word clocks in each band and keeps the band whose count lies nearest 512 (400 MHz) |
+| CODE | 4 | ien low, binary search of the last code whose free-running count is at most 512 (code_400) |
+| EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 128 word clocks is 256 within 3 (locked) |
+| PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
+| DESKEW | 8 | sweeps rot 0 then rot 1 over codes 0 to 63, 8 settle and 32 checked PRBS7 words a code (20 settle after a rot change), and marks the phase bins of the codes that saw an error |
+| WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
+| PICK | 10 | finds the code nearest that run's centre, preferring codes 11 to 52 |
+| APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
+| LINK | 12 | handshake and marker alignment with the far die |
+| MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
+
+The recovered-domain gearbox and FIFO are held in reset in every state before DESKEW, for 4 word clocks
+after every rot change and in APPLY, while des_rstn and the lock counter keep running.
+
+Each code is placed at the phase gain times asin(x), with x taken as linear in code between the 400 MHz
+crossing (half a code above code_400) and the lock edge of its side, and rot 1 half a UI later. The phase is
+kept modulo 1 UI in 1/256 UI, and the map has 64 bins. Because rot 1 is placed half a UI from rot 0, the
+direction in which the phase moves with the code makes no difference to the joined map, so only the gain's
+magnitude is needed. Its reset value is 0.42 UI per radian (108 in PHASE_GAIN).
+
+Offset calibration follows one rule. Each sampler starts at mid-scale (t4 = 1, magnitude 0) and takes 64
+decisions; the majority (a tie counts as 0) gives its side s and t4 = s. Magnitude bits 3 down to 0 are then
+tried in turn, each on 64 decisions, and kept while the majority is still s. A sampler that ends at
+magnitude 15 keeps that code and sets its "at range limit" flag. The 64 decisions are counted on rx_clk from
+the sampler's two bits of rx_half over 32 cycles, after 4 cycles for the trim to settle.
+
+Once its lanes have finished APPLY, a die sends inverted PRBS7, which the far die's checkers accept as well
+as PRBS7. When every lane has seen 8 inverted words in a row, the die sends marker A (0x04DF) in slot 0 of
+every 16 words on every lane. Each lane tries the 16 bit slips, 48 word clocks each, until it sees a marker
+twice in the same slot, and the lane whose marker comes latest sets the word delay of the others (at most 3
+words, by holding FIFO reads). When every lane sees the marker in the same slot, the die sends marker B
+(0xF138). It enters mission after seeing the far die's marker B on every lane and sending its own for 64
+more word clocks. The markers' 16 rotations all differ and none appears in PRBS7 or its inverse.
+
+## Registers
+
+Registers are 16 bits wide at 8-bit addresses. Reads return the register at reg_addr one word clock later.
+Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | R | 0x5301 | |
+| 0x01 | CONTROL | RW | 0 | 0 retrain (write 1), 1 PRBS test in mission, 2 PRBS31 in PRBS test, 3 clear error counts (write 1) |
+| 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 14:8 time-outs (below) |
+| 0x03 | PHASE_GAIN | RW | 108 | 7:0 ring phase gain in UI per radian, 1/256 steps |
+| 0x04 | CAL_LIMIT | R | 0 | bit i: a sampler of lane i ended at range limit |
+| 0x05 | LANE_FAIL | R | 0 | bit i: lane i has a fail flag |
+| 0x06 | TRAIN_CLOCKS | R | 0 | word clocks from reset release until trained, saturating |
+| 0x07 | LANE_SELECT | RW | 0 | 3:0 lane shown at 0x08 to 0x10 |
+| 0x08 | LANE_CODES | R | | 5:0 detune, 8:6 band, 9 rot, 10 ien, 11 cal, 15:12 at range limit of samplers 3..0 |
+| 0x09 | LANE_SCAN | R | | 5:0 code_400, 6 low lock edge visible, 7 high lock edge visible, 15:8 fail flags (below) |
+| 0x0A | LANE_RANGE | R | | 5:0 first and 13:8 last code with abs(x) below 0.8 |
+| 0x0B | LANE_TRIM01 | R | | 4:0 trim of sampler 0, 12:8 of sampler 1 (t4..t0) |
+| 0x0C | LANE_TRIM23 | R | | 4:0 trim of sampler 2, 12:8 of sampler 3 |
+| 0x0D | LANE_WINDOW | R | | 7:0 window centre in 1/256 UI, 14:8 window width in bins of 1/64 UI |
+| 0x0E | LANE_ERRORS | R | 0 | PRBS checker bit errors, saturating at 0xFFFF |
+| 0x0F | LANE_ALIGN | R | | 3:0 bit slip, 7:4 word delay, 8 marker found, 9 marker in the common slot, 10 far marker B seen, 11 far inverted PRBS7 seen |
+| 0x10 | LANE_EDGES | R | | 6:0 lowest and 14:8 highest locked code |
+
+| STATUS bit | time-out or event |
+|---|---|
+| 8 | a lane gave no calibration count within 256 word clocks |
+| 9 | no forwarded clock for 65,535 word clocks (the receiver keeps waiting) |
+| 10 | the forwarded clock was lost after WAITCLK, and training started again at WAITCLK |
+| 11 | no inverted PRBS7 from the far die for 65,535 word clocks |
+| 12 | a lane found no marker in 8 turns of the 16 slips |
+| 13 | the lanes' markers did not meet in one slot within 96 word clocks, and training went back to APPLY |
+| 14 | no marker B from the far die for 65,535 word clocks |
+
+| fail flag (LANE_SCAN 15:8) | meaning |
+|---|---|
+| 0 | calibration count time-out |
+| 1 | no code of the chosen band crosses 400 MHz |
+| 2 | no lock edge seen, or fewer than 4 locked codes on a side |
+| 3 | no error-free window in the map |
+| 4 | the chosen code saw an error in APPLY |
+| 5 | FIFO ran empty or full in LINK or MISSION |
+| 6 | word delay above 3 words |
