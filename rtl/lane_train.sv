@@ -51,7 +51,7 @@ module lane_train
     input  logic        stall_start,
 
     // recovered-domain results
-    input  logic [10:0] clock_count,
+    input  logic [9:0]  clock_count,
     input  logic        cal_ready,
     input  logic [6:0]  cal_ones,
     input  logic [15:0] word,
@@ -159,26 +159,22 @@ module lane_train
 
     assign cal = state == ST_CAL;
 
-    // frequency count over the sequencer's window
-    logic [10:0] count_start;
-    logic [10:0] count;
+    // frequency count over the sequencer's window, the start count kept in place
+    logic [9:0] count;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count_start <= '0;
-            count       <= '0;
-        end else begin
-            if (meas_start)
-                count_start <= clock_count;
-            if (meas_end)
-                count <= clock_count - count_start;
-        end
+        if (!rst_n)
+            count <= '0;
+        else if (meas_start)
+            count <= clock_count;
+        else if (meas_end)
+            count <= clock_count - count;
     end
 
     // band pick and binary searches
     logic        [2:0]  best_band;
-    logic        [10:0] best_distance;
-    logic        [10:0] distance;
+    logic        [9:0]  best_distance;
+    logic        [9:0]  distance;
     logic signed [7:0]  low;
     logic signed [7:0]  high;
     logic signed [8:0]  middle_sum;
@@ -187,12 +183,12 @@ module lane_train
     logic               locked;
     logic               free_slow;
 
-    assign distance   = count >= 11'(FREE_TARGET) ? count - 11'(FREE_TARGET) : 11'(FREE_TARGET) - count;
+    assign distance   = count >= 10'(FREE_TARGET) ? count - 10'(FREE_TARGET) : 10'(FREE_TARGET) - count;
     assign middle_sum = 9'(low) + 9'(high);
     assign middle     = middle_sum[6:1];
     assign searching  = high - low > 8'sd1;
-    assign locked     = count >= 11'(LOCK_TARGET - LOCK_TOLERANCE) && count <= 11'(LOCK_TARGET + LOCK_TOLERANCE);
-    assign free_slow  = count <= 11'(FREE_TARGET);
+    assign locked     = count >= 10'(LOCK_TARGET - LOCK_TOLERANCE) && count <= 10'(LOCK_TARGET + LOCK_TOLERANCE);
+    assign free_slow  = count <= 10'(FREE_TARGET);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -293,41 +289,35 @@ module lane_train
     assign query_num   = twice_k - {2'b00, code_400, 1'b1};
     assign query_recip = query_num[8] ? recip_lo : recip_hi;
 
-    // deskew dwell and phase map
+    // deskew dwell and map of the phase bins that saw an error
     localparam int BINS = 64;
 
     logic             dwell_bad;
-    logic [7:0]       phase_now;
-    logic [BINS-1:0]  tested;
+    logic [5:0]       phase_bin;
     logic [BINS-1:0]  failed;
-    logic             verify_bad;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dwell_bad <= 1'b0;
-            phase_now <= '0;
-            tested    <= '0;
+            phase_bin <= '0;
             failed    <= '0;
         end else begin
-            if (state == ST_DESKEW && state_init) begin
-                tested <= '0;
+            if (state == ST_DESKEW && state_init)
                 failed <= '0;
-            end
             if (dwell_clear)
                 dwell_bad <= 1'b0;
             else if (dwell_active && (!word_valid || word_bad))
                 dwell_bad <= 1'b1;
             if (phase_write && phase_lane == LANE)
-                phase_now <= phase_value;
-            if (state == ST_DESKEW && dwell_end && in_range) begin
-                tested[phase_now[7:2]] <= 1'b1;
-                if (dwell_bad)
-                    failed[phase_now[7:2]] <= 1'b1;
-            end
+                phase_bin <= phase_value[7:2];
+            if (state == ST_DESKEW && dwell_end && in_range && dwell_bad)
+                failed[phase_bin] <= 1'b1;
         end
     end
 
     // widest error-free window, two turns round the map
+    // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
+    // between two tested codes that has no error of its own counts as error-free.
     logic [5:0] bin;
     logic       run_open;
     logic [6:0] run_first;
@@ -364,7 +354,7 @@ module lane_train
                     // centre of the run in 1/256 UI, bin centres two steps in
                     centre   <= {run_first + run_last, 1'b0} + 8'd2;
                 end
-            end else if (tested[bin]) begin
+            end else begin
                 if (!run_open) begin
                     run_open  <= 1'b1;
                     run_first <= bin_index;

@@ -18,7 +18,7 @@ module rx_lane (
     output logic [6:0]  cal_ones,
 
     // rx_clk cycles, binary, on clk_word
-    output logic [10:0] clock_count,
+    output logic [9:0]  clock_count,
 
     // words on clk_word
     output logic [15:0] word,
@@ -45,11 +45,11 @@ module rx_lane (
     end
 
     // count rx_clk in Gray code
-    logic [10:0] count_binary;
-    logic [10:0] count_gray;
-    logic [10:0] count_next;
+    logic [9:0] count_binary;
+    logic [9:0] count_gray;
+    logic [9:0] count_next;
 
-    assign count_next = count_binary + 11'd1;
+    assign count_next = count_binary + 10'd1;
 
     always_ff @(posedge rx_clk or negedge rst_n_count) begin
         if (!rst_n_count) begin
@@ -61,19 +61,21 @@ module rx_lane (
         end
     end
 
-    logic [10:0] gray_meta, gray_word;
+    logic [9:0] gray_meta, gray_word;
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
-            gray_meta   <= '0;
-            gray_word   <= '0;
-            clock_count <= '0;
+            gray_meta <= '0;
+            gray_word <= '0;
         end else begin
             gray_meta <= count_gray;
             gray_word <= gray_meta;
-            for (int b = 10; b >= 0; b--)
-                clock_count[b] <= ^(gray_word >> b);
         end
+    end
+
+    always_comb begin
+        for (int b = 9; b >= 0; b--)
+            clock_count[b] = ^(gray_word >> b);
     end
 
     // majority count of one sampler over 64 decisions
@@ -202,20 +204,18 @@ module rx_lane (
         if (!hold_n_word) begin
             read_binary <= '0;
             started     <= 1'b0;
-            word        <= '0;
-            word_valid  <= 1'b0;
             fifo_error  <= 1'b0;
         end else if (!started) begin
             started <= filled >= 4'd2;
-        end else if (stall) begin
-            word_valid <= 1'b0;
-        end else begin
-            word        <= memory[read_binary[2:0]];
-            word_valid  <= 1'b1;
+        end else if (!stall) begin
             read_binary <= read_binary + 4'd1;
             if (filled == 4'd0 || filled > 4'd7)
                 fifo_error <= 1'b1;
         end
     end
+
+    // entries are written before the first read, and nothing is shown before it
+    assign word       = started ? memory[read_binary[2:0]] : 16'd0;
+    assign word_valid = started && !stall;
 
 endmodule

@@ -183,7 +183,7 @@ module swaplane_logic #(
             logic        word_valid, word_bad, inverted_clean, plain_clean;
             logic [15:0] error_count;
             logic        fifo_error;
-            logic [10:0] clock_count;
+            logic [9:0]  clock_count;
             logic [6:0]  cal_ones;
             logic [3:0]  slip;
             logic        stall;
@@ -203,19 +203,16 @@ module swaplane_logic #(
                 .prbs31_word (prbs31_word)
             );
 
-            always_ff @(posedge clk_word or negedge rst_n_word) begin
-                if (!rst_n_word)
-                    tx_words[16*i +: 16] <= '0;
-                else
-                    case (tx_kind)
-                        TX_INV7:    tx_words[16*i +: 16] <= ~prbs7_word;
-                        TX_MARK_A:  tx_words[16*i +: 16] <= slot == 4'd0 ? MARK_A : ~prbs7_word;
-                        TX_MARK_B:  tx_words[16*i +: 16] <= slot == 4'd0 ? MARK_B : ~prbs7_word;
-                        TX_MISSION: tx_words[16*i +: 16] <= !prbs_test ? tx_word[16*i +: 16] :
-                                                            pattern31 ? prbs31_word : prbs7_word;
-                        default:    tx_words[16*i +: 16] <= prbs7_word;
-                    endcase
-            end
+            logic [15:0] marker_or_inverted;
+            logic [15:0] mission_word;
+
+            assign marker_or_inverted = slot != 4'd0 ? ~prbs7_word : tx_kind == TX_MARK_B ? MARK_B : MARK_A;
+            assign mission_word       = !prbs_test ? tx_word[16*i +: 16] : pattern31 ? prbs31_word : prbs7_word;
+
+            assign tx_words[16*i +: 16] = tx_kind == TX_INV7    ? ~prbs7_word :
+                                          tx_kind == TX_MARK_A  ? marker_or_inverted :
+                                          tx_kind == TX_MARK_B  ? marker_or_inverted :
+                                          tx_kind == TX_MISSION ? mission_word : prbs7_word;
 
             // receive
             rx_lane receiver (
