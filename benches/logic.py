@@ -23,7 +23,7 @@ EYE_WINDOWS = (0.45, 0.6, 0.7)
 R9_NOISE_MV = 0.3
 
 # Registers that the bench reads after a run, by label. The addresses follow the register table in doc/logic.md.
-REGISTERS = {}
+REGISTERS = {"status": 0x02, "range_limit": 0x04, "lane_failed": 0x05, "train_clocks": 0x06}
 
 # Cases that the logic cannot pass yet: each still runs and counts its failures.
 KNOWN_MISSES = {}
@@ -269,13 +269,10 @@ def check_eye(results, window):
     return checks
 
 
-def read_flag(die, label, lane, sampler=None):
-    registers = die.get("registers", {})
-    key = f"{label}_{lane}"
-    if key not in registers or registers[key] is None:
-        return None
-    value = registers[key]
-    return bool((value >> sampler) & 1) if sampler is not None else bool(value)
+def read_flag(die, label, lane):
+    """One lane's bit of a per-lane status register, or None when it was not read."""
+    value = die.get("registers", {}).get(label)
+    return None if value is None else bool((value >> lane) & 1)
 
 
 def check_r9(result):
@@ -283,15 +280,18 @@ def check_r9(result):
     die = result["dies"]["a"]
     for lane_index, (first, second, what) in R9_LANES.items():
         lane = die["lanes"][lane_index]
+        flagged = False
         for sampler, offset in ((0, first), (1, second)):
             expected_code, expected_flag = lane["reference_trims"][sampler] if "reference_trims" in lane else (None, None)
             code = lane["trims"][sampler]
             check(checks, f"R9 {what}: lane {lane_index} sampler {sampler} ({offset:+.1f} mV) ends at code "
                   f"{expected_code}", code is not None and code == expected_code, f"code {code}")
-            flag = read_flag(die, "range_limit", lane_index, sampler)
-            check(checks, f"R9 {what}: lane {lane_index} sampler {sampler} range flag {'set' if expected_flag else 'clear'}",
-                  flag is not None and flag == expected_flag,
-                  "no range flag register read" if flag is None else f"flag {int(flag)}")
+            flagged = flagged or expected_flag
+
+        # the logic keeps one range flag per lane
+        flag = read_flag(die, "range_limit", lane_index)
+        check(checks, f"R9 {what}: lane {lane_index} range flag {'set' if flagged else 'clear'}",
+              flag is not None and flag == flagged, "no range flag register read" if flag is None else f"flag {int(flag)}")
     return checks
 
 
@@ -304,9 +304,9 @@ def check_beyond(result):
         code = lane["trims"][sampler]
         check(checks, f"calibration beyond range: lane {BEYOND_LANE} sampler {sampler} ({offset:+.0f} mV) keeps the "
               f"rail code {rail}", code == rail, f"code {code}")
-        flag = read_flag(die, "range_limit", BEYOND_LANE, sampler)
-        check(checks, f"calibration beyond range: lane {BEYOND_LANE} sampler {sampler} flagged at range limit",
-              flag is True, "no range flag register read" if flag is None else f"flag {int(flag)}")
+    flag = read_flag(die, "range_limit", BEYOND_LANE)
+    check(checks, f"calibration beyond range: lane {BEYOND_LANE} flagged at range limit",
+          flag is True, "no range flag register read" if flag is None else f"flag {int(flag)}")
 
     # every other sampler must trim to within 1.5 LSB
     special = set(R9_LANES) | {BEYOND_LANE}

@@ -29,7 +29,7 @@ module model_lane #(
   logic [1:0]         mode = 0;
   logic [67:0]        one_limit = 0;
   logic [67:0]        error_limit = 0;
-  logic [31:0]        bit_offset = 0;
+  logic [31:0]        bit_index = 32'h76543210;
 
   logic [255:0]       serial = 0;
   logic [7:0]         write_pointer = 0;
@@ -53,42 +53,39 @@ module model_lane #(
 
   always @(settle_count) settle_left = settle;
 
-  function automatic logic [63:0] next_random(input logic [63:0] state);
-    logic [63:0] value;
-    value = state;
-    value = value ^ (value << 13);
-    value = value ^ (value >> 7);
-    value = value ^ (value << 17);
-    return value;
-  endfunction
-
-  // decide a half-word from the model's settings
+  // Decide a half-word from the model's settings. The body is unrolled and calls no function,
+  // because Icarus spends most of a run here otherwise.
   always @(negedge rx_clk) begin : decide
     logic [127:0] draws;
-    logic [511:0] doubled;
-    logic [23:0] window;
     logic [7:0] bits;
-    logic [3:0] offset;
-    integer sampler;
-    random_state = next_random(random_state);
+    random_state = random_state ^ (random_state << 13);
+    random_state = random_state ^ (random_state >> 7);
+    random_state = random_state ^ (random_state << 17);
     draws[63:0] = random_state;
-    random_state = next_random(random_state);
-    draws[127:64] = random_state;
-    if (mode == MODE_CAL) begin
-      for (int k = 0; k < 8; k++) begin
-        sampler = k % 4;
-        bits[k] = {1'b0, draws[16*k +: 16]} < one_limit[17*sampler +: 17];
+    if (mode == MODE_DATA && settle_left == 0) begin
+      bits[0] = serial[read_pointer + bit_index[3:0]];
+      bits[1] = serial[read_pointer + bit_index[7:4]];
+      bits[2] = serial[read_pointer + bit_index[11:8]];
+      bits[3] = serial[read_pointer + bit_index[15:12]];
+      bits[4] = serial[read_pointer + bit_index[19:16]];
+      bits[5] = serial[read_pointer + bit_index[23:20]];
+      bits[6] = serial[read_pointer + bit_index[27:24]];
+      bits[7] = serial[read_pointer + bit_index[31:28]];
+      if (|error_limit) begin
+        random_state = random_state ^ (random_state << 13);
+        random_state = random_state ^ (random_state >> 7);
+        random_state = random_state ^ (random_state << 17);
+        draws[127:64] = random_state;
+        for (int k = 0; k < 8; k++)
+          bits[k] = bits[k] ^ ({1'b0, draws[16*k +: 16]} < error_limit[17*(k % 4) +: 17]);
       end
-    end else if (mode == MODE_DATA && settle_left == 0) begin
-      doubled = {serial, serial};
-      window = doubled[read_pointer +: 24];
-      for (int k = 0; k < 8; k++) begin
-        sampler = k % 4;
-        offset = bit_offset[8*sampler +: 4];
-        bits[k] = window[offset + 4 * (k / 4)];
-        if (error_limit[17*sampler +: 17] != 0)
-          bits[k] = bits[k] ^ ({1'b0, draws[16*k +: 16]} < error_limit[17*sampler +: 17]);
-      end
+    end else if (mode == MODE_CAL) begin
+      random_state = random_state ^ (random_state << 13);
+      random_state = random_state ^ (random_state >> 7);
+      random_state = random_state ^ (random_state << 17);
+      draws[127:64] = random_state;
+      for (int k = 0; k < 8; k++)
+        bits[k] = {1'b0, draws[16*k +: 16]} < one_limit[17*(k % 4) +: 17];
     end else begin
       bits = draws[7:0];
     end

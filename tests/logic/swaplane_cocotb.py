@@ -47,7 +47,7 @@ class LaneShim:
         self.bias = self._bit_bias()
 
     def _bit_bias(self):
-        """A constant added to every bit index, so that model_lane's 4-bit offsets stay positive."""
+        """A constant added to every bit index, so that model_lane's 4-bit indices stay positive."""
         lane = self.lane
         indices = [lane.bit_and_phase(band, code, rot, sampler)[0]
                    for band in range(lane_model.BANDS) for code in range(0, lane_model.CODES, 3)
@@ -55,7 +55,7 @@ class LaneShim:
         if not indices:
             return 0
         bias = -min(indices) + 1
-        if max(indices) + bias > 14:
+        if max(indices) + bias > 11:
             raise ValueError(f"lane {lane.index}: bit indices {min(indices)}..{max(indices)} exceed model_lane's offsets")
         return bias
 
@@ -88,7 +88,7 @@ class LaneShim:
             bits = [lane.bit_and_phase(band, code, rot, sampler)[0] for sampler in range(4)]
             errors = [probability_limit(lane.error_probability(band, code, rot, sampler, trims[sampler]))
                       for sampler in range(4)]
-            shim.bit_offset.value = self._pack([bit + self.bias for bit in bits], 8)
+            shim.bit_index.value = self._pack([bits[k % 4] + self.bias + 4 * (k // 4) for k in range(8)], 4)
             shim.error_limit.value = self._pack(errors, 17)
             if not self.locked or band != self.band:
                 self._resync()
