@@ -3,6 +3,7 @@ import argparse
 import concurrent.futures
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -48,7 +49,7 @@ def log(message):
 def simulation(name, dies, stop, limit_words, release_words=None, overrides=None, **extra):
     spec = dict(name=name, dies=dies, stop=stop, limit_words=limit_words,
                 release_words=release_words or {"a": 0, "b": 0}, overrides=overrides or {},
-                registers=REGISTERS)
+                registers=REGISTERS, trace_lanes=[0, 1])
     spec.update(extra)
     return spec
 
@@ -127,7 +128,7 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
         simulation("gap_minus_500", 2, "mission", 24_500, {"a": 500, "b": 0}, mission_words=16),
         simulation("gap_3000", 2, "mission", 27_000, {"a": 0, "b": 3000}, mission_words=16),
         simulation("gap_15000", 2, "mission", 39_000, {"a": 0, "b": 15000}, mission_words=16),
-        simulation("calibration", 1, "trained", 24_000, overrides={"a": calibration_overrides(card)}),
+        simulation("calibration", 1, "calibrated", 6_000, overrides={"a": calibration_overrides(card)}),
         simulation("lock_offset", 1, "trained", 24_000, overrides={"a": lock_overrides}, expected=lock_expected),
         simulation("never_locks", 1, "train_error", 40_000,
                    overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
@@ -411,6 +412,25 @@ def train(card_path, folder):
 
 # command line
 
+def patched_copy(patch_path, folder):
+    """A copy of rtl/ with a deliberate-bug patch applied, for patch -p1 from the project root."""
+    patch_path = Path(patch_path).resolve()
+    if not patch_path.exists():
+        raise BenchError(f"fault patch {patch_path} does not exist")
+    if "deliberate test bug" not in patch_path.read_text().splitlines()[0].lower():
+        raise BenchError(f"fault patch {patch_path} does not say on its first line that it is a deliberate test bug")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copytree(RTL, folder / "rtl")
+    completed = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "--input", str(patch_path)], cwd=folder,
+                               capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise BenchError(f"fault patch {patch_path.name} does not apply to rtl/: {completed.stdout.strip()}")
+    log(f"applied {patch_path.name} to a copy of rtl/ in {folder}")
+    return folder / "rtl"
+
+
 def print_training(card_path, folder):
     try:
         outcome = train(card_path, folder)
@@ -457,7 +477,14 @@ def main(argv=None):
     parser.add_argument("--record", help="write the case table to this file")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
     parser.add_argument("--train", action="store_true", help="only train both dies from reset and print the codes")
+    parser.add_argument("--fault", help="apply this deliberate-bug patch to a copy of rtl/ and expect failures")
     arguments = parser.parse_args(argv)
+    if arguments.fault:
+        try:
+            arguments.rtl = str(patched_copy(arguments.fault, Path(arguments.folder).resolve() / "fault_copy"))
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 2
     if arguments.train:
         return print_training(arguments.card, arguments.folder)
 
@@ -523,6 +550,10 @@ def main(argv=None):
         print(f"logic.unknown_outputs = {reset}")
     broken = any("error" in result for result in results)
     missing_reset = reset is None and not arguments.no_reset_test
+    if arguments.fault:
+        caught = failures > 0 and not broken
+        log(f"fault {arguments.fault}: {'caught' if caught else 'not caught'} ({failures} failed checks)")
+        return 0 if caught else 1
     return 1 if broken or missing_reset else 0
 
 

@@ -138,6 +138,9 @@ class Die:
         self.released_ps = None
         self.times = {}
         self.changes = 0
+        self.trace = {}
+        self.trace_limit = 600
+        self.calibrating = False
 
     def snapshot(self):
         bits = {key: signal.value.binstr for key, signal in self.signal.items()}
@@ -157,10 +160,20 @@ class Die:
             await ReadOnly()
             controls = self.snapshot()
             await Timer(1, "ps")
-            for shim, lane_controls in zip(self.shims, controls):
+            now = cocotb.utils.get_sim_time("ps")
+
+            # note the end of offset calibration, when every lane's cal_mux is off again
+            if any(lane_controls[4] == 1 for lane_controls in controls):
+                self.calibrating = True
+            elif self.calibrating and all(lane_controls[4] == 0 for lane_controls in controls):
+                self.times.setdefault("calibrated", now)
+            for index, (shim, lane_controls) in enumerate(zip(self.shims, controls)):
                 if lane_controls != shim.controls:
                     self.changes += 1
                     shim.update(lane_controls)
+                    trace = self.trace.setdefault(index, [])
+                    if len(trace) < self.trace_limit:
+                        trace.append([round(now / WORD_PS, 1), *lane_controls[:5], list(lane_controls[5]), lane_controls[6]])
 
     async def stamp(self, key):
         signal = getattr(self.dut, f"{key}_{self.name}")
@@ -325,7 +338,8 @@ async def run_case(dut):
         result["dies"][name] = dict(
             times_ps=die.times, released_ps=die.released_ps, changes=die.changes,
             trained=die.flag("trained"), mission=die.flag("mission"), train_error=die.flag("train_error"),
-            lanes=die.lane_report(), registers=registers)
+            lanes=die.lane_report(), registers=registers,
+            trace={str(lane): die.trace.get(lane, []) for lane in spec.get("trace_lanes", [0])})
 
     if spec.get("mission_words") and all("mission" in die.times for die in dies.values()):
         sender = dies["b"] if dies_count == 2 else dies["a"]
