@@ -34,6 +34,13 @@ module lane_train
     input  logic [5:0]  phase_k,
     input  logic [7:0]  phase_value,
 
+    // shared pick result
+    input  logic        pick_write,
+    input  logic [3:0]  pick_lane,
+    input  logic        pick_found,
+    input  logic        pick_rot,
+    input  logic [5:0]  pick_k,
+
     // shared scan preparation result
     input  logic        prep_write,
     input  logic [3:0]  prep_lane,
@@ -80,6 +87,7 @@ module lane_train
     output logic        visible_hi,
     output logic [8:0]  query_num,
     output logic [11:0] query_recip,
+    output logic        query_in_range,
     output logic [3:0]  marker_slot,
 
     // status
@@ -262,7 +270,6 @@ module lane_train
     // codes with |x| below 0.8
     logic [11:0] recip_lo, recip_hi;
     logic        in_range;
-    logic        query_in_range;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -280,7 +287,8 @@ module lane_train
         end
     end
 
-    assign in_range = !fail[F_NO_CODE] && sweep_k >= first_code && sweep_k <= last_code;
+    assign in_range       = !fail[F_NO_CODE] && query_k >= first_code && query_k <= last_code;
+    assign query_in_range = in_range;
 
     // x of the queried code, signed, before the reciprocal of its side's half-width
     logic signed [8:0] twice_k;
@@ -364,57 +372,20 @@ module lane_train
         end
     end
 
-    // nearest code to the centre, codes clear of the DAC ends preferred
-    logic [7:0] offset;
-    logic [7:0] gap;
-    logic       phase_in_range;
-    logic       clear_of_ends;
-    logic [7:0] best_gap, clear_gap;
-    logic [6:0] best_pick, clear_pick;
-    logic       have_best, have_clear;
+    // code chosen by the shared pick
     logic       chosen_rot;
     logic [5:0] chosen_k;
 
-    assign offset         = phase_value - centre;
-    assign gap            = offset[7] ? -offset : offset;
-    assign phase_in_range = phase_k >= first_code && phase_k <= last_code && !fail[F_NO_CODE];
-    assign clear_of_ends  = phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            best_gap   <= '1;
-            clear_gap  <= '1;
-            best_pick  <= {1'b0, 6'd32};
-            clear_pick <= {1'b0, 6'd32};
-            have_best  <= 1'b0;
-            have_clear <= 1'b0;
             chosen_rot <= 1'b0;
             chosen_k   <= 6'd32;
             fail[F_NO_WINDOW] <= 1'b0;
-        end else if (state == ST_PICK && state_init) begin
-            best_gap   <= '1;
-            clear_gap  <= '1;
-            have_best  <= 1'b0;
-            have_clear <= 1'b0;
-        end else if (state == ST_PICK && phase_write && phase_lane == LANE && phase_in_range) begin
-            if (!have_best || gap < best_gap) begin
-                have_best <= 1'b1;
-                best_gap  <= gap;
-                best_pick <= {phase_rot, phase_k};
-            end
-            if (clear_of_ends && (!have_clear || gap < clear_gap)) begin
-                have_clear <= 1'b1;
-                clear_gap  <= gap;
-                clear_pick <= {phase_rot, phase_k};
-            end
-        end else if (state == ST_APPLY && state_init) begin
-            // a code clear of the DAC ends wins unless it lies a bin further from the centre
-            if (have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 9'd4)
-                {chosen_rot, chosen_k} <= clear_pick;
-            else
-                {chosen_rot, chosen_k} <= best_pick;
+        end else if (pick_write && pick_lane == LANE) begin
+            chosen_rot <= pick_rot;
+            chosen_k   <= pick_k;
             // a map with no failing bin keeps the centre at the 400 MHz code on rot 0
-            fail[F_NO_WINDOW] <= !have_best || (any_fail && !any_pass);
+            fail[F_NO_WINDOW] <= !pick_found || (any_fail && !any_pass);
         end
     end
 

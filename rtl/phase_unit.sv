@@ -10,11 +10,13 @@ module phase_unit (
     input  logic [5:0]        in_k,
     input  logic signed [8:0] in_num,
     input  logic [11:0]       in_recip,
+    input  logic              in_flag,
     output logic              out_valid,
     output logic [3:0]        out_lane,
     output logic              out_rot,
     output logic [5:0]        out_k,
-    output logic [7:0]        out_phase
+    output logic [7:0]        out_phase,
+    output logic              out_flag
 );
 
     // |x| in 1/64 from the half-code offset and the side's reciprocal
@@ -25,7 +27,7 @@ module phase_unit (
     assign magnitude = in_num[8] ? 7'(-in_num) : in_num[6:0];
     assign product   = {12'd0, magnitude} * {7'd0, in_recip};
 
-    logic       valid1, rot1, negative1;
+    logic       valid1, rot1, negative1, flag1;
     logic [3:0] lane1;
     logic [5:0] k1;
 
@@ -36,6 +38,7 @@ module phase_unit (
             rot1      <= 1'b0;
             k1        <= '0;
             negative1 <= 1'b0;
+            flag1     <= 1'b0;
             x64       <= '0;
         end else begin
             valid1    <= in_valid;
@@ -43,6 +46,7 @@ module phase_unit (
             rot1      <= in_rot;
             k1        <= in_k;
             negative1 <= in_num[8];
+            flag1     <= in_flag;
             x64       <= product[18:12] != 7'd0 ? 6'd63 : product[11:6];
         end
     end
@@ -86,11 +90,13 @@ module phase_unit (
             out_rot   <= 1'b0;
             out_k     <= '0;
             out_phase <= '0;
+            out_flag  <= 1'b0;
         end else begin
             out_valid <= valid1;
             out_lane  <= lane1;
             out_rot   <= rot1;
             out_k     <= k1;
+            out_flag  <= flag1;
             out_phase <= (negative1 ? -swing : swing) + {rot1, 7'd0};
         end
     end

@@ -32,8 +32,23 @@ module reg_block #(
 
     localparam logic [15:0] ID = 16'h5301;
 
-    logic [3:0]           lane_select;
-    logic [16*VIEW-1:0]   view;
+    logic [3:0]  lane_select;
+    logic [15:0] view [0:VIEW-1];
+
+    // lane view as an array of registers
+    logic [15:0] lane_words [0:LANES-1][0:VIEW-1];
+
+    genvar l, v;
+    generate
+        for (l = 0; l < LANES; l++) begin : lanes
+            for (v = 0; v < VIEW; v++) begin : words
+                assign lane_words[l][v] = lane_view[16*(VIEW*l + v) +: 16];
+            end
+        end
+        for (v = 0; v < VIEW; v++) begin : selected
+            assign view[v] = lane_words[lane_select][v];
+        end
+    endgenerate
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -61,8 +76,6 @@ module reg_block #(
         end
     end
 
-    assign view = lane_view[16*VIEW*lane_select +: 16*VIEW];
-
     // reads
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -79,8 +92,9 @@ module reg_block #(
                 8'h06: rdata <= train_clocks;
                 8'h07: rdata <= {12'd0, lane_select};
                 default:
-                    if (addr >= 8'h08 && addr < 8'(8 + VIEW))
-                        rdata <= view[16*(addr - 8'h08) +: 16];
+                    for (int w = 0; w < VIEW; w++)
+                        if (addr == 8'(8 + w))
+                            rdata <= view[w];
             endcase
         end
     end

@@ -98,6 +98,11 @@ module swaplane_logic #(
     logic [9*LANES-1:0]        query_num;
     logic [12*LANES-1:0]       query_recip;
     logic [4*LANES-1:0]        marker_slot;
+    logic [LANES-1:0]          query_in_range;
+    logic [8*LANES-1:0]        centre_all;
+    logic                      pick_write, pick_found, pick_rot;
+    logic [3:0]                pick_lane;
+    logic [5:0]                pick_k;
     logic [LANES-1:0]          inverted_seen, marker_found, marker_confirmed, ack_seen;
     logic [LANES-1:0]          cal_limit_any;
     logic [LANES-1:0]          lane_fail;
@@ -124,6 +129,8 @@ module swaplane_logic #(
         .query_num        (query_num),
         .query_recip      (query_recip),
         .marker_slot      (marker_slot),
+        .query_in_range   (query_in_range),
+        .centre           (centre_all),
         .inverted_seen    (inverted_seen),
         .marker_found     (marker_found),
         .marker_confirmed (marker_confirmed),
@@ -151,6 +158,11 @@ module swaplane_logic #(
         .phase_rot        (phase_rot),
         .phase_k          (phase_k),
         .phase_value      (phase_value),
+        .pick_write       (pick_write),
+        .pick_lane        (pick_lane),
+        .pick_found       (pick_found),
+        .pick_rot         (pick_rot),
+        .pick_k           (pick_k),
         .prep_write       (prep_write),
         .prep_lane        (prep_lane),
         .prep_recip_lo    (prep_recip_lo),
@@ -271,6 +283,11 @@ module swaplane_logic #(
                 .phase_rot        (phase_rot),
                 .phase_k          (phase_k),
                 .phase_value      (phase_value),
+                .pick_write       (pick_write),
+                .pick_lane        (pick_lane),
+                .pick_found       (pick_found),
+                .pick_rot         (pick_rot),
+                .pick_k           (pick_k),
                 .prep_write       (prep_write),
                 .prep_lane        (prep_lane),
                 .prep_recip_lo    (prep_recip_lo),
@@ -306,6 +323,7 @@ module swaplane_logic #(
                 .visible_hi       (visible_hi[i]),
                 .query_num        (query_num[9*i +: 9]),
                 .query_recip      (query_recip[12*i +: 12]),
+                .query_in_range   (query_in_range[i]),
                 .marker_slot      (marker_slot[4*i +: 4]),
                 .cal_ready_out    (cal_ready[i]),
                 .inverted_seen    (inverted_seen[i]),
@@ -322,6 +340,7 @@ module swaplane_logic #(
             );
 
             assign des_rstn[i]          = des_rstn_all;
+            assign centre_all[8*i +: 8] = centre;
             assign rx_word[16*i +: 16]  = word;
             assign cal_limit_any[i]     = |cal_limit;
             assign lane_fail[i]         = |fail;

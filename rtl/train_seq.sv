@@ -21,6 +21,8 @@ module train_seq
     input  logic [9*LANES-1:0]   query_num,
     input  logic [12*LANES-1:0]  query_recip,
     input  logic [4*LANES-1:0]   marker_slot,
+    input  logic [LANES-1:0]     query_in_range,
+    input  logic [8*LANES-1:0]   centre,
     input  logic [LANES-1:0]     inverted_seen,
     input  logic [LANES-1:0]     marker_found,
     input  logic [LANES-1:0]     marker_confirmed,
@@ -50,6 +52,11 @@ module train_seq
     output logic                 phase_rot,
     output logic [5:0]           phase_k,
     output logic [7:0]           phase_value,
+    output logic                 pick_write,
+    output logic [3:0]           pick_lane,
+    output logic                 pick_found,
+    output logic                 pick_rot,
+    output logic [5:0]           pick_k,
     output logic                 prep_write,
     output logic [3:0]           prep_lane,
     output logic [11:0]          prep_recip_lo,
@@ -148,6 +155,28 @@ module train_seq
     assign dwell_first  = {10'd0, dwell_settle};
     assign dwell_last   = dwell_first + 16'd32;
 
+    // lane fields as arrays, so a lane is picked by a plain multiplexer
+    logic [5:0]  code_400_of    [0:LANES-1];
+    logic [6:0]  edge_lo_of     [0:LANES-1];
+    logic [6:0]  edge_hi_of     [0:LANES-1];
+    logic [8:0]  query_num_of   [0:LANES-1];
+    logic [11:0] query_recip_of [0:LANES-1];
+    logic [3:0]  marker_slot_of [0:LANES-1];
+    logic [7:0]  centre_of      [0:LANES-1];
+
+    genvar l;
+    generate
+        for (l = 0; l < LANES; l++) begin : fields
+            assign code_400_of[l]    = code_400[6*l +: 6];
+            assign edge_lo_of[l]     = edge_lo[7*l +: 7];
+            assign edge_hi_of[l]     = edge_hi[7*l +: 7];
+            assign query_num_of[l]   = query_num[9*l +: 9];
+            assign query_recip_of[l] = query_recip[12*l +: 12];
+            assign marker_slot_of[l] = marker_slot[4*l +: 4];
+            assign centre_of[l]      = centre[8*l +: 8];
+        end
+    endgenerate
+
     // shared scan preparation
     logic prep_start;
     logic prep_done;
@@ -156,9 +185,9 @@ module train_seq
         .clk        (clk),
         .rst_n      (rst_n),
         .start      (prep_start),
-        .code_400   (code_400[6*lane +: 6]),
-        .edge_lo    (edge_lo[7*lane +: 7]),
-        .edge_hi    (edge_hi[7*lane +: 7]),
+        .code_400   (code_400_of[lane]),
+        .edge_lo    (edge_lo_of[lane]),
+        .edge_hi    (edge_hi_of[lane]),
         .visible_lo (visible_lo[lane]),
         .visible_hi (visible_hi[lane]),
         .done       (prep_done),
@@ -173,6 +202,7 @@ module train_seq
     assign prep_lane  = lane;
 
     // shared phase unit
+    logic       phase_in_range;
     logic       feed_valid;
     logic [3:0] feed_lane;
     logic       feed_rot;
@@ -185,33 +215,89 @@ module train_seq
         .in_lane   (feed_lane),
         .in_rot    (feed_rot),
         .in_k      (query_k),
-        .in_num    (query_num[9*feed_lane +: 9]),
-        .in_recip  (query_recip[12*feed_lane +: 12]),
+        .in_num    (query_num_of[feed_lane]),
+        .in_recip  (query_recip_of[feed_lane]),
+        .in_flag   (query_in_range[feed_lane]),
         .out_valid (phase_write),
         .out_lane  (phase_lane),
         .out_rot   (phase_rot),
         .out_k     (phase_k),
-        .out_phase (phase_value)
+        .out_phase (phase_value),
+        .out_flag  (phase_in_range)
     );
+
+    // nearest code to each lane's window centre, lane by lane, codes clear of the DAC ends preferred
+    logic [7:0] offset;
+    logic [7:0] gap;
+    logic       clear_of_ends;
+    logic       lane_start;
+    logic [7:0] best_gap, clear_gap;
+    logic [6:0] best_pick, clear_pick;
+    logic       have_best, have_clear;
+    logic       use_clear;
+
+    assign offset        = phase_value - centre_of[phase_lane];
+    assign gap           = offset[7] ? -offset : offset;
+    assign clear_of_ends = phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
+    assign lane_start    = !phase_rot && phase_k == 6'd0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            best_gap   <= '1;
+            clear_gap  <= '1;
+            best_pick  <= '0;
+            clear_pick <= '0;
+            have_best  <= 1'b0;
+            have_clear <= 1'b0;
+            pick_write <= 1'b0;
+            pick_lane  <= '0;
+        end else begin
+            pick_write <= state == ST_PICK && phase_write && phase_rot && phase_k == 6'd63;
+            pick_lane  <= phase_lane;
+            if (state == ST_PICK && phase_write) begin
+                if (lane_start) begin
+                    have_best  <= 1'b0;
+                    have_clear <= 1'b0;
+                end
+                if (phase_in_range) begin
+                    if (lane_start || !have_best || gap < best_gap) begin
+                        have_best <= 1'b1;
+                        best_gap  <= gap;
+                        best_pick <= {phase_rot, phase_k};
+                    end
+                    if (clear_of_ends && (lane_start || !have_clear || gap < clear_gap)) begin
+                        have_clear <= 1'b1;
+                        clear_gap  <= gap;
+                        clear_pick <= {phase_rot, phase_k};
+                    end
+                end
+            end
+        end
+    end
+
+    // a code clear of the DAC ends wins unless it lies a bin further from the centre
+    assign use_clear            = have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 9'd4;
+    assign {pick_rot, pick_k}   = use_clear ? clear_pick : best_pick;
+    assign pick_found           = have_best;
 
     // marker slot of each lane against lane 0, as a signed word count
     logic [3:0]        slot_zero;
     logic signed [3:0] lead;
     logic signed [3:0] latest_lead;
 
-    assign slot_zero = marker_slot[3:0];
-    assign lead      = marker_slot[4*lane +: 4] - slot_zero;
+    assign slot_zero = marker_slot_of[0];
+    assign lead      = marker_slot_of[lane] - slot_zero;
 
     // pick order: lane, then rot, then code
-    logic       pick_feed;
-    logic [3:0] pick_lane;
-    logic       pick_rot;
-    logic [5:0] pick_k;
+    logic       order_feed;
+    logic [3:0] order_lane;
+    logic       order_rot;
+    logic [5:0] order_k;
 
-    assign pick_feed = timer < 16'd2048;
-    assign pick_lane = timer[10:7];
-    assign pick_rot  = timer[6];
-    assign pick_k    = timer[5:0];
+    assign order_feed = timer < 16'd2048;
+    assign order_lane = timer[10:7];
+    assign order_rot  = timer[6];
+    assign order_k    = timer[5:0];
 
     // step through the states
     always_comb begin
@@ -296,10 +382,10 @@ module train_seq
             end
 
             ST_PICK: begin
-                feed_valid = pick_feed;
-                feed_lane  = pick_lane;
-                feed_rot   = pick_rot;
-                query_k    = pick_k;
+                feed_valid = order_feed;
+                feed_lane  = order_lane;
+                feed_rot   = order_rot;
+                query_k    = order_k;
                 if (timer == 16'd2051) begin
                     next_state = ST_APPLY;
                     go         = 1'b1;
