@@ -478,6 +478,7 @@ def main(argv=None):
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
     parser.add_argument("--train", action="store_true", help="only train both dies from reset and print the codes")
     parser.add_argument("--fault", help="apply this deliberate-bug patch to a copy of rtl/ and expect failures")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero when any check fails")
     arguments = parser.parse_args(argv)
     if arguments.fault:
         try:
@@ -554,6 +555,9 @@ def main(argv=None):
         caught = failures > 0 and not broken
         log(f"fault {arguments.fault}: {'caught' if caught else 'not caught'} ({failures} failed checks)")
         return 0 if caught else 1
+    if arguments.strict and failures:
+        print(f"logic bench: {failures} checks failed")
+        return 1
     return 1 if broken or missing_reset else 0
 
 
