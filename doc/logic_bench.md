@@ -1,0 +1,82 @@
+# Logic bench
+
+The logic bench runs `swaplane_logic` in Icarus Verilog under cocotb and closes its calibration, band scan
+and deskew loops on the 16-lane bit model in `model/lanes.py`. Two dies are built in one testbench
+(`tests/logic/tb_swaplane.sv`), each lane of one die receiving the other die's transmitter through the model.
+A case that needs one die only loops die a's transmitters back to its own receivers.
+
+## Lane model
+
+The model reads one lane card (JSON) per corner. The model bench writes it, and
+`tests/cases/lane_card_hand.json` is a hand-written card with plausible figures for use until the model bench
+writes real ones. Each lane has the quantities below.
+
+| quantity | lane 0 | lanes 1 to 15 |
+|---|---|---|
+| skew of the data against the forwarded clock | 0 | uniform in +-`skew_limit_ui` from the card's seed |
+| sampler offsets | `lane0_offsets_mv` (the sampler bench's own) | Gaussian with `offset_sigma_mv`, same seed |
+| free-running frequency | card's curve per band, linear between measured codes | the same |
+| decision instant of each tap | card's `d_ck_ps`, linear between simulated codes | the same |
+
+A ring locks when |f_inj - f_free| < `lock_mhz`. A locked code places sampler s on tap 2s (rot 0) or 2s + 1
+(rot 1), at the card's d_ck for that code. Codes outside the simulated curve, and bands other than the curve
+band, take d_ck = a + g asin(x) fitted to the curve tap by tap, with x = (f_inj - f_free)/f_lock. A sampler
+decides the bit whose window centre (`centre_ps` plus the lane's skew, every UI) lies nearest its instant.
+The decision is right when the instant lies within half of `window_ui` of that centre and the trimmed
+offset leaves margin to half the eye height, with `noise_mv` of Gaussian noise on the decision. Outside the
+window, with the ring unlocked, with ien low or for 14 recovered-clock cycles (70 ns) after a code change,
+the bits are random. An unlocked ring runs at f_free, so its recovered clock runs at f_free/2.
+
+With cal high every decision compares vref with the sampler's threshold. A sampler decides 1 when
+`noise - offset - shift(trim) > 0`, where a positive trim code raises the threshold. The trim DAC's
+first step is `trim_lsb_mv`, and its full code reaches `trim_up_mv` (positive) or `trim_down_mv` (negative),
+with a quadratic between them. `model.lanes.calibrate` gives the code that the logic's rule reaches on a
+sampler without noise, and the bench holds the logic to it.
+
+The Python model runs only when the logic changes a lane's codes. It then writes the lane's recovered-clock
+half period, phase step, per-bit read positions, error chances and calibration chances into
+`tests/logic/model_lane.sv`, which replays the far transmitter's bits half-word by half-word. A change of
+rot or of a locked code moves the recovered clock's phase with sampler 0's d_ck, by lengthening or
+shortening one high half of rx_clk.
+
+## Running
+
+| command | what it runs |
+|---|---|
+| `make logic` | every case, six simulations at a time, then the Icarus reset test; prints `logic.failures`, `logic.cases` and `logic.unknown_outputs` |
+| `make train CARD=path` | both dies from reset on a lane card, and prints each lane's codes, trims and distance from its window centre |
+| `make logic-sweep` | the eye-centre case in 0.01 UI steps, and writes the results to `doc/logic_eye_sweep.md` |
+| `python3 -m benches.logic --only NAME` | some simulations only (names below, or a prefix such as `eye`) |
+| `python3 -m benches.logic --fault PATCH` | the cases on a copy of `rtl/` with a deliberate-bug patch applied, and exits 0 only if a check fails |
+
+Each simulation writes `result.json` and `sim.log` in its own folder under `build/logic/`. The result holds
+each lane's final codes, its distance from its window centre, the status registers and a trace of the
+code changes of lanes 0 and 1. The model bench calls `benches.logic.train(card, folder)`, which runs the reset
+simulation and returns die a's lanes, the word clocks from the later release to mission on both dies, and
+the worst distance from a window centre over both dies.
+
+## Cases
+
+Each case counts as one in `logic.cases`, and each of its failed checks as one in `logic.failures`.
+Training is counted from the later die's release to the rising edge of `mission` on both dies.
+
+| case | simulation | checks |
+|---|---|---|
+| training from reset | `reset`: two dies released together | mission on both dies within 20,000 word clocks, every lane of both dies within 0.05 UI of its window centre, no training error |
+| rot changed at 16 instants across 4 UI (R7) | `reset`, with lane i's recovered clock started i/16 of a 400 MHz period later | 64 random mission words each way, every lane delivering the word sent in the same word clock |
+| dies released apart (four cases) | `gap_plus_500`, `gap_minus_500`, `gap_3000`, `gap_15000` | as training from reset, counted from the later release, and 16 mission words each way |
+| eye centre stepped at W = 0.45, 0.6 and 0.7 UI (three cases) | `eye_00` to `eye_03`: lanes 1 to 15 of one looped-back die carry a skew of 0 to 0.95 UI in 0.05 UI steps | every stepped lane within 0.05 UI of its window centre after deskew |
+| calibration that cannot succeed | `calibration`: lane 5's samplers at -150, +150, +120 and -120 mV | each sampler keeps its rail code, lane 5 flagged in CAL_LIMIT, and every ordinary sampler ends within 1.5 LSB of zero |
+| calibration at the range limit (R9) | `calibration`: lanes 1 to 4 at the range less 1 LSB and the range plus 1, 10 and 40 mV, on both sides, with 0.3 mV of noise | the code that the rule gives, and each lane's CAL_LIMIT bit |
+| lock centre away from mid-code (L3, V2) | `lock_offset`: band spacing widened to 40 MHz and lanes shifted so the chosen band's 400 MHz code lies 8 to 16 codes either side of mid-code, one lock edge outside the codes | the band nearest mid-code, and every shifted lane within 0.05 UI of its window centre |
+| ring that never locks | `never_locks`: lane 6's ring has no lock range | train_error within 40,000 word clocks and lane 6's bit in LANE_FAIL |
+
+The R9 lanes run with 0.3 mV of decision noise, because 1 mV beyond the range is inside the card's 5 mV and
+its flag would then depend on the seed. The 16 instants of the R7 case are spread over the lanes of one run,
+so each rot change that training makes lands at a different point of its lane's recovered clock.
+
+## Limits of the model
+
+The window has sharp edges, and jitter enters only through the card's window width. The ring relocks in a
+fixed 70 ns after every code change, and an unlocked but injected ring runs at f_free. The two dies' clocks
+have the same frequency and a fixed phase offset (1.73 ns). The model has no temperature drift.
