@@ -368,7 +368,10 @@ def evaluate(results):
         if broken:
             cases[label] = sum((failed_run(name, label) for name in broken), [])
             return
-        cases[label] = function([by_name[name] for name in present])
+        checks = function([by_name[name] for name in present])
+        if not checks:
+            checks = [dict(check=f"{label}: at least one check ran", ok=False, detail="no lane of this case was simulated")]
+        cases[label] = checks
 
     case("training from reset", ["reset"], lambda runs: check_training(runs[0], "reset"))
     case("rot changed at 16 instants across 4 UI (R7)", ["reset"],

@@ -119,3 +119,11 @@ def test_failed_simulation_counts_as_failure():
     cases = logic.evaluate([dict(name="reset", error="simulation wrote no result", seconds=1.0)])
     assert not cases["training from reset"][0]["ok"]
     assert not cases["rot changed at 16 instants across 4 UI (R7)"][0]["ok"]
+
+
+def test_case_without_checks_fails():
+    print("an eye window whose lanes were not simulated")
+    run = dict(case="eye_00", eye=[[0.45, 0.0]], dies={"a": dict(lanes=[lane_entry(0, 0.0), lane_entry(1, 0.01)])})
+    cases = logic.evaluate([run])
+    assert cases["eye centre stepped at W = 0.45 UI"][0]["ok"]
+    assert not cases["eye centre stepped at W = 0.6 UI"][0]["ok"]

@@ -94,7 +94,7 @@ class LaneShim:
                 self._resync()
             elif phase != self.phase_ps:
                 self.jump_total_fs += int(round((phase - self.phase_ps) * 1000))
-                shim.jump_total_fs.value = self.jump_total_fs
+                shim.jump_total_fs.value = self.jump_total_fs & 0xFFFFFFFF
                 moved_code = previous is not None and previous[1] != code
                 self._settle(SETTLE_CYCLES if moved_code else ROT_SETTLE_CYCLES)
             self.phase_ps = phase
