@@ -405,6 +405,8 @@ def train(card_path, folder):
         raise BenchError(result["error"])
     die = result["dies"]["a"]
     lanes = [dict(lane=lane["lane"], band=lane["band"], detune=lane["detune"], rot=lane["rot"], trims=lane["trims"],
+                  flags=dict(range_limit=read_flag(die, "range_limit", lane["lane"]),
+                             lane_failed=read_flag(die, "lane_failed", lane["lane"])),
                   centre_error_ui=lane["centre_error_ui"]) for lane in die["lanes"]]
     flags = {label: value for label, value in die.get("registers", {}).items()}
     words = training_words(result)
