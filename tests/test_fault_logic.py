@@ -46,3 +46,13 @@ def test_calibration_case_catches_the_fault(tmp_path):
     print(completed.stdout[-2000:])
     assert completed.returncode == 0, completed.stderr[-2000:]
     assert ": caught (" in completed.stdout
+
+
+def test_calibration_case_passes_on_the_clean_logic(tmp_path):
+    print("running the calibration case on rtl/ as it is (about half a minute)")
+    completed = subprocess.run(
+        [sys.executable, "-m", "benches.logic", "--only", "calibration", "--no-reset-test", "--strict",
+         "--folder", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    print(completed.stdout[-2000:])
+    assert completed.returncode == 0, completed.stdout[-2000:] + completed.stderr[-2000:]
+    assert "logic.failures = 0" in completed.stdout
