@@ -191,7 +191,7 @@ module lane_train
     logic               locked;
     logic               free_slow;
 
-    assign distance   = count >= 10'(FREE_TARGET) ? count - 10'(FREE_TARGET) : 10'(FREE_TARGET) - count;
+    assign distance   = count >= 10'(BAND_TARGET) ? count - 10'(BAND_TARGET) : 10'(BAND_TARGET) - count;
     assign middle_sum = 9'(low) + 9'(high);
     assign middle     = middle_sum[6:1];
     assign searching  = high - low > 8'sd1;

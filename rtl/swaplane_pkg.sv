@@ -31,12 +31,14 @@ package swaplane_pkg;
     localparam logic [15:0] MARK_A = 16'h04df;
     localparam logic [15:0] MARK_B = 16'hf138;
 
-    // free-running count window and the count of 400 MHz in it (rx_clk is ring/2)
-    localparam int FREE_WINDOW = 256;
-    localparam int FREE_TARGET = 512;
-    localparam int LOCK_WINDOW = 128;
-    localparam int LOCK_TARGET = 256;
-    localparam int LOCK_TOLERANCE = 3;
+    // count windows in word clocks and the count of a 400 MHz ring in each (rx_clk is ring/2)
+    localparam int BAND_WINDOW    = 128;
+    localparam int BAND_TARGET    = 256;
+    localparam int FREE_WINDOW    = 256;
+    localparam int FREE_TARGET    = 512;
+    localparam int LOCK_WINDOW    = 64;
+    localparam int LOCK_TARGET    = 128;
+    localparam int LOCK_TOLERANCE = 2;
 
     // codes kept clear of either DAC end for tracking
     localparam int CODE_MARGIN = 11;

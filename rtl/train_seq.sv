@@ -145,13 +145,22 @@ module train_seq
 
     logic [15:0] measure_end;
 
-    assign measure_end = (state == ST_BAND || state == ST_CODE) ? 16'(SETTLE + FREE_WINDOW) : 16'(SETTLE + LOCK_WINDOW);
+    assign measure_end = state == ST_BAND ? 16'(SETTLE + BAND_WINDOW) :
+                         state == ST_CODE ? 16'(SETTLE + FREE_WINDOW) : 16'(SETTLE + LOCK_WINDOW);
 
-    // deskew dwell: four held clocks after a rot change, 8 or 16 settle words, 32 checked words
+    // deskew dwell: four held clocks after a rot change, settle words, 32 checked words
+    // The settle covers the ring's relock (about 7 words) and the FIFO and checker behind it (about 7).
+    localparam int CODE_SETTLE = 16;
+    localparam int ROT_SETTLE  = 24;
+
     logic [5:0]  dwell_settle;
     logic [15:0] dwell_first, dwell_last;
+    logic [5:0]  sweep_first, sweep_last;
+    logic        rot_start;
+    logic        sweep_valid;
 
-    assign dwell_settle = (state == ST_APPLY || sweep_k == 6'd0) ? 6'd20 : 6'd8;
+    assign rot_start    = sweep_k == sweep_first;
+    assign dwell_settle = (state == ST_APPLY || rot_start) ? 6'(ROT_SETTLE) : 6'(CODE_SETTLE);
     assign dwell_first  = {10'd0, dwell_settle};
     assign dwell_last   = dwell_first + 16'd32;
 
@@ -361,13 +370,13 @@ module train_seq
             end
 
             ST_DESKEW, ST_APPLY: begin
-                hold         = timer < 16'd4 && (state == ST_APPLY || sweep_k == 6'd0);
+                hold         = timer < 16'd4 && (state == ST_APPLY || rot_start);
                 feed_valid   = state == ST_DESKEW && timer >= 16'd4 && timer < 16'd20;
                 feed_lane    = 4'(timer - 16'd4);
                 dwell_clear  = timer == dwell_first;
                 dwell_active = timer > dwell_first && timer <= dwell_last;
                 dwell_end    = timer == dwell_last + 16'd1;
-                if (dwell_end && (state == ST_APPLY || (sweep_rot && sweep_k == 6'd63))) begin
+                if (dwell_end && (state == ST_APPLY || (sweep_rot && sweep_k == sweep_last))) begin
                     next_state = state == ST_APPLY ? ST_LINK : ST_WINDOW;
                     go         = 1'b1;
                 end
@@ -442,6 +451,9 @@ module train_seq
             band_index   <= '0;
             sweep_rot    <= 1'b0;
             sweep_k      <= '0;
+            sweep_first  <= '0;
+            sweep_last   <= 6'd63;
+            sweep_valid  <= 1'b0;
             bin_index    <= '0;
             search_clear <= 1'b0;
             search_slip  <= '0;
@@ -469,7 +481,9 @@ module train_seq
                 cal_step    <= '0;
                 band_index  <= '0;
                 sweep_rot   <= 1'b0;
-                sweep_k     <= '0;
+                sweep_k     <= next_state == ST_DESKEW ? sweep_first : 6'd0;
+                if (next_state == ST_PREP)
+                    sweep_valid <= 1'b0;
                 bin_index   <= '0;
                 des_rstn    <= next_state != ST_RESET;
             end else begin
@@ -507,18 +521,31 @@ module train_seq
                             band_index <= band_index + 3'd1;
                         end
 
+                    // sweep only the codes that some lane uses
                     ST_PREP:
                         if (prep_done) begin
                             timer <= '0;
                             lane  <= lane + 4'd1;
+                            if (!prep_fail && (prep_first < sweep_first || !sweep_valid))
+                                sweep_first <= prep_first;
+                            if (!prep_fail && (prep_last > sweep_last || !sweep_valid))
+                                sweep_last <= prep_last;
+                            if (!prep_fail)
+                                sweep_valid <= 1'b1;
+                            if (lane == LAST_LANE && prep_fail && !sweep_valid) begin
+                                sweep_first <= 6'd0;
+                                sweep_last  <= 6'd63;
+                            end
                         end
 
                     ST_DESKEW:
                         if (dwell_end) begin
                             timer     <= '0;
                             sweep_k   <= sweep_k + 6'd1;
-                            if (sweep_k == 6'd63)
+                            if (sweep_k == sweep_last) begin
+                                sweep_k   <= sweep_first;
                                 sweep_rot <= 1'b1;
+                            end
                         end
 
                     ST_WINDOW:
