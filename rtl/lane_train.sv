@@ -382,8 +382,9 @@ module lane_train
             chosen_k   <= 6'd32;
             fail[F_NO_WINDOW] <= 1'b0;
         end else if (pick_write && pick_lane == LANE) begin
-            chosen_rot <= pick_rot;
-            chosen_k   <= pick_k;
+            // with no usable code the lane rests at its 400 MHz code
+            chosen_rot <= pick_found ? pick_rot : 1'b0;
+            chosen_k   <= pick_found ? pick_k : code_400;
             // a map with no failing bin keeps the centre at the 400 MHz code on rot 0
             fail[F_NO_WINDOW] <= !pick_found || (any_fail && !any_pass);
         end

@@ -9,7 +9,6 @@ module prbs_check (
     input  logic        clear,
     output logic        word_bad,
     output logic        inverted_clean,
-    output logic        plain_clean,
     output logic [15:0] error_count
 );
 
@@ -58,7 +57,6 @@ module prbs_check (
     // transmitter turning to inverted PRBS7 inside this word.
     assign word_bad       = valid && ones >= 5'd2 && ones <= 5'd14;
     assign inverted_clean = valid && check == 16'hffff;
-    assign plain_clean    = valid && check == 16'h0000;
 
     // track history and polarity
     always_ff @(posedge clk or negedge rst_n) begin

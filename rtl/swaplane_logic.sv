@@ -135,6 +135,7 @@ module swaplane_logic #(
         .marker_found     (marker_found),
         .marker_confirmed (marker_confirmed),
         .ack_seen         (ack_seen),
+        .lane_fail        (lane_fail),
         .state            (state),
         .state_init       (state_init),
         .cal_sampler      (cal_sampler),
@@ -192,7 +193,7 @@ module swaplane_logic #(
         for (i = 0; i < LANES; i++) begin : lane
             logic [15:0] prbs7_word, prbs31_word;
             logic [15:0] word;
-            logic        word_valid, word_bad, inverted_clean, plain_clean;
+            logic        word_valid, word_bad, inverted_clean;
             logic [15:0] error_count;
             logic        fifo_error;
             logic [9:0]  clock_count;
@@ -221,10 +222,16 @@ module swaplane_logic #(
             assign marker_or_inverted = slot != 4'd0 ? ~prbs7_word : tx_kind == TX_MARK_B ? MARK_B : MARK_A;
             assign mission_word       = !prbs_test ? tx_word[16*i +: 16] : pattern31 ? prbs31_word : prbs7_word;
 
-            assign tx_words[16*i +: 16] = tx_kind == TX_INV7    ? ~prbs7_word :
-                                          tx_kind == TX_MARK_A  ? marker_or_inverted :
-                                          tx_kind == TX_MARK_B  ? marker_or_inverted :
-                                          tx_kind == TX_MISSION ? mission_word : prbs7_word;
+            // register the word, so tx_word is taken on rising clk_word like every other input
+            always_ff @(posedge clk_word or negedge rst_n_word) begin
+                if (!rst_n_word)
+                    tx_words[16*i +: 16] <= '0;
+                else
+                    tx_words[16*i +: 16] <= tx_kind == TX_INV7    ? ~prbs7_word :
+                                            tx_kind == TX_MARK_A  ? marker_or_inverted :
+                                            tx_kind == TX_MARK_B  ? marker_or_inverted :
+                                            tx_kind == TX_MISSION ? mission_word : prbs7_word;
+            end
 
             // receive
             rx_lane receiver (
@@ -254,7 +261,6 @@ module swaplane_logic #(
                 .clear          (clear_errors),
                 .word_bad       (word_bad),
                 .inverted_clean (inverted_clean),
-                .plain_clean    (plain_clean),
                 .error_count    (error_count)
             );
 

@@ -27,6 +27,7 @@ module train_seq
     input  logic [LANES-1:0]     marker_found,
     input  logic [LANES-1:0]     marker_confirmed,
     input  logic [LANES-1:0]     ack_seen,
+    input  logic [LANES-1:0]     lane_fail,
 
     // broadcast to the lanes
     output logic [3:0]           state,
@@ -100,6 +101,15 @@ module train_seq
     localparam int T_ACK     = 6;
 
     localparam logic [3:0] LAST_LANE = 4'(LANES - 1);
+
+    // lanes that failed training are left out of the link's every-lane conditions
+    logic [LANES-1:0] lane_out;
+    logic             all_inverted, all_found, all_confirmed, all_ack;
+
+    assign all_inverted  = &(inverted_seen | lane_out);
+    assign all_found     = &(marker_found | lane_out);
+    assign all_confirmed = &(marker_confirmed | lane_out);
+    assign all_ack       = &(ack_seen | lane_out);
 
     logic [3:0]  next_state;
     logic        go;
@@ -248,7 +258,7 @@ module train_seq
     assign offset        = phase_value - centre_of[phase_lane];
     assign gap           = offset[7] ? -offset : offset;
     assign clear_of_ends = phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
-    assign lane_start    = !phase_rot && phase_k == 6'd0;
+    assign lane_start    = !phase_rot && phase_k == sweep_first;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -261,7 +271,7 @@ module train_seq
             pick_write <= 1'b0;
             pick_lane  <= '0;
         end else begin
-            pick_write <= state == ST_PICK && phase_write && phase_rot && phase_k == 6'd63;
+            pick_write <= state == ST_PICK && phase_write && phase_rot && phase_k == sweep_last;
             pick_lane  <= phase_lane;
             if (state == ST_PICK && phase_write) begin
                 if (lane_start) begin
@@ -297,16 +307,11 @@ module train_seq
     assign slot_zero = marker_slot_of[0];
     assign lead      = marker_slot_of[lane] - slot_zero;
 
-    // pick order: lane, then rot, then code
+    // pick order: lane, then rot, then the swept codes
     logic       order_feed;
     logic [3:0] order_lane;
     logic       order_rot;
     logic [5:0] order_k;
-
-    assign order_feed = timer < 16'd2048;
-    assign order_lane = timer[10:7];
-    assign order_rot  = timer[6];
-    assign order_k    = timer[5:0];
 
     // step through the states
     always_comb begin
@@ -395,7 +400,7 @@ module train_seq
                 feed_lane  = order_lane;
                 feed_rot   = order_rot;
                 query_k    = order_k;
-                if (timer == 16'd2051) begin
+                if (!order_feed && timer == 16'd4) begin
                     next_state = ST_APPLY;
                     go         = 1'b1;
                 end
@@ -405,7 +410,7 @@ module train_seq
                 hold = 1'b0;
                 case (link)
                     LK_CONFIRM:
-                        if (!(&marker_confirmed) && timer == 16'd96) begin
+                        if (!all_confirmed && timer == 16'd96) begin
                             next_state = ST_APPLY;
                             go         = 1'b1;
                         end
@@ -454,6 +459,10 @@ module train_seq
             sweep_first  <= '0;
             sweep_last   <= 6'd63;
             sweep_valid  <= 1'b0;
+            order_feed   <= 1'b0;
+            order_lane   <= '0;
+            order_rot    <= 1'b0;
+            order_k      <= '0;
             bin_index    <= '0;
             search_clear <= 1'b0;
             search_slip  <= '0;
@@ -462,7 +471,12 @@ module train_seq
             stall_start  <= 1'b0;
             des_rstn     <= 1'b0;
             timeouts     <= '0;
+            lane_out     <= '0;
         end else begin
+            // take the lanes' flags once APPLY's verify has set them
+            if (state_init && state == ST_LINK)
+                lane_out <= lane_fail;
+
             state_init   <= go;
             search_clear <= 1'b0;
             stall_start  <= 1'b0;
@@ -484,6 +498,10 @@ module train_seq
                 sweep_k     <= next_state == ST_DESKEW ? sweep_first : 6'd0;
                 if (next_state == ST_PREP)
                     sweep_valid <= 1'b0;
+                order_feed <= next_state == ST_PICK;
+                order_lane <= '0;
+                order_rot  <= 1'b0;
+                order_k    <= sweep_first;
                 bin_index   <= '0;
                 des_rstn    <= next_state != ST_RESET;
             end else begin
@@ -551,10 +569,26 @@ module train_seq
                     ST_WINDOW:
                         bin_index <= bin_index + 7'd1;
 
+                    ST_PICK:
+                        if (order_feed) begin
+                            order_k <= order_k + 6'd1;
+                            if (order_k == sweep_last) begin
+                                order_k   <= sweep_first;
+                                order_rot <= ~order_rot;
+                                if (order_rot) begin
+                                    order_lane <= order_lane + 4'd1;
+                                    if (order_lane == LAST_LANE) begin
+                                        order_feed <= 1'b0;
+                                        timer      <= '0;
+                                    end
+                                end
+                            end
+                        end
+
                     ST_LINK:
                         case (link)
                             LK_INVERTED:
-                                if (&inverted_seen) begin
+                                if (all_inverted) begin
                                     link         <= LK_SEARCH;
                                     timer        <= '0;
                                     index        <= '0;
@@ -566,7 +600,7 @@ module train_seq
 
                             // try each slip for two marker periods and the FIFO's delay
                             LK_SEARCH:
-                                if (&marker_found) begin
+                                if (all_found) begin
                                     link        <= LK_DELAY;
                                     timer       <= '0;
                                     lane        <= '0;
@@ -586,7 +620,7 @@ module train_seq
                             LK_DELAY: begin
                                 if (timer < 16'(LANES)) begin
                                     lane <= lane + 4'd1;
-                                    if (lead > latest_lead)
+                                    if (lead > latest_lead && !lane_out[lane])
                                         latest_lead <= lead;
                                 end
                                 if (timer == 16'(LANES)) begin
@@ -600,7 +634,7 @@ module train_seq
                             end
 
                             LK_CONFIRM:
-                                if (&marker_confirmed) begin
+                                if (all_confirmed) begin
                                     link  <= LK_ACK;
                                     timer <= '0;
                                 end else if (timer == 16'd95) begin
@@ -608,7 +642,7 @@ module train_seq
                                 end
 
                             LK_ACK:
-                                if (&ack_seen) begin
+                                if (all_ack) begin
                                     link  <= LK_HOLD;
                                     timer <= '0;
                                 end else if (timer == 16'hfffe) begin

@@ -45,16 +45,19 @@ in its `lane_train`. STATUS gives the current state.
 | RESET | 0 | holds des_rstn low for 8 word clocks, then releases it so the recovered clocks run |
 | CAL | 1 | offset calibration with cal high, samplers 0 to 3 in turn (below) |
 | WAITCLK | 2 | waits until fwd_present has been high for 64 word clocks |
-| BAND | 3 | ien low, detune 32, counts rx_clk over 256 word clocks in each band and keeps the band whose count lies nearest 512 (400 MHz) |
-| CODE | 4 | ien low, binary search of the last code whose free-running count is at most 512 (code_400) |
-| EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 128 word clocks is 256 within 3 (locked) |
+| BAND | 3 | ien low, detune 32, counts rx_clk over 128 word clocks in each band and keeps the band whose count lies nearest 256 (400 MHz) |
+| CODE | 4 | ien low, binary search of the last code whose free-running count over 256 word clocks is at most 512 (code_400) |
+| EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked) |
 | PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
-| DESKEW | 8 | sweeps rot 0 then rot 1 over codes 0 to 63, 8 settle and 32 checked PRBS7 words a code (20 settle after a rot change), and marks the phase bins of the codes that saw an error |
+| DESKEW | 8 | sweeps rot 0 then rot 1 over every code that some lane uses, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and marks the phase bins of the codes that saw an error |
 | WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
 | PICK | 10 | finds the code nearest that run's centre, preferring codes 11 to 52 |
 | APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
 | LINK | 12 | handshake and marker alignment with the far die |
 | MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
+
+Every count step starts with 16 word clocks of settling. The deskew settle is longer than the ring's
+relock (about 7 words) because the FIFO and the checker's history add about 7 words behind it.
 
 The recovered-domain gearbox and FIFO are held in reset in every state before DESKEW, for 4 word clocks
 after every rot change and in APPLY, while des_rstn and the lock counter keep running.
@@ -123,3 +126,24 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 | 4 | the chosen code saw an error in APPLY |
 | 5 | FIFO ran empty or full in LINK or MISSION |
 | 6 | word delay above 3 words |
+
+## Checks
+
+The reset test releases reset with every input driven and the recovered clocks starting only after
+des_rstn rises, runs 600 word clocks and counts every output bit that is X or Z over the last 100. It
+prints `logic.unknown_outputs` and fails on any unknown bit.
+
+```
+python3 -m benches.logic_reset
+```
+
+The synthesis check reads the RTL with `read_slang`, maps it with yosys onto the kit's slow-corner
+standard cells (sg13g2_stdcell_slow_1p08V_125C) and prints the cell count, the flip-flops and the cell area.
+It takes about four minutes.
+
+```
+python3 -m benches.logic_synth
+```
+
+The training loops are closed against the lane model by the cocotb bench (`python3 -m benches.logic`),
+which also runs the reset test.
