@@ -21,7 +21,7 @@ Lane i of a packed bus takes the slice shown, for example `detune[6*i +: 6]`.
 | rx_valid | 1 | out | clk_word | rx_word carries mission data on every lane |
 | trained | 1 | out | clk_word | every lane of this die has finished calibration, band scan and deskew |
 | mission | 1 | out | clk_word | both dies have seen each other's marker and mission words flow |
-| train_error | 1 | out | clk_word | a training step timed out or a lane failed, details in STATUS and FAIL |
+| train_error | 1 | out | clk_word | a training step timed out or a lane failed, details in STATUS and LANE_FAIL |
 | fwd_present | 1 | in | async | the forwarded clock is present at clk_rx |
 | tx_half | 8 per lane | out | clk_tx200 | half-word to ser8to4 d0..d7, `tx_half[8*i]` first |
 | rx_clk | 1 per lane | in | | recovered 200 MHz clock, ck200 of the lane's des4to8 |
@@ -80,7 +80,8 @@ every 16 words on every lane. Each lane tries the 16 bit slips, 48 word clocks e
 twice in the same slot, and the lane whose marker comes latest sets the word delay of the others (at most 3
 words, by holding FIFO reads). When every lane sees the marker in the same slot, the die sends marker B
 (0xF138). It enters mission after seeing the far die's marker B on every lane and sending its own for 64
-more word clocks. The markers' 16 rotations all differ and none appears in PRBS7 or its inverse.
+more word clocks. The markers' 16 rotations all differ and none appears in PRBS7 or its inverse. A lane
+that failed training is left out of these every-lane conditions, so the other lanes still reach mission.
 
 ## Registers
 
