@@ -30,8 +30,6 @@ module lane_train
     // shared phase unit result
     input  logic        phase_write,
     input  logic [3:0]  phase_lane,
-    input  logic        phase_rot,
-    input  logic [5:0]  phase_k,
     input  logic [7:0]  phase_value,
 
     // shared pick result

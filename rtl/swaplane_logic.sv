@@ -64,8 +64,6 @@ module swaplane_logic #(
     logic [5:0]  query_k;
     logic        phase_write;
     logic [3:0]  phase_lane;
-    logic        phase_rot;
-    logic [5:0]  phase_k;
     logic [7:0]  phase_value;
     logic        prep_write;
     logic [3:0]  prep_lane;
@@ -156,8 +154,6 @@ module swaplane_logic #(
         .query_k          (query_k),
         .phase_write      (phase_write),
         .phase_lane       (phase_lane),
-        .phase_rot        (phase_rot),
-        .phase_k          (phase_k),
         .phase_value      (phase_value),
         .pick_write       (pick_write),
         .pick_lane        (pick_lane),
@@ -286,8 +282,6 @@ module swaplane_logic #(
                 .query_k          (query_k),
                 .phase_write      (phase_write),
                 .phase_lane       (phase_lane),
-                .phase_rot        (phase_rot),
-                .phase_k          (phase_k),
                 .phase_value      (phase_value),
                 .pick_write       (pick_write),
                 .pick_lane        (pick_lane),

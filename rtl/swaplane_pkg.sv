@@ -24,7 +24,6 @@ package swaplane_pkg;
     localparam logic [2:0] TX_MARK_A  = 3'd2;
     localparam logic [2:0] TX_MARK_B  = 3'd3;
     localparam logic [2:0] TX_MISSION = 3'd4;
-    localparam logic [2:0] TX_TEST    = 3'd5;
 
     // Markers have sixteen distinct rotations, runs of at most five and appear in
     // neither PRBS7 nor its inverse at any rotation.

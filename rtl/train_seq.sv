@@ -50,8 +50,6 @@ module train_seq
     output logic [5:0]           query_k,
     output logic                 phase_write,
     output logic [3:0]           phase_lane,
-    output logic                 phase_rot,
-    output logic [5:0]           phase_k,
     output logic [7:0]           phase_value,
     output logic                 pick_write,
     output logic [3:0]           pick_lane,
@@ -117,8 +115,6 @@ module train_seq
     logic [7:0]  index;
     logic [2:0]  link;
     logic [3:0]  lane;
-    logic [3:0]  lane_count;
-    logic        lanes_done;
 
     // forwarded clock, present for 64 clocks or lost for 16
     logic       fwd_sync;
@@ -221,6 +217,8 @@ module train_seq
     assign prep_lane  = lane;
 
     // shared phase unit
+    logic       phase_rot;
+    logic [5:0] phase_k;
     logic       phase_in_range;
     logic       feed_valid;
     logic [3:0] feed_lane;
@@ -331,7 +329,6 @@ module train_seq
         query_k      = sweep_k;
         prep_start   = 1'b0;
         hold         = 1'b1;
-        lanes_done   = 1'b0;
 
         case (state)
             ST_RESET:
