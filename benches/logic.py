@@ -133,6 +133,9 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
         simulation("never_locks", 1, "train_error", 40_000,
                    overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
     ] + eye_simulations(eye_step_ui)
+    # A looped-back die is run only on request, to look at one die's mission path alone.
+    if select and "loopback" in select:
+        runs.append(simulation("loopback", 1, "mission", 24_000, mission_words=MISSION_WORDS))
     for run in runs:
         run["card"] = str(Path(card_path).resolve())
     if select:
@@ -250,7 +253,8 @@ def check_mission_words(result, label):
         check(checks, f"{label}: mission words {direction} on every lane in the same word clock",
               outcome["lanes_right"] == LANES,
               f"{outcome['lanes_right']} of {LANES} lanes right over {outcome['words']} words, latency "
-              f"{outcome['latency']}, wrong lanes {outcome.get('wrong_lanes', 'all')}")
+              f"{outcome['latency']}, wrong lanes {outcome.get('wrong_lanes', 'all')}, bit delay and inversion "
+              f"of each lane {outcome.get('bit_offsets')}")
     return checks
 
 

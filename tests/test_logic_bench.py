@@ -127,3 +127,20 @@ def test_case_without_checks_fails():
     cases = logic.evaluate([run])
     assert cases["eye centre stepped at W = 0.45 UI"][0]["ok"]
     assert not cases["eye centre stepped at W = 0.6 UI"][0]["ok"]
+
+
+def test_bit_offset_names_a_slipped_lane():
+    print("lane 2 late by 21 bits, lane 3 inverted")
+    rng = np.random.default_rng(4)
+    sent = [[int(word) for word in rng.integers(0, 1 << 16, 16)] for _ in range(80)]
+    stream = [(sent[index][2] >> position) & 1 for index in range(80) for position in range(16)]
+    received = [list(words) for words in sent]
+    for index in range(80):
+        start = index * 16 - 21
+        received[index][2] = sum(stream[start + position] << position for position in range(16)) if start >= 0 else 0
+        received[index][3] = sent[index][3] ^ 0xFFFF
+    outcome = swaplane_cocotb.compare_words(sent, received, skip=10)
+    assert outcome["latency"] == 0 and outcome["wrong_lanes"] == [2, 3]
+    assert outcome["bit_offsets"][2] == [21, False]
+    assert outcome["bit_offsets"][3] == [0, True]
+    assert outcome["bit_offsets"][0] == [0, False]

@@ -265,13 +265,40 @@ def compare_words(sent, received, skip, longest=40):
         return True
 
     words = len(received) - skip
+    offsets = [bit_offset(sent, received, lane, skip, longest) for lane in range(LANES)]
     latencies = [latency for latency in range(0, longest) if matches(0, latency)]
     if not latencies:
-        return dict(latency=None, lanes_right=0, lanes_checked=LANES, words=words, wrong_lanes=list(range(LANES)))
+        return dict(latency=None, lanes_right=0, lanes_checked=LANES, words=words, wrong_lanes=list(range(LANES)),
+                    bit_offsets=offsets)
     latency = latencies[0]
     right = [lane for lane in range(LANES) if matches(lane, latency)]
     return dict(latency=latency, lanes_right=len(right), lanes_checked=LANES, words=words,
-                wrong_lanes=[lane for lane in range(LANES) if lane not in right])
+                wrong_lanes=[lane for lane in range(LANES) if lane not in right], bit_offsets=offsets)
+
+
+def bit_offset(sent, received, lane, skip, longest):
+    """Delay in bits (and whether inverted) at which one lane's received bits follow the sent ones, or None."""
+    def bits(words):
+        return [(word >> position) & 1 for word in words for position in range(16)]
+
+    sent_bits = bits([words[lane] for words in sent])
+    tail = [words for words in received[skip:]]
+    if any(words is None for words in tail):
+        return None
+    received_bits = bits([words[lane] for words in tail])
+    start = skip * 16
+    for delay in range(0, longest * 16):
+        first = start - delay
+        if first < 0:
+            break
+        window = sent_bits[first:first + len(received_bits)]
+        if len(window) < len(received_bits):
+            continue
+        if window == received_bits:
+            return [delay, False]
+        if all(a != b for a, b in zip(window, received_bits)):
+            return [delay, True]
+    return None
 
 
 @cocotb.test()
