@@ -62,6 +62,7 @@ module lane_train
     input  logic [15:0] word,
     input  logic        word_valid,
     input  logic        word_bad,
+    input  logic        constant_word,
     input  logic        inverted_clean,
     input  logic        fifo_error,
 
@@ -90,6 +91,7 @@ module lane_train
 
     // status
     output logic        cal_ready_out,
+    output logic        far_alive,
     output logic        inverted_seen,
     output logic        marker_found,
     output logic        marker_confirmed,
@@ -379,6 +381,8 @@ module lane_train
             chosen_rot <= 1'b0;
             chosen_k   <= 6'd32;
             fail[F_NO_WINDOW] <= 1'b0;
+        end else if (state == ST_CAL && state_init) begin
+            fail[F_NO_WINDOW] <= 1'b0;
         end else if (pick_write && pick_lane == LANE) begin
             // with no usable code the lane rests at its 400 MHz code
             chosen_rot <= pick_found ? pick_rot : 1'b0;
@@ -392,7 +396,7 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             fail[F_VERIFY] <= 1'b0;
-        else if (state == ST_APPLY && state_init)
+        else if ((state == ST_APPLY || state == ST_CAL) && state_init)
             fail[F_VERIFY] <= 1'b0;
         else if (state == ST_APPLY && dwell_end)
             fail[F_VERIFY] <= dwell_bad;
@@ -409,6 +413,22 @@ module lane_train
     end
 
     assign fail[7] = 1'b0;
+
+    // far transmitter running, 16 words in a row that are not constant
+    logic [3:0] alive_run;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            alive_run <= '0;
+        else if (state != ST_WAITDATA)
+            alive_run <= '0;
+        else if (word_valid && constant_word)
+            alive_run <= '0;
+        else if (word_valid && alive_run != 4'd15)
+            alive_run <= alive_run + 4'd1;
+    end
+
+    assign far_alive = alive_run == 4'd15;
 
     // far die's inverted PRBS7
     logic [3:0] inverted_run;
@@ -513,6 +533,8 @@ module lane_train
             end
             ST_EDGE_LO, ST_EDGE_HI:
                 detune = searching ? middle : code_400;
+            ST_WAITDATA:
+                detune = code_400;
             ST_DESKEW: begin
                 rot    = sweep_rot;
                 detune = sweep_k < first_code ? first_code : sweep_k > last_code ? last_code : sweep_k;

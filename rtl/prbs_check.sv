@@ -8,6 +8,7 @@ module prbs_check (
     input  logic        pattern31,
     input  logic        clear,
     output logic        word_bad,
+    output logic        constant_word,
     output logic        inverted_clean,
     output logic [15:0] error_count
 );
@@ -54,8 +55,10 @@ module prbs_check (
     assign ones   = popcount(check);
 
     // A real bit error flips three check bits, so one stray check bit is the far
-    // transmitter turning to inverted PRBS7 inside this word.
-    assign word_bad       = valid && ones >= 5'd2 && ones <= 5'd14;
+    // transmitter turning to inverted PRBS7 inside this word. A constant word passes the
+    // parity check but never occurs in PRBS7, and is what a far die in reset sends.
+    assign constant_word  = valid && (word == 16'h0000 || word == 16'hffff);
+    assign word_bad       = valid && ((ones >= 5'd2 && ones <= 5'd14) || constant_word);
     assign inverted_clean = valid && check == 16'hffff;
 
     // track history and polarity

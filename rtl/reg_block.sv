@@ -23,7 +23,7 @@ module reg_block #(
     input  logic                     trained,
     input  logic                     mission,
     input  logic                     train_error,
-    input  logic [6:0]               timeouts,
+    input  logic [7:0]               timeouts,
     input  logic [LANES-1:0]         cal_limit,
     input  logic [LANES-1:0]         lane_fail,
     input  logic [15:0]              train_clocks,
@@ -85,7 +85,7 @@ module reg_block #(
             case (addr)
                 8'h00: rdata <= ID;
                 8'h01: rdata <= {13'd0, pattern31, prbs_test, 1'b0};
-                8'h02: rdata <= {1'b0, timeouts, 1'b0, train_error, mission, trained, state};
+                8'h02: rdata <= {timeouts, 1'b0, train_error, mission, trained, state};
                 8'h03: rdata <= {8'd0, gain};
                 8'h04: rdata <= 16'(cal_limit);
                 8'h05: rdata <= 16'(lane_fail);

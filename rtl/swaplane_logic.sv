@@ -78,7 +78,7 @@ module swaplane_logic #(
     logic        hold;
     logic        des_rstn_all;
     logic [2:0]  tx_kind;
-    logic [6:0]  timeouts;
+    logic [7:0]  timeouts;
     logic [15:0] train_clocks;
 
     // control from registers
@@ -101,7 +101,7 @@ module swaplane_logic #(
     logic                      pick_write, pick_found, pick_rot;
     logic [3:0]                pick_lane;
     logic [5:0]                pick_k;
-    logic [LANES-1:0]          inverted_seen, marker_found, marker_confirmed, ack_seen;
+    logic [LANES-1:0]          far_alive, inverted_seen, marker_found, marker_confirmed, ack_seen;
     logic [LANES-1:0]          cal_limit_any;
     logic [LANES-1:0]          lane_fail;
     logic [16*VIEW*LANES-1:0]  lane_view;
@@ -129,6 +129,7 @@ module swaplane_logic #(
         .marker_slot      (marker_slot),
         .query_in_range   (query_in_range),
         .centre           (centre_all),
+        .far_alive        (far_alive),
         .inverted_seen    (inverted_seen),
         .marker_found     (marker_found),
         .marker_confirmed (marker_confirmed),
@@ -189,7 +190,7 @@ module swaplane_logic #(
         for (i = 0; i < LANES; i++) begin : lane
             logic [15:0] prbs7_word, prbs31_word;
             logic [15:0] word;
-            logic        word_valid, word_bad, inverted_clean;
+            logic        word_valid, word_bad, constant_word, inverted_clean;
             logic [15:0] error_count;
             logic        fifo_error;
             logic [9:0]  clock_count;
@@ -256,6 +257,7 @@ module swaplane_logic #(
                 .pattern31      (mission && prbs_test && pattern31),
                 .clear          (clear_errors),
                 .word_bad       (word_bad),
+                .constant_word  (constant_word),
                 .inverted_clean (inverted_clean),
                 .error_count    (error_count)
             );
@@ -306,6 +308,7 @@ module swaplane_logic #(
                 .word             (word),
                 .word_valid       (word_valid),
                 .word_bad         (word_bad),
+                .constant_word    (constant_word),
                 .inverted_clean   (inverted_clean),
                 .fifo_error       (fifo_error),
                 .band             (band[3*i +: 3]),
@@ -326,6 +329,7 @@ module swaplane_logic #(
                 .query_in_range   (query_in_range[i]),
                 .marker_slot      (marker_slot[4*i +: 4]),
                 .cal_ready_out    (cal_ready[i]),
+                .far_alive        (far_alive[i]),
                 .inverted_seen    (inverted_seen[i]),
                 .marker_found     (marker_found[i]),
                 .marker_confirmed (marker_confirmed[i]),

@@ -17,6 +17,7 @@ package swaplane_pkg;
     localparam logic [3:0] ST_APPLY   = 4'd11;
     localparam logic [3:0] ST_LINK    = 4'd12;
     localparam logic [3:0] ST_MISSION = 4'd13;
+    localparam logic [3:0] ST_WAITDATA = 4'd14;
 
     // transmit word kinds
     localparam logic [2:0] TX_PRBS7   = 3'd0;

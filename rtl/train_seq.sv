@@ -23,6 +23,7 @@ module train_seq
     input  logic [4*LANES-1:0]   marker_slot,
     input  logic [LANES-1:0]     query_in_range,
     input  logic [8*LANES-1:0]   centre,
+    input  logic [LANES-1:0]     far_alive,
     input  logic [LANES-1:0]     inverted_seen,
     input  logic [LANES-1:0]     marker_found,
     input  logic [LANES-1:0]     marker_confirmed,
@@ -77,7 +78,7 @@ module train_seq
     // status
     output logic                 trained,
     output logic                 mission,
-    output logic [6:0]           timeouts,
+    output logic [7:0]           timeouts,
     output logic [15:0]          train_clocks
 );
 
@@ -97,6 +98,7 @@ module train_seq
     localparam int T_SEARCH  = 4;
     localparam int T_CONFIRM = 5;
     localparam int T_ACK     = 6;
+    localparam int T_DATA    = 7;
 
     localparam logic [3:0] LAST_LANE = 4'(LANES - 1);
 
@@ -366,6 +368,15 @@ module train_seq
             ST_PREP: begin
                 prep_start = timer == 16'd0;
                 if (prep_done && lane == LAST_LANE) begin
+                    next_state = ST_WAITDATA;
+                    go         = 1'b1;
+                end
+            end
+
+            // deskew only once the far die's transmitters run
+            ST_WAITDATA: begin
+                hold = 1'b0;
+                if (&(far_alive | lane_fail) || timer == 16'hffff) begin
                     next_state = ST_DESKEW;
                     go         = 1'b1;
                 end
@@ -528,6 +539,10 @@ module train_seq
                     ST_WAITCLK:
                         if (timer == 16'hfffe)
                             timeouts[T_CLOCK] <= 1'b1;
+
+                    ST_WAITDATA:
+                        if (timer == 16'hfffe)
+                            timeouts[T_DATA] <= 1'b1;
 
                     ST_BAND, ST_CODE, ST_EDGE_LO, ST_EDGE_HI:
                         if (step_eval) begin

@@ -49,6 +49,7 @@ in its `lane_train`. STATUS gives the current state.
 | CODE | 4 | ien low, binary search of the last code whose free-running count over 256 word clocks is at most 512 (code_400) |
 | EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked) |
 | PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
+| WAITDATA | 14 | holds code_400 on rot 0 until every lane that has not failed sees 16 words in a row that are not constant, so that a far die still in reset is not deskewed against |
 | DESKEW | 8 | sweeps rot 0 then rot 1 over every code that some lane uses, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and marks the phase bins of the codes that saw an error |
 | WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
 | PICK | 10 | finds the code nearest that run's centre, preferring codes 11 to 52 |
@@ -74,6 +75,9 @@ tried in turn, each on 64 decisions, and kept while the majority is still s. A s
 magnitude 15 keeps that code and sets its "at range limit" flag. The 64 decisions are counted on rx_clk from
 the sampler's two bits of rx_half over 32 cycles, after 4 cycles for the trim to settle.
 
+A die in reset sends constant words, which the self-synchronising check would pass, so the checker counts
+every all-zero or all-one word as an error in training (neither occurs in PRBS7).
+
 Once its lanes have finished APPLY, a die sends inverted PRBS7, which the far die's checkers accept as well
 as PRBS7. When every lane has seen 8 inverted words in a row, the die sends marker A (0x04DF) in slot 0 of
 every 16 words on every lane. Each lane tries the 16 bit slips, 48 word clocks each, until it sees a marker
@@ -92,7 +96,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 |---|---|---|---|---|
 | 0x00 | ID | R | 0x5301 | |
 | 0x01 | CONTROL | RW | 0 | 0 retrain (write 1), 1 PRBS test in mission, 2 PRBS31 in PRBS test, 3 clear error counts (write 1) |
-| 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 14:8 time-outs (below) |
+| 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 15:8 time-outs (below) |
 | 0x03 | PHASE_GAIN | RW | 108 | 7:0 ring phase gain in UI per radian, 1/256 steps |
 | 0x04 | CAL_LIMIT | R | 0 | bit i: a sampler of lane i ended at range limit |
 | 0x05 | LANE_FAIL | R | 0 | bit i: lane i has a fail flag |
@@ -117,6 +121,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 | 12 | a lane found no marker in 8 turns of the 16 slips |
 | 13 | the lanes' markers did not meet in one slot within 96 word clocks, and training went back to APPLY |
 | 14 | no marker B from the far die for 65,535 word clocks |
+| 15 | no running far transmitter for 65,535 word clocks (deskew starts anyway) |
 
 | fail flag (LANE_SCAN 15:8) | meaning |
 |---|---|
