@@ -541,8 +541,11 @@ def main(argv=None):
 
     reset = reset_test() if not arguments.no_reset_test else None
     if arguments.record:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
         header = (f"# Logic bench results\n\nWritten by `python3 -m benches.logic {' '.join(argv or sys.argv[1:])}` "
-                  f"on the lane card {Path(arguments.card).name}, eye centre step {arguments.eye_step} UI.\n\n")
+                  f"at commit {commit.stdout.strip() or 'unknown'}, on the lane card {Path(arguments.card).name}, "
+                  f"eye centre step {arguments.eye_step} UI. Every figure comes from the bit model, not from "
+                  f"transistors.\n\n")
         table = "| case | checks passed | result |\n|---|---|---|\n" + "\n".join(lines) + "\n"
         every = "\n| check | result | figure |\n|---|---|---|\n" + "\n".join(
             f"| {entry['check']} | {'pass' if entry['ok'] else 'fail'} | {entry['detail']} |"

@@ -248,7 +248,10 @@ async def mission_words(dut, sender, receiver, words, seed):
     await listen()
     await sender_task
 
-    return compare_words(sent, received, skip=48)
+    outcome = compare_words(sent, received, skip=48)
+    outcome["lane0_sent"] = [words[0] for words in sent]
+    outcome["lane0_received"] = [None if words is None else words[0] for words in received]
+    return outcome
 
 
 def compare_words(sent, received, skip, longest=40):
