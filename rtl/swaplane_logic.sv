@@ -255,7 +255,7 @@ module swaplane_logic #(
                 .word           (word),
                 .valid          (word_valid),
                 .pattern31      (mission && prbs_test && pattern31),
-                .clear          (clear_errors),
+                .clear          (clear_errors || !(mission && prbs_test)),
                 .word_bad       (word_bad),
                 .constant_word  (constant_word),
                 .inverted_clean (inverted_clean),

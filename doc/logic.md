@@ -87,6 +87,13 @@ words, by holding FIFO reads). When every lane sees the marker in the same slot,
 more word clocks. The markers' 16 rotations all differ and none appears in PRBS7 or its inverse. A lane
 that failed training is left out of these every-lane conditions, so the other lanes still reach mission.
 
+## PRBS test
+
+Setting CONTROL bit 1 on both dies makes their transmitters send PRBS7 in mission, or PRBS31 with bit 2
+set as well, in place of tx_word, and the lane checkers count bit errors in LANE_ERRORS. The checkers
+synchronise themselves within two words, so you should clear the counts (CONTROL bit 3) once both dies are
+in PRBS test. Lane i sends the pattern 997 i bits ahead of lane 0.
+
 ## Registers
 
 Registers are 16 bits wide at 8-bit addresses. Reads return the register at reg_addr one word clock later.
@@ -108,7 +115,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 | 0x0B | LANE_TRIM01 | R | | 4:0 trim of sampler 0, 12:8 of sampler 1 (t4..t0) |
 | 0x0C | LANE_TRIM23 | R | | 4:0 trim of sampler 2, 12:8 of sampler 3 |
 | 0x0D | LANE_WINDOW | R | | 7:0 window centre in 1/256 UI, 14:8 window width in bins of 1/64 UI |
-| 0x0E | LANE_ERRORS | R | 0 | PRBS checker bit errors, saturating at 0xFFFF |
+| 0x0E | LANE_ERRORS | R | 0 | PRBS checker bit errors in PRBS test, saturating at 0xFFFF, held at 0 outside PRBS test |
 | 0x0F | LANE_ALIGN | R | | 3:0 bit slip, 7:4 word delay, 8 marker found, 9 marker in the common slot, 10 far marker B seen, 11 far inverted PRBS7 seen |
 | 0x10 | LANE_EDGES | R | | 6:0 lowest and 14:8 highest locked code |
 
