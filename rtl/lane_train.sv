@@ -22,6 +22,7 @@ module lane_train
     input  logic [5:0]  sweep_k,
     input  logic        dwell_clear,
     input  logic        dwell_active,
+    input  logic        dwell_watch,
     input  logic        dwell_end,
     input  logic [6:0]  bin_index,
     input  logic        bin_step,
@@ -64,6 +65,7 @@ module lane_train
     input  logic        word_bad,
     input  logic        constant_word,
     input  logic        inverted_clean,
+    input  logic        polarity_flip,
     input  logic        fifo_error,
 
     // analog boundary
@@ -301,13 +303,16 @@ module lane_train
     localparam int BINS = 64;
 
     logic             dwell_bad;
+    logic             dwell_flip;
+    logic             dwell_failed;
     logic [5:0]       phase_bin;
     logic [BINS-1:0]  failed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dwell_bad <= 1'b0;
-            phase_bin <= '0;
+            dwell_bad  <= 1'b0;
+            dwell_flip <= 1'b0;
+            phase_bin  <= '0;
             failed    <= '0;
         end else begin
             if (state == ST_DESKEW && state_init)
@@ -316,12 +321,21 @@ module lane_train
                 dwell_bad <= 1'b0;
             else if (dwell_active && (!word_valid || word_bad))
                 dwell_bad <= 1'b1;
+
+            // The far die turning to inverted PRBS7 spoils up to two words, which the first
+            // word of the new polarity follows, so such a dwell counts as error-free.
+            if (dwell_clear)
+                dwell_flip <= 1'b0;
+            else if (dwell_watch && polarity_flip)
+                dwell_flip <= 1'b1;
             if (phase_write && phase_lane == LANE)
                 phase_bin <= phase_value[7:2];
-            if (state == ST_DESKEW && dwell_end && in_range && dwell_bad)
+            if (state == ST_DESKEW && dwell_end && in_range && dwell_failed)
                 failed[phase_bin] <= 1'b1;
         end
     end
+
+    assign dwell_failed = dwell_bad && !dwell_flip;
 
     // widest error-free window, two turns round the map
     // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
@@ -399,7 +413,7 @@ module lane_train
         else if ((state == ST_APPLY || state == ST_CAL) && state_init)
             fail[F_VERIFY] <= 1'b0;
         else if (state == ST_APPLY && dwell_end)
-            fail[F_VERIFY] <= dwell_bad;
+            fail[F_VERIFY] <= dwell_failed;
     end
 
     // FIFO errors once the word path runs

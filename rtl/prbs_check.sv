@@ -10,6 +10,7 @@ module prbs_check (
     output logic        word_bad,
     output logic        constant_word,
     output logic        inverted_clean,
+    output logic        polarity_flip,
     output logic [15:0] error_count
 );
 
@@ -54,11 +55,14 @@ module prbs_check (
     assign check  = parity(stream, pattern31);
     assign ones   = popcount(check);
 
-    // A real bit error flips three check bits, so one stray check bit is the far
-    // transmitter turning to inverted PRBS7 inside this word. A constant word passes the
-    // parity check but never occurs in PRBS7, and is what a far die in reset sends.
+    // A real bit error flips three check bits, so a single stray check bit is not counted
+    // as a bad word. A constant word passes the parity check but never occurs in PRBS7, and
+    // is what a far die in reset sends.
     assign constant_word  = valid && (word == 16'h0000 || word == 16'hffff);
     assign word_bad       = valid && ((ones >= 5'd2 && ones <= 5'd14) || constant_word);
+
+    // first clean word of the other polarity, up to two words after the far transmitter turned
+    assign polarity_flip  = valid && (inverted ? check == 16'h0000 : check == 16'hffff);
     assign inverted_clean = valid && check == 16'hffff;
 
     // track history and polarity

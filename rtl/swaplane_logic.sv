@@ -58,7 +58,7 @@ module swaplane_logic #(
     logic        meas_start, meas_end, step_eval;
     logic        sweep_rot;
     logic [5:0]  sweep_k;
-    logic        dwell_clear, dwell_active, dwell_end;
+    logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
     logic [6:0]  bin_index;
     logic        bin_step;
     logic [5:0]  query_k;
@@ -149,6 +149,7 @@ module swaplane_logic #(
         .sweep_k          (sweep_k),
         .dwell_clear      (dwell_clear),
         .dwell_active     (dwell_active),
+        .dwell_watch      (dwell_watch),
         .dwell_end        (dwell_end),
         .bin_index        (bin_index),
         .bin_step         (bin_step),
@@ -190,7 +191,7 @@ module swaplane_logic #(
         for (i = 0; i < LANES; i++) begin : lane
             logic [15:0] prbs7_word, prbs31_word;
             logic [15:0] word;
-            logic        word_valid, word_bad, constant_word, inverted_clean;
+            logic        word_valid, word_bad, constant_word, inverted_clean, polarity_flip;
             logic [15:0] error_count;
             logic        fifo_error;
             logic [9:0]  clock_count;
@@ -259,6 +260,7 @@ module swaplane_logic #(
                 .word_bad       (word_bad),
                 .constant_word  (constant_word),
                 .inverted_clean (inverted_clean),
+                .polarity_flip  (polarity_flip),
                 .error_count    (error_count)
             );
 
@@ -278,6 +280,7 @@ module swaplane_logic #(
                 .sweep_k          (sweep_k),
                 .dwell_clear      (dwell_clear),
                 .dwell_active     (dwell_active),
+                .dwell_watch      (dwell_watch),
                 .dwell_end        (dwell_end),
                 .bin_index        (bin_index),
                 .bin_step         (bin_step),
@@ -310,6 +313,7 @@ module swaplane_logic #(
                 .word_bad         (word_bad),
                 .constant_word    (constant_word),
                 .inverted_clean   (inverted_clean),
+                .polarity_flip    (polarity_flip),
                 .fifo_error       (fifo_error),
                 .band             (band[3*i +: 3]),
                 .detune           (detune[6*i +: 6]),

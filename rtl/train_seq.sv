@@ -45,6 +45,7 @@ module train_seq
     output logic [5:0]           sweep_k,
     output logic                 dwell_clear,
     output logic                 dwell_active,
+    output logic                 dwell_watch,
     output logic                 dwell_end,
     output logic [6:0]           bin_index,
     output logic                 bin_step,
@@ -323,6 +324,7 @@ module train_seq
         step_eval    = 1'b0;
         dwell_clear  = 1'b0;
         dwell_active = 1'b0;
+        dwell_watch  = 1'b0;
         dwell_end    = 1'b0;
         bin_step     = 1'b0;
         feed_valid   = 1'b0;
@@ -388,7 +390,8 @@ module train_seq
                 feed_lane    = 4'(timer - 16'd4);
                 dwell_clear  = timer == dwell_first;
                 dwell_active = timer > dwell_first && timer <= dwell_last;
-                dwell_end    = timer == dwell_last + 16'd1;
+                dwell_watch  = timer > dwell_first && timer <= dwell_last + 16'd3;
+                dwell_end    = timer == dwell_last + 16'd4;
                 if (dwell_end && (state == ST_APPLY || (sweep_rot && sweep_k == sweep_last))) begin
                     next_state = state == ST_APPLY ? ST_LINK : ST_WINDOW;
                     go         = 1'b1;
