@@ -76,7 +76,10 @@ magnitude 15 keeps that code and sets its "at range limit" flag. The 64 decision
 the sampler's two bits of rx_half over 32 cycles, after 4 cycles for the trim to settle.
 
 A die in reset sends constant words, which the self-synchronising check would pass, so the checker counts
-every all-zero or all-one word as an error in training (neither occurs in PRBS7).
+every all-zero or all-one word as an error in training (neither occurs in PRBS7). When the far die turns
+from PRBS7 to inverted PRBS7 during a dwell, up to two words fail the check before the first word of the
+new polarity, so a dwell in which the polarity turns (watched until 3 words after its last checked word)
+counts as error-free.
 
 Once its lanes have finished APPLY, a die sends inverted PRBS7, which the far die's checkers accept as well
 as PRBS7. When every lane has seen 8 inverted words in a row, the die sends marker A (0x04DF) in slot 0 of
