@@ -168,16 +168,20 @@ which also runs the reset test.
 
 These figures come from RTL simulation in Icarus against the lane model of the bench's hand-written lane
 card (`tests/cases/lane_card_hand.json`), not from a card made by the block benches, and from yosys
-synthesis with no placement.
+synthesis with no placement. The simulations were run with
+`python3 -m benches.logic --only reset gap_15000 --no-reset-test`.
 
-| figure | value | run |
+| figure | both dies released together | die b released 15,000 word clocks after die a |
 |---|---|---|
-| word clocks from reset to mission, both dies released together | 13,039 | `python3 -m benches.logic --only reset` |
-| word clocks from reset to `trained` (TRAIN_CLOCKS) | 12,128 | the same run |
-| worst lane's distance from its window centre, die a and die b | 0.028 and 0.025 UI | the same run |
-| lanes whose mission words arrive in the same word clock as sent | 16 of 16 | the same run |
+| word clocks from the later release to mission | 13,343 | 13,318 |
+| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 12,431 and 12,431 | 22,137 and 12,422 |
+| worst lane's distance from its window centre, die a and die b | 0.028 and 0.025 UI | 0.028 and 0.025 UI |
+| lanes whose mission words arrive in the same word clock as sent | 16 of 16 | 16 of 16 |
+
+| check | result | command |
+|---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
-| cells, flip-flops and cell area on the slow-corner library | 50,550, 10,134 and 918,169 um2 | `python3 -m benches.logic_synth` |
+| cells, flip-flops and cell area on the slow-corner library | 50,675, 10,150 and 921,002 um2 | `python3 -m benches.logic_synth` |
 
 The cell count is more than three times the 14,000 cells that the plan budgets for 16 lanes. The 16
 eight-entry FIFOs alone take 2,048 flip-flops, the phase maps 1,024, and the PRBS31 generators and checker
