@@ -415,8 +415,12 @@ def train(card_path, folder):
     flags = {label: value for label, value in die.get("registers", {}).items()}
     words = training_words(result)
     worst = worst_centre(die["lanes"] + result["dies"]["b"]["lanes"])
-    return dict(lanes=lanes, flags=flags, training_word_clocks=words, centre_error_ui=worst,
-                train_error=die["train_error"], folder=str(folder))
+
+    # Deskew ends when both dies raise trained, before the marker alignment.
+    trained = [entry["times_ps"].get("trained") for entry in result["dies"].values()]
+    deskew = None if None in trained else (max(trained) - result["later_release_ps"]) / WORD_PS
+    return dict(lanes=lanes, flags=flags, training_word_clocks=words, deskew_word_clocks=deskew,
+                centre_error_ui=worst, train_error=die["train_error"], folder=str(folder))
 
 
 # command line
