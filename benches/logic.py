@@ -407,6 +407,11 @@ def train(card_path, folder):
     result = run_simulation(spec, folder, build_dirs)
     if "error" in result:
         raise BenchError(result["error"])
+    return summarize_training(result, folder)
+
+
+def summarize_training(result, folder):
+    """Die a's lanes and the training figures of a reset run."""
     die = result["dies"]["a"]
     lanes = [dict(lane=lane["lane"], band=lane["band"], detune=lane["detune"], rot=lane["rot"], trims=lane["trims"],
                   flags=dict(range_limit=read_flag(die, "range_limit", lane["lane"]),

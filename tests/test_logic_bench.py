@@ -144,3 +144,17 @@ def test_bit_offset_names_a_slipped_lane():
     assert outcome["bit_offsets"][2] == [21, False]
     assert outcome["bit_offsets"][3] == [0, True]
     assert outcome["bit_offsets"][0] == [0, False]
+
+
+def test_training_summary():
+    print("summary of a reset run with mission at 1.3 and 1.2 us")
+    run = result(1_303_000, 1_203_000, errors_a=[0.01] * 15 + [0.03], errors_b=[0.04] + [0.01] * 15)
+    run["dies"]["a"]["times_ps"]["trained"] = 1_003_000
+    run["dies"]["b"]["times_ps"]["trained"] = 1_103_000
+    run["dies"]["a"]["registers"] = {"range_limit": 0b100, "lane_failed": 0}
+    summary = logic.summarize_training(run, "folder")
+    assert summary["training_word_clocks"] == pytest.approx(130.0)
+    assert summary["deskew_word_clocks"] == pytest.approx(110.0)
+    assert summary["centre_error_ui"] == pytest.approx(0.04)
+    assert summary["lanes"][2]["flags"] == {"range_limit": True, "lane_failed": False}
+    assert summary["lanes"][15]["centre_error_ui"] == pytest.approx(0.03)
