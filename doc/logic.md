@@ -178,6 +178,11 @@ synthesis with no placement. The simulations were run with
 | worst lane's distance from its window centre, die a and die b | 0.028 and 0.025 UI | 0.028 and 0.025 UI |
 | lanes whose mission words arrive in the same word clock as sent | 16 of 16 | 16 of 16 |
 
+With release gaps of 500 word clocks either way and of 3,000 word clocks
+(`python3 -m benches.logic --only gap_plus_500 gap_minus_500 gap_3000 --no-reset-test`), both dies reach
+mission 13,310 to 13,322 word clocks after the later release, with the same worst lanes (0.028 and
+0.025 UI) and every mission word right.
+
 | check | result | command |
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
