@@ -75,6 +75,42 @@ The R9 lanes run with 0.3 mV of decision noise, because 1 mV beyond the range is
 its flag would then depend on the seed. The 16 instants of the R7 case are spread over the lanes of one run,
 so each rot change that training makes lands at a different point of its lane's recovered clock.
 
+## Results
+
+Every figure below comes from the bit model on the hand-written card, with the logic in Icarus. None comes
+from transistors.
+
+| run | logic | result |
+|---|---|---|
+| `python3 -m benches.logic --only reset --no-reset-test --folder build/logic_reset2` | 6aa9f3f | mission on both dies 13,039 word clocks after release (deskew done at 12,130), worst lane 0.028 UI (die a) and 0.025 UI (die b) from its window centre, 64 mission words each way right on every lane at a latency of 10 word clocks |
+| `make logic-sweep` | 6aa9f3f | 300 of 300 eye-centre steps within 0.05 UI, worst 0.029 UI (`doc/logic_eye_sweep.md`) |
+
+The trained codes of die a in that reset run are below. Every lane chose band 3 and rot 0.
+
+| lane | detune | trims (samplers 0 to 3) | distance from window centre (UI) |
+|---|---|---|---|
+| 0 | 24 | 0, 17, 0, 2 | 0.004 |
+| 1 | 12 | 16, 16, 1, 1 | 0.008 |
+| 2 | 36 | 19, 18, 0, 16 | 0.020 |
+| 3 | 12 | 0, 0, 2, 17 | 0.007 |
+| 4 | 31 | 16, 2, 0, 0 | 0.021 |
+| 5 | 27 | 16, 17, 0, 0 | 0.012 |
+| 6 | 15 | 17, 16, 0, 16 | 0.005 |
+| 7 | 28 | 16, 0, 16, 16 | 0.020 |
+| 8 | 23 | 0, 1, 0, 17 | 0.008 |
+| 9 | 40 | 0, 16, 0, 17 | 0.028 |
+| 10 | 16 | 0, 16, 17, 16 | 0.015 |
+| 11 | 23 | 0, 0, 17, 17 | 0.004 |
+| 12 | 29 | 0, 16, 0, 0 | 0.005 |
+| 13 | 16 | 18, 0, 1, 16 | 0.005 |
+| 14 | 31 | 17, 1, 0, 0 | 0.017 |
+| 15 | 26 | 16, 17, 0, 16 | 0.011 |
+
+Icarus is the cost of the bench. One die takes about 10 s of wall time per 1,000 word clocks and two dies
+about 23 s on an idle core, so the reset run takes about 5 minutes and the 15,000-clock release gap the
+longest. On a machine loaded with other simulations (load average near 18 on 8 cores) the same runs took
+three to five times longer.
+
 ## Limits of the model
 
 The window has sharp edges, and jitter enters only through the card's window width. The ring relocks in a
