@@ -106,10 +106,10 @@ The trained codes of die a in that reset run are below. Every lane chose band 3 
 | 14 | 31 | 17, 1, 0, 0 | 0.017 |
 | 15 | 26 | 16, 17, 0, 16 | 0.011 |
 
-Icarus is the cost of the bench. One die takes about 10 s of wall time per 1,000 word clocks and two dies
-about 23 s on an idle core, so the reset run takes about 5 minutes and the 15,000-clock release gap the
-longest. On a machine loaded with other simulations (load average near 18 on 8 cores) the same runs took
-three to five times longer.
+Icarus is the cost of the bench. On the first committed logic (5a00fe7), with the machine lightly loaded,
+one die took about 12 s of wall time per 1,000 word clocks and two dies about 23 s, so the reset run takes
+about 5 minutes and the 15,000-clock release gap is the longest run. With the machine loaded by other
+simulations (load average near 18 on 8 cores) the same runs took three to five times longer.
 
 ## Limits of the model
 
