@@ -1,0 +1,193 @@
+# Logic
+
+The logic in `rtl/` trains the sixteen receive lanes of a die, aligns them to the far die and then carries
+16-bit mission words on every lane. Its top module is `swaplane_logic`, with one module to a file. It is
+written in the part of SystemVerilog that both Icarus Verilog (`iverilog -g2012`) and the flow's Yosys
+(`read_slang`) accept.
+
+## Ports
+
+Lane i of a packed bus takes the slice shown, for example `detune[6*i +: 6]`.
+
+| port | width | direction | clock | function |
+|---|---|---|---|---|
+| clk_word | 1 | in | | 100 MHz word clock from tx_clkdiv |
+| clk_tx200 | 1 | in | | 200 MHz half-word clock from tx_clkdiv, rising edges aligned with clk_word |
+| rst_n | 1 | in | async | logic reset, active low |
+| reg_addr, reg_wdata, reg_write | 8, 16, 1 | in | clk_word | register write port, one write a clock while reg_write is high |
+| reg_rdata | 16 | out | clk_word | contents of the register at reg_addr, registered |
+| tx_word | 16 per lane | in | clk_word | mission word, bit 0 sent first |
+| rx_word | 16 per lane | out | clk_word | aligned mission word, bit 0 received first |
+| rx_valid | 1 | out | clk_word | rx_word carries mission data on every lane |
+| trained | 1 | out | clk_word | every lane of this die has finished calibration, band scan and deskew |
+| mission | 1 | out | clk_word | both dies have seen each other's marker and mission words flow |
+| train_error | 1 | out | clk_word | a training step timed out or a lane failed, details in STATUS and LANE_FAIL |
+| fwd_present | 1 | in | async | the forwarded clock is present at clk_rx |
+| tx_half | 8 per lane | out | clk_tx200 | half-word to ser8to4 d0..d7, `tx_half[8*i]` first |
+| rx_clk | 1 per lane | in | | recovered 200 MHz clock, ck200 of the lane's des4to8 |
+| rx_half | 8 per lane | in | rx_clk | des4to8 d0..d7, taken on rising rx_clk. Bits 0..3 are samplers 0..3 of the earlier ring period, bits 4..7 of the later one |
+| band | 3 per lane | out | clk_word | ilro band code b0..b2 |
+| detune | 6 per lane | out | clk_word | ilro detune code d0..d5 |
+| rot | 1 per lane | out | clk_word | clk_buf tap select, 1 for the odd taps |
+| ien | 1 per lane | out | clk_word | ilro injection enable |
+| cal | 1 per lane | out | clk_word | cal_mux select, din follows vref while high |
+| des_rstn | 1 per lane | out | clk_word | des4to8 rstb, the divider's own reset |
+| trim | 20 per lane | out | clk_word | sampler s of lane i takes `trim[20*i + 5*s +: 5]` as t0..t4, t4 the sign |
+
+## Training
+
+Training starts when reset is released, and a retrain request repeats it from the start. The sequencer in
+`train_seq` steps every lane through the same states at the same time, and each lane's own results are kept
+in its `lane_train`. STATUS gives the current state.
+
+| state | code | what every lane does |
+|---|---|---|
+| RESET | 0 | holds des_rstn low for 8 word clocks, then releases it so the recovered clocks run |
+| CAL | 1 | offset calibration with cal high, samplers 0 to 3 in turn (below) |
+| WAITCLK | 2 | waits until fwd_present has been high for 64 word clocks |
+| BAND | 3 | ien low, detune 32, counts rx_clk over 128 word clocks in each band and keeps the band whose count lies nearest 256 (400 MHz) |
+| CODE | 4 | ien low, binary search of the last code whose free-running count over 256 word clocks is at most 512 (code_400) |
+| EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked) |
+| PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
+| WAITDATA | 14 | holds code_400 on rot 0 until every lane that has not failed sees 16 words in a row that are not constant, so that a far die still in reset is not deskewed against |
+| DESKEW | 8 | sweeps rot 0 then rot 1 over every code that some lane uses, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and marks the phase bins of the codes that saw an error |
+| WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
+| PICK | 10 | finds the code nearest that run's centre, preferring codes 11 to 52 |
+| APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
+| LINK | 12 | handshake and marker alignment with the far die |
+| MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
+
+Every count step starts with 16 word clocks of settling. The deskew settle is longer than the ring's
+relock (about 7 words) because the FIFO and the checker's history add about 7 words behind it.
+
+The recovered-domain gearbox and FIFO are held in reset in every state before DESKEW, for 4 word clocks
+after every rot change and in APPLY, while des_rstn and the lock counter keep running.
+
+Each code is placed at the phase gain times asin(x), with x taken as linear in code between the 400 MHz
+crossing (half a code above code_400) and the lock edge of its side, and rot 1 half a UI later. The phase is
+kept modulo 1 UI in 1/256 UI, and the map has 64 bins. Because rot 1 is placed half a UI from rot 0, the
+direction in which the phase moves with the code makes no difference to the joined map, so only the gain's
+magnitude is needed. Its reset value is 0.42 UI per radian (108 in PHASE_GAIN).
+
+Offset calibration follows one rule. Each sampler starts at mid-scale (t4 = 1, magnitude 0) and takes 64
+decisions; the majority (a tie counts as 0) gives its side s and t4 = s. Magnitude bits 3 down to 0 are then
+tried in turn, each on 64 decisions, and kept while the majority is still s. A sampler that ends at
+magnitude 15 keeps that code and sets its "at range limit" flag. The 64 decisions are counted on rx_clk from
+the sampler's two bits of rx_half over 32 cycles, after 4 cycles for the trim to settle.
+
+A die in reset sends constant words, which the self-synchronising check would pass, so the checker counts
+every all-zero or all-one word as an error in training (neither occurs in PRBS7). When the far die turns
+from PRBS7 to inverted PRBS7 during a dwell, up to two words fail the check before the first word of the
+new polarity, so a dwell in which the polarity turns (watched until 3 words after its last checked word)
+counts as error-free.
+
+Once its lanes have finished APPLY, a die sends inverted PRBS7, which the far die's checkers accept as well
+as PRBS7. When every lane has seen 8 inverted words in a row, the die sends marker A (0x04DF) in slot 0 of
+every 16 words on every lane. Each lane tries the 16 bit slips, 48 word clocks each, until it sees a marker
+twice in the same slot, and the lane whose marker comes latest sets the word delay of the others (at most 3
+words, by holding FIFO reads). When every lane sees the marker in the same slot, the die sends marker B
+(0xF138). It enters mission after seeing the far die's marker B on every lane and sending its own for 64
+more word clocks. The markers' 16 rotations all differ and none appears in PRBS7 or its inverse. A lane
+that failed training is left out of these every-lane conditions, so the other lanes still reach mission.
+
+## PRBS test
+
+Setting CONTROL bit 1 on both dies makes their transmitters send PRBS7 in mission, or PRBS31 with bit 2
+set as well, in place of tx_word, and the lane checkers count bit errors in LANE_ERRORS. The checkers
+synchronise themselves within two words, so you should clear the counts (CONTROL bit 3) once both dies are
+in PRBS test. Lane i sends the pattern 997 i bits ahead of lane 0.
+
+## Registers
+
+Registers are 16 bits wide at 8-bit addresses. Reads return the register at reg_addr one word clock later.
+Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | R | 0x5301 | |
+| 0x01 | CONTROL | RW | 0 | 0 retrain (write 1), 1 PRBS test in mission, 2 PRBS31 in PRBS test, 3 clear error counts (write 1) |
+| 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 15:8 time-outs (below) |
+| 0x03 | PHASE_GAIN | RW | 108 | 7:0 ring phase gain in UI per radian, 1/256 steps |
+| 0x04 | CAL_LIMIT | R | 0 | bit i: a sampler of lane i ended at range limit |
+| 0x05 | LANE_FAIL | R | 0 | bit i: lane i has a fail flag |
+| 0x06 | TRAIN_CLOCKS | R | 0 | word clocks from reset release until trained, saturating |
+| 0x07 | LANE_SELECT | RW | 0 | 3:0 lane shown at 0x08 to 0x10 |
+| 0x08 | LANE_CODES | R | | 5:0 detune, 8:6 band, 9 rot, 10 ien, 11 cal, 15:12 at range limit of samplers 3..0 |
+| 0x09 | LANE_SCAN | R | | 5:0 code_400, 6 low lock edge visible, 7 high lock edge visible, 15:8 fail flags (below) |
+| 0x0A | LANE_RANGE | R | | 5:0 first and 13:8 last code with abs(x) below 0.8 |
+| 0x0B | LANE_TRIM01 | R | | 4:0 trim of sampler 0, 12:8 of sampler 1 (t4..t0) |
+| 0x0C | LANE_TRIM23 | R | | 4:0 trim of sampler 2, 12:8 of sampler 3 |
+| 0x0D | LANE_WINDOW | R | | 7:0 window centre in 1/256 UI, 14:8 window width in bins of 1/64 UI |
+| 0x0E | LANE_ERRORS | R | 0 | PRBS checker bit errors in PRBS test, saturating at 0xFFFF, held at 0 outside PRBS test |
+| 0x0F | LANE_ALIGN | R | | 3:0 bit slip, 7:4 word delay, 8 marker found, 9 marker in the common slot, 10 far marker B seen, 11 far inverted PRBS7 seen |
+| 0x10 | LANE_EDGES | R | | 6:0 lowest and 14:8 highest locked code |
+
+| STATUS bit | time-out or event |
+|---|---|
+| 8 | a lane gave no calibration count within 256 word clocks |
+| 9 | no forwarded clock for 65,535 word clocks (the receiver keeps waiting) |
+| 10 | the forwarded clock was lost after WAITCLK, and training started again at WAITCLK |
+| 11 | no inverted PRBS7 from the far die for 65,535 word clocks |
+| 12 | a lane found no marker in 8 turns of the 16 slips |
+| 13 | the lanes' markers did not meet in one slot within 96 word clocks, and training went back to APPLY |
+| 14 | no marker B from the far die for 65,535 word clocks |
+| 15 | no running far transmitter for 65,535 word clocks (deskew starts anyway) |
+
+| fail flag (LANE_SCAN 15:8) | meaning |
+|---|---|
+| 0 | calibration count time-out |
+| 1 | no code of the chosen band crosses 400 MHz |
+| 2 | no lock edge seen, or fewer than 4 locked codes on a side |
+| 3 | no error-free window in the map |
+| 4 | the chosen code saw an error in APPLY |
+| 5 | FIFO ran empty or full in LINK or MISSION |
+| 6 | word delay above 3 words |
+
+## Checks
+
+The reset test releases reset with every input driven and the recovered clocks starting only after
+des_rstn rises, runs 600 word clocks and counts every output bit that is X or Z over the last 100. It
+prints `logic.unknown_outputs` and fails on any unknown bit.
+
+```
+python3 -m benches.logic_reset
+```
+
+The synthesis check reads the RTL with `read_slang`, maps it with yosys onto the kit's slow-corner
+standard cells (sg13g2_stdcell_slow_1p08V_125C) and prints the cell count, the flip-flops and the cell area.
+It takes about four minutes.
+
+```
+python3 -m benches.logic_synth
+```
+
+The training loops are closed against the lane model by the cocotb bench (`python3 -m benches.logic`),
+which also runs the reset test.
+
+## Results
+
+These figures come from RTL simulation in Icarus against the lane model of the bench's hand-written lane
+card (`tests/cases/lane_card_hand.json`), not from a card made by the block benches, and from yosys
+synthesis with no placement. The simulations were run with
+`python3 -m benches.logic --only reset gap_15000 --no-reset-test`.
+
+| figure | both dies released together | die b released 15,000 word clocks after die a |
+|---|---|---|
+| word clocks from the later release to mission | 13,343 | 13,318 |
+| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 12,431 and 12,431 | 22,137 and 12,422 |
+| worst lane's distance from its window centre, die a and die b | 0.028 and 0.025 UI | 0.028 and 0.025 UI |
+| lanes whose mission words arrive in the same word clock as sent | 16 of 16 | 16 of 16 |
+
+With release gaps of 500 word clocks either way and of 3,000 word clocks
+(`python3 -m benches.logic --only gap_plus_500 gap_minus_500 gap_3000 --no-reset-test`), both dies reach
+mission 13,310 to 13,322 word clocks after the later release, with the same worst lanes (0.028 and
+0.025 UI) and every mission word right.
+
+| check | result | command |
+|---|---|---|
+| output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
+| cells, flip-flops and cell area on the slow-corner library | 50,675, 10,150 and 921,002 um2 | `python3 -m benches.logic_synth` |
+
+The cell count is more than three times the 14,000 cells that the plan budgets for 16 lanes. The 16
+eight-entry FIFOs alone take 2,048 flip-flops, the phase maps 1,024, and the PRBS31 generators and checker
+histories 992.
