@@ -67,12 +67,12 @@ deck was not run at that crossing. Misses are marked **miss**.
 
 | block, figure | budget | ss_cold | ff_hot_low | ss_res_bcs | ff_res_wcs | sf | fs |
 |---|---|---|---|---|---|---|---|
-| ser8to4, worst q setup and hold to its mux window, bit errors | 0.15 UI each | 0.66 and 1.20 UI, 0 of 136 | 0.79 and 1.13 UI, 0 of 136 | not run | not run | not run | not run |
+| ser8to4, worst q setup and hold to its mux window, bit errors | 0.15 UI each | 0.66 and 1.20 UI, 0 of 136 | 0.79 and 1.13 UI, 0 of 136 | not run | not run | 0.76 and 1.14 UI, 0 of 136 | not run |
 | mux4to1, data-dependent jitter, bit errors | below 0.05 UI | 0.0065 UI, 0 of 132 | 0.0078 UI, 0 of 132 | not run | not run | 0.0100 UI, 0 of 132 | 0.0178 UI, 0 of 132 |
 | sst_driver, pull-up and pull-down resistance | 42.5 to 57.5 ohm | 54.1 and 53.1 | 45.2 and 46.8 | 47.8 and 47.2 | 51.5 and 52.1 | 48.7 and 49.1 | 49.8 and 49.0 |
 | sst_driver, slowest 20-80% pad edge between settled levels | below 0.25 UI | 0.207 UI | 0.112 UI | 0.165 UI | 0.103 UI | 0.117 UI | 0.126 UI |
 | transmitter (`benches.tx`), worst q setup and hold, jitter at out, bit errors, pad eye | | 0.62 and 1.22 UI, 0.016 UI, 0 of 170, 387 mV and 0.97 UI (ss_cold_shunt) | not run | not run | not run | not run | not run |
-| pad_esd, capacitance at 0.3 V with pad metal | 200 fF within 10% and 50 fF | 255.8 fF | 266.8 fF, **miss** (221.8 fF of diode) | 266.8 fF, **miss** | 253.7 fF | not run | not run |
+| pad_esd, capacitance at 0.3 V with pad metal | 200 fF within 10% and 50 fF | 255.8 fF | 266.8 fF, **miss** (221.8 fF of diode) | 266.8 fF, **miss** | 253.7 fF | 259.9 fF | 259.9 fF |
 | rx_term | 45 to 55 ohm | 54.1 | 45.7 | 45.7 | 54.1 | 49.9 | 49.9 |
 | vref_div, ripple and current | below 5 mV, below 100 uA | 2.1 mV, 67 uA | 3.3 mV, 80 uA | 2.6 mV, 80 uA | 3.1 mV, 75 uA | 3.1 mV, 77 uA | 2.8 mV, 77 uA |
 | cal_mux, pole at the 0.45 V level and at mid-level | above 5 GHz | 5.5 and 38 GHz | 22.6 and 46 GHz | 13.7 and 39 GHz | 28.0 and 65 GHz | 16.7 and 50 GHz | 24.0 and 58 GHz |
@@ -118,14 +118,14 @@ The misses below are not mended.
 | block | crossing | figure | budget | reason |
 |---|---|---|---|---|
 | pad_esd | 125 C (ff_hot_low, ss_res_bcs, and the signed-off ss) | 221.8 fF of diode (266.8 fF less 45 fF of pad metal at cap bcs) | 200 fF within 10% | The ESD cells have no process corner, and their capacitance rises with temperature. The block is four kit cells of 52 fF at 27 C, and three would be 21% low, so the cell count cannot recentre it. |
-| sampler | ss_cold | clock-to-q 537 ps at 10 mV and 389 ps at 100 mV | 0.4 UI (250 ps) at ss | The 10 mV figure is 350 ps at tt already, so this is not a crossing-only miss. A faster sampler is a change of its latch and tail. The des4to8 row above gives its setup with the measured clock-to-q instead. |
+| sampler | ss_cold | clock-to-q 537 ps at 10 mV and 389 ps at 100 mV | 0.4 UI (250 ps) at ss | The signed-off ss gives 485 and 380 ps (`python3 -m benches.spice benches/sampler.sp --corner ss`), and tt gives 350 ps at 10 mV, so this is not a crossing-only miss. A faster sampler is a change of its latch and tail. The des4to8 row above gives its setup with the measured clock-to-q instead. |
 
 ## What was not run
 
 With one ngspice run at a time, the digital decks (ser8to4, mux4to1, des4to8, des4to8_hold,
 des4to8_start, clk_buf) and the sampler were not run at the passive crossings. Their only passives are cparasitic wire loads, and the
 signed-off corners bound them there: ss_res_bcs has less wire load than ss and ff_res_wcs more than ff.
-At sf and fs only clk_rx, sst_driver, mux4to1, the sampler, rx_front and the ring check were run. The
+At sf and fs only clk_rx, pad_esd, sst_driver, mux4to1, the sampler, rx_front and the ring check were run, and ser8to4 at sf. The
 transmitter bench ran at ss_cold only, and none of the sf_cold, sf_hot, fs_cold and fs_hot corners was
 run. Neither the lane nor the full ring bench (`benches.ring`, every code at both temperature ends) was
 run at any crossed corner.
