@@ -82,6 +82,16 @@ input (CI run of the lane, 128 bits). No figure comes from an extracted layout.
 | horizontal margin at an estimated 1e-12 | 0.744 UI | 0.722 UI | 0.743 UI |
 | eye centre after the clock pad crossing | 303 ps | 301 ps | 307 ps |
 
+The lane card's clock side at tt and ss comes from the same runs (ff was not run with the ring).
+
+| card figure | tt | ss |
+|---|---|---|
+| curve band, one-sided lock range | 3, 15.7 MHz | 7, 17.3 MHz |
+| curve codes (every second code with abs(x) below 0.8) | 13, codes 6 to 30 | 23, codes 8 to 52 |
+| largest spread of the four samplers about 1 UI spacing | 0.059 UI | 0.095 UI |
+| error-free window (statistical opening less that spread) | 0.686 UI | 0.629 UI |
+| sampler offset at mid-scale, trim LSB | -6.3 mV, 4.69 mV | -4.2 mV, 3.49 mV |
+
 Every error rate assumes 8 ps rms clock jitter and 5 mV rms noise at the sampler, with the sampler's own
 aperture (34, 50 and 24 ps). The comparison uses the aggressors aligned with the victim's driver, and the
 width moves by up to 0.07 UI with that alignment.
