@@ -29,6 +29,10 @@ RING_STRIDE = 2
 # Until the mismatch bench exists the untrimmed sigma is the sampler's own budget, not a measurement.
 OFFSET_SIGMA_BUDGET_MV = 8.0
 
+# Take the model's offset spread from eight mismatch seeds, because the 30-sample run of the sampler_offset
+# bench costs 12 CPU minutes and the spread only sets the other lanes' offsets.
+OFFSET_SEEDS = 8
+
 
 class BlockError(RuntimeError):
     pass
@@ -99,7 +103,7 @@ def vref(corner, folder):
     return figures_of(text, ["vref_v", "vref_ratio"], "vref_div")
 
 
-def sampler_offsets(corner, folder, jobs):
+def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
     """Untrimmed offsets from the mismatch bench when it exists, otherwise None."""
     try:
         module = importlib.import_module("benches.sampler_offset")
@@ -107,7 +111,7 @@ def sampler_offsets(corner, folder, jobs):
         if error.name != "benches.sampler_offset":
             raise
         return None
-    return module.offsets(corner, list(range(1, 31)), folder, jobs)
+    return module.offsets(corner, list(range(1, seeds + 1)), folder, jobs)
 
 
 # --- clock side
@@ -198,7 +202,7 @@ def timed(name, seconds, function, *args):
     return result
 
 
-def measure(corner, folder, jobs, clock=True):
+def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
     """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes."""
     folder = Path(folder)
     vdd = float(spice.corner(corner)["vdd"])
@@ -226,7 +230,7 @@ def measure(corner, folder, jobs, clock=True):
                 clock_found = clock_run.result()
             except ring.MeasurementError as error:
                 clock_error = str(error)
-    offsets = sampler_offsets(corner, folder / "sampler_offset", jobs)
+    offsets = sampler_offsets(corner, folder / "sampler_offset", jobs, offset_seeds) if offset_seeds else None
     return Blocks(corner=corner, vdd=vdd, offsets=offsets, clock=clock_found, clock_error=clock_error,
                   seconds=seconds, **found)
 

@@ -510,6 +510,8 @@ def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
     figures["eye_width_ui"] = opening["width"] / UI
     figures["eye_bits"] = last - first
     figures["vref_mv"] = threshold * 1e3
+    figures["victim_first_bit_ns"] = tx_start * 1e9
+    figures["aggressor_first_bit_ns"] = first_bit * 1e9
     centre = rx_start + opening["centre"]
 
     # place each sampler's decisions against the eye centre

@@ -70,8 +70,9 @@ def lane_bench(corner, folder, jobs):
     folder = Path(folder)
     started = time.time()
     temp = float(spice.corner(corner)["temp"])
-    progress(f"lane {corner}: sampler aperture, ring band and free-running codes")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
+        eye_run = side.submit(blocks.measure, corner, folder / "blocks", 1, False, 0)
         aperture_run = pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
         pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
         runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
@@ -95,6 +96,14 @@ def lane_bench(corner, folder, jobs):
     codes = lane.Codes(band=band, detune=code, rot=rot)
     figures = lane.run(corner, folder / "lane", codes, clock_path.injection_load(), aperture_ps * 1e-12,
                        progress=progress)
+
+    # compare the model's noiseless PRBS7 eye with the transistor eye
+    eye_blocks = eye_run.result()
+    delay = blocks.aggressor_delay(eye_blocks, figures["victim_first_bit_ns"] * 1e-9,
+                                   figures["aggressor_first_bit_ns"] * 1e-9)
+    figures.update(blocks.comparison(eye_blocks, figures, delay))
+    progress(f"lane {corner}: model eye {figures['model_height_mv']:.0f} mV and {figures['model_width_ui']:.3f} UI "
+             f"against {figures['eye_height_mv']:.0f} mV and {figures['eye_width_ui']:.3f} UI on transistors")
     figures.update(band=band, detune_code=code, rot=rot, expected_sampling_error_ui=expected,
                    clock_to_aperture_ps=aperture_ps, anchor_low=anchors[0], anchor_high=anchors[1],
                    curve_error_ps=max(abs(value) for values in check.values() for value in values),
@@ -119,7 +128,7 @@ def main(argv=None):
     try:
         figures = lane_bench(args.corner, folder, args.jobs)
     except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError,
-            clock_path.ClockPathError) as error:
+            clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("lane", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
