@@ -127,11 +127,17 @@ def test_lane_bench_runs_the_code_nearest_the_centre(monkeypatch, tmp_path):
 
     def run(corner, folder, codes, load, aperture, plan=None, progress=print):
         ran.update(codes=codes, aperture=aperture)
-        return dict(bit_errors=0)
+        return dict(bit_errors=0, eye_height_mv=380.0, eye_width_ui=0.95, victim_first_bit_ns=5.0,
+                    aggressor_first_bit_ns=5.0)
 
     monkeypatch.setattr(clock_path, "ring_curve", curve)
     monkeypatch.setattr(clock_path, "cut", cut)
     monkeypatch.setattr(signoff_bench.lane, "run", run)
+    blocks = signoff_bench.blocks
+    monkeypatch.setattr(blocks, "measure", lambda corner, folder, jobs, clock=True, offset_seeds=8: "eye blocks")
+    monkeypatch.setattr(blocks, "aggressor_delay", lambda found, victim, aggressor: 0.0)
+    monkeypatch.setattr(blocks, "comparison", lambda found, transistor, delay:
+                        dict(model_height_mv=400.0, model_width_ui=0.9))
     figures = signoff_bench.lane_bench("tt", tmp_path, 2)
     assert (ran["codes"].band, ran["codes"].detune, ran["codes"].rot) == (2, 34, 0)
     assert ran["aperture"] == pytest.approx(35e-12)
