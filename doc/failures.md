@@ -49,6 +49,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## cal_mux
 
 - **Pole at 2.2 GHz at ss.** The first bench of cal_mux (`benches/rx_front.sp`, with four real samplers on din) put the pole from pad to din at 4.3 GHz at tt and 2.2 GHz at ss with the pad at its 0.45 V high level, where the 4 um NMOS switch has the least overdrive. Slow and cold (ss, 1.14 V, -40 C) is worse still, because the threshold rises. The switch is now 20 um in ten fingers with the inner strips on din, which gives 5.5 GHz at ss and -40 C and 9.8 GHz at ss. At mid-level the pole is above 35 GHz at every corner run.
+- **Trim found in calibration did not hold in mission.** The sampler_offset bench left 22 of 30 samples above 12 mV after trim at tt (worst 26 mV), 22 of them at the range limit. Each sampler's input device kicks its gate charge onto din at the clock edge. In mission din sits behind the pad switch, in calibration behind the 2 um vref switch, so the kick, and with it the offset, differed by some 20 mV between the two modes and the trim corrected the wrong one. The vref switch now has the pad switch's size, so din sees the same source resistance in both modes, and the same 30 samples give 10.75 mV at worst, none at the range limit (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`).
 
 ## vref_div
 
