@@ -184,21 +184,18 @@ def curve_parts(codes, centre, jobs):
     return parts
 
 
-def curve_run(corner, band, centre, codes, folder, waveform, temp):
-    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run."""
+def curve_segments(band, centre, codes):
+    """Settle at centre, walk to the first code, then settle and measure each code in turn."""
     segments = [ring.Segment(band, centre, START_CYCLES, 0)]
     step = 1 if codes[0] >= centre else -1
     for code in range(centre + step, codes[0], step):
         segments.append(ring.Segment(band, code, ring.WALK_CYCLES, 0))
     segments += [ring.Segment(band, code, SETTLE_CYCLES + MEASURE_CYCLES, MEASURE_CYCLES) for code in codes]
-    tstop = sum(segment.cycles for segment in segments) * PERIOD
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
-    deck = ring.deck_text(segments, template=small_deck(corner, band, centre, tstop, waveform, temp))
-    spice.run(deck, folder, "clock_path")
-    waves = ring.read_raw(folder / "clock_path.raw")
-    vdd = float(spice.corner(corner)["vdd"])
+    return segments
+
+
+def curve_phases(waves, segments, vdd):
+    """Tap phases after the pad crossing, in ps, of each measuring segment, or None where it is not locked."""
     pads = lane.pad_crossings(waves["time"], waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
     taps = [ring.crossings(waves["time"], waves[vector], vdd / 2) for vector in TAP_VECTORS]
     found = {}
@@ -211,6 +208,18 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp):
             spreads.append(spread)
         found[segment.code] = phases if ring.is_locked(f_ring, max(spreads)) else None
     return found
+
+
+def curve_run(corner, band, centre, codes, folder, waveform, temp):
+    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run."""
+    segments = curve_segments(band, centre, codes)
+    tstop = sum(segment.cycles for segment in segments) * PERIOD
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
+    deck = ring.deck_text(segments, template=small_deck(corner, band, centre, tstop, waveform, temp))
+    spice.run(deck, folder, "clock_path")
+    return curve_phases(ring.read_raw(folder / "clock_path.raw"), segments, float(spice.corner(corner)["vdd"]))
 
 
 def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool=None, waveform=None):
