@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import clock_path, ring, spice
+from benches import clock_path, lane, ring, spice
 from model import card, pulse
 from model import eye as eye_model
 
@@ -22,9 +22,6 @@ AGGRESSOR_OHM = 50.0
 AGGRESSOR_RAMP_S = 60e-12
 AGGRESSOR_OFFSETS = (997, 2 * 997)
 
-FREE_CODES = (0, 16, 32, 48, 63)
-FREE_SETTLE, FREE_MEASURE = 2, 8
-RING_STRIDE = 2
 
 # Until the mismatch bench exists the untrimmed sigma is the sampler's own budget, not a measurement.
 OFFSET_SIGMA_BUDGET_MV = 8.0
@@ -116,59 +113,25 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
 
 # --- clock side
 
-def free_task(runner, temp, band):
-    """One transient through FREE_CODES of a band with the injection held, measured over FREE_MEASURE cycles
-    of 400 MHz each, so that a slow band at ss and 125 C still shows three edges."""
-    segments = [ring.Segment(band, FREE_CODES[0], ring.START_CYCLES, 0)]
-    segments += [ring.Segment(band, code, FREE_SETTLE + FREE_MEASURE, FREE_MEASURE) for code in FREE_CODES]
-    name = f"free_{temp:g}C_b{band}"
-
-    def task():
-        waves = ring.simulate(runner.corner, temp, segments, 0, runner.folder / name, "ring")
-        return {segment.code: f for segment, f in ring.free_running(waves, segments, runner.vdd)}
-    return task
-
-
-def free_running(runner, temp):
-    """Free-running frequency of FREE_CODES in every band, injection off."""
-    found = runner.parallel([free_task(runner, temp, band) for band in range(ring.BANDS)])
-    return {band: [entry[code] for code in FREE_CODES] for band, entry in zip(range(ring.BANDS), found)}
-
-
-def carried_delays(curve, table):
-    """d_ck of every usable code from the clock-path codes, carried along the ring's own tap phases."""
-    from benches.signoff_bench import clock_delays
-    return clock_delays(curve, table)
-
-
 def clock_side(corner, folder, jobs):
-    """Free-running curves of every band, the chosen band's lock range, and the clock path's delay from the
-    clock pads to each sampler clock at its usable codes.
-
-    This is the one place that reaches the ring and clock-path benches, so it can move to their own
-    d_ck and ring_curve once those exist."""
-    folder = Path(folder)
-    temp = float(spice.corner(corner)["temp"])
+    """The chosen band, its free-running codes and lock range, and every sampler's decision instant at the
+    usable codes, taken exactly as the lane bench takes them."""
+    from benches import signoff_bench
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
-        runner.log("free-running frequency of five codes in every band")
-        curves = free_running(runner, temp)
-        f_bands = {band: float(np.interp(ring.MID_CODE, FREE_CODES, f)) for band, f in curves.items()}
-        band = ring.choose_band(f_bands)
-        f_free = np.interp(np.arange(ring.CODES), FREE_CODES, curves[band])
-        centre = ring.code_at_frequency(f_free)
-
-        # measure the clock path at mid-code in one of the pool's jobs while the lock sweep runs
-        runner.log(f"band {band}, clock path at code {ring.MID_CODE}")
-        clock_run = pool.submit(clock_path.delays, corner, band, [ring.MID_CODE], folder / "clock_path", None, 1)
-        found = ring.sweep_curve(runner, RING_STRIDE, (f_bands, band, f_free, centre))
-        table = clock_run.result()
-    curve = ring.summary(found)
-    delays = carried_delays(curve, table)
-    edges = found["edges"]
-    return dict(band=band, free_running=curves, lock_hz=(edges["f_high"] - edges["f_low"]) / 2,
-                lock_edges=(edges["low_code"], edges["high_code"]), mirrored=bool(edges["mirrored"]),
-                codes=sorted({code for _, code in delays}), delays=delays)
+        found = signoff_bench.clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"model {message}"))
+    band, edges = found["band"], found["edges"]
+    # Shift the chosen band's curve to each other band's measured mid-code frequency, because the bands are
+    # counted at mid-code alone and the band scan reads no other code of them.
+    codes = list(range(ring.CODES))
+    curve = np.asarray(found["f_free"], dtype=float)
+    mid = float(np.interp(ring.MID_CODE, codes, curve))
+    free = {other: (codes, [float(f) for f in curve + (f_mid - mid)]) for other, f_mid in found["f_bands"].items()}
+    free[band] = (codes, [float(f) for f in curve])
+    aperture = found["aperture_ps"] * 1e-12
+    delays = {key: [value * 1e-12 - aperture for value in values] for key, values in found["instants"].items()}
+    return dict(band=band, free_running=free, lock_hz=(edges["f_high"] - edges["f_low"]) / 2,
+                lock_edges=(edges["low_code"], edges["high_code"]), codes=sorted({code for _, code in delays}),
+                delays=delays)
 
 
 # --- everything at one corner
@@ -228,7 +191,7 @@ def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
         if clock_run:
             try:
                 clock_found = clock_run.result()
-            except ring.MeasurementError as error:
+            except (ring.MeasurementError, clock_path.ClockPathError, lane.LaneError) as error:
                 clock_error = str(error)
     offsets = sampler_offsets(corner, folder / "sampler_offset", jobs, offset_seeds) if offset_seeds else None
     return Blocks(corner=corner, vdd=vdd, offsets=offsets, clock=clock_found, clock_error=clock_error,
@@ -355,8 +318,8 @@ def lane_card(blocks, figures):
         "lanes": card.LANES,
         "skew_limit_ui": card.SKEW_LIMIT_UI,
         "ring": {
-            "free_running": {str(band): {"codes": list(FREE_CODES), "f_mhz": [f / 1e6 for f in curve]}
-                             for band, curve in clock["free_running"].items()},
+            "free_running": {str(band): {"codes": list(codes), "f_mhz": [f / 1e6 for f in curve]}
+                             for band, (codes, curve) in clock["free_running"].items()},
             "lock_mhz": {str(clock["band"]): clock["lock_hz"] / 1e6},
             "curve_band": clock["band"],
             "curve_codes": clock["codes"],

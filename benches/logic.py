@@ -3,12 +3,14 @@ import argparse
 import concurrent.futures
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+from benches import spice
 from model import lanes as lane_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -498,6 +500,7 @@ def main(argv=None):
     parser.add_argument("--fault", help="apply this deliberate-bug patch to a copy of rtl/ and expect failures")
     parser.add_argument("--strict", action="store_true", help="exit non-zero when any check fails")
     arguments = parser.parse_args(argv)
+    started = time.time()
     if arguments.fault:
         try:
             arguments.rtl = str(patched_copy(arguments.fault, Path(arguments.folder).resolve() / "fault_copy"))
@@ -572,6 +575,8 @@ def main(argv=None):
         print(f"logic.unknown_outputs = {reset}")
     broken = any("error" in result for result in results)
     missing_reset = reset is None and not arguments.no_reset_test
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.record_time("logic", "rtl", usage.ru_utime + usage.ru_stime, time.time() - started)
     if arguments.fault:
         caught = failures > 0 and not broken
         log(f"fault {arguments.fault}: {'caught' if caught else 'not caught'} ({failures} failed checks)")

@@ -66,31 +66,42 @@ def stand_in(instants, target=0.5):
     return best, best_error
 
 
-def lane_bench(corner, folder, jobs):
+def clock_measurement(corner, folder, jobs, pool, log=progress):
+    """Band, lock edges, usable codes and every sampler's decision instant at them, from the ring's free-running
+    codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes."""
     folder = Path(folder)
-    started = time.time()
     temp = float(spice.corner(corner)["temp"])
-    progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
-    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
-        eye_run = side.submit(blocks.measure, corner, folder / "blocks", 1, False, 0)
-        aperture_run = pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
-        pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
-        runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
-        f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)
-        start = ring.MID_CODE + RING_STRIDE * int(round((centre - ring.MID_CODE) / RING_STRIDE))
-        codes = list(range(start % RING_STRIDE, ring.CODES, RING_STRIDE))
-        progress(f"lane {corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f} on the ring bench")
-        curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
-                                      pads_run.result())
-        edges, x, usable = placed_codes(curve, f_free)
-        anchors = anchor_codes(usable, x)
-        progress(f"lane {corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
-                 f"clk_rx, {len(usable)} usable codes, cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
-        cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", jobs, None, pool)
-        aperture_ps = aperture_run.result()
+    aperture_run = pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
+    pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
+    runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
+    f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)
+    start = ring.MID_CODE + RING_STRIDE * int(round((centre - ring.MID_CODE) / RING_STRIDE))
+    codes = list(range(start % RING_STRIDE, ring.CODES, RING_STRIDE))
+    log(f"{corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f} on the ring bench")
+    curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
+                                  pads_run.result())
+    edges, x, usable = placed_codes(curve, f_free)
+    anchors = anchor_codes(usable, x)
+    log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
+        f"clk_rx, {len(usable)} usable codes, cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
+    cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", jobs, None, pool)
+    aperture_ps = aperture_run.result()
     clock_path.report_check(corner, curve, cut_found)
     check = clock_path.curve_check(curve, cut_found)
     instants = clock_path.combine({code: curve[code] for code in usable}, cut_found, aperture_ps)
+    return dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable, anchors=anchors,
+                aperture_ps=aperture_ps, check=check, instants=instants)
+
+
+def lane_bench(corner, folder, jobs):
+    folder = Path(folder)
+    started = time.time()
+    progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
+        eye_run = side.submit(blocks.measure, corner, folder / "blocks", 1, False, 0)
+        clock = clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"lane {message}"))
+    band, edges, anchors, check = clock["band"], clock["edges"], clock["anchors"], clock["check"]
+    instants, aperture_ps = clock["instants"], clock["aperture_ps"]
     (rot, code), expected = stand_in(instants)
     progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, expected within {expected:.3f} UI of the eye centre")
     codes = lane.Codes(band=band, detune=code, rot=rot)
@@ -156,11 +167,12 @@ def training(card_path, folder):
     return {name: found[name] for name in ("training_word_clocks", "centre_error_ui")}
 
 
-def model_bench(corner, folder, jobs):
+def model_bench(corner, folder, jobs, with_card=False):
     folder = Path(folder)
     started = time.time()
-    progress(f"model {corner}: block benches, ring and clock path, {jobs} ngspice jobs")
-    found = blocks.measure(corner, folder / "blocks", jobs)
+    parts = "block benches, ring and clock path" if with_card else "block benches"
+    progress(f"model {corner}: {parts}, {jobs} ngspice jobs")
+    found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card)
     for name, seconds in found.seconds.items():
         progress(f"model {corner}: {name} took {seconds:.0f} s")
     if found.offsets is None:
@@ -171,6 +183,9 @@ def model_bench(corner, folder, jobs):
                         noise_mv=figures["noise_mv"], **bathtub)
     figures.update(aperture_ps=found.sampler["aperture_ps"], clk_to_aperture_ps=found.sampler["clk_to_aperture_ps"],
                    trim_lsb_mv=found.sampler["trim_lsb_mv"], lane0_offset_mv=found.sampler["offset_code0_mv"])
+    if not with_card:
+        progress(f"model {corner}: no lane card asked for, so no training figures")
+        return figures, None
     if found.clock is None:
         return figures, f"no lane card: {found.clock_error}"
 
@@ -201,13 +216,15 @@ def model_main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/model/CORNER)")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
+    parser.add_argument("--card", action="store_true",
+                        help="also measure the clock path, write the lane card and train the logic on it")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / args.corner)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     started = time.time()
     try:
-        figures, failure = model_bench(args.corner, folder, args.jobs)
+        figures, failure = model_bench(args.corner, folder, args.jobs, args.card)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
             ring.MeasurementError, lane.LaneError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

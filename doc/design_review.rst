@@ -145,3 +145,104 @@ These cases came from a second reading of the plan and were checked against the 
      - Still open. ser8to4 retimes its reset release to ph0, which fixes its phase to a ph0 edge, but two
        lanes released near that edge can still resolve differently. The shared divider is listed
        (``tx-shared-divider``).
+
+Revision after the first lane
+-----------------------------
+
+The first transistor lane showed five places where the plan fell short (C1, G1, M1, T1, D1). The logic
+carries the cases L1 to L4, and the review of the revision found V1 to V5. Each row says what covers it
+now, or that it is not yet covered and which part will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff the clock-path bench put the sampler clocks about 70 ps later than the lane, so the chosen codes
+       sampled 0.12 UI early. The ring bench loads each tap with 3 fF where the lane has clk_buf, and the old
+       bench took its curve and lock edges from that load.
+     - blocking
+     - The ring's curve is measured on a deck of clk_rx with its 16 injection loads, the ring and clk_buf,
+       driven at the clock pads with the lane's own pad waveform, and a cut of the lane deck at two anchor
+       codes adds clk_buf and the sampler and checks the curve there.
+     - The lane bench (``benches/clock_path.py``) prints ``curve_error_ps`` at the anchors and
+       ``sampling_error_ui``, held at 0.05 UI by the project's row ``sampling_point`` at tt, ss and ff.
+   * - G1
+     - At ss and 125 C every detune code of the top band locked, so no lock edge and no deskew figure.
+     - blocking
+     - Detune unit as a fixed fraction of the ring's own control current, band unit at most half the lock
+       range, injection enable ien.
+     - Partly. ien is in the ring and cuts the injection tails. The reworked detune DAC was run at ss and
+       125 C only (0.765 UI, largest step 0.036 UI, k = 1.04) and is not yet in the product, so the ring
+       rows stay listed (``swaplane:spec:deskew_range``, ``swaplane:spec:deskew_step``).
+   * - M1
+     - Codes and trims found on a 16-lane model with random offsets do not belong to the transistor lane.
+     - major
+     - Lane 0 of the model carries the lane deck's skew (zero) and the sampler bench's own offsets.
+     - Not yet covered. ``make model`` with ``--card`` writes such a card, and the lane still runs stand-in
+       codes (``lane-codes-from-logic``).
+   * - T1
+     - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge can start a ph0 period apart.
+     - major
+     - One tx_clkdiv for the transmit side.
+     - Not yet covered (``tx-shared-divider``).
+   * - D1
+     - A lane trained at 27 C moves up to 0.14 UI at -40 or 125 C.
+     - major
+     - A recorded model case on whole-clock-path curves, tracking only where it leaves under 0.1 UI.
+     - Not yet covered (``mission-drift-tracking``). The logic prefers codes 11 to 52 when it picks the
+       centre (state PICK in ``doc/logic.md``).
+   * - L1
+     - PRBS7 alone cannot align words between two dies.
+     - blocking
+     - Marker word after deskew, with a handshake.
+     - The logic bench's training and release-gap cases check the mission words on every lane of both dies.
+   * - L2
+     - A band scan that counts a recovered clock held in reset counts nothing.
+     - blocking
+     - des4to8's divider and the lock counter have their own reset, released before the band scan.
+     - The logic drives ``des_rstn`` on its own, and the lane model in the logic bench stops rx_clk while it
+       is low (``tests/logic/model_lane.sv``).
+   * - L3
+     - With one lock edge outside the codes, placing codes between both edges fails.
+     - major
+     - f_lock from a visible edge, x of every code from the 400 MHz code found with ien low.
+     - The logic bench case ``lock_offset`` (lock centre 8 to 16 codes from mid-code, one edge outside).
+   * - L4
+     - Dies released apart deskew against a far die still in reset.
+     - blocking
+     - The forwarded clock runs whatever the logic's reset, and training is counted from the later release.
+     - The logic bench's release-gap cases (0, plus and minus 500, 3,000 and 15,000 word clocks).
+   * - V1
+     - Both lock edges inside 6 bits and 0.05 UI steps need conflicting fine-to-lock ratios.
+     - blocking
+     - k between 1.2 and 1.45 with one visible edge enough, phase gain within 1.5 times over corners.
+     - Not yet covered. The ring bench that prints k and the phase gain comes with the reworked detune DAC
+       (G1).
+   * - V2
+     - Without ien the free-running code of a locked band cannot be found.
+     - blocking
+     - ien per lane, band scan with ien low.
+     - ien is in the ring. The logic bench case ``lock_offset`` covers the logic's side. The ring bench's
+       free-running curve with ien low comes with the reworked ring (G1).
+   * - V3
+     - Without a handshake the dies' markers land in each other's deskew dwells.
+     - blocking
+     - PRBS7, then inverted PRBS7 once deskewed, the marker once the far die is seen deskewed.
+     - The logic bench's release-gap cases.
+   * - V4
+     - A replica ring misses the drift of clk_rx, clk_buf and the sampler.
+     - major
+     - A recorded drift case on whole-clock-path curves, tracking on the sampling point where needed.
+     - Not yet covered (``mission-drift-tracking``).
+   * - V5
+     - A ring curve on the whole lane cut would put CI past its limit.
+     - blocking
+     - The curve on the small deck, the cut at two anchor codes, all parallel runs held to the cores.
+     - The lane bench runs the small deck and two cuts a corner, and CI prints each bench's CPU and wall
+       time (``build/bench-times.txt``).

@@ -25,7 +25,8 @@ def fake_blocks(clock=True):
                      trim_down_mv=56.0, offset_code0_mv=-1.5, din_cap_eval_ff=6.0),
         vref=dict(vref_v=0.2304, vref_ratio=0.192))
     if clock:
-        found.clock = dict(band=3, free_running={band: [300e6 + 10e6 * band + code * 1e6 for code in blocks.FREE_CODES]
+        codes = [0, 16, 32, 48, 63]
+        found.clock = dict(band=3, free_running={band: (codes, [300e6 + 10e6 * band + code * 1e6 for code in codes])
                                                  for band in range(8)},
                            lock_hz=37.5e6, lock_edges=(10.0, 40.0), mirrored=False, codes=[20, 22, 24], delays=delays)
     return found
@@ -164,3 +165,23 @@ def test_aggressor_delay_takes_the_driver_delay_off():
     found = fake_blocks()
     delay = blocks.aggressor_delay(found, 10e-9, 10e-9)
     assert delay == pytest.approx(-(246e-12 - found.link().driver.ramp_s / 2))
+
+
+def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
+    print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency")
+    from benches import signoff_bench
+    f_free = 380e6 + 0.5e6 * np.arange(64)
+    instants = {(rot, code): [300.0 + 10 * code + rot * 312.5 + 625.0 * index for index in range(4)]
+                for rot in (0, 1) for code in (30, 32)}
+    found = dict(band=2, f_bands={band: 350e6 + 20e6 * band for band in range(8)}, f_free=f_free,
+                 edges=dict(low_code=10.0, high_code=50.0, f_low=385e6, f_high=405e6), instants=instants,
+                 aperture_ps=40.0)
+    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda corner, folder, jobs, pool, log: found)
+    clock = blocks.clock_side("tt", tmp_path, 1)
+    codes, curve = clock["free_running"][5]
+    assert curve[32] == pytest.approx(450e6)
+    assert curve[33] - curve[32] == pytest.approx(0.5e6)
+    assert clock["free_running"][2][1][32] == pytest.approx(f_free[32])
+    assert clock["lock_hz"] == pytest.approx(10e6)
+    assert clock["codes"] == [30, 32]
+    assert clock["delays"][(1, 32)][0] == pytest.approx((300.0 + 320 + 312.5 - 40.0) * 1e-12)
