@@ -4,17 +4,19 @@ swaplane is a 1.6 Gb/s-per-lane die-to-die PHY on IHP SG13G2 (1.2 V CMOS, 1.14 t
 Sixteen single-ended data lanes and a differential 400 MHz forwarded clock cross up to 20 mm of organic
 package. Each receive lane deskews the forwarded clock with its own injection-locked ring oscillator, whose
 locked phase moves when its free-running frequency is detuned inside the lock range. Every other block is a
-plain CMOS circuit. The circuits are hand-written SPICE subcircuits on the kit's devices, and the benches,
-the channel model and the measurements are Python around ngspice.
+plain CMOS circuit. The circuits are hand-written SPICE subcircuits on the kit's devices, the logic is
+SystemVerilog, and the benches, the link model and the measurements are Python around ngspice, Icarus and
+cocotb.
 
 ```
- TX slice (one per lane)                              package             RX slice (one per lane)
- d0..d7 @200M -> ser8to4 -> mux4to1 -> sst_driver -> pad_esd ==20 mm== pad_esd -+- rx_term (50 ohm)
-                 ^ph0/90/270 ^ph0..270                                          +- cal_mux -> 4 x sampler -> des4to8 -> d0..d7 @200M
-                                                                                   ^vref_div  ^trim t0..t4   ^ck0..ck270
- clock lane: ser8to4 -> mux4to1 -> sst_driver send 1100 on each   ==20 mm x2== pad_esd x2, rx_term x2 -> clk_rx
- side of the pair                                                              clk_rx -> ilro (band, detune) -> clk_buf (rot) -> ck0..ck270
+ logic (rtl/)     TX slice (one per lane)                               package             RX slice (one per lane)                         logic (rtl/)
+ tx_word @100M -> tx_half @200M -> ser8to4 -> mux4to1 -> sst_driver -> pad_esd ==20 mm== pad_esd -+- rx_term (50 ohm)
+                                  ^ph0/90/270 ^ph0..270                                           +- cal_mux -> 4 x sampler -> des4to8 -> rx_half @ck200 -> FIFO -> rx_word @100M
+                                                                                                     ^vref_div  ^trim t0..t4   ^ck0..ck270
+ clock lane: ser8to4 -> mux4to1 -> sst_driver send 1100 on each  ==20 mm x2== pad_esd x2, rx_term x2 -> clk_rx
+ side of the pair                                                              clk_rx -> ilro (band, detune, ien) -> clk_buf (rot) -> ck0..ck270
  neighbours: two aggressor lanes on the coupled channel, bench PRBS7 sources through 50 ohm
+ the logic drives band, detune, rot, ien, cal, trims and des4to8's reset of every lane
 ```
 
 clk_rx is shared by the sixteen lanes. Each lane has its own ilro and clk_buf, so its four sampler clocks
@@ -22,60 +24,93 @@ follow its own detune code.
 
 ## Results
 
-Figures from the transistor lane and the ring bench at the three corners (tt at 1.2 V and 27 C, ss at
-1.14 V and 125 C, ff at 1.26 V and -40 C), and from the block benches at tt. Every figure comes from
-schematic simulation in ngspice with the kit's models, junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+Every transistor figure comes from schematic simulation in ngspice with the kit's models, junction areas and
+estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Model figures come
+from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
+Icarus against the 16-lane bit model.
 
-The lane and ring figures come from the `.ci/run` of 2026-12-20 (`signoff run signoff/swaplane.toml -j 3`, 51
-minutes on 8 cores), and the tt lane's wall time from `signoff sim signoff/swaplane.toml lane --corner tt` on
-the same day, with the machine to itself.
+The lane figures at tt and ss come from `python3 -m benches.signoff_bench lane --corner C --folder
+build/val/lane_C --jobs 3` on 2026-12-20, run on the commit that also changes the README. The ff figures come
+from the same bench's functions on the same day, with its second anchor cut and the lane transient started
+by hand after the ring sweep, on the lane bench before the cal_mux vref switch was widened.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
-| eye height at the sampler input | 364 mV | 349 mV | 405 mV | at least 100 mV |
-| eye width at the sampler input | 0.96 UI | 0.96 UI | 0.96 UI | at least 0.55 UI |
-| worst sampler's distance from the eye centre | 0.056 UI | 0.056 UI | 0.121 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.25 pJ/bit | 4.38 pJ/bit | 6.17 pJ/bit | at most 16 at tt (stretch 10) |
-| of which transmitter, receiver, ring and clk_buf, clock share (pJ/bit) | 4.12, 0.28, 0.29, 0.56 | 3.41, 0.24, 0.27, 0.46 | 4.87, 0.33, 0.32, 0.66 | |
-| stand-in codes (band, detune, rot) | 2, 56, 0 | 7, 16, 1 | 0, 34, 1 | |
-| bench wall time in CI, three benches at a time | 22.6 min | 22.0 min | 24.0 min | |
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | {TT_ERR} | {SS_ERR} | 0 of 136 bits | 0, at least 127 bits |
+| eye height at the sampler input | {TT_H} | {SS_H} | 417 mV | at least 100 mV |
+| eye width at the sampler input | {TT_W} | {SS_W} | 0.96 UI | at least 0.55 UI |
+| sampling point from the transistor eye centre | {TT_S} | {SS_S} | 0.020 UI | at most 0.05 (project row) |
+| periods waited for lock, phase movement over the compared bits | {TT_L} | {SS_L} | 15, 0.008 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | {TT_E} | {SS_E} | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | {TT_M} | {SS_M} | not run | within 20% |
+| stand-in codes (band, detune, rot) | {TT_C} | {SS_C} | 0, 52, 0 | |
 
-With the machine to itself, the tt bench took 13.2 minutes, of which 9.1 minutes were the lane transient. At ff the stand-in's codes sample 0.12 UI early, because the clock-path bench
-puts the sampler clocks about 70 ps later than they arrive in the lane. The cause is not found yet, and the
-eye is wide enough that no bit is lost.
+A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
+every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
+periods after the first clock pad crossing.
 
-| ring figure (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+| ring figure (schematic, last CI run, `signoff run signoff/swaplane.toml`) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
 | chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
 | deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | no figure | 0.56 UI | 0.54 UI | at least 0.5 UI |
 | largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | no figure | 0.032 UI | 0.030 UI | at most 0.05 UI |
-| lock range at 400 MHz | 9.4% | 9.6% | 9.0% | | 10.0% | 10.5% | |
-| even and odd tap spacing error (UI) | 0.023, 0.052 | 0.026, 0.031 | 0.015, 0.052 | | 0.029, 0.040 | 0.029, 0.024 | |
 | phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | | 0.068 UI | -0.137 UI | |
-| start-up from stuck states and from enable | all start | all start | all start | | all start | all start | |
 
-At ss and 125 C every detune code of band 7 locks, so the ring bench finds neither lock edge and prints no
-deskew figure. That corner is listed in `signoff/pending`.
+At ss and 125 C every detune code of band 7 locks, so the ring bench finds neither lock edge. A reworked
+detune DAC, whose unit is a fixed fraction of the ring's own control current, gave 0.765 UI and a largest
+step of 0.036 UI there, but it has not been run at the other five points and is not in the product yet, so
+both rows stay in `signoff/pending`.
 
-| block bench at tt (schematic, 2026-12-20: `make tx`, `make mux`, and `python3 -m benches.spice benches/DECK.sp --corner tt` for each deck) | result |
+| model figure (`make model CORNER=C`, 2026-12-20, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
+|---|---|---|
+| peak-distortion eye | 390 mV, 0.906 UI | 356 mV, 0.883 UI |
+| statistical eye at 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI |
+| horizontal margin at 1e-12 (stretch, at least 0.25 UI) | 0.744 UI | 0.722 UI |
+
+![bathtub, tt](doc/bathtub_tt.png)
+
+| logic figure (`python3 -m benches.logic`, hand-written lane card `tests/cases/lane_card_hand.json`) | result |
+|---|---|
+| cases and failed checks | 13 cases, 0 failed checks |
+| training from reset, both dies, to mission | 13,343 word clocks (trained at 12,431), limit 20,000 |
+| worst lane from its window centre after training | 0.028 UI (die a), 0.025 UI (die b), limit 0.05 |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 13,322 word clocks of the later release |
+| eye centre stepped over a whole UI in 0.01 UI steps (`make logic-sweep`) | 300 of 300 within 0.05 UI, worst 0.029 UI |
+| unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 50,675, of which 10,150 flip-flops, against a budget of 14,000 |
+
+The logic's training figures come from the hand-written card, not yet from a card made by the block benches,
+so `training_time` and `training_centre` stay in `signoff/pending`.
+
+| sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |
+|---|---|
+| offset before trim, sigma of 30 samples | 13.6 mV |
+| offset after the logic's trim search, worst of 30 | 10.75 mV (at most 12) |
+| samples at the trim's range limit | 0 of 30 |
+
+The block benches at tt are listed below (schematic, 2026-12-20, `make tx`, `make mux`, and
+`python3 -m benches.spice benches/DECK.sp --corner tt` for each deck).
+
+| block bench at tt | result |
 |---|---|
 | TX: each q's setup and hold to its mux window | at least 0.72 UI and 1.17 UI |
 | TX: jitter at the mux output, pad eye | 0.0084 UI pp, 398 mV and 0.98 UI |
 | mux4to1 data-dependent jitter | 0.0055 UI pp |
 | sst_driver pull-up and pull-down resistance, 20-80% edges at the pad | 49.3 and 49.0 ohm, 0.051 and 0.065 UI |
 | pad_esd capacitance at 0.3 V | 260 fF with the pad metal |
+| rx_term, vref_div ripple and current, cal_mux pole at 0.45 V (`benches/rx_front.sp`) | 49.9 ohm, 3.0 mV at 77 uA, 20.1 GHz |
 | sampler clock-to-q at 10 mV, aperture, trim LSB and range | 350 ps, 34 ps, 4.7 mV, +64 and -56 mV |
 | sampler q held through the reset half | yes, 2.2 mV largest glitch |
 | des4to8 setup and hold at the sampler outputs | 0.91 and 1.09 UI |
 | clk_rx delay and duty cycle | 303 ps, 0.50 |
 | clk_buf path mismatch, glitches over every rot change instant | 0.0062 UI, none |
 
-![eye at the sampler input, tt](doc/eye_tt.png)
+Every block was also run at the crossed corners (slow and cold, fast and hot at low supply, passives
+against transistors, sf and fs), by hand and outside CI. `doc/crossed_corners.md` holds the record. cal_mux
+and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
+is 485 ps at 10 mV at ss, and both are listed in `signoff/pending`.
 
-The lane run compares every bit that leaves des4to8 after the ring has locked, with the 16 ring
-injection loads on clk_rx and the two aggressors running. A run of 128 bits proves that the lane works,
-not a low error rate. Every row that is not met yet is listed in `signoff/pending`.
+![eye at the sampler input, tt](doc/eye_tt.png)
 
 ## Blocks
 
@@ -86,23 +121,25 @@ not a low error rate. Every row that is not met yet is listed in `signoff/pendin
 | sst_driver | `circuits/sst_driver.sp` | four source-series-terminated segments of rppd and CMOS switches |
 | pad_esd | `circuits/pad_esd.sp` | diodevdd_2kv and diodevss_2kv (200 fF) and 50 fF of pad metal |
 | rx_term | `circuits/rx_term.sp` | 50 ohm rppd to ground |
-| vref_div | `circuits/vref_div.sp` | rppd divider at 0.192 vdd with cap_cmim decoupling |
-| cal_mux | `circuits/cal_mux.sp` | NMOS pass switches, din follows the pad, or vref while offsets are trimmed |
+| vref_div | `circuits/vref_div.sp` | rppd divider at 0.192 vdd with 3.5 pF of cap_cmim decoupling |
+| cal_mux | `circuits/cal_mux.sp` | two equal 20 um NMOS pass switches, din follows the pad, or vref while offsets are trimmed |
 | sampler | `circuits/sampler.sp` | PMOS StrongARM with a NOR SR latch and a 5-bit sign-magnitude trim |
 | des4to8 | `circuits/des4to8.sp` | retimes the four decisions to ck0 and pairs nibbles into a half-word on the recovered ck200 |
 | clk_rx | `circuits/clk_rx.sp` | PMOS-input differential receiver of the forwarded clock, drives 16 ring injections |
-| ilro | `circuits/ilro.sp` | four current-starved pseudo-differential stages, 3-bit band and 6-bit detune DACs, on-block rppd bias, enable |
+| ilro | `circuits/ilro.sp` | four current-starved pseudo-differential stages, 3-bit band and 6-bit detune DACs, injection enable ien, on-block rppd bias, enable |
 | clk_buf | `circuits/clk_buf.sp` | glitch-free even or odd tap select (rot) and the sampler clock drivers |
+| logic | `rtl/*.sv` | offset calibration, band scan, deskew, marker alignment, PRBS7 and PRBS31, gearboxes, FIFOs and registers (`doc/logic.md`) |
 
-The sampler trim is sign-magnitude, t4 = 1 for a positive code. Mid-scale, as the lane runs it until the
-offset calibration exists, is t4 = 1 with t0..t3 = 0.
+The sampler trim is sign-magnitude, t4 = 1 for a positive code, which raises the threshold. Mid-scale is
+t4 = 1 with t0..t3 = 0. The logic's ports, training states, registers and status flags are tabled in
+`doc/logic.md`.
 
 ## Running
 
-You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and `signoff`, the sign-off command. `signoff run`
-ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13,
+Yosys with `read_slang`, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and
+`signoff`, the project's sign-off command. `signoff run` ends with its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, the main job and the tests are:
 
@@ -111,31 +148,40 @@ make lane CORNER=tt
 make test
 ```
 
-`make lane` measures the sampler's clock-to-aperture delay, sweeps the ring's band and detune codes, measures
-the clock path from the clock pads to each sampler, chooses the codes, then runs the whole transistor lane and
-compares the bits. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
-`build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt, ss
-or ff.
+`make lane` measures the sampler's clock-to-aperture delay, finds the ring's band and free-running codes,
+measures the ring's locked phase under clk_rx's own injection on a small deck (clk_rx with its 16 injection
+loads, the ring and clk_buf, driven with the lane's own clock pad waveform), cuts the lane deck at two anchor
+codes to add clk_buf and the samplers, chooses the codes, then runs the whole transistor lane and compares the
+bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
+transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
+`build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
+ss or ff. One tt lane bench costs about an hour of CPU.
 
-The band, detune and rot codes come from a stand-in until the logic exists. The stand-in takes the band
-whose mid-code frequency lies nearest 400 MHz and locks every second detune code of it. While that sweep
-runs, it measures the clock path at mid-code, from the clock pads (driven through the package model) to each
-sampler clock. It carries that delay to every usable code along the ring's measured tap phases, and picks the
-rot and code that put the worst of the four samplers' apertures nearest the eye centre. The trims stay at mid-scale. The stand-in is listed in
-`signoff/pending` as `lane-codes-from-logic`.
+The band, detune and rot codes of the transistor lane still come from a stand-in, and its trims stay at
+mid-scale. The stand-in picks the rot and code whose worst sampler decides nearest the eye centre on the
+measured decision instants. The logic finds its codes on the model, but the lane does not run them yet, so
+`lane-codes-from-logic` is listed in `signoff/pending`.
 
 Other targets:
 
 | target | what it runs |
 |---|---|
+| `make model CORNER=ss` | the link model from same-corner block benches: eyes, bathtub, the lane card from the clock path and the logic's training on it |
+| `make train` | the logic's training of two dies against the 16-lane bit model, printing every lane's codes |
+| `make logic` | every case of the logic bench and the Icarus reset test |
+| `make logic-sweep` | the eye-centre case in 0.01 UI steps, recorded in `doc/logic_eye_sweep.md` |
 | `make ring CORNER=ss` | the ring bench: free-running frequency per band, lock edges, locked phase of all eight taps at every detune code, deskew range and steps, tap spacing, start-up from stuck states |
 | `make tx CORNER=ss` | ser8to4, mux4to1 and sst_driver into the pads and channel with PRBS7 |
 | `make benches CORNER=ss` | every block deck in `benches/` |
 | `make channel` | rewrites the channel ladder `benches/channel_20mm.sp` and `doc/channel_loss.png` |
 | `make eye` | redraws `doc/eye_tt.png` from the last tt lane run |
 
+`python3 -m benches.spice benches/DECK.sp --corner ss_cold` runs a deck at a crossed corner, named in
+`doc/crossed_corners.md`.
+
 `.ci/run` installs what it needs, runs the tests, runs `signoff run` on each configuration in `signoff/`,
-prints each bench's CPU and wall time, and prints `signoff/pending`.
+prints the CPU and wall time of each Python bench run (the sampler_offset deck's time is in signoff's own
+report), and prints `signoff/pending`. The OpenROAD flow of the logic is not built yet.
 
 ## Channel
 
@@ -148,6 +194,9 @@ skin and dielectric branches and K couplings. No compliance with any standard is
 
 ## Documents
 
+- `doc/model.md` describes the link model and its lane card.
+- `doc/logic.md` gives the logic's ports, training, registers and checks, and `doc/logic_bench.md` its bench.
+- `doc/crossed_corners.md` records the blocks at the crossed corners.
 - `doc/design_review.rst` keeps the design review's findings, their fixes and what covers each.
 - `doc/failures.md` keeps each design failure with its cause and fix.
 - `signoff/pending` lists every row not met yet and every part of the specification not built yet.

@@ -27,7 +27,7 @@ transmitter through the same blocks as the data.
 
 cal_mux, the samplers' input load and their kickback on `din` are not modelled. The kickback is not
 small. `benches/din_kickback.sp` holds the pad at a level and clocks four samplers behind cal_mux, and at
-tt it shows 52 mV peak to peak on `din` against 2.4 mV on the pad. With the pad at 0.4 V (every decision a
+tt, with the 4 um pad switch that cal_mux had then, it shows 52 mV peak to peak on `din` against 2.4 mV on the pad. With the pad at 0.4 V (every decision a
 one) `din` sags up to 14 mV in the middle of the UI, and at 0.05 V (every decision a zero) only 7 mV, so
 part of the kickback depends on the data and closes the eye.
 
@@ -108,10 +108,12 @@ make model CORNER=ss JOBS=4
 ```
 
 The bench prints its progress, then its figures as `name = value` lines, and draws the bathtub to
-`build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. With one job the block
-benches run before the ring, and a tt run took 37 minutes. The figures that the sign-off rows read
-are `horizontal_margin_ui` and, once the cocotb training exists, `training_word_clocks` and
-`centre_error_ui`.
+`build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. `make model` passes
+`--card`, which also measures the ring and the clock path exactly as the lane bench does, writes the lane
+card and trains the logic on it with `benches.logic.train`, which prints `training_word_clocks` and
+`centre_error_ui`. That clock-path measurement costs about as much CPU as the lane bench's own, so the
+sign-off's model bench runs without `--card` and prints the eyes, the bathtub and `horizontal_margin_ui`
+only. A model run with `--card` on the current clock path has not been made yet.
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
