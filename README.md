@@ -36,14 +36,14 @@ by hand after the ring sweep, on the lane bench before the cal_mux vref switch w
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s over 20 mm | {TT_ERR} | {SS_ERR} | 0 of 136 bits | 0, at least 127 bits |
-| eye height at the sampler input | {TT_H} | {SS_H} | 417 mV | at least 100 mV |
-| eye width at the sampler input | {TT_W} | {SS_W} | 0.96 UI | at least 0.55 UI |
-| sampling point from the transistor eye centre | {TT_S} | {SS_S} | 0.020 UI | at most 0.05 (project row) |
-| periods waited for lock, phase movement over the compared bits | {TT_L} | {SS_L} | 15, 0.008 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | {TT_E} | {SS_E} | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | {TT_M} | {SS_M} | not run | within 20% |
-| stand-in codes (band, detune, rot) | {TT_C} | {SS_C} | 0, 52, 0 | |
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 136 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
+| eye height at the sampler input | 376 mV | 351 mV | 417 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.96 UI | 0.96 UI | at least 0.55 UI |
+| sampling point from the transistor eye centre | 0.041 UI | 0.118 UI | 0.020 UI | at most 0.05 (project row) |
+| periods waited for lock, phase movement over the compared bits | 17, 0.011 UI | 40, 0.014 UI | 15, 0.008 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.29 pJ/bit | 4.46 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.5%, +2.4% | -1.5%, +1.6% | not run | within 20% |
+| stand-in codes (band, detune, rot) | 2, 32, 1 | 7, 38, 0 | 0, 52, 0 | |
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
@@ -55,6 +55,10 @@ periods after the first clock pad crossing.
 | deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | no figure | 0.56 UI | 0.54 UI | at least 0.5 UI |
 | largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | no figure | 0.032 UI | 0.030 UI | at most 0.05 UI |
 | phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | | 0.068 UI | -0.137 UI | |
+
+At ss the stand-in misses the eye centre by 0.118 UI, because band 7 locks only from code 20.4 to 40.0
+under clk_rx's own injection with clk_buf on the taps, and none of its eight codes with abs(x) below 0.8 lies
+nearer. The row `sampling_point` is listed there.
 
 At ss and 125 C every detune code of band 7 locks, so the ring bench finds neither lock edge. A reworked
 detune DAC, whose unit is a fixed fraction of the ring's own control current, gave 0.765 UI and a largest
