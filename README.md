@@ -31,18 +31,18 @@ Icarus against the 16-lane bit model.
 
 The lane figures at tt and ss come from `python3 -m benches.signoff_bench lane --corner C --folder
 build/val/lane_C --jobs 3` on 2026-12-20, run on the commit that also changes the README. The ff figures come
-from the same bench's functions on the same day, with its second anchor cut and the lane transient started
-by hand after the ring sweep, on the lane bench before the cal_mux vref switch was widened.
+from the lane bench of the clean-clone `.ci/run` of the same day on commit 331f43b, whose circuits and
+benches are those of the tt and ss runs.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 136 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
-| eye height at the sampler input | 376 mV | 351 mV | 417 mV | at least 100 mV |
+| eye height at the sampler input | 376 mV | 351 mV | 402 mV | at least 100 mV |
 | eye width at the sampler input | 0.97 UI | 0.96 UI | 0.96 UI | at least 0.55 UI |
 | sampling point from the transistor eye centre | 0.041 UI | 0.118 UI | 0.020 UI | at most 0.05 (project row) |
 | periods waited for lock, phase movement over the compared bits | 17, 0.011 UI | 40, 0.014 UI | 15, 0.008 UI | |
 | energy per bit, with 1/16 of the clock lane and clk_rx | 5.29 pJ/bit | 4.46 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.5%, +2.4% | -1.5%, +1.6% | not run | within 20% |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.5%, +2.4% | -1.5%, +1.6% | +5.6%, +2.4% | within 20% |
 | stand-in codes (band, detune, rot) | 2, 32, 1 | 7, 38, 0 | 0, 52, 0 | |
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
