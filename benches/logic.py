@@ -470,18 +470,20 @@ def print_training(card_path, folder):
 
 
 def reset_test():
-    """logic.unknown_outputs from the Icarus reset test."""
+    """unknown_outputs from the Icarus reset test."""
     command = [sys.executable, "-m", "benches.logic_reset"]
     if not (ROOT / "benches" / "logic_reset.py").exists():
         log("no reset test (benches/logic_reset.py) to run")
         return None
     log("running the Icarus reset test")
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(completed.stdout)
+    # the figure is printed once, by main; the reset test's own lines go to the log
+    sys.stderr.write(completed.stdout + completed.stderr)
     for line in completed.stdout.splitlines():
-        if line.startswith("logic.unknown_outputs"):
-            return int(line.split("=")[1])
-    log(f"the reset test printed no logic.unknown_outputs (exit {completed.returncode})")
+        name, _, value = line.partition("=")
+        if name.strip() == "unknown_outputs":
+            return int(value)
+    log(f"the reset test printed no unknown_outputs (exit {completed.returncode})")
     return None
 
 
@@ -489,7 +491,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logic's cocotb cases against the lane model.")
 
     parser.add_argument("--card", default=str(HAND_CARD), help="lane card (JSON)")
-    parser.add_argument("--folder", default="build/logic", help="run folder")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "build/logic",
+                        help="run folder (default: the sign-off run's folder, else build/logic)")
     parser.add_argument("--jobs", type=int, default=6, help="simulations at once")
     parser.add_argument("--eye-step", type=float, default=0.05, help="eye centre step in UI")
     parser.add_argument("--only", nargs="*", help="run only these simulations (names or prefixes)")
@@ -517,8 +520,8 @@ def main(argv=None):
         build_dirs = {dies: build(folder, dies, arguments.rtl) for dies in sorted({run["dies"] for run in runs})}
     except (BenchError, lane_model.CardError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
-        print("logic.failures = 1")
-        print("logic.cases = 0")
+        print("failures = 1")
+        print("cases = 0")
         return 1
 
     log(f"{len(runs)} simulations, {arguments.jobs} at a time, card {arguments.card}")
@@ -567,12 +570,12 @@ def main(argv=None):
 
     words = training_words(next((result for result in results if result.get("case") == "reset"), {"dies": {}})) \
         if any(result.get("case") == "reset" for result in results) else None
-    print(f"logic.failures = {failures}")
-    print(f"logic.cases = {len(cases)}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
     if words is not None:
-        print(f"logic.training_word_clocks = {words:.0f}")
+        print(f"training_word_clocks = {words:.0f}")
     if reset is not None:
-        print(f"logic.unknown_outputs = {reset}")
+        print(f"unknown_outputs = {reset}")
     broken = any("error" in result for result in results)
     missing_reset = reset is None and not arguments.no_reset_test
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -98,7 +98,7 @@ def main(argv=None):
         if unknown:
             log(f"{name}: {unknown} unknown bits")
     total = sum(counts.values())
-    print(f"logic.unknown_outputs = {total}", flush=True)
+    print(f"unknown_outputs = {total}", flush=True)
     return 1 if total else 0
 
 

@@ -55,4 +55,4 @@ def test_calibration_case_passes_on_the_clean_logic(tmp_path):
          "--folder", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True, timeout=900)
     print(completed.stdout[-2000:])
     assert completed.returncode == 0, completed.stdout[-2000:] + completed.stderr[-2000:]
-    assert "logic.failures = 0" in completed.stdout
+    assert "failures = 0" in completed.stdout.splitlines()

@@ -84,3 +84,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## Link model
 
 - **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI.
+
+## Logic bench under signoff (CI of 9ab4f38)
+
+The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time).

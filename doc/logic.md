@@ -147,7 +147,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 
 The reset test releases reset with every input driven and the recovered clocks starting only after
 des_rstn rises, runs 600 word clocks and counts every output bit that is X or Z over the last 100. It
-prints `logic.unknown_outputs` and fails on any unknown bit.
+prints `unknown_outputs` (the row logic_reset reads it as `logic.unknown_outputs`) and fails on any unknown bit.
 
 ```
 python3 -m benches.logic_reset

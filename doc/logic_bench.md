@@ -43,7 +43,7 @@ shortening one high half of rx_clk.
 
 | command | what it runs |
 |---|---|
-| `make logic` | every case, six simulations at a time, then the Icarus reset test; prints `logic.failures`, `logic.cases` and `logic.unknown_outputs` |
+| `make logic` | every case, six simulations at a time, then the Icarus reset test; prints `failures`, `cases`, `training_word_clocks` and `unknown_outputs` (the rows read them as `logic.failures` and so on) |
 | `make train CARD=path` | both dies from reset on a lane card, and prints each lane's codes, trims and distance from its window centre |
 | `make logic-sweep` | the eye-centre case in 0.01 UI steps, and writes the results to `doc/logic_eye_sweep.md` |
 | `python3 -m benches.logic --only NAME` | some simulations only (names below, or a prefix such as `eye`) |
