@@ -251,6 +251,10 @@ class Transient:
         path.write_text(deck)
         self.log = (self.folder / f"{name}.log").open("w")
         self.count = 0
+
+        # hold a simulation slot for the life of the process
+        self.slot = spice.slot()
+        self.slot.__enter__()
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder,
                                         env=spice.environment(self.folder), stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -305,6 +309,9 @@ class Transient:
                 pass
             self.process.wait()
         self.log.close()
+        if self.slot is not None:
+            self.slot.__exit__(None, None, None)
+            self.slot = None
 
 
 def clock_phases(pad_edges, edges):

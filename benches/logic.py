@@ -185,10 +185,11 @@ def run_simulation(spec, folder, build_dirs):
     started = time.time()
     runner = get_runner("icarus")
     try:
-        runner.test(test_module="swaplane_cocotb", hdl_toplevel="tb_swaplane", hdl_toplevel_lang="verilog",
-                    build_dir=build_dirs[spec["dies"]],
-                    test_dir=run_dir, extra_env=environment, results_xml=str(run_dir / "results.xml"),
-                    log_file=run_dir / "sim.log", seed=1, timescale=("1ps", "1fs"))
+        with spice.slot():
+            runner.test(test_module="swaplane_cocotb", hdl_toplevel="tb_swaplane", hdl_toplevel_lang="verilog",
+                        build_dir=build_dirs[spec["dies"]],
+                        test_dir=run_dir, extra_env=environment, results_xml=str(run_dir / "results.xml"),
+                        log_file=run_dir / "sim.log", seed=1, timescale=("1ps", "1fs"))
     except Exception as error:
         return dict(name=spec["name"], error=f"simulation failed: {error!r}", seconds=time.time() - started)
     seconds = time.time() - started

@@ -1,9 +1,12 @@
 # ngspice runs
 import argparse
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -22,6 +25,53 @@ VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def slot_count():
+    """Simulations allowed at once across every bench of one run, from $SWAPLANE_SLOTS (unset: no limit)."""
+    text = os.environ.get("SWAPLANE_SLOTS", "").strip()
+    if not text:
+        return 0
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"SWAPLANE_SLOTS must be a whole number of simulations, not {text!r}") from None
+    if count < 1:
+        raise SimulationError(f"SWAPLANE_SLOTS must be at least 1, not {count}")
+    return count
+
+
+@contextlib.contextmanager
+def slot(poll=0.2):
+    """Hold one of $SWAPLANE_SLOTS lock files in $SWAPLANE_SLOT_DIR while a simulation runs.
+
+    signoff runs several benches at once and each runs several simulations, so the benches share one
+    set of lock files to keep the machine's simulations to the count that CI sets.
+    """
+    count = slot_count()
+    if not count:
+        yield None
+        return
+    folder = Path(os.environ.get("SWAPLANE_SLOT_DIR") or ROOT / "build" / "slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    handle = None
+    while handle is None:
+        for number in range(count):
+            candidate = open(folder / f"slot{number}", "a")
+            try:
+                fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                candidate.close()
+                continue
+            handle = candidate
+            break
+        else:
+            time.sleep(poll)
+    try:
+        yield number
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def record_time(bench, corner, cpu, wall):
@@ -136,8 +186,9 @@ def run(deck, folder, name="run", may_fail=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with slot():
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = done.stdout
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0 or (found := ERROR.search(text)):

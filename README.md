@@ -187,6 +187,12 @@ Other targets:
 prints the CPU and wall time of each Python bench run (the sampler_offset deck's time is in signoff's own
 report), and prints `signoff/pending`. The OpenROAD flow of the logic is not built yet.
 
+signoff runs six benches at once, and each bench runs several simulations. To keep the machine to eight
+simulations in all, every ngspice process and every Icarus run of the logic bench first takes one of the
+lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets 8). With
+`SWAPLANE_SLOTS` unset, as in `make` runs by hand, there is no such limit. The sampler_offset deck is run by
+signoff itself and takes no slot.
+
 ## Channel
 
 The channel (`model/channel.py`) is the project's own coupled three-line microstrip, the victim between two
