@@ -49,21 +49,22 @@ A run of about 130 bits proves that the lane works, not a low error rate. The la
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
 periods after the first clock pad crossing.
 
-| ring figure (schematic, last CI run, `signoff run signoff/swaplane.toml`) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+| ring figure (schematic; ss 125 C from `python3 -m benches.ring --corner ss` on 7399c4a, the other points from `signoff sim signoff/swaplane.toml ring` on 685fe1f, before ien was added) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
 | chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
-| deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | no figure | 0.56 UI | 0.54 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | no figure | 0.032 UI | 0.030 UI | at most 0.05 UI |
-| phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | | 0.068 UI | -0.137 UI | |
+| deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | 0.83 UI | 0.56 UI | 0.54 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | 0.028 UI | 0.032 UI | 0.030 UI | at most 0.05 UI |
+| phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | 0.050 UI | 0.068 UI | -0.137 UI | |
 
 At ss the stand-in misses the eye centre by 0.118 UI, because band 7 locks only from code 20.4 to 40.0
 under clk_rx's own injection with clk_buf on the taps, and none of its eight codes with abs(x) below 0.8 lies
 nearer. The row `sampling_point` is listed there.
 
-At ss and 125 C every detune code of band 7 locks, so the ring bench finds neither lock edge. A reworked
-detune DAC, whose unit is a fixed fraction of the ring's own control current, gave 0.765 UI and a largest
-step of 0.036 UI there, but it has not been run at the other five points and is not in the product yet, so
-both rows stay in `signoff/pending`.
+The clean-clone CI run of 9ab4f38 met deskew_range and deskew_step at all six points with ien in the ring, but
+its figures were not kept. At ss and 125 C the ring bench now finds band 7's high lock edge at code 62 and mirrors the low one about
+the 400 MHz code (30.1), so 48 codes are used (lock range 9.2%, fine range 38.5 MHz, 2,389 s of CPU). The
+detune unit is still a fixed current, not a fraction of the ring's own control current, so the ratio of fine
+range to lock range is not held at every corner (key `ring-detune-dac`).
 
 | model figure (`make model CORNER=C`, 2026-12-20, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
