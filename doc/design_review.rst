@@ -134,8 +134,8 @@ These cases came from a second reading of the plan and were checked against the 
      - major
      - Find the code that free-runs at 400 MHz with injection off, and mirror the visible edge about it.
      - The ring bench measures the free-running frequency of every code with the injection held, and mirrors
-       a missing edge (``tests/test_ring.py``). At ss and 125 C both edges lie beyond the codes, which the
-       mirror cannot mend, so that corner is listed (``swaplane:spec:deskew_range``). The training case with the
+       a missing edge (``tests/test_ring.py``). With ien in the ring, the high edge at ss and 125 C lies at
+       code 62 and the mirror places the low one, so every ring point has a deskew figure. The training case with the
        lock centre midway between bands comes with the logic (``logic``).
    * - A5
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge start half a word apart and
@@ -177,9 +177,11 @@ now, or that it is not yet covered and which part will cover it.
      - blocking
      - Detune unit as a fixed fraction of the ring's own control current, band unit at most half the lock
        range, injection enable ien.
-     - Partly. ien is in the ring and cuts the injection tails. The reworked detune DAC was run at ss and
-       125 C only (0.765 UI, largest step 0.036 UI, k = 1.04) and is not yet in the product, so the ring
-       rows stay listed (``swaplane:spec:deskew_range``, ``swaplane:spec:deskew_step``).
+     - Partly. ien is in the ring and cuts the injection tails, and with it the ring bench finds the high
+       edge at ss and 125 C (code 62), so deskew_range and deskew_step are met at all six points (CI run of
+       9ab4f38; 0.83 UI and 0.028 UI at ss and 125 C). The detune unit is still a fixed current. A DAC whose
+       unit follows the ring's control current was run at ss and 125 C only (k = 1.04) and is not in the
+       product (``ring-detune-dac``).
    * - M1
      - Codes and trims found on a 16-lane model with random offsets do not belong to the transistor lane.
      - major
