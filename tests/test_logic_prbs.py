@@ -1,6 +1,5 @@
 # PRBS generator and checker in Icarus
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -25,7 +24,6 @@ def run(tmp_path):
     return results
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_checker_counts_each_bit_error_three_times(tmp_path):
     print("PRBS7 and PRBS31 words from a lane-1 generator, clean and with one flipped bit")
     results = run(tmp_path)
@@ -38,7 +36,6 @@ def test_checker_counts_each_bit_error_three_times(tmp_path):
     assert 1 <= results["prbs7_one_error"][1] <= 2
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_inverted_prbs7_passes_as_inverted(tmp_path):
     print("inverted PRBS7: no errors, every word seen as inverted")
     errors, bad_words, inverted_words = run(tmp_path)["inverted7_clean"]

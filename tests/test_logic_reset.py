@@ -61,14 +61,12 @@ def test_missing_rtl_fails(tmp_path):
         logic_reset.sources(tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_design_resets_every_output(tmp_path):
     print("reset test on rtl/")
     counts = logic_reset.run(folder=tmp_path / "run")
     assert sum(counts.values()) == 0, counts
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_planted_register_without_reset_is_caught(tmp_path):
     print("reset test on a copy of rtl/ with the phase-gain register's reset removed")
     copy = tmp_path / "rtl"
