@@ -74,7 +74,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 ## ilro at the corners
 
-- **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needs its top band, and there every detune code locks once one carry-upset code is stepped over, so the ring bench finds neither edge and cannot place the codes. The detune range there is about as wide as the lock range, against the plan's rule that it be wider. Not fixed yet. The lane at ss still runs error-free on the codes of its strided sweep, which saw one edge and mirrored the other, and the corner is listed in signoff/pending.
+- **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
+- **A detune unit that follows the ring's control current missed the fast corner.** A fine unit of 1/248 of a replica of the base and band current, with the shaper also held by ien and 16 centring units while ien is high, was run at all six ring points on branch `ring`. It held k = 1.36 at ss and 125 C but gave 1.84 to 2.28 at the other points, because the ring's frequency-per-current slope, and with it the fine range, is 1.75 times steeper at ff and -40 C while the lock range stays near 9%. At ff the phase gain fell to 0.28 UI per unit of x and the deskew range to 0.450 and 0.454 UI, below the specification's 0.5 UI, so the ring keeps its fixed detune unit. The lock centre also moved from 1.4 to 3.3 MHz below 400 MHz at -40 C to up to 3.3 MHz above at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp.
 
 ## Sampler offset bench
 
