@@ -113,13 +113,20 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
 
 # --- clock side
 
-def clock_side(corner, folder, jobs):
+def clock_side(corner, folder, jobs, aperture=None):
     """The chosen band, its free-running codes and lock range, and every sampler's decision instant at the
     usable codes, taken exactly as the lane bench takes them."""
     from benches import signoff_bench
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = signoff_bench.clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"model {message}"))
+        found = signoff_bench.clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"model {message}"),
+                                                aperture)
+    return clock_card(found)
+
+
+def clock_card(found):
+    """The ring and d_ck part of the card from a clock measurement of signoff_bench.clock_measurement."""
     band, edges = found["band"], found["edges"]
+
     # Shift the chosen band's curve to each other band's measured mid-code frequency, because the bands are
     # counted at mid-code alone and the band scan reads no other code of them.
     codes = list(range(ring.CODES))
@@ -158,6 +165,21 @@ class Blocks:
         return pulse.Link(driver=source, aggressor=aggressor, pad_cap_f=pad_cap)
 
 
+class Figure:
+    """One figure of a bench run still under way, read when it is needed. names lead from the run's result
+    to the figure, through attributes or keys."""
+
+    def __init__(self, run, *names):
+        self.run = run
+        self.names = names
+
+    def result(self):
+        value = self.run.result()
+        for name in self.names:
+            value = value[name] if isinstance(value, dict) else getattr(value, name)
+        return value
+
+
 def timed(name, seconds, function, *args):
     started = time.time()
     result = function(*args)
@@ -183,7 +205,11 @@ def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
         if clock and jobs == 1:
             for run in runs.values():
                 run.result()
-        clock_run = side.submit(timed, "clock", seconds, clock_side, corner, folder / "clock", clock_jobs) if clock else None
+
+        # take clk_to_aperture_ps from this sampler run, so that the clock side does not run the bench again
+        aperture = Figure(runs["sampler"], "clk_to_aperture_ps")
+        clock_run = side.submit(timed, "clock", seconds, clock_side, corner, folder / "clock", clock_jobs,
+                                aperture) if clock else None
         found = {name: run.result() for name, run in runs.items()}
 
         # keep the eye's blocks when the ring cannot be placed, so the eye figures still print

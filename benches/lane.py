@@ -170,16 +170,24 @@ def ring_and_buffers(codes, rot=None):
     ]
 
 
+def sampler_trims(codes):
+    """Trim pins t0..t4 of each sampler: codes.trim is one pin tuple for all four or one tuple per sampler."""
+    trims = list(codes.trim) if isinstance(codes.trim[0], (tuple, list)) else [codes.trim] * len(CLOCKS)
+    if len(trims) != len(CLOCKS) or any(len(trim) != 5 for trim in trims):
+        raise LaneError(f"trim must be five pins, or five pins for each of the {len(CLOCKS)} samplers: {codes.trim}")
+    return [" ".join("vdd_rx" if level else "0" for level in trim) for trim in trims]
+
+
 def receiver(codes):
     """Pad, termination, reference, samplers and des4to8 of the data lane."""
-    trim = ["vdd_rx" if level else "0" for level in codes.trim]
+    trims = sampler_trims(codes)
     return [
         "* receive data path",
         "xrxpad rx_pad vdd_rx 0 pad_esd",
         "xrxterm rx_pad 0 rx_term",
         "xvref vref vdd_rx 0 vref_div",
         "xcal rx_pad vref 0 din vdd_rx 0 cal_mux",
-        *[f"xsampler{index} din vref {clock} {' '.join(trim)} s{index} vdd_rx 0 sampler"
+        *[f"xsampler{index} din vref {clock} {trims[index]} s{index} vdd_rx 0 sampler"
           for index, clock in enumerate(CLOCKS)],
         "xdes s0 s1 s2 s3 ck0 rstb_rx " + " ".join(f"rxd{pin}" for pin in range(8)) + " rxck200 vdd_rx 0 des4to8",
         *[f"xrxd{pin}load rxd{pin} 0 cparasitic c=3f" for pin in range(8)],

@@ -66,12 +66,25 @@ def stand_in(instants, target=0.5):
     return best, best_error
 
 
-def clock_measurement(corner, folder, jobs, pool, log=progress):
+def buffer_delays(curve, cut_found):
+    """Each sampler clock of the cut less the small deck's tap that drives it, in ps, at every anchor code:
+    {code: {rot: [4 ps]}}. It is the part of d_ck that only the cut supplies."""
+    found = {}
+    for code, entry in cut_found.items():
+        if curve.get(code) is None:
+            raise clock_path.ClockPathError(f"anchor code {code} did not lock on the small deck")
+        found[code] = {rot: [clock_path.wrap_ps(entry["clocks"][rot][index] - curve[code][2 * index + rot])
+                             for index in range(4)] for rot in (0, 1)}
+    return found
+
+
+def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None):
     """Band, lock edges, usable codes and every sampler's decision instant at them, from the ring's free-running
-    codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes."""
+    codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes. aperture is a
+    run whose result() is the sampler's clock-to-aperture delay in ps, started here when not given."""
     folder = Path(folder)
     temp = float(spice.corner(corner)["temp"])
-    aperture_run = pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
+    aperture_run = aperture or pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
     pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
     runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
     f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)
@@ -88,34 +101,102 @@ def clock_measurement(corner, folder, jobs, pool, log=progress):
     aperture_ps = aperture_run.result()
     clock_path.report_check(corner, curve, cut_found)
     check = clock_path.curve_check(curve, cut_found)
+    buffer_ps = buffer_delays(curve, cut_found)
+    for code, delays in sorted(buffer_ps.items()):
+        text = ", ".join(f"rot {rot} " + " ".join(f"{value:.1f}" for value in delays[rot]) for rot in (0, 1))
+        log(f"{corner}: cut's sampler clocks less the small deck's taps at code {code} (ps): {text}")
     instants = clock_path.combine({code: curve[code] for code in usable}, cut_found, aperture_ps)
     return dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable, anchors=anchors,
-                aperture_ps=aperture_ps, check=check, instants=instants)
+                aperture_ps=aperture_ps, check=check, instants=instants, buffer_ps=buffer_ps)
+
+
+def trim_pins(code):
+    """Pins t0..t4 of a 5-bit sign-magnitude trim code, t4 the sign."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 32:
+        raise lane.LaneError(f"trim code {code!r} is not a 5-bit code")
+    return tuple((code >> bit) & 1 for bit in range(5))
+
+
+def logic_codes(trained):
+    """Lane 0's codes as the logic left them on the model, and its entry of the training."""
+    lanes = trained.get("lanes") or []
+    first = next((entry for entry in lanes if entry.get("lane") == 0), None)
+    if first is None:
+        raise lane.LaneError("the training returned no lane 0")
+    missing = [name for name in ("band", "detune", "rot", "trims", "centre_error_ui") if first.get(name) is None]
+    if missing or None in first["trims"] or len(first["trims"]) != 4:
+        raise lane.LaneError(f"the logic left lane 0 without {', '.join(missing) or 'four trims'}: {first}")
+    codes = lane.Codes(band=first["band"], detune=first["detune"], rot=first["rot"],
+                       trim=tuple(trim_pins(code) for code in first["trims"]), source="logic on the model")
+    return codes, first
+
+
+def expected_error(instants, rot, code, centre_ps):
+    """Worst sampler's distance in UI from centre_ps on the measured decision instants, linear between the
+    measured codes next to code, or None when code is not bracketed by measured codes of that rot."""
+    measured = sorted(other for other_rot, other in instants if other_rot == rot)
+    lower = max((other for other in measured if other <= code), default=None)
+    upper = min((other for other in measured if other >= code), default=None)
+    if lower is None or upper is None:
+        return None
+    share = 0.0 if upper == lower else (code - lower) / (upper - lower)
+    errors = []
+    for low, high in zip(instants[(rot, lower)], instants[(rot, upper)]):
+        step = measure.phase_error(high * 1e-12, low * 1e-12, lane.UI) * lane.UI
+        errors.append(measure.phase_error(low * 1e-12 + share * step, centre_ps * 1e-12, lane.UI))
+    return abs(measure.worst_magnitude(errors))
 
 
 def lane_bench(corner, folder, jobs):
     folder = Path(folder)
     started = time.time()
     progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
-    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
-        eye_run = side.submit(blocks.measure, corner, folder / "blocks", 1, False, 0)
-        clock = clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"lane {message}"))
+
+    # run the block benches beside the clock side, one job of the jobs each
+    clock_jobs = max(1, jobs - 1)
+    with ThreadPoolExecutor(max_workers=clock_jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
+        block_run = side.submit(blocks.measure, corner, folder / "blocks", 1, False)
+        aperture = blocks.Figure(block_run, "sampler", "clk_to_aperture_ps")
+        clock = clock_measurement(corner, folder, clock_jobs, pool, lambda message: progress(f"lane {message}"),
+                                  aperture)
+        found = block_run.result()
     band, edges, anchors, check = clock["band"], clock["edges"], clock["anchors"], clock["check"]
     instants, aperture_ps = clock["instants"], clock["aperture_ps"]
-    (rot, code), expected = stand_in(instants)
-    progress(f"lane {corner}: stand-in picks rot {rot}, code {code}, expected within {expected:.3f} UI of the eye centre")
-    codes = lane.Codes(band=band, detune=code, rot=rot)
+
+    # card and training, as the model bench makes them
+    found.clock = blocks.clock_card(clock)
+    model_figures, _ = blocks.evaluate(found, lambda message: progress(f"lane {message}"))
+    card_path, card_figures, trained = card_and_training(found, model_figures, folder, "lane")
+    codes, first = logic_codes(trained)
+    centre_ps = model_figures["centre_ps"]
+    expected = expected_error(instants, codes.rot, codes.detune, centre_ps)
+    trims = ", ".join(f"{code:#04x}" for code in first["trims"])
+    progress(f"lane {corner}: the logic trained in {trained['training_word_clocks']:.0f} word clocks and left lane 0 "
+             f"at band {codes.band}, detune {codes.detune}, rot {codes.rot}, trims {trims}")
+    if expected is None:
+        progress(f"lane {corner}: detune {codes.detune} lies outside the measured codes, so no expected error")
+    else:
+        progress(f"lane {corner}: on the measured decision instants its worst sampler is {expected:.3f} UI from "
+                 f"the model's centre at {centre_ps:.0f} ps")
+    (stand_rot, stand_code), stand_error = stand_in(instants)
+    progress(f"lane {corner}: for comparison only, the stand-in would pick rot {stand_rot}, code {stand_code}, "
+             f"{stand_error:.3f} UI from 0.5 UI after the pad crossing")
+
     figures = lane.run(corner, folder / "lane", codes, clock_path.injection_load(), aperture_ps * 1e-12,
                        progress=progress)
 
     # compare the model's noiseless PRBS7 eye with the transistor eye
-    eye_blocks = eye_run.result()
-    delay = blocks.aggressor_delay(eye_blocks, figures["victim_first_bit_ns"] * 1e-9,
+    delay = blocks.aggressor_delay(found, figures["victim_first_bit_ns"] * 1e-9,
                                    figures["aggressor_first_bit_ns"] * 1e-9)
-    figures.update(blocks.comparison(eye_blocks, figures, delay))
+    figures.update(blocks.comparison(found, figures, delay))
     progress(f"lane {corner}: model eye {figures['model_height_mv']:.0f} mV and {figures['model_width_ui']:.3f} UI "
              f"against {figures['eye_height_mv']:.0f} mV and {figures['eye_width_ui']:.3f} UI on transistors")
-    figures.update(band=band, detune_code=code, rot=rot, expected_sampling_error_ui=expected,
+    figures.update(band=codes.band, detune_code=codes.detune, rot=codes.rot,
+                   **{f"trim_s{index}": code for index, code in enumerate(first["trims"])},
+                   training_word_clocks=trained["training_word_clocks"], centre_error_ui=trained["centre_error_ui"],
+                   model_lane0_error_ui=first["centre_error_ui"],
+                   expected_sampling_error_ui=float("nan") if expected is None else expected,
+                   stand_in_rot=stand_rot, stand_in_code=stand_code, stand_in_error_ui=stand_error,
                    clock_to_aperture_ps=aperture_ps, anchor_low=anchors[0], anchor_high=anchors[1],
                    curve_error_ps=max(abs(value) for values in check.values() for value in values),
                    lock_low_code=edges["low_code"], lock_high_code=edges["high_code"])
@@ -139,7 +220,7 @@ def main(argv=None):
     try:
         figures = lane_bench(args.corner, folder, args.jobs)
     except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError,
-            clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError) as error:
+            clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError, card.CardError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("lane", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
@@ -153,18 +234,38 @@ def main(argv=None):
 # --- model bench
 
 def training(card_path, folder):
-    """Training figures from the cocotb training on the lane card, or None while benches.logic does not exist."""
+    """Training figures and every lane's codes from the cocotb training of both dies on the lane card."""
+    logic = importlib.import_module("benches.logic")
     try:
-        logic = importlib.import_module("benches.logic")
-    except ModuleNotFoundError as error:
-        if error.name != "benches.logic":
-            raise
-        return None
-    found = logic.train(card_path, folder)
-    missing = [name for name in ("training_word_clocks", "centre_error_ui") if name not in found]
+        found = logic.train(card_path, folder)
+    except (logic.BenchError, card.CardError) as error:
+        raise blocks.BlockError(f"the training on {card_path} failed: {error}") from None
+    missing = [name for name in ("training_word_clocks", "centre_error_ui") if found.get(name) is None]
     if missing:
-        raise blocks.BlockError(f"the training printed no {', '.join(missing)}")
-    return {name: found[name] for name in ("training_word_clocks", "centre_error_ui")}
+        raise blocks.BlockError(f"the training gave no {', '.join(missing)}, so a die never reached mission "
+                                f"or a lane never locked (see {folder})")
+    return found
+
+
+def card_and_training(found, figures, folder, label="model"):
+    """Write the lane card of the block and clock runs and train both dies on it."""
+    corner = found.corner
+    progress(f"{label} {corner}: lane card")
+    lane_card, spread = blocks.lane_card(found, figures)
+    card_path = card.write(lane_card, Path(folder) / f"card_{corner}.json")
+    progress(f"{label} {corner}: wrote {card_path}")
+    card_figures = dict(tap_spread_ui=spread / lane.UI, window_ui=lane_card["data"]["window_ui"],
+                        curve_band=lane_card["ring"]["curve_band"],
+                        lock_mhz=lane_card["ring"]["lock_mhz"][str(lane_card["ring"]["curve_band"])],
+                        curve_codes=len(lane_card["ring"]["curve_codes"]),
+                        offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"])
+
+    progress(f"{label} {corner}: training both dies on the card in Icarus")
+    started = time.time()
+    trained = training(card_path, Path(folder) / "training")
+    progress(f"{label} {corner}: trained in {trained['training_word_clocks']:.0f} word clocks, worst lane "
+             f"{trained['centre_error_ui']:.3f} UI from its window centre ({time.time() - started:.0f} s)")
+    return card_path, card_figures, trained
 
 
 def model_bench(corner, folder, jobs, with_card=False):
@@ -189,21 +290,12 @@ def model_bench(corner, folder, jobs, with_card=False):
     if found.clock is None:
         return figures, f"no lane card: {found.clock_error}"
 
-    progress(f"model {corner}: lane card")
-    lane_card, spread = blocks.lane_card(found, figures)
-    card_path = card.write(lane_card, folder / f"card_{corner}.json")
-    progress(f"model {corner}: wrote {card_path}")
-    figures.update(tap_spread_ui=spread / lane.UI, window_ui=lane_card["data"]["window_ui"],
-                   curve_band=lane_card["ring"]["curve_band"],
-                   lock_mhz=lane_card["ring"]["lock_mhz"][str(lane_card["ring"]["curve_band"])],
-                   curve_codes=len(lane_card["ring"]["curve_codes"]),
-                   offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"])
-
-    trained = training(card_path, folder / "training")
-    if trained is None:
-        progress(f"model {corner}: no training bench yet, so training_word_clocks and centre_error_ui are not printed")
-    else:
-        figures.update(trained)
+    _, card_figures, trained = card_and_training(found, figures, folder)
+    figures.update(card_figures)
+    lane0 = next(entry for entry in trained["lanes"] if entry["lane"] == 0)
+    figures.update(training_word_clocks=trained["training_word_clocks"], centre_error_ui=trained["centre_error_ui"],
+                   lane0_band=lane0["band"], lane0_detune=lane0["detune"], lane0_rot=lane0["rot"],
+                   **{f"lane0_trim_s{index}": code for index, code in enumerate(lane0["trims"])})
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures["wall_s"] = time.time() - started

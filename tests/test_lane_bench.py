@@ -1,4 +1,6 @@
 # Lane bench choices and read-out
+import types
+
 import numpy as np
 import pytest
 
@@ -100,15 +102,16 @@ def test_read_columns_rejects_a_garbled_file(tmp_path):
 
 
 
-def test_lane_bench_runs_the_code_nearest_the_centre(monkeypatch, tmp_path):
-    print("lane bench: with the simulations stubbed, the stand-in's rot and code reach the lane run")
+def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
+    print("lane bench: with the simulations stubbed, lane 0's codes from the training reach the lane run")
     f_free = 370e6 + 1e6 * np.arange(64)
     ring = signoff_bench.ring
     clock_path = signoff_bench.clock_path
     monkeypatch.setattr(ring, "chosen", lambda runner, temp, stride=1, on_band=None:
                         ({band: 400e6 for band in range(8)}, 2, f_free, 30.0))
     monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
-    monkeypatch.setattr(clock_path, "clock_to_aperture_ps", lambda corner, folder, temp=None: 35.0)
+    monkeypatch.setattr(clock_path, "clock_to_aperture_ps",
+                        lambda corner, folder, temp=None: pytest.fail("the sampler bench ran a second time"))
 
     # taps move 10 ps a code, so code 34 puts sampler 0 at 0.5 UI + 5 UI with rot 0
     def taps(code):
@@ -134,11 +137,94 @@ def test_lane_bench_runs_the_code_nearest_the_centre(monkeypatch, tmp_path):
     monkeypatch.setattr(clock_path, "cut", cut)
     monkeypatch.setattr(signoff_bench.lane, "run", run)
     blocks = signoff_bench.blocks
-    monkeypatch.setattr(blocks, "measure", lambda corner, folder, jobs, clock=True, offset_seeds=8: "eye blocks")
+    found = types.SimpleNamespace(corner="tt", sampler=dict(clk_to_aperture_ps=35.0), clock=None)
+    monkeypatch.setattr(blocks, "measure", lambda corner, folder, jobs, clock=True, offset_seeds=8: found)
+    monkeypatch.setattr(blocks, "evaluate", lambda found, progress=print: (dict(centre_ps=0.5 * UI_PS), {}))
+    monkeypatch.setattr(signoff_bench, "card_and_training", lambda found, figures, folder, label:
+                        (tmp_path / "card.json", {}, trained(band=2, detune=33, rot=0)))
     monkeypatch.setattr(blocks, "aggressor_delay", lambda found, victim, aggressor: 0.0)
     monkeypatch.setattr(blocks, "comparison", lambda found, transistor, delay:
                         dict(model_height_mv=400.0, model_width_ui=0.9))
     figures = signoff_bench.lane_bench("tt", tmp_path, 2)
-    assert (ran["codes"].band, ran["codes"].detune, ran["codes"].rot) == (2, 34, 0)
+    assert (ran["codes"].band, ran["codes"].detune, ran["codes"].rot) == (2, 33, 0)
+    assert ran["codes"].trim[3] == (1, 1, 1, 1, 1) and ran["codes"].source == "logic on the model"
     assert ran["aperture"] == pytest.approx(35e-12)
-    assert figures["expected_sampling_error_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert found.clock["band"] == 2
+    assert figures["expected_sampling_error_ui"] == pytest.approx(10.0 / UI_PS)
+    assert (figures["stand_in_code"], figures["stand_in_rot"]) == (34, 0)
+    assert figures["stand_in_error_ui"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["trim_s1"] == 0x13 and figures["training_word_clocks"] == 13000
+
+
+def trained(**lane0):
+    entry = dict(lane=0, band=7, detune=33, rot=1, trims=[0x10, 0x13, 0x05, 0x1F], centre_error_ui=0.01)
+    entry.update(lane0)
+    return dict(lanes=[dict(entry, lane=1, detune=20), entry], training_word_clocks=13000, centre_error_ui=0.03)
+
+
+def test_trim_pins_are_t0_first_with_t4_the_sign():
+    print("trim codes: 0x10 is mid-scale, 0x13 is +3, 0x05 is -5, 0x1f is the top rail")
+    assert signoff_bench.trim_pins(0x10) == (0, 0, 0, 0, 1)
+    assert signoff_bench.trim_pins(0x13) == (1, 1, 0, 0, 1)
+    assert signoff_bench.trim_pins(0x05) == (1, 0, 1, 0, 0)
+    assert signoff_bench.trim_pins(0x1F) == (1, 1, 1, 1, 1)
+    for bad in (32, -1, None, 3.0, True):
+        with pytest.raises(lane.LaneError):
+            signoff_bench.trim_pins(bad)
+
+
+def test_logic_codes_take_lane_0_not_the_first_entry():
+    print("lane 0's codes are used whatever order the lanes come in")
+    codes, entry = signoff_bench.logic_codes(trained())
+    assert (codes.band, codes.detune, codes.rot) == (7, 33, 1)
+    assert codes.trim[1] == (1, 1, 0, 0, 1) and codes.trim[2] == (1, 0, 1, 0, 0)
+    assert codes.source == "logic on the model" and entry["lane"] == 0
+    assert lane.sampler_trims(codes)[3] == " ".join(["vdd_rx"] * 5)
+
+
+@pytest.mark.parametrize("damage", [dict(detune=None), dict(rot=None), dict(trims=[0x10, None, 0x10, 0x10]),
+                                    dict(trims=[0x10] * 3), dict(centre_error_ui=None)])
+def test_logic_codes_refuse_an_untrained_lane_0(damage):
+    print(f"lane 0 with {damage} is refused")
+    with pytest.raises(lane.LaneError, match="lane 0"):
+        signoff_bench.logic_codes(trained(**damage))
+    with pytest.raises(lane.LaneError, match="no lane 0"):
+        signoff_bench.logic_codes(dict(lanes=[]))
+
+
+def test_one_trim_tuple_still_serves_all_samplers():
+    codes = lane.Codes(band=7, detune=30, rot=0)
+    assert lane.sampler_trims(codes) == ["0 0 0 0 vdd_rx"] * 4
+    with pytest.raises(lane.LaneError):
+        lane.sampler_trims(lane.Codes(band=7, detune=30, rot=0, trim=((0, 0, 0, 0, 1),) * 3))
+
+
+def test_expected_error_interpolates_between_measured_codes():
+    print("expected error: code 31 lies halfway between codes 30 and 32, 20 ps apart")
+    centre = 300.0
+    instants = {(0, 30): [centre - 10.0, centre + UI_PS, centre + 2 * UI_PS, centre + 3 * UI_PS],
+                (0, 32): [centre + 10.0, centre + UI_PS + 20.0, centre + 2 * UI_PS, centre + 3 * UI_PS],
+                (1, 31): [centre + 200.0] * 4}
+    assert signoff_bench.expected_error(instants, 0, 31, centre) == pytest.approx(10.0 / UI_PS)
+    assert signoff_bench.expected_error(instants, 0, 30, centre) == pytest.approx(10.0 / UI_PS)
+    assert signoff_bench.expected_error(instants, 1, 31, centre) == pytest.approx(200.0 / UI_PS)
+    assert signoff_bench.expected_error(instants, 0, 33, centre) is None
+    assert signoff_bench.expected_error(instants, 1, 30, centre) is None
+
+
+def test_expected_error_crosses_the_ui_boundary():
+    print("expected error: instants either side of a UI boundary interpolate the short way")
+    instants = {(0, 10): [UI_PS - 10.0] * 4, (0, 12): [UI_PS + 30.0] * 4}
+    assert signoff_bench.expected_error(instants, 0, 11, UI_PS + 10.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_buffer_delays_take_each_clock_from_its_own_tap():
+    print("buffer delays: ck90 with rot 1 is taken from tap 3, and a delay past a clock period wraps")
+    taps = [100.0 + 312.5 * tap for tap in range(8)]
+    cut_found = {30: dict(clocks={0: [taps[0] + 40.0, taps[2] + 41.0, taps[4] + 42.0, taps[6] + 43.0],
+                                  1: [taps[1] + 50.0, taps[3] + 51.0, taps[5] + 52.0, taps[7] + 53.0 - 2500.0]})}
+    found = signoff_bench.buffer_delays({30: taps}, cut_found)
+    assert found[30][0] == pytest.approx([40.0, 41.0, 42.0, 43.0])
+    assert found[30][1] == pytest.approx([50.0, 51.0, 52.0, 53.0])
+    with pytest.raises(signoff_bench.clock_path.ClockPathError):
+        signoff_bench.buffer_delays({30: None}, cut_found)

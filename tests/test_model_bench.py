@@ -11,23 +11,40 @@ from benches import blocks, signoff_bench
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_training_is_skipped_until_the_logic_exists(monkeypatch, tmp_path):
-    print("no benches.logic: the training figures stay unprinted")
-    monkeypatch.delitem(sys.modules, "benches.logic", raising=False)
-    monkeypatch.setattr(signoff_bench.importlib, "import_module",
-                        lambda name: (_ for _ in ()).throw(ModuleNotFoundError(name=name)))
-    assert signoff_bench.training(tmp_path / "card.json", tmp_path) is None
+def fake_logic(monkeypatch, train):
+    logic = types.ModuleType("benches.logic")
+    logic.BenchError = type("BenchError", (Exception,), {})
+    logic.train = train
+    monkeypatch.setitem(sys.modules, "benches.logic", logic)
+    return logic
 
 
 def test_training_figures_come_from_the_logic(monkeypatch, tmp_path):
     print("a training that returns both figures is passed through, one that misses one is refused")
-    logic = types.ModuleType("benches.logic")
-    logic.train = lambda card_path, folder: dict(training_word_clocks=12600, centre_error_ui=0.02, other=1)
-    monkeypatch.setitem(sys.modules, "benches.logic", logic)
-    assert signoff_bench.training(tmp_path / "card.json", tmp_path) == dict(training_word_clocks=12600,
-                                                                            centre_error_ui=0.02)
+    logic = fake_logic(monkeypatch, lambda card_path, folder: dict(training_word_clocks=12600, centre_error_ui=0.02,
+                                                                   lanes=[]))
+    assert signoff_bench.training(tmp_path / "card.json", tmp_path)["training_word_clocks"] == 12600
     logic.train = lambda card_path, folder: dict(training_word_clocks=12600)
     with pytest.raises(blocks.BlockError, match="centre_error_ui"):
+        signoff_bench.training(tmp_path / "card.json", tmp_path)
+
+
+def test_training_without_mission_is_refused(monkeypatch, tmp_path):
+    print("a die that never reached mission gives no word count, which is an error and not a zero")
+    fake_logic(monkeypatch, lambda card_path, folder: dict(training_word_clocks=None, centre_error_ui=0.02))
+    with pytest.raises(blocks.BlockError, match="training_word_clocks"):
+        signoff_bench.training(tmp_path / "card.json", tmp_path)
+
+
+def test_failed_training_run_is_a_block_error(monkeypatch, tmp_path):
+    print("a simulation failure of the training comes back as a clear bench error")
+    logic = fake_logic(monkeypatch, None)
+
+    def broken(card_path, folder):
+        raise logic.BenchError("simulation wrote no result")
+
+    logic.train = broken
+    with pytest.raises(blocks.BlockError, match="simulation wrote no result"):
         signoff_bench.training(tmp_path / "card.json", tmp_path)
 
 

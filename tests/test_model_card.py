@@ -117,11 +117,11 @@ def test_malformed_card_is_refused(damage, tmp_path):
 
 def test_unreadable_card_is_refused(tmp_path):
     print("a missing file and a file that is not JSON are refused")
-    with pytest.raises(CardError, match="no lane card"):
+    with pytest.raises(CardError, match="does not exist"):
         card.read(tmp_path / "none.json")
     path = tmp_path / "garbled.json"
     path.write_text("{corner: tt")
-    with pytest.raises(CardError, match="not JSON"):
+    with pytest.raises(CardError, match="not valid JSON"):
         card.read(path)
 
 
@@ -176,7 +176,7 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     found = dict(band=2, f_bands={band: 350e6 + 20e6 * band for band in range(8)}, f_free=f_free,
                  edges=dict(low_code=10.0, high_code=50.0, f_low=385e6, f_high=405e6), instants=instants,
                  aperture_ps=40.0)
-    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda corner, folder, jobs, pool, log: found)
+    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda *arguments: found)
     clock = blocks.clock_side("tt", tmp_path, 1)
     codes, curve = clock["free_running"][5]
     assert curve[32] == pytest.approx(450e6)
