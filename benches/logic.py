@@ -401,7 +401,8 @@ def evaluate(results):
 
 def train(card_path, folder):
     """Train both dies from reset against a lane card, and return die a's lanes and the figures."""
-    folder = Path(folder)
+    # resolve the folder, because the simulator writes its result from inside its own run folder
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spec = next(run for run in simulations(card_path) if run["name"] == "reset")
     build_dirs = {2: build(folder, 2)}

@@ -158,3 +158,20 @@ def test_training_summary():
     assert summary["centre_error_ui"] == pytest.approx(0.04)
     assert summary["lanes"][2]["flags"] == {"range_limit": True, "lane_failed": False}
     assert summary["lanes"][15]["centre_error_ui"] == pytest.approx(0.03)
+
+
+def test_training_runs_in_an_absolute_folder(monkeypatch, tmp_path):
+    print("a relative run folder is resolved, because the simulator writes its result from its own folder")
+    seen = {}
+
+    def run(spec, folder, build_dirs):
+        seen["folder"] = folder
+        return result(2_000_000, 2_000_000)
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(logic, "build", lambda folder, dies: folder / "build")
+    monkeypatch.setattr(logic, "run_simulation", run)
+    found = logic.train(logic.HAND_CARD, "relative/train")
+    assert seen["folder"].is_absolute()
+    assert seen["folder"] == tmp_path / "relative" / "train"
+    assert found["training_word_clocks"] == pytest.approx((2_000_000 - 3_000) / logic.WORD_PS)
