@@ -113,14 +113,18 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
 
 # --- clock side
 
-def clock_side(corner, folder, jobs, aperture=None):
+def clock_side(corner, folder, jobs, aperture=None, pool=None):
     """The chosen band, its free-running codes and lock range, and every sampler's decision instant at the
     usable codes, taken exactly as the lane bench takes them."""
     from benches import signoff_bench
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = signoff_bench.clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"model {message}"),
-                                                aperture)
-    return clock_card(found)
+
+    def report(message):
+        progress(f"model {message}")
+
+    if pool is not None:
+        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture))
+    with ThreadPoolExecutor(max_workers=jobs) as own:
+        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture))
 
 
 def clock_card(found):
@@ -187,41 +191,45 @@ def timed(name, seconds, function, *args):
     return result
 
 
-def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
-    """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes."""
+def submit_benches(pool, corner, folder, seconds):
+    """Start the four block benches on pool, each timed into seconds."""
     folder = Path(folder)
-    vdd = float(spice.corner(corner)["vdd"])
+    return {
+        "driver": pool.submit(timed, "driver", seconds, driver, corner, folder / "sst_driver"),
+        "sampler": pool.submit(timed, "sampler", seconds, sampler, corner, folder / "sampler"),
+        "pad": pool.submit(timed, "pad", seconds, pad, corner, folder / "pad_esd"),
+        "vref": pool.submit(timed, "vref", seconds, vref, corner, folder / "vref_div"),
+    }
+
+
+def collect(corner, runs, seconds, offsets=None, clock=None, clock_error=None):
+    found = {name: run.result() for name, run in runs.items()}
+    return Blocks(corner=corner, vdd=float(spice.corner(corner)["vdd"]), offsets=offsets, clock=clock,
+                  clock_error=clock_error, seconds=seconds, **found)
+
+
+def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
+    """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes.
+    The block benches and the clock side share one pool of jobs runs."""
+    folder = Path(folder)
     seconds = {}
-    # split the jobs between the block benches and the ring, or run them in turn with one job
-    block_jobs = 1 if jobs < 4 else 2
-    clock_jobs = jobs - block_jobs if jobs > 1 else 1
-    with ThreadPoolExecutor(max_workers=block_jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
-        runs = {
-            "driver": pool.submit(timed, "driver", seconds, driver, corner, folder / "sst_driver"),
-            "sampler": pool.submit(timed, "sampler", seconds, sampler, corner, folder / "sampler"),
-            "pad": pool.submit(timed, "pad", seconds, pad, corner, folder / "pad_esd"),
-            "vref": pool.submit(timed, "vref", seconds, vref, corner, folder / "vref_div"),
-        }
-        if clock and jobs == 1:
-            for run in runs.values():
-                run.result()
+    clock_found, clock_error = None, None
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = submit_benches(pool, corner, folder, seconds)
 
         # take clk_to_aperture_ps from this sampler run, so that the clock side does not run the bench again
-        aperture = Figure(runs["sampler"], "clk_to_aperture_ps")
-        clock_run = side.submit(timed, "clock", seconds, clock_side, corner, folder / "clock", clock_jobs,
-                                aperture) if clock else None
-        found = {name: run.result() for name, run in runs.items()}
+        if clock:
+            aperture = Figure(runs["sampler"], "clk_to_aperture_ps")
 
-        # keep the eye's blocks when the ring cannot be placed, so the eye figures still print
-        clock_found, clock_error = None, None
-        if clock_run:
+            # keep the eye's blocks when the ring cannot be placed, so the eye figures still print
             try:
-                clock_found = clock_run.result()
+                clock_found = timed("clock", seconds, clock_side, corner, folder / "clock", jobs, aperture, pool)
             except (ring.MeasurementError, clock_path.ClockPathError, lane.LaneError) as error:
                 clock_error = str(error)
+        for run in runs.values():
+            run.result()
     offsets = sampler_offsets(corner, folder / "sampler_offset", jobs, offset_seeds) if offset_seeds else None
-    return Blocks(corner=corner, vdd=vdd, offsets=offsets, clock=clock_found, clock_error=clock_error,
-                  seconds=seconds, **found)
+    return collect(corner, runs, seconds, offsets, clock_found, clock_error)
 
 
 # --- the model at one corner

@@ -152,14 +152,16 @@ def lane_bench(corner, folder, jobs):
     started = time.time()
     progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
 
-    # run the block benches beside the clock side, one job of the jobs each
-    clock_jobs = max(1, jobs - 1)
-    with ThreadPoolExecutor(max_workers=clock_jobs) as pool, ThreadPoolExecutor(max_workers=1) as side:
-        block_run = side.submit(blocks.measure, corner, folder / "blocks", 1, False)
-        aperture = blocks.Figure(block_run, "sampler", "clk_to_aperture_ps")
-        clock = clock_measurement(corner, folder, clock_jobs, pool, lambda message: progress(f"lane {message}"),
-                                  aperture)
-        found = block_run.result()
+    # run the block benches on the clock side's pool, then the mismatch seeds
+    seconds = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = blocks.submit_benches(pool, corner, folder / "blocks", seconds)
+        aperture = blocks.Figure(runs["sampler"], "clk_to_aperture_ps")
+        clock = clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"lane {message}"), aperture)
+        for run in runs.values():
+            run.result()
+    offsets = blocks.sampler_offsets(corner, folder / "blocks" / "sampler_offset", jobs)
+    found = blocks.collect(corner, runs, seconds, offsets)
     band, edges, anchors, check = clock["band"], clock["edges"], clock["anchors"], clock["check"]
     instants, aperture_ps = clock["instants"], clock["aperture_ps"]
 

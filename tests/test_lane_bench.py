@@ -1,4 +1,5 @@
 # Lane bench choices and read-out
+import concurrent.futures
 import types
 
 import numpy as np
@@ -138,7 +139,11 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
     monkeypatch.setattr(signoff_bench.lane, "run", run)
     blocks = signoff_bench.blocks
     found = types.SimpleNamespace(corner="tt", sampler=dict(clk_to_aperture_ps=35.0), clock=None)
-    monkeypatch.setattr(blocks, "measure", lambda corner, folder, jobs, clock=True, offset_seeds=8: found)
+    sampler_run = concurrent.futures.Future()
+    sampler_run.set_result(found.sampler)
+    monkeypatch.setattr(blocks, "submit_benches", lambda pool, corner, folder, seconds: {"sampler": sampler_run})
+    monkeypatch.setattr(blocks, "sampler_offsets", lambda corner, folder, jobs: None)
+    monkeypatch.setattr(blocks, "collect", lambda corner, runs, seconds, offsets: found)
     monkeypatch.setattr(blocks, "evaluate", lambda found, progress=print: (dict(centre_ps=0.5 * UI_PS), {}))
     monkeypatch.setattr(signoff_bench, "card_and_training", lambda found, figures, folder, label:
                         (tmp_path / "card.json", {}, trained(band=2, detune=33, rot=0)))

@@ -185,3 +185,28 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     assert clock["lock_hz"] == pytest.approx(10e6)
     assert clock["codes"] == [30, 32]
     assert clock["delays"][(1, 32)][0] == pytest.approx((300.0 + 320 + 312.5 - 40.0) * 1e-12)
+
+
+def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
+    print("one sampler run serves the model and the clock side, and a clock failure keeps the eye's blocks")
+    calls = []
+    monkeypatch.setattr(blocks, "driver", lambda corner, folder: calls.append("driver") or {"delay_ps": 1.0})
+    monkeypatch.setattr(blocks, "sampler", lambda corner, folder: calls.append("sampler") or {"clk_to_aperture_ps": 42.0})
+    monkeypatch.setattr(blocks, "pad", lambda corner, folder: {"pad_cap_ff": 150.0})
+    monkeypatch.setattr(blocks, "vref", lambda corner, folder: {"vref_v": 0.23})
+    seen = {}
+
+    def clock_side(corner, folder, jobs, aperture, pool):
+        seen["aperture"] = aperture.result()
+        return {"band": 3}
+
+    monkeypatch.setattr(blocks, "clock_side", clock_side)
+    found = blocks.measure("tt", tmp_path, 2, offset_seeds=0)
+    assert seen["aperture"] == 42.0 and found.clock == {"band": 3} and calls.count("sampler") == 1
+
+    def broken(corner, folder, jobs, aperture, pool):
+        raise blocks.ring.MeasurementError("no lock edge")
+
+    monkeypatch.setattr(blocks, "clock_side", broken)
+    found = blocks.measure("tt", tmp_path, 1, offset_seeds=0)
+    assert found.clock is None and "no lock edge" in found.clock_error and found.pad == {"pad_cap_ff": 150.0}
