@@ -113,7 +113,7 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
 
 # --- clock side
 
-def clock_side(corner, folder, jobs, aperture=None, pool=None):
+def clock_side(corner, folder, jobs, aperture=None, pool=None, cut=True):
     """The chosen band, its free-running codes and lock range, and every sampler's decision instant at the
     usable codes, taken exactly as the lane bench takes them."""
     from benches import signoff_bench
@@ -122,9 +122,9 @@ def clock_side(corner, folder, jobs, aperture=None, pool=None):
         progress(f"model {message}")
 
     if pool is not None:
-        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture))
+        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture, cut))
     with ThreadPoolExecutor(max_workers=jobs) as own:
-        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture))
+        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture, cut))
 
 
 def clock_card(found):
@@ -208,7 +208,7 @@ def collect(corner, runs, seconds, offsets=None, clock=None, clock_error=None):
                   clock_error=clock_error, seconds=seconds, **found)
 
 
-def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
+def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, cut=True):
     """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes.
     The block benches and the clock side share one pool of jobs runs."""
     folder = Path(folder)
@@ -223,7 +223,7 @@ def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS):
 
             # keep the eye's blocks when the ring cannot be placed, so the eye figures still print
             try:
-                clock_found = timed("clock", seconds, clock_side, corner, folder / "clock", jobs, aperture, pool)
+                clock_found = timed("clock", seconds, clock_side, corner, folder / "clock", jobs, aperture, pool, cut)
             except (ring.MeasurementError, clock_path.ClockPathError, lane.LaneError) as error:
                 clock_error = str(error)
         for run in runs.values():

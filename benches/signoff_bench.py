@@ -78,10 +78,18 @@ def buffer_delays(curve, cut_found):
     return found
 
 
-def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None):
+def small_deck_instants(curve, aperture_ps):
+    """Decision instants in ps from the small deck's taps alone: each sampler k at tap 2k + rot plus the
+    sampler's clock-to-aperture delay, so clk_buf's own delay is left out."""
+    return {(rot, code): [taps[2 * index + rot] + aperture_ps for index in range(4)]
+            for code, taps in curve.items() if taps is not None for rot in (0, 1)}
+
+
+def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, cut=True):
     """Band, lock edges, usable codes and every sampler's decision instant at them, from the ring's free-running
     codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes. aperture is a
-    run whose result() is the sampler's clock-to-aperture delay in ps, started here when not given."""
+    run whose result() is the sampler's clock-to-aperture delay in ps, started here when not given. With cut
+    False the lane deck is not cut, and the instants come from the small deck's taps alone."""
     folder = Path(folder)
     temp = float(spice.corner(corner)["temp"])
     aperture_run = aperture or pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
@@ -94,6 +102,14 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None):
     curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
                                   pads_run.result())
     edges, x, usable = placed_codes(curve, f_free)
+    found = dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable)
+    if not cut:
+        log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
+            f"clk_rx, {len(usable)} usable codes, no cut of the lane deck")
+        aperture_ps = aperture_run.result()
+        instants = small_deck_instants({code: curve[code] for code in usable}, aperture_ps)
+        return dict(found, anchors=[], aperture_ps=aperture_ps, check={}, instants=instants, buffer_ps={})
+
     anchors = anchor_codes(usable, x)
     log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
         f"clk_rx, {len(usable)} usable codes, cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
@@ -106,8 +122,8 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None):
         text = ", ".join(f"rot {rot} " + " ".join(f"{value:.1f}" for value in delays[rot]) for rot in (0, 1))
         log(f"{corner}: cut's sampler clocks less the small deck's taps at code {code} (ps): {text}")
     instants = clock_path.combine({code: curve[code] for code in usable}, cut_found, aperture_ps)
-    return dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable, anchors=anchors,
-                aperture_ps=aperture_ps, check=check, instants=instants, buffer_ps=buffer_ps)
+    return dict(found, anchors=anchors, aperture_ps=aperture_ps, check=check, instants=instants,
+                buffer_ps=buffer_ps)
 
 
 def trim_pins(code):
@@ -270,12 +286,13 @@ def card_and_training(found, figures, folder, label="model"):
     return card_path, card_figures, trained
 
 
-def model_bench(corner, folder, jobs, with_card=False):
+def model_bench(corner, folder, jobs, with_card=False, cut=True):
     folder = Path(folder)
     started = time.time()
-    parts = "block benches, ring and clock path" if with_card else "block benches"
+    parts = "block benches" if not with_card else "block benches, ring and small deck" if not cut else \
+        "block benches, ring, small deck and lane cuts"
     progress(f"model {corner}: {parts}, {jobs} ngspice jobs")
-    found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card)
+    found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card, cut=cut)
     for name, seconds in found.seconds.items():
         progress(f"model {corner}: {name} took {seconds:.0f} s")
     if found.offsets is None:
@@ -312,13 +329,16 @@ def model_main(argv=None):
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--card", action="store_true",
                         help="also measure the clock path, write the lane card and train the logic on it")
+    parser.add_argument("--no-cut", action="store_true",
+                        help="with --card, take d_ck from the small deck's taps and the sampler's clock-to-aperture "
+                             "delay, without the lane cuts, so clk_buf's delay is left out of the card")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / args.corner)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     started = time.time()
     try:
-        figures, failure = model_bench(args.corner, folder, args.jobs, args.card)
+        figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
             ring.MeasurementError, lane.LaneError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -233,3 +233,12 @@ def test_buffer_delays_take_each_clock_from_its_own_tap():
     assert found[30][1] == pytest.approx([50.0, 51.0, 52.0, 53.0])
     with pytest.raises(signoff_bench.clock_path.ClockPathError):
         signoff_bench.buffer_delays({30: None}, cut_found)
+
+
+def test_small_deck_instants_take_tap_2k_plus_rot():
+    print("small deck alone: sampler 2 with rot 1 decides at tap 5 plus the aperture delay, unlocked codes drop out")
+    taps = [100.0 + 312.5 * tap for tap in range(8)]
+    found = signoff_bench.small_deck_instants({30: taps, 32: None}, 35.0)
+    assert sorted(found) == [(0, 30), (1, 30)]
+    assert found[(1, 30)][2] == pytest.approx(taps[5] + 35.0)
+    assert found[(0, 30)] == pytest.approx([taps[0] + 35.0, taps[2] + 35.0, taps[4] + 35.0, taps[6] + 35.0])

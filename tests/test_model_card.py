@@ -196,7 +196,7 @@ def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "vref", lambda corner, folder: {"vref_v": 0.23})
     seen = {}
 
-    def clock_side(corner, folder, jobs, aperture, pool):
+    def clock_side(corner, folder, jobs, aperture, pool, cut):
         seen["aperture"] = aperture.result()
         return {"band": 3}
 
@@ -204,7 +204,7 @@ def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
     found = blocks.measure("tt", tmp_path, 2, offset_seeds=0)
     assert seen["aperture"] == 42.0 and found.clock == {"band": 3} and calls.count("sampler") == 1
 
-    def broken(corner, folder, jobs, aperture, pool):
+    def broken(corner, folder, jobs, aperture, pool, cut):
         raise blocks.ring.MeasurementError("no lock edge")
 
     monkeypatch.setattr(blocks, "clock_side", broken)
