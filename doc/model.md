@@ -55,9 +55,9 @@ is checked on writing and on reading, so that a missing or malformed key stops b
 
 | key | source |
 |---|---|
-| `ring.free_running` | ring deck with the injection off, codes 0, 16, 32, 48 and 63 of every band |
-| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, its lock sweep on every second code, half the distance between its lock edges |
-| `ring.d_ck_ps` | clock-path bench at mid-code, carried to every usable code along the ring's own tap phases, plus the sampler's clock-to-aperture delay |
+| `ring.free_running` | ring deck with the injection off, every second code of the chosen band; each other band is that curve moved to its own mid-code frequency |
+| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, swept on every second code on the small deck (clk_rx with its 16 injection loads, the ring and clk_buf), half the distance between its lock edges, and the locked codes with abs(x) below 0.8 |
+| `ring.d_ck_ps` | the small deck's tap phases, plus each sampler clock's delay after its tap in two cuts of the lane deck (interpolated between them), plus the sampler's clock-to-aperture delay |
 | `data.centre_ps`, `height_mv` | statistical eye centre after the clock pad crossing (modulo 1 UI), and its vertical opening at 1e-12 there |
 | `data.window_ui` | statistical opening at 1e-12 less the largest spread of the four samplers about their 1 UI spacing |
 | `sampler.trim_*`, `lane0_offsets_mv` | sampler bench at the corner, the same offset for all four samplers of lane 0 |
@@ -110,10 +110,33 @@ make model CORNER=ss JOBS=4
 The bench prints its progress, then its figures as `name = value` lines, and draws the bathtub to
 `build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. `make model` passes
 `--card`, which also measures the ring and the clock path exactly as the lane bench does, writes the lane
-card and trains the logic on it with `benches.logic.train`, which prints `training_word_clocks` and
-`centre_error_ui`. That clock-path measurement costs about as much CPU as the lane bench's own, so the
-sign-off's model bench runs without `--card` and prints the eyes, the bathtub and `horizontal_margin_ui`
-only. A model run with `--card` on the current clock path has not been made yet.
+card and trains both dies on it with `benches.logic.train`. It then prints `training_word_clocks`,
+`centre_error_ui` and lane 0's band, detune, rot and trims. Without `--card` the bench prints the eyes, the
+bathtub and `horizontal_margin_ui` only, and that is the form that the sign-off runs, because the card
+costs about 70 CPU minutes a corner (see below).
+
+`make model CUT=no` passes `--no-cut`, which leaves out the two cuts of the lane deck and takes `d_ck`
+from the small deck's taps and the sampler's clock-to-aperture delay. Note that such a card lacks
+clk_buf's own delay, about 300 to 345 ps at tt, so its codes must never be run on the transistor lane.
+
+### Cost of the card
+
+The lane bench builds its card with the same steps, so its tt run (`python3 -m benches.signoff_bench lane
+--corner tt --jobs 3`) gives the cost of each. CPU minutes are those of the ngspice and Icarus processes.
+
+| step | CPU minutes | wall minutes at 3 jobs |
+|---|---|---|
+| block benches (sst_driver, sampler, pad_esd, vref_div) | 5.8 | 4.3 |
+| clock pad waveform | 0.6 | 0.6 |
+| ring band scan and free-running codes (every second code) | 8.2 | 5.4 |
+| small deck curve, 32 codes | 36.3 | 14.6 |
+| two cuts of the lane deck | 12.9 | 6.6 |
+| mismatch bench, 8 seeds | 3.3 | 1.3 |
+| training of both dies in Icarus | 3.5 | 3.5 |
+| total, with the steps that overlap | 70.6 | 33 |
+
+The small deck curve dominates. At tt only codes 26 to 60 lock, so 13 of its 32 codes are run to find
+the lower lock edge alone.
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
