@@ -101,6 +101,35 @@ cause, because the transmitter bench's far-pad eye with quiet neighbours at tt (
 model under the same conditions (406 mV). The rest lies at `din`, where the samplers' kickback, which the
 model leaves out, moves the level by a data-dependent amount (see above).
 
+### Training on the card of the same corner
+
+The lane bench at tt (`python3 -m benches.signoff_bench lane --corner tt --jobs 3`) built its card from
+the same-corner clock side and trained both dies on it in Icarus. The figures are from the bit model on
+that card, and the card comes from schematic benches.
+
+| figure | tt |
+|---|---|
+| curve band, one-sided lock range | 2, 16.3 MHz |
+| lock edges under clk_rx, curve codes | codes 26 and 60, 14 codes from 30 to 56 |
+| largest spread of the four samplers about 1 UI spacing | 0.067 UI |
+| error-free window | 0.678 UI |
+| untrimmed offset sigma (8 mismatch seeds) | 10.3 mV |
+| `training_word_clocks` | 9,999 |
+| `centre_error_ui`, worst lane of both dies | 0.080 UI (lane 13 of die a) |
+| lane 0: band, detune, rot, trims | 2, 36, 1, 0x11 on all four samplers |
+| lane 0 from its window centre in the model | 0.059 UI |
+
+The worst lane is outside the specification's 0.05 UI, and so is lane 0. Six lanes of die a and seven
+of die b end more than 0.05 UI from their window centres, although the card's sampler spread alone would
+leave a lane centred on its four samplers 0.034 UI from the centre. On the hand-written card, whose taps
+have no spread, the worst lane ends 0.028 UI from its centre.
+
+A card from the small deck alone (`--no-cut`) moves every tap by clk_buf's delay of 300 to 345 ps, about
+half a UI, so the logic picks the other rot (lane 0 at detune 35, rot 0). The tt card with the cut's
+delays taken out again (the small deck's taps plus the clock-to-aperture delay) trains in the same 9,999
+word clocks and ends its worst lane 0.088 UI from its centre. The model's two training rows therefore
+barely depend on the cut, while lane 0's codes do.
+
 ## Running
 
 ```
