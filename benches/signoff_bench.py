@@ -184,7 +184,7 @@ def lane_bench(corner, folder, jobs):
     # card and training, as the model bench makes them
     found.clock = blocks.clock_card(clock)
     model_figures, _ = blocks.evaluate(found, lambda message: progress(f"lane {message}"))
-    card_path, card_figures, trained = card_and_training(found, model_figures, folder, "lane")
+    _, card_figures, trained = card_and_training(found, model_figures, folder, "lane")
     codes, first = logic_codes(trained)
     centre_ps = model_figures["centre_ps"]
     expected = expected_error(instants, codes.rot, codes.detune, centre_ps)
@@ -209,6 +209,7 @@ def lane_bench(corner, folder, jobs):
     figures.update(blocks.comparison(found, figures, delay))
     progress(f"lane {corner}: model eye {figures['model_height_mv']:.0f} mV and {figures['model_width_ui']:.3f} UI "
              f"against {figures['eye_height_mv']:.0f} mV and {figures['eye_width_ui']:.3f} UI on transistors")
+    figures.update(card_figures)
     figures.update(band=codes.band, detune_code=codes.detune, rot=codes.rot,
                    **{f"trim_s{index}": code for index, code in enumerate(first["trims"])},
                    training_word_clocks=trained["training_word_clocks"], centre_error_ui=trained["centre_error_ui"],
