@@ -125,10 +125,9 @@ leave a lane centred on its four samplers 0.034 UI from the centre. On the hand-
 have no spread, the worst lane ends 0.028 UI from its centre.
 
 A card from the small deck alone (`--no-cut`) moves every tap by clk_buf's delay of 300 to 345 ps, about
-half a UI, so the logic picks the other rot (lane 0 at detune 35, rot 0). The tt card with the cut's
-delays taken out again (the small deck's taps plus the clock-to-aperture delay) trains in the same 9,999
-word clocks and ends its worst lane 0.088 UI from its centre. The model's two training rows therefore
-barely depend on the cut, while lane 0's codes do.
+half a UI, so the logic picks the other rot (lane 0 at detune 35, rot 0). Such a card at tt
+(`make model CUT=no`) trains in 9,998 word clocks and ends its worst lane 0.088 UI from its centre. The
+model's two training rows therefore barely depend on the cut, while lane 0's codes do.
 
 ## Running
 
@@ -164,8 +163,11 @@ The lane bench builds its card with the same steps, so its tt run (`python3 -m b
 | training of both dies in Icarus | 3.5 | 3.5 |
 | total, with the steps that overlap | 70.6 | 33 |
 
-The small deck curve dominates. At tt only codes 26 to 60 lock, so 13 of its 32 codes are run to find
-the lower lock edge alone.
+The small deck curve dominates, and its cost depends on how its codes are split. Each run settles at the
+400 MHz code and walks out to its first code, so the third run above walks through eleven codes before it
+measures. `make model CUT=no JOBS=2` at tt ran the same 32 codes in two runs for 20.2 CPU minutes, and
+the whole bench took 38.6 CPU minutes and 24 minutes of wall time. At tt only codes 26 to 60 lock, so 13
+of the 32 codes are run to find the lower lock edge alone.
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
