@@ -11,23 +11,40 @@ from benches import blocks, signoff_bench
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_training_is_skipped_until_the_logic_exists(monkeypatch, tmp_path):
-    print("no benches.logic: the training figures stay unprinted")
-    monkeypatch.delitem(sys.modules, "benches.logic", raising=False)
-    monkeypatch.setattr(signoff_bench.importlib, "import_module",
-                        lambda name: (_ for _ in ()).throw(ModuleNotFoundError(name=name)))
-    assert signoff_bench.training(tmp_path / "card.json", tmp_path) is None
+def fake_logic(monkeypatch, train):
+    logic = types.ModuleType("benches.logic")
+    logic.BenchError = type("BenchError", (Exception,), {})
+    logic.train = train
+    monkeypatch.setitem(sys.modules, "benches.logic", logic)
+    return logic
 
 
 def test_training_figures_come_from_the_logic(monkeypatch, tmp_path):
     print("a training that returns both figures is passed through, one that misses one is refused")
-    logic = types.ModuleType("benches.logic")
-    logic.train = lambda card_path, folder: dict(training_word_clocks=12600, centre_error_ui=0.02, other=1)
-    monkeypatch.setitem(sys.modules, "benches.logic", logic)
-    assert signoff_bench.training(tmp_path / "card.json", tmp_path) == dict(training_word_clocks=12600,
-                                                                            centre_error_ui=0.02)
+    logic = fake_logic(monkeypatch, lambda card_path, folder: dict(training_word_clocks=12600, centre_error_ui=0.02,
+                                                                   lanes=[]))
+    assert signoff_bench.training(tmp_path / "card.json", tmp_path)["training_word_clocks"] == 12600
     logic.train = lambda card_path, folder: dict(training_word_clocks=12600)
     with pytest.raises(blocks.BlockError, match="centre_error_ui"):
+        signoff_bench.training(tmp_path / "card.json", tmp_path)
+
+
+def test_training_without_mission_is_refused(monkeypatch, tmp_path):
+    print("a die that never reached mission gives no word count, which is an error and not a zero")
+    fake_logic(monkeypatch, lambda card_path, folder: dict(training_word_clocks=None, centre_error_ui=0.02))
+    with pytest.raises(blocks.BlockError, match="training_word_clocks"):
+        signoff_bench.training(tmp_path / "card.json", tmp_path)
+
+
+def test_failed_training_run_is_a_block_error(monkeypatch, tmp_path):
+    print("a simulation failure of the training comes back as a clear bench error")
+    logic = fake_logic(monkeypatch, None)
+
+    def broken(card_path, folder):
+        raise logic.BenchError("simulation wrote no result")
+
+    logic.train = broken
+    with pytest.raises(blocks.BlockError, match="simulation wrote no result"):
         signoff_bench.training(tmp_path / "card.json", tmp_path)
 
 
@@ -48,3 +65,17 @@ def test_model_bench_refuses_an_unknown_corner(tmp_path):
                            "--folder", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert "unknown corner" in done.stderr
+
+
+def test_no_cut_reaches_the_model_bench(monkeypatch, tmp_path, capsys):
+    print("--card --no-cut asks for the card without the lane cuts, and the figures are printed")
+    seen = {}
+
+    def bench(corner, folder, jobs, with_card, cut):
+        seen.update(with_card=with_card, cut=cut)
+        return dict(jitter_ps=8.0, noise_mv=5.0, margin_offset_mv=2.35, training_word_clocks=13000), None
+
+    monkeypatch.setattr(signoff_bench, "model_bench", bench)
+    assert signoff_bench.model_main(["model", "--card", "--no-cut", "--folder", str(tmp_path)]) == 0
+    assert seen == dict(with_card=True, cut=False)
+    assert "training_word_clocks = 13000" in capsys.readouterr().out

@@ -117,11 +117,11 @@ def test_malformed_card_is_refused(damage, tmp_path):
 
 def test_unreadable_card_is_refused(tmp_path):
     print("a missing file and a file that is not JSON are refused")
-    with pytest.raises(CardError, match="no lane card"):
+    with pytest.raises(CardError, match="does not exist"):
         card.read(tmp_path / "none.json")
     path = tmp_path / "garbled.json"
     path.write_text("{corner: tt")
-    with pytest.raises(CardError, match="not JSON"):
+    with pytest.raises(CardError, match="not valid JSON"):
         card.read(path)
 
 
@@ -176,7 +176,7 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     found = dict(band=2, f_bands={band: 350e6 + 20e6 * band for band in range(8)}, f_free=f_free,
                  edges=dict(low_code=10.0, high_code=50.0, f_low=385e6, f_high=405e6), instants=instants,
                  aperture_ps=40.0)
-    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda corner, folder, jobs, pool, log: found)
+    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda *arguments: found)
     clock = blocks.clock_side("tt", tmp_path, 1)
     codes, curve = clock["free_running"][5]
     assert curve[32] == pytest.approx(450e6)
@@ -185,3 +185,28 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     assert clock["lock_hz"] == pytest.approx(10e6)
     assert clock["codes"] == [30, 32]
     assert clock["delays"][(1, 32)][0] == pytest.approx((300.0 + 320 + 312.5 - 40.0) * 1e-12)
+
+
+def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
+    print("one sampler run serves the model and the clock side, and a clock failure keeps the eye's blocks")
+    calls = []
+    monkeypatch.setattr(blocks, "driver", lambda corner, folder: calls.append("driver") or {"delay_ps": 1.0})
+    monkeypatch.setattr(blocks, "sampler", lambda corner, folder: calls.append("sampler") or {"clk_to_aperture_ps": 42.0})
+    monkeypatch.setattr(blocks, "pad", lambda corner, folder: {"pad_cap_ff": 150.0})
+    monkeypatch.setattr(blocks, "vref", lambda corner, folder: {"vref_v": 0.23})
+    seen = {}
+
+    def clock_side(corner, folder, jobs, aperture, pool, cut):
+        seen["aperture"] = aperture.result()
+        return {"band": 3}
+
+    monkeypatch.setattr(blocks, "clock_side", clock_side)
+    found = blocks.measure("tt", tmp_path, 2, offset_seeds=0)
+    assert seen["aperture"] == 42.0 and found.clock == {"band": 3} and calls.count("sampler") == 1
+
+    def broken(corner, folder, jobs, aperture, pool, cut):
+        raise blocks.ring.MeasurementError("no lock edge")
+
+    monkeypatch.setattr(blocks, "clock_side", broken)
+    found = blocks.measure("tt", tmp_path, 1, offset_seeds=0)
+    assert found.clock is None and "no lock edge" in found.clock_error and found.pad == {"pad_cap_ff": 150.0}
