@@ -85,7 +85,6 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## Link model
 
 - **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI.
-
 - **Training from the model bench wrote no result.** `benches.logic.train` handed cocotb a relative run folder, and the simulator, which runs inside that folder, then opened `build/.../result.json` relative to itself and found no such path. `make model` and `make train` both failed after the whole Icarus run (5 CPU minutes). The folder is now resolved before the run.
 - **The sampler bench ran twice in every card run.** The clock side started its own sampler bench for the clock-to-aperture delay while the block benches ran the same deck, at about 4 CPU minutes each at tt. The clock side now reads the delay from the block benches' run, and both share one pool of ngspice jobs.
 - **The logic's codes sample 0.058 UI from the eye centre at tt.** With lane 0's codes and trims from the training on its own tt card (band 2, detune 36, rot 1, trims 0x11), the transistor lane ran 128 bits without error, but its worst sampler decided 0.058 UI from the eye centre, against 0.041 UI with the stand-in's codes. The model put the same codes 0.059 UI from the window centre, so the card and the lane agree and the distance is the logic's own centring on a card whose four samplers spread by 0.067 UI. Not fixed yet.
