@@ -29,21 +29,23 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
 Icarus against the 16-lane bit model.
 
-The lane figures at tt and ss come from `python3 -m benches.signoff_bench lane --corner C --folder
-build/val/lane_C --jobs 3` on 2026-12-20, run on the commit that also changes the README. The ff figures come
-from the lane bench of the clean-clone `.ci/run` of the same day on commit 331f43b, whose circuits and
-benches are those of the tt and ss runs.
+The lane figures come from `python3 -m benches.signoff_bench lane --corner C --jobs 3` on 2026-12-20: ss and
+ff on commit 08221a2, tt on the same circuits and lane bench before they were merged into main. Each lane
+bench trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot
+and trims that the logic left in lane 0.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 136 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
-| eye height at the sampler input | 376 mV | 351 mV | 402 mV | at least 100 mV |
-| eye width at the sampler input | 0.97 UI | 0.96 UI | 0.96 UI | at least 0.55 UI |
-| sampling point from the transistor eye centre | 0.041 UI | 0.118 UI | 0.020 UI | at most 0.05 (project row) |
-| periods waited for lock, phase movement over the compared bits | 17, 0.011 UI | 40, 0.014 UI | 15, 0.008 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.29 pJ/bit | 4.46 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.5%, +2.4% | -1.5%, +1.6% | +5.6%, +2.4% | within 20% |
-| stand-in codes (band, detune, rot) | 2, 32, 1 | 7, 38, 0 | 0, 52, 0 | |
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
+| eye height at the sampler input | 382 mV | 354 mV | 397 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.97 UI | at least 0.55 UI |
+| lane 0's codes from the logic (band, detune, rot) | 2, 36, 1 | 7, 26, 1 | 0, 46, 0 | |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 9,999, 0.080 UI | 9,262, 0.158 UI | 9,407, 0.217 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.058 UI | 0.137 UI | 0.111 UI | at most 0.05 (project row) |
+| periods waited for lock, phase movement over the compared bits | 14, 0.009 UI | 22, 0.013 UI | 15, 0.009 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.22 pJ/bit | 4.42 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +0.0%, +2.4% | +2.4%, +0.8% | +7.1%, +1.6% | within 20% |
+| CPU and wall time of the bench | 86 min, 48 min | 79 min, 47 min | 84 min, 48 min | |
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
@@ -56,9 +58,8 @@ periods after the first clock pad crossing.
 | largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | 0.028 UI | 0.032 UI | 0.030 UI | at most 0.05 UI |
 | phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | 0.050 UI | 0.068 UI | -0.137 UI | |
 
-At ss the stand-in misses the eye centre by 0.118 UI, because band 7 locks only from code 20.4 to 40.0
-under clk_rx's own injection with clk_buf on the taps, and none of its eight codes with abs(x) below 0.8 lies
-nearer. The row `sampling_point` is listed there.
+At ss band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection with clk_buf on the taps, so only
+eight of its codes have abs(x) below 0.8.
 
 The clean-clone CI run of 9ab4f38 met deskew_range and deskew_step at all six points with ien in the ring, but
 its figures were not kept. At ss and 125 C the ring bench now finds band 7's high lock edge at code 62 and mirrors the low one about
@@ -156,16 +157,17 @@ make test
 `make lane` measures the sampler's clock-to-aperture delay, finds the ring's band and free-running codes,
 measures the ring's locked phase under clk_rx's own injection on a small deck (clk_rx with its 16 injection
 loads, the ring and clk_buf, driven with the lane's own clock pad waveform), cuts the lane deck at two anchor
-codes to add clk_buf and the samplers, chooses the codes, then runs the whole transistor lane and compares the
-bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
+codes to add clk_buf and the samplers, builds the lane card, trains the logic on it in Icarus, then runs the
+whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One tt lane bench costs about an hour of CPU.
+ss or ff. One lane bench costs 79 to 86 minutes of CPU.
 
-The band, detune and rot codes of the transistor lane still come from a stand-in, and its trims stay at
-mid-scale. The stand-in picks the rot and code whose worst sampler decides nearest the eye centre on the
-measured decision instants. The logic finds its codes on the model, but the lane does not run them yet, so
-`lane-codes-from-logic` is listed in `signoff/pending`.
+The logic's codes are error-free at every corner but sample 0.06 to 0.14 UI from the transistor eye centre,
+as the model predicted for lane 0 within 0.004 UI, so the card and the lane agree and the miss lies in the
+logic's centring on a measured card (`training_centre` and `sampling_point` in `signoff/pending`). The
+stand-in that picked the codes before, by the measured decision instants, is still printed for comparison
+(0.023, 0.112 and 0.024 UI).
 
 Other targets:
 

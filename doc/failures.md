@@ -92,3 +92,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## Logic bench under signoff (CI of 9ab4f38)
 
 The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time).
+
+## Training on a measured card
+
+- **The logic's centre misses on the same-corner cards.** With the lane card that the lane bench builds from its own clock measurement, training ends with its worst lane 0.080 UI (tt), 0.158 UI (ss) and 0.217 UI (ff) from the window centre, against 0.028 UI on the hand-written card, and lane 0's codes put the transistor lane's worst sampler 0.058, 0.137 and 0.111 UI from the eye centre (`python3 -m benches.signoff_bench lane`, 0 errors at every corner). The model predicted the lane within 0.004 UI, so the card is right and the placement is not. The measured cards have a curved phase-versus-code and four sampler clocks spread by 0.067 UI, while the logic takes x as linear in code between the 400 MHz code and each lock edge. Not fixed yet.
