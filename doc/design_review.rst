@@ -186,8 +186,10 @@ now, or that it is not yet covered and which part will cover it.
      - Codes and trims found on a 16-lane model with random offsets do not belong to the transistor lane.
      - major
      - Lane 0 of the model carries the lane deck's skew (zero) and the sampler bench's own offsets.
-     - Not yet covered. ``make model`` with ``--card`` writes such a card, and the lane still runs stand-in
-       codes (``lane-codes-from-logic``).
+     - The lane bench builds lane 0's card from its own clock measurement and the sampler bench's offsets,
+       trains the logic on it and runs the transistor lane on lane 0's codes and trims at tt, ss and ff
+       (``tests/test_lane_bench.py``). The model put lane 0 within 0.004 UI of where the transistor lane
+       sampled.
    * - T1
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge can start a ph0 period apart.
      - major
