@@ -123,7 +123,16 @@ NEVER_LOCKS_LANE = 6
 
 def simulations(card_path, eye_step_ui=0.05, select=None):
     card = lane_model.load_card(card_path)
-    lock_overrides, lock_expected = lock_offset_overrides(card)
+
+    def wanted(name):
+        return not select or name in select or name.split("_")[0] in select
+
+    # build the lock-offset case only when it runs, because a measured card can leave it no room
+    lock_run = []
+    if wanted("lock_offset"):
+        lock_overrides, lock_expected = lock_offset_overrides(card)
+        lock_run = [simulation("lock_offset", 1, "trained", 24_000, overrides={"a": lock_overrides},
+                               expected=lock_expected)]
     runs = [
         simulation("reset", 2, "mission", 24_000, mission_words=MISSION_WORDS, phase_step_ps=2500.0 / LANES),
         simulation("gap_plus_500", 2, "mission", 24_500, {"a": 0, "b": 500}, mission_words=16),
@@ -131,7 +140,7 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
         simulation("gap_3000", 2, "mission", 27_000, {"a": 0, "b": 3000}, mission_words=16),
         simulation("gap_15000", 2, "mission", 39_000, {"a": 0, "b": 15000}, mission_words=16),
         simulation("calibration", 1, "calibrated", 6_000, overrides={"a": calibration_overrides(card)}),
-        simulation("lock_offset", 1, "trained", 24_000, overrides={"a": lock_overrides}, expected=lock_expected),
+        *lock_run,
         simulation("never_locks", 1, "train_error", 40_000,
                    overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
     ] + eye_simulations(eye_step_ui)
@@ -141,7 +150,7 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
     for run in runs:
         run["card"] = str(Path(card_path).resolve())
     if select:
-        runs = [run for run in runs if run["name"] in select or run["name"].split("_")[0] in select]
+        runs = [run for run in runs if wanted(run["name"])]
     return runs
 
 
@@ -405,7 +414,7 @@ def train(card_path, folder):
     # resolve the folder, because the simulator writes its result from inside its own run folder
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    spec = next(run for run in simulations(card_path) if run["name"] == "reset")
+    spec = next(run for run in simulations(card_path, select=["reset"]) if run["name"] == "reset")
     build_dirs = {2: build(folder, 2)}
     log("training both dies from reset")
     result = run_simulation(spec, folder, build_dirs)

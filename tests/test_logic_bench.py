@@ -175,3 +175,18 @@ def test_training_runs_in_an_absolute_folder(monkeypatch, tmp_path):
     assert seen["folder"].is_absolute()
     assert seen["folder"] == tmp_path / "relative" / "train"
     assert found["training_word_clocks"] == pytest.approx((2_000_000 - 3_000) / logic.WORD_PS)
+
+
+def test_training_builds_only_the_reset_case(monkeypatch):
+    print("a card with no room for the lock-offset case still trains from reset")
+
+    def no_room(card):
+        raise logic.BenchError("lock-offset lane 5: band 7 lies nearer mid-code than band 6")
+
+    monkeypatch.setattr(logic, "lock_offset_overrides", no_room)
+    runs = logic.simulations(logic.HAND_CARD, select=["reset"])
+    assert [run["name"] for run in runs] == ["reset"]
+    with pytest.raises(logic.BenchError, match="lock-offset"):
+        logic.simulations(logic.HAND_CARD)
+    with pytest.raises(logic.BenchError, match="lock-offset"):
+        logic.simulations(logic.HAND_CARD, select=["lock_offset"])
