@@ -96,4 +96,4 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 ## Training on a measured card
 
 - **The logic's centre misses on the same-corner cards.** With the lane card that the lane bench builds from its own clock measurement, training ends with its worst lane 0.080 UI (tt), 0.158 UI (ss) and 0.217 UI (ff) from the window centre, against 0.028 UI on the hand-written card, and lane 0's codes put the transistor lane's worst sampler 0.058, 0.137 and 0.111 UI from the eye centre (`python3 -m benches.signoff_bench lane`, 0 errors at every corner). The model predicted the lane within 0.004 UI, so the card is right and the placement is not. The measured cards have a curved phase-versus-code and four sampler clocks spread by 0.067 UI, while the logic takes x as linear in code between the 400 MHz code and each lock edge. Not fixed yet.
-- **Training on the CI's ss card stopped before it started.** The lane bench's training built every case of the logic bench before it picked the reset run, and the lock-offset case (lanes shifted 8 to 16 codes from mid-code) found no room on the ss card of the clean-clone CI run: lane 5's shifted ring put band 7 nearer mid-code than band 6, so the lane bench failed at ss. That run's lane bench split its sweeps into more parallel runs than a hand run with `--jobs 3` (its clock-path curve took 32 codes in 6 runs, not 3), and its card's free-running curve differs from the hand run's by up to 0.3 MHz, because each run of a split sweep settles from its own first code. The figures of the ring sweeps therefore depend a little on the number of jobs, which is not fixed yet. Training now builds only the reset run, and the lock-offset case is built only when it runs. On that same card, `benches.logic.train` then left lane 0 at band 7, detune 26, rot 1 and trims 0x11, the codes of the hand-run ss lane (9,118 word clocks, worst lane 0.157 UI).
+- **Training on the CI's ss card stopped before it started.** The lane bench's training built every case of the logic bench before it picked the reset run, and the lock-offset case (lanes shifted 8 to 16 codes from mid-code) found no room on the ss card of the clean-clone CI run: lane 5's shifted ring put band 7 nearer mid-code than band 6, so the lane bench failed at ss. That run's lane bench split its sweeps into more parallel runs than a hand run with `--jobs 3` (its clock-path curve took 32 codes in 6 runs, not 3), and its card's free-running curve differs from the hand run's by up to 0.3 MHz, probably because each part of a split sweep starts from its own first code. The figures of the ring sweeps therefore depend a little on the number of jobs, which is not fixed yet. Training now builds only the reset run, and the lock-offset case is built only when it runs. On that same card, `benches.logic.train` then left lane 0 at band 7, detune 26, rot 1 and trims 0x11, the codes of the hand-run ss lane (9,118 word clocks, worst lane 0.157 UI).
