@@ -51,18 +51,17 @@ A run of about 130 bits proves that the lane works, not a low error rate. The la
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
 periods after the first clock pad crossing.
 
-| ring figure (schematic; ss 125 C from `python3 -m benches.ring --corner ss` on 7399c4a, the other points from `signoff sim signoff/swaplane.toml ring` on 685fe1f, before ien was added) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+| ring figure (schematic, clean-clone `.ci/run` of f20ccac, 2026-12-20) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
 | chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
-| deskew range with lock held | 0.77 UI | 0.62 UI | 1.08 UI | 0.83 UI | 0.56 UI | 0.54 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.041 UI | 0.029 UI | 0.046 UI | 0.028 UI | 0.032 UI | 0.030 UI | at most 0.05 UI |
-| phase drift at the code chosen at 27 C | 0.081 UI | -0.094 UI | -0.049 UI | 0.050 UI | 0.068 UI | -0.137 UI | |
+| deskew range with lock held | 0.72 UI | 0.61 UI | 1.03 UI | 0.83 UI | 0.54 UI | 0.56 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.040 UI | 0.026 UI | 0.045 UI | 0.028 UI | 0.032 UI | 0.032 UI | at most 0.05 UI |
+| phase drift at the code chosen at 27 C | 0.082 UI | -0.096 UI | -0.046 UI | 0.050 UI | 0.069 UI | -0.141 UI | |
 
 At ss band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection with clk_buf on the taps, so only
 eight of its codes have abs(x) below 0.8.
 
-The clean-clone CI run of 9ab4f38 met deskew_range and deskew_step at all six points with ien in the ring, but
-its figures were not kept. At ss and 125 C the ring bench now finds band 7's high lock edge at code 62 and mirrors the low one about
+At ss and 125 C the ring bench finds band 7's high lock edge at code 62 and mirrors the low one about
 the 400 MHz code (30.1), so 48 codes are used (lock range 9.2%, fine range 38.5 MHz, 2,389 s of CPU). The
 detune unit is still a fixed current, not a fraction of the ring's own control current, so the ratio of fine
 range to lock range is not held at every corner (key `ring-detune-dac`).
@@ -167,7 +166,9 @@ The logic's codes are error-free at every corner but sample 0.06 to 0.14 UI from
 as the model predicted for lane 0 within 0.004 UI, so the card and the lane agree and the miss lies in the
 logic's centring on a measured card (`training_centre` and `sampling_point` in `signoff/pending`). The
 stand-in that picked the codes before, by the measured decision instants, is still printed for comparison
-(0.023, 0.112 and 0.024 UI).
+(0.023, 0.112 and 0.024 UI). In the clean-clone CI run of f20ccac the tt and ff lanes gave the same
+figures within 0.02 UI (ff trained lane 0 to detune 45 and sampled 0.126 UI from the eye centre), and the ss
+lane stopped before training, a failure written in `doc/failures.md` and mended.
 
 Other targets:
 
