@@ -180,8 +180,8 @@ now, or that it is not yet covered and which part will cover it.
      - Partly. ien is in the ring and cuts the injection tails, and with it the ring bench finds the high
        edge at ss and 125 C (code 62), so deskew_range and deskew_step are met at all six points (CI run of
        9ab4f38; 0.83 UI and 0.028 UI at ss and 125 C). The detune unit is still a fixed current. A DAC whose
-       unit follows the ring's control current was run at ss and 125 C only (k = 1.04) and is not in the
-       product (``ring-detune-dac``).
+       unit follows the ring's control current was run at all six points (k = 1.36 at ss and 125 C, 1.84 to
+       2.28 elsewhere, 0.45 UI at ff) and is not in the product (``ring-detune-dac``).
    * - M1
      - Codes and trims found on a 16-lane model with random offsets do not belong to the transistor lane.
      - major

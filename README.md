@@ -58,10 +58,10 @@ periods after the first clock pad crossing.
 | largest step between adjacent detune codes | 0.040 UI | 0.026 UI | 0.045 UI | 0.028 UI | 0.032 UI | 0.032 UI | at most 0.05 UI |
 | phase drift at the code chosen at 27 C | 0.082 UI | -0.096 UI | -0.046 UI | 0.050 UI | 0.069 UI | -0.141 UI | |
 
-At ss band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection with clk_buf on the taps, so only
-eight of its codes have abs(x) below 0.8.
+In the ss lane bench (CI run of f20ccac) band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection
+with clk_buf on the taps, so only eight of its codes have abs(x) below 0.8.
 
-At ss and 125 C the ring bench finds band 7's high lock edge at code 62 and mirrors the low one about
+At ss and 125 C the ring bench (`python3 -m benches.ring --corner ss` on 7399c4a) finds band 7's high lock edge at code 62 and mirrors the low one about
 the 400 MHz code (30.1), so 48 codes are used (lock range 9.2%, fine range 38.5 MHz, 2,389 s of CPU). The
 detune unit is still a fixed current, not a fraction of the ring's own control current, so the ratio of fine
 range to lock range is not held at every corner (key `ring-detune-dac`).
