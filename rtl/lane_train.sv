@@ -89,6 +89,8 @@ module lane_train
     output logic [8:0]  query_num,
     output logic [11:0] query_recip,
     output logic        query_in_range,
+    output logic        query_lock,
+    output logic [1:0]  query_pass,
     output logic [3:0]  marker_slot,
 
     // status
@@ -292,6 +294,15 @@ module lane_train
     assign in_range       = !fail[F_NO_CODE] && query_k >= first_code && query_k <= last_code;
     assign query_in_range = in_range;
 
+    // every locked code, for the sweep and the edge centring
+    logic [5:0] lock_first, lock_last;
+    logic       in_lock;
+
+    assign lock_first = visible_lo ? edge_lo[5:0] : 6'd0;
+    assign lock_last  = visible_hi ? edge_hi[5:0] : 6'd63;
+    assign in_lock    = !fail[F_NO_CODE] && query_k >= lock_first && query_k <= lock_last;
+    assign query_lock = in_lock;
+
     // x of the queried code, signed, before the reciprocal of its side's half-width
     logic signed [8:0] twice_k;
 
@@ -307,16 +318,22 @@ module lane_train
     logic             dwell_failed;
     logic [5:0]       phase_bin;
     logic [BINS-1:0]  failed;
+    logic [63:0]      passed [0:1];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dwell_bad  <= 1'b0;
             dwell_flip <= 1'b0;
             phase_bin  <= '0;
-            failed    <= '0;
+            failed     <= '0;
+            passed[0]  <= '0;
+            passed[1]  <= '0;
         end else begin
-            if (state == ST_DESKEW && state_init)
-                failed <= '0;
+            if (state == ST_DESKEW && state_init) begin
+                failed    <= '0;
+                passed[0] <= '0;
+                passed[1] <= '0;
+            end
             if (dwell_clear)
                 dwell_bad <= 1'b0;
             else if (dwell_active && (!word_valid || word_bad))
@@ -332,10 +349,13 @@ module lane_train
                 phase_bin <= phase_value[7:2];
             if (state == ST_DESKEW && dwell_end && in_range && dwell_failed)
                 failed[phase_bin] <= 1'b1;
+            if (state == ST_DESKEW && dwell_end && in_lock)
+                passed[sweep_rot][sweep_k] <= !dwell_failed;
         end
     end
 
     assign dwell_failed = dwell_bad && !dwell_flip;
+    assign query_pass   = {passed[1][query_k], passed[0][query_k]};
 
     // widest error-free window, two turns round the map
     // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
@@ -551,7 +571,7 @@ module lane_train
                 detune = code_400;
             ST_DESKEW: begin
                 rot    = sweep_rot;
-                detune = sweep_k < first_code ? first_code : sweep_k > last_code ? last_code : sweep_k;
+                detune = sweep_k < lock_first ? lock_first : sweep_k > lock_last ? lock_last : sweep_k;
             end
             ST_APPLY, ST_LINK, ST_MISSION: begin
                 rot    = chosen_rot;

@@ -11,12 +11,15 @@ module phase_unit (
     input  logic signed [8:0] in_num,
     input  logic [11:0]       in_recip,
     input  logic              in_flag,
+    input  logic [3:0]        in_tag,
     output logic              out_valid,
     output logic [3:0]        out_lane,
     output logic              out_rot,
     output logic [5:0]        out_k,
     output logic [7:0]        out_phase,
-    output logic              out_flag
+    output logic              out_flag,
+    output logic [3:0]        out_tag,
+    output logic signed [7:0] out_asin
 );
 
     // |x| in 1/64 from the half-code offset and the side's reciprocal
@@ -28,7 +31,7 @@ module phase_unit (
     assign product   = {12'd0, magnitude} * {7'd0, in_recip};
 
     logic       valid1, rot1, negative1, flag1;
-    logic [3:0] lane1;
+    logic [3:0] lane1, tag1;
     logic [5:0] k1;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -39,6 +42,7 @@ module phase_unit (
             k1        <= '0;
             negative1 <= 1'b0;
             flag1     <= 1'b0;
+            tag1      <= '0;
             x64       <= '0;
         end else begin
             valid1    <= in_valid;
@@ -47,6 +51,7 @@ module phase_unit (
             k1        <= in_k;
             negative1 <= in_num[8];
             flag1     <= in_flag;
+            tag1      <= in_tag;
             x64       <= product[18:12] != 7'd0 ? 6'd63 : product[11:6];
         end
     end
@@ -91,12 +96,16 @@ module phase_unit (
             out_k     <= '0;
             out_phase <= '0;
             out_flag  <= 1'b0;
+            out_tag   <= '0;
+            out_asin  <= '0;
         end else begin
             out_valid <= valid1;
             out_lane  <= lane1;
             out_rot   <= rot1;
             out_k     <= k1;
             out_flag  <= flag1;
+            out_tag   <= tag1;
+            out_asin  <= negative1 ? -$signed({1'b0, asin64}) : $signed({1'b0, asin64});
             out_phase <= (negative1 ? -swing : swing) + {rot1, 7'd0};
         end
     end

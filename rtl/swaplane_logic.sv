@@ -97,6 +97,8 @@ module swaplane_logic #(
     logic [12*LANES-1:0]       query_recip;
     logic [4*LANES-1:0]        marker_slot;
     logic [LANES-1:0]          query_in_range;
+    logic [LANES-1:0]          query_lock;
+    logic [2*LANES-1:0]        query_pass;
     logic [8*LANES-1:0]        centre_all;
     logic                      pick_write, pick_found, pick_rot;
     logic [3:0]                pick_lane;
@@ -128,6 +130,8 @@ module swaplane_logic #(
         .query_recip      (query_recip),
         .marker_slot      (marker_slot),
         .query_in_range   (query_in_range),
+        .query_lock       (query_lock),
+        .query_pass       (query_pass),
         .centre           (centre_all),
         .far_alive        (far_alive),
         .inverted_seen    (inverted_seen),
@@ -331,6 +335,8 @@ module swaplane_logic #(
                 .query_num        (query_num[9*i +: 9]),
                 .query_recip      (query_recip[12*i +: 12]),
                 .query_in_range   (query_in_range[i]),
+                .query_lock       (query_lock[i]),
+                .query_pass       (query_pass[2*i +: 2]),
                 .marker_slot      (marker_slot[4*i +: 4]),
                 .cal_ready_out    (cal_ready[i]),
                 .far_alive        (far_alive[i]),

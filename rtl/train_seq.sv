@@ -22,6 +22,8 @@ module train_seq
     input  logic [12*LANES-1:0]  query_recip,
     input  logic [4*LANES-1:0]   marker_slot,
     input  logic [LANES-1:0]     query_in_range,
+    input  logic [LANES-1:0]     query_lock,
+    input  logic [2*LANES-1:0]   query_pass,
     input  logic [8*LANES-1:0]   centre,
     input  logic [LANES-1:0]     far_alive,
     input  logic [LANES-1:0]     inverted_seen,
@@ -181,6 +183,7 @@ module train_seq
     logic [11:0] query_recip_of [0:LANES-1];
     logic [3:0]  marker_slot_of [0:LANES-1];
     logic [7:0]  centre_of      [0:LANES-1];
+    logic [1:0]  query_pass_of  [0:LANES-1];
 
     genvar l;
     generate
@@ -192,6 +195,7 @@ module train_seq
             assign query_recip_of[l] = query_recip[12*l +: 12];
             assign marker_slot_of[l] = marker_slot[4*l +: 4];
             assign centre_of[l]      = centre[8*l +: 8];
+            assign query_pass_of[l]  = query_pass[2*l +: 2];
         end
     endgenerate
 
@@ -219,6 +223,12 @@ module train_seq
     assign prep_write = prep_done;
     assign prep_lane  = lane;
 
+    // sweep every locked code of the lanes, for the edge centring
+    logic [5:0] lock_first, lock_last;
+
+    assign lock_first = visible_lo[lane] ? edge_lo_of[lane][5:0] : 6'd0;
+    assign lock_last  = visible_hi[lane] ? edge_hi_of[lane][5:0] : 6'd63;
+
     // shared phase unit
     logic       phase_rot;
     logic [5:0] phase_k;
@@ -226,6 +236,11 @@ module train_seq
     logic       feed_valid;
     logic [3:0] feed_lane;
     logic       feed_rot;
+    logic       feed_scan;
+    logic       phase_scan;
+    logic       phase_lock;
+    logic [1:0] phase_pass;
+    logic signed [7:0] phase_asin;
 
     phase_unit phases (
         .clk       (clk),
@@ -238,13 +253,108 @@ module train_seq
         .in_num    (query_num_of[feed_lane]),
         .in_recip  (query_recip_of[feed_lane]),
         .in_flag   (query_in_range[feed_lane]),
+        .in_tag    ({feed_scan, query_lock[feed_lane], query_pass_of[feed_lane]}),
         .out_valid (phase_write),
         .out_lane  (phase_lane),
         .out_rot   (phase_rot),
         .out_k     (phase_k),
         .out_phase (phase_value),
-        .out_flag  (phase_in_range)
+        .out_flag  (phase_in_range),
+        .out_tag   ({phase_scan, phase_lock, phase_pass}),
+        .out_asin  (phase_asin)
     );
+
+    // Edge centring. In the sweep of one rot the other rot's failing codes form a run whose
+    // phase midpoint is the window centre, whatever the ring's phase gain, so a run bounded by
+    // passing codes on both sides places the lane without the phase map. The midpoint is taken
+    // in asin(x), four times over, from the two codes on either side of each edge.
+    logic              run_open, run_bounded, run_prev;
+    logic              run_open_now, run_prev_now;
+    logic [5:0]        run_length;
+    logic signed [7:0] run_before, run_first_asin, run_last_asin;
+    logic              edge_have;
+    logic              edge_rot;
+    logic [5:0]        edge_length;
+    logic signed [9:0] edge_sum;
+    logic              other_passed;
+    logic              rot_begin;
+
+    assign rot_begin    = phase_k == sweep_first;
+    assign run_open_now = run_open && !rot_begin;
+    assign run_prev_now = run_prev && !rot_begin;
+    assign other_passed = phase_rot ? phase_pass[0] : phase_pass[1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run_open       <= 1'b0;
+            run_bounded    <= 1'b0;
+            run_prev       <= 1'b0;
+            run_length     <= '0;
+            run_before     <= '0;
+            run_first_asin <= '0;
+            run_last_asin  <= '0;
+            edge_have      <= 1'b0;
+            edge_rot       <= 1'b0;
+            edge_length    <= '0;
+            edge_sum       <= '0;
+        end else if (state == ST_PICK && phase_write && phase_scan) begin
+            if (!phase_rot && rot_begin)
+                edge_have <= 1'b0;
+
+            if (!phase_lock) begin
+                run_open <= 1'b0;
+                run_prev <= 1'b0;
+            end else if (other_passed) begin
+                if (run_open_now && run_bounded && (!edge_have || run_length > edge_length)) begin
+                    edge_have   <= 1'b1;
+                    edge_rot    <= phase_rot;
+                    edge_length <= run_length;
+                    edge_sum    <= 10'(run_before) + 10'(run_first_asin) + 10'(run_last_asin) + 10'(phase_asin);
+                end
+                run_open   <= 1'b0;
+                run_prev   <= 1'b1;
+                run_before <= phase_asin;
+            end else begin
+                if (!run_open_now) begin
+                    run_open       <= 1'b1;
+                    run_bounded    <= run_prev_now;
+                    run_length     <= '0;
+                    run_first_asin <= phase_asin;
+                end else begin
+                    run_length <= run_length + 6'd1;
+                end
+                run_last_asin <= phase_asin;
+            end
+        end
+    end
+
+    // passing code of the edge run's rot nearest its midpoint
+    logic signed [10:0] edge_offset;
+    logic        [9:0]  edge_gap, edge_best_gap;
+    logic        [5:0]  edge_pick;
+    logic               edge_found;
+    logic               lane_begin;
+
+    assign edge_offset = 11'(phase_asin) * 11'sd4 - 11'(edge_sum);
+    assign edge_gap    = edge_offset[10] ? 10'(-edge_offset) : 10'(edge_offset);
+    assign lane_begin  = !phase_scan && !phase_rot && phase_k == sweep_first;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edge_best_gap <= '1;
+            edge_pick     <= '0;
+            edge_found    <= 1'b0;
+        end else if (state == ST_PICK && phase_write && !phase_scan) begin
+            if (lane_begin)
+                edge_found <= 1'b0;
+            if (edge_have && phase_rot == edge_rot && phase_lock && phase_pass[phase_rot]
+                    && (lane_begin || !edge_found || edge_gap < edge_best_gap)) begin
+                edge_found    <= 1'b1;
+                edge_best_gap <= edge_gap;
+                edge_pick     <= phase_k;
+            end
+        end
+    end
 
     // nearest code to each lane's window centre, lane by lane, codes clear of the DAC ends preferred
     logic [7:0] offset;
@@ -259,7 +369,7 @@ module train_seq
     assign offset        = phase_value - centre_of[phase_lane];
     assign gap           = offset[7] ? -offset : offset;
     assign clear_of_ends = phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
-    assign lane_start    = !phase_rot && phase_k == sweep_first;
+    assign lane_start    = lane_begin;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -272,9 +382,9 @@ module train_seq
             pick_write <= 1'b0;
             pick_lane  <= '0;
         end else begin
-            pick_write <= state == ST_PICK && phase_write && phase_rot && phase_k == sweep_last;
+            pick_write <= state == ST_PICK && phase_write && !phase_scan && phase_rot && phase_k == sweep_last;
             pick_lane  <= phase_lane;
-            if (state == ST_PICK && phase_write) begin
+            if (state == ST_PICK && phase_write && !phase_scan) begin
                 if (lane_start) begin
                     have_best  <= 1'b0;
                     have_clear <= 1'b0;
@@ -295,10 +405,10 @@ module train_seq
         end
     end
 
-    // a code clear of the DAC ends wins unless it lies a bin further from the centre
+    // the edge centre wins, else a code clear of the DAC ends unless it lies a bin further from the centre
     assign use_clear            = have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 9'd4;
-    assign {pick_rot, pick_k}   = use_clear ? clear_pick : best_pick;
-    assign pick_found           = have_best;
+    assign {pick_rot, pick_k}   = edge_found ? {edge_rot, edge_pick} : use_clear ? clear_pick : best_pick;
+    assign pick_found           = have_best || edge_found;
 
     // marker slot of each lane against lane 0, as a signed word count
     logic [3:0]        slot_zero;
@@ -308,8 +418,9 @@ module train_seq
     assign slot_zero = marker_slot_of[0];
     assign lead      = marker_slot_of[lane] - slot_zero;
 
-    // pick order: lane, then rot, then the swept codes
+    // pick order: lane, the edge scan before the pick, then rot, then the swept codes
     logic       order_feed;
+    logic       order_scan;
     logic [3:0] order_lane;
     logic       order_rot;
     logic [5:0] order_k;
@@ -330,6 +441,7 @@ module train_seq
         feed_valid   = 1'b0;
         feed_lane    = '0;
         feed_rot     = sweep_rot;
+        feed_scan    = 1'b0;
         query_k      = sweep_k;
         prep_start   = 1'b0;
         hold         = 1'b1;
@@ -410,6 +522,7 @@ module train_seq
                 feed_valid = order_feed;
                 feed_lane  = order_lane;
                 feed_rot   = order_rot;
+                feed_scan  = order_scan;
                 query_k    = order_k;
                 if (!order_feed && timer == 16'd4) begin
                     next_state = ST_APPLY;
@@ -473,6 +586,7 @@ module train_seq
             order_feed   <= 1'b0;
             order_lane   <= '0;
             order_rot    <= 1'b0;
+            order_scan   <= 1'b1;
             order_k      <= '0;
             bin_index    <= '0;
             search_clear <= 1'b0;
@@ -512,6 +626,7 @@ module train_seq
                 order_feed <= next_state == ST_PICK;
                 order_lane <= '0;
                 order_rot  <= 1'b0;
+                order_scan <= 1'b1;
                 order_k    <= sweep_first;
                 bin_index   <= '0;
                 des_rstn    <= next_state != ST_RESET;
@@ -559,10 +674,10 @@ module train_seq
                         if (prep_done) begin
                             timer <= '0;
                             lane  <= lane + 4'd1;
-                            if (!prep_fail && (prep_first < sweep_first || !sweep_valid))
-                                sweep_first <= prep_first;
-                            if (!prep_fail && (prep_last > sweep_last || !sweep_valid))
-                                sweep_last <= prep_last;
+                            if (!prep_fail && (lock_first < sweep_first || !sweep_valid))
+                                sweep_first <= lock_first;
+                            if (!prep_fail && (lock_last > sweep_last || !sweep_valid))
+                                sweep_last <= lock_last;
                             if (!prep_fail)
                                 sweep_valid <= 1'b1;
                             if (lane == LAST_LANE && prep_fail && !sweep_valid) begin
@@ -590,7 +705,9 @@ module train_seq
                             if (order_k == sweep_last) begin
                                 order_k   <= sweep_first;
                                 order_rot <= ~order_rot;
-                                if (order_rot) begin
+                                if (order_rot)
+                                    order_scan <= ~order_scan;
+                                if (order_rot && !order_scan) begin
                                     order_lane <= order_lane + 4'd1;
                                     if (order_lane == LAST_LANE) begin
                                         order_feed <= 1'b0;
