@@ -29,9 +29,9 @@ module lane_train
     input  logic [5:0]  query_k,
 
     // shared phase unit result
-    input  logic        phase_write,
     input  logic [3:0]  phase_lane,
     input  logic [7:0]  phase_value,
+    input  logic        map_mark,
 
     // shared pick result
     input  logic        pick_write,
@@ -316,7 +316,6 @@ module lane_train
     logic             dwell_bad;
     logic             dwell_flip;
     logic             dwell_failed;
-    logic [5:0]       phase_bin;
     logic [BINS-1:0]  failed;
     logic [63:0]      passed [0:1];
 
@@ -324,7 +323,6 @@ module lane_train
         if (!rst_n) begin
             dwell_bad  <= 1'b0;
             dwell_flip <= 1'b0;
-            phase_bin  <= '0;
             failed     <= '0;
             passed[0]  <= '0;
             passed[1]  <= '0;
@@ -345,10 +343,8 @@ module lane_train
                 dwell_flip <= 1'b0;
             else if (dwell_watch && polarity_flip)
                 dwell_flip <= 1'b1;
-            if (phase_write && phase_lane == LANE)
-                phase_bin <= phase_value[7:2];
-            if (state == ST_DESKEW && dwell_end && in_range && dwell_failed)
-                failed[phase_bin] <= 1'b1;
+            if (map_mark && phase_lane == LANE)
+                failed[phase_value[7:2]] <= 1'b1;
             if (state == ST_DESKEW && dwell_end && in_lock)
                 passed[sweep_rot][sweep_k] <= !dwell_failed;
         end

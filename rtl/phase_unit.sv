@@ -11,14 +11,14 @@ module phase_unit (
     input  logic signed [8:0] in_num,
     input  logic [11:0]       in_recip,
     input  logic              in_flag,
-    input  logic [3:0]        in_tag,
+    input  logic [2:0]        in_tag,
     output logic              out_valid,
     output logic [3:0]        out_lane,
     output logic              out_rot,
     output logic [5:0]        out_k,
     output logic [7:0]        out_phase,
     output logic              out_flag,
-    output logic [3:0]        out_tag,
+    output logic [2:0]        out_tag,
     output logic signed [7:0] out_asin
 );
 
@@ -31,7 +31,8 @@ module phase_unit (
     assign product   = {12'd0, magnitude} * {7'd0, in_recip};
 
     logic       valid1, rot1, negative1, flag1;
-    logic [3:0] lane1, tag1;
+    logic [3:0] lane1;
+    logic [2:0] tag1;
     logic [5:0] k1;
 
     always_ff @(posedge clk or negedge rst_n) begin

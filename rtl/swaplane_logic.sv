@@ -62,9 +62,9 @@ module swaplane_logic #(
     logic [6:0]  bin_index;
     logic        bin_step;
     logic [5:0]  query_k;
-    logic        phase_write;
     logic [3:0]  phase_lane;
     logic [7:0]  phase_value;
+    logic        map_mark;
     logic        prep_write;
     logic [3:0]  prep_lane;
     logic [11:0] prep_recip_lo, prep_recip_hi;
@@ -158,9 +158,9 @@ module swaplane_logic #(
         .bin_index        (bin_index),
         .bin_step         (bin_step),
         .query_k          (query_k),
-        .phase_write      (phase_write),
         .phase_lane       (phase_lane),
         .phase_value      (phase_value),
+        .map_mark         (map_mark),
         .pick_write       (pick_write),
         .pick_lane        (pick_lane),
         .pick_found       (pick_found),
@@ -289,9 +289,9 @@ module swaplane_logic #(
                 .bin_index        (bin_index),
                 .bin_step         (bin_step),
                 .query_k          (query_k),
-                .phase_write      (phase_write),
                 .phase_lane       (phase_lane),
                 .phase_value      (phase_value),
+                .map_mark         (map_mark),
                 .pick_write       (pick_write),
                 .pick_lane        (pick_lane),
                 .pick_found       (pick_found),

@@ -18,6 +18,7 @@ package swaplane_pkg;
     localparam logic [3:0] ST_LINK    = 4'd12;
     localparam logic [3:0] ST_MISSION = 4'd13;
     localparam logic [3:0] ST_WAITDATA = 4'd14;
+    localparam logic [3:0] ST_SCAN    = 4'd15;
 
     // transmit word kinds
     localparam logic [2:0] TX_PRBS7   = 3'd0;

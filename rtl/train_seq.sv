@@ -52,9 +52,9 @@ module train_seq
     output logic [6:0]           bin_index,
     output logic                 bin_step,
     output logic [5:0]           query_k,
-    output logic                 phase_write,
     output logic [3:0]           phase_lane,
     output logic [7:0]           phase_value,
+    output logic                 map_mark,
     output logic                 pick_write,
     output logic [3:0]           pick_lane,
     output logic                 pick_found,
@@ -229,23 +229,25 @@ module train_seq
     assign lock_first = visible_lo[lane] ? edge_lo_of[lane][5:0] : 6'd0;
     assign lock_last  = visible_hi[lane] ? edge_hi_of[lane][5:0] : 6'd63;
 
-    // shared phase unit
+    logic       phase_write;
+
+    // shared phase unit, on the gain found by the edge scan once it has one
     logic       phase_rot;
     logic [5:0] phase_k;
     logic       phase_in_range;
     logic       feed_valid;
     logic [3:0] feed_lane;
     logic       feed_rot;
-    logic       feed_scan;
-    logic       phase_scan;
     logic       phase_lock;
     logic [1:0] phase_pass;
     logic signed [7:0] phase_asin;
+    logic [7:0] gain_found;
+    logic       gain_valid;
 
     phase_unit phases (
         .clk       (clk),
         .rst_n     (rst_n),
-        .gain      (gain),
+        .gain      (gain_valid ? gain_found : gain),
         .in_valid  (feed_valid),
         .in_lane   (feed_lane),
         .in_rot    (feed_rot),
@@ -253,16 +255,34 @@ module train_seq
         .in_num    (query_num_of[feed_lane]),
         .in_recip  (query_recip_of[feed_lane]),
         .in_flag   (query_in_range[feed_lane]),
-        .in_tag    ({feed_scan, query_lock[feed_lane], query_pass_of[feed_lane]}),
+        .in_tag    ({query_lock[feed_lane], query_pass_of[feed_lane]}),
         .out_valid (phase_write),
         .out_lane  (phase_lane),
         .out_rot   (phase_rot),
         .out_k     (phase_k),
         .out_phase (phase_value),
         .out_flag  (phase_in_range),
-        .out_tag   ({phase_scan, phase_lock, phase_pass}),
+        .out_tag   ({phase_lock, phase_pass}),
         .out_asin  (phase_asin)
     );
+
+    // SCAN runs three steps: the edge scan of every lane, the gain division, and the phase map
+    localparam logic [1:0] SCAN_EDGES  = 2'd0;
+    localparam logic [1:0] SCAN_DIVIDE = 2'd1;
+    localparam logic [1:0] SCAN_MAP    = 2'd2;
+
+    logic [1:0] scan_step;
+    logic       edge_out;
+    logic       own_passed, other_passed;
+    logic       rot_begin, lane_end;
+
+    assign edge_out     = state == ST_SCAN && scan_step == SCAN_EDGES && phase_write;
+    assign own_passed   = phase_pass[phase_rot];
+    assign other_passed = phase_pass[!phase_rot];
+    assign rot_begin    = phase_k == sweep_first;
+    assign lane_end     = phase_rot && phase_k == sweep_last;
+    assign map_mark     = state == ST_SCAN && scan_step == SCAN_MAP && phase_write && phase_in_range
+                          && phase_lock && !own_passed;
 
     // Edge centring. In the sweep of one rot the other rot's failing codes form a run whose
     // phase midpoint is the window centre, whatever the ring's phase gain, so a run bounded by
@@ -276,13 +296,9 @@ module train_seq
     logic              edge_rot;
     logic [5:0]        edge_length;
     logic signed [9:0] edge_sum;
-    logic              other_passed;
-    logic              rot_begin;
 
-    assign rot_begin    = phase_k == sweep_first;
     assign run_open_now = run_open && !rot_begin;
     assign run_prev_now = run_prev && !rot_begin;
-    assign other_passed = phase_rot ? phase_pass[0] : phase_pass[1];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -297,7 +313,7 @@ module train_seq
             edge_rot       <= 1'b0;
             edge_length    <= '0;
             edge_sum       <= '0;
-        end else if (state == ST_PICK && phase_write && phase_scan) begin
+        end else if (edge_out) begin
             if (!phase_rot && rot_begin)
                 edge_have <= 1'b0;
 
@@ -328,26 +344,161 @@ module train_seq
         end
     end
 
+    // Phase gain. A window edge seen in both rots lies half a UI apart in the two sweeps, so the
+    // rising and the falling edge of a lane each give the asin distance of half a UI. A code that
+    // fails in both rots is not taken as an edge, because a lock edge found by the count can be a
+    // code that does not lock, and it would give the same edge in both sweeps.
+    logic              step_prev, step_prev_passed;
+    logic signed [7:0] step_prev_asin;
+    logic signed [8:0] step_sum;
+    logic [1:0]        rise_seen, fall_seen;
+    logic signed [8:0] rise_sum [0:1];
+    logic signed [8:0] fall_sum [0:1];
+    logic signed [9:0] rise_gap, fall_gap;
+    logic [13:0]       gain_total;
+    logic [5:0]        gain_count;
+
+    assign step_sum = 9'(step_prev_asin) + 9'(phase_asin);
+    assign rise_gap = 10'(rise_sum[0]) - 10'(rise_sum[1]);
+    assign fall_gap = 10'(fall_sum[0]) - 10'(fall_sum[1]);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step_prev        <= 1'b0;
+            step_prev_passed <= 1'b0;
+            step_prev_asin   <= '0;
+            rise_seen        <= '0;
+            fall_seen        <= '0;
+            rise_sum[0]      <= '0;
+            rise_sum[1]      <= '0;
+            fall_sum[0]      <= '0;
+            fall_sum[1]      <= '0;
+        end else if (edge_out) begin
+            if (!phase_rot && rot_begin) begin
+                rise_seen <= '0;
+                fall_seen <= '0;
+            end
+            step_prev        <= phase_lock && |phase_pass;
+            step_prev_passed <= own_passed;
+            step_prev_asin   <= phase_asin;
+
+            // the first edge of each kind between two locked codes of a rot
+            if (step_prev && !rot_begin && phase_lock && |phase_pass && own_passed != step_prev_passed) begin
+                if (own_passed && !rise_seen[phase_rot]) begin
+                    rise_seen[phase_rot] <= 1'b1;
+                    rise_sum[phase_rot]  <= step_sum;
+                end
+                if (!own_passed && !fall_seen[phase_rot]) begin
+                    fall_seen[phase_rot] <= 1'b1;
+                    fall_sum[phase_rot]  <= step_sum;
+                end
+            end
+        end
+    end
+
+    // each lane's edge result, and its share of the gain, once its scan has ended
+    logic       lane_done;
+    logic [3:0] done_lane;
+    logic       edge_have_of [0:LANES-1];
+    logic       edge_rot_of  [0:LANES-1];
+    logic [9:0] edge_sum_of  [0:LANES-1];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lane_done  <= 1'b0;
+            done_lane  <= '0;
+            gain_total <= '0;
+            gain_count <= '0;
+            for (int i = 0; i < LANES; i++) begin
+                edge_have_of[i] <= 1'b0;
+                edge_rot_of[i]  <= 1'b0;
+                edge_sum_of[i]  <= '0;
+            end
+        end else begin
+            lane_done <= edge_out && lane_end;
+            done_lane <= phase_lane;
+            if (state == ST_SCAN && state_init) begin
+                gain_total <= '0;
+                gain_count <= '0;
+            end else if (lane_done) begin
+                edge_have_of[done_lane] <= edge_have;
+                edge_rot_of[done_lane]  <= edge_rot;
+                edge_sum_of[done_lane]  <= edge_sum;
+                gain_total <= gain_total + (&rise_seen ? 14'(rise_gap[9] ? -rise_gap : rise_gap) : 14'd0)
+                                         + (&fall_seen ? 14'(fall_gap[9] ? -fall_gap : fall_gap) : 14'd0);
+                gain_count <= gain_count + 6'(&rise_seen) + 6'(&fall_seen);
+            end
+        end
+    end
+
+    // gain in 1/256 UI per rad: half a UI over the mean asin distance, which is in 1/128 rad
+    localparam int GAIN_MIN_EDGES = 4;
+
+    logic [4:0]  divide_step;
+    logic [19:0] dividend;
+    logic [14:0] remainder;
+    logic [14:0] remainder_next;
+    logic [19:0] quotient;
+    logic        divide_done;
+
+    assign remainder_next = {remainder[13:0], dividend[19]};
+    assign divide_done    = state == ST_SCAN && scan_step == SCAN_DIVIDE && divide_step == 5'd21;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            divide_step <= '0;
+            dividend    <= '0;
+            remainder   <= '0;
+            quotient    <= '0;
+            gain_found  <= '0;
+            gain_valid  <= 1'b0;
+        end else if (state == ST_SCAN && state_init) begin
+            divide_step <= '0;
+            gain_valid  <= 1'b0;
+        end else if (state == ST_SCAN && scan_step == SCAN_DIVIDE && divide_step != 5'd21) begin
+            if (divide_step == 5'd0) begin
+                dividend  <= 20'(16384 * 32'(gain_count));
+                remainder <= '0;
+                quotient  <= '0;
+            end else begin
+                dividend <= {dividend[18:0], 1'b0};
+                if (remainder_next >= {1'b0, gain_total}) begin
+                    remainder <= remainder_next - {1'b0, gain_total};
+                    quotient  <= {quotient[18:0], 1'b1};
+                end else begin
+                    remainder <= remainder_next;
+                    quotient  <= {quotient[18:0], 1'b0};
+                end
+            end
+            divide_step <= divide_step + 5'd1;
+        end else if (divide_done) begin
+            gain_valid <= gain_count >= 6'(GAIN_MIN_EDGES) && gain_total != '0;
+            gain_found <= quotient[19:8] != '0 ? 8'hff : quotient[7:0];
+        end
+    end
+
     // passing code of the edge run's rot nearest its midpoint
     logic signed [10:0] edge_offset;
     logic        [9:0]  edge_gap, edge_best_gap;
     logic        [5:0]  edge_pick;
     logic               edge_found;
     logic               lane_begin;
+    logic               pick_out;
 
-    assign edge_offset = 11'(phase_asin) * 11'sd4 - 11'(edge_sum);
+    assign pick_out    = state == ST_PICK && phase_write;
+    assign edge_offset = 11'(phase_asin) * 11'sd4 - 11'($signed(edge_sum_of[phase_lane]));
     assign edge_gap    = edge_offset[10] ? 10'(-edge_offset) : 10'(edge_offset);
-    assign lane_begin  = !phase_scan && !phase_rot && phase_k == sweep_first;
+    assign lane_begin  = !phase_rot && phase_k == sweep_first;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             edge_best_gap <= '1;
             edge_pick     <= '0;
             edge_found    <= 1'b0;
-        end else if (state == ST_PICK && phase_write && !phase_scan) begin
+        end else if (pick_out) begin
             if (lane_begin)
                 edge_found <= 1'b0;
-            if (edge_have && phase_rot == edge_rot && phase_lock && phase_pass[phase_rot]
+            if (edge_have_of[phase_lane] && phase_rot == edge_rot_of[phase_lane] && phase_lock && own_passed
                     && (lane_begin || !edge_found || edge_gap < edge_best_gap)) begin
                 edge_found    <= 1'b1;
                 edge_best_gap <= edge_gap;
@@ -382,9 +533,9 @@ module train_seq
             pick_write <= 1'b0;
             pick_lane  <= '0;
         end else begin
-            pick_write <= state == ST_PICK && phase_write && !phase_scan && phase_rot && phase_k == sweep_last;
+            pick_write <= pick_out && lane_end;
             pick_lane  <= phase_lane;
-            if (state == ST_PICK && phase_write && !phase_scan) begin
+            if (pick_out) begin
                 if (lane_start) begin
                     have_best  <= 1'b0;
                     have_clear <= 1'b0;
@@ -407,7 +558,7 @@ module train_seq
 
     // the edge centre wins, else a code clear of the DAC ends unless it lies a bin further from the centre
     assign use_clear            = have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 9'd4;
-    assign {pick_rot, pick_k}   = edge_found ? {edge_rot, edge_pick} : use_clear ? clear_pick : best_pick;
+    assign {pick_rot, pick_k}   = edge_found ? {edge_rot_of[pick_lane], edge_pick} : use_clear ? clear_pick : best_pick;
     assign pick_found           = have_best || edge_found;
 
     // marker slot of each lane against lane 0, as a signed word count
@@ -418,9 +569,8 @@ module train_seq
     assign slot_zero = marker_slot_of[0];
     assign lead      = marker_slot_of[lane] - slot_zero;
 
-    // pick order: lane, the edge scan before the pick, then rot, then the swept codes
+    // scan and pick order: lane, then rot, then the swept codes
     logic       order_feed;
-    logic       order_scan;
     logic [3:0] order_lane;
     logic       order_rot;
     logic [5:0] order_k;
@@ -441,7 +591,6 @@ module train_seq
         feed_valid   = 1'b0;
         feed_lane    = '0;
         feed_rot     = sweep_rot;
-        feed_scan    = 1'b0;
         query_k      = sweep_k;
         prep_start   = 1'b0;
         hold         = 1'b1;
@@ -498,14 +647,12 @@ module train_seq
 
             ST_DESKEW, ST_APPLY: begin
                 hold         = timer < 16'd4 && (state == ST_APPLY || rot_start);
-                feed_valid   = state == ST_DESKEW && timer >= 16'd4 && timer < 16'd20;
-                feed_lane    = 4'(timer - 16'd4);
                 dwell_clear  = timer == dwell_first;
                 dwell_active = timer > dwell_first && timer <= dwell_last;
                 dwell_watch  = timer > dwell_first && timer <= dwell_last + 16'd3;
                 dwell_end    = timer == dwell_last + 16'd4;
                 if (dwell_end && (state == ST_APPLY || (sweep_rot && sweep_k == sweep_last))) begin
-                    next_state = state == ST_APPLY ? ST_LINK : ST_WINDOW;
+                    next_state = state == ST_APPLY ? ST_LINK : ST_SCAN;
                     go         = 1'b1;
                 end
             end
@@ -518,11 +665,21 @@ module train_seq
                 end
             end
 
+            ST_SCAN: begin
+                feed_valid = order_feed;
+                feed_lane  = order_lane;
+                feed_rot   = order_rot;
+                query_k    = order_k;
+                if (scan_step == SCAN_MAP && !order_feed && timer == 16'd4) begin
+                    next_state = ST_WINDOW;
+                    go         = 1'b1;
+                end
+            end
+
             ST_PICK: begin
                 feed_valid = order_feed;
                 feed_lane  = order_lane;
                 feed_rot   = order_rot;
-                feed_scan  = order_scan;
                 query_k    = order_k;
                 if (!order_feed && timer == 16'd4) begin
                     next_state = ST_APPLY;
@@ -586,8 +743,8 @@ module train_seq
             order_feed   <= 1'b0;
             order_lane   <= '0;
             order_rot    <= 1'b0;
-            order_scan   <= 1'b1;
             order_k      <= '0;
+            scan_step    <= SCAN_EDGES;
             bin_index    <= '0;
             search_clear <= 1'b0;
             search_slip  <= '0;
@@ -623,11 +780,11 @@ module train_seq
                 sweep_k     <= next_state == ST_DESKEW ? sweep_first : 6'd0;
                 if (next_state == ST_PREP)
                     sweep_valid <= 1'b0;
-                order_feed <= next_state == ST_PICK;
+                order_feed <= next_state == ST_PICK || next_state == ST_SCAN;
                 order_lane <= '0;
                 order_rot  <= 1'b0;
-                order_scan <= 1'b1;
                 order_k    <= sweep_first;
+                scan_step  <= SCAN_EDGES;
                 bin_index   <= '0;
                 des_rstn    <= next_state != ST_RESET;
             end else begin
@@ -699,15 +856,19 @@ module train_seq
                     ST_WINDOW:
                         bin_index <= bin_index + 7'd1;
 
-                    ST_PICK:
+                    ST_SCAN, ST_PICK: begin
+                        if (state == ST_SCAN && scan_step == SCAN_EDGES && !order_feed && timer == 16'd4)
+                            scan_step <= SCAN_DIVIDE;
+                        if (divide_done) begin
+                            scan_step  <= SCAN_MAP;
+                            order_feed <= 1'b1;
+                        end
                         if (order_feed) begin
                             order_k <= order_k + 6'd1;
                             if (order_k == sweep_last) begin
                                 order_k   <= sweep_first;
                                 order_rot <= ~order_rot;
-                                if (order_rot)
-                                    order_scan <= ~order_scan;
-                                if (order_rot && !order_scan) begin
+                                if (order_rot) begin
                                     order_lane <= order_lane + 4'd1;
                                     if (order_lane == LAST_LANE) begin
                                         order_feed <= 1'b0;
@@ -716,6 +877,7 @@ module train_seq
                                 end
                             end
                         end
+                    end
 
                     ST_LINK:
                         case (link)

@@ -50,9 +50,10 @@ in its `lane_train`. STATUS gives the current state.
 | EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked) |
 | PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
 | WAITDATA | 14 | holds code_400 on rot 0 until every lane that has not failed sees 16 words in a row that are not constant, so that a far die still in reset is not deskewed against |
-| DESKEW | 8 | sweeps rot 0 then rot 1 over every code that some lane uses, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and marks the phase bins of the codes that saw an error |
+| DESKEW | 8 | sweeps rot 0 then rot 1 over every locked code of every lane, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and keeps a pass bit for each locked code and rot |
+| SCAN | 15 | scans each lane's pass bits for window edges, sets the phase gain from them, then marks the phase bins of the failing codes with abs(x) below 0.8 |
 | WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
-| PICK | 10 | finds the code nearest that run's centre, preferring codes 11 to 52 |
+| PICK | 10 | takes the edge centre where the scan found one, else the code nearest the widest run's centre, preferring codes 11 to 52 |
 | APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
 | LINK | 12 | handshake and marker alignment with the far die |
 | MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
@@ -63,11 +64,22 @@ relock (about 7 words) because the FIFO and the checker's history add about 7 wo
 The recovered-domain gearbox and FIFO are held in reset in every state before DESKEW, for 4 word clocks
 after every rot change and in APPLY, while des_rstn and the lock counter keep running.
 
-Each code is placed at the phase gain times asin(x), with x taken as linear in code between the 400 MHz
-crossing (half a code above code_400) and the lock edge of its side, and rot 1 half a UI later. The phase is
-kept modulo 1 UI in 1/256 UI, and the map has 64 bins. Because rot 1 is placed half a UI from rot 0, the
-direction in which the phase moves with the code makes no difference to the joined map, so only the gain's
-magnitude is needed. Its reset value is 0.42 UI per radian (108 in PHASE_GAIN).
+Each code's x is taken as linear in code between the 400 MHz crossing (half a code above code_400) and
+the lock edge of its side. A lane is centred from its window edges wherever it can be. Because rot 1 samples
+half a UI after rot 0, the codes at which the other rot fails are exactly those whose phase lies within half
+the failing arc of the window centre. In each rot's sweep the lane therefore looks for a run of codes at
+which the other rot fails, with a passing locked code on both sides. The centre is the code of that rot
+whose asin(x) lies nearest the mean of the asin(x) values on either side of the two edges. The phase gain
+cancels from this rule, so the ring's gain at the corner does not matter. When both rots show such a run,
+the longer run is used.
+
+A lane without such a run is placed on the phase map. Each code with abs(x) below 0.8 is placed at the phase
+gain times asin(x), and rot 1 half a UI later. The phase is kept modulo 1 UI in 1/256 UI, and the map has 64
+bins. The gain is measured during SCAN. A window edge seen in both rots lies half a UI apart in the two
+sweeps, so each lane whose rising (or falling) edge appears in both rots gives the asin distance of half a
+UI, and the gain is half a UI over the mean distance. With fewer than 4 such edges on the die, the map uses
+PHASE_GAIN, whose reset value is 0.42 UI per radian (108). The rot's direction makes no difference to the
+joined map, so only the gain's magnitude is needed.
 
 Offset calibration follows one rule. Each sampler starts at mid-scale (t4 = 1, magnitude 0) and takes 64
 decisions; the majority (a tie counts as 0) gives its side s and t4 = s. Magnitude bits 3 down to 0 are then
@@ -107,7 +119,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 | 0x00 | ID | R | 0x5301 | |
 | 0x01 | CONTROL | RW | 0 | 0 retrain (write 1), 1 PRBS test in mission, 2 PRBS31 in PRBS test, 3 clear error counts (write 1) |
 | 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 15:8 time-outs (below) |
-| 0x03 | PHASE_GAIN | RW | 108 | 7:0 ring phase gain in UI per radian, 1/256 steps |
+| 0x03 | PHASE_GAIN | RW | 108 | 7:0 ring phase gain in UI per radian, 1/256 steps, used when SCAN finds fewer than 4 edges |
 | 0x04 | CAL_LIMIT | R | 0 | bit i: a sampler of lane i ended at range limit |
 | 0x05 | LANE_FAIL | R | 0 | bit i: lane i has a fail flag |
 | 0x06 | TRAIN_CLOCKS | R | 0 | word clocks from reset release until trained, saturating |
