@@ -313,7 +313,7 @@ module lane_train
     // deskew dwell and map of the phase bins that saw an error
     localparam int BINS = 64;
 
-    logic             dwell_bad;
+    logic [1:0]       dwell_errors;
     logic             dwell_flip;
     logic             dwell_failed;
     logic [BINS-1:0]  failed;
@@ -321,8 +321,8 @@ module lane_train
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dwell_bad  <= 1'b0;
-            dwell_flip <= 1'b0;
+            dwell_errors <= '0;
+            dwell_flip   <= 1'b0;
             failed     <= '0;
             passed[0]  <= '0;
             passed[1]  <= '0;
@@ -333,12 +333,14 @@ module lane_train
                 passed[1] <= '0;
             end
             if (dwell_clear)
-                dwell_bad <= 1'b0;
-            else if (dwell_active && (!word_valid || word_bad))
-                dwell_bad <= 1'b1;
+                dwell_errors <= '0;
+            else if (dwell_active && (!word_valid || word_bad) && dwell_errors != 2'd3)
+                dwell_errors <= dwell_errors + 2'd1;
 
             // The far die turning to inverted PRBS7 spoils up to two words, which the first
-            // word of the new polarity follows, so such a dwell counts as error-free.
+            // word of the new polarity follows, so such a dwell counts as error-free. Random
+            // words at a failing code show a clean word of either polarity about once in 2,000
+            // dwells, so a turn with three or more bad words still fails the dwell.
             if (dwell_clear)
                 dwell_flip <= 1'b0;
             else if (dwell_watch && polarity_flip)
@@ -350,7 +352,7 @@ module lane_train
         end
     end
 
-    assign dwell_failed = dwell_bad && !dwell_flip;
+    assign dwell_failed = dwell_errors != 2'd0 && (!dwell_flip || dwell_errors == 2'd3);
     assign query_pass   = {passed[1][query_k], passed[0][query_k]};
 
     // widest error-free window, two turns round the map

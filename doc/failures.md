@@ -110,4 +110,6 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 
   The logic now centres a lane from its window edges wherever it can. The deskew sweep covers every locked code and keeps a pass bit per code and rot. Because rot 1 samples half a UI after rot 0, the codes at which the other rot fails lie symmetrically about the window centre, so a run of such codes bounded by passing codes gives the centre from the midpoint of its edges in asin(x), whatever the gain. Lanes without such a run fall back to the phase map, whose gain is now measured from the edges that both rots show (half a UI apart), or taken from PHASE_GAIN when the die shows fewer than 4 of them. A lock edge found by the count can be a code that does not lock, which fails in both rots and at first gave a false edge pair of zero width and a gain at full scale (ss, worst lane 0.285 UI), so a code that fails in both rots is no longer taken as an edge.
 
+  The first bench run of the edge centring then put lane 4 of die a 0.074 UI from its window centre when die b was released 500 word clocks later, against 0.021 UI with both dies released together. A dwell in which the far die's polarity turns counts as error-free, and at a failing code the random words show a clean word of the other polarity in about one dwell in 2,000, so one code inside the other rot's failing run passed and split the run. The old map hid such a code, because a code that passes marks no bin. A dwell with a polarity turn now still fails when it has three or more bad words, since a real turn spoils at most two.
+
   Training on the tt card (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`) now ends with the worst lane 0.039 UI from its window centre after 13,311 word clocks, and on the hand card 0.028 UI after 18,783 word clocks. The ss and ff cards still end at 0.158 and 0.217 UI, because at most three lanes of a die show a bounded run and fewer than 4 edges appear in both rots, so the map keeps the reset gain. Their rings would need more phase per rot over the locked codes, or a phase curve close to asin(x) near the lock edges, before the logic can centre them.

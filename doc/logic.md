@@ -71,7 +71,9 @@ the failing arc of the window centre. In each rot's sweep the lane therefore loo
 which the other rot fails, with a passing locked code on both sides. The centre is the code of that rot
 whose asin(x) lies nearest the mean of the asin(x) values on either side of the two edges. The phase gain
 cancels from this rule, so the ring's gain at the corner does not matter. When both rots show such a run,
-the longer run is used.
+the longer run is used. The edge centre must pass in its own rot, and it is not held to codes 11 to 52, so
+a lane centred this way can sit close to a lock edge. A code that fails in both rots (a lock edge code that
+does not lock, for example) never counts as an edge.
 
 A lane without such a run is placed on the phase map. Each code with abs(x) below 0.8 is placed at the phase
 gain times asin(x), and rot 1 half a UI later. The phase is kept modulo 1 UI in 1/256 UI, and the map has 64
