@@ -431,7 +431,7 @@ module train_seq
         end
     end
 
-    // gain in 1/256 UI per rad: half a UI over the mean asin distance, which is in 1/128 rad
+    // gain in 1/256 UI per rad, half a UI over the mean asin distance in 1/128 rad
     localparam int GAIN_MIN_EDGES = 4;
 
     logic [4:0]  divide_step;

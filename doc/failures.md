@@ -97,7 +97,7 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 
 - **The logic's centre misses on the same-corner cards.** With the lane card that the lane bench builds from its own clock measurement, training ends with its worst lane 0.080 UI (tt), 0.158 UI (ss) and 0.217 UI (ff) from the window centre, against 0.028 UI on the hand-written card, and lane 0's codes put the transistor lane's worst sampler 0.058, 0.137 and 0.111 UI from the eye centre (`python3 -m benches.signoff_bench lane`, 0 errors at every corner). The model predicted the lane within 0.004 UI, so the card is right and the placement is not. The cause is given in the next entry.
 - **Training on the CI's ss card stopped before it started.** The lane bench's training built every case of the logic bench before it picked the reset run, and the lock-offset case (lanes shifted 8 to 16 codes from mid-code) found no room on the ss card of the clean-clone CI run: lane 5's shifted ring put band 7 nearer mid-code than band 6, so the lane bench failed at ss. That run's lane bench split its sweeps into more parallel runs than a hand run with `--jobs 3` (its clock-path curve took 32 codes in 6 runs, not 3), and its card's free-running curve differs from the hand run's by up to 0.3 MHz, probably because each part of a split sweep starts from its own first code. The figures of the ring sweeps therefore depend a little on the number of jobs, which is not fixed yet. Training now builds only the reset run, and the lock-offset case is built only when it runs. On that same card, `benches.logic.train` then left lane 0 at band 7, detune 26, rot 1 and trims 0x11, the codes of the hand-run ss lane (9,118 word clocks, worst lane 0.157 UI).
-- **The logic's phase gain and code range did not fit the measured rings.** A Python copy of the logic's deskew rule was run on the lanes of both dies of each card, with three phase maps: the logic's own (x linear in code, 0.42 UI per radian), x from the card's free-running curve, and the card's own phase curve (mean of the four sampler clocks). The table gives the worst lane's distance from its window centre.
+- **The logic's phase gain and code range did not fit the measured rings.** A Python copy of the logic's deskew rule was run on the lanes of both dies of each card, with three phase maps: the logic's own (x linear in code) and x from the card's free-running curve, both at the logic's 0.42 UI per radian, and the card's own phase curve (mean of the four sampler clocks). The table gives the worst lane's distance from its window centre.
 
   | card | ring's phase gain | logic's map | x from the free-running curve | card's curve, abs(x) < 0.8 | logic's map at the ring's gain | card's curve, every locked code |
   |---|---|---|---|---|---|---|
@@ -108,8 +108,8 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 
   Taking x from the free-running curve moved the measured cards by at most 0.001 UI, so the linear x was not the cause. The fixed gain was. The logic placed rot 1 half a UI from rot 0 on a map that was 1.4 to 2.3 times too steep, so the two sweeps were joined in the wrong place. The second cause lies in the ring. Over the codes with abs(x) below 0.8, one rot covers only 0.54 UI at tt, 0.37 UI at ss and 0.32 UI at ff on these cards, so at ss and ff some window centres cannot be reached at all, and even the card's own curve leaves 0.091 and 0.077 UI. With every locked code the cover rises to 0.79, 0.57 and 0.47 UI, but the asin law then misplaces the steep codes near the lock edges. The copy agreed with the Icarus runs to within 0.03 UI, the difference coming from the counted lock edges.
 
-  The logic now centres a lane from its window edges wherever it can. The deskew sweep covers every locked code and keeps a pass bit per code and rot. Because rot 1 samples half a UI after rot 0, the codes at which the other rot fails lie symmetrically about the window centre, so a run of such codes bounded by passing codes gives the centre from the midpoint of its edges in asin(x), whatever the gain. Lanes without such a run fall back to the phase map, whose gain is now measured from the edges that both rots show (half a UI apart), or taken from PHASE_GAIN when the die shows fewer than 4 of them. A lock edge found by the count can be a code that does not lock, which fails in both rots and at first gave a false edge pair of zero width and a gain at full scale (ss, worst lane 0.285 UI), so a code that fails in both rots is no longer taken as an edge.
+  The logic now centres a lane from its window edges wherever it can. The deskew sweep covers every locked code and keeps a pass bit per code and rot. Because rot 1 samples half a UI after rot 0, the codes at which the other rot fails lie symmetrically about the window centre, so a run of such codes bounded by passing codes gives the centre from the midpoint of its edges in asin(x), whatever the gain. Lanes without such a run fall back to the phase map, whose gain is now measured from the edges that both rots show (half a UI apart), or taken from PHASE_GAIN when the die shows fewer than 4 of them. A lock edge found by the count can be a code that does not lock. Such a code fails in both rots, so at first it gave the same edge in both sweeps, a false pair of zero width, and on the ss card the worst lane ended 0.285 UI from its centre. A code that fails in both rots is no longer taken as an edge, which brought ss back to 0.158 UI.
 
   The first bench run of the edge centring then put lane 4 of die a 0.074 UI from its window centre when die b was released 500 word clocks later, against 0.021 UI with both dies released together. A dwell in which the far die's polarity turns counts as error-free, and at a failing code the random words show a clean word of the other polarity in about one dwell in 2,000, so one code inside the other rot's failing run passed and split the run. The old map hid such a code, because a code that passes marks no bin. A dwell with a polarity turn now still fails when it has three or more bad words, since a real turn spoils at most two.
 
-  Training on the tt card (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`) now ends with the worst lane 0.039 UI from its window centre after 13,311 word clocks, and on the hand card 0.028 UI after 18,783 word clocks. The ss and ff cards still end at 0.158 and 0.217 UI, because at most three lanes of a die show a bounded run and fewer than 4 edges appear in both rots, so the map keeps the reset gain. Their rings would need more phase per rot over the locked codes, or a phase curve close to asin(x) near the lock edges, before the logic can centre them.
+  Training on the tt card (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`) now ends with the worst lane 0.039 UI from its window centre after 13,311 word clocks, and on the hand card 0.028 UI after 18,783 word clocks. The ss and ff cards still end at 0.158 and 0.217 UI. In the Python copy, at most three lanes of a die there show a bounded run and fewer than 4 edges appear in both rots, so the map keeps the reset gain. Their rings would need more phase per rot over the locked codes, or a phase curve close to asin(x) near the lock edges, before the logic can centre them.

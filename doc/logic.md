@@ -93,7 +93,8 @@ A die in reset sends constant words, which the self-synchronising check would pa
 every all-zero or all-one word as an error in training (neither occurs in PRBS7). When the far die turns
 from PRBS7 to inverted PRBS7 during a dwell, up to two words fail the check before the first word of the
 new polarity, so a dwell in which the polarity turns (watched until 3 words after its last checked word)
-counts as error-free.
+counts as error-free if at most two of its words failed. The limit matters because random words at a
+failing code look like a turn in about one dwell in 2,000.
 
 Once its lanes have finished APPLY, a die sends inverted PRBS7, which the far die's checkers accept as well
 as PRBS7. When every lane has seen 8 inverted words in a row, the die sends marker A (0x04DF) in slot 0 of
@@ -180,28 +181,47 @@ which also runs the reset test.
 
 ## Results
 
-These figures come from RTL simulation in Icarus against the lane model of the bench's hand-written lane
-card (`tests/cases/lane_card_hand.json`), not from a card made by the block benches, and from yosys
-synthesis with no placement. The simulations were run with
-`python3 -m benches.logic --only reset gap_15000 --no-reset-test`.
+These figures come from RTL simulation in Icarus against the lane model and from yosys synthesis with no
+placement. The hand-written card (`tests/cases/lane_card_hand.json`) is the logic bench's own. The tt, ss and
+ff cards are those that the lane bench built from its own clock measurement on the schematic, kept in
+`tests/cases/`. No figure comes from transistors or from an extracted layout.
+
+The logic bench (`python3 -m benches.logic --jobs 2`, hand card) gave the following.
 
 | figure | both dies released together | die b released 15,000 word clocks after die a |
 |---|---|---|
-| word clocks from the later release to mission | 13,343 | 13,318 |
-| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 12,431 and 12,431 | 22,137 and 12,422 |
-| worst lane's distance from its window centre, die a and die b | 0.028 and 0.025 UI | 0.028 and 0.025 UI |
+| word clocks from the later release to mission | 18,783 | 18,774 |
+| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 17,885 and 17,885 | 27,591 and 17,876 |
+| worst lane's distance from its window centre, die a and die b | 0.025 and 0.028 UI | 0.025 and 0.028 UI |
 | lanes whose mission words arrive in the same word clock as sent | 16 of 16 | 16 of 16 |
 
-With release gaps of 500 word clocks either way and of 3,000 word clocks
-(`python3 -m benches.logic --only gap_plus_500 gap_minus_500 gap_3000 --no-reset-test`), both dies reach
-mission 13,310 to 13,322 word clocks after the later release, with the same worst lanes (0.028 and
-0.025 UI) and every mission word right.
+With release gaps of 500 word clocks either way and of 3,000 word clocks, both dies reach mission 18,766 to
+18,778 word clocks after the later release, with the same worst lanes and every mission word right. With the
+eye centre stepped over a whole UI in 0.05 UI steps at W = 0.45, 0.6 and 0.7 UI, every one of the 60 stepped
+lanes ended within 0.025 UI of its window centre. The bench passed all 13 cases with no failed check. The
+0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic before the edge centring and has not been
+run again.
+
+Training on the measured cards (`python3 -m benches.logic --train --card tests/cases/lane_card_C.json`)
+gave the following. Lane 0's codes are those that the lane bench runs on the transistor lane.
+
+| card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) |
+|---|---|---|---|
+| tt | 13,311 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) |
+| ss | 11,774 | 0.143 and 0.158 UI | 7, 26, 1, 0x11 0x11 0x11 0x11 (0.141 UI) |
+| ff | 12,063 | 0.210 and 0.217 UI | 0, 46, 0, 0x11 0x11 0x11 0x12 (0.108 UI) |
+| hand | 18,783 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) |
+
+Training on the ss and ff cards misses the specification's 0.05 UI. In a Python copy of the rule, at most
+three lanes of a die there show a failing run bounded on both sides, and fewer than 4 edges appear in both
+rots, so the other lanes are placed on the map at the reset gain. `doc/failures.md` gives the cause.
 
 | check | result | command |
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
-| cells, flip-flops and cell area on the slow-corner library | 50,675, 10,150 and 921,002 um2 | `python3 -m benches.logic_synth` |
+| cells, flip-flops and cell area on the slow-corner library | 63,937, 12,520 and 1,143,645 um2 | `python3 -m benches.logic_synth` |
 
-The cell count is more than three times the 14,000 cells that the plan budgets for 16 lanes. The 16
+The cell count is more than four times the 14,000 cells that the plan budgets for 16 lanes. The 16
 eight-entry FIFOs alone take 2,048 flip-flops, the phase maps 1,024, and the PRBS31 generators and checker
-histories 992.
+histories 992. The edge centring added 13,262 cells and 2,370 flip-flops to the 50,675 cells of the logic
+before it, most of them in the 2,048 pass bits and their code multiplexers.
