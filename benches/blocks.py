@@ -113,18 +113,18 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
 
 # --- clock side
 
-def clock_side(corner, folder, jobs, aperture=None, pool=None, cut=True):
-    """The chosen band, its free-running codes and lock range, and every sampler's decision instant at the
-    usable codes, taken exactly as the lane bench takes them."""
+def clock_side(corner, folder, jobs, aperture=None, pool=None, buffer="bench", label="model"):
+    """The lane bench's clock measurement: chosen band, its free-running codes and lock range, and every
+    sampler's decision instant at the usable codes."""
     from benches import signoff_bench
 
     def report(message):
-        progress(f"model {message}")
+        progress(f"{label} {message}")
 
     if pool is not None:
-        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture, cut))
+        return signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture, buffer)
     with ThreadPoolExecutor(max_workers=jobs) as own:
-        return clock_card(signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture, cut))
+        return signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture, buffer)
 
 
 def clock_card(found):
@@ -158,6 +158,7 @@ class Blocks:
     offsets: list = None
     clock: dict = None
     clock_error: str = None
+    clock_found: dict = None
     seconds: dict = field(default_factory=dict)
 
     def link(self):
@@ -202,15 +203,17 @@ def submit_benches(pool, corner, folder, seconds):
     }
 
 
-def collect(corner, runs, seconds, offsets=None, clock=None, clock_error=None):
+def collect(corner, runs, seconds, offsets=None, clock_found=None, clock_error=None):
     found = {name: run.result() for name, run in runs.items()}
+    clock = clock_card(clock_found) if clock_found is not None else None
     return Blocks(corner=corner, vdd=float(spice.corner(corner)["vdd"]), offsets=offsets, clock=clock,
-                  clock_error=clock_error, seconds=seconds, **found)
+                  clock_error=clock_error, clock_found=clock_found, seconds=seconds, **found)
 
 
-def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, cut=True):
+def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, buffer="bench", label="model"):
     """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes.
-    The block benches and the clock side share one pool of jobs runs."""
+    The block benches and the clock side share one pool of jobs runs. The clock side's own measurement is
+    kept as clock_found, and a clock side that fails leaves its reason in clock_error."""
     folder = Path(folder)
     seconds = {}
     clock_found, clock_error = None, None
@@ -223,12 +226,16 @@ def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, cut=Tru
 
             # keep the eye's blocks when the ring cannot be placed, so the eye figures still print
             try:
-                clock_found = timed("clock", seconds, clock_side, corner, folder / "clock", jobs, aperture, pool, cut)
+                clock_found = timed("clock", seconds, clock_side, corner, folder / "clock", jobs, aperture, pool,
+                                    buffer, label)
             except (ring.MeasurementError, clock_path.ClockPathError, lane.LaneError) as error:
                 clock_error = str(error)
         for run in runs.values():
             run.result()
-    offsets = sampler_offsets(corner, folder / "sampler_offset", jobs, offset_seeds) if offset_seeds else None
+    if offset_seeds:
+        offsets = timed("mismatch", seconds, sampler_offsets, corner, folder / "sampler_offset", jobs, offset_seeds)
+    else:
+        offsets = None
     return collect(corner, runs, seconds, offsets, clock_found, clock_error)
 
 

@@ -12,6 +12,8 @@ SMALL_CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro", "clk_buf"]
 PAD_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "clk_rx"]
 CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div", "cal_mux", "sampler",
              "des4to8", "clk_rx", "ilro", "clk_buf"]
+BUFFER_CELLS = ["pad_esd", "rx_term", "vref_div", "cal_mux", "sampler", "des4to8", "clk_rx", "ilro", "clk_buf"]
+BUFFER_RELEASE = 10e-9
 CLOCKS = lane.CLOCKS
 TAPS = ring.TAPS
 PERIOD = 1 / ring.F_INJ
@@ -129,7 +131,7 @@ def pad_sources(waveform, delay=PAD_DELAY):
     return lines
 
 
-def small_deck(corner, band, code, tstop, waveform, temp=None):
+def small_deck(corner, band, code, tstop, waveform, temp=None, control=True):
     """clk_rx with its 16 injection loads, one ring and its clk_buf, the clock pads driven with the lane's
     waveform."""
     lines = [
@@ -157,14 +159,16 @@ def small_deck(corner, band, code, tstop, waveform, temp=None):
         "",
         ".ic v(p0)=0 v(p4)={vdd}",
         ".option method=gear",
-        ".control",
-        f"tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}",
-        "set filetype=binary",
-        "write clock_path.raw v(ckp_rx) v(ckn_rx) v(injp) " + " ".join(TAP_VECTORS),
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    if control:
+        lines += [
+            ".control",
+            f"tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}",
+            "set filetype=binary",
+            "write clock_path.raw v(ckp_rx) v(ckn_rx) v(injp) " + " ".join(TAP_VECTORS),
+            ".endc",
+        ]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 def outward(codes, centre):
@@ -173,15 +177,10 @@ def outward(codes, centre):
     return [code for code in codes if code >= centre], [code for code in reversed(codes) if code < centre]
 
 
-def curve_parts(codes, centre, jobs):
-    """Runs of the small deck: each starts at centre and walks out to its own codes."""
-    upward, downward = outward(codes, centre)
-    counts = ring.shares([len(upward), len(downward)], max(jobs, 2 if upward and downward else 1))
-    parts = []
-    for codes_one_way, count in zip((upward, downward), counts):
-        if codes_one_way:
-            parts.extend(ring.split(codes_one_way, count))
-    return parts
+def curve_parts(codes, centre):
+    """Runs of the small deck, one for each way out of centre. The split is fixed by the codes alone, so
+    that the number of jobs never changes a ring's history and with it the card."""
+    return [part for part in outward(codes, centre) if part]
 
 
 def curve_segments(band, centre, codes):
@@ -194,39 +193,76 @@ def curve_segments(band, centre, codes):
     return segments
 
 
+def window_phases(waves, start, stop, vdd):
+    """Tap phases after the pad crossing in ps inside one window, or None when the ring is not locked."""
+    pads = lane.pad_crossings(waves["time"], waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
+    phases, spreads = [], []
+    taps = [ring.crossings(waves["time"], waves[vector], vdd / 2) for vector in TAP_VECTORS]
+    f_ring = ring.frequency(taps[0], start - PERIOD, stop)
+    for edges in taps:
+        centre_ui, spread = ring.mean_phase(ring.phase_samples(pads, edges, start, stop))
+        phases.append(centre_ui * lane.UI * 1e12)
+        spreads.append(spread)
+    return phases if ring.is_locked(f_ring, max(spreads)) else None
+
+
 def curve_phases(waves, segments, vdd):
     """Tap phases after the pad crossing, in ps, of each measuring segment, or None where it is not locked."""
-    pads = lane.pad_crossings(waves["time"], waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
-    taps = [ring.crossings(waves["time"], waves[vector], vdd / 2) for vector in TAP_VECTORS]
-    found = {}
-    for segment, start, stop in ring.windows(segments):
-        phases, spreads = [], []
-        f_ring = ring.frequency(taps[0], start - PERIOD, stop)
-        for edges in taps:
-            centre_ui, spread = ring.mean_phase(ring.phase_samples(pads, edges, start, stop))
-            phases.append(centre_ui * lane.UI * 1e12)
-            spreads.append(spread)
-        found[segment.code] = phases if ring.is_locked(f_ring, max(spreads)) else None
+    return {segment.code: window_phases(waves, start, stop, vdd) for segment, start, stop in ring.windows(segments)}
+
+
+def until_edge(windows, measure, to_edge=True):
+    """Measure each window in turn, {code: phases or None}. With to_edge the sweep ends at the first code
+    that does not lock after one that did."""
+    found, seen_lock = {}, False
+    for index, (segment, start, stop) in enumerate(windows):
+        found[segment.code] = measure(index, start, stop)
+        seen_lock = seen_lock or found[segment.code] is not None
+        if to_edge and seen_lock and found[segment.code] is None:
+            break
     return found
 
 
-def curve_run(corner, band, centre, codes, folder, waveform, temp):
-    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run."""
+def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True):
+    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run. With to_edge the
+    run stops at the first code that fails to lock after one that locked, and codes beyond it are not run.
+    The codes that were run carry the same history as in a whole sweep, so the lock edge is the same."""
     segments = curve_segments(band, centre, codes)
     tstop = sum(segment.cycles for segment in segments) * PERIOD
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
-    deck = ring.deck_text(segments, template=small_deck(corner, band, centre, tstop, waveform, temp))
-    spice.run(deck, folder, "clock_path")
-    return curve_phases(ring.read_raw(folder / "clock_path.raw"), segments, float(spice.corner(corner)["vdd"]))
+    deck = ring.deck_text(segments, template=small_deck(corner, band, centre, tstop, waveform, temp, control=False))
+    vdd = float(spice.corner(corner)["vdd"])
+    vectors = ["v(ckp_rx)", "v(ckn_rx)", *TAP_VECTORS]
+    transient = lane.Transient(deck, folder, "clock_path")
+    try:
+        transient.command(f"save {' '.join(vectors)}")
+        transient.command("option numdgt=7")
+        transient.command("set wr_singlescale")
+        transient.command("set wr_vecnames")
+
+        def measure(index, start, stop):
+            transient.pause_at(stop)
+            transient.command(f"tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}" if index == 0 else "resume")
+            return window_phases(transient.write("curve.txt", vectors), start, stop, vdd)
+
+        found = until_edge(ring.windows(segments), measure, to_edge)
+    finally:
+        transient.close()
+    last = list(found)[-1]
+    log(f"clock path {corner}: run from code {centre} measured {len(found)} of {len(codes)} codes"
+        + (f", stopped past the lock edge at code {last}" if len(found) < len(codes) else ""))
+    return found
 
 
-def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool=None, waveform=None):
+def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool=None, waveform=None, to_edge=True):
     """Locked phase of all eight taps under clk_rx's own injection, in ps after the clock pad crossing:
     {code: [p0..p7]}, with None for a code that does not lock. The runs start at centre (default the
     middle of the codes) and sweep outwards, because a ring walked in from an unlocked code can stay
-    unlocked. waveform is the lane's clock pad waveform from pad_waveform, measured here if not given."""
+    unlocked. With to_edge each run stops at the first unlocked code past the lock range, and the codes
+    beyond it are left out. waveform is the lane's clock pad waveform from pad_waveform, measured here if
+    not given. jobs sizes an own pool only and never the split."""
     codes = sorted(set(int(code) for code in codes))
     if not codes:
         raise ClockPathError("no codes to run")
@@ -234,14 +270,15 @@ def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool
         raise ClockPathError(f"detune codes must lie in 0..{ring.CODES - 1}: {codes}")
     centre = codes[len(codes) // 2] if centre is None else int(round(centre))
     folder = Path(folder)
-    parts = curve_parts(codes, centre, jobs)
-    log(f"clock path {corner}: ring curve of band {band} under clk_rx, {len(codes)} codes in {len(parts)} runs")
+    parts = curve_parts(codes, centre)
+    log(f"clock path {corner}: ring curve of band {band} under clk_rx, up to {len(codes)} codes in {len(parts)} runs")
     own = pool is None
     pool = pool or ThreadPoolExecutor(max_workers=jobs)
     try:
         if waveform is None:
             waveform = pool.submit(pad_waveform, corner, folder / "pads", temp).result()
-        futures = [pool.submit(curve_run, corner, band, centre, part, folder / f"curve_{index}", waveform, temp)
+        futures = [pool.submit(curve_run, corner, band, centre, part, folder / f"curve_{index}", waveform, temp,
+                               to_edge)
                    for index, part in enumerate(parts)]
         found = {}
         for future in futures:
@@ -249,7 +286,7 @@ def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool
     finally:
         if own:
             pool.shutdown()
-    return {code: found[code] for code in codes}
+    return {code: found[code] for code in codes if code in found}
 
 
 # --- cut of the lane deck
@@ -290,6 +327,38 @@ def cut_deck(corner, band, code, temp=None):
     return "\n".join(lines) + "\n"
 
 
+def buffer_deck(corner, band, code, waveform, temp=None):
+    """The cut without the transmitters and package: the clock pads driven with the lane's waveform through
+    50 ohm, clk_rx and its loads, this lane's ring, clk_buf and the receive side as clk_buf's load."""
+    codes = lane.Codes(band=band, detune=code, rot=0)
+    vdd = float(spice.corner(corner)["vdd"])
+    level = 2 * (VREF_SHARE * vdd + DATA_ABOVE_VREF)
+    lines = [
+        f"swaplane clk_buf at its lane load at {corner}",
+        spice.header(corner, temp),
+        ".include cells.spice",
+        "",
+        *lane.supplies(("rx", "ring", "clock")),
+        "",
+        *pad_sources(waveform),
+        *[line for line in lane.clock_lane(injection_load()) if line.startswith(("xckp", "xckn", "xclkrx", "xother"))],
+        *lane.reset_source("rstb_rx", BUFFER_RELEASE),
+        "vsrc_rot src_rot 0 pwl(0 0 1 0)",
+        "rsrc_rot src_rot rot 100",
+        "",
+        *lane.ring_and_buffers(codes, rot="rot"),
+        "",
+        "* data pad held 30 mV above the reference",
+        f"vsrc_rx src_rx 0 {level:.4g}",
+        "rsrc_rx src_rx rx_pad 50",
+        *lane.receiver(codes),
+        "",
+        *lane.SETTINGS,
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def delays(columns, vectors, start, stop, vdd):
     """Mean delay of each vector's rising edges after the clock pad crossing, in ps, inside a window."""
     t = columns["time"]
@@ -304,18 +373,23 @@ def delays(columns, vectors, start, stop, vdd):
     return found
 
 
-def cut_run(corner, band, code, folder, temp=None, plan=None):
+def cut_run(corner, band, code, folder, temp=None, plan=None, waveform=None):
     """Ring taps and sampler clocks of the cut at one code, in ps after the clock pad crossing, for both
-    rot settings: the run waits for lock, measures rot 0, then raises rot and measures again."""
+    rot settings: the run waits for lock, measures rot 0, then raises rot and measures again. Given the
+    lane's clock pad waveform, the run is the clk_buf bench instead of the cut."""
     plan = plan or lane.Plan()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(spice.netlist(CUT_CELLS))
+    (folder / "cells.spice").write_text(spice.netlist(CUT_CELLS if waveform is None else BUFFER_CELLS))
     vdd = float(spice.corner(corner)["vdd"])
-    label = f"clock path cut {corner} band {band} code {code}"
+    if waveform is None:
+        label, deck = f"clock path cut {corner} band {band} code {code}", cut_deck(corner, band, code, temp)
+    else:
+        label, deck = f"clk_buf bench {corner} band {band} code {code}", buffer_deck(corner, band, code, waveform,
+                                                                                      temp)
     vectors = lane.LOCK_VECTORS + TAP_VECTORS + ["v(rot)"]
     tmax = plan.latest_lock() + (lane.CHECK_PERIODS + 2 * ROT_MEASURE + ROT_SETTLE + 2) * PERIOD
-    transient = lane.Transient(cut_deck(corner, band, code, temp), folder, "cut")
+    transient = lane.Transient(deck, folder, "cut" if waveform is None else "buffer")
     try:
         transient.command(f"save {' '.join(vectors)}")
         transient.command("option numdgt=7")
@@ -359,6 +433,31 @@ def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
             pool.shutdown()
 
 
+def buffer_bench(corner, band, anchors, folder, waveform, temp=None, pool=None):
+    """clk_buf's delay at its lane load at each anchor code, {rot: {code: [4 ps]}}: each sampler clock less
+    the tap that drives it, in the same run."""
+    folder = Path(folder)
+    own = pool is None
+    pool = pool or ThreadPoolExecutor(max_workers=2)
+    try:
+        futures = {code: pool.submit(cut_run, corner, band, code, folder / f"buffer_{code}", temp, None, waveform)
+                   for code in anchors}
+        found = {code: future.result() for code, future in futures.items()}
+    finally:
+        if own:
+            pool.shutdown()
+    offsets = {rot: {code: clock_delays(entry, rot) for code, entry in found.items()} for rot in (0, 1)}
+    for code in anchors:
+        text = ", ".join(f"rot {rot} " + " ".join(f"{value:.1f}" for value in offsets[rot][code]) for rot in (0, 1))
+        log(f"clk_buf bench {corner} band {band} code {code}: sampler clocks after their taps (ps): {text}")
+    return offsets
+
+
+def clock_delays(entry, rot):
+    """Each sampler clock less the tap 2k + rot that drives it, in ps, from one run's taps and clocks."""
+    return [wrap_ps(entry["clocks"][rot][index] - entry["taps"][2 * index + rot]) for index in range(4)]
+
+
 # --- d_ck
 
 def wrap_ps(delay):
@@ -391,6 +490,14 @@ def combine(curve, cut_found, aperture_ps):
             for index in range(4):
                 tap = 2 * index + rot
                 offsets[rot][code].append(wrap_ps(found["clocks"][rot][index] - curve[code][tap]))
+    return carry(curve, offsets, aperture_ps)
+
+
+def carry(curve, offsets, aperture_ps):
+    """Decision instants at every locked code of the curve from each sampler clock's delay after its tap,
+    offsets {rot: {anchor code: [4 ps]}}, linear between the anchors and flat beyond them."""
+    if not offsets[0] or not offsets[1]:
+        raise ClockPathError("no clock buffer delay at any anchor code")
     instants = {}
     for code, taps in curve.items():
         if taps is None:

@@ -69,41 +69,90 @@ def test_choose_anchors_quarter_and_three_quarters():
 
 
 def test_curve_parts_sweep_away_from_the_centre():
-    parts = clock_path.curve_parts([20, 22, 24, 26, 28, 30, 32], 26, 3)
-    assert [26, 28, 30, 32] in parts or any(part[0] == 26 for part in parts)
-    for part in parts:
-        assert part == sorted(part) if part[0] >= 26 else part == sorted(part, reverse=True)
-    assert sorted(code for part in parts for code in part) == [20, 22, 24, 26, 28, 30, 32]
+    print("small deck: one run up from the centre and one down, whatever the job count")
+    parts = clock_path.curve_parts([20, 22, 24, 26, 28, 30, 32], 26)
+    assert parts == [[26, 28, 30, 32], [24, 22, 20]]
+    assert clock_path.curve_parts([26, 28], 26) == [[26, 28]]
 
 
-def test_ring_curve_refuses_codes_outside_the_dac(tmp_path):
+def test_ring_curve_splits_the_same_at_any_job_count(monkeypatch, tmp_path):
+    print("small deck: 1 and 5 jobs hand the same codes to the same runs")
+    seen = {}
+
+    def run(corner, band, centre, codes, folder, waveform, temp, to_edge):
+        seen.setdefault(folder.name, []).append(list(codes))
+        return {code: [0.0] * 8 for code in codes}
+
+    monkeypatch.setattr(clock_path, "curve_run", run)
+    for jobs in (1, 5):
+        clock_path.ring_curve("tt", 2, range(20, 50, 2), tmp_path, jobs, centre=34, waveform="pads")
+    assert seen and all(parts[0] == parts[1] for parts in seen.values())
+    assert sorted(seen) == ["curve_0", "curve_1"]
+
+
+def segment(code):
+    return clock_path.ring.Segment(2, code, 14, 4)
+
+
+def test_until_edge_stops_at_the_first_unlocked_code_after_a_lock():
+    print("small deck: codes 40 to 36 lock, 34 does not, so 32 and below are never run")
+    locked = {40, 38, 36, 30}
+    windows = [(segment(code), 0.0, 1.0) for code in (40, 38, 36, 34, 32, 30)]
+    asked = []
+
+    def measure(index, start, stop):
+        code = windows[index][0].code
+        asked.append(code)
+        return [float(code)] * 8 if code in locked else None
+
+    found = clock_path.until_edge(windows, measure)
+    assert asked == [40, 38, 36, 34] and found[34] is None and found[36] == [36.0] * 8
+    asked.clear()
+    assert list(clock_path.until_edge(windows, measure, to_edge=False)) == [40, 38, 36, 34, 32, 30]
+
+
+def test_until_edge_goes_on_until_a_first_lock():
+    print("small deck: a run that starts outside the lock range runs on until it has locked once")
+    windows = [(segment(code), 0.0, 1.0) for code in (20, 22, 24, 26, 28)]
+
+    def measure(index, start, stop):
+        return [0.0] * 8 if windows[index][0].code in (24, 26) else None
+
+    assert list(clock_path.until_edge(windows, measure)) == [20, 22, 24, 26, 28]
+
+
+def test_carry_takes_the_bench_delay_between_anchors():
+    print("clk_buf bench: 300 ps at code 10 and 320 ps at code 30 give 310 ps at code 20, 320 ps beyond")
+    curve = {code: taps_at(code) for code in (10, 12, 20, 30, 40)}
+    curve[12] = None
+    offsets = {0: {30: [320.0] * 4, 10: [300.0] * 4}, 1: {10: [330.0] * 4, 30: [330.0] * 4}}
+    found = clock_path.carry(curve, offsets, aperture_ps=40.0)
+    assert found[(0, 20)][0] == pytest.approx(curve[20][0] + 310.0 + 40.0)
+    assert found[(0, 40)][1] == pytest.approx(curve[40][2] + 320.0 + 40.0)
+    assert found[(1, 20)][3] == pytest.approx(curve[20][7] + 330.0 + 40.0)
+    assert (0, 12) not in found
     with pytest.raises(clock_path.ClockPathError):
-        clock_path.ring_curve("tt", 3, [10, 64], tmp_path)
-    with pytest.raises(clock_path.ClockPathError):
-        clock_path.ring_curve("tt", 3, [], tmp_path)
+        clock_path.carry(curve, {0: {}, 1: {}}, 0.0)
 
 
-def test_simplified_keeps_the_corners_only():
-    print("pad sources: a triangle keeps its three corners, a straight line its two ends")
-    import numpy as np
-    times = np.linspace(0, 2e-9, 401)
-    triangle = np.interp(times, [0, 0.7e-9, 2e-9], [0.0, 0.45, 0.0])
-    assert list(times[clock_path.simplified(times, triangle)]) == pytest.approx([0, 0.7e-9, 2e-9])
-    assert len(clock_path.simplified(times, 0.2 + 0.1 * times / 2e-9)) == 2
-    with pytest.raises(clock_path.ClockPathError):
-        clock_path.simplified(times, triangle[:10])
+def test_clock_delays_take_each_clock_less_its_own_tap():
+    print("clk_buf bench: sampler k on rot 1 is measured from tap 2k + 1, across the period wrap")
+    taps = [100.0 + 312.5 * tap for tap in range(8)]
+    entry = dict(taps=taps, clocks={0: [taps[2 * index] + 320.0 + index for index in range(4)],
+                                    1: [(taps[2 * index + 1] + 340.0 - index) % 2500.0 for index in range(4)]})
+    assert clock_path.clock_delays(entry, 0) == pytest.approx([320.0, 321.0, 322.0, 323.0])
+    assert clock_path.clock_delays(entry, 1) == pytest.approx([340.0, 339.0, 338.0, 337.0])
 
 
-def test_pad_sources_double_the_pad_levels_through_50_ohm():
-    print("pad sources: a 0.45 V pad level needs a 0.9 V source behind 50 ohm, the other pad the opposite")
+def test_buffer_deck_loads_clk_buf_with_the_receive_side():
+    print("clk_buf bench: pads from the lane's waveform, clk_rx, the ring, and four samplers and des4to8 on the clocks")
     import numpy as np
     grid = np.arange(0, 2.5e-9, 5e-12)
     ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
-    lines = clock_path.pad_sources((grid, ckp, 0.45 - ckp))
-    source_p = [line for line in lines if line.startswith("vckp")][0]
-    values = [float(value) for value in source_p.split("pwl(")[1].split(")")[0].split()[1::2]]
-    assert max(values) == pytest.approx(0.9) and min(values) == pytest.approx(0.0)
-    assert values[1] == pytest.approx(0.9)
-    source_n = [line for line in lines if line.startswith("vckn")][0]
-    assert float(source_n.split("pwl(")[1].split()[1]) == pytest.approx(0.0)
-    assert "rckp ckp_src ckp_rx 50" in lines and "rckn ckn_src ckn_rx 50" in lines
+    lines = clock_path.buffer_deck("tt", 2, 36, (grid, ckp, 0.45 - ckp)).splitlines()
+    assert lines[0].startswith("swaplane clk_buf")
+    assert sum(line.startswith("xsampler") for line in lines) == 4
+    assert any(line.startswith("xdes ") and " ck0 " in line for line in lines)
+    assert any(line.startswith("xclkrx ") for line in lines) and any(line.startswith("vckp ") for line in lines)
+    assert not any("channel" in line or "sst_driver" in line for line in lines)
+    assert any(line.startswith("xbuf ") and " rot " in line for line in lines)

@@ -136,14 +136,22 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
 
     monkeypatch.setattr(clock_path, "ring_curve", curve)
     monkeypatch.setattr(clock_path, "cut", cut)
+    monkeypatch.setattr(clock_path, "buffer_bench", lambda corner, band, anchors, folder, waveform, temp, pool:
+                        {rot: {code: [-62.5 + 2.0] * 4 for code in anchors} for rot in (0, 1)})
     monkeypatch.setattr(signoff_bench.lane, "run", run)
     blocks = signoff_bench.blocks
     found = types.SimpleNamespace(corner="tt", sampler=dict(clk_to_aperture_ps=35.0), clock=None)
     sampler_run = concurrent.futures.Future()
     sampler_run.set_result(found.sampler)
     monkeypatch.setattr(blocks, "submit_benches", lambda pool, corner, folder, seconds: {"sampler": sampler_run})
-    monkeypatch.setattr(blocks, "sampler_offsets", lambda corner, folder, jobs: None)
-    monkeypatch.setattr(blocks, "collect", lambda corner, runs, seconds, offsets: found)
+    monkeypatch.setattr(blocks, "sampler_offsets", lambda corner, folder, jobs, seeds: None)
+
+    def collect(corner, runs, seconds, offsets, clock_found, clock_error):
+        assert clock_error is None
+        found.clock_found, found.clock = clock_found, blocks.clock_card(clock_found)
+        return found
+
+    monkeypatch.setattr(blocks, "collect", collect)
     monkeypatch.setattr(blocks, "evaluate", lambda found, progress=print: (dict(centre_ps=0.5 * UI_PS), {}))
     monkeypatch.setattr(signoff_bench, "card_and_training", lambda found, figures, folder, label:
                         (tmp_path / "card.json", {}, trained(band=2, detune=33, rot=0)))
@@ -159,6 +167,7 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
     assert (figures["stand_in_code"], figures["stand_in_rot"]) == (34, 0)
     assert figures["stand_in_error_ui"] == pytest.approx(0.0, abs=1e-9)
     assert figures["trim_s1"] == 0x13 and figures["training_word_clocks"] == 13000
+    assert figures["buffer_bench_error_ps"] == pytest.approx(2.0)
 
 
 def trained(**lane0):
@@ -242,3 +251,37 @@ def test_small_deck_instants_take_tap_2k_plus_rot():
     assert sorted(found) == [(0, 30), (1, 30)]
     assert found[(1, 30)][2] == pytest.approx(taps[5] + 35.0)
     assert found[(0, 30)] == pytest.approx([taps[0] + 35.0, taps[2] + 35.0, taps[4] + 35.0, taps[6] + 35.0])
+
+
+def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
+    print("clock side: 1 and 5 jobs split the ring sweeps alike and give the same instants from the clk_buf bench")
+    f_free = 370e6 + 1e6 * np.arange(64)
+    ring = signoff_bench.ring
+    clock_path = signoff_bench.clock_path
+    seen = []
+
+    def chosen(runner, temp, stride=1, on_band=None):
+        seen.append((runner.jobs, stride))
+        return {band: 400e6 for band in range(8)}, 2, f_free, 30.0
+
+    def taps(code):
+        return [10.0 * code + 0.5 * UI_PS * tap for tap in range(8)]
+
+    monkeypatch.setattr(ring, "chosen", chosen)
+    monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
+    monkeypatch.setattr(clock_path, "ring_curve", lambda corner, band, codes, folder, jobs, temp, centre, pool,
+                        waveform: {code: (taps(code) if 10 <= code <= 50 else None) for code in codes})
+    monkeypatch.setattr(clock_path, "buffer_bench", lambda corner, band, anchors, folder, waveform, temp, pool:
+                        {rot: {code: [320.0 + rot] * 4 for code in anchors} for rot in (0, 1)})
+    monkeypatch.setattr(clock_path, "cut", lambda *arguments: pytest.fail("the model's card cut the lane deck"))
+    results = []
+    for jobs in (1, 5):
+        aperture = concurrent.futures.Future()
+        aperture.set_result(35.0)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            results.append(signoff_bench.clock_measurement("tt", tmp_path, jobs, pool, print, aperture, "bench"))
+    assert seen[0] == seen[1] == (signoff_bench.RING_PARTS, signoff_bench.FREE_STRIDE)
+    assert results[0]["instants"] == results[1]["instants"]
+    assert results[0]["instants"][(1, 30)][2] == pytest.approx(taps(30)[5] + 321.0 + 35.0)
+    with pytest.raises(ValueError):
+        signoff_bench.clock_measurement("tt", tmp_path, 1, None, print, aperture, "nokit")

@@ -177,7 +177,8 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
                  edges=dict(low_code=10.0, high_code=50.0, f_low=385e6, f_high=405e6), instants=instants,
                  aperture_ps=40.0)
     monkeypatch.setattr(signoff_bench, "clock_measurement", lambda *arguments: found)
-    clock = blocks.clock_side("tt", tmp_path, 1)
+    assert blocks.clock_side("tt", tmp_path, 1) is found
+    clock = blocks.clock_card(found)
     codes, curve = clock["free_running"][5]
     assert curve[32] == pytest.approx(450e6)
     assert curve[33] - curve[32] == pytest.approx(0.5e6)
@@ -196,15 +197,17 @@ def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "vref", lambda corner, folder: {"vref_v": 0.23})
     seen = {}
 
-    def clock_side(corner, folder, jobs, aperture, pool, cut):
-        seen["aperture"] = aperture.result()
+    def clock_side(corner, folder, jobs, aperture, pool, buffer, label):
+        seen.update(aperture=aperture.result(), buffer=buffer)
         return {"band": 3}
 
     monkeypatch.setattr(blocks, "clock_side", clock_side)
+    monkeypatch.setattr(blocks, "clock_card", lambda found: {"card of band": found["band"]})
     found = blocks.measure("tt", tmp_path, 2, offset_seeds=0)
-    assert seen["aperture"] == 42.0 and found.clock == {"band": 3} and calls.count("sampler") == 1
+    assert seen == dict(aperture=42.0, buffer="bench") and calls.count("sampler") == 1
+    assert found.clock == {"card of band": 3} and found.clock_found == {"band": 3}
 
-    def broken(corner, folder, jobs, aperture, pool, cut):
+    def broken(corner, folder, jobs, aperture, pool, buffer, label):
         raise blocks.ring.MeasurementError("no lock edge")
 
     monkeypatch.setattr(blocks, "clock_side", broken)
