@@ -15,8 +15,7 @@ lane:
 		--title "sampler input, transistor lane at $(CORNER)"
 
 model:
-	$(PYTHON) -m benches.signoff_bench model --card $(if $(filter no,$(CUT)),--no-cut)$(if $(filter lane,$(CUT)),--cut) \
-		--corner $(CORNER) \
+	$(PYTHON) -m benches.signoff_bench model --card $(if $(filter no,$(CUT)),--no-cut) --corner $(CORNER) \
 		--folder $(BUILD)/model/$(CORNER) --jobs $(JOBS)
 	$(PYTHON) -m model.eye $(BUILD)/model/$(CORNER)/bathtub.npz $(BUILD)/model/$(CORNER)/bathtub.png
 

@@ -113,7 +113,7 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
 
 # --- clock side
 
-def clock_side(corner, folder, jobs, aperture=None, pool=None, buffer="bench", label="model"):
+def clock_side(corner, folder, jobs, aperture=None, pool=None, cut=True, label="model"):
     """The lane bench's clock measurement: chosen band, its free-running codes and lock range, and every
     sampler's decision instant at the usable codes."""
     from benches import signoff_bench
@@ -122,9 +122,9 @@ def clock_side(corner, folder, jobs, aperture=None, pool=None, buffer="bench", l
         progress(f"{label} {message}")
 
     if pool is not None:
-        return signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture, buffer)
+        return signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture, cut)
     with ThreadPoolExecutor(max_workers=jobs) as own:
-        return signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture, buffer)
+        return signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture, cut)
 
 
 def clock_card(found):
@@ -210,7 +210,7 @@ def collect(corner, runs, seconds, offsets=None, clock_found=None, clock_error=N
                   clock_error=clock_error, clock_found=clock_found, seconds=seconds, **found)
 
 
-def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, buffer="bench", label="model"):
+def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, cut=True, label="model"):
     """Every block parameter of the model at one corner, from benches run now in parallel ngspice processes.
     The block benches and the clock side share one pool of jobs runs. The clock side's own measurement is
     kept as clock_found, and a clock side that fails leaves its reason in clock_error."""
@@ -227,7 +227,7 @@ def measure(corner, folder, jobs, clock=True, offset_seeds=OFFSET_SEEDS, buffer=
             # keep the eye's blocks when the ring cannot be placed, so the eye figures still print
             try:
                 clock_found = timed("clock", seconds, clock_side, corner, folder / "clock", jobs, aperture, pool,
-                                    buffer, label)
+                                    cut, label)
             except (ring.MeasurementError, clock_path.ClockPathError, lane.LaneError) as error:
                 clock_error = str(error)
         for run in runs.values():

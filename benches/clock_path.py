@@ -12,8 +12,6 @@ SMALL_CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro", "clk_buf"]
 PAD_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "clk_rx"]
 CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div", "cal_mux", "sampler",
              "des4to8", "clk_rx", "ilro", "clk_buf"]
-BUFFER_CELLS = ["pad_esd", "rx_term", "vref_div", "cal_mux", "sampler", "des4to8", "clk_rx", "ilro", "clk_buf"]
-BUFFER_RELEASE = 10e-9
 CLOCKS = lane.CLOCKS
 TAPS = ring.TAPS
 PERIOD = 1 / ring.F_INJ
@@ -327,38 +325,6 @@ def cut_deck(corner, band, code, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def buffer_deck(corner, band, code, waveform, temp=None):
-    """The cut without the transmitters and package: the clock pads driven with the lane's waveform through
-    50 ohm, clk_rx and its loads, this lane's ring, clk_buf and the receive side as clk_buf's load."""
-    codes = lane.Codes(band=band, detune=code, rot=0)
-    vdd = float(spice.corner(corner)["vdd"])
-    level = 2 * (VREF_SHARE * vdd + DATA_ABOVE_VREF)
-    lines = [
-        f"swaplane clk_buf at its lane load at {corner}",
-        spice.header(corner, temp),
-        ".include cells.spice",
-        "",
-        *lane.supplies(("rx", "ring", "clock")),
-        "",
-        *pad_sources(waveform),
-        *[line for line in lane.clock_lane(injection_load()) if line.startswith(("xckp", "xckn", "xclkrx", "xother"))],
-        *lane.reset_source("rstb_rx", BUFFER_RELEASE),
-        "vsrc_rot src_rot 0 pwl(0 0 1 0)",
-        "rsrc_rot src_rot rot 100",
-        "",
-        *lane.ring_and_buffers(codes, rot="rot"),
-        "",
-        "* data pad held 30 mV above the reference",
-        f"vsrc_rx src_rx 0 {level:.4g}",
-        "rsrc_rx src_rx rx_pad 50",
-        *lane.receiver(codes),
-        "",
-        *lane.SETTINGS,
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def delays(columns, vectors, start, stop, vdd):
     """Mean delay of each vector's rising edges after the clock pad crossing, in ps, inside a window."""
     t = columns["time"]
@@ -373,23 +339,18 @@ def delays(columns, vectors, start, stop, vdd):
     return found
 
 
-def cut_run(corner, band, code, folder, temp=None, plan=None, waveform=None):
+def cut_run(corner, band, code, folder, temp=None, plan=None):
     """Ring taps and sampler clocks of the cut at one code, in ps after the clock pad crossing, for both
-    rot settings: the run waits for lock, measures rot 0, then raises rot and measures again. Given the
-    lane's clock pad waveform, the run is the clk_buf bench instead of the cut."""
+    rot settings: the run waits for lock, measures rot 0, then raises rot and measures again."""
     plan = plan or lane.Plan()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(spice.netlist(CUT_CELLS if waveform is None else BUFFER_CELLS))
+    (folder / "cells.spice").write_text(spice.netlist(CUT_CELLS))
     vdd = float(spice.corner(corner)["vdd"])
-    if waveform is None:
-        label, deck = f"clock path cut {corner} band {band} code {code}", cut_deck(corner, band, code, temp)
-    else:
-        label, deck = f"clk_buf bench {corner} band {band} code {code}", buffer_deck(corner, band, code, waveform,
-                                                                                      temp)
+    label = f"clock path cut {corner} band {band} code {code}"
     vectors = lane.LOCK_VECTORS + TAP_VECTORS + ["v(rot)"]
     tmax = plan.latest_lock() + (lane.CHECK_PERIODS + 2 * ROT_MEASURE + ROT_SETTLE + 2) * PERIOD
-    transient = lane.Transient(deck, folder, "cut" if waveform is None else "buffer")
+    transient = lane.Transient(cut_deck(corner, band, code, temp), folder, "cut")
     try:
         transient.command(f"save {' '.join(vectors)}")
         transient.command("option numdgt=7")
@@ -433,31 +394,6 @@ def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
             pool.shutdown()
 
 
-def buffer_bench(corner, band, anchors, folder, waveform, temp=None, pool=None):
-    """clk_buf's delay at its lane load at each anchor code, {rot: {code: [4 ps]}}: each sampler clock less
-    the tap that drives it, in the same run."""
-    folder = Path(folder)
-    own = pool is None
-    pool = pool or ThreadPoolExecutor(max_workers=2)
-    try:
-        futures = {code: pool.submit(cut_run, corner, band, code, folder / f"buffer_{code}", temp, None, waveform)
-                   for code in anchors}
-        found = {code: future.result() for code, future in futures.items()}
-    finally:
-        if own:
-            pool.shutdown()
-    offsets = {rot: {code: clock_delays(entry, rot) for code, entry in found.items()} for rot in (0, 1)}
-    for code in anchors:
-        text = ", ".join(f"rot {rot} " + " ".join(f"{value:.1f}" for value in offsets[rot][code]) for rot in (0, 1))
-        log(f"clk_buf bench {corner} band {band} code {code}: sampler clocks after their taps (ps): {text}")
-    return offsets
-
-
-def clock_delays(entry, rot):
-    """Each sampler clock less the tap 2k + rot that drives it, in ps, from one run's taps and clocks."""
-    return [wrap_ps(entry["clocks"][rot][index] - entry["taps"][2 * index + rot]) for index in range(4)]
-
-
 # --- d_ck
 
 def wrap_ps(delay):
@@ -490,14 +426,6 @@ def combine(curve, cut_found, aperture_ps):
             for index in range(4):
                 tap = 2 * index + rot
                 offsets[rot][code].append(wrap_ps(found["clocks"][rot][index] - curve[code][tap]))
-    return carry(curve, offsets, aperture_ps)
-
-
-def carry(curve, offsets, aperture_ps):
-    """Decision instants at every locked code of the curve from each sampler clock's delay after its tap,
-    offsets {rot: {anchor code: [4 ps]}}, linear between the anchors and flat beyond them."""
-    if not offsets[0] or not offsets[1]:
-        raise ClockPathError("no clock buffer delay at any anchor code")
     instants = {}
     for code, taps in curve.items():
         if taps is None:

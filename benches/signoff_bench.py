@@ -22,7 +22,6 @@ CURVE_STRIDE = 2
 # The ring sweeps are split into a fixed number of runs, so the job count never reaches the card.
 RING_PARTS = 2
 ANCHOR_X = (-0.4, 0.4)
-BUFFERS = ("bench", "cut", "none")
 
 
 def progress(message):
@@ -91,14 +90,11 @@ def small_deck_instants(curve, aperture_ps):
             for code, taps in curve.items() if taps is not None for rot in (0, 1)}
 
 
-def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, buffer="cut"):
+def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, cut=True):
     """Band, lock edges, usable codes and every sampler's decision instant at them, from the ring's free-running
-    codes and the ring curve under clk_rx's own injection. aperture is a run whose result() is the sampler's
-    clock-to-aperture delay in ps, started here when not given. buffer names the source of clk_buf's delay
-    at two anchor codes: the lane cut ("cut"), the short clk_buf bench at its lane load ("bench"), or none,
-    which leaves it out of the instants."""
-    if buffer not in BUFFERS:
-        raise ValueError(f"buffer must be one of {', '.join(BUFFERS)}, not {buffer!r}")
+    codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes. aperture is a
+    run whose result() is the sampler's clock-to-aperture delay in ps, started here when not given. With cut
+    False the lane deck is not cut, and the instants come from the small deck's taps alone."""
     folder = Path(folder)
     temp = float(spice.corner(corner)["temp"])
     aperture_run = aperture or pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
@@ -108,48 +104,31 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, b
     start = ring.MID_CODE + CURVE_STRIDE * int(round((centre - ring.MID_CODE) / CURVE_STRIDE))
     codes = list(range(start % CURVE_STRIDE, ring.CODES, CURVE_STRIDE))
     log(f"{corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f} on the ring bench")
-    waveform = pads_run.result()
-    curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool, waveform)
+    curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
+                                  pads_run.result())
     edges, x, usable = placed_codes(curve, f_free)
-    found = dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable, curve=curve)
-    where = f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under clk_rx, " \
-            f"{len(usable)} usable codes"
-    if buffer == "none":
-        log(f"{where}, no clk_buf delay")
+    found = dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable)
+    if not cut:
+        log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
+            f"clk_rx, {len(usable)} usable codes, no cut of the lane deck")
         aperture_ps = aperture_run.result()
         instants = small_deck_instants({code: curve[code] for code in usable}, aperture_ps)
         return dict(found, anchors=[], aperture_ps=aperture_ps, check={}, instants=instants, buffer_ps={})
 
     anchors = anchor_codes(usable, x)
-    if buffer == "bench":
-        log(f"{where}, clk_buf bench at anchor codes {anchors[0]} and {anchors[1]}")
-        offsets = clock_path.buffer_bench(corner, band, anchors, folder / "clock_path", waveform, None, pool)
-        aperture_ps = aperture_run.result()
-        instants = clock_path.carry({code: curve[code] for code in usable}, offsets, aperture_ps)
-        buffer_ps = {code: {rot: offsets[rot][code] for rot in (0, 1)} for code in anchors}
-        return dict(found, anchors=anchors, aperture_ps=aperture_ps, check={}, instants=instants,
-                    buffer_ps=buffer_ps)
-
-    log(f"{where}, cut of the lane deck and clk_buf bench at anchor codes {anchors[0]} and {anchors[1]}")
-    with ThreadPoolExecutor(max_workers=1) as side:
-        bench_run = side.submit(clock_path.buffer_bench, corner, band, anchors, folder / "clock_path", waveform,
-                                None, pool)
-        cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", jobs, None, pool)
-        offsets = bench_run.result()
+    log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
+        f"clk_rx, {len(usable)} usable codes, cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
+    cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", jobs, None, pool)
     aperture_ps = aperture_run.result()
     clock_path.report_check(corner, curve, cut_found)
     check = clock_path.curve_check(curve, cut_found)
     buffer_ps = buffer_delays(curve, cut_found)
-    buffer_check = {}
     for code, delays in sorted(buffer_ps.items()):
         text = ", ".join(f"rot {rot} " + " ".join(f"{value:.1f}" for value in delays[rot]) for rot in (0, 1))
         log(f"{corner}: cut's sampler clocks less the small deck's taps at code {code} (ps): {text}")
-        buffer_check[code] = [offsets[rot][code][index] - delays[rot][index] for rot in (0, 1) for index in range(4)]
-        text = " ".join(f"{value:+.1f}" for value in buffer_check[code])
-        log(f"{corner}: clk_buf bench less the cut at code {code}, rot 0 then rot 1 (ps): {text}")
     instants = clock_path.combine({code: curve[code] for code in usable}, cut_found, aperture_ps)
     return dict(found, anchors=anchors, aperture_ps=aperture_ps, check=check, instants=instants,
-                buffer_ps=buffer_ps, buffer_check=buffer_check)
+                buffer_ps=buffer_ps)
 
 
 def trim_pins(code):
@@ -194,8 +173,8 @@ def lane_bench(corner, folder, jobs):
     started = time.time()
     progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
 
-    # measure the blocks and the clock side as the model bench does, with the lane cuts for clk_buf
-    found = blocks.measure(corner, folder / "blocks", jobs, buffer="cut", label="lane")
+    # measure the blocks and the clock side exactly as the model bench does
+    found = blocks.measure(corner, folder / "blocks", jobs, label="lane")
     if found.clock_found is None:
         raise lane.LaneError(f"the clock side failed: {found.clock_error}")
     clock = found.clock_found
@@ -238,8 +217,6 @@ def lane_bench(corner, folder, jobs):
                    stand_in_rot=stand_rot, stand_in_code=stand_code, stand_in_error_ui=stand_error,
                    clock_to_aperture_ps=aperture_ps, anchor_low=anchors[0], anchor_high=anchors[1],
                    curve_error_ps=max(abs(value) for values in check.values() for value in values),
-                   buffer_bench_error_ps=max(abs(value) for values in clock["buffer_check"].values()
-                                             for value in values),
                    lock_low_code=edges["low_code"], lock_high_code=edges["high_code"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
@@ -309,14 +286,13 @@ def card_and_training(found, figures, folder, label="model"):
     return card_path, card_figures, trained
 
 
-def model_bench(corner, folder, jobs, with_card=False, buffer="bench"):
+def model_bench(corner, folder, jobs, with_card=False, cut=True):
     folder = Path(folder)
     started = time.time()
-    parts = {"bench": "block benches, ring, small deck and clk_buf bench",
-             "cut": "block benches, ring, small deck and lane cuts",
-             "none": "block benches, ring and small deck"}[buffer] if with_card else "block benches"
+    parts = "block benches" if not with_card else "block benches, ring and small deck" if not cut else \
+        "block benches, ring, small deck and lane cuts"
     progress(f"model {corner}: {parts}, {jobs} ngspice jobs")
-    found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card, buffer=buffer)
+    found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card, cut=cut)
     for name, seconds in found.seconds.items():
         progress(f"model {corner}: {name} took {seconds:.0f} s")
     if found.offsets is None:
@@ -353,20 +329,16 @@ def model_main(argv=None):
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--card", action="store_true",
                         help="also measure the clock path, write the lane card and train the logic on it")
-    source = parser.add_mutually_exclusive_group()
-    source.add_argument("--cut", action="store_true",
-                        help="with --card, take clk_buf's delay from two cuts of the lane deck, as the lane bench does")
-    source.add_argument("--no-cut", action="store_true",
+    parser.add_argument("--no-cut", action="store_true",
                         help="with --card, take d_ck from the small deck's taps and the sampler's clock-to-aperture "
-                             "delay alone, so clk_buf's delay is left out of the card")
+                             "delay, without the lane cuts, so clk_buf's delay is left out of the card")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / args.corner)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     started = time.time()
     try:
-        buffer = "cut" if args.cut else "none" if args.no_cut else "bench"
-        figures, failure = model_bench(args.corner, folder, args.jobs, args.card, buffer)
+        figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
             ring.MeasurementError, lane.LaneError, clock_path.ClockPathError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

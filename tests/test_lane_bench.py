@@ -136,8 +136,6 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
 
     monkeypatch.setattr(clock_path, "ring_curve", curve)
     monkeypatch.setattr(clock_path, "cut", cut)
-    monkeypatch.setattr(clock_path, "buffer_bench", lambda corner, band, anchors, folder, waveform, temp, pool:
-                        {rot: {code: [-62.5 + 2.0] * 4 for code in anchors} for rot in (0, 1)})
     monkeypatch.setattr(signoff_bench.lane, "run", run)
     blocks = signoff_bench.blocks
     found = types.SimpleNamespace(corner="tt", sampler=dict(clk_to_aperture_ps=35.0), clock=None)
@@ -167,7 +165,6 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
     assert (figures["stand_in_code"], figures["stand_in_rot"]) == (34, 0)
     assert figures["stand_in_error_ui"] == pytest.approx(0.0, abs=1e-9)
     assert figures["trim_s1"] == 0x13 and figures["training_word_clocks"] == 13000
-    assert figures["buffer_bench_error_ps"] == pytest.approx(2.0)
 
 
 def trained(**lane0):
@@ -254,7 +251,7 @@ def test_small_deck_instants_take_tap_2k_plus_rot():
 
 
 def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
-    print("clock side: 1 and 5 jobs split the ring sweeps alike and give the same instants from the clk_buf bench")
+    print("clock side: 1 and 5 jobs split the ring sweeps alike and give the same instants")
     f_free = 370e6 + 1e6 * np.arange(64)
     ring = signoff_bench.ring
     clock_path = signoff_bench.clock_path
@@ -267,21 +264,22 @@ def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
     def taps(code):
         return [10.0 * code + 0.5 * UI_PS * tap for tap in range(8)]
 
+    def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
+        return {code: dict(taps=taps(code), clocks={rot: [taps(code)[2 * index + rot] + 320.0 + rot
+                                                        for index in range(4)] for rot in (0, 1)})
+                for code in anchors}
+
     monkeypatch.setattr(ring, "chosen", chosen)
     monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
     monkeypatch.setattr(clock_path, "ring_curve", lambda corner, band, codes, folder, jobs, temp, centre, pool,
                         waveform: {code: (taps(code) if 10 <= code <= 50 else None) for code in codes})
-    monkeypatch.setattr(clock_path, "buffer_bench", lambda corner, band, anchors, folder, waveform, temp, pool:
-                        {rot: {code: [320.0 + rot] * 4 for code in anchors} for rot in (0, 1)})
-    monkeypatch.setattr(clock_path, "cut", lambda *arguments: pytest.fail("the model's card cut the lane deck"))
+    monkeypatch.setattr(clock_path, "cut", cut)
     results = []
     for jobs in (1, 5):
         aperture = concurrent.futures.Future()
         aperture.set_result(35.0)
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            results.append(signoff_bench.clock_measurement("tt", tmp_path, jobs, pool, print, aperture, "bench"))
+            results.append(signoff_bench.clock_measurement("tt", tmp_path, jobs, pool, print, aperture))
     assert seen[0] == seen[1] == (signoff_bench.RING_PARTS, signoff_bench.FREE_STRIDE)
     assert results[0]["instants"] == results[1]["instants"]
     assert results[0]["instants"][(1, 30)][2] == pytest.approx(taps(30)[5] + 321.0 + 35.0)
-    with pytest.raises(ValueError):
-        signoff_bench.clock_measurement("tt", tmp_path, 1, None, print, aperture, "nokit")

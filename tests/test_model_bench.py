@@ -67,18 +67,15 @@ def test_model_bench_refuses_an_unknown_corner(tmp_path):
     assert "unknown corner" in done.stderr
 
 
-def test_clock_buffer_options_reach_the_model_bench(monkeypatch, tmp_path, capsys):
-    print("--card takes clk_buf from its bench, --cut from the lane cuts, --no-cut leaves it out")
-    seen = []
+def test_no_cut_reaches_the_model_bench(monkeypatch, tmp_path, capsys):
+    print("--card --no-cut asks for the card without the lane cuts, and the figures are printed")
+    seen = {}
 
-    def bench(corner, folder, jobs, with_card, buffer):
-        seen.append((with_card, buffer))
+    def bench(corner, folder, jobs, with_card, cut):
+        seen.update(with_card=with_card, cut=cut)
         return dict(jitter_ps=8.0, noise_mv=5.0, margin_offset_mv=2.35, training_word_clocks=13000), None
 
     monkeypatch.setattr(signoff_bench, "model_bench", bench)
-    for option in ([], ["--cut"], ["--no-cut"]):
-        assert signoff_bench.model_main(["model", "--card", *option, "--folder", str(tmp_path)]) == 0
-    assert seen == [(True, "bench"), (True, "cut"), (True, "none")]
+    assert signoff_bench.model_main(["model", "--card", "--no-cut", "--folder", str(tmp_path)]) == 0
+    assert seen == dict(with_card=True, cut=False)
     assert "training_word_clocks = 13000" in capsys.readouterr().out
-    with pytest.raises(SystemExit):
-        signoff_bench.model_main(["model", "--card", "--cut", "--no-cut", "--folder", str(tmp_path)])

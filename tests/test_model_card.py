@@ -197,17 +197,17 @@ def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "vref", lambda corner, folder: {"vref_v": 0.23})
     seen = {}
 
-    def clock_side(corner, folder, jobs, aperture, pool, buffer, label):
-        seen.update(aperture=aperture.result(), buffer=buffer)
+    def clock_side(corner, folder, jobs, aperture, pool, cut, label):
+        seen.update(aperture=aperture.result(), cut=cut)
         return {"band": 3}
 
     monkeypatch.setattr(blocks, "clock_side", clock_side)
     monkeypatch.setattr(blocks, "clock_card", lambda found: {"card of band": found["band"]})
     found = blocks.measure("tt", tmp_path, 2, offset_seeds=0)
-    assert seen == dict(aperture=42.0, buffer="bench") and calls.count("sampler") == 1
+    assert seen == dict(aperture=42.0, cut=True) and calls.count("sampler") == 1
     assert found.clock == {"card of band": 3} and found.clock_found == {"band": 3}
 
-    def broken(corner, folder, jobs, aperture, pool, buffer, label):
+    def broken(corner, folder, jobs, aperture, pool, cut, label):
         raise blocks.ring.MeasurementError("no lock edge")
 
     monkeypatch.setattr(blocks, "clock_side", broken)
