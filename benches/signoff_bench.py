@@ -15,9 +15,9 @@ from benches import clock_path, lane, measure, ring, spice
 from benches import blocks
 from model import card, eye, pulse
 
-# Run every eighth free-running code, because the curve between them is straight to within 0.3 MHz at every
-# corner, which is the scatter of codes two apart.
-FREE_STRIDE = 8
+# Keep free-running steps of two codes, because the ring bench settles each code for only two periods and
+# steps of eight codes then read up to 1.3 MHz low at tt.
+FREE_STRIDE = 2
 CURVE_STRIDE = 2
 # The ring sweeps are split into a fixed number of runs, so the job count never reaches the card.
 RING_PARTS = 2
