@@ -15,7 +15,12 @@ from benches import clock_path, lane, measure, ring, spice
 from benches import blocks
 from model import card, eye, pulse
 
-RING_STRIDE = 2
+# Keep free-running steps of two codes, because the ring bench settles each code for only two periods and
+# steps of eight codes then read up to 1.3 MHz low at tt.
+FREE_STRIDE = 2
+CURVE_STRIDE = 2
+# The ring sweeps are split into a fixed number of runs, so the job count never reaches the card.
+RING_PARTS = 2
 ANCHOR_X = (-0.4, 0.4)
 
 
@@ -33,7 +38,7 @@ def anchor_codes(usable, x, targets=ANCHOR_X):
     return sorted(picks)
 
 
-def placed_codes(curve, f_free, stride=RING_STRIDE):
+def placed_codes(curve, f_free):
     """Lock edges, x and the usable codes of a strided curve under clk_rx's injection."""
     measured = sorted(curve)
     locked = np.zeros(ring.CODES, dtype=bool)
@@ -94,10 +99,10 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, c
     temp = float(spice.corner(corner)["temp"])
     aperture_run = aperture or pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
     pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
-    runner = ring.Runner(corner, temp, folder / "ring", pool, jobs)
-    f_bands, band, f_free, centre = ring.chosen(runner, temp, RING_STRIDE)
-    start = ring.MID_CODE + RING_STRIDE * int(round((centre - ring.MID_CODE) / RING_STRIDE))
-    codes = list(range(start % RING_STRIDE, ring.CODES, RING_STRIDE))
+    runner = ring.Runner(corner, temp, folder / "ring", pool, RING_PARTS)
+    f_bands, band, f_free, centre = ring.chosen(runner, temp, FREE_STRIDE)
+    start = ring.MID_CODE + CURVE_STRIDE * int(round((centre - ring.MID_CODE) / CURVE_STRIDE))
+    codes = list(range(start % CURVE_STRIDE, ring.CODES, CURVE_STRIDE))
     log(f"{corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f} on the ring bench")
     curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
                                   pads_run.result())
@@ -168,21 +173,15 @@ def lane_bench(corner, folder, jobs):
     started = time.time()
     progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
 
-    # run the block benches on the clock side's pool, then the mismatch seeds
-    seconds = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = blocks.submit_benches(pool, corner, folder / "blocks", seconds)
-        aperture = blocks.Figure(runs["sampler"], "clk_to_aperture_ps")
-        clock = clock_measurement(corner, folder, jobs, pool, lambda message: progress(f"lane {message}"), aperture)
-        for run in runs.values():
-            run.result()
-    offsets = blocks.sampler_offsets(corner, folder / "blocks" / "sampler_offset", jobs)
-    found = blocks.collect(corner, runs, seconds, offsets)
+    # measure the blocks and the clock side exactly as the model bench does
+    found = blocks.measure(corner, folder / "blocks", jobs, label="lane")
+    if found.clock_found is None:
+        raise lane.LaneError(f"the clock side failed: {found.clock_error}")
+    clock = found.clock_found
     band, edges, anchors, check = clock["band"], clock["edges"], clock["anchors"], clock["check"]
     instants, aperture_ps = clock["instants"], clock["aperture_ps"]
 
     # card and training, as the model bench makes them
-    found.clock = blocks.clock_card(clock)
     model_figures, _ = blocks.evaluate(found, lambda message: progress(f"lane {message}"))
     _, card_figures, trained = card_and_training(found, model_figures, folder, "lane")
     codes, first = logic_codes(trained)
@@ -341,7 +340,7 @@ def model_main(argv=None):
     try:
         figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
-            ring.MeasurementError, lane.LaneError, OSError) as error:
+            ring.MeasurementError, lane.LaneError, clock_path.ClockPathError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("model", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
