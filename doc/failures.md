@@ -76,6 +76,16 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
 - **A detune unit that follows the ring's control current missed the fast corner.** A fine unit of 1/248 of a replica of the base and band current, with the shaper also held by ien and 16 centring units while ien is high, was run at all six ring points on branch `ring`. It held k = 1.36 at ss and 125 C but gave 1.84 to 2.28 at the other points, because the ring's frequency-per-current slope, and with it the fine range, is 1.75 times steeper at ff and -40 C while the lock range stays near 9%. At ff the phase gain fell to 0.28 UI per unit of x and the deskew range to 0.450 and 0.454 UI, below the specification's 0.5 UI, so the ring keeps its fixed detune unit. The lock centre also moved from 1.4 to 3.3 MHz below 400 MHz at -40 C to up to 3.3 MHz above at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp.
+- **A fine unit with a temperature share still missed ff (third attempt, branch `ring3`).** The fine unit was taken from its own 36-unit diode, fed with a quarter of the base and band replica less two steals: a long copy of the reference NMOS, which takes most at -40 C, and a short NMOS below threshold on the unit diode, which takes most at 125 C and at ff. Its sizes came from DC operating points of the bias path at the six points. Four points were run (`python3 -m benches.ring --corner C --temp T --jobs 2`, schematic, ilro of 197c19f on that branch):
+
+  | point | band | k | lock range | phase gain | deskew range | largest step | band step |
+  |---|---|---|---|---|---|---|---|
+  | ff -40 C | 5 | 1.32 | 9.84% | 0.304 UI | 0.491 UI | 0.018 UI | 0.39 lock ranges |
+  | ss 125 C | 5 | 1.19 (high edge mirrored) | 8.73% | 0.424 UI | 0.694 UI | 0.024 UI | 0.30 lock ranges |
+  | ff 125 C | 1 | 1.73 | 10.66% | 0.296 UI | 0.466 UI | 0.023 UI | 0.39 lock ranges |
+  | tt -40 C | 2 | 1.40 | 8.51% | 0.370 UI | 0.615 UI | 0.024 UI | 0.53 lock ranges |
+
+  The spread of k between the two extremes fell from 1.60 to 1.11, but ss and 125 C lies just below 1.2, ff and 125 C at 1.73, and no pair of steal currents tried matched all six points without cancelling more than half of the copy. The phase gain stays near 0.30 UI at ff at both temperatures, so the deskew range there is below the specification's 0.5 UI whatever k is. On that same branch a slower injection ramp at ff lowered the phase gain to 0.258 UI and a quicker one to 0.233 UI, so the ramp is not the way to a larger phase span at ff either. ss and -40 C and tt and 125 C were not run. The ring on main keeps its fixed detune unit.
 
 ## Sampler offset bench
 
