@@ -6,7 +6,7 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,7 +25,9 @@ MID_CODE = 32
 TAPS = 8
 X_LIMIT = 0.8
 EDGE = 50e-12
-TSTEP = "15p"
+# Cap the time step at 25 ps rather than 15 ps to save about a third of the CPU time. It moves the
+# free-running frequencies and locked phases alike at every code, so ranges and steps barely change.
+TSTEP = "25p"
 REFERENCE_TEMP = 27.0
 
 BAND_SETTLE, BAND_MEASURE = 4, 6
@@ -33,6 +35,14 @@ FREE_SETTLE, FREE_MEASURE = 2, 4
 LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
 WALK_CYCLES = 2
 START_CYCLES = 16
+
+# Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
+# starts from its own first code, so a split that followed --jobs would move the figures with it.
+BAND_PARTS, FREE_PARTS, LOCK_PARTS = 2, 4, 4
+
+# Lock-sweep the codes that free-run within 7% of f_inj and 2 codes beyond, the widest half lock range
+# being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
+LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
 
 LOCK_FREQUENCY_TOLERANCE = 1e-3
 LOCK_SPREAD_UI = 0.05
@@ -184,8 +194,9 @@ def lock_edges(locked, f_free, f_inj=F_INJ):
     if high_hidden:
         high_code = 2 * centre - low
         f_high = 2 * f_inj - f_low
-    return dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high,
-                centre_code=centre, mirrored=low_hidden or high_hidden)
+    upsets = [code for code in range(low + 1, high) if not locked[code]]
+    return dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high, centre_code=centre,
+                low_hidden=low_hidden, high_hidden=high_hidden, mirrored=low_hidden or high_hidden, upsets=upsets)
 
 
 def detune(f_free, f_low, f_high):
@@ -220,6 +231,19 @@ def deskew(phase_p0, x, limit=X_LIMIT):
         raise MeasurementError("a used code has no phase")
     path = unwrap_codes(phase_p0[index])
     return float(path.max() - path.min()), float(np.max(np.abs(np.diff(path))))
+
+
+def phase_gain(phase_p0, x):
+    """Least-squares slope of the unwrapped p0 phase against x, in UI per unit of x, as a magnitude."""
+    phase_p0 = np.asarray(phase_p0, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if phase_p0.shape != x.shape or x.size < 2:
+        raise MeasurementError("phases and x must cover the same two or more codes")
+    if not np.all(np.isfinite(phase_p0)) or not np.all(np.isfinite(x)):
+        raise MeasurementError("a phase or x is not finite")
+    if np.ptp(x) <= 0:
+        raise MeasurementError("x does not vary over the codes")
+    return float(abs(np.polyfit(x, unwrap_codes(phase_p0), 1)[0]))
 
 
 def spacing_errors(phases):
@@ -428,10 +452,10 @@ def oscillates(waves, segments, vdd):
     return 150e6 < f_ring < 900e6 and abs(centre - PERIOD_UI / 2) < 0.4
 
 
-def choose_band(f_bands, f_inj=F_INJ):
+def choose_band(f_bands, f_inj=F_INJ, complete=True):
     """Band whose mid-code frequency is nearest f_inj, which with a common fine slope is the band
     whose lock centre is nearest mid-code."""
-    if len(f_bands) != BANDS:
+    if not f_bands or (complete and len(f_bands) != BANDS):
         raise MeasurementError(f"expected {BANDS} band frequencies, got {len(f_bands)}")
     return min(f_bands, key=lambda band: abs(f_bands[band] - f_inj))
 
@@ -452,7 +476,7 @@ def strided(first, last, stride):
 def free_curve(runner, temp, band, stride=1):
     """Free-running frequency of every code, measured every stride codes and interpolated between."""
     codes = strided(0, CODES - 1, stride)
-    tasks = [runner.code_task(temp, band, part) for part in split(codes, runner.jobs)]
+    tasks = [runner.code_task(temp, band, part) for part in split(codes, FREE_PARTS)]
     found = {}
     for part in runner.parallel(tasks):
         found.update(part)
@@ -493,35 +517,96 @@ def fill_between(entries):
     return [full[code] for code in range(CODES)]
 
 
-def lock_sweep(runner, temp, band, start, stride=1):
-    """Locked phases of every code, swept outwards from start in as many transients as there are jobs."""
-    upward = strided(start, CODES - 1, stride)
-    downward = strided(start - stride, 0, -stride) if start - stride >= 0 else []
-    parts_up, parts_down = shares([len(upward), len(downward)], max(2, runner.jobs))
-    tasks = []
-    for index, part in enumerate(split(upward, parts_up)):
-        tasks.append(runner.lock_task(temp, band, start, part, f"up{index}"))
+def lock_window(f_free, start, stride=1, window=LOCK_WINDOW, margin=WINDOW_MARGIN, f_inj=F_INJ):
+    """First and last code to lock-sweep, on the stride through start: margin codes beyond those that
+    free-run within window of f_inj, and never short of the start code."""
+    f_free = np.asarray(f_free, dtype=float)
+    inside = np.nonzero(np.abs(f_free / f_inj - 1) <= window)[0]
+    if inside.size == 0:
+        raise MeasurementError(f"no code free-runs within {window:.0%} of {f_inj / 1e6:g} MHz")
+    below = max(0, start - (int(inside[0]) - margin))
+    above = max(0, int(inside[-1]) + margin - start)
+    first = max(0, start - stride * math.ceil(below / stride))
+    last = min(f_free.size - 1, start + stride * math.ceil(above / stride))
+    return first, last
+
+
+def lock_parts(start, first=0, last=CODES - 1, stride=1, parts=LOCK_PARTS):
+    """Tags and codes of the lock transients, up from start and down from below it, in a fixed number of
+    parts shared by the length of each side."""
+    if not first <= start <= last:
+        raise MeasurementError(f"start code {start} is outside the swept codes {first} to {last}")
+    upward = strided(start, last, stride)
+    downward = strided(start - stride, first, -stride) if start - stride >= first else []
+    count_up, count_down = shares([len(upward), len(downward)], parts)
+    found = [(f"up{index}", part) for index, part in enumerate(split(upward, count_up))]
     if downward:
-        for index, part in enumerate(split(downward, parts_down)):
-            tasks.append(runner.lock_task(temp, band, start, part, f"down{index}"))
+        found += [(f"down{index}", part) for index, part in enumerate(split(downward, count_down))]
+    return found
+
+
+def reaches_cut(found, side, first, last):
+    """Outermost run code on a side that was cut short when either of its two outermost run codes locks,
+    else None."""
+    codes = sorted(found)
+    if side == "low":
+        ends, cut = codes[:2], first > 0
+    else:
+        ends, cut = codes[-2:][::-1], last < CODES - 1
+    if cut and any(found[code]["locked"] for code in ends):
+        return ends[0]
+    return None
+
+
+def crop(sweep, first, last):
+    """The filled sweep with the codes outside first to last marked as not run and not locked."""
+    cropped = []
+    for entry in sweep:
+        if first <= entry["code"] <= last:
+            cropped.append(entry)
+        else:
+            cropped.append(dict(code=entry["code"], band=entry["band"], measured=False, locked=False,
+                                f_ring=float("nan"), phases=[float("nan")] * TAPS))
+    return cropped
+
+
+def lock_sweep(runner, temp, band, start, stride=1, first=0, last=CODES - 1):
+    """Locked phases of the codes from first to last, swept outwards from start, and on to the end of the
+    codes on a side where the lock reaches the cut; the sweep and the codes it covers."""
+    tasks = [runner.lock_task(temp, band, start, codes, tag) for tag, codes in lock_parts(start, first, last, stride)]
     found = {}
     for part in runner.parallel(tasks):
         for entry in part:
             found[entry["code"]] = entry
-    return fill_between(found)
+
+    # widen a side whose lock reaches the cut
+    extra = []
+    if reaches_cut(found, "low", first, last) is not None:
+        runner.log(f"the lock reaches code {min(found)} at the low cut, sweeping on down to code 0")
+        extra.append(runner.lock_task(temp, band, start, strided(min(found) - stride, 0, -stride), "down_wide"))
+        first = 0
+    if reaches_cut(found, "high", first, last) is not None:
+        runner.log(f"the lock reaches code {max(found)} at the high cut, sweeping on up to code {CODES - 1}")
+        extra.append(runner.lock_task(temp, band, start, strided(max(found) + stride, CODES - 1, stride), "up_wide"))
+        last = CODES - 1
+    for part in runner.parallel(extra):
+        for entry in part:
+            found[entry["code"]] = entry
+    return crop(fill_between(found), first, last), first, last
 
 
-def band_parts(runner):
-    """The eight bands split over two to four transients."""
-    return split(list(range(BANDS)), min(4, max(2, runner.jobs)))
+def band_scan(runner, temp, bands=tuple(range(BANDS)), parts=BAND_PARTS):
+    """Mid-code frequency of the given bands, in a fixed number of transients."""
+    f_bands = {}
+    for part in runner.parallel([runner.band_task(temp, group) for group in split(list(bands), parts)]):
+        f_bands.update(part)
+    return f_bands
 
 
 def chosen(runner, temp, stride=1, on_band=None):
     """Band, free-running curve and the code that free-runs at f_inj; on_band hears the band once it is chosen."""
     runner.log(f"bands at mid code, {temp:g} C")
-    f_bands = {}
-    for part in runner.parallel([runner.band_task(temp, bands) for bands in band_parts(runner)]):
-        f_bands.update(part)
+    f_bands = band_scan(runner, temp)
     band = choose_band(f_bands)
     if on_band:
         on_band(band)
@@ -530,15 +615,17 @@ def chosen(runner, temp, stride=1, on_band=None):
     return f_bands, band, f_free, code_at_frequency(f_free)
 
 
-def sweep_curve(runner, stride=1, choice=None):
+def sweep_curve(runner, stride=1, choice=None, on_band=None):
     """Lock sweep of the chosen band, from a band choice already made or made here."""
     temp = runner.temp
-    f_bands, band, f_free, centre = choice or chosen(runner, temp, stride)
-    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every "
-               + ("code" if stride == 1 else f"{stride} codes"))
+    f_bands, band, f_free, centre = choice or chosen(runner, temp, stride, on_band)
     # keep mid-code on the stride, since the lane bench measures its clock path there
     start = int(round(centre)) if stride == 1 else MID_CODE + stride * int(round((centre - MID_CODE) / stride))
-    sweep = lock_sweep(runner, temp, band, start, stride)
+    first, last = lock_window(f_free, start, stride)
+    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking "
+               + ("every code" if stride == 1 else f"every {stride} codes")
+               + f" from code {first} to {last} outwards from code {start}")
+    sweep, first, last = lock_sweep(runner, temp, band, start, stride, first, last)
     locked = np.array([entry["locked"] for entry in sweep])
     edges = lock_edges(locked, f_free)
     x = detune(f_free, edges["f_low"], edges["f_high"])
@@ -546,7 +633,7 @@ def sweep_curve(runner, stride=1, choice=None):
     usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
               for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
     return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
-                locked=locked, edges=edges, x=x, usable=usable)
+                locked=locked, edges=edges, x=x, usable=usable, swept=(first, last))
 
 
 def summary(found):
@@ -583,14 +670,23 @@ def operating_point(runner, temp, band, code):
     return runner.parallel([task])[0]
 
 
-def reference_code(runner):
-    """Band and centre code chosen at the reference temperature, from five codes of that band."""
+def reference_code(runner, band_here):
+    """Band and centre code chosen at the reference temperature, from five codes of that band. The bands
+    are scanned from the one chosen here and its neighbours outwards while the best lies at the edge."""
     temp = REFERENCE_TEMP
-    runner.log(f"bands at mid code, {temp:g} C")
-    f_bands = {}
-    for part in runner.parallel([runner.band_task(temp, bands) for bands in band_parts(runner)]):
-        f_bands.update(part)
-    band = choose_band(f_bands)
+    band_here = band_here.result() if hasattr(band_here, "result") else band_here
+    bands = sorted({max(band_here - 1, 0), band_here, min(band_here + 1, BANDS - 1)})
+    runner.log(f"bands {', '.join(map(str, bands))} at mid code, {temp:g} C")
+    f_bands = band_scan(runner, temp, bands, 1)
+
+    # widen the scan while the best band lies at its edge, the frequency rising with the band
+    while True:
+        band = choose_band(f_bands, complete=False)
+        wider = [other for other in (band - 1, band + 1) if 0 <= other < BANDS and other not in f_bands]
+        if not wider:
+            break
+        runner.log(f"band {band} is best so far at {temp:g} C, adding band {', '.join(map(str, wider))}")
+        f_bands.update(band_scan(runner, temp, wider, 1))
     codes = [0, 16, 32, 48, CODES - 1]
     found = runner.parallel([runner.code_task(temp, band, codes)])[0]
     centre = code_at_frequency([found[code] for code in codes], F_INJ, codes)
@@ -603,20 +699,28 @@ def bench(corner, temp, jobs, folder):
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as coordinators:
         runner = Runner(corner, temp, folder, pool, jobs)
 
+        # sweep this temperature and, away from 27 C, find the code chosen there
+        band_here = Future()
+        sweep = coordinators.submit(sweep_curve, runner, 1, None, band_here.set_result)
+        reference = None
+        if temp != REFERENCE_TEMP:
+            reference = coordinators.submit(reference_code, runner, band_here)
+
         # check start-up while the sweeps run
         states = [("high", 1), ("high", 0), ("low", 0), ("latched", 0), ("enable", 1)]
         starts = [pool.submit(runner.startup_task(0, 0, state, inject)) for state, inject in states]
 
-        # sweep this temperature and, away from 27 C, find the code chosen there
-        reference = None
-        if temp != REFERENCE_TEMP:
-            reference = coordinators.submit(reference_code, runner)
-        sweep = coordinators.submit(sweep_curve, runner)
-        found = sweep.result()
-        if reference is not None:
-            band_ref, code_ref = reference.result()
-        else:
-            band_ref, code_ref = found["band"], int(round(found["edges"]["centre_code"]))
+        # drop the queued runs when the sweep fails, so the error is not held up behind them
+        try:
+            found = sweep.result()
+            if reference is not None:
+                band_ref, code_ref = reference.result()
+            else:
+                band_ref, code_ref = found["band"], int(round(found["edges"]["centre_code"]))
+        except BaseException:
+            band_here.cancel()
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
         # settle at that code here and at 27 C
         runner.log(f"operating point at band {band_ref} code {code_ref}")
@@ -641,6 +745,9 @@ def bench(corner, temp, jobs, folder):
     # reduce the usable codes to figures
     used = found["usable"]
     codes = [entry["code"] for entry in used]
+    unlocked = [code for code in codes if not found["sweep"][code]["locked"]]
+    if unlocked:
+        raise MeasurementError(f"codes {unlocked} have |x| < {X_LIMIT} but do not lock")
     x = found["x"][codes]
     phases = np.array([entry["phases_ui"] for entry in used]) if used else np.zeros((0, TAPS))
     deskew_range, max_step = deskew(phases[:, 0] if used else [], x)
@@ -652,7 +759,11 @@ def bench(corner, temp, jobs, folder):
         lock_centre_code=edges["centre_code"], lock_mirrored=int(edges["mirrored"]),
         lock_range_pct=(edges["f_high"] - edges["f_low"]) / F_INJ * 100,
         fine_range_mhz=(found["f_free"][-1] - found["f_free"][0]) / 1e6,
-        usable_codes=len(used), deskew_range_ui=deskew_range, max_step_ui=max_step,
+        lock_low_visible=int(not edges["low_hidden"]), lock_high_visible=int(not edges["high_hidden"]),
+        fine_to_lock=(found["f_free"][-1] - found["f_free"][0]) / (edges["f_high"] - edges["f_low"]),
+        carry_upsets=len(edges["upsets"]), lock_first_swept=found["swept"][0], lock_last_swept=found["swept"][1],
+        usable_codes=len(used), usable_first=min(codes), usable_last=max(codes),
+        phase_gain_ui=phase_gain(phases[:, 0], x), deskew_range_ui=deskew_range, max_step_ui=max_step,
         even_spacing_error_ui=even, odd_spacing_error_ui=odd, startup_ok=int(all(started_ok)),
         drift_ui=drift, i_ring_ua=points[0]["i_ring_ua"], c_injp_ff=points[0]["c_injp_ff"],
     )
@@ -684,9 +795,11 @@ def main(argv=None):
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
+    first, last = found["swept"]
     for entry, f_free, x in zip(found["sweep"], found["f_free"], found["x"]):
-        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz  x {x:+6.3f}  "
-              f"{'locked' if entry['locked'] else 'free  '}  p0 {entry['phases'][0]:.3f} UI")
+        state = "locked" if entry["locked"] else "free  "
+        phase = f"p0 {entry['phases'][0]:.3f} UI" if first <= entry["code"] <= last else "not swept"
+        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz  x {x:+6.3f}  {state}  {phase}")
     if temp == REFERENCE_TEMP:
         print("# drift_ui is zero by definition at the reference temperature")
     else:

@@ -1,4 +1,6 @@
 # Ring bench measurements
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -297,3 +299,150 @@ def test_fill_between_interpolates_phases_the_short_way_round():
     assert full[11]["locked"] and not full[13]["locked"]
     assert full[0]["code"] == 0 and full[0]["phases"] == entries[10]["phases"]
     assert full[63]["locked"] is False
+
+
+# fixed split of the sweeps
+
+class Recorder:
+    """Runner whose transients only note their codes, answering from a lock map and a frequency table."""
+
+    def __init__(self, jobs, locked=None, f_bands=None):
+        self.pool = ThreadPoolExecutor(max_workers=jobs)
+        self.runner = ring.Runner("tt", 27.0, "unused", self.pool, jobs)
+        self.runner.log = lambda message: print("  ", message)
+        self.runs = []
+        locked = locked if locked is not None else np.ones(ring.CODES, dtype=bool)
+        f_bands = f_bands or {band: 350e6 + 20e6 * band for band in range(ring.BANDS)}
+
+        def band_task(temp, bands):
+            self.runs.append(("bands", tuple(bands)))
+            return lambda: {band: f_bands[band] for band in bands}
+
+        def code_task(temp, band, codes):
+            self.runs.append(("free", tuple(codes)))
+            return lambda: {code: 380e6 + 1e6 * code for code in codes}
+
+        def lock_task(temp, band, start, codes, tag):
+            self.runs.append((tag, tuple(codes)))
+            return lambda: [dict(code=code, band=band, f_ring=4e8, locked=bool(locked[code]),
+                                 phases=[0.01 * code] * ring.TAPS) for code in codes]
+
+        self.runner.band_task = band_task
+        self.runner.code_task = code_task
+        self.runner.lock_task = lock_task
+
+
+def test_sweeps_split_alike_for_any_job_count():
+    print("sweep split: the same transients for 1, 2 and 6 jobs")
+    seen = []
+    codes = np.arange(ring.CODES)
+    for jobs in (1, 2, 6):
+        recorder = Recorder(jobs, (codes >= 10) & (codes <= 35))
+        with recorder.pool:
+            ring.band_scan(recorder.runner, 27.0)
+            ring.free_curve(recorder.runner, 27.0, 3)
+            ring.free_curve(recorder.runner, 27.0, 3, stride=2)
+            ring.lock_sweep(recorder.runner, 27.0, 3, 20, 1, 5, 40)
+        seen.append(sorted(recorder.runs))
+    assert seen[0] == seen[1] == seen[2]
+    assert sum(1 for kind, codes in seen[0] if kind == "free") == 2 * ring.FREE_PARTS
+    assert sum(1 for kind, codes in seen[0] if kind.startswith(("up", "down"))) == ring.LOCK_PARTS
+
+
+def test_lock_parts_cover_the_window_once():
+    parts = ring.lock_parts(20, 5, 40)
+    codes = sorted(code for tag, part in parts for code in part)
+    assert codes == list(range(5, 41))
+    assert [tag for tag, part in parts] == ["up0", "up1", "down0", "down1"]
+    assert parts[0][1][0] == 20 and parts[2][1][0] == 19
+    assert len(ring.lock_parts(63, 40, 63)) == ring.LOCK_PARTS
+    with pytest.raises(MeasurementError):
+        ring.lock_parts(50, 5, 40)
+
+
+def test_lock_window_around_the_injection_code():
+    f_free = 380.5e6 + 1e6 * np.arange(64)
+    # codes 0 to 47 free-run within 7% of 400 MHz, and two codes beyond gives 49
+    assert ring.lock_window(f_free, 20) == (0, 49)
+    steep = 341e6 + 2e6 * np.arange(64)
+    # codes 16 to 43 free-run within 7%
+    assert ring.lock_window(steep, 30) == (14, 45)
+    assert ring.lock_window(steep, 30, stride=4) == (14, 46)
+    assert ring.lock_window(steep, 31, stride=4) == (11, 47)
+    assert ring.lock_window(steep, 50) == (14, 50)
+    with pytest.raises(MeasurementError):
+        ring.lock_window(f_free + 300e6, 20)
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_lock_sweep_widens_a_side_whose_lock_reaches_the_cut(side):
+    print(f"window cut: a lock that runs past the {side} cut is swept on to the end of the codes")
+    codes = np.arange(64)
+    locked = (codes >= 3) & (codes <= 45) if side == "low" else (codes >= 15) & (codes <= 58)
+    recorder = Recorder(2, locked)
+    with recorder.pool:
+        sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 10, 50)
+    tags = [tag for tag, part in recorder.runs]
+    assert ("down_wide" in tags) == (side == "low") and ("up_wide" in tags) == (side == "high")
+    assert (first, last) == ((0, 50) if side == "low" else (10, 63))
+    f_free = 380e6 + 1e6 * codes
+    edges = ring.lock_edges(np.array([entry["locked"] for entry in sweep]), f_free)
+    assert (edges["low_code"], edges["high_code"]) == ((3, 45) if side == "low" else (15, 58))
+    assert not edges["mirrored"]
+
+
+def test_lock_sweep_keeps_the_cut_when_the_lock_ends_inside():
+    codes = np.arange(64)
+    recorder = Recorder(2, (codes >= 15) & (codes <= 45))
+    with recorder.pool:
+        sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 10, 50)
+    assert (first, last) == (10, 50)
+    assert not any(tag.endswith("wide") for tag, part in recorder.runs)
+    assert not sweep[5]["measured"] and not sweep[5]["locked"] and sweep[10]["measured"]
+
+
+def test_lock_edges_flag_a_hidden_edge_at_either_end():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    to_the_top = np.arange(64) >= 12
+    edges = ring.lock_edges(to_the_top, f_free)
+    assert edges["high_hidden"] and not edges["low_hidden"] and edges["low_code"] == 12
+    from_the_bottom = np.arange(64) <= 30
+    edges = ring.lock_edges(from_the_bottom, f_free)
+    assert edges["low_hidden"] and not edges["high_hidden"] and edges["high_code"] == 30
+    with pytest.raises(MeasurementError, match="both lock edges"):
+        ring.lock_edges(np.ones(64, dtype=bool), f_free)
+
+
+def test_lock_edges_list_carry_upsets():
+    f_free = 380e6 + 1e6 * np.arange(64)
+    locked = (np.arange(64) >= 8) & (np.arange(64) <= 33)
+    locked[[12, 25]] = False
+    assert ring.lock_edges(locked, f_free)["upsets"] == [12, 25]
+
+
+def test_phase_gain_slope_in_either_direction():
+    x = np.linspace(-0.7, 0.7, 15)
+    assert ring.phase_gain(1.0 + 0.4 * x, x) == pytest.approx(0.4)
+    assert ring.phase_gain(1.0 - 0.4 * x, x) == pytest.approx(0.4)
+    assert ring.phase_gain(ring.wrap(3.9 + 0.4 * x) % ring.PERIOD_UI, x) == pytest.approx(0.4)
+    with pytest.raises(MeasurementError):
+        ring.phase_gain([1.0], [0.1])
+    with pytest.raises(MeasurementError):
+        ring.phase_gain([1.0, np.nan], [0.1, 0.2])
+    with pytest.raises(MeasurementError):
+        ring.phase_gain([1.0, 1.1], [0.2, 0.2])
+
+
+@pytest.mark.parametrize("band_here, best", [(6, 2), (0, 2), (2, 2), (7, 7)])
+def test_reference_band_scan_widens_to_the_best_band(band_here, best):
+    print(f"27 C band scan: from band {band_here} to the band nearest 400 MHz ({best})")
+    f_bands = {band: 360e6 + 19e6 * band for band in range(ring.BANDS)}
+    if best == 7:
+        f_bands = {band: 300e6 + 10e6 * band for band in range(ring.BANDS)}
+    recorder = Recorder(2, f_bands=f_bands)
+    recorder.runner.code_task = lambda temp, band, codes: (lambda: {code: 380e6 + 1e6 * code for code in codes})
+    with recorder.pool:
+        band, code = ring.reference_code(recorder.runner, band_here)
+    assert (band, code) == (best, 20)
+    scanned = sorted(band for kind, bands in recorder.runs for band in bands)
+    assert len(scanned) == len(set(scanned)) and best in scanned
