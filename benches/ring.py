@@ -25,8 +25,9 @@ MID_CODE = 32
 TAPS = 8
 X_LIMIT = 0.8
 EDGE = 50e-12
-# Cap the time step at 25 ps rather than 15 ps to save about a third of the CPU time. It moves the
-# free-running frequencies and locked phases alike at every code, so ranges and steps barely change.
+# Cap the time step at 25 ps rather than 15 ps to save about a third of the CPU time. It lowers the
+# whole free-running curve by 0.1 to 0.2% (about one code at ss), so a lock edge code that sits that
+# close to the lock boundary can flip and move the used codes by one.
 TSTEP = "25p"
 REFERENCE_TEMP = 27.0
 
@@ -38,7 +39,7 @@ START_CYCLES = 16
 
 # Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
-BAND_PARTS, FREE_PARTS, LOCK_PARTS = 2, 4, 4
+BAND_PARTS, FREE_PARTS = 2, 4
 
 # Lock-sweep the codes that free-run within 7% of f_inj and 2 codes beyond, the widest half lock range
 # being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
@@ -531,17 +532,17 @@ def lock_window(f_free, start, stride=1, window=LOCK_WINDOW, margin=WINDOW_MARGI
     return first, last
 
 
-def lock_parts(start, first=0, last=CODES - 1, stride=1, parts=LOCK_PARTS):
-    """Tags and codes of the lock transients, up from start and down from below it, in a fixed number of
-    parts shared by the length of each side."""
+def lock_parts(start, first=0, last=CODES - 1, stride=1):
+    """Tags and codes of the lock transients, one up from start and one down from below it.
+
+    Each side runs in one transient, stepped a code at a time from the centre. A transient that walked
+    quickly to its first code arrived with the phase trailing, and near a lock edge the ring then read
+    as unlocked for codes that lock when stepped to."""
     if not first <= start <= last:
         raise MeasurementError(f"start code {start} is outside the swept codes {first} to {last}")
-    upward = strided(start, last, stride)
-    downward = strided(start - stride, first, -stride) if start - stride >= first else []
-    count_up, count_down = shares([len(upward), len(downward)], parts)
-    found = [(f"up{index}", part) for index, part in enumerate(split(upward, count_up))]
-    if downward:
-        found += [(f"down{index}", part) for index, part in enumerate(split(downward, count_down))]
+    found = [("up", strided(start, last, stride))]
+    if start - stride >= first:
+        found.append(("down", strided(start - stride, first, -stride)))
     return found
 
 
@@ -579,16 +580,18 @@ def lock_sweep(runner, temp, band, start, stride=1, first=0, last=CODES - 1):
         for entry in part:
             found[entry["code"]] = entry
 
-    # widen a side whose lock reaches the cut
+    # sweep a side again to the end of the codes when its lock reaches the cut
     extra = []
     if reaches_cut(found, "low", first, last) is not None:
-        runner.log(f"the lock reaches code {min(found)} at the low cut, sweeping on down to code 0")
-        extra.append(runner.lock_task(temp, band, start, strided(min(found) - stride, 0, -stride), "down_wide"))
+        runner.log(f"the lock reaches code {min(found)} at the low cut, sweeping down again to code 0")
         first = 0
+        extra += [runner.lock_task(temp, band, start, codes, f"{tag}_wide")
+                  for tag, codes in lock_parts(start, first, last, stride) if tag == "down"]
     if reaches_cut(found, "high", first, last) is not None:
-        runner.log(f"the lock reaches code {max(found)} at the high cut, sweeping on up to code {CODES - 1}")
-        extra.append(runner.lock_task(temp, band, start, strided(max(found) + stride, CODES - 1, stride), "up_wide"))
+        runner.log(f"the lock reaches code {max(found)} at the high cut, sweeping up again to code {CODES - 1}")
         last = CODES - 1
+        extra += [runner.lock_task(temp, band, start, codes, f"{tag}_wide")
+                  for tag, codes in lock_parts(start, first, last, stride) if tag == "up"]
     for part in runner.parallel(extra):
         for entry in part:
             found[entry["code"]] = entry

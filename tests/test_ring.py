@@ -346,16 +346,16 @@ def test_sweeps_split_alike_for_any_job_count():
         seen.append(sorted(recorder.runs))
     assert seen[0] == seen[1] == seen[2]
     assert sum(1 for kind, codes in seen[0] if kind == "free") == 2 * ring.FREE_PARTS
-    assert sum(1 for kind, codes in seen[0] if kind.startswith(("up", "down"))) == ring.LOCK_PARTS
+    assert sorted(kind for kind, codes in seen[0] if kind.startswith(("up", "down"))) == ["down", "up"]
 
 
-def test_lock_parts_cover_the_window_once():
-    parts = ring.lock_parts(20, 5, 40)
-    codes = sorted(code for tag, part in parts for code in part)
-    assert codes == list(range(5, 41))
-    assert [tag for tag, part in parts] == ["up0", "up1", "down0", "down1"]
-    assert parts[0][1][0] == 20 and parts[2][1][0] == 19
-    assert len(ring.lock_parts(63, 40, 63)) == ring.LOCK_PARTS
+def test_lock_parts_step_out_from_the_start_without_a_walk():
+    print("lock parts: each side steps a code at a time from the start code")
+    parts = dict(ring.lock_parts(20, 5, 40))
+    assert parts["up"] == list(range(20, 41)) and parts["down"] == list(range(19, 4, -1))
+    assert dict(ring.lock_parts(20, 0, 63, stride=4))["down"] == [16, 12, 8, 4, 0]
+    assert ring.lock_parts(40, 40, 63) == [("up", list(range(40, 64)))]
+    assert dict(ring.lock_parts(63, 40, 63))["up"] == [63]
     with pytest.raises(MeasurementError):
         ring.lock_parts(50, 5, 40)
 
@@ -384,6 +384,8 @@ def test_lock_sweep_widens_a_side_whose_lock_reaches_the_cut(side):
         sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 10, 50)
     tags = [tag for tag, part in recorder.runs]
     assert ("down_wide" in tags) == (side == "low") and ("up_wide" in tags) == (side == "high")
+    wide = [codes for tag, codes in recorder.runs if tag.endswith("_wide")][0]
+    assert wide[0] == (29 if side == "low" else 30) and wide[-1] == (0 if side == "low" else 63)
     assert (first, last) == ((0, 50) if side == "low" else (10, 63))
     f_free = 380e6 + 1e6 * codes
     edges = ring.lock_edges(np.array([entry["locked"] for entry in sweep]), f_free)
