@@ -64,6 +64,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range. The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
 - **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
+- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI.
 
 ## Lane bench
 
@@ -71,6 +72,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **The stand-in missed the eye centre by 0.09 and 0.12 UI at ss and ff.** The clock-path bench drove the far clock pads with ideal 150 ps edges of 0.92 V, twice the 0.45 V that the lane's pads see, so clk_rx's delay in the bench was not its delay in the lane. A side-by-side look at the lane's waveforms showed the data eye centre within 0.008 UI of 0.5 UI after the clock pad crossing at every corner, which left the clock side. The bench now drives the clock pair from two 50 ohm sources with 60 ps edges through the transmit pads and the package model, which brought ss to 0.056 UI. The ff lane still sampled 0.12 UI early with the same codes, and there the bench put the sampler clocks about 70 ps later than the lane did. The cause is given in the next entry.
 - **The clock-path bench measured a ring loaded unlike the lane's (revision C1).** The stand-in took its lock edges and phase-versus-code curve from the ring bench, whose taps carry a 3 fF capacitor each where the lane has clk_buf, and the clock-path bench measured the real path at mid-code only, then carried that delay to the chosen code along the ring bench's curve. A side-by-side run at ff (band 0, rot 1, circuits as of the injection enable) found the clock side of both decks alike. The clock pads swing to 0.44 V in the bench against 0.47 V in the lane, with 5.4 and 5.8 V/ns at the crossing. clk_rx's output crosses 238 and 234 ps after the pad crossing, every supply is an ideal source in both, and the loads on clk_rx are the same. Held at code 34 for 130 ns, the bench settles with ck0 1440 ps after the pad crossing and the lane with 1450 ps. The difference is the ring's tap load. Under clk_rx's injection with 3 fF on each tap, p0 locks 695 ps after the pad crossing at code 34 and every code from 26 to 42 locks. With clk_buf on the taps, p0 locks at 887 ps (the lane's is 885 ps) and code 32 does not lock at all. The bench's sweep therefore sat at code 32 on the edge of the lock range, where ck0 was still moving by 2.6 ps/ns when its window closed at 62 ns, and read 1551 ps there. Carried to code 34 along the ring bench's 20 ps step, this put ck0 at about 1530 ps, 80 ps later than in the lane. The lane bench now takes the curve from a small deck of clk_rx, its 16 injection loads, the ring and clk_buf, driven at the clock pads through 50 ohm with the lane's own pad waveform, and sweeps every second code there. It then cuts the lane deck at two locked codes near x = -0.4 and +0.4, waits in each cut for the lock detector below, measures both rot settings, and carries the cut's delay to the other codes along the small deck's taps. The ring bench's own curve still uses 3 fF tap loads. At ff the reworked stand-in chose band 0, code 52, rot 0, expecting its worst sampler within 0.024 UI of the eye centre, and the lane then sampled 0.020 UI from it with no error in 136 bits. The small deck lay within 6.6 ps of the cut at both anchors (codes 42 and 54).
 - **Fixed lock wait of 34 ns.** The clock lane's pads only start toggling about 17 ns into the run, once ser8to4 has passed its first words after reset, so the fixed wait left the ring about 7 periods to lock. At ss ck0 was still moving after it (1589 ps at 31 ns, 1537 ps at 41 ns, 1521 ps from 51 ns on), and the cut at tt needed 19 periods to hold its phase. The lane and the cut now run ngspice in pipe mode, pause every 4 periods from 20 ns, and start comparing once every sampler clock's phase after the clock pad crossing has stayed within 0.01 UI over the last 8 periods, as the logic's lock detector will. The wait is counted in periods from the first clock pad crossing with a limit of 64, and the bench fails if lock is not seen by then. 128 bits are compared after lock, and the bench prints the wait (lock_wait_periods) and the phase's movement over the compared bits (phase_drift_ui).
+- **Ring sweep figures followed the job count.** Each ring sweep was split into as many transients as there were jobs, and every transient settles at its own first code, so the free-running curve moved by up to 0.3 MHz between a 3-job and a 6-job lane bench. The band scan now always runs in two transients, the free-running curve in four and the lock sweep in one for each side, and `--jobs` only sets how many of them run at once. A sweep of every eighth code at tt and 27 C gave byte-identical results with 1 and 2 jobs. The small-deck curve of the clock-path bench is still split by the job count.
 
 ## ilro at the corners
 
