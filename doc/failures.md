@@ -64,7 +64,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range. The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
 - **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
-- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI.
+- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`), against 2,420 to 2,890 CPU s in the CI.
+- **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again.
 
 ## Lane bench
 
@@ -78,6 +79,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
 - **A detune unit that follows the ring's control current missed the fast corner.** A fine unit of 1/248 of a replica of the base and band current, with the shaper also held by ien and 16 centring units while ien is high, was run at all six ring points on branch `ring`. It held k = 1.36 at ss and 125 C but gave 1.84 to 2.28 at the other points, because the ring's frequency-per-current slope, and with it the fine range, is 1.75 times steeper at ff and -40 C while the lock range stays near 9%. At ff the phase gain fell to 0.28 UI per unit of x and the deskew range to 0.450 and 0.454 UI, below the specification's 0.5 UI, so the ring keeps its fixed detune unit. The lock centre also moved from 1.4 to 3.3 MHz below 400 MHz at -40 C to up to 3.3 MHz above at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp.
+
+- **Which lock edge is seen at ss and 125 C depends on half a code.** The fine range there (38.3 MHz) is about the lock range (k = 0.99), so one edge always lies beyond the codes. The 25 ps step lowers the free-running curve by about 0.6 MHz, so code 0 falls out of lock and code 63 comes in. The low edge (code 1) is then seen and the high one mirrored about 400 MHz, where the CI saw the high edge (code 62) and mirrored the low one. Because the lock range is not centred on 400 MHz, the mirrored range is 9.69% against 9.19%, 52 codes are used against 48, and the deskew range is 0.931 UI against 0.829 UI (largest step 0.033 UI against 0.028 UI).
 
 ## Sampler offset bench
 
