@@ -79,7 +79,6 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
 - **A detune unit that follows the ring's control current missed the fast corner.** A fine unit of 1/248 of a replica of the base and band current, with the shaper also held by ien and 16 centring units while ien is high, was run at all six ring points on branch `ring`. It held k = 1.36 at ss and 125 C but gave 1.84 to 2.28 at the other points, because the ring's frequency-per-current slope, and with it the fine range, is 1.75 times steeper at ff and -40 C while the lock range stays near 9%. At ff the phase gain fell to 0.28 UI per unit of x and the deskew range to 0.450 and 0.454 UI, below the specification's 0.5 UI, so the ring keeps its fixed detune unit. The lock centre also moved from 1.4 to 3.3 MHz below 400 MHz at -40 C to up to 3.3 MHz above at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp.
-
 - **Which lock edge is seen at ss and 125 C depends on half a code.** The fine range there (38.3 MHz) is about the lock range (k = 0.99), so one edge always lies beyond the codes. The 25 ps step lowers the free-running curve by about 0.6 MHz, so code 0 falls out of lock and code 63 comes in. The low edge (code 1) is then seen and the high one mirrored about 400 MHz, where the CI saw the high edge (code 62) and mirrored the low one. Because the lock range is not centred on 400 MHz, the mirrored range is 9.69% against 9.19%, 52 codes are used against 48, and the deskew range is 0.931 UI against 0.829 UI (largest step 0.033 UI against 0.028 UI).
 
 ## Sampler offset bench
