@@ -29,42 +29,53 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
 Icarus against the 16-lane bit model.
 
-The lane figures come from `python3 -m benches.signoff_bench lane --corner C --jobs 3` on 2026-12-20: ss and
-ff on commit 08221a2, tt on the same circuits and lane bench before they were merged into main. Each lane
-bench trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot
-and trims that the logic left in lane 0.
+The lane figures come from `python3 -m benches.signoff_bench lane --corner C` on 2026-12-20: tt on commit
+d4caa57 with `--jobs 2`, whose logic centres each lane on its window edges, and ss and ff on commit 08221a2
+with `--jobs 3`, whose logic placed the codes on a phase map of fixed gain. Each lane bench trains the logic on
+its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims that the logic
+left in lane 0.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
-| eye height at the sampler input | 382 mV | 354 mV | 397 mV | at least 100 mV |
+| eye height at the sampler input | 375 mV | 354 mV | 397 mV | at least 100 mV |
 | eye width at the sampler input | 0.97 UI | 0.97 UI | 0.97 UI | at least 0.55 UI |
-| lane 0's codes from the logic (band, detune, rot) | 2, 36, 1 | 7, 26, 1 | 0, 46, 0 | |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 9,999, 0.080 UI | 9,262, 0.158 UI | 9,407, 0.217 UI | at most 20,000 and 0.05 UI |
-| sampling point from the transistor eye centre | 0.058 UI | 0.137 UI | 0.111 UI | at most 0.05 (project row) |
-| periods waited for lock, phase movement over the compared bits | 14, 0.009 UI | 22, 0.013 UI | 15, 0.009 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.22 pJ/bit | 4.42 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +0.0%, +2.4% | +2.4%, +0.8% | +7.1%, +1.6% | within 20% |
-| CPU and wall time of the bench | 86 min, 48 min | 79 min, 47 min | 84 min, 48 min | |
+| lane 0's codes from the logic (band, detune, rot) | 2, 33, 1 | 7, 26, 1 | 0, 46, 0 | |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 13,310, 0.034 UI | 9,262, 0.158 UI | 9,407, 0.217 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.021 UI | 0.137 UI | 0.111 UI | at most 0.05 (project row) |
+| periods waited for lock, phase movement over the compared bits | 17, 0.010 UI | 22, 0.013 UI | 15, 0.009 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.34 pJ/bit | 4.42 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.8%, +2.4% | +2.4%, +0.8% | +7.1%, +1.6% | within 20% |
+| CPU and wall time of the bench | 71 min, 51 min | 79 min, 47 min | 84 min, 48 min | |
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
 periods after the first clock pad crossing.
 
-| ring figure (schematic, clean-clone `.ci/run` of f20ccac, 2026-12-20) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
-|---|---|---|---|---|---|---|---|
-| chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
-| deskew range with lock held | 0.72 UI | 0.61 UI | 1.03 UI | 0.83 UI | 0.54 UI | 0.56 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.040 UI | 0.026 UI | 0.045 UI | 0.028 UI | 0.032 UI | 0.032 UI | at most 0.05 UI |
-| phase drift at the code chosen at 27 C | 0.082 UI | -0.096 UI | -0.046 UI | 0.050 UI | 0.069 UI | -0.141 UI | |
+| ring figure (schematic, `python3 -m benches.ring --corner C --temp T --jobs 1` on 60a0670, 2026-12-20) | tt -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+|---|---|---|---|---|---|
+| chosen band | 3 | 7 | 0 | 0 | |
+| deskew range with lock held | 0.675 UI | 0.931 UI | 0.512 UI | 0.530 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.037 UI | 0.033 UI | 0.031 UI | 0.030 UI | at most 0.05 UI |
+| codes used (abs(x) below 0.8) | 26 | 52 | 25 | 27 | |
+| fine range over lock range (k), phase gain per unit of x | 1.88, 0.43 UI | 0.99, 0.53 UI | 1.98, 0.33 UI | 1.83, 0.33 UI | |
+| phase drift at the code chosen at 27 C | 0.083 UI | 0.058 UI | 0.071 UI | -0.140 UI | |
+| CPU time | 1,458 s | 1,533 s | 1,220 s | 1,208 s | |
+
+tt at 125 C and ss at -40 C were not run on this bench. The bench before it, with a 15 ps time step and
+sweeps split by the job count, gave 0.61 and 1.03 UI there in the clean-clone CI run of f20ccac, and at the
+other four points figures within 0.11 UI of these. The 25 ps step lowers the free-running curve by 0.1 to 0.2%,
+which moves one lock edge code at three points (`doc/failures.md`).
 
 In the ss lane bench (CI run of f20ccac) band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection
 with clk_buf on the taps, so only eight of its codes have abs(x) below 0.8.
 
-At ss and 125 C the ring bench (`python3 -m benches.ring --corner ss` on 7399c4a) finds band 7's high lock edge at code 62 and mirrors the low one about
-the 400 MHz code (30.1), so 48 codes are used (lock range 9.2%, fine range 38.5 MHz, 2,389 s of CPU). The
-detune unit is still a fixed current, not a fraction of the ring's own control current, so the ratio of fine
-range to lock range is not held at every corner (key `ring-detune-dac`).
+At ss and 125 C the fine range is about the lock range (k = 0.99), so one lock edge always lies beyond the
+codes and the bench mirrors it about the 400 MHz code. The detune unit is still a fixed current, not a
+fraction of the ring's own control current, so k is not held at every corner. Three attempts at such a unit
+are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads each tap with 3 fF, while with
+clk_buf on the taps, as in the lane, one rot covers only 0.37 UI (ss) and 0.32 UI (ff) over the same codes
+(key `ring-tap-load`).
 
 | model figure (`make model CORNER=C`, 2026-12-20, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
@@ -74,18 +85,28 @@ range to lock range is not held at every corner (key `ring-detune-dac`).
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic`, hand-written lane card `tests/cases/lane_card_hand.json`) | result |
+| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of e3d4bde) | result |
 |---|---|
 | cases and failed checks | 13 cases, 0 failed checks |
-| training from reset, both dies, to mission | 13,343 word clocks (trained at 12,431), limit 20,000 |
-| worst lane from its window centre after training | 0.028 UI (die a), 0.025 UI (die b), limit 0.05 |
-| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 13,322 word clocks of the later release |
-| eye centre stepped over a whole UI in 0.01 UI steps (`make logic-sweep`) | 300 of 300 within 0.05 UI, worst 0.029 UI |
+| training from reset, both dies, to mission | 18,783 word clocks, limit 20,000 |
+| worst lane from its window centre after training | 0.025 UI (die a), 0.028 UI (die b), limit 0.05 |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 18,778 word clocks of the later release |
 | unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
-| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 50,675, of which 10,150 flip-flops, against a budget of 14,000 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 63,937, of which 12,520 flip-flops, against a budget of 14,000 |
 
-The logic's training figures come from the hand-written card, not yet from a card made by the block benches,
-so `training_time` and `training_centre` stay in `signoff/pending`.
+The logic centres each lane on the edges of its error-free window, seen as the codes at which the other rot
+fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
+(300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
+
+| training on a measured card (model) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+|---|---|---|---|
+| tt, lane bench's own card (`python3 -m benches.signoff_bench lane --corner tt` on d4caa57) | 13,310 | 0.034 UI | 2, 33, 1 |
+| ss, model bench's own card (`python3 -m benches.signoff_bench model --card --corner ss --jobs 2` on 775ed09) | 11,983 | 0.225 UI | 7, 22, 1 |
+| ff, model bench's own card (the same command at ff) | 12,063 | 0.219 UI | 0, 45, 0 |
+
+At ss and ff some window centres cannot be reached, because the ring's locked phase spans too little per rot
+under clk_buf's load. The CI model bench runs without the card, because the card costs 36 to 49 CPU minutes a
+corner, so `training_time` and `training_centre` stay in `signoff/pending` with these figures.
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |
 |---|---|
@@ -160,15 +181,14 @@ codes to add clk_buf and the samplers, builds the lane card, trains the logic on
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One lane bench costs 79 to 86 minutes of CPU.
+ss or ff. One lane bench costs 71 to 86 minutes of CPU.
 
-The logic's codes are error-free at every corner but sample 0.06 to 0.14 UI from the transistor eye centre,
-as the model predicted for lane 0 within 0.004 UI, so the card and the lane agree and the miss lies in the
-logic's centring on a measured card (`training_centre` and `sampling_point` in `signoff/pending`). The
-stand-in that picked the codes before, by the measured decision instants, is still printed for comparison
-(0.023, 0.112 and 0.024 UI). In the clean-clone CI run of f20ccac the tt and ff lanes gave the same
-figures within 0.02 UI (ff trained lane 0 to detune 45 and sampled 0.126 UI from the eye centre), and the ss
-lane stopped before training, a failure written in `doc/failures.md` and mended.
+The logic's codes are error-free at every corner. At tt they sample 0.021 UI from the transistor eye centre,
+and the model predicted 0.017 UI for lane 0. At ss and ff the last lanes, run on the logic before the edge
+centring, sampled 0.137 and 0.111 UI from it, and the model bench's own cards still leave lane 0 0.14 to
+0.2 UI away, because the ring spans too little phase there (`training_centre` and `sampling_point` in
+`signoff/pending`). The stand-in that picked the codes before, by the measured decision instants, is still
+printed for comparison (0.023 UI at tt).
 
 Other targets:
 
