@@ -478,6 +478,7 @@ module train_seq
     end
 
     // passing code of the edge run's rot nearest its midpoint
+    // Only codes with abs(x) below 0.8 are picked, to keep lock margin for drift in mission.
     logic signed [10:0] edge_offset;
     logic        [9:0]  edge_gap, edge_best_gap;
     logic        [5:0]  edge_pick;
@@ -499,6 +500,7 @@ module train_seq
             if (lane_begin)
                 edge_found <= 1'b0;
             if (edge_have_of[phase_lane] && phase_rot == edge_rot_of[phase_lane] && phase_lock && own_passed
+                    && phase_in_range
                     && (lane_begin || !edge_found || edge_gap < edge_best_gap)) begin
                 edge_found    <= 1'b1;
                 edge_best_gap <= edge_gap;
