@@ -179,9 +179,10 @@ now, or that it is not yet covered and which part will cover it.
        range, injection enable ien.
      - Partly. ien is in the ring and cuts the injection tails, and with it the ring bench finds the high
        edge at ss and 125 C (code 62), so deskew_range and deskew_step are met at all six points (CI run of
-       9ab4f38; 0.83 UI and 0.028 UI at ss and 125 C). The detune unit is still a fixed current. A DAC whose
-       unit follows the ring's control current was run at all six points (k = 1.36 at ss and 125 C, 1.84 to
-       2.28 elsewhere, 0.45 UI at ff) and is not in the product (``ring-detune-dac``).
+       9ab4f38; 0.83 UI and 0.028 UI at ss and 125 C). The detune unit is still a fixed current. Three
+       units that follow the ring's control current were run (``doc/failures.md``). The best held k to 1.19
+       to 1.73 at four points but left ff below 0.5 UI of deskew range, so none is in the product
+       (``ring-detune-dac``).
    * - M1
      - Codes and trims found on a 16-lane model with random offsets do not belong to the transistor lane.
      - major
@@ -199,8 +200,8 @@ now, or that it is not yet covered and which part will cover it.
      - A lane trained at 27 C moves up to 0.14 UI at -40 or 125 C.
      - major
      - A recorded model case on whole-clock-path curves, tracking only where it leaves under 0.1 UI.
-     - Not yet covered (``mission-drift-tracking``). The logic prefers codes 11 to 52 when it picks the
-       centre (state PICK in ``doc/logic.md``).
+     - Not yet covered (``mission-drift-tracking``). The logic picks only codes with abs(x) below 0.8, and
+       on its phase map prefers codes 11 to 52 (state PICK in ``doc/logic.md``).
    * - L1
      - PRBS7 alone cannot align words between two dies.
      - blocking
@@ -226,8 +227,10 @@ now, or that it is not yet covered and which part will cover it.
      - Both lock edges inside 6 bits and 0.05 UI steps need conflicting fine-to-lock ratios.
      - blocking
      - k between 1.2 and 1.45 with one visible edge enough, phase gain within 1.5 times over corners.
-     - Not yet covered. The ring bench that prints k and the phase gain comes with the reworked detune DAC
-       (G1).
+     - Partly. The ring bench prints k (``fine_to_lock``) and the phase gain (``phase_gain_ui``). On the
+       fixed detune unit k is 0.99 to 1.98 and the phase gain 0.33 to 0.53 UI at the four points run
+       (``python3 -m benches.ring`` on 60a0670). The logic now centres on window edges, which cancels the
+       phase gain (``tests/test_logic_centre.py``). The detune unit that holds k comes with G1.
    * - V2
      - Without ien the free-running code of a locked band cannot be found.
      - blocking

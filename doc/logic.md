@@ -53,7 +53,7 @@ in its `lane_train`. STATUS gives the current state.
 | DESKEW | 8 | sweeps rot 0 then rot 1 over every locked code of every lane, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and keeps a pass bit for each locked code and rot |
 | SCAN | 15 | scans each lane's pass bits for window edges, sets the phase gain from them, then marks the phase bins of the failing codes with abs(x) below 0.8 |
 | WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
-| PICK | 10 | takes the edge centre where the scan found one, else the code nearest the widest run's centre, preferring codes 11 to 52 |
+| PICK | 10 | takes the code with abs(x) below 0.8 nearest the edge centre where the scan found one, else the code nearest the widest run's centre, preferring codes 11 to 52 |
 | APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
 | LINK | 12 | handshake and marker alignment with the far die |
 | MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
@@ -71,8 +71,8 @@ the failing arc of the window centre. In each rot's sweep the lane therefore loo
 which the other rot fails, with a passing locked code on both sides. The centre is the code of that rot
 whose asin(x) lies nearest the mean of the asin(x) values on either side of the two edges. The phase gain
 cancels from this rule, so the ring's gain at the corner does not matter. When both rots show such a run,
-the longer run is used. The edge centre must pass in its own rot, and it is not held to codes 11 to 52, so
-a lane centred this way can sit close to a lock edge. A code that fails in both rots (a lock edge code that
+the longer run is used. The edge centre must pass in its own rot and have abs(x) below 0.8, which keeps
+lock margin for drift in mission, but it is not held to codes 11 to 52. A code that fails in both rots (a lock edge code that
 does not lock, for example) never counts as an edge.
 
 A lane without such a run is placed on the phase map. Each code with abs(x) below 0.8 is placed at the phase
