@@ -141,7 +141,7 @@ The bench prints its progress, then its figures as `name = value` lines, and dra
 card and trains both dies on it with `benches.logic.train`. It then prints `training_word_clocks`,
 `centre_error_ui` and lane 0's band, detune, rot and trims. Without `--card` the bench prints the eyes, the
 bathtub and `horizontal_margin_ui` only, and that is the form that the sign-off runs, because the card
-costs about 70 CPU minutes a corner (see below).
+costs 36 to 49 CPU minutes a corner (see below).
 
 `make model CUT=no` passes `--no-cut`, which leaves out the two cuts of the lane deck and takes `d_ck`
 from the small deck's taps and the sampler's clock-to-aperture delay. Note that such a card lacks
@@ -149,25 +149,26 @@ clk_buf's own delay, about 300 to 345 ps at tt, so its codes must never be run o
 
 ### Cost of the card
 
-The lane bench builds its card with the same steps, so its tt run (`python3 -m benches.signoff_bench lane
---corner tt --jobs 3`) gives the cost of each. CPU minutes are those of the ngspice and Icarus processes.
+Each ngspice and Icarus process of `python3 -m benches.signoff_bench model --card --corner tt --jobs 2` was
+timed on its own, before and after the small deck curve was made to stop past each lock edge.
 
-| step | CPU minutes | wall minutes at 3 jobs |
+| step | CPU minutes, 32 curve codes | CPU minutes, curve stopped past the lock edges |
 |---|---|---|
-| block benches (sst_driver, sampler, pad_esd, vref_div) | 5.8 | 4.3 |
+| block benches (sst_driver, sampler, pad_esd, vref_div) | 4.5 | 4.6 |
 | clock pad waveform | 0.6 | 0.6 |
-| ring band scan and free-running codes (every second code) | 8.2 | 5.4 |
-| small deck curve, 32 codes | 36.3 | 14.6 |
-| two cuts of the lane deck | 12.9 | 6.6 |
-| mismatch bench, 8 seeds | 3.3 | 1.3 |
-| training of both dies in Icarus | 3.5 | 3.5 |
-| total, with the steps that overlap | 70.6 | 33 |
+| ring band scan | 2.0 | 1.8 |
+| ring free-running codes (every second code) | 4.0 | 4.0 |
+| small deck curve | 17.5 | 13.2 (20 codes) |
+| two cuts of the lane deck | 9.5 | 12.9 |
+| mismatch bench, 8 seeds | 2.0 | 2.4 |
+| training of both dies in Icarus | 2.2 | 2.6 |
+| total | 42.4 (26.6 wall) | 42.1 (23.1 wall) |
 
-The small deck curve dominates, and its cost depends on how its codes are split. Each run settles at the
-400 MHz code and walks out to its first code, so the third run above walks through eleven codes before it
-measures. `make model CUT=no JOBS=2` at tt ran the same 32 codes in two runs for 20.2 CPU minutes, and
-the whole bench took 38.6 CPU minutes and 24 minutes of wall time. At tt only codes 26 to 60 lock, so 13
-of the 32 codes are run to find the lower lock edge alone.
+The second run was made under `signoff sim signoff/swaplane.toml model --corner tt` with `--card` on a fully
+loaded machine, where the same two cuts took a third more CPU time, so at the first run's load the card costs
+about 36 CPU minutes. The small deck runs once upward and once downward from the 400 MHz code whatever the
+number of jobs, and stops at the first code that fails to lock after one that locked. The ss and ff cards took
+49 and 47 CPU minutes (`--jobs 2` on 775ed09, with other runs on the machine).
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
