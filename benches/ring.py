@@ -298,12 +298,13 @@ def deck_text(segments, initial=None, template=None):
     return "\n".join(body) + "\n"
 
 
-def simulate(corner, temp, segments, inject, folder, name, initial=None, en_start=1, may_fail=(), ten=10e-9):
+def simulate(corner, temp, segments, inject, folder, name, initial=None, en_start=1, may_fail=(), ten=10e-9,
+             tstep=TSTEP):
     """One transient of the ring bench; the waveforms of injp and the taps."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tstop = sum(segment.cycles for segment in segments) / F_INJ
-    params = dict(inject=inject, tstop=f"{tstop:.6g}", tstep=TSTEP, finj=f"{F_INJ:g}", en_start=en_start, ten=f"{ten:.6g}",
+    params = dict(inject=inject, tstop=f"{tstop:.6g}", tstep=tstep, finj=f"{F_INJ:g}", en_start=en_start, ten=f"{ten:.6g}",
                   band=segments[0].band, code=segments[0].code)
     (folder / "cells.spice").write_text(spice.netlist(CELLS))
     deck = spice.compose(deck_text(segments, initial), corner, temp, params)
@@ -356,13 +357,14 @@ def locked_phases(waves, segments, vdd):
 # --- runs
 
 class Runner:
-    def __init__(self, corner, temp, folder, pool, jobs):
+    def __init__(self, corner, temp, folder, pool, jobs, tstep=TSTEP):
         self.corner = corner
         self.temp = temp
         self.folder = Path(folder)
         self.pool = pool
         self.jobs = jobs
         self.vdd = vdd_of(corner)
+        self.tstep = tstep
 
     def log(self, message):
         print(f"ring {self.corner} {self.temp:g} C: {message}", flush=True)
@@ -379,7 +381,7 @@ class Runner:
         name = f"bands_{temp:g}C_{bands[0]}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring")
+            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring", tstep=self.tstep)
             return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -389,7 +391,7 @@ class Runner:
         name = f"free_{temp:g}C_b{band}_{codes[0]}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring")
+            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring", tstep=self.tstep)
             return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -403,7 +405,7 @@ class Runner:
         name = f"lock_{temp:g}C_b{band}_{tag}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring")
+            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring", tstep=self.tstep)
             return locked_phases(waves, segments, self.vdd)
         return task
 
@@ -428,7 +430,8 @@ class Runner:
 
         def task():
             waves = simulate(self.corner, self.temp, segments, inject, self.folder / name, "ring",
-                             initial=initial, en_start=en_start, may_fail=measures, ten=ten)
+                             initial=initial, en_start=en_start, may_fail=measures, ten=ten,
+                             tstep=self.tstep)
             off = spice.values(waves["log"]).get("i_before_ua") if state == "enable" else None
             return state, inject, oscillates(waves, segments, vdd), off
         return task
@@ -666,7 +669,7 @@ def operating_point(runner, temp, band, code):
     name = f"point_{temp:g}C_b{band}_{code}"
 
     def task():
-        waves = simulate(runner.corner, temp, segments, 1, runner.folder / name, "ring")
+        waves = simulate(runner.corner, temp, segments, 1, runner.folder / name, "ring", tstep=runner.tstep)
         entry, = locked_phases(waves, segments, runner.vdd)
         entry.update(spice.values(waves["log"]))
         return entry

@@ -448,3 +448,9 @@ def test_reference_band_scan_widens_to_the_best_band(band_here, best):
     assert (band, code) == (best, 20)
     scanned = sorted(band for kind, bands in recorder.runs for band in bands)
     assert len(scanned) == len(set(scanned)) and best in scanned
+
+
+def test_runner_keeps_its_time_step():
+    print("a runner keeps the ring bench's time step unless given another")
+    assert ring.Runner("tt", 27.0, "unused", None, 1).tstep == ring.TSTEP
+    assert ring.Runner("tt", 27.0, "unused", None, 1, "15p").tstep == "15p"

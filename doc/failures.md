@@ -107,6 +107,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
 - **A short clk_buf bench cost as much as a lane cut.** The first bench let the ring free-run with its injection held off and put ck0 379 ps after its tap at code 36, against 301 ps in the cut, because clk_buf switches on tap edges that the injection shapes. Locked under clk_rx at the lane's clock pad waveform, with the receive side as clk_buf's load, the bench agreed with the cut's own clk_buf delay within 1.7 ps at codes 36 and 50. It still waited 27 and 30 periods for lock and took 5.1 and 5.6 CPU minutes, against 4.7 and 4.8 for the two cuts, so the card keeps the cuts.
 
+- **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt), while the ring bench keeps 25 ps.
+
 ## Logic bench under signoff (CI of 9ab4f38)
 
 The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time).
