@@ -228,8 +228,8 @@ now, or that it is not yet covered and which part will cover it.
      - blocking
      - k between 1.2 and 1.45 with one visible edge enough, phase gain within 1.5 times over corners.
      - Partly. The ring bench prints k (``fine_to_lock``) and the phase gain (``phase_gain_ui``). On the
-       fixed detune unit k is 0.99 to 1.98 and the phase gain 0.33 to 0.53 UI at the four points run
-       (``python3 -m benches.ring`` on 60a0670). The logic now centres on window edges, which cancels the
+       fixed detune unit k is 0.99 to 1.98 and the phase gain 0.33 to 0.61 UI at the six points
+       (``python3 -m benches.ring`` on 60a0670 and 70b81e6, table in ``README.md``). The logic now centres on window edges, which cancels the
        phase gain (``tests/test_logic_centre.py``). The detune unit that holds k comes with G1.
    * - V2
      - Without ien the free-running code of a locked band cannot be found.

@@ -52,20 +52,21 @@ A run of about 130 bits proves that the lane works, not a low error rate. The la
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
 periods after the first clock pad crossing.
 
-| ring figure (schematic, `python3 -m benches.ring --corner C --temp T --jobs 1` on 60a0670, 2026-12-20) | tt -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
-|---|---|---|---|---|---|
-| chosen band | 3 | 7 | 0 | 0 | |
-| deskew range with lock held | 0.675 UI | 0.931 UI | 0.512 UI | 0.530 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.037 UI | 0.033 UI | 0.031 UI | 0.030 UI | at most 0.05 UI |
-| codes used (abs(x) below 0.8) | 26 | 52 | 25 | 27 | |
-| fine range over lock range (k), phase gain per unit of x | 1.88, 0.43 UI | 0.99, 0.53 UI | 1.98, 0.33 UI | 1.83, 0.33 UI | |
-| phase drift at the code chosen at 27 C | 0.083 UI | 0.058 UI | 0.071 UI | -0.140 UI | |
-| CPU time | 1,458 s | 1,533 s | 1,220 s | 1,208 s | |
+| ring figure (schematic, `python3 -m benches.ring --corner C --temp T --jobs 1`, 2026-12-20) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+|---|---|---|---|---|---|---|---|
+| chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
+| deskew range with lock held | 0.675 UI | 0.608 UI | 1.018 UI | 0.931 UI | 0.512 UI | 0.530 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.037 UI | 0.029 UI | 0.042 UI | 0.033 UI | 0.031 UI | 0.030 UI | at most 0.05 UI |
+| codes used (abs(x) below 0.8) | 26 | 32 | 35 | 52 | 25 | 27 | |
+| fine range over lock range (k) | 1.88 | 1.60 | 1.41 | 0.99 | 1.98 | 1.83 | |
+| phase gain per unit of x | 0.43 UI | 0.37 UI | 0.61 UI | 0.53 UI | 0.33 UI | 0.33 UI | |
+| phase drift at the code chosen at 27 C | 0.083 UI | -0.094 UI | -0.050 UI | 0.058 UI | 0.071 UI | -0.140 UI | |
+| CPU time | 1,458 s | 1,234 s | 1,409 s | 1,533 s | 1,220 s | 1,208 s | |
 
-tt at 125 C and ss at -40 C were not run on this bench. The bench before it, with a 15 ps time step and
-sweeps split by the job count, gave 0.61 and 1.03 UI there in the clean-clone CI run of f20ccac, and at the
-other four points figures within 0.11 UI of these. The 25 ps step lowers the free-running curve by 0.1 to 0.2%,
-which moves one lock edge code at three points (`doc/failures.md`).
+tt at -40 C, ss at 125 C and ff were run on 60a0670, tt at 125 C and ss at -40 C on 70b81e6, whose ring
+bench is the same. The 25 ps time step of this bench lowers the free-running curve by 0.1 to 0.2% against
+the 15 ps of the bench before it, which moves one lock edge code at three points (`doc/failures.md`), so the
+figures differ from the clean-clone CI run of f20ccac by up to 0.1 UI.
 
 In the ss lane bench (CI run of f20ccac) band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection
 with clk_buf on the taps, so only eight of its codes have abs(x) below 0.8.
