@@ -86,7 +86,7 @@ from transistors.
 | `make logic-sweep` | 6aa9f3f | 300 of 300 eye-centre steps within 0.05 UI, worst 0.029 UI (`doc/logic_eye_sweep.md`) |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_pick` | a6cd7a6 (edge centring) | 13 cases, 0 failures, 0 unknown outputs, mission 18,783 word clocks after release in the reset case. The eye-centre sweep was not rerun on this logic |
 
-The trained codes of die a in that reset run are below. Every lane chose band 3 and rot 0.
+The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
 | lane | detune | trims (samplers 0 to 3) | distance from window centre (UI) |
 |---|---|---|---|
