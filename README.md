@@ -29,24 +29,24 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
 Icarus against the 16-lane bit model.
 
-The lane figures come from `python3 -m benches.signoff_bench lane --corner C` on 2026-12-20: tt on commit
-d4caa57 with `--jobs 2`, whose logic centres each lane on its window edges, and ss and ff on commit 08221a2
-with `--jobs 3`, whose logic placed the codes on a phase map of fixed gain. Each lane bench trains the logic on
+The lane figures come from the clean-clone CI run (`.ci/run`, empty HOME) of commit 2a364d5 on 2026-12-21,
+where signoff ran `python3 -m benches.signoff_bench lane` at each corner. Each lane bench trains the logic on
 its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims that the logic
 left in lane 0.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
-| eye height at the sampler input | 375 mV | 354 mV | 397 mV | at least 100 mV |
-| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.97 UI | at least 0.55 UI |
-| lane 0's codes from the logic (band, detune, rot) | 2, 33, 1 | 7, 26, 1 | 0, 46, 0 | |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 13,310, 0.034 UI | 9,262, 0.158 UI | 9,407, 0.217 UI | at most 20,000 and 0.05 UI |
-| sampling point from the transistor eye centre | 0.021 UI | 0.137 UI | 0.111 UI | at most 0.05 (project row) |
+| eye height at the sampler input | 375 mV | 354 mV | 396 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.96 UI | 0.97 UI | at least 0.55 UI |
+| lane 0's codes from the logic (band, detune, rot) | 2, 33, 1 | 7, 25, 1 | 0, 45, 0 | |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 13,311, 0.039 UI | 11,983, 0.236 UI | 12,063, 0.219 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.021 UI | 0.114 UI | 0.126 UI | at most 0.05 (project row) |
+| the same, predicted by the model | 0.017 UI | 0.123 UI | 0.122 UI | |
 | periods waited for lock, phase movement over the compared bits | 17, 0.010 UI | 22, 0.013 UI | 15, 0.009 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.34 pJ/bit | 4.42 pJ/bit | 6.15 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.8%, +2.4% | +2.4%, +0.8% | +7.1%, +1.6% | within 20% |
-| CPU and wall time of the bench | 71 min, 51 min | 79 min, 47 min | 84 min, 48 min | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.34 pJ/bit | 4.42 pJ/bit | 6.16 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.8%, +2.4% | +2.2%, +1.6% | +7.4%, +1.6% | within 20% |
+| CPU and wall time of the bench | 65 min, 53 min | 66 min, 52 min | 62 min, 56 min | |
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
@@ -99,15 +99,15 @@ The logic centres each lane on the edges of its error-free window, seen as the c
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
-| training on a measured card (model) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+| training on a measured card (model, lane benches of the clean-clone CI run of 2a364d5) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
 |---|---|---|---|
-| tt, lane bench's own card (`python3 -m benches.signoff_bench lane --corner tt` on d4caa57) | 13,310 | 0.034 UI | 2, 33, 1 |
-| ss, model bench's own card (`python3 -m benches.signoff_bench model --card --corner ss --jobs 2` on 775ed09) | 11,983 | 0.225 UI | 7, 22, 1 |
-| ff, model bench's own card (the same command at ff) | 12,063 | 0.219 UI | 0, 45, 0 |
+| tt | 13,311 | 0.039 UI | 2, 33, 1 |
+| ss | 11,983 | 0.236 UI | 7, 25, 1 |
+| ff | 12,063 | 0.219 UI | 0, 45, 0 |
 
 At ss and ff some window centres cannot be reached, because the ring's locked phase spans too little per rot
-under clk_buf's load. The CI model bench runs without the card, because the card costs 36 to 49 CPU minutes a
-corner, so `training_time` and `training_centre` stay in `signoff/pending` with these figures.
+under clk_buf's load. The CI model bench runs without the card, which costs 36 to 49 CPU minutes a corner, so
+`training_time` and `training_centre` stay in `signoff/pending` with these figures.
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |
 |---|---|
@@ -182,14 +182,13 @@ codes to add clk_buf and the samplers, builds the lane card, trains the logic on
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One lane bench costs 71 to 86 minutes of CPU.
+ss or ff. One lane bench costs 62 to 66 minutes of CPU (CI run of 2a364d5).
 
-The logic's codes are error-free at every corner. At tt they sample 0.021 UI from the transistor eye centre,
-and the model predicted 0.017 UI for lane 0. At ss and ff the last lanes, run on the logic before the edge
-centring, sampled 0.137 and 0.111 UI from it, and the model bench's own cards still leave lane 0 0.14 to
-0.2 UI away, because the ring spans too little phase there (`training_centre` and `sampling_point` in
+The logic's codes are error-free at every corner. At tt they sample 0.021 UI from the transistor eye
+centre. At ss and ff they sample 0.114 and 0.126 UI from it, as the model predicted within 0.01 UI, because
+the ring spans too little phase there under clk_buf's load (`training_centre` and `sampling_point` in
 `signoff/pending`). The stand-in that picked the codes before, by the measured decision instants, is still
-printed for comparison (0.023 UI at tt).
+printed for comparison.
 
 Other targets:
 
@@ -210,7 +209,8 @@ Other targets:
 
 `.ci/run` installs what it needs, runs the tests, runs `signoff run` on each configuration in `signoff/`,
 prints the CPU and wall time of each Python bench run (the sampler_offset deck's time is in signoff's own
-report), and prints `signoff/pending`. The OpenROAD flow of the logic is not built yet.
+report), and prints `signoff/pending`. The clean-clone run of 2a364d5 took 64 minutes on 8 cores (5 of
+them for the tests, 58 for the sign-off), and ended SIGNOFF OPEN with every failed row listed. The OpenROAD flow of the logic is not built yet.
 
 signoff runs six benches at once, and each bench runs several simulations. To keep the machine to eight
 simulations in all, every ngspice process and every Icarus run of the logic bench first takes one of the
