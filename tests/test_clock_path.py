@@ -119,3 +119,36 @@ def test_until_edge_goes_on_until_a_first_lock():
         return [0.0] * 8 if windows[index][0].code in (24, 26) else None
 
     assert list(clock_path.until_edge(windows, measure)) == [20, 22, 24, 26, 28]
+
+
+def test_ring_curve_refuses_codes_outside_the_dac(tmp_path):
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.ring_curve("tt", 3, [10, 64], tmp_path)
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.ring_curve("tt", 3, [], tmp_path)
+
+
+def test_simplified_keeps_the_corners_only():
+    print("pad sources: a triangle keeps its three corners, a straight line its two ends")
+    import numpy as np
+    times = np.linspace(0, 2e-9, 401)
+    triangle = np.interp(times, [0, 0.7e-9, 2e-9], [0.0, 0.45, 0.0])
+    assert list(times[clock_path.simplified(times, triangle)]) == pytest.approx([0, 0.7e-9, 2e-9])
+    assert len(clock_path.simplified(times, 0.2 + 0.1 * times / 2e-9)) == 2
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.simplified(times, triangle[:10])
+
+
+def test_pad_sources_double_the_pad_levels_through_50_ohm():
+    print("pad sources: a 0.45 V pad level needs a 0.9 V source behind 50 ohm, the other pad the opposite")
+    import numpy as np
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    lines = clock_path.pad_sources((grid, ckp, 0.45 - ckp))
+    source_p = [line for line in lines if line.startswith("vckp")][0]
+    values = [float(value) for value in source_p.split("pwl(")[1].split(")")[0].split()[1::2]]
+    assert max(values) == pytest.approx(0.9) and min(values) == pytest.approx(0.0)
+    assert values[1] == pytest.approx(0.9)
+    source_n = [line for line in lines if line.startswith("vckn")][0]
+    assert float(source_n.split("pwl(")[1].split()[1]) == pytest.approx(0.0)
+    assert "rckp ckp_src ckp_rx 50" in lines and "rckn ckn_src ckn_rx 50" in lines
