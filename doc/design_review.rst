@@ -24,15 +24,16 @@ Findings on the plan
      - The clock-path bench measures d_ck per tap, code and rot at each corner, with the clock driven through
        the package model, and the code choice uses it.
      - The lane bench measures the clock path at each corner, and prints the sampling point's distance from
-       its eye centre (``lane.sampling_error_ui``) at tt, ss and ff. The model's side of the comparison is not
-       built yet (``model``).
+       its eye centre (``lane.sampling_error_ui``) at tt, ss and ff, beside the model's prediction for the
+       same codes (``expected_sampling_error_ui``). In the clean-clone CI run of 2a364d5 the two agreed within
+       0.01 UI at every corner.
    * - R2
      - Separate rot sweeps of a 0.8 UI ring leave eye centres 0.2 to 0.28 UI from nominal with no whole
        error-free window, so most 16-lane draws leave a lane untrained.
      - blocking
      - Training joins both rot sweeps into one phase map of at least 1.1 UI.
-     - Not yet covered. The logic bench and model case that step the eye centre over a whole UI come with
-       the logic and the model (``logic``, ``model``).
+     - The logic bench's eye-centre cases step lane 0's window centre over a whole UI in 0.05 UI steps at
+       error-free windows of 0.45, 0.6 and 0.7 UI, on the 16-lane model (``python3 -m benches.logic``).
    * - R3
      - ser8to4 updating all four outputs on one ph0 edge leaks a stale bit for 0.25 to 0.4 UI at ss.
      - blocking
@@ -57,8 +58,9 @@ Findings on the plan
      - blocking
      - Bands overlap by at least half the fine range, the lock range is at least 6.5%, both lock edges are
        found, and placement uses asin of the code's position between them.
-     - The ring bench finds both lock edges and places each code by asin. The sweep of the injection
-       frequency across a band spacing and the model case are not built yet (``model``).
+     - The ring bench finds both lock edges and places each code by asin, and the logic bench's
+       ``lock_offset`` case puts the lock centre 8 to 16 codes from mid-code on the model. The sweep of the
+       injection frequency across a band spacing is not built yet (``ring-band-spacing-sweep``).
    * - R7
      - An asynchronous rot change glitches a sampler clock on a quarter of changes, and mission words come
        out rotated.
@@ -66,18 +68,20 @@ Findings on the plan
      - Glitch-free rot select, the recovered domain held in reset during band and rot changes, an 8-entry
        FIFO started half full, and word alignment.
      - The clk_buf bench (``benches/clk_buf.sp``) changes rot at instants across a whole period and counts
-       glitches. The cocotb case comes with the logic (``logic``).
+       glitches. The logic bench's case "rot changed at 16 instants across 4 UI (R7)" checks the mission
+       words on every lane (``python3 -m benches.logic``).
    * - R8
      - rppd's temperature coefficient moves f_free by 2 to 3%, which moves a trained lane 0.13 to 0.26 UI.
      - major
      - The ring bench prints the drift at the trained code, and a retrain command exists.
-     - The ring bench prints ``drift_ui`` at -40 and 125 C. The retrain command and the model case come with
-       the logic and the model. Tracking in mission is case A2 below.
+     - The ring bench prints ``drift_ui`` at -40 and 125 C, and the logic's register 0x01 starts a
+       retrain (``doc/logic.md``). The model's drift case and tracking in mission are case A2 below.
    * - R9
      - A calibration that fails restores mid-scale and throws away a usable rail code.
      - minor
      - Keep the rail code and flag the lane at range limit.
-     - Not yet covered. The logic-bench cases come with the logic (``logic``).
+     - The logic bench's cases "calibration that cannot succeed" and "calibration at the range limit (R9)"
+       (``python3 -m benches.logic``).
    * - R10
      - The CI budget left out the model's block simulations, which put one corner's lane past 30 minutes.
      - blocking
@@ -87,7 +91,8 @@ Findings on the plan
      - 16 lanes of FIFOs, checkers and counters come to about 15,000 cells.
      - minor
      - One majority counter per lane, a 14,000-cell budget and a 20-minute flow.
-     - Not yet covered. The flow comes with the logic (``flow``).
+     - Not met. The logic maps to 63,937 cells against the 14,000-cell budget (``logic``), and the flow is
+       not built yet (``flow``).
 
 Cases from the second review
 ----------------------------
@@ -110,8 +115,8 @@ These cases came from a second reading of the plan and were checked against the 
      - blocking
      - After deskew, every lane sends a marker word whose 16 rotations all differ, in the same word clock,
        and each lane aligns its boundary and word delay to it.
-     - Not built yet. The logic must carry the marker, and its bench must run with independent resets
-       (``logic``).
+     - The logic carries the marker (revision L1), and the logic bench's release-gap cases check the
+       mission words on every lane of both dies with independent resets (``python3 -m benches.logic``).
    * - A2
      - A lane trained at one temperature drifts by asin(0.62), about 0.42 UI, when the die warms from 27 to
        125 C, and a lane trained at x = 0.5 loses lock.
@@ -126,8 +131,8 @@ These cases came from a second reading of the plan and were checked against the 
      - blocking
      - des4to8's rstb resets its divider alone, and the logic drives it from a reset released before the band
        scan. The gearbox and FIFO keep the recovered-domain reset.
-     - des4to8 is built with that reset. The logic's reset and a model that stops ck200 in reset come with
-       the logic and the model (``logic``, ``model``).
+     - des4to8 is built with that reset. The logic drives ``des_rstn`` on its own, and the lane model of
+       the logic bench stops rx_clk while it is low (``tests/logic/model_lane.sv``, revision L2).
    * - A4
      - With a fine range 1.1 times the lock range, a lock centre midway between bands puts one lock edge
        beyond the detune codes, so asin placement has one edge only.
@@ -135,8 +140,8 @@ These cases came from a second reading of the plan and were checked against the 
      - Find the code that free-runs at 400 MHz with injection off, and mirror the visible edge about it.
      - The ring bench measures the free-running frequency of every code with the injection held, and mirrors
        a missing edge (``tests/test_ring.py``). With ien in the ring, the high edge at ss and 125 C lies at
-       code 62 and the mirror places the low one, so every ring point has a deskew figure. The training case with the
-       lock centre midway between bands comes with the logic (``logic``).
+       code 62 and the mirror places the low one, so every ring point has a deskew figure. The logic bench's
+       ``lock_offset`` case trains with the lock centre 8 to 16 codes from mid-code and one edge outside.
    * - A5
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge start half a word apart and
        mix nibbles.

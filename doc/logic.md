@@ -186,7 +186,8 @@ placement. The hand-written card (`tests/cases/lane_card_hand.json`) is the logi
 ff cards are those that the lane bench built from its own clock measurement on the schematic, kept in
 `tests/cases/`. No figure comes from transistors or from an extracted layout.
 
-The logic bench (`python3 -m benches.logic --jobs 2`, hand card) gave the following.
+The logic bench (`python3 -m benches.logic --jobs 2`, hand card) gave the following on commit e3d4bde. On
+a6cd7a6, whose edge centre is held to abs(x) below 0.8, it again passed all 13 cases in 18,783 word clocks.
 
 | figure | both dies released together | die b released 15,000 word clocks after die a |
 |---|---|---|
@@ -203,7 +204,7 @@ lanes ended within 0.025 UI of its window centre. The bench passed all 13 cases 
 run again.
 
 Training on the measured cards (`python3 -m benches.logic --train --card tests/cases/lane_card_C.json`)
-gave the following. Lane 0's codes are those that the lane bench runs on the transistor lane.
+gave the following on commit e3d4bde, and the same worst lanes on a6cd7a6. Lane 0's codes are those that the lane bench runs on the transistor lane.
 
 | card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) |
 |---|---|---|---|
@@ -219,7 +220,7 @@ rots, so the other lanes are placed on the map at the reset gain. `doc/failures.
 | check | result | command |
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
-| cells, flip-flops and cell area on the slow-corner library | 63,937, 12,520 and 1,143,645 um2 | `python3 -m benches.logic_synth` |
+| cells, flip-flops and cell area on the slow-corner library | 63,937, 12,520 and 1,143,645 um2 | `python3 -m benches.logic_synth` on e3d4bde |
 
 The cell count is more than four times the 14,000 cells that the plan budgets for 16 lanes. The 16
 eight-entry FIFOs alone take 2,048 flip-flops, the phase maps 1,024, and the PRBS31 generators and checker

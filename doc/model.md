@@ -103,9 +103,9 @@ model leaves out, moves the level by a data-dependent amount (see above).
 
 ### Training on the card of the same corner
 
-The lane bench at tt (`python3 -m benches.signoff_bench lane --corner tt --jobs 3`) built its card from
-the same-corner clock side and trained both dies on it in Icarus. The figures are from the bit model on
-that card, and the card comes from schematic benches.
+The lane bench at tt (`python3 -m benches.signoff_bench lane --corner tt --jobs 3` at commit 96286d6, with
+the logic before its edge centring) built its card from the same-corner clock side and trained both dies on
+it in Icarus. The figures are from the bit model on that card, and the card comes from schematic benches.
 
 | figure | tt |
 |---|---|
@@ -119,10 +119,15 @@ that card, and the card comes from schematic benches.
 | lane 0: band, detune, rot, trims | 2, 36, 1, 0x11 on all four samplers |
 | lane 0 from its window centre in the model | 0.059 UI |
 
+The 8 mismatch seeds of that run left untrimmed offsets from -30.25 to +5.5 mV about a mean of -17.1 mV. The
+card keeps only their sigma about that mean, so the model's lanes draw their offsets about zero, and a
+common offset of that size is not modelled.
+
 The worst lane is outside the specification's 0.05 UI, and so is lane 0. Six lanes of die a and seven
 of die b end more than 0.05 UI from their window centres, although the card's sampler spread alone would
 leave a lane centred on its four samplers 0.034 UI from the centre. On the hand-written card, whose taps
-have no spread, the worst lane ends 0.028 UI from its centre.
+have no spread, the worst lane ends 0.028 UI from its centre. The logic now centres each lane on its window edges, and on this
+card it ends with the worst lane 0.039 UI from its centre (`doc/logic.md`).
 
 A card from the small deck alone (`--no-cut`) moves every tap by clk_buf's delay of 300 to 345 ps, about
 half a UI, so the logic picks the other rot (lane 0 at detune 35, rot 0). Such a card at tt
