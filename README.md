@@ -106,8 +106,8 @@ fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the 
 | ff | 12,063 | 0.219 UI | 0, 45, 0 |
 
 At ss and ff some window centres cannot be reached, because the ring's locked phase spans too little per rot
-under clk_buf's load. The CI model bench runs without the card, which costs 36 to 49 CPU minutes a corner, so
-`training_time` and `training_centre` stay in `signoff/pending` with these figures.
+under clk_buf's load, so `training_centre` stays in `signoff/pending` with these figures. The CI model bench
+now builds its own card and trains on it (`--card`), which costs 36 to 56 CPU minutes a corner.
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |
 |---|---|

@@ -145,8 +145,8 @@ The bench prints its progress, then its figures as `name = value` lines, and dra
 `--card`, which also measures the ring and the clock path exactly as the lane bench does, writes the lane
 card and trains both dies on it with `benches.logic.train`. It then prints `training_word_clocks`,
 `centre_error_ui` and lane 0's band, detune, rot and trims. Without `--card` the bench prints the eyes, the
-bathtub and `horizontal_margin_ui` only, and that is the form that the sign-off runs, because the card
-costs 36 to 49 CPU minutes a corner (see below).
+bathtub and `horizontal_margin_ui` only. The sign-off runs it with `--card`, at a cost of 36 to 56 CPU
+minutes a corner (see below).
 
 `make model CUT=no` passes `--no-cut`, which leaves out the two cuts of the lane deck and takes `d_ck`
 from the small deck's taps and the sampler's clock-to-aperture delay. Note that such a card lacks
@@ -173,7 +173,10 @@ The second run was made under `signoff sim signoff/swaplane.toml model --corner 
 loaded machine, where the same two cuts took a third more CPU time, so at the first run's load the card costs
 about 36 CPU minutes. The small deck runs once upward and once downward from the 400 MHz code whatever the
 number of jobs, and stops at the first code that fails to lock after one that locked. The ss and ff cards took
-49 and 47 CPU minutes (`--jobs 2` on 775ed09, with other runs on the machine).
+49 and 47 CPU minutes (`--jobs 2` on 775ed09, with other runs on the machine). Under `signoff sim
+signoff/swaplane.toml model --corner tt` on 3b24188 with the machine fully loaded, the whole bench took 56 CPU
+minutes (35 of wall time), of which the clock measurement took 27, and trained in 13,311 word clocks with the
+worst lane 0.039 UI from its window centre.
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
