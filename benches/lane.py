@@ -1,4 +1,5 @@
 # Transistor lane
+import contextlib
 import dataclasses
 import re
 import subprocess
@@ -261,8 +262,8 @@ class Transient:
         self.count = 0
 
         # hold a simulation slot for the life of the process
-        self.slot = spice.slot()
-        self.slot.__enter__()
+        self.held = contextlib.ExitStack()
+        self.slot = self.held.enter_context(spice.slot())
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder,
                                         env=spice.environment(self.folder), stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -317,9 +318,7 @@ class Transient:
                 pass
             self.process.wait()
         self.log.close()
-        if self.slot is not None:
-            self.slot.__exit__(None, None, None)
-            self.slot = None
+        self.held.close()
 
 
 def clock_phases(pad_edges, edges):
