@@ -64,6 +64,7 @@ xdp vdd ck0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1 as=0.476p ad=0.476p ps=
 .save i(vsup) i(vtap0) i(vtap1) i(vtap2) i(vtap3) i(vtap4) i(vtap5) i(vtap6) i(vtap7)
 .tran 1p {tstop} 0 5p
 
+* Quit at the end of the control section, because ngspice in batch mode would run the .tran line again.
 .control
 run
 echo "simulated $&tstop s with $&toggles rot changes"
@@ -308,5 +309,6 @@ echo "select_margin_ui = $&select_margin_ui"
 echo "tap_cap_min_ff = $&tap_cap_min_ff"
 echo "tap_cap_max_ff = $&tap_cap_max_ff"
 echo "supply_current_ua = $&supply_current_ua"
+quit
 .endc
 .end

@@ -75,6 +75,7 @@ xloadwire pre 0 cparasitic c=10f
 
 .tran 1p {t0+137*ui} 0 2p
 
+* Quit at the end of the control section, because ngspice in batch mode would run the .tran line again.
 .control
 run
 echo "mux4to1 transient done, measuring"
@@ -132,6 +133,7 @@ echo "cin_q3_ff = $&cin_q3_ff"
 set wr_singlescale
 set wr_vecnames
 wrdata mux4to1_wave.txt v(vdd) v(ph0) v(ph90) v(ph180) v(ph270) v(q0) v(q1) v(q2) v(q3) v(out)
+quit
 .endc
 
 .end
