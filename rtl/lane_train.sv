@@ -32,6 +32,14 @@ module lane_train
     input  logic [3:0]  phase_lane,
     input  logic [7:0]  phase_value,
     input  logic        map_mark,
+    input  logic [63:0] map_select,
+    input  logic        map_rst_n,
+
+    // pass-bit rings
+    input  logic        store_write,
+    input  logic        store_shift_all,
+    input  logic        store_shift_lane,
+    input  logic [3:0]  store_lane,
 
     // shared pick result
     input  logic        pick_write,
@@ -274,15 +282,18 @@ module lane_train
     // codes with |x| below 0.8
     logic [11:0] recip_lo, recip_hi;
     logic        in_range;
+    logic        prep_clock;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate prep_gate (.clk(clk), .enable(prep_write && prep_lane == LANE), .gated(prep_clock));
+
+    always_ff @(posedge prep_clock or negedge rst_n) begin
         if (!rst_n) begin
             recip_lo   <= '0;
             recip_hi   <= '0;
             first_code <= 6'd63;
             last_code  <= 6'd0;
             fail[F_NO_EDGE] <= 1'b0;
-        end else if (prep_write && prep_lane == LANE) begin
+        end else begin
             recip_lo   <= prep_recip_lo;
             recip_hi   <= prep_recip_hi;
             first_code <= prep_first;
@@ -317,21 +328,12 @@ module lane_train
     logic             dwell_flip;
     logic             dwell_failed;
     logic [BINS-1:0]  failed;
-    logic [63:0]      passed [0:1];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dwell_errors <= '0;
             dwell_flip   <= 1'b0;
-            failed     <= '0;
-            passed[0]  <= '0;
-            passed[1]  <= '0;
         end else begin
-            if (state == ST_DESKEW && state_init) begin
-                failed    <= '0;
-                passed[0] <= '0;
-                passed[1] <= '0;
-            end
             if (dwell_clear)
                 dwell_errors <= '0;
             else if (dwell_active && (!word_valid || word_bad) && dwell_errors != 2'd3)
@@ -345,15 +347,46 @@ module lane_train
                 dwell_flip <= 1'b0;
             else if (dwell_watch && polarity_flip)
                 dwell_flip <= 1'b1;
-            if (map_mark && phase_lane == LANE)
-                failed[phase_value[7:2]] <= 1'b1;
-            if (state == ST_DESKEW && dwell_end && in_lock)
-                passed[sweep_rot][sweep_k] <= !dwell_failed;
         end
     end
 
     assign dwell_failed = dwell_errors != 2'd0 && (!dwell_flip || dwell_errors == 2'd3);
-    assign query_pass   = {passed[1][query_k], passed[0][query_k]};
+
+    // The map is cleared through its asynchronous reset, which the sequencer pulses from a
+    // flip-flop as DESKEW starts, so a map bit needs no clear term.
+    always_ff @(posedge clk or negedge map_rst_n) begin
+        if (!map_rst_n)
+            failed <= '0;
+        else if (map_mark && phase_lane == LANE)
+            failed <= failed | map_select;
+    end
+
+    // pass bits of every swept code, one ring per rot with the queried code at bit 0
+    logic       ring_turn_own;
+    logic [1:0] ring_head;
+
+    assign ring_turn_own = store_shift_all || (store_shift_lane && store_lane == LANE);
+
+    for (genvar r = 0; r < 2; r++) begin : ring
+        logic [63:0] passed;
+        logic        turn;
+        logic        ring_clock;
+
+        assign turn = ring_turn_own || (store_write && sweep_rot == 1'(r));
+
+        clock_gate turn_gate (.clk(clk), .enable(turn), .gated(ring_clock));
+
+        always_ff @(posedge ring_clock or negedge rst_n) begin
+            if (!rst_n)
+                passed <= '0;
+            else
+                passed <= {store_write ? in_lock && !dwell_failed : passed[0], passed[63:1]};
+        end
+
+        assign ring_head[r] = passed[0];
+    end
+
+    assign query_pass = ring_head;
 
     // widest error-free window, two turns round the map
     // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin

@@ -65,12 +65,16 @@ module prbs_check (
     assign polarity_flip  = valid && (inverted ? check == 16'h0000 : check == 16'hffff);
     assign inverted_clean = valid && check == 16'hffff;
 
-    // track history and polarity
-    always_ff @(posedge clk or negedge rst_n) begin
+    // track history and polarity on valid words
+    logic word_clock;
+
+    clock_gate word_gate (.clk(clk), .enable(valid), .gated(word_clock));
+
+    always_ff @(posedge word_clock or negedge rst_n) begin
         if (!rst_n) begin
             history  <= '0;
             inverted <= 1'b0;
-        end else if (valid) begin
+        end else begin
             history <= newest(stream);
             if (check == 16'hffff)
                 inverted <= 1'b1;
@@ -86,12 +90,16 @@ module prbs_check (
     assign errors = inverted ? 5'd16 - ones : ones;
     assign sum    = {1'b0, error_count} + {12'd0, errors};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    logic count_clock;
+
+    clock_gate count_gate (.clk(clk), .enable(clear || valid), .gated(count_clock));
+
+    always_ff @(posedge count_clock or negedge rst_n) begin
         if (!rst_n)
             error_count <= '0;
         else if (clear)
             error_count <= '0;
-        else if (valid)
+        else
             error_count <= sum[16] ? 16'hffff : sum[15:0];
     end
 

@@ -39,16 +39,23 @@ module prep_unit (
         end
     end
 
-    // 4096 over each half-width, restoring division
+    // 4096 over each half-width
     logic [1:0]  phase;
-    logic [3:0]  step;
-    logic [8:0]  remainder;
+    logic        divide_start;
+    logic        divide_done;
     logic [12:0] quotient;
-    logic [8:0]  shifted;
-    logic [7:0]  divisor;
 
-    assign divisor = phase == 2'd1 ? half_lo : half_hi;
-    assign shifted = {remainder[7:0], step == 4'd12};
+    assign divide_start = (phase == 2'd0 && start) || (phase == 2'd1 && divide_done);
+
+    divider #(.DIVIDEND_BITS(13), .DIVISOR_BITS(8)) reciprocal (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .dividend (13'h1000),
+        .divisor  (phase == 2'd1 ? half_lo : half_hi),
+        .done     (divide_done),
+        .quotient (quotient)
+    );
 
     // 0.8 of a half-width, 51/64
     function automatic logic [7:0] reach(input logic [7:0] half);
@@ -64,48 +71,29 @@ module prep_unit (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= '0;
-            step      <= '0;
-            remainder <= '0;
-            quotient  <= '0;
-            done      <= 1'b0;
-            recip_lo  <= '0;
-            recip_hi  <= '0;
-            first     <= '0;
-            last      <= '0;
-            fail      <= 1'b0;
+            phase    <= '0;
+            done     <= 1'b0;
+            recip_lo <= '0;
+            recip_hi <= '0;
+            first    <= '0;
+            last     <= '0;
+            fail     <= 1'b0;
         end else begin
             done <= 1'b0;
             case (phase)
                 2'd0:
-                    if (start) begin
-                        phase     <= 2'd1;
-                        step      <= 4'd12;
-                        remainder <= '0;
-                        quotient  <= '0;
+                    if (start)
+                        phase <= 2'd1;
+                2'd1:
+                    if (divide_done) begin
+                        recip_lo <= quotient[11:0];
+                        phase    <= 2'd2;
                     end
-                2'd1, 2'd2: begin
-                    if (shifted >= {1'b0, divisor}) begin
-                        remainder <= shifted - {1'b0, divisor};
-                        quotient  <= {quotient[11:0], 1'b1};
-                    end else begin
-                        remainder <= shifted;
-                        quotient  <= {quotient[11:0], 1'b0};
+                2'd2:
+                    if (divide_done) begin
+                        recip_hi <= quotient[11:0];
+                        phase    <= 2'd3;
                     end
-                    step <= step - 4'd1;
-                    if (step == 4'd0) begin
-                        step      <= 4'd12;
-                        remainder <= '0;
-                        quotient  <= '0;
-                        if (phase == 2'd1) begin
-                            recip_lo <= shifted >= {1'b0, divisor} ? {quotient[10:0], 1'b1} : {quotient[10:0], 1'b0};
-                            phase    <= 2'd2;
-                        end else begin
-                            recip_hi <= shifted >= {1'b0, divisor} ? {quotient[10:0], 1'b1} : {quotient[10:0], 1'b0};
-                            phase    <= 2'd3;
-                        end
-                    end
-                end
                 default: begin
                     first <= low_sum < 10'sd0 ? 6'd0 : 6'(low_sum >>> 1);
                     last  <= high_sum > 10'sd127 ? 6'd63 : 6'(high_sum >>> 1);

@@ -170,9 +170,21 @@ module rx_lane (
         end
     end
 
-    always_ff @(posedge rx_clk) begin
-        if (pair_phase != slip_rx[3])
-            memory[write_binary[2:0]] <= {aligned_half, first_half};
+    // Each entry is written on its own gated rx_clk, which saves an enable gate on every memory bit.
+    logic [7:0] entry_write;
+
+    assign entry_write = pair_phase != slip_rx[3] ? 8'd1 << write_binary[2:0] : 8'd0;
+
+    for (genvar e = 0; e < 8; e++) begin : entry
+        logic        entry_clock;
+        logic [15:0] data;
+
+        clock_gate write_gate (.clk(rx_clk), .enable(entry_write[e]), .gated(entry_clock));
+
+        always_ff @(posedge entry_clock)
+            data <= {aligned_half, first_half};
+
+        assign memory[e] = data;
     end
 
     // read the FIFO on clk_word

@@ -65,6 +65,10 @@ module swaplane_logic #(
     logic [3:0]  phase_lane;
     logic [7:0]  phase_value;
     logic        map_mark;
+    logic [63:0] map_select;
+    logic        map_rst_n;
+    logic        store_write, store_shift_all, store_shift_lane;
+    logic [3:0]  store_lane;
     logic        prep_write;
     logic [3:0]  prep_lane;
     logic [11:0] prep_recip_lo, prep_recip_hi;
@@ -161,6 +165,12 @@ module swaplane_logic #(
         .phase_lane       (phase_lane),
         .phase_value      (phase_value),
         .map_mark         (map_mark),
+        .map_select       (map_select),
+        .map_rst_n        (map_rst_n),
+        .store_write      (store_write),
+        .store_shift_all  (store_shift_all),
+        .store_shift_lane (store_shift_lane),
+        .store_lane       (store_lane),
         .pick_write       (pick_write),
         .pick_lane        (pick_lane),
         .pick_found       (pick_found),
@@ -186,6 +196,16 @@ module swaplane_logic #(
         .timeouts         (timeouts),
         .train_clocks     (train_clocks)
     );
+
+    // transmit word selects, shared by the lanes
+    logic        send_own, send_prbs31, send_marker, send_inverted;
+    logic [15:0] marker;
+
+    assign send_own      = tx_kind == TX_MISSION && !prbs_test;
+    assign send_prbs31   = tx_kind == TX_MISSION && pattern31;
+    assign send_marker   = (tx_kind == TX_MARK_A || tx_kind == TX_MARK_B) && slot == 4'd0;
+    assign send_inverted = tx_kind == TX_INV7 || tx_kind == TX_MARK_A || tx_kind == TX_MARK_B;
+    assign marker        = tx_kind == TX_MARK_B ? MARK_B : MARK_A;
 
     assign train_error = |timeouts || |lane_fail;
     assign rx_valid    = mission;
@@ -218,21 +238,18 @@ module swaplane_logic #(
                 .prbs31_word (prbs31_word)
             );
 
-            logic [15:0] marker_or_inverted;
-            logic [15:0] mission_word;
-
-            assign marker_or_inverted = slot != 4'd0 ? ~prbs7_word : tx_kind == TX_MARK_B ? MARK_B : MARK_A;
-            assign mission_word       = !prbs_test ? tx_word[16*i +: 16] : pattern31 ? prbs31_word : prbs7_word;
-
             // register the word, so tx_word is taken on rising clk_word like every other input
             always_ff @(posedge clk_word or negedge rst_n_word) begin
                 if (!rst_n_word)
                     tx_words[16*i +: 16] <= '0;
+                else if (send_own)
+                    tx_words[16*i +: 16] <= tx_word[16*i +: 16];
+                else if (send_prbs31)
+                    tx_words[16*i +: 16] <= prbs31_word;
+                else if (send_marker)
+                    tx_words[16*i +: 16] <= marker;
                 else
-                    tx_words[16*i +: 16] <= tx_kind == TX_INV7    ? ~prbs7_word :
-                                            tx_kind == TX_MARK_A  ? marker_or_inverted :
-                                            tx_kind == TX_MARK_B  ? marker_or_inverted :
-                                            tx_kind == TX_MISSION ? mission_word : prbs7_word;
+                    tx_words[16*i +: 16] <= prbs7_word ^ {16{send_inverted}};
             end
 
             // receive
@@ -292,6 +309,12 @@ module swaplane_logic #(
                 .phase_lane       (phase_lane),
                 .phase_value      (phase_value),
                 .map_mark         (map_mark),
+                .map_select       (map_select),
+                .map_rst_n        (map_rst_n),
+                .store_write      (store_write),
+                .store_shift_all  (store_shift_all),
+                .store_shift_lane (store_shift_lane),
+                .store_lane       (store_lane),
                 .pick_write       (pick_write),
                 .pick_lane        (pick_lane),
                 .pick_found       (pick_found),

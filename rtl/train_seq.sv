@@ -55,6 +55,12 @@ module train_seq
     output logic [3:0]           phase_lane,
     output logic [7:0]           phase_value,
     output logic                 map_mark,
+    output logic [63:0]          map_select,
+    output logic                 map_rst_n,
+    output logic                 store_write,
+    output logic                 store_shift_all,
+    output logic                 store_shift_lane,
+    output logic [3:0]           store_lane,
     output logic                 pick_write,
     output logic [3:0]           pick_lane,
     output logic                 pick_found,
@@ -266,6 +272,25 @@ module train_seq
         .out_asin  (phase_asin)
     );
 
+    // scan and pick order: lane, then code, then rot
+    logic       order_feed;
+    logic [3:0] order_lane;
+    logic       order_rot;
+    logic [5:0] order_k;
+    logic       pick_finished;
+
+    // The lanes keep their pass bits in rings that turn one code a step, so a full turn is made
+    // after every pass over the swept codes to bring code sweep_first back to the head.
+    logic [5:0] align_left;
+    logic       align_one;
+    logic [5:0] align_count;
+
+    assign align_count      = sweep_first - sweep_last - 6'd1;
+    assign store_write      = state == ST_DESKEW && dwell_end;
+    assign store_shift_all  = align_left != 6'd0 && !align_one;
+    assign store_shift_lane = (align_left != 6'd0 && align_one) || (feed_valid && feed_rot);
+    assign store_lane       = order_lane;
+
     // SCAN runs three steps: the edge scan of every lane, the gain division, and the phase map
     localparam logic [1:0] SCAN_EDGES  = 2'd0;
     localparam logic [1:0] SCAN_DIVIDE = 2'd1;
@@ -274,72 +299,82 @@ module train_seq
     logic [1:0] scan_step;
     logic       edge_out;
     logic       own_passed, other_passed;
-    logic       rot_begin, lane_end;
+    logic       rot_begin, lane_begin, lane_end;
 
     assign edge_out     = state == ST_SCAN && scan_step == SCAN_EDGES && phase_write;
     assign own_passed   = phase_pass[phase_rot];
     assign other_passed = phase_pass[!phase_rot];
     assign rot_begin    = phase_k == sweep_first;
+    assign lane_begin   = !phase_rot && rot_begin;
     assign lane_end     = phase_rot && phase_k == sweep_last;
     assign map_mark     = state == ST_SCAN && scan_step == SCAN_MAP && phase_write && phase_in_range
                           && phase_lock && !own_passed;
+    assign map_select   = 64'd1 << phase_value[7:2];
 
     // Edge centring. In the sweep of one rot the other rot's failing codes form a run whose
     // phase midpoint is the window centre, whatever the ring's phase gain, so a run bounded by
     // passing codes on both sides places the lane without the phase map. The midpoint is taken
     // in asin(x), four times over, from the two codes on either side of each edge.
-    logic              run_open, run_bounded, run_prev;
+    // Each code arrives with rot 0 and then rot 1, so every rot keeps its own run and longest edge.
+    logic              run_open       [0:1];
+    logic              run_bounded    [0:1];
+    logic              run_prev       [0:1];
+    logic [5:0]        run_length     [0:1];
+    logic signed [7:0] run_before     [0:1];
+    logic signed [7:0] run_first_asin [0:1];
+    logic signed [7:0] run_last_asin  [0:1];
+    logic              edge_have      [0:1];
+    logic [5:0]        edge_length    [0:1];
+    logic signed [9:0] edge_sum       [0:1];
     logic              run_open_now, run_prev_now;
-    logic [5:0]        run_length;
-    logic signed [7:0] run_before, run_first_asin, run_last_asin;
-    logic              edge_have;
-    logic              edge_rot;
-    logic [5:0]        edge_length;
-    logic signed [9:0] edge_sum;
 
-    assign run_open_now = run_open && !rot_begin;
-    assign run_prev_now = run_prev && !rot_begin;
+    assign run_open_now = run_open[phase_rot] && !rot_begin;
+    assign run_prev_now = run_prev[phase_rot] && !rot_begin;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            run_open       <= 1'b0;
-            run_bounded    <= 1'b0;
-            run_prev       <= 1'b0;
-            run_length     <= '0;
-            run_before     <= '0;
-            run_first_asin <= '0;
-            run_last_asin  <= '0;
-            edge_have      <= 1'b0;
-            edge_rot       <= 1'b0;
-            edge_length    <= '0;
-            edge_sum       <= '0;
+            for (int r = 0; r < 2; r++) begin
+                run_open[r]       <= 1'b0;
+                run_bounded[r]    <= 1'b0;
+                run_prev[r]       <= 1'b0;
+                run_length[r]     <= '0;
+                run_before[r]     <= '0;
+                run_first_asin[r] <= '0;
+                run_last_asin[r]  <= '0;
+                edge_have[r]      <= 1'b0;
+                edge_length[r]    <= '0;
+                edge_sum[r]       <= '0;
+            end
         end else if (edge_out) begin
-            if (!phase_rot && rot_begin)
-                edge_have <= 1'b0;
+            if (lane_begin) begin
+                edge_have[0] <= 1'b0;
+                edge_have[1] <= 1'b0;
+            end
 
             if (!phase_lock) begin
-                run_open <= 1'b0;
-                run_prev <= 1'b0;
+                run_open[phase_rot] <= 1'b0;
+                run_prev[phase_rot] <= 1'b0;
             end else if (other_passed) begin
-                if (run_open_now && run_bounded && (!edge_have || run_length > edge_length)) begin
-                    edge_have   <= 1'b1;
-                    edge_rot    <= phase_rot;
-                    edge_length <= run_length;
-                    edge_sum    <= 10'(run_before) + 10'(run_first_asin) + 10'(run_last_asin) + 10'(phase_asin);
+                if (run_open_now && run_bounded[phase_rot]
+                        && (!edge_have[phase_rot] || run_length[phase_rot] > edge_length[phase_rot])) begin
+                    edge_have[phase_rot]   <= 1'b1;
+                    edge_length[phase_rot] <= run_length[phase_rot];
+                    edge_sum[phase_rot]    <= 10'(run_before[phase_rot]) + 10'(run_first_asin[phase_rot])
+                                              + 10'(run_last_asin[phase_rot]) + 10'(phase_asin);
                 end
-                run_open   <= 1'b0;
-                run_prev   <= 1'b1;
-                run_before <= phase_asin;
+                run_open[phase_rot]   <= 1'b0;
+                run_prev[phase_rot]   <= 1'b1;
+                run_before[phase_rot] <= phase_asin;
             end else begin
                 if (!run_open_now) begin
-                    run_open       <= 1'b1;
-                    run_bounded    <= run_prev_now;
-                    run_length     <= '0;
-                    run_first_asin <= phase_asin;
+                    run_open[phase_rot]       <= 1'b1;
+                    run_bounded[phase_rot]    <= run_prev_now;
+                    run_length[phase_rot]     <= '0;
+                    run_first_asin[phase_rot] <= phase_asin;
                 end else begin
-                    run_length <= run_length + 6'd1;
+                    run_length[phase_rot] <= run_length[phase_rot] + 6'd1;
                 end
-                run_last_asin <= phase_asin;
+                run_last_asin[phase_rot] <= phase_asin;
             end
         end
     end
@@ -348,8 +383,9 @@ module train_seq
     // rising and the falling edge of a lane each give the asin distance of half a UI. A code that
     // fails in both rots is not taken as an edge, because a lock edge found by the count can be a
     // code that does not lock, and it would give the same edge in both sweeps.
-    logic              step_prev, step_prev_passed;
-    logic signed [7:0] step_prev_asin;
+    logic              step_prev        [0:1];
+    logic              step_prev_passed [0:1];
+    logic signed [7:0] step_prev_asin   [0:1];
     logic signed [8:0] step_sum;
     logic [1:0]        rise_seen, fall_seen;
     logic signed [8:0] rise_sum [0:1];
@@ -358,32 +394,33 @@ module train_seq
     logic [13:0]       gain_total;
     logic [5:0]        gain_count;
 
-    assign step_sum = 9'(step_prev_asin) + 9'(phase_asin);
+    assign step_sum = 9'(step_prev_asin[phase_rot]) + 9'(phase_asin);
     assign rise_gap = 10'(rise_sum[0]) - 10'(rise_sum[1]);
     assign fall_gap = 10'(fall_sum[0]) - 10'(fall_sum[1]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step_prev        <= 1'b0;
-            step_prev_passed <= 1'b0;
-            step_prev_asin   <= '0;
-            rise_seen        <= '0;
-            fall_seen        <= '0;
-            rise_sum[0]      <= '0;
-            rise_sum[1]      <= '0;
-            fall_sum[0]      <= '0;
-            fall_sum[1]      <= '0;
+            for (int r = 0; r < 2; r++) begin
+                step_prev[r]        <= 1'b0;
+                step_prev_passed[r] <= 1'b0;
+                step_prev_asin[r]   <= '0;
+                rise_sum[r]         <= '0;
+                fall_sum[r]         <= '0;
+            end
+            rise_seen <= '0;
+            fall_seen <= '0;
         end else if (edge_out) begin
-            if (!phase_rot && rot_begin) begin
+            if (lane_begin) begin
                 rise_seen <= '0;
                 fall_seen <= '0;
             end
-            step_prev        <= phase_lock && |phase_pass;
-            step_prev_passed <= own_passed;
-            step_prev_asin   <= phase_asin;
+            step_prev[phase_rot]        <= phase_lock && |phase_pass;
+            step_prev_passed[phase_rot] <= own_passed;
+            step_prev_asin[phase_rot]   <= phase_asin;
 
             // the first edge of each kind between two locked codes of a rot
-            if (step_prev && !rot_begin && phase_lock && |phase_pass && own_passed != step_prev_passed) begin
+            if (step_prev[phase_rot] && !rot_begin && phase_lock && |phase_pass
+                    && own_passed != step_prev_passed[phase_rot]) begin
                 if (own_passed && !rise_seen[phase_rot]) begin
                     rise_seen[phase_rot] <= 1'b1;
                     rise_sum[phase_rot]  <= step_sum;
@@ -397,11 +434,15 @@ module train_seq
     end
 
     // each lane's edge result, and its share of the gain, once its scan has ended
+    // Rot 0 keeps a tie, as it did when its whole sweep came first.
     logic       lane_done;
     logic [3:0] done_lane;
+    logic       done_rot;
     logic       edge_have_of [0:LANES-1];
     logic       edge_rot_of  [0:LANES-1];
     logic [9:0] edge_sum_of  [0:LANES-1];
+
+    assign done_rot = edge_have[1] && (!edge_have[0] || edge_length[1] > edge_length[0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -421,9 +462,9 @@ module train_seq
                 gain_total <= '0;
                 gain_count <= '0;
             end else if (lane_done) begin
-                edge_have_of[done_lane] <= edge_have;
-                edge_rot_of[done_lane]  <= edge_rot;
-                edge_sum_of[done_lane]  <= edge_sum;
+                edge_have_of[done_lane] <= edge_have[0] || edge_have[1];
+                edge_rot_of[done_lane]  <= done_rot;
+                edge_sum_of[done_lane]  <= edge_sum[done_rot];
                 gain_total <= gain_total + (&rise_seen ? 14'(rise_gap[9] ? -rise_gap : rise_gap) : 14'd0)
                                          + (&fall_seen ? 14'(fall_gap[9] ? -fall_gap : fall_gap) : 14'd0);
                 gain_count <= gain_count + 6'(&rise_seen) + 6'(&fall_seen);
@@ -434,134 +475,114 @@ module train_seq
     // gain in 1/256 UI per rad, half a UI over the mean asin distance in 1/128 rad
     localparam int GAIN_MIN_EDGES = 4;
 
-    logic [4:0]  divide_step;
-    logic [19:0] dividend;
-    logic [14:0] remainder;
-    logic [14:0] remainder_next;
-    logic [19:0] quotient;
+    logic        divide_start;
     logic        divide_done;
+    logic        gain_divided;
+    logic [19:0] quotient;
 
-    assign remainder_next = {remainder[13:0], dividend[19]};
-    assign divide_done    = state == ST_SCAN && scan_step == SCAN_DIVIDE && divide_step == 5'd21;
+    assign divide_start = state == ST_SCAN && scan_step == SCAN_EDGES && !order_feed && timer == 16'd4;
+    assign divide_done  = state == ST_SCAN && scan_step == SCAN_DIVIDE && gain_divided;
+
+    divider #(.DIVIDEND_BITS(20), .DIVISOR_BITS(14)) gain_divider (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .dividend (20'(16384 * 32'(gain_count))),
+        .divisor  (gain_total),
+        .done     (gain_divided),
+        .quotient (quotient)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            divide_step <= '0;
-            dividend    <= '0;
-            remainder   <= '0;
-            quotient    <= '0;
-            gain_found  <= '0;
-            gain_valid  <= 1'b0;
+            gain_found <= '0;
+            gain_valid <= 1'b0;
         end else if (state == ST_SCAN && state_init) begin
-            divide_step <= '0;
-            gain_valid  <= 1'b0;
-        end else if (state == ST_SCAN && scan_step == SCAN_DIVIDE && divide_step != 5'd21) begin
-            if (divide_step == 5'd0) begin
-                dividend  <= 20'(16384 * 32'(gain_count));
-                remainder <= '0;
-                quotient  <= '0;
-            end else begin
-                dividend <= {dividend[18:0], 1'b0};
-                if (remainder_next >= {1'b0, gain_total}) begin
-                    remainder <= remainder_next - {1'b0, gain_total};
-                    quotient  <= {quotient[18:0], 1'b1};
-                end else begin
-                    remainder <= remainder_next;
-                    quotient  <= {quotient[18:0], 1'b0};
-                end
-            end
-            divide_step <= divide_step + 5'd1;
+            gain_valid <= 1'b0;
         end else if (divide_done) begin
             gain_valid <= gain_count >= 6'(GAIN_MIN_EDGES) && gain_total != '0;
             gain_found <= quotient[19:8] != '0 ? 8'hff : quotient[7:0];
         end
     end
 
-    // passing code of the edge run's rot nearest its midpoint
-    // Only codes with abs(x) below 0.8 are picked, to keep lock margin for drift in mission.
-    logic signed [10:0] edge_offset;
-    logic        [9:0]  edge_gap, edge_best_gap;
-    logic        [5:0]  edge_pick;
-    logic               edge_found;
-    logic               lane_begin;
+    // Nearest code, to the edge centre of a lane that has one and to its window centre otherwise.
+    // The edge centre is taken among the passing codes of its rot with abs(x) below 0.8, to keep
+    // lock margin for drift in mission, and a lane whose edge rot has no such code is fed again for
+    // the window centre. Codes clear of the DAC ends are preferred only on the window centre.
     logic               pick_out;
+    logic               pick_retry;
+    logic               pick_again;
+    logic               edge_mode;
+    logic signed [10:0] edge_offset;
+    logic        [9:0]  edge_gap;
+    logic        [7:0]  offset, gap;
+    logic        [9:0]  distance;
+    logic               candidate, clear_of_ends;
+    logic               nearer, clear_nearer;
+    logic        [9:0]  best_gap, clear_gap;
+    logic        [6:0]  best_pick, clear_pick;
+    logic               have_best, have_clear;
+    logic               use_clear;
+    logic               lane_finish;
+    logic               finish_edge;
 
-    assign pick_out    = state == ST_PICK && phase_write;
-    assign edge_offset = 11'(phase_asin) * 11'sd4 - 11'($signed(edge_sum_of[phase_lane]));
-    assign edge_gap    = edge_offset[10] ? 10'(-edge_offset) : 10'(edge_offset);
-    assign lane_begin  = !phase_rot && phase_k == sweep_first;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            edge_best_gap <= '1;
-            edge_pick     <= '0;
-            edge_found    <= 1'b0;
-        end else if (pick_out) begin
-            if (lane_begin)
-                edge_found <= 1'b0;
-            if (edge_have_of[phase_lane] && phase_rot == edge_rot_of[phase_lane] && phase_lock && own_passed
-                    && phase_in_range
-                    && (lane_begin || !edge_found || edge_gap < edge_best_gap)) begin
-                edge_found    <= 1'b1;
-                edge_best_gap <= edge_gap;
-                edge_pick     <= phase_k;
-            end
-        end
-    end
-
-    // nearest code to each lane's window centre, lane by lane, codes clear of the DAC ends preferred
-    logic [7:0] offset;
-    logic [7:0] gap;
-    logic       clear_of_ends;
-    logic       lane_start;
-    logic [7:0] best_gap, clear_gap;
-    logic [6:0] best_pick, clear_pick;
-    logic       have_best, have_clear;
-    logic       use_clear;
-
+    assign pick_out      = state == ST_PICK && phase_write;
+    assign edge_mode     = edge_have_of[phase_lane] && !pick_retry;
+    assign edge_offset   = 11'(phase_asin) * 11'sd4 - 11'($signed(edge_sum_of[phase_lane]));
+    assign edge_gap      = edge_offset[10] ? 10'(-edge_offset) : 10'(edge_offset);
     assign offset        = phase_value - centre_of[phase_lane];
     assign gap           = offset[7] ? -offset : offset;
-    assign clear_of_ends = phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
-    assign lane_start    = lane_begin;
+    assign distance      = edge_mode ? edge_gap : {2'b00, gap};
+    assign candidate     = phase_in_range
+                           && (!edge_mode || (phase_rot == edge_rot_of[phase_lane] && phase_lock && own_passed));
+    assign clear_of_ends = !edge_mode && phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
+
+    // rot 0 wins a tie, as it did when its whole sweep came first
+    assign nearer       = lane_begin || !have_best || distance < best_gap
+                          || (distance == best_gap && !phase_rot && best_pick[6]);
+    assign clear_nearer = lane_begin || !have_clear || distance < clear_gap
+                          || (distance == clear_gap && !phase_rot && clear_pick[6]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            best_gap   <= '1;
-            clear_gap  <= '1;
-            best_pick  <= '0;
-            clear_pick <= '0;
-            have_best  <= 1'b0;
-            have_clear <= 1'b0;
-            pick_write <= 1'b0;
-            pick_lane  <= '0;
+            best_gap    <= '1;
+            clear_gap   <= '1;
+            best_pick   <= '0;
+            clear_pick  <= '0;
+            have_best   <= 1'b0;
+            have_clear  <= 1'b0;
+            lane_finish <= 1'b0;
+            finish_edge <= 1'b0;
+            pick_lane   <= '0;
         end else begin
-            pick_write <= pick_out && lane_end;
-            pick_lane  <= phase_lane;
+            lane_finish <= pick_out && lane_end;
+            finish_edge <= edge_mode;
+            pick_lane   <= phase_lane;
             if (pick_out) begin
-                if (lane_start) begin
+                if (lane_begin) begin
                     have_best  <= 1'b0;
                     have_clear <= 1'b0;
                 end
-                if (phase_in_range) begin
-                    if (lane_start || !have_best || gap < best_gap) begin
-                        have_best <= 1'b1;
-                        best_gap  <= gap;
-                        best_pick <= {phase_rot, phase_k};
-                    end
-                    if (clear_of_ends && (lane_start || !have_clear || gap < clear_gap)) begin
-                        have_clear <= 1'b1;
-                        clear_gap  <= gap;
-                        clear_pick <= {phase_rot, phase_k};
-                    end
+                if (candidate && nearer) begin
+                    have_best <= 1'b1;
+                    best_gap  <= distance;
+                    best_pick <= {phase_rot, phase_k};
+                end
+                if (candidate && clear_of_ends && clear_nearer) begin
+                    have_clear <= 1'b1;
+                    clear_gap  <= distance;
+                    clear_pick <= {phase_rot, phase_k};
                 end
             end
         end
     end
 
-    // the edge centre wins, else a code clear of the DAC ends unless it lies a bin further from the centre
-    assign use_clear            = have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 9'd4;
-    assign {pick_rot, pick_k}   = edge_found ? {edge_rot_of[pick_lane], edge_pick} : use_clear ? clear_pick : best_pick;
-    assign pick_found           = have_best || edge_found;
+    // a code clear of the DAC ends wins unless it lies a bin further from the centre
+    assign pick_again         = lane_finish && finish_edge && !have_best;
+    assign pick_write         = lane_finish && !pick_again;
+    assign use_clear          = have_clear && {1'b0, clear_gap} <= {1'b0, best_gap} + 11'd4;
+    assign {pick_rot, pick_k} = use_clear ? clear_pick : best_pick;
+    assign pick_found         = have_best;
 
     // marker slot of each lane against lane 0, as a signed word count
     logic [3:0]        slot_zero;
@@ -571,11 +592,6 @@ module train_seq
     assign slot_zero = marker_slot_of[0];
     assign lead      = marker_slot_of[lane] - slot_zero;
 
-    // scan and pick order: lane, then rot, then the swept codes
-    logic       order_feed;
-    logic [3:0] order_lane;
-    logic       order_rot;
-    logic [5:0] order_k;
 
     // step through the states
     always_comb begin
@@ -668,7 +684,7 @@ module train_seq
             end
 
             ST_SCAN: begin
-                feed_valid = order_feed;
+                feed_valid = order_feed && align_left == 6'd0;
                 feed_lane  = order_lane;
                 feed_rot   = order_rot;
                 query_k    = order_k;
@@ -679,11 +695,11 @@ module train_seq
             end
 
             ST_PICK: begin
-                feed_valid = order_feed;
+                feed_valid = order_feed && align_left == 6'd0;
                 feed_lane  = order_lane;
                 feed_rot   = order_rot;
                 query_k    = order_k;
-                if (!order_feed && timer == 16'd4) begin
+                if (pick_finished && timer == 16'd4) begin
                     next_state = ST_APPLY;
                     go         = 1'b1;
                 end
@@ -746,6 +762,11 @@ module train_seq
             order_lane   <= '0;
             order_rot    <= 1'b0;
             order_k      <= '0;
+            pick_finished <= 1'b0;
+            pick_retry   <= 1'b0;
+            align_left   <= '0;
+            align_one    <= 1'b0;
+            map_rst_n    <= 1'b0;
             scan_step    <= SCAN_EDGES;
             bin_index    <= '0;
             search_clear <= 1'b0;
@@ -762,6 +783,7 @@ module train_seq
                 lane_out <= lane_fail;
 
             state_init   <= go;
+            map_rst_n    <= !(go && next_state == ST_DESKEW);
             search_clear <= 1'b0;
             stall_start  <= 1'b0;
 
@@ -782,15 +804,26 @@ module train_seq
                 sweep_k     <= next_state == ST_DESKEW ? sweep_first : 6'd0;
                 if (next_state == ST_PREP)
                     sweep_valid <= 1'b0;
-                order_feed <= next_state == ST_PICK || next_state == ST_SCAN;
-                order_lane <= '0;
-                order_rot  <= 1'b0;
-                order_k    <= sweep_first;
+                order_feed    <= next_state == ST_PICK || next_state == ST_SCAN;
+                order_lane    <= '0;
+                order_rot     <= 1'b0;
+                order_k       <= sweep_first;
+                pick_finished <= 1'b0;
+                pick_retry    <= 1'b0;
+                align_one     <= 1'b0;
+                // the turn after the map pass runs on through WINDOW
+                if (next_state == ST_SCAN)
+                    align_left <= align_count;
+                else if (next_state != ST_WINDOW)
+                    align_left <= '0;
                 scan_step  <= SCAN_EDGES;
                 bin_index   <= '0;
                 des_rstn    <= next_state != ST_RESET;
             end else begin
                 timer <= timer == 16'hffff ? timer : timer + 16'd1;
+
+                if (align_left != 6'd0)
+                    align_left <= align_left - 6'd1;
 
                 case (state)
                     ST_RESET:
@@ -858,25 +891,54 @@ module train_seq
                     ST_WINDOW:
                         bin_index <= bin_index + 7'd1;
 
-                    ST_SCAN, ST_PICK: begin
-                        if (state == ST_SCAN && scan_step == SCAN_EDGES && !order_feed && timer == 16'd4)
+                    ST_SCAN: begin
+                        if (scan_step == SCAN_EDGES && !order_feed && timer == 16'd4)
                             scan_step <= SCAN_DIVIDE;
                         if (divide_done) begin
                             scan_step  <= SCAN_MAP;
                             order_feed <= 1'b1;
                         end
-                        if (order_feed) begin
-                            order_k <= order_k + 6'd1;
-                            if (order_k == sweep_last) begin
-                                order_k   <= sweep_first;
-                                order_rot <= ~order_rot;
-                                if (order_rot) begin
+                        if (feed_valid) begin
+                            order_rot <= ~order_rot;
+                            if (order_rot) begin
+                                order_k <= order_k + 6'd1;
+                                if (order_k == sweep_last) begin
+                                    order_k    <= sweep_first;
                                     order_lane <= order_lane + 4'd1;
                                     if (order_lane == LAST_LANE) begin
                                         order_feed <= 1'b0;
                                         timer      <= '0;
+                                        align_left <= align_count;
                                     end
                                 end
+                            end
+                        end
+                    end
+
+                    // one lane at a time, so a lane without a usable edge centre can be fed again
+                    ST_PICK: begin
+                        if (feed_valid) begin
+                            order_rot <= ~order_rot;
+                            if (order_rot) begin
+                                order_k <= order_k + 6'd1;
+                                if (order_k == sweep_last) begin
+                                    order_k    <= sweep_first;
+                                    order_feed <= 1'b0;
+                                end
+                            end
+                        end
+                        if (lane_finish) begin
+                            pick_retry <= pick_again;
+                            if (pick_again) begin
+                                order_feed <= 1'b1;
+                                align_left <= align_count;
+                                align_one  <= 1'b1;
+                            end else if (order_lane != LAST_LANE) begin
+                                order_lane <= order_lane + 4'd1;
+                                order_feed <= 1'b1;
+                            end else begin
+                                pick_finished <= 1'b1;
+                                timer         <= '0;
                             end
                         end
                     end

@@ -12,7 +12,8 @@ LINE = re.compile(r"^prbs (\w+) errors (\d+) bad_words (\d+) inverted_words (\d+
 def run(tmp_path):
     image = tmp_path / "prbs.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "logic_prbs_tb", "-o", str(image), str(ROOT / "rtl" / "prbs_gen.sv"),
-                    str(ROOT / "rtl" / "prbs_check.sv"), str(ROOT / "benches" / "logic_prbs_tb.sv")],
+                    str(ROOT / "rtl" / "prbs_check.sv"), str(ROOT / "rtl" / "clock_gate.sv"),
+                    str(ROOT / "benches" / "logic_prbs_tb.sv")],
                    check=True, capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
     assert "prbs done" in output, output
