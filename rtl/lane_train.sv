@@ -24,16 +24,15 @@ module lane_train
     input  logic        dwell_active,
     input  logic        dwell_watch,
     input  logic        dwell_end,
-    input  logic [6:0]  bin_index,
-    input  logic        bin_step,
     input  logic [5:0]  query_k,
 
-    // shared phase unit result
-    input  logic [3:0]  phase_lane,
-    input  logic [7:0]  phase_value,
-    input  logic        map_mark,
-    input  logic [63:0] map_select,
-    input  logic        map_rst_n,
+    // shared window search result
+    input  logic        window_write,
+    input  logic [3:0]  window_lane,
+    input  logic [6:0]  window_width,
+    input  logic [7:0]  window_centre,
+    input  logic        window_any_fail,
+    input  logic        window_any_pass,
 
     // pass-bit rings
     input  logic        store_write,
@@ -94,8 +93,8 @@ module lane_train
     output logic [6:0]  edge_hi,
     output logic        visible_lo,
     output logic        visible_hi,
-    output logic [8:0]  query_num,
-    output logic [11:0] query_recip,
+    output logic [11:0] recip_lo,
+    output logic [11:0] recip_hi,
     output logic        query_in_range,
     output logic        query_lock,
     output logic [1:0]  query_pass,
@@ -280,7 +279,6 @@ module lane_train
     end
 
     // codes with |x| below 0.8
-    logic [11:0] recip_lo, recip_hi;
     logic        in_range;
     logic        prep_clock;
 
@@ -314,20 +312,10 @@ module lane_train
     assign in_lock    = !fail[F_NO_CODE] && query_k >= lock_first && query_k <= lock_last;
     assign query_lock = in_lock;
 
-    // x of the queried code, signed, before the reciprocal of its side's half-width
-    logic signed [8:0] twice_k;
-
-    assign twice_k     = {2'b00, query_k, 1'b0};
-    assign query_num   = twice_k - {2'b00, code_400, 1'b1};
-    assign query_recip = query_num[8] ? recip_lo : recip_hi;
-
-    // deskew dwell and map of the phase bins that saw an error
-    localparam int BINS = 64;
-
-    logic [1:0]       dwell_errors;
-    logic             dwell_flip;
-    logic             dwell_failed;
-    logic [BINS-1:0]  failed;
+    // deskew dwell
+    logic [1:0] dwell_errors;
+    logic       dwell_flip;
+    logic       dwell_failed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -351,15 +339,6 @@ module lane_train
     end
 
     assign dwell_failed = dwell_errors != 2'd0 && (!dwell_flip || dwell_errors == 2'd3);
-
-    // The map is cleared through its asynchronous reset, which the sequencer pulses from a
-    // flip-flop as DESKEW starts, so a map bit needs no clear term.
-    always_ff @(posedge clk or negedge map_rst_n) begin
-        if (!map_rst_n)
-            failed <= '0;
-        else if (map_mark && phase_lane == LANE)
-            failed <= failed | map_select;
-    end
 
     // pass bits of every swept code, one ring per rot with the queried code at bit 0
     logic       ring_turn_own;
@@ -388,52 +367,24 @@ module lane_train
 
     assign query_pass = ring_head;
 
-    // widest error-free window, two turns round the map
-    // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
-    // between two tested codes that has no error of its own counts as error-free.
-    logic [5:0] bin;
-    logic       run_open;
-    logic [6:0] run_first;
-    logic [6:0] run_last;
-    logic [6:0] run_width;
-    logic       any_fail;
-    logic       any_pass;
+    // widest error-free window from the shared search
+    logic any_fail;
+    logic any_pass;
+    logic window_clock;
 
-    assign bin       = bin_index[5:0];
-    assign run_width = run_last - run_first;
+    clock_gate window_gate (.clk(clk), .enable(window_write && window_lane == LANE), .gated(window_clock));
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge window_clock or negedge rst_n) begin
         if (!rst_n) begin
-            run_open  <= 1'b0;
-            run_first <= '0;
-            run_last  <= '0;
-            width     <= '0;
-            centre    <= '0;
-            any_fail  <= 1'b0;
-            any_pass  <= 1'b0;
-        end else if (state == ST_WINDOW && state_init) begin
-            run_open <= 1'b0;
             width    <= '0;
             centre   <= '0;
             any_fail <= 1'b0;
             any_pass <= 1'b0;
-        end else if (state == ST_WINDOW && bin_step) begin
-            if (failed[bin]) begin
-                any_fail <= 1'b1;
-                run_open <= 1'b0;
-                if (run_open && (!any_pass || run_width >= width)) begin
-                    any_pass <= 1'b1;
-                    width    <= run_width;
-                    // centre of the run in 1/256 UI, bin centres two steps in
-                    centre   <= {run_first + run_last, 1'b0} + 8'd2;
-                end
-            end else begin
-                if (!run_open) begin
-                    run_open  <= 1'b1;
-                    run_first <= bin_index;
-                end
-                run_last <= bin_index;
-            end
+        end else begin
+            width    <= window_width;
+            centre   <= window_centre;
+            any_fail <= window_any_fail;
+            any_pass <= window_any_pass;
         end
     end
 

@@ -59,14 +59,12 @@ module swaplane_logic #(
     logic        sweep_rot;
     logic [5:0]  sweep_k;
     logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
-    logic [6:0]  bin_index;
-    logic        bin_step;
+    logic        window_write;
+    logic [3:0]  window_lane;
+    logic [6:0]  window_width;
+    logic [7:0]  window_centre;
+    logic        window_any_fail, window_any_pass;
     logic [5:0]  query_k;
-    logic [3:0]  phase_lane;
-    logic [7:0]  phase_value;
-    logic        map_mark;
-    logic [63:0] map_select;
-    logic        map_rst_n;
     logic        store_write, store_shift_all, store_shift_lane;
     logic [3:0]  store_lane;
     logic        prep_write;
@@ -97,8 +95,7 @@ module swaplane_logic #(
     logic [6*LANES-1:0]        code_400;
     logic [7*LANES-1:0]        edge_lo, edge_hi;
     logic [LANES-1:0]          visible_lo, visible_hi;
-    logic [9*LANES-1:0]        query_num;
-    logic [12*LANES-1:0]       query_recip;
+    logic [12*LANES-1:0]       recip_lo, recip_hi;
     logic [4*LANES-1:0]        marker_slot;
     logic [LANES-1:0]          query_in_range;
     logic [LANES-1:0]          query_lock;
@@ -130,8 +127,8 @@ module swaplane_logic #(
         .edge_hi          (edge_hi),
         .visible_lo       (visible_lo),
         .visible_hi       (visible_hi),
-        .query_num        (query_num),
-        .query_recip      (query_recip),
+        .recip_lo         (recip_lo),
+        .recip_hi         (recip_hi),
         .marker_slot      (marker_slot),
         .query_in_range   (query_in_range),
         .query_lock       (query_lock),
@@ -159,14 +156,13 @@ module swaplane_logic #(
         .dwell_active     (dwell_active),
         .dwell_watch      (dwell_watch),
         .dwell_end        (dwell_end),
-        .bin_index        (bin_index),
-        .bin_step         (bin_step),
+        .window_write     (window_write),
+        .window_lane      (window_lane),
+        .window_width     (window_width),
+        .window_centre    (window_centre),
+        .window_any_fail  (window_any_fail),
+        .window_any_pass  (window_any_pass),
         .query_k          (query_k),
-        .phase_lane       (phase_lane),
-        .phase_value      (phase_value),
-        .map_mark         (map_mark),
-        .map_select       (map_select),
-        .map_rst_n        (map_rst_n),
         .store_write      (store_write),
         .store_shift_all  (store_shift_all),
         .store_shift_lane (store_shift_lane),
@@ -303,14 +299,13 @@ module swaplane_logic #(
                 .dwell_active     (dwell_active),
                 .dwell_watch      (dwell_watch),
                 .dwell_end        (dwell_end),
-                .bin_index        (bin_index),
-                .bin_step         (bin_step),
+                .window_write     (window_write),
+                .window_lane      (window_lane),
+                .window_width     (window_width),
+                .window_centre    (window_centre),
+                .window_any_fail  (window_any_fail),
+                .window_any_pass  (window_any_pass),
                 .query_k          (query_k),
-                .phase_lane       (phase_lane),
-                .phase_value      (phase_value),
-                .map_mark         (map_mark),
-                .map_select       (map_select),
-                .map_rst_n        (map_rst_n),
                 .store_write      (store_write),
                 .store_shift_all  (store_shift_all),
                 .store_shift_lane (store_shift_lane),
@@ -355,8 +350,8 @@ module swaplane_logic #(
                 .edge_hi          (edge_hi[7*i +: 7]),
                 .visible_lo       (visible_lo[i]),
                 .visible_hi       (visible_hi[i]),
-                .query_num        (query_num[9*i +: 9]),
-                .query_recip      (query_recip[12*i +: 12]),
+                .recip_lo         (recip_lo[12*i +: 12]),
+                .recip_hi         (recip_hi[12*i +: 12]),
                 .query_in_range   (query_in_range[i]),
                 .query_lock       (query_lock[i]),
                 .query_pass       (query_pass[2*i +: 2]),

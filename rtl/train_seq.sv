@@ -18,8 +18,8 @@ module train_seq
     input  logic [7*LANES-1:0]   edge_hi,
     input  logic [LANES-1:0]     visible_lo,
     input  logic [LANES-1:0]     visible_hi,
-    input  logic [9*LANES-1:0]   query_num,
-    input  logic [12*LANES-1:0]  query_recip,
+    input  logic [12*LANES-1:0]  recip_lo,
+    input  logic [12*LANES-1:0]  recip_hi,
     input  logic [4*LANES-1:0]   marker_slot,
     input  logic [LANES-1:0]     query_in_range,
     input  logic [LANES-1:0]     query_lock,
@@ -49,14 +49,13 @@ module train_seq
     output logic                 dwell_active,
     output logic                 dwell_watch,
     output logic                 dwell_end,
-    output logic [6:0]           bin_index,
-    output logic                 bin_step,
     output logic [5:0]           query_k,
-    output logic [3:0]           phase_lane,
-    output logic [7:0]           phase_value,
-    output logic                 map_mark,
-    output logic [63:0]          map_select,
-    output logic                 map_rst_n,
+    output logic                 window_write,
+    output logic [3:0]           window_lane,
+    output logic [6:0]           window_width,
+    output logic [7:0]           window_centre,
+    output logic                 window_any_fail,
+    output logic                 window_any_pass,
     output logic                 store_write,
     output logic                 store_shift_all,
     output logic                 store_shift_lane,
@@ -185,8 +184,8 @@ module train_seq
     logic [5:0]  code_400_of    [0:LANES-1];
     logic [6:0]  edge_lo_of     [0:LANES-1];
     logic [6:0]  edge_hi_of     [0:LANES-1];
-    logic [8:0]  query_num_of   [0:LANES-1];
-    logic [11:0] query_recip_of [0:LANES-1];
+    logic [11:0] recip_lo_of    [0:LANES-1];
+    logic [11:0] recip_hi_of    [0:LANES-1];
     logic [3:0]  marker_slot_of [0:LANES-1];
     logic [7:0]  centre_of      [0:LANES-1];
     logic [1:0]  query_pass_of  [0:LANES-1];
@@ -197,8 +196,8 @@ module train_seq
             assign code_400_of[l]    = code_400[6*l +: 6];
             assign edge_lo_of[l]     = edge_lo[7*l +: 7];
             assign edge_hi_of[l]     = edge_hi[7*l +: 7];
-            assign query_num_of[l]   = query_num[9*l +: 9];
-            assign query_recip_of[l] = query_recip[12*l +: 12];
+            assign recip_lo_of[l]    = recip_lo[12*l +: 12];
+            assign recip_hi_of[l]    = recip_hi[12*l +: 12];
             assign marker_slot_of[l] = marker_slot[4*l +: 4];
             assign centre_of[l]      = centre[8*l +: 8];
             assign query_pass_of[l]  = query_pass[2*l +: 2];
@@ -236,6 +235,8 @@ module train_seq
     assign lock_last  = visible_hi[lane] ? edge_hi_of[lane][5:0] : 6'd63;
 
     logic       phase_write;
+    logic [3:0] phase_lane;
+    logic [7:0] phase_value;
 
     // shared phase unit, on the gain found by the edge scan once it has one
     logic       phase_rot;
@@ -250,6 +251,11 @@ module train_seq
     logic [7:0] gain_found;
     logic       gain_valid;
 
+    // x of the queried code, signed, before the reciprocal of its side's half-width
+    logic signed [8:0] query_num;
+
+    assign query_num = {2'b00, query_k, 1'b0} - {2'b00, code_400_of[feed_lane], 1'b1};
+
     phase_unit phases (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -258,8 +264,8 @@ module train_seq
         .in_lane   (feed_lane),
         .in_rot    (feed_rot),
         .in_k      (query_k),
-        .in_num    (query_num_of[feed_lane]),
-        .in_recip  (query_recip_of[feed_lane]),
+        .in_num    (query_num),
+        .in_recip  (query_num[8] ? recip_lo_of[feed_lane] : recip_hi_of[feed_lane]),
         .in_flag   (query_in_range[feed_lane]),
         .in_tag    ({query_lock[feed_lane], query_pass_of[feed_lane]}),
         .out_valid (phase_write),
@@ -300,6 +306,7 @@ module train_seq
     logic       edge_out;
     logic       own_passed, other_passed;
     logic       rot_begin, lane_begin, lane_end;
+    logic       map_out, map_mark;
 
     assign edge_out     = state == ST_SCAN && scan_step == SCAN_EDGES && phase_write;
     assign own_passed   = phase_pass[phase_rot];
@@ -307,9 +314,8 @@ module train_seq
     assign rot_begin    = phase_k == sweep_first;
     assign lane_begin   = !phase_rot && rot_begin;
     assign lane_end     = phase_rot && phase_k == sweep_last;
-    assign map_mark     = state == ST_SCAN && scan_step == SCAN_MAP && phase_write && phase_in_range
-                          && phase_lock && !own_passed;
-    assign map_select   = 64'd1 << phase_value[7:2];
+    assign map_out      = state == ST_SCAN && scan_step == SCAN_MAP && phase_write;
+    assign map_mark     = map_out && phase_in_range && phase_lock && !own_passed;
 
     // Edge centring. In the sweep of one rot the other rot's failing codes form a run whose
     // phase midpoint is the window centre, whatever the ring's phase gain, so a run bounded by
@@ -505,6 +511,110 @@ module train_seq
         end
     end
 
+    // Phase maps and window search, shared by the lanes. Even lanes mark one map and odd lanes the
+    // other, so one lane's window is searched while the next lane's codes are placed. A map is
+    // cleared as its window is written, and a lane starts only once its map is free.
+    logic [63:0] map      [0:1];
+    logic [4:0]  marked;
+    logic [4:0]  windows_done;
+    logic        window_busy;
+    logic [6:0]  window_bin;
+    logic        map_lane_end;
+    logic        lane_may_start;
+
+    assign map_lane_end   = map_out && lane_end;
+    assign lane_may_start = {1'b0, order_lane} <= windows_done + 5'd1;
+
+    // one step of the widest error-free run, two turns round the map
+    // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
+    // between two tested codes that has no error of its own counts as error-free.
+    // Fields: run open, run first, run last, width, centre in 1/256 UI, any fail, any pass.
+    function automatic logic [31:0] window_step(input logic [31:0] run, input logic [6:0] index,
+                                                input logic failed);
+        logic       open, any_fail, any_pass;
+        logic [6:0] first, last, width, run_width;
+        logic [7:0] centre;
+        {open, first, last, width, centre, any_fail, any_pass} = run;
+        run_width = last - first;
+        if (failed) begin
+            if (open && (!any_pass || run_width >= width)) begin
+                any_pass = 1'b1;
+                width    = run_width;
+                // bin centres two steps in
+                centre   = {7'(first + last), 1'b0} + 8'd2;
+            end
+            any_fail = 1'b1;
+            open     = 1'b0;
+        end else begin
+            if (!open) begin
+                open  = 1'b1;
+                first = index;
+            end
+            last = index;
+        end
+        return {open, first, last, width, centre, any_fail, any_pass};
+    endfunction
+
+    logic [31:0] window_run, window_half, window_next;
+    logic [63:0] window_map;
+
+    assign window_map  = map[window_lane[0]];
+    assign window_half = window_step(window_run, window_bin, window_map[window_bin[5:0]]);
+    assign window_next = window_step(window_half, window_bin + 7'd1, window_map[window_bin[5:0] + 6'd1]);
+
+    assign {window_width, window_centre, window_any_fail, window_any_pass} = window_run[17:0];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            map[0]       <= '0;
+            map[1]       <= '0;
+            marked       <= '0;
+            windows_done <= '0;
+            window_busy  <= 1'b0;
+            window_bin   <= '0;
+            window_lane  <= '0;
+            window_run   <= '0;
+            window_write <= 1'b0;
+        end else if (state == ST_SCAN && state_init) begin
+            map[0]       <= '0;
+            map[1]       <= '0;
+            marked       <= '0;
+            windows_done <= '0;
+            window_busy  <= 1'b0;
+            window_bin   <= '0;
+            window_lane  <= '0;
+            window_run   <= '0;
+            window_write <= 1'b0;
+        end else begin
+            window_write <= 1'b0;
+            if (map_mark)
+                map[phase_lane[0]][phase_value[7:2]] <= 1'b1;
+            if (map_lane_end)
+                marked <= marked + 5'd1;
+
+            // two bins a clock once the lane's last code is marked
+            if (!window_busy && !window_write && windows_done < marked) begin
+                window_busy <= 1'b1;
+                window_bin  <= '0;
+                window_run  <= '0;
+            end else if (window_busy) begin
+                window_run <= window_next;
+                window_bin <= window_bin + 7'd2;
+                if (window_bin == 7'd126) begin
+                    window_busy  <= 1'b0;
+                    window_write <= 1'b1;
+                end
+            end
+
+            // hand the result to the lane, free its map and move on
+            if (window_write) begin
+                map[window_lane[0]] <= '0;
+                windows_done        <= windows_done + 5'd1;
+                window_lane         <= window_lane + 4'd1;
+            end
+        end
+    end
+
     // Nearest code, to the edge centre of a lane that has one and to its window centre otherwise.
     // The edge centre is taken among the passing codes of its rot with abs(x) below 0.8, to keep
     // lock margin for drift in mission, and a lane whose edge rot has no such code is fed again for
@@ -605,7 +715,6 @@ module train_seq
         dwell_active = 1'b0;
         dwell_watch  = 1'b0;
         dwell_end    = 1'b0;
-        bin_step     = 1'b0;
         feed_valid   = 1'b0;
         feed_lane    = '0;
         feed_rot     = sweep_rot;
@@ -676,15 +785,14 @@ module train_seq
             end
 
             ST_WINDOW: begin
-                bin_step = 1'b1;
-                if (bin_index == 7'd127) begin
+                if (windows_done == 5'(LANES)) begin
                     next_state = ST_PICK;
                     go         = 1'b1;
                 end
             end
 
             ST_SCAN: begin
-                feed_valid = order_feed && align_left == 6'd0;
+                feed_valid = order_feed && align_left == 6'd0 && (scan_step != SCAN_MAP || lane_may_start);
                 feed_lane  = order_lane;
                 feed_rot   = order_rot;
                 query_k    = order_k;
@@ -766,9 +874,7 @@ module train_seq
             pick_retry   <= 1'b0;
             align_left   <= '0;
             align_one    <= 1'b0;
-            map_rst_n    <= 1'b0;
             scan_step    <= SCAN_EDGES;
-            bin_index    <= '0;
             search_clear <= 1'b0;
             search_slip  <= '0;
             latest_slot  <= '0;
@@ -783,7 +889,6 @@ module train_seq
                 lane_out <= lane_fail;
 
             state_init   <= go;
-            map_rst_n    <= !(go && next_state == ST_DESKEW);
             search_clear <= 1'b0;
             stall_start  <= 1'b0;
 
@@ -817,7 +922,6 @@ module train_seq
                 else if (next_state != ST_WINDOW)
                     align_left <= '0;
                 scan_step  <= SCAN_EDGES;
-                bin_index   <= '0;
                 des_rstn    <= next_state != ST_RESET;
             end else begin
                 timer <= timer == 16'hffff ? timer : timer + 16'd1;
@@ -887,9 +991,6 @@ module train_seq
                                 sweep_rot <= 1'b1;
                             end
                         end
-
-                    ST_WINDOW:
-                        bin_index <= bin_index + 7'd1;
 
                     ST_SCAN: begin
                         if (scan_step == SCAN_EDGES && !order_feed && timer == 16'd4)

@@ -51,8 +51,8 @@ in its `lane_train`. STATUS gives the current state.
 | PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
 | WAITDATA | 14 | holds code_400 on rot 0 until every lane that has not failed sees 16 words in a row that are not constant, so that a far die still in reset is not deskewed against |
 | DESKEW | 8 | sweeps rot 0 then rot 1 over every locked code of every lane, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and keeps a pass bit for each locked code and rot |
-| SCAN | 15 | scans each lane's pass bits for window edges, sets the phase gain from them, then marks the phase bins of the failing codes with abs(x) below 0.8 |
-| WINDOW | 9 | finds the widest run of bins without an error, modulo 1 UI |
+| SCAN | 15 | reads each lane's pass bits for window edges and sets the phase gain from them, then marks the phase bins of the failing codes with abs(x) below 0.8 and finds each lane's widest run of bins without an error, modulo 1 UI |
+| WINDOW | 9 | waits for the window search of the last lanes |
 | PICK | 10 | takes the code with abs(x) below 0.8 nearest the edge centre where the scan found one, else the code nearest the widest run's centre, preferring codes 11 to 52 |
 | APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
 | LINK | 12 | handshake and marker alignment with the far die |
@@ -104,6 +104,40 @@ words, by holding FIFO reads). When every lane sees the marker in the same slot,
 (0xF138). It enters mission after seeing the far die's marker B on every lane and sending its own for 64
 more word clocks. The markers' 16 rotations all differ and none appears in PRBS7 or its inverse. A lane
 that failed training is left out of these every-lane conditions, so the other lanes still reach mission.
+
+## Shared units
+
+The lanes share one sequencer, and the sequencer does each lane's judging in turn wherever training time
+allows. It holds the preparation unit (the half-width reciprocals and the codes with abs(x) below 0.8),
+the phase unit, the edge and gain scan, the phase maps with their window search, and the code pick. The
+reciprocals and the gain come from one serial restoring divider module (`divider`), instanced in the
+preparation unit and for the gain.
+
+Each lane keeps its pass bits in two 64-bit rings, one for each rot. A ring turns by one code at each
+DESKEW dwell of its rot, and both rings of a lane turn by one code for each code that SCAN or PICK reads,
+so the code being read is always at bit 0 and no read multiplexer is needed. SCAN and PICK therefore feed
+every code with rot 0 and then rot 1, and the edge scan keeps its run and its longest edge for each rot,
+with rot 0 keeping a tie as it did when its whole sweep came first. After every pass over the swept codes
+the rings are turned on to a whole turn (64 less the number of swept codes), which brings the first swept
+code back to bit 0.
+
+The phase maps are two 64-bin maps in the sequencer, one for the even lanes and one for the odd lanes. The
+window search takes two bins a word clock, so its two turns of 64 bins take 64 word clocks, and it runs on
+one map while the next lane's codes are marked on the other. A lane's codes are marked only once its map
+has been searched and cleared. The width and centre of each lane's window are then kept in the lane.
+
+PICK runs one lane at a time. A lane with a window edge run first looks for the nearest passing code of
+that run's rot. If there is none, the lane is fed again and placed on its window centre, like a lane
+without an edge run.
+
+## Clock gates
+
+Registers that load seldom, or only on valid words, are clocked through `clock_gate`, a latch that passes
+its enable while the clock is low and an AND gate, so they need no hold multiplexer. These are the eight
+FIFO entries of every lane on rx_clk and, on clk_word, every checker's history and error count, every
+lane's pass-bit rings and every lane's preparation and window results. The gates have not been through a
+flow. The flow must either map `clock_gate` onto the library's integrated clock gate (sg13g2_lgcp_1) or
+time each gated register on its parent clock with a clock-gating check on the AND gate.
 
 ## PRBS test
 
