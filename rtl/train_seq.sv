@@ -440,7 +440,7 @@ module train_seq
     end
 
     // each lane's edge result, and its share of the gain, once its scan has ended
-    // Rot 0 keeps a tie, as it did when its whole sweep came first.
+    // Rot 0 keeps a tie between equally long runs, which gives the result of a scan of all rot 0 codes first.
     logic       lane_done;
     logic [3:0] done_lane;
     logic       done_rot;
@@ -647,7 +647,7 @@ module train_seq
                            && (!edge_mode || (phase_rot == edge_rot_of[phase_lane] && phase_lock && own_passed));
     assign clear_of_ends = !edge_mode && phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
 
-    // rot 0 wins a tie, as it did when its whole sweep came first
+    // rot 0 wins a tie, then the lower code, as in a scan of all rot 0 codes first
     assign nearer       = lane_begin || !have_best || distance < best_gap
                           || (distance == best_gap && !phase_rot && best_pick[6]);
     assign clear_nearer = lane_begin || !have_clear || distance < clear_gap

@@ -109,6 +109,13 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt), while the ring bench keeps 25 ps.
 
+## The logic's cell budget
+
+- **63,937 cells against a budget of 14,000.** With the edge centring, the logic of commit 3b24188 mapped to 63,937 cells and 12,520 flip-flops (`python3 -m benches.logic_synth`). By module (`python3 -m benches.logic_synth --modules`), the 16 lane_train instances took 34,551 cells, rx_lane 13,008, prbs_check 5,481 and train_seq 4,147. Most of the edge centring's 13,262 cells were its 2,048 pass bits, each with a write enable and a code decoder, and two 64-to-1 read multiplexers a lane.
+- **What was changed.** The pass bits are now two rings a lane that turn one code a step, so the code being read is always at bit 0, and SCAN and PICK feed each code with both rots. The phase maps and the window search moved from the lanes into the sequencer, as two shared maps that are searched two bins a word clock while the next lane is marked. From branch `area` the FIFO entries, the checker's history and error count and the preparation results were put on latch-based clock gates, the transmit word selects were shared and the queried code offset is computed once in the sequencer. The reciprocals and the gain now use one divider module, and the edge pick and the map pick are one nearest-code search. Training on the hand, tt, ss and ff cards gives the same codes and trims on every lane as before and takes 32, 48, 272 and 208 word clocks longer. The logic now maps to 43,317 cells and 11,501 flip-flops (commit ab8fd10), with lane_train at 18,922 cells, rx_lane at 9,586 and prbs_check at 4,496.
+- **What was not done.** A sweep in code order (both rots at each code) with a few run registers a lane was weighed and not built. Lanes without an edge run are placed on the phase map, which needs the pass bit of every code in its own rot after the whole die's gain is known, so the 128 bits a lane stay in some form. Counting the run, edge and gain registers that such a sweep keeps for each lane and rot gives about 86 flip-flops a lane before the map's bits, against 128 in the rings, which need no multiplexer. Branch `area` also judged the band-scan counts one lane a word clock. That would save about 90 cells a lane but adds about 460 word clocks, and training on the hand card already takes 18,815 of the 20,000 allowed, so it was left out.
+- **What is left.** The budget is still missed by a factor of three, and the flip-flops alone come close to it. Every lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word bits, besides its counters, trims and training results. A budget of 14,000 cells needs a smaller parts list or the per-lane state in memory macros, which is a change of the plan.
+
 ## Logic bench under signoff (CI of 9ab4f38)
 
 The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time).

@@ -108,36 +108,37 @@ that failed training is left out of these every-lane conditions, so the other la
 ## Shared units
 
 The lanes share one sequencer, and the sequencer does each lane's judging in turn wherever training time
-allows. It holds the preparation unit (the half-width reciprocals and the codes with abs(x) below 0.8),
-the phase unit, the edge and gain scan, the phase maps with their window search, and the code pick. The
+allows. It holds the preparation unit (the half-width reciprocals and the codes with abs(x) below 0.8), the
+phase unit, the edge and gain scan, the phase maps with their window search, and the code pick. The
 reciprocals and the gain come from one serial restoring divider module (`divider`), instanced in the
 preparation unit and for the gain.
 
-Each lane keeps its pass bits in two 64-bit rings, one for each rot. A ring turns by one code at each
-DESKEW dwell of its rot, and both rings of a lane turn by one code for each code that SCAN or PICK reads,
-so the code being read is always at bit 0 and no read multiplexer is needed. SCAN and PICK therefore feed
-every code with rot 0 and then rot 1, and the edge scan keeps its run and its longest edge for each rot,
-with rot 0 keeping a tie as it did when its whole sweep came first. After every pass over the swept codes
-the rings are turned on to a whole turn (64 less the number of swept codes), which brings the first swept
-code back to bit 0.
+Each lane keeps its pass bits in two 64-bit rings, one for each rot. A ring turns by one code at each DESKEW
+dwell of its rot, and both rings of a lane turn by one code for each code that SCAN or PICK reads, so the
+code being read is always at bit 0 and no read multiplexer is needed. SCAN and PICK therefore feed every
+code with rot 0 and then rot 1, and the edge scan keeps its run and its longest edge for each rot, with rot
+0 keeping a tie, so the results are those of a scan of all rot 0 codes first. After every pass over the
+swept codes the rings are turned on to a whole turn (64 less the number of swept codes), which brings the
+first swept code back to bit 0.
 
 The phase maps are two 64-bin maps in the sequencer, one for the even lanes and one for the odd lanes. The
 window search takes two bins a word clock, so its two turns of 64 bins take 64 word clocks, and it runs on
-one map while the next lane's codes are marked on the other. A lane's codes are marked only once its map
-has been searched and cleared. The width and centre of each lane's window are then kept in the lane.
+one map while the next lane's codes are marked on the other. A lane's codes are marked only once the search
+of the lane before it on the same map has cleared that map. The width and centre of each lane's window are
+then kept in the lane.
 
-PICK runs one lane at a time. A lane with a window edge run first looks for the nearest passing code of
-that run's rot. If there is none, the lane is fed again and placed on its window centre, like a lane
-without an edge run.
+PICK runs one lane at a time. A lane with a window edge run first looks for the nearest passing code of that
+run's rot. If there is none, the lane is fed again and placed on its window centre, like a lane without an
+edge run.
 
 ## Clock gates
 
 Registers that load seldom, or only on valid words, are clocked through `clock_gate`, a latch that passes
 its enable while the clock is low and an AND gate, so they need no hold multiplexer. These are the eight
-FIFO entries of every lane on rx_clk and, on clk_word, every checker's history and error count, every
-lane's pass-bit rings and every lane's preparation and window results. The gates have not been through a
-flow. The flow must either map `clock_gate` onto the library's integrated clock gate (sg13g2_lgcp_1) or
-time each gated register on its parent clock with a clock-gating check on the AND gate.
+FIFO entries of every lane on rx_clk and, on clk_word, every checker's history and error count, every lane's
+pass-bit rings and every lane's preparation and window results. The gates have not been through a flow. The
+flow must either map `clock_gate` onto the library's integrated clock gate (sg13g2_lgcp_1) or time each
+gated register on its parent clock with a clock-gating check on the AND gate.
 
 ## PRBS test
 
@@ -204,10 +205,13 @@ python3 -m benches.logic_reset
 
 The synthesis check reads the RTL with `read_slang`, maps it with yosys onto the kit's slow-corner
 standard cells (sg13g2_stdcell_slow_1p08V_125C) and prints the cell count, the flip-flops and the cell area.
-It takes about four minutes.
+It takes about four minutes. With `--modules` it keeps the hierarchy and prints the cells and flip-flops of
+every module, summed over its instances. Module ports stop some optimisation, so that total lies above the
+flat count, and only the flat count is compared with the budget.
 
 ```
 python3 -m benches.logic_synth
+python3 -m benches.logic_synth --modules
 ```
 
 The training loops are closed against the lane model by the cocotb bench (`python3 -m benches.logic`),
@@ -220,32 +224,38 @@ placement. The hand-written card (`tests/cases/lane_card_hand.json`) is the logi
 ff cards are those that the lane bench built from its own clock measurement on the schematic, kept in
 `tests/cases/`. No figure comes from transistors or from an extracted layout.
 
-The logic bench (`python3 -m benches.logic --jobs 2`, hand card) gave the following on commit e3d4bde. On
-a6cd7a6, whose edge centre is held to abs(x) below 0.8, it again passed all 13 cases in 18,783 word clocks.
+The logic bench (`python3 -m benches.logic --jobs 2 --folder build/logic_full`, hand card) passed all 13
+cases with no failed check and no unknown output on commit ab8fd10, and gave the following.
 
 | figure | both dies released together | die b released 15,000 word clocks after die a |
 |---|---|---|
-| word clocks from the later release to mission | 18,783 | 18,774 |
-| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 17,885 and 17,885 | 27,591 and 17,876 |
+| word clocks from the later release to mission | 18,815 | 18,790 |
+| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 17,903 and 17,903 | 27,577 and 17,894 |
 | worst lane's distance from its window centre, die a and die b | 0.025 and 0.028 UI | 0.025 and 0.028 UI |
 | lanes whose mission words arrive in the same word clock as sent | 16 of 16 | 16 of 16 |
 
-With release gaps of 500 word clocks either way and of 3,000 word clocks, both dies reach mission 18,766 to
-18,778 word clocks after the later release, with the same worst lanes and every mission word right. With the
+With release gaps of 500 word clocks either way and of 3,000 word clocks, both dies reach mission 18,782 to
+18,794 word clocks after the later release, with the same worst lanes and every mission word right. With the
 eye centre stepped over a whole UI in 0.05 UI steps at W = 0.45, 0.6 and 0.7 UI, every one of the 60 stepped
-lanes ended within 0.025 UI of its window centre. The bench passed all 13 cases with no failed check. The
-0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic before the edge centring and has not been
-run again.
+lanes ended within 0.025 UI of its window centre. In every case each lane of each die ended on the same band,
+detune, rot and trims as on commit a6cd7a6, whose pass bits were kept in addressed registers, and training
+took 15 to 32 word clocks longer. The 0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic before
+the edge centring and has not been run again.
 
 Training on the measured cards (`python3 -m benches.logic --train --card tests/cases/lane_card_C.json`)
-gave the following on commit e3d4bde, and the same worst lanes on a6cd7a6. Lane 0's codes are those that the lane bench runs on the transistor lane.
+gave the following on commit ab8fd10, with the same codes on every lane as on a6cd7a6. Lane 0's codes are
+those that the lane bench runs on the transistor lane.
 
 | card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) |
 |---|---|---|---|
-| tt | 13,311 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) |
-| ss | 11,774 | 0.143 and 0.158 UI | 7, 26, 1, 0x11 0x11 0x11 0x11 (0.141 UI) |
-| ff | 12,063 | 0.210 and 0.217 UI | 0, 46, 0, 0x11 0x11 0x11 0x12 (0.108 UI) |
-| hand | 18,783 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) |
+| tt | 13,359 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) |
+| ss | 12,046 | 0.143 and 0.158 UI | 7, 26, 1, 0x11 0x11 0x11 0x11 (0.141 UI) |
+| ff | 12,271 | 0.210 and 0.217 UI | 0, 46, 0, 0x11 0x11 0x11 0x12 (0.108 UI) |
+| hand | 18,815 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) |
+
+Training takes 48 word clocks longer than on a6cd7a6 on the tt card, and 272 (ss) and 208 (ff) longer on
+the others. Fewer codes are swept there (lane 0 sweeps 23 codes at ss and 28 at ff), so the window search,
+at 64 word clocks a lane, and not the marking of the codes sets the pace of the map pass.
 
 Training on the ss and ff cards misses the specification's 0.05 UI. In a Python copy of the rule, at most
 three lanes of a die there show a failing run bounded on both sides, and fewer than 4 edges appear in both
@@ -254,9 +264,31 @@ rots, so the other lanes are placed on the map at the reset gain. `doc/failures.
 | check | result | command |
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
-| cells, flip-flops and cell area on the slow-corner library | 63,937, 12,520 and 1,143,645 um2 | `python3 -m benches.logic_synth` on e3d4bde |
+| cells, flip-flops and cell area on the slow-corner library | 43,317, 11,501 and 906,147 um2 | `python3 -m benches.logic_synth` on ab8fd10 |
 
-The cell count is more than four times the 14,000 cells that the plan budgets for 16 lanes. The 16
-eight-entry FIFOs alone take 2,048 flip-flops, the phase maps 1,024, and the PRBS31 generators and checker
-histories 992. The edge centring added 13,262 cells and 2,370 flip-flops to the 50,675 cells of the logic
-before it, most of them in the 2,048 pass bits and their code multiplexers.
+The cell count is still three times the 14,000 cells that the plan budgets for 16 lanes, and the
+flip-flops alone come close to the budget. The table splits the cells by module
+(`python3 -m benches.logic_synth --modules`), on commit 3b24188 before this work and on ab8fd10. Every
+`clock_gate` is a latch, an inverter and an AND gate, and its latch is not counted as a flip-flop.
+
+| module | instances | cells on 3b24188 | cells on ab8fd10 | flip-flops on ab8fd10 |
+|---|---|---|---|---|
+| lane_train | 16 | 34,551 | 18,922 | 4,976 |
+| rx_lane | 16 | 13,008 | 9,586 | 3,680 |
+| train_seq | 1 | 4,147 | 5,355 | 769 |
+| prbs_check | 16 | 5,481 | 4,496 | 768 |
+| prbs_gen | 16 | 1,502 | 1,502 | 608 |
+| reg_block | 1 | 1,463 | 1,483 | 32 |
+| swaplane_logic | 1 | 1,858 | 1,374 | 256 |
+| phase_unit | 1 | 732 | 732 | 55 |
+| clock_gate | 224 | | 672 | |
+| prep_unit | 1 | 569 | 455 | 42 |
+| divider | 2 | | 412 | 66 |
+| tx_gearbox | 1 | 260 | 260 | 130 |
+| reset_sync | 34 | 68 | 68 | 68 |
+| sync_bit | 33 | 66 | 66 | 66 |
+| all modules | | 63,705 | 45,383 | 11,516 |
+
+Each lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word
+bits, besides its counters, trims and training results. The attempts on the budget and what is left are
+recorded in `doc/failures.md`.

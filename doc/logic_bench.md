@@ -85,6 +85,7 @@ from transistors.
 | `python3 -m benches.logic --only reset --no-reset-test --folder build/logic_reset2` | 6aa9f3f | mission on both dies 13,039 word clocks after release (deskew done at 12,130), worst lane 0.028 UI (die a) and 0.025 UI (die b) from its window centre, 64 mission words each way right on every lane at a latency of 10 word clocks |
 | `make logic-sweep` | 6aa9f3f | 300 of 300 eye-centre steps within 0.05 UI, worst 0.029 UI (`doc/logic_eye_sweep.md`) |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_pick` | a6cd7a6 (edge centring) | 13 cases, 0 failures, 0 unknown outputs, mission 18,783 word clocks after release in the reset case. The eye-centre sweep was not rerun on this logic |
+| `python3 -m benches.logic --jobs 2 --folder build/logic_full` | ab8fd10 (pass bits in rings, shared phase maps and window search) | 13 cases, 0 failures, 0 unknown outputs, mission 18,815 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre. Every lane of every case ended on the same codes and trims as on a6cd7a6 |
 
 The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
