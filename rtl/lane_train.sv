@@ -24,14 +24,21 @@ module lane_train
     input  logic        dwell_active,
     input  logic        dwell_watch,
     input  logic        dwell_end,
-    input  logic [6:0]  bin_index,
-    input  logic        bin_step,
     input  logic [5:0]  query_k,
 
-    // shared phase unit result
-    input  logic [3:0]  phase_lane,
-    input  logic [7:0]  phase_value,
-    input  logic        map_mark,
+    // shared window search result
+    input  logic        window_write,
+    input  logic [3:0]  window_lane,
+    input  logic [6:0]  window_width,
+    input  logic [7:0]  window_centre,
+    input  logic        window_any_fail,
+    input  logic        window_any_pass,
+
+    // pass-bit rings
+    input  logic        store_write,
+    input  logic        store_shift_all,
+    input  logic        store_shift_lane,
+    input  logic [3:0]  store_lane,
 
     // shared pick result
     input  logic        pick_write,
@@ -86,8 +93,8 @@ module lane_train
     output logic [6:0]  edge_hi,
     output logic        visible_lo,
     output logic        visible_hi,
-    output logic [8:0]  query_num,
-    output logic [11:0] query_recip,
+    output logic [11:0] recip_lo,
+    output logic [11:0] recip_hi,
     output logic        query_in_range,
     output logic        query_lock,
     output logic [1:0]  query_pass,
@@ -272,17 +279,19 @@ module lane_train
     end
 
     // codes with |x| below 0.8
-    logic [11:0] recip_lo, recip_hi;
     logic        in_range;
+    logic        prep_clock;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate prep_gate (.clk(clk), .enable(prep_write && prep_lane == LANE), .gated(prep_clock));
+
+    always_ff @(posedge prep_clock or negedge rst_n) begin
         if (!rst_n) begin
             recip_lo   <= '0;
             recip_hi   <= '0;
             first_code <= 6'd63;
             last_code  <= 6'd0;
             fail[F_NO_EDGE] <= 1'b0;
-        end else if (prep_write && prep_lane == LANE) begin
+        end else begin
             recip_lo   <= prep_recip_lo;
             recip_hi   <= prep_recip_hi;
             first_code <= prep_first;
@@ -303,35 +312,16 @@ module lane_train
     assign in_lock    = !fail[F_NO_CODE] && query_k >= lock_first && query_k <= lock_last;
     assign query_lock = in_lock;
 
-    // x of the queried code, signed, before the reciprocal of its side's half-width
-    logic signed [8:0] twice_k;
-
-    assign twice_k     = {2'b00, query_k, 1'b0};
-    assign query_num   = twice_k - {2'b00, code_400, 1'b1};
-    assign query_recip = query_num[8] ? recip_lo : recip_hi;
-
-    // deskew dwell and map of the phase bins that saw an error
-    localparam int BINS = 64;
-
-    logic [1:0]       dwell_errors;
-    logic             dwell_flip;
-    logic             dwell_failed;
-    logic [BINS-1:0]  failed;
-    logic [63:0]      passed [0:1];
+    // deskew dwell
+    logic [1:0] dwell_errors;
+    logic       dwell_flip;
+    logic       dwell_failed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dwell_errors <= '0;
             dwell_flip   <= 1'b0;
-            failed     <= '0;
-            passed[0]  <= '0;
-            passed[1]  <= '0;
         end else begin
-            if (state == ST_DESKEW && state_init) begin
-                failed    <= '0;
-                passed[0] <= '0;
-                passed[1] <= '0;
-            end
             if (dwell_clear)
                 dwell_errors <= '0;
             else if (dwell_active && (!word_valid || word_bad) && dwell_errors != 2'd3)
@@ -345,62 +335,56 @@ module lane_train
                 dwell_flip <= 1'b0;
             else if (dwell_watch && polarity_flip)
                 dwell_flip <= 1'b1;
-            if (map_mark && phase_lane == LANE)
-                failed[phase_value[7:2]] <= 1'b1;
-            if (state == ST_DESKEW && dwell_end && in_lock)
-                passed[sweep_rot][sweep_k] <= !dwell_failed;
         end
     end
 
     assign dwell_failed = dwell_errors != 2'd0 && (!dwell_flip || dwell_errors == 2'd3);
-    assign query_pass   = {passed[1][query_k], passed[0][query_k]};
 
-    // widest error-free window, two turns round the map
-    // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
-    // between two tested codes that has no error of its own counts as error-free.
-    logic [5:0] bin;
-    logic       run_open;
-    logic [6:0] run_first;
-    logic [6:0] run_last;
-    logic [6:0] run_width;
-    logic       any_fail;
-    logic       any_pass;
+    // pass bits of every swept code, one ring per rot with the queried code at bit 0
+    logic       ring_turn_own;
+    logic [1:0] ring_head;
 
-    assign bin       = bin_index[5:0];
-    assign run_width = run_last - run_first;
+    assign ring_turn_own = store_shift_all || (store_shift_lane && store_lane == LANE);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    for (genvar r = 0; r < 2; r++) begin : ring
+        logic [63:0] passed;
+        logic        turn;
+        logic        ring_clock;
+
+        assign turn = ring_turn_own || (store_write && sweep_rot == 1'(r));
+
+        clock_gate turn_gate (.clk(clk), .enable(turn), .gated(ring_clock));
+
+        always_ff @(posedge ring_clock or negedge rst_n) begin
+            if (!rst_n)
+                passed <= '0;
+            else
+                passed <= {store_write ? in_lock && !dwell_failed : passed[0], passed[63:1]};
+        end
+
+        assign ring_head[r] = passed[0];
+    end
+
+    assign query_pass = ring_head;
+
+    // widest error-free window from the shared search
+    logic any_fail;
+    logic any_pass;
+    logic window_clock;
+
+    clock_gate window_gate (.clk(clk), .enable(window_write && window_lane == LANE), .gated(window_clock));
+
+    always_ff @(posedge window_clock or negedge rst_n) begin
         if (!rst_n) begin
-            run_open  <= 1'b0;
-            run_first <= '0;
-            run_last  <= '0;
-            width     <= '0;
-            centre    <= '0;
-            any_fail  <= 1'b0;
-            any_pass  <= 1'b0;
-        end else if (state == ST_WINDOW && state_init) begin
-            run_open <= 1'b0;
             width    <= '0;
             centre   <= '0;
             any_fail <= 1'b0;
             any_pass <= 1'b0;
-        end else if (state == ST_WINDOW && bin_step) begin
-            if (failed[bin]) begin
-                any_fail <= 1'b1;
-                run_open <= 1'b0;
-                if (run_open && (!any_pass || run_width >= width)) begin
-                    any_pass <= 1'b1;
-                    width    <= run_width;
-                    // centre of the run in 1/256 UI, bin centres two steps in
-                    centre   <= {run_first + run_last, 1'b0} + 8'd2;
-                end
-            end else begin
-                if (!run_open) begin
-                    run_open  <= 1'b1;
-                    run_first <= bin_index;
-                end
-                run_last <= bin_index;
-            end
+        end else begin
+            width    <= window_width;
+            centre   <= window_centre;
+            any_fail <= window_any_fail;
+            any_pass <= window_any_pass;
         end
     end
 

@@ -59,12 +59,14 @@ module swaplane_logic #(
     logic        sweep_rot;
     logic [5:0]  sweep_k;
     logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
-    logic [6:0]  bin_index;
-    logic        bin_step;
+    logic        window_write;
+    logic [3:0]  window_lane;
+    logic [6:0]  window_width;
+    logic [7:0]  window_centre;
+    logic        window_any_fail, window_any_pass;
     logic [5:0]  query_k;
-    logic [3:0]  phase_lane;
-    logic [7:0]  phase_value;
-    logic        map_mark;
+    logic        store_write, store_shift_all, store_shift_lane;
+    logic [3:0]  store_lane;
     logic        prep_write;
     logic [3:0]  prep_lane;
     logic [11:0] prep_recip_lo, prep_recip_hi;
@@ -93,8 +95,7 @@ module swaplane_logic #(
     logic [6*LANES-1:0]        code_400;
     logic [7*LANES-1:0]        edge_lo, edge_hi;
     logic [LANES-1:0]          visible_lo, visible_hi;
-    logic [9*LANES-1:0]        query_num;
-    logic [12*LANES-1:0]       query_recip;
+    logic [12*LANES-1:0]       recip_lo, recip_hi;
     logic [4*LANES-1:0]        marker_slot;
     logic [LANES-1:0]          query_in_range;
     logic [LANES-1:0]          query_lock;
@@ -126,8 +127,8 @@ module swaplane_logic #(
         .edge_hi          (edge_hi),
         .visible_lo       (visible_lo),
         .visible_hi       (visible_hi),
-        .query_num        (query_num),
-        .query_recip      (query_recip),
+        .recip_lo         (recip_lo),
+        .recip_hi         (recip_hi),
         .marker_slot      (marker_slot),
         .query_in_range   (query_in_range),
         .query_lock       (query_lock),
@@ -155,12 +156,17 @@ module swaplane_logic #(
         .dwell_active     (dwell_active),
         .dwell_watch      (dwell_watch),
         .dwell_end        (dwell_end),
-        .bin_index        (bin_index),
-        .bin_step         (bin_step),
+        .window_write     (window_write),
+        .window_lane      (window_lane),
+        .window_width     (window_width),
+        .window_centre    (window_centre),
+        .window_any_fail  (window_any_fail),
+        .window_any_pass  (window_any_pass),
         .query_k          (query_k),
-        .phase_lane       (phase_lane),
-        .phase_value      (phase_value),
-        .map_mark         (map_mark),
+        .store_write      (store_write),
+        .store_shift_all  (store_shift_all),
+        .store_shift_lane (store_shift_lane),
+        .store_lane       (store_lane),
         .pick_write       (pick_write),
         .pick_lane        (pick_lane),
         .pick_found       (pick_found),
@@ -186,6 +192,16 @@ module swaplane_logic #(
         .timeouts         (timeouts),
         .train_clocks     (train_clocks)
     );
+
+    // transmit word selects, shared by the lanes
+    logic        send_own, send_prbs31, send_marker, send_inverted;
+    logic [15:0] marker;
+
+    assign send_own      = tx_kind == TX_MISSION && !prbs_test;
+    assign send_prbs31   = tx_kind == TX_MISSION && pattern31;
+    assign send_marker   = (tx_kind == TX_MARK_A || tx_kind == TX_MARK_B) && slot == 4'd0;
+    assign send_inverted = tx_kind == TX_INV7 || tx_kind == TX_MARK_A || tx_kind == TX_MARK_B;
+    assign marker        = tx_kind == TX_MARK_B ? MARK_B : MARK_A;
 
     assign train_error = |timeouts || |lane_fail;
     assign rx_valid    = mission;
@@ -218,21 +234,18 @@ module swaplane_logic #(
                 .prbs31_word (prbs31_word)
             );
 
-            logic [15:0] marker_or_inverted;
-            logic [15:0] mission_word;
-
-            assign marker_or_inverted = slot != 4'd0 ? ~prbs7_word : tx_kind == TX_MARK_B ? MARK_B : MARK_A;
-            assign mission_word       = !prbs_test ? tx_word[16*i +: 16] : pattern31 ? prbs31_word : prbs7_word;
-
             // register the word, so tx_word is taken on rising clk_word like every other input
             always_ff @(posedge clk_word or negedge rst_n_word) begin
                 if (!rst_n_word)
                     tx_words[16*i +: 16] <= '0;
+                else if (send_own)
+                    tx_words[16*i +: 16] <= tx_word[16*i +: 16];
+                else if (send_prbs31)
+                    tx_words[16*i +: 16] <= prbs31_word;
+                else if (send_marker)
+                    tx_words[16*i +: 16] <= marker;
                 else
-                    tx_words[16*i +: 16] <= tx_kind == TX_INV7    ? ~prbs7_word :
-                                            tx_kind == TX_MARK_A  ? marker_or_inverted :
-                                            tx_kind == TX_MARK_B  ? marker_or_inverted :
-                                            tx_kind == TX_MISSION ? mission_word : prbs7_word;
+                    tx_words[16*i +: 16] <= prbs7_word ^ {16{send_inverted}};
             end
 
             // receive
@@ -286,12 +299,17 @@ module swaplane_logic #(
                 .dwell_active     (dwell_active),
                 .dwell_watch      (dwell_watch),
                 .dwell_end        (dwell_end),
-                .bin_index        (bin_index),
-                .bin_step         (bin_step),
+                .window_write     (window_write),
+                .window_lane      (window_lane),
+                .window_width     (window_width),
+                .window_centre    (window_centre),
+                .window_any_fail  (window_any_fail),
+                .window_any_pass  (window_any_pass),
                 .query_k          (query_k),
-                .phase_lane       (phase_lane),
-                .phase_value      (phase_value),
-                .map_mark         (map_mark),
+                .store_write      (store_write),
+                .store_shift_all  (store_shift_all),
+                .store_shift_lane (store_shift_lane),
+                .store_lane       (store_lane),
                 .pick_write       (pick_write),
                 .pick_lane        (pick_lane),
                 .pick_found       (pick_found),
@@ -332,8 +350,8 @@ module swaplane_logic #(
                 .edge_hi          (edge_hi[7*i +: 7]),
                 .visible_lo       (visible_lo[i]),
                 .visible_hi       (visible_hi[i]),
-                .query_num        (query_num[9*i +: 9]),
-                .query_recip      (query_recip[12*i +: 12]),
+                .recip_lo         (recip_lo[12*i +: 12]),
+                .recip_hi         (recip_hi[12*i +: 12]),
                 .query_in_range   (query_in_range[i]),
                 .query_lock       (query_lock[i]),
                 .query_pass       (query_pass[2*i +: 2]),
