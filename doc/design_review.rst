@@ -91,7 +91,7 @@ Findings on the plan
      - 16 lanes of FIFOs, checkers and counters come to about 15,000 cells.
      - minor
      - One majority counter per lane, a 14,000-cell budget and a 20-minute flow.
-     - Not met. The logic maps to 63,937 cells against the 14,000-cell budget (``logic``), and the flow is
+     - Not met. The logic maps to 43,317 cells against the 14,000-cell budget (``logic``), and the flow is
        not built yet (``flow``).
 
 Cases from the second review

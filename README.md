@@ -86,14 +86,14 @@ clk_buf on the taps, as in the lane, one rot covers only 0.37 UI (ss) and 0.32 U
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of e3d4bde) | result |
+| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of ab8fd10) | result |
 |---|---|
 | cases and failed checks | 13 cases, 0 failed checks |
-| training from reset, both dies, to mission | 18,783 word clocks, limit 20,000 |
+| training from reset, both dies, to mission | 18,815 word clocks, limit 20,000 |
 | worst lane from its window centre after training | 0.025 UI (die a), 0.028 UI (die b), limit 0.05 |
-| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 18,778 word clocks of the later release |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 18,794 word clocks of the later release |
 | unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
-| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 63,937, of which 12,520 flip-flops, against a budget of 14,000 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 43,317, of which 11,501 flip-flops, against a budget of 14,000 |
 
 The logic centres each lane on the edges of its error-free window, seen as the codes at which the other rot
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
