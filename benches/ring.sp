@@ -57,9 +57,12 @@ xload7 p7 0 cparasitic c=3f
 .meas tran q_injp integ i(vinjp) from={tstop-period} to={tstop-period/2}
 .meas tran c_injp_ff param='-q_injp/vdd*1e15'
 
+* Quit after the write. In batch mode ngspice otherwise runs the .tran line again once the control
+* section ends, which doubled the CPU time of every ring run.
 .control
 run
 set filetype=binary
 write ring.raw v(injp) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+quit
 .endc
 .end

@@ -454,3 +454,11 @@ def test_runner_keeps_its_time_step():
     print("a runner keeps the ring bench's time step unless given another")
     assert ring.Runner("tt", 27.0, "unused", None, 1).tstep == ring.TSTEP
     assert ring.Runner("tt", 27.0, "unused", None, 1, "15p").tstep == "15p"
+
+
+def test_ring_deck_quits_after_its_write():
+    print("the ring deck quits after writing its waveforms, so batch mode does not run the transient twice")
+    text = ring.DECK.read_text().lower()
+    control = text[text.index(".control"):text.index(".endc")].split("\n")
+    commands = [line.strip() for line in control if line.strip()]
+    assert commands[-2].startswith("write ring.raw") and commands[-1] == "quit"

@@ -105,8 +105,11 @@ fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the 
 | ss | 11,983 | 0.236 UI | 7, 25, 1 |
 | ff | 12,063 | 0.219 UI | 0, 45, 0 |
 
-At ss and ff some window centres cannot be reached, because the ring's locked phase spans too little per rot
-under clk_buf's load, so `training_centre` stays in `signoff/pending` with these figures. The CI model bench
+At ss and ff some window centres cannot be reached, because the card's free-running curve comes from the ring
+bench's 3 fF tap load while the lane's ring drives clk_buf, so a hidden lock edge is mirrored about the wrong
+code and too few codes are used. `training_centre` stays in `signoff/pending` with these figures. With clk_buf
+on the ring bench's taps (branch `tapload`, not merged, see `doc/failures.md`) the model cards give 0.075 UI
+(ss) and 0.041 UI (ff), and the ss lane sampled 0.039 UI from its eye centre. The CI model bench
 now builds its own card and trains on it (`--card`), which costs 36 to 56 CPU minutes a corner.
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |

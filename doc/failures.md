@@ -90,6 +90,21 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
   The spread of k between the two extremes fell from 1.60 to 1.11, but ss and 125 C lies just below 1.2, ff and 125 C at 1.73, and no pair of steal currents tried matched all six points without cancelling more than half of the copy. The phase gain stays near 0.30 UI at ff at both temperatures, so the deskew range there is below the specification's 0.5 UI whatever k is. On that same branch a slower injection ramp at ff lowered the phase gain to 0.258 UI and a quicker one to 0.233 UI, so the ramp is not the way to a larger phase span at ff either. ss and -40 C and tt and 125 C were not run. The ring on main keeps its fixed detune unit.
 - **Which lock edge is seen at ss and 125 C depends on half a code.** The fine range there (38.3 MHz) is about the lock range (k = 0.99), so one edge always lies beyond the codes. The 25 ps step lowers the free-running curve by about 0.6 MHz, so code 0 falls out of lock and code 63 comes in. The low edge (code 1) is then seen and the high one mirrored about 400 MHz, where the CI saw the high edge (code 62) and mirrored the low one. Because the lock range is not centred on 400 MHz, the mirrored range is 9.69% against 9.19%, 52 codes are used against 48, and the deskew range is 0.931 UI against 0.829 UI (largest step 0.033 UI against 0.028 UI).
+- **The ring bench loaded its taps unlike the lane.** Each tap carries a 3 fF capacitor, while in the lane the taps drive clk_buf. The lane card takes its band, free-running curve and 400 MHz code from the ring bench, and the locked phase from the small deck under clk_rx, which carries clk_buf, so the two disagree. At ss the card chose band 7 with 400 MHz at code 30.1 on the 3 fF curve (clean-clone CI of 2a364d5), the small deck locked every code from 0 to 40, and the hidden low edge was mirrored to code 20.2. Only 8 codes were usable, one rot covered 0.33 UI, and training left the worst lane 0.236 UI from its window centre. Branch `tapload` loads the ring bench's taps with clk_buf (rot low) and one 8 fF sampler clock gate on each of its outputs, as the small deck does, and gives the injection source clk_rx's edges at ss and 125 C (101 ps rising and 78 ps falling from 20 to 80%). With that load the ring runs faster at ss and 125 C (band 7 free-runs at 412.0 MHz at mid code and band 6 is chosen) and slower at ff and -40 C (band 1 is chosen). Its ring bench figures (`python3 -m benches.ring --corner C --temp T`, schematic, ring deck of 58a9836):
+
+  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | CPU time |
+  |---|---|---|---|---|---|---|---|
+  | tt -40 C | 3 | 7 and 40 | 26 | 0.655 UI | 0.037 UI | 0.418 UI | 1,934 s |
+  | tt 125 C | 2 | 19 and 61 | 34 | 0.650 UI | 0.029 UI | 0.386 UI | 1,833 s |
+  | ss -40 C | 6 | 5 and 49 | 35 | 1.093 UI | **0.062 UI** | 0.663 UI | 2,032 s |
+  | ss 125 C | 6 | 5 and 61.3 (mirrored) | 48 | 0.876 UI | 0.028 UI | 0.517 UI | 4,396 s (runs doubled) |
+  | ff -40 C | 1 | 9 and 41 | 25 | 0.535 UI | 0.032 UI | 0.340 UI | 4,281 s (runs doubled) |
+  | ff 125 C | 0 | 22 and 59 | 30 | 0.571 UI | 0.029 UI | 0.341 UI | 1,894 s |
+
+  Under clk_rx on the small deck at ss band 6 then locks from code 6 to 60, and its 21 usable codes move p0 by 0.655 UI. Training on the model card (`python3 -m benches.signoff_bench model --card --corner ss --jobs 2`) took 17,374 word clocks and left the worst lane 0.075 UI from its window centre, and at ff 12,463 word clocks and 0.041 UI. The lane bench at ss on that branch (`python3 -m benches.signoff_bench lane --corner ss --jobs 2` on adc29d4) ran lane 0 at band 6, detune 40, rot 1 with 0 errors in 128 bits, its worst sampler 0.039 UI from the transistor eye centre (model 0.035 UI), 354 mV and 0.97 UI, in 4,563 CPU s. At ss the odd samplers decide 0.04 to 0.066 UI before the even ones (tap spread 0.068 UI on the card), which alone keeps a lane about 0.03 UI from its centre, and the best code of every lane, searched over every locked code of the card's phase curve with no limit on x, lies 0.005 to 0.025 UI from the centre, mostly in rot 0 near the low lock edge, where the logic's choice gave 0.015 to 0.063 UI in rot 1.
+
+  The branch is not merged yet. At ss and -40 C its largest step (0.062 UI, codes 13 to 14, 0.052 UI from 12 to 13) misses the specification's 0.05 UI where the 3 fF bench gave 0.042 UI, with a smooth free-running curve there (0.80 to 0.96 MHz a code), so the cause is not known. The lane bench was not run at tt and ff on it, so the sampling point there is not known.
+- **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 
 ## Sampler offset bench
 
