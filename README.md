@@ -29,7 +29,7 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
 Icarus against the 16-lane bit model.
 
-The lane figures come from the clean-clone CI run (`.ci/run`, empty HOME) of commit 2a364d5 on 2026-12-21,
+The lane figures come from the clean-clone CI run (`.ci/run`, empty HOME) of commit 8c752b6 on 2026-12-21,
 where signoff ran `python3 -m benches.signoff_bench lane` at each corner. Each lane bench trains the logic on
 its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims that the logic
 left in lane 0.
@@ -40,13 +40,13 @@ left in lane 0.
 | eye height at the sampler input | 375 mV | 354 mV | 396 mV | at least 100 mV |
 | eye width at the sampler input | 0.97 UI | 0.96 UI | 0.97 UI | at least 0.55 UI |
 | lane 0's codes from the logic (band, detune, rot) | 2, 33, 1 | 7, 25, 1 | 0, 45, 0 | |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 13,311, 0.039 UI | 11,983, 0.236 UI | 12,063, 0.219 UI | at most 20,000 and 0.05 UI |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 13,359, 0.039 UI | 12,223, 0.236 UI | 12,271, 0.219 UI | at most 20,000 and 0.05 UI |
 | sampling point from the transistor eye centre | 0.021 UI | 0.114 UI | 0.126 UI | at most 0.05 (project row) |
 | the same, predicted by the model | 0.017 UI | 0.123 UI | 0.122 UI | |
 | periods waited for lock, phase movement over the compared bits | 17, 0.010 UI | 22, 0.013 UI | 15, 0.009 UI | |
 | energy per bit, with 1/16 of the clock lane and clk_rx | 5.34 pJ/bit | 4.42 pJ/bit | 6.16 pJ/bit | at most 16 at tt (stretch 10) |
 | model's noiseless PRBS7 eye against the transistor eye, height and width | +1.8%, +2.4% | +2.2%, +1.6% | +7.4%, +1.6% | within 20% |
-| CPU and wall time of the bench | 65 min, 53 min | 66 min, 52 min | 62 min, 56 min | |
+| CPU and wall time of the bench | 63 min, 46 min | 64 min, 54 min | 63 min, 55 min | |
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
@@ -68,15 +68,18 @@ bench is the same. The 25 ps time step of this bench lowers the free-running cur
 the 15 ps of the bench before it, which moves one lock edge code at three points (`doc/failures.md`), so the
 figures differ from the clean-clone CI run of f20ccac by up to 0.1 UI.
 
-In the ss lane bench (CI run of f20ccac) band 7 locks only from code 20.4 to 40.0 under clk_rx's own injection
-with clk_buf on the taps, so only eight of its codes have abs(x) below 0.8.
+The ring bench ran each transient twice before 8c752b6 (`doc/failures.md`), so the CPU times above are about
+twice what a point costs now. In the clean-clone CI run of 8c752b6 the same figures came at 664 to 825 CPU s a
+point.
 
 At ss and 125 C the fine range is about the lock range (k = 0.99), so one lock edge always lies beyond the
 codes and the bench mirrors it about the 400 MHz code. The detune unit is still a fixed current, not a
 fraction of the ring's own control current, so k is not held at every corner. Three attempts at such a unit
-are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads each tap with 3 fF, while with
-clk_buf on the taps, as in the lane, one rot covers only 0.37 UI (ss) and 0.32 UI (ff) over the same codes
-(key `ring-tap-load`).
+are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads each tap with 3 fF, while the
+lane's ring drives clk_buf, which runs it faster at ss and slower at ff. The lane card takes its free-running
+curve from the ring bench, so at ss it mirrors a hidden lock edge about the wrong code and uses only 8 codes, and
+at ff it chooses band 0, whose locked phase spans 0.32 UI a rot (key `ring-tap-load`). Branch `tapload` moves clk_buf onto the ring bench's taps. It is not merged,
+because its largest step at ss and -40 C is 0.062 UI.
 
 | model figure (`make model CORNER=C`, 2026-12-20, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
@@ -99,11 +102,11 @@ The logic centres each lane on the edges of its error-free window, seen as the c
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
-| training on a measured card (model, lane benches of the clean-clone CI run of 2a364d5) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+| training on a measured card (model, model benches of the clean-clone CI run of 8c752b6) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
 |---|---|---|---|
-| tt | 13,311 | 0.039 UI | 2, 33, 1 |
-| ss | 11,983 | 0.236 UI | 7, 25, 1 |
-| ff | 12,063 | 0.219 UI | 0, 45, 0 |
+| tt | 13,359 | 0.039 UI | 2, 33, 1 |
+| ss | 12,223 | 0.236 UI | 7, 25, 1 |
+| ff | 12,271 | 0.219 UI | 0, 45, 0 |
 
 At ss and ff some window centres cannot be reached, because the card's free-running curve comes from the ring
 bench's 3 fF tap load while the lane's ring drives clk_buf, so a hidden lock edge is mirrored about the wrong
@@ -185,7 +188,7 @@ codes to add clk_buf and the samplers, builds the lane card, trains the logic on
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One lane bench costs 62 to 66 minutes of CPU (CI run of 2a364d5).
+ss or ff. One lane bench costs 63 to 64 minutes of CPU (CI run of 8c752b6).
 
 The logic's codes are error-free at every corner. At tt they sample 0.021 UI from the transistor eye
 centre. At ss and ff they sample 0.114 and 0.126 UI from it, as the model predicted within 0.01 UI, because
@@ -212,8 +215,8 @@ Other targets:
 
 `.ci/run` installs what it needs, runs the tests, runs `signoff run` on each configuration in `signoff/`,
 prints the CPU and wall time of each Python bench run (the sampler_offset deck's time is in signoff's own
-report), and prints `signoff/pending`. The clean-clone run of 2a364d5 took 64 minutes on 8 cores (5 of
-them for the tests, 58 for the sign-off), and ended SIGNOFF OPEN with every failed row listed. The OpenROAD flow of the logic is not built yet.
+report), and prints `signoff/pending`. The clean-clone run of 8c752b6 took 73 minutes on 8 cores (7 of
+them for the tests, 66 for the sign-off), and ended SIGNOFF OPEN with every failed row listed. The OpenROAD flow of the logic is not built yet.
 
 signoff runs six benches at once, and each bench runs several simulations. To keep the machine to eight
 simulations in all, every ngspice process and every Icarus run of the logic bench first takes one of the
