@@ -79,7 +79,8 @@ are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads 
 lane's ring drives clk_buf, which runs it faster at ss and slower at ff. The lane card takes its free-running
 curve from the ring bench, so at ss it mirrors a hidden lock edge about the wrong code and uses only 8 codes, and
 at ff it chooses band 0, whose locked phase spans 0.32 UI a rot (key `ring-tap-load`). Branch `tapload` moves clk_buf onto the ring bench's taps. It is not merged,
-because its largest step at ss and -40 C is 0.062 UI.
+because its largest step at ss and -40 C is 0.062 UI (`python3 -m benches.ring --corner ss --temp -40 --jobs 1`
+on 58a9836, schematic; the other runs of that branch are named in `doc/failures.md`).
 
 | model figure (`make model CORNER=C`, 2026-12-20, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
