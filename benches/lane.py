@@ -26,9 +26,11 @@ LANES = 16
 SUPPLY_RAMP = 1e-9
 MAX_STEP = 20e-12
 CLOCKS = ("ck0", "ck90", "ck180", "ck270")
+PHASES = ("ph0", "ph90", "ph180", "ph270")
+PHASE_VECTORS = [vector for name in PHASES for vector in (f"v(src_{name})", f"i(vsrc_{name})")]
 LOCK_VECTORS = ["v(ckp_rx)", "v(ckn_rx)", *[f"v({clock})" for clock in CLOCKS]]
 SAVED = ["v(din)", "v(vref)", "v(rx_pad)", *LOCK_VECTORS, *[f"v(rxd{pin})" for pin in range(8)], "v(rxck200)",
-         "v(tout)", *[f"i(v{name})" for name in SUPPLIES]]
+         "v(tout)", *[f"i(v{name})" for name in SUPPLIES], *PHASE_VECTORS]
 RECEIVE_RELEASE = 26e-9
 LOCK_TOLERANCE_UI = 0.01
 LOCK_PERIODS = 8
@@ -38,6 +40,8 @@ CLOCK_START = 30e-9
 CHECK_PERIODS = 4
 PAD_MARGIN = 0.05
 PAD_SPAN = 150e-12
+MATCH_MARGIN = 0.25
+PRBS7_PERIOD = 127
 
 
 class LaneError(RuntimeError):
@@ -81,7 +85,7 @@ def code_pins(value, count, high, low="0"):
 
 def phase_sources():
     lines = ["* quarter-rate TX phases through 100 ohm"]
-    for index, name in enumerate(("ph0", "ph90", "ph180", "ph270")):
+    for index, name in enumerate(PHASES):
         delay = PHASE_START + index * UI
         lines.append(f"vsrc_{name} src_{name} 0 pulse(0 {{vdd}} {delay:.6g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
                      f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g})")
@@ -484,17 +488,95 @@ def transmitter_clock(corner, folder):
     return float(edges[0])
 
 
-def received_bits(columns, start, level):
-    """Half-words of des4to8, read at each rising edge of its ck200 after start, d0 first."""
+def readout_edges(columns, start, level):
+    """Rising edges of des4to8's ck200 after start, each with its half-word settled."""
     t = columns["time"]
     edges = measure.crossings(t, columns["v(rxck200)"], level)
     edges = edges[(edges > start) & (edges < t[-1] - 1e-10)]
     if len(edges) < 2:
         raise LaneError("the receiver's ck200 never ran after its reset")
+    return edges
+
+
+def received_bits(columns, start, level):
+    """Half-words of des4to8, read at each rising edge of its ck200 after start, d0 first."""
+    t = columns["time"]
+    edges = readout_edges(columns, start, level)
     words = []
     for edge in edges:
         words.append([int(np.interp(edge, t, columns[f"v(rxd{pin})"]) > level) for pin in range(8)])
     return np.array(words, dtype=np.uint8).reshape(-1)
+
+
+def match_latency(sent, received, offsets, margin=MATCH_MARGIN):
+    """Offset into the sent bits at which the received bits match with no error, among the candidate
+    offsets, and the error count at the next best offset, which must reach margin of the received bits."""
+    sent = np.asarray(sent)
+    received = np.asarray(received)
+    offsets = np.asarray(offsets, dtype=int)
+    for name, stream in (("sent", sent), ("received", received)):
+        if stream.ndim != 1 or not np.all((stream == 0) | (stream == 1)):
+            raise LaneError(f"the {name} bits are not a list of 0 and 1")
+    if received.size < PRBS7_PERIOD:
+        raise LaneError(f"only {received.size} bits received, fewer than one PRBS7 period")
+    if offsets.ndim != 1 or offsets.size < 2:
+        raise LaneError(f"{offsets.size} candidate offsets leave no runner-up")
+    if offsets.min() < 0 or offsets.max() > sent.size - received.size:
+        raise LaneError(f"offsets {offsets.min()} to {offsets.max()} run past the {sent.size} sent bits")
+
+    # score every candidate
+    windows = np.lib.stride_tricks.sliding_window_view(sent, received.size)[offsets]
+    errors = np.count_nonzero(windows != received, axis=1)
+    order = np.argsort(errors, kind="stable")
+    best, second = order[0], order[1]
+    if errors[best]:
+        raise LaneError(f"{errors[best]} of {received.size} bits wrong at the best offset, {offsets[best]}")
+    if errors[second] < margin * received.size:
+        raise LaneError(f"the match at offset {offsets[best]} is not unique: offset {offsets[second]} has only "
+                        f"{errors[second]} of {received.size} bits wrong, against at least "
+                        f"{margin * received.size:.0f}")
+    return int(offsets[best]), int(errors[best]), int(errors[second])
+
+
+def latency_offsets(launched, sent, received):
+    """Candidate offsets for bits read out after launched bit periods of sending, at latencies above zero and
+    up to one PRBS7 period, since PRBS7 repeats after that and a longer span would match twice."""
+    last = min(int(np.ceil(launched)) - 1, sent - received)
+    first = max(0, int(np.ceil(launched - PRBS7_PERIOD)))
+    return np.arange(first, last + 1)
+
+
+def source_power(t, voltage, current, start, stop):
+    """Average power a source delivers, positive while it sources. ngspice's current through a source
+    flows from its + node into it, so a sourcing supply shows a negative current."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.shape != current.shape:
+        raise LaneError(f"source voltage and current differ in length: {voltage.shape} and {current.shape}")
+    return -measure.average(t, voltage * current, start, stop)
+
+
+def energy_groups(columns, start, stop, vdd):
+    """Energy per bit of each group and of the lane's share, over start to stop."""
+    t = columns["time"]
+    missing = [name for name in [*(f"i(v{group})" for group in SUPPLIES), *PHASE_VECTORS] if name not in columns]
+    if missing:
+        raise LaneError(f"the lane run saved no {', '.join(missing)}")
+
+    # supplies at their own level
+    power = {}
+    for name in SUPPLIES:
+        power[name] = source_power(t, np.full_like(t, vdd), columns[f"i(v{name})"], start, stop)
+    power["clock"] /= LANES
+
+    # The transmit phase sources also clock the clock lane's two transmitters, so the whole of their
+    # power is counted here, which overstates the lane's share by what those pins draw.
+    power["phases"] = sum(source_power(t, columns[f"v(src_{name})"], columns[f"i(vsrc_{name})"], start, stop)
+                          for name in PHASES)
+
+    figures = {f"energy_{name}_pj_per_bit": measure.energy_per_bit(value, BIT_RATE) for name, value in power.items()}
+    figures["energy_pj_per_bit"] = measure.energy_per_bit(sum(power.values()), BIT_RATE)
+    return figures
 
 
 def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
@@ -503,17 +585,22 @@ def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
     stop = t[-1]
     figures = {}
 
-    # compare the bits
-    received = received_bits(columns, lock, vdd / 2)
-    errors, compared, offset = measure.compare_bits(bits, received)
-    figures["bit_errors"] = errors
-    figures["bits_compared"] = compared
-    figures["latency_bits"] = offset
-
     # find the bits at the mux output, then at the sampler input
     first_bit = ck200_first + 2 * PERIOD
     tx_start = measure.locate(t, columns["v(tout)"], bits[:64], UI, first_bit - 2 * PERIOD, first_bit + 6 * PERIOD)
     rx_start = measure.locate(t, columns["v(din)"], bits[:64], UI, tx_start, tx_start + 2e-9)
+
+    # compare the bits at every latency up to one PRBS7 period
+    received = received_bits(columns, lock, vdd / 2)
+    launched = (readout_edges(columns, lock, vdd / 2)[0] - tx_start) / UI
+    offsets = latency_offsets(launched, len(bits), received.size)
+    offset, errors, runner_up = match_latency(bits, received, offsets)
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = received.size
+    figures["latency_bits"] = launched - offset
+    figures["runner_up_errors"] = runner_up
+
+    # measure the eye after lock
     first = int(np.ceil((lock - rx_start) / UI))
     last = int(np.floor((stop - 2 * UI - rx_start) / UI))
     if last - first < 127:
@@ -541,15 +628,7 @@ def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
     figures["sampling_error_ui"] = abs(measure.worst_magnitude(errors_ui))
     figures["phase_drift_ui"] = phase_drift(pads, clocks, lock, stop)
 
-    # split the supply energy
-    power = {}
-    for name in SUPPLIES:
-        power[name] = -measure.average(t, columns[f"i(v{name})"], lock, stop) * vdd
-    share = power["tx"] + power["rx"] + power["ring"] + power["clock"] / LANES
-    figures["energy_pj_per_bit"] = measure.energy_per_bit(share, BIT_RATE)
-    for name in SUPPLIES:
-        scale = 1 / LANES if name == "clock" else 1
-        figures[f"energy_{name}_pj_per_bit"] = measure.energy_per_bit(power[name] * scale, BIT_RATE)
+    figures.update(energy_groups(columns, lock, stop, vdd))
     return figures, opening, rx_start
 
 
@@ -581,6 +660,10 @@ def run(corner, folder, codes, injection_load, clock_to_aperture, plan=None, pro
     finally:
         transient.close()
     figures, opening, rx_start = analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture)
+    progress(f"lane {corner}: {figures['bit_errors']} errors in {figures['bits_compared']} bits at a latency of "
+             f"{figures['latency_bits']:.2f} bits, the next best latency {figures['runner_up_errors']} wrong")
+    groups = ", ".join(f"{name} {figures[f'energy_{name}_pj_per_bit']:.2f}" for name in (*SUPPLIES, "phases"))
+    progress(f"lane {corner}: {figures['energy_pj_per_bit']:.2f} pJ/bit ({groups})")
     figures["lock_wait_periods"] = periods
     figures["lock_ns"] = lock * 1e9
     figures["lane_ns"] = columns["time"][-1] * 1e9

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import lane, signoff_bench
+from model.prbs import prbs7
 
 UI = lane.UI
 UI_PS = lane.UI * 1e12
@@ -101,6 +102,107 @@ def test_read_columns_rejects_a_garbled_file(tmp_path):
         lane.read_columns(tmp_path / "missing.txt")
 
 
+def test_match_latency_finds_a_known_latency():
+    print("bit match: 128 bits taken 37 bits into 448 of PRBS7 are found there, with the runner-up near half wrong")
+    sent = prbs7(448)
+    received = sent[37:37 + 128]
+    offsets = lane.latency_offsets(50.25, sent.size, received.size)
+    assert offsets[0] == 0 and offsets[-1] == 50
+    offset, errors, runner_up = lane.match_latency(sent, received, offsets)
+    assert (offset, errors) == (37, 0)
+    assert 50.25 - offset == pytest.approx(13.25)
+    assert 48 <= runner_up <= 80
+
+
+def test_latency_offsets_hold_one_prbs7_period():
+    print("bit match: candidates have latencies above zero and up to 127 bits, never beyond the sent bits")
+    offsets = lane.latency_offsets(300.0, 448, 128)
+    assert (offsets[0], offsets[-1], offsets.size) == (173, 299, 127)
+    assert lane.latency_offsets(400.5, 448, 128)[-1] == 320
+    assert lane.latency_offsets(0.5, 448, 128).size == 1
+
+
+def test_match_latency_fails_when_another_latency_also_matches():
+    print("bit match: constant, period-2 and twice-matching PRBS7 streams are refused")
+    received = np.zeros(128, dtype=int)
+    with pytest.raises(lane.LaneError, match="not unique"):
+        lane.match_latency(np.zeros(300, dtype=int), received, np.arange(0, 100))
+    alternating = np.arange(300) % 2
+    with pytest.raises(lane.LaneError, match="not unique"):
+        lane.match_latency(alternating, alternating[4:132], np.arange(0, 100))
+    sent = prbs7(448)
+    with pytest.raises(lane.LaneError, match="not unique"):
+        lane.match_latency(sent, sent[10:138], np.arange(0, 300))
+
+
+def test_match_latency_fails_on_a_wrong_bit():
+    sent = prbs7(448)
+    received = sent[37:37 + 128].copy()
+    received[60] ^= 1
+    with pytest.raises(lane.LaneError, match="1 of 128 bits wrong"):
+        lane.match_latency(sent, received, np.arange(0, 51))
+
+
+@pytest.mark.parametrize("damage", ["short", "garbled", "empty", "no runner-up", "past the end"])
+def test_match_latency_fails_on_missing_or_garbled_bits(damage):
+    sent = prbs7(448)
+    received = sent[37:37 + 128].copy()
+    offsets = np.arange(0, 51)
+    if damage == "short":
+        received = received[:100]
+    elif damage == "garbled":
+        received[5] = 2
+    elif damage == "empty":
+        received = np.array([], dtype=int)
+    elif damage == "no runner-up":
+        offsets = np.array([37])
+    else:
+        offsets = np.arange(300, 330)
+    with pytest.raises(lane.LaneError):
+        lane.match_latency(sent, received, offsets)
+
+
+def energy_columns(flip=False):
+    """Constant supply currents and four phase sources of 0 and 1.2 V square waves into 1 kohm."""
+    t = np.arange(0, 10e-9 + 0.5e-12, 1e-12)
+    columns = {"time": t}
+    for name, current in (("tx", 5e-3), ("rx", 1e-3), ("ring", 1e-3), ("clock", 16e-3)):
+        columns[f"i(v{name})"] = np.full_like(t, -current)
+    for index, name in enumerate(lane.PHASES):
+        voltage = 1.2 * (((t + index * 0.625e-9) // 1.25e-9) % 2 == 0)
+        columns[f"v(src_{name})"] = voltage
+        columns[f"i(vsrc_{name})"] = (voltage if flip else -voltage) / 1000
+    return columns
+
+
+def test_energy_counts_the_phase_sources_as_a_group():
+    print("energy: 7.2 mW of supplies with 1/16 of 19.2 mW and four 0.72 mW phase sources give 7.8 pJ/bit")
+    figures = lane.energy_groups(energy_columns(), 0.0, 10e-9, 1.2)
+    assert figures["energy_tx_pj_per_bit"] == pytest.approx(3.75, rel=1e-3)
+    assert figures["energy_clock_pj_per_bit"] == pytest.approx(0.75, rel=1e-3)
+    assert figures["energy_phases_pj_per_bit"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["energy_pj_per_bit"] == pytest.approx(7.8, rel=1e-3)
+
+
+def test_energy_of_a_sinking_source_is_negative():
+    print("energy: a phase source whose current flows the other way returns power")
+    figures = lane.energy_groups(energy_columns(flip=True), 0.0, 10e-9, 1.2)
+    assert figures["energy_phases_pj_per_bit"] == pytest.approx(-1.8, rel=1e-3)
+    assert figures["energy_pj_per_bit"] == pytest.approx(6.0 - 1.8, rel=1e-3)
+
+
+def test_source_power_is_minus_v_times_i():
+    t = np.linspace(0, 1e-9, 101)
+    assert lane.source_power(t, np.full_like(t, 1.2), np.full_like(t, -2e-3), 0, 1e-9) == pytest.approx(2.4e-3)
+    with pytest.raises(lane.LaneError):
+        lane.source_power(t, np.full_like(t, 1.2), np.full(50, -2e-3), 0, 1e-9)
+
+
+def test_energy_fails_without_a_saved_source():
+    columns = energy_columns()
+    del columns["i(vsrc_ph180)"]
+    with pytest.raises(lane.LaneError, match="ph180"):
+        lane.energy_groups(columns, 0.0, 10e-9, 1.2)
 
 
 def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
