@@ -4,7 +4,6 @@ import concurrent.futures
 import json
 import os
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -443,25 +442,6 @@ def summarize_training(result, folder):
 
 # command line
 
-def patched_copy(patch_path, folder):
-    """A copy of rtl/ with a deliberate-bug patch applied, for patch -p1 from the project root."""
-    patch_path = Path(patch_path).resolve()
-    if not patch_path.exists():
-        raise BenchError(f"fault patch {patch_path} does not exist")
-    if "deliberate test bug" not in patch_path.read_text().splitlines()[0].lower():
-        raise BenchError(f"fault patch {patch_path} does not say on its first line that it is a deliberate test bug")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copytree(RTL, folder / "rtl")
-    completed = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "--input", str(patch_path)], cwd=folder,
-                               capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise BenchError(f"fault patch {patch_path.name} does not apply to rtl/: {completed.stdout.strip()}")
-    log(f"applied {patch_path.name} to a copy of rtl/ in {folder}")
-    return folder / "rtl"
-
-
 def print_training(card_path, folder):
     try:
         outcome = train(card_path, folder)
@@ -511,16 +491,9 @@ def main(argv=None):
     parser.add_argument("--record", help="write the case table to this file")
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
     parser.add_argument("--train", action="store_true", help="only train both dies from reset and print the codes")
-    parser.add_argument("--fault", help="apply this deliberate-bug patch to a copy of rtl/ and expect failures")
     parser.add_argument("--strict", action="store_true", help="exit non-zero when any check fails")
     arguments = parser.parse_args(argv)
     started = time.time()
-    if arguments.fault:
-        try:
-            arguments.rtl = str(patched_copy(arguments.fault, Path(arguments.folder).resolve() / "fault_copy"))
-        except BenchError as error:
-            print(f"logic bench: {error}", file=sys.stderr)
-            return 2
     if arguments.train:
         return print_training(arguments.card, arguments.folder)
 
@@ -591,10 +564,6 @@ def main(argv=None):
     missing_reset = reset is None and not arguments.no_reset_test
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.record_time("logic", "rtl", usage.ru_utime + usage.ru_stime, time.time() - started)
-    if arguments.fault:
-        caught = failures > 0 and not broken
-        log(f"fault {arguments.fault}: {'caught' if caught else 'not caught'} ({failures} failed checks)")
-        return 0 if caught else 1
     if arguments.strict and failures:
         print(f"logic bench: {failures} checks failed")
         return 1

@@ -47,7 +47,6 @@ shortening one high half of rx_clk.
 | `make train CARD=path` | both dies from reset on a lane card, and prints each lane's codes, trims and distance from its window centre |
 | `make logic-sweep` | the eye-centre case in 0.01 UI steps, and writes the results to `doc/logic_eye_sweep.md` |
 | `python3 -m benches.logic --only NAME` | some simulations only (names below, or a prefix such as `eye`) |
-| `python3 -m benches.logic --fault PATCH` | the cases on a copy of `rtl/` with a deliberate-bug patch applied, and exits 0 only if a check fails |
 
 Each simulation writes `result.json` and `sim.log` in its own folder under `build/logic/`. The result holds
 each lane's final codes, its distance from its window centre, the status registers and a trace of the

@@ -6,7 +6,7 @@
 | `lane_card_tt.json` | lane card from the lane bench's own clock measurement at tt (schematic) | `python3 -m benches.signoff_bench lane --corner tt --jobs 3` at commit 96286d6 |
 | `lane_card_ss.json` | the same at ss | `python3 -m benches.signoff_bench lane --corner ss --jobs 3` at commit 08221a2 |
 | `lane_card_ff.json` | the same at ff | `python3 -m benches.signoff_bench lane --corner ff --jobs 3` at commit 08221a2 |
-| `fault_logic.patch` | deliberate test bug in the offset calibration, applied to a copy of rtl/ by `tests/test_fault_logic.py` | written by hand |
+| `fault_logic.patch` | deliberate test bug in the offset calibration, applied and judged by the `[[fault]]` entry of `signoff/swaplane.toml` | written by hand |
 | `logic_reset_bug.patch` | deliberate test bug, a register without reset, for the Icarus reset test | written by hand |
 | `rx_front_*.spice` | known-answer stand-ins for the cells of `benches/rx_front.sp`, used by `tests/test_rx_front.py` | written by hand |
 
