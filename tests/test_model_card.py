@@ -152,10 +152,13 @@ def test_error_pct_refuses_bad_figures(model, transistor):
         blocks.error_pct(model, transistor, "eye height")
 
 
-def test_comparison_against_the_last_tt_lane():
-    print("tt-like blocks against the lane's 364 mV and 0.96 UI")
+def test_comparison_against_the_last_tt_lane(monkeypatch):
+    print("a model eye of 390 mV and 0.906 UI against the lane's 364 mV and 0.96 UI: 7.143% and 5.625%")
+    monkeypatch.setattr(blocks, "prbs7_eye", lambda found, delay=0.0: dict(height_mv=390.0, width_ui=0.906,
+                                                                            centre_ps=312.5))
     found = blocks.comparison(fake_blocks(), dict(eye_height_mv=364.0, eye_width_ui=0.96))
-    assert found["model_height_error_pct"] == pytest.approx(abs(found["model_height_mv"] - 364) / 3.64)
+    assert found["model_height_error_pct"] == pytest.approx(7.142857, abs=1e-5)
+    assert found["model_width_error_pct"] == pytest.approx(5.625, abs=1e-6)
     with pytest.raises(BlockError, match="eye_width_ui"):
         blocks.comparison(fake_blocks(), dict(eye_height_mv=364.0))
 
