@@ -7,7 +7,7 @@ BUILD := build
 
 DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
 
-.PHONY: lane model ring tx mux benches eye channel test clean
+.PHONY: lane model ring tx mux benches eye bathtub channel test clean
 
 lane:
 	$(PYTHON) -m benches.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
@@ -37,6 +37,9 @@ benches: mux
 eye:
 	$(PYTHON) -m model.plots $(BUILD)/lane/tt/lane/eye.npz doc/eye_tt.png \
 		--title "sampler input, transistor lane at tt"
+
+bathtub:
+	$(PYTHON) -m model.eye $(BUILD)/model/tt/bathtub.npz doc/bathtub_tt.png
 
 channel:
 	$(PYTHON) -m model.channel --spice benches/channel_20mm.sp --length-mm $(LENGTH_MM) --plot doc/channel_loss.png
