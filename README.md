@@ -74,19 +74,22 @@ point.
 
 At ss and 125 C the fine range is about the lock range (k = 0.99), so one lock edge always lies beyond the
 codes and the bench mirrors it about the 400 MHz code. The detune unit is still a fixed current, not a
-fraction of the ring's own control current, so k is not held at every corner. Three attempts at such a unit
+fraction of the ring's own control current, so k is not held at every corner. Two attempts at such a unit
 are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads each tap with 3 fF, while the
 lane's ring drives clk_buf, which runs it faster at ss and slower at ff. The lane card takes its free-running
 curve from the ring bench, so at ss it mirrors a hidden lock edge about the wrong code and uses only 8 codes, and
-at ff it chooses band 0, whose locked phase spans 0.32 UI a rot (key `ring-tap-load`). Branch `tapload` moves clk_buf onto the ring bench's taps. It is not merged,
-because its largest step at ss and -40 C is 0.062 UI (`python3 -m benches.ring --corner ss --temp -40 --jobs 1`
-on 58a9836, schematic; the other runs of that branch are named in `doc/failures.md`).
+at ff it chooses band 0, whose locked phase spans 0.32 UI a rot (clean-clone CI run of 2a364d5, key
+`ring-tap-load`). A ring bench with clk_buf on its taps was tried on a branch that was not merged, because its
+largest step at ss and -40 C missed the specification's 0.05 UI (`doc/failures.md`).
 
-| model figure (`make model CORNER=C`, 2026-12-20, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
+| model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
 | peak-distortion eye | 390 mV, 0.906 UI | 356 mV, 0.883 UI |
 | statistical eye at 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI |
 | horizontal margin at 1e-12 (stretch, at least 0.25 UI) | 0.744 UI | 0.722 UI |
+
+The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schematic block benches at tt).
+`make bathtub` redraws it from the last tt model run.
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
@@ -112,9 +115,9 @@ fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the 
 At ss and ff some window centres cannot be reached, because the card's free-running curve comes from the ring
 bench's 3 fF tap load while the lane's ring drives clk_buf, so a hidden lock edge is mirrored about the wrong
 code and too few codes are used. `training_centre` stays in `signoff/pending` with these figures. With clk_buf
-on the ring bench's taps (branch `tapload`, not merged, see `doc/failures.md`) the model cards give 0.075 UI
-(ss) and 0.041 UI (ff), and the ss lane sampled 0.039 UI from its eye centre. The CI model bench
-now builds its own card and trains on it (`--card`), which costs 36 to 56 CPU minutes a corner.
+on the ring bench's taps, tried on a branch that was not merged, training ended much nearer the window centres
+at ss and ff (`doc/failures.md`). The CI model bench now builds its own card and trains on it (`--card`), which
+cost 47 to 50 CPU minutes a corner in the clean-clone CI run of 8c752b6.
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |
 |---|---|
@@ -143,6 +146,11 @@ Every block was also run at the crossed corners (slow and cold, fast and hot at 
 against transistors, sf and fs), by hand and outside CI. `doc/crossed_corners.md` holds the record. cal_mux
 and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
 is 485 ps at 10 mV at ss, and both are listed in `signoff/pending`.
+
+The eye below comes from the tt lane run of `python3 -m benches.signoff_bench lane --corner tt --folder
+build/val/lane_tt --jobs 3` on 331f43b (schematic), on the stand-in codes of that day (band 2, detune 32,
+rot 1), with 376 mV and 0.97 UI and no error in 136 bits, not from the CI run above. `make eye` redraws it
+from the last tt lane run.
 
 ![eye at the sampler input, tt](doc/eye_tt.png)
 
@@ -210,6 +218,7 @@ Other targets:
 | `make benches CORNER=ss` | every block deck in `benches/` |
 | `make channel` | rewrites the channel ladder `benches/channel_20mm.sp` and `doc/channel_loss.png` |
 | `make eye` | redraws `doc/eye_tt.png` from the last tt lane run |
+| `make bathtub` | redraws `doc/bathtub_tt.png` from the last tt model run (`build/model/tt/bathtub.npz`) |
 
 `python3 -m benches.spice benches/DECK.sp --corner ss_cold` runs a deck at a crossed corner, named in
 `doc/crossed_corners.md`.
@@ -224,6 +233,25 @@ simulations in all, every ngspice process and every Icarus run of the logic benc
 lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets 8). With
 `SWAPLANE_SLOTS` unset, as in `make` runs by hand, there is no such limit. The sampler_offset deck is run by
 signoff itself and takes no slot.
+
+## CPU budget
+
+The table gives the CPU time of each bench in the clean-clone CI run of 8c752b6 (`.ci/run`, schematic), beside
+the plan's budget. The whole run must stay below 90 minutes on 8 cores at the 85% packing measured, which
+is 612 CPU minutes.
+
+| bench | runs | CPU minutes a run | CPU minutes in all | budget a run | budget in all |
+|---|---|---|---|---|---|
+| lane | 3 corners | 62.6 to 64.3 | 188 to 193 | 45 | 135 |
+| model | 3 corners | 47.4 to 50.5 | 142 to 151 | 25 | 75 |
+| ring | 6 points | 11.1 to 13.8 | 66 to 82 | 15 | 90 |
+| logic | 1 | 56.0 | 56 | 60 | 60 |
+| flow | 1 | not built | | 30 | 30 |
+| total | | | 452 to 483 | | 390 |
+
+The four benches come to 66 to 71 minutes on 8 cores at 85% packing, within the 90, while the lane and model
+benches are each above their budget. The sampler_offset deck, the logic fault and the tests are left out,
+because their CPU time was not recorded with these figures.
 
 ## Channel
 

@@ -78,32 +78,12 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 ## ilro at the corners
 
 - **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
-- **A detune unit that follows the ring's control current missed the fast corner.** A fine unit of 1/248 of a replica of the base and band current, with the shaper also held by ien and 16 centring units while ien is high, was run at all six ring points on branch `ring`. It held k = 1.36 at ss and 125 C but gave 1.84 to 2.28 at the other points, because the ring's frequency-per-current slope, and with it the fine range, is 1.75 times steeper at ff and -40 C while the lock range stays near 9%. At ff the phase gain fell to 0.28 UI per unit of x and the deskew range to 0.450 and 0.454 UI, below the specification's 0.5 UI, so the ring keeps its fixed detune unit. The lock centre also moved from 1.4 to 3.3 MHz below 400 MHz at -40 C to up to 3.3 MHz above at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp.
-- **A fine unit with a temperature share still missed ff (third attempt, branch `ring3`).** The fine unit was taken from its own 36-unit diode, fed with a quarter of the base and band replica less two steals: a long copy of the reference NMOS, which takes most at -40 C, and a short NMOS below threshold on the unit diode, which takes most at 125 C and at ff. Its sizes came from DC operating points of the bias path at the six points. Four points were run (`python3 -m benches.ring --corner C --temp T --jobs 2`, schematic, ilro of 197c19f on that branch):
-
-  | point | band | k | lock range | phase gain | deskew range | largest step | band step |
-  |---|---|---|---|---|---|---|---|
-  | ff -40 C | 5 | 1.32 | 9.84% | 0.304 UI | 0.491 UI | 0.018 UI | 0.39 lock ranges |
-  | ss 125 C | 5 | 1.19 (high edge mirrored) | 8.73% | 0.424 UI | 0.694 UI | 0.024 UI | 0.30 lock ranges |
-  | ff 125 C | 1 | 1.73 | 10.66% | 0.296 UI | 0.466 UI | 0.023 UI | 0.39 lock ranges |
-  | tt -40 C | 2 | 1.40 | 8.51% | 0.370 UI | 0.615 UI | 0.024 UI | 0.53 lock ranges |
-
-  The spread of k between the two extremes fell from 1.60 to 1.11, but ss and 125 C lies just below 1.2, ff and 125 C at 1.73, and no pair of steal currents tried matched all six points without cancelling more than half of the copy. The phase gain stays near 0.30 UI at ff at both temperatures, so the deskew range there is below the specification's 0.5 UI whatever k is. On that same branch a slower injection ramp at ff lowered the phase gain to 0.258 UI and a quicker one to 0.233 UI, so the ramp is not the way to a larger phase span at ff either. ss and -40 C and tt and 125 C were not run. The ring on main keeps its fixed detune unit.
+- **A detune unit that follows the ring's control current missed the fast corner (first attempt, branch `ring`).** A fine unit taken as a small fraction of a replica of the base and band current, with the shaper also held by ien and centring units switched in while ien is high, was run with the ring bench at all six ring points. It held k inside 1.2 to 1.45 at ss and 125 C only. Elsewhere the fine range came out too wide, because the ring's frequency-per-current slope, and with it the fine range, is much steeper at ff and -40 C while the lock range stays about the same. At ff the phase gain fell, and the deskew range with it fell below the specification's 0.5 UI. The lock centre also moved from below 400 MHz at -40 C to above it at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp. The branch was not merged, and the figures of its runs are not quoted here.
+- **A fine unit with a temperature share still missed ff (second attempt, branch `ring3`).** The fine unit was taken from its own diode and fed with a quarter of the base and band replica less two steals: a long copy of the reference NMOS, which takes most at -40 C, and a short NMOS below threshold on the unit diode, which takes most at 125 C and at ff. Its sizes came from DC operating points of the bias path at the six points, and four of the six ring points were run with the ring bench (ss at -40 C and tt at 125 C were not). The spread of k between the extremes narrowed, but ss and 125 C fell just below 1.2 and ff and 125 C stayed well above 1.45, and no pair of steal currents tried matched all six points without cancelling more than half of the copy. The phase gain stayed low at ff at both temperatures, so the deskew range there was below the specification's 0.5 UI whatever k was. A slower and a quicker injection ramp at ff both lowered the phase gain further, so the ramp is not the way to a larger phase span at ff either. The branch was not merged, and the figures of its runs are not quoted here. The ring keeps its fixed detune unit.
 - **Which lock edge is seen at ss and 125 C depends on half a code.** The fine range there (38.3 MHz) is about the lock range (k = 0.99), so one edge always lies beyond the codes. The 25 ps step lowers the free-running curve by about 0.6 MHz, so code 0 falls out of lock and code 63 comes in. The low edge (code 1) is then seen and the high one mirrored about 400 MHz, where the CI saw the high edge (code 62) and mirrored the low one. Because the lock range is not centred on 400 MHz, the mirrored range is 9.69% against 9.19%, 52 codes are used against 48, and the deskew range is 0.931 UI against 0.829 UI (largest step 0.033 UI against 0.028 UI).
-- **The ring bench loaded its taps unlike the lane.** Each tap carries a 3 fF capacitor, while in the lane the taps drive clk_buf. The lane card takes its band, free-running curve and 400 MHz code from the ring bench, and the locked phase from the small deck under clk_rx, which carries clk_buf, so the two disagree. At ss the card chose band 7 with 400 MHz at code 30.1 on the 3 fF curve (clean-clone CI of 2a364d5), the small deck locked every code from 0 to 40, and the hidden low edge was mirrored to code 20.2. Only 8 codes were usable, one rot covered 0.33 UI, and training left the worst lane 0.236 UI from its window centre. Branch `tapload` loads the ring bench's taps with clk_buf (rot low) and one 8 fF sampler clock gate on each of its outputs, as the small deck does, and gives the injection source clk_rx's edges at ss and 125 C (101 ps rising and 78 ps falling from 20 to 80%). With that load the ring runs faster at ss and 125 C (band 7 free-runs at 412.0 MHz at mid code and band 6 is chosen) and slower at ff and -40 C (band 1 is chosen). Its ring bench figures (`python3 -m benches.ring --corner C --temp T`, schematic, ring deck of 58a9836):
+- **The ring bench loaded its taps unlike the lane.** Each tap carries a 3 fF capacitor, while in the lane the taps drive clk_buf. The lane card takes its band, free-running curve and 400 MHz code from the ring bench, and the locked phase from the small deck under clk_rx, which carries clk_buf, so the two disagree. At ss the card chose band 7 with 400 MHz at code 30.1 on the 3 fF curve (clean-clone CI of 2a364d5), the small deck locked every code from 0 to 40, and the hidden low edge was mirrored to code 20.2. Only 8 codes were usable, one rot covered 0.33 UI, and training left the worst lane 0.236 UI from its window centre.
 
-  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | CPU time |
-  |---|---|---|---|---|---|---|---|
-  | tt -40 C | 3 | 7 and 40 | 26 | 0.655 UI | 0.037 UI | 0.418 UI | 1,934 s |
-  | tt 125 C | 2 | 19 and 61 | 34 | 0.650 UI | 0.029 UI | 0.386 UI | 1,833 s |
-  | ss -40 C | 6 | 5 and 49 | 35 | 1.093 UI | **0.062 UI** | 0.663 UI | 2,032 s |
-  | ss 125 C | 6 | 5 and 61.3 (mirrored) | 48 | 0.876 UI | 0.028 UI | 0.517 UI | 4,396 s (runs doubled) |
-  | ff -40 C | 1 | 9 and 41 | 25 | 0.535 UI | 0.032 UI | 0.340 UI | 4,281 s (runs doubled) |
-  | ff 125 C | 0 | 22 and 59 | 30 | 0.571 UI | 0.029 UI | 0.341 UI | 1,894 s |
-
-  Under clk_rx on the small deck at ss band 6 then locks from code 6 to 60, and its 21 usable codes move p0 by 0.655 UI. Training on the model card (`python3 -m benches.signoff_bench model --card --corner ss --jobs 2`) took 17,374 word clocks and left the worst lane 0.075 UI from its window centre, and at ff 12,463 word clocks and 0.041 UI. The lane bench at ss on that branch (`python3 -m benches.signoff_bench lane --corner ss --jobs 2` on adc29d4) ran lane 0 at band 6, detune 40, rot 1 with 0 errors in 128 bits, its worst sampler 0.039 UI from the transistor eye centre (model 0.035 UI), 354 mV and 0.97 UI, in 4,563 CPU s. At ss the odd samplers decide 0.04 to 0.066 UI before the even ones (tap spread 0.068 UI on the card), which alone keeps a lane about 0.03 UI from its centre, and the best code of every lane, searched over every locked code of the card's phase curve with no limit on x, lies 0.005 to 0.025 UI from the centre, mostly in rot 0 near the low lock edge, where the logic's choice gave 0.015 to 0.063 UI in rot 1.
-
-  The branch is not merged yet. At ss and -40 C its largest step (0.062 UI, codes 13 to 14, 0.052 UI from 12 to 13) misses the specification's 0.05 UI where the 3 fF bench gave 0.042 UI, with a smooth free-running curve there (0.80 to 0.96 MHz a code), so the cause is not known. The lane bench was not run at tt and ff on it, so the sampling point there is not known.
+  An attempt on branch `tapload` loaded the ring bench's taps with clk_buf (rot low) and one sampler clock gate on each of its outputs, as the small deck does, and gave the injection source clk_rx's own edges. With that load the ring ran faster at ss and 125 C and slower at ff and -40 C, so another band was chosen at both. At ss the card then held many more usable codes, training on the ss and ff cards ended much nearer the window centres, and the ss lane ran without error with its sampling point inside the project's 0.05 UI. The odd samplers at ss still decided before the even ones, which alone keeps a lane a little off its centre, and the logic's rot 1 picks landed farther from the centre than the best codes of the card's curve. The branch was not merged, because at ss and -40 C its ring bench's largest step between adjacent codes missed the specification's 0.05 UI where the 3 fF bench met it, with a smooth free-running curve there, so the cause is not known, and because the lane bench was not run on it at tt and ff. Its figures are not quoted here.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 
 ## Sampler offset bench
@@ -128,7 +108,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **63,937 cells against a budget of 14,000.** With the edge centring, the logic of commit 3b24188 mapped to 63,937 cells and 12,520 flip-flops (`python3 -m benches.logic_synth`). By module (`python3 -m benches.logic_synth --modules`), the 16 lane_train instances took 34,551 cells, rx_lane 13,008, prbs_check 5,481 and train_seq 4,147. Most of the edge centring's 13,262 cells were its 2,048 pass bits, each with a write enable and a code decoder, and two 64-to-1 read multiplexers a lane.
 - **What was changed.** The pass bits are now two rings a lane that turn one code a step, so the code being read is always at bit 0, and SCAN and PICK feed each code with both rots. The phase maps and the window search moved from the lanes into the sequencer, as two shared maps that are searched two bins a word clock while the next lane is marked. From branch `area` the FIFO entries, the checker's history and error count and the preparation results were put on latch-based clock gates, the transmit word selects were shared and the queried code offset is computed once in the sequencer. The reciprocals and the gain now use one divider module, and the edge pick and the map pick are one nearest-code search. Training on the hand, tt, ss and ff cards gives the same codes and trims on every lane as before and takes 32, 48, 272 and 208 word clocks longer. The logic now maps to 43,317 cells and 11,501 flip-flops (commit ab8fd10), with lane_train at 18,922 cells, rx_lane at 9,586 and prbs_check at 4,496.
-- **What was not done.** A sweep in code order (both rots at each code) with a few run registers a lane was weighed and not built. Lanes without an edge run are placed on the phase map, which needs the pass bit of every code in its own rot after the whole die's gain is known, so the 128 bits a lane stay in some form. Counting the run, edge and gain registers that such a sweep keeps for each lane and rot gives about 86 flip-flops a lane before the map's bits, against 128 in the rings, which need no multiplexer. Branch `area` also judged the band-scan counts one lane a word clock. That would save about 90 cells a lane but adds about 460 word clocks, and training on the hand card already takes 18,815 of the 20,000 allowed, so it was left out.
+- **What was not done.** A sweep in code order (both rots at each code) with a few run registers a lane was weighed and not built. Lanes without an edge run are placed on the phase map, which needs the pass bit of every code in its own rot after the whole die's gain is known, so the 128 bits a lane stay in some form. Counting the run, edge and gain registers that such a sweep keeps for each lane and rot gives about 86 flip-flops a lane before the map's bits, against 128 in the rings, which need no multiplexer. Counting the band scan one lane a word clock was weighed on branch `area`, which was not merged. It saves cells in every lane but lengthens training, and training on the hand card already takes 18,815 of the 20,000 word clocks allowed (`python3 -m benches.logic` on ab8fd10), so it was left out.
 - **What is left.** The budget is still missed by a factor of three, and the flip-flops alone come close to it. Every lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word bits, besides its counters, trims and training results. A budget of 14,000 cells needs a smaller parts list or the per-lane state in memory macros, which is a change of the plan.
 
 ## Logic bench under signoff (CI of 9ab4f38)
