@@ -39,20 +39,22 @@ Findings on the plan
      - blocking
      - q2 and q3 launch on ph90, q0 and q1 on ph270.
      - The TX bench (``make tx``, ``benches/tx.py``) prints each q's setup and hold to its mux window and the jitter at
-       the mux output.
+       the mux output. It is run by hand at tt, not in CI.
    * - R4
      - A PMOS StrongARM's outputs idle low, which forces a NAND SR latch to q = qb = 1 every reset half.
      - blocking
      - A NOR SR latch holds the decision.
      - The sampler bench (``benches/sampler.sp``) prints ``q_hold_ok`` and the largest glitch on q in the
-       reset half.
+       reset half. The model and lane benches run this deck at tt, ss and ff in CI but read only its timing and
+       trim figures, so ``q_hold_ok`` is checked by hand at tt, not in CI.
    * - R5
      - Injection at one stage makes the taps uneven when the ring is detuned, so odd taps sit 0.47 or
        0.53 UI after the even ones.
      - major
      - The ring and clock-path benches measure all eight taps, and only codes with abs(x) below 0.8 are used.
-     - The ring bench prints ``even_spacing_error_ui`` and ``odd_spacing_error_ui`` over the used codes, at
-       -40 and 125 C.
+     - The ring bench prints ``even_spacing_error_ui`` and ``odd_spacing_error_ui`` over the used codes. signoff
+       runs it in CI at tt, ss and ff, each at -40 and 125 C (``python3 -m benches.ring``), and no row holds
+       the two figures.
    * - R6
      - A 30% band overlap and centring on the code midpoint miss the window centre by up to 0.12 UI.
      - blocking
@@ -68,8 +70,8 @@ Findings on the plan
      - Glitch-free rot select, the recovered domain held in reset during band and rot changes, an 8-entry
        FIFO started half full, and word alignment.
      - The clk_buf bench (``benches/clk_buf.sp``) changes rot at instants across a whole period and counts
-       glitches. The logic bench's case "rot changed at 16 instants across 4 UI (R7)" checks the mission
-       words on every lane (``python3 -m benches.logic``).
+       glitches, by hand at tt, not in CI. The logic bench's case "rot changed at 16 instants across 4 UI
+       (R7)" checks the mission words on every lane, in CI (``python3 -m benches.logic``).
    * - R8
      - rppd's temperature coefficient moves f_free by 2 to 3%, which moves a trained lane 0.13 to 0.26 UI.
      - major
@@ -139,9 +141,12 @@ These cases came from a second reading of the plan and were checked against the 
      - major
      - Find the code that free-runs at 400 MHz with injection off, and mirror the visible edge about it.
      - The ring bench measures the free-running frequency of every code with the injection held, and mirrors
-       a missing edge (``tests/test_ring.py``). With ien in the ring, the high edge at ss and 125 C lies at
-       code 62 and the mirror places the low one, so every ring point has a deskew figure. The logic bench's
-       ``lock_offset`` case trains with the lock centre 8 to 16 codes from mid-code and one edge outside.
+       a missing edge (``tests/test_ring.py``). At ss and 125 C the fine range is about the lock range
+       (k = 0.99), so one edge always lies beyond the codes. There the low edge (code 1) is seen and the high
+       one is mirrored about the 400 MHz code, which gives 0.931 UI of deskew range (``python3 -m benches.ring
+       --corner ss --temp 125`` on 60a0670, the same figures in the clean-clone CI run of 8c752b6), so every
+       ring point has a deskew figure. The logic bench's ``lock_offset`` case trains with the lock centre 8
+       to 16 codes from mid-code and one edge outside.
    * - A5
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge start half a word apart and
        mix nibbles.
@@ -176,18 +181,23 @@ now, or that it is not yet covered and which part will cover it.
        driven at the clock pads with the lane's own pad waveform, and a cut of the lane deck at two anchor
        codes adds clk_buf and the sampler and checks the curve there.
      - The lane bench (``benches/clock_path.py``) prints ``curve_error_ps`` at the anchors and
-       ``sampling_error_ui``, held at 0.05 UI by the project's row ``sampling_point`` at tt, ss and ff.
+       ``sampling_error_ui``, held at 0.05 UI by the project's row ``sampling_point`` at tt, ss and ff. In the
+       clean-clone CI run of 8c752b6 the lane sampled 0.021, 0.114 and 0.126 UI from its eye centre at tt, ss
+       and ff, where the model predicted 0.017, 0.123 and 0.122 UI, so the clock path is measured right but
+       the row is missed at ss and ff. The card still takes its band and free-running curve from the ring
+       bench's 3 fF tap load (``ring-tap-load``, ``sampling_point``), which P1 below changes.
    * - G1
      - At ss and 125 C every detune code of the top band locked, so no lock edge and no deskew figure.
      - blocking
      - Detune unit as a fixed fraction of the ring's own control current, band unit at most half the lock
        range, injection enable ien.
-     - Partly. ien is in the ring and cuts the injection tails, and with it the ring bench finds the high
-       edge at ss and 125 C (code 62), so deskew_range and deskew_step are met at all six points (CI run of
-       9ab4f38; 0.83 UI and 0.028 UI at ss and 125 C). The detune unit is still a fixed current. Three
-       units that follow the ring's control current were run (``doc/failures.md``). The best held k to 1.19
-       to 1.73 at four points but left ff below 0.5 UI of deskew range, so none is in the product
-       (``ring-detune-dac``).
+     - Partly. ien is in the ring and cuts the injection tails, so the ring bench finds a lock edge at every
+       point, and deskew_range and deskew_step are met at all six points on its 3 fF tap load (0.931 UI and
+       0.033 UI at ss and 125 C, ``python3 -m benches.ring`` on 60a0670, the same figures in the clean-clone CI
+       run of 8c752b6). The detune unit is still a fixed current, and k runs from 0.99 to 1.98 over the six
+       points. Two units that follow the ring's control current were tried on branches that were not merged
+       (``doc/failures.md``). Neither held k at every point, and both left ff below 0.5 UI of deskew range,
+       so neither is in the product (``ring-detune-dac``).
    * - M1
      - Codes and trims found on a 16-lane model with random offsets do not belong to the transistor lane.
      - major
@@ -234,8 +244,9 @@ now, or that it is not yet covered and which part will cover it.
      - k between 1.2 and 1.45 with one visible edge enough, phase gain within 1.5 times over corners.
      - Partly. The ring bench prints k (``fine_to_lock``) and the phase gain (``phase_gain_ui``). On the
        fixed detune unit k is 0.99 to 1.98 and the phase gain 0.33 to 0.61 UI at the six points
-       (``python3 -m benches.ring`` on 60a0670 and 70b81e6, table in ``README.md``). The logic now centres on window edges, which cancels the
-       phase gain (``tests/test_logic_centre.py``). The detune unit that holds k comes with G1.
+       (``python3 -m benches.ring`` on 60a0670 and 70b81e6, table in ``README.md``). The logic now centres on window
+       edges, which cancels the phase gain (the logic bench's eye-centre cases, ``python3 -m benches.logic``).
+       The detune unit that holds k comes with G1.
    * - V2
      - Without ien the free-running code of a locked band cannot be found.
      - blocking
@@ -258,3 +269,136 @@ now, or that it is not yet covered and which part will cover it.
      - The curve on the small deck, the cut at two anchor codes, all parallel runs held to the cores.
      - The lane bench runs the small deck and two cuts a corner, and CI prints each bench's CPU and wall
        time (``build/bench-times.txt``).
+
+Revision after the trained lane
+-------------------------------
+
+The trained lane showed that the ring rows were met on a bench that loads the ring unlike the lane, and that
+the link could reach mission with every lane failed. The changes P1 to P11 follow from it, and the review of
+that revision found W1 to W4. The lane bench now also counts the transmit phase sources in its energy and
+asserts a single latency for the received bits, which ``tests/test_lane_bench.py`` checks on synthetic
+waveforms. No lane run has printed those figures in CI yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 30
+
+   * - #
+     - What the trained lane showed
+     - Change
+     - Covered by
+   * - P1
+     - The ring bench loads each tap with 3 fF, injects from ideal edges and counts the free-running curve
+       with the injection tails biased, so its band choice, lock edges and phase gain are not the lane's.
+     - Each tap carries clk_buf's own tap inverter with a MOS-gate load equal to its lane load, clk_rx
+       injects through the spine, the free-running curve is counted with ien low, and one time step a corner
+       is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
+     - Not yet covered. The ring bench on the lane's load will cover it (``ring-tap-load``).
+   * - P2
+     - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
+       square at ff and starves at ss.
+     - The injected node's load does not depend on the taps, the injection follows the ramp at every corner,
+       and the phase gain stays within 1.5 times, with a 2-bit fine-range select or a code window that adapts
+       to the measured gain where k cannot be held.
+     - Not yet covered. The ring repair will cover it (``ring-detune-dac``).
+   * - P3
+     - Each detune unit switches through a full swing, and its shared gate node carries upset codes next to
+       a lock edge.
+     - Units steer current without a full-swing node, the upper bits are thermometer-coded or switched
+       make-before-break, and the ring bench steps across the major carries with lock held.
+     - Not yet covered. The ring repair will cover it.
+   * - P4
+     - The taps park one step from a common-mode latch, and start-up is simulated only at band 0, code 0,
+       with the injection on.
+     - The taps park in a legal differential state, start-up runs with ien low at bands 0 and 7 at both
+       temperature ends, and ``startup_ok`` becomes a row.
+     - Not yet covered. The ring bench prints ``startup_ok`` from its own start-up runs in CI, with no row
+       on it. The ring repair will cover the rest.
+   * - P5
+     - The lock count resolves 6.25 MHz, more than the ss lock range, and the ring beats towards 400 MHz just
+       outside lock, so codes beyond the edge read locked. The model's unlocked ring runs at its free-running
+       frequency.
+     - Each found edge is counted again for at least 267 word clocks, stepping inward while it reads
+       unlocked, and the model's unlocked ring beats.
+     - Not yet covered. The lock recount will cover it.
+   * - P6
+     - The link reaches mission with every lane failed, a confirm time-out loops, lane 0 stays the marker
+       reference after failing, and a retrain on one die is not seen by the other.
+     - A minimum count of good lanes with a valid bit per lane, bounded retries into a failed state that
+       keeps sending training PRBS7, the first good lane as marker reference, and a 32-word-clock stop of
+       the forwarded clock to signal a retrain.
+     - Not yet covered. Logic-bench cases for the retrain, PRBS test mode and a late release (W2, W3) will
+       cover it once the logic carries the change.
+   * - P7
+     - Recovered-domain resets and analog controls come from combinational decodes, and FIFO overflow is
+       judged on a lagging pointer.
+     - Every reset and analog control leaves a flip-flop, overflow allows for the synchroniser's lag, and a
+       stall is capped by the free entries.
+     - Not yet covered. The Icarus reset test (``python3 -m benches.logic_reset``) checks only unknown outputs
+       after reset.
+   * - P8
+     - The mismatch bench puts one sampler on din and vref, where the lane has four.
+     - Four samplers with their quarter-period clocks share din and vref, each loaded by its des4to8 input
+       latch.
+     - Not yet covered. The four-sampler mismatch bench will cover it.
+   * - P9
+     - Nothing said whether the two dies' word clocks share a reference.
+     - Both dies take their clocks from one package reference, and the logic bench runs the dies at unrelated
+       word-clock phases with a slow drift of one recovered period.
+     - Not yet covered. A logic-bench case with unrelated phases and drift will cover it.
+   * - P10
+     - The logic maps to 43,317 cells.
+     - A 35,000-cell budget and a flow within 30 CPU minutes.
+     - Partly. ``python3 -m benches.logic_synth`` prints the cells (43,317 on ab8fd10, above the budget), and
+       the flow is not built yet (``flow``).
+   * - P11
+     - The lane and model benches cost more CPU than the CI can carry once the flow, the drawn ring and the
+       faults exist.
+     - A table of measured CPU minutes per bench holds CI below 90 minutes at 85% packing on 8 cores, with
+       budgets for each bench.
+     - The CPU budget table in ``README.md``, from the CI log's bench times (``build/bench-times.txt``) of
+       the clean-clone CI run of 8c752b6. The lane and model benches are above their budgets there.
+
+Review of the revision after the trained lane
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - On the ss card a code beyond the true high edge beats slowly enough to read locked in a short count,
+       becomes the search bound, and later probes never revisit it, so a code near the edge is placed about
+       0.23 UI off.
+     - major
+     - Each found edge is counted again for at least 267 word clocks, stepping one code inward while it reads
+       unlocked.
+     - Not yet covered. The lock recount will cover it with a logic-bench case on the ss card's figures that
+       expects the true edge.
+   * - W2
+     - A retrain signalled by the far die's training pattern fires on PRBS test mode, so PRBS test can never
+       be entered.
+     - blocking
+     - A die that starts or restarts training stops its forwarded clock for 32 word clocks, and the far die's
+       clock-loss path retrains it. No pattern detector.
+     - Not yet covered. Logic-bench cases for PRBS test entered on one die first and for a retrain on one die
+       will cover it (P6).
+   * - W3
+     - A die released after WAITDATA's time-out meets a far die that failed every lane, and the link
+       deadlocks.
+     - blocking
+     - WAITDATA's time-out sets a flag and keeps waiting, and a failed die keeps sending training PRBS7 and
+       leaves its failed state when the far die restarts.
+     - Not yet covered. A logic-bench case with an 80,000-word-clock release gap will cover it (P6).
+   * - W4
+     - The measured CPU of the ring, model and lane benches put CI past 90 minutes at the packing measured.
+     - blocking
+     - clk_buf's tap inverters on the ring bench's taps, one time step a corner, lane cuts started from the
+       small deck's node voltages, and a CPU table per bench.
+     - The CI log's CPU and wall time per bench and the CPU budget table in ``README.md``. The lane and model
+       benches still exceed their budgets.
