@@ -48,6 +48,12 @@ left in lane 0.
 | model's noiseless PRBS7 eye against the transistor eye, height and width | +1.8%, +2.4% | +2.2%, +1.6% | +7.4%, +1.6% | within 20% |
 | CPU and wall time of the bench | 63 min, 46 min | 64 min, 54 min | 63 min, 55 min | |
 
+The lane bench now also counts the transmit phase sources' power in the energy and requires the received bits
+to match at one latency only. A tt lane transient on 5235c26 with lane 0's tt codes above and mid-scale trims
+(`benches.lane.run` called alone, schematic, 839 CPU s) gave 5.35 pJ/bit, of which 0.014 pJ/bit came from the
+phase sources, and matched its 128 bits at a latency of 15.6 bits with the next best latency 64 bits wrong.
+The phase sources also clock the clock lane's two transmitters, so that group is counted whole.
+
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
 periods after the first clock pad crossing.
