@@ -206,14 +206,15 @@ module lane_train
     logic               edge_home;
     logic               recount_settled;
     logic        [5:0]  recount_code;
+    logic        [5:0]  recount_step;
+    logic        [9:0]  lock_offset;
 
     assign distance   = count >= 10'(BAND_TARGET) ? count - 10'(BAND_TARGET) : 10'(BAND_TARGET) - count;
     assign middle_sum = 9'(low) + 9'(high);
     assign middle     = middle_sum[6:1];
     assign searching  = high - low > 8'sd1;
-    assign locked     = recount ? count >= 10'(RECOUNT_TARGET - LOCK_TOLERANCE)
-                                      && count <= 10'(RECOUNT_TARGET + LOCK_TOLERANCE)
-                                : count >= 10'(LOCK_TARGET - LOCK_TOLERANCE) && count <= 10'(LOCK_TARGET + LOCK_TOLERANCE);
+    assign lock_offset = count - (recount ? 10'(RECOUNT_TARGET - LOCK_TOLERANCE) : 10'(LOCK_TARGET - LOCK_TOLERANCE));
+    assign locked      = lock_offset <= 10'(2 * LOCK_TOLERANCE);
     assign free_slow  = count <= 10'(FREE_TARGET);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -274,8 +275,8 @@ module lane_train
                 ST_EDGE_LO:
                     if (recount) begin
                         if (!locked && !edge_home && !recount_settled) begin
-                            low  <= low + 8'sd1;
-                            high <= high + 8'sd1;
+                            low  <= {2'b00, recount_code};
+                            high <= {2'b00, recount_step};
                         end
                     end else if (searching) begin
                         if (locked) high <= 8'(middle);
@@ -284,8 +285,8 @@ module lane_train
                 ST_EDGE_HI:
                     if (recount) begin
                         if (!locked && !edge_home && !recount_settled) begin
-                            low  <= low - 8'sd1;
-                            high <= high - 8'sd1;
+                            low  <= {2'b00, recount_step};
+                            high <= {2'b00, recount_code};
                         end
                     end else if (searching) begin
                         if (locked) low  <= 8'(middle);
@@ -298,7 +299,9 @@ module lane_train
 
     // Recount of the edge found by the search, done once a count reads locked or the edge
     // has come in to code_400.
-    assign edge_home = state == ST_EDGE_LO ? high >= $signed({2'b00, code_400}) : low <= $signed({2'b00, code_400});
+    assign recount_code = state == ST_EDGE_LO ? high[5:0] : low[5:0];
+    assign recount_step = recount_code + (state == ST_EDGE_LO ? 6'd1 : 6'd63);
+    assign edge_home    = recount_code == code_400;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -310,7 +313,6 @@ module lane_train
     end
 
     assign recount_done = recount_settled || fail[F_NO_CODE];
-    assign recount_code = state == ST_EDGE_LO ? high[5:0] : low[5:0];
 
     // codes with |x| below 0.8
     logic        in_range;
