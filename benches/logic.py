@@ -123,9 +123,11 @@ def lock_offset_overrides(card):
 NEVER_LOCKS_LANE = 6
 
 # The edge card's ring locks at codes 20 to 37 of band 7, and codes up to 41 beat slowly enough to pass
-# the short lock count.
+# the short lock count. Its run stops in DESKEW, about 1,000 word clocks after the recounts end.
 EDGE_CODES = (20, 37)
+EDGE_WORDS = 10_000
 RECOUNT_LATE_BIT = 7
+SEARCH_STATES = range(0, 7)
 
 
 def simulations(card_path, eye_step_ui=0.05, select=None):
@@ -150,7 +152,7 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
         *lock_run,
         simulation("never_locks", 1, "train_error", 40_000,
                    overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
-        simulation("edge_recount", 1, "trained", 24_000, edge_card=str(EDGE_CARD)),
+        simulation("edge_recount", 1, "trained", EDGE_WORDS, edge_card=str(EDGE_CARD)),
     ] + eye_simulations(eye_step_ui)
     # A looped-back die is run only on request, to look at one die's mission path alone.
     if select and "loopback" in select:
@@ -382,17 +384,15 @@ def check_edge_recount(result):
     label = "lock edges recounted on the ss card's figures (W1)"
     edges = die.get("registers", {}).get("edges")
     found = None if edges is None else (edges & 0x7F, (edges >> 8) & 0x7F)
-    trained_ps = die["times_ps"].get("trained")
-    words = None if trained_ps is None else (trained_ps - die["released_ps"]) / WORD_PS
     check(checks, f"{label}: lane 0's lock edges at codes {EDGE_CODES[0]} and {EDGE_CODES[1]}",
           found == EDGE_CODES, "no LANE_EDGES read" if found is None else f"codes {found[0]} and {found[1]}")
     status = die.get("registers", {}).get("status")
     check(checks, f"{label}: every edge settled within the recount rounds",
           status is not None and not (status >> RECOUNT_LATE_BIT) & 1,
           "no STATUS read" if status is None else f"STATUS {status:#06x}")
-    check(checks, f"{label}: die trained within {TRAINING_LIMIT_WORDS} word clocks",
-          words is not None and words <= TRAINING_LIMIT_WORDS,
-          "never trained" if words is None else f"trained {words:.0f} word clocks after release")
+    check(checks, f"{label}: edge search over within {EDGE_WORDS} word clocks and no training error",
+          status is not None and (status & 0xF) not in SEARCH_STATES and die.get("train_error") == 0,
+          "no STATUS read" if status is None else f"state {status & 0xF}, train_error {die.get('train_error')}")
     return checks
 
 

@@ -192,19 +192,19 @@ def test_training_builds_only_the_reset_case(monkeypatch):
         logic.simulations(logic.HAND_CARD, select=["lock_offset"])
 
 
-def edge_run(edges, status=0x1C, trained_ps=120_003_000):
-    times = {} if trained_ps is None else {"trained": trained_ps}
+def edge_run(edges, status=0x08, train_error=0):
     registers = {"status": status}
     if edges is not None:
         registers["edges"] = edges
-    return dict(case="edge_recount", dies={"a": dict(times_ps=times, released_ps=3_000, registers=registers)})
+    return dict(case="edge_recount", dies={"a": dict(times_ps={}, released_ps=3_000, registers=registers,
+                                                     train_error=train_error)})
 
 
 def test_edge_recount_reads_both_edges_from_lane_edges():
     print("edge case: LANE_EDGES holds the low edge in 6:0 and the high edge in 14:8")
     checks = logic.evaluate([edge_run((37 << 8) | 20)])["lock edges recounted (W1)"]
     assert [entry["ok"] for entry in checks] == [True, True, True]
-    assert "trained 12000 word clocks" in checks[2]["detail"]
+    assert "state 8" in checks[2]["detail"]
 
 
 @pytest.mark.parametrize("edges", [(41 << 8) | 20, (37 << 8) | 13, (20 << 8) | 37, None])
@@ -214,14 +214,16 @@ def test_edge_recount_fails_on_a_wrong_swapped_or_missing_edge(edges):
     assert not checks[0]["ok"]
 
 
-def test_edge_recount_fails_on_a_late_recount_or_no_training():
-    print("edge case: STATUS bit 7 set, or no trained within the limit, fails")
-    checks = logic.evaluate([edge_run((37 << 8) | 20, status=0x9C)])["lock edges recounted (W1)"]
+def test_edge_recount_fails_on_a_late_recount_an_unfinished_search_or_an_error():
+    print("edge case: STATUS bit 7 set, the die still in EDGE_HI, or train_error, fails")
+    checks = logic.evaluate([edge_run((37 << 8) | 20, status=0x88)])["lock edges recounted (W1)"]
     assert not checks[1]["ok"] and checks[0]["ok"]
-    checks = logic.evaluate([edge_run((37 << 8) | 20, trained_ps=None)])["lock edges recounted (W1)"]
+    checks = logic.evaluate([edge_run((37 << 8) | 20, status=0x06)])["lock edges recounted (W1)"]
     assert not checks[2]["ok"]
-    checks = logic.evaluate([edge_run((37 << 8) | 20, trained_ps=200_013_000)])["lock edges recounted (W1)"]
+    checks = logic.evaluate([edge_run((37 << 8) | 20, train_error=1)])["lock edges recounted (W1)"]
     assert not checks[2]["ok"]
+    checks = logic.evaluate([edge_run((37 << 8) | 20, status=None)])["lock edges recounted (W1)"]
+    assert not any(entry["ok"] for entry in checks[1:])
 
 
 def test_edge_recount_runs_on_its_own_card():
