@@ -96,6 +96,7 @@ from transistors.
 | `python3 -m benches.logic --jobs 2 --folder build/logic_pick` | a6cd7a6 (edge centring) | 13 cases, 0 failures, 0 unknown outputs, mission 18,783 word clocks after release in the reset case. The eye-centre sweep was not rerun on this logic |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | ab8fd10 (pass bits in rings, shared phase maps and window search) | 13 cases, 0 failures, 0 unknown outputs, mission 18,815 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre. Every lane of every case ended on the same codes and trims as on a6cd7a6 |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 8d89b3c (edge recount, beating model ring, pass bins in the map) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre, lane 0's edges at codes 20 and 37 on the edge card. 61.6 CPU minutes and 35 minutes of wall time with the machine at a load near 9 on 8 cores, with the edge case run on to `trained` (13,812 word clocks) |
+| `python3 -m benches.logic --jobs 2 --folder build/logic_full2` | 2c95adb (same logic, edge case stopped at 10,000 word clocks) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, 54.6 CPU minutes and 36 minutes of wall time at a load near 9 on 8 cores |
 
 The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
