@@ -46,6 +46,14 @@ BAND_PARTS, FREE_PARTS = 2, 4
 LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
 
 LOCK_FREQUENCY_TOLERANCE = 1e-3
+
+STARTUP_BANDS = (0, BANDS - 1)
+STARTUP_STATES = ("high", "low", "latched", "enable")
+IEN_OFF_CYCLES, IEN_ON_CYCLES = 12, 32
+CARRIES = (15, 31, 47)
+CARRY_BEFORE, CARRY_AFTER = 4, 16
+SETTLED_UI = 0.01
+SUPPLY_STEP = 0.01
 LOCK_SPREAD_UI = 0.05
 
 
@@ -299,7 +307,7 @@ def deck_text(segments, initial=None, template=None):
 
 
 def simulate(corner, temp, segments, inject, folder, name, initial=None, en_start=1, may_fail=(), ten=10e-9,
-             tstep=TSTEP):
+             tstep=TSTEP, template=None):
     """One transient of the ring bench; the waveforms of injp and the taps."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -307,7 +315,7 @@ def simulate(corner, temp, segments, inject, folder, name, initial=None, en_star
     params = dict(inject=inject, tstop=f"{tstop:.6g}", tstep=tstep, finj=f"{F_INJ:g}", en_start=en_start, ten=f"{ten:.6g}",
                   band=segments[0].band, code=segments[0].code)
     (folder / "cells.spice").write_text(spice.netlist(CELLS))
-    deck = spice.compose(deck_text(segments, initial), corner, temp, params)
+    deck = spice.compose(deck_text(segments, initial, template), corner, temp, params)
     text = spice.run(deck, folder, name, may_fail)
     waves = read_raw(folder / "ring.raw")
     waves["log"] = text
@@ -409,32 +417,179 @@ class Runner:
             return locked_phases(waves, segments, self.vdd)
         return task
 
-    def startup_task(self, band, code, state, inject):
+    def startup_task(self, temp, band, code, state, template):
+        """Start from one awkward state with ien low, or from en rising out of the parked ring."""
         vdd = self.vdd
         cycles, measure = 24, 8
         initial, en_start = None, 1
-        if state == "high":
-            initial = {f"p{k}": vdd for k in range(TAPS)}
-        elif state == "low":
-            initial = {f"p{k}": 0 for k in range(TAPS)}
-        elif state == "latched":
-            pattern = {0: vdd, 4: vdd, 5: 0, 1: 0, 2: vdd, 6: vdd, 7: 0, 3: 0}
-            initial = {f"p{k}": value for k, value in pattern.items()}
+        pattern = {"high": [vdd] * TAPS, "low": [0.0] * TAPS,
+                   "latched": [vdd, 0, vdd, 0, vdd, 0, vdd, 0]}.get(state)
+        if pattern is not None:
+            initial = initial_state(pattern, template)
         elif state == "enable":
             en_start = 0
         # hold en low for the first 8 cycles of the enable case
         ten = 8 / F_INJ
         segments = [Segment(band, code, cycles + (8 if state == "enable" else 0), measure)]
-        name = f"start_{state}_{'inj' if inject else 'static'}"
-        measures = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
+        name = f"start_{temp:g}C_b{band}_{state}"
+        deck = instance_edit(template, ien=f"{{vdd*0}}")
 
         def task():
-            waves = simulate(self.corner, self.temp, segments, inject, self.folder / name, "ring",
-                             initial=initial, en_start=en_start, may_fail=measures, ten=ten,
-                             tstep=self.tstep)
+            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring", initial=initial,
+                             en_start=en_start, may_fail=OPTIONAL_MEASURES, ten=ten, tstep=self.tstep,
+                             template=deck)
             off = spice.values(waves["log"]).get("i_before_ua") if state == "enable" else None
-            return state, inject, oscillates(waves, segments, vdd), off
+            return f"band {band} from {state}", oscillates(waves, segments, vdd), off
         return task
+
+    def ien_toggle_task(self, temp, band, code, template):
+        """Run free with ien low, raise ien and check that the ring locks again."""
+        segments = [Segment(band, code, IEN_OFF_CYCLES, 0), Segment(band, code, IEN_ON_CYCLES, LOCK_MEASURE)]
+        rise = IEN_OFF_CYCLES / F_INJ
+        deck = instance_edit(template, ien=f"pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {{vdd}})")
+        name = f"ien_{temp:g}C_b{band}_{code}"
+
+        def task():
+            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring",
+                             may_fail=OPTIONAL_MEASURES, tstep=self.tstep, template=deck)
+            entry, = locked_phases(waves, segments, self.vdd)
+            return f"band {band} code {code}, ien low then high", bool(entry["locked"]), None
+        return task
+
+    def carry_task(self, temp, band, code, template):
+        """Settle at code, step up across the carry and back down, with the p0 phase of every period."""
+        segments = [Segment(band, code, LOCK_START + CARRY_BEFORE, CARRY_BEFORE),
+                    Segment(band, code + 1, CARRY_AFTER, CARRY_AFTER),
+                    Segment(band, code, CARRY_AFTER, CARRY_AFTER)]
+        name = f"carry_{temp:g}C_b{band}_{code}"
+
+        def task():
+            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring",
+                             may_fail=OPTIONAL_MEASURES, tstep=self.tstep, template=template)
+            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
+            edges = crossings(waves["time"], waves["v(p0)"], self.vdd / 2)
+            periods, locked = [], []
+            for _, start, stop in windows(segments):
+                periods.append(phase_samples(reference, edges, start, stop))
+                tail = stop - LOCK_MEASURE / F_INJ
+                f_ring = frequency(edges, tail - 1 / F_INJ, stop)
+                locked.append(is_locked(f_ring, mean_phase(phase_samples(reference, edges, tail, stop))[1]))
+            return periods, locked
+        return task
+
+    def supply_task(self, temp, band, code, shift, template):
+        """Locked p0 phase at one code with the ring's supply moved by shift volts."""
+        segments = [Segment(band, code, LOCK_START, 0), Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE)]
+        deck = instance_edit(template, supply_shift=shift)
+        name = f"supply_{temp:g}C_b{band}_{code}_{shift * 1e3:+.0f}mV"
+
+        def task():
+            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring",
+                             may_fail=OPTIONAL_MEASURES, tstep=self.tstep, template=deck)
+            (segment, start, stop), = windows(segments)
+            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
+            # the taps swing to the moved supply, so cross them at its middle
+            edges = crossings(waves["time"], waves["v(p0)"], (self.vdd + shift) / 2)
+            f_ring = frequency(edges, start - 1 / F_INJ, stop)
+            phase, spread = mean_phase(phase_samples(reference, edges, start, stop))
+            return phase, is_locked(f_ring, spread)
+        return task
+
+
+OPTIONAL_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
+ILRO_PINS = 23
+IEN_PIN, SUPPLY_PIN = 2, 21
+RING_NODE = "r{k}"
+
+
+def ilro_instance(template):
+    """Line number and fields of the one ilro instance in a bench template."""
+    lines = template.splitlines()
+    found = [(index, line.split()) for index, line in enumerate(lines)
+             if re.match(r"(?i)^x\S+\s", line) and line.split()[-1].lower() == "ilro"]
+    if len(found) != 1:
+        raise MeasurementError(f"expected one ilro instance in the ring template, found {len(found)}")
+    index, fields = found[0]
+    if len(fields) != ILRO_PINS + 2:
+        raise MeasurementError(f"the ilro instance has {len(fields) - 2} pins, not {ILRO_PINS}")
+    return index, fields
+
+
+def instance_edit(template, ien=None, supply_shift=None):
+    """The template with the ring's ien pin on its own source and its supply moved by supply_shift volts."""
+    template = template if template is not None else DECK.read_text()
+    lines = template.splitlines()
+    index, fields = ilro_instance(template)
+    added = []
+    if ien is not None:
+        fields[1 + IEN_PIN] = "ien_ring"
+        added.append(f"vien ien_ring 0 {ien}")
+    if supply_shift is not None:
+        supply = fields[1 + SUPPLY_PIN]
+        fields[1 + SUPPLY_PIN] = "vdd_moved"
+        added.append(f"vmove vdd_moved {supply} {supply_shift:.6g}")
+    lines[index] = " ".join(fields)
+    lines[index + 1:index + 1] = added
+    return "\n".join(lines) + "\n"
+
+
+def initial_state(levels, template=None):
+    """Initial voltages of the eight taps and of the ring nodes behind their buffers."""
+    name = ilro_instance(template if template is not None else DECK.read_text())[1][0]
+    if len(levels) != TAPS:
+        raise MeasurementError(f"need {TAPS} tap levels")
+    state = {f"p{k}": level for k, level in enumerate(levels)}
+    state.update({f"{name}.{RING_NODE.format(k=k)}": level for k, level in enumerate(levels)})
+    return state
+
+
+def carry_settling(before, after, settled=SETTLED_UI, tail=LOCK_MEASURE):
+    """Step, excursion and recovery of the p0 phase across one code change.
+
+    before holds the per-period phases settled at the old code, after those from the step on. The new
+    phase is the circular mean of the last tail periods. The excursion is the largest distance of any
+    period after the step from the new phase, and the recovery is the count of periods after the step
+    until every later period lies within settled of it."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.size < 1 or after.size < tail + 1:
+        raise MeasurementError(f"need settled periods before the step and at least {tail + 1} after it")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise MeasurementError("a carry phase is not finite")
+    old, _ = mean_phase(before)
+    new, spread = mean_phase(after[-tail:])
+    distance = np.abs(wrap(after - new))
+    outside = np.nonzero(distance > settled)[0]
+    recovery = int(outside[-1] + 1) if outside.size else 0
+    return dict(step=float(abs(wrap(new - old))), excursion=float(distance.max()), recovery=recovery,
+                settled=bool(spread <= settled and recovery < after.size - tail + 1))
+
+
+def worst_carry(settles):
+    """Largest excursion and recovery over the carry steps, and the count of steps that lost the lock."""
+    for settle in settles:
+        if not {"excursion", "recovery", "settled", "held"} <= set(settle):
+            raise MeasurementError("a carry step lacks its figures")
+    return dict(excursion=max((settle["excursion"] for settle in settles), default=0.0),
+                recovery=max((settle["recovery"] for settle in settles), default=0),
+                unlocks=sum(not (settle["held"] and settle["settled"]) for settle in settles))
+
+
+def supply_sensitivity(phase_high, phase_low, step=SUPPLY_STEP, ui=UI):
+    """Magnitude of the locked phase's change in ps per mV between supplies step above and below nominal."""
+    for phase in (phase_high, phase_low):
+        if not np.isfinite(phase):
+            raise MeasurementError("a supply run has no phase")
+    if not step > 0:
+        raise MeasurementError("the supply step must be positive")
+    return float(abs(wrap(phase_high - phase_low)) * ui * 1e12 / (2 * step * 1e3))
+
+
+def carry_codes(locked, carries=CARRIES):
+    """Carries whose two codes both lock in the sweep, and those that lie outside the lock."""
+    locked = np.asarray(locked, dtype=bool)
+    inside = [code for code in carries if 0 <= code and code + 1 < locked.size and locked[code] and locked[code + 1]]
+    return inside, [code for code in carries if code not in inside]
 
 
 def oscillates(waves, segments, vdd):
@@ -712,9 +867,10 @@ def bench(corner, temp, jobs, folder):
         if temp != REFERENCE_TEMP:
             reference = coordinators.submit(reference_code, runner, band_here)
 
-        # check start-up while the sweeps run
-        states = [("high", 1), ("high", 0), ("low", 0), ("latched", 0), ("enable", 1)]
-        starts = [pool.submit(runner.startup_task(0, 0, state, inject)) for state, inject in states]
+        # check start-up with ien low at the slowest and fastest codes while the sweeps run
+        template = DECK.read_text()
+        starts = [pool.submit(runner.startup_task(temp, band, 0 if band == 0 else CODES - 1, state, template))
+                  for band in STARTUP_BANDS for state in STARTUP_STATES]
 
         # drop the queued runs when the sweep fails, so the error is not held up behind them
         try:
@@ -728,6 +884,17 @@ def bench(corner, temp, jobs, folder):
             pool.shutdown(wait=False, cancel_futures=True)
             raise
 
+        # step across the major carries that lie inside the lock
+        carries, outside = carry_codes(found["locked"])
+        runner.log(f"carries {', '.join(f'{code} to {code + 1}' for code in carries) or 'none'} inside the lock of band "
+                   f"{found['band']}" + (f", {', '.join(map(str, outside))} not applicable" if outside else ""))
+        carry_runs = [pool.submit(runner.carry_task(temp, found["band"], code, template)) for code in carries]
+
+        # raise ien on a free-running ring and move the supply, both at the chosen code
+        starts.append(pool.submit(runner.ien_toggle_task(temp, band_ref, code_ref, template)))
+        supplies = [pool.submit(runner.supply_task(temp, band_ref, code_ref, shift, template))
+                    for shift in (SUPPLY_STEP, -SUPPLY_STEP)]
+
         # settle at that code here and at 27 C
         runner.log(f"operating point at band {band_ref} code {code_ref}")
         points = [coordinators.submit(operating_point, runner, temp, band_ref, code_ref)]
@@ -738,10 +905,29 @@ def bench(corner, temp, jobs, folder):
         # collect the start-up checks
         started_ok, disabled = [], None
         for future in starts:
-            state, inject, ok, off = future.result()
+            case, ok, off = future.result()
             disabled = off if off is not None else disabled
-            runner.log(f"start from {state} with injection {'running' if inject else 'static'}: {'ok' if ok else 'FAILED'}")
+            runner.log(f"start-up, {case}: {'ok' if ok else 'FAILED'}")
             started_ok.append(ok)
+
+        # reduce the carries, up and back down
+        settles = []
+        for code, future in zip(carries, carry_runs):
+            periods, locked = future.result()
+            for direction, before, after, held in (("up", periods[0], periods[1], locked[1]),
+                                                   ("down", periods[1][-LOCK_MEASURE:], periods[2], locked[2])):
+                settle = dict(carry_settling(before, after), held=held)
+                runner.log(f"carry {code} to {code + 1} {direction}: step {settle['step']:.4f} UI, excursion "
+                           f"{settle['excursion']:.4f} UI, {settle['recovery']} periods to {SETTLED_UI} UI, "
+                           + ("lock held" if held and settle["settled"] else "LOCK LOST"))
+                settles.append(settle)
+        carry = dict(worst_carry(settles), checked=len(carries), outside=len(outside))
+
+        # supply sensitivity
+        (phase_high, locked_high), (phase_low, locked_low) = [future.result() for future in supplies]
+        if not (locked_high and locked_low):
+            raise MeasurementError(f"band {band_ref} code {code_ref} loses lock with the supply moved by {SUPPLY_STEP * 1e3:g} mV")
+        sensitivity = supply_sensitivity(phase_high, phase_low)
 
     for point in points:
         if not point["locked"]:
@@ -772,6 +958,9 @@ def bench(corner, temp, jobs, folder):
         phase_gain_ui=phase_gain(phases[:, 0], x), deskew_range_ui=deskew_range, max_step_ui=max_step,
         even_spacing_error_ui=even, odd_spacing_error_ui=odd, startup_ok=int(all(started_ok)),
         drift_ui=drift, i_ring_ua=points[0]["i_ring_ua"], c_injp_ff=points[0]["c_injp_ff"],
+        carries_checked=carry["checked"], carries_not_applicable=carry["outside"],
+        carry_excursion_ui=carry["excursion"], carry_recovery_periods=carry["recovery"],
+        carry_unlocks=carry["unlocks"], supply_sensitivity_ps_per_mv=sensitivity,
     )
     if disabled is None:
         raise MeasurementError("the enable run printed no disabled current")

@@ -462,3 +462,114 @@ def test_ring_deck_quits_after_its_write():
     control = text[text.index(".control"):text.index(".endc")].split("\n")
     commands = [line.strip() for line in control if line.strip()]
     assert commands[-2].startswith("write ring.raw") and commands[-1] == "quit"
+
+
+TEMPLATE = """ring bench
+vring vdd_ring 0 {vdd}
+xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
+.ic v(p0)=0 v(p4)={vdd}
+"""
+
+
+def test_instance_edit_puts_ien_on_its_own_source():
+    deck = ring.instance_edit(TEMPLATE, ien="pwl(0 0 1n {vdd})")
+    line = next(line for line in deck.splitlines() if line.startswith("xring"))
+    assert line.split()[1:4] == ["injp", "injn", "ien_ring"]
+    assert line.split()[-3:] == ["vdd_ring", "0", "ilro"]
+    assert "vien ien_ring 0 pwl(0 0 1n {vdd})" in deck
+
+
+def test_instance_edit_moves_the_ring_supply_only():
+    deck = ring.instance_edit(TEMPLATE, supply_shift=-0.01)
+    line = next(line for line in deck.splitlines() if line.startswith("xring"))
+    assert line.split()[3] == "vdd_ring"
+    assert line.split()[-3] == "vdd_moved"
+    assert "vmove vdd_moved vdd_ring -0.01" in deck
+    assert "vring vdd_ring 0 {vdd}" in deck
+
+
+def test_instance_edit_rejects_a_garbled_template():
+    with pytest.raises(MeasurementError):
+        ring.instance_edit("title\nvring vdd_ring 0 1.2\n", ien="0")
+    with pytest.raises(MeasurementError):
+        ring.instance_edit(TEMPLATE.replace(" p7 ", " "), ien="0")
+    with pytest.raises(MeasurementError):
+        ring.instance_edit(TEMPLATE + TEMPLATE.splitlines()[2].replace("xring", "xother") + "\n", ien="0")
+
+
+def test_initial_state_reaches_the_ring_nodes():
+    state = ring.initial_state([1.2, 0, 1.2, 0, 1.2, 0, 1.2, 0], TEMPLATE)
+    assert state["p0"] == 1.2 and state["p1"] == 0
+    assert state["xring.r0"] == 1.2 and state["xring.r7"] == 0
+    with pytest.raises(MeasurementError):
+        ring.initial_state([0] * 7, TEMPLATE)
+
+
+def test_carry_settling_known_answer():
+    before = [0.50, 0.501, 0.499, 0.50]
+    after = [0.52, 0.56, 0.545, 0.535, 0.531, 0.53, 0.53, 0.53, 0.53]
+    settle = ring.carry_settling(before, after)
+    assert settle["step"] == pytest.approx(0.03, abs=1e-3)
+    assert settle["excursion"] == pytest.approx(0.03, abs=1e-3)
+    assert settle["recovery"] == 3
+    assert settle["settled"]
+
+
+def test_carry_settling_either_direction_and_across_the_wrap():
+    down = ring.carry_settling([0.53] * 4, [0.51, 0.47, 0.492, 0.495, 0.5, 0.5, 0.5, 0.5])
+    assert down["step"] == pytest.approx(0.03, abs=1e-3)
+    assert down["excursion"] == pytest.approx(0.03, abs=1e-3)
+    assert down["recovery"] == 2
+    wrapped = ring.carry_settling([3.99] * 4, [0.05, 0.03, 0.02, 0.02, 0.02, 0.02])
+    assert wrapped["step"] == pytest.approx(0.03, abs=1e-3)
+    assert wrapped["excursion"] == pytest.approx(0.03, abs=1e-3)
+    assert wrapped["recovery"] == 1
+
+
+def test_carry_settling_flags_a_phase_that_never_settles():
+    settle = ring.carry_settling([0.5] * 4, [0.5, 0.6, 0.5, 0.6, 0.5, 0.6, 0.5, 0.6])
+    assert not settle["settled"]
+    assert settle["excursion"] > 0.04
+
+
+def test_carry_settling_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        ring.carry_settling([], [0.5] * 8)
+    with pytest.raises(MeasurementError):
+        ring.carry_settling([0.5] * 4, [0.5] * 3)
+    with pytest.raises(MeasurementError):
+        ring.carry_settling([0.5] * 4, [0.5, np.nan, 0.5, 0.5, 0.5, 0.5])
+
+
+def test_worst_carry_in_either_order():
+    small = dict(excursion=0.01, recovery=6, settled=True, held=True)
+    large = dict(excursion=0.04, recovery=2, settled=True, held=False)
+    for settles in ([small, large], [large, small]):
+        worst = ring.worst_carry(settles)
+        assert worst == dict(excursion=0.04, recovery=6, unlocks=1)
+    assert ring.worst_carry([]) == dict(excursion=0.0, recovery=0, unlocks=0)
+    with pytest.raises(MeasurementError):
+        ring.worst_carry([dict(excursion=0.01)])
+
+
+def test_carry_codes_inside_the_lock():
+    locked = np.zeros(64, dtype=bool)
+    locked[10:32] = True
+    locked[40:50] = True
+    inside, outside = ring.carry_codes(locked)
+    assert inside == [15, 47]
+    assert outside == [31]
+
+
+def test_supply_sensitivity_known_answer_in_either_order():
+    # 0.012 UI of 625 ps over 20 mV is 0.375 ps per mV
+    assert ring.supply_sensitivity(0.512, 0.500) == pytest.approx(0.375, rel=1e-6)
+    assert ring.supply_sensitivity(0.500, 0.512) == pytest.approx(0.375, rel=1e-6)
+    assert ring.supply_sensitivity(3.995, 0.007) == pytest.approx(0.375, rel=1e-6)
+
+
+def test_supply_sensitivity_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        ring.supply_sensitivity(np.nan, 0.5)
+    with pytest.raises(MeasurementError):
+        ring.supply_sensitivity(0.5, 0.5, step=0)
