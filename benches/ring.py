@@ -4,7 +4,9 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,7 +17,7 @@ import numpy as np
 from benches import spice
 
 DECK = spice.ROOT / "benches" / "ring.sp"
-CELLS = ["ilro"]
+CELLS = ["ilro", "clk_buf", "clk_rx", "pad_esd", "rx_term"]
 F_INJ = 400e6
 UI = 625e-12
 PERIOD_UI = 4.0
@@ -25,10 +27,9 @@ MID_CODE = 32
 TAPS = 8
 X_LIMIT = 0.8
 EDGE = 50e-12
-# Cap the time step at 25 ps rather than 15 ps to save about a third of the CPU time. It lowers the
-# whole free-running curve by 0.1 to 0.2% (about one code at ss), so a lock edge code that sits that
-# close to the lock boundary can flip and move the used codes by one.
-TSTEP = "25p"
+# Largest time step of every ring run, for the ring bench and the lane card alike. Each was checked
+# against half of it with make ring-step (doc/ring_step.md).
+TSTEPS = {"tt": "25p", "ss": "25p", "ff": "25p"}
 REFERENCE_TEMP = 27.0
 
 BAND_SETTLE, BAND_MEASURE = 4, 6
@@ -205,8 +206,8 @@ def detune(f_free, f_low, f_high):
     half = (f_high - f_low) / 2
     if not half > 0:
         raise MeasurementError("lock range is empty")
-    # The lock range seen with the injection running is not centred on the free-running frequency
-    # measured with the injection held static, so the centre of the edges stands in for f_inj.
+    # The lock range seen with ien high is not centred on the free-running frequency measured with ien
+    # low, so the centre of the edges stands in for f_inj.
     return ((f_high + f_low) / 2 - np.asarray(f_free, dtype=float)) / half
 
 
@@ -280,34 +281,51 @@ def bit_sources(segments, period=1 / F_INJ):
     return lines
 
 
-def deck_text(segments, initial=None, template=None):
-    """The bench template with stepped codes and, if given, its own initial state."""
+def deck_text(segments, initial=None, template=None, pads=None, spine=None):
+    """The bench template with stepped codes and, if given, its own initial state, the clock pad sources
+    and the spine's lines after clk_rx."""
     text = template if template is not None else DECK.read_text()
-    body, placed = [], False
+    body, placed, padded = [], False, False
     for line in text.splitlines():
         if re.match(r"(?i)^v[bd]\d\s", line):
             if not placed:
                 body.extend(bit_sources(segments))
                 placed = True
             continue
+        if re.match(r"(?i)^[vr]ck[pn]\s", line):
+            if pads is None:
+                raise MeasurementError("the ring template drives the clock pads, but no pad sources were given")
+            if not padded:
+                body.extend(pads)
+                padded = True
+            continue
         if re.match(r"(?i)^\.ic\s", line) and initial is not None:
             line = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
         body.append(line)
+        if re.match(r"(?i)^xclkrx\s", line) and spine is not None:
+            body.extend(spine)
     if not placed:
         raise MeasurementError("the ring template holds no code sources")
     return "\n".join(body) + "\n"
 
 
-def simulate(corner, temp, segments, inject, folder, name, initial=None, en_start=1, may_fail=(), ten=10e-9,
-             tstep=TSTEP):
-    """One transient of the ring bench; the waveforms of injp and the taps."""
+def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
+             ten=10e-9, tstep=None):
+    """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
+    waveforms of injp, the taps and the current into the ring's injp."""
+    # clock_path builds on this module, so it is imported here
+    from benches import clock_path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tstop = sum(segment.cycles for segment in segments) / F_INJ
-    params = dict(inject=inject, tstop=f"{tstop:.6g}", tstep=tstep, finj=f"{F_INJ:g}", en_start=en_start, ten=f"{ten:.6g}",
-                  band=segments[0].band, code=segments[0].code)
-    (folder / "cells.spice").write_text(spice.netlist(CELLS))
-    deck = spice.compose(deck_text(segments, initial), corner, temp, params)
+    params = dict(ien=ien, tstop=f"{tstop:.6g}", tstep=tstep or step(corner), finj=f"{F_INJ:g}", en_start=en_start,
+                  ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code)
+    (folder / "cells.spice").write_text(clock_path.completed_netlist(CELLS))
+    # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
+    # doubled the cost of every run.
+    pads = clock_path.pad_sources(waveform, breakpoints=False)
+    text = deck_text(segments, initial, pads=pads, spine=clock_path.injection_load())
+    deck = spice.compose(text, corner, temp, params)
     text = spice.run(deck, folder, name, may_fail)
     waves = read_raw(folder / "ring.raw")
     waves["log"] = text
@@ -328,6 +346,38 @@ def windows(segments, period=1 / F_INJ):
 
 def vdd_of(corner):
     return float(spice.corner(corner)["vdd"])
+
+
+def step(corner):
+    """Largest time step of the ring runs at a corner; a corner off the table takes the finest step."""
+    process = spice.corner(corner)["process"]
+    if process in TSTEPS:
+        return TSTEPS[process]
+    return min(TSTEPS.values(), key=spice_seconds)
+
+
+def spice_seconds(text):
+    """A SPICE time such as 25p in seconds."""
+    found = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([fpnum]?)s?\s*", str(text))
+    if not found:
+        raise MeasurementError(f"{text!r} is not a SPICE time")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[found.group(2)]
+    return float(found.group(1)) * scale
+
+
+def injection_charge_ff(waves, vdd, period=1 / F_INJ):
+    """Charge into the ring's injp over the last rising edge of injp, from a quarter period before its
+    crossing to a quarter after, as a capacitance in fF."""
+    time_axis = waves["time"]
+    edges = crossings(time_axis, waves["v(injp)"], vdd / 2)
+    edges = edges[(edges > time_axis[0] + period / 4) & (edges < time_axis[-1] - period / 4)]
+    if edges.size == 0:
+        raise MeasurementError("injp has no rising edge to measure its charge on")
+    inside = (time_axis >= edges[-1] - period / 4) & (time_axis <= edges[-1] + period / 4)
+    if inside.sum() < 3:
+        raise MeasurementError("too few points around the last injp edge")
+    charge = np.trapezoid(waves["i(vinjsense)"][inside], time_axis[inside])
+    return float(charge / vdd * 1e15)
 
 
 def free_running(waves, segments, vdd):
@@ -357,14 +407,33 @@ def locked_phases(waves, segments, vdd):
 # --- runs
 
 class Runner:
-    def __init__(self, corner, temp, folder, pool, jobs, tstep=TSTEP):
+    def __init__(self, corner, temp, folder, pool, jobs, tstep=None, waveforms=None):
         self.corner = corner
         self.temp = temp
         self.folder = Path(folder)
         self.pool = pool
         self.jobs = jobs
         self.vdd = vdd_of(corner)
-        self.tstep = tstep
+        self.tstep = tstep or step(corner)
+        self.waveforms = dict(waveforms or {})
+        self.waveform_lock = threading.Lock()
+
+    def waveform(self, temp):
+        """The lane's clock pad waveform at a temperature, run once and shared by every ring run there. A
+        value given to the runner may be a future."""
+        with self.waveform_lock:
+            found = self.waveforms.get(temp)
+            if found is None:
+                from benches import clock_path
+                found = clock_path.pad_waveform(self.corner, self.folder / f"pads_{temp:g}C", temp)
+            elif hasattr(found, "result"):
+                found = found.result()
+            self.waveforms[temp] = found
+            return found
+
+    def simulate(self, temp, segments, ien, name, **options):
+        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", self.waveform(temp),
+                        tstep=self.tstep, **options)
 
     def log(self, message):
         print(f"ring {self.corner} {self.temp:g} C: {message}", flush=True)
@@ -381,7 +450,7 @@ class Runner:
         name = f"bands_{temp:g}C_{bands[0]}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring", tstep=self.tstep)
+            waves = self.simulate(temp, segments, 0, name)
             return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -391,7 +460,7 @@ class Runner:
         name = f"free_{temp:g}C_b{band}_{codes[0]}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring", tstep=self.tstep)
+            waves = self.simulate(temp, segments, 0, name)
             return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -405,11 +474,11 @@ class Runner:
         name = f"lock_{temp:g}C_b{band}_{tag}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring", tstep=self.tstep)
+            waves = self.simulate(temp, segments, 1, name)
             return locked_phases(waves, segments, self.vdd)
         return task
 
-    def startup_task(self, band, code, state, inject):
+    def startup_task(self, band, code, state, ien):
         vdd = self.vdd
         cycles, measure = 24, 8
         initial, en_start = None, 1
@@ -425,15 +494,14 @@ class Runner:
         # hold en low for the first 8 cycles of the enable case
         ten = 8 / F_INJ
         segments = [Segment(band, code, cycles + (8 if state == "enable" else 0), measure)]
-        name = f"start_{state}_{'inj' if inject else 'static'}"
-        measures = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
+        name = f"start_{state}_{'ien' if ien else 'free'}"
+        measures = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "i_before", "i_before_ua")
 
         def task():
-            waves = simulate(self.corner, self.temp, segments, inject, self.folder / name, "ring",
-                             initial=initial, en_start=en_start, may_fail=measures, ten=ten,
-                             tstep=self.tstep)
+            waves = self.simulate(self.temp, segments, ien, name, initial=initial, en_start=en_start,
+                                  may_fail=measures, ten=ten)
             off = spice.values(waves["log"]).get("i_before_ua") if state == "enable" else None
-            return state, inject, oscillates(waves, segments, vdd), off
+            return state, ien, oscillates(waves, segments, vdd), off
         return task
 
 
@@ -669,9 +737,10 @@ def operating_point(runner, temp, band, code):
     name = f"point_{temp:g}C_b{band}_{code}"
 
     def task():
-        waves = simulate(runner.corner, temp, segments, 1, runner.folder / name, "ring", tstep=runner.tstep)
+        waves = runner.simulate(temp, segments, 1, name)
         entry, = locked_phases(waves, segments, runner.vdd)
         entry.update(spice.values(waves["log"]))
+        entry["c_injp_ff"] = injection_charge_ff(waves, runner.vdd)
         return entry
     return runner.parallel([task])[0]
 
@@ -714,7 +783,7 @@ def bench(corner, temp, jobs, folder):
 
         # check start-up while the sweeps run
         states = [("high", 1), ("high", 0), ("low", 0), ("latched", 0), ("enable", 1)]
-        starts = [pool.submit(runner.startup_task(0, 0, state, inject)) for state, inject in states]
+        starts = [pool.submit(runner.startup_task(0, 0, state, ien)) for state, ien in states]
 
         # drop the queued runs when the sweep fails, so the error is not held up behind them
         try:
@@ -738,9 +807,9 @@ def bench(corner, temp, jobs, folder):
         # collect the start-up checks
         started_ok, disabled = [], None
         for future in starts:
-            state, inject, ok, off = future.result()
+            state, ien, ok, off = future.result()
             disabled = off if off is not None else disabled
-            runner.log(f"start from {state} with injection {'running' if inject else 'static'}: {'ok' if ok else 'FAILED'}")
+            runner.log(f"start from {state} with ien {'high' if ien else 'low'}: {'ok' if ok else 'FAILED'}")
             started_ok.append(ok)
 
     for point in points:
@@ -783,6 +852,116 @@ def bench(corner, temp, jobs, folder):
     return figures, found
 
 
+# --- time step check
+
+STEP_FREQUENCY_TOLERANCE = 1e-3
+STEP_PHASE_TOLERANCE_UI = 0.01
+STEP_ANCHOR_X = (-0.4, 0.4)
+STEP_STRIDE = 2
+
+
+def halved(tstep):
+    """Half of a SPICE time, in ps."""
+    return f"{spice_seconds(tstep) / 2 * 1e12:g}p"
+
+
+def anchors_at(x, locked, targets=STEP_ANCHOR_X):
+    """Locked codes whose x lies nearest each target."""
+    codes = [code for code in range(len(x)) if locked[code] and np.isfinite(x[code])]
+    if len(codes) < 2:
+        raise MeasurementError(f"only {len(codes)} locked codes, two anchors needed")
+    picks = [min(codes, key=lambda code: (abs(x[code] - target), code)) for target in targets]
+    if picks[0] == picks[1]:
+        raise MeasurementError(f"both anchors fall on code {picks[0]}")
+    return sorted(picks)
+
+
+def step_agreement(coarse, fine):
+    """Relative free-running difference and the worst tap phase difference of each anchor between two steps,
+    and whether both hold their tolerance."""
+    frequency_error = coarse["f_free"] / fine["f_free"] - 1
+    phase_errors = {code: float(np.max(np.abs(wrap(np.array(coarse["phases"][code]) - np.array(fine["phases"][code])))))
+                    for code in coarse["phases"]}
+    agree = abs(frequency_error) < STEP_FREQUENCY_TOLERANCE and all(
+        error < STEP_PHASE_TOLERANCE_UI for error in phase_errors.values())
+    return frequency_error, phase_errors, agree
+
+
+def step_check(corner, tstep, jobs, folder):
+    """Free-running frequency at the 400 MHz code and the locked tap phases at two anchor codes, run at a
+    time step and at half of it. The band, the code and the anchors come from sweeps at the given step."""
+    temp = float(spice.corner(corner)["temp"])
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep)
+
+        # find the band, the 400 MHz code and the anchors
+        f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
+        code = int(round(centre))
+        first, last = lock_window(f_free, code, STEP_STRIDE)
+        sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
+        locked = np.array([entry["locked"] for entry in sweep])
+        edges = lock_edges(locked, f_free)
+        x = detune(f_free, edges["f_low"], edges["f_high"])
+        measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
+        anchors = anchors_at(x, measured)
+        runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
+                   f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
+
+        # run the code and the anchors at both steps
+        found = {}
+        for step_here in (tstep, halved(tstep)):
+            other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms)
+            free = pool.submit(other.code_task(temp, band, [code]))
+            points = {anchor: pool.submit(operating_point, other, temp, band, anchor) for anchor in anchors}
+            found[step_here] = dict(f_free=free.result()[code],
+                                    phases={anchor: point.result()["phases"] for anchor, point in points.items()},
+                                    locked={anchor: point.result()["locked"] for anchor, point in points.items()})
+    for step_here, entry in found.items():
+        unlocked = [anchor for anchor, flag in entry["locked"].items() if not flag]
+        if unlocked:
+            raise MeasurementError(f"anchor codes {unlocked} do not lock at a {step_here} step")
+    frequency_error, phase_errors, agree = step_agreement(found[tstep], found[halved(tstep)])
+    return dict(corner=corner, temp=temp, tstep=tstep, half=halved(tstep), band=band, code=code, anchors=anchors,
+                x=[float(x[anchor]) for anchor in anchors], found=found, frequency_error=frequency_error,
+                phase_errors=phase_errors, agree=agree)
+
+
+def commit():
+    """The worktree's commit, marked when it has changes."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise MeasurementError("git gave no commit for the record")
+    return done.stdout.strip()
+
+
+def record_step(path, result, command, cpu_s):
+    """Write the step check's row into the record, replacing an earlier row of the same corner and step."""
+    path = Path(path)
+    head = ["# Ring time step", "",
+            "Every ring run, on the ring bench and in the lane card's ring sweeps, caps its time step at the value",
+            "that benches/ring.py's TSTEPS gives for the corner. A step is kept when it and half of it agree on",
+            f"the free-running frequency at the {F_INJ / 1e6:g} MHz code within {STEP_FREQUENCY_TOLERANCE:.1%} and on "
+            f"every tap's locked phase at two anchor codes (x near {STEP_ANCHOR_X[0]:+g} and {STEP_ANCHOR_X[1]:+g}) within "
+            f"{STEP_PHASE_TOLERANCE_UI:g} UI. The figures come from the schematic.", "",
+            "| corner | temperature | step | band | code | f_free at step | f_free at half | difference | anchors | "
+            "phase difference | agree | CPU | command | commit |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = []
+    if path.exists():
+        rows = [line for line in path.read_text().splitlines() if line.startswith("| ") and not line.startswith(("| corner", "|---"))]
+    key = f"| {result['corner']} | {result['temp']:g} C | {result['tstep']} |"
+    rows = [row for row in rows if not row.startswith(key)]
+    coarse, fine = result["found"][result["tstep"]], result["found"][result["half"]]
+    phases = ", ".join(f"{result['phase_errors'][anchor]:.4f} UI" for anchor in result["anchors"])
+    anchors = ", ".join(f"{anchor} (x {value:+.2f})" for anchor, value in zip(result["anchors"], result["x"]))
+    rows.append(f"{key} {result['band']} | {result['code']} | {coarse['f_free'] / 1e6:.3f} MHz | "
+                f"{fine['f_free'] / 1e6:.3f} MHz | {result['frequency_error']:+.3%} | {anchors} | {phases} | "
+                f"{'yes' if result['agree'] else 'no'} | {cpu_s:.0f} s | `{command}` | {commit()} |")
+    rows.sort()
+    path.write_text("\n".join(head + rows) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="injection-locked ring bench at one corner and temperature")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -790,9 +969,14 @@ def main(argv=None):
                         help="temperature in C (default: the corner's own)")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
+    parser.add_argument("--step-check", metavar="STEP", help="check a time step (or 'table', the corner's own) "
+                        "against half of it instead of running the bench")
+    parser.add_argument("--record", help="with --step-check, the record to write the result into")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 4:
         parser.error("--jobs must be 1 to 4")
+    if args.step_check:
+        return main_step(args)
     try:
         temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
@@ -814,6 +998,34 @@ def main(argv=None):
         print(f"{key} = {value:.6g}")
     spice.record_time("ring", f"{args.corner} {temp:g}C", figures["cpu_s"], figures["wall_s"])
     return 0
+
+
+def main_step(args):
+    try:
+        tstep = step(args.corner) if args.step_check == "table" else args.step_check
+        spice_seconds(tstep)
+        folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring_step" / f"{args.corner}_{tstep}")
+        print(f"ring time step {tstep} against {halved(tstep)} at {args.corner}, in {folder}", flush=True)
+        result = step_check(args.corner, tstep, args.jobs, folder)
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    for step_here in (result["tstep"], result["half"]):
+        entry = result["found"][step_here]
+        text = "  ".join(f"code {anchor} p0 {entry['phases'][anchor][0]:.4f} UI" for anchor in result["anchors"])
+        print(f"step {step_here:>6}: f_free {entry['f_free'] / 1e6:.3f} MHz at code {result['code']}  {text}")
+    print(f"free-running difference {result['frequency_error']:+.4%} (within {STEP_FREQUENCY_TOLERANCE:.1%}), worst tap "
+          f"phase difference " + ", ".join(f"{error:.4f} UI at code {anchor}" for anchor, error in result["phase_errors"].items())
+          + f" (within {STEP_PHASE_TOLERANCE_UI:g} UI)")
+    print(f"step {result['tstep']} {'agrees' if result['agree'] else 'does NOT agree'} with {result['half']} at {args.corner}")
+    print(f"cpu_s = {cpu_s:.6g}")
+    if args.record:
+        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}"
+        record_step(args.record, result, command, cpu_s)
+        print(f"recorded in {args.record}")
+    return 0 if result["agree"] else 2
 
 
 if __name__ == "__main__":

@@ -450,10 +450,85 @@ def test_reference_band_scan_widens_to_the_best_band(band_here, best):
     assert len(scanned) == len(set(scanned)) and best in scanned
 
 
-def test_runner_keeps_its_time_step():
-    print("a runner keeps the ring bench's time step unless given another")
-    assert ring.Runner("tt", 27.0, "unused", None, 1).tstep == ring.TSTEP
+def test_runner_takes_the_corner_step_from_one_table():
+    print("a runner takes its corner's step from the table unless given another, crossed corners the finest")
+    for corner in ("tt", "ss", "ff"):
+        assert ring.Runner(corner, 27.0, "unused", None, 1).tstep == ring.TSTEPS[corner]
     assert ring.Runner("tt", 27.0, "unused", None, 1, "15p").tstep == "15p"
+    finest = min(ring.spice_seconds(value) for value in ring.TSTEPS.values())
+    assert ring.spice_seconds(ring.step("sf")) == pytest.approx(finest)
+
+
+def test_spice_seconds_and_half_step():
+    print("time steps: 25p is 25 ps, half of it 12.5 ps, and a garbled step fails")
+    assert ring.spice_seconds("25p") == pytest.approx(25e-12)
+    assert ring.spice_seconds("1.5n") == pytest.approx(1.5e-9)
+    assert ring.halved("25p") == "12.5p"
+    with pytest.raises(MeasurementError):
+        ring.spice_seconds("fast")
+
+
+def test_step_agreement_in_both_directions():
+    print("step check: 0.05% and 0.005 UI agree, 0.2% or 0.02 UI either way do not")
+    fine = dict(f_free=400e6, phases={10: [0.5] * 8, 20: [1.0] * 8})
+    close = dict(f_free=400.2e6, phases={10: [0.505] * 8, 20: [0.995] * 8})
+    assert ring.step_agreement(close, fine)[2] and ring.step_agreement(fine, close)[2]
+    fast = dict(close, f_free=400.8e6)
+    assert not ring.step_agreement(fast, fine)[2] and not ring.step_agreement(fine, fast)[2]
+    error, phases, _ = ring.step_agreement(fast, fine)
+    assert error == pytest.approx(0.002)
+    shifted = dict(close, phases={10: [0.5] * 7 + [0.52], 20: [1.0] * 8})
+    error, phases, agree = ring.step_agreement(shifted, fine)
+    assert not agree and phases[10] == pytest.approx(0.02) and phases[20] == pytest.approx(0.0)
+    wrapped = dict(close, phases={10: [3.999] * 8, 20: [1.0] * 8})
+    assert ring.step_agreement(wrapped, dict(fine, phases={10: [0.004] * 8, 20: [1.0] * 8}))[2]
+
+
+def test_anchors_nearest_either_x():
+    print("step check: the anchors are the locked codes nearest x = -0.4 and +0.4")
+    x = np.linspace(1.2, -1.2, 25)
+    locked = np.abs(x) < 1
+    assert ring.anchors_at(x, locked) == [8, 16]
+    with pytest.raises(MeasurementError):
+        ring.anchors_at(x, np.zeros(25, dtype=bool))
+
+
+def test_ring_deck_carries_clk_rx_the_spine_and_the_tap_loads():
+    print("ring deck: clk_rx from the pads, the spine after it, ien as a source, no 3 fF tap capacitors")
+    from benches import clock_path
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    pads = clock_path.pad_sources((grid, ckp, 0.45 - ckp), breakpoints=False)
+    deck = ring.deck_text([Segment(3, 32, 4)], pads=pads, spine=clock_path.injection_load())
+    lines = deck.splitlines()
+    assert not any(line.startswith(("xload", "vinjp", "vinjn")) for line in lines)
+    assert not any(line.startswith(("vckp ", "vckn ")) for line in lines)
+    assert sum(line.startswith(("bckp ", "bckn ")) for line in lines) == 2
+    clkrx = next(index for index, line in enumerate(lines) if line.startswith("xclkrx "))
+    assert lines[clkrx + 1:clkrx + 1 + len(clock_path.injection_load())] == clock_path.injection_load()
+    ring_line = next(line for line in lines if line.startswith("xring "))
+    assert ring_line.split()[3] == "ien" and "vien ien 0 {vdd*ien}" in lines
+    assert sum(line.startswith("xtap") and line.endswith("clk_buf_tap") for line in lines) == ring.TAPS
+    for tap in range(ring.TAPS):
+        assert any(line.split()[2:3] == [f"pb{tap}"] or f" pb{tap} " in line for line in lines if line.startswith("xg"))
+    with pytest.raises(MeasurementError):
+        ring.deck_text([Segment(3, 32, 4)])
+
+
+def test_tap_loads_match_clk_buf_gate_widths():
+    print("ring deck: each pb carries the gate width it drives in clk_buf with rot low")
+    widths = {}
+    for line in ring.DECK.read_text().splitlines():
+        if line.startswith("xg"):
+            fields = line.split()
+            kind = "p" if "pmos" in fields[5] else "n"
+            width = float(fields[6].split("=")[1].rstrip("u"))
+            widths[(fields[2], kind)] = widths.get((fields[2], kind), 0) + width
+    # sync, hold and select clock gates plus the inverter behind the on pass gates, or the pad dummy
+    expected = {("pb0", "p"): 3.0, ("pb0", "n"): 1.4, ("pb2", "p"): 3.0, ("pb2", "n"): 1.1,
+                ("pb4", "p"): 2.9, ("pb4", "n"): 1.4, ("pb6", "p"): 2.6, ("pb6", "n"): 1.4,
+                ("pb1", "p"): 1.5, ("pb3", "p"): 1.2, ("pb5", "n"): 1.1, ("pb7", "n"): 0.9}
+    assert widths == pytest.approx(expected)
 
 
 def test_ring_deck_quits_after_its_write():
