@@ -205,20 +205,20 @@ xbp7 p7 r3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3
 xbn7 p7 r3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as xbn0
 
 * load the ring nodes and the taps with their wires
-xwr0 r0 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr1 r1 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr2 r2 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr3 r3 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr4 r4 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr5 r5 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr6 r6 vss cparasitic c=2f ; 20 um to the tap buffer
-xwr7 r7 vss cparasitic c=2f ; 20 um to the tap buffer
-xw0 p0 vss cparasitic c=1f ; 10 um to clk_buf
-xw1 p1 vss cparasitic c=1f ; 10 um to clk_buf
-xw2 p2 vss cparasitic c=1f ; 10 um to clk_buf
-xw3 p3 vss cparasitic c=1f ; 10 um to clk_buf
-xw4 p4 vss cparasitic c=1f ; 10 um to clk_buf
-xw5 p5 vss cparasitic c=1f ; 10 um to clk_buf
-xw6 p6 vss cparasitic c=1f ; 10 um to clk_buf
-xw7 p7 vss cparasitic c=1f ; 10 um to clk_buf
+xwr0 r0 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr1 r1 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr2 r2 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr3 r3 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr4 r4 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr5 r5 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr6 r6 vss cparasitic c=1f ; 10 um to the tap buffer
+xwr7 r7 vss cparasitic c=1f ; 10 um to the tap buffer
+xw0 p0 vss cparasitic c=2f ; 20 um to clk_buf
+xw1 p1 vss cparasitic c=2f ; 20 um to clk_buf
+xw2 p2 vss cparasitic c=2f ; 20 um to clk_buf
+xw3 p3 vss cparasitic c=2f ; 20 um to clk_buf
+xw4 p4 vss cparasitic c=2f ; 20 um to clk_buf
+xw5 p5 vss cparasitic c=2f ; 20 um to clk_buf
+xw6 p6 vss cparasitic c=2f ; 20 um to clk_buf
+xw7 p7 vss cparasitic c=2f ; 20 um to clk_buf
 .ends ilro
