@@ -157,12 +157,12 @@ xdsb sb vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=
 * cut the injection while ien is low
 xpien ienb ien vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, ien is a static pin
 xnien ienb ien vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xpijc jps ienb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; twice the tail width at an eighth of its length, drops a few mV in series with it
-xnijc jns ien vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as xpijc
+xpijc jps ienb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; four times the tail, drops a few mV in series with it
+xnijc jns ien vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; four times the tail
 
 * inject into stage 0
-xpijs jp pctl jps vdd sg13_lv_pmos w=1.2u l=1u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; about 0.17 of a stage current, sets a lock range near 9%, long so a narrow tail keeps its share at ss and -40 C
-xnijs jn nctl jns vss sg13_lv_nmos w=0.6u l=1u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 0.17 of a stage current, long for the same reason
+xpijs jp pctl jps vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.15 of a stage current, sets a lock range near 9%
+xnijs jn nctl jns vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.15 of a stage current, about 0.1 at ss and -40 C where the narrow device falls short
 xpija r0 sa jp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small switch, the tail sets the current
 xnija r0 sa jn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch
 xpijb r4 sb jp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpija

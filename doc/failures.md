@@ -66,6 +66,9 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
 - **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`), against 2,420 to 2,890 CPU s in the CI.
 - **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again.
+- **Parked taps joined through the stage that holds the pending edge.** With r0 to r3 parked low and r4 to r7 high, stage 0 holds the ring's one pending transition. Its input switches and cross-coupled keepers joined r0 and r4 through its floating sp and sn nodes, so the park devices fought and drew 59 uA while disabled, with r0 at 0.19 V (DC operating point at tt and 27 C). The keepers of every stage are now cut from sp and sn while en is low, which leaves 0.03 uA and both parked rails clean.
+- **Longer injection tails made the slow corner worse.** The 0.3 um NMOS tail, a 0.15 share of the 2 um nctl diode, carries 4.5 uA at ss and -40 C against 6.8 uA on the PMOS side, so the injection pulls a third less than it pushes there (DC sweep of the injector with a 45 uA control current). Tails of 1.2 and 0.6 um at 1 um length give 7.4 and 7.5 uA at ss and -40 C. On a stand-in ring bench with clk_buf on the taps and clk_rx driven from the pads (every second code, ring with the tap buffers), they widened the lock range at ss and -40 C from 7.4% to 11.7% and raised the phase gain from 0.45 to 0.60 UI per unit of x, and the fine range fell to the lock range (k from 1.61 to 1.00), so the low edge left the codes. The tails were put back to 0.6 and 0.3 um at 0.5 um.
+- **Buffered taps left the bench's initial state on the buffer outputs.** The bench started the ring from `.ic` on p0 and p4, which now sets the tap buffers' outputs and not the ring. Without a state on the ring nodes the operating point of the enabled ring failed at ss and -40 C (gmin and source stepping). The ring bench's initial state now names the ring nodes (xring.r0 and xring.r4) as well.
 
 ## Lane bench
 
