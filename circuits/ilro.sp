@@ -147,12 +147,19 @@ xnshb sb injn hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps
 xcsa sa vss cap_cmim w=2u l=2u ; about 6 fF, with the gates it sets a 1 ns ramp
 xcsb sb vss cap_cmim w=2u l=2u ; matches xcsa
 
-* Hold sa high and sb low while disabled. Floating ramps could turn on both injectors of one
-* type together, and they would join the parked r0 and r4 through the shared tail node.
-xhsa sa en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xhsb sb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+* Hold sa high and sb low unless both en and ien are high. Running ramps with the tails cut would
+* carry charge between r0 and r4 through the floating tail nodes and pull the free-running ring
+* towards the injection, and floating ramps could join the parked r0 and r4 the same way.
+xphn hnm en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, nand of en and ien
+xphi hnm ien vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
+xnhn hnm en hns vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, twice minimum
+xnhi hns ien vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair
+xphr run hnm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, run is high while the ramps may move
+xnhr run hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xhsa sa run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds sa within about 0.1 V of vdd against the shaper's quarter stage current
+xhsb sb hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds sb near vss likewise
 xdsa sa vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; off, gives sa the junction of xhsb
-xdsb sb vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; off, gives sb the junction of xhsa
+xdsb sb vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; off, gives sb the junction of xhsa
 
 * cut the injection while ien is low
 xpien ienb ien vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, ien is a static pin
@@ -184,6 +191,14 @@ xppk4 r4 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=
 xppk5 r5 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 xppk6 r6 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 xppk7 r7 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
+
+* Break a common-mode latch of the ring. Only while r0 and r4 are both high does the nmos pair pull r4
+* down, and only while both are low does the pmos pair pull r0 up, so the running ring meets them only
+* near its crossings and a latched ring resolves within a few periods.
+xcbn1 r4 r0 cbn vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum width and long, a few uA against a stage current of tens
+xcbn2 cbn r4 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xcbn1
+xcbp1 r0 r4 cbp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xcbn1, so r0 and r4 carry the same gates
+xcbp2 cbp r0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xcbn1
 
 * Buffer every tap with one equal inverter fed from the opposite ring node, which keeps the polarity.
 * What clk_buf hangs on the taps, and its rot setting, then stay off the ring and the injected node.

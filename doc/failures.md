@@ -68,6 +68,8 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again.
 - **Parked taps joined through the stage that holds the pending edge.** With r0 to r3 parked low and r4 to r7 high, stage 0 holds the ring's one pending transition. Its input switches and cross-coupled keepers joined r0 and r4 through its floating sp and sn nodes, so the park devices fought and drew 59 uA while disabled, with r0 at 0.19 V (DC operating point at tt and 27 C). The keepers of every stage are now cut from sp and sn while en is low, which leaves 0.03 uA and both parked rails clean.
 - **Longer injection tails made the slow corner worse.** The 0.3 um NMOS tail, a 0.15 share of the 2 um nctl diode, carries 4.5 uA at ss and -40 C against 6.8 uA on the PMOS side, so the injection pulls a third less than it pushes there (DC sweep of the injector with a 45 uA control current). Tails of 1.2 and 0.6 um at 1 um length give 7.4 and 7.5 uA at ss and -40 C. On a stand-in ring bench with clk_buf on the taps and clk_rx driven from the pads (every second code, ring with the tap buffers), they widened the lock range at ss and -40 C from 7.4% to 11.7% and raised the phase gain from 0.45 to 0.60 UI per unit of x, and the fine range fell to the lock range (k from 1.61 to 1.00), so the low edge left the codes. The tails were put back to 0.6 and 0.3 um at 0.5 um.
+- **The ring held a common-mode latch with ien low.** Started with every tap at the level of a common-mode latch (p0 and p4 high, p1 and p5 low and so on) and the injection cut, the ring stayed latched at every point run (ss -40 C, ff -40 C and ff 125 C, bands 0 and 7). The old start-up runs reached this state only with the injection tails on, whose static current told p0 from p4. In the latch r0 and r4 settle near 0.94 V at ss and -40 C, where the input switches hold both up against the keepers and the difference between them grows too slowly to resolve. A series nmos pair gated by r0 and r4 now pulls r4 down while both are high, and a series pmos pair pulls r0 up while both are low. The running ring meets them only near its crossings, and the latched ring at ss and -40 C resolves within 2 ns.
+- **The free-running curve was pulled with ien low.** On the loaded ring bench the first run of this ring read its free-running codes at ff and -40 C as 400.5 to 401.0 MHz from code 34 to 46, and the curve fell back by up to 7 MHz between neighbouring codes elsewhere, so the bench stopped on a curve that did not rise. With the tails cut, the shaper still swung sa and sb, and each injector switched r0 or r4 onto the floating tail nodes in turn, which carried charge between them at the injection frequency. sa and sb are now held high and low unless both en and ien are high.
 - **Buffered taps left the bench's initial state on the buffer outputs.** The bench started the ring from `.ic` on p0 and p4, which now sets the tap buffers' outputs and not the ring. Without a state on the ring nodes the operating point of the enabled ring failed at ss and -40 C (gmin and source stepping). The ring bench's initial state now names the ring nodes (xring.r0 and xring.r4) as well.
 
 ## Lane bench
