@@ -74,8 +74,8 @@ xub1 bs1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=
 xnb2 pctl nc bs2 vss sg13_lv_nmos w=0.6u l=1u ng=1 m=4 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; four band units
 xsb2 bs2 b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1u a unit
 xub2 bs2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum pull-up
-* Steer every detune unit between pctl and vdd. Its drain stays near pctl either way, so a code change
-* swings no node in the DAC and leaves the shared gate nf undisturbed.
+* Steer every detune unit between pctl and vdd. Its drain moves only between pctl and one gate-source
+* drop below vdd, so a code change swings no node of the DAC through the supply and barely moves nf.
 xnd0 dd0 nf vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one fine unit, about 1 MHz at tt
 xsd0 pctl d0 dd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, in the drain its drop does not set the current
 xrd0 vdd d0b dd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xsd0
@@ -156,7 +156,7 @@ xnhn hnm en hns vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=
 xnhi hns ien vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair
 xphr run hnm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, run is high while the ramps may move
 xnhr run hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xhsa sa run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds sa within about 0.1 V of vdd against the shaper's quarter stage current
+xhsa sa run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds sa against the shaper's quarter stage current
 xhsb sb hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds sb near vss likewise
 xdsa sa vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; off, gives sa the junction of xhsb
 xdsb sb vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; off, gives sb the junction of xhsa
@@ -202,7 +202,7 @@ xcbp2 cbp r0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=
 
 * Buffer every tap with one equal inverter fed from the opposite ring node, which keeps the polarity.
 * What clk_buf hangs on the taps, and its rot setting, then stay off the ring and the injected node.
-xbp0 p0 r4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; about 3.5 fF on the ring node with the nmos, drives clk_buf and its wire in about 30 ps
+xbp0 p0 r4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; about 3.5 fF on the ring node with the nmos, drives clk_buf's tap inverter and 20 um of wire
 xbn0 p0 r4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; half the pmos
 xbp1 p1 r5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; as xbp0
 xbn1 p1 r5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as xbn0
