@@ -109,7 +109,14 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   Under clk_rx on the small deck at ss band 6 then locks from code 6 to 60, and its 21 usable codes move p0 by 0.655 UI. Training on the model card (`python3 -m benches.signoff_bench model --card --corner ss --jobs 2`) took 17,374 word clocks and left the worst lane 0.075 UI from its window centre, and at ff 12,463 word clocks and 0.041 UI. The lane bench at ss on that branch (`python3 -m benches.signoff_bench lane --corner ss --jobs 2` on adc29d4) ran lane 0 at band 6, detune 40, rot 1 with 0 errors in 128 bits, its worst sampler 0.039 UI from the transistor eye centre (model 0.035 UI), 354 mV and 0.97 UI, in 4,563 CPU s. At ss the odd samplers decide 0.04 to 0.066 UI before the even ones (tap spread 0.068 UI on the card), which alone keeps a lane about 0.03 UI from its centre, and the best code of every lane, searched over every locked code of the card's phase curve with no limit on x, lies 0.005 to 0.025 UI from the centre, mostly in rot 0 near the low lock edge, where the logic's choice gave 0.015 to 0.063 UI in rot 1.
 
   The branch is not merged yet. At ss and -40 C its largest step (0.062 UI, codes 13 to 14, 0.052 UI from 12 to 13) misses the specification's 0.05 UI where the 3 fF bench gave 0.042 UI, with a smooth free-running curve there (0.80 to 0.96 MHz a code), so the cause is not known. The lane bench was not run at tt and ff on it, so the sampling point there is not known.
-- **Attempt 1 on the lane's load (branch ringfix, commit a26c1eb).** The ring's taps are now buffered by eight equal inverters inside ilro, fed from the opposite ring node, so clk_buf's tap load and its rot setting stay off the ring and the injected node. The detune units steer their current between pctl and vdd, d4 and d5 drive three equal 16-unit segments, the taps park with r0 to r3 low and r4 to r7 high, and the ramps are held while en or ien is low. Before the bench ran, a stand-in bench with clk_buf on the taps and clk_rx driven from the pads (every second code, `build/exp`, not committed) gave at ss and -40 C a phase gain of 0.45 UI per unit of x with the buffers against 0.56 without them, a lock range of 7.4% against 7.8%, and k = 1.61. At ff and -40 C the same stand-in gave 0.31 UI per unit of x without the buffers, so the spread of the phase gain over the two corners falls from 1.8 to about 1.45 on that bench. RESULTS
+- **Attempt 1 on the lane's load (branch ringfix, commit a26c1eb).** The ring's taps are buffered by eight equal inverters inside ilro, each fed from the opposite ring node, so clk_buf's tap load and its rot setting stay off the ring and the injected node. The detune units steer their current between pctl and vdd, d4 and d5 drive three equal 16-unit segments, the taps park with r0 to r3 low and r4 to r7 high, and the ramps are held while en or ien is low. Before the bench ran, a stand-in bench (clk_buf on the taps, clk_rx driven from the pads, every second code, run folders in build/exp and not committed) gave at ss and -40 C a phase gain of 0.45 UI per unit of x with the buffers against 0.56 for the ring of 8c752b6, with lock ranges of 7.4% and 7.8% and k = 1.61. On the merged bench of branch ringload (e5b7c00), `python3 -m benches.ring --corner C --temp T --jobs 2` on a26c1eb gave (schematic, 6-bit detune, 3-bit band):
+
+  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | spacing errors (even, odd) | carries | supply | CPU time |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | ff -40 C | 1 | 15 and 50 (10.47%, k = 1.81) | 28 (19 to 46) | 0.542 UI | 0.027 UI (45 to 46, x = -0.72) | 0.333 UI | 0.074, 0.060 UI | 3 in lock, none lost, worst excursion 0.085 UI at 15 to 16 (the low edge), 11 periods to 0.01 UI | 0.73 ps/mV | 2,927 s |
+  | ss -40 C | 6 | 7 and 57 (9.59%, k = 1.25) | 40 (12 to 51) | 1.092 UI | **0.0515 UI** (13 to 14, x = +0.75) | 0.642 UI | 0.093, 0.068 UI | 3 in lock, none lost, worst excursion 0.049 UI at 15 to 16, 7 periods to 0.01 UI | 9.94 ps/mV | 2,774 s |
+
+  Every start-up case of the bench held at both points (bands 0 and 7 from en rising, from all taps high, all low and a common-mode latch, and an ien toggle at the chosen code). At ss and -40 C the largest step still misses the specification's 0.05 UI, at the same codes as on branch tapload (13 to 14, where d1 turns on and d0 off, near x = 0.75), and the phase gain is 1.93 times that at ff and -40 C, so the buffers did not bring the slow corner's gain down on the real bench as they did on the stand-in. The ff and -40 C point meets both ring rows, but its range is below the 0.55 UI aimed at and k is above 1.45. The spacing errors are 2 to 3 times the 0.03 UI allowed at both points, and the supply sensitivity at ss and -40 C (9.94 ps/mV at code 39) is 14 times that at ff. A narrower code window does not help: the x = 0.75 step would leave at abs(x) < 0.7, but the ff range would fall below 0.5 UI, so no change of the logic's rule is proposed. The other four points (tt at both ends, ss at 125 C, ff at 125 C) were not run: the shared simulation slots gave this bench about two ngspice runs at a time, and one point took 2,927 CPU s and 38 minutes of wall time. The spread of the phase gain over the six points is therefore not known.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 
 ## Sampler offset bench
