@@ -109,7 +109,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   Under clk_rx on the small deck at ss band 6 then locks from code 6 to 60, and its 21 usable codes move p0 by 0.655 UI. Training on the model card (`python3 -m benches.signoff_bench model --card --corner ss --jobs 2`) took 17,374 word clocks and left the worst lane 0.075 UI from its window centre, and at ff 12,463 word clocks and 0.041 UI. The lane bench at ss on that branch (`python3 -m benches.signoff_bench lane --corner ss --jobs 2` on adc29d4) ran lane 0 at band 6, detune 40, rot 1 with 0 errors in 128 bits, its worst sampler 0.039 UI from the transistor eye centre (model 0.035 UI), 354 mV and 0.97 UI, in 4,563 CPU s. At ss the odd samplers decide 0.04 to 0.066 UI before the even ones (tap spread 0.068 UI on the card), which alone keeps a lane about 0.03 UI from its centre, and the best code of every lane, searched over every locked code of the card's phase curve with no limit on x, lies 0.005 to 0.025 UI from the centre, mostly in rot 0 near the low lock edge, where the logic's choice gave 0.015 to 0.063 UI in rot 1.
 
   The branch is not merged yet. At ss and -40 C its largest step (0.062 UI, codes 13 to 14, 0.052 UI from 12 to 13) misses the specification's 0.05 UI where the 3 fF bench gave 0.042 UI, with a smooth free-running curve there (0.80 to 0.96 MHz a code), so the cause is not known. The lane bench was not run at tt and ff on it, so the sampling point there is not known.
-- **Attempt 1 on the lane's load (branch ringfix, commit a26c1eb).** The ring's taps are buffered by eight equal inverters inside ilro, each fed from the opposite ring node, so clk_buf's tap load and its rot setting stay off the ring and the injected node. The detune units steer their current between pctl and vdd, d4 and d5 drive three equal 16-unit segments, the taps park with r0 to r3 low and r4 to r7 high, and the ramps are held while en or ien is low. Before the bench ran, a stand-in bench (clk_buf on the taps, clk_rx driven from the pads, every second code, run folders in build/exp and not committed) gave at ss and -40 C a phase gain of 0.45 UI per unit of x with the buffers against 0.56 for the ring of 8c752b6, with lock ranges of 7.4% and 7.8% and k = 1.61. On the merged bench of branch ringload (e5b7c00), `python3 -m benches.ring --corner C --temp T --jobs 2` on a26c1eb gave (schematic, 6-bit detune, 3-bit band):
+- **Attempt 1 on the lane's load (branch ringfix, commit a26c1eb).** The ring's taps are buffered by eight equal inverters inside ilro, each fed from the opposite ring node, so clk_buf's tap load and its rot setting stay off the ring and the injected node. The detune units steer their current between pctl and vdd, d4 and d5 drive three equal 16-unit segments, the taps park with r0 to r3 low and r4 to r7 high, and the ramps are held while en or ien is low. Before the bench ran, a stand-in bench (clk_buf on the taps, clk_rx driven from the pads, every second code, run folders in build/exp and not committed) gave at ss and -40 C a phase gain of 0.45 UI per unit of x with the buffers against 0.56 for the unbuffered ring of a33e3af, with lock ranges of 7.4% and 7.8% and k = 1.61. On the merged bench of branch ringload (e5b7c00), `python3 -m benches.ring --corner C --temp T --jobs 2` on a26c1eb gave (schematic, 6-bit detune, 3-bit band):
 
   | point | band | lock edges | usable codes | deskew range | largest step | phase gain | spacing errors (even, odd) | carries | supply | CPU time |
   |---|---|---|---|---|---|---|---|---|---|---|
