@@ -23,9 +23,11 @@ ring:
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 4
 
 STEP ?= table
+FREE_CLOCK ?= running
 
 ring-step:
-	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 2 --step-check $(STEP) --record doc/ring_step.md
+	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 2 --step-check $(STEP) --free-clock $(FREE_CLOCK) \
+		--record doc/ring_step.md
 
 tx:
 	$(PYTHON) -m benches.tx --corner $(CORNER)

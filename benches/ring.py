@@ -42,6 +42,10 @@ START_CYCLES = 16
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
 BAND_PARTS, FREE_PARTS = 2, 4
 
+# The band scan and free-running codes run with ien low and the forwarded clock running, as the logic
+# counts them. With the clock held at the pads clk_rx stands still, which only a diagnosis may ask for.
+FREE_CLOCKS = ("running", "held")
+
 # Lock-sweep the codes that free-run within 7% of f_inj and 2 codes beyond, the widest half lock range
 # being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
 LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
@@ -407,7 +411,7 @@ def locked_phases(waves, segments, vdd):
 # --- runs
 
 class Runner:
-    def __init__(self, corner, temp, folder, pool, jobs, tstep=None, waveforms=None):
+    def __init__(self, corner, temp, folder, pool, jobs, tstep=None, waveforms=None, free_clock="running"):
         self.corner = corner
         self.temp = temp
         self.folder = Path(folder)
@@ -417,6 +421,9 @@ class Runner:
         self.tstep = tstep or step(corner)
         self.waveforms = dict(waveforms or {})
         self.waveform_lock = threading.Lock()
+        if free_clock not in FREE_CLOCKS:
+            raise MeasurementError(f"the clock of a free-running run is one of {', '.join(FREE_CLOCKS)}, not {free_clock!r}")
+        self.free_clock = free_clock
 
     def waveform(self, temp):
         """The lane's clock pad waveform at a temperature, run once and shared by every ring run there. A
@@ -431,8 +438,12 @@ class Runner:
             self.waveforms[temp] = found
             return found
 
-    def simulate(self, temp, segments, ien, name, **options):
-        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", self.waveform(temp),
+    def simulate(self, temp, segments, ien, name, held=False, **options):
+        waveform = self.waveform(temp)
+        if held:
+            grid, ckp, ckn = waveform
+            waveform = (grid, np.full_like(ckp, ckp[0]), np.full_like(ckn, ckn[0]))
+        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
                         tstep=self.tstep, **options)
 
     def log(self, message):
@@ -450,7 +461,7 @@ class Runner:
         name = f"bands_{temp:g}C_{bands[0]}"
 
         def task():
-            waves = self.simulate(temp, segments, 0, name)
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
             return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -460,7 +471,7 @@ class Runner:
         name = f"free_{temp:g}C_b{band}_{codes[0]}"
 
         def task():
-            waves = self.simulate(temp, segments, 0, name)
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
             return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -769,10 +780,10 @@ def reference_code(runner, band_here):
     return band, int(round(centre))
 
 
-def bench(corner, temp, jobs, folder):
+def bench(corner, temp, jobs, folder, free_clock="running"):
     started = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as coordinators:
-        runner = Runner(corner, temp, folder, pool, jobs)
+        runner = Runner(corner, temp, folder, pool, jobs, free_clock=free_clock)
 
         # sweep this temperature and, away from 27 C, find the code chosen there
         band_here = Future()
@@ -887,13 +898,13 @@ def step_agreement(coarse, fine):
     return frequency_error, phase_errors, agree
 
 
-def step_check(corner, tstep, jobs, folder):
+def step_check(corner, tstep, jobs, folder, free_clock="running"):
     """Free-running frequency at the 400 MHz code and the locked tap phases at two anchor codes, run at a
     time step and at half of it. The band, the code and the anchors come from sweeps at the given step."""
     temp = float(spice.corner(corner)["temp"])
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep)
+        runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep, free_clock=free_clock)
 
         # find the band, the 400 MHz code and the anchors
         f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
@@ -911,7 +922,7 @@ def step_check(corner, tstep, jobs, folder):
         # run the code and the anchors at both steps
         found = {}
         for step_here in (tstep, halved(tstep)):
-            other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms)
+            other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms, free_clock)
             free = pool.submit(other.code_task(temp, band, [code]))
             points = {anchor: pool.submit(operating_point, other, temp, band, anchor) for anchor in anchors}
             found[step_here] = dict(f_free=free.result()[code],
@@ -923,6 +934,7 @@ def step_check(corner, tstep, jobs, folder):
             raise MeasurementError(f"anchor codes {unlocked} do not lock at a {step_here} step")
     frequency_error, phase_errors, agree = step_agreement(found[tstep], found[halved(tstep)])
     return dict(corner=corner, temp=temp, tstep=tstep, half=halved(tstep), band=band, code=code, anchors=anchors,
+                free_clock=free_clock,
                 x=[float(x[anchor]) for anchor in anchors], found=found, frequency_error=frequency_error,
                 phase_errors=phase_errors, agree=agree)
 
@@ -944,13 +956,13 @@ def record_step(path, result, command, cpu_s):
             f"the free-running frequency at the {F_INJ / 1e6:g} MHz code within {STEP_FREQUENCY_TOLERANCE:.1%} and on "
             f"every tap's locked phase at two anchor codes (x near {STEP_ANCHOR_X[0]:+g} and {STEP_ANCHOR_X[1]:+g}) within "
             f"{STEP_PHASE_TOLERANCE_UI:g} UI. The figures come from the schematic.", "",
-            "| corner | temperature | step | band | code | f_free at step | f_free at half | difference | anchors | "
-            "phase difference | agree | CPU | command | commit |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| corner | temperature | step | clock while free-running | band | code | f_free at step | f_free at half | "
+            "difference | anchors | phase difference | agree | CPU | command | commit |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     rows = []
     if path.exists():
         rows = [line for line in path.read_text().splitlines() if line.startswith("| ") and not line.startswith(("| corner", "|---"))]
-    key = f"| {result['corner']} | {result['temp']:g} C | {result['tstep']} |"
+    key = f"| {result['corner']} | {result['temp']:g} C | {result['tstep']} | {result['free_clock']} |"
     rows = [row for row in rows if not row.startswith(key)]
     coarse, fine = result["found"][result["tstep"]], result["found"][result["half"]]
     phases = ", ".join(f"{result['phase_errors'][anchor]:.4f} UI" for anchor in result["anchors"])
@@ -969,6 +981,8 @@ def main(argv=None):
                         help="temperature in C (default: the corner's own)")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
+    parser.add_argument("--free-clock", choices=FREE_CLOCKS, default="running",
+                        help="forwarded clock during the band scan and free-running codes (default running)")
     parser.add_argument("--step-check", metavar="STEP", help="check a time step (or 'table', the corner's own) "
                         "against half of it instead of running the bench")
     parser.add_argument("--record", help="with --step-check, the record to write the result into")
@@ -981,7 +995,10 @@ def main(argv=None):
         temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
         print(f"ring bench at {args.corner}, {temp:g} C, {args.jobs} jobs, in {folder}", flush=True)
-        figures, found = bench(args.corner, temp, args.jobs, folder)
+        if args.free_clock != "running":
+            print(f"the free-running codes run with the clock {args.free_clock} at the pads, which the logic never sees",
+                  flush=True)
+        figures, found = bench(args.corner, temp, args.jobs, folder, args.free_clock)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -1006,7 +1023,7 @@ def main_step(args):
         spice_seconds(tstep)
         folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring_step" / f"{args.corner}_{tstep}")
         print(f"ring time step {tstep} against {halved(tstep)} at {args.corner}, in {folder}", flush=True)
-        result = step_check(args.corner, tstep, args.jobs, folder)
+        result = step_check(args.corner, tstep, args.jobs, folder, args.free_clock)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -1022,7 +1039,8 @@ def main_step(args):
     print(f"step {result['tstep']} {'agrees' if result['agree'] else 'does NOT agree'} with {result['half']} at {args.corner}")
     print(f"cpu_s = {cpu_s:.6g}")
     if args.record:
-        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}"
+        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}" + (
+            f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "")
         record_step(args.record, result, command, cpu_s)
         print(f"recorded in {args.record}")
     return 0 if result["agree"] else 2

@@ -537,3 +537,19 @@ def test_ring_deck_quits_after_its_write():
     control = text[text.index(".control"):text.index(".endc")].split("\n")
     commands = [line.strip() for line in control if line.strip()]
     assert commands[-2].startswith("write ring.raw") and commands[-1] == "quit"
+
+
+def test_step_record_replaces_its_own_row(tmp_path):
+    print("step record: a second check of the same corner and step replaces its row, another corner adds one")
+    found = {"25p": dict(f_free=400.1e6, phases={10: [0.5] * 8, 20: [1.0] * 8}),
+             "12.5p": dict(f_free=400.0e6, phases={10: [0.5] * 8, 20: [1.0] * 8})}
+    result = dict(corner="tt", temp=27.0, tstep="25p", half="12.5p", band=3, code=30, anchors=[10, 20], x=[0.4, -0.4],
+                  free_clock="running", found=found, frequency_error=0.00025, phase_errors={10: 0.0, 20: 0.0}, agree=True)
+    path = tmp_path / "ring_step.md"
+    ring.record_step(path, result, "make ring-step CORNER=tt", 100)
+    ring.record_step(path, dict(result, agree=False), "make ring-step CORNER=tt", 120)
+    ring.record_step(path, dict(result, corner="ss", temp=125.0), "make ring-step CORNER=ss", 90)
+    rows = [line for line in path.read_text().splitlines() if line.startswith(("| tt", "| ss"))]
+    assert len(rows) == 2
+    assert [row for row in rows if row.startswith("| tt")][0].count("| no |") == 1
+    assert "400.100 MHz" in rows[0] and "+0.025%" in rows[0]
