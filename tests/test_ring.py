@@ -553,3 +553,11 @@ def test_step_record_replaces_its_own_row(tmp_path):
     assert len(rows) == 2
     assert [row for row in rows if row.startswith("| tt")][0].count("| no |") == 1
     assert "400.100 MHz" in rows[0] and "+0.025%" in rows[0]
+
+
+def test_free_clock_is_running_unless_held():
+    print("free-running runs keep the clock running by default, hold it only when asked, and refuse anything else")
+    assert ring.Runner("tt", 27.0, "unused", None, 1).free_clock == "running"
+    assert ring.Runner("tt", 27.0, "unused", None, 1, free_clock="held").free_clock == "held"
+    with pytest.raises(MeasurementError):
+        ring.Runner("tt", 27.0, "unused", None, 1, free_clock="static")
