@@ -24,10 +24,11 @@ ring:
 
 STEP ?= table
 FREE_CLOCK ?= running
+STEP_AT ?=
 
 ring-step:
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 2 --step-check $(STEP) --free-clock $(FREE_CLOCK) \
-		--record doc/ring_step.md
+		$(if $(STEP_AT),--step-at $(STEP_AT)) --record doc/ring_step.md
 
 tx:
 	$(PYTHON) -m benches.tx --corner $(CORNER)

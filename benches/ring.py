@@ -898,33 +898,40 @@ def step_agreement(coarse, fine):
     return frequency_error, phase_errors, agree
 
 
-def step_check(corner, tstep, jobs, folder, free_clock="running"):
+def step_check(corner, tstep, jobs, folder, free_clock="running", given=None):
     """Free-running frequency at the 400 MHz code and the locked tap phases at two anchor codes, run at a
-    time step and at half of it. The band, the code and the anchors come from sweeps at the given step."""
+    time step and at half of it. The band, the code and the anchors come from sweeps at the given step,
+    or are given as (band, code, anchors) from such sweeps."""
     temp = float(spice.corner(corner)["temp"])
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=4) as coordinators:
         runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep, free_clock=free_clock)
 
         # find the band, the 400 MHz code and the anchors
-        f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
-        code = int(round(centre))
-        first, last = lock_window(f_free, code, STEP_STRIDE)
-        sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
-        locked = np.array([entry["locked"] for entry in sweep])
-        edges = lock_edges(locked, f_free)
-        x = detune(f_free, edges["f_low"], edges["f_high"])
-        measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
-        anchors = anchors_at(x, measured)
-        runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
-                   f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
+        if given:
+            band, code, anchors = given
+            x = np.full(CODES, np.nan)
+        else:
+            f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
+            code = int(round(centre))
+            first, last = lock_window(f_free, code, STEP_STRIDE)
+            sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
+            locked = np.array([entry["locked"] for entry in sweep])
+            edges = lock_edges(locked, f_free)
+            x = detune(f_free, edges["f_low"], edges["f_high"])
+            measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
+            anchors = anchors_at(x, measured)
+            runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
+                       f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
 
-        # run the code and the anchors at both steps
-        found = {}
+        # run the code and the anchors at both steps at once, each point waiting on the job pool from its own thread
+        runs = {}
         for step_here in (tstep, halved(tstep)):
             other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms, free_clock)
-            free = pool.submit(other.code_task(temp, band, [code]))
-            points = {anchor: pool.submit(operating_point, other, temp, band, anchor) for anchor in anchors}
+            runs[step_here] = (pool.submit(other.code_task(temp, band, [code])),
+                               {anchor: coordinators.submit(operating_point, other, temp, band, anchor) for anchor in anchors})
+        found = {}
+        for step_here, (free, points) in runs.items():
             found[step_here] = dict(f_free=free.result()[code],
                                     phases={anchor: point.result()["phases"] for anchor, point in points.items()},
                                     locked={anchor: point.result()["locked"] for anchor, point in points.items()})
@@ -966,7 +973,8 @@ def record_step(path, result, command, cpu_s):
     rows = [row for row in rows if not row.startswith(key)]
     coarse, fine = result["found"][result["tstep"]], result["found"][result["half"]]
     phases = ", ".join(f"{result['phase_errors'][anchor]:.4f} UI" for anchor in result["anchors"])
-    anchors = ", ".join(f"{anchor} (x {value:+.2f})" for anchor, value in zip(result["anchors"], result["x"]))
+    anchors = ", ".join(f"{anchor} (x {value:+.2f})" if np.isfinite(value) else f"{anchor}"
+                        for anchor, value in zip(result["anchors"], result["x"]))
     rows.append(f"{key} {result['band']} | {result['code']} | {coarse['f_free'] / 1e6:.3f} MHz | "
                 f"{fine['f_free'] / 1e6:.3f} MHz | {result['frequency_error']:+.3%} | {anchors} | {phases} | "
                 f"{'yes' if result['agree'] else 'no'} | {cpu_s:.0f} s | `{command}` | {commit()} |")
@@ -986,6 +994,8 @@ def main(argv=None):
     parser.add_argument("--step-check", metavar="STEP", help="check a time step (or 'table', the corner's own) "
                         "against half of it instead of running the bench")
     parser.add_argument("--record", help="with --step-check, the record to write the result into")
+    parser.add_argument("--step-at", metavar="BAND,CODE,ANCHOR,ANCHOR",
+                        help="with --step-check, the band, 400 MHz code and anchors of an earlier check's sweep")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 4:
         parser.error("--jobs must be 1 to 4")
@@ -1023,7 +1033,13 @@ def main_step(args):
         spice_seconds(tstep)
         folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring_step" / f"{args.corner}_{tstep}")
         print(f"ring time step {tstep} against {halved(tstep)} at {args.corner}, in {folder}", flush=True)
-        result = step_check(args.corner, tstep, args.jobs, folder, args.free_clock)
+        given = None
+        if args.step_at:
+            band, code, *anchors = [int(value) for value in args.step_at.split(",")]
+            if len(anchors) != 2:
+                raise MeasurementError("--step-at takes a band, the 400 MHz code and two anchor codes")
+            given = (band, code, sorted(anchors))
+        result = step_check(args.corner, tstep, args.jobs, folder, args.free_clock, given)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -1040,7 +1056,8 @@ def main_step(args):
     print(f"cpu_s = {cpu_s:.6g}")
     if args.record:
         command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}" + (
-            f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "")
+            f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "") + (
+            f" STEP_AT={args.step_at}" if args.step_at else "")
         record_step(args.record, result, command, cpu_s)
         print(f"recorded in {args.record}")
     return 0 if result["agree"] else 2
