@@ -25,9 +25,10 @@ ring:
 STEP ?= table
 FREE_CLOCK ?= running
 STEP_AT ?=
+JOBS_STEP ?= 2
 
 ring-step:
-	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 2 --step-check $(STEP) --free-clock $(FREE_CLOCK) \
+	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs $(JOBS_STEP) --step-check $(STEP) --free-clock $(FREE_CLOCK) \
 		$(if $(STEP_AT),--step-at $(STEP_AT)) --record doc/ring_step.md
 
 tx:
