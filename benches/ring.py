@@ -27,8 +27,8 @@ MID_CODE = 32
 TAPS = 8
 X_LIMIT = 0.8
 EDGE = 50e-12
-# Largest time step of every ring run, for the ring bench and the lane card alike. Each was checked
-# against half of it with make ring-step (doc/ring_step.md).
+# Largest time step of every ring run, for the ring bench and the lane card alike. make ring-step checks a
+# step against half of it and records the result in doc/ring_step.md.
 TSTEPS = {"tt": "25p", "ss": "25p", "ff": "25p"}
 REFERENCE_TEMP = 27.0
 
