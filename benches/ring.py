@@ -29,7 +29,7 @@ X_LIMIT = 0.8
 EDGE = 50e-12
 # Largest time step of every ring run, for the ring bench and the lane card alike. make ring-step checks a
 # step against half of it and records the result in doc/ring_step.md.
-TSTEPS = {"tt": "25p", "ss": "25p", "ff": "25p"}
+TSTEPS = {"tt": "15p", "ss": "15p", "ff": "15p"}
 REFERENCE_TEMP = 27.0
 
 BAND_SETTLE, BAND_MEASURE = 4, 6

@@ -114,7 +114,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   | ss -40 C | 6 | 4 and 46 | 34 (8 to 41) | 1.056 UI | 0.049 UI (codes 8 to 9) | 1.47 | 0.623 UI | 0.015 and 0.057 UI | 1,387 s |
   | ff -40 C | 1 | 8 and 40 | 25 (12 to 36) | 0.531 UI | 0.030 UI (codes 35 to 36) | 1.95 | 0.343 UI | 0.031 and 0.043 UI | 1,558 s |
 
-  Start-up passed at both points and no carry upset was seen. At ss and -40 C the largest step falls from the 0.062 UI of the whole-clk_buf bench on branch tapload to 0.049 UI, now at the low end of the usable codes (x = 0.80), and band, edges and phase gain are close to that bench's (band 6, codes 5 and 49, 0.663 UI). At ff and -40 C the figures are within one code and 0.004 UI of that bench's, so the tap inverter with its gate loads stands in for the whole clk_buf. A point costs 23 to 26 CPU minutes against the 15 aimed at, about twice the 3 fF bench, because clk_rx, its pads and the tap loads double the devices of every transient. The other four points were not run to the end. The 25 ps step of these runs did not hold against 12.5 ps at tt (`make ring-step CORNER=tt STEP=25p FREE_CLOCK=held STEP_AT=3,22,12,26`, doc/ring_step.md): the free-running frequency at the 400 MHz code moved by 0.138% and the locked phase at code 12 by 0.0104 UI, so the step table still has to be settled at every corner.
+  Start-up passed at both points and no carry upset was seen. At ss and -40 C the largest step falls from the 0.062 UI of the whole-clk_buf bench on branch tapload to 0.049 UI, now at the low end of the usable codes (x = 0.80), and band, edges and phase gain are close to that bench's (band 6, codes 5 and 49, 0.663 UI). At ff and -40 C the figures are within one code and 0.004 UI of that bench's, so the tap inverter with its gate loads stands in for the whole clk_buf. A point costs 23 to 26 CPU minutes against the 15 aimed at, about twice the 3 fF bench, because clk_rx, its pads and the tap loads double the devices of every transient. The other four points were not run to the end. The 25 ps step of these runs did not hold against 12.5 ps at tt (`make ring-step CORNER=tt STEP=25p FREE_CLOCK=held STEP_AT=3,22,12,26`, doc/ring_step.md): the free-running frequency at the 400 MHz code moved by 0.138% and the locked phase at code 12 by 0.0104 UI, while 15 ps held against 7.5 ps (0.049% and 0.0033 UI, `make ring-step CORNER=tt STEP=15p FREE_CLOCK=held STEP_AT=3,22,12,26`). The step table now gives 15 ps at every corner, for the ring bench and the lane card alike. It has been checked at tt only, and the figures above were taken at 25 ps.
 
 ## Sampler offset bench
 
