@@ -27,9 +27,9 @@ MID_CODE = 32
 TAPS = 8
 X_LIMIT = 0.8
 EDGE = 50e-12
-# Largest time step of every ring run, for the ring bench and the lane card alike. Each was checked
-# against half of it with make ring-step (doc/ring_step.md).
-TSTEPS = {"tt": "25p", "ss": "25p", "ff": "25p"}
+# Largest time step of every ring run, for the ring bench and the lane card alike. make ring-step checks a
+# step against half of it and records the result in doc/ring_step.md.
+TSTEPS = {"tt": "15p", "ss": "15p", "ff": "15p"}
 REFERENCE_TEMP = 27.0
 
 BAND_SETTLE, BAND_MEASURE = 4, 6
@@ -41,6 +41,10 @@ START_CYCLES = 16
 # Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
 BAND_PARTS, FREE_PARTS = 2, 4
+
+# The band scan and free-running codes run with ien low and the forwarded clock running, as the logic
+# counts them. With the clock held at the pads clk_rx stands still, which only a diagnosis may ask for.
+FREE_CLOCKS = ("running", "held")
 
 # Lock-sweep the codes that free-run within 7% of f_inj and 2 codes beyond, the widest half lock range
 # being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
@@ -415,7 +419,7 @@ def locked_phases(waves, segments, vdd):
 # --- runs
 
 class Runner:
-    def __init__(self, corner, temp, folder, pool, jobs, tstep=None, waveforms=None):
+    def __init__(self, corner, temp, folder, pool, jobs, tstep=None, waveforms=None, free_clock="running"):
         self.corner = corner
         self.temp = temp
         self.folder = Path(folder)
@@ -425,6 +429,9 @@ class Runner:
         self.tstep = tstep or step(corner)
         self.waveforms = dict(waveforms or {})
         self.waveform_lock = threading.Lock()
+        if free_clock not in FREE_CLOCKS:
+            raise MeasurementError(f"the clock of a free-running run is one of {', '.join(FREE_CLOCKS)}, not {free_clock!r}")
+        self.free_clock = free_clock
 
     def waveform(self, temp):
         """The lane's clock pad waveform at a temperature, run once and shared by every ring run there. A
@@ -439,8 +446,12 @@ class Runner:
             self.waveforms[temp] = found
             return found
 
-    def simulate(self, temp, segments, ien, name, **options):
-        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", self.waveform(temp),
+    def simulate(self, temp, segments, ien, name, held=False, **options):
+        waveform = self.waveform(temp)
+        if held:
+            grid, ckp, ckn = waveform
+            waveform = (grid, np.full_like(ckp, ckp[0]), np.full_like(ckn, ckn[0]))
+        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
                         tstep=self.tstep, **options)
 
     def log(self, message):
@@ -458,7 +469,7 @@ class Runner:
         name = f"bands_{temp:g}C_{bands[0]}"
 
         def task():
-            waves = self.simulate(temp, segments, 0, name)
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
             return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -468,7 +479,7 @@ class Runner:
         name = f"free_{temp:g}C_b{band}_{codes[0]}"
 
         def task():
-            waves = self.simulate(temp, segments, 0, name)
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
             return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -920,10 +931,10 @@ def reference_code(runner, band_here):
     return band, int(round(centre))
 
 
-def bench(corner, temp, jobs, folder):
+def bench(corner, temp, jobs, folder, free_clock="running"):
     started = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as coordinators:
-        runner = Runner(corner, temp, folder, pool, jobs)
+        runner = Runner(corner, temp, folder, pool, jobs, free_clock=free_clock)
 
         # sweep this temperature and, away from 27 C, find the code chosen there
         band_here = Future()
@@ -1072,33 +1083,40 @@ def step_agreement(coarse, fine):
     return frequency_error, phase_errors, agree
 
 
-def step_check(corner, tstep, jobs, folder):
+def step_check(corner, tstep, jobs, folder, free_clock="running", given=None):
     """Free-running frequency at the 400 MHz code and the locked tap phases at two anchor codes, run at a
-    time step and at half of it. The band, the code and the anchors come from sweeps at the given step."""
+    time step and at half of it. The band, the code and the anchors come from sweeps at the given step,
+    or are given as (band, code, anchors) from such sweeps."""
     temp = float(spice.corner(corner)["temp"])
     folder = Path(folder)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep)
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=4) as coordinators:
+        runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep, free_clock=free_clock)
 
         # find the band, the 400 MHz code and the anchors
-        f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
-        code = int(round(centre))
-        first, last = lock_window(f_free, code, STEP_STRIDE)
-        sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
-        locked = np.array([entry["locked"] for entry in sweep])
-        edges = lock_edges(locked, f_free)
-        x = detune(f_free, edges["f_low"], edges["f_high"])
-        measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
-        anchors = anchors_at(x, measured)
-        runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
-                   f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
+        if given:
+            band, code, anchors = given
+            x = np.full(CODES, np.nan)
+        else:
+            f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
+            code = int(round(centre))
+            first, last = lock_window(f_free, code, STEP_STRIDE)
+            sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
+            locked = np.array([entry["locked"] for entry in sweep])
+            edges = lock_edges(locked, f_free)
+            x = detune(f_free, edges["f_low"], edges["f_high"])
+            measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
+            anchors = anchors_at(x, measured)
+            runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
+                       f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
 
-        # run the code and the anchors at both steps
-        found = {}
+        # run the code and the anchors at both steps at once, each point waiting on the job pool from its own thread
+        runs = {}
         for step_here in (tstep, halved(tstep)):
-            other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms)
-            free = pool.submit(other.code_task(temp, band, [code]))
-            points = {anchor: pool.submit(operating_point, other, temp, band, anchor) for anchor in anchors}
+            other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms, free_clock)
+            runs[step_here] = (pool.submit(other.code_task(temp, band, [code])),
+                               {anchor: coordinators.submit(operating_point, other, temp, band, anchor) for anchor in anchors})
+        found = {}
+        for step_here, (free, points) in runs.items():
             found[step_here] = dict(f_free=free.result()[code],
                                     phases={anchor: point.result()["phases"] for anchor, point in points.items()},
                                     locked={anchor: point.result()["locked"] for anchor, point in points.items()})
@@ -1108,6 +1126,7 @@ def step_check(corner, tstep, jobs, folder):
             raise MeasurementError(f"anchor codes {unlocked} do not lock at a {step_here} step")
     frequency_error, phase_errors, agree = step_agreement(found[tstep], found[halved(tstep)])
     return dict(corner=corner, temp=temp, tstep=tstep, half=halved(tstep), band=band, code=code, anchors=anchors,
+                free_clock=free_clock,
                 x=[float(x[anchor]) for anchor in anchors], found=found, frequency_error=frequency_error,
                 phase_errors=phase_errors, agree=agree)
 
@@ -1129,17 +1148,18 @@ def record_step(path, result, command, cpu_s):
             f"the free-running frequency at the {F_INJ / 1e6:g} MHz code within {STEP_FREQUENCY_TOLERANCE:.1%} and on "
             f"every tap's locked phase at two anchor codes (x near {STEP_ANCHOR_X[0]:+g} and {STEP_ANCHOR_X[1]:+g}) within "
             f"{STEP_PHASE_TOLERANCE_UI:g} UI. The figures come from the schematic.", "",
-            "| corner | temperature | step | band | code | f_free at step | f_free at half | difference | anchors | "
-            "phase difference | agree | CPU | command | commit |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            "| corner | temperature | step | clock while free-running | band | code | f_free at step | f_free at half | "
+            "difference | anchors | phase difference | agree | CPU | command | commit |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     rows = []
     if path.exists():
         rows = [line for line in path.read_text().splitlines() if line.startswith("| ") and not line.startswith(("| corner", "|---"))]
-    key = f"| {result['corner']} | {result['temp']:g} C | {result['tstep']} |"
+    key = f"| {result['corner']} | {result['temp']:g} C | {result['tstep']} | {result['free_clock']} |"
     rows = [row for row in rows if not row.startswith(key)]
     coarse, fine = result["found"][result["tstep"]], result["found"][result["half"]]
     phases = ", ".join(f"{result['phase_errors'][anchor]:.4f} UI" for anchor in result["anchors"])
-    anchors = ", ".join(f"{anchor} (x {value:+.2f})" for anchor, value in zip(result["anchors"], result["x"]))
+    anchors = ", ".join(f"{anchor} (x {value:+.2f})" if np.isfinite(value) else f"{anchor}"
+                        for anchor, value in zip(result["anchors"], result["x"]))
     rows.append(f"{key} {result['band']} | {result['code']} | {coarse['f_free'] / 1e6:.3f} MHz | "
                 f"{fine['f_free'] / 1e6:.3f} MHz | {result['frequency_error']:+.3%} | {anchors} | {phases} | "
                 f"{'yes' if result['agree'] else 'no'} | {cpu_s:.0f} s | `{command}` | {commit()} |")
@@ -1154,9 +1174,13 @@ def main(argv=None):
                         help="temperature in C (default: the corner's own)")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
+    parser.add_argument("--free-clock", choices=FREE_CLOCKS, default="running",
+                        help="forwarded clock during the band scan and free-running codes (default running)")
     parser.add_argument("--step-check", metavar="STEP", help="check a time step (or 'table', the corner's own) "
                         "against half of it instead of running the bench")
     parser.add_argument("--record", help="with --step-check, the record to write the result into")
+    parser.add_argument("--step-at", metavar="BAND,CODE,ANCHOR,ANCHOR",
+                        help="with --step-check, the band, 400 MHz code and anchors of an earlier check's sweep")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 4:
         parser.error("--jobs must be 1 to 4")
@@ -1166,7 +1190,10 @@ def main(argv=None):
         temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
         print(f"ring bench at {args.corner}, {temp:g} C, {args.jobs} jobs, in {folder}", flush=True)
-        figures, found = bench(args.corner, temp, args.jobs, folder)
+        if args.free_clock != "running":
+            print(f"the free-running codes run with the clock {args.free_clock} at the pads, which the logic never sees",
+                  flush=True)
+        figures, found = bench(args.corner, temp, args.jobs, folder, args.free_clock)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -1191,7 +1218,13 @@ def main_step(args):
         spice_seconds(tstep)
         folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring_step" / f"{args.corner}_{tstep}")
         print(f"ring time step {tstep} against {halved(tstep)} at {args.corner}, in {folder}", flush=True)
-        result = step_check(args.corner, tstep, args.jobs, folder)
+        given = None
+        if args.step_at:
+            band, code, *anchors = [int(value) for value in args.step_at.split(",")]
+            if len(anchors) != 2:
+                raise MeasurementError("--step-at takes a band, the 400 MHz code and two anchor codes")
+            given = (band, code, sorted(anchors))
+        result = step_check(args.corner, tstep, args.jobs, folder, args.free_clock, given)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -1207,7 +1240,9 @@ def main_step(args):
     print(f"step {result['tstep']} {'agrees' if result['agree'] else 'does NOT agree'} with {result['half']} at {args.corner}")
     print(f"cpu_s = {cpu_s:.6g}")
     if args.record:
-        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}"
+        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}" + (
+            f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "") + (
+            f" STEP_AT={args.step_at}" if args.step_at else "")
         record_step(args.record, result, command, cpu_s)
         print(f"recorded in {args.record}")
     return 0 if result["agree"] else 2
