@@ -86,6 +86,33 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   An attempt on branch `tapload` loaded the ring bench's taps with clk_buf (rot low) and one sampler clock gate on each of its outputs, as the small deck does, and gave the injection source clk_rx's own edges. With that load the ring ran faster at ss and 125 C and slower at ff and -40 C, so another band was chosen at both. At ss the card then held many more usable codes, training on the ss and ff cards ended much nearer the window centres, and the ss lane ran without error with its sampling point inside the project's 0.05 UI. The odd samplers at ss still decided before the even ones, which alone keeps a lane a little off its centre, and the logic's rot 1 picks landed farther from the centre than the best codes of the card's curve. The branch was not merged, because at ss and -40 C its ring bench's largest step between adjacent codes missed the specification's 0.05 UI where the 3 fF bench met it, with a smooth free-running curve there, so the cause is not known, and because the lane bench was not run on it at tt and ff. Its figures are not quoted here.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 
+
+The entries below come from branch ringpark (the loaded ring bench of ringload and the repaired ring of ringfix), which is merged into main's history without its tree, so its commits can be checked out and its runs repeated while the ring bench in CI stays the 3 fF bench. They are kept in the order they were found.
+
+- **Parked taps joined through the stage that holds the pending edge.** With r0 to r3 parked low and r4 to r7 high, stage 0 holds the ring's one pending transition. Its input switches and cross-coupled keepers joined r0 and r4 through its floating sp and sn nodes, so the park devices fought and drew 59 uA while disabled, with r0 at 0.19 V (DC operating point at tt and 27 C). The keepers of every stage are now cut from sp and sn while en is low, which leaves 0.03 uA and both parked rails clean.
+- **Longer injection tails made the slow corner worse.** The 0.3 um NMOS tail, a 0.15 share of the 2 um nctl diode, carries 4.5 uA at ss and -40 C against 6.8 uA on the PMOS side, so the injection pulls a third less than it pushes there (DC sweep of the injector with a 45 uA control current). Tails of 1.2 and 0.6 um at 1 um length give 7.4 and 7.5 uA at ss and -40 C. On a stand-in ring bench with clk_buf on the taps and clk_rx driven from the pads (every second code, ring with the tap buffers), they widened the lock range at ss and -40 C from 7.4% to 11.7% and raised the phase gain from 0.45 to 0.60 UI per unit of x, and the fine range fell to the lock range (k from 1.61 to 1.00), so the low edge left the codes. The tails were put back to 0.6 and 0.3 um at 0.5 um.
+- **The ring held a common-mode latch with ien low.** Started with every tap at the level of a common-mode latch (p0 and p4 high, p1 and p5 low and so on) and the injection cut, the ring stayed latched at every point run (ss -40 C, ff -40 C and ff 125 C, bands 0 and 7). The old start-up runs reached this state only with the injection tails on, whose static current told p0 from p4. In the latch r0 and r4 settle near 0.94 V at ss and -40 C, where the input switches hold both up against the keepers and the difference between them grows too slowly to resolve. A series nmos pair gated by r0 and r4 now pulls r4 down while both are high, and a series pmos pair pulls r0 up while both are low. The running ring meets them only near its crossings, and the latched ring at ss and -40 C resolves within 2 ns.
+- **The free-running curve was pulled with ien low.** On the loaded ring bench the first run of this ring read its free-running codes at ff and -40 C as 400.5 to 401.0 MHz from code 34 to 46, and the curve fell back by up to 7 MHz between neighbouring codes elsewhere, so the bench stopped on a curve that did not rise. With the tails cut, the shaper still swung sa and sb, and each injector switched r0 or r4 onto the floating tail nodes in turn, which carried charge between them at the injection frequency. sa and sb are now held high and low unless both en and ien are high.
+- **Buffered taps left the bench's initial state on the buffer outputs.** The bench started the ring from `.ic` on p0 and p4, which now sets the tap buffers' outputs and not the ring. Without a state on the ring nodes the operating point of the enabled ring failed at ss and -40 C (gmin and source stepping). The ring bench's initial state now names the ring nodes (xring.r0 and xring.r4) as well.
+- **The ring bench on the lane's load.** On that branch the ring bench loads each tap with clk_buf's own tap inverter (clk_buf_tap), and each inverter output pb carries MOS gates equal to what it drives inside clk_buf with rot low: the sync and hold clock devices, its select's pass gates (on for the even taps, off for the odd ones), the inverter behind the on pass gates, and the pad dummies on the odd taps. The 3 fF tap capacitors go. The ring is injected by clk_rx, whose clock pads are driven through 50 ohm with the lane's pad waveform of that corner and temperature. clk_rx's 100 fF spine moves out of clk_rx into the decks (clock_path.injection_load, used by the ring bench, the pad deck, the small deck, the cut and the lane deck). It is split into four segments with the other 15 rings between them as the gates of their shaper inputs (0.6 um PMOS and 0.3 um NMOS a ring, where the cap_cmim stand-in put about 75 fF a side), and this lane's ring sits at the far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out because the kit has no metal resistor, so every segment sits on one node. The clk_rx bench keeps the 100 fF as its own wire. One ring transient on this deck costs 2.2 times one on the 3 fF deck (35 CPU s against 16 CPU s for 85 ns at tt, band 3, 25 ps step). As a PWL source the pad waveform's corners set breakpoints that doubled that again (70 CPU s), so the ring deck gives the same piecewise-linear wave as a behavioural function of time.
+- **With ien low the ring is pulled by the running clock.** The band scan and the free-running codes now run with ien low and the forwarded clock running, as the logic counts them. ien cuts only the injection tails, while the shaper goes on switching on clk_rx's edges, and the ring is still pulled towards 400 MHz. At tt and 27 C (band 3, every second code from 20 to 44, 16 cycles each) codes 22, 24 and 26 read 401.0 to 402.1 MHz and were still settling towards 400 MHz, and the codes above wandered by up to 13 MHz within 10 to 15 cycles. With the clock held at the pads, codes 20 to 44 read 398.0 to 422.0 MHz at 1.0 MHz a code. The bench therefore stops where the logic would count a wrong curve. `python3 -m benches.ring --corner tt --temp -40 --jobs 2` (schematic, commit 5a398d4) ended with "free-running frequency does not rise with the code", its codes 16 to 31 reading 367.9 to 393.7 MHz with steps back of up to 7 MHz and codes 48 to 63 reading 402.1 to 421.3 MHz. The likely coupling paths are the injection switches (xpija, xnija, xpijb, xnijb), whose gates still swing with the shaper, and the shaper's bias devices on pctl and nctl. The fix lies in ilro: the shaper must stop, or its coupling into the taps and the control nodes must go, while ien is low. Until then the ring bench of branch ringload fails at every point, and so does its lane card's ring sweep, which uses the same deck. Commit a26c1eb of ringfix holds the ramps while ien is low (next entries).
+- **The loaded ring with the clock held during the free-running codes.** To see what the new load does to the ring rows while ilro is being fixed, the bench was run with `--free-clock held`, which holds the clock pads static during the band scan and the free-running codes and leaves the lock sweep, the operating points and the start-up checks as they are. The logic never sees that state, so these figures do not meet the rows. They come from the schematic at the 25 ps step (`python3 -m benches.ring --corner C --temp T --jobs 2 --free-clock held`, commit 5a398d4):
+
+  | point | band | lock edges | usable codes | deskew range | largest step | k | phase gain | even and odd spacing error | CPU time |
+  |---|---|---|---|---|---|---|---|---|---|
+  | ss -40 C | 6 | 4 and 46 | 34 (8 to 41) | 1.056 UI | 0.049 UI (codes 8 to 9) | 1.47 | 0.623 UI | 0.015 and 0.057 UI | 1,387 s |
+  | ff -40 C | 1 | 8 and 40 | 25 (12 to 36) | 0.531 UI | 0.030 UI (codes 35 to 36) | 1.95 | 0.343 UI | 0.031 and 0.043 UI | 1,558 s |
+
+  Start-up passed at both points and no carry upset was seen. At ss and -40 C the largest step, 0.049 UI, lies at the low end of the usable codes (x = 0.80). The whole-clk_buf bench of the earlier tapload attempt, whose figures are not quoted because it never landed, chose the same bands at both points. A point costs 23 to 26 CPU minutes against the 15 aimed at, about twice the 3 fF bench, because clk_rx, its pads and the tap loads double the devices of every transient. The other four points were not run to the end. The 25 ps step of these runs did not hold against 12.5 ps at tt (`make ring-step CORNER=tt STEP=25p FREE_CLOCK=held STEP_AT=3,22,12,26`, doc/ring_step.md): the free-running frequency at the 400 MHz code moved by 0.138% and the locked phase at code 12 by 0.0104 UI, while 15 ps held against 7.5 ps (0.049% and 0.0033 UI, `make ring-step CORNER=tt STEP=15p FREE_CLOCK=held STEP_AT=3,22,12,26`). The step table on that branch gives 15 ps at every corner, for the ring bench and the lane card alike. It has been checked at tt only, and the figures above were taken at 25 ps.
+- **Attempt 1 on the lane's load (branch ringfix, commit a26c1eb).** The ring's taps are buffered by eight equal inverters inside ilro, each fed from the opposite ring node, so clk_buf's tap load and its rot setting stay off the ring and the injected node. The detune units steer their current between pctl and vdd, d4 and d5 drive three equal 16-unit segments, the taps park with r0 to r3 low and r4 to r7 high, and the ramps are held while en or ien is low. Before the bench ran, a stand-in bench (clk_buf on the taps, clk_rx driven from the pads, every second code, run folders in build/exp and not committed) gave at ss and -40 C a phase gain of 0.45 UI per unit of x with the buffers against 0.56 for the unbuffered ring of a33e3af, with lock ranges of 7.4% and 7.8% and k = 1.61. On the merged bench of branch ringload (e5b7c00), `python3 -m benches.ring --corner C --temp T --jobs 2` on a26c1eb gave (schematic, 6-bit detune, 3-bit band):
+
+  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | spacing errors (even, odd) | carries | supply | CPU time |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | ff -40 C | 1 | 15 and 50 (10.47%, k = 1.81) | 28 (19 to 46) | 0.542 UI | 0.027 UI (45 to 46, x = -0.72) | 0.333 UI | 0.074, 0.060 UI | 3 in lock, none lost, worst excursion 0.085 UI at 15 to 16 (the low edge), 11 periods to 0.01 UI | 0.73 ps/mV | 2,927 s |
+  | ss -40 C | 6 | 7 and 57 (9.59%, k = 1.25) | 40 (12 to 51) | 1.092 UI | **0.0515 UI** (13 to 14, x = +0.75) | 0.642 UI | 0.093, 0.068 UI | 3 in lock, none lost, worst excursion 0.049 UI at 15 to 16, 7 periods to 0.01 UI | 9.94 ps/mV | 2,774 s |
+
+  Every start-up case of the bench held at both points (bands 0 and 7 from en rising, from all taps high, all low and a common-mode latch, and an ien toggle at the chosen code). At ss and -40 C the largest step still misses the specification's 0.05 UI, at codes 13 to 14, where d1 turns on and d0 off, near x = 0.75, and the phase gain is 1.93 times that at ff and -40 C, so the buffers did not bring the slow corner's gain down on the real bench as they did on the stand-in. The ff and -40 C point meets both ring rows, but its range is below the 0.55 UI aimed at and k is above 1.45. The spacing errors are 2 to 3 times the 0.03 UI allowed at both points, and the supply sensitivity at ss and -40 C (9.94 ps/mV at code 39) is 14 times that at ff. A narrower code window does not help: the x = 0.75 step would leave at abs(x) < 0.7, but the ff range would fall below 0.5 UI, so no change of the logic's rule is proposed. The other four points (tt at both ends, ss at 125 C, ff at 125 C) were not run: the shared simulation slots gave this bench about two ngspice runs at a time, and one point took 2,927 CPU s and 38 minutes of wall time. The spread of the phase gain over the six points is therefore not known.
+
 ## Sampler offset bench
 
 - **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
