@@ -95,7 +95,7 @@ The entries below come from branch ringpark (the loaded ring bench of ringload a
 - **The free-running curve was pulled with ien low.** On the loaded ring bench the first run of this ring read its free-running codes at ff and -40 C as 400.5 to 401.0 MHz from code 34 to 46, and the curve fell back by up to 7 MHz between neighbouring codes elsewhere, so the bench stopped on a curve that did not rise. With the tails cut, the shaper still swung sa and sb, and each injector switched r0 or r4 onto the floating tail nodes in turn, which carried charge between them at the injection frequency. sa and sb are now held high and low unless both en and ien are high.
 - **Buffered taps left the bench's initial state on the buffer outputs.** The bench started the ring from `.ic` on p0 and p4, which now sets the tap buffers' outputs and not the ring. Without a state on the ring nodes the operating point of the enabled ring failed at ss and -40 C (gmin and source stepping). The ring bench's initial state now names the ring nodes (xring.r0 and xring.r4) as well.
 - **The ring bench on the lane's load.** On that branch the ring bench loads each tap with clk_buf's own tap inverter (clk_buf_tap), and each inverter output pb carries MOS gates equal to what it drives inside clk_buf with rot low: the sync and hold clock devices, its select's pass gates (on for the even taps, off for the odd ones), the inverter behind the on pass gates, and the pad dummies on the odd taps. The 3 fF tap capacitors go. The ring is injected by clk_rx, whose clock pads are driven through 50 ohm with the lane's pad waveform of that corner and temperature. clk_rx's 100 fF spine moves out of clk_rx into the decks (clock_path.injection_load, used by the ring bench, the pad deck, the small deck, the cut and the lane deck). It is split into four segments with the other 15 rings between them as the gates of their shaper inputs (0.6 um PMOS and 0.3 um NMOS a ring, where the cap_cmim stand-in put about 75 fF a side), and this lane's ring sits at the far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out because the kit has no metal resistor, so every segment sits on one node. The clk_rx bench keeps the 100 fF as its own wire. One ring transient on this deck costs 2.2 times one on the 3 fF deck (35 CPU s against 16 CPU s for 85 ns at tt, band 3, 25 ps step). As a PWL source the pad waveform's corners set breakpoints that doubled that again (70 CPU s), so the ring deck gives the same piecewise-linear wave as a behavioural function of time.
-- **With ien low the ring is pulled by the running clock.** The band scan and the free-running codes now run with ien low and the forwarded clock running, as the logic counts them. ien cuts only the injection tails, while the shaper goes on switching on clk_rx's edges, and the ring is still pulled towards 400 MHz. At tt and 27 C (band 3, every second code from 20 to 44, 16 cycles each) codes 22, 24 and 26 read 401.0 to 402.1 MHz and were still settling towards 400 MHz, and the codes above wandered by up to 13 MHz within 10 to 15 cycles. With the clock held at the pads, codes 20 to 44 read 398.0 to 422.0 MHz at 1.0 MHz a code. The bench therefore stops where the logic would count a wrong curve. `python3 -m benches.ring --corner tt --temp -40 --jobs 2` (schematic, commit 5a398d4) ended with "free-running frequency does not rise with the code", its codes 16 to 31 reading 367.9 to 393.7 MHz with steps back of up to 7 MHz and codes 48 to 63 reading 402.1 to 421.3 MHz. The likely coupling paths are the injection switches (xpija, xnija, xpijb, xnijb), whose gates still swing with the shaper, and the shaper's bias devices on pctl and nctl. The fix lies in ilro: the shaper must stop, or its coupling into the taps and the control nodes must go, while ien is low. Until then the ring bench of branch ringload fails at every point, and so does its lane card's ring sweep, which uses the same deck. Commit a26c1eb of ringfix holds the ramps while ien is low (next entries).
+- **With ien low the ring is pulled by the running clock.** The band scan and the free-running codes now run with ien low and the forwarded clock running, as the logic counts them. ien cuts only the injection tails, while the shaper goes on switching on clk_rx's edges, and the ring is still pulled towards 400 MHz. At tt and 27 C (band 3, every second code from 20 to 44, 16 cycles each) codes 22, 24 and 26 read 401.0 to 402.1 MHz and were still settling towards 400 MHz, and the codes above wandered by up to 13 MHz within 10 to 15 cycles. With the clock held at the pads, codes 20 to 44 read 398.0 to 422.0 MHz at 1.0 MHz a code. The bench therefore stops where the logic would count a wrong curve. `python3 -m benches.ring --corner tt --temp -40 --jobs 2` (schematic, commit 5a398d4) ended with "free-running frequency does not rise with the code", its codes 16 to 31 reading 367.9 to 393.7 MHz with steps back of up to 7 MHz and codes 48 to 63 reading 402.1 to 421.3 MHz. The likely coupling paths are the injection switches (xpija, xnija, xpijb, xnijb), whose gates still swing with the shaper, and the shaper's bias devices on pctl and nctl. The fix lies in ilro: the shaper must stop, or its coupling into the taps and the control nodes must go, while ien is low. Until then the ring bench of branch ringload fails at every point, and so does its lane card's ring sweep, which uses the same deck. Commit a26c1eb of ringfix holds the ramps while ien is low (the entry "The free-running curve was pulled with ien low" above).
 - **The loaded ring with the clock held during the free-running codes.** To see what the new load does to the ring rows while ilro is being fixed, the bench was run with `--free-clock held`, which holds the clock pads static during the band scan and the free-running codes and leaves the lock sweep, the operating points and the start-up checks as they are. The logic never sees that state, so these figures do not meet the rows. They come from the schematic at the 25 ps step (`python3 -m benches.ring --corner C --temp T --jobs 2 --free-clock held`, commit 5a398d4):
 
   | point | band | lock edges | usable codes | deskew range | largest step | k | phase gain | even and odd spacing error | CPU time |
