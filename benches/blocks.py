@@ -23,12 +23,10 @@ AGGRESSOR_RAMP_S = 60e-12
 AGGRESSOR_OFFSETS = (997, 2 * 997)
 
 
-# Until the mismatch bench exists the untrimmed sigma is the sampler's own budget, not a measurement.
-OFFSET_SIGMA_BUDGET_MV = 8.0
-
-# Take the model's offset spread from eight mismatch seeds, because the 30-sample run of the sampler_offset
-# bench costs 12 CPU minutes and the spread only sets the other lanes' offsets.
-OFFSET_SEEDS = 8
+# Take the model's offset spread from two mismatch seeds, eight samplers, because one seed of the
+# four-sampler sampler_offset bench costs about 2.5 CPU minutes and the spread only sets the other lanes'
+# offsets.
+OFFSET_SEEDS = 2
 
 
 class BlockError(RuntimeError):
@@ -101,14 +99,27 @@ def vref(corner, folder):
 
 
 def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
-    """Untrimmed offsets from the mismatch bench when it exists, otherwise None."""
+    """Untrimmed offsets of every sampler of the mismatch bench's first seeds."""
     try:
         module = importlib.import_module("benches.sampler_offset")
     except ModuleNotFoundError as error:
         if error.name != "benches.sampler_offset":
             raise
-        return None
-    return module.offsets(corner, list(range(1, seeds + 1)), folder, jobs)
+        raise BlockError("the sampler_offset mismatch bench is missing, so there is no offset sigma") from None
+    found = module.offsets(corner, list(range(1, seeds + 1)), folder, jobs)
+    return checked_offsets(found)
+
+
+def checked_offsets(found):
+    """The untrimmed offsets behind the model's sigma, refused when there are too few to give one."""
+    if found is None:
+        raise BlockError("the mismatch bench did not run, so there is no offset sigma")
+    found = [float(value) for value in found]
+    if len(found) < 2:
+        raise BlockError(f"an offset sigma needs at least two offsets, the mismatch bench gave {len(found)}")
+    if not all(np.isfinite(found)):
+        raise BlockError(f"the mismatch bench gave an offset that is not a number: {found}")
+    return found
 
 
 # --- clock side
@@ -346,10 +357,7 @@ def lane_card(blocks, figures):
         raise BlockError(f"the lane card needs the ring and clock-path runs: {blocks.clock_error or 'not run'}")
     clock_to_aperture = blocks.sampler["clk_to_aperture_ps"] * 1e-12
     spread = tap_spread(clock["delays"])
-    if blocks.offsets is None:
-        sigma = OFFSET_SIGMA_BUDGET_MV
-    else:
-        sigma = float(np.std(blocks.offsets))
+    sigma = float(np.std(checked_offsets(blocks.offsets)))
     lane0 = [blocks.sampler["offset_code0_mv"]] * card.SAMPLERS
     return {
         "corner": blocks.corner,

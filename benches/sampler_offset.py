@@ -22,13 +22,25 @@ class OffsetError(RuntimeError):
     pass
 
 
+SAMPLERS = 4
+
+
 @dataclass
 class Sample:
+    """One mismatch sample's four samplers, sampler 0 first."""
     seed: int
-    untrimmed_mv: float
-    trimmed_mv: float
-    trim_code: int
-    at_range_limit: bool
+    untrimmed_mv: tuple
+    trimmed_mv: tuple
+    trim_code: tuple
+    at_range_limit: tuple
+
+    @property
+    def worst_sampler(self):
+        return max(range(len(self.trimmed_mv)), key=lambda index: abs(self.trimmed_mv[index]))
+
+    @property
+    def worst_trimmed_mv(self):
+        return self.trimmed_mv[self.worst_sampler]
 
 
 def check_seed(seed):
@@ -53,27 +65,43 @@ def mismatch_header(deck, seed):
 
 
 def parse_sample(text, seed):
-    """The offsets, code and flag that one run of the deck printed."""
+    """Every sampler's offsets, code and flag that one run of the deck printed, checked against its figures."""
     try:
         found = spice.values(text)
     except ValueError as error:
         raise OffsetError(f"seed {seed}: a printed figure is garbled ({error})") from None
-    names = ["untrimmed_offset_mv", "trimmed_offset_mv", "trimmed_signed_offset_mv", "trim_code", "at_range_limit"]
+    fields = ["untrimmed_mv", "trimmed_mv", "trim_code", "at_range_limit"]
+    names = ["untrimmed_offset_mv", "trimmed_offset_mv", "trimmed_signed_offset_mv"]
+    names += [f"sampler{index}_{field}" for index in range(SAMPLERS) for field in fields]
     missing = [name for name in names if name not in found]
     if missing:
         raise OffsetError(f"seed {seed}: the deck printed no {', '.join(missing)}")
     values = {name: found[name] for name in names}
-    if not all(np.isfinite(value) for value in values.values()):
-        raise OffsetError(f"seed {seed}: a figure is not a number: {values}")
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise OffsetError(f"seed {seed}: {', '.join(bad)} is not a number")
+
+    # Check each sampler's code and flag
+    per_sampler = {field: [values[f"sampler{index}_{field}"] for index in range(SAMPLERS)] for field in fields}
+    for index, (code, limit) in enumerate(zip(per_sampler["trim_code"], per_sampler["at_range_limit"])):
+        if code != round(code) or abs(code) > 15:
+            raise OffsetError(f"seed {seed}: sampler {index}'s trim_code {code:g} is not a code from -15 to 15")
+        if limit not in (0, 1):
+            raise OffsetError(f"seed {seed}: sampler {index}'s at_range_limit {limit:g} is neither 0 nor 1")
+        if bool(limit) != (abs(code) == 15):
+            raise OffsetError(f"seed {seed}: sampler {index}'s at_range_limit {limit:g} disagrees with code {code:g}")
+    sample = Sample(seed, tuple(per_sampler["untrimmed_mv"]), tuple(per_sampler["trimmed_mv"]),
+                    tuple(int(code) for code in per_sampler["trim_code"]),
+                    tuple(bool(limit) for limit in per_sampler["at_range_limit"]))
+
+    # Check the judged figures against the samplers'
+    if abs(values["trimmed_signed_offset_mv"] - sample.worst_trimmed_mv) > 1e-6:
+        raise OffsetError(f"seed {seed}: trimmed_signed_offset_mv is not the worst sampler's trimmed offset")
     if abs(values["trimmed_offset_mv"] - abs(values["trimmed_signed_offset_mv"])) > 1e-6:
         raise OffsetError(f"seed {seed}: trimmed_offset_mv is not the magnitude of trimmed_signed_offset_mv")
-    code = values["trim_code"]
-    if code != round(code) or abs(code) > 15:
-        raise OffsetError(f"seed {seed}: trim_code {code:g} is not a code from -15 to 15")
-    if values["at_range_limit"] not in (0, 1):
-        raise OffsetError(f"seed {seed}: at_range_limit {values['at_range_limit']:g} is neither 0 nor 1")
-    return Sample(seed, values["untrimmed_offset_mv"], values["trimmed_signed_offset_mv"], int(code),
-                  bool(values["at_range_limit"]))
+    if abs(values["untrimmed_offset_mv"] - sample.untrimmed_mv[0]) > 1e-6:
+        raise OffsetError(f"seed {seed}: untrimmed_offset_mv is not sampler 0's untrimmed offset")
+    return sample
 
 
 def run_sample(corner, seed, folder):
@@ -98,9 +126,11 @@ def measure(corner, seeds, folder, jobs=1):
     def one(seed):
         started = time.time()
         sample = run_sample(corner, seed, folder)
-        print(f"sampler_offset {corner} seed {seed}: untrimmed {sample.untrimmed_mv:+.2f} mV, trimmed "
-              f"{sample.trimmed_mv:+.2f} mV at code {sample.trim_code:+d}"
-              f"{', at range limit' if sample.at_range_limit else ''} ({time.time() - started:.0f} s)", flush=True)
+        parts = [f"{untrimmed:+.2f} to {trimmed:+.2f} mV at code {code:+d}{' (range limit)' if limit else ''}"
+                 for untrimmed, trimmed, code, limit in zip(sample.untrimmed_mv, sample.trimmed_mv, sample.trim_code,
+                                                            sample.at_range_limit)]
+        print(f"sampler_offset {corner} seed {seed}: {'; '.join(parts)}, worst sampler {sample.worst_sampler} "
+              f"({time.time() - started:.0f} s)", flush=True)
         return sample
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -108,27 +138,31 @@ def measure(corner, seeds, folder, jobs=1):
 
 
 def offsets(corner, seeds, folder, jobs=1):
-    """Signed untrimmed offsets in mV, one for each seed."""
-    return [sample.untrimmed_mv for sample in measure(corner, seeds, folder, jobs)]
+    """Signed untrimmed offsets in mV of every sampler of every seed."""
+    return [value for sample in measure(corner, seeds, folder, jobs) for value in sample.untrimmed_mv]
 
 
 def trimmed_offsets(corner, seeds, folder, jobs=1):
-    """Signed offsets in mV left at the code that the calibration found, one for each seed."""
-    return [sample.trimmed_mv for sample in measure(corner, seeds, folder, jobs)]
+    """Signed offsets in mV left at the codes that the calibration found, every sampler of every seed."""
+    return [value for sample in measure(corner, seeds, folder, jobs) for value in sample.trimmed_mv]
 
 
 def summary(samples):
-    """Sigma and mean of the untrimmed offsets, the worst trimmed offset and the flags."""
+    """Sigma and mean of the untrimmed offsets, of sampler 0 and of all four, the worst trimmed offset and the
+    samplers left at the range limit."""
     if len(samples) < 2:
         raise OffsetError("a sigma needs at least two samples")
-    untrimmed = np.array([sample.untrimmed_mv for sample in samples])
-    worst = max(samples, key=lambda sample: abs(sample.trimmed_mv))
+    first = np.array([sample.untrimmed_mv[0] for sample in samples])
+    every = np.array([value for sample in samples for value in sample.untrimmed_mv])
+    worst = max(samples, key=lambda sample: abs(sample.worst_trimmed_mv))
     return {
-        "untrimmed_sigma_mv": float(np.std(untrimmed, ddof=1)),
-        "untrimmed_mean_mv": float(np.mean(untrimmed)),
-        "worst_trimmed_mv": abs(worst.trimmed_mv),
+        "untrimmed_sigma_mv": float(np.std(first, ddof=1)),
+        "untrimmed_mean_mv": float(np.mean(first)),
+        "untrimmed_sigma_all_mv": float(np.std(every, ddof=1)),
+        "worst_trimmed_mv": abs(worst.worst_trimmed_mv),
         "worst_seed": worst.seed,
-        "at_range_limit": sum(sample.at_range_limit for sample in samples),
+        "worst_sampler": worst.worst_sampler,
+        "at_range_limit": sum(sum(sample.at_range_limit) for sample in samples),
     }
 
 
@@ -159,7 +193,8 @@ def main(argv=None):
         print(f"sampler_offset {args.corner}: {len(seeds)} samples in {folder}", flush=True)
         samples = measure(args.corner, seeds, folder, args.jobs)
         if len(samples) == 1:
-            figures = {"untrimmed_offset_mv": samples[0].untrimmed_mv, "trimmed_offset_mv": abs(samples[0].trimmed_mv)}
+            figures = {"untrimmed_offset_mv": samples[0].untrimmed_mv[0],
+                       "trimmed_offset_mv": abs(samples[0].worst_trimmed_mv)}
         else:
             figures = summary(samples)
     except (OffsetError, spice.SimulationError) as error:

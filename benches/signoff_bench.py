@@ -299,9 +299,6 @@ def model_bench(corner, folder, jobs, with_card=False, cut=True):
     found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card, cut=cut)
     for name, seconds in found.seconds.items():
         progress(f"model {corner}: {name} took {seconds:.0f} s")
-    if found.offsets is None:
-        progress(f"model {corner}: no mismatch bench yet, so the card's offset sigma is the sampler's "
-                 f"{blocks.OFFSET_SIGMA_BUDGET_MV:g} mV budget and lane 0's offsets are the sampler bench's own")
     figures, bathtub = blocks.evaluate(found)
     np.savez_compressed(folder / "bathtub.npz", corner=corner, jitter_ps=figures["jitter_ps"],
                         noise_mv=figures["noise_mv"], **bathtub)

@@ -23,7 +23,7 @@ def fake_blocks(clock=True):
         pad=dict(pad_cap_ff=260.0),
         sampler=dict(clk_to_aperture_ps=350.0, aperture_ps=34.0, trim_lsb_mv=4.7, trim_up_mv=64.0,
                      trim_down_mv=56.0, offset_code0_mv=-1.5, din_cap_eval_ff=6.0),
-        vref=dict(vref_v=0.2304, vref_ratio=0.192))
+        vref=dict(vref_v=0.2304, vref_ratio=0.192), offsets=[-6.0, 2.0, 4.0, 0.0])
     if clock:
         codes = [0, 16, 32, 48, 63]
         found.clock = dict(band=3, free_running={band: (codes, [300e6 + 10e6 * band + code * 1e6 for code in codes])
@@ -78,6 +78,7 @@ def test_lane_card_keeps_to_the_contract(tmp_path):
     assert back["ring"]["d_ck_ps"][0][1] - back["ring"]["d_ck_ps"][0][0] == pytest.approx(UI / 2 * 1e12)
     assert back["ring"]["lock_mhz"] == {"3": pytest.approx(37.5)}
     assert back["sampler"]["lane0_offsets_mv"] == [-1.5] * 4
+    assert back["sampler"]["offset_sigma_mv"] == pytest.approx(np.sqrt(14.0))
     assert back["data"]["window_ui"] == pytest.approx(0.74)
 
 
@@ -85,6 +86,15 @@ def test_lane_card_needs_the_clock_side():
     print("a card without the ring runs is refused")
     with pytest.raises(BlockError):
         blocks.lane_card(fake_blocks(clock=False), dict(centre_ps=1, stat_width_ui=0.5, stat_height_mv=1))
+
+
+@pytest.mark.parametrize("offsets", [None, [3.0], [1.0, float("nan")]])
+def test_lane_card_needs_the_mismatch_offsets(offsets):
+    print(f"a card whose mismatch offsets are {offsets} is refused, not given a budgeted sigma")
+    found = fake_blocks()
+    found.offsets = offsets
+    with pytest.raises(BlockError, match="mismatch bench|at least two"):
+        blocks.lane_card(found, dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0))
 
 
 @pytest.mark.parametrize("damage", ["drop seed", "drop band", "short taps", "nan window", "text sigma",

@@ -1,20 +1,27 @@
 # Sampler offset bench
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from benches import sampler_offset, spice
+from benches import blocks, sampler_offset, spice
 from benches.sampler_offset import OffsetError, Sample
 
-PRINTED = """supply 1.2 V, vref 0.230786 V
-decisions = 58
-trim_sign = 1
-trim_magnitude = 9
-trim_code = 9
-at_range_limit = 0
-trimmed_signed_offset_mv = -1.75
-untrimmed_offset_mv = -41.5
-trimmed_offset_mv = 1.75
-"""
+PRINTED = (Path(__file__).parent / "cases" / "sampler_offset_printed.txt").read_text()
+SEED_ONE = Sample(1, (-12.5, -6.75, -1.75, -20.75), (-8.0, -6.75, -2.75, -6.0), (1, 0, 0, 3), (False,) * 4)
+
+
+def flip_signs(text):
+    """The same run with every offset and code of opposite sign."""
+    return re.sub(r"(?m)^((?:sampler\d_(?:un)?trimmed_mv|sampler\d_trim_code|trimmed_signed_offset_mv|untrimmed_offset_mv)"
+                  r" = )(-?)", lambda match: match.group(1) + ("" if match.group(2) else "-"), text)
+
+
+def replace_figure(text, name, value):
+    changed, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value}", text)
+    assert count == 1, name
+    return changed
 
 
 def composed(corner="tt"):
@@ -54,48 +61,90 @@ def test_bad_seeds_fail(seed):
         sampler_offset.mismatch_header(composed(), seed)
 
 
+def test_parse_sample_reads_every_sampler():
+    print("one tt run: four samplers, sampler 0 the worst after trim at -8 mV")
+    sample = sampler_offset.parse_sample(PRINTED, 1)
+    assert sample == SEED_ONE
+    assert sample.worst_sampler == 0 and sample.worst_trimmed_mv == -8.0
+
+
 def test_parse_sample_keeps_signs():
-    sample = sampler_offset.parse_sample(PRINTED, 4)
-    assert sample == Sample(4, -41.5, -1.75, 9, False)
-    flipped = PRINTED.replace("= -1.75", "= 1.75").replace("= -41.5", "= 41.5").replace("code = 9", "code = -9")
-    assert sampler_offset.parse_sample(flipped, 4) == Sample(4, 41.5, 1.75, -9, False)
+    print("the same run with every sign flipped")
+    sample = sampler_offset.parse_sample(flip_signs(PRINTED), 1)
+    assert sample.untrimmed_mv == (12.5, 6.75, 1.75, 20.75)
+    assert sample.trimmed_mv == (8.0, 6.75, 2.75, 6.0) and sample.trim_code == (-1, 0, 0, -3)
 
 
-@pytest.mark.parametrize("broken, message", [
-    (PRINTED.replace("untrimmed_offset_mv = -41.5\n", ""), "untrimmed_offset_mv"),
-    (PRINTED.replace("trimmed_offset_mv = 1.75", "trimmed_offset_mv = 1.7.5"), "garbled"),
-    (PRINTED.replace("trimmed_offset_mv = 1.75", "trimmed_offset_mv = about 2"), "trimmed_offset_mv"),
-    (PRINTED.replace("trimmed_offset_mv = 1.75", "trimmed_offset_mv = 3.5"), "magnitude"),
-    (PRINTED.replace("untrimmed_offset_mv = -41.5", "untrimmed_offset_mv = nan"), "not a number"),
-    (PRINTED.replace("trim_code = 9", "trim_code = 16"), "trim_code"),
-    (PRINTED.replace("trim_code = 9", "trim_code = 2.5"), "trim_code"),
-    (PRINTED.replace("at_range_limit = 0", "at_range_limit = 0.5"), "at_range_limit"),
-    ("", "printed no"),
+@pytest.mark.parametrize("worst", [0, 3])
+def test_parse_sample_finds_the_worst_sampler_wherever_it_sits(worst):
+    print(f"a trimmed offset of +9.5 mV on sampler {worst}, the others smaller")
+    text = replace_figure(PRINTED, f"sampler{worst}_trimmed_mv", 9.5)
+    text = replace_figure(text, "trimmed_signed_offset_mv", 9.5)
+    text = replace_figure(text, "trimmed_offset_mv", 9.5)
+    sample = sampler_offset.parse_sample(text, 1)
+    assert sample.worst_sampler == worst and sample.worst_trimmed_mv == 9.5
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sampler3_trim_code", None), "sampler3_trim_code"),
+    (("untrimmed_offset_mv", None), "untrimmed_offset_mv"),
+    (("trimmed_offset_mv", "8.0.1"), "garbled"),
+    (("trimmed_offset_mv", "about 8"), "trimmed_offset_mv"),
+    (("trimmed_offset_mv", 16), "magnitude"),
+    (("trimmed_signed_offset_mv", -6.75), "worst sampler"),
+    (("untrimmed_offset_mv", -20.75), "sampler 0"),
+    (("sampler1_untrimmed_mv", "nan"), "not a number"),
+    (("sampler2_trim_code", 16), "trim_code"),
+    (("sampler2_trim_code", 2.5), "trim_code"),
+    (("sampler0_at_range_limit", 0.5), "at_range_limit"),
+    (("sampler0_at_range_limit", 1), "disagrees"),
+    (("sampler3_trim_code", 15), "disagrees"),
 ])
-def test_parse_sample_rejects_missing_or_garbled_figures(broken, message):
+def test_parse_sample_rejects_missing_or_garbled_figures(change, message):
+    name, value = change
+    if value is None:
+        broken = re.sub(rf"(?m)^{name} = .*\n", "", PRINTED)
+    else:
+        broken = replace_figure(PRINTED, name, value)
     with pytest.raises(OffsetError, match=message):
         sampler_offset.parse_sample(broken, 1)
 
 
+def test_parse_sample_rejects_an_empty_log():
+    with pytest.raises(OffsetError, match="printed no"):
+        sampler_offset.parse_sample("", 1)
+
+
+def sample(seed, untrimmed, trimmed, limits=(False,) * 4):
+    codes = tuple(15 if limit else 0 for limit in limits)
+    return Sample(seed, tuple(untrimmed), tuple(trimmed), codes, tuple(limits))
+
+
 def test_summary_sigma_mean_and_flags():
-    samples = [Sample(1, -41.5, 2.0, 15, True), Sample(2, -38.5, -0.5, 12, False), Sample(3, -44.5, 1.0, 15, True)]
+    print("sigma of sampler 0 over three seeds and of all twelve samplers")
+    samples = [sample(1, (-41.5, 1, -1, 0), (2.0, 0, 0, 0), (True, False, False, True)),
+               sample(2, (-38.5, 1, -1, 0), (-0.5, 0, 0, 0)),
+               sample(3, (-44.5, 1, -1, 0), (1.0, 0, 0, 0), (True, False, False, False))]
     figures = sampler_offset.summary(samples)
     assert figures["untrimmed_sigma_mv"] == pytest.approx(3.0)
     assert figures["untrimmed_mean_mv"] == pytest.approx(-41.5)
-    assert figures["at_range_limit"] == 2
+    every = [-41.5, 1, -1, 0, -38.5, 1, -1, 0, -44.5, 1, -1, 0]
+    assert figures["untrimmed_sigma_all_mv"] == pytest.approx(np.std(every, ddof=1))
+    assert figures["at_range_limit"] == 3
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_summary_picks_the_largest_trimmed_magnitude_in_either_order(order):
-    pair = [Sample(1, -2.0, 3.0, 1, False), Sample(2, 2.0, -7.5, -2, False)]
+    print(f"worst of +3 mV on seed 1 and -7.5 mV on seed 2's sampler 2, order {order}")
+    pair = [sample(1, (-2.0, 0, 0, 0), (3.0, 1, -2, 0)), sample(2, (2.0, 0, 0, 0), (1.0, 0, -7.5, 4))]
     figures = sampler_offset.summary([pair[index] for index in order])
     assert figures["worst_trimmed_mv"] == 7.5
-    assert figures["worst_seed"] == 2
+    assert (figures["worst_seed"], figures["worst_sampler"]) == (2, 2)
 
 
 def test_summary_needs_two_samples():
     with pytest.raises(OffsetError, match="two samples"):
-        sampler_offset.summary([Sample(1, 1.0, 1.0, 0, False)])
+        sampler_offset.summary([sample(1, (1, 0, 0, 0), (1, 0, 0, 0))])
 
 
 def test_parse_seeds():
@@ -118,11 +167,13 @@ def test_command_line_reports_bad_seeds(capsys):
 
 
 @pytest.mark.parametrize("seeds, expected", [
-    ("3", ["untrimmed_offset_mv = -41.5", "trimmed_offset_mv = 1.75"]),
-    ("3-4", ["untrimmed_sigma_mv = 2.12132", "worst_trimmed_mv = 3", "at_range_limit = 1"]),
+    ("3", ["untrimmed_offset_mv = -41.5", "trimmed_offset_mv = 5"]),
+    ("3-4", ["untrimmed_sigma_mv = 2.12132", "worst_trimmed_mv = 5", "worst_seed = 3", "worst_sampler = 2",
+             "at_range_limit = 1"]),
 ])
 def test_command_line_prints_figures(monkeypatch, capsys, seeds, expected):
-    made = {3: Sample(3, -41.5, -1.75, 9, False), 4: Sample(4, -38.5, 3.0, 15, True)}
+    made = {3: sample(3, (-41.5, 2, 3, 4), (-1.75, 1, -5.0, 2)),
+            4: sample(4, (-38.5, 2, 3, 4), (3.0, 1, 1, 1), (True, False, False, False))}
     monkeypatch.setattr(sampler_offset, "measure", lambda corner, seeds, folder, jobs: [made[seed] for seed in seeds])
     assert sampler_offset.main(["--seeds", seeds]) == 0
     printed = capsys.readouterr().out
@@ -130,12 +181,113 @@ def test_command_line_prints_figures(monkeypatch, capsys, seeds, expected):
         assert line in printed
 
 
-def test_one_sample_at_tt(tmp_path):
-    """Slow: one mismatch sample of the deck, about half a minute of ngspice."""
-    sample = sampler_offset.run_sample("tt", 1, tmp_path)
-    deck = (tmp_path / "seed_1" / "sampler_offset.sp").read_text()
-    assert "mos_tt_mismatch" in deck and ".option seed=1\n" in deck
-    assert abs(sample.untrimmed_mv) < 128
-    assert sample.at_range_limit == (abs(sample.trim_code) == 15)
-    log = (tmp_path / "seed_1" / "sampler_offset.log").read_text()
-    assert log.count("calibration step") == 5
+def test_offsets_hand_every_sampler_to_the_model(monkeypatch, tmp_path):
+    print("two seeds give the model eight untrimmed offsets, seed by seed")
+    made = [sample(1, (-4, 1, 2, 3), (0, 0, 0, 0)), sample(2, (5, 6, 7, -8), (1, 1, 1, 1))]
+    monkeypatch.setattr(sampler_offset, "measure", lambda corner, seeds, folder, jobs: made)
+    assert sampler_offset.offsets("tt", [1, 2], tmp_path) == [-4, 1, 2, 3, 5, 6, 7, -8]
+    assert sampler_offset.trimmed_offsets("tt", [1, 2], tmp_path) == [0, 0, 0, 0, 1, 1, 1, 1]
+
+
+# --- deck text
+
+def deck_lines():
+    return [line.split() for line in sampler_offset.DECK.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def test_deck_has_four_samplers_on_one_din_and_vref():
+    print("four samplers, each with its own clock, trim lines and q, all on din and vref")
+    samplers = {line[0]: line[1:] for line in deck_lines() if re.fullmatch(r"xsampler\d", line[0])}
+    assert sorted(samplers) == ["xsampler0", "xsampler1", "xsampler2", "xsampler3"]
+    for index, (name, clock) in enumerate(zip(sorted(samplers), ["ck0", "ck90", "ck180", "ck270"])):
+        nodes = samplers[name]
+        assert nodes[:3] == ["din", "vref", clock] and nodes[-3:] == ["vdd", "vss", "sampler"]
+        assert nodes[3:8] == [f"t{index}_{bit}" for bit in range(5)] and nodes[8] == f"q{index}"
+
+
+def test_deck_clocks_are_a_quarter_period_apart_through_a_resistor():
+    print("ck0 to ck270 rise 0.625 ns apart from pulse sources through 100 ohm")
+    lines = {line[0]: line for line in deck_lines()}
+    delays = []
+    for clock in ["ck0", "ck90", "ck180", "ck270"]:
+        source = lines[f"v{clock}"]
+        assert source[1] == f"{clock}_source"
+        pulse = " ".join(source[3:])
+        match = re.fullmatch(r"pulse\(0 \{vdd\} ([\d.]+)n 50p 50p 1\.2n 2\.5n\)", pulse)
+        assert match, pulse
+        delays.append(float(match.group(1)))
+        assert lines[f"r{clock}"][1:] == [f"{clock}_source", clock, "100"]
+    assert np.diff(delays) == pytest.approx([0.625] * 3)
+
+
+def test_deck_loads_each_q_with_its_des4to8_input_latch():
+    print("q0 on the falling-ck0 retiming latch, q1 to q3 on their master latches, one ck0 buffer pair")
+    latches = [line for line in deck_lines() if line[-3:-2] == ["des4to8_latch"]]
+    assert [line[1:4] for line in latches] == [["q0", "ck0_p", "ck0_n"], ["q1", "ck0_n", "ck0_p"],
+                                             ["q2", "ck0_n", "ck0_p"], ["q3", "ck0_n", "ck0_p"]]
+    inverters = [line[1:3] for line in deck_lines() if "des4to8_inv" in line]
+    assert inverters == [["ck0", "ck0_n"], ["ck0_n", "ck0_p"]]
+
+
+def test_deck_stops_before_each_sampler_edge():
+    print("the first stop comes 0.25 ns before ck0's second edge, and stops are a quarter period apart")
+    text = sampler_offset.DECK.read_text()
+    assert "stop when time > 2.45e-9\n" in text
+    assert "let first_stop = 2.45e-9\n" in text and "let quarter = 0.625e-9\n" in text
+    for name in ["trimmed_offset_mv", "untrimmed_offset_mv", "trimmed_signed_offset_mv"]:
+        assert f'echo "{name} = ' in text
+    sources = re.findall(r"(?m)^(vt\d\d) (t\d_\d) 0 ", text)
+    assert sources == [(f"vt{s}{b}", f"t{s}_{b}") for s in range(4) for b in range(5)]
+
+
+def test_deck_composes_with_the_cells_it_needs():
+    deck = sampler_offset.mismatch_header(spice.compose(sampler_offset.DECK.read_text(), "tt"), 2)
+    assert ".option seed=2\n" in deck and "mos_tt_mismatch" in deck and "circuits/" not in deck
+    assert "des4to8" in sampler_offset.CELLS
+
+
+# --- the model's offset sigma
+
+def test_model_takes_every_sampler_of_the_first_seeds(monkeypatch, tmp_path):
+    print("blocks asks the mismatch bench for seeds 1 and 2 and keeps all eight offsets")
+    asked = {}
+
+    def offsets(corner, seeds, folder, jobs):
+        asked.update(corner=corner, seeds=seeds, jobs=jobs)
+        return [-4, 1, 2, 3, 5, 6, 7, -8]
+
+    monkeypatch.setattr(sampler_offset, "offsets", offsets)
+    assert blocks.sampler_offsets("ss", tmp_path, 2, 2) == [-4, 1, 2, 3, 5, 6, 7, -8]
+    assert asked == dict(corner="ss", seeds=[1, 2], jobs=2)
+
+
+def test_model_fails_without_the_mismatch_bench(monkeypatch, tmp_path):
+    print("a missing mismatch bench stops the model instead of handing it a budgeted sigma")
+    real = blocks.importlib.import_module
+
+    def missing(name):
+        if name == "benches.sampler_offset":
+            raise ModuleNotFoundError(f"No module named {name!r}", name=name)
+        return real(name)
+
+    monkeypatch.setattr(blocks.importlib, "import_module", missing)
+    with pytest.raises(blocks.BlockError, match="mismatch bench is missing"):
+        blocks.sampler_offsets("tt", tmp_path, 1, 2)
+
+
+@pytest.mark.parametrize("found, message", [(None, "did not run"), ([], "at least two"), ([2.5], "at least two"),
+                                            ([1.0, float("inf")], "not a number")])
+def test_model_refuses_too_few_or_broken_offsets(monkeypatch, tmp_path, found, message):
+    monkeypatch.setattr(sampler_offset, "offsets", lambda corner, seeds, folder, jobs: found)
+    with pytest.raises(blocks.BlockError, match=message):
+        blocks.sampler_offsets("tt", tmp_path, 1, 2)
+
+
+def test_a_failed_mismatch_run_stops_the_model(monkeypatch, tmp_path):
+    def failed(corner, seeds, folder, jobs):
+        raise spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(sampler_offset, "offsets", failed)
+    with pytest.raises(spice.SimulationError):
+        blocks.sampler_offsets("tt", tmp_path, 1, 2)
