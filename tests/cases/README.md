@@ -8,7 +8,7 @@
 | `lane_card_ff.json` | the same at ff | `python3 -m benches.signoff_bench lane --corner ff --jobs 3` at commit 08221a2 |
 | `fault_logic.patch` | deliberate test bug in the offset calibration, applied to a copy of rtl/ by `tests/test_fault_logic.py` | written by hand |
 | `logic_reset_bug.patch` | deliberate test bug, a register without reset, for the Icarus reset test | written by hand |
-| `sampler_offset_printed.txt` | progress and figure lines of one run of `benches/sampler_offset.sp` at tt, seed 1 (schematic), used by `tests/test_sampler_offset.py` | `ngspice -b` on the deck composed by `benches.sampler_offset` at commit 0000000 |
+| `sampler_offset_printed.txt` | progress and figure lines of one run of `benches/sampler_offset.sp` at tt, seed 1 (schematic), used by `tests/test_sampler_offset.py` | `ngspice -b` on the deck composed by `benches.sampler_offset` at commit 685c440 (the run before its last comment edit) |
 | `rx_front_*.spice` | known-answer stand-ins for the cells of `benches/rx_front.sp`, used by `tests/test_rx_front.py` | written by hand |
 
 The three measured cards are kept as they were written and are not edited.
