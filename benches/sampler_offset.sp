@@ -61,13 +61,10 @@ xsampler1 din vref ck90 t1_0 t1_1 t1_2 t1_3 t1_4 q1 vdd vss sampler
 xsampler2 din vref ck180 t2_0 t2_1 t2_2 t2_3 t2_4 q2 vdd vss sampler
 xsampler3 din vref ck270 t3_0 t3_1 t3_2 t3_3 t3_4 q3 vdd vss sampler
 
-* Load each q with its des4to8 input latch, all clocked from ck0 as in des4to8.sp
-xck0_n ck0 ck0_n vdd vss des4to8_inv wn=0.5u wp=1u
-xck0_p ck0_n ck0_p vdd vss des4to8_inv wn=0.6u wp=1.2u
-xs0_high q0 ck0_p ck0_n s0_high vdd vss des4to8_latch wn=0.3u wp=0.5u
-xnew1_master q1 ck0_n ck0_p new1_master vdd vss des4to8_latch wn=0.3u wp=0.5u
-xnew2_master q2 ck0_n ck0_p new2_master vdd vss des4to8_latch wn=0.3u wp=0.5u
-xnew3_master q3 ck0_n ck0_p new3_master vdd vss des4to8_latch wn=0.3u wp=0.5u
+* Load the four q with des4to8, released from reset by the logic at 1 ns
+vrstb rstb_source 0 pwl(0 0 1n 0 1.06n {vdd})
+rrstb rstb_source rstb 100
+xdes q0 q1 q2 q3 ck0 rstb d0 d1 d2 d3 d4 d5 d6 d7 ck200 vdd vss des4to8
 
 .control
 * Read the supply, the reference and the pad divider

@@ -221,13 +221,12 @@ def test_deck_clocks_are_a_quarter_period_apart_through_a_resistor():
     assert np.diff(delays) == pytest.approx([0.625] * 3)
 
 
-def test_deck_loads_each_q_with_its_des4to8_input_latch():
-    print("q0 on the falling-ck0 retiming latch, q1 to q3 on their master latches, one ck0 buffer pair")
-    latches = [line for line in deck_lines() if line[-3:-2] == ["des4to8_latch"]]
-    assert [line[1:4] for line in latches] == [["q0", "ck0_p", "ck0_n"], ["q1", "ck0_n", "ck0_p"],
-                                             ["q2", "ck0_n", "ck0_p"], ["q3", "ck0_n", "ck0_p"]]
-    inverters = [line[1:3] for line in deck_lines() if "des4to8_inv" in line]
-    assert inverters == [["ck0", "ck0_n"], ["ck0_n", "ck0_p"]]
+def test_deck_loads_the_four_q_with_des4to8():
+    print("q0 to q3 on des4to8's s0 to s3, clocked by ck0, its reset from a source through 100 ohm")
+    lines = {line[0]: line for line in deck_lines()}
+    assert lines["xdes"][1:7] == ["q0", "q1", "q2", "q3", "ck0", "rstb"] and lines["xdes"][-1] == "des4to8"
+    assert lines["rrstb"][1:] == ["rstb_source", "rstb", "100"]
+    assert not [line for line in deck_lines() if "des4to8_latch" in line or "des4to8_inv" in line]
 
 
 def test_deck_stops_before_each_sampler_edge():
