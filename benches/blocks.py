@@ -24,7 +24,7 @@ AGGRESSOR_OFFSETS = (997, 2 * 997)
 
 
 # Take the model's offset spread from two mismatch seeds, eight samplers, because one seed of the
-# four-sampler sampler_offset bench costs about 2.5 CPU minutes and the spread only sets the other lanes'
+# four-sampler sampler_offset bench costs 3 to 4 CPU minutes and the spread only sets the other lanes'
 # offsets.
 OFFSET_SEEDS = 2
 
