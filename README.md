@@ -85,8 +85,14 @@ are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads 
 lane's ring drives clk_buf, which runs it faster at ss and slower at ff. The lane card takes its free-running
 curve from the ring bench, so at ss it mirrors a hidden lock edge about the wrong code and uses only 8 codes, and
 at ff it chooses band 0, whose locked phase spans 0.32 UI a rot (clean-clone CI run of 2a364d5, key
-`ring-tap-load`). A ring bench with clk_buf on its taps was tried on a branch that was not merged, because its
-largest step at ss and -40 C missed the specification's 0.05 UI (`doc/failures.md`).
+`ring-tap-load`). The ring bench on the lane's load is built on branch ringpark, which sits in main's history
+without its tree. Each tap there drives clk_buf's own tap inverter with the gates it drives in the lane, and
+clk_rx injects the ring from the clock pads through a segmented spine that carries the other 15 rings' shaper
+gates. On the repaired ring of that branch (`python3 -m benches.ring --corner C --temp -40 --jobs 2` on a26c1eb,
+schematic) ff at -40 C met both ring rows (0.542 UI, largest step 0.027 UI) and ss at -40 C missed the step row
+(1.092 UI, largest step 0.0515 UI at codes 13 to 14), at 46 to 49 CPU minutes a point. The other four points
+were not run, so the ring bench in CI stays the 3 fF bench until the ring meets its rows on the new load
+(`doc/failures.md`, ilro at the corners).
 
 | model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
@@ -99,14 +105,19 @@ The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schemat
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of ab8fd10) | result |
+| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of 2c95adb) | result |
 |---|---|
-| cases and failed checks | 13 cases, 0 failed checks |
-| training from reset, both dies, to mission | 18,815 word clocks, limit 20,000 |
+| cases and failed checks | 14 cases, 0 failed checks |
+| training from reset, both dies, to mission | 19,678 word clocks, limit 20,000 |
 | worst lane from its window centre after training | 0.025 UI (die a), 0.028 UI (die b), limit 0.05 |
-| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 18,794 word clocks of the later release |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 19,662 word clocks of the later release |
+| lock edges after the recount on the ss card's figures (edge_recount case) | codes 20 and 37, the true edges |
 | unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
-| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 43,317, of which 11,501 flip-flops, against a budget of 14,000 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth` on 8d89b3c) | 45,542, of which 11,646 flip-flops, against the plan's budget of 35,000 |
+
+Each lock edge that the band scan finds is counted again over 268 word clocks, stepping one code inward while
+it reads unlocked, because a short count takes a ring that beats just outside lock as locked. The recount
+adds about 860 word clocks to training on the hand card.
 
 The logic centres each lane on the edges of its error-free window, seen as the codes at which the other rot
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
