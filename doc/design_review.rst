@@ -277,7 +277,8 @@ The trained lane showed that the ring rows were met on a bench that loads the ri
 the link could reach mission with every lane failed. The changes P1 to P11 follow from it, and the review of
 that revision found W1 to W4. The lane bench now also counts the transmit phase sources in its energy and
 asserts a single latency for the received bits, which ``tests/test_lane_bench.py`` checks on synthetic
-waveforms. No lane run has printed those figures in CI yet.
+waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lane --corner tt``) printed
+0.014 pJ/bit for the phase sources and a latency of 15.57 bits, the next best latency 65 of 136 bits wrong.
 
 .. list-table::
    :header-rows: 1
@@ -293,34 +294,43 @@ waveforms. No lane run has printed those figures in CI yet.
      - Each tap carries clk_buf's own tap inverter with a MOS-gate load equal to its lane load, clk_rx
        injects through the spine, the free-running curve is counted with ien low, and one time step a corner
        is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
-     - Not yet covered. The ring bench on the lane's load will cover it (``ring-tap-load``).
+     - Not yet covered in CI. The ring bench on the lane's load is built on branch ringpark (e5b7c00 to
+       e8af1c3, in main's history without its tree) and was run at ss and ff at -40 C on the ring of a26c1eb
+       (``doc/failures.md``, ilro at the corners). It stays out of CI until the ring meets its rows on it
+       (``ring-tap-load``).
    * - P2
      - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
        square at ff and starves at ss.
      - The injected node's load does not depend on the taps, the injection follows the ramp at every corner,
        and the phase gain stays within 1.5 times, with a 2-bit fine-range select or a code window that adapts
        to the measured gain where k cannot be held.
-     - Not yet covered. The ring repair will cover it (``ring-detune-dac``).
+     - Not yet covered. The first repair on branch ringpark (a26c1eb, tap buffers inside ilro) left the phase
+       gain at ss and -40 C 1.93 times that at ff and -40 C (``ring-tap-load``, ``ring-detune-dac``).
    * - P3
      - Each detune unit switches through a full swing, and its shared gate node carries upset codes next to
        a lock edge.
      - Units steer current without a full-swing node, the upper bits are thermometer-coded or switched
        make-before-break, and the ring bench steps across the major carries with lock held.
-     - Not yet covered. The ring repair will cover it.
+     - Not yet covered in CI. Current-steered units with the upper bits as three 16-unit segments and the
+       carry check are built on branch ringpark (a26c1eb), where no carry lost lock at ss and ff at -40 C
+       (``ring-carries-startup``).
    * - P4
      - The taps park one step from a common-mode latch, and start-up is simulated only at band 0, code 0,
        with the injection on.
      - The taps park in a legal differential state, start-up runs with ien low at bands 0 and 7 at both
        temperature ends, and ``startup_ok`` becomes a row.
-     - Not yet covered. The ring bench prints ``startup_ok`` from its own start-up runs in CI, with no row
-       on it. The ring repair will cover the rest.
+     - Not yet covered in CI. The ring bench prints ``startup_ok`` from its own start-up runs, with no row on
+       it. Differential parking, start-up with ien low at bands 0 and 7 with an ien toggle, and the
+       ``startup_ok`` row are built on branch ringpark (a26c1eb) and held at ss and ff at -40 C there
+       (``ring-carries-startup``).
    * - P5
      - The lock count resolves 6.25 MHz, more than the ss lock range, and the ring beats towards 400 MHz just
        outside lock, so codes beyond the edge read locked. The model's unlocked ring runs at its free-running
        frequency.
      - Each found edge is counted again for at least 267 word clocks, stepping inward while it reads
        unlocked, and the model's unlocked ring beats.
-     - Not yet covered. The lock recount will cover it.
+     - The logic bench's ``edge_recount`` case on the ss card's figures with the model's beating ring, and
+       ``tests/test_lanes.py`` for the beat frequency (``python3 -m benches.logic --jobs 2`` on 2c95adb).
    * - P6
      - The link reaches mission with every lane failed, a confirm time-out loops, lane 0 stays the marker
        reference after failing, and a retrain on one die is not seen by the other.
@@ -340,7 +350,9 @@ waveforms. No lane run has printed those figures in CI yet.
      - The mismatch bench puts one sampler on din and vref, where the lane has four.
      - Four samplers with their quarter-period clocks share din and vref, each loaded by its des4to8 input
        latch.
-     - Not yet covered. The four-sampler mismatch bench will cover it.
+     - The sampler_offset bench in CI: four samplers with their own clocks and mismatch on one din and vref,
+       loaded by one whole des4to8 as in the lane (signoff refuses a deck that lists des4to8 and does not
+       instantiate it, so the cut input latches gave way to the whole block).
    * - P9
      - Nothing said whether the two dies' word clocks share a reference.
      - Both dies take their clocks from one package reference, and the logic bench runs the dies at unrelated
@@ -349,7 +361,7 @@ waveforms. No lane run has printed those figures in CI yet.
    * - P10
      - The logic maps to 43,317 cells.
      - A 35,000-cell budget and a flow within 30 CPU minutes.
-     - Partly. ``python3 -m benches.logic_synth`` prints the cells (43,317 on ab8fd10, above the budget), and
+     - Partly. ``python3 -m benches.logic_synth`` prints the cells (45,542 on 8d89b3c, above the budget), and
        the flow is not built yet (``flow``).
    * - P11
      - The lane and model benches cost more CPU than the CI can carry once the flow, the drawn ring and the
@@ -378,8 +390,8 @@ Review of the revision after the trained lane
      - major
      - Each found edge is counted again for at least 267 word clocks, stepping one code inward while it reads
        unlocked.
-     - Not yet covered. The lock recount will cover it with a logic-bench case on the ss card's figures that
-       expects the true edge.
+     - The logic bench's ``edge_recount`` case on the ss card's figures, which expects edges 20 and 37 and
+       got them (``python3 -m benches.logic --jobs 2`` on 2c95adb).
    * - W2
      - A retrain signalled by the far die's training pattern fires on PRBS test mode, so PRBS test can never
        be entered.
