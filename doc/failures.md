@@ -110,6 +110,11 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
 - **One decision per transient.** Started from an operating point, every decision found the NOR latch metastable (q at 0.61 V) and vref without the kickback ripple that vref_div's 4.6 ns time constant builds up over several clock cycles. The bench now runs a single transient at 400 MHz and stops in every reset half to set the next input, so each decision carries the lane's history and ripple.
+- **One sampler on din and vref.** The bench put one sampler on din and vref, where the lane has four that kick both a quarter period apart. It now has four samplers, each with its own mismatch, clock (ck0 to ck270, pulse sources through 100 ohm, 0.625 ns apart) and trim lines, and one whole des4to8 on their four q. One transient stops 0.25 ns before each sampler's edge, reads that sampler's last decision and sets din and its trim lines, so all four are searched and calibrated at once while the other three keep deciding. The deck prints every sampler's figures, the worst trimmed offset of the four as `trimmed_offset_mv` and sampler 0's untrimmed offset as `untrimmed_offset_mv`. The logic calibrates the samplers one after another, and the bench calibrates all four at once, which changes only the trims that the other three hold meanwhile. A sample costs 235 CPU s on average (7,040 s for 30 on a loaded machine), against about 20 s for the one-sampler bench, so the bench's time limit is now 10 minutes a run.
+- **Search decisions booked at another sampler's level.** The first four-sampler deck booked each decision at the din level set last, which belonged to the sampler served just before, so thresholds read up to 200 mV and the range check voided the run. Each sampler now keeps the level that it was tested at.
+- **The des4to8 cut is not des4to8.** With des4to8 in the bench's cell list, signoff refused the deck, because the input latches and clock inverters cut out of des4to8.sp do not instantiate des4to8. The four samplers now drive one whole des4to8 as in the lane, its reset released at 1 ns. Beside four samplers it costs about 1.2 to 1.3 times the cut (53 CPU s for 46 ns against 39 to 45 s), its operating point converges by gmin stepping, and seed 1 gives the same figures on either load.
+
+  Over 30 samples at tt (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on aba63db, schematic) the worst trimmed offset of the four samplers is 11.00 mV (seed 19, sampler 2), 0 of 30 samples are above 12 mV and 0 of 120 samplers end at the range limit. Sampler 0's untrimmed offset has a sigma of 13.6 mV and a mean of -12.8 mV, and all 120 samplers give 12.5 mV. Every trimmed offset is negative (mean -6.4 mV, sigma 2.5 mV), so every trimmed threshold sits a few mV low. In a 45 ns mission transient of the same circuit at seed 1 with din held at vref's level (a one-off run on aba63db, not kept as a bench), vref's mean moved by only 0.28 mV under the four samplers' kickback, so the shift does not come from the reference's level. Two causes remain and are not yet separated: a logic step that ties at one of two decisions drops its bit, which lowers the threshold whichever the sign, and the kick of each input device on din settles through the pad in mission and through vref's 3.5 pF in calibration.
 
 ## Link model
 
