@@ -66,6 +66,10 @@ vrstb rstb_source 0 pwl(0 0 1n 0 1.06n {vdd})
 rrstb rstb_source rstb 100
 xdes q0 q1 q2 q3 ck0 rstb d0 d1 d2 d3 d4 d5 d6 d7 ck200 vdd vss des4to8
 
+* Solve with KLU and keep only the nodes that the control section reads
+.option klu
+.save vdd vref pad far_end q0 q1 q2 q3
+
 .control
 * Read the supply, the reference and the pad divider
 op
