@@ -240,6 +240,18 @@ def test_deck_stops_before_each_sampler_edge():
     assert sources == [(f"vt{s}{b}", f"t{s}_{b}") for s in range(4) for b in range(5)]
 
 
+def test_deck_saves_every_node_it_reads():
+    print("the control section reads only saved nodes, under KLU and the 20 ps step that the figures were taken at")
+    text = sampler_offset.DECK.read_text()
+    saves = re.findall(r"(?m)^\.save (.+)$", text)
+    assert len(saves) == 1
+    control = text.split("\n.control\n")[1]
+    read = set(re.findall(r"\bv\((\w+)\)", control))
+    assert {"q0", "q1", "q2", "q3", "vref"} <= read <= set(saves[0].split())
+    assert "\n.option klu\n" in text
+    assert "\ntran 1p 400n 0 20p\n" in text
+
+
 def test_deck_composes_with_the_cells_it_needs():
     deck = sampler_offset.mismatch_header(spice.compose(sampler_offset.DECK.read_text(), "tt"), 2)
     assert ".option seed=2\n" in deck and "mos_tt_mismatch" in deck and "circuits/" not in deck
