@@ -116,6 +116,21 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
   Over 30 samples at tt (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on aba63db, schematic) the worst trimmed offset of the four samplers is 11.00 mV (seed 19, sampler 2), 0 of 30 samples are above 12 mV and 0 of 120 samplers end at the range limit. Sampler 0's untrimmed offset has a sigma of 13.6 mV and a mean of -12.8 mV, and all 120 samplers give 12.5 mV. Every trimmed offset is negative (mean -6.4 mV, sigma 2.5 mV), so every trimmed threshold sits a few mV low. In a 45 ns mission transient of the same circuit at seed 1 with din held at vref's level (a one-off run on aba63db, not kept as a bench), vref's mean moved by only 0.28 mV under the four samplers' kickback, so the shift does not come from the reference's level. Two causes remain and are not yet separated: a logic step that ties at one of two decisions drops its bit, which lowers the threshold whichever the sign, and the kick of each input device on din settles through the pad in mission and through vref's 3.5 pF in calibration.
 
+- **A sample cost about 220 CPU s.** The lane and model benches run this deck for two seeds at every corner, so the cost was profiled with ngspice's `rusage` on seed 1 at tt (the deck of aba63db under KLU, schematic). The transient runs for 153 ns (242 stops) in 10,411 time points, 414 of them rejected, with 38,723 Newton iterations. Loading the matrix, which evaluates every transistor, takes 188 s of the 206 s, factoring and solving 10 s, and the two operating points about 11 s. The control section with its 242 stops and resumes costs about 3 s, so stopping once per period instead of once per sampler edge cannot save more than that, and it was not built. The 20 ps maximum step sets most time points, and the cost follows the iterations. Each attempt below was run on seed 1 and compared per sampler with the figures of aba63db, which it must match within 0.5 mV. CPU times come from a machine with every core busy and vary by about 10%.
+
+  | Attempt | Time points | Iterations | CPU s | Figures of seed 1 |
+  |---|---|---|---|---|
+  | 1. KLU, only the nodes read by the control section saved | 10,411 | 38,723 | 208 | unchanged (also seeds 2 and 3) |
+  | 2. As 1, with abstol 1e-10 and vntol 1e-5 | 10,411 | 37,598 | 192 | unchanged |
+  | 3. As 1, with a 40 ps maximum step | 7,486 | 30,629 | 157 | sampler 3 trimmed at -7.0 mV instead of -6.0 |
+  | 4. As 1, with a 100 ps maximum step | 6,377 | 32,047 | 174 | sampler 3 trimmed at -11.25 mV instead of -6.0 |
+  | 5. As 1, with reltol 2e-3 | 9,970 | 36,458 | 188 | sampler 1 trimmed at -7.5 mV instead of -6.75 |
+  | 6. As 1, with one settling cycle instead of two | 10,593 | 39,543 | 215 | sampler 2 untrimmed at +0.25 mV instead of -1.75 |
+
+  The bench keeps attempt 1, which gives the same figures as aba63db on seeds 1, 2 and 3 in every sampler. Attempt 2 saves 3% of the iterations and was not run on seeds 2 and 3. Every change to the time steps or the tolerances that saved more moved an offset by 0.75 to 5 mV, and 60 CPU s a sample would need about 11,000 iterations, so that aim is not met. Seeds 1, 2 and 3 cost 218, 236 and 236 CPU s on aba63db, and 208, 206 and 214 CPU s with attempt 1. These are the CPU times of the ngspice process, for seeds 1 and 2 from single runs of the deck that `benches.sampler_offset` composes, for seed 3 from the run below.
+
+  The 30 samples at tt were started with attempt 1 (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 3fd906e, schematic). When this note was written, 24 of the 30 had finished, and in all 24 every sampler's untrimmed and trimmed offset and trim code were the same as in the run of aba63db. Over those 24 the worst trimmed offset is 11.00 mV (seed 19, sampler 2), none is above 12 mV, no sampler ends at the range limit, and sampler 0's untrimmed sigma is 13.5 mV. The 22 samples whose ngspice process was timed took 152 to 226 CPU s (mean 180 s), less as the machine emptied, so the bench's 10-minute limit stays.
+
 ## Link model
 
 - **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI.
