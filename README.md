@@ -136,11 +136,14 @@ on the ring bench's taps, tried on a branch that was not merged, training ended 
 at ss and ff (`doc/failures.md`). The CI model bench now builds its own card and trains on it (`--card`), which
 cost 47 to 50 CPU minutes a corner in the clean-clone CI run of 8c752b6.
 
-| sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`) | result |
+| sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt` on aba63db, four samplers on one din and vref, 30 samples) | result |
 |---|---|
-| offset before trim, sigma of 30 samples | 13.6 mV |
-| offset after the logic's trim search, worst of 30 | 10.75 mV (at most 12) |
-| samples at the trim's range limit | 0 of 30 |
+| offset before trim, sigma of 30 samples of sampler 0 (of all 120 samplers) | 13.6 mV (12.5 mV) |
+| offset after the logic's trim search, worst of 120 samplers | 11.0 mV (at most 12) |
+| samplers at the trim's range limit | 0 of 120 |
+
+Every trimmed offset of that run is negative (mean -6.4 mV), and the cause is not yet separated
+(`doc/failures.md`). The bench trims the four samplers at once, where the logic trims them in turn.
 
 The block benches at tt are listed below (schematic, 2026-12-20, `make tx`, `make mux`, and
 `python3 -m benches.spice benches/DECK.sp --corner tt` for each deck).
