@@ -277,7 +277,8 @@ The trained lane showed that the ring rows were met on a bench that loads the ri
 the link could reach mission with every lane failed. The changes P1 to P11 follow from it, and the review of
 that revision found W1 to W4. The lane bench now also counts the transmit phase sources in its energy and
 asserts a single latency for the received bits, which ``tests/test_lane_bench.py`` checks on synthetic
-waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lane --corner tt``) printed
+waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lane --corner tt``, with the lock recount
+that was later taken out) printed
 0.014 pJ/bit for the phase sources and a latency of 15.57 bits, the next best latency 65 of 136 bits wrong.
 
 .. list-table::
@@ -329,8 +330,9 @@ waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lan
        frequency.
      - Each found edge is counted again for at least 267 word clocks, stepping inward while it reads
        unlocked, and the model's unlocked ring beats.
-     - The logic bench's ``edge_recount`` case on the ss card's figures with the model's beating ring, and
-       ``tests/test_lanes.py`` for the beat frequency (``python3 -m benches.logic --jobs 2`` on 2c95adb).
+     - Not yet covered on main. Branch lockcount (in main's history, taken out by 7c0e321) built the recount,
+       the beating model ring and an ``edge_recount`` case, which passed in the logic bench on 2c95adb, but its
+       lane card made the logic choose a band at ss and ff whose curve the card does not hold.
    * - P6
      - The link reaches mission with every lane failed, a confirm time-out loops, lane 0 stays the marker
        reference after failing, and a retrain on one die is not seen by the other.
@@ -361,7 +363,7 @@ waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lan
    * - P10
      - The logic maps to 43,317 cells.
      - A 35,000-cell budget and a flow within 30 CPU minutes.
-     - Partly. ``python3 -m benches.logic_synth`` prints the cells (45,542 on 8d89b3c, above the budget), and
+     - Partly. ``python3 -m benches.logic_synth`` prints the cells (43,317 on ab8fd10, above the budget), and
        the flow is not built yet (``flow``).
    * - P11
      - The lane and model benches cost more CPU than the CI can carry once the flow, the drawn ring and the
@@ -390,8 +392,8 @@ Review of the revision after the trained lane
      - major
      - Each found edge is counted again for at least 267 word clocks, stepping one code inward while it reads
        unlocked.
-     - The logic bench's ``edge_recount`` case on the ss card's figures, which expects edges 20 and 37 and
-       got them (``python3 -m benches.logic --jobs 2`` on 2c95adb).
+     - Not yet covered on main. The ``edge_recount`` case of branch lockcount expected edges 20 and 37 and got
+       them (``python3 -m benches.logic --jobs 2`` on 2c95adb), but the branch was taken out again (P5).
    * - W2
      - A retrain signalled by the far die's training pattern fires on PRBS test mode, so PRBS test can never
        be entered.

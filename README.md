@@ -105,19 +105,20 @@ The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schemat
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of 2c95adb) | result |
+| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of ab8fd10) | result |
 |---|---|
-| cases and failed checks | 14 cases, 0 failed checks |
-| training from reset, both dies, to mission | 19,678 word clocks, limit 20,000 |
+| cases and failed checks | 13 cases, 0 failed checks |
+| training from reset, both dies, to mission | 18,815 word clocks, limit 20,000 |
 | worst lane from its window centre after training | 0.025 UI (die a), 0.028 UI (die b), limit 0.05 |
-| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 19,662 word clocks of the later release |
-| lock edges after the recount on the ss card's figures (edge_recount case) | codes 20 and 37, the true edges |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 18,794 word clocks of the later release |
 | unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
-| cells on the kit's slow-corner library (`python3 -m benches.logic_synth` on 8d89b3c) | 45,542, of which 11,646 flip-flops, against the plan's budget of 35,000 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 43,317, of which 11,501 flip-flops, against the plan's budget of 35,000 |
 
-Each lock edge that the band scan finds is counted again over 268 word clocks, stepping one code inward while
-it reads unlocked, because a short count takes a ring that beats just outside lock as locked. The recount
-adds about 860 word clocks to training on the hand card.
+A lock-edge recount (each found edge counted again over 268 word clocks, stepping one code inward while it
+reads unlocked) was built on branch lockcount and is in main's history, but was taken out again. Its lane
+card moved every band so that the ring free-runs at 400 MHz at the centre of the small deck's lock edges, and
+in the clean-clone CI run of 8505bb4 the logic then chose a band at ss and at ff whose curve the card does not
+hold, so the lane bench stopped before its transient (`doc/failures.md`, Training on a measured card).
 
 The logic centres each lane on the edges of its error-free window, seen as the codes at which the other rot
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring

@@ -182,3 +182,16 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   The first bench run of the edge centring then put lane 4 of die a 0.074 UI from its window centre when die b was released 500 word clocks later, against 0.021 UI with both dies released together. A dwell in which the far die's polarity turns counts as error-free, and at a failing code the random words show a clean word of the other polarity in about one dwell in 2,000, so one code inside the other rot's failing run passed and split the run. The old map hid such a code, because a code that passes marks no bin. A dwell with a polarity turn now still fails when it has three or more bad words, since a real turn spoils at most two.
 
   Training on the tt card (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`) now ends with the worst lane 0.039 UI from its window centre after 13,311 word clocks, and on the hand card 0.028 UI after 18,783 word clocks. The ss and ff cards still end at 0.158 and 0.217 UI. In the Python copy, at most three lanes of a die there show a bounded run and fewer than 4 edges appear in both rots, so the map keeps the reset gain. Their rings would need more phase per rot over the locked codes, or a phase curve close to asin(x) near the lock edges, before the logic can centre them.
+
+- **A lane card moved to the small deck's lock centre changed the band the logic chose.** Branch lockcount
+  (merged in 45b9aad and taken out in 7c0e321) placed the card's lock edges from the small deck's own lock
+  flags and moved every band's free-running curve so that the ring runs at 400 MHz at the centre of those
+  edges, because the ring bench's 3 fF curve gives the shape between codes but not their position. The tt lane
+  bench on that state met every lane row (037a093, `signoff sim signoff/swaplane.toml lane --corner tt`: 0
+  errors in 136 bits, sampling point 0.014 UI from the eye centre, 15,295 word clocks). In the clean-clone CI
+  run of 8505bb4, at ss the small deck's edges on band 7 lay at -11.3 (mirrored) and 40.0, so the move raised
+  band 7 and the logic's band scan chose band 6, and at ff it chose band 1 against band 0's edges at 34.0 and
+  63.1. The card holds the measured curve of its own band only, so the lane bench stopped before the
+  transient at both corners (lane 0 at band 6, detune 40 and at band 1, detune 26). The move must not change
+  the band that the curves were measured on, which the ring bench on the lane's load (branch ringpark) makes
+  unnecessary, because its free-running curve then comes from the lane's own load.
