@@ -213,6 +213,12 @@ def lock_edges(locked, f_free, f_inj=F_INJ):
                 low_hidden=low_hidden, high_hidden=high_hidden, mirrored=low_hidden or high_hidden, upsets=upsets)
 
 
+def codes_between(edges, count=CODES):
+    """Codes from the low lock edge to the high one. A mirrored edge can lie beyond the codes, so the
+    range stops at the first and last code."""
+    return range(max(0, math.ceil(edges["low_code"])), min(count - 1, math.floor(edges["high_code"])) + 1)
+
+
 def detune(f_free, f_low, f_high):
     """Position between the lock edges, +1 at the low edge and -1 at the high edge."""
     half = (f_high - f_low) / 2
@@ -865,7 +871,7 @@ def sweep_curve(runner, stride=1, choice=None, on_band=None):
     locked = np.array([entry["locked"] for entry in sweep])
     edges = lock_edges(locked, f_free)
     x = detune(f_free, edges["f_low"], edges["f_high"])
-    inside = range(math.ceil(edges["low_code"]), math.floor(edges["high_code"]) + 1)
+    inside = codes_between(edges, len(sweep))
     usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
               for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
     return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,

@@ -125,6 +125,17 @@ def test_lock_edges_mirror_a_hidden_edge():
     assert edges["f_high"] == pytest.approx(408e6)
 
 
+def test_codes_between_stop_at_the_codes():
+    edges = ring.lock_edges(np.arange(64) >= 40, 345e6 + 1e6 * np.arange(64))
+    assert edges["high_code"] == pytest.approx(70.0)
+    assert ring.codes_between(edges) == range(40, 64)
+    edges = ring.lock_edges(np.arange(64) <= 25, 392e6 + 1e6 * np.arange(64))
+    assert edges["low_code"] == pytest.approx(-9.0)
+    assert ring.codes_between(edges) == range(0, 26)
+    edges = ring.lock_edges((np.arange(64) >= 8) & (np.arange(64) <= 33), 380e6 + 1e6 * np.arange(64))
+    assert ring.codes_between(edges) == range(8, 34)
+
+
 def test_lock_edges_reject_missing_lock():
     f_free = 380e6 + 1e6 * np.arange(64)
     with pytest.raises(MeasurementError):
