@@ -144,8 +144,8 @@ xpsha sa injp hp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps
 xnsha sa injp hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small
 xpshb sb injn hp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpsha
 xnshb sb injn hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xnsha
-xcsa sa vss cap_cmim w=1.4u l=1.4u ; about 3 fF, with the gates a ramp near 0.5 ns, since the 1 ns ramp doubled the phase gain at ss and -40 C
-xcsb sb vss cap_cmim w=1.4u l=1.4u ; matches xcsa
+xcsa sa vss cap_cmim w=1.7u l=1.7u ; about 4.3 fF, a ramp near 0.75 ns. The 1 ns ramp steepened the phase curve at ss and -40 C, and 0.5 ns cut the deskew range at ff below 0.5 UI
+xcsb sb vss cap_cmim w=1.7u l=1.7u ; matches xcsa
 
 * Hold sa high and sb low unless both en and ien are high. Running ramps with the tails cut would
 * carry charge between r0 and r4 through the floating tail nodes and pull the free-running ring
