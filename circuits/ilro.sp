@@ -139,13 +139,13 @@ xncoff nctl enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p
 * Ramp the injection over most of a half period before it reaches the ring. A square injection
 * current moves the locked phase by only about 0.5 UI across the whole lock range.
 xpshs hp pctl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current
-xnshs hn nctl vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of a stage current
+xnshs hn nctl vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current, wide and long so it keeps its share at ss and -40 C, where a narrow one slows the falling ramp
 xpsha sa injp hp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small, keeps the injp load near 1 fF
 xnsha sa injp hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small
 xpshb sb injn hp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpsha
 xnshb sb injn hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xnsha
-xcsa sa vss cap_cmim w=1.7u l=1.7u ; about 4.3 fF, a ramp near 0.75 ns. The 1 ns ramp steepened the phase curve at ss and -40 C, and 0.5 ns cut the deskew range at ff below 0.5 UI
-xcsb sb vss cap_cmim w=1.7u l=1.7u ; matches xcsa
+xcsa sa vss cap_cmim w=2u l=2u ; about 6 fF, with the gates it sets a 1 ns ramp
+xcsb sb vss cap_cmim w=2u l=2u ; matches xcsa
 
 * Hold sa high and sb low unless both en and ien are high. Running ramps with the tails cut would
 * carry charge between r0 and r4 through the floating tail nodes and pull the free-running ring
