@@ -117,6 +117,18 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   | ss -40 C | 6 | 7 and 57 (9.59%, k = 1.25) | 40 (12 to 51) | 1.092 UI | **0.0515 UI** (13 to 14, x = +0.75) | 0.642 UI | 0.093, 0.068 UI | 3 in lock, none lost, worst excursion 0.049 UI at 15 to 16, 7 periods to 0.01 UI | 9.94 ps/mV | 2,774 s |
 
   Every start-up case of the bench held at both points (bands 0 and 7 from en rising, from all taps high, all low and a common-mode latch, and an ien toggle at the chosen code). At ss and -40 C the largest step still misses the specification's 0.05 UI, at the same codes as on branch tapload (13 to 14, where d1 turns on and d0 off, near x = 0.75), and the phase gain is 1.93 times that at ff and -40 C, so the buffers did not bring the slow corner's gain down on the real bench as they did on the stand-in. The ff and -40 C point meets both ring rows, but its range is below the 0.55 UI aimed at and k is above 1.45. The spacing errors are 2 to 3 times the 0.03 UI allowed at both points, and the supply sensitivity at ss and -40 C (9.94 ps/mV at code 39) is 14 times that at ff. A narrower code window does not help: the x = 0.75 step would leave at abs(x) < 0.7, but the ff range would fall below 0.5 UI, so no change of the logic's rule is proposed. The other four points (tt at both ends, ss at 125 C, ff at 125 C) were not run: the shared simulation slots gave this bench about two ngspice runs at a time, and one point took 2,927 CPU s and 38 minutes of wall time. The spread of the phase gain over the six points is therefore not known.
+- **Attempt 2 on the lane's load: a faster injection ramp (commit d81a348).** Attempt 1's step at ss and -40 C is not a fault of the detune DAC. Its free-running curve rises by 0.55 and 0.85 MHz from code 12 to 14 against a mean of 0.77 MHz a code, so the d0 to d1 change at 13 to 14 is not a wide step. The phase curve is lopsided instead. From the lock centre (code 31, p0 at 0.984 UI) it rises 0.968 UI to the low edge and falls only 0.734 UI to the high edge, so at the same distance from the centre a code moves p0 by 0.049 to 0.056 UI on the slow side (codes 10 to 14) and by 0.031 to 0.033 UI on the fast side (codes 50 to 52). At ff and -40 C the two halves are 0.457 and 0.452 UI. The slow corner's curve followed the injection ramp's length, so the ramp capacitors went from 2 um (about 6 fF) to 1.4 um (about 3 fF). Each variant below was first run as a short sweep with the ring bench's own free_curve and sweep_curve functions, the free-running curve on every fourth code, the lock on every second code, at the band of attempt 1 (run folders in build/exp, not committed). The step is therefore taken over two codes, and the range and gain over the even codes with abs(x) below 0.8 (schematic, 6-bit detune, 3-bit band):
+
+  | variant (ilro) | point | lock edges | lock range, k | deskew range | largest two-code step | phase gain | CPU time |
+  |---|---|---|---|---|---|---|---|
+  | ramp capacitors 1.4 um (d81a348) | ss -40 C, band 6 | 8 and 58 | 9.61%, 1.26 | 0.728 UI | 0.050 UI (50 to 52) | 0.454 UI | 1,043 s |
+  | ramp capacitors 1.4 um (d81a348) | ff -40 C, band 1 | 16 and 50 | 10.21%, 1.88 | **0.484 UI** | 0.052 UI (44 to 46) | 0.305 UI | 879 s |
+  | ramp capacitors 1.7 um (f614769) | ss -40 C, band 6 | 8 and 58 | 9.61%, 1.26 | 0.844 UI | 0.063 UI (14 to 16) | 0.524 UI | 1,038 s |
+  | ramp capacitors 1.7 um (f614769) | ff -40 C, band 1 | 16 and 50 | 10.21%, 1.88 | 0.498 UI | 0.051 UI (44 to 46) | 0.316 UI | 960 s |
+  | 1.4 um, injection switches 0.3 um long | ff -40 C, band 1 | 18 and 54 | 10.65%, 1.75 | **0.491 UI** | 0.048 UI (48 to 50) | 0.302 UI | 1,039 s |
+  | NMOS injection tail 0.6 um by 1 um, ramp of a26c1eb | ss -40 C, band 6 | high edge beyond code 63 | not measured | not measured | not measured | not measured | not recorded |
+
+  With the 3 fF ramp the slow corner's phase curve is even (0.570 and 0.578 UI from the centre to the edges), its gain falls from 0.642 to 0.454 UI per unit of x, and its steps are about 0.025 UI a code, while the lock range and k stay as they were. The fast corner lost less gain (0.333 to 0.305 UI), so the spread falls from 1.93 to 1.49 times, but its deskew range falls below the specification's 0.5 UI. Longer injection switches did not raise the fast corner's gain. A balanced NMOS tail widened the slow corner's lock so far that its high edge left the codes, as the longer tails had before, and the bench then read past code 63 and stopped with an index error (the codes between the edges now stop at the last code, d40dd4c). A 1.7 um ramp capacitor (about 4.3 fF) lies between the two, with the fast corner's range at 0.498 UI and the slow corner's two-code steps up to 0.063 UI, so neither row keeps a margin. Because the short runs showed the fast corner's range missing, attempt 2 was not run on the whole bench, and a whole-bench run of f614769 at ff and -40 C was stopped after its band scan once the next attempt's short run had come in.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 - **The ring bench on the lane's load.** The ring bench now loads each tap with clk_buf's own tap inverter (clk_buf_tap), and each inverter output pb carries MOS gates equal to what it drives inside clk_buf with rot low: the sync and hold clock devices, its select's pass gates (on for the even taps, off for the odd ones), the inverter behind the on pass gates, and the pad dummies on the odd taps. The 3 fF tap capacitors are gone. The ring is injected by clk_rx, whose clock pads are driven through 50 ohm with the lane's pad waveform of that corner and temperature. clk_rx's 100 fF spine moved out of clk_rx into the decks (clock_path.injection_load, used by the ring bench, the pad deck, the small deck, the cut and the lane deck). It is split into four segments with the other 15 rings between them as the gates of their shaper inputs (0.6 um PMOS and 0.3 um NMOS a ring, where the cap_cmim stand-in put about 75 fF a side), and this lane's ring sits at the far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out because the kit has no metal resistor, so every segment sits on one node. The clk_rx bench keeps the 100 fF as its own wire. One ring transient on this deck costs 2.2 times one on the 3 fF deck (35 CPU s against 16 CPU s for 85 ns at tt, band 3, 25 ps step). As a PWL source the pad waveform's corners set breakpoints that doubled that again (70 CPU s), so the ring deck gives the same piecewise-linear wave as a behavioural function of time.
 - **With ien low the ring is pulled by the running clock.** The band scan and the free-running codes now run with ien low and the forwarded clock running, as the logic counts them. ien cuts only the injection tails, while the shaper goes on switching on clk_rx's edges, and the ring is still pulled towards 400 MHz. At tt and 27 C (band 3, every second code from 20 to 44, 16 cycles each) codes 22, 24 and 26 read 401.0 to 402.1 MHz and were still settling towards 400 MHz, and the codes above wandered by up to 13 MHz within 10 to 15 cycles. With the clock held at the pads, codes 20 to 44 read 398.0 to 422.0 MHz at 1.0 MHz a code. The bench therefore stops where the logic would count a wrong curve. `python3 -m benches.ring --corner tt --temp -40 --jobs 2` (schematic, commit 5a398d4) ended with "free-running frequency does not rise with the code", its codes 16 to 31 reading 367.9 to 393.7 MHz with steps back of up to 7 MHz and codes 48 to 63 reading 402.1 to 421.3 MHz. The likely coupling paths are the injection switches (xpija, xnija, xpijb, xnijb), whose gates still swing with the shaper, and the shaper's bias devices on pctl and nctl. The fix lies in ilro: the shaper must stop, or its coupling into the taps and the control nodes must go, while ien is low. Until then the ring bench fails at every point, and so does the lane card's ring sweep, which uses the same deck.
