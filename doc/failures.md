@@ -125,7 +125,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   | ramp capacitors 1.4 um (d81a348) | ff -40 C, band 1 | 16 and 50 | 10.21%, 1.88 | **0.484 UI** | 0.052 UI (44 to 46) | 0.305 UI | 879 s |
   | ramp capacitors 1.7 um (f614769) | ss -40 C, band 6 | 8 and 58 | 9.61%, 1.26 | 0.844 UI | 0.063 UI (14 to 16) | 0.524 UI | 1,038 s |
   | ramp capacitors 1.7 um (f614769) | ff -40 C, band 1 | 16 and 50 | 10.21%, 1.88 | 0.498 UI | 0.051 UI (44 to 46) | 0.316 UI | 960 s |
-  | 1.4 um, injection switches 0.3 um long | ff -40 C, band 1 | 18 and 54 | 10.65%, 1.75 | **0.491 UI** | 0.048 UI (48 to 50) | 0.302 UI | 1,039 s |
+  | ramp capacitors 1.4 um, injection switches 0.3 um long | ff -40 C, band 1 | 18 and 54 | 10.65%, 1.75 | **0.491 UI** | 0.048 UI (48 to 50) | 0.302 UI | 1,039 s |
   | NMOS injection tail 0.6 um by 1 um, ramp of a26c1eb | ss -40 C, band 6 | high edge beyond code 63 | not measured | not measured | not measured | not measured | not recorded |
 
   With the 3 fF ramp the slow corner's phase curve is even (0.570 and 0.578 UI from the centre to the edges), its gain falls from 0.642 to 0.454 UI per unit of x, and its steps are about 0.025 UI a code, while the lock range and k stay as they were. The fast corner lost less gain (0.333 to 0.305 UI), so the spread falls from 1.93 to 1.49 times, but its deskew range falls below the specification's 0.5 UI. Longer injection switches did not raise the fast corner's gain. A balanced NMOS tail widened the slow corner's lock so far that its high edge left the codes, as the longer tails had before, and the bench then read past code 63 and stopped with an index error (the codes between the edges now stop at the last code, d40dd4c). A 1.7 um ramp capacitor (about 4.3 fF) lies between the two, with the fast corner's range at 0.498 UI and the slow corner's two-code steps up to 0.063 UI, so neither row keeps a margin. Because the short runs showed the fast corner's range missing, attempt 2 was not run on the whole bench, and a whole-bench run of f614769 at ff and -40 C was stopped after its band scan once the next attempt's short run had come in.
@@ -137,7 +137,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
   | shaper starve now, 1 um by 1 um | 1.25 to 1.34 | 1.19 to 1.27 | 1.29 to 1.39 | 1.10 to 1.17 | 1.12 to 1.20 |
   | injection tail, 0.3 um by 0.5 um (0.6 would be 0.15 of the diode) | 0.44 to 0.45 | 0.55 to 0.57 | 0.60 to 0.64 | 0.52 to 0.53 | 0.63 to 0.67 |
 
-  The narrow device starved the falling ramp of sa and sb at ss and -40 C by a fifth more than at ff. The 1 um by 1 um device keeps nearly the same share at every point, though about a quarter above its nominal one, and the ramp capacitors stay at 2 um. A short run as in attempt 2 at ss and -40 C (band 6, the ilro of a899da9) gave lock edges 10 and 60 (9.54%, k = 1.27), a deskew range of 0.819 UI over the even codes with abs(x) below 0.8, a largest two-code step of 0.059 UI (52 to 54), a phase gain of 0.518 UI per unit of x and spacing errors of 0.096 and 0.084 UI, in 1,002 CPU s. The phase curve rises 0.563 UI from the centre to the low edge and falls 0.670 UI to the high edge, so the slow side no longer holds the steep codes.
+  The narrow device gave the falling ramp of sa and sb a fifth less current at ss and -40 C than at ff and -40 C. The 1 um by 1 um device keeps nearly the same share at every point, though about a quarter above its nominal one, and the ramp capacitors stay at 2 um. A short run as in attempt 2 at ss and -40 C (band 6, the ilro of a899da9) gave lock edges 10 and 60 (9.54%, k = 1.27), a deskew range of 0.819 UI over the even codes with abs(x) below 0.8, a largest two-code step of 0.059 UI (52 to 54), a phase gain of 0.518 UI per unit of x and spacing errors of 0.096 and 0.084 UI, in 1,002 CPU s. The phase curve rises 0.563 UI from the centre to the low edge and falls 0.670 UI to the high edge, so the slow side no longer holds the steep codes.
 
   The whole bench at ff and -40 C (`python3 -m benches.ring --corner ff --temp -40 --jobs 3` on 44d2bd7, the same devices) stopped with "free-running frequency does not rise with the code". Codes 58 and 59 read 429.1 and 428.6 MHz, where attempt 1 read 428.3 and 428.6 MHz, so that run had passed by 0.3 MHz. Both codes lie about 10 MHz above the lock. A sa hold device of twice the width (868d299) read the same curve within 0.1 MHz, so the hold is not the cause and it was put back. Around code 58 the readings scatter by about 1.5 MHz against a fine step of 1.2 MHz (57 to 58 reads +3.4 MHz and 58 to 59 reads -0.5 MHz), so the count of 4 periods after 2 of settling does not resolve the top of band 1 at ff, and the bench's rule that the whole curve rise stops it there. A short run at ff and -40 C on a899da9 (band 1) gave lock edges 16 and 50 (10.16%, k = 1.89), a deskew range of 0.514 UI over the even codes with abs(x) below 0.8, where attempt 1's whole-bench phases give 0.517 UI over the same codes, a largest two-code step of 0.055 UI (44 to 46), a phase gain of 0.328 UI and spacing errors of 0.072 and 0.048 UI, in 1,217 CPU s. So on the short runs the slow corner's steps fall to about 0.03 UI a code, the fast corner keeps attempt 1's range, and the gain spread falls from 1.93 to 1.58 times, still above the plan's 1.5. The single-code step, the start-up, carry and supply checks and the other four points need the whole bench, which could not finish at ff for the reason above. The tap spacing errors stay at 0.05 to 0.10 UI on every short run, against 0.03 UI.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
