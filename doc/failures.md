@@ -139,7 +139,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
   The narrow device gave the falling ramp of sa and sb a fifth less current at ss and -40 C than at ff and -40 C. The 1 um by 1 um device keeps nearly the same share at every point, though about a quarter above its nominal one, and the ramp capacitors stay at 2 um. A short run as in attempt 2 at ss and -40 C (band 6, the ilro of a899da9) gave lock edges 10 and 60 (9.54%, k = 1.27), a deskew range of 0.819 UI over the even codes with abs(x) below 0.8, a largest two-code step of 0.059 UI (52 to 54), a phase gain of 0.518 UI per unit of x and spacing errors of 0.096 and 0.084 UI, in 1,002 CPU s. The phase curve rises 0.563 UI from the centre to the low edge and falls 0.670 UI to the high edge, so the slow side no longer holds the steep codes.
 
-  The whole bench at ff and -40 C (`python3 -m benches.ring --corner ff --temp -40 --jobs 3` on 44d2bd7, the same devices) stopped with "free-running frequency does not rise with the code". Codes 58 and 59 read 429.1 and 428.6 MHz, where attempt 1 read 428.3 and 428.6 MHz, so that run had passed by 0.3 MHz. Both codes lie about 10 MHz above the lock. A sa hold device of twice the width (868d299) read the same curve within 0.1 MHz, so the hold is not the cause and it was put back. Around code 58 the readings scatter by about 1.5 MHz against a fine step of 1.2 MHz (57 to 58 reads +3.4 MHz and 58 to 59 reads -0.5 MHz), so the count of 4 periods after 2 of settling does not resolve the top of band 1 at ff, and the bench's rule that the whole curve rise stops it there. A short run at ff and -40 C on a899da9 (band 1) gave lock edges 16 and 50 (10.16%, k = 1.89), a deskew range of 0.514 UI over the even codes with abs(x) below 0.8, where attempt 1's whole-bench phases give 0.517 UI over the same codes, a largest two-code step of 0.055 UI (44 to 46), a phase gain of 0.328 UI and spacing errors of 0.072 and 0.048 UI, in 1,217 CPU s. So on the short runs the slow corner's steps fall to about 0.03 UI a code, the fast corner keeps attempt 1's range, and the gain spread falls from 1.93 to 1.58 times, still above the plan's 1.5. The single-code step, the start-up, carry and supply checks and the other four points need the whole bench, which could not finish at ff for the reason above. The tap spacing errors stay at 0.05 to 0.10 UI on every short run, against 0.03 UI.
+  The whole bench at ff and -40 C (`python3 -m benches.ring --corner ff --temp -40 --jobs 3` on 44d2bd7, the same devices) stopped with "free-running frequency does not rise with the code". Codes 58 and 59 read 429.1 and 428.6 MHz, where attempt 1 read 428.3 and 428.6 MHz, so that run had passed by 0.3 MHz. Both codes lie about 10 MHz above the lock. A sa hold device of twice the width (868d299) read the same curve within 0.1 MHz, so the hold is not the cause and it was put back. Around code 58 the readings scatter by about 1.5 MHz against a fine step of 1.2 MHz (57 to 58 reads +3.4 MHz and 58 to 59 reads -0.5 MHz), so the count of 4 periods after 2 of settling does not resolve the top of band 1 at ff, and the bench's rule that the whole curve rise stops it there. A short run at ff and -40 C on a899da9 (band 1) gave lock edges 16 and 50 (10.16%, k = 1.89), a deskew range of 0.514 UI over the even codes with abs(x) below 0.8, where attempt 1's whole-bench phases give 0.517 UI over the same codes, a largest two-code step of 0.055 UI (44 to 46), a phase gain of 0.328 UI and spacing errors of 0.072 and 0.048 UI, in 1,217 CPU s. So on the short runs the slow corner's steps fall to about 0.03 UI a code, the fast corner keeps attempt 1's range, and the gain spread falls from 1.93 to 1.58 times, still above the plan's 1.5. The whole bench at ss and -40 C on a899da9 (`python3 -m benches.ring --corner ss --temp -40 --jobs 2`) stopped the same way. Code 0 read 373.2 MHz and code 1 373.0 MHz, codes 60 and 61 both read 419.6 MHz, and the whole curve lay 0.2 to 1.2 MHz above attempt 1's, against a fine step of 0.77 MHz. The single-code step, the start-up, carry and supply checks and the other four points therefore still need the whole bench. Its free-running count must first resolve one fine step at every code, for example with more periods counted at each code, whose cost has not been measured. The tap spacing errors stay at 0.05 to 0.10 UI on every short run, against 0.03 UI.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 - **The ring bench on the lane's load.** The ring bench now loads each tap with clk_buf's own tap inverter (clk_buf_tap), and each inverter output pb carries MOS gates equal to what it drives inside clk_buf with rot low: the sync and hold clock devices, its select's pass gates (on for the even taps, off for the odd ones), the inverter behind the on pass gates, and the pad dummies on the odd taps. The 3 fF tap capacitors are gone. The ring is injected by clk_rx, whose clock pads are driven through 50 ohm with the lane's pad waveform of that corner and temperature. clk_rx's 100 fF spine moved out of clk_rx into the decks (clock_path.injection_load, used by the ring bench, the pad deck, the small deck, the cut and the lane deck). It is split into four segments with the other 15 rings between them as the gates of their shaper inputs (0.6 um PMOS and 0.3 um NMOS a ring, where the cap_cmim stand-in put about 75 fF a side), and this lane's ring sits at the far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out because the kit has no metal resistor, so every segment sits on one node. The clk_rx bench keeps the 100 fF as its own wire. One ring transient on this deck costs 2.2 times one on the 3 fF deck (35 CPU s against 16 CPU s for 85 ns at tt, band 3, 25 ps step). As a PWL source the pad waveform's corners set breakpoints that doubled that again (70 CPU s), so the ring deck gives the same piecewise-linear wave as a behavioural function of time.
 - **With ien low the ring is pulled by the running clock.** The band scan and the free-running codes now run with ien low and the forwarded clock running, as the logic counts them. ien cuts only the injection tails, while the shaper goes on switching on clk_rx's edges, and the ring is still pulled towards 400 MHz. At tt and 27 C (band 3, every second code from 20 to 44, 16 cycles each) codes 22, 24 and 26 read 401.0 to 402.1 MHz and were still settling towards 400 MHz, and the codes above wandered by up to 13 MHz within 10 to 15 cycles. With the clock held at the pads, codes 20 to 44 read 398.0 to 422.0 MHz at 1.0 MHz a code. The bench therefore stops where the logic would count a wrong curve. `python3 -m benches.ring --corner tt --temp -40 --jobs 2` (schematic, commit 5a398d4) ended with "free-running frequency does not rise with the code", its codes 16 to 31 reading 367.9 to 393.7 MHz with steps back of up to 7 MHz and codes 48 to 63 reading 402.1 to 421.3 MHz. The likely coupling paths are the injection switches (xpija, xnija, xpijb, xnijb), whose gates still swing with the shaper, and the shaper's bias devices on pctl and nctl. The fix lies in ilro: the shaper must stop, or its coupling into the taps and the control nodes must go, while ien is low. Until then the ring bench fails at every point, and so does the lane card's ring sweep, which uses the same deck.
