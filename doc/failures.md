@@ -113,6 +113,32 @@ The entries below come from branch ringpark (the loaded ring bench of ringload a
 
   Every start-up case of the bench held at both points (bands 0 and 7 from en rising, from all taps high, all low and a common-mode latch, and an ien toggle at the chosen code). At ss and -40 C the largest step still misses the specification's 0.05 UI, at codes 13 to 14, where d1 turns on and d0 off, near x = 0.75, and the phase gain is 1.93 times that at ff and -40 C, so the buffers did not bring the slow corner's gain down on the real bench as they did on the stand-in. The ff and -40 C point meets both ring rows, but its range is below the 0.55 UI aimed at and k is above 1.45. The spacing errors are 2 to 3 times the 0.03 UI allowed at both points, and the supply sensitivity at ss and -40 C (9.94 ps/mV at code 39) is 14 times that at ff. A narrower code window does not help: the x = 0.75 step would leave at abs(x) < 0.7, but the ff range would fall below 0.5 UI, so no change of the logic's rule is proposed. The other four points (tt at both ends, ss at 125 C, ff at 125 C) were not run: the shared simulation slots gave this bench about two ngspice runs at a time, and one point took 2,927 CPU s and 38 minutes of wall time. The spread of the phase gain over the six points is therefore not known.
 
+Attempts 2 and 3 come from branch ringnext, which is merged into main's history without its tree as ringpark is.
+
+- **Attempt 2 on the lane's load: a faster injection ramp (commit d81a348).** Attempt 1's step at ss and -40 C is not a fault of the detune DAC. Its free-running curve rises by 0.55 and 0.85 MHz from code 12 to 14 against a mean of 0.77 MHz a code, so the d0 to d1 change at 13 to 14 is not a wide step. The phase curve is lopsided instead. From the lock centre (code 31, p0 at 0.984 UI) it rises 0.968 UI to the low edge and falls only 0.734 UI to the high edge, so at the same distance from the centre a code moves p0 by 0.049 to 0.056 UI on the slow side (codes 10 to 14) and by 0.031 to 0.033 UI on the fast side (codes 50 to 52). At ff and -40 C the two halves are 0.457 and 0.452 UI. The slow corner's curve followed the injection ramp's length, so the ramp capacitors went from 2 um (about 6 fF) to 1.4 um (about 3 fF). Each variant below was first run as a short sweep with the ring bench's own free_curve and sweep_curve functions, the free-running curve on every fourth code, the lock on every second code, at the band of attempt 1 (run folders in build/exp, not committed). The step is therefore taken over two codes, and the range and gain over the even codes with abs(x) below 0.8 (schematic, 6-bit detune, 3-bit band):
+
+  | variant (ilro) | point | lock edges | lock range, k | deskew range | largest two-code step | phase gain | CPU time |
+  |---|---|---|---|---|---|---|---|
+  | ramp capacitors 1.4 um (d81a348) | ss -40 C, band 6 | 8 and 58 | 9.61%, 1.26 | 0.728 UI | 0.050 UI (50 to 52) | 0.454 UI | 1,043 s |
+  | ramp capacitors 1.4 um (d81a348) | ff -40 C, band 1 | 16 and 50 | 10.21%, 1.88 | **0.484 UI** | 0.052 UI (44 to 46) | 0.305 UI | 879 s |
+  | ramp capacitors 1.7 um (f614769) | ss -40 C, band 6 | 8 and 58 | 9.61%, 1.26 | 0.844 UI | 0.063 UI (14 to 16) | 0.524 UI | 1,038 s |
+  | ramp capacitors 1.7 um (f614769) | ff -40 C, band 1 | 16 and 50 | 10.21%, 1.88 | 0.498 UI | 0.051 UI (44 to 46) | 0.316 UI | 960 s |
+  | ramp capacitors 1.4 um, injection switches 0.3 um long | ff -40 C, band 1 | 18 and 54 | 10.65%, 1.75 | **0.491 UI** | 0.048 UI (48 to 50) | 0.302 UI | 1,039 s |
+  | NMOS injection tail 0.6 um by 1 um, ramp of a26c1eb | ss -40 C, band 6 | high edge beyond code 63 | not measured | not measured | not measured | not measured | not recorded |
+
+  With the 3 fF ramp the slow corner's phase curve is even (0.570 and 0.578 UI from the centre to the edges), its gain falls from 0.642 to 0.454 UI per unit of x, and its steps are about 0.025 UI a code, while the lock range and k stay as they were. The fast corner lost less gain (0.333 to 0.305 UI), so the spread falls from 1.93 to 1.49 times, but its deskew range falls below the specification's 0.5 UI. Longer injection switches did not raise the fast corner's gain. A balanced NMOS tail widened the slow corner's lock so far that its high edge left the codes, as the longer tails had before, and the bench then read past code 63 and stopped with an index error (the codes between the edges now stop at the last code, d40dd4c). A 1.7 um ramp capacitor (about 4.3 fF) lies between the two, with the fast corner's range at 0.498 UI and the slow corner's two-code steps up to 0.063 UI, so neither row keeps a margin. Because the short runs showed the fast corner's range missing, attempt 2 was not run on the whole bench, and a whole-bench run of f614769 at ff and -40 C was stopped after its band scan once the next attempt's short run had come in.
+- **Attempt 3 on the lane's load: the shaper's NMOS starve device keeps its share (commit a899da9).** The ramp's length mattered only at the slow corner, so its starve devices were checked on their own. A DC operating point of the nctl diode (2 um by 0.5 um) with copies at 0.5 V of drain gives, as a fraction of a quarter of the diode current at 40 and 75 uA:
+
+  | copy | ss -40 C | tt 27 C | ff -40 C | ss 125 C | ff 125 C |
+  |---|---|---|---|---|---|
+  | shaper starve of a26c1eb, 0.5 um by 0.5 um | 0.79 to 0.80 | 0.91 to 0.92 | 0.95 to 0.98 | 0.88 to 0.89 | 0.99 to 1.03 |
+  | shaper starve now, 1 um by 1 um | 1.25 to 1.34 | 1.19 to 1.27 | 1.29 to 1.39 | 1.10 to 1.17 | 1.12 to 1.20 |
+  | injection tail, 0.3 um by 0.5 um (0.6 would be 0.15 of the diode) | 0.44 to 0.45 | 0.55 to 0.57 | 0.60 to 0.64 | 0.52 to 0.53 | 0.63 to 0.67 |
+
+  The narrow device gave the falling ramp of sa and sb a fifth less current at ss and -40 C than at ff and -40 C. The 1 um by 1 um device keeps nearly the same share at every point, though about a quarter above its nominal one, and the ramp capacitors stay at 2 um. A short run as in attempt 2 at ss and -40 C (band 6, the ilro of a899da9) gave lock edges 10 and 60 (9.54%, k = 1.27), a deskew range of 0.819 UI over the even codes with abs(x) below 0.8, a largest two-code step of 0.059 UI (52 to 54), a phase gain of 0.518 UI per unit of x and spacing errors of 0.096 and 0.084 UI, in 1,002 CPU s. The phase curve rises 0.563 UI from the centre to the low edge and falls 0.670 UI to the high edge, so the slow side no longer holds the steep codes.
+
+  The whole bench at ff and -40 C (`python3 -m benches.ring --corner ff --temp -40 --jobs 3` on 44d2bd7, the same devices) stopped with "free-running frequency does not rise with the code". Codes 58 and 59 read 429.1 and 428.6 MHz, where attempt 1 read 428.3 and 428.6 MHz, so that run had passed by 0.3 MHz. Both codes lie about 10 MHz above the lock. A sa hold device of twice the width (868d299) read the same curve within 0.1 MHz, so the hold is not the cause and it was put back. Around code 58 the readings scatter by about 1.5 MHz against a fine step of 1.2 MHz (57 to 58 reads +3.4 MHz and 58 to 59 reads -0.5 MHz), so the count of 4 periods after 2 of settling does not resolve the top of band 1 at ff, and the bench's rule that the whole curve rise stops it there. A short run at ff and -40 C on a899da9 (band 1) gave lock edges 16 and 50 (10.16%, k = 1.89), a deskew range of 0.514 UI over the even codes with abs(x) below 0.8, where attempt 1's whole-bench phases give 0.517 UI over the same codes, a largest two-code step of 0.055 UI (44 to 46), a phase gain of 0.328 UI and spacing errors of 0.072 and 0.048 UI, in 1,217 CPU s. So on the short runs the slow corner's steps fall to about 0.03 UI a code, the fast corner keeps attempt 1's range, and the gain spread falls from 1.93 to 1.58 times, still above the plan's 1.5. The whole bench at ss and -40 C on a899da9 (`python3 -m benches.ring --corner ss --temp -40 --jobs 2`) stopped the same way. Code 0 read 373.2 MHz and code 1 373.0 MHz, codes 60 and 61 both read 419.6 MHz, and the whole curve lay 0.2 to 1.2 MHz above attempt 1's, against a fine step of 0.77 MHz. The single-code step, the start-up, carry and supply checks and the other four points therefore still need the whole bench. Its free-running count must first resolve one fine step at every code, for example with more periods counted at each code, whose cost has not been measured. The tap spacing errors stay at 0.05 to 0.10 UI on every short run, against 0.03 UI.
+
 ## Sampler offset bench
 
 - **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
