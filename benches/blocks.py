@@ -23,9 +23,9 @@ AGGRESSOR_RAMP_S = 60e-12
 AGGRESSOR_OFFSETS = (997, 2 * 997)
 
 
-# Take the model's offset spread from two mismatch seeds, eight samplers, because one seed of the
-# four-sampler sampler_offset bench costs 3 to 4 CPU minutes and the spread only sets the other lanes'
-# offsets.
+# Take the model's offset spread from two mismatch seeds, eight samplers, because the spread only sets the
+# other lanes' offsets. Each seed runs the sampler_offset deck only up to the end of its untrimmed search
+# (about 100 CPU s at tt against 230 s for the whole deck), which gives the same untrimmed offsets.
 OFFSET_SEEDS = 2
 
 

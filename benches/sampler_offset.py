@@ -16,6 +16,7 @@ CELLS = ["pad_esd", "rx_term", "vref_div", "cal_mux", "sampler", "des4to8"]
 MISMATCH_LIBS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
 LIB_LINE = re.compile(r"(?im)^(\.lib\s+\S*?(" + "|".join(MISMATCH_LIBS) + r")\.lib\s+)(\w+?)(_mismatch)?\s*$")
 SEED_LINE = re.compile(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$")
+PASSES_LINE = "\nlet passes = 2\n"
 
 
 class OffsetError(RuntimeError):
@@ -27,12 +28,13 @@ SAMPLERS = 4
 
 @dataclass
 class Sample:
-    """One mismatch sample's four samplers, sampler 0 first."""
+    """One mismatch sample's four samplers, sampler 0 first. A run that stops after the untrimmed search
+    leaves the trimmed fields None."""
     seed: int
     untrimmed_mv: tuple
-    trimmed_mv: tuple
-    trim_code: tuple
-    at_range_limit: tuple
+    trimmed_mv: tuple = None
+    trim_code: tuple = None
+    at_range_limit: tuple = None
 
     @property
     def worst_sampler(self):
@@ -62,6 +64,32 @@ def mismatch_header(deck, seed):
         return SEED_LINE.sub(f".option seed={seed}", deck, count=1)
     title, _, rest = deck.partition("\n")
     return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def untrimmed_only(deck):
+    """The deck set to end after the untrimmed search, whose figures are those of the whole run."""
+    if deck.count(PASSES_LINE) != 1:
+        raise OffsetError("the deck does not set its pass count once, so it cannot stop after the untrimmed search")
+    return deck.replace(PASSES_LINE, "\nlet passes = 1\n")
+
+
+def parse_untrimmed(text, seed):
+    """Every sampler's untrimmed offset from a run that ended after the untrimmed search."""
+    try:
+        found = spice.values(text)
+    except ValueError as error:
+        raise OffsetError(f"seed {seed}: a printed figure is garbled ({error})") from None
+    names = ["untrimmed_offset_mv"] + [f"sampler{index}_untrimmed_mv" for index in range(SAMPLERS)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise OffsetError(f"seed {seed}: the deck printed no {', '.join(missing)}")
+    bad = [name for name in names if not np.isfinite(found[name])]
+    if bad:
+        raise OffsetError(f"seed {seed}: {', '.join(bad)} is not a number")
+    untrimmed = tuple(found[f"sampler{index}_untrimmed_mv"] for index in range(SAMPLERS))
+    if abs(found["untrimmed_offset_mv"] - untrimmed[0]) > 1e-6:
+        raise OffsetError(f"seed {seed}: untrimmed_offset_mv is not sampler 0's untrimmed offset")
+    return Sample(seed, untrimmed)
 
 
 def parse_sample(text, seed):
@@ -104,18 +132,30 @@ def parse_sample(text, seed):
     return sample
 
 
-def run_sample(corner, seed, folder):
+def run_sample(corner, seed, folder, trimmed=True):
     seed = check_seed(seed)
     folder = Path(folder) / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.netlist(CELLS))
     deck = mismatch_header(spice.compose(DECK.read_text(), corner), seed)
+    if not trimmed:
+        deck = untrimmed_only(deck)
     text = spice.run(deck, folder, DECK.stem)
-    return parse_sample(text, seed)
+    return parse_sample(text, seed) if trimmed else parse_untrimmed(text, seed)
 
 
-def measure(corner, seeds, folder, jobs=1):
-    """Every seed's sample at one corner, in the order of the seeds."""
+def describe(sample):
+    if sample.trimmed_mv is None:
+        return "untrimmed " + ", ".join(f"{value:+.2f}" for value in sample.untrimmed_mv) + " mV"
+    parts = [f"{untrimmed:+.2f} to {trimmed:+.2f} mV at code {code:+d}{' (range limit)' if limit else ''}"
+             for untrimmed, trimmed, code, limit in zip(sample.untrimmed_mv, sample.trimmed_mv, sample.trim_code,
+                                                        sample.at_range_limit)]
+    return f"{'; '.join(parts)}, worst sampler {sample.worst_sampler}"
+
+
+def measure(corner, seeds, folder, jobs=1, trimmed=True):
+    """Every seed's sample at one corner, in the order of the seeds. With trimmed False each run ends after
+    the untrimmed search."""
     seeds = [check_seed(seed) for seed in seeds]
     if not seeds:
         raise OffsetError("no seeds to run")
@@ -125,12 +165,8 @@ def measure(corner, seeds, folder, jobs=1):
 
     def one(seed):
         started = time.time()
-        sample = run_sample(corner, seed, folder)
-        parts = [f"{untrimmed:+.2f} to {trimmed:+.2f} mV at code {code:+d}{' (range limit)' if limit else ''}"
-                 for untrimmed, trimmed, code, limit in zip(sample.untrimmed_mv, sample.trimmed_mv, sample.trim_code,
-                                                            sample.at_range_limit)]
-        print(f"sampler_offset {corner} seed {seed}: {'; '.join(parts)}, worst sampler {sample.worst_sampler} "
-              f"({time.time() - started:.0f} s)", flush=True)
+        sample = run_sample(corner, seed, folder, trimmed)
+        print(f"sampler_offset {corner} seed {seed}: {describe(sample)} ({time.time() - started:.0f} s)", flush=True)
         return sample
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -138,8 +174,9 @@ def measure(corner, seeds, folder, jobs=1):
 
 
 def offsets(corner, seeds, folder, jobs=1):
-    """Signed untrimmed offsets in mV of every sampler of every seed."""
-    return [value for sample in measure(corner, seeds, folder, jobs) for value in sample.untrimmed_mv]
+    """Signed untrimmed offsets in mV of every sampler of every seed, from runs that end after the untrimmed
+    search."""
+    return [value for sample in measure(corner, seeds, folder, jobs, trimmed=False) for value in sample.untrimmed_mv]
 
 
 def trimmed_offsets(corner, seeds, folder, jobs=1):

@@ -111,6 +111,7 @@ let search_steps[1] = 8
 let preset = 0.2
 let settle_per_step = 1
 let decisions_per_step = 2
+let passes = 2
 let stop_limit = 480
 
 * Start in mission with every trim at mid-scale
@@ -231,7 +232,7 @@ while phase lt 3
       end
     end
     if vecmin(searched) = 1
-      if pass = 0
+      if pass lt passes - 1
         let phase = 2
         let step = per_sampler
         let settled = per_sampler
@@ -341,6 +342,8 @@ while phase lt 3
 end
 
 * Report each sampler's offsets, code and flag, and the worst trimmed offset
+* With passes set to 1 the run ends after the untrimmed search, whose figures are those of the whole run,
+* and reports the untrimmed offsets alone.
 * An offset is the mean of the thresholds after a 0 and after a 1, taken at the pad against vref's
 * operating point. untrimmed_offset_mv is sampler 0's, so that its sigma over the samples is that of
 * one sampler.
@@ -358,10 +361,12 @@ while index lt samplers
   let shown_hysteresis = 1000*(threshold[8 + 2*index + 1] - threshold[8 + 2*index])
   set label = "sampler$&index"
   echo "{$label}_untrimmed_mv = $&shown_untrimmed"
-  echo "{$label}_trimmed_mv = $&shown_trimmed"
-  echo "{$label}_trim_code = $&shown_code"
-  echo "{$label}_at_range_limit = $&shown_limit"
-  echo "{$label}_trimmed_hysteresis_mv = $&shown_hysteresis"
+  if passes = 2
+    echo "{$label}_trimmed_mv = $&shown_trimmed"
+    echo "{$label}_trim_code = $&shown_code"
+    echo "{$label}_at_range_limit = $&shown_limit"
+    echo "{$label}_trimmed_hysteresis_mv = $&shown_hysteresis"
+  end
   let index = index + 1
 end
 let worst_sampler = 0
@@ -379,9 +384,11 @@ echo "stops = $&stops"
 echo "worst_sampler = $&worst_sampler"
 if phase = 3
   if in_range
-    echo "trimmed_signed_offset_mv = $&trimmed_signed"
     echo "untrimmed_offset_mv = $&untrimmed_zero"
-    echo "trimmed_offset_mv = $&trimmed_magnitude"
+    if passes = 2
+      echo "trimmed_signed_offset_mv = $&trimmed_signed"
+      echo "trimmed_offset_mv = $&trimmed_magnitude"
+    end
   else
     echo "error: an offset search reached the end of its range"
   end

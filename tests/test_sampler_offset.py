@@ -182,11 +182,68 @@ def test_command_line_prints_figures(monkeypatch, capsys, seeds, expected):
 
 
 def test_offsets_hand_every_sampler_to_the_model(monkeypatch, tmp_path):
-    print("two seeds give the model eight untrimmed offsets, seed by seed")
-    made = [sample(1, (-4, 1, 2, 3), (0, 0, 0, 0)), sample(2, (5, 6, 7, -8), (1, 1, 1, 1))]
-    monkeypatch.setattr(sampler_offset, "measure", lambda corner, seeds, folder, jobs: made)
+    print("two seeds give the model eight untrimmed offsets, seed by seed, from runs without the trim")
+    asked = []
+
+    def measure(corner, seeds, folder, jobs, trimmed=True):
+        asked.append(trimmed)
+        if trimmed:
+            return [sample(1, (-4, 1, 2, 3), (0, 0, 0, 0)), sample(2, (5, 6, 7, -8), (1, 1, 1, 1))]
+        return [Sample(1, (-4, 1, 2, 3)), Sample(2, (5, 6, 7, -8))]
+
+    monkeypatch.setattr(sampler_offset, "measure", measure)
     assert sampler_offset.offsets("tt", [1, 2], tmp_path) == [-4, 1, 2, 3, 5, 6, 7, -8]
     assert sampler_offset.trimmed_offsets("tt", [1, 2], tmp_path) == [0, 0, 0, 0, 1, 1, 1, 1]
+    assert asked == [False, True]
+
+
+# --- runs that end after the untrimmed search
+
+UNTRIMMED = "\n".join(line for line in PRINTED.splitlines()
+                      if re.match(r"(supply|pass 0|sampler\d_untrimmed_mv|untrimmed_offset_mv|stops)", line)) + "\n"
+
+
+def test_untrimmed_only_sets_one_pass():
+    print("the deck's pass count goes from 2 to 1, and a deck without it fails")
+    deck = sampler_offset.DECK.read_text()
+    assert deck.count(sampler_offset.PASSES_LINE) == 1
+    short = sampler_offset.untrimmed_only(deck)
+    assert "\nlet passes = 1\n" in short and sampler_offset.PASSES_LINE not in short
+    assert short.replace("\nlet passes = 1\n", sampler_offset.PASSES_LINE) == deck
+    for broken in (deck.replace(sampler_offset.PASSES_LINE, "\n"), deck + sampler_offset.PASSES_LINE):
+        with pytest.raises(OffsetError, match="pass count"):
+            sampler_offset.untrimmed_only(broken)
+
+
+def test_parse_untrimmed_reads_every_sampler_in_order():
+    print("an untrimmed run of seed 1 gives sampler 0 to 3 in order, and the same with signs flipped")
+    assert sampler_offset.parse_untrimmed(UNTRIMMED, 1) == Sample(1, (-12.5, -6.75, -1.75, -20.75))
+    assert sampler_offset.parse_untrimmed(flip_signs(UNTRIMMED), 1).untrimmed_mv == (12.5, 6.75, 1.75, 20.75)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sampler2_untrimmed_mv", None), "sampler2_untrimmed_mv"),
+    (("untrimmed_offset_mv", None), "untrimmed_offset_mv"),
+    (("sampler0_untrimmed_mv", "-12.5.1"), "garbled"),
+    (("sampler3_untrimmed_mv", "nan"), "not a number"),
+    (("untrimmed_offset_mv", -6.75), "sampler 0"),
+])
+def test_parse_untrimmed_rejects_missing_or_garbled_figures(change, message):
+    name, value = change
+    if value is None:
+        broken = re.sub(rf"(?m)^{name} = .*\n", "", UNTRIMMED)
+    else:
+        broken = replace_figure(UNTRIMMED, name, value)
+    with pytest.raises(OffsetError, match=message):
+        sampler_offset.parse_untrimmed(broken, 1)
+    with pytest.raises(OffsetError, match="printed no"):
+        sampler_offset.parse_untrimmed("", 1)
+
+
+def test_an_untrimmed_run_fails_the_full_parse():
+    print("a run that ended after the untrimmed search never passes for a whole sample")
+    with pytest.raises(OffsetError, match="trimmed"):
+        sampler_offset.parse_sample(UNTRIMMED, 1)
 
 
 # --- deck text
