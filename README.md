@@ -274,6 +274,20 @@ The four benches come to 66 to 71 minutes on 8 cores at 85% packing, within the 
 benches are each above their budget. The sampler_offset deck, the logic fault and the tests are left out,
 because their CPU time was not recorded with these figures.
 
+Later runs on 53c2f76 (schematic, tt) give the figures below. The lane and model benches now run their two
+mismatch seeds only to the end of the untrimmed search, at 92 to 108 CPU s a seed against about 236 s for the
+whole sampler_offset deck, which saves about 4 CPU minutes a corner in each. The lane bench was not rerun.
+
+| bench | command | runs | CPU minutes |
+|---|---|---|---|
+| sampler_offset | `signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` | 30 samples | 111 (222 CPU s a sample) |
+| model | `signoff sim signoff/swaplane.toml model --corner tt -j 2` | 1 corner | 52.1 (29.7 minutes of wall time on a machine shared with two lane benches) |
+
+In that model run the clock side (ring band scan, free-running codes, small-deck curve and the two lane cuts)
+took 22 of the 30 minutes of wall time, of which the two cuts took about 8, waiting 18 and 19 periods for lock
+before 11 periods of measurement. Training in Icarus took about 6 minutes and the two mismatch seeds 2. The
+model bench is still twice its budget of 25 CPU minutes.
+
 ## Channel
 
 The channel (`model/channel.py`) is the project's own coupled three-line microstrip, the victim between two
