@@ -175,14 +175,14 @@ Attempts 2 and 3 come from branch ringnext, which is merged into main's history 
 
   Three effects add up. The approximation ends on the side that its sign step found, so a sampler with a negative offset keeps a residual between one step below vref and vref, and most samplers start negative (mean -12.8 mV). The sampler's threshold after a 1 lies 2.5 to 4.5 mV above its threshold after a 0 (trimmed, in all 120 samplers), so with din on vref a sampler whose two thresholds straddle vref alternates. The logic reads that as 32 of 64 ones, one short of its majority of 33 (rtl/lane_train.sv), and whatever the sign, the step then ends with the lower threshold. At least 87 of the 120 samplers tied at some step, 9 of them at the sign step. The calibration also sees each threshold about 3 mV higher than the search through the pad does in mission. In calibration din hangs on vref through cal_mux, so the four samplers kick both, where in mission the pad holds din. That mechanism was not simulated on its own. The trimmed offsets are therefore the design's, and the bench measures them as before. A majority rule that keeps the code on a tie, a final half step, or a calibration through the pad are changes to the logic and to cal_mux.
 
-- **A sample still cost 233 to 239 CPU s.** Seeds 1 to 4 on c754f69, two at once on a shared machine, took 943 CPU s in all. Seed 1's 242 stops are 2 periods of settling, 21 of untrimmed search (up to stop 93), 16 of calibration, 2 of settling and 19 of trimmed search, 153 ns at the 20 ps maximum step, and each simulated nanosecond costs about the same. The first 93 stops alone took 4,107 time points, 15,274 iterations and 95.5 CPU s, of which 87.6 s went into loading the matrix and about 12 s into the two operating points. Three cuts of the whole deck were tried on seeds 1, 2 and 4 at tt, each compared per sampler with c754f69.
+- **A sample still cost about 236 CPU s.** Seeds 1 to 4 at tt (`python3 -m benches.sampler_offset --corner tt --seeds 1-4 --jobs 2` on c754f69, schematic), two at once on a shared machine, took 943 CPU s in all. Seed 1's 242 stops are 2 periods of settling, 21 of untrimmed search (up to stop 93), 16 of calibration, 2 of settling and 19 of trimmed search, 153 ns at the 20 ps maximum step, and each simulated nanosecond costs about the same. The first 93 stops alone took 4,107 time points, 15,274 iterations and 95.5 CPU s, of which 87.6 s went into loading the matrix and about 12 s into the two operating points. Three changes to the whole deck were tried in two runs of the deck that `benches.sampler_offset` composes, with ngspice's `rusage`, and compared per sampler with c754f69.
 
   | Attempt | Seeds | CPU s | Figures against c754f69 |
   |---|---|---|---|
   | 1. Supply, vref and pad ratio read from the transient's first point instead of a separate operating point, and the trimmed search over 32 mV in 7 steps instead of 64 mV in 8 | 2, 4 | 191, 194 | seed 4 sampler 3 untrimmed -1.00 mV instead of -3.75 (its threshold after a 0 moved from -5.25 to +0.25 mV), seed 2 sampler 2 trimmed -3.25 mV instead of -2.50 |
   | 2. As 1, with no settling decision after each new calibration code | 1, 2 | 189, 184 | seed 2 codes +3 and -8 instead of +4 and -5 on samplers 0 and 2 |
 
-  The separate operating point changes no device, source or step, only the numerical path of the run, and it still moved one threshold by 5.5 mV. A sampler's bisected threshold can depend on the run's exact history by a few mV, so the whole deck was left unchanged and its figures stay those of aba63db. A third of the cost for the whole deck is not met. The lane and model benches use only the untrimmed offsets, so they now end the deck after the untrimmed search (`passes` set to 1 by `benches.sampler_offset`). On seeds 1 to 4 this gives exactly the untrimmed offsets of c754f69 in every sampler at 92 to 108 CPU s a seed (analysis time of the ngspice runs), 40 to 46% of the whole deck.
+  Of these changes only the first acts before the untrimmed search ends. It changes no device, source or step, only the numerical path of the run, and it still moved one threshold by 5.5 mV. A sampler's bisected threshold can depend on the run's exact history by a few mV, so the whole deck was left unchanged and its figures stay those of aba63db. A third of the cost for the whole deck is not met. The lane and model benches use only the untrimmed offsets, so they now end the deck after the untrimmed search (`passes` set to 1 by `benches.sampler_offset`). On seeds 1 to 4 this gives exactly the untrimmed offsets of c754f69 in every sampler at 92 to 108 CPU s a seed (analysis time of the ngspice runs), 40 to 46% of the whole deck.
 
   The whole deck's 30 samples at tt (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 53c2f76, schematic) took 6,675 CPU s, 222 s a sample, and 57 minutes of wall time at two at once. They give the summary figures of aba63db (sampler 0's untrimmed sigma 13.6 mV and mean -12.8 mV, 12.5 mV over all 120 samplers, worst trimmed offset 11.00 mV at seed 19, sampler 2, none above 12 mV, none at the range limit) and, for seeds 1 to 4, every sampler's figures of c754f69.
 
