@@ -199,6 +199,8 @@ Attempts 2 and 3 come from branch ringnext, which is merged into main's history 
 
 - **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt), while the ring bench keeps 25 ps.
 
+- **The model bench cost 52 CPU minutes at tt.** With its two mismatch seeds cut short, `signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76 (schematic) took 3,126 CPU s and 30 minutes of wall time on a machine shared with two lane benches. It met training_time (13,359 word clocks), training_centre (0.039 UI) and margin_stretch (0.744 UI), with lane 0 at band 2, detune 33, rot 1 and trims 0x11. The clock side took 22 minutes of wall time, the two lane cuts about 8 of them, each waiting 18 to 19 periods for lock from a cold start before 11 periods of measurement. Starting the cuts from the small deck's locked node voltages was not built, so the bench stays about twice its budget of 25 CPU minutes.
+
 ## The logic's cell budget
 
 - **63,937 cells against a budget of 14,000.** With the edge centring, the logic of commit 3b24188 mapped to 63,937 cells and 12,520 flip-flops (`python3 -m benches.logic_synth`). By module (`python3 -m benches.logic_synth --modules`), the 16 lane_train instances took 34,551 cells, rx_lane 13,008, prbs_check 5,481 and train_seq 4,147. Most of the edge centring's 13,262 cells were its 2,048 pass bits, each with a write enable and a code decoder, and two 64-to-1 read multiplexers a lane.
