@@ -33,7 +33,10 @@ TSTEPS = {"tt": "15p", "ss": "15p", "ff": "15p"}
 REFERENCE_TEMP = 27.0
 
 BAND_SETTLE, BAND_MEASURE = 4, 6
-FREE_SETTLE, FREE_MEASURE = 2, 4
+# Count each free-running code over 16 periods. With ien low the running clock still pulls the ring at the
+# beat between the two, about 1.5 MHz peak over 14 to 16 periods near the band ends, so a count over 4
+# periods read up to 1.3 MHz off, more than one fine step. The detune node settles within one period.
+FREE_SETTLE, FREE_MEASURE = 1, 16
 LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
 WALK_CYCLES = 2
 START_CYCLES = 16

@@ -225,6 +225,33 @@ def test_free_running_window_per_segment():
     assert f_ring == pytest.approx(350e6, rel=1e-4)
 
 
+def pulled_ring(frequencies, cycles, pull=1.5e6, step=5e-12):
+    """p0 of a ring stepped through frequencies, one segment of cycles each, its frequency swinging by pull
+    at the beat with 400 MHz as the running clock drags it."""
+    time_axis = np.arange(0, len(frequencies) * cycles * PERIOD, step)
+    segment = np.minimum((time_axis // (cycles * PERIOD)).astype(int), len(frequencies) - 1)
+    base = np.asarray(frequencies)[segment]
+    instant = base + pull * np.sin(2 * np.pi * (base - 400e6) * time_axis)
+    phase = np.concatenate(([0.0], np.cumsum(instant[1:] * step)))
+    return time_axis, VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+
+@pytest.mark.parametrize("frequencies", [[373.0e6, 373.55e6, 374.1e6, 374.65e6],
+                                         [428.1e6, 429.2e6, 430.3e6, 431.4e6]])
+def test_free_count_resolves_one_fine_step_on_a_pulled_ring(frequencies):
+    cycles = ring.FREE_SETTLE + ring.FREE_MEASURE
+    time_axis, wave = pulled_ring(frequencies, cycles)
+    segments = [Segment(0, code, cycles, ring.FREE_MEASURE) for code in range(len(frequencies))]
+    found = [f for _, f in ring.free_running({"time": time_axis, "v(p0)": wave}, segments, VDD)]
+    assert np.all(np.diff(found) > 0)
+    assert np.abs(np.array(found) - frequencies).max() < 0.3e6
+
+    # the old count of 4 periods misreads the same ring by more than a step
+    short = [Segment(0, code, cycles, 4) for code in range(len(frequencies))]
+    misread = [f for _, f in ring.free_running({"time": time_axis, "v(p0)": wave}, short, VDD)]
+    assert np.abs(np.array(misread) - frequencies).max() > 0.6e6
+
+
 def test_oscillation_check():
     waves = taps_waves()
     segments = [Segment(0, 0, 16, 4)]
