@@ -39,7 +39,9 @@ BAND_SETTLE, BAND_MEASURE = 4, 6
 FREE_SETTLE, FREE_MEASURE = 1, 16
 LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
 WALK_CYCLES = 2
-START_CYCLES = 16
+# The ring runs at its own frequency from the first period, since the deck starts it from a differential
+# state, so a free-running run counts after 4 periods.
+START_CYCLES = 4
 
 # Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
