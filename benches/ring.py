@@ -43,6 +43,10 @@ WALK_CYCLES = 2
 # state, so a free-running run counts after 4 periods.
 START_CYCLES = 4
 
+# Count every second code and interpolate between, since the lock sweep steps every code anyway. The
+# odd codes of attempt 1's whole-bench runs at ss and ff at -40 C moved no figure but the phase gain (1%).
+FREE_STRIDE = 2
+
 # Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
 BAND_PARTS, FREE_PARTS = 2, 4
@@ -865,7 +869,7 @@ def chosen(runner, temp, stride=1, on_band=None):
 def sweep_curve(runner, stride=1, choice=None, on_band=None):
     """Lock sweep of the chosen band, from a band choice already made or made here."""
     temp = runner.temp
-    f_bands, band, f_free, centre = choice or chosen(runner, temp, stride, on_band)
+    f_bands, band, f_free, centre = choice or chosen(runner, temp, max(stride, FREE_STRIDE), on_band)
     # keep mid-code on the stride, since the lane bench measures its clock path there
     start = int(round(centre)) if stride == 1 else MID_CODE + stride * int(round((centre - MID_CODE) / stride))
     first, last = lock_window(f_free, start, stride)

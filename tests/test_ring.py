@@ -387,6 +387,20 @@ def test_sweeps_split_alike_for_any_job_count():
     assert sorted(kind for kind, codes in seen[0] if kind.startswith(("up", "down"))) == ["down", "up"]
 
 
+def test_bench_counts_every_second_code_and_locks_every_code():
+    print("bench sweep: free-running counts on even codes and code 63, lock steps on every code")
+    codes = np.arange(ring.CODES)
+    recorder = Recorder(2, (codes >= 10) & (codes <= 45))
+    with recorder.pool:
+        found = ring.sweep_curve(recorder.runner, 1)
+    counted = sorted(code for kind, part in recorder.runs if kind == "free" for code in part)
+    assert counted == list(range(0, ring.CODES - 1, 2)) + [ring.CODES - 1]
+    stepped = sorted(code for kind, part in recorder.runs if kind in ("up", "down") for code in part)
+    assert stepped == list(range(stepped[0], stepped[-1] + 1))
+    assert found["f_free"][31] == pytest.approx(380e6 + 31e6)
+    assert (found["edges"]["low_code"], found["edges"]["high_code"]) == (10, 45)
+
+
 def test_lock_parts_step_out_from_the_start_without_a_walk():
     print("lock parts: each side steps a code at a time from the start code")
     parts = dict(ring.lock_parts(20, 5, 40))
