@@ -139,6 +139,29 @@ Attempts 2 and 3 come from branch ringnext, which is merged into main's history 
 
   The whole bench at ff and -40 C (`python3 -m benches.ring --corner ff --temp -40 --jobs 3` on 44d2bd7, the same devices) stopped with "free-running frequency does not rise with the code". Codes 58 and 59 read 429.1 and 428.6 MHz, where attempt 1 read 428.3 and 428.6 MHz, so that run had passed by 0.3 MHz. Both codes lie about 10 MHz above the lock. A sa hold device of twice the width (868d299) read the same curve within 0.1 MHz, so the hold is not the cause and it was put back. Around code 58 the readings scatter by about 1.5 MHz against a fine step of 1.2 MHz (57 to 58 reads +3.4 MHz and 58 to 59 reads -0.5 MHz), so the count of 4 periods after 2 of settling does not resolve the top of band 1 at ff, and the bench's rule that the whole curve rise stops it there. A short run at ff and -40 C on a899da9 (band 1) gave lock edges 16 and 50 (10.16%, k = 1.89), a deskew range of 0.514 UI over the even codes with abs(x) below 0.8, where attempt 1's whole-bench phases give 0.517 UI over the same codes, a largest two-code step of 0.055 UI (44 to 46), a phase gain of 0.328 UI and spacing errors of 0.072 and 0.048 UI, in 1,217 CPU s. So on the short runs the slow corner's steps fall to about 0.03 UI a code, the fast corner keeps attempt 1's range, and the gain spread falls from 1.93 to 1.58 times, still above the plan's 1.5. The whole bench at ss and -40 C on a899da9 (`python3 -m benches.ring --corner ss --temp -40 --jobs 2`) stopped the same way. Code 0 read 373.2 MHz and code 1 373.0 MHz, codes 60 and 61 both read 419.6 MHz, and the whole curve lay 0.2 to 1.2 MHz above attempt 1's, against a fine step of 0.77 MHz. The single-code step, the start-up, carry and supply checks and the other four points therefore still need the whole bench. Its free-running count must first resolve one fine step at every code, for example with more periods counted at each code, whose cost has not been measured. The tap spacing errors stay at 0.05 to 0.10 UI on every short run, against 0.03 UI.
 
+The entries below come from branch ringland, which brings the loaded ring bench and attempt 3's ring onto a later main and is merged into main's history without its tree as ringpark is. In CI the ring bench is still the 3 fF bench.
+
+- **The free-running count did not resolve one fine step.** Runs of 30 periods a code with ien low, on the ilro of a899da9 at ff and -40 C (band 1, codes 56 to 60) and at ss and -40 C (band 6, codes 0 to 3), showed no settling after a code change: counts started 1, 2, 4, 8 and 16 periods after the change agree within 0.1 MHz. The frequency of each period swings instead by up to about 1.5 MHz at the beat between the ring and the running 400 MHz clock, every 14 to 16 periods at these codes, so the count window was the cause. A count of 4 periods samples part of one beat and read up to 1.33 MHz (ff) and 0.76 MHz (ss) away from the 30-period count, against a fine step of 0.77 to 1.2 MHz, while 16 periods read within 0.31 and 0.09 MHz. The bench now counts 16 periods after 1 of settling (`FREE_SETTLE`, `FREE_MEASURE` in benches/ring.py, tested on a pulled clock of known frequency), and the whole bench then passed the curve at both points. Where the beat is longer than the count, 6 to 16 MHz from the injection, the 16-period count still reads up to about 1 MHz high and low at neighbouring codes, so at ff and -40 C single-code steps of the curve run from 0.21 to 2.18 MHz (codes 39 to 48). Over two codes these errors cancel. The logic counts over 256 word clocks (1,024 periods), which averages the beat out.
+- **Attempt 3 on the whole bench (commit 993c3ee, the ilro of a899da9).** `python3 -m benches.ring --corner C --temp T --jobs 2` on 993c3ee gave (schematic, 6-bit detune, 3-bit band, 15 ps step, 16-period free-running counts on every code):
+
+  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | spacing errors (even, odd) | carries | supply | CPU time |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | ff -40 C | 1 | 15 and 51 (10.85%, k = 1.75) | 29 (19 to 47) | 0.570 UI | 0.032 UI (46 to 47, x = -0.74) | 0.347 UI | 0.072, 0.050 UI | 3 in lock, none lost, worst excursion 0.065 UI at 15 to 16, 8 periods to 0.01 UI | 0.76 ps/mV | 5,530 s |
+  | ss -40 C | 6 | 8 and 62 (10.31%, k = 1.17) | 43 (14 to 56) | 0.941 UI | 0.033 UI (55 to 56, x = -0.75) | 0.568 UI | 0.101, 0.088 UI | 3 in lock, none lost, worst excursion 0.040 UI at 15 to 16, 6 periods to 0.01 UI | 8.05 ps/mV | 5,788 s |
+
+  Both points meet deskew_range, deskew_step and startup_ok (every start-up case at bands 0 and 7 and the ien toggle). The phase gain at ss is 1.64 times that at ff, above the plan's 1.5, k at ss is below 1.2, and the spacing errors are 1.7 to 3.4 times the 0.03 UI allowed. The CPU times were taken with every core of the machine busy, where the same kinds of run cost 1.1 to 1.6 times what attempt 1's did. tt at -40 C ran whole on 280528c, whose free-running curve is counted on every second code (entry on the cost below): band 3, lock edges 9 and 50 (10.56%, k = 1.53), 33 usable codes (13 to 45), a deskew range of 0.712 UI, a largest step of 0.039 UI (44 to 45, x = -0.71), a phase gain of 0.418 UI, spacing errors of 0.085 and 0.066 UI, every start-up case held, 3 carries in lock with none lost (worst excursion 0.066 UI at 47 to 48, 10 periods to 0.01 UI) and 1.77 ps/mV, in 4,546 CPU s against 5,530 and 5,788 s at ff and ss on 993c3ee. So all three points meet deskew_range, deskew_step and startup_ok, and the gain spread over them is 1.64. tt at 125 C, ss at 125 C and ff at 125 C were not run.
+- **The lock sweep's settle at ss and -40 C.** Each code of the lock sweep settles 10 periods and is measured over the next 4. The per-period phase of p0 after a one-code step still moves at the end of that settle near the lock edges at ss and -40 C (attempt 1, code 8: 0.003 UI a period in its last periods), so the figures there depend on the settle. Taken from the same transients with the measurement moved earlier, the settle gives:
+
+  | run | settle | lock edges | deskew range | largest step | phase gain | spacing errors |
+  |---|---|---|---|---|---|---|
+  | attempt 1, ss -40 C | 6, 8, 10 periods | 9 and 56, 9 and 57, 7 and 57 | 0.948, 0.986, 1.092 UI | 0.050, 0.048, 0.052 UI | 0.576, 0.593, 0.642 UI | 0.090, 0.092, 0.093 UI |
+  | attempt 3, ss -40 C | 6, 8, 10 periods | 9 and 60, 9 and 61, 8 and 62 | 0.870, 0.906, 0.941 UI | 0.031, 0.031, 0.033 UI | 0.524, 0.540, 0.568 UI | 0.096, 0.099, 0.101 UI |
+  | attempt 3, ff -40 C | 6, 8, 10 periods | 15 and 50, 15 and 51, 15 and 51 | 0.507, 0.569, 0.570 UI | 0.026, 0.032, 0.032 UI | 0.326, 0.347, 0.347 UI | 0.072, 0.072, 0.072 UI |
+
+  So the lock sweep keeps its 10 periods, and at ss the range and gain near the edges are not yet settled at 10. The logic waits 16 words (64 periods) at each code before it checks, so a longer settle would move the ss figures towards the logic's, and would raise the gain spread further.
+- **Cost of a ring point.** From the start and end of every run of attempt 3's points above, a point spent (ss and -40 C): 2,523 s on the free-running curve, 1,787 s on the lock sweep, 421 s on start-up, 387 s on the carries, 313 s on the band scans, 174 s on the two operating points, 177 s on the supply runs and 185 s on the rest. The 16-period count more than doubled the curve (attempt 1 spent 638 to 853 s on it). The free-running curve is now counted on every second code and interpolated, because the lock sweep steps every code, and each free-running run starts counting 4 periods after t = 0 instead of 16, because the ring runs at its own frequency from the first period (counts from 4 and from 17 periods agree within 0.06 MHz). Recomputed from the same transients, the even-code curve left ff and -40 C as it was apart from the phase gain (0.347 to 0.343 UI), and at ss and -40 C it brought code 13 inside abs(x) < 0.8, which raised the deskew range from 0.941 to 0.972 UI and left the step, gain and spacing errors as they were. The lock sweep cannot be shortened by its settle (entry above), nor by its window, because the lock edges of attempts 1 and 3 lie up to 5.9% from 400 MHz on the curve counted with ien low, within 1.2% of the 7% window. The 15 CPU minutes a point of the plan are out of reach on this load at the 15 ps step: the lock sweep alone costs 18 to 30 minutes.
+- **The tap spacing error sits in the injected stage.** Each tap's delay after the one before it, taken from attempt 3's whole-bench transients above, shows where the spacing error comes from. Stage 0, whose outputs r0 and r4 carry the injection switches and the latch breaker, takes 0.12 to 0.19 UI more than 0.5 UI from r3 to r0 and 0.08 to 0.15 UI more from r7 to r4 over the used codes at ss and -40 C (the more, the nearer the high lock edge), while stages 1 and 3 take 0.05 to 0.09 UI less. At ff and -40 C stage 0 takes 0.09 to 0.11 and 0.02 to 0.04 UI more. The free-running runs of the same points, with ien low and the ramps held, show most of it already: stage 0 takes 0.10 to 0.12 UI more at ss and 0.03 to 0.06 UI more at ff, so the larger part is load and not injection. Besides the wire and the next stage, r0 and r4 each carry two 0.3 um by 0.5 um breaker gates, a breaker drain and the drains of two injection switches, which no other ring node carries. A fix in ilro would give every ring node the same devices: off copies of the injection switches' drains and of the breaker's gates and drains on r1 to r3 and r5 to r7, or a breaker of minimum-length devices. The part that follows the detune, about 0.07 UI across the used codes at ss, comes from the injection correcting the period in stage 0 alone, and no load balance removes it.
+
 ## Sampler offset bench
 
 - **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
