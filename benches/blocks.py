@@ -148,6 +148,12 @@ def clock_card(found):
     curve = np.asarray(found["f_free"], dtype=float)
     mid = float(np.interp(ring.MID_CODE, codes, curve))
     free = {other: (codes, [float(f) for f in curve + (f_mid - mid)]) for other, f_mid in found["f_bands"].items()}
+
+    # Move every band so that the lane's ring free-runs at f_inj at the centre of its own lock edges. The ring
+    # bench loads its taps unlike the lane, so its curve gives the shape between codes but not the position.
+    shift = ring.F_INJ - (edges["f_high"] + edges["f_low"]) / 2
+    curve = curve + shift
+    free = {other: (codes, [f + shift for f in values]) for other, (codes, values) in free.items()}
     free[band] = (codes, [float(f) for f in curve])
     aperture = found["aperture_ps"] * 1e-12
     delays = {key: [value * 1e-12 - aperture for value in values] for key, values in found["instants"].items()}

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
 HAND_CARD = ROOT / "tests" / "cases" / "lane_card_hand.json"
+EDGE_CARD = ROOT / "tests" / "cases" / "lane_card_edge.json"
 WORD_PS = 10_000
 TRAINING_LIMIT_WORDS = 20_000
 CENTRE_LIMIT_UI = 0.05
@@ -25,7 +26,8 @@ EYE_WINDOWS = (0.45, 0.6, 0.7)
 R9_NOISE_MV = 0.3
 
 # Registers that the bench reads after a run, by label. The addresses follow the register table in doc/logic.md.
-REGISTERS = {"status": 0x02, "range_limit": 0x04, "lane_failed": 0x05, "train_clocks": 0x06}
+REGISTERS = {"status": 0x02, "range_limit": 0x04, "lane_failed": 0x05, "train_clocks": 0x06, "edges": 0x10,
+             "no_window": 0x11}
 
 # Cases that the logic cannot pass yet: each still runs and counts its failures.
 KNOWN_MISSES = {}
@@ -119,6 +121,13 @@ def lock_offset_overrides(card):
 
 NEVER_LOCKS_LANE = 6
 
+# The edge card's ring locks at codes 20 to 37 of band 7, and codes up to 41 beat slowly enough to pass
+# the short lock count. Its run stops in DESKEW, about 1,000 word clocks after the recounts end.
+EDGE_CODES = (20, 37)
+EDGE_WORDS = 10_000
+RECOUNT_LATE_BIT = 7
+SEARCH_STATES = range(0, 7)
+
 
 def simulations(card_path, eye_step_ui=0.05, select=None):
     card = lane_model.load_card(card_path)
@@ -142,12 +151,13 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
         *lock_run,
         simulation("never_locks", 1, "train_error", 40_000,
                    overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
+        simulation("edge_recount", 1, "trained", EDGE_WORDS, edge_card=str(EDGE_CARD)),
     ] + eye_simulations(eye_step_ui)
     # A looped-back die is run only on request, to look at one die's mission path alone.
     if select and "loopback" in select:
         runs.append(simulation("loopback", 1, "mission", 24_000, mission_words=MISSION_WORDS))
     for run in runs:
-        run["card"] = str(Path(card_path).resolve())
+        run["card"] = run.pop("edge_card", None) or str(Path(card_path).resolve())
     if select:
         runs = [run for run in runs if wanted(run["name"])]
     return runs
@@ -367,6 +377,24 @@ def check_never_locks(result):
     return checks
 
 
+def check_edge_recount(result):
+    checks = []
+    die = result["dies"]["a"]
+    label = "lock edges recounted on the ss card's figures (W1)"
+    edges = die.get("registers", {}).get("edges")
+    found = None if edges is None else (edges & 0x7F, (edges >> 8) & 0x7F)
+    check(checks, f"{label}: lane 0's lock edges at codes {EDGE_CODES[0]} and {EDGE_CODES[1]}",
+          found == EDGE_CODES, "no LANE_EDGES read" if found is None else f"codes {found[0]} and {found[1]}")
+    status = die.get("registers", {}).get("status")
+    check(checks, f"{label}: every edge settled within the recount rounds",
+          status is not None and not (status >> RECOUNT_LATE_BIT) & 1,
+          "no STATUS read" if status is None else f"STATUS {status:#06x}")
+    check(checks, f"{label}: edge search over within {EDGE_WORDS} word clocks and no training error",
+          status is not None and (status & 0xF) not in SEARCH_STATES and die.get("train_error") == 0,
+          "no STATUS read" if status is None else f"state {status & 0xF}, train_error {die.get('train_error')}")
+    return checks
+
+
 def evaluate(results):
     """Cases and their checks from the simulation results, by case name."""
     by_name = {result["name"] if "error" in result else result["case"]: result for result in results}
@@ -403,6 +431,7 @@ def evaluate(results):
     case("calibration at the range limit (R9)", ["calibration"], lambda runs: check_r9(runs[0]))
     case("lock centre away from mid-code (L3, V2)", ["lock_offset"], lambda runs: check_lock_offset(runs[0]))
     case("ring that never locks", ["never_locks"], lambda runs: check_never_locks(runs[0]))
+    case("lock edges recounted (W1)", ["edge_recount"], lambda runs: check_edge_recount(runs[0]))
     return cases
 
 

@@ -42,8 +42,58 @@ def anchor_codes(usable, x, targets=ANCHOR_X):
     return sorted(picks)
 
 
+RING_PERIOD_PS = ring.PERIOD_UI * ring.UI * 1e12
+CENTRE_STEPS = 400
+
+
+def small_deck_phase(curve, codes):
+    """Mean locked phase of the eight taps at each code, in ps, with whole ring periods removed along the codes."""
+    taps = np.array([curve[code] for code in codes], dtype=float)
+    turns = np.unwrap(taps * 2 * np.pi / RING_PERIOD_PS, axis=0) * RING_PERIOD_PS / (2 * np.pi)
+    return np.mean(turns - turns[0], axis=1)
+
+
+def small_deck_centre(curve, codes, f_free, visible, edge):
+    """Frequency on the free-running curve of the small deck's own lock centre, when only one lock edge is
+    seen. The locked phase follows asin(x), so the centre is the one whose x fits the phase best, with x = +1
+    or -1 at the visible edge and every locked code inside the range."""
+    if len(codes) < 4:
+        raise ring.MeasurementError(f"only {len(codes)} locked codes on the small deck to place a hidden edge")
+    frequencies = np.interp(codes, np.arange(ring.CODES), f_free)
+    phase = small_deck_phase(curve, codes)
+    f_edge = float(np.interp(edge, np.arange(ring.CODES), f_free))
+    f_far = frequencies[0] if visible == "high" else frequencies[-1]
+    span = abs(f_edge - f_far)
+
+    # from the hidden edge just beyond the last code out to a lock range four times the codes' span
+    nearest = (f_edge + f_far) / 2
+    farthest = f_edge - 4 * span if visible == "high" else f_edge + 4 * span
+    best, best_residual = None, np.inf
+    for f_centre in np.linspace(nearest, farthest, CENTRE_STEPS):
+        half = abs(f_edge - f_centre)
+        x = np.clip((f_centre - frequencies) / half, -1.0, 1.0)
+        design = np.column_stack([np.ones_like(x), np.arcsin(x)])
+        coefficients, *_ = np.linalg.lstsq(design, phase, rcond=None)
+        residual = float(np.sum((design @ coefficients - phase) ** 2))
+        if residual < best_residual:
+            best, best_residual = float(f_centre), residual
+    return best
+
+
+def code_of(f_free, frequency):
+    """Fractional code of a frequency on the rising free-running curve, carried on linearly past either end."""
+    f_free = np.asarray(f_free, dtype=float)
+    if frequency < f_free[0]:
+        return float((frequency - f_free[0]) / (f_free[1] - f_free[0]))
+    if frequency > f_free[-1]:
+        return float(f_free.size - 1 + (frequency - f_free[-1]) / (f_free[-1] - f_free[-2]))
+    return float(np.interp(frequency, f_free, np.arange(f_free.size)))
+
+
 def placed_codes(curve, f_free):
-    """Lock edges, x and the usable codes of a strided curve under clk_rx's injection."""
+    """Lock edges, x and the usable codes of a strided curve under clk_rx's injection. The edges are the
+    small deck's own, and a hidden one is mirrored about the small deck's own centre. f_free is the ring
+    bench's free-running curve, and only its shape between codes is used."""
     measured = sorted(curve)
     locked = np.zeros(ring.CODES, dtype=bool)
     for code in range(ring.CODES):
@@ -54,10 +104,42 @@ def placed_codes(curve, f_free):
         upper = min((other for other in measured if other > code), default=None)
         locked[code] = (lower is not None and upper is not None and curve[lower] is not None
                         and curve[upper] is not None)
-    edges = ring.lock_edges(locked, f_free)
-    x = ring.detune(f_free, edges["f_low"], edges["f_high"])
-    inside = range(math.ceil(edges["low_code"]), math.floor(edges["high_code"]) + 1)
-    usable = [code for code in inside if code in curve and curve[code] is not None and abs(x[code]) < ring.X_LIMIT]
+    found = [code for code in measured if curve[code] is not None]
+    if not found:
+        raise ring.MeasurementError("no code locks on the small deck")
+
+    # walk out from the middle locked code, over one unlocked code as the ring bench does
+    start = found[len(found) // 2]
+    low = high = start
+    while low > 0 and (locked[low - 1] or (low > 1 and locked[low - 2])):
+        low -= 1
+    while high < ring.CODES - 1 and (locked[high + 1] or (high < ring.CODES - 2 and locked[high + 2])):
+        high += 1
+    low_hidden = not any(code < low for code in measured)
+    high_hidden = not any(code > high for code in measured)
+    if low_hidden and high_hidden:
+        raise ring.MeasurementError("both lock edges lie beyond the codes of the small deck")
+    f_low, f_high = float(f_free[low]), float(f_free[high])
+    low_code, high_code = float(low), float(high)
+    inside = [code for code in found if low <= code <= high]
+    if low_hidden:
+        f_centre = small_deck_centre(curve, inside, f_free, "high", high)
+        f_low = 2 * f_centre - f_high
+    elif high_hidden:
+        f_centre = small_deck_centre(curve, inside, f_free, "low", low)
+        f_high = 2 * f_centre - f_low
+    else:
+        f_centre = (f_low + f_high) / 2
+    centre = code_of(f_free, f_centre)
+    if low_hidden:
+        low_code = 2 * centre - high
+    if high_hidden:
+        high_code = 2 * centre - low
+    edges = dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high, centre_code=centre,
+                 f_centre=f_centre, low_hidden=low_hidden, high_hidden=high_hidden,
+                 mirrored=low_hidden or high_hidden, upsets=[code for code in range(low + 1, high) if not locked[code]])
+    x = ring.detune(f_free, f_low, f_high)
+    usable = [code for code in inside if abs(x[code]) < ring.X_LIMIT]
     return edges, x, usable
 
 
@@ -156,6 +238,15 @@ def logic_codes(trained):
     return codes, first
 
 
+def inside_lock(codes, band, edges):
+    """Stop before the lane transient when the logic left lane 0 outside the ring's measured lock range."""
+    low, high = edges["low_code"], edges["high_code"]
+    if codes.band != band or not low <= codes.detune <= high:
+        raise lane.LaneError(f"the logic left lane 0 at band {codes.band}, detune {codes.detune}, outside the lock "
+                             f"edges measured under clk_rx on band {band} (codes {low:.1f} to {high:.1f}), so the "
+                             f"lane transient is not run")
+
+
 def expected_error(instants, rot, code, centre_ps):
     """Worst sampler's distance in UI from centre_ps on the measured decision instants, linear between the
     measured codes next to code, or None when code is not bracketed by measured codes of that rot."""
@@ -189,6 +280,7 @@ def lane_bench(corner, folder, jobs):
     model_figures, _ = blocks.evaluate(found, lambda message: progress(f"lane {message}"))
     _, card_figures, trained = card_and_training(found, model_figures, folder, "lane")
     codes, first = logic_codes(trained)
+    inside_lock(codes, band, edges)
     centre_ps = model_figures["centre_ps"]
     expected = expected_error(instants, codes.rot, codes.detune, centre_ps)
     trims = ", ".join(f"{code:#04x}" for code in first["trims"])

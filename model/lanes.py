@@ -34,6 +34,14 @@ def q_function(z):
     return 0.5 * math.erfc(z / math.sqrt(2))
 
 
+def beat_mhz(detune_mhz, lock_mhz):
+    """Beat of an injected ring against f_inj, for detune = f_inj - f_free and lock = half the lock range."""
+    if lock_mhz < 0:
+        raise ValueError(f"lock range {lock_mhz} MHz is negative")
+    excess = detune_mhz * detune_mhz - lock_mhz * lock_mhz
+    return math.sqrt(excess) if excess > 0 else 0.0
+
+
 LANE_KEYS = {"skew_ui", "offsets_mv", "f_shift_mhz", "band_scale", "lock_mhz", "window_ui", "noise_mv", "clock"}
 
 
@@ -102,9 +110,13 @@ class Lane:
         return bool(ien) and clock and abs(self.x(band, code)) < 1.0
 
     def ring_mhz(self, band, code, ien=True, clock=None):
-        if self.locked(band, code, ien, clock):
-            return self.card.f_inj_mhz
-        return self.free_running_mhz(band, code)
+        """Mean frequency of the ring. Injected but outside lock, it is pulled towards f_inj and beats."""
+        clock = self.clock if clock is None else clock
+        free = self.free_running_mhz(band, code)
+        if not (ien and clock):
+            return free
+        detune = self.card.f_inj_mhz - free
+        return self.card.f_inj_mhz - math.copysign(beat_mhz(detune, self.lock_mhz(band)), detune)
 
     # clock path
     def _fit_asin(self):

@@ -18,6 +18,7 @@ module lane_train
     input  logic        meas_start,
     input  logic        meas_end,
     input  logic        step_eval,
+    input  logic        recount,
     input  logic        sweep_rot,
     input  logic [5:0]  sweep_k,
     input  logic        dwell_clear,
@@ -99,6 +100,7 @@ module lane_train
     output logic        query_lock,
     output logic [1:0]  query_pass,
     output logic [3:0]  marker_slot,
+    output logic        recount_done,
 
     // status
     output logic        cal_ready_out,
@@ -201,12 +203,18 @@ module lane_train
     logic               searching;
     logic               locked;
     logic               free_slow;
+    logic               edge_home;
+    logic               recount_settled;
+    logic        [5:0]  recount_code;
+    logic        [5:0]  recount_step;
+    logic        [9:0]  lock_offset;
 
     assign distance   = count >= 10'(BAND_TARGET) ? count - 10'(BAND_TARGET) : 10'(BAND_TARGET) - count;
     assign middle_sum = 9'(low) + 9'(high);
     assign middle     = middle_sum[6:1];
     assign searching  = high - low > 8'sd1;
-    assign locked     = count >= 10'(LOCK_TARGET - LOCK_TOLERANCE) && count <= 10'(LOCK_TARGET + LOCK_TOLERANCE);
+    assign lock_offset = count - (recount ? 10'(RECOUNT_TARGET - LOCK_TOLERANCE) : 10'(LOCK_TARGET - LOCK_TOLERANCE));
+    assign locked      = lock_offset <= 10'(2 * LOCK_TOLERANCE);
     assign free_slow  = count <= 10'(FREE_TARGET);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -263,13 +271,24 @@ module lane_train
                         if (free_slow) low  <= 8'(middle);
                         else           high <= 8'(middle);
                     end
+                // a recount that reads unlocked moves the edge one code inward
                 ST_EDGE_LO:
-                    if (searching) begin
+                    if (recount) begin
+                        if (!locked && !edge_home && !recount_settled) begin
+                            low  <= {2'b00, recount_code};
+                            high <= {2'b00, recount_step};
+                        end
+                    end else if (searching) begin
                         if (locked) high <= 8'(middle);
                         else        low  <= 8'(middle);
                     end
                 ST_EDGE_HI:
-                    if (searching) begin
+                    if (recount) begin
+                        if (!locked && !edge_home && !recount_settled) begin
+                            low  <= {2'b00, recount_step};
+                            high <= {2'b00, recount_code};
+                        end
+                    end else if (searching) begin
                         if (locked) low  <= 8'(middle);
                         else        high <= 8'(middle);
                     end
@@ -277,6 +296,23 @@ module lane_train
             endcase
         end
     end
+
+    // Recount of the edge found by the search, done once a count reads locked or the edge
+    // has come in to code_400.
+    assign recount_code = state == ST_EDGE_LO ? high[5:0] : low[5:0];
+    assign recount_step = recount_code + (state == ST_EDGE_LO ? 6'd1 : 6'd63);
+    assign edge_home    = recount_code == code_400;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            recount_settled <= 1'b0;
+        else if (state_init)
+            recount_settled <= 1'b0;
+        else if (recount && step_eval && (locked || edge_home))
+            recount_settled <= 1'b1;
+    end
+
+    assign recount_done = recount_settled || fail[F_NO_CODE];
 
     // codes with |x| below 0.8
     logic        in_range;
@@ -548,7 +584,7 @@ module lane_train
                 ien    = 1'b0;
             end
             ST_EDGE_LO, ST_EDGE_HI:
-                detune = searching ? middle : code_400;
+                detune = recount ? recount_code : searching ? middle : code_400;
             ST_WAITDATA:
                 detune = code_400;
             ST_DESKEW: begin

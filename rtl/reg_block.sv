@@ -24,7 +24,9 @@ module reg_block #(
     input  logic                     mission,
     input  logic                     train_error,
     input  logic [7:0]               timeouts,
+    input  logic                     recount_late,
     input  logic [LANES-1:0]         cal_limit,
+    input  logic [LANES-1:0]         no_window,
     input  logic [LANES-1:0]         lane_fail,
     input  logic [15:0]              train_clocks,
     input  logic [16*VIEW*LANES-1:0] lane_view
@@ -85,12 +87,13 @@ module reg_block #(
             case (addr)
                 8'h00: rdata <= ID;
                 8'h01: rdata <= {13'd0, pattern31, prbs_test, 1'b0};
-                8'h02: rdata <= {timeouts, 1'b0, train_error, mission, trained, state};
+                8'h02: rdata <= {timeouts, recount_late, train_error, mission, trained, state};
                 8'h03: rdata <= {8'd0, gain};
                 8'h04: rdata <= 16'(cal_limit);
                 8'h05: rdata <= 16'(lane_fail);
                 8'h06: rdata <= train_clocks;
                 8'h07: rdata <= {12'd0, lane_select};
+                8'h11: rdata <= 16'(no_window);
                 default:
                     for (int w = 0; w < VIEW; w++)
                         if (addr == 8'(8 + w))

@@ -56,6 +56,7 @@ module swaplane_logic #(
     logic        cal_req;
     logic [2:0]  band_index;
     logic        meas_start, meas_end, step_eval;
+    logic        recount;
     logic        sweep_rot;
     logic [5:0]  sweep_k;
     logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
@@ -81,6 +82,7 @@ module swaplane_logic #(
     logic        des_rstn_all;
     logic [2:0]  tx_kind;
     logic [7:0]  timeouts;
+    logic        recount_late;
     logic [15:0] train_clocks;
 
     // control from registers
@@ -92,6 +94,8 @@ module swaplane_logic #(
 
     // lane results
     logic [LANES-1:0]          cal_ready;
+    logic [LANES-1:0]          recount_done;
+    logic [LANES-1:0]          no_window;
     logic [6*LANES-1:0]        code_400;
     logic [7*LANES-1:0]        edge_lo, edge_hi;
     logic [LANES-1:0]          visible_lo, visible_hi;
@@ -122,6 +126,7 @@ module swaplane_logic #(
         .fwd_present      (fwd_present),
         .gain             (gain),
         .cal_ready        (cal_ready),
+        .recount_done     (recount_done),
         .code_400         (code_400),
         .edge_lo          (edge_lo),
         .edge_hi          (edge_hi),
@@ -150,6 +155,7 @@ module swaplane_logic #(
         .meas_start       (meas_start),
         .meas_end         (meas_end),
         .step_eval        (step_eval),
+        .recount          (recount),
         .sweep_rot        (sweep_rot),
         .sweep_k          (sweep_k),
         .dwell_clear      (dwell_clear),
@@ -190,6 +196,7 @@ module swaplane_logic #(
         .trained          (trained),
         .mission          (mission),
         .timeouts         (timeouts),
+        .recount_late     (recount_late),
         .train_clocks     (train_clocks)
     );
 
@@ -203,7 +210,7 @@ module swaplane_logic #(
     assign send_inverted = tx_kind == TX_INV7 || tx_kind == TX_MARK_A || tx_kind == TX_MARK_B;
     assign marker        = tx_kind == TX_MARK_B ? MARK_B : MARK_A;
 
-    assign train_error = |timeouts || |lane_fail;
+    assign train_error = |timeouts || recount_late || |lane_fail;
     assign rx_valid    = mission;
 
     genvar i;
@@ -293,6 +300,7 @@ module swaplane_logic #(
                 .meas_start       (meas_start),
                 .meas_end         (meas_end),
                 .step_eval        (step_eval),
+                .recount          (recount),
                 .sweep_rot        (sweep_rot),
                 .sweep_k          (sweep_k),
                 .dwell_clear      (dwell_clear),
@@ -356,6 +364,7 @@ module swaplane_logic #(
                 .query_lock       (query_lock[i]),
                 .query_pass       (query_pass[2*i +: 2]),
                 .marker_slot      (marker_slot[4*i +: 4]),
+                .recount_done     (recount_done[i]),
                 .cal_ready_out    (cal_ready[i]),
                 .far_alive        (far_alive[i]),
                 .inverted_seen    (inverted_seen[i]),
@@ -376,6 +385,7 @@ module swaplane_logic #(
             assign rx_word[16*i +: 16]  = word;
             assign cal_limit_any[i]     = |cal_limit;
             assign lane_fail[i]         = |fail;
+            assign no_window[i]         = fail[3];
 
             // register view of the lane
             assign lane_view[16*VIEW*i +: 16*VIEW] = {
@@ -417,7 +427,9 @@ module swaplane_logic #(
         .mission      (mission),
         .train_error  (train_error),
         .timeouts     (timeouts),
+        .recount_late (recount_late),
         .cal_limit    (cal_limit_any),
+        .no_window    (no_window),
         .lane_fail    (lane_fail),
         .train_clocks (train_clocks),
         .lane_view    (lane_view)

@@ -41,6 +41,13 @@ package swaplane_pkg;
     localparam int LOCK_TARGET    = 128;
     localparam int LOCK_TOLERANCE = 2;
 
+    // Recount of each found lock edge. A ring just outside lock beats towards 400 MHz, and the
+    // short count passes beats up to 6.25 MHz, so each edge is counted again over a window whose
+    // tolerance is a 1.5 MHz beat.
+    localparam int RECOUNT_WINDOW = 268;
+    localparam int RECOUNT_TARGET = 536;
+    localparam int RECOUNT_ROUNDS = 16;
+
     // codes kept clear of either DAC end for tracking
     localparam int CODE_MARGIN = 11;
 

@@ -13,6 +13,7 @@ module train_seq
 
     // from the lanes
     input  logic [LANES-1:0]     cal_ready,
+    input  logic [LANES-1:0]     recount_done,
     input  logic [6*LANES-1:0]   code_400,
     input  logic [7*LANES-1:0]   edge_lo,
     input  logic [7*LANES-1:0]   edge_hi,
@@ -43,6 +44,7 @@ module train_seq
     output logic                 meas_start,
     output logic                 meas_end,
     output logic                 step_eval,
+    output logic                 recount,
     output logic                 sweep_rot,
     output logic [5:0]           sweep_k,
     output logic                 dwell_clear,
@@ -87,6 +89,7 @@ module train_seq
     output logic                 trained,
     output logic                 mission,
     output logic [7:0]           timeouts,
+    output logic                 recount_late,
     output logic [15:0]          train_clocks
 );
 
@@ -161,8 +164,14 @@ module train_seq
 
     logic [15:0] measure_end;
 
+    // Each edge search takes 7 steps, and its recount rounds follow as steps 7 and on.
+    localparam logic [7:0] SEARCH_STEPS = 8'd7;
+    localparam logic [7:0] RECOUNT_END  = 8'(7 + RECOUNT_ROUNDS);
+
+    assign recount     = (state == ST_EDGE_LO || state == ST_EDGE_HI) && index >= SEARCH_STEPS;
     assign measure_end = state == ST_BAND ? 16'(SETTLE + BAND_WINDOW) :
-                         state == ST_CODE ? 16'(SETTLE + FREE_WINDOW) : 16'(SETTLE + LOCK_WINDOW);
+                         state == ST_CODE ? 16'(SETTLE + FREE_WINDOW) :
+                         recount ? 16'(SETTLE + RECOUNT_WINDOW) : 16'(SETTLE + LOCK_WINDOW);
 
     // deskew dwell: four held clocks after a rot change, settle words, 32 checked words
     // The settle covers the ring's relock (about 7 words) and the FIFO and checker behind it (about 7).
@@ -306,7 +315,7 @@ module train_seq
     logic       edge_out;
     logic       own_passed, other_passed;
     logic       rot_begin, lane_begin, lane_end;
-    logic       map_out, map_mark;
+    logic       map_out, map_mark, map_pass;
 
     assign edge_out     = state == ST_SCAN && scan_step == SCAN_EDGES && phase_write;
     assign own_passed   = phase_pass[phase_rot];
@@ -316,6 +325,7 @@ module train_seq
     assign lane_end     = phase_rot && phase_k == sweep_last;
     assign map_out      = state == ST_SCAN && scan_step == SCAN_MAP && phase_write;
     assign map_mark     = map_out && phase_in_range && phase_lock && !own_passed;
+    assign map_pass     = map_out && phase_in_range && phase_lock && own_passed;
 
     // Edge centring. In the sweep of one rot the other rot's failing codes form a run whose
     // phase midpoint is the window centre, whatever the ring's phase gain, so a run bounded by
@@ -515,6 +525,7 @@ module train_seq
     // other, so one lane's window is searched while the next lane's codes are placed. A map is
     // cleared as its window is written, and a lane starts only once its map is free.
     logic [63:0] map      [0:1];
+    logic [63:0] map_seen [0:1];
     logic [4:0]  marked;
     logic [4:0]  windows_done;
     logic        window_busy;
@@ -526,11 +537,11 @@ module train_seq
     assign lane_may_start = {1'b0, order_lane} <= windows_done + 5'd1;
 
     // one step of the widest error-free run, two turns round the map
-    // The joined map covers at least 1 UI whenever the ring's deskew range is 0.5 UI or more, so a bin
-    // between two tested codes that has no error of its own counts as error-free.
-    // Fields: run open, run first, run last, width, centre in 1/256 UI, any fail, any pass.
+    // A bin that no code reached is unknown, so a run spans its passing bins only. It may bridge
+    // unknown bins between two passing ones, because adjacent codes lie up to three bins apart.
+    // Fields: run open, run first, run last, width, centre in 1/256 UI, any fail, any run.
     function automatic logic [31:0] window_step(input logic [31:0] run, input logic [6:0] index,
-                                                input logic failed);
+                                                input logic failed, input logic passed);
         logic       open, any_fail, any_pass;
         logic [6:0] first, last, width, run_width;
         logic [7:0] centre;
@@ -545,7 +556,7 @@ module train_seq
             end
             any_fail = 1'b1;
             open     = 1'b0;
-        end else begin
+        end else if (passed) begin
             if (!open) begin
                 open  = 1'b1;
                 first = index;
@@ -556,11 +567,14 @@ module train_seq
     endfunction
 
     logic [31:0] window_run, window_half, window_next;
-    logic [63:0] window_map;
+    logic [63:0] window_map, window_seen;
 
     assign window_map  = map[window_lane[0]];
-    assign window_half = window_step(window_run, window_bin, window_map[window_bin[5:0]]);
-    assign window_next = window_step(window_half, window_bin + 7'd1, window_map[window_bin[5:0] + 6'd1]);
+    assign window_seen = map_seen[window_lane[0]];
+    assign window_half = window_step(window_run, window_bin, window_map[window_bin[5:0]],
+                                     window_seen[window_bin[5:0]]);
+    assign window_next = window_step(window_half, window_bin + 7'd1, window_map[window_bin[5:0] + 6'd1],
+                                     window_seen[window_bin[5:0] + 6'd1]);
 
     assign {window_width, window_centre, window_any_fail, window_any_pass} = window_run[17:0];
 
@@ -568,6 +582,8 @@ module train_seq
         if (!rst_n) begin
             map[0]       <= '0;
             map[1]       <= '0;
+            map_seen[0]  <= '0;
+            map_seen[1]  <= '0;
             marked       <= '0;
             windows_done <= '0;
             window_busy  <= 1'b0;
@@ -578,6 +594,8 @@ module train_seq
         end else if (state == ST_SCAN && state_init) begin
             map[0]       <= '0;
             map[1]       <= '0;
+            map_seen[0]  <= '0;
+            map_seen[1]  <= '0;
             marked       <= '0;
             windows_done <= '0;
             window_busy  <= 1'b0;
@@ -589,6 +607,8 @@ module train_seq
             window_write <= 1'b0;
             if (map_mark)
                 map[phase_lane[0]][phase_value[7:2]] <= 1'b1;
+            if (map_pass)
+                map_seen[phase_lane[0]][phase_value[7:2]] <= 1'b1;
             if (map_lane_end)
                 marked <= marked + 5'd1;
 
@@ -608,7 +628,8 @@ module train_seq
 
             // hand the result to the lane, free its map and move on
             if (window_write) begin
-                map[window_lane[0]] <= '0;
+                map[window_lane[0]]      <= '0;
+                map_seen[window_lane[0]] <= '0;
                 windows_done        <= windows_done + 5'd1;
                 window_lane         <= window_lane + 4'd1;
             end
@@ -616,9 +637,10 @@ module train_seq
     end
 
     // Nearest code, to the edge centre of a lane that has one and to its window centre otherwise.
-    // The edge centre is taken among the passing codes of its rot with abs(x) below 0.8, to keep
-    // lock margin for drift in mission, and a lane whose edge rot has no such code is fed again for
-    // the window centre. Codes clear of the DAC ends are preferred only on the window centre.
+    // Either way the code must lock and pass in its own rot with abs(x) below 0.8, to keep lock
+    // margin for drift in mission. The edge centre is taken among the codes of its rot, and a lane
+    // whose edge rot has no such code is fed again for the window centre. Codes clear of the DAC
+    // ends are preferred only on the window centre.
     logic               pick_out;
     logic               pick_retry;
     logic               pick_again;
@@ -643,8 +665,8 @@ module train_seq
     assign offset        = phase_value - centre_of[phase_lane];
     assign gap           = offset[7] ? -offset : offset;
     assign distance      = edge_mode ? edge_gap : {2'b00, gap};
-    assign candidate     = phase_in_range
-                           && (!edge_mode || (phase_rot == edge_rot_of[phase_lane] && phase_lock && own_passed));
+    assign candidate     = phase_in_range && phase_lock && own_passed
+                           && (!edge_mode || phase_rot == edge_rot_of[phase_lane]);
     assign clear_of_ends = !edge_mode && phase_k >= 6'(CODE_MARGIN) && phase_k <= 6'(63 - CODE_MARGIN);
 
     // rot 0 wins a tie, then the lower code, as in a scan of all rot 0 codes first
@@ -748,7 +770,9 @@ module train_seq
                 meas_start = timer == 16'(SETTLE);
                 meas_end   = timer == measure_end;
                 step_eval  = timer == measure_end + 16'd2;
-                if (step_eval && index == (state == ST_BAND ? 8'd7 : 8'd6)) begin
+                if ((state == ST_BAND && step_eval && index == 8'd7)
+                        || (state == ST_CODE && step_eval && index == 8'd6)
+                        || (recount && timer == 16'd1 && (&recount_done || index == RECOUNT_END))) begin
                     next_state = state == ST_BAND ? ST_CODE : state == ST_CODE ? ST_EDGE_LO :
                                  state == ST_EDGE_LO ? ST_EDGE_HI : ST_PREP;
                     go         = 1'b1;
@@ -882,6 +906,7 @@ module train_seq
             stall_start  <= 1'b0;
             des_rstn     <= 1'b0;
             timeouts     <= '0;
+            recount_late <= 1'b0;
             lane_out     <= '0;
         end else begin
             // take the lanes' flags once APPLY's verify has set them
@@ -895,8 +920,13 @@ module train_seq
             if (go) begin
                 if (next_state == ST_WAITCLK && state >= ST_BAND)
                     timeouts[T_LOST] <= 1'b1;
-                if (next_state == ST_RESET)
-                    timeouts <= '0;
+                if (next_state == ST_RESET) begin
+                    timeouts     <= '0;
+                    recount_late <= 1'b0;
+                end
+                // an edge still moving after the last recount round
+                if (recount && index == RECOUNT_END && !(&recount_done) && next_state != ST_RESET)
+                    recount_late <= 1'b1;
                 state       <= next_state;
                 timer       <= '0;
                 index       <= '0;

@@ -70,6 +70,65 @@ def test_placed_codes_keep_the_locked_codes_inside_x_limit():
     assert usable == [code for code in range(16, 46, 2)]
 
 
+def small_deck_curve(centre, half, locked_codes, gain_ps=200.0, offset_ps=2400.0):
+    """Taps of a ring whose locked phase follows asin(x), x = (centre - code) / half, wrapping at the ring
+    period, and None at the measured codes that do not lock."""
+    curve = {}
+    for code in range(0, 64, 2):
+        if code in locked_codes:
+            phase = offset_ps + gain_ps * np.arcsin((centre - code) / half)
+            curve[code] = [(phase + 312.5 * tap) % 2500.0 for tap in range(8)]
+        else:
+            curve[code] = None
+    return curve
+
+
+def test_placed_codes_take_both_edges_from_the_small_deck():
+    print("placing: both edges seen on the small deck stay there, wherever the ring bench free-runs at 400 MHz")
+    f_free = 390e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 10
+    curve = {code: ([0.0] * 8 if 30 <= code <= 50 else None) for code in range(0, 64, 2)}
+    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    assert (edges["low_code"], edges["high_code"]) == (30.0, 50.0)
+    assert edges["centre_code"] == pytest.approx(40.0) and not edges["mirrored"]
+    assert x[30] == pytest.approx(1.0) and x[40] == pytest.approx(0.0) and x[50] == pytest.approx(-1.0)
+    assert usable == list(range(34, 48, 2))
+
+
+def test_placed_codes_mirror_a_hidden_low_edge_about_the_small_deck_centre():
+    print("placing: low edge beyond code 0, mirrored about the centre that the small deck's phase shows")
+    f_free = 380e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 20
+    curve = small_deck_curve(centre=10.0, half=34.0, locked_codes=range(0, 45))
+    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    assert edges["low_hidden"] and not edges["high_hidden"]
+    assert edges["high_code"] == 44.0
+    assert edges["centre_code"] == pytest.approx(10.0, abs=0.3)
+    assert edges["low_code"] == pytest.approx(-24.0, abs=0.6)
+    assert edges["f_high"] - edges["f_low"] == pytest.approx(68e6, abs=1.2e6)
+    assert x[10] == pytest.approx(0.0, abs=0.01) and x[44] == pytest.approx(-1.0)
+    assert usable == [code for code in range(0, 38, 2) if abs((10 - code) / 34) < 0.8]
+
+
+def test_placed_codes_mirror_a_hidden_high_edge_about_the_small_deck_centre():
+    print("placing: high edge beyond code 63, mirrored about the small deck's centre, not the 400 MHz code")
+    f_free = 370e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 30
+    curve = small_deck_curve(centre=50.0, half=30.0, locked_codes=range(20, 64))
+    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    assert edges["high_hidden"] and not edges["low_hidden"]
+    assert edges["low_code"] == 20.0
+    assert edges["centre_code"] == pytest.approx(50.0, abs=0.3)
+    assert edges["high_code"] == pytest.approx(80.0, abs=0.6)
+    assert x[50] == pytest.approx(0.0, abs=0.01) and x[20] == pytest.approx(1.0)
+
+
+def test_placed_codes_refuse_a_curve_without_edges():
+    print("placing: no locked code, or both edges beyond the codes, is an error")
+    f_free = 370e6 + 1e6 * np.arange(64)
+    with pytest.raises(signoff_bench.ring.MeasurementError):
+        signoff_bench.placed_codes({code: None for code in range(0, 64, 2)}, f_free)
+    with pytest.raises(signoff_bench.ring.MeasurementError):
+        signoff_bench.placed_codes({code: [0.0] * 8 for code in range(0, 64, 2)}, f_free)
+
+
 def words_waveform(words, level=1.2, period=5e-9, step=10e-12):
     """rxck200 rising at period/2 + k period, rxd pins changing half a period before each edge."""
     t = np.arange(0, (len(words) + 1) * period, step)
@@ -205,8 +264,9 @@ def test_energy_fails_without_a_saved_source():
         lane.energy_groups(columns, 0.0, 10e-9, 1.2)
 
 
-def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
-    print("lane bench: with the simulations stubbed, lane 0's codes from the training reach the lane run")
+def stub_lane_bench(monkeypatch, tmp_path, lane0):
+    """The lane bench with every simulation stubbed: the small deck locks codes 10 to 50 of band 2, and the
+    training leaves lane 0 as given. Returns what reached the lane run and the blocks' record."""
     f_free = 370e6 + 1e6 * np.arange(64)
     ring = signoff_bench.ring
     clock_path = signoff_bench.clock_path
@@ -254,10 +314,16 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "collect", collect)
     monkeypatch.setattr(blocks, "evaluate", lambda found, progress=print: (dict(centre_ps=0.5 * UI_PS), {}))
     monkeypatch.setattr(signoff_bench, "card_and_training", lambda found, figures, folder, label:
-                        (tmp_path / "card.json", {}, trained(band=2, detune=33, rot=0)))
+                        (tmp_path / "card.json", {}, trained(**lane0)))
     monkeypatch.setattr(blocks, "aggressor_delay", lambda found, victim, aggressor: 0.0)
     monkeypatch.setattr(blocks, "comparison", lambda found, transistor, delay:
                         dict(model_height_mv=400.0, model_width_ui=0.9))
+    return ran, found
+
+
+def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
+    print("lane bench: with the simulations stubbed, lane 0's codes from the training reach the lane run")
+    ran, found = stub_lane_bench(monkeypatch, tmp_path, dict(band=2, detune=33, rot=0))
     figures = signoff_bench.lane_bench("tt", tmp_path, 2)
     assert (ran["codes"].band, ran["codes"].detune, ran["codes"].rot) == (2, 33, 0)
     assert ran["codes"].trim[3] == (1, 1, 1, 1, 1) and ran["codes"].source == "logic on the model"
@@ -267,6 +333,29 @@ def test_lane_bench_runs_the_logic_codes(monkeypatch, tmp_path):
     assert (figures["stand_in_code"], figures["stand_in_rot"]) == (34, 0)
     assert figures["stand_in_error_ui"] == pytest.approx(0.0, abs=1e-9)
     assert figures["trim_s1"] == 0x13 and figures["training_word_clocks"] == 13000
+
+
+@pytest.mark.parametrize("lane0, shown", [(dict(band=2, detune=52, rot=0), "detune 52"),
+                                          (dict(band=2, detune=8, rot=1), "detune 8"),
+                                          (dict(band=3, detune=30, rot=0), "band 3")])
+def test_lane_bench_stops_when_lane_0_lies_outside_the_lock_edges(monkeypatch, tmp_path, lane0, shown):
+    print(f"lane bench: lane 0 at {lane0} lies outside the measured lock edges 10 to 50 of band 2, so no transient")
+    ran, found = stub_lane_bench(monkeypatch, tmp_path, lane0)
+    with pytest.raises(lane.LaneError, match="outside the lock edges") as error:
+        signoff_bench.lane_bench("tt", tmp_path, 2)
+    assert shown in str(error.value) and "codes 10.0 to 50.0" in str(error.value) and "band 2" in str(error.value)
+    assert ran == {}
+
+
+def test_lane_bench_takes_the_lock_edges_themselves():
+    print("lane bench guard: codes on either edge pass, one code beyond either fails")
+    codes = lane.Codes(band=2, detune=10, rot=0)
+    edges = dict(low_code=10.0, high_code=50.0)
+    signoff_bench.inside_lock(codes, 2, edges)
+    signoff_bench.inside_lock(lane.Codes(band=2, detune=50, rot=1), 2, edges)
+    for detune in (9, 51):
+        with pytest.raises(lane.LaneError):
+            signoff_bench.inside_lock(lane.Codes(band=2, detune=detune, rot=0), 2, edges)
 
 
 def trained(**lane0):

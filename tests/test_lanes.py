@@ -78,18 +78,50 @@ def test_free_running_interpolates_and_shifts(card):
     assert shifted.free_running_mhz(3, 24) == pytest.approx((low + high) / 2 - 10.0)
 
 
-def test_unlocked_code_runs_free(card):
-    print("a code outside the lock range and ien low both give f_free")
+def test_unlocked_code_beats_and_free_runs_without_injection(card):
+    print("an injected code outside lock beats towards f_inj, ien low or no clock gives f_free")
     test_lane = lane(card)
     assert not test_lane.locked(3, 63)
-    assert test_lane.ring_mhz(3, 63) == pytest.approx(test_lane.free_running_mhz(3, 63))
+    free = test_lane.free_running_mhz(3, 63)
+    detune = 400.0 - free
+    beat = math.sqrt(detune ** 2 - 36.0 ** 2)
+    assert test_lane.ring_mhz(3, 63) == pytest.approx(400.0 + beat)
+    assert free - 400.0 > test_lane.ring_mhz(3, 63) - 400.0 > 0
     assert test_lane.ring_mhz(3, 28, ien=False) == pytest.approx(test_lane.free_running_mhz(3, 28))
     assert test_lane.ring_mhz(3, 28) == 400.0
-    assert test_lane.ring_mhz(0, 28) == pytest.approx(test_lane.free_running_mhz(0, 28))
+    low_free = test_lane.free_running_mhz(0, 28)
+    low_lock = test_lane.lock_mhz(0)
+    assert test_lane.ring_mhz(0, 28) == pytest.approx(400.0 - math.sqrt((400.0 - low_free) ** 2 - low_lock ** 2))
     dead = lane(card, lock_mhz=0.0)
     assert not dead.locked(3, 28)
+    assert dead.ring_mhz(3, 28) == pytest.approx(dead.free_running_mhz(3, 28))
     silent = lane(card, clock=False)
     assert silent.ring_mhz(3, 28) == pytest.approx(silent.free_running_mhz(3, 28))
+
+
+def test_beat_known_answers():
+    print("beat = sqrt(detune^2 - lock^2), zero inside lock, either sign of detune")
+    assert lanes.beat_mhz(5.0, 4.0) == pytest.approx(3.0)
+    assert lanes.beat_mhz(-5.0, 4.0) == pytest.approx(3.0)
+    assert lanes.beat_mhz(3.9, 4.0) == 0.0
+    assert lanes.beat_mhz(-3.9, 4.0) == 0.0
+    assert lanes.beat_mhz(13.0, 5.0) == pytest.approx(12.0)
+    assert lanes.beat_mhz(7.0, 0.0) == pytest.approx(7.0)
+    with pytest.raises(ValueError):
+        lanes.beat_mhz(5.0, -1.0)
+
+
+def test_ring_beats_on_the_near_side_of_f_inj(card):
+    print("a ring below f_inj beats up from below, one above beats down from above")
+    test_lane = lane(card, lock_mhz=4.0)
+    for code in range(64):
+        free = test_lane.free_running_mhz(3, code)
+        ring = test_lane.ring_mhz(3, code)
+        if abs(400.0 - free) >= 4.0:
+            assert ring == pytest.approx(400.0 - math.copysign(math.sqrt((400.0 - free) ** 2 - 16.0), 400.0 - free))
+            assert min(free, 400.0) <= ring <= max(free, 400.0)
+        else:
+            assert ring == 400.0
 
 
 def test_lock_follows_the_one_sided_range(card):

@@ -190,3 +190,45 @@ def test_training_builds_only_the_reset_case(monkeypatch):
         logic.simulations(logic.HAND_CARD)
     with pytest.raises(logic.BenchError, match="lock-offset"):
         logic.simulations(logic.HAND_CARD, select=["lock_offset"])
+
+
+def edge_run(edges, status=0x08, train_error=0):
+    registers = {"status": status}
+    if edges is not None:
+        registers["edges"] = edges
+    return dict(case="edge_recount", dies={"a": dict(times_ps={}, released_ps=3_000, registers=registers,
+                                                     train_error=train_error)})
+
+
+def test_edge_recount_reads_both_edges_from_lane_edges():
+    print("edge case: LANE_EDGES holds the low edge in 6:0 and the high edge in 14:8")
+    checks = logic.evaluate([edge_run((37 << 8) | 20)])["lock edges recounted (W1)"]
+    assert [entry["ok"] for entry in checks] == [True, True, True]
+    assert "state 8" in checks[2]["detail"]
+
+
+@pytest.mark.parametrize("edges", [(41 << 8) | 20, (37 << 8) | 13, (20 << 8) | 37, None])
+def test_edge_recount_fails_on_a_wrong_swapped_or_missing_edge(edges):
+    print(f"edge case: LANE_EDGES {edges} is not codes 20 and 37")
+    checks = logic.evaluate([edge_run(edges)])["lock edges recounted (W1)"]
+    assert not checks[0]["ok"]
+
+
+def test_edge_recount_fails_on_a_late_recount_an_unfinished_search_or_an_error():
+    print("edge case: STATUS bit 7 set, the die still in EDGE_HI, or train_error, fails")
+    checks = logic.evaluate([edge_run((37 << 8) | 20, status=0x88)])["lock edges recounted (W1)"]
+    assert not checks[1]["ok"] and checks[0]["ok"]
+    checks = logic.evaluate([edge_run((37 << 8) | 20, status=0x06)])["lock edges recounted (W1)"]
+    assert not checks[2]["ok"]
+    checks = logic.evaluate([edge_run((37 << 8) | 20, train_error=1)])["lock edges recounted (W1)"]
+    assert not checks[2]["ok"]
+    checks = logic.evaluate([edge_run((37 << 8) | 20, status=None)])["lock edges recounted (W1)"]
+    assert not any(entry["ok"] for entry in checks[1:])
+
+
+def test_edge_recount_runs_on_its_own_card():
+    print("edge case: the run takes the edge card, every other run the bench's card")
+    runs = logic.simulations(logic.HAND_CARD, select=["edge_recount", "never_locks"])
+    cards = {run["name"]: run["card"] for run in runs}
+    assert cards["edge_recount"] == str(logic.EDGE_CARD)
+    assert cards["never_locks"] == str(logic.HAND_CARD.resolve())

@@ -181,7 +181,8 @@ def test_aggressor_delay_takes_the_driver_delay_off():
 
 
 def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
-    print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency")
+    print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency, and every"
+          " band moved so that the chosen band free-runs at 400 MHz at the centre of its measured lock edges")
     from benches import signoff_bench
     f_free = 380e6 + 0.5e6 * np.arange(64)
     instants = {(rot, code): [300.0 + 10 * code + rot * 312.5 + 625.0 * index for index in range(4)]
@@ -193,9 +194,11 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     assert blocks.clock_side("tt", tmp_path, 1) is found
     clock = blocks.clock_card(found)
     codes, curve = clock["free_running"][5]
-    assert curve[32] == pytest.approx(450e6)
+    assert curve[32] == pytest.approx(455e6)
     assert curve[33] - curve[32] == pytest.approx(0.5e6)
-    assert clock["free_running"][2][1][32] == pytest.approx(f_free[32])
+    chosen = clock["free_running"][2][1]
+    assert chosen[32] == pytest.approx(f_free[32] + 5e6)
+    assert (chosen[10] + chosen[50]) / 2 == pytest.approx(400e6)
     assert clock["lock_hz"] == pytest.approx(10e6)
     assert clock["codes"] == [30, 32]
     assert clock["delays"][(1, 32)][0] == pytest.approx((300.0 + 320 + 312.5 - 40.0) * 1e-12)

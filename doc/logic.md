@@ -47,19 +47,31 @@ in its `lane_train`. STATUS gives the current state.
 | WAITCLK | 2 | waits until fwd_present has been high for 64 word clocks |
 | BAND | 3 | ien low, detune 32, counts rx_clk over 128 word clocks in each band and keeps the band whose count lies nearest 256 (400 MHz) |
 | CODE | 4 | ien low, binary search of the last code whose free-running count over 256 word clocks is at most 512 (code_400) |
-| EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked) |
+| EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked), then a recount of each found edge over 268 word clocks (below) |
 | PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
 | WAITDATA | 14 | holds code_400 on rot 0 until every lane that has not failed sees 16 words in a row that are not constant, so that a far die still in reset is not deskewed against |
 | DESKEW | 8 | sweeps rot 0 then rot 1 over every locked code of every lane, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and keeps a pass bit for each locked code and rot |
 | SCAN | 15 | reads each lane's pass bits for window edges and sets the phase gain from them, then marks the phase bins of the failing codes with abs(x) below 0.8 and finds each lane's widest run of bins without an error, modulo 1 UI |
 | WINDOW | 9 | waits for the window search of the last lanes |
-| PICK | 10 | takes the code with abs(x) below 0.8 nearest the edge centre where the scan found one, else the code nearest the widest run's centre, preferring codes 11 to 52 |
+| PICK | 10 | takes the passing locked code with abs(x) below 0.8 nearest the edge centre where the scan found one, else the one nearest the widest run's centre, preferring codes 11 to 52 |
 | APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
 | LINK | 12 | handshake and marker alignment with the far die |
 | MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
 
 Every count step starts with 16 word clocks of settling. The deskew settle is longer than the ring's
 relock (about 7 words) because the FIFO and the checker's history add about 7 words behind it.
+
+Just outside its lock range an injected ring does not run at its free-running frequency. It is pulled
+towards 400 MHz and beats at sqrt(detune^2 - lock^2), where lock is half the lock range, so its mean
+frequency lies close to 400 MHz. One count of the 64-word lock test is 3.125 MHz of ring frequency, and
+with the count's quantisation the test can pass beats of about 8 MHz, which on the ss cards lie up to seven
+codes beyond the true edge. A binary search never tests a bound again, so each edge that the search finds is counted
+once more over 268 word clocks, where the same tolerance of 2 counts passes beats below 1.5 MHz. While that
+count reads unlocked, the edge steps one code inward and is counted again. A lane is done when its edge
+reads locked or has come in to code_400, and the state ends once every lane is done. A recount round takes
+287 word clocks, so a lane whose first recount reads locked adds about 575 word clocks to training. The
+recount ends after 16 rounds in any case, and then STATUS bit 7 is set. An edge found at the end of the
+codes is recounted too, and becomes visible when it steps inward.
 
 The recovered-domain gearbox and FIFO are held in reset in every state before DESKEW, for 4 word clocks
 after every rot change and in APPLY, while des_rstn and the lock counter keep running.
@@ -77,7 +89,12 @@ does not lock, for example) never counts as an edge.
 
 A lane without such a run is placed on the phase map. Each code with abs(x) below 0.8 is placed at the phase
 gain times asin(x), and rot 1 half a UI later. The phase is kept modulo 1 UI in 1/256 UI, and the map has 64
-bins. The gain is measured during SCAN. A window edge seen in both rots lies half a UI apart in the two
+bins. A bin holds a failing code, a passing code or no code at all. A bin that no code reached is unknown,
+not error-free, so a run spans only from its first to its last passing bin. It may bridge unknown bins
+between two passing ones, because adjacent codes lie up to three bins apart, and it ends at a failing bin.
+The pick then takes only a code that locks and passes in its own rot. A lane whose map shows a failing bin
+but no passing one, or with no passing code to pick, sets its no-window flag (fail flag 3, and its bit in
+NO_WINDOW). The gain is measured during SCAN. A window edge seen in both rots lies half a UI apart in the two
 sweeps, so each lane whose rising (or falling) edge appears in both rots gives the asin distance of half a
 UI, and the gain is half a UI over the mean distance. With fewer than 4 such edges on the die, the map uses
 PHASE_GAIN, whose reset value is 0.42 UI per radian (108). The rot's direction makes no difference to the
@@ -156,7 +173,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 |---|---|---|---|---|
 | 0x00 | ID | R | 0x5301 | |
 | 0x01 | CONTROL | RW | 0 | 0 retrain (write 1), 1 PRBS test in mission, 2 PRBS31 in PRBS test, 3 clear error counts (write 1) |
-| 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 15:8 time-outs (below) |
+| 0x02 | STATUS | R | | 3:0 state, 4 trained, 5 mission, 6 train_error, 7 lock edge still moving after 16 recounts, 15:8 time-outs (below) |
 | 0x03 | PHASE_GAIN | RW | 108 | 7:0 ring phase gain in UI per radian, 1/256 steps, used when SCAN finds fewer than 4 edges |
 | 0x04 | CAL_LIMIT | R | 0 | bit i: a sampler of lane i ended at range limit |
 | 0x05 | LANE_FAIL | R | 0 | bit i: lane i has a fail flag |
@@ -171,6 +188,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 | 0x0E | LANE_ERRORS | R | 0 | PRBS checker bit errors in PRBS test, saturating at 0xFFFF, held at 0 outside PRBS test |
 | 0x0F | LANE_ALIGN | R | | 3:0 bit slip, 7:4 word delay, 8 marker found, 9 marker in the common slot, 10 far marker B seen, 11 far inverted PRBS7 seen |
 | 0x10 | LANE_EDGES | R | | 6:0 lowest and 14:8 highest locked code |
+| 0x11 | NO_WINDOW | R | 0 | bit i: lane i found no error-free window holding a passing code |
 
 | STATUS bit | time-out or event |
 |---|---|
@@ -188,7 +206,7 @@ Registers 0x08 to 0x10 show the lane chosen in LANE_SELECT.
 | 0 | calibration count time-out |
 | 1 | no code of the chosen band crosses 400 MHz |
 | 2 | no lock edge seen, or fewer than 4 locked codes on a side |
-| 3 | no error-free window in the map |
+| 3 | no error-free window holding a passing code in the map, or no passing code to pick |
 | 4 | the chosen code saw an error in APPLY |
 | 5 | FIFO ran empty or full in LINK or MISSION |
 | 6 | word delay above 3 words |
@@ -224,38 +242,43 @@ placement. The hand-written card (`tests/cases/lane_card_hand.json`) is the logi
 ff cards are those that the lane bench built from its own clock measurement on the schematic, kept in
 `tests/cases/`. No figure comes from transistors or from an extracted layout.
 
-The logic bench (`python3 -m benches.logic --jobs 2 --folder build/logic_full`, hand card) passed all 13
-cases with no failed check and no unknown output on commit ab8fd10, and gave the following.
+The logic bench (`python3 -m benches.logic --jobs 2 --folder build/logic_full`, hand card) passed all 14
+cases with no failed check and no unknown output on commit 8d89b3c, and gave the following.
 
 | figure | both dies released together | die b released 15,000 word clocks after die a |
 |---|---|---|
-| word clocks from the later release to mission | 18,815 | 18,790 |
-| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 17,903 and 17,903 | 27,577 and 17,894 |
+| word clocks from the later release to mission | 19,678 | 19,654 |
+| word clocks from reset to `trained` (TRAIN_CLOCKS), die a and die b | 18,768 and 18,768 | 27,577 and 18,759 |
 | worst lane's distance from its window centre, die a and die b | 0.025 and 0.028 UI | 0.025 and 0.028 UI |
 | lanes whose mission words arrive in the same word clock as sent | 16 of 16 | 16 of 16 |
 
-With release gaps of 500 word clocks either way and of 3,000 word clocks, both dies reach mission 18,782 to
-18,794 word clocks after the later release, with the same worst lanes and every mission word right. With the
+With release gaps of 500 word clocks either way and of 3,000 word clocks, both dies reach mission 19,654 to
+19,662 word clocks after the later release, with the same worst lanes and every mission word right. With the
 eye centre stepped over a whole UI in 0.05 UI steps at W = 0.45, 0.6 and 0.7 UI, every one of the 60 stepped
-lanes ended within 0.025 UI of its window centre. In every case each lane of each die ended on the same band,
-detune, rot and trims as on commit a6cd7a6, whose pass bits were kept in addressed registers, and training
-took 15 to 32 word clocks longer. The 0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic before
-the edge centring and has not been run again.
+lanes ended within 0.025 UI of its window centre. Training takes 863 word clocks longer than on ab8fd10,
+because the recount takes three rounds on the hand card. Its high edge was found at code 61 by the short
+count and moved in to code 60, the last code that locks. On the edge card lane 0's edges ended at codes 20
+and 37. The 0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic before the edge centring and has
+not been run again.
 
 Training on the measured cards (`python3 -m benches.logic --train --card tests/cases/lane_card_C.json`)
-gave the following on commit ab8fd10, with the same codes on every lane as on a6cd7a6. Lane 0's codes are
-those that the lane bench runs on the transistor lane.
+gave the following on commit 8d89b3c. Lane 0's codes are those that the lane bench runs on the transistor
+lane.
 
-| card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) |
-|---|---|---|---|
-| tt | 13,359 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) |
-| ss | 12,046 | 0.143 and 0.158 UI | 7, 26, 1, 0x11 0x11 0x11 0x11 (0.141 UI) |
-| ff | 12,271 | 0.210 and 0.217 UI | 0, 46, 0, 0x11 0x11 0x11 0x12 (0.108 UI) |
-| hand | 18,815 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) |
+| card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) | lane 0's lock edges |
+|---|---|---|---|---|
+| tt | 15,087 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) | 27 and 60 |
+| ss | 15,055 | 0.164 and 0.174 UI | 7, 27, 1, 0x11 0x11 0x11 0x11 (0.161 UI) | 21 and 40 |
+| ff | 13,711 | 0.210 and 0.207 UI | 0, 46, 0, 0x11 0x11 0x11 0x12 (0.108 UI) | 24 and 51 |
+| hand | 19,678 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) | 0 and 60 |
 
-Training takes 48 word clocks longer than on a6cd7a6 on the tt card, and 272 (ss) and 208 (ff) longer on
-the others. Fewer codes are swept there (lane 0 sweeps 23 codes at ss and 28 at ff), so the window search,
-at 64 word clocks a lane, and not the marking of the codes sets the pace of the map pass.
+On ab8fd10, with a model ring that ran at its free-running frequency outside lock, the same cards took
+13,359 (tt), 12,046 (ss) and 12,271 (ff) word clocks and left the worst lanes at 0.039, 0.158 and 0.217 UI.
+With the beating ring the short count takes codes several beyond each edge as locked on these cards, and
+the recount brings them in one code a round, so training takes 1,440 to 3,009 word clocks longer.
+Lane 0 of the tt and ff cards ends on the same codes as before, and lane 0 of the ss card one code higher.
+At ss, code 40 lies exactly on the lock edge of the card and beats at well under 1.5 MHz, so it is counted
+as locked.
 
 Training on the ss and ff cards misses the specification's 0.05 UI. In a Python copy of the rule, at most
 three lanes of a die there show a failing run bounded on both sides, and fewer than 4 edges appear in both
@@ -264,30 +287,32 @@ rots, so the other lanes are placed on the map at the reset gain. `doc/failures.
 | check | result | command |
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
-| cells, flip-flops and cell area on the slow-corner library | 43,317, 11,501 and 906,147 um2 | `python3 -m benches.logic_synth` on ab8fd10 |
+| cells, flip-flops and cell area on the slow-corner library | 45,542, 11,646 and 935,515 um2 | `python3 -m benches.logic_synth` on 8d89b3c |
 
 The cell count is still three times the 14,000 cells that the plan budgets for 16 lanes, and the
 flip-flops alone come close to the budget. The table splits the cells by module
-(`python3 -m benches.logic_synth --modules`), on commit 3b24188 before this work and on ab8fd10. Every
+(`python3 -m benches.logic_synth --modules`), on commit 3b24188 before the pass-bit rings, on ab8fd10 and on
+8d89b3c. The edge recount added about 128 cells and one flip-flop a lane, and the pass bins of the two phase
+maps added 128 flip-flops to the sequencer. Every
 `clock_gate` is a latch, an inverter and an AND gate, and its latch is not counted as a flip-flop.
 
-| module | instances | cells on 3b24188 | cells on ab8fd10 | flip-flops on ab8fd10 |
-|---|---|---|---|---|
-| lane_train | 16 | 34,551 | 18,922 | 4,976 |
-| rx_lane | 16 | 13,008 | 9,586 | 3,680 |
-| train_seq | 1 | 4,147 | 5,355 | 769 |
-| prbs_check | 16 | 5,481 | 4,496 | 768 |
-| prbs_gen | 16 | 1,502 | 1,502 | 608 |
-| reg_block | 1 | 1,463 | 1,483 | 32 |
-| swaplane_logic | 1 | 1,858 | 1,374 | 256 |
-| phase_unit | 1 | 732 | 732 | 55 |
-| clock_gate | 224 | | 672 | |
-| prep_unit | 1 | 569 | 455 | 42 |
-| divider | 2 | | 412 | 66 |
-| tx_gearbox | 1 | 260 | 260 | 130 |
-| reset_sync | 34 | 68 | 68 | 68 |
-| sync_bit | 33 | 66 | 66 | 66 |
-| all modules | | 63,705 | 45,383 | 11,516 |
+| module | instances | cells on 3b24188 | cells on ab8fd10 | flip-flops on ab8fd10 | cells on 8d89b3c |
+|---|---|---|---|---|---|
+| lane_train | 16 | 34,551 | 18,922 | 4,976 | 20,973 |
+| rx_lane | 16 | 13,008 | 9,586 | 3,680 | 9,570 |
+| train_seq | 1 | 4,147 | 5,355 | 769 | 5,957 |
+| prbs_check | 16 | 5,481 | 4,496 | 768 | 4,496 |
+| prbs_gen | 16 | 1,502 | 1,502 | 608 | 1,502 |
+| reg_block | 1 | 1,463 | 1,483 | 32 | 1,493 |
+| swaplane_logic | 1 | 1,858 | 1,374 | 256 | 1,374 |
+| phase_unit | 1 | 732 | 732 | 55 | 732 |
+| clock_gate | 224 | | 672 | | 672 |
+| prep_unit | 1 | 569 | 455 | 42 | 455 |
+| divider | 2 | | 412 | 66 | 412 |
+| tx_gearbox | 1 | 260 | 260 | 130 | 260 |
+| reset_sync | 34 | 68 | 68 | 68 | 68 |
+| sync_bit | 33 | 66 | 66 | 66 | 66 |
+| all modules | | 63,705 | 45,383 | 11,516 | 48,030 |
 
 Each lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word
 bits, besides its counters, trims and training results. The attempts on the budget and what is left are

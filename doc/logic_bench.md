@@ -25,7 +25,10 @@ decides the bit whose window centre (`centre_ps` plus the lane's skew, every UI)
 The decision is right when the instant lies within half of `window_ui` of that centre and the trimmed
 offset leaves margin to half the eye height, with `noise_mv` of Gaussian noise on the decision. Outside the
 window, with the ring unlocked, with ien low or for 14 recovered-clock cycles (70 ns) after a code change,
-the bits are random. An unlocked ring runs at f_free, so its recovered clock runs at f_free/2.
+the bits are random. An injected ring outside lock is pulled towards f_inj and beats against it at
+sqrt(detune^2 - lock^2), with detune = f_inj - f_free and lock = `lock_mhz`, so it runs at f_inj less that
+beat on the side of f_free. With ien low or no forwarded clock it runs at f_free. The recovered clock runs
+at half the ring's frequency.
 
 With cal high every decision compares vref with the sampler's threshold. A sampler decides 1 when
 `noise - offset - shift(trim) > 0`, where a positive trim code raises the threshold. The trim DAC's
@@ -69,6 +72,12 @@ Training is counted from the later die's release to the rising edge of `mission`
 | calibration at the range limit (R9) | `calibration`: lanes 1 to 4 at the range less 1 LSB and the range plus 1, 10 and 40 mV, on both sides, with 0.3 mV of noise | the code that the rule gives, and each lane's CAL_LIMIT bit |
 | lock centre away from mid-code (L3, V2) | `lock_offset`: band spacing widened to 40 MHz and lanes shifted so the chosen band's 400 MHz code lies 8 to 16 codes either side of mid-code, one lock edge outside the codes | the band nearest mid-code, and every shifted lane within 0.05 UI of its window centre |
 | ring that never locks | `never_locks`: lane 6's ring has no lock range | train_error within 40,000 word clocks and lane 6's bit in LANE_FAIL |
+| lock edges recounted (W1) | `edge_recount`: one die on `tests/cases/lane_card_edge.json`, run for 10,000 word clocks | lane 0's LANE_EDGES at codes 20 and 37, STATUS bit 7 clear, the edge search over and no training error |
+
+The edge card is the ss lane card with band 7 made linear at 0.683 MHz a code, 5.88 MHz of lock each way
+and 400 MHz at code 28.5, so codes 20 to 37 lock. Code 38 beats at 2.7 MHz and code 41 at 6.2 MHz, and the
+64-word lock count reads codes up to 42 on the high side and down to 13 on the low side as locked, so only
+the recount finds the true edges.
 
 The R9 lanes run with 0.3 mV of decision noise, because 1 mV beyond the range is inside the card's 5 mV and
 its flag would then depend on the seed. The 16 instants of the R7 case are spread over the lanes of one run,
@@ -85,6 +94,8 @@ from transistors.
 | `make logic-sweep` | 6aa9f3f | 300 of 300 eye-centre steps within 0.05 UI, worst 0.029 UI (`doc/logic_eye_sweep.md`) |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_pick` | a6cd7a6 (edge centring) | 13 cases, 0 failures, 0 unknown outputs, mission 18,783 word clocks after release in the reset case. The eye-centre sweep was not rerun on this logic |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | ab8fd10 (pass bits in rings, shared phase maps and window search) | 13 cases, 0 failures, 0 unknown outputs, mission 18,815 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre. Every lane of every case ended on the same codes and trims as on a6cd7a6 |
+| `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 8d89b3c (edge recount, beating model ring, pass bins in the map) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre, lane 0's edges at codes 20 and 37 on the edge card. 61.6 CPU minutes and 35 minutes of wall time with the machine at a load near 9 on 8 cores, with the edge case run on to `trained` (13,812 word clocks) |
+| `python3 -m benches.logic --jobs 2 --folder build/logic_full2` | 2c95adb (same logic, edge case stopped at 10,000 word clocks) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, 54.6 CPU minutes and 36 minutes of wall time at a load near 9 on 8 cores |
 
 The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
@@ -115,5 +126,6 @@ simulations (load average near 18 on 8 cores) the same runs took three to five t
 ## Limits of the model
 
 The window has sharp edges, and jitter enters only through the card's window width. The ring relocks in a
-fixed 70 ns after every code change, and an unlocked but injected ring runs at f_free. The two dies' clocks
+fixed 70 ns after every code change, and a beating ring runs at its mean frequency, without the phase
+slips that make up its beat. The two dies' clocks
 have the same frequency and a fixed phase offset (1.73 ns). The model has no temperature drift.
