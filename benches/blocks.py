@@ -148,16 +148,14 @@ def clock_card(found):
     curve = np.asarray(found["f_free"], dtype=float)
     mid = float(np.interp(ring.MID_CODE, codes, curve))
     free = {other: (codes, [float(f) for f in curve + (f_mid - mid)]) for other, f_mid in found["f_bands"].items()}
-
-    # Move every band so that the lane's ring free-runs at f_inj at the centre of its own lock edges. The ring
-    # bench loads its taps unlike the lane, so its curve gives the shape between codes but not the position.
-    shift = ring.F_INJ - (edges["f_high"] + edges["f_low"]) / 2
-    curve = curve + shift
-    free = {other: (codes, [f + shift for f in values]) for other, (codes, values) in free.items()}
     free[band] = (codes, [float(f) for f in curve])
     aperture = found["aperture_ps"] * 1e-12
     delays = {key: [value * 1e-12 - aperture for value in values] for key, values in found["instants"].items()}
+
+    # The small deck's edges set the lock range and its centre on the ring bench's curve. The curves stay where
+    # the ring bench measured them, because the band scan must choose the band that was measured.
     return dict(band=band, free_running=free, lock_hz=(edges["f_high"] - edges["f_low"]) / 2,
+                lock_centre_hz=(edges["f_high"] + edges["f_low"]) / 2,
                 lock_edges=(edges["low_code"], edges["high_code"]), codes=sorted({code for _, code in delays}),
                 delays=delays)
 
@@ -376,6 +374,7 @@ def lane_card(blocks, figures):
             "free_running": {str(band): {"codes": list(codes), "f_mhz": [f / 1e6 for f in curve]}
                              for band, (codes, curve) in clock["free_running"].items()},
             "lock_mhz": {str(clock["band"]): clock["lock_hz"] / 1e6},
+            "lock_centre_mhz": clock["lock_centre_hz"] / 1e6,
             "curve_band": clock["band"],
             "curve_codes": clock["codes"],
             "d_ck_ps": tap_rows(clock["delays"], clock["codes"], clock_to_aperture),

@@ -99,17 +99,17 @@ LOCK_BAND_SCALE = 1.6
 
 
 def lock_offset_overrides(card):
-    """Shift lanes so that their chosen band's 400 MHz code lies 8 to 16 codes from mid-code."""
+    """Shift lanes so that their chosen band's lock centre lies 8 to 16 codes from mid-code."""
     overrides = {}
     expected = {}
     for lane_index, distance in LOCK_OFFSETS.items():
         probe = lane_model.Lane(card, lane_index, 0.0, [0.0] * 4, band_scale=LOCK_BAND_SCALE)
         target_code = lane_model.CODES // 2 + distance
         best_band = min(range(lane_model.BANDS),
-                        key=lambda band: abs(probe.free_running_mhz(band, target_code) - card.f_inj_mhz))
-        shift = card.f_inj_mhz - probe.free_running_mhz(best_band, target_code)
+                        key=lambda band: abs(probe.free_running_mhz(band, target_code) - probe.lock_centre_mhz()))
+        shift = probe.lock_centre_mhz() - probe.free_running_mhz(best_band, target_code)
         shifted = lane_model.Lane(card, lane_index, 0.0, [0.0] * 4, band_scale=LOCK_BAND_SCALE, f_shift_mhz=shift)
-        centres = {band: shifted.code_at(band, card.f_inj_mhz) for band in range(lane_model.BANDS)}
+        centres = {band: shifted.code_at(band, shifted.lock_centre_mhz()) for band in range(lane_model.BANDS)}
         nearest = min((band for band in centres if centres[band] is not None),
                       key=lambda band: abs(centres[band] - lane_model.CODES // 2))
         if nearest != best_band:

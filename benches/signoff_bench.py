@@ -193,6 +193,8 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, c
     curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
                                   pads_run.result())
     edges, x, usable = placed_codes(curve, f_free)
+    log(f"{corner}: the small deck's lock centre lies at code {edges['centre_code']:.1f}, "
+        f"{edges['centre_code'] - centre:+.1f} codes from the ring bench's {ring.F_INJ / 1e6:g} MHz code")
     found = dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable)
     if not cut:
         log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "

@@ -72,6 +72,7 @@ class Card:
     free_mhz: dict
     lock_mhz: dict
     curve_band: int
+    lock_centre_mhz: float
     curve_codes: list
     d_ck_ps: np.ndarray
     centre_ps: float
@@ -116,6 +117,11 @@ def parse(data):
     curve_band = _number(ring, "curve_band", "ring")
     if curve_band not in lock_mhz:
         raise CardError(f"lane card: ring.curve_band {curve_band:g} has no lock range in ring.lock_mhz")
+
+    # Cards written before the small deck's own lock centre was kept lock about the code free-running at f_inj.
+    f_inj_mhz = _number(data, "f_inj_mhz", "card", positive=True)
+    lock_centre_mhz = _number(ring, "lock_centre_mhz", "ring", positive=True) if "lock_centre_mhz" in ring \
+        else f_inj_mhz
     curve_codes = _codes(ring, "curve_codes", "ring")
     if "d_ck_ps" not in ring or not isinstance(ring["d_ck_ps"], list) or len(ring["d_ck_ps"]) != len(curve_codes):
         raise CardError("lane card: ring.d_ck_ps must hold one row of taps per curve code")
@@ -128,7 +134,7 @@ def parse(data):
     card = Card(
         corner=data["corner"],
         ui_ps=_number(data, "ui_ps", "card", positive=True),
-        f_inj_mhz=_number(data, "f_inj_mhz", "card", positive=True),
+        f_inj_mhz=f_inj_mhz,
         seed=int(seed),
         lanes=int(lanes),
         skew_limit_ui=_number(data, "skew_limit_ui", "card"),
@@ -136,6 +142,7 @@ def parse(data):
         free_mhz=free_mhz,
         lock_mhz=lock_mhz,
         curve_band=int(curve_band),
+        lock_centre_mhz=lock_centre_mhz,
         curve_codes=curve_codes,
         d_ck_ps=np.array(rows),
         centre_ps=_number(data_table, "centre_ps", "data"),

@@ -99,11 +99,16 @@ class Lane:
             return None
         return float(np.interp(frequency_mhz, values, np.arange(CODES)))
 
+    def lock_centre_mhz(self):
+        """Free-running frequency on the card's curves at the centre of the lock range, in every band. It
+        differs from f_inj by the pull between the ring bench's load and the lane's."""
+        return self.card.lock_centre_mhz
+
     def x(self, band, code):
         lock = self.lock_mhz(band)
         if lock <= 0:
             return math.inf
-        return (self.card.f_inj_mhz - self.free_running_mhz(band, code)) / lock
+        return (self.lock_centre_mhz() - self.free_running_mhz(band, code)) / lock
 
     def locked(self, band, code, ien=True, clock=None):
         clock = self.clock if clock is None else clock
@@ -115,7 +120,7 @@ class Lane:
         free = self.free_running_mhz(band, code)
         if not (ien and clock):
             return free
-        detune = self.card.f_inj_mhz - free
+        detune = self.lock_centre_mhz() - free
         return self.card.f_inj_mhz - math.copysign(beat_mhz(detune, self.lock_mhz(band)), detune)
 
     # clock path
@@ -129,7 +134,7 @@ class Lane:
     def _curve_x(self, code):
         card = self.card
         frequency = float(np.interp(code, card.free_codes[card.curve_band], card.free_mhz[card.curve_band]))
-        return (card.f_inj_mhz - frequency) / card.lock_mhz[card.curve_band]
+        return (card.lock_centre_mhz - frequency) / card.lock_mhz[card.curve_band]
 
     def tap_delay_ps(self, band, code, tap):
         """Clock pad crossing to the decision instant of one tap's sampler, for a locked code."""

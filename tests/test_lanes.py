@@ -273,3 +273,23 @@ def test_band_scale_and_code_at(card):
     code = plain.code_at(3, 400.0)
     assert code == pytest.approx(28.0, abs=0.2)
     assert plain.code_at(3, 900.0) is None
+
+
+def test_lock_centre_moves_the_lock_and_the_beat(raw):
+    print("a lock centre 5 MHz below f_inj moves the locked codes down and beats about it, the curve stays put")
+    raw["ring"]["lock_centre_mhz"] = 395.0
+    moved = lane(lanes.parse_card(raw))
+    plain = lane(lanes.parse_card({**raw, "ring": {key: value for key, value in raw["ring"].items()
+                                                   if key != "lock_centre_mhz"}}))
+    assert plain.lock_centre_mhz() == 400.0 and moved.lock_centre_mhz() == 395.0
+    for code in (0, 28, 63):
+        assert moved.free_running_mhz(3, code) == plain.free_running_mhz(3, code)
+        assert moved.x(3, code) == pytest.approx(plain.x(3, code) - 5.0 / 36.0)
+    free = moved.free_running_mhz(3, 63)
+    assert moved.ring_mhz(3, 63) == pytest.approx(400.0 + math.sqrt((free - 395.0) ** 2 - 36.0 ** 2))
+    assert moved.ring_mhz(3, 63, ien=False) == pytest.approx(free)
+    locked = [code for code in range(64) if moved.locked(3, code)]
+    assert locked and locked == [code for code in range(64) if abs(395.0 - moved.free_running_mhz(3, code)) < 36.0]
+    raw["ring"]["lock_centre_mhz"] = float("nan")
+    with pytest.raises(CardError, match="lock_centre_mhz"):
+        lanes.parse_card(raw)

@@ -28,7 +28,8 @@ def fake_blocks(clock=True):
         codes = [0, 16, 32, 48, 63]
         found.clock = dict(band=3, free_running={band: (codes, [300e6 + 10e6 * band + code * 1e6 for code in codes])
                                                  for band in range(8)},
-                           lock_hz=37.5e6, lock_edges=(10.0, 40.0), mirrored=False, codes=[20, 22, 24], delays=delays)
+                           lock_hz=37.5e6, lock_centre_hz=340e6, lock_edges=(10.0, 40.0), mirrored=False,
+                           codes=[20, 22, 24], delays=delays)
     return found
 
 
@@ -77,6 +78,7 @@ def test_lane_card_keeps_to_the_contract(tmp_path):
     back = card.read(path)
     assert back["ring"]["d_ck_ps"][0][1] - back["ring"]["d_ck_ps"][0][0] == pytest.approx(UI / 2 * 1e12)
     assert back["ring"]["lock_mhz"] == {"3": pytest.approx(37.5)}
+    assert back["ring"]["lock_centre_mhz"] == pytest.approx(340.0)
     assert back["sampler"]["lane0_offsets_mv"] == [-1.5] * 4
     assert back["sampler"]["offset_sigma_mv"] == pytest.approx(np.sqrt(14.0))
     assert back["data"]["window_ui"] == pytest.approx(0.74)
@@ -98,7 +100,7 @@ def test_lane_card_needs_the_mismatch_offsets(offsets):
 
 
 @pytest.mark.parametrize("damage", ["drop seed", "drop band", "short taps", "nan window", "text sigma",
-                                    "lock of unknown band", "three offsets"])
+                                    "lock of unknown band", "three offsets", "text lock centre"])
 def test_malformed_card_is_refused(damage, tmp_path):
     print(f"malformed card: {damage}")
     lane_card, _ = blocks.lane_card(fake_blocks(), dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0))
@@ -117,6 +119,8 @@ def test_malformed_card_is_refused(damage, tmp_path):
         broken["ring"]["lock_mhz"] = {"9": 30.0}
     elif damage == "three offsets":
         broken["sampler"]["lane0_offsets_mv"] = [1.0, 2.0, 3.0]
+    elif damage == "text lock centre":
+        broken["ring"]["lock_centre_mhz"] = "400"
     with pytest.raises(CardError):
         card.check(broken)
     path = tmp_path / "broken.json"
@@ -181,8 +185,7 @@ def test_aggressor_delay_takes_the_driver_delay_off():
 
 
 def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
-    print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency, and every"
-          " band moved so that the chosen band free-runs at 400 MHz at the centre of its measured lock edges")
+    print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency")
     from benches import signoff_bench
     f_free = 380e6 + 0.5e6 * np.arange(64)
     instants = {(rot, code): [300.0 + 10 * code + rot * 312.5 + 625.0 * index for index in range(4)]
@@ -194,14 +197,48 @@ def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     assert blocks.clock_side("tt", tmp_path, 1) is found
     clock = blocks.clock_card(found)
     codes, curve = clock["free_running"][5]
-    assert curve[32] == pytest.approx(455e6)
+    assert curve[32] == pytest.approx(450e6)
     assert curve[33] - curve[32] == pytest.approx(0.5e6)
-    chosen = clock["free_running"][2][1]
-    assert chosen[32] == pytest.approx(f_free[32] + 5e6)
-    assert (chosen[10] + chosen[50]) / 2 == pytest.approx(400e6)
     assert clock["lock_hz"] == pytest.approx(10e6)
     assert clock["codes"] == [30, 32]
     assert clock["delays"][(1, 32)][0] == pytest.approx((300.0 + 320 + 312.5 - 40.0) * 1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(10, 50), (26, 50)])
+def test_card_keeps_the_measured_curves_and_locks_at_the_small_deck_edges(low, high):
+    print(f"small-deck edges at codes {low} and {high}: every band keeps its measured curve, the model locks "
+          f"between the edges and the band scan still sees band 2 nearest 400 MHz")
+    from model import lanes
+    f_free = 380e6 + 0.5e6 * np.arange(64)
+    f_bands = {band: 356e6 + 20e6 * band for band in range(8)}
+    edges = dict(low_code=float(low), high_code=float(high), f_low=float(f_free[low]), f_high=float(f_free[high]))
+    instants = {(rot, code): [334.0 + code + rot * 312.5 + 625.0 * index for index in range(4)]
+                for rot in (0, 1) for code in (20, 22, 24)}
+    found = fake_blocks()
+    found.clock = blocks.clock_card(dict(band=2, f_bands=f_bands, f_free=f_free, edges=edges, instants=instants,
+                                         aperture_ps=34.0))
+    lane_card, _ = blocks.lane_card(found, dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0))
+    loaded = card.parse(lane_card)
+
+    # curves exactly as measured
+    assert loaded.free_mhz[2] == pytest.approx(list(380.0 + 0.5 * np.arange(64)))
+    assert loaded.free_mhz[2][32] == pytest.approx(396.0)
+    assert loaded.free_mhz[6][32] == pytest.approx(476.0)
+    assert loaded.free_mhz[0][0] == pytest.approx(340.0)
+    centre = (low + high) / 2
+    assert loaded.lock_mhz[2] == pytest.approx(0.25 * (high - low))
+    assert loaded.lock_centre_mhz == pytest.approx(380.0 + 0.5 * centre)
+
+    # lock between the small deck's edges, and the band nearest 400 MHz at mid-code unchanged
+    ring = lanes.Lane(loaded, 0, 0.0, [0.0] * 4)
+    locked = [code for code in range(64) if ring.locked(2, code)]
+    assert set(range(low + 1, high)) <= set(locked) <= set(range(low, high + 1))
+    assert ring.x(2, centre) == pytest.approx(0.0)
+    assert ring.x(2, low) == pytest.approx(1.0) and ring.x(2, high) == pytest.approx(-1.0)
+    assert ring.ring_mhz(2, centre) == 400.0
+    assert ring.ring_mhz(2, low - 2) == pytest.approx(400.0 - np.sqrt(1.0 + 0.5 * (high - low)))
+    assert ring.ring_mhz(2, high + 2) == pytest.approx(400.0 + np.sqrt(1.0 + 0.5 * (high - low)))
+    assert min(range(8), key=lambda band: abs(ring.ring_mhz(band, 32, ien=False) - 400.0)) == 2
 
 
 def test_measure_hands_the_sampler_run_to_the_clock_side(monkeypatch, tmp_path):
