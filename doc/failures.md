@@ -225,4 +225,24 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   transient at both corners (lane 0 at band 6, detune 40 and at band 1, detune 26). The move must not change
   the band that the curves were measured on, which the ring bench on the lane's load (branch ringpark) makes
   unnecessary, because its free-running curve then comes from the lane's own load.
+- **The band shift taken out again: the card keeps the ring bench's curves and locks about the small deck's own
+  centre.** The recount came back without the move of the bands (759db3e). Every band's free-running curve stays
+  where the ring bench measured it, so the band scan sees the frequencies it saw before the recount, and the
+  card gives the curve's frequency at the centre of the small deck's lock edges as `lock_centre_mhz` (a hidden
+  edge is mirrored about the small deck's own centre). The model locks and beats about that frequency, so its
+  lock range lies between the measured edges, while the ien-low counts of the band scan and of code_400 read the
+  curves unchanged. The two disagree on where 400 MHz lies by 15.7 codes at ss (lock centre at code 14.4 of band
+  7, ring bench's 400 MHz code 30.1) and 11.2 codes at ff (48.6 against 37.3 on band 0), schematic. The logic
+  takes x as zero at code_400, so on these cards it misplaces codes by up to 0.6 in x at ss and 0.8 at ff. The
+  lane benches (`signoff sim signoff/swaplane.toml lane --corner C -j 2` on 759db3e, schematic) chose the band
+  the card holds and passed the guard at both corners: ss trained in 16,286 word clocks to lane 0 at band 7,
+  detune 24, rot 1 (edges 0 and 40, worst lane 0.234 UI), and ran 128 bits with 0 errors, sampling 0.100 UI from
+  the eye centre (eye 354 mV and 0.969 UI, 73 CPU minutes), and ff trained in 13,759 word clocks to band 0,
+  detune 40, rot 0 (edges 34 and 63, worst lane 0.301 UI) and ran 128 bits with 0 errors, sampling 0.224 UI from
+  the eye centre (eye 398 mV and 0.977 UI, 68 CPU minutes). In the clean-clone CI runs of 2a364d5 and 8c752b6,
+  on cards that locked about code_400, the lane benches sampled 0.114 UI (ss) and 0.126 UI (ff) from the eye
+  centre. The ff point is worse because of the misplaced x, and the training centre is worse at both corners
+  (0.236 and 0.219 UI before). The disagreement is an artefact of the ring bench's 3 fF tap load, since on the
+  chip code_400 comes from the lane's own ring, and it goes away with the ring bench on the lane's load
+  (ring-tap-load). The ss and ff cards of these runs replace the older ones in `tests/cases/`.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.

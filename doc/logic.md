@@ -243,7 +243,8 @@ ff cards are those that the lane bench built from its own clock measurement on t
 `tests/cases/`. No figure comes from transistors or from an extracted layout.
 
 The logic bench (`python3 -m benches.logic --jobs 2 --folder build/logic_full`, hand card) passed all 14
-cases with no failed check and no unknown output on commit 8d89b3c, and gave the following.
+cases with no failed check and no unknown output on commit 8d89b3c, and again with the same figures on
+759db3e, where it took 60 CPU minutes and 35 minutes of wall time. It gave the following.
 
 | figure | both dies released together | die b released 15,000 word clocks after die a |
 |---|---|---|
@@ -262,23 +263,29 @@ and 37. The 0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic befo
 not been run again.
 
 Training on the measured cards (`python3 -m benches.logic --train --card tests/cases/lane_card_C.json`)
-gave the following on commit 8d89b3c. Lane 0's codes are those that the lane bench runs on the transistor
-lane.
+gave the following. The tt and hand rows come from commit 8d89b3c, and the tt card gave the same figures
+again on 759db3e. The ss and ff cards were written and trained by the lane bench on 759db3e
+(`signoff sim signoff/swaplane.toml lane --corner C -j 2`), and their rows come from its training run. Lane 0's
+codes are those that the lane bench runs on the transistor lane.
 
 | card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) | lane 0's lock edges |
 |---|---|---|---|---|
 | tt | 15,087 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) | 27 and 60 |
-| ss | 15,055 | 0.164 and 0.174 UI | 7, 27, 1, 0x11 0x11 0x11 0x11 (0.161 UI) | 21 and 40 |
-| ff | 13,711 | 0.210 and 0.207 UI | 0, 46, 0, 0x11 0x11 0x11 0x12 (0.108 UI) | 24 and 51 |
+| ss | 16,286 | 0.234 and 0.229 UI | 7, 24, 1, 0x11 0x11 0x11 0x11 (0.103 UI) | 0 and 40 |
+| ff | 13,759 | 0.290 and 0.301 UI | 0, 40, 0, 0x11 0x11 0x11 0x12 (0.211 UI) | 34 and 63 |
 | hand | 19,678 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) | 0 and 60 |
 
-On ab8fd10, with a model ring that ran at its free-running frequency outside lock, the same cards took
+In both cases the logic chose the band whose curve the card holds. The ss and ff cards lock about the centre
+of the small deck's own edges, which lies 15.7 codes below code_400 at ss (code 14.4 against 30.1) and 11.2
+codes above it at ff (48.6 against 37.3), because the card's curves come from the ring bench's tap load. The
+logic takes x as zero at code_400, so on these cards its x is off by up to 0.6 at ss and 0.8 at ff, most at
+code_400 itself, and its pick and phase map place the codes wrongly. The older ss and ff cards (08221a2), which locked about
+code_400, took 15,055 and 13,711 word clocks and left the worst lanes at 0.174 and 0.210 UI on 8d89b3c.
+
+On ab8fd10, with a model ring that ran at its free-running frequency outside lock, the older cards took
 13,359 (tt), 12,046 (ss) and 12,271 (ff) word clocks and left the worst lanes at 0.039, 0.158 and 0.217 UI.
 With the beating ring the short count takes codes several beyond each edge as locked on these cards, and
 the recount brings them in one code a round, so training takes 1,440 to 3,009 word clocks longer.
-Lane 0 of the tt and ff cards ends on the same codes as before, and lane 0 of the ss card one code higher.
-At ss, code 40 lies exactly on the lock edge of the card and beats at well under 1.5 MHz, so it is counted
-as locked.
 
 Training on the ss and ff cards misses the specification's 0.05 UI. In a Python copy of the rule, at most
 three lanes of a die there show a failing run bounded on both sides, and fewer than 4 edges appear in both
@@ -287,7 +294,7 @@ rots, so the other lanes are placed on the map at the reset gain. `doc/failures.
 | check | result | command |
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
-| cells, flip-flops and cell area on the slow-corner library | 45,542, 11,646 and 935,515 um2 | `python3 -m benches.logic_synth` on 8d89b3c |
+| cells, flip-flops and cell area on the slow-corner library | 45,542, 11,646 and 935,515 um2 | `python3 -m benches.logic_synth` on 8d89b3c and again on 759db3e |
 
 The cell count is still three times the 14,000 cells that the plan budgets for 16 lanes, and the
 flip-flops alone come close to the budget. The table splits the cells by module

@@ -18,16 +18,21 @@ writes real ones. Each lane has the quantities below.
 | free-running frequency | card's curve per band, linear between measured codes | the same |
 | decision instant of each tap | card's `d_ck_ps`, linear between simulated codes | the same |
 
-A ring locks when |f_inj - f_free| < `lock_mhz`. A locked code places sampler s on tap 2s (rot 0) or 2s + 1
+The card's curves are those of the ring bench, whose taps are loaded unlike the lane's, so the lane's own
+ring locks about another point of them. The card gives that point as `lock_centre_mhz`, the curve's
+frequency at the centre of the lock edges that the small deck measured under clk_rx. A card without it
+locks about f_inj. A ring locks when |f_c - f_free| < `lock_mhz`, with f_c = `lock_centre_mhz`, and the
+same f_c holds in every band. A locked code places sampler s on tap 2s (rot 0) or 2s + 1
 (rot 1), at the card's d_ck for that code. Codes outside the simulated curve, and bands other than the curve
-band, take d_ck = a + g asin(x) fitted to the curve tap by tap, with x = (f_inj - f_free)/f_lock. A sampler
+band, take d_ck = a + g asin(x) fitted to the curve tap by tap, with x = (f_c - f_free)/f_lock. A sampler
 decides the bit whose window centre (`centre_ps` plus the lane's skew, every UI) lies nearest its instant.
 The decision is right when the instant lies within half of `window_ui` of that centre and the trimmed
 offset leaves margin to half the eye height, with `noise_mv` of Gaussian noise on the decision. Outside the
 window, with the ring unlocked, with ien low or for 14 recovered-clock cycles (70 ns) after a code change,
 the bits are random. An injected ring outside lock is pulled towards f_inj and beats against it at
-sqrt(detune^2 - lock^2), with detune = f_inj - f_free and lock = `lock_mhz`, so it runs at f_inj less that
-beat on the side of f_free. With ien low or no forwarded clock it runs at f_free. The recovered clock runs
+sqrt(detune^2 - lock^2), with detune = f_c - f_free and lock = `lock_mhz`, so it runs at f_inj less that
+beat on the side of f_free. With ien low or no forwarded clock it runs at f_free, so the band scan and
+code_400 read the curves as the ring bench measured them. The recovered clock runs
 at half the ring's frequency.
 
 With cal high every decision compares vref with the sampler's threshold. A sampler decides 1 when
@@ -70,7 +75,7 @@ Training is counted from the later die's release to the rising edge of `mission`
 | eye centre stepped at W = 0.45, 0.6 and 0.7 UI (three cases) | `eye_00` to `eye_03`: lanes 1 to 15 of one looped-back die carry a skew of 0 to 0.95 UI in 0.05 UI steps | every stepped lane within 0.05 UI of its window centre after deskew |
 | calibration that cannot succeed | `calibration`: lane 5's samplers at -150, +150, +120 and -120 mV | each sampler keeps its rail code, lane 5 flagged in CAL_LIMIT, and every ordinary sampler ends within 1.5 LSB of zero |
 | calibration at the range limit (R9) | `calibration`: lanes 1 to 4 at the range less 1 LSB and the range plus 1, 10 and 40 mV, on both sides, with 0.3 mV of noise | the code that the rule gives, and each lane's CAL_LIMIT bit |
-| lock centre away from mid-code (L3, V2) | `lock_offset`: band spacing widened to 40 MHz and lanes shifted so the chosen band's 400 MHz code lies 8 to 16 codes either side of mid-code, one lock edge outside the codes | the band nearest mid-code, and every shifted lane within 0.05 UI of its window centre |
+| lock centre away from mid-code (L3, V2) | `lock_offset`: band spacing widened to 40 MHz and lanes shifted so the chosen band's lock centre lies 8 to 16 codes either side of mid-code, one lock edge outside the codes | the band nearest mid-code, and every shifted lane within 0.05 UI of its window centre |
 | ring that never locks | `never_locks`: lane 6's ring has no lock range | train_error within 40,000 word clocks and lane 6's bit in LANE_FAIL |
 | lock edges recounted (W1) | `edge_recount`: one die on `tests/cases/lane_card_edge.json`, run for 10,000 word clocks | lane 0's LANE_EDGES at codes 20 and 37, STATUS bit 7 clear, the edge search over and no training error |
 
@@ -96,6 +101,7 @@ from transistors.
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | ab8fd10 (pass bits in rings, shared phase maps and window search) | 13 cases, 0 failures, 0 unknown outputs, mission 18,815 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre. Every lane of every case ended on the same codes and trims as on a6cd7a6 |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 8d89b3c (edge recount, beating model ring, pass bins in the map) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre, lane 0's edges at codes 20 and 37 on the edge card. 61.6 CPU minutes and 35 minutes of wall time with the machine at a load near 9 on 8 cores, with the edge case run on to `trained` (13,812 word clocks) |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full2` | 2c95adb (same logic, edge case stopped at 10,000 word clocks) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, 54.6 CPU minutes and 36 minutes of wall time at a load near 9 on 8 cores |
+| `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 759db3e (the recount back on main, the lock centre of the card in the model) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b), lane 0's edges at codes 20 and 37 on the edge card. 60.0 CPU minutes and 35 minutes of wall time, beside two lane benches in the same three simulation slots |
 
 The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
