@@ -263,24 +263,24 @@ and 37. The 0.01 UI sweep in `doc/logic_eye_sweep.md` was made on the logic befo
 not been run again.
 
 Training on the measured cards (`python3 -m benches.logic --train --card tests/cases/lane_card_C.json`)
-gave the following. The tt and hand rows come from commit 8d89b3c, and the tt card gave the same figures
-again on 759db3e. The ss and ff cards were written and trained by the lane bench on 759db3e
-(`signoff sim signoff/swaplane.toml lane --corner C -j 2`), and their rows come from its training run. Lane 0's
-codes are those that the lane bench runs on the transistor lane.
+gave the following. The hand row comes from commit 8d89b3c. The tt, ss and ff cards were written and trained
+by the lane bench on 759db3e (`signoff sim signoff/swaplane.toml lane --corner C -j 2`), and their rows come
+from its training run. Lane 0's codes are those that the lane bench runs on the transistor lane.
 
 | card | word clocks to mission | worst lane from its window centre, die a and die b | lane 0: band, detune, rot, trims of samplers 0 to 3 (distance from its window centre) | lane 0's lock edges |
 |---|---|---|---|---|
-| tt | 15,087 | 0.039 and 0.034 UI | 2, 33, 1, 0x11 0x11 0x11 0x11 (0.017 UI) | 27 and 60 |
+| tt | 14,719 | 0.046 and 0.036 UI | 2, 34, 1, 0x11 0x11 0x11 0x11 (0.016 UI) | 26 and 60 |
 | ss | 16,286 | 0.234 and 0.229 UI | 7, 24, 1, 0x11 0x11 0x11 0x11 (0.103 UI) | 0 and 40 |
 | ff | 13,759 | 0.290 and 0.301 UI | 0, 40, 0, 0x11 0x11 0x11 0x12 (0.211 UI) | 34 and 63 |
 | hand | 19,678 | 0.025 and 0.028 UI | 3, 25, 0, 0x00 0x11 0x00 0x02 (0.016 UI) | 0 and 60 |
 
-In both cases the logic chose the band whose curve the card holds. The ss and ff cards lock about the centre
-of the small deck's own edges, which lies 15.7 codes below code_400 at ss (code 14.4 against 30.1) and 11.2
-codes above it at ff (48.6 against 37.3), because the card's curves come from the ring bench's tap load. The
-logic takes x as zero at code_400, so on these cards its x is off by up to 0.6 at ss and 0.8 at ff, most at
-code_400 itself, and its pick and phase map place the codes wrongly. The older ss and ff cards (08221a2), which locked about
-code_400, took 15,055 and 13,711 word clocks and left the worst lanes at 0.174 and 0.210 UI on 8d89b3c.
+On every card the logic chose the band whose curve the card holds. The cards lock about the centre of the
+small deck's own edges, which lies 0.5 codes below code_400 at tt (code 42.7 against 43.2), 15.7 codes below
+it at ss (14.4 against 30.1) and 11.2 codes above it at ff (48.6 against 37.3), because the card's curves come
+from the ring bench's tap load. The logic takes x as zero at code_400, so on these cards its x is off by up to
+0.6 at ss and 0.8 at ff, most at code_400 itself, and its pick and phase map place the codes wrongly. The
+older cards (96286d6 and 08221a2), which locked about code_400, took 15,087 (tt), 15,055 (ss) and 13,711 (ff)
+word clocks and left the worst lanes at 0.039, 0.174 and 0.210 UI on 8d89b3c, and the same again on 759db3e.
 
 On ab8fd10, with a model ring that ran at its free-running frequency outside lock, the older cards took
 13,359 (tt), 12,046 (ss) and 12,271 (ff) word clocks and left the worst lanes at 0.039, 0.158 and 0.217 UI.

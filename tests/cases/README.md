@@ -3,12 +3,12 @@
 | file | what it holds | made by |
 |---|---|---|
 | `lane_card_hand.json` | hand-written lane card with plausible figures, the logic bench's default card | written by hand |
-| `lane_card_tt.json` | lane card from the lane bench's own clock measurement at tt (schematic) | `python3 -m benches.signoff_bench lane --corner tt --jobs 3` at commit 96286d6 |
-| `lane_card_ss.json` | the same at ss, with `lock_centre_mhz` from the small deck's lock edges | `signoff sim signoff/swaplane.toml lane --corner ss -j 2` (which runs `benches.signoff_bench lane`) at commit 759db3e |
-| `lane_card_ff.json` | the same at ff, with `lock_centre_mhz` from the small deck's lock edges | `signoff sim signoff/swaplane.toml lane --corner ff -j 2` (which runs `benches.signoff_bench lane`) at commit 759db3e |
+| `lane_card_tt.json` | lane card from the lane bench's own clock measurement at tt (schematic), with `lock_centre_mhz` from the small deck's lock edges | `signoff sim signoff/swaplane.toml lane --corner tt -j 2` (which runs `benches.signoff_bench lane`) at commit 759db3e |
+| `lane_card_ss.json` | the same at ss | `signoff sim signoff/swaplane.toml lane --corner ss -j 2` (which runs `benches.signoff_bench lane`) at commit 759db3e |
+| `lane_card_ff.json` | the same at ff | `signoff sim signoff/swaplane.toml lane --corner ff -j 2` (which runs `benches.signoff_bench lane`) at commit 759db3e |
 | `fault_logic.patch` | deliberate test bug in the offset calibration, applied and judged by the `[[fault]]` entry of `signoff/swaplane.toml` | written by hand |
 | `logic_reset_bug.patch` | deliberate test bug, a register without reset, for the Icarus reset test | written by hand |
 | `sampler_offset_printed.txt` | progress and figure lines of one run of `benches/sampler_offset.sp` at tt, seed 1 (schematic), used by `tests/test_sampler_offset.py` | `ngspice -b` on the deck composed by `benches.sampler_offset` at commit 685c440 (the run before its last comment edit) |
 | `rx_front_*.spice` | known-answer stand-ins for the cells of `benches/rx_front.sp`, used by `tests/test_rx_front.py` | written by hand |
 
-The three measured cards are kept as they were written and are not edited. The tt card has no `lock_centre_mhz`, so the model locks it about f_inj, as it did when the card was written.
+The three measured cards are kept as they were written and are not edited.
