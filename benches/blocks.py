@@ -151,7 +151,11 @@ def clock_card(found):
     free[band] = (codes, [float(f) for f in curve])
     aperture = found["aperture_ps"] * 1e-12
     delays = {key: [value * 1e-12 - aperture for value in values] for key, values in found["instants"].items()}
+
+    # The small deck's edges set the lock range and its centre on the ring bench's curve. The curves stay where
+    # the ring bench measured them, because the band scan must choose the band that was measured.
     return dict(band=band, free_running=free, lock_hz=(edges["f_high"] - edges["f_low"]) / 2,
+                lock_centre_hz=(edges["f_high"] + edges["f_low"]) / 2,
                 lock_edges=(edges["low_code"], edges["high_code"]), codes=sorted({code for _, code in delays}),
                 delays=delays)
 
@@ -370,6 +374,7 @@ def lane_card(blocks, figures):
             "free_running": {str(band): {"codes": list(codes), "f_mhz": [f / 1e6 for f in curve]}
                              for band, (codes, curve) in clock["free_running"].items()},
             "lock_mhz": {str(clock["band"]): clock["lock_hz"] / 1e6},
+            "lock_centre_mhz": clock["lock_centre_hz"] / 1e6,
             "curve_band": clock["band"],
             "curve_codes": clock["codes"],
             "d_ck_ps": tap_rows(clock["delays"], clock["codes"], clock_to_aperture),

@@ -231,6 +231,10 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 - **What was not done.** A sweep in code order (both rots at each code) with a few run registers a lane was weighed and not built. Lanes without an edge run are placed on the phase map, which needs the pass bit of every code in its own rot after the whole die's gain is known, so the 128 bits a lane stay in some form. Counting the run, edge and gain registers that such a sweep keeps for each lane and rot gives about 86 flip-flops a lane before the map's bits, against 128 in the rings, which need no multiplexer. Counting the band scan one lane a word clock was weighed on branch `area`, which was not merged. It saves cells in every lane but lengthens training, and training on the hand card already takes 18,815 of the 20,000 word clocks allowed (`python3 -m benches.logic` on ab8fd10), so it was left out.
 - **What is left.** The budget is still missed by a factor of three, and the flip-flops alone come close to it. Every lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word bits, besides its counters, trims and training results. A budget of 14,000 cells needs a smaller parts list or the per-lane state in memory macros, which is a change of the plan.
 
+## Lock edge search
+
+- **Codes beyond the lock edge read as locked.** Just outside its lock range an injected ring is pulled towards 400 MHz and beats at sqrt(detune^2 - lock^2), while the lane model let it run at its free-running frequency, so the logic bench never showed the fault. One count of the 64-word lock test is 3.125 MHz of ring frequency and the test accepts 2 counts, so on the ss card (0.683 MHz a code, 5.88 MHz of lock each way) codes several beyond the true edge passed. The binary search never tests a bound again, so such a code stayed the edge. On the edge case's card (`tests/cases/lane_card_edge.json`, codes 20 to 37 lock) the short count read codes down to 13 and up to 42 as locked. The model's ring now beats, and each edge that the search finds is counted again over 268 word clocks (beats below 1.5 MHz pass), stepping one code inward while it reads unlocked. The edge case then ended on codes 20 and 37 after 8 recounts of the low edge and 6 of the high edge, and training on the hand card took 19,678 word clocks against 18,815 before, because its high edge also came in by one code (`python3 -m benches.logic --jobs 2` on 8d89b3c, model). On the measured cards training now takes 13,711 to 15,087 word clocks.
+
 ## Logic bench under signoff (CI of 9ab4f38)
 
 The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time).
@@ -268,3 +272,27 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   transient at both corners (lane 0 at band 6, detune 40 and at band 1, detune 26). The move must not change
   the band that the curves were measured on, which the ring bench on the lane's load (branch ringpark) makes
   unnecessary, because its free-running curve then comes from the lane's own load.
+- **The band shift taken out again: the card keeps the ring bench's curves and locks about the small deck's own
+  centre.** The recount came back without the move of the bands (759db3e). Every band's free-running curve stays
+  where the ring bench measured it, so the band scan sees the frequencies it saw before the recount, and the
+  card gives the curve's frequency at the centre of the small deck's lock edges as `lock_centre_mhz` (a hidden
+  edge is mirrored about the small deck's own centre). The model locks and beats about that frequency, so its
+  lock range lies between the measured edges, while the ien-low counts of the band scan and of code_400 read the
+  curves unchanged. The two disagree on where 400 MHz lies by 15.7 codes at ss (lock centre at code 14.4 of band
+  7, ring bench's 400 MHz code 30.1) and 11.2 codes at ff (48.6 against 37.3 on band 0), schematic. The logic
+  takes x as zero at code_400, so on these cards it misplaces codes by up to 0.6 in x at ss and 0.8 at ff. The
+  lane benches (`signoff sim signoff/swaplane.toml lane --corner C -j 2` on 759db3e, schematic) chose the band
+  the card holds and passed the guard at both corners: ss trained in 16,286 word clocks to lane 0 at band 7,
+  detune 24, rot 1 (edges 0 and 40, worst lane 0.234 UI), and ran 128 bits with 0 errors, sampling 0.100 UI from
+  the eye centre (eye 354 mV and 0.969 UI, 73 CPU minutes), and ff trained in 13,759 word clocks to band 0,
+  detune 40, rot 0 (edges 34 and 63, worst lane 0.301 UI) and ran 128 bits with 0 errors, sampling 0.224 UI from
+  the eye centre (eye 398 mV and 0.977 UI, 68 CPU minutes). In the clean-clone CI runs of 2a364d5 and 8c752b6,
+  on cards that locked about code_400, the lane benches sampled 0.114 UI (ss) and 0.126 UI (ff) from the eye
+  centre. The ff point is worse because of the misplaced x, and the training centre is worse at both corners
+  (0.236 and 0.219 UI before). The disagreement is an artefact of the ring bench's 3 fF tap load, since on the
+  chip code_400 comes from the lane's own ring, and it goes away with the ring bench on the lane's load
+  (ring-tap-load). At tt, where the lock centre lies 0.5 codes below code_400 (42.7 against 43.2), the lane
+  bench on 759db3e trained in 14,719 word clocks to band 2, detune 34, rot 1 (edges 26 and 60, worst lane 0.046
+  UI) and ran 136 bits with 0 errors, sampling 0.014 UI from the eye centre (eye 377 mV and 0.969 UI, 73 CPU
+  minutes). The tt, ss and ff cards of these runs replace the older ones in `tests/cases/`.
+- **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
