@@ -118,10 +118,8 @@ def parse(data):
     if curve_band not in lock_mhz:
         raise CardError(f"lane card: ring.curve_band {curve_band:g} has no lock range in ring.lock_mhz")
 
-    # Cards written before the small deck's own lock centre was kept lock about the code free-running at f_inj.
     f_inj_mhz = _number(data, "f_inj_mhz", "card", positive=True)
-    lock_centre_mhz = _number(ring, "lock_centre_mhz", "ring", positive=True) if "lock_centre_mhz" in ring \
-        else f_inj_mhz
+    lock_centre_mhz = _number(ring, "lock_centre_mhz", "ring", positive=True)
     curve_codes = _codes(ring, "curve_codes", "ring")
     if "d_ck_ps" not in ring or not isinstance(ring["d_ck_ps"], list) or len(ring["d_ck_ps"]) != len(curve_codes):
         raise CardError("lane card: ring.d_ck_ps must hold one row of taps per curve code")

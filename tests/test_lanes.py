@@ -277,10 +277,10 @@ def test_band_scale_and_code_at(card):
 
 def test_lock_centre_moves_the_lock_and_the_beat(raw):
     print("a lock centre 5 MHz below f_inj moves the locked codes down and beats about it, the curve stays put")
+    raw["ring"]["lock_centre_mhz"] = 400.0
+    plain = lane(lanes.parse_card(raw))
     raw["ring"]["lock_centre_mhz"] = 395.0
     moved = lane(lanes.parse_card(raw))
-    plain = lane(lanes.parse_card({**raw, "ring": {key: value for key, value in raw["ring"].items()
-                                                   if key != "lock_centre_mhz"}}))
     assert plain.lock_centre_mhz() == 400.0 and moved.lock_centre_mhz() == 395.0
     for code in (0, 28, 63):
         assert moved.free_running_mhz(3, code) == plain.free_running_mhz(3, code)
@@ -291,5 +291,8 @@ def test_lock_centre_moves_the_lock_and_the_beat(raw):
     locked = [code for code in range(64) if moved.locked(3, code)]
     assert locked and locked == [code for code in range(64) if abs(395.0 - moved.free_running_mhz(3, code)) < 36.0]
     raw["ring"]["lock_centre_mhz"] = float("nan")
+    with pytest.raises(CardError, match="lock_centre_mhz"):
+        lanes.parse_card(raw)
+    del raw["ring"]["lock_centre_mhz"]
     with pytest.raises(CardError, match="lock_centre_mhz"):
         lanes.parse_card(raw)
