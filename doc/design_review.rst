@@ -278,7 +278,7 @@ the link could reach mission with every lane failed. The changes P1 to P11 follo
 that revision found W1 to W4. The lane bench now also counts the transmit phase sources in its energy and
 asserts a single latency for the received bits, which ``tests/test_lane_bench.py`` checks on synthetic
 waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lane --corner tt``, with the lock recount
-that was later taken out) printed
+and the card's band shift of that time) printed
 0.014 pJ/bit for the phase sources and a latency of 15.57 bits, the next best latency 65 of 136 bits wrong.
 
 .. list-table::
@@ -295,25 +295,25 @@ that was later taken out) printed
      - Each tap carries clk_buf's own tap inverter with a MOS-gate load equal to its lane load, clk_rx
        injects through the spine, the free-running curve is counted with ien low, and one time step a corner
        is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
-     - Not yet covered in CI. The ring bench on the lane's load is built on branch ringpark (e5b7c00 to
-       e8af1c3, in main's history without its tree) and was run at ss and ff at -40 C on the ring of a26c1eb
-       (``doc/failures.md``, ilro at the corners). It stays out of CI until the ring meets its rows on it
-       (``ring-tap-load``).
+     - Not yet covered in CI. The ring bench on the lane's load is built on branch ringland (in main's
+       history without its tree) and was run whole at ff, ss and tt at -40 C on attempt 3's ring (993c3ee and
+       280528c, ``doc/failures.md``, ilro at the corners). It stays out of CI until its 125 C points are run
+       and a point costs near the plan's 15 CPU minutes (``ring-tap-load``).
    * - P2
      - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
        square at ff and starves at ss.
      - The injected node's load does not depend on the taps, the injection follows the ramp at every corner,
        and the phase gain stays within 1.5 times, with a 2-bit fine-range select or a code window that adapts
        to the measured gain where k cannot be held.
-     - Not yet covered. The first repair on branch ringpark (a26c1eb, tap buffers inside ilro) left the phase
-       gain at ss and -40 C 1.93 times that at ff and -40 C (``ring-tap-load``, ``ring-detune-dac``).
+     - Not yet covered. Attempt 3 on branch ringland (993c3ee) leaves the phase gain at ss and -40 C 1.64
+       times that at ff and -40 C (``ring-tap-load``, ``ring-detune-dac``).
    * - P3
      - Each detune unit switches through a full swing, and its shared gate node carries upset codes next to
        a lock edge.
      - Units steer current without a full-swing node, the upper bits are thermometer-coded or switched
        make-before-break, and the ring bench steps across the major carries with lock held.
      - Not yet covered in CI. Current-steered units with the upper bits as three 16-unit segments and the
-       carry check are built on branch ringpark (a26c1eb), where no carry lost lock at ss and ff at -40 C
+       carry check are built on branch ringland (993c3ee), where no carry lost lock at ss and ff at -40 C
        (``ring-carries-startup``).
    * - P4
      - The taps park one step from a common-mode latch, and start-up is simulated only at band 0, code 0,
@@ -322,7 +322,7 @@ that was later taken out) printed
        temperature ends, and ``startup_ok`` becomes a row.
      - Not yet covered in CI. The ring bench prints ``startup_ok`` from its own start-up runs, with no row on
        it. Differential parking, start-up with ien low at bands 0 and 7 with an ien toggle, and the
-       ``startup_ok`` row are built on branch ringpark (a26c1eb) and held at ss and ff at -40 C there
+       ``startup_ok`` row are built on branch ringland (993c3ee) and held at ss, ff and tt at -40 C there
        (``ring-carries-startup``).
    * - P5
      - The lock count resolves 6.25 MHz, more than the ss lock range, and the ring beats towards 400 MHz just
@@ -330,9 +330,9 @@ that was later taken out) printed
        frequency.
      - Each found edge is counted again for at least 267 word clocks, stepping inward while it reads
        unlocked, and the model's unlocked ring beats.
-     - Not yet covered on main. Branch lockcount (in main's history, taken out by 7c0e321) built the recount,
-       the beating model ring and an ``edge_recount`` case, which passed in the logic bench on 2c95adb, but its
-       lane card made the logic choose a band at ss and ff whose curve the card does not hold.
+     - The logic bench's ``edge_recount`` case (edges 20 and 37 on the edge card, ``python3 -m benches.logic
+       --jobs 2`` on 759db3e, 14 cases passed) and the known-answer tests of the beating model ring in
+       ``tests/test_lanes.py``. The lane card keeps the measured curves and gives the small deck's lock centre.
    * - P6
      - The link reaches mission with every lane failed, a confirm time-out loops, lane 0 stays the marker
        reference after failing, and a retrain on one die is not seen by the other.
@@ -392,8 +392,8 @@ Review of the revision after the trained lane
      - major
      - Each found edge is counted again for at least 267 word clocks, stepping one code inward while it reads
        unlocked.
-     - Not yet covered on main. The ``edge_recount`` case of branch lockcount expected edges 20 and 37 and got
-       them (``python3 -m benches.logic --jobs 2`` on 2c95adb), but the branch was taken out again (P5).
+     - The logic bench's ``edge_recount`` case, which expects edges 20 and 37 and got them
+       (``python3 -m benches.logic --jobs 2`` on 759db3e, P5).
    * - W2
      - A retrain signalled by the far die's training pattern fires on PRBS test mode, so PRBS test can never
        be entered.

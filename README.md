@@ -29,24 +29,33 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
 Icarus against the 16-lane bit model.
 
-The lane figures come from the clean-clone CI run (`.ci/run`, empty HOME) of commit 8c752b6 on 2026-12-21,
-where signoff ran `python3 -m benches.signoff_bench lane` at each corner. Each lane bench trains the logic on
-its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims that the logic
-left in lane 0.
+The lane figures come from `signoff sim signoff/swaplane.toml lane --corner C -j 2` on commit 759db3e
+(2026-12-21, each corner in its own clone), which runs `python3 -m benches.signoff_bench lane`. Each lane bench
+trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims
+that the logic left in lane 0.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 136 bits | 0, at least 127 bits |
-| eye height at the sampler input | 375 mV | 354 mV | 396 mV | at least 100 mV |
-| eye width at the sampler input | 0.97 UI | 0.96 UI | 0.97 UI | at least 0.55 UI |
-| lane 0's codes from the logic (band, detune, rot) | 2, 33, 1 | 7, 25, 1 | 0, 45, 0 | |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 13,359, 0.039 UI | 12,223, 0.236 UI | 12,271, 0.219 UI | at most 20,000 and 0.05 UI |
-| sampling point from the transistor eye centre | 0.021 UI | 0.114 UI | 0.126 UI | at most 0.05 (project row) |
-| the same, predicted by the model | 0.017 UI | 0.123 UI | 0.122 UI | |
-| periods waited for lock, phase movement over the compared bits | 17, 0.010 UI | 22, 0.013 UI | 15, 0.009 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.34 pJ/bit | 4.42 pJ/bit | 6.16 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.8%, +2.4% | +2.2%, +1.6% | +7.4%, +1.6% | within 20% |
-| CPU and wall time of the bench | 63 min, 46 min | 64 min, 54 min | 63 min, 55 min | |
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 136 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
+| eye height at the sampler input | 377 mV | 354 mV | 398 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.98 UI | at least 0.55 UI |
+| lane 0's codes from the logic (band, detune, rot) | 2, 34, 1 | 7, 24, 1 | 0, 40, 0 | |
+| lock edges that the small deck measured on that band | 26 and 60 | -11.3 (mirrored) and 40 | 34 and 63.1 | |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 14,719, 0.046 UI | 16,286, 0.234 UI | 13,759, 0.301 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.014 UI | 0.100 UI | 0.224 UI | at most 0.05 (project row) |
+| the same, predicted by the model | 0.016 UI | 0.103 UI | 0.211 UI | |
+| periods waited for lock, phase movement over the compared bits | 17, 0.009 UI | 22, 0.012 UI | 15, 0.010 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.31 pJ/bit | 4.43 pJ/bit | 6.18 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.3%, +2.4% | +2.4%, +0.8% | +6.8%, +0.8% | within 20% |
+| CPU time of the bench | 72.7 min | 73.5 min | 68.5 min | |
+
+At ss and ff the sampling point and the training centre miss. The lane card takes every band's free-running
+curve from the ring bench's 3 fF tap load and its lock edges from the small deck, where the lane's ring drives
+clk_buf. On these cards the small deck's lock centre lies 15.7 codes below the 400 MHz code of the ring bench's
+curve at ss and 11.2 codes above it at ff (0.5 codes at tt), and the logic takes x as zero at the 400 MHz code
+that it counts, so it misplaces codes by up to 0.6 (ss) and 0.8 (ff) in x. The clean-clone CI run of 8c752b6,
+whose cards locked about the 400 MHz code, sampled 0.114 UI (ss) and 0.126 UI (ff) from the eye centre. Both
+rows stay in `signoff/pending` until the ring bench carries the lane's load (key `ring-tap-load`).
 
 The lane bench now also counts the transmit phase sources' power in the energy and requires the received bits
 to match at one latency only. A tt lane transient on 5235c26 with lane 0's tt codes above and mid-scale trims
@@ -83,16 +92,28 @@ codes and the bench mirrors it about the 400 MHz code. The detune unit is still 
 fraction of the ring's own control current, so k is not held at every corner. Two attempts at such a unit
 are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads each tap with 3 fF, while the
 lane's ring drives clk_buf, which runs it faster at ss and slower at ff. The lane card takes its free-running
-curve from the ring bench, so at ss it mirrors a hidden lock edge about the wrong code and uses only 8 codes, and
-at ff it chooses band 0, whose locked phase spans 0.32 UI a rot (clean-clone CI run of 2a364d5, key
-`ring-tap-load`). The ring bench on the lane's load is built on branch ringpark, which sits in main's history
-without its tree. Each tap there drives clk_buf's own tap inverter with the gates it drives in the lane, and
-clk_rx injects the ring from the clock pads through a segmented spine that carries the other 15 rings' shaper
-gates. On the repaired ring of that branch (`python3 -m benches.ring --corner C --temp -40 --jobs 2` on a26c1eb,
-schematic) ff at -40 C met both ring rows (0.542 UI, largest step 0.027 UI) and ss at -40 C missed the step row
-(1.092 UI, largest step 0.0515 UI at codes 13 to 14), at 46 to 49 CPU minutes a point. The other four points
-were not run, so the ring bench in CI stays the 3 fF bench until the ring meets its rows on the new load
-(`doc/failures.md`, ilro at the corners).
+curve from the ring bench, so its 400 MHz code lies away from the lock centre that the lane's ring shows
+(key `ring-tap-load`).
+
+The ring bench on the lane's load is built on branch ringland, which sits in main's history without its tree.
+Each tap there drives clk_buf's own tap inverter with the gates it drives in the lane, clk_rx injects the ring
+from the clock pads through a segmented spine that carries the other 15 rings' shaper gates, and the
+free-running curve is counted with ien low over 16 periods a code. On attempt 3's ring of that branch
+(`python3 -m benches.ring --corner C --temp -40 --jobs 2`, schematic) every ring row held at the three points
+run:
+
+| ring on the lane's load (branch ringland, schematic) | ff -40 C (993c3ee) | ss -40 C (993c3ee) | tt -40 C (280528c) | specification |
+|---|---|---|---|---|
+| deskew range with lock held | 0.570 UI | 0.941 UI | 0.712 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.032 UI | 0.033 UI | 0.039 UI | at most 0.05 UI |
+| every start-up case (bands 0 and 7, ien toggle) | held | held | held | startup_ok |
+| phase gain per unit of x | 0.347 UI | 0.568 UI | 0.418 UI | within 1.5 times (plan) |
+| even and odd tap spacing errors | 0.072, 0.050 UI | 0.101, 0.088 UI | 0.085, 0.066 UI | at most 0.03 UI (plan) |
+| CPU time | 5,530 s | 5,788 s | 4,546 s | 15 minutes (plan) |
+
+The 125 C points were not run whole, the phase gain spreads 1.64 times, the tap spacing misses, and a point
+costs 76 to 96 CPU minutes, so the ring bench in CI stays the 3 fF bench for now (`doc/failures.md`, ilro at
+the corners).
 
 | model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
@@ -105,37 +126,37 @@ The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schemat
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of ab8fd10) | result |
+| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of 759db3e, except where named) | result |
 |---|---|
-| cases and failed checks | 13 cases, 0 failed checks |
-| training from reset, both dies, to mission | 18,815 word clocks, limit 20,000 |
+| cases and failed checks | 14 cases, 0 failed checks |
+| training from reset, both dies, to mission | 19,678 word clocks, limit 20,000 |
 | worst lane from its window centre after training | 0.025 UI (die a), 0.028 UI (die b), limit 0.05 |
-| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 18,794 word clocks of the later release |
+| lock edges recounted on the edge card (`edge_recount`) | codes 20 and 37, the true edges |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 19,662 word clocks of the later release |
 | unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
-| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 43,317, of which 11,501 flip-flops, against the plan's budget of 35,000 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 45,542, of which 11,646 flip-flops, against the plan's budget of 35,000 |
 
-A lock-edge recount (each found edge counted again over 268 word clocks, stepping one code inward while it
-reads unlocked) was built on branch lockcount and is in main's history, but was taken out again. Its lane
-card moved every band so that the ring free-runs at 400 MHz at the centre of the small deck's lock edges, and
-in the clean-clone CI run of 8505bb4 the logic then chose a band at ss and at ff whose curve the card does not
-hold, so the lane bench stopped before its transient (`doc/failures.md`, Training on a measured card).
+Each lock edge that the search finds is counted again over 268 word clocks, stepping one code inward while it
+reads unlocked, because a ring just outside lock beats towards 400 MHz and a 64-word count reads it as locked.
+The lane card keeps every band's free-running curve as the ring bench measured it and gives the lock centre
+that the small deck measured, about which the model's ring locks and beats (`doc/failures.md`, Training on a
+measured card).
 
 The logic centres each lane on the edges of its error-free window, seen as the codes at which the other rot
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
-| training on a measured card (model, model benches of the clean-clone CI run of 8c752b6) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+| training on a measured card (model, the lane benches' own cards on 759db3e, `signoff sim signoff/swaplane.toml lane --corner C -j 2`) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
 |---|---|---|---|
-| tt | 13,359 | 0.039 UI | 2, 33, 1 |
-| ss | 12,223 | 0.236 UI | 7, 25, 1 |
-| ff | 12,271 | 0.219 UI | 0, 45, 0 |
+| tt | 14,719 | 0.046 UI | 2, 34, 1 |
+| ss | 16,286 | 0.234 UI | 7, 24, 1 |
+| ff | 13,759 | 0.301 UI | 0, 40, 0 |
 
 At ss and ff some window centres cannot be reached, because the card's free-running curve comes from the ring
-bench's 3 fF tap load while the lane's ring drives clk_buf, so a hidden lock edge is mirrored about the wrong
-code and too few codes are used. `training_centre` stays in `signoff/pending` with these figures. With clk_buf
-on the ring bench's taps, tried on a branch that was not merged, training ended much nearer the window centres
-at ss and ff (`doc/failures.md`). The CI model bench now builds its own card and trains on it (`--card`), which
-cost 47 to 50 CPU minutes a corner in the clean-clone CI run of 8c752b6.
+bench's 3 fF tap load while its lock centre comes from the small deck, so the logic's x is off by up to 0.6 and
+0.8 there. `training_centre` stays in `signoff/pending` with these figures. The CI model bench builds its own
+card and trains on it (`--card`), at 52 CPU minutes at tt (`signoff sim signoff/swaplane.toml model --corner tt
+-j 2` on 53c2f76, before the recount, which met its three rows with 13,359 word clocks and 0.039 UI).
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt` on aba63db, four samplers on one din and vref, 30 samples) | result |
 |---|---|

@@ -20,8 +20,8 @@ writes real ones. Each lane has the quantities below.
 
 The card's curves are those of the ring bench, whose taps are loaded unlike the lane's, so the lane's own
 ring locks about another point of them. The card gives that point as `lock_centre_mhz`, the curve's
-frequency at the centre of the lock edges that the small deck measured under clk_rx. A card without it
-locks about f_inj. A ring locks when |f_c - f_free| < `lock_mhz`, with f_c = `lock_centre_mhz`, and the
+frequency at the centre of the lock edges that the small deck measured under clk_rx. Every card must
+give it (the hand card gives 400 MHz). A ring locks when |f_c - f_free| < `lock_mhz`, with f_c = `lock_centre_mhz`, and the
 same f_c holds in every band. A locked code places sampler s on tap 2s (rot 0) or 2s + 1
 (rot 1), at the card's d_ck for that code. Codes outside the simulated curve, and bands other than the curve
 band, take d_ck = a + g asin(x) fitted to the curve tap by tap, with x = (f_c - f_free)/f_lock. A sampler
