@@ -32,7 +32,8 @@ Icarus against the 16-lane bit model.
 The lane figures come from `signoff sim signoff/swaplane.toml lane --corner C -j 2` on commit 759db3e
 (2026-12-21, each corner in its own clone), which runs `python3 -m benches.signoff_bench lane`. Each lane bench
 trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims
-that the logic left in lane 0.
+that the logic left in lane 0. The clean-clone CI run of a5881c0 gave the same figures at every corner, and its
+model benches trained on their own cards to the same codes and word clocks.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
@@ -278,36 +279,35 @@ signoff itself and takes no slot.
 
 ## CPU budget
 
-The table gives the CPU time of each bench in the clean-clone CI run of 8c752b6 (`.ci/run`, schematic), beside
-the plan's budget. The whole run must stay below 90 minutes on 8 cores at the 85% packing measured, which
-is 612 CPU minutes.
+The table gives the CPU time of each bench in the clean-clone CI run of a5881c0 (`.ci/run`, schematic, 98
+minutes of wall time in all), beside the plan's budget. The whole run must stay below 90 minutes on 8 cores at
+85% packing, which is 612 CPU minutes.
 
 | bench | runs | CPU minutes a run | CPU minutes in all | budget a run | budget in all |
 |---|---|---|---|---|---|
-| lane | 3 corners | 62.6 to 64.3 | 188 to 193 | 45 | 135 |
-| model | 3 corners | 47.4 to 50.5 | 142 to 151 | 25 | 75 |
-| ring | 6 points | 11.1 to 13.8 | 66 to 82 | 15 | 90 |
-| logic | 1 | 56.0 | 56 | 60 | 60 |
+| lane | 3 corners | 68.0 to 68.8 | 205 | 45 | 135 |
+| model | 3 corners | 48.8 to 50.6 | 149 | 25 | 75 |
+| ring | 6 points | 13.3 to 15.8 | 86 | 15 | 90 |
+| logic | 1 | 64.8 | 65 | 60 | 60 |
+| sampler_offset | 30 samples | about 3.7 | about 111 | | |
 | flow | 1 | not built | | 30 | 30 |
-| total | | | 452 to 483 | | 390 |
+| total | | | about 616 | | 390 |
 
-The four benches come to 66 to 71 minutes on 8 cores at 85% packing, within the 90, while the lane and model
-benches are each above their budget. The sampler_offset deck, the logic fault and the tests are left out,
-because their CPU time was not recorded with these figures.
+The sampler_offset deck's runs record no time in CI, so its figure comes from `signoff sim
+signoff/swaplane.toml sampler_offset --corner tt -j 2` on 53c2f76 (6,675 CPU s). The logic fault took 22 CPU s
+and the tests ran beside the sign-off on one core (392 passed in 14 minutes). The lane, model and logic benches
+are above their budgets, and the whole comes to about 616 CPU minutes against 612.
 
-Later runs on 53c2f76 (schematic, tt) give the figures below. The lane and model benches now run their two
-mismatch seeds only to the end of the untrimmed search, at 92 to 108 CPU s a seed against about 236 s for the
-whole sampler_offset deck, which saves about 4 CPU minutes a corner in each. The lane bench was not rerun.
+In that run signoff started the benches in the order of their rows with 16 at once, so the 30 sampler_offset
+samples, whose deck runs take no simulation slot, held the places until about 30 minutes in, and the model and
+logic benches started only then.
 
-| bench | command | runs | CPU minutes |
-|---|---|---|---|
-| sampler_offset | `signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` | 30 samples | 111 (222 CPU s a sample) |
-| model | `signoff sim signoff/swaplane.toml model --corner tt -j 2` | 1 corner | 52.1 (29.7 minutes of wall time on a machine shared with two lane benches) |
-
-In that model run the clock side (ring band scan, free-running codes, small-deck curve and the two lane cuts)
-took 22 of the 30 minutes of wall time, of which the two cuts took about 8, waiting 18 and 19 periods for lock
-before 11 periods of measurement. Training in Icarus took about 6 minutes and the two mismatch seeds 2. The
-model bench is still twice its budget of 25 CPU minutes.
+The lane and model benches run their two mismatch seeds only to the end of the untrimmed search, at 92 to 108
+CPU s a seed against about 236 s for the whole sampler_offset deck (seeds 1 to 4 at tt, c754f69 and 53c2f76). In
+the model bench at tt (`signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76, 52.1 CPU minutes)
+the clock side (ring band scan, free-running codes, small-deck curve and the two lane cuts) took 22 of the 30
+minutes of wall time, of which the two cuts took about 8, waiting 18 and 19 periods for lock before 11 periods
+of measurement. Training in Icarus took about 6 minutes and the two mismatch seeds 2.
 
 ## Channel
 
