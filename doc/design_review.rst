@@ -296,9 +296,9 @@ and the card's band shift of that time) printed
        injects through the spine, the free-running curve is counted with ien low, and one time step a corner
        is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
      - Not yet covered in CI. The ring bench on the lane's load is built on branch ringland (in main's
-       history without its tree) and was run whole at ff, ss and tt at -40 C on attempt 3's ring (993c3ee and
-       280528c, ``doc/failures.md``, ilro at the corners). It stays out of CI until its 125 C points are run
-       and a point costs near the plan's 15 CPU minutes (``ring-tap-load``).
+       history without its tree) and was run whole at all six points on attempt 3's ring, which met every ring
+       row there (993c3ee, 280528c and d10eb03, ``doc/failures.md``, ilro at the corners). It stays out of CI
+       until a point costs near the plan's 15 CPU minutes (``ring-tap-load``).
    * - P2
      - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
        square at ff and starves at ss.
@@ -322,7 +322,7 @@ and the card's band shift of that time) printed
        temperature ends, and ``startup_ok`` becomes a row.
      - Not yet covered in CI. The ring bench prints ``startup_ok`` from its own start-up runs, with no row on
        it. Differential parking, start-up with ien low at bands 0 and 7 with an ien toggle, and the
-       ``startup_ok`` row are built on branch ringland (993c3ee) and held at ss, ff and tt at -40 C there
+       ``startup_ok`` row are built on branch ringland and held at all six points there
        (``ring-carries-startup``).
    * - P5
      - The lock count resolves 6.25 MHz, more than the ss lock range, and the ring beats towards 400 MHz just

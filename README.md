@@ -100,21 +100,21 @@ The ring bench on the lane's load is built on branch ringland, which sits in mai
 Each tap there drives clk_buf's own tap inverter with the gates it drives in the lane, clk_rx injects the ring
 from the clock pads through a segmented spine that carries the other 15 rings' shaper gates, and the
 free-running curve is counted with ien low over 16 periods a code. On attempt 3's ring of that branch
-(`python3 -m benches.ring --corner C --temp -40 --jobs 2`, schematic) every ring row held at the three points
-run:
+(`python3 -m benches.ring --corner C --temp T --jobs 2`, schematic; -40 C on 993c3ee for ff and ss and on
+280528c for tt, 125 C on d10eb03) every ring row held at all six points:
 
-| ring on the lane's load (branch ringland, schematic) | ff -40 C (993c3ee) | ss -40 C (993c3ee) | tt -40 C (280528c) | specification |
-|---|---|---|---|---|
-| deskew range with lock held | 0.570 UI | 0.941 UI | 0.712 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.032 UI | 0.033 UI | 0.039 UI | at most 0.05 UI |
-| every start-up case (bands 0 and 7, ien toggle) | held | held | held | startup_ok |
-| phase gain per unit of x | 0.347 UI | 0.568 UI | 0.418 UI | within 1.5 times (plan) |
-| even and odd tap spacing errors | 0.072, 0.050 UI | 0.101, 0.088 UI | 0.085, 0.066 UI | at most 0.03 UI (plan) |
-| CPU time | 5,530 s | 5,788 s | 4,546 s | 15 minutes (plan) |
+| ring on the lane's load (branch ringland, schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+|---|---|---|---|---|---|---|---|
+| deskew range with lock held | 0.712 UI | 0.637 UI | 0.941 UI | 0.756 UI | 0.570 UI | 0.602 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.039 UI | 0.029 UI | 0.033 UI | 0.025 UI | 0.032 UI | 0.029 UI | at most 0.05 UI |
+| every start-up case (bands 0 and 7, ien toggle) | held | held | held | held | held | held | startup_ok |
+| phase gain per unit of x | 0.418 UI | 0.380 UI | 0.568 UI | 0.451 UI | 0.347 UI | 0.360 UI | within 1.5 times (plan) |
+| even and odd tap spacing errors | 0.085, 0.066 UI | 0.084, 0.050 UI | 0.101, 0.088 UI | 0.092, 0.066 UI | 0.072, 0.050 UI | 0.074, 0.064 UI | at most 0.03 UI (plan) |
+| CPU time | 4,546 s | 4,044 s | 5,788 s | 4,107 s | 5,530 s | 3,882 s | 900 s (plan) |
 
-The 125 C points were not run whole, the phase gain spreads 1.64 times, the tap spacing misses, and a point
-costs 76 to 96 CPU minutes, so the ring bench in CI stays the 3 fF bench for now (`doc/failures.md`, ilro at
-the corners).
+The phase gain spreads 1.64 times, the tap spacing misses, and a point costs 65 to 96 CPU minutes, so the ring
+bench in CI stays the 3 fF bench for now, and the lane and model benches still use main's ring
+(`doc/failures.md`, ilro at the corners).
 
 | model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|

@@ -149,7 +149,17 @@ The entries below come from branch ringland, which brings the loaded ring bench 
   | ff -40 C | 1 | 15 and 51 (10.85%, k = 1.75) | 29 (19 to 47) | 0.570 UI | 0.032 UI (46 to 47, x = -0.74) | 0.347 UI | 0.072, 0.050 UI | 3 in lock, none lost, worst excursion 0.065 UI at 15 to 16, 8 periods to 0.01 UI | 0.76 ps/mV | 5,530 s |
   | ss -40 C | 6 | 8 and 62 (10.31%, k = 1.17) | 43 (14 to 56) | 0.941 UI | 0.033 UI (55 to 56, x = -0.75) | 0.568 UI | 0.101, 0.088 UI | 3 in lock, none lost, worst excursion 0.040 UI at 15 to 16, 6 periods to 0.01 UI | 8.05 ps/mV | 5,788 s |
 
-  Both points meet deskew_range, deskew_step and startup_ok (every start-up case at bands 0 and 7 and the ien toggle). The phase gain at ss is 1.64 times that at ff, above the plan's 1.5, k at ss is below 1.2, and the spacing errors are 1.7 to 3.4 times the 0.03 UI allowed. The CPU times were taken with every core of the machine busy, where the same kinds of run cost 1.1 to 1.6 times what attempt 1's did. tt at -40 C ran whole on 280528c, whose free-running curve is counted on every second code (entry on the cost below): band 3, lock edges 9 and 50 (10.56%, k = 1.53), 33 usable codes (13 to 45), a deskew range of 0.712 UI, a largest step of 0.039 UI (44 to 45, x = -0.71), a phase gain of 0.418 UI, spacing errors of 0.085 and 0.066 UI, every start-up case held, 3 carries in lock with none lost (worst excursion 0.066 UI at 47 to 48, 10 periods to 0.01 UI) and 1.77 ps/mV, in 4,546 CPU s against 5,530 and 5,788 s at ff and ss on 993c3ee. So all three points meet deskew_range, deskew_step and startup_ok, and the gain spread over them is 1.64. tt at 125 C, ss at 125 C and ff at 125 C were not run.
+  Both points meet deskew_range, deskew_step and startup_ok (every start-up case at bands 0 and 7 and the ien toggle). The phase gain at ss is 1.64 times that at ff, above the plan's 1.5, k at ss is below 1.2, and the spacing errors are 1.7 to 3.4 times the 0.03 UI allowed. The CPU times were taken with every core of the machine busy, where the same kinds of run cost 1.1 to 1.6 times what attempt 1's did. tt at -40 C ran whole on 280528c, whose free-running curve is counted on every second code (entry on the cost below): band 3, lock edges 9 and 50 (10.56%, k = 1.53), 33 usable codes (13 to 45), a deskew range of 0.712 UI, a largest step of 0.039 UI (44 to 45, x = -0.71), a phase gain of 0.418 UI, spacing errors of 0.085 and 0.066 UI, every start-up case held, 3 carries in lock with none lost (worst excursion 0.066 UI at 47 to 48, 10 periods to 0.01 UI) and 1.77 ps/mV, in 4,546 CPU s against 5,530 and 5,788 s at ff and ss on 993c3ee. So all three points meet deskew_range, deskew_step and startup_ok, and the gain spread over them is 1.64.
+
+  The 125 C points ran whole on d10eb03 (the bench of 280528c, `python3 -m benches.ring --corner C --temp 125 --jobs 2`, schematic, three at once at the lowest priority beside a clean-clone CI run, so their wall times mean nothing):
+
+  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | spacing errors (even, odd) | carries | supply | CPU time |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt 125 C | 3 | 2 and 47 (10.55%, k = 1.37) | 36 (7 to 42) | 0.637 UI | 0.029 UI | 0.380 UI | 0.084, 0.050 UI | 2 in lock, none lost, worst excursion 0.036 UI, 4 periods | 1.51 ps/mV | 4,044 s |
+  | ss 125 C | 7 | -6.1 (mirrored) and 58 (9.28%, k = 1.02) | 49 (3 to 51) | 0.756 UI | 0.025 UI | 0.451 UI | 0.092, 0.066 UI | 3 in lock, none lost, worst excursion 0.038 UI, 7 periods | 4.37 ps/mV | 4,107 s |
+  | ff 125 C | 1 | 5 and 45 (11.80%, k = 1.56) | 32 (9 to 40) | 0.602 UI | 0.029 UI | 0.360 UI | 0.074, 0.064 UI | 2 in lock, none lost, worst excursion 0.035 UI, 3 periods | 0.56 ps/mV | 3,882 s |
+
+  Every start-up case held at all three. So attempt 3 meets deskew_range, deskew_step and startup_ok at all six points on the lane's load. The phase gain spreads 1.64 times (0.347 UI at ff -40 C to 0.568 UI at ss -40 C), k is 1.02 at ss 125 C, where the low edge lies beyond code 0, and the spacing errors stay 0.050 to 0.101 UI.
 - **The lock sweep's settle at ss and -40 C.** Each code of the lock sweep settles 10 periods and is measured over the next 4. The per-period phase of p0 after a one-code step still moves at the end of that settle near the lock edges at ss and -40 C (attempt 1, code 8: 0.003 UI a period in its last periods), so the figures there depend on the settle. Taken from the same transients with the measurement moved earlier, the settle gives:
 
   | run | settle | lock edges | deskew range | largest step | phase gain | spacing errors |
