@@ -73,19 +73,25 @@ def untrimmed_only(deck):
     return deck.replace(PASSES_LINE, "\nlet passes = 1\n")
 
 
-def parse_untrimmed(text, seed):
-    """Every sampler's untrimmed offset from a run that ended after the untrimmed search."""
+def printed_figures(text, names, seed):
+    """The named figures that one run of the deck printed, refused when any is garbled, missing or not finite."""
     try:
         found = spice.values(text)
     except ValueError as error:
         raise OffsetError(f"seed {seed}: a printed figure is garbled ({error})") from None
-    names = ["untrimmed_offset_mv"] + [f"sampler{index}_untrimmed_mv" for index in range(SAMPLERS)]
     missing = [name for name in names if name not in found]
     if missing:
         raise OffsetError(f"seed {seed}: the deck printed no {', '.join(missing)}")
     bad = [name for name in names if not np.isfinite(found[name])]
     if bad:
         raise OffsetError(f"seed {seed}: {', '.join(bad)} is not a number")
+    return {name: found[name] for name in names}
+
+
+def parse_untrimmed(text, seed):
+    """Every sampler's untrimmed offset from a run that ended after the untrimmed search."""
+    names = ["untrimmed_offset_mv"] + [f"sampler{index}_untrimmed_mv" for index in range(SAMPLERS)]
+    found = printed_figures(text, names, seed)
     untrimmed = tuple(found[f"sampler{index}_untrimmed_mv"] for index in range(SAMPLERS))
     if abs(found["untrimmed_offset_mv"] - untrimmed[0]) > 1e-6:
         raise OffsetError(f"seed {seed}: untrimmed_offset_mv is not sampler 0's untrimmed offset")
@@ -94,20 +100,10 @@ def parse_untrimmed(text, seed):
 
 def parse_sample(text, seed):
     """Every sampler's offsets, code and flag that one run of the deck printed, checked against its figures."""
-    try:
-        found = spice.values(text)
-    except ValueError as error:
-        raise OffsetError(f"seed {seed}: a printed figure is garbled ({error})") from None
     fields = ["untrimmed_mv", "trimmed_mv", "trim_code", "at_range_limit"]
     names = ["untrimmed_offset_mv", "trimmed_offset_mv", "trimmed_signed_offset_mv"]
     names += [f"sampler{index}_{field}" for index in range(SAMPLERS) for field in fields]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise OffsetError(f"seed {seed}: the deck printed no {', '.join(missing)}")
-    values = {name: found[name] for name in names}
-    bad = [name for name, value in values.items() if not np.isfinite(value)]
-    if bad:
-        raise OffsetError(f"seed {seed}: {', '.join(bad)} is not a number")
+    values = printed_figures(text, names, seed)
 
     # Check each sampler's code and flag
     per_sampler = {field: [values[f"sampler{index}_{field}"] for index in range(SAMPLERS)] for field in fields}
