@@ -7,7 +7,7 @@ BUILD := build
 
 DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
 
-.PHONY: lane model ring tx mux benches eye bathtub channel test clean
+.PHONY: lane model ring ring-step tx mux benches eye bathtub channel test clean
 
 lane:
 	$(PYTHON) -m benches.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
@@ -21,6 +21,15 @@ model:
 
 ring:
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 4
+
+STEP ?= table
+FREE_CLOCK ?= running
+STEP_AT ?=
+JOBS_STEP ?= 2
+
+ring-step:
+	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs $(JOBS_STEP) --step-check $(STEP) --free-clock $(FREE_CLOCK) \
+		$(if $(STEP_AT),--step-at $(STEP_AT)) --record doc/ring_step.md
 
 tx:
 	$(PYTHON) -m benches.tx --corner $(CORNER)

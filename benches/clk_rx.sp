@@ -6,6 +6,9 @@ vn sn 0 pulse({swing} 0 0.5n {tedge} {tedge} {1.25n-tedge} 2.5n)
 rp sp inp 25
 rn sn inn 25
 xdut inp inn injp injn vdd 0 clk_rx
+* spine wire, 1 mm past 16 lanes
+xwirep injp 0 cparasitic c=100f
+xwiren injn 0 cparasitic c=100f
 * 16 ring injection inputs at about 5 fF each
 cinjp injp 0 80f
 cinjn injn 0 80f

@@ -1,5 +1,7 @@
 # Receive clock path benches
 import argparse
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,6 +26,8 @@ PAD_DELAY = 0.5e-9
 PAD_TOLERANCE = 2e-3
 VREF_SHARE = 0.192
 DATA_ABOVE_VREF = 0.03
+SPINE_FARADS = 100e-15
+SPINE_RINGS = (4, 4, 4, 3)
 
 
 class ClockPathError(RuntimeError):
@@ -31,8 +35,32 @@ class ClockPathError(RuntimeError):
 
 
 def injection_load():
-    """The injection inputs of the other 15 rings on clk_rx's outputs."""
-    return ["xotherp injp 0 cap_cmim w=7u l=7u", "xothern injn 0 cap_cmim w=7u l=7u"]
+    """clk_rx's spine on both outputs, in segments with the other 15 rings' injection inputs between them,
+    for this lane's ring at the far end. Each input is the gates of the ring's shaper pair (xpsha and
+    xnsha, or xpshb and xnshb)."""
+    lines = ["* Split the 1 mm spine into segments with the other rings between them, this lane's ring at the",
+             "* far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out, because the",
+             "* kit has no metal resistor, so every segment sits on the one node."]
+    for side in ("p", "n"):
+        for index, count in enumerate(SPINE_RINGS):
+            lines += [
+                f"xspine{side}{index} inj{side} 0 cparasitic c={SPINE_FARADS / len(SPINE_RINGS) * 1e15:g}f",
+                f"xother{side}{index}p vdd_clock inj{side} vdd_clock vdd_clock sg13_lv_pmos w=0.6u l=0.13u ng=1 "
+                f"m={count} as=0.204p ad=0.204p ps=1.88u pd=1.88u",
+                f"xother{side}{index}n 0 inj{side} 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m={count} as=0.102p "
+                f"ad=0.102p ps=1.28u pd=1.28u",
+            ]
+    return lines
+
+
+def completed_netlist(cells):
+    """The netlist of the named blocks, with the schematic of any block that signoff's own netlist lacks."""
+    text = spice.netlist(cells)
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    missing = [cell for cell in cells if cell.lower() not in defined]
+    if missing and os.environ.get("SIGNOFF_NETLIST"):
+        text += "\n" + "\n".join((spice.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in missing)
+    return text
 
 
 def log(message):
@@ -74,7 +102,7 @@ def pad_waveform(corner, folder, temp=None):
     (time, ckp, ckn), sampled every PAD_STEP."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(spice.netlist(PAD_CELLS))
+    (folder / "cells.spice").write_text(completed_netlist(PAD_CELLS))
     spice.run(pad_deck(corner, temp), folder, "pads")
     columns = lane.read_columns(folder / "pads.txt")
     t = columns["time"]
@@ -114,17 +142,23 @@ def simplified(times, values, tolerance=PAD_TOLERANCE):
     return np.array(sorted(keep))
 
 
-def pad_sources(waveform, delay=PAD_DELAY):
+def pad_sources(waveform, delay=PAD_DELAY, breakpoints=True):
     """Sources that repeat the lane's clock pad waveform at twice its level through 50 ohm, so that the
-    pads' own 50 ohm termination brings it back to the lane's levels."""
+    pads' own 50 ohm termination brings it back to the lane's levels. Without breakpoints the same
+    piecewise-linear wave is a function of time in a behavioural source."""
     grid, ckp, ckn = waveform
     lines = ["* the lane's clock pad waveform through 50 ohm, repeated every period"]
     for name, wave in (("ckp", ckp), ("ckn", ckn)):
         times = np.append(grid, PERIOD)
         levels = np.append(wave, wave[0])
         kept = simplified(times, levels)
-        points = [f"0 {2 * levels[0]:.5g}"] + [f"{delay + times[index]:.6g} {2 * levels[index]:.5g}" for index in kept]
-        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)}) r={delay:.6g}")
+        if breakpoints:
+            points = [f"0 {2 * levels[0]:.5g}"] + [f"{delay + times[index]:.6g} {2 * levels[index]:.5g}" for index in kept]
+            lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)}) r={delay:.6g}")
+        else:
+            points = ", ".join(f"{times[index]:.6g}, {2 * levels[index]:.5g}" for index in kept)
+            phase = f"time - {delay:.6g} - {PERIOD:.6g}*floor((time - {delay:.6g})/{PERIOD:.6g})"
+            lines.append(f"b{name} {name}_src 0 v = time < {delay:.6g} ? {2 * levels[0]:.5g} : pwl({phase}, {points})")
         lines.append(f"r{name} {name}_src {name}_rx 50")
     return lines
 
@@ -142,7 +176,8 @@ def small_deck(corner, band, code, tstop, waveform, temp=None, control=True):
         "vring vdd_ring 0 {vdd}",
         "",
         *pad_sources(waveform),
-        *[line for line in lane.clock_lane(injection_load()) if line.startswith(("xckp", "xckn", "xclkrx", "xother"))],
+        *[line for line in lane.clock_lane([]) if line.startswith(("xckp", "xckn", "xclkrx"))],
+        *injection_load(),
         "",
         "* band and detune codes",
         *[f"vb{bit} b{bit} 0 {{vdd*bit({band},{bit})}}" for bit in range(3)],

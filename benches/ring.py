@@ -4,7 +4,9 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,7 +17,7 @@ import numpy as np
 from benches import spice
 
 DECK = spice.ROOT / "benches" / "ring.sp"
-CELLS = ["ilro"]
+CELLS = ["ilro", "clk_buf", "clk_rx", "pad_esd", "rx_term"]
 F_INJ = 400e6
 UI = 625e-12
 PERIOD_UI = 4.0
@@ -25,21 +27,33 @@ MID_CODE = 32
 TAPS = 8
 X_LIMIT = 0.8
 EDGE = 50e-12
-# Cap the time step at 25 ps rather than 15 ps to save about a third of the CPU time. It lowers the
-# whole free-running curve by 0.1 to 0.2% (about one code at ss), so a lock edge code that sits that
-# close to the lock boundary can flip and move the used codes by one.
-TSTEP = "25p"
+# Largest time step of every ring run, for the ring bench and the lane card alike. make ring-step checks a
+# step against half of it and records the result in doc/ring_step.md.
+TSTEPS = {"tt": "15p", "ss": "15p", "ff": "15p"}
 REFERENCE_TEMP = 27.0
 
 BAND_SETTLE, BAND_MEASURE = 4, 6
-FREE_SETTLE, FREE_MEASURE = 2, 4
+# Count each free-running code over 16 periods. With ien low the running clock still pulls the ring at the
+# beat between the two, about 1.5 MHz peak over 14 to 16 periods near the band ends, so a count over 4
+# periods read up to 1.3 MHz off, more than one fine step. The detune node settles within one period.
+FREE_SETTLE, FREE_MEASURE = 1, 16
 LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
 WALK_CYCLES = 2
-START_CYCLES = 16
+# The ring runs at its own frequency from the first period, since the deck starts it from a differential
+# state, so a free-running run counts after 4 periods.
+START_CYCLES = 4
+
+# Count every second code and interpolate between, since the lock sweep steps every code anyway. The
+# odd codes of attempt 1's whole-bench runs at ss and ff at -40 C moved no figure but the phase gain (1%).
+FREE_STRIDE = 2
 
 # Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
 BAND_PARTS, FREE_PARTS = 2, 4
+
+# The band scan and free-running codes run with ien low and the forwarded clock running, as the logic
+# counts them. With the clock held at the pads clk_rx stands still, which only a diagnosis may ask for.
+FREE_CLOCKS = ("running", "held")
 
 # Lock-sweep the codes that free-run within 7% of f_inj and 2 codes beyond, the widest half lock range
 # being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
@@ -47,6 +61,14 @@ LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
 
 LOCK_FREQUENCY_TOLERANCE = 1e-3
 LOCK_SPREAD_UI = 0.05
+
+STARTUP_BANDS = (0, BANDS - 1)
+STARTUP_STATES = ("high", "low", "latched", "enable")
+IEN_OFF_CYCLES, IEN_ON_CYCLES = 12, 32
+CARRIES = (15, 31, 47)
+CARRY_BEFORE, CARRY_AFTER = 4, 16
+SETTLED_UI = 0.01
+SUPPLY_STEP = 0.01
 
 
 class MeasurementError(RuntimeError):
@@ -200,13 +222,19 @@ def lock_edges(locked, f_free, f_inj=F_INJ):
                 low_hidden=low_hidden, high_hidden=high_hidden, mirrored=low_hidden or high_hidden, upsets=upsets)
 
 
+def codes_between(edges, count=CODES):
+    """Codes from the low lock edge to the high one. A mirrored edge can lie beyond the codes, so the
+    range stops at the first and last code."""
+    return range(max(0, math.ceil(edges["low_code"])), min(count - 1, math.floor(edges["high_code"])) + 1)
+
+
 def detune(f_free, f_low, f_high):
     """Position between the lock edges, +1 at the low edge and -1 at the high edge."""
     half = (f_high - f_low) / 2
     if not half > 0:
         raise MeasurementError("lock range is empty")
-    # The lock range seen with the injection running is not centred on the free-running frequency
-    # measured with the injection held static, so the centre of the edges stands in for f_inj.
+    # The lock range seen with ien high is not centred on the free-running frequency measured with ien
+    # low, so the centre of the edges stands in for f_inj.
     return ((f_high + f_low) / 2 - np.asarray(f_free, dtype=float)) / half
 
 
@@ -280,34 +308,51 @@ def bit_sources(segments, period=1 / F_INJ):
     return lines
 
 
-def deck_text(segments, initial=None, template=None):
-    """The bench template with stepped codes and, if given, its own initial state."""
+def deck_text(segments, initial=None, template=None, pads=None, spine=None):
+    """The bench template with stepped codes and, if given, its own initial state, the clock pad sources
+    and the spine's lines after clk_rx."""
     text = template if template is not None else DECK.read_text()
-    body, placed = [], False
+    body, placed, padded = [], False, False
     for line in text.splitlines():
         if re.match(r"(?i)^v[bd]\d\s", line):
             if not placed:
                 body.extend(bit_sources(segments))
                 placed = True
             continue
+        if re.match(r"(?i)^[vr]ck[pn]\s", line):
+            if pads is None:
+                raise MeasurementError("the ring template drives the clock pads, but no pad sources were given")
+            if not padded:
+                body.extend(pads)
+                padded = True
+            continue
         if re.match(r"(?i)^\.ic\s", line) and initial is not None:
             line = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
         body.append(line)
+        if re.match(r"(?i)^xclkrx\s", line) and spine is not None:
+            body.extend(spine)
     if not placed:
         raise MeasurementError("the ring template holds no code sources")
     return "\n".join(body) + "\n"
 
 
-def simulate(corner, temp, segments, inject, folder, name, initial=None, en_start=1, may_fail=(), ten=10e-9,
-             tstep=TSTEP):
-    """One transient of the ring bench; the waveforms of injp and the taps."""
+def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
+             ten=10e-9, tstep=None, template=None):
+    """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
+    waveforms of injp, the taps and the current into the ring's injp."""
+    # clock_path builds on this module, so it is imported here
+    from benches import clock_path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tstop = sum(segment.cycles for segment in segments) / F_INJ
-    params = dict(inject=inject, tstop=f"{tstop:.6g}", tstep=tstep, finj=f"{F_INJ:g}", en_start=en_start, ten=f"{ten:.6g}",
-                  band=segments[0].band, code=segments[0].code)
-    (folder / "cells.spice").write_text(spice.netlist(CELLS))
-    deck = spice.compose(deck_text(segments, initial), corner, temp, params)
+    params = dict(ien=ien, tstop=f"{tstop:.6g}", tstep=tstep or step(corner), finj=f"{F_INJ:g}", en_start=en_start,
+                  ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code)
+    (folder / "cells.spice").write_text(clock_path.completed_netlist(CELLS))
+    # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
+    # doubled the cost of every run.
+    pads = clock_path.pad_sources(waveform, breakpoints=False)
+    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load())
+    deck = spice.compose(text, corner, temp, params)
     text = spice.run(deck, folder, name, may_fail)
     waves = read_raw(folder / "ring.raw")
     waves["log"] = text
@@ -328,6 +373,38 @@ def windows(segments, period=1 / F_INJ):
 
 def vdd_of(corner):
     return float(spice.corner(corner)["vdd"])
+
+
+def step(corner):
+    """Largest time step of the ring runs at a corner; a corner off the table takes the finest step."""
+    process = spice.corner(corner)["process"]
+    if process in TSTEPS:
+        return TSTEPS[process]
+    return min(TSTEPS.values(), key=spice_seconds)
+
+
+def spice_seconds(text):
+    """A SPICE time such as 25p in seconds."""
+    found = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([fpnum]?)s?\s*", str(text))
+    if not found:
+        raise MeasurementError(f"{text!r} is not a SPICE time")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[found.group(2)]
+    return float(found.group(1)) * scale
+
+
+def injection_charge_ff(waves, vdd, period=1 / F_INJ):
+    """Charge into the ring's injp over the last rising edge of injp, from a quarter period before its
+    crossing to a quarter after, as a capacitance in fF."""
+    time_axis = waves["time"]
+    edges = crossings(time_axis, waves["v(injp)"], vdd / 2)
+    edges = edges[(edges > time_axis[0] + period / 4) & (edges < time_axis[-1] - period / 4)]
+    if edges.size == 0:
+        raise MeasurementError("injp has no rising edge to measure its charge on")
+    inside = (time_axis >= edges[-1] - period / 4) & (time_axis <= edges[-1] + period / 4)
+    if inside.sum() < 3:
+        raise MeasurementError("too few points around the last injp edge")
+    charge = np.trapezoid(waves["i(vinjsense)"][inside], time_axis[inside])
+    return float(charge / vdd * 1e15)
 
 
 def free_running(waves, segments, vdd):
@@ -357,14 +434,40 @@ def locked_phases(waves, segments, vdd):
 # --- runs
 
 class Runner:
-    def __init__(self, corner, temp, folder, pool, jobs, tstep=TSTEP):
+    def __init__(self, corner, temp, folder, pool, jobs, tstep=None, waveforms=None, free_clock="running"):
         self.corner = corner
         self.temp = temp
         self.folder = Path(folder)
         self.pool = pool
         self.jobs = jobs
         self.vdd = vdd_of(corner)
-        self.tstep = tstep
+        self.tstep = tstep or step(corner)
+        self.waveforms = dict(waveforms or {})
+        self.waveform_lock = threading.Lock()
+        if free_clock not in FREE_CLOCKS:
+            raise MeasurementError(f"the clock of a free-running run is one of {', '.join(FREE_CLOCKS)}, not {free_clock!r}")
+        self.free_clock = free_clock
+
+    def waveform(self, temp):
+        """The lane's clock pad waveform at a temperature, run once and shared by every ring run there. A
+        value given to the runner may be a future."""
+        with self.waveform_lock:
+            found = self.waveforms.get(temp)
+            if found is None:
+                from benches import clock_path
+                found = clock_path.pad_waveform(self.corner, self.folder / f"pads_{temp:g}C", temp)
+            elif hasattr(found, "result"):
+                found = found.result()
+            self.waveforms[temp] = found
+            return found
+
+    def simulate(self, temp, segments, ien, name, held=False, **options):
+        waveform = self.waveform(temp)
+        if held:
+            grid, ckp, ckn = waveform
+            waveform = (grid, np.full_like(ckp, ckp[0]), np.full_like(ckn, ckn[0]))
+        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
+                        tstep=self.tstep, **options)
 
     def log(self, message):
         print(f"ring {self.corner} {self.temp:g} C: {message}", flush=True)
@@ -381,7 +484,7 @@ class Runner:
         name = f"bands_{temp:g}C_{bands[0]}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring", tstep=self.tstep)
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
             return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -391,7 +494,7 @@ class Runner:
         name = f"free_{temp:g}C_b{band}_{codes[0]}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 0, self.folder / name, "ring", tstep=self.tstep)
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
             return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
@@ -405,36 +508,178 @@ class Runner:
         name = f"lock_{temp:g}C_b{band}_{tag}"
 
         def task():
-            waves = simulate(self.corner, temp, segments, 1, self.folder / name, "ring", tstep=self.tstep)
+            waves = self.simulate(temp, segments, 1, name)
             return locked_phases(waves, segments, self.vdd)
         return task
 
-    def startup_task(self, band, code, state, inject):
+    def startup_task(self, temp, band, code, state, template):
+        """Start from one awkward state with ien low, or from en rising out of the parked ring."""
         vdd = self.vdd
         cycles, measure = 24, 8
         initial, en_start = None, 1
-        if state == "high":
-            initial = {f"p{k}": vdd for k in range(TAPS)}
-        elif state == "low":
-            initial = {f"p{k}": 0 for k in range(TAPS)}
-        elif state == "latched":
-            pattern = {0: vdd, 4: vdd, 5: 0, 1: 0, 2: vdd, 6: vdd, 7: 0, 3: 0}
-            initial = {f"p{k}": value for k, value in pattern.items()}
+        pattern = {"high": [vdd] * TAPS, "low": [0.0] * TAPS,
+                   "latched": [vdd, 0, vdd, 0, vdd, 0, vdd, 0]}.get(state)
+        if pattern is not None:
+            initial = initial_state(pattern, template)
         elif state == "enable":
             en_start = 0
         # hold en low for the first 8 cycles of the enable case
         ten = 8 / F_INJ
         segments = [Segment(band, code, cycles + (8 if state == "enable" else 0), measure)]
-        name = f"start_{state}_{'inj' if inject else 'static'}"
-        measures = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
+        name = f"start_{temp:g}C_b{band}_{state}"
 
         def task():
-            waves = simulate(self.corner, self.temp, segments, inject, self.folder / name, "ring",
-                             initial=initial, en_start=en_start, may_fail=measures, ten=ten,
-                             tstep=self.tstep)
+            waves = self.simulate(temp, segments, 0, name, initial=initial, en_start=en_start,
+                                  may_fail=OPTIONAL_MEASURES, ten=ten, template=template)
             off = spice.values(waves["log"]).get("i_before_ua") if state == "enable" else None
-            return state, inject, oscillates(waves, segments, vdd), off
+            return f"band {band} from {state}", oscillates(waves, segments, vdd), off
         return task
+
+    def ien_toggle_task(self, temp, band, code, template):
+        """Run free with ien low, raise ien and check that the ring locks again."""
+        segments = [Segment(band, code, IEN_OFF_CYCLES, 0), Segment(band, code, IEN_ON_CYCLES, LOCK_MEASURE)]
+        rise = IEN_OFF_CYCLES / F_INJ
+        deck = instance_edit(template, ien=f"pwl(0 0 {rise:.6g} 0 {rise + EDGE:.6g} {{vdd}})")
+        name = f"ien_{temp:g}C_b{band}_{code}"
+
+        def task():
+            waves = self.simulate(temp, segments, 1, name, may_fail=OPTIONAL_MEASURES, template=deck)
+            entry, = locked_phases(waves, segments, self.vdd)
+            return f"band {band} code {code}, ien low then high", bool(entry["locked"]), None
+        return task
+
+    def carry_task(self, temp, band, code, template):
+        """Settle at code, step up across the carry and back down, with the p0 phase of every period."""
+        segments = [Segment(band, code, LOCK_START + CARRY_BEFORE, CARRY_BEFORE),
+                    Segment(band, code + 1, CARRY_AFTER, CARRY_AFTER),
+                    Segment(band, code, CARRY_AFTER, CARRY_AFTER)]
+        name = f"carry_{temp:g}C_b{band}_{code}"
+
+        def task():
+            waves = self.simulate(temp, segments, 1, name, may_fail=OPTIONAL_MEASURES, template=template)
+            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
+            edges = crossings(waves["time"], waves["v(p0)"], self.vdd / 2)
+            periods, locked = [], []
+            for _, start, stop in windows(segments):
+                periods.append(phase_samples(reference, edges, start, stop))
+                tail = stop - LOCK_MEASURE / F_INJ
+                f_ring = frequency(edges, tail - 1 / F_INJ, stop)
+                locked.append(is_locked(f_ring, mean_phase(phase_samples(reference, edges, tail, stop))[1]))
+            return periods, locked
+        return task
+
+    def supply_task(self, temp, band, code, shift, template):
+        """Locked p0 phase at one code with the ring's supply moved by shift volts."""
+        segments = [Segment(band, code, LOCK_START, 0), Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE)]
+        deck = instance_edit(template, supply_shift=shift)
+        name = f"supply_{temp:g}C_b{band}_{code}_{shift * 1e3:+.0f}mV"
+
+        def task():
+            waves = self.simulate(temp, segments, 1, name, may_fail=OPTIONAL_MEASURES, template=deck)
+            (segment, start, stop), = windows(segments)
+            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
+            # the taps swing to the moved supply, so cross them at its middle
+            edges = crossings(waves["time"], waves["v(p0)"], (self.vdd + shift) / 2)
+            f_ring = frequency(edges, start - 1 / F_INJ, stop)
+            phase, spread = mean_phase(phase_samples(reference, edges, start, stop))
+            return phase, is_locked(f_ring, spread)
+        return task
+
+
+OPTIONAL_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
+ILRO_PINS = 23
+IEN_PIN, SUPPLY_PIN = 2, 21
+RING_NODE = "r{k}"
+
+
+def ilro_instance(template):
+    """Line number and fields of the one ilro instance in a bench template."""
+    lines = template.splitlines()
+    found = [(index, line.split()) for index, line in enumerate(lines)
+             if re.match(r"(?i)^x\S+\s", line) and line.split()[-1].lower() == "ilro"]
+    if len(found) != 1:
+        raise MeasurementError(f"expected one ilro instance in the ring template, found {len(found)}")
+    index, fields = found[0]
+    if len(fields) != ILRO_PINS + 2:
+        raise MeasurementError(f"the ilro instance has {len(fields) - 2} pins, not {ILRO_PINS}")
+    return index, fields
+
+
+def instance_edit(template, ien=None, supply_shift=None):
+    """The template with the ring's ien pin on its own source and its supply moved by supply_shift volts."""
+    template = template if template is not None else DECK.read_text()
+    lines = template.splitlines()
+    index, fields = ilro_instance(template)
+    added = []
+    if ien is not None:
+        fields[1 + IEN_PIN] = "ien_ring"
+        added.append(f"vtoggle ien_ring 0 {ien}")
+    if supply_shift is not None:
+        supply = fields[1 + SUPPLY_PIN]
+        fields[1 + SUPPLY_PIN] = "vdd_moved"
+        added.append(f"vmove vdd_moved {supply} {supply_shift:.6g}")
+    lines[index] = " ".join(fields)
+    lines[index + 1:index + 1] = added
+    return "\n".join(lines) + "\n"
+
+
+def initial_state(levels, template=None):
+    """Initial voltages of the eight taps and of the ring nodes behind their buffers."""
+    name = ilro_instance(template if template is not None else DECK.read_text())[1][0]
+    if len(levels) != TAPS:
+        raise MeasurementError(f"need {TAPS} tap levels")
+    state = {f"p{k}": level for k, level in enumerate(levels)}
+    state.update({f"{name}.{RING_NODE.format(k=k)}": level for k, level in enumerate(levels)})
+    return state
+
+
+def carry_settling(before, after, settled=SETTLED_UI, tail=LOCK_MEASURE):
+    """Step, excursion and recovery of the p0 phase across one code change.
+
+    before holds the per-period phases settled at the old code, after those from the step on. The new
+    phase is the circular mean of the last tail periods. The excursion is the largest distance of any
+    period after the step from the new phase, and the recovery is the count of periods after the step
+    until every later period lies within settled of it."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.size < 1 or after.size < tail + 1:
+        raise MeasurementError(f"need settled periods before the step and at least {tail + 1} after it")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise MeasurementError("a carry phase is not finite")
+    old, _ = mean_phase(before)
+    new, spread = mean_phase(after[-tail:])
+    distance = np.abs(wrap(after - new))
+    outside = np.nonzero(distance > settled)[0]
+    recovery = int(outside[-1] + 1) if outside.size else 0
+    return dict(step=float(abs(wrap(new - old))), excursion=float(distance.max()), recovery=recovery,
+                settled=bool(spread <= settled and recovery < after.size - tail + 1))
+
+
+def worst_carry(settles):
+    """Largest excursion and recovery over the carry steps, and the count of steps that lost the lock."""
+    for settle in settles:
+        if not {"excursion", "recovery", "settled", "held"} <= set(settle):
+            raise MeasurementError("a carry step lacks its figures")
+    return dict(excursion=max((settle["excursion"] for settle in settles), default=0.0),
+                recovery=max((settle["recovery"] for settle in settles), default=0),
+                unlocks=sum(not (settle["held"] and settle["settled"]) for settle in settles))
+
+
+def supply_sensitivity(phase_high, phase_low, step=SUPPLY_STEP, ui=UI):
+    """Magnitude of the locked phase's change in ps per mV between supplies step above and below nominal."""
+    for phase in (phase_high, phase_low):
+        if not np.isfinite(phase):
+            raise MeasurementError("a supply run has no phase")
+    if not step > 0:
+        raise MeasurementError("the supply step must be positive")
+    return float(abs(wrap(phase_high - phase_low)) * ui * 1e12 / (2 * step * 1e3))
+
+
+def carry_codes(locked, carries=CARRIES):
+    """Carries whose two codes both lock in the sweep, and those that lie outside the lock."""
+    locked = np.asarray(locked, dtype=bool)
+    inside = [code for code in carries if 0 <= code and code + 1 < locked.size and locked[code] and locked[code + 1]]
+    return inside, [code for code in carries if code not in inside]
 
 
 def oscillates(waves, segments, vdd):
@@ -624,7 +869,7 @@ def chosen(runner, temp, stride=1, on_band=None):
 def sweep_curve(runner, stride=1, choice=None, on_band=None):
     """Lock sweep of the chosen band, from a band choice already made or made here."""
     temp = runner.temp
-    f_bands, band, f_free, centre = choice or chosen(runner, temp, stride, on_band)
+    f_bands, band, f_free, centre = choice or chosen(runner, temp, max(stride, FREE_STRIDE), on_band)
     # keep mid-code on the stride, since the lane bench measures its clock path there
     start = int(round(centre)) if stride == 1 else MID_CODE + stride * int(round((centre - MID_CODE) / stride))
     first, last = lock_window(f_free, start, stride)
@@ -635,7 +880,7 @@ def sweep_curve(runner, stride=1, choice=None, on_band=None):
     locked = np.array([entry["locked"] for entry in sweep])
     edges = lock_edges(locked, f_free)
     x = detune(f_free, edges["f_low"], edges["f_high"])
-    inside = range(math.ceil(edges["low_code"]), math.floor(edges["high_code"]) + 1)
+    inside = codes_between(edges, len(sweep))
     usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
               for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
     return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
@@ -669,9 +914,10 @@ def operating_point(runner, temp, band, code):
     name = f"point_{temp:g}C_b{band}_{code}"
 
     def task():
-        waves = simulate(runner.corner, temp, segments, 1, runner.folder / name, "ring", tstep=runner.tstep)
+        waves = runner.simulate(temp, segments, 1, name)
         entry, = locked_phases(waves, segments, runner.vdd)
         entry.update(spice.values(waves["log"]))
+        entry["c_injp_ff"] = injection_charge_ff(waves, runner.vdd)
         return entry
     return runner.parallel([task])[0]
 
@@ -700,10 +946,10 @@ def reference_code(runner, band_here):
     return band, int(round(centre))
 
 
-def bench(corner, temp, jobs, folder):
+def bench(corner, temp, jobs, folder, free_clock="running"):
     started = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as coordinators:
-        runner = Runner(corner, temp, folder, pool, jobs)
+        runner = Runner(corner, temp, folder, pool, jobs, free_clock=free_clock)
 
         # sweep this temperature and, away from 27 C, find the code chosen there
         band_here = Future()
@@ -712,9 +958,10 @@ def bench(corner, temp, jobs, folder):
         if temp != REFERENCE_TEMP:
             reference = coordinators.submit(reference_code, runner, band_here)
 
-        # check start-up while the sweeps run
-        states = [("high", 1), ("high", 0), ("low", 0), ("latched", 0), ("enable", 1)]
-        starts = [pool.submit(runner.startup_task(0, 0, state, inject)) for state, inject in states]
+        # check start-up with ien low at the slowest and fastest codes while the sweeps run
+        template = DECK.read_text()
+        starts = [pool.submit(runner.startup_task(temp, band, 0 if band == 0 else CODES - 1, state, template))
+                  for band in STARTUP_BANDS for state in STARTUP_STATES]
 
         # drop the queued runs when the sweep fails, so the error is not held up behind them
         try:
@@ -728,6 +975,17 @@ def bench(corner, temp, jobs, folder):
             pool.shutdown(wait=False, cancel_futures=True)
             raise
 
+        # step across the major carries that lie inside the lock
+        carries, outside = carry_codes(found["locked"])
+        runner.log(f"carries {', '.join(f'{code} to {code + 1}' for code in carries) or 'none'} inside the lock of band "
+                   f"{found['band']}" + (f", {', '.join(map(str, outside))} not applicable" if outside else ""))
+        carry_runs = [pool.submit(runner.carry_task(temp, found["band"], code, template)) for code in carries]
+
+        # raise ien on a free-running ring and move the supply, both at the chosen code
+        starts.append(pool.submit(runner.ien_toggle_task(temp, band_ref, code_ref, template)))
+        supplies = [pool.submit(runner.supply_task(temp, band_ref, code_ref, shift, template))
+                    for shift in (SUPPLY_STEP, -SUPPLY_STEP)]
+
         # settle at that code here and at 27 C
         runner.log(f"operating point at band {band_ref} code {code_ref}")
         points = [coordinators.submit(operating_point, runner, temp, band_ref, code_ref)]
@@ -738,10 +996,29 @@ def bench(corner, temp, jobs, folder):
         # collect the start-up checks
         started_ok, disabled = [], None
         for future in starts:
-            state, inject, ok, off = future.result()
+            case, ok, off = future.result()
             disabled = off if off is not None else disabled
-            runner.log(f"start from {state} with injection {'running' if inject else 'static'}: {'ok' if ok else 'FAILED'}")
+            runner.log(f"start-up, {case}: {'ok' if ok else 'FAILED'}")
             started_ok.append(ok)
+
+        # reduce the carries, up and back down
+        settles = []
+        for code, future in zip(carries, carry_runs):
+            periods, locked = future.result()
+            for direction, before, after, held in (("up", periods[0], periods[1], locked[1]),
+                                                   ("down", periods[1][-LOCK_MEASURE:], periods[2], locked[2])):
+                settle = dict(carry_settling(before, after), held=held)
+                runner.log(f"carry {code} to {code + 1} {direction}: step {settle['step']:.4f} UI, excursion "
+                           f"{settle['excursion']:.4f} UI, {settle['recovery']} periods to {SETTLED_UI} UI, "
+                           + ("lock held" if held and settle["settled"] else "LOCK LOST"))
+                settles.append(settle)
+        carry = dict(worst_carry(settles), checked=len(carries), outside=len(outside))
+
+        # supply sensitivity
+        (phase_high, locked_high), (phase_low, locked_low) = [future.result() for future in supplies]
+        if not (locked_high and locked_low):
+            raise MeasurementError(f"band {band_ref} code {code_ref} loses lock with the supply moved by {SUPPLY_STEP * 1e3:g} mV")
+        sensitivity = supply_sensitivity(phase_high, phase_low)
 
     for point in points:
         if not point["locked"]:
@@ -772,6 +1049,9 @@ def bench(corner, temp, jobs, folder):
         phase_gain_ui=phase_gain(phases[:, 0], x), deskew_range_ui=deskew_range, max_step_ui=max_step,
         even_spacing_error_ui=even, odd_spacing_error_ui=odd, startup_ok=int(all(started_ok)),
         drift_ui=drift, i_ring_ua=points[0]["i_ring_ua"], c_injp_ff=points[0]["c_injp_ff"],
+        carries_checked=carry["checked"], carries_not_applicable=carry["outside"],
+        carry_excursion_ui=carry["excursion"], carry_recovery_periods=carry["recovery"],
+        carry_unlocks=carry["unlocks"], supply_sensitivity_ps_per_mv=sensitivity,
     )
     if disabled is None:
         raise MeasurementError("the enable run printed no disabled current")
@@ -783,6 +1063,125 @@ def bench(corner, temp, jobs, folder):
     return figures, found
 
 
+# --- time step check
+
+STEP_FREQUENCY_TOLERANCE = 1e-3
+STEP_PHASE_TOLERANCE_UI = 0.01
+STEP_ANCHOR_X = (-0.4, 0.4)
+STEP_STRIDE = 2
+
+
+def halved(tstep):
+    """Half of a SPICE time, in ps."""
+    return f"{spice_seconds(tstep) / 2 * 1e12:g}p"
+
+
+def anchors_at(x, locked, targets=STEP_ANCHOR_X):
+    """Locked codes whose x lies nearest each target."""
+    codes = [code for code in range(len(x)) if locked[code] and np.isfinite(x[code])]
+    if len(codes) < 2:
+        raise MeasurementError(f"only {len(codes)} locked codes, two anchors needed")
+    picks = [min(codes, key=lambda code: (abs(x[code] - target), code)) for target in targets]
+    if picks[0] == picks[1]:
+        raise MeasurementError(f"both anchors fall on code {picks[0]}")
+    return sorted(picks)
+
+
+def step_agreement(coarse, fine):
+    """Relative free-running difference and the worst tap phase difference of each anchor between two steps,
+    and whether both hold their tolerance."""
+    frequency_error = coarse["f_free"] / fine["f_free"] - 1
+    phase_errors = {code: float(np.max(np.abs(wrap(np.array(coarse["phases"][code]) - np.array(fine["phases"][code])))))
+                    for code in coarse["phases"]}
+    agree = abs(frequency_error) < STEP_FREQUENCY_TOLERANCE and all(
+        error < STEP_PHASE_TOLERANCE_UI for error in phase_errors.values())
+    return frequency_error, phase_errors, agree
+
+
+def step_check(corner, tstep, jobs, folder, free_clock="running", given=None):
+    """Free-running frequency at the 400 MHz code and the locked tap phases at two anchor codes, run at a
+    time step and at half of it. The band, the code and the anchors come from sweeps at the given step,
+    or are given as (band, code, anchors) from such sweeps."""
+    temp = float(spice.corner(corner)["temp"])
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=4) as coordinators:
+        runner = Runner(corner, temp, folder / "sweep", pool, jobs, tstep, free_clock=free_clock)
+
+        # find the band, the 400 MHz code and the anchors
+        if given:
+            band, code, anchors = given
+            x = np.full(CODES, np.nan)
+        else:
+            f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
+            code = int(round(centre))
+            first, last = lock_window(f_free, code, STEP_STRIDE)
+            sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
+            locked = np.array([entry["locked"] for entry in sweep])
+            edges = lock_edges(locked, f_free)
+            x = detune(f_free, edges["f_low"], edges["f_high"])
+            measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
+            anchors = anchors_at(x, measured)
+            runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
+                       f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
+
+        # run the code and the anchors at both steps at once, each point waiting on the job pool from its own thread
+        runs = {}
+        for step_here in (tstep, halved(tstep)):
+            other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms, free_clock)
+            runs[step_here] = (pool.submit(other.code_task(temp, band, [code])),
+                               {anchor: coordinators.submit(operating_point, other, temp, band, anchor) for anchor in anchors})
+        found = {}
+        for step_here, (free, points) in runs.items():
+            found[step_here] = dict(f_free=free.result()[code],
+                                    phases={anchor: point.result()["phases"] for anchor, point in points.items()},
+                                    locked={anchor: point.result()["locked"] for anchor, point in points.items()})
+    for step_here, entry in found.items():
+        unlocked = [anchor for anchor, flag in entry["locked"].items() if not flag]
+        if unlocked:
+            raise MeasurementError(f"anchor codes {unlocked} do not lock at a {step_here} step")
+    frequency_error, phase_errors, agree = step_agreement(found[tstep], found[halved(tstep)])
+    return dict(corner=corner, temp=temp, tstep=tstep, half=halved(tstep), band=band, code=code, anchors=anchors,
+                free_clock=free_clock,
+                x=[float(x[anchor]) for anchor in anchors], found=found, frequency_error=frequency_error,
+                phase_errors=phase_errors, agree=agree)
+
+
+def commit():
+    """The worktree's commit, marked when it has changes."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise MeasurementError("git gave no commit for the record")
+    return done.stdout.strip()
+
+
+def record_step(path, result, command, cpu_s):
+    """Write the step check's row into the record, replacing an earlier row of the same corner and step."""
+    path = Path(path)
+    head = ["# Ring time step", "",
+            "Every ring run, on the ring bench and in the lane card's ring sweeps, caps its time step at the value",
+            "that benches/ring.py's TSTEPS gives for the corner. A step is kept when it and half of it agree on",
+            f"the free-running frequency at the {F_INJ / 1e6:g} MHz code within {STEP_FREQUENCY_TOLERANCE:.1%} and on "
+            f"every tap's locked phase at two anchor codes (x near {STEP_ANCHOR_X[0]:+g} and {STEP_ANCHOR_X[1]:+g}) within "
+            f"{STEP_PHASE_TOLERANCE_UI:g} UI. The figures come from the schematic.", "",
+            "| corner | temperature | step | clock while free-running | band | code | f_free at step | f_free at half | "
+            "difference | anchors | phase difference | agree | CPU | command | commit |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = []
+    if path.exists():
+        rows = [line for line in path.read_text().splitlines() if line.startswith("| ") and not line.startswith(("| corner", "|---"))]
+    key = f"| {result['corner']} | {result['temp']:g} C | {result['tstep']} | {result['free_clock']} |"
+    rows = [row for row in rows if not row.startswith(key)]
+    coarse, fine = result["found"][result["tstep"]], result["found"][result["half"]]
+    phases = ", ".join(f"{result['phase_errors'][anchor]:.4f} UI" for anchor in result["anchors"])
+    anchors = ", ".join(f"{anchor} (x {value:+.2f})" if np.isfinite(value) else f"{anchor}"
+                        for anchor, value in zip(result["anchors"], result["x"]))
+    rows.append(f"{key} {result['band']} | {result['code']} | {coarse['f_free'] / 1e6:.3f} MHz | "
+                f"{fine['f_free'] / 1e6:.3f} MHz | {result['frequency_error']:+.3%} | {anchors} | {phases} | "
+                f"{'yes' if result['agree'] else 'no'} | {cpu_s:.0f} s | `{command}` | {commit()} |")
+    rows.sort()
+    path.write_text("\n".join(head + rows) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="injection-locked ring bench at one corner and temperature")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -790,14 +1189,26 @@ def main(argv=None):
                         help="temperature in C (default: the corner's own)")
     parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
     parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
+    parser.add_argument("--free-clock", choices=FREE_CLOCKS, default="running",
+                        help="forwarded clock during the band scan and free-running codes (default running)")
+    parser.add_argument("--step-check", metavar="STEP", help="check a time step (or 'table', the corner's own) "
+                        "against half of it instead of running the bench")
+    parser.add_argument("--record", help="with --step-check, the record to write the result into")
+    parser.add_argument("--step-at", metavar="BAND,CODE,ANCHOR,ANCHOR",
+                        help="with --step-check, the band, 400 MHz code and anchors of an earlier check's sweep")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 4:
         parser.error("--jobs must be 1 to 4")
+    if args.step_check:
+        return main_step(args)
     try:
         temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
         print(f"ring bench at {args.corner}, {temp:g} C, {args.jobs} jobs, in {folder}", flush=True)
-        figures, found = bench(args.corner, temp, args.jobs, folder)
+        if args.free_clock != "running":
+            print(f"the free-running codes run with the clock {args.free_clock} at the pads, which the logic never sees",
+                  flush=True)
+        figures, found = bench(args.corner, temp, args.jobs, folder, args.free_clock)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -814,6 +1225,42 @@ def main(argv=None):
         print(f"{key} = {value:.6g}")
     spice.record_time("ring", f"{args.corner} {temp:g}C", figures["cpu_s"], figures["wall_s"])
     return 0
+
+
+def main_step(args):
+    try:
+        tstep = step(args.corner) if args.step_check == "table" else args.step_check
+        spice_seconds(tstep)
+        folder = Path(args.folder or spice.ROOT / "build" / "runs" / "ring_step" / f"{args.corner}_{tstep}")
+        print(f"ring time step {tstep} against {halved(tstep)} at {args.corner}, in {folder}", flush=True)
+        given = None
+        if args.step_at:
+            band, code, *anchors = [int(value) for value in args.step_at.split(",")]
+            if len(anchors) != 2:
+                raise MeasurementError("--step-at takes a band, the 400 MHz code and two anchor codes")
+            given = (band, code, sorted(anchors))
+        result = step_check(args.corner, tstep, args.jobs, folder, args.free_clock, given)
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    for step_here in (result["tstep"], result["half"]):
+        entry = result["found"][step_here]
+        text = "  ".join(f"code {anchor} p0 {entry['phases'][anchor][0]:.4f} UI" for anchor in result["anchors"])
+        print(f"step {step_here:>6}: f_free {entry['f_free'] / 1e6:.3f} MHz at code {result['code']}  {text}")
+    print(f"free-running difference {result['frequency_error']:+.4%} (within {STEP_FREQUENCY_TOLERANCE:.1%}), worst tap "
+          f"phase difference " + ", ".join(f"{error:.4f} UI at code {anchor}" for anchor, error in result["phase_errors"].items())
+          + f" (within {STEP_PHASE_TOLERANCE_UI:g} UI)")
+    print(f"step {result['tstep']} {'agrees' if result['agree'] else 'does NOT agree'} with {result['half']} at {args.corner}")
+    print(f"cpu_s = {cpu_s:.6g}")
+    if args.record:
+        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}" + (
+            f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "") + (
+            f" STEP_AT={args.step_at}" if args.step_at else "")
+        record_step(args.record, result, command, cpu_s)
+        print(f"recorded in {args.record}")
+    return 0 if result["agree"] else 2
 
 
 if __name__ == "__main__":

@@ -21,10 +21,6 @@ FREE_STRIDE = 2
 CURVE_STRIDE = 2
 # The ring sweeps are split into a fixed number of runs, so the job count never reaches the card.
 RING_PARTS = 2
-# Run the card's ring sweeps at a 15 ps time step, finer than the ring bench's 25 ps. The coarser step
-# lowers the free-running curve by 0.1 to 0.2%, and at tt that is enough to tip the logic's band scan to the
-# band whose phase curve the card does not hold.
-CARD_TSTEP = "15p"
 ANCHOR_X = (-0.4, 0.4)
 
 
@@ -185,7 +181,8 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, c
     temp = float(spice.corner(corner)["temp"])
     aperture_run = aperture or pool.submit(clock_path.clock_to_aperture_ps, corner, folder / "sampler")
     pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
-    runner = ring.Runner(corner, temp, folder / "ring", pool, RING_PARTS, CARD_TSTEP)
+    # take the ring bench's deck, load and time step, under the same pad waveform as the small deck
+    runner = ring.Runner(corner, temp, folder / "ring", pool, RING_PARTS, waveforms={temp: pads_run})
     f_bands, band, f_free, centre = ring.chosen(runner, temp, FREE_STRIDE)
     start = ring.MID_CODE + CURVE_STRIDE * int(round((centre - ring.MID_CODE) / CURVE_STRIDE))
     codes = list(range(start % CURVE_STRIDE, ring.CODES, CURVE_STRIDE))

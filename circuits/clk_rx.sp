@@ -34,15 +34,12 @@ xi1n bn on vdd vss clk_rx_inv wn=1u wp=2u
 xkp bn bp vdd vss clk_rx_inv wn=0.3u wp=0.6u
 xkn bp bn vdd vss clk_rx_inv wn=0.3u wp=0.6u
 
-* spine drivers
+* Drive the spine. The spine wire and its 16 ring loads belong to the deck, so that its segments can
+* carry the other rings between them.
 xi2p cp bp vdd vss clk_rx_inv wn=3u wp=6u
 xi2n cn bn vdd vss clk_rx_inv wn=3u wp=6u
 xi3p injp cn vdd vss clk_rx_inv wn=9u wp=18u
 xi3n injn cp vdd vss clk_rx_inv wn=9u wp=18u
-
-* spine wire
-xwirep injp vss cparasitic c=100f ; 1 mm spine past 16 lanes
-xwiren injn vss cparasitic c=100f
 .ends clk_rx
 
 * Inverter for clk_rx

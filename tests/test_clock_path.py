@@ -152,3 +152,45 @@ def test_pad_sources_double_the_pad_levels_through_50_ohm():
     source_n = [line for line in lines if line.startswith("vckn")][0]
     assert float(source_n.split("pwl(")[1].split()[1]) == pytest.approx(0.0)
     assert "rckp ckp_src ckp_rx 50" in lines and "rckn ckn_src ckn_rx 50" in lines
+
+
+def test_pad_sources_without_breakpoints_hold_the_same_wave():
+    print("pad sources: the behavioural source holds the PWL source's points, repeated each period after the delay")
+    import numpy as np
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    pwl = clock_path.pad_sources((grid, ckp, 0.45 - ckp))
+    behavioural = clock_path.pad_sources((grid, ckp, 0.45 - ckp), breakpoints=False)
+    source = [line for line in behavioural if line.startswith("bckp")][0]
+    assert "floor((time - 5e-10)/2.5e-09)" in source and source.split("?")[1].split(":")[0].strip() == "0.9"
+    points = [float(value) for value in source.split("pwl(")[1].rstrip(")").split(",")[1:]]
+    levels = points[1::2]
+    reference = [line for line in pwl if line.startswith("vckp")][0]
+    assert levels == [float(value) for value in reference.split("pwl(")[1].split(")")[0].split()[3::2]]
+    assert [line for line in behavioural if line.startswith("r")] == [line for line in pwl if line.startswith("r")]
+
+
+def test_injection_load_is_the_spine_with_fifteen_shaper_inputs():
+    print("spine: 100 fF a side in four segments, with 15 rings' shaper gates between them, no MIM stand-in")
+    lines = clock_path.injection_load()
+    for side in ("p", "n"):
+        spine = [line for line in lines if line.startswith(f"xspine{side}")]
+        assert len(spine) >= 4
+        assert sum(float(line.split("c=")[1].rstrip("f")) for line in spine) == pytest.approx(100)
+        for kind, width in (("pmos", "0.6u"), ("nmos", "0.3u")):
+            gates = [line for line in lines if line.startswith(f"xother{side}") and kind in line]
+            assert all(line.split()[2] == f"inj{side}" and f"w={width}" in line for line in gates)
+            assert sum(int(line.split("m=")[1].split()[0]) for line in gates) == 15
+    assert not any("cap_cmim" in line for line in lines)
+
+
+def test_every_deck_loads_clk_rx_alike():
+    print("spine: the pad, small and cut decks carry the same injection load")
+    import numpy as np
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    load = [line for line in clock_path.injection_load() if not line.startswith("*")]
+    for deck in (clock_path.pad_deck("tt"), clock_path.small_deck("tt", 3, 32, 10e-9, (grid, ckp, 0.45 - ckp)),
+                 clock_path.cut_deck("tt", 3, 32)):
+        lines = deck.splitlines()
+        assert [line for line in lines if line.startswith(("xspine", "xother"))] == load

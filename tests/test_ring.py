@@ -125,6 +125,17 @@ def test_lock_edges_mirror_a_hidden_edge():
     assert edges["f_high"] == pytest.approx(408e6)
 
 
+def test_codes_between_stop_at_the_codes():
+    edges = ring.lock_edges(np.arange(64) >= 40, 345e6 + 1e6 * np.arange(64))
+    assert edges["high_code"] == pytest.approx(70.0)
+    assert ring.codes_between(edges) == range(40, 64)
+    edges = ring.lock_edges(np.arange(64) <= 25, 392e6 + 1e6 * np.arange(64))
+    assert edges["low_code"] == pytest.approx(-9.0)
+    assert ring.codes_between(edges) == range(0, 26)
+    edges = ring.lock_edges((np.arange(64) >= 8) & (np.arange(64) <= 33), 380e6 + 1e6 * np.arange(64))
+    assert ring.codes_between(edges) == range(8, 34)
+
+
 def test_lock_edges_reject_missing_lock():
     f_free = 380e6 + 1e6 * np.arange(64)
     with pytest.raises(MeasurementError):
@@ -212,6 +223,33 @@ def test_free_running_window_per_segment():
     (segment, f_ring), = ring.free_running({"time": time_axis, "v(p0)": wave}, segments, VDD)
     assert segment.code == 1
     assert f_ring == pytest.approx(350e6, rel=1e-4)
+
+
+def pulled_ring(frequencies, cycles, pull=1.5e6, step=5e-12):
+    """p0 of a ring stepped through frequencies, one segment of cycles each, its frequency swinging by pull
+    at the beat with 400 MHz as the running clock drags it."""
+    time_axis = np.arange(0, len(frequencies) * cycles * PERIOD, step)
+    segment = np.minimum((time_axis // (cycles * PERIOD)).astype(int), len(frequencies) - 1)
+    base = np.asarray(frequencies)[segment]
+    instant = base + pull * np.sin(2 * np.pi * (base - 400e6) * time_axis)
+    phase = np.concatenate(([0.0], np.cumsum(instant[1:] * step)))
+    return time_axis, VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+
+@pytest.mark.parametrize("frequencies", [[373.0e6, 373.55e6, 374.1e6, 374.65e6],
+                                         [428.1e6, 429.2e6, 430.3e6, 431.4e6]])
+def test_free_count_resolves_one_fine_step_on_a_pulled_ring(frequencies):
+    cycles = ring.FREE_SETTLE + ring.FREE_MEASURE
+    time_axis, wave = pulled_ring(frequencies, cycles)
+    segments = [Segment(0, code, cycles, ring.FREE_MEASURE) for code in range(len(frequencies))]
+    found = [f for _, f in ring.free_running({"time": time_axis, "v(p0)": wave}, segments, VDD)]
+    assert np.all(np.diff(found) > 0)
+    assert np.abs(np.array(found) - frequencies).max() < 0.3e6
+
+    # the old count of 4 periods misreads the same ring by more than a step
+    short = [Segment(0, code, cycles, 4) for code in range(len(frequencies))]
+    misread = [f for _, f in ring.free_running({"time": time_axis, "v(p0)": wave}, short, VDD)]
+    assert np.abs(np.array(misread) - frequencies).max() > 0.6e6
 
 
 def test_oscillation_check():
@@ -349,6 +387,20 @@ def test_sweeps_split_alike_for_any_job_count():
     assert sorted(kind for kind, codes in seen[0] if kind.startswith(("up", "down"))) == ["down", "up"]
 
 
+def test_bench_counts_every_second_code_and_locks_every_code():
+    print("bench sweep: free-running counts on even codes and code 63, lock steps on every code")
+    codes = np.arange(ring.CODES)
+    recorder = Recorder(2, (codes >= 10) & (codes <= 45))
+    with recorder.pool:
+        found = ring.sweep_curve(recorder.runner, 1)
+    counted = sorted(code for kind, part in recorder.runs if kind == "free" for code in part)
+    assert counted == list(range(0, ring.CODES - 1, 2)) + [ring.CODES - 1]
+    stepped = sorted(code for kind, part in recorder.runs if kind in ("up", "down") for code in part)
+    assert stepped == list(range(stepped[0], stepped[-1] + 1))
+    assert found["f_free"][31] == pytest.approx(380e6 + 31e6)
+    assert (found["edges"]["low_code"], found["edges"]["high_code"]) == (10, 45)
+
+
 def test_lock_parts_step_out_from_the_start_without_a_walk():
     print("lock parts: each side steps a code at a time from the start code")
     parts = dict(ring.lock_parts(20, 5, 40))
@@ -450,10 +502,85 @@ def test_reference_band_scan_widens_to_the_best_band(band_here, best):
     assert len(scanned) == len(set(scanned)) and best in scanned
 
 
-def test_runner_keeps_its_time_step():
-    print("a runner keeps the ring bench's time step unless given another")
-    assert ring.Runner("tt", 27.0, "unused", None, 1).tstep == ring.TSTEP
+def test_runner_takes_the_corner_step_from_one_table():
+    print("a runner takes its corner's step from the table unless given another, crossed corners the finest")
+    for corner in ("tt", "ss", "ff"):
+        assert ring.Runner(corner, 27.0, "unused", None, 1).tstep == ring.TSTEPS[corner]
     assert ring.Runner("tt", 27.0, "unused", None, 1, "15p").tstep == "15p"
+    finest = min(ring.spice_seconds(value) for value in ring.TSTEPS.values())
+    assert ring.spice_seconds(ring.step("sf")) == pytest.approx(finest)
+
+
+def test_spice_seconds_and_half_step():
+    print("time steps: 25p is 25 ps, half of it 12.5 ps, and a garbled step fails")
+    assert ring.spice_seconds("25p") == pytest.approx(25e-12)
+    assert ring.spice_seconds("1.5n") == pytest.approx(1.5e-9)
+    assert ring.halved("25p") == "12.5p"
+    with pytest.raises(MeasurementError):
+        ring.spice_seconds("fast")
+
+
+def test_step_agreement_in_both_directions():
+    print("step check: 0.05% and 0.005 UI agree, 0.2% or 0.02 UI either way do not")
+    fine = dict(f_free=400e6, phases={10: [0.5] * 8, 20: [1.0] * 8})
+    close = dict(f_free=400.2e6, phases={10: [0.505] * 8, 20: [0.995] * 8})
+    assert ring.step_agreement(close, fine)[2] and ring.step_agreement(fine, close)[2]
+    fast = dict(close, f_free=400.8e6)
+    assert not ring.step_agreement(fast, fine)[2] and not ring.step_agreement(fine, fast)[2]
+    error, phases, _ = ring.step_agreement(fast, fine)
+    assert error == pytest.approx(0.002)
+    shifted = dict(close, phases={10: [0.5] * 7 + [0.52], 20: [1.0] * 8})
+    error, phases, agree = ring.step_agreement(shifted, fine)
+    assert not agree and phases[10] == pytest.approx(0.02) and phases[20] == pytest.approx(0.0)
+    wrapped = dict(close, phases={10: [3.999] * 8, 20: [1.0] * 8})
+    assert ring.step_agreement(wrapped, dict(fine, phases={10: [0.004] * 8, 20: [1.0] * 8}))[2]
+
+
+def test_anchors_nearest_either_x():
+    print("step check: the anchors are the locked codes nearest x = -0.4 and +0.4")
+    x = np.linspace(1.2, -1.2, 25)
+    locked = np.abs(x) < 1
+    assert ring.anchors_at(x, locked) == [8, 16]
+    with pytest.raises(MeasurementError):
+        ring.anchors_at(x, np.zeros(25, dtype=bool))
+
+
+def test_ring_deck_carries_clk_rx_the_spine_and_the_tap_loads():
+    print("ring deck: clk_rx from the pads, the spine after it, ien as a source, no 3 fF tap capacitors")
+    from benches import clock_path
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    pads = clock_path.pad_sources((grid, ckp, 0.45 - ckp), breakpoints=False)
+    deck = ring.deck_text([Segment(3, 32, 4)], pads=pads, spine=clock_path.injection_load())
+    lines = deck.splitlines()
+    assert not any(line.startswith(("xload", "vinjp", "vinjn")) for line in lines)
+    assert not any(line.startswith(("vckp ", "vckn ")) for line in lines)
+    assert sum(line.startswith(("bckp ", "bckn ")) for line in lines) == 2
+    clkrx = next(index for index, line in enumerate(lines) if line.startswith("xclkrx "))
+    assert lines[clkrx + 1:clkrx + 1 + len(clock_path.injection_load())] == clock_path.injection_load()
+    ring_line = next(line for line in lines if line.startswith("xring "))
+    assert ring_line.split()[3] == "ien" and "vien ien 0 {vdd*ien}" in lines
+    assert sum(line.startswith("xtap") and line.endswith("clk_buf_tap") for line in lines) == ring.TAPS
+    for tap in range(ring.TAPS):
+        assert any(line.split()[2:3] == [f"pb{tap}"] or f" pb{tap} " in line for line in lines if line.startswith("xg"))
+    with pytest.raises(MeasurementError):
+        ring.deck_text([Segment(3, 32, 4)])
+
+
+def test_tap_loads_match_clk_buf_gate_widths():
+    print("ring deck: each pb carries the gate width it drives in clk_buf with rot low")
+    widths = {}
+    for line in ring.DECK.read_text().splitlines():
+        if line.startswith("xg"):
+            fields = line.split()
+            kind = "p" if "pmos" in fields[5] else "n"
+            width = float(fields[6].split("=")[1].rstrip("u"))
+            widths[(fields[2], kind)] = widths.get((fields[2], kind), 0) + width
+    # sync, hold and select clock gates plus the inverter behind the on pass gates, or the pad dummy
+    expected = {("pb0", "p"): 3.0, ("pb0", "n"): 1.4, ("pb2", "p"): 3.0, ("pb2", "n"): 1.1,
+                ("pb4", "p"): 2.9, ("pb4", "n"): 1.4, ("pb6", "p"): 2.6, ("pb6", "n"): 1.4,
+                ("pb1", "p"): 1.5, ("pb3", "p"): 1.2, ("pb5", "n"): 1.1, ("pb7", "n"): 0.9}
+    assert widths == pytest.approx(expected)
 
 
 def test_ring_deck_quits_after_its_write():
@@ -462,3 +589,138 @@ def test_ring_deck_quits_after_its_write():
     control = text[text.index(".control"):text.index(".endc")].split("\n")
     commands = [line.strip() for line in control if line.strip()]
     assert commands[-2].startswith("write ring.raw") and commands[-1] == "quit"
+
+
+TEMPLATE = """ring bench
+vring vdd_ring 0 {vdd}
+xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
+.ic v(p0)=0 v(p4)={vdd}
+"""
+
+
+def test_instance_edit_puts_ien_on_its_own_source():
+    deck = ring.instance_edit(TEMPLATE, ien="pwl(0 0 1n {vdd})")
+    line = next(line for line in deck.splitlines() if line.startswith("xring"))
+    assert line.split()[1:4] == ["injp", "injn", "ien_ring"]
+    assert line.split()[-3:] == ["vdd_ring", "0", "ilro"]
+    assert "vtoggle ien_ring 0 pwl(0 0 1n {vdd})" in deck
+
+
+def test_instance_edit_moves_the_ring_supply_only():
+    deck = ring.instance_edit(TEMPLATE, supply_shift=-0.01)
+    line = next(line for line in deck.splitlines() if line.startswith("xring"))
+    assert line.split()[3] == "vdd_ring"
+    assert line.split()[-3] == "vdd_moved"
+    assert "vmove vdd_moved vdd_ring -0.01" in deck
+    assert "vring vdd_ring 0 {vdd}" in deck
+
+
+def test_instance_edit_rejects_a_garbled_template():
+    with pytest.raises(MeasurementError):
+        ring.instance_edit("title\nvring vdd_ring 0 1.2\n", ien="0")
+    with pytest.raises(MeasurementError):
+        ring.instance_edit(TEMPLATE.replace(" p7 ", " "), ien="0")
+    with pytest.raises(MeasurementError):
+        ring.instance_edit(TEMPLATE + TEMPLATE.splitlines()[2].replace("xring", "xother") + "\n", ien="0")
+
+
+def test_initial_state_reaches_the_ring_nodes():
+    state = ring.initial_state([1.2, 0, 1.2, 0, 1.2, 0, 1.2, 0], TEMPLATE)
+    assert state["p0"] == 1.2 and state["p1"] == 0
+    assert state["xring.r0"] == 1.2 and state["xring.r7"] == 0
+    with pytest.raises(MeasurementError):
+        ring.initial_state([0] * 7, TEMPLATE)
+
+
+def test_carry_settling_known_answer():
+    before = [0.50, 0.501, 0.499, 0.50]
+    after = [0.52, 0.56, 0.545, 0.535, 0.531, 0.53, 0.53, 0.53, 0.53]
+    settle = ring.carry_settling(before, after)
+    assert settle["step"] == pytest.approx(0.03, abs=1e-3)
+    assert settle["excursion"] == pytest.approx(0.03, abs=1e-3)
+    assert settle["recovery"] == 3
+    assert settle["settled"]
+
+
+def test_carry_settling_either_direction_and_across_the_wrap():
+    down = ring.carry_settling([0.53] * 4, [0.51, 0.47, 0.492, 0.495, 0.5, 0.5, 0.5, 0.5])
+    assert down["step"] == pytest.approx(0.03, abs=1e-3)
+    assert down["excursion"] == pytest.approx(0.03, abs=1e-3)
+    assert down["recovery"] == 2
+    wrapped = ring.carry_settling([3.99] * 4, [0.05, 0.03, 0.02, 0.02, 0.02, 0.02])
+    assert wrapped["step"] == pytest.approx(0.03, abs=1e-3)
+    assert wrapped["excursion"] == pytest.approx(0.03, abs=1e-3)
+    assert wrapped["recovery"] == 1
+
+
+def test_carry_settling_flags_a_phase_that_never_settles():
+    settle = ring.carry_settling([0.5] * 4, [0.5, 0.6, 0.5, 0.6, 0.5, 0.6, 0.5, 0.6])
+    assert not settle["settled"]
+    assert settle["excursion"] > 0.04
+
+
+def test_carry_settling_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        ring.carry_settling([], [0.5] * 8)
+    with pytest.raises(MeasurementError):
+        ring.carry_settling([0.5] * 4, [0.5] * 3)
+    with pytest.raises(MeasurementError):
+        ring.carry_settling([0.5] * 4, [0.5, np.nan, 0.5, 0.5, 0.5, 0.5])
+
+
+def test_worst_carry_in_either_order():
+    small = dict(excursion=0.01, recovery=6, settled=True, held=True)
+    large = dict(excursion=0.04, recovery=2, settled=True, held=False)
+    for settles in ([small, large], [large, small]):
+        worst = ring.worst_carry(settles)
+        assert worst == dict(excursion=0.04, recovery=6, unlocks=1)
+    assert ring.worst_carry([]) == dict(excursion=0.0, recovery=0, unlocks=0)
+    with pytest.raises(MeasurementError):
+        ring.worst_carry([dict(excursion=0.01)])
+
+
+def test_carry_codes_inside_the_lock():
+    locked = np.zeros(64, dtype=bool)
+    locked[10:32] = True
+    locked[40:50] = True
+    inside, outside = ring.carry_codes(locked)
+    assert inside == [15, 47]
+    assert outside == [31]
+
+
+def test_supply_sensitivity_known_answer_in_either_order():
+    # 0.012 UI of 625 ps over 20 mV is 0.375 ps per mV
+    assert ring.supply_sensitivity(0.512, 0.500) == pytest.approx(0.375, rel=1e-6)
+    assert ring.supply_sensitivity(0.500, 0.512) == pytest.approx(0.375, rel=1e-6)
+    assert ring.supply_sensitivity(3.995, 0.007) == pytest.approx(0.375, rel=1e-6)
+
+
+def test_supply_sensitivity_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        ring.supply_sensitivity(np.nan, 0.5)
+    with pytest.raises(MeasurementError):
+        ring.supply_sensitivity(0.5, 0.5, step=0)
+
+
+def test_step_record_replaces_its_own_row(tmp_path):
+    print("step record: a second check of the same corner and step replaces its row, another corner adds one")
+    found = {"25p": dict(f_free=400.1e6, phases={10: [0.5] * 8, 20: [1.0] * 8}),
+             "12.5p": dict(f_free=400.0e6, phases={10: [0.5] * 8, 20: [1.0] * 8})}
+    result = dict(corner="tt", temp=27.0, tstep="25p", half="12.5p", band=3, code=30, anchors=[10, 20], x=[0.4, -0.4],
+                  free_clock="running", found=found, frequency_error=0.00025, phase_errors={10: 0.0, 20: 0.0}, agree=True)
+    path = tmp_path / "ring_step.md"
+    ring.record_step(path, result, "make ring-step CORNER=tt", 100)
+    ring.record_step(path, dict(result, agree=False), "make ring-step CORNER=tt", 120)
+    ring.record_step(path, dict(result, corner="ss", temp=125.0), "make ring-step CORNER=ss", 90)
+    rows = [line for line in path.read_text().splitlines() if line.startswith(("| tt", "| ss"))]
+    assert len(rows) == 2
+    assert [row for row in rows if row.startswith("| tt")][0].count("| no |") == 1
+    assert "400.100 MHz" in rows[0] and "+0.025%" in rows[0]
+
+
+def test_free_clock_is_running_unless_held():
+    print("free-running runs keep the clock running by default, hold it only when asked, and refuse anything else")
+    assert ring.Runner("tt", 27.0, "unused", None, 1).free_clock == "running"
+    assert ring.Runner("tt", 27.0, "unused", None, 1, free_clock="held").free_clock == "held"
+    with pytest.raises(MeasurementError):
+        ring.Runner("tt", 27.0, "unused", None, 1, free_clock="static")
