@@ -7,7 +7,7 @@ BUILD := build
 
 DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
 
-.PHONY: lane model ring ring-step tx mux benches eye bathtub channel test clean
+.PHONY: lane model ring ring-step ring-crossed tx mux benches eye bathtub channel test clean
 
 lane:
 	$(PYTHON) -m benches.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
@@ -26,6 +26,11 @@ STEP ?= table
 FREE_CLOCK ?= running
 STEP_AT ?=
 JOBS_STEP ?= 2
+
+CROSSED ?= ss_cold ff_hot_low ss_res_bcs ff_res_wcs sf fs
+
+ring-crossed:
+	for corner in $(CROSSED); do $(PYTHON) -m benches.ring_crossed --corner $$corner --jobs 2 || exit 1; done
 
 ring-step:
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs $(JOBS_STEP) --step-check $(STEP) --free-clock $(FREE_CLOCK) \
