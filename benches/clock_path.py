@@ -256,6 +256,13 @@ def until_edge(windows, measure, to_edge=True):
     return found
 
 
+def curve_deck(corner, band, centre, segments, waveform, temp):
+    """The small deck with its codes stepped through the segments and its own clock pad sources."""
+    tstop = sum(segment.cycles for segment in segments) * PERIOD
+    template = small_deck(corner, band, centre, tstop, waveform, temp, control=False)
+    return ring.deck_text(segments, template=template, pads=pad_sources(waveform))
+
+
 def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True):
     """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run. With to_edge the
     run stops at the first code that fails to lock after one that locked, and codes beyond it are not run.
@@ -265,7 +272,7 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
-    deck = ring.deck_text(segments, template=small_deck(corner, band, centre, tstop, waveform, temp, control=False))
+    deck = curve_deck(corner, band, centre, segments, waveform, temp)
     vdd = float(spice.corner(corner)["vdd"])
     vectors = ["v(ckp_rx)", "v(ckn_rx)", *TAP_VECTORS]
     transient = lane.Transient(deck, folder, "clock_path")

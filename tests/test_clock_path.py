@@ -194,3 +194,16 @@ def test_every_deck_loads_clk_rx_alike():
                  clock_path.cut_deck("tt", 3, 32)):
         lines = deck.splitlines()
         assert [line for line in lines if line.startswith(("xspine", "xother"))] == load
+
+
+def test_stepped_small_deck_keeps_its_clock_pads():
+    print("small deck: stepping the codes keeps one set of pad sources, with the waveform's levels")
+    import numpy as np
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    segments = clock_path.curve_segments(3, 32, [32, 33])
+    lines = clock_path.curve_deck("tt", 3, 32, segments, (grid, ckp, 0.45 - ckp), None).splitlines()
+    for name in ("vckp", "rckp", "vckn", "rckn"):
+        assert len([line for line in lines if line.split()[:1] == [name]]) == 1
+    assert "0.9" in next(line for line in lines if line.startswith("vckp"))
+    assert any(line.startswith("vd0 d0 0 pwl(") for line in lines)
