@@ -74,6 +74,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **The clock-path bench measured a ring loaded unlike the lane's (revision C1).** The stand-in took its lock edges and phase-versus-code curve from the ring bench, whose taps carry a 3 fF capacitor each where the lane has clk_buf, and the clock-path bench measured the real path at mid-code only, then carried that delay to the chosen code along the ring bench's curve. A side-by-side run at ff (band 0, rot 1, circuits as of the injection enable) found the clock side of both decks alike. The clock pads swing to 0.44 V in the bench against 0.47 V in the lane, with 5.4 and 5.8 V/ns at the crossing. clk_rx's output crosses 238 and 234 ps after the pad crossing, every supply is an ideal source in both, and the loads on clk_rx are the same. Held at code 34 for 130 ns, the bench settles with ck0 1440 ps after the pad crossing and the lane with 1450 ps. The difference is the ring's tap load. Under clk_rx's injection with 3 fF on each tap, p0 locks 695 ps after the pad crossing at code 34 and every code from 26 to 42 locks. With clk_buf on the taps, p0 locks at 887 ps (the lane's is 885 ps) and code 32 does not lock at all. The bench's sweep therefore sat at code 32 on the edge of the lock range, where ck0 was still moving by 2.6 ps/ns when its window closed at 62 ns, and read 1551 ps there. Carried to code 34 along the ring bench's 20 ps step, this put ck0 at about 1530 ps, 80 ps later than in the lane. The lane bench now takes the curve from a small deck of clk_rx, its 16 injection loads, the ring and clk_buf, driven at the clock pads through 50 ohm with the lane's own pad waveform, and sweeps every second code there. It then cuts the lane deck at two locked codes near x = -0.4 and +0.4, waits in each cut for the lock detector below, measures both rot settings, and carries the cut's delay to the other codes along the small deck's taps. The ring bench's own curve still uses 3 fF tap loads. At ff the reworked stand-in chose band 0, code 52, rot 0, expecting its worst sampler within 0.024 UI of the eye centre, and the lane then sampled 0.020 UI from it with no error in 136 bits. The small deck lay within 6.6 ps of the cut at both anchors (codes 42 and 54).
 - **Fixed lock wait of 34 ns.** The clock lane's pads only start toggling about 17 ns into the run, once ser8to4 has passed its first words after reset, so the fixed wait left the ring about 7 periods to lock. At ss ck0 was still moving after it (1589 ps at 31 ns, 1537 ps at 41 ns, 1521 ps from 51 ns on), and the cut at tt needed 19 periods to hold its phase. The lane and the cut now run ngspice in pipe mode, pause every 4 periods from 20 ns, and start comparing once every sampler clock's phase after the clock pad crossing has stayed within 0.01 UI over the last 8 periods, as the logic's lock detector will. The wait is counted in periods from the first clock pad crossing with a limit of 64, and the bench fails if lock is not seen by then. 128 bits are compared after lock, and the bench prints the wait (lock_wait_periods) and the phase's movement over the compared bits (phase_drift_ui).
 - **Ring sweep figures followed the job count.** Each ring sweep was split into as many transients as there were jobs, and every transient settles at its own first code, so the free-running curve moved by up to 0.3 MHz between a 3-job and a 6-job lane bench. The band scan now always runs in two transients, the free-running curve in four and the lock sweep in one for each side, and `--jobs` only sets how many of them run at once. A sweep of every eighth code at tt and 27 C gave byte-identical results with 1 and 2 jobs. The small-deck curve of the clock-path bench is still split by the job count.
+- **The clock side failed at every corner on the loaded ring deck.** The ring bench's template now drives the clock pads itself, and its deck_text refuses a template with pad sources unless the caller hands the pads in, so that a ring run never goes without its clock. The small deck of the lane card goes through the same deck_text and did not hand its own pads in, so the first lane benches on the loaded ring (`signoff sim signoff/swaplane.toml lane --corner C -j 2` on 36090d7) stopped at the small deck at tt, ss and ff. The small deck now hands its own pad sources in (`clock_path.curve_deck`, with a test).
 
 ## ilro at the corners
 
