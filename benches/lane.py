@@ -449,7 +449,23 @@ def read_columns(path):
             raise LaneError(f"waveform file {path} is garbled: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
         raise LaneError(f"waveform file {path} is garbled: {data.shape} against {len(names)} names")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    columns = list(data.T)
+    if names[0] == "time":
+        columns = distinct_times(columns, path)
+    return dict(zip(names, columns))
+
+
+def distinct_times(columns, path="the waveforms"):
+    """Columns with each run of equal printed times cut to its last sample.
+
+    Steps shorter than the printed digits, as next to a breakpoint, print the same time more than once.
+    A time that falls is a garbled file."""
+    time = columns[0]
+    step = np.diff(time)
+    if np.any(step < 0) or not np.all(np.isfinite(time)):
+        raise LaneError(f"waveform file {path} is garbled: its time falls or is not finite")
+    keep = np.append(step > 0, True)
+    return [column[keep] for column in columns]
 
 
 def transmitter_clock(corner, folder):

@@ -161,6 +161,23 @@ def test_read_columns_rejects_a_garbled_file(tmp_path):
         lane.read_columns(tmp_path / "missing.txt")
 
 
+def test_read_columns_keeps_the_last_of_equal_printed_times(tmp_path):
+    print("waveform file: a time printed three times keeps its last sample, a falling time fails")
+    times = np.arange(120) * 1e-12
+    values = np.arange(120, dtype=float)
+    rows = [(t, v) for t, v in zip(times, values)]
+    rows[50:50] = [(times[50], -1.0), (times[50], -2.0)]
+    path = tmp_path / "curve.txt"
+    path.write_text("time v(p0)\n" + "".join(f"{t:.7e} {v:.7e}\n" for t, v in rows))
+    found = lane.read_columns(path)
+    assert found["time"].size == 120 and np.all(np.diff(found["time"]) > 0)
+    assert found["v(p0)"][49] == 49.0 and found["v(p0)"][50] == 50.0
+    rows[60], rows[61] = rows[61], rows[60]
+    path.write_text("time v(p0)\n" + "".join(f"{t:.7e} {v:.7e}\n" for t, v in rows))
+    with pytest.raises(lane.LaneError):
+        lane.read_columns(path)
+
+
 def test_match_latency_finds_a_known_latency():
     print("bit match: 128 bits taken 37 bits into 448 of PRBS7 are found there, with the runner-up near half wrong")
     sent = prbs7(448)
