@@ -75,6 +75,7 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 - **Fixed lock wait of 34 ns.** The clock lane's pads only start toggling about 17 ns into the run, once ser8to4 has passed its first words after reset, so the fixed wait left the ring about 7 periods to lock. At ss ck0 was still moving after it (1589 ps at 31 ns, 1537 ps at 41 ns, 1521 ps from 51 ns on), and the cut at tt needed 19 periods to hold its phase. The lane and the cut now run ngspice in pipe mode, pause every 4 periods from 20 ns, and start comparing once every sampler clock's phase after the clock pad crossing has stayed within 0.01 UI over the last 8 periods, as the logic's lock detector will. The wait is counted in periods from the first clock pad crossing with a limit of 64, and the bench fails if lock is not seen by then. 128 bits are compared after lock, and the bench prints the wait (lock_wait_periods) and the phase's movement over the compared bits (phase_drift_ui).
 - **Ring sweep figures followed the job count.** Each ring sweep was split into as many transients as there were jobs, and every transient settles at its own first code, so the free-running curve moved by up to 0.3 MHz between a 3-job and a 6-job lane bench. The band scan now always runs in two transients, the free-running curve in four and the lock sweep in one for each side, and `--jobs` only sets how many of them run at once. A sweep of every eighth code at tt and 27 C gave byte-identical results with 1 and 2 jobs. The small-deck curve of the clock-path bench is still split by the job count.
 - **The clock side failed at every corner on the loaded ring deck.** The ring bench's template now drives the clock pads itself, and its deck_text refuses a template with pad sources unless the caller hands the pads in, so that a ring run never goes without its clock. The small deck of the lane card goes through the same deck_text and did not hand its own pads in, so the first lane benches on the loaded ring (`signoff sim signoff/swaplane.toml lane --corner C -j 2` on 36090d7) stopped at the small deck at tt, ss and ff. The small deck now hands its own pad sources in (`clock_path.curve_deck`, with a test).
+- **Repeated times in the small deck's waveforms at ff.** The small deck, the lane cuts and the lane write their waveforms with 7 digits, and a step beside a code edge late in a 400 ns run is shorter than the last digit, so the same time was printed three times and the ring's edge finder refused the waveform (`signoff sim signoff/swaplane.toml lane --corner ff -j 2` on 02974f8). The reader now keeps the last sample of each run of equal printed times, and a time that falls still fails.
 
 ## ilro at the corners
 
