@@ -29,34 +29,39 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
 Icarus against the 16-lane bit model.
 
-The lane figures come from `signoff sim signoff/swaplane.toml lane --corner C -j 2` on commit 759db3e
-(2026-12-21, each corner in its own clone), which runs `python3 -m benches.signoff_bench lane`. Each lane bench
-trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot and trims
-that the logic left in lane 0. The clean-clone CI run of a5881c0 gave the same figures at every corner, and its
-model benches trained on their own cards to the same codes and word clocks.
+The lane figures come from `signoff sim signoff/swaplane.toml lane --corner C -j 2` on commit 02974f8
+(2026-12-22, tt and ss, each corner in its own clone) and 9ade281 (ff, whose waveform reader keeps the last of
+repeated printed times), which run `python3 -m benches.signoff_bench lane`. The ring is attempt 3 (`circuits/ilro.sp`),
+and the lane card takes its band and free-running curve from the ring bench on the lane's load. Each lane bench
+trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot and
+trims that the logic left in lane 0.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 136 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
-| eye height at the sampler input | 377 mV | 354 mV | 398 mV | at least 100 mV |
-| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.98 UI | at least 0.55 UI |
-| lane 0's codes from the logic (band, detune, rot) | 2, 34, 1 | 7, 24, 1 | 0, 40, 0 | |
-| lock edges that the small deck measured on that band | 26 and 60 | -11.3 (mirrored) and 40 | 34 and 63.1 | |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 14,719, 0.046 UI | 16,286, 0.234 UI | 13,759, 0.301 UI | at most 20,000 and 0.05 UI |
-| sampling point from the transistor eye centre | 0.014 UI | 0.100 UI | 0.224 UI | at most 0.05 (project row) |
-| the same, predicted by the model | 0.016 UI | 0.103 UI | 0.211 UI | |
-| periods waited for lock, phase movement over the compared bits | 17, 0.009 UI | 22, 0.012 UI | 15, 0.010 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.31 pJ/bit | 4.43 pJ/bit | 6.18 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.3%, +2.4% | +2.4%, +0.8% | +6.8%, +0.8% | within 20% |
-| CPU time of the bench | 72.7 min | 73.5 min | 68.5 min | |
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
+| eye height at the sampler input | 377 mV | 354 mV | 399 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.96 UI | at least 0.55 UI |
+| lane 0's codes from the logic (band, detune, rot) | 3, 13, 1 | 7, 27, 1 | 1, 28, 0 | |
+| lock edges that the small deck measured on that band | 6 and 46 | -17.3 (mirrored) and 56 | 16 and 50 | |
+| spread of the card's tap spacing from 0.5 UI | 0.149 UI | 0.141 UI | 0.161 UI | |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 16,222, 0.116 UI | 19,502, 0.110 UI | 14,703, 0.104 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.088 UI | 0.069 UI | 0.060 UI | at most 0.05 (project row) |
+| the same, predicted by the model | 0.091 UI | 0.069 UI | 0.074 UI | |
+| periods waited for lock, phase movement over the compared bits | 29, 0.010 UI | 22, 0.013 UI | 16, 0.008 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.42 pJ/bit | 4.46 pJ/bit | 6.26 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.2%, +2.4% | +2.2%, +0.8% | +6.4%, +2.4% | within 20% |
+| CPU time of the bench | 89.9 min | 91.1 min | 82.1 min | |
 
-At ss and ff the sampling point and the training centre miss. The lane card takes every band's free-running
-curve from the ring bench's 3 fF tap load and its lock edges from the small deck, where the lane's ring drives
-clk_buf. On these cards the small deck's lock centre lies 15.7 codes below the 400 MHz code of the ring bench's
-curve at ss and 11.2 codes above it at ff (0.5 codes at tt), and the logic takes x as zero at the 400 MHz code
-that it counts, so it misplaces codes by up to 0.6 (ss) and 0.8 (ff) in x. The clean-clone CI run of 8c752b6,
-whose cards locked about the 400 MHz code, sampled 0.114 UI (ss) and 0.126 UI (ff) from the eye centre. Both
-rows stay in `signoff/pending` until the ring bench carries the lane's load (key `ring-tap-load`).
+The sampling point and the training centre miss at every corner, and the cause is now the ring's tap spacing.
+With the card's curve and lock edges both from the lane's load, the small deck's lock centre lies 2.8 (tt),
+6.6 (ss) and 1.3 (ff) codes below the ring bench's 400 MHz code, against 15.7 and 11.2 codes at ss and ff on
+the 3 fF curve, and ss and ff improved from 0.234 and 0.301 UI (training) and 0.100 and 0.224 UI (sampling).
+But attempt 3 loads its injected stages more than the others, so on the card's tt curve p4 comes about 42 ps
+late (code 10: p3 to p4 355 ps, the other taps 295 to 318 ps apart, against 312.5 ps), the four sampler
+clocks of one rot are unevenly spaced, and one code cannot centre all four samplers (at tt the samplers sit
+-0.048, -0.088, -0.003 and -0.044 UI from the eye centre). tt, met before with the old ring on the 3 fF curve
+(0.046 and 0.014 UI), now misses too. Both rows stay in `signoff/pending` with the ring's tap spacing
+(`ring-tap-spacing`).
 
 The lane bench now also counts the transmit phase sources' power in the energy and requires the received bits
 to match at one latency only. A tt lane transient on 5235c26 with lane 0's tt codes above and mid-scale trims
