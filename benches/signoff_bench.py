@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import clock_path, lane, measure, ring, spice
+from benches import clock_path, lane, measure, ring, shared, spice
 from benches import blocks
 from model import card, eye, pulse
 
@@ -262,22 +262,22 @@ def expected_error(instants, rot, code, centre_ps):
     return abs(measure.worst_magnitude(errors))
 
 
-def lane_bench(corner, folder, jobs):
+def lane_bench(corner, folder, jobs, store=None):
+    """The transistor lane on the codes that the logic trained to on the model. With store, the part shared
+    with the model bench is computed once there and read by the other bench."""
     folder = Path(folder)
     started = time.time()
     progress(f"lane {corner}: sampler aperture, ring band and free-running codes, the model's block benches")
 
-    # measure the blocks and the clock side exactly as the model bench does
-    found = blocks.measure(corner, folder / "blocks", jobs, label="lane")
+    # measure the blocks and the clock side, and make the card and training exactly as the model bench does
+    part = shared_part(corner, folder, jobs, "lane", store)
+    found = part["found"]
     if found.clock_found is None:
         raise lane.LaneError(f"the clock side failed: {found.clock_error}")
     clock = found.clock_found
     band, edges, anchors, check = clock["band"], clock["edges"], clock["anchors"], clock["check"]
     instants, aperture_ps = clock["instants"], clock["aperture_ps"]
-
-    # card and training, as the model bench makes them
-    model_figures, _ = blocks.evaluate(found, lambda message: progress(f"lane {message}"))
-    _, card_figures, trained = card_and_training(found, model_figures, folder, "lane")
+    model_figures, card_figures, trained = part["figures"], part["card_figures"], part["trained"]
     codes, first = logic_codes(trained)
     inside_lock(codes, band, edges)
     centre_ps = model_figures["centre_ps"]
@@ -331,9 +331,10 @@ def main(argv=None):
         parser.error("--jobs must be at least 1")
     started = time.time()
     try:
-        figures = lane_bench(args.corner, folder, args.jobs)
+        figures = lane_bench(args.corner, folder, args.jobs, shared.STORE)
     except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError,
-            clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError, card.CardError) as error:
+            clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError, card.CardError,
+            shared.SharedError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("lane", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
@@ -381,16 +382,75 @@ def card_and_training(found, figures, folder, label="model"):
     return card_path, card_figures, trained
 
 
-def model_bench(corner, folder, jobs, with_card=False, cut=True):
+PART = ("found", "figures", "bathtub", "card", "card_figures", "trained", "label", "log", "cpu_s", "wall_s")
+
+
+def corner_part(corner, folder, jobs, label):
+    """Blocks with the clock side and lane cuts, the model's figures, and the card and training on it, which the
+    lane and model benches both need at a corner. A clock side that fails leaves no card."""
+    folder = Path(folder)
+    found = blocks.measure(corner, folder / "blocks", jobs, label=label)
+    report = progress if label == "model" else lambda message: progress(f"{label} {message}")
+    figures, bathtub = blocks.evaluate(found, report)
+    part = dict(found=found, figures=figures, bathtub=bathtub, card=None, card_figures=None, trained=None)
+    if found.clock_found is None:
+        return part
+    card_path, card_figures, trained = card_and_training(found, figures, folder, label)
+    return dict(part, card=card_path, card_figures=card_figures, trained=trained)
+
+
+def shared_part(corner, folder, jobs, label, store=None):
+    """corner_part in the bench's own folder, or with store computed once for both benches under a key of all
+    it depends on, and read by the bench that comes second."""
+    if store is None:
+        return corner_part(corner, folder, jobs, label)
+    key = shared.key(corner)
+    place = shared.place(store, corner, key)
+
+    def compute():
+        started, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        with shared.recorded() as lines:
+            part = corner_part(corner, place, jobs, label)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        card_text = Path(part["card"]).read_text() if part["card"] else None
+        return dict(part, card=card_text, label=label, log=lines, wall_s=time.time() - started,
+                    cpu_s=after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+
+    progress(f"{label} {corner}: shared part (blocks, clock side, model eyes, card and training) in {place}")
+    part, how = shared.obtain(place, key, compute, lambda message: progress(f"{label} {corner}: {message}"), PART)
+    if how == "computed":
+        progress(f"{label} {corner}: computed the shared part in {part['cpu_s']:.0f} CPU s and stored it in {place}")
+    else:
+        progress(f"{label} {corner}: read the shared part from {place}, which the {part['label']} bench computed in "
+                 f"{part['cpu_s']:.0f} CPU s and {part['wall_s']:.0f} s. Its log follows.")
+        for line in part["log"]:
+            print(line)
+        progress(f"{label} {corner}: end of the shared part's log")
+
+    # keep a copy of the card beside the bench's own results
+    if part["card"] is not None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"card_{corner}.json").write_text(part["card"])
+    return part
+
+
+def model_bench(corner, folder, jobs, with_card=False, cut=True, store=None):
     folder = Path(folder)
     started = time.time()
     parts = "block benches" if not with_card else "block benches, ring and small deck" if not cut else \
         "block benches, ring, small deck and lane cuts"
     progress(f"model {corner}: {parts}, {jobs} ngspice jobs")
-    found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card, cut=cut)
+    part = None
+    if with_card and cut:
+        part = shared_part(corner, folder, jobs, "model", store)
+        found, figures, bathtub = part["found"], dict(part["figures"]), part["bathtub"]
+    else:
+        found = blocks.measure(corner, folder / "blocks", jobs, clock=with_card, cut=cut)
     for name, seconds in found.seconds.items():
         progress(f"model {corner}: {name} took {seconds:.0f} s")
-    figures, bathtub = blocks.evaluate(found)
+    if part is None:
+        figures, bathtub = blocks.evaluate(found)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     np.savez_compressed(folder / "bathtub.npz", corner=corner, jitter_ps=figures["jitter_ps"],
                         noise_mv=figures["noise_mv"], **bathtub)
     figures.update(aperture_ps=found.sampler["aperture_ps"], clk_to_aperture_ps=found.sampler["clk_to_aperture_ps"],
@@ -401,7 +461,10 @@ def model_bench(corner, folder, jobs, with_card=False, cut=True):
     if found.clock is None:
         return figures, f"no lane card: {found.clock_error}"
 
-    _, card_figures, trained = card_and_training(found, figures, folder)
+    if part is None:
+        _, card_figures, trained = card_and_training(found, figures, folder)
+    else:
+        card_figures, trained = part["card_figures"], part["trained"]
     figures.update(card_figures)
     lane0 = next(entry for entry in trained["lanes"] if entry["lane"] == 0)
     figures.update(training_word_clocks=trained["training_word_clocks"], centre_error_ui=trained["centre_error_ui"],
@@ -430,9 +493,11 @@ def model_main(argv=None):
         parser.error("--jobs must be at least 1")
     started = time.time()
     try:
-        figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut)
+        # share only the card with its lane cuts, which is what the lane bench makes
+        sharing = dict(store=shared.STORE) if args.card and not args.no_cut else {}
+        figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut, **sharing)
     except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
-            ring.MeasurementError, lane.LaneError, clock_path.ClockPathError, OSError) as error:
+            ring.MeasurementError, lane.LaneError, clock_path.ClockPathError, shared.SharedError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.record_time("model", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
