@@ -44,6 +44,12 @@ def source_files(root):
     return sorted(files, key=lambda path: path.relative_to(root).as_posix())
 
 
+def uncommented(text):
+    """SPICE text without its whole-line comments, because signoff titles each bench's netlist with the bench's
+    own name."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
 def key(corner, root=None):
     """Hash of the corner, the header and netlist that the benches simulate with, ngspice's start-up file,
     signoff's corner settings and every source file."""
@@ -57,8 +63,8 @@ def key(corner, root=None):
 
     add("format", MAGIC)
     add("corner", corner)
-    add("header", spice.header(corner))
-    add("netlist", spice.netlist())
+    add("header", uncommented(spice.header(corner)))
+    add("netlist", uncommented(spice.netlist()))
     startup = os.environ.get("SPICE_USERINIT_DIR")
     if startup and (Path(startup) / ".spiceinit").is_file():
         add("spiceinit", (Path(startup) / ".spiceinit").read_bytes())

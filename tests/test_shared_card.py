@@ -28,7 +28,7 @@ def project(tmp_path, monkeypatch):
     runs = tmp_path / "runs"
     runs.mkdir()
     (runs / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
-    (runs / "cells.spice").write_text(".subckt inv a y vdd vss\n.ends\n")
+    (runs / "cells.spice").write_text("* The cells of bench model\n.subckt inv a y vdd vss\n.ends\n")
     for name in [name for name in list(sys.modules["os"].environ) if name.startswith("SIGNOFF_")]:
         monkeypatch.delenv(name)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
@@ -40,11 +40,15 @@ def project(tmp_path, monkeypatch):
 
 
 def test_key_holds_when_nothing_changes(project, monkeypatch):
-    print("shared key: two calls on the same tree agree, also from another run folder and with Python's caches")
+    print("shared key: two calls on the same tree agree, also from another bench's run folder and netlist title, "
+          "and with Python's caches")
     first = shared.key("tt", project.root)
     assert len(first) == 64
     assert shared.key("tt", project.root) == first
     monkeypatch.setenv("SIGNOFF_DIR", str(project.runs / "lane"))
+    assert shared.key("tt", project.root) == first
+    netlist = project.runs / "cells.spice"
+    netlist.write_text(netlist.read_text().replace("bench model", "bench lane"))
     assert shared.key("tt", project.root) == first
     (project.root / "benches" / "__pycache__").mkdir()
     (project.root / "benches" / "__pycache__" / "source.cpython-311.pyc").write_bytes(b"\x00cache")
@@ -80,7 +84,7 @@ CHANGES = {
     "the corner table": edit("signoff/swaplane.limits.toml"),
     "a new bench file": add("benches/extra.py"),
     "signoff's header": edit("runs/header.spice", ".param extra=1\n"),
-    "signoff's netlist": edit("runs/cells.spice", "* one more line\n"),
+    "signoff's netlist": edit("runs/cells.spice", "rload y 0 rppd w=0.5u l=2u\n"),
     "a corner setting": environment("SIGNOFF_TEMP", "125"),
 }
 
