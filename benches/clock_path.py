@@ -256,16 +256,6 @@ def until_edge(windows, measure, to_edge=True):
     return found
 
 
-def curve_deck(corner, band, centre, segments, tstop, waveform, temp=None):
-    """The small deck with the codes stepped through segments."""
-    template = small_deck(corner, band, centre, tstop, waveform, temp, control=False)
-
-    # Hand the template's own pad sources back, because the ring's deck_text refuses a template that drives
-    # the clock pads without them.
-    pads = [line for line in template.splitlines() if re.match(r"(?i)^[vr]ck[pn]\s", line)]
-    return ring.deck_text(segments, template=template, pads=pads)
-
-
 def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True):
     """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run. With to_edge the
     run stops at the first code that fails to lock after one that locked, and codes beyond it are not run.
@@ -275,7 +265,7 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
-    deck = curve_deck(corner, band, centre, segments, tstop, waveform, temp)
+    deck = ring.deck_text(segments, template=small_deck(corner, band, centre, tstop, waveform, temp, control=False))
     vdd = float(spice.corner(corner)["vdd"])
     vectors = ["v(ckp_rx)", "v(ckn_rx)", *TAP_VECTORS]
     transient = lane.Transient(deck, folder, "clock_path")

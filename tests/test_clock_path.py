@@ -170,23 +170,6 @@ def test_pad_sources_without_breakpoints_hold_the_same_wave():
     assert [line for line in behavioural if line.startswith("r")] == [line for line in pwl if line.startswith("r")]
 
 
-def test_curve_deck_keeps_its_own_pad_sources_once():
-    print("small deck: the stepped curve deck drives each clock pad once, where the template does, and steps the codes")
-    import numpy as np
-    grid = np.arange(0, 2.5e-9, 5e-12)
-    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
-    segments = clock_path.curve_segments(3, 28, [28, 30])
-    tstop = sum(segment.cycles for segment in segments) * clock_path.PERIOD
-    template = clock_path.small_deck("tt", 3, 28, tstop, (grid, ckp, 0.45 - ckp), control=False).splitlines()
-    deck = clock_path.curve_deck("tt", 3, 28, segments, tstop, (grid, ckp, 0.45 - ckp)).splitlines()
-    pads = [line for line in template if line.split(" ")[0] in ("vckp", "rckp", "vckn", "rckn")]
-    assert len(pads) == 4
-    assert [line for line in deck if line.split(" ")[0] in ("vckp", "rckp", "vckn", "rckn")] == pads
-    assert deck.index(pads[0]) == template.index(pads[0])
-    assert "vd0 d0 0 {vdd*bit(28,0)}" in template and "vd0 d0 0 {vdd*bit(28,0)}" not in deck
-    assert any(line.startswith("vd0 d0 0 pwl(") for line in deck)
-
-
 def test_injection_load_is_the_spine_with_fifteen_shaper_inputs():
     print("spine: 100 fF a side in four segments, with 15 rings' shaper gates between them, no MIM stand-in")
     lines = clock_path.injection_load()
