@@ -309,6 +309,19 @@ the clock side (ring band scan, free-running codes, small-deck curve and the two
 minutes of wall time, of which the two cuts took about 8, waiting 18 and 19 periods for lock before 11 periods
 of measurement. Training in Icarus took about 6 minutes and the two mismatch seeds 2.
 
+The lane and model benches of one corner make the same block benches, clock side, mismatch seeds, model eyes,
+lane card and training before they part, so they share that part. The first bench to reach it computes it in
+`build/shared/CORNER-KEY` and stores it there, and the other waits on that folder's lock and then reads it. KEY
+is a hash of the corner, signoff's header and netlist and every file under `benches/`, `model/`, `rtl/`,
+`circuits/` and `tests/cases/`, so any change to them, or the patched copy of a fault, gives a new folder. Each
+bench's log says whether it computed or read the part, and from which folder. With both benches started
+together at tt (`signoff sim signoff/swaplane.toml model --corner tt -j 2` and `signoff sim
+signoff/swaplane.toml lane --corner tt -j 2` on f4cfd90, schematic, 4 simulation slots), the lane bench computed
+the shared part in 4,146 CPU s (69.1 minutes) and 36 minutes of wall time, on the loaded ring's card sweeps.
+The model bench waited for it, read it and printed the same card and training figures as the lane bench that
+computed everything itself on 02974f8 (16,222 word clocks, 0.116 UI, lane 0 at band 3, detune 13, rot 1, model),
+at 0.1 CPU s of its own.
+
 ## Channel
 
 The channel (`model/channel.py`) is the project's own coupled three-line microstrip, the victim between two
