@@ -295,10 +295,9 @@ and the card's band shift of that time) printed
      - Each tap carries clk_buf's own tap inverter with a MOS-gate load equal to its lane load, clk_rx
        injects through the spine, the free-running curve is counted with ien low, and one time step a corner
        is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
-     - Not yet covered in CI. The ring bench on the lane's load is built on branch ringland (in main's
-       history without its tree) and was run whole at all six points on attempt 3's ring, which met every ring
-       row there (993c3ee, 280528c and d10eb03, ``doc/failures.md``, ilro at the corners). It stays out of CI
-       until a point costs near the plan's 15 CPU minutes (``ring-tap-load``).
+     - The ring bench in CI (``python3 -m benches.ring``, six points), which carries this load since 36090d7,
+       and ``make ring-step`` (``doc/ring_step.md``). The lane card takes its band and free-running curve from
+       the same deck. A point costs about 50 to 56 CPU minutes against the plan's 15 (``ring-bench-cpu``).
    * - P2
      - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
        square at ff and starves at ss.
@@ -312,18 +311,16 @@ and the card's band shift of that time) printed
        a lock edge.
      - Units steer current without a full-swing node, the upper bits are thermometer-coded or switched
        make-before-break, and the ring bench steps across the major carries with lock held.
-     - Not yet covered in CI. Current-steered units with the upper bits as three 16-unit segments and the
-       carry check are built on branch ringland (993c3ee), where no carry lost lock at ss and ff at -40 C
-       (``ring-carries-startup``).
+     - The ring bench in CI: attempt 3's current-steered units with the upper bits as three 16-unit
+       segments, and the carries across 15 to 16, 31 to 32 and 47 to 48 read from the lock sweep, which steps
+       every code with lock held. It prints the excursion, the periods to recover and any unlock.
    * - P4
      - The taps park one step from a common-mode latch, and start-up is simulated only at band 0, code 0,
        with the injection on.
      - The taps park in a legal differential state, start-up runs with ien low at bands 0 and 7 at both
        temperature ends, and ``startup_ok`` becomes a row.
-     - Not yet covered in CI. The ring bench prints ``startup_ok`` from its own start-up runs, with no row on
-       it. Differential parking, start-up with ien low at bands 0 and 7 with an ien toggle, and the
-       ``startup_ok`` row are built on branch ringland and held at all six points there
-       (``ring-carries-startup``).
+     - The ``startup_ok`` row in ``signoff/swaplane.toml``, from the ring bench's start-up runs with ien low at
+       bands 0 and 7 from four states and an ien toggle, at all six points in CI.
    * - P5
      - The lock count resolves 6.25 MHz, more than the ss lock range, and the ring beats towards 400 MHz just
        outside lock, so codes beyond the edge read locked. The model's unlocked ring runs at its free-running
