@@ -297,7 +297,7 @@ and the card's band shift of that time) printed
        is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
      - The ring bench in CI (``python3 -m benches.ring``, six points), which carries this load since 36090d7,
        and ``make ring-step`` (``doc/ring_step.md``). The lane card takes its band and free-running curve from
-       the same deck. A point costs about 50 to 56 CPU minutes against the plan's 15 (``ring-bench-cpu``).
+       the same deck. A point costs about 50 to 56 CPU minutes against the plan's 15 (``lane-bench-cpu``).
    * - P2
      - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
        square at ff and starves at ss.
