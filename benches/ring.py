@@ -66,9 +66,11 @@ STARTUP_BANDS = (0, BANDS - 1)
 STARTUP_STATES = ("high", "low", "latched", "enable")
 IEN_OFF_CYCLES, IEN_ON_CYCLES = 12, 32
 CARRIES = (15, 31, 47)
-CARRY_BEFORE, CARRY_AFTER = 4, 16
 SETTLED_UI = 0.01
 SUPPLY_STEP = 0.01
+# The supply steps follow the operating point in its own transient, each settling as long as a fresh
+# start does, because the step from +10 mV to -10 mV moves the phase by up to 0.3 UI at ss.
+SUPPLY_SETTLE = LOCK_START
 
 
 class MeasurementError(RuntimeError):
@@ -337,16 +339,18 @@ def deck_text(segments, initial=None, template=None, pads=None, spine=None):
 
 
 def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
-             ten=10e-9, tstep=None, template=None):
+             ten=10e-9, tstep=None, template=None, tmeasure=None):
     """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
-    waveforms of injp, the taps and the current into the ring's injp."""
+    waveforms of injp, the taps and the current into the ring's injp. The deck's measures end at tmeasure,
+    or at the end of the run."""
     # clock_path builds on this module, so it is imported here
     from benches import clock_path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tstop = sum(segment.cycles for segment in segments) / F_INJ
     params = dict(ien=ien, tstop=f"{tstop:.6g}", tstep=tstep or step(corner), finj=f"{F_INJ:g}", en_start=en_start,
-                  ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code)
+                  ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code,
+                  tmeasure=f"{tmeasure if tmeasure is not None else tstop:.6g}")
     (folder / "cells.spice").write_text(clock_path.completed_netlist(CELLS))
     # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
     # doubled the cost of every run.
@@ -392,12 +396,13 @@ def spice_seconds(text):
     return float(found.group(1)) * scale
 
 
-def injection_charge_ff(waves, vdd, period=1 / F_INJ):
-    """Charge into the ring's injp over the last rising edge of injp, from a quarter period before its
-    crossing to a quarter after, as a capacitance in fF."""
+def injection_charge_ff(waves, vdd, period=1 / F_INJ, before=None):
+    """Charge into the ring's injp over the last rising edge of injp before a time, from a quarter period
+    before its crossing to a quarter after, as a capacitance in fF."""
     time_axis = waves["time"]
+    end = time_axis[-1] if before is None else min(before, time_axis[-1])
     edges = crossings(time_axis, waves["v(injp)"], vdd / 2)
-    edges = edges[(edges > time_axis[0] + period / 4) & (edges < time_axis[-1] - period / 4)]
+    edges = edges[(edges > time_axis[0] + period / 4) & (edges < end - period / 4)]
     if edges.size == 0:
         raise MeasurementError("injp has no rising edge to measure its charge on")
     inside = (time_axis >= edges[-1] - period / 4) & (time_axis <= edges[-1] + period / 4)
@@ -509,7 +514,12 @@ class Runner:
 
         def task():
             waves = self.simulate(temp, segments, 1, name)
-            return locked_phases(waves, segments, self.vdd)
+            entries = locked_phases(waves, segments, self.vdd)
+            steps = carry_steps(waves, segments, self.vdd)
+            for entry in entries:
+                if entry["code"] in steps:
+                    entry["carry"] = steps[entry["code"]]
+            return entries
         return task
 
     def startup_task(self, temp, band, code, state, template):
@@ -548,43 +558,6 @@ class Runner:
             return f"band {band} code {code}, ien low then high", bool(entry["locked"]), None
         return task
 
-    def carry_task(self, temp, band, code, template):
-        """Settle at code, step up across the carry and back down, with the p0 phase of every period."""
-        segments = [Segment(band, code, LOCK_START + CARRY_BEFORE, CARRY_BEFORE),
-                    Segment(band, code + 1, CARRY_AFTER, CARRY_AFTER),
-                    Segment(band, code, CARRY_AFTER, CARRY_AFTER)]
-        name = f"carry_{temp:g}C_b{band}_{code}"
-
-        def task():
-            waves = self.simulate(temp, segments, 1, name, may_fail=OPTIONAL_MEASURES, template=template)
-            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
-            edges = crossings(waves["time"], waves["v(p0)"], self.vdd / 2)
-            periods, locked = [], []
-            for _, start, stop in windows(segments):
-                periods.append(phase_samples(reference, edges, start, stop))
-                tail = stop - LOCK_MEASURE / F_INJ
-                f_ring = frequency(edges, tail - 1 / F_INJ, stop)
-                locked.append(is_locked(f_ring, mean_phase(phase_samples(reference, edges, tail, stop))[1]))
-            return periods, locked
-        return task
-
-    def supply_task(self, temp, band, code, shift, template):
-        """Locked p0 phase at one code with the ring's supply moved by shift volts."""
-        segments = [Segment(band, code, LOCK_START, 0), Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE)]
-        deck = instance_edit(template, supply_shift=shift)
-        name = f"supply_{temp:g}C_b{band}_{code}_{shift * 1e3:+.0f}mV"
-
-        def task():
-            waves = self.simulate(temp, segments, 1, name, may_fail=OPTIONAL_MEASURES, template=deck)
-            (segment, start, stop), = windows(segments)
-            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
-            # the taps swing to the moved supply, so cross them at its middle
-            edges = crossings(waves["time"], waves["v(p0)"], (self.vdd + shift) / 2)
-            f_ring = frequency(edges, start - 1 / F_INJ, stop)
-            phase, spread = mean_phase(phase_samples(reference, edges, start, stop))
-            return phase, is_locked(f_ring, spread)
-        return task
-
 
 OPTIONAL_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
 ILRO_PINS = 23
@@ -606,7 +579,8 @@ def ilro_instance(template):
 
 
 def instance_edit(template, ien=None, supply_shift=None):
-    """The template with the ring's ien pin on its own source and its supply moved by supply_shift volts."""
+    """The template with the ring's ien pin on its own source and its supply moved by supply_shift, in volts
+    or as a source of the move."""
     template = template if template is not None else DECK.read_text()
     lines = template.splitlines()
     index, fields = ilro_instance(template)
@@ -617,7 +591,8 @@ def instance_edit(template, ien=None, supply_shift=None):
     if supply_shift is not None:
         supply = fields[1 + SUPPLY_PIN]
         fields[1 + SUPPLY_PIN] = "vdd_moved"
-        added.append(f"vmove vdd_moved {supply} {supply_shift:.6g}")
+        move = supply_shift if isinstance(supply_shift, str) else f"{supply_shift:.6g}"
+        added.append(f"vmove vdd_moved {supply} {move}")
     lines[index] = " ".join(fields)
     lines[index + 1:index + 1] = added
     return "\n".join(lines) + "\n"
@@ -631,6 +606,41 @@ def initial_state(levels, template=None):
     state = {f"p{k}": level for k, level in enumerate(levels)}
     state.update({f"{name}.{RING_NODE.format(k=k)}": level for k, level in enumerate(levels)})
     return state
+
+
+def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ):
+    """Per-period p0 phases around every step of a sweep transient across a carry, by the code stepped to.
+
+    A step counts when the code before it was held for at least LOCK_SETTLE + tail periods. before holds
+    the phases of the last tail periods at the old code, after those of every period at the new code."""
+    reference = crossings(waves["time"], waves["v(injp)"], vdd / 2)
+    edges = crossings(waves["time"], waves["v(p0)"], vdd / 2)
+    found = {}
+    boundary = 0.0
+    for previous, segment in zip(segments, segments[1:]):
+        boundary += previous.cycles * period
+        low, high = sorted((previous.code, segment.code))
+        if high != low + 1 or low not in carries or previous.band != segment.band:
+            continue
+        if previous.cycles < LOCK_SETTLE + tail:
+            continue
+        found[segment.code] = dict(carry=low, direction="up" if segment.code > previous.code else "down",
+                                   before=phase_samples(reference, edges, boundary - tail * period, boundary),
+                                   after=phase_samples(reference, edges, boundary, boundary + segment.cycles * period))
+    return found
+
+
+def sweep_carries(sweep, carries):
+    """The step across each carry of a lock sweep, with its direction and whether the code stepped to held
+    its lock."""
+    found = []
+    for code in carries:
+        steps = [entry for entry in sweep if entry.get("measured") and entry.get("carry", {}).get("carry") == code]
+        if len(steps) != 1:
+            raise MeasurementError(f"the lock sweep stepped across carry {code} to {code + 1} {len(steps)} times, not once")
+        entry = steps[0]
+        found.append(dict(entry["carry"], held=bool(entry["locked"])))
+    return found
 
 
 def carry_settling(before, after, settled=SETTLED_UI, tail=LOCK_MEASURE):
@@ -908,16 +918,44 @@ def curve(corner, temp=None, jobs=4, folder=None, log=True, stride=1):
     return summary(found)
 
 
-def operating_point(runner, temp, band, code):
-    """Locked tap phases, supply current and injection charge at one code after a long settle."""
+def supply_steps(shifts, start, settle=SUPPLY_SETTLE, measure=LOCK_MEASURE, period=1 / F_INJ):
+    """PWL source of the supply moves, each held settle + measure periods, the first from start seconds."""
+    points = ["0 0", f"{start:.6g} 0"]
+    level, time_here = 0.0, start
+    for shift in shifts:
+        points.append(f"{time_here + EDGE:.6g} {shift:.6g}")
+        level, time_here = shift, time_here + (settle + measure) * period
+        points.append(f"{time_here:.6g} {level:.6g}")
+    return f"pwl({' '.join(points)})"
+
+
+def operating_point(runner, temp, band, code, shifts=(), template=None):
+    """Locked tap phases, supply current and injection charge at one code after a long settle, then the
+    locked p0 phase and lock flag with the ring's supply moved by each shift in turn."""
     segments = [Segment(band, code, LOCK_START, 0), Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE)]
+    point_end = sum(segment.cycles for segment in segments) / F_INJ
+    segments += [Segment(band, code, SUPPLY_SETTLE + LOCK_MEASURE, LOCK_MEASURE) for _ in shifts]
+    options = dict(tmeasure=point_end)
+    if shifts:
+        options.update(template=instance_edit(template if template is not None else DECK.read_text(),
+                                              supply_shift=supply_steps(shifts, point_end)),
+                       may_fail=OPTIONAL_MEASURES)
     name = f"point_{temp:g}C_b{band}_{code}"
 
     def task():
-        waves = runner.simulate(temp, segments, 1, name)
-        entry, = locked_phases(waves, segments, runner.vdd)
+        waves = runner.simulate(temp, segments, 1, name, **options)
+        found = windows(segments)
+        entry, = locked_phases(waves, segments[:2], runner.vdd)
         entry.update(spice.values(waves["log"]))
-        entry["c_injp_ff"] = injection_charge_ff(waves, runner.vdd)
+        entry["c_injp_ff"] = injection_charge_ff(waves, runner.vdd, before=point_end)
+        reference = crossings(waves["time"], waves["v(injp)"], runner.vdd / 2)
+        entry["supply"] = []
+        for shift, (segment, start, stop) in zip(shifts, found[1:]):
+            # the taps swing to the moved supply, so cross them at its middle
+            edges = crossings(waves["time"], waves["v(p0)"], (runner.vdd + shift) / 2)
+            f_ring = frequency(edges, start - 1 / F_INJ, stop)
+            phase, spread = mean_phase(phase_samples(reference, edges, start, stop))
+            entry["supply"].append((phase, is_locked(f_ring, spread)))
         return entry
     return runner.parallel([task])[0]
 
@@ -975,20 +1013,20 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
             pool.shutdown(wait=False, cancel_futures=True)
             raise
 
-        # step across the major carries that lie inside the lock
+        # take the steps across the major carries inside the lock from the sweep
         carries, outside = carry_codes(found["locked"])
         runner.log(f"carries {', '.join(f'{code} to {code + 1}' for code in carries) or 'none'} inside the lock of band "
                    f"{found['band']}" + (f", {', '.join(map(str, outside))} not applicable" if outside else ""))
-        carry_runs = [pool.submit(runner.carry_task(temp, found["band"], code, template)) for code in carries]
+        carry_steps_found = sweep_carries(found["sweep"], carries)
 
-        # raise ien on a free-running ring and move the supply, both at the chosen code
+        # raise ien on a free-running ring at the chosen code
         starts.append(pool.submit(runner.ien_toggle_task(temp, band_ref, code_ref, template)))
-        supplies = [pool.submit(runner.supply_task(temp, band_ref, code_ref, shift, template))
-                    for shift in (SUPPLY_STEP, -SUPPLY_STEP)]
 
-        # settle at that code here and at 27 C
-        runner.log(f"operating point at band {band_ref} code {code_ref}")
-        points = [coordinators.submit(operating_point, runner, temp, band_ref, code_ref)]
+        # settle at that code here, then move the supply, and settle at 27 C
+        runner.log(f"operating point at band {band_ref} code {code_ref}, then the supply {SUPPLY_STEP * 1e3:+g} and "
+                   f"{-SUPPLY_STEP * 1e3:+g} mV")
+        points = [coordinators.submit(operating_point, runner, temp, band_ref, code_ref, (SUPPLY_STEP, -SUPPLY_STEP),
+                                      template)]
         if temp != REFERENCE_TEMP:
             points.append(coordinators.submit(operating_point, runner, REFERENCE_TEMP, band_ref, code_ref))
         points = [point.result() for point in points]
@@ -1001,21 +1039,19 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
             runner.log(f"start-up, {case}: {'ok' if ok else 'FAILED'}")
             started_ok.append(ok)
 
-        # reduce the carries, up and back down
+        # reduce the carries, each in the direction the sweep crossed it
         settles = []
-        for code, future in zip(carries, carry_runs):
-            periods, locked = future.result()
-            for direction, before, after, held in (("up", periods[0], periods[1], locked[1]),
-                                                   ("down", periods[1][-LOCK_MEASURE:], periods[2], locked[2])):
-                settle = dict(carry_settling(before, after), held=held)
-                runner.log(f"carry {code} to {code + 1} {direction}: step {settle['step']:.4f} UI, excursion "
-                           f"{settle['excursion']:.4f} UI, {settle['recovery']} periods to {SETTLED_UI} UI, "
-                           + ("lock held" if held and settle["settled"] else "LOCK LOST"))
-                settles.append(settle)
+        for step_found in carry_steps_found:
+            code = step_found["carry"]
+            settle = dict(carry_settling(step_found["before"], step_found["after"]), held=step_found["held"])
+            runner.log(f"carry {code} to {code + 1} {step_found['direction']}: step {settle['step']:.4f} UI, excursion "
+                       f"{settle['excursion']:.4f} UI, {settle['recovery']} periods to {SETTLED_UI} UI, "
+                       + ("lock held" if settle["held"] and settle["settled"] else "LOCK LOST"))
+            settles.append(settle)
         carry = dict(worst_carry(settles), checked=len(carries), outside=len(outside))
 
         # supply sensitivity
-        (phase_high, locked_high), (phase_low, locked_low) = [future.result() for future in supplies]
+        (phase_high, locked_high), (phase_low, locked_low) = points[0]["supply"]
         if not (locked_high and locked_low):
             raise MeasurementError(f"band {band_ref} code {code_ref} loses lock with the supply moved by {SUPPLY_STEP * 1e3:g} mV")
         sensitivity = supply_sensitivity(phase_high, phase_low)

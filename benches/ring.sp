@@ -6,7 +6,7 @@ Injection-locked ring bench
 .include circuits/rx_term.sp
 
 * run settings, overridden per run
-.param band=3 code=32 ien=1 finj=400meg en_start=1 ten=10n tstop=40n tstep=15p
+.param band=3 code=32 ien=1 finj=400meg en_start=1 ten=10n tstop=40n tstep=15p tmeasure=40n
 .param period={1/finj}
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 
@@ -95,13 +95,14 @@ xpp7 pb7 vdd_buf pb7 vdd_buf sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0
 * start from a differential state
 .ic v(p0)=0 v(p4)={vdd} v(xring.r0)=0 v(xring.r4)={vdd}
 
-.option method=gear
+.option method=gear klu
+.save v(injp) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) i(vinjsense) i(vring)
 .tran {tstep} {tstop}
 
-* measure frequency and supply current over the last cycles, and the current before en rises
-.meas tran p0_period trig v(p0) val={vdd/2} rise=1 td={tstop-8*period} targ v(p0) val={vdd/2} rise=5 td={tstop-8*period}
+* measure frequency and supply current over the last cycles before tmeasure, and the current before en rises
+.meas tran p0_period trig v(p0) val={vdd/2} rise=1 td={tmeasure-8*period} targ v(p0) val={vdd/2} rise=5 td={tmeasure-8*period}
 .meas tran f_p0_mhz param='4/p0_period/1e6'
-.meas tran i_ring avg i(vring) from={tstop-8*period} to={tstop}
+.meas tran i_ring avg i(vring) from={tmeasure-8*period} to={tmeasure}
 .meas tran i_ring_ua param='-i_ring*1e6'
 .meas tran i_before avg i(vring) from={ten-2n} to={ten-0.5n}
 .meas tran i_before_ua param='-i_before*1e6'

@@ -724,3 +724,161 @@ def test_free_clock_is_running_unless_held():
     assert ring.Runner("tt", 27.0, "unused", None, 1, free_clock="held").free_clock == "held"
     with pytest.raises(MeasurementError):
         ring.Runner("tt", 27.0, "unused", None, 1, free_clock="static")
+
+
+# carries read from the lock sweep
+
+def stepped_clock(delays, cycles, step=5e-12):
+    """injp at 400 MHz and p0 lagging it by a delay in UI that follows delays(period index)."""
+    time_axis = np.arange(0, cycles * PERIOD, step)
+    index = time_axis // PERIOD
+    lag = np.array([delays(int(k)) for k in range(cycles + 1)])[index.astype(int)] * ring.UI
+    injp = VDD / 2 * (1 + np.sin(2 * np.pi * 400e6 * time_axis))
+    p0 = VDD / 2 * (1 + np.sin(2 * np.pi * 400e6 * (time_axis - lag)))
+    return {"time": time_axis, "v(injp)": injp, "v(p0)": p0}
+
+
+def carry_profile(first, boundary, old, new, excursion):
+    """Delay of old before the boundary period, then new plus an excursion that halves every period."""
+    return lambda k: old if k < boundary else new + excursion * 0.5 ** (k - boundary)
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_carry_steps_read_the_step_across_a_carry(direction):
+    print(f"carry steps: a sweep stepping {direction} across 15/16 gives the phases either side of the step")
+    codes = (15, 16, 17) if direction == "up" else (17, 16, 15)
+    cycles = ring.LOCK_SETTLE + ring.LOCK_MEASURE
+    segments = [Segment(3, codes[0], ring.LOCK_START, 0)] + [Segment(3, code, cycles, ring.LOCK_MEASURE) for code in codes]
+    # the step across the carry starts at period LOCK_START + cycles in the up sweep, one segment later down
+    boundary = ring.LOCK_START + cycles * (1 if direction == "up" else 2)
+    waves = stepped_clock(carry_profile(0, boundary, 0.50, 0.53, 0.04), ring.LOCK_START + 3 * cycles)
+    found = ring.carry_steps(waves, segments, VDD)
+    stepped_to = 16 if direction == "up" else 15
+    assert list(found) == [stepped_to]
+    step = found[stepped_to]
+    assert step["carry"] == 15 and step["direction"] == direction
+    assert len(step["before"]) == ring.LOCK_MEASURE
+    assert np.allclose(step["before"], 0.50, atol=2e-3)
+    assert len(step["after"]) in (cycles, cycles + 1)
+    assert step["after"][0] == pytest.approx(0.57, abs=2e-3)
+    assert step["after"][-1] == pytest.approx(0.53, abs=2e-3)
+    settle = ring.carry_settling(step["before"], step["after"])
+    assert settle["step"] == pytest.approx(0.03, abs=2e-3)
+    assert settle["excursion"] == pytest.approx(0.04, abs=2e-3)
+    assert settle["recovery"] == 2
+
+
+def test_carry_steps_skip_a_walk_and_a_band_change():
+    cycles = ring.LOCK_SETTLE + ring.LOCK_MEASURE
+    walked = [Segment(3, 14, ring.LOCK_START, 0), Segment(3, 15, ring.WALK_CYCLES, 0), Segment(3, 16, cycles, 4)]
+    waves = stepped_clock(lambda k: 0.5, ring.LOCK_START + ring.WALK_CYCLES + cycles)
+    assert ring.carry_steps(waves, walked, VDD) == {}
+    banded = [Segment(2, 31, ring.LOCK_START, 0), Segment(3, 32, cycles, 4)]
+    waves = stepped_clock(lambda k: 0.5, ring.LOCK_START + cycles)
+    assert ring.carry_steps(waves, banded, VDD) == {}
+
+
+def sweep_entry(code, locked=True, carry=None, measured=True):
+    entry = dict(code=code, band=3, locked=locked, measured=measured, phases=[0.5] * ring.TAPS)
+    if carry is not None:
+        entry["carry"] = dict(carry=carry, direction="up", before=[0.5] * 4, after=[0.5] * 14)
+    return entry
+
+
+def test_sweep_carries_take_each_carry_once_with_its_lock():
+    sweep = [sweep_entry(code) for code in range(64)]
+    sweep[15] = sweep_entry(15, carry=15)
+    sweep[32] = sweep_entry(32, locked=False, carry=31)
+    found = ring.sweep_carries(sweep, [15, 31])
+    assert [(step["carry"], step["held"]) for step in found] == [(15, True), (31, False)]
+    assert ring.sweep_carries(sweep, []) == []
+
+
+def test_sweep_carries_refuse_a_missing_or_repeated_step():
+    sweep = [sweep_entry(code) for code in range(64)]
+    with pytest.raises(MeasurementError, match="0 times"):
+        ring.sweep_carries(sweep, [47])
+    sweep[48] = sweep_entry(48, carry=47)
+    sweep[47] = sweep_entry(47, carry=47)
+    with pytest.raises(MeasurementError, match="2 times"):
+        ring.sweep_carries(sweep, [47])
+    sweep[47] = sweep_entry(47, carry=47, measured=False)
+    assert len(ring.sweep_carries(sweep, [47])) == 1
+
+
+# supply steps after the operating point
+
+def test_supply_steps_hold_each_move():
+    source = ring.supply_steps((0.01, -0.01), 95e-9, settle=24, measure=4)
+    assert source == "pwl(0 0 9.5e-08 0 9.505e-08 0.01 1.65e-07 0.01 1.6505e-07 -0.01 2.35e-07 -0.01)"
+    assert ring.supply_steps((), 10e-9) == "pwl(0 0 1e-08 0)"
+
+
+def test_instance_edit_takes_a_supply_source():
+    deck = ring.instance_edit(TEMPLATE, supply_shift="pwl(0 0 1n 0.01)")
+    assert "vmove vdd_moved vdd_ring pwl(0 0 1n 0.01)" in deck
+
+
+def test_injection_charge_before_a_time():
+    print("injection charge: the last injp edge before the given time, not the last of the run")
+    time_axis, injp = clock(400e6, stop=20e-9, step=1e-12)
+    # a current pulse of 2 fC on every rising edge, and 4 fC on those after 10 ns
+    current = np.zeros_like(time_axis)
+    for edge in np.arange(0, 20e-9, PERIOD):
+        inside = (time_axis >= edge) & (time_axis < edge + 100e-12)
+        current[inside] = (4e-15 if edge >= 10e-9 else 2e-15) / 100e-12
+    waves = {"time": time_axis, "v(injp)": injp, "i(vinjsense)": current}
+    assert ring.injection_charge_ff(waves, VDD) == pytest.approx(4 / VDD, rel=0.02)
+    assert ring.injection_charge_ff(waves, VDD, before=10e-9) == pytest.approx(2 / VDD, rel=0.02)
+    with pytest.raises(MeasurementError):
+        ring.injection_charge_ff(waves, VDD, before=0.5e-9)
+
+
+class PointRunner:
+    """Runner whose one transient is a locked ring at 0.5 UI that moves to 0.52 and 0.47 UI with the supply,
+    its taps swinging to the moved supply."""
+
+    def __init__(self):
+        self.vdd = VDD
+        self.runs = []
+
+    def parallel(self, tasks):
+        return [task() for task in tasks]
+
+    def simulate(self, temp, segments, ien, name, **options):
+        self.runs.append((segments, options))
+        bounds = np.cumsum([segment.cycles for segment in segments])
+        time_axis = np.arange(0, bounds[-1] * PERIOD, 2e-12)
+        window = np.searchsorted(bounds, time_axis // PERIOD, side="right")
+        delay = np.array([0.5, 0.5, 0.52, 0.47])[window] * ring.UI
+        top = VDD + np.array([0.0, 0.0, 0.01, -0.01])[window]
+        # a slow edge, so a crossing taken at vdd/2 on the moved supply would read late or early
+        shape = lambda t: np.clip(0.5 + 2 * np.sin(2 * np.pi * 400e6 * t), 0, 1)
+        waves = {"time": time_axis, "v(injp)": VDD * shape(time_axis), "i(vinjsense)": np.full_like(time_axis, 1e-6)}
+        for k in range(ring.TAPS):
+            waves[f"v(p{k})"] = top * shape(time_axis - delay - k * ring.UI / 2)
+        waves["log"] = "i_ring_ua = 300\n"
+        return waves
+
+
+def test_operating_point_reads_the_supply_steps_after_the_point():
+    print("operating point: the point, then +10 mV and -10 mV, each phase crossed at its own supply")
+    runner = PointRunner()
+    entry = ring.operating_point(runner, -40.0, 3, 28, (0.01, -0.01), TEMPLATE)
+    (segments, options), = runner.runs
+    assert [segment.measure for segment in segments] == [0, ring.LOCK_MEASURE, ring.LOCK_MEASURE, ring.LOCK_MEASURE]
+    assert options["tmeasure"] == pytest.approx((ring.LOCK_START + ring.LOCK_SETTLE + ring.LOCK_MEASURE) * PERIOD)
+    assert "vmove vdd_moved vdd_ring pwl(" in options["template"]
+    assert entry["locked"] and entry["phases"][0] == pytest.approx(0.5, abs=1e-3)
+    assert entry["i_ring_ua"] == 300
+    (high, high_locked), (low, low_locked) = entry["supply"]
+    assert high == pytest.approx(0.52, abs=1e-3) and low == pytest.approx(0.47, abs=1e-3)
+    assert high_locked and low_locked
+    assert ring.supply_sensitivity(high, low) == pytest.approx(0.05 * 625 / 20, rel=0.01)
+
+
+def test_operating_point_without_supply_steps_keeps_the_deck():
+    runner = PointRunner()
+    entry = ring.operating_point(runner, 27.0, 3, 28)
+    (segments, options), = runner.runs
+    assert len(segments) == 2 and "template" not in options and entry["supply"] == []
