@@ -59,6 +59,11 @@ FREE_CLOCKS = ("running", "held")
 # being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
 LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
 
+# End a side's transient once LOCK_PAST codes in a row run clearly off f_inj. ngspice stops after each
+# code's measure window and counts 3 p0 periods there, and a code counts as off when that count is
+# LOCK_STOP_TOLERANCE or more from f_inj, twice the lock rule's, so no code it passes over would lock.
+LOCK_PAST, LOCK_STOP_TOLERANCE = 3, 2e-3
+
 LOCK_FREQUENCY_TOLERANCE = 1e-3
 LOCK_SPREAD_UI = 0.05
 
@@ -310,12 +315,68 @@ def bit_sources(segments, period=1 / F_INJ):
     return lines
 
 
-def deck_text(segments, initial=None, template=None, pads=None, spine=None):
-    """The bench template with stepped codes and, if given, its own initial state, the clock pad sources
-    and the spine's lines after clk_rx."""
+def stop_script(windows, vdd, past=LOCK_PAST, tolerance=LOCK_STOP_TOLERANCE, f_inj=F_INJ):
+    """Control lines that run the transient to the end of each measure window in turn and end it once
+    past windows in a row count p0 clearly off f_inj. A stop stays set once met, so each is deleted
+    before the next is set."""
+    if not windows:
+        raise MeasurementError("a stopped sweep needs its measure windows")
+    starts = " ".join(f"{start - 1 / f_inj:.6g}" for start, stop in windows)
+    ends = " ".join(f"{stop:.6g}" for start, stop in windows)
+    return [
+        f"compose window_start values {starts}",
+        f"compose window_end values {ends}",
+        "let windows = length(window_end)",
+        "let index = 0",
+        "let misses = 0",
+        f"set stop_text = \"{windows[0][1]:.6g}\"",
+        "stop when time > $stop_text",
+        "run",
+        "while index < windows",
+        "  let here = window_start[index]",
+        "  set start_text = \"$&here\"",
+        f"  meas tran cycles trig v(p0) val={vdd / 2:g} rise=1 td=$start_text targ v(p0) val={vdd / 2:g} rise=4 td=$start_text",
+        f"  let off = abs(3/cycles/{f_inj:g} - 1)",
+        f"  if off > {tolerance:g}",
+        "    let misses = misses + 1",
+        "  else",
+        "    let misses = 0",
+        "  end",
+        "  let index = index + 1",
+        f"  if misses >= {past}",
+        "    echo \"sweep stopped after window $&index\"",
+        "    break",
+        "  end",
+        "  if index < windows",
+        "    let here = window_end[index]",
+        "    set stop_text = \"$&here\"",
+        "    delete all",
+        "    stop when time > $stop_text",
+        "    resume",
+        "  end",
+        "end",
+    ]
+
+
+def deck_text(segments, initial=None, template=None, pads=None, spine=None, run_lines=None):
+    """The bench template with stepped codes and, if given, its own initial state, the clock pad sources,
+    the spine's lines after clk_rx and the lines that run the transient in its control section, which
+    take the deck's measures out."""
     text = template if template is not None else DECK.read_text()
-    body, placed, padded = [], False, False
+    body, placed, padded, ran = [], False, False, False
+    control = False
     for line in text.splitlines():
+        if re.match(r"(?i)^\.control\b", line):
+            control = True
+        elif re.match(r"(?i)^\.endc\b", line):
+            control = False
+        if control and run_lines is not None and line.strip().lower() == "run":
+            body.extend(run_lines)
+            ran = True
+            continue
+        # ngspice evaluates the deck's measures at every stop, where they fail before their window
+        if run_lines is not None and re.match(r"(?i)^\.meas\s", line):
+            continue
         if re.match(r"(?i)^v[bd]\d\s", line):
             if not placed:
                 body.extend(bit_sources(segments))
@@ -335,11 +396,13 @@ def deck_text(segments, initial=None, template=None, pads=None, spine=None):
             body.extend(spine)
     if not placed:
         raise MeasurementError("the ring template holds no code sources")
+    if run_lines is not None and not ran:
+        raise MeasurementError("the ring template's control section has no run line to replace")
     return "\n".join(body) + "\n"
 
 
 def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
-             ten=10e-9, tstep=None, template=None, tmeasure=None):
+             ten=10e-9, tstep=None, template=None, tmeasure=None, run_lines=None):
     """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
     waveforms of injp, the taps and the current into the ring's injp. The deck's measures end at tmeasure,
     or at the end of the run."""
@@ -355,7 +418,7 @@ def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, 
     # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
     # doubled the cost of every run.
     pads = clock_path.pad_sources(waveform, breakpoints=False)
-    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load())
+    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load(), run_lines=run_lines)
     deck = spice.compose(text, corner, temp, params)
     text = spice.run(deck, folder, name, may_fail)
     waves = read_raw(folder / "ring.raw")
@@ -511,11 +574,22 @@ class Runner:
             segments.append(Segment(band, code, WALK_CYCLES, 0))
         segments += [Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE) for code in codes]
         name = f"lock_{temp:g}C_b{band}_{tag}"
+        script = stop_script([(start_time, stop) for _, start_time, stop in windows(segments)], self.vdd)
 
         def task():
-            waves = self.simulate(temp, segments, 1, name)
-            entries = locked_phases(waves, segments, self.vdd)
-            steps = carry_steps(waves, segments, self.vdd)
+            waves = self.simulate(temp, segments, 1, name, run_lines=script, may_fail=STOP_MEASURES)
+            run_segments = segments_run(waves, segments)
+            entries = locked_phases(waves, run_segments, self.vdd)
+            if len(run_segments) < len(segments):
+                if stopped_at(entries):
+                    self.log(f"the {tag} sweep ended at code {entries[-1]['code']}, {LOCK_PAST} codes off the lock")
+                else:
+                    # run the whole side when a code the transient ended on locks after all
+                    self.log(f"the {tag} sweep ended at code {entries[-1]['code']} on a locked code, running it whole")
+                    waves = self.simulate(temp, segments, 1, f"{name}_whole")
+                    run_segments = segments
+                    entries = locked_phases(waves, run_segments, self.vdd)
+            steps = carry_steps(waves, run_segments, self.vdd)
             for entry in entries:
                 if entry["code"] in steps:
                     entry["carry"] = steps[entry["code"]]
@@ -559,6 +633,28 @@ class Runner:
         return task
 
 
+def segments_run(waves, segments, period=1 / F_INJ):
+    """The segments up to the last whose measure window the transient reached."""
+    end = waves["time"][-1] + period / 1000
+    kept, boundary = [], 0.0
+    for index, segment in enumerate(segments):
+        boundary += segment.cycles * period
+        if boundary <= end:
+            kept = segments[:index + 1]
+    while kept and not kept[-1].measure:
+        kept = kept[:-1]
+    if not any(segment.measure for segment in kept):
+        raise MeasurementError("the sweep ended before its first measure window")
+    return kept
+
+
+def stopped_at(entries, past=LOCK_PAST):
+    """True when the codes a sweep ended on are the given count of unlocked codes in a row."""
+    last = entries[-past:]
+    return len(last) == past and not any(entry["locked"] for entry in last)
+
+
+STOP_MEASURES = ("cycles", "p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "i_before", "i_before_ua")
 OPTIONAL_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
 ILRO_PINS = 23
 IEN_PIN, SUPPLY_PIN = 2, 21
@@ -853,6 +949,9 @@ def lock_sweep(runner, temp, band, start, stride=1, first=0, last=CODES - 1):
     for part in runner.parallel(extra):
         for entry in part:
             found[entry["code"]] = entry
+
+    # a side that ended past its lock edge was run only as far
+    first, last = max(first, min(found)), min(last, max(found))
     return crop(fill_between(found), first, last), first, last
 
 

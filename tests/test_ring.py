@@ -882,3 +882,67 @@ def test_operating_point_without_supply_steps_keeps_the_deck():
     entry = ring.operating_point(runner, 27.0, 3, 28)
     (segments, options), = runner.runs
     assert len(segments) == 2 and "template" not in options and entry["supply"] == []
+
+
+# lock sweep that ends past its lock edge
+
+def test_stop_script_stops_after_every_window_and_counts_misses():
+    print("stop script: one stop a measure window, three periods counted from a period before it")
+    lines = ring.stop_script([(60e-9, 70e-9), (95e-9, 105e-9)], VDD)
+    assert lines[0] == "compose window_start values 5.75e-08 9.25e-08"
+    assert lines[1] == "compose window_end values 7e-08 1.05e-07"
+    assert 'set stop_text = "7e-08"' in lines and lines.index("run") > lines.index("stop when time > $stop_text")
+    meas = next(line for line in lines if "meas tran cycles" in line)
+    assert "val=0.6 rise=1" in meas and "val=0.6 rise=4" in meas
+    assert "  let off = abs(3/cycles/4e+08 - 1)" in lines and "  if off > 0.002" in lines
+    assert f"  if misses >= {ring.LOCK_PAST}" in lines and lines[-1] == "end"
+    with pytest.raises(MeasurementError):
+        ring.stop_script([], VDD)
+
+
+def test_deck_text_replaces_the_run_line_only_in_control():
+    template = "title\nvb0 b0 0 0\n* run settings\n.meas tran f avg v(p0)\n.control\nrun\nwrite ring.raw v(p0)\nquit\n.endc\n"
+    deck = ring.deck_text([Segment(1, 2, 4)], template=template, run_lines=["stop when time > 1n", "run", "resume"])
+    assert "* run settings" in deck and ".meas" not in deck
+    assert ".control\nstop when time > 1n\nrun\nresume\nwrite ring.raw v(p0)" in deck
+    whole = ring.deck_text([Segment(1, 2, 4)], template=template)
+    assert whole.count("\nrun\n") == 1 and ".meas tran f" in whole
+    with pytest.raises(MeasurementError):
+        ring.deck_text([Segment(1, 2, 4)], template="title\nvb0 b0 0 0\n.control\nquit\n.endc\n", run_lines=["run"])
+
+
+def test_segments_run_keep_the_windows_reached():
+    segments = [Segment(3, 30, 24, 0)] + [Segment(3, code, 14, 4) for code in range(31, 36)]
+    waves = {"time": np.linspace(0, (24 + 3 * 14) * PERIOD + 5e-12, 100)}
+    assert [segment.code for segment in ring.segments_run(waves, segments)] == [30, 31, 32, 33]
+    waves = {"time": np.linspace(0, (24 + 5 * 14) * PERIOD, 100)}
+    assert ring.segments_run(waves, segments) == segments
+    waves = {"time": np.linspace(0, (24 + 10) * PERIOD, 100)}
+    with pytest.raises(MeasurementError):
+        ring.segments_run(waves, segments)
+
+
+def test_stopped_at_needs_unlocked_codes_in_a_row():
+    entries = [dict(code=code, locked=code < 50) for code in range(45, 53)]
+    assert ring.stopped_at(entries, 3)
+    entries[-2]["locked"] = True
+    assert not ring.stopped_at(entries, 3)
+    assert not ring.stopped_at(entries[-2:], 3)
+
+
+def test_lock_sweep_reports_the_codes_a_stopped_side_ran():
+    print("stopped sweep: the codes past the side's end are marked not run")
+    codes = np.arange(64)
+    recorder = Recorder(2, (codes >= 15) & (codes <= 45))
+    run = recorder.runner.lock_task
+
+    def lock_task(temp, band, start, codes, tag):
+        whole = run(temp, band, start, codes, tag)
+        return lambda: [entry for entry in whole() if 12 <= entry["code"] <= 48]
+    recorder.runner.lock_task = lock_task
+    with recorder.pool:
+        sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 5, 60)
+    assert (first, last) == (12, 48)
+    assert sweep[48]["measured"] and not sweep[49]["measured"] and not sweep[11]["measured"]
+    edges = ring.lock_edges(np.array([entry["locked"] for entry in sweep]), 380e6 + 1e6 * codes)
+    assert (edges["low_code"], edges["high_code"]) == (15, 45)
