@@ -171,6 +171,31 @@ The entries below come from branch ringland, which brings the loaded ring bench 
   So the lock sweep keeps its 10 periods, and at ss the range and gain near the edges are not yet settled at 10. The logic waits 16 words (64 periods) at each code before it checks, so a longer settle would move the ss figures towards the logic's, and would raise the gain spread further.
 - **Cost of a ring point.** From the start and end of every run of attempt 3's points above, a point spent (ss and -40 C): 2,523 s on the free-running curve, 1,787 s on the lock sweep, 421 s on start-up, 387 s on the carries, 313 s on the band scans, 174 s on the two operating points, 177 s on the supply runs and 185 s on the rest. The 16-period count more than doubled the curve (attempt 1 spent 638 to 853 s on it). The free-running curve is now counted on every second code and interpolated, because the lock sweep steps every code, and each free-running run starts counting 4 periods after t = 0 instead of 16, because the ring runs at its own frequency from the first period (counts from 4 and from 17 periods agree within 0.06 MHz). Recomputed from the same transients, the even-code curve left ff and -40 C as it was apart from the phase gain (0.347 to 0.343 UI), and at ss and -40 C it brought code 13 inside abs(x) < 0.8, which raised the deskew range from 0.941 to 0.972 UI and left the step, gain and spacing errors as they were. The lock sweep cannot be shortened by its settle (entry above), nor by its window, because the lock edges of attempts 1 and 3 lie up to 5.9% from 400 MHz on the curve counted with ien low, within 1.2% of the 7% window. The 15 CPU minutes a point of the plan are out of reach on this load at the 15 ps step: the lock sweep alone costs 18 to 30 minutes.
 - **The tap spacing error sits in the injected stage.** Each tap's delay after the one before it, taken from attempt 3's whole-bench transients above, shows where the spacing error comes from. Stage 0, whose outputs r0 and r4 carry the injection switches and the latch breaker, takes 0.12 to 0.19 UI more than 0.5 UI from r3 to r0 and 0.08 to 0.15 UI more from r7 to r4 over the used codes at ss and -40 C (the more, the nearer the high lock edge), while stages 1 and 3 take 0.05 to 0.09 UI less. At ff and -40 C stage 0 takes 0.09 to 0.11 and 0.02 to 0.04 UI more. The free-running runs of the same points, with ien low and the ramps held, show most of it already: stage 0 takes 0.10 to 0.12 UI more at ss and 0.03 to 0.06 UI more at ff, so the larger part is load and not injection. Besides the wire and the next stage, r0 and r4 each carry two 0.3 um by 0.5 um breaker gates, a breaker drain and the drains of two injection switches, which no other ring node carries. A fix in ilro would give every ring node the same devices: off copies of the injection switches' drains and of the breaker's gates and drains on r1 to r3 and r5 to r7, or a breaker of minimum-length devices. The part that follows the detune, about 0.07 UI across the used codes at ss, comes from the injection correcting the period in stage 0 alone, and no load balance removes it.
+- **A ring point's cost on the loaded bench (branch ringcost).** At tt and -40 C a point of attempt 3's bench (280528c) simulated about 5,600 ns: 2,185 on the lock sweep, 1,665 on the free-running curve, 520 on start-up, 450 on the carries, 305 on the band scans, 190 on the operating points, 190 on the supply runs and 110 on the ien toggle. Every ring run steps at its 15 ps cap (76,517 points in the 1,145 ns of the up sweep), so the CPU time follows the simulated time. Four cuts were made, and none of them changes the load, a row or the rule of a row:
+
+  | cut | simulated time saved at tt -40 C | figures against 280528c |
+  |---|---|---|
+  | each carry read from the lock sweep's own step across it instead of three carry runs | 450 ns | only the carry figures move (below) |
+  | the supply moved by +10 and then -10 mV after the operating point, in its transient, 24 periods each | 50 ns | supply sensitivity 1.769 ps/mV, as before (ss -40 C: 8.056 against 8.051 ps/mV) |
+  | each side of the lock sweep ended 3 codes past its lock edge | 350 ns (codes 6 to 54 run, against 2 to 60) | unchanged |
+  | KLU, and only the written nodes and i(vring) saved | 0.71 CPU s a simulated ns, against 0.81 in 280528c's run on a machine loaded differently | unchanged to six digits |
+
+  A side of the lock sweep is ended from the deck's control section. ngspice stops after each code's measure window, counts 3 periods of p0 and ends the transient once 3 codes in a row run 0.2% or more off 400 MHz, twice the lock rule's tolerance. The bench then checks those codes against its own lock rule and runs the side whole if one of them locks. The 7% window stays as the outer limit. Replayed on the transients of attempt 3's six points, the early ends moved no lock edge and no row figure and saved 1 to 10 codes a point, because the window already ends near the lock edges.
+
+  Each carry is now stepped once, in the direction the sweep crosses it (down below the sweep's start code, up above it), with the 4 measured periods before the step and the 14 after it. Replayed on attempt 3's transients, the worst excursion fell from 0.066 to 0.059 UI at tt -40 C and from 0.065 to 0.045 UI at ff -40 C, where the worst step was 15 to 16 upwards, which the sweep now crosses downwards. The figures of the other direction are no longer measured.
+
+  A free-running curve counted on every fourth code would have saved about 700 ns, but it did not keep the figures of every second code. Replayed on the same transients, it dropped code 42 at tt and 125 C (x = -0.78 on the even-code curve), so the deskew range fell from 0.637 to 0.608 UI, and at ss and -40 C it moved the usable codes by one at each end and the largest step from 0.033 to 0.032 UI. The curve stays on every second code. Trapezoidal integration, which saved 4% on a 200 ns cut of the lock sweep, was not tried on the whole bench, and a 30 ps step is ruled out because 25 ps failed the step check.
+
+  `python3 -m benches.ring --corner C --temp T --jobs 2` on d6091f5 (schematic, 6-bit detune, 3-bit band, 15 ps step, two points at a time on a shared machine) gave:
+
+  | point | band | lock edges | usable codes | deskew range | largest step | phase gain | spacing errors (even, odd) | carries | supply | CPU time |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt -40 C | 3 | 9 and 50 (10.56%, k = 1.53) | 33 (13 to 45) | 0.712 UI | 0.039 UI | 0.418 UI | 0.085, 0.066 UI | 3 in lock (15/16 down, 31/32 up, 47/48 up), none lost, worst excursion 0.059 UI, 9 periods | 1.77 ps/mV | 3,388 s |
+  | ss -40 C | 6 | 8 and 62 (10.28%, k = 1.18) | 43 (13 to 55) | 0.940 UI | 0.032 UI | 0.562 UI | 0.099, 0.086 UI | 3 in lock (15/16 down, 31/32 down, 47/48 up), none lost, worst excursion 0.038 UI, 5 periods | 8.06 ps/mV | 3,200 s |
+  | ff -40 C | 1 | 15 and 51 (10.87%, k = 1.75) | 29 (19 to 47) | 0.570 UI | 0.032 UI | 0.348 UI | 0.072, 0.050 UI | 3 in lock (15/16 down, 31/32 down, 47/48 up), none lost, worst excursion 0.045 UI, 6 periods | 0.74 ps/mV | 3,237 s |
+  | tt 125 C | 3 | 2 and 47 (10.55%, k = 1.37) | 36 (7 to 42) | 0.637 UI | 0.029 UI | 0.380 UI | 0.084, 0.050 UI | 2 in lock (15/16 down, 31/32 up), none lost, worst excursion 0.036 UI, 4 periods | 1.51 ps/mV | 2,952 s |
+
+  Every start-up case (bands 0 and 7 from four states, and the ien toggle) held at every point run, and every row figure that the cuts do not touch came out as on attempt 3's runs, apart from the free-running curve at ss and ff -40 C, which 993c3ee counted on every code (ss -40 C: 43 codes from 13 to 55 and 0.940 UI against 14 to 56 and 0.941 UI). At ff -40 C the 27 C curve chose code 31 where 993c3ee chose 32, so the drift, the supply current and the supply sensitivity (0.74 against 0.76 ps/mV) there belong to the neighbouring code. The lock sweep ran codes 6 to 54 (tt -40 C), 4 to 63 (ss -40 C), 11 to 56 (ff -40 C) and 0 to 52 (tt 125 C). ss and ff at 125 C have not been run on this bench yet, so their figures are still those of d10eb03. A point now costs 49 to 56 CPU minutes against 65 to 96 before (tt 125 C: 2,952 s against 4,044 s), still over three times the plan's 15. The lock sweep and the free-running curve are three quarters of what is left (1,835 and 1,665 ns of 4,765 ns at tt -40 C), and neither shortens further without changing its settle, which moves the ss figures (entry above), or the 16-period count, which the beat needs.
 
 ## Sampler offset bench
 
