@@ -73,53 +73,37 @@ A run of about 130 bits proves that the lane works, not a low error rate. The la
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
 periods after the first clock pad crossing.
 
-| ring figure (schematic, `python3 -m benches.ring --corner C --temp T --jobs 1`, 2026-12-20) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
+The ring bench (`python3 -m benches.ring`) loads the ring as the lane does. Each tap drives clk_buf's own tap
+inverter with the gates that it drives in the lane, clk_rx injects the ring from the clock pads through a
+segmented spine that carries the other 15 rings' shaper gates, the free-running curve is counted with ien low
+over 16 periods on every second code, and the lock sweep steps every code with lock held. The lane card's ring
+sweeps use the same deck, load and 15 ps time step (`make ring-step`, `doc/ring_step.md`). The ring is attempt 3
+(`circuits/ilro.sp`, `doc/failures.md`, ilro at the corners). The figures below come from `python3 -m
+benches.ring --corner C --temp T --jobs 2` (schematic) on d6091f5 at tt, ss and ff -40 C and tt 125 C, and on
+d10eb03 (the same ring and deck before the bench's cost cuts, which left the rows unchanged at the four points
+run on both) at ss and ff 125 C.
+
+| ring on the lane's load (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
-| chosen band | 3 | 2 | 7 | 7 | 0 | 0 | |
-| deskew range with lock held | 0.675 UI | 0.608 UI | 1.018 UI | 0.931 UI | 0.512 UI | 0.530 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.037 UI | 0.029 UI | 0.042 UI | 0.033 UI | 0.031 UI | 0.030 UI | at most 0.05 UI |
-| codes used (abs(x) below 0.8) | 26 | 32 | 35 | 52 | 25 | 27 | |
-| fine range over lock range (k) | 1.88 | 1.60 | 1.41 | 0.99 | 1.98 | 1.83 | |
-| phase gain per unit of x | 0.43 UI | 0.37 UI | 0.61 UI | 0.53 UI | 0.33 UI | 0.33 UI | |
-| phase drift at the code chosen at 27 C | 0.083 UI | -0.094 UI | -0.050 UI | 0.058 UI | 0.071 UI | -0.140 UI | |
-| CPU time | 1,458 s | 1,234 s | 1,409 s | 1,533 s | 1,220 s | 1,208 s | |
+| chosen band | 3 | 3 | 6 | 7 | 1 | 1 | |
+| deskew range with lock held | 0.712 UI | 0.637 UI | 0.940 UI | 0.756 UI | 0.570 UI | 0.602 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.039 UI | 0.029 UI | 0.032 UI | 0.025 UI | 0.032 UI | 0.029 UI | at most 0.05 UI |
+| every start-up case (bands 0 and 7 from four states, ien toggle) | held | held | held | held | held | held | startup_ok |
+| codes used (abs(x) below 0.8) | 33 | 36 | 43 | 49 | 29 | 32 | |
+| fine range over lock range (k) | 1.53 | 1.37 | 1.18 | 1.02 (edge mirrored) | 1.75 | 1.56 | 1.2 to 1.45 (plan) |
+| phase gain per unit of x | 0.418 UI | 0.380 UI | 0.562 UI | 0.451 UI | 0.348 UI | 0.360 UI | within 1.5 times (plan) |
+| even and odd tap spacing errors | 0.085, 0.066 UI | 0.084, 0.050 UI | 0.099, 0.086 UI | 0.092, 0.066 UI | 0.072, 0.050 UI | 0.074, 0.064 UI | at most 0.03 UI (plan) |
+| worst carry across 15/16, 31/32, 47/48: excursion, periods to 0.01 UI | 0.059 UI, 9 | 0.036 UI, 4 | 0.038 UI, 5 | 0.038 UI, 7 | 0.045 UI, 6 | 0.035 UI, 3 | no unlock |
+| locked phase's supply sensitivity at the chosen code | 1.77 ps/mV | 1.51 ps/mV | 8.06 ps/mV | 4.37 ps/mV | 0.74 ps/mV | 0.56 ps/mV | |
+| phase drift at the code chosen at 27 C | 0.036 UI | -0.030 UI | -0.051 UI | 0.072 UI | 0.028 UI | -0.061 UI | |
+| CPU time | 3,388 s | 2,952 s | 3,200 s | 4,107 s | 3,237 s | 3,882 s | 900 s (plan) |
 
-tt at -40 C, ss at 125 C and ff were run on 60a0670, tt at 125 C and ss at -40 C on 70b81e6, whose ring
-bench is the same. The 25 ps time step of this bench lowers the free-running curve by 0.1 to 0.2% against
-the 15 ps of the bench before it, which moves one lock edge code at three points (`doc/failures.md`), so the
-figures differ from the clean-clone CI run of f20ccac by up to 0.1 UI.
-
-The ring bench ran each transient twice before 8c752b6 (`doc/failures.md`), so the CPU times above are about
-twice what a point costs now. In the clean-clone CI run of 8c752b6 the same figures came at 664 to 825 CPU s a
-point.
-
-At ss and 125 C the fine range is about the lock range (k = 0.99), so one lock edge always lies beyond the
-codes and the bench mirrors it about the 400 MHz code. The detune unit is still a fixed current, not a
-fraction of the ring's own control current, so k is not held at every corner. Two attempts at such a unit
-are recorded in `doc/failures.md` (key `ring-detune-dac`). The ring bench loads each tap with 3 fF, while the
-lane's ring drives clk_buf, which runs it faster at ss and slower at ff. The lane card takes its free-running
-curve from the ring bench, so its 400 MHz code lies away from the lock centre that the lane's ring shows
-(key `ring-tap-load`).
-
-The ring bench on the lane's load is built on branch ringland, which sits in main's history without its tree.
-Each tap there drives clk_buf's own tap inverter with the gates it drives in the lane, clk_rx injects the ring
-from the clock pads through a segmented spine that carries the other 15 rings' shaper gates, and the
-free-running curve is counted with ien low over 16 periods a code. On attempt 3's ring of that branch
-(`python3 -m benches.ring --corner C --temp T --jobs 2`, schematic; -40 C on 993c3ee for ff and ss and on
-280528c for tt, 125 C on d10eb03) every ring row held at all six points:
-
-| ring on the lane's load (branch ringland, schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
-|---|---|---|---|---|---|---|---|
-| deskew range with lock held | 0.712 UI | 0.637 UI | 0.941 UI | 0.756 UI | 0.570 UI | 0.602 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.039 UI | 0.029 UI | 0.033 UI | 0.025 UI | 0.032 UI | 0.029 UI | at most 0.05 UI |
-| every start-up case (bands 0 and 7, ien toggle) | held | held | held | held | held | held | startup_ok |
-| phase gain per unit of x | 0.418 UI | 0.380 UI | 0.568 UI | 0.451 UI | 0.347 UI | 0.360 UI | within 1.5 times (plan) |
-| even and odd tap spacing errors | 0.085, 0.066 UI | 0.084, 0.050 UI | 0.101, 0.088 UI | 0.092, 0.066 UI | 0.072, 0.050 UI | 0.074, 0.064 UI | at most 0.03 UI (plan) |
-| CPU time | 4,546 s | 4,044 s | 5,788 s | 4,107 s | 5,530 s | 3,882 s | 900 s (plan) |
-
-The phase gain spreads 1.64 times, the tap spacing misses, and a point costs 65 to 96 CPU minutes, so the ring
-bench in CI stays the 3 fF bench for now, and the lane and model benches still use main's ring
-(`doc/failures.md`, ilro at the corners).
+No carry lost lock at any point. The carries are read from the lock sweep, which crosses 15/16 downwards and
+31/32 and 47/48 upwards, so each is stepped in one direction. The phase gain spreads 1.61 times over the
+points (`ring-detune-dac`), and the tap spacing misses by about 0.05 to 0.07 UI, because the injected stages
+carry more load than the others (`ring-tap-spacing`). That spacing reaches the lane card and is what keeps
+training and the sampling point off centre (above). A point costs 49 to 69 CPU minutes against the plan's 15
+(`lane-bench-cpu`).
 
 | model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
@@ -152,17 +136,16 @@ The logic centres each lane on the edges of its error-free window, seen as the c
 fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
-| training on a measured card (model, the lane benches' own cards on 759db3e, `signoff sim signoff/swaplane.toml lane --corner C -j 2`) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+| training on a measured card (model, the lane benches' own cards on 02974f8 and 9ade281, `signoff sim signoff/swaplane.toml lane --corner C -j 2`) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
 |---|---|---|---|
-| tt | 14,719 | 0.046 UI | 2, 34, 1 |
-| ss | 16,286 | 0.234 UI | 7, 24, 1 |
-| ff | 13,759 | 0.301 UI | 0, 40, 0 |
+| tt | 16,222 | 0.116 UI | 3, 13, 1 |
+| ss | 19,502 | 0.110 UI | 7, 27, 1 |
+| ff | 14,703 | 0.104 UI | 1, 28, 0 |
 
-At ss and ff some window centres cannot be reached, because the card's free-running curve comes from the ring
-bench's 3 fF tap load while its lock centre comes from the small deck, so the logic's x is off by up to 0.6 and
-0.8 there. `training_centre` stays in `signoff/pending` with these figures. The CI model bench builds its own
-card and trains on it (`--card`), at 52 CPU minutes at tt (`signoff sim signoff/swaplane.toml model --corner tt
--j 2` on 53c2f76, before the recount, which met its three rows with 13,359 word clocks and 0.039 UI).
+No code centres a lane on these cards, because the four sampler clocks of one rot are unevenly spaced on
+attempt 3's ring (the lane table above). `training_centre` stays in `signoff/pending` with these figures. The
+CI model bench reads the card and training of the lane bench at the same corner (or makes them first and the
+lane bench reads them), so both print the same training figures (`benches/shared.py`).
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt` on aba63db, four samplers on one din and vref, 30 samples) | result |
 |---|---|
