@@ -184,8 +184,10 @@ now, or that it is not yet covered and which part will cover it.
        ``sampling_error_ui``, held at 0.05 UI by the project's row ``sampling_point`` at tt, ss and ff. In the
        clean-clone CI run of 8c752b6 the lane sampled 0.021, 0.114 and 0.126 UI from its eye centre at tt, ss
        and ff, where the model predicted 0.017, 0.123 and 0.122 UI, so the clock path is measured right but
-       the row is missed at ss and ff. The card still takes its band and free-running curve from the ring
-       bench's 3 fF tap load (``ring-tap-load``, ``sampling_point``), which P1 below changes.
+       the row is missed at ss and ff. The card then took its band and free-running curve from the ring
+       bench's 3 fF tap load, which P1 below changed. On attempt 3's ring and the loaded ring's cards the lane
+       samples 0.088, 0.069 and 0.060 UI from its eye centre (lane benches on 02974f8 and 9ade281), now held
+       off by the ring's tap spacing (``ring-tap-spacing``, ``sampling_point``).
    * - G1
      - At ss and 125 C every detune code of the top band locked, so no lock edge and no deskew figure.
      - blocking
@@ -304,8 +306,9 @@ and the card's band shift of that time) printed
      - The injected node's load does not depend on the taps, the injection follows the ramp at every corner,
        and the phase gain stays within 1.5 times, with a 2-bit fine-range select or a code window that adapts
        to the measured gain where k cannot be held.
-     - Not yet covered. Attempt 3 on branch ringland (993c3ee) leaves the phase gain at ss and -40 C 1.64
-       times that at ff and -40 C (``ring-tap-load``, ``ring-detune-dac``).
+     - Partly. The ring bench in CI prints the phase gain at every point. Attempt 3 (d6091f5) leaves the phase
+       gain at ss and -40 C 1.61 times that at ff and -40 C (``ring-detune-dac``), and its injected stages
+       carry more load than the others (``ring-tap-spacing``).
    * - P3
      - Each detune unit switches through a full swing, and its shared gate node carries upset codes next to
        a lock edge.

@@ -328,7 +328,7 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   centre. The ff point is worse because of the misplaced x, and the training centre is worse at both corners
   (0.236 and 0.219 UI before). The disagreement is an artefact of the ring bench's 3 fF tap load, since on the
   chip code_400 comes from the lane's own ring, and it goes away with the ring bench on the lane's load
-  (ring-tap-load). At tt, where the lock centre lies 0.5 codes below code_400 (42.7 against 43.2), the lane
+  (revision P1). At tt, where the lock centre lies 0.5 codes below code_400 (42.7 against 43.2), the lane
   bench on 759db3e trained in 14,719 word clocks to band 2, detune 34, rot 1 (edges 26 and 60, worst lane 0.046
   UI) and ran 136 bits with 0 errors, sampling 0.014 UI from the eye centre (eye 377 mV and 0.969 UI, 73 CPU
   minutes). The tt, ss and ff cards of these runs replace the older ones in `tests/cases/`.
