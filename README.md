@@ -308,7 +308,9 @@ signoff/swaplane.toml lane --corner tt -j 2` on f4cfd90, schematic, 4 simulation
 the shared part in 4,146 CPU s (69.1 minutes) and 36 minutes of wall time, on the loaded ring's card sweeps.
 The model bench waited for it, read it and printed the same card and training figures as the lane bench that
 computed everything itself on 02974f8 (16,222 word clocks, 0.116 UI, lane 0 at band 3, detune 13, rot 1, model),
-at 0.1 CPU s of its own.
+at 0.1 CPU s of its own. The lane bench took 5,210 CPU s in all (54 minutes of wall time), so the pair cost 87 CPU
+minutes where two benches that compute alone would cost about 159, and every figure it printed equals that of
+the lane bench alone on 02974f8 (5,395 CPU s), except the times.
 
 ## Channel
 
