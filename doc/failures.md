@@ -332,4 +332,17 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   bench on 759db3e trained in 14,719 word clocks to band 2, detune 34, rot 1 (edges 26 and 60, worst lane 0.046
   UI) and ran 136 bits with 0 errors, sampling 0.014 UI from the eye centre (eye 377 mV and 0.969 UI, 73 CPU
   minutes). The tt, ss and ff cards of these runs replace the older ones in `tests/cases/`.
+- **On attempt 3's ring the four samplers of a lane cannot be centred together.** With the ring bench on the
+  lane's load in the card (02974f8 and 9ade281, `signoff sim signoff/swaplane.toml lane --corner C -j 2`,
+  schematic), the small deck's lock centre lies within 2.8 (tt), 6.6 (ss) and 1.3 (ff) codes of the card's
+  400 MHz code, so the misplaced x above is gone, and ss and ff trained to 0.110 and 0.104 UI (0.234 and 0.301
+  before) and sampled 0.069 and 0.060 UI from the eye centre (0.100 and 0.224 before). tt got worse (0.116 UI
+  training, 0.088 UI sampling, against 0.046 and 0.014 on the old ring). Every lane ran 128 bits with 0 errors.
+  The card's tap spread rose to 0.141 to 0.161 UI from 0.074 UI. On the tt card at code 10 p4 comes 355 ps
+  after p3 while the other taps lie 295 to 318 ps apart, so ck180 sits about 0.07 UI late against the other
+  three clocks, and the transistor lane's samplers sat -0.048, -0.088, -0.003 and -0.044 UI from the eye centre.
+  Stage 0 of attempt 3 drives r0 and r4 with the injection pairs' drains and the latch breaker on them, which no
+  other stage carries, and the injection's pull on the locked phase acts there alone. The next ring attempt
+  puts equal off copies of those devices on the other six ring nodes, and the ring bench's spacing error and
+  the lanes are then run again at every point.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
