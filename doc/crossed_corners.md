@@ -44,19 +44,16 @@ python3 -m benches.tx --corner ss_cold_shunt
 python3 -m benches.spice benches/rx_front.sp --corner ff_res_wcs
 ```
 
-The ring check runs `benches/ring.sp` at code 32. It first free-runs two bands (`--param inject=0`),
-takes the band whose code 32 runs nearest below 400 MHz, then injects for 80 ns from a running ring and
-again from enable:
+The ring check (`make ring-crossed`, or `python3 -m benches.ring_crossed --corner C --jobs 2` for one corner)
+runs the ring bench's own deck on the lane's load at a crossed corner. It scans the eight bands at mid-code,
+counts the chosen band's free-running curve and sweeps the lock on every fourth code, and starts the ring from
+enable at the code nearest the lock centre. It prints the band, the lock edges, k, the deskew range and phase
+gain over the run codes, and startup_ok. The largest step between adjacent codes needs the full ring bench.
 
-```
-python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=0
-python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=1 --param tstop=80n
-python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=1 --param tstop=80n --param en_start=0
-```
-
-A running ring counts as locked when its p0 runs within 0.1 MHz of 400 MHz over 60 to 80 ns. From
-enable the ring is still settling at that time at most corners, tt included, so the results give its
-frequency there.
+Before attempt 3 the ring check ran `benches/ring.sp` at code 32 with ideal injection, free-running two bands
+and then injecting for 80 ns from a running ring and from enable. The ilro rows of the table below come from
+that check on the ring of that time. A running ring counted as locked when its p0 ran within 0.1 MHz of
+400 MHz over 60 to 80 ns.
 
 ## Results
 
