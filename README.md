@@ -52,6 +52,10 @@ trims that the logic left in lane 0.
 | model's noiseless PRBS7 eye against the transistor eye, height and width | +1.2%, +2.4% | +2.2%, +0.8% | +6.4%, +2.4% | within 20% |
 | CPU time of the bench | 89.9 min | 91.1 min | 82.1 min | |
 
+The clean-clone CI run of fa164f2, whose ring deck solves with KLU and whose card therefore differs slightly,
+trained the tt lane to band 3, detune 38, rot 0 in 16,223 word clocks with the worst lane 0.095 UI from its
+window centre, and the transistor lane sampled 0.067 UI from its eye centre with 0 errors in 128 bits.
+
 The sampling point and the training centre miss at every corner, and the cause is now the ring's tap spacing.
 With the card's curve and lock edges both from the lane's load, the small deck's lock centre lies 2.8 (tt),
 6.6 (ss) and 1.3 (ff) codes below the ring bench's 400 MHz code, against 15.7 and 11.2 codes at ss and ff on
@@ -98,7 +102,9 @@ run on both) at ss and ff 125 C.
 | phase drift at the code chosen at 27 C | 0.036 UI | -0.030 UI | -0.051 UI | 0.072 UI | 0.028 UI | -0.061 UI | |
 | CPU time | 3,388 s | 2,952 s | 3,200 s | 4,107 s | 3,237 s | 3,882 s | 900 s (plan) |
 
-No carry lost lock at any point. The carries are read from the lock sweep, which crosses 15/16 downwards and
+The clean-clone CI run of fa164f2 gave the same row figures at all six points, at 2,889 to 3,239 CPU s a
+point (48 to 54 CPU minutes, 63 to 82 minutes of wall time beside the other benches). No carry lost lock at
+any point. The carries are read from the lock sweep, which crosses 15/16 downwards and
 31/32 and 47/48 upwards, so each is stepped in one direction. The phase gain spreads 1.61 times over the
 points (`ring-detune-dac`), and the tap spacing misses by about 0.05 to 0.07 UI, because the injected stages
 carry more load than the others (`ring-tap-spacing`). That spacing reaches the lane card and is what keeps
