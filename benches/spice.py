@@ -13,8 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "swaplane.limits.toml"
 CONFIG = ROOT / "signoff" / "swaplane.toml"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-OSDI = MODELS.parent / "osdi"
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -25,6 +23,23 @@ VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_models():
+    """The kit's ngspice model folder under $PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise SimulationError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def __getattr__(name):
+    # Resolve the kit paths when they are used, so that importing the module needs no kit
+    if name == "MODELS":
+        return kit_models()
+    if name == "OSDI":
+        return kit_models().parent / "osdi"
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 def slot_count():
@@ -129,15 +144,16 @@ def header(name, temp=None):
     else:
         entry = corner(name)
         process = entry["process"]
+        models = kit_models()
         text = "\n".join([
             f"* {name}",
-            f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-            f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-            f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
-            f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
-            f".lib {MODELS}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
-            f".lib {MODELS}/cornerDIO.lib dio_{diode(process)}",
-            f".include {MODELS}/sg13g2_bondpad.lib",
+            f".lib {models}/cornerMOSlv.lib mos_{process}",
+            f".lib {models}/cornerMOShv.lib mos_{process}",
+            f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
+            f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+            f".lib {models}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
+            f".lib {models}/cornerDIO.lib dio_{diode(process)}",
+            f".include {models}/sg13g2_bondpad.lib",
             ".option seed=1",
             *([f".option rshunt={entry['rshunt']}"] if "rshunt" in entry else []),
             f".temp {entry['temp']}",
@@ -172,7 +188,7 @@ def environment(folder):
     env["OPENBLAS_NUM_THREADS"] = "1"
     if not env.get("SPICE_USERINIT_DIR"):
         lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-        lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+        lines += [f"osdi {path}" for path in sorted((kit_models().parent / "osdi").glob("*.osdi"))]
         lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
         (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
         env["SPICE_USERINIT_DIR"] = str(folder)
