@@ -372,10 +372,12 @@ def relative(path):
         return path.as_posix()
 
 
-def plot(path, length_mm):
+def plot(path, length_mm, made_by="python3 -m model.channel"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
+    from model import plots
 
     frequencies = np.linspace(10e6, 4e9, 400)
     data = coupled_network(length_mm, DATA_LINES, frequencies)
@@ -393,7 +395,7 @@ def plot(path, length_mm):
     axis.set_xlim(0, 4)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
+    plots.footer(figure, made_by, path)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
@@ -409,6 +411,7 @@ def main(argv=None):
     parser.add_argument("--length-mm", help="trace length in mm")
     parser.add_argument("--spice", help="write the ngspice ladder to this file")
     parser.add_argument("--plot", help="draw S21 and FEXT to this PNG")
+    parser.add_argument("--made-by", default="python3 -m model.channel", help="command named in the plot's footer")
     args = parser.parse_args(argv)
     length_mm = length(args.length_mm)
 
@@ -431,7 +434,7 @@ def main(argv=None):
         Path(args.spice).write_text(ladder(length_mm, relative(args.spice)))
     if args.plot:
         print(f"drawing {args.plot}", flush=True)
-        plot(args.plot, length_mm)
+        plot(args.plot, length_mm, args.made_by)
     print("done")
     return 0
 

@@ -305,11 +305,13 @@ def prbs7_patterns(offsets):
     return prbs7(127), [prbs7(127, offset) for offset in offsets]
 
 
-def plot_bathtub(source, target):
+def plot_bathtub(source, target, made_by="python3 -m model.eye"):
     """Draw the bathtub that the model bench saved."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
+    from model import plots
 
     source = Path(source)
     if not source.exists():
@@ -330,7 +332,7 @@ def plot_bathtub(source, target):
                    f"{float(saved['noise_mv']):g} mV rms noise", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
+    plots.footer(figure, made_by, target)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
     plt.close(figure)
@@ -340,9 +342,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.eye", description="draw the model's bathtub")
     parser.add_argument("bathtub", help="bathtub.npz written by the model bench")
     parser.add_argument("png")
+    parser.add_argument("--made-by", default="python3 -m model.eye", help="command named in the footer")
     args = parser.parse_args(argv)
     print(f"drawing {args.png} from {args.bathtub}", flush=True)
-    plot_bathtub(args.bathtub, args.png)
+    plot_bathtub(args.bathtub, args.png, args.made_by)
     return 0
 
 
