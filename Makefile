@@ -7,19 +7,40 @@ BUILD := build
 
 DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
 
-.PHONY: lane model ring ring-step ring-crossed tx mux benches eye bathtub channel test clean
+TOOLS := ngspice iverilog yosys verilator make
+SETUP := $(BUILD)/setup.done
 
-lane:
+.PHONY: setup lane model ring ring-step ring-crossed tx mux benches eye bathtub channel test clean
+
+# Check the tools and the kit, then install the Python packages once
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@echo "setup: checking $(TOOLS) and the kit under PDK_ROOT"
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then \
+		echo "setup: missing tools:$$missing (on Debian: apt-get install$$missing)" >&2; exit 1; fi
+	@if [ -z "$$PDK_ROOT" ]; then echo "setup: PDK_ROOT is not set, so the IHP SG13G2 kit cannot be found" >&2; exit 1; fi
+	@if [ ! -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" ]; then \
+		echo "setup: no ngspice models of the IHP SG13G2 kit under $$PDK_ROOT/ihp-sg13g2" >&2; exit 1; fi
+	@echo "setup: installing the Python packages of requirements.txt"
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	$(PYTHON) -c "import numpy, scipy, skrf, matplotlib, cocotb, cocotb_tools.runner, pytest"
+	@mkdir -p $(BUILD) && touch $@
+	@echo "setup: done"
+
+lane: $(SETUP)
 	$(PYTHON) -m benches.signoff_bench lane --corner $(CORNER) --folder $(BUILD)/lane/$(CORNER)
 	$(PYTHON) -m model.plots $(BUILD)/lane/$(CORNER)/lane/eye.npz $(BUILD)/lane/$(CORNER)/eye.png \
-		--title "sampler input, transistor lane at $(CORNER)"
+		--title "sampler input, transistor lane at $(CORNER)" --made-by "make lane CORNER=$(CORNER)"
 
-model:
+model: $(SETUP)
 	$(PYTHON) -m benches.signoff_bench model --card $(if $(filter no,$(CUT)),--no-cut) --corner $(CORNER) \
 		--folder $(BUILD)/model/$(CORNER) --jobs $(JOBS)
-	$(PYTHON) -m model.eye $(BUILD)/model/$(CORNER)/bathtub.npz $(BUILD)/model/$(CORNER)/bathtub.png
+	$(PYTHON) -m model.eye $(BUILD)/model/$(CORNER)/bathtub.npz $(BUILD)/model/$(CORNER)/bathtub.png \
+		--made-by "make model CORNER=$(CORNER)"
 
-ring:
+ring: $(SETUP)
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs 4
 
 STEP ?= table
@@ -29,36 +50,37 @@ JOBS_STEP ?= 2
 
 CROSSED ?= ss_cold ff_hot_low ss_res_bcs ff_res_wcs sf fs
 
-ring-crossed:
+ring-crossed: $(SETUP)
 	for corner in $(CROSSED); do $(PYTHON) -m benches.ring_crossed --corner $$corner --jobs 2 || exit 1; done
 
-ring-step:
+ring-step: $(SETUP)
 	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs $(JOBS_STEP) --step-check $(STEP) --free-clock $(FREE_CLOCK) \
 		$(if $(STEP_AT),--step-at $(STEP_AT)) --record doc/ring_step.md
 
-tx:
+tx: $(SETUP)
 	$(PYTHON) -m benches.tx --corner $(CORNER)
 
-mux:
+mux: $(SETUP)
 	$(PYTHON) -m benches.mux --corner $(CORNER)
 
-benches: mux
+benches: $(SETUP) mux
 	set -e; for deck in $(DECKS); do \
 		echo "== $$deck at $(CORNER)"; \
 		$(PYTHON) -m benches.spice benches/$$deck.sp --corner $(CORNER) --folder $(BUILD)/runs/$$deck/$(CORNER); \
 	done
 
-eye:
+eye: $(SETUP)
 	$(PYTHON) -m model.plots $(BUILD)/lane/tt/lane/eye.npz doc/eye_tt.png \
-		--title "sampler input, transistor lane at tt"
+		--title "sampler input, transistor lane at tt" --made-by "make eye"
 
-bathtub:
-	$(PYTHON) -m model.eye $(BUILD)/model/tt/bathtub.npz doc/bathtub_tt.png
+bathtub: $(SETUP)
+	$(PYTHON) -m model.eye $(BUILD)/model/tt/bathtub.npz doc/bathtub_tt.png --made-by "make bathtub"
 
-channel:
-	$(PYTHON) -m model.channel --spice benches/channel_20mm.sp --length-mm $(LENGTH_MM) --plot doc/channel_loss.png
+channel: $(SETUP)
+	$(PYTHON) -m model.channel --spice benches/channel_20mm.sp --length-mm $(LENGTH_MM) --plot doc/channel_loss.png \
+		--made-by "make channel"
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
 clean:
@@ -68,12 +90,12 @@ CARD ?= tests/cases/lane_card_hand.json
 
 .PHONY: train logic logic-sweep
 
-train:
+train: $(SETUP)
 	$(PYTHON) -m benches.logic --train --card $(CARD) --folder $(BUILD)/train
 
-logic:
+logic: $(SETUP)
 	$(PYTHON) -m benches.logic --card $(CARD) --folder $(BUILD)/logic
 
-logic-sweep:
+logic-sweep: $(SETUP)
 	$(PYTHON) -m benches.logic --card $(CARD) --folder $(BUILD)/logic_sweep --eye-step 0.01 --only eye \
 		--no-reset-test --record doc/logic_eye_sweep.md
