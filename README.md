@@ -108,8 +108,8 @@ any point. The carries are read from the lock sweep, which crosses 15/16 downwar
 31/32 and 47/48 upwards, so each is stepped in one direction. The phase gain spreads 1.61 times over the
 points (`ring-detune-dac`), and the tap spacing misses by about 0.05 to 0.07 UI, because the injected stages
 carry more load than the others (`ring-tap-spacing`). That spacing reaches the lane card and is what keeps
-training and the sampling point off centre (above). A point costs 49 to 69 CPU minutes against the plan's 15
-(`lane-bench-cpu`).
+training and the sampling point off centre (above). A point costs 49 to 68 CPU minutes in the runs of the table
+and 48 to 54 in the clean-clone CI run of fa164f2, against the plan's 15 (`lane-bench-cpu`).
 
 | model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
 |---|---|---|
@@ -117,8 +117,10 @@ training and the sampling point off centre (above). A point costs 49 to 69 CPU m
 | statistical eye at 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI |
 | horizontal margin at 1e-12 (stretch, at least 0.25 UI) | 0.744 UI | 0.722 UI |
 
-The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schematic block benches at tt).
-`make bathtub` redraws it from the last tt model run.
+The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schematic block benches at tt), and
+its error rates are estimates with 8 ps rms clock jitter and 5 mV rms noise. `make bathtub` redraws it from the
+last tt model run. The committed picture was drawn before the plots carried a footer, so only this caption
+names its run. The next `make bathtub` adds a footer line with the make target and the commit.
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
@@ -162,8 +164,9 @@ lane bench reads them), so both print the same training figures (`benches/shared
 Every trimmed offset of that run is negative (mean -6.4 mV), and the cause is not yet separated
 (`doc/failures.md`). The bench trims the four samplers at once, where the logic trims them in turn.
 
-The block benches at tt are listed below (schematic, 2026-12-20, `make tx`, `make mux`, and
-`python3 -m benches.spice benches/DECK.sp --corner tt` for each deck).
+The block benches at tt below were run outside CI with `make tx`, `make mux` and `python3 -m benches.spice
+benches/DECK.sp --corner tt` for each deck (schematic). The figures were recorded on 685fe1f, and the rx_front
+row on 4f38396 once cal_mux and vref_div had been mended. The table has not been updated since.
 
 | block bench at tt | result |
 |---|---|
@@ -180,14 +183,16 @@ The block benches at tt are listed below (schematic, 2026-12-20, `make tx`, `mak
 | clk_buf path mismatch, glitches over every rot change instant | 0.0062 UI, none |
 
 Every block was also run at the crossed corners (slow and cold, fast and hot at low supply, passives
-against transistors, sf and fs), by hand and outside CI. `doc/crossed_corners.md` holds the record. cal_mux
-and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
+against transistors, sf and fs), outside CI. The record (Crossed corners, Results) holds the runs of 2026-12-20,
+written on efaff77, cc5e6d0 and 0ea016d, and the ring check on the loaded ring bench's deck added on 791264a.
+cal_mux and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
 is 485 ps at 10 mV at ss, and both are listed in `signoff/pending`.
 
 The eye below comes from the tt lane run of `python3 -m benches.signoff_bench lane --corner tt --folder
 build/val/lane_tt --jobs 3` on 331f43b (schematic), on the stand-in codes of that day (band 2, detune 32,
 rot 1), with 376 mV and 0.97 UI and no error in 136 bits, not from the CI run above. `make eye` redraws it
-from the last tt lane run.
+from the last tt lane run. The committed picture carries no footer, so only this caption names its run. The
+next `make eye` adds a footer line with the make target and the commit.
 
 ![eye at the sampler input, tt](doc/eye_tt.png)
 
@@ -216,9 +221,17 @@ t4 = 1 with t0..t3 = 0. The logic's ports, training states, registers and status
 ## Running
 
 You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13,
-Yosys with `read_slang`, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, cocotb and pytest, and
-`signoff`, the project's sign-off command. `signoff run` ends with its verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Yosys with `read_slang`, Verilator, make, Python 3.11 and `signoff`, the project's sign-off command. The
+benches read the kit's models from `$PDK_ROOT` alone and stop with an error when it is not set.
+
+`make setup` checks that ngspice, iverilog, yosys, verilator and make are on the path and that `$PDK_ROOT`
+holds the kit's ngspice models, and names whatever is missing. It then installs the Python packages of
+`requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb and pytest) with pip and leaves
+`build/setup.done`, so it runs again only after `make clean` or a change of `requirements.txt`. Every target
+that runs Python depends on it, so you do not call it yourself.
+
+`signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`.
 
 On a fresh machine, the main job and the tests are:
 
@@ -234,13 +247,7 @@ codes to add clk_buf and the samplers, builds the lane card, trains the logic on
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One lane bench costs 63 to 64 minutes of CPU (CI run of 8c752b6).
-
-The logic's codes are error-free at every corner. At tt they sample 0.021 UI from the transistor eye
-centre. At ss and ff they sample 0.114 and 0.126 UI from it, as the model predicted within 0.01 UI, because
-the ring spans too little phase there under clk_buf's load (`training_centre` and `sampling_point` in
-`signoff/pending`). The stand-in that picked the codes before, by the measured decision instants, is still
-printed for comparison.
+ss or ff. One lane bench costs 82 to 91 CPU minutes (the lane table under Results).
 
 Other targets:
 
@@ -260,15 +267,18 @@ Other targets:
 `python3 -m benches.spice benches/DECK.sp --corner ss_cold` runs a deck at a crossed corner, named in
 `doc/crossed_corners.md`.
 
-`.ci/run` installs what it needs, runs the tests, runs `signoff run` on each configuration in `signoff/`,
-prints the CPU and wall time of each Python bench run (the sampler_offset deck's time is in signoff's own
-report), and prints `signoff/pending`. The clean-clone run of 8c752b6 took 73 minutes on 8 cores (7 of
-them for the tests, 66 for the sign-off), and ended SIGNOFF OPEN with every failed row listed. The OpenROAD flow of the logic is not built yet.
+`.ci/run` installs any missing tool from Debian and runs `make setup`. It then runs the tests beside the
+sign-off on one core, runs `signoff run` on each configuration in `signoff/`, prints the CPU and wall time of
+each Python bench run (the sampler_offset deck's time is in signoff's own report), and prints
+`signoff/pending`. A CI run that lasts longer than 120 minutes does not land, so `.ci/run` stops the sign-off
+110 minutes after its own start, together with every bench that the sign-off started. It then prints
+SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The wall time
+of the last clean-clone run is given under CPU budget. The OpenROAD flow of the logic is not built yet.
 
-signoff runs six benches at once, and each bench runs several simulations. To keep the machine to eight
-simulations in all, every ngspice process and every Icarus run of the logic bench first takes one of the
-lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets 8). With
-`SWAPLANE_SLOTS` unset, as in `make` runs by hand, there is no such limit. The sampler_offset deck is run by
+signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench runs several simulations. To
+keep the machine to eight simulations in all, every ngspice process and every Icarus run of the logic bench
+first takes one of the lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets
+8). With `SWAPLANE_SLOTS` unset, as in `make` runs outside CI, there is no such limit. The sampler_offset deck is run by
 signoff itself and takes no slot.
 
 ## CPU budget
@@ -324,6 +334,9 @@ The channel (`model/channel.py`) is the project's own coupled three-line microst
 aggressors, with skin and dielectric loss. Over 20 mm it loses 4.0 dB at 800 MHz with -25 dB of far-end
 crosstalk per aggressor. scikit-rf gives its S-parameters, and ngspice gets a 20-section RLGC ladder with
 skin and dielectric branches and K couplings. No compliance with any standard is claimed.
+
+The picture below comes from the channel model. It was drawn by `make channel` on a322f02, as its footer
+says, and that run left `benches/channel_20mm.sp` unchanged.
 
 ![channel loss](doc/channel_loss.png)
 
