@@ -416,3 +416,182 @@ Review of the revision after the trained lane
        small deck's node voltages, and a CPU table per bench.
      - The CI log's CPU and wall time per bench and the CPU budget table in ``README.md``. The lane and model
        benches still exceed their budgets.
+
+Revision after the loaded ring
+------------------------------
+
+On the ring bench with the lane's load the ring rows held at all six points, but the four sampler clocks of a
+lane were unevenly spaced, training and the sampling point missed at every corner, and the benches cost about
+twice their budgets. The changes Q1 to Q7 follow from it, the review of that revision found X1 to X5, and a
+check run of X1's first fix with a second review of Q1 and Q2 found Y1 to Y3. Each row gives what covers it in
+this project now. A row that is not yet covered names the part that will cover it, and the part is listed in
+``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 30
+
+   * - #
+     - What the loaded ring showed
+     - Change
+     - Covered by
+   * - Q1
+     - Even and odd tap gaps miss 1 UI by 0.05 to 0.10 UI, because the injection switches, their tail nodes
+       and the latch breaker load r0 and r4 alone. Equal copies on the other six nodes slowed the ring below
+       band 7's reach at ss and -40 C and still left 0.025 UI of locked gap error at x = 0.
+     - A light injection on every stage, cut at the tail devices' gates, with stages 1 and 3 held off (Y3),
+       and a latch breaker that senses the common mode of r0 and r4 through rppd (Y1). No dummy copies of
+       heavy loads. The band plan keeps 400 MHz at least 11 codes inside band 7 at ss and 125 C.
+     - Not yet covered. The quadrature ring (``circuits/ilro.sp``, ``circuits/clk_rx.sp``) and the ring
+       bench's stage delays with ien low (within 6 ps of each other) and locked gaps at the code nearest
+       x = 0 (within 0.01 UI), at all six points in CI, will cover it (``ring-tap-spacing``).
+   * - Q2
+     - With stage 0 injected alone, the gaps that hold stage 0 differ from the others by T_free/T_inj - 1,
+       0.041 to 0.047 UI at abs(x) = 0.8, which no load balance removes.
+     - Stages 0 and 2 injected in quadrature, each with half of the injection current, from a clk_rx that
+       rounds the clock towards a sine (Y2), a two-stage RC polyphase at 400 MHz and limiters with input
+       devices of at least 4 square um (X3). The spine carries both pairs to the 16 rings.
+     - Not yet covered. The clk_rx bench's I and Q crossing difference at every corner and both temperature
+       ends with 0 mm and 20 mm pad waveforms (within 10 degrees), a fixed-seed run of the I and Q skew, and
+       the ring bench's gaps of both tap sets against x (within 0.03 UI over the used codes) and odd-to-even
+       offset (within 0.01 UI) will cover it (``ring-tap-spacing``).
+   * - Q3
+     - The logic takes one rot's centre from the other rot's failing run, which holds only when the odd taps
+       lie exactly 0.5 UI after the even ones, so with a slow stage 0 the worst sampler lands a whole spread
+       from its centre (tt: -0.048, -0.088, -0.003 and -0.044 UI).
+     - The logic removes the rot-to-rot offset measured by edges seen in both rots, or centres a rot on its
+       own bounded pass run, and otherwise counts the offset as 0.5 f_inj/f_free UI (X2). window_ui is the
+       statistical opening.
+     - Not yet covered. The logic's centring by the rot offset, with logic-bench cases on cards with a slow
+       stage 0, one at a deskew range of 0.57 UI and a window of 0.7 UI with the eye stepped over a UI, will
+       cover it (``training_centre``, ``sampling_point``).
+   * - Q4
+     - The ss -40 C ring figures move with a fixed settle of 6, 8 or 10 periods (edges 9 and 60 to 8 and 62,
+       range 0.870 to 0.941 UI), and the time step is checked at tt only.
+     - Each code's final phase is extrapolated from three successive periods (Aitken's delta-squared) and
+       taken once two estimates agree within 0.002 UI with shrinking changes of one sign. A code that does
+       not settle by the cap counts as lock not held. The step is checked at each corner.
+     - Not yet covered. The ring bench's Aitken settle, with tests on a known exponential and on a beating
+       phase, and ``make ring-step`` at each corner will cover it. Today the lock sweep settles a fixed 10
+       periods, and ``doc/ring_step.md`` holds the step check at tt alone.
+   * - Q5
+     - The lane and model benches share a corner's results through ``build/shared``, a later run with a
+       matching key reads them, and a fault outside the key reads the clean result.
+     - Each bench computes what it prints, and nothing is cached. The model bench takes its ring card from
+       the extended Adler equation fitted to a few free-running and locked codes, checked at two more codes
+       within 0.01 UI or replaced by the full lock sweep, and the lane cuts start from the small deck's locked
+       node voltages.
+     - Not yet covered. The lane and model benches in main still share their common part
+       (``benches/shared.py``). Benches that compute alone, and the model bench's Adler-fit card with a
+       known-answer test, will cover it (``lane-bench-cpu``).
+   * - Q6
+     - The ring deck costs 0.71 CPU s a simulated ns, the free-running curve and the lock sweep are three
+       quarters of a point's 49 to 69 CPU minutes, and the bench lists ilro alone as its cell.
+     - x from the lock edges the bench finds, free-running counts only for the band scan, the fine range's
+       ends and the neighbours of each major carry, the lock sweep over the used codes and three past each
+       edge with Q4's settle, and every block of the ring deck in the bench's cell list.
+     - Not yet covered. The ring bench's cuts and its cell list will cover it. The ring bench in
+       ``signoff/swaplane.toml`` still lists ilro alone (``lane-bench-cpu``).
+   * - Q7
+     - The benches come to about 770 CPU minutes before the flow, the drawn ring and three faults exist, and
+       bench time-outs of 240 minutes exceed the landing's 120.
+     - A CPU table at 79% packing against 110 minutes (about 700 CPU minutes) that holds every part of the
+       specification, the logic's cases on Verilator under cocotb, a short bench of its own for the second
+       circuit fault, every bench time-out below 100 minutes, and a sign-off that ``.ci/run`` stops at 110
+       minutes. A cut counts once a clean-clone CI run has measured it.
+     - Partly. ``.ci/run`` stops the sign-off 110 minutes after CI starts, with every process below it, then
+       fails and still prints the tests, the bench times and ``signoff/pending``
+       (``tests/test_ci_stop.py`` on the stop itself). The cost cuts, the bench time-outs below 100 minutes
+       (240 in ``signoff/swaplane.toml`` now), the logic on Verilator and the new CPU table are not yet
+       covered, and a clean-clone CI run will measure them (``lane-bench-cpu``, ``fault-circuit``).
+
+Review of the revision after the loaded ring
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Off copies of the switch drains balance the ring with ien low, a state the samplers never use, and
+       leave the locked gaps about as they are.
+     - blocking
+     - First equal switches held on into dummy tail nodes on the other six nodes. After the check run this
+       gave way to Q1's light injection on every stage (Y1, Y3).
+     - Not yet covered. The ring bench's locked gaps at the code nearest x = 0 and its gaps against x at all
+       six points, on the quadrature ring, will cover it (``ring-tap-spacing``).
+   * - X2
+     - At ff -40 C (deskew range 0.570 UI, window near 0.7 UI) no rot run is bounded and an edge shows in
+       both rots for at most 28% of window positions, so most lanes fall back to a 0.5 UI offset.
+     - major
+     - Where no edge shows in both rots and no run is bounded, the offset is counted by the logic as
+       0.5 f_inj/f_free UI.
+     - Not yet covered. A logic-bench card with a slow stage 0 at a deskew range of 0.57 UI and a window of
+       0.7 UI, the eye stepped over a UI, will cover it (``training_centre``).
+   * - X3
+     - Sines of about 0.4 V reach the shapers at about 1 V/ns, so the shapers' threshold mismatch gives about
+       30 ps sigma (0.048 UI) of I and Q skew within a lane.
+     - major
+     - Limiters inside clk_rx with input devices of at least 4 square um restore I and Q to full swing.
+     - Not yet covered. A fixed-seed mismatch run of the I and Q skew on the quadrature clk_rx will cover it
+       (``ring-tap-spacing``).
+   * - X4
+     - A settle that stops on a small phase change a period stops short by the change times Adler's time
+       constant, and a beating code just outside the edge reads locked at its slowest point.
+     - major
+     - Aitken's delta-squared extrapolation from three periods, two estimates within 0.002 UI and shrinking
+       changes of one sign, or lock not held by the cap.
+     - Not yet covered. The ring bench at six points in CI with the Aitken settle, and a test of the
+       extrapolation on a known exponential and on a beating phase, will cover it (Q4).
+   * - X5
+     - The CPU table did not fit the landing's 120 minutes. The named cuts leave about 841 CPU minutes,
+       about 134 minutes at the 79% packing of the clean-clone run of a5881c0.
+     - blocking
+     - The table rebuilt from measured costs at 79% packing against 110 minutes, with named cuts, each
+       counted once a clean-clone CI run has measured it.
+     - Partly. The CI log gives each bench's CPU and wall time (``build/bench-times.txt``). The CPU budget
+       table in ``README.md`` is still that of a5881c0 against 90 minutes, and the next clean-clone CI run
+       after the cuts will replace it (``lane-bench-cpu``).
+
+Check run and second review of Q1 and Q2
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - With the injection devices removed and the breaker kept (ss, -40 C, band 6, code 32, ien low), stage
+       0 takes 333 and 355 ps against 283 to 299 ps for the others, and about 0.04 UI reaches the locked gaps.
+     - blocking
+     - The breaker senses the common mode of r0 and r4 through rppd into a node slower than a period, so it
+       conducts only in a latched ring.
+     - Not yet covered. The ring bench's rise and fall delay of each stage with ien low (within 6 ps of each
+       other) and its locked gaps at the code nearest x = 0, on the quadrature ring, will cover it
+       (``ring-tap-spacing``).
+   * - Y2
+     - The polyphase fed with a clock gives its 3rd and 5th harmonics no quarter-period delay, so I and Q
+       cross 21 to 29 degrees off quadrature at 20 mm and 31 to 49 degrees at 0 mm.
+     - blocking
+     - Two rppd and cap_cmim poles near 400 MHz, shared by I and Q, ahead of the polyphase.
+     - Not yet covered. The clk_rx bench's I and Q crossing difference at every corner and both temperature
+       ends with 0 mm and 20 mm pad waveforms (within 10 degrees), and a fixed-seed run of the I and Q skew
+       with each ring's shapers and switches, will cover it (``ring-tap-spacing``).
+   * - Y3
+     - With injection devices on stages 0 and 2 only, stages 1 and 3 take 277 ps, so the logic's counted
+       offset of 0.5 f_inj/f_free is 0.074 UI off.
+     - major
+     - Stages 1 and 3 carry the same light injection devices, held off.
+     - Not yet covered. The ring bench's locked odd-to-even offset at every used code against
+       0.5 f_inj/f_free (within 0.01 UI), and logic-bench cards that use the measured offset, will cover it
+       (``ring-tap-spacing``, ``training_centre``).
