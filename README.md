@@ -184,8 +184,9 @@ row on 4f38396 once cal_mux and vref_div had been mended. The table has not been
 
 Every block was also run at the crossed corners (slow and cold, fast and hot at low supply, passives
 against transistors, sf and fs), outside CI. The record (Crossed corners, Results) holds the runs of 2026-12-20,
-written on efaff77, cc5e6d0 and 0ea016d, and the ring check on the loaded ring bench's deck added on 791264a.
-cal_mux and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
+written on efaff77, cc5e6d0 and 0ea016d. Its ilro rows come from the ring check on the ring before attempt 3,
+and the check on the loaded ring bench's deck (`make ring-crossed`, 791264a) has no recorded run yet. cal_mux
+and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
 is 485 ps at 10 mV at ss, and both are listed in `signoff/pending`.
 
 The eye below comes from the tt lane run of `python3 -m benches.signoff_bench lane --corner tt --folder
@@ -272,14 +273,14 @@ sign-off on one core, runs `signoff run` on each configuration in `signoff/`, pr
 each Python bench run (the sampler_offset deck's time is in signoff's own report), and prints
 `signoff/pending`. A CI run that lasts longer than 120 minutes does not land, so `.ci/run` stops the sign-off
 110 minutes after its own start, together with every bench that the sign-off started. It then prints
-SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The wall time
-of the last clean-clone run is given under CPU budget. The OpenROAD flow of the logic is not built yet.
+SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The clean-clone
+run of a5881c0 took 98 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
 
 signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench runs several simulations. To
 keep the machine to eight simulations in all, every ngspice process and every Icarus run of the logic bench
 first takes one of the lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets
-8). With `SWAPLANE_SLOTS` unset, as in `make` runs outside CI, there is no such limit. The sampler_offset deck is run by
-signoff itself and takes no slot.
+8). With `SWAPLANE_SLOTS` unset, as in `make` runs outside CI, there is no such limit. The sampler_offset deck
+is run by signoff itself and takes no slot.
 
 ## CPU budget
 
