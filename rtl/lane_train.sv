@@ -19,6 +19,7 @@ module lane_train
     input  logic        meas_end,
     input  logic        step_eval,
     input  logic        recount,
+    input  logic        span_count,
     input  logic        sweep_rot,
     input  logic [5:0]  sweep_k,
     input  logic        dwell_clear,
@@ -96,6 +97,7 @@ module lane_train
     output logic        visible_hi,
     output logic [11:0] recip_lo,
     output logic [11:0] recip_hi,
+    output logic [6:0]  lock_span,
     output logic        query_in_range,
     output logic        query_lock,
     output logic [1:0]  query_pass,
@@ -313,6 +315,25 @@ module lane_train
     end
 
     assign recount_done = recount_settled || fail[F_NO_CODE];
+
+    // Free-running count at a lock edge, with ien low, at the start of PREP. Its distance from
+    // 400 MHz is the lock half-range, kept in counts of a 128-word window, which scales the
+    // rot-to-rot offset with x.
+    logic       span_high;
+    logic [5:0] span_code;
+    logic [9:0] span_offset;
+
+    assign span_high   = visible_hi || !visible_lo;
+    assign span_code   = span_high ? edge_hi[5:0] : edge_lo[5:0];
+    assign span_offset = span_high ? count - 10'(BAND_TARGET) : 10'(BAND_TARGET) - count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lock_span <= '0;
+        else if (state == ST_PREP && step_eval)
+            lock_span <= !(visible_hi || visible_lo) || span_offset[9] ? 7'd0 :
+                         span_offset[8:6] != 3'd0 ? 7'd127 : {span_offset[5:0], 1'b0};
+    end
 
     // codes with |x| below 0.8
     logic        in_range;
@@ -585,6 +606,11 @@ module lane_train
             end
             ST_EDGE_LO, ST_EDGE_HI:
                 detune = recount ? recount_code : searching ? middle : code_400;
+            ST_PREP:
+                if (span_count) begin
+                    detune = span_code;
+                    ien    = 1'b0;
+                end
             ST_WAITDATA:
                 detune = code_400;
             ST_DESKEW: begin

@@ -10,6 +10,7 @@ module phase_unit (
     input  logic [5:0]        in_k,
     input  logic signed [8:0] in_num,
     input  logic [11:0]       in_recip,
+    input  logic [6:0]        in_span,
     input  logic              in_flag,
     input  logic [2:0]        in_tag,
     output logic              out_valid,
@@ -19,13 +20,16 @@ module phase_unit (
     output logic [7:0]        out_phase,
     output logic              out_flag,
     output logic [2:0]        out_tag,
-    output logic signed [7:0] out_asin
+    output logic signed [7:0] out_asin,
+    output logic [7:0]        out_swing,
+    output logic signed [6:0] out_extra
 );
 
     // |x| in 1/64 from the half-code offset and the side's reciprocal
     logic [6:0]  magnitude;
     logic [18:0] product;
     logic [5:0]  x64;
+    logic [6:0]  span1;
 
     assign magnitude = in_num[8] ? 7'(-in_num) : in_num[6:0];
     assign product   = {12'd0, magnitude} * {7'd0, in_recip};
@@ -45,6 +49,7 @@ module phase_unit (
             flag1     <= 1'b0;
             tag1      <= '0;
             x64       <= '0;
+            span1     <= '0;
         end else begin
             valid1    <= in_valid;
             lane1     <= in_lane;
@@ -54,6 +59,7 @@ module phase_unit (
             flag1     <= in_flag;
             tag1      <= in_tag;
             x64       <= product[18:12] != 7'd0 ? 6'd63 : product[11:6];
+            span1     <= in_span;
         end
     end
 
@@ -82,12 +88,26 @@ module phase_unit (
         endcase
     end
 
-    // phase in 1/256 UI, gain in UI per rad with eight fraction bits, rot 1 half a UI later
+    // phase in 1/256 UI, gain in UI per rad with eight fraction bits
     logic [14:0] scaled;
     logic [7:0]  swing;
+    logic [7:0]  signed_swing;
 
-    assign scaled = {8'd0, asin64} * {7'd0, gain};
-    assign swing  = scaled[13:6];
+    assign scaled       = {8'd0, asin64} * {7'd0, gain};
+    assign swing        = scaled[13:6];
+    assign signed_swing = negative1 ? -swing : swing;
+
+    // Rot 1 samples one uninjected stage, 0.5 f_inj/f_free UI, after rot 0. Less half a UI that is
+    // x times a quarter of the lock half-range in 256-word counts, here x times the span over 128.
+    // The phase rises with the code while the sampling instant falls, so the extra offset takes
+    // the sign of the code's side.
+    logic [12:0] extra_product;
+    logic [5:0]  extra;
+    logic signed [6:0] signed_extra;
+
+    assign extra_product = {7'd0, x64} * {6'd0, span1};
+    assign extra         = extra_product[12:7];
+    assign signed_extra  = negative1 ? -$signed({1'b0, extra}) : $signed({1'b0, extra});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -99,6 +119,8 @@ module phase_unit (
             out_flag  <= 1'b0;
             out_tag   <= '0;
             out_asin  <= '0;
+            out_swing <= '0;
+            out_extra <= '0;
         end else begin
             out_valid <= valid1;
             out_lane  <= lane1;
@@ -107,7 +129,9 @@ module phase_unit (
             out_flag  <= flag1;
             out_tag   <= tag1;
             out_asin  <= negative1 ? -$signed({1'b0, asin64}) : $signed({1'b0, asin64});
-            out_phase <= (negative1 ? -swing : swing) + {rot1, 7'd0};
+            out_swing <= signed_swing;
+            out_extra <= signed_extra;
+            out_phase <= signed_swing + (rot1 ? 8'd128 + {signed_extra[6], signed_extra} : 8'd0);
         end
     end
 

@@ -57,6 +57,7 @@ module swaplane_logic #(
     logic [2:0]  band_index;
     logic        meas_start, meas_end, step_eval;
     logic        recount;
+    logic        span_count;
     logic        sweep_rot;
     logic [5:0]  sweep_k;
     logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
@@ -100,6 +101,7 @@ module swaplane_logic #(
     logic [7*LANES-1:0]        edge_lo, edge_hi;
     logic [LANES-1:0]          visible_lo, visible_hi;
     logic [12*LANES-1:0]       recip_lo, recip_hi;
+    logic [7*LANES-1:0]        lock_span;
     logic [4*LANES-1:0]        marker_slot;
     logic [LANES-1:0]          query_in_range;
     logic [LANES-1:0]          query_lock;
@@ -134,6 +136,7 @@ module swaplane_logic #(
         .visible_hi       (visible_hi),
         .recip_lo         (recip_lo),
         .recip_hi         (recip_hi),
+        .lock_span        (lock_span),
         .marker_slot      (marker_slot),
         .query_in_range   (query_in_range),
         .query_lock       (query_lock),
@@ -156,6 +159,7 @@ module swaplane_logic #(
         .meas_end         (meas_end),
         .step_eval        (step_eval),
         .recount          (recount),
+        .span_count       (span_count),
         .sweep_rot        (sweep_rot),
         .sweep_k          (sweep_k),
         .dwell_clear      (dwell_clear),
@@ -301,6 +305,7 @@ module swaplane_logic #(
                 .meas_end         (meas_end),
                 .step_eval        (step_eval),
                 .recount          (recount),
+                .span_count       (span_count),
                 .sweep_rot        (sweep_rot),
                 .sweep_k          (sweep_k),
                 .dwell_clear      (dwell_clear),
@@ -359,6 +364,7 @@ module swaplane_logic #(
                 .visible_lo       (visible_lo[i]),
                 .visible_hi       (visible_hi[i]),
                 .recip_lo         (recip_lo[12*i +: 12]),
+                .lock_span        (lock_span[7*i +: 7]),
                 .recip_hi         (recip_hi[12*i +: 12]),
                 .query_in_range   (query_in_range[i]),
                 .query_lock       (query_lock[i]),

@@ -33,8 +33,8 @@ package swaplane_pkg;
     localparam logic [15:0] MARK_B = 16'hf138;
 
     // count windows in word clocks and the count of a 400 MHz ring in each (rx_clk is ring/2)
-    localparam int BAND_WINDOW    = 128;
-    localparam int BAND_TARGET    = 256;
+    localparam int BAND_WINDOW    = 64;
+    localparam int BAND_TARGET    = 128;
     localparam int FREE_WINDOW    = 256;
     localparam int FREE_TARGET    = 512;
     localparam int LOCK_WINDOW    = 64;

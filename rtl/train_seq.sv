@@ -21,6 +21,7 @@ module train_seq
     input  logic [LANES-1:0]     visible_hi,
     input  logic [12*LANES-1:0]  recip_lo,
     input  logic [12*LANES-1:0]  recip_hi,
+    input  logic [7*LANES-1:0]   lock_span,
     input  logic [4*LANES-1:0]   marker_slot,
     input  logic [LANES-1:0]     query_in_range,
     input  logic [LANES-1:0]     query_lock,
@@ -45,6 +46,7 @@ module train_seq
     output logic                 meas_end,
     output logic                 step_eval,
     output logic                 recount,
+    output logic                 span_count,
     output logic                 sweep_rot,
     output logic [5:0]           sweep_k,
     output logic                 dwell_clear,
@@ -169,7 +171,8 @@ module train_seq
     localparam logic [7:0] RECOUNT_END  = 8'(7 + RECOUNT_ROUNDS);
 
     assign recount     = (state == ST_EDGE_LO || state == ST_EDGE_HI) && index >= SEARCH_STEPS;
-    assign measure_end = state == ST_BAND ? 16'(SETTLE + BAND_WINDOW) :
+    assign span_count  = state == ST_PREP && index == 8'd0;
+    assign measure_end = (state == ST_BAND || state == ST_PREP) ? 16'(SETTLE + BAND_WINDOW) :
                          state == ST_CODE ? 16'(SETTLE + FREE_WINDOW) :
                          recount ? 16'(SETTLE + RECOUNT_WINDOW) : 16'(SETTLE + LOCK_WINDOW);
 
@@ -198,6 +201,7 @@ module train_seq
     logic [3:0]  marker_slot_of [0:LANES-1];
     logic [7:0]  centre_of      [0:LANES-1];
     logic [1:0]  query_pass_of  [0:LANES-1];
+    logic [6:0]  lock_span_of   [0:LANES-1];
 
     genvar l;
     generate
@@ -210,6 +214,7 @@ module train_seq
             assign marker_slot_of[l] = marker_slot[4*l +: 4];
             assign centre_of[l]      = centre[8*l +: 8];
             assign query_pass_of[l]  = query_pass[2*l +: 2];
+            assign lock_span_of[l]   = lock_span[7*l +: 7];
         end
     endgenerate
 
@@ -257,8 +262,13 @@ module train_seq
     logic       phase_lock;
     logic [1:0] phase_pass;
     logic signed [7:0] phase_asin;
+    logic [7:0] phase_swing;
+    logic signed [6:0] phase_extra;
     logic [7:0] gain_found;
     logic       gain_valid;
+    logic [7:0] gain_used;
+
+    assign gain_used = gain_valid ? gain_found : gain;
 
     // x of the queried code, signed, before the reciprocal of its side's half-width
     logic signed [8:0] query_num;
@@ -268,13 +278,14 @@ module train_seq
     phase_unit phases (
         .clk       (clk),
         .rst_n     (rst_n),
-        .gain      (gain_valid ? gain_found : gain),
+        .gain      (gain_used),
         .in_valid  (feed_valid),
         .in_lane   (feed_lane),
         .in_rot    (feed_rot),
         .in_k      (query_k),
         .in_num    (query_num),
         .in_recip  (query_num[8] ? recip_lo_of[feed_lane] : recip_hi_of[feed_lane]),
+        .in_span   (lock_span_of[feed_lane]),
         .in_flag   (query_in_range[feed_lane]),
         .in_tag    ({query_lock[feed_lane], query_pass_of[feed_lane]}),
         .out_valid (phase_write),
@@ -284,7 +295,9 @@ module train_seq
         .out_phase (phase_value),
         .out_flag  (phase_in_range),
         .out_tag   ({phase_lock, phase_pass}),
-        .out_asin  (phase_asin)
+        .out_asin  (phase_asin),
+        .out_swing (phase_swing),
+        .out_extra (phase_extra)
     );
 
     // scan and pick order: lane, then code, then rot
@@ -328,9 +341,10 @@ module train_seq
     assign map_pass     = map_out && phase_in_range && phase_lock && own_passed;
 
     // Edge centring. In the sweep of one rot the other rot's failing codes form a run whose
-    // phase midpoint is the window centre, whatever the ring's phase gain, so a run bounded by
-    // passing codes on both sides places the lane without the phase map. The midpoint is taken
-    // in asin(x), four times over, from the two codes on either side of each edge.
+    // phase midpoint lies half a UI from the other rot's window centre, so a run bounded by passing
+    // codes on both sides places the lane without the phase map. The midpoint is taken in asin(x),
+    // four times over, from the two codes on either side of each edge, and the pick moves it by
+    // the rot-to-rot offset beyond half a UI.
     // Each code arrives with rot 0 and then rot 1, so every rot keeps its own run and longest edge.
     logic              run_open       [0:1];
     logic              run_bounded    [0:1];
@@ -391,6 +405,73 @@ module train_seq
                     run_length[phase_rot] <= run_length[phase_rot] + 6'd1;
                 end
                 run_last_asin[phase_rot] <= phase_asin;
+            end
+        end
+    end
+
+    // A rot's own passing run, bounded by codes at which it fails and the other rot passes, is
+    // centred on that rot's samplers whatever the rot-to-rot offset. It is used only where no
+    // failing run of the other rot is bounded, because it spans about twice as many codes and
+    // reaches further into the ends of the lock range, where the asin law fits the ring least well.
+    logic              own_open       [0:1];
+    logic              own_bounded    [0:1];
+    logic              own_prev       [0:1];
+    logic [5:0]        own_length     [0:1];
+    logic signed [7:0] own_before     [0:1];
+    logic signed [7:0] own_first_asin [0:1];
+    logic signed [7:0] own_last_asin  [0:1];
+    logic              own_have       [0:1];
+    logic [5:0]        own_best       [0:1];
+    logic signed [9:0] own_sum        [0:1];
+    logic              own_open_now, own_prev_now;
+
+    assign own_open_now = own_open[phase_rot] && !rot_begin;
+    assign own_prev_now = own_prev[phase_rot] && !rot_begin;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int r = 0; r < 2; r++) begin
+                own_open[r]       <= 1'b0;
+                own_bounded[r]    <= 1'b0;
+                own_prev[r]       <= 1'b0;
+                own_length[r]     <= '0;
+                own_before[r]     <= '0;
+                own_first_asin[r] <= '0;
+                own_last_asin[r]  <= '0;
+                own_have[r]       <= 1'b0;
+                own_best[r]       <= '0;
+                own_sum[r]        <= '0;
+            end
+        end else if (edge_out) begin
+            if (lane_begin) begin
+                own_have[0] <= 1'b0;
+                own_have[1] <= 1'b0;
+            end
+
+            if (!phase_lock || (!own_passed && !other_passed)) begin
+                own_open[phase_rot] <= 1'b0;
+                own_prev[phase_rot] <= 1'b0;
+            end else if (!own_passed) begin
+                if (own_open_now && own_bounded[phase_rot]
+                        && (!own_have[phase_rot] || own_length[phase_rot] > own_best[phase_rot])) begin
+                    own_have[phase_rot] <= 1'b1;
+                    own_best[phase_rot] <= own_length[phase_rot];
+                    own_sum[phase_rot]  <= 10'(own_before[phase_rot]) + 10'(own_first_asin[phase_rot])
+                                           + 10'(own_last_asin[phase_rot]) + 10'(phase_asin);
+                end
+                own_open[phase_rot]   <= 1'b0;
+                own_prev[phase_rot]   <= 1'b1;
+                own_before[phase_rot] <= phase_asin;
+            end else begin
+                if (!own_open_now) begin
+                    own_open[phase_rot]       <= 1'b1;
+                    own_bounded[phase_rot]    <= own_prev_now;
+                    own_length[phase_rot]     <= '0;
+                    own_first_asin[phase_rot] <= phase_asin;
+                end else begin
+                    own_length[phase_rot] <= own_length[phase_rot] + 6'd1;
+                end
+                own_last_asin[phase_rot] <= phase_asin;
             end
         end
     end
@@ -456,9 +537,14 @@ module train_seq
     logic       done_rot;
     logic       edge_have_of [0:LANES-1];
     logic       edge_rot_of  [0:LANES-1];
+    logic       edge_own_of  [0:LANES-1];
     logic [9:0] edge_sum_of  [0:LANES-1];
+    logic       done_own;
+    logic       own_rot;
 
-    assign done_rot = edge_have[1] && (!edge_have[0] || edge_length[1] > edge_length[0]);
+    assign own_rot  = own_have[1] && (!own_have[0] || own_best[1] > own_best[0]);
+    assign done_own = !edge_have[0] && !edge_have[1] && (own_have[0] || own_have[1]);
+    assign done_rot = done_own ? own_rot : edge_have[1] && (!edge_have[0] || edge_length[1] > edge_length[0]);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -469,6 +555,7 @@ module train_seq
             for (int i = 0; i < LANES; i++) begin
                 edge_have_of[i] <= 1'b0;
                 edge_rot_of[i]  <= 1'b0;
+                edge_own_of[i]  <= 1'b0;
                 edge_sum_of[i]  <= '0;
             end
         end else begin
@@ -478,9 +565,10 @@ module train_seq
                 gain_total <= '0;
                 gain_count <= '0;
             end else if (lane_done) begin
-                edge_have_of[done_lane] <= edge_have[0] || edge_have[1];
+                edge_have_of[done_lane] <= done_own || edge_have[0] || edge_have[1];
                 edge_rot_of[done_lane]  <= done_rot;
-                edge_sum_of[done_lane]  <= edge_sum[done_rot];
+                edge_own_of[done_lane]  <= done_own;
+                edge_sum_of[done_lane]  <= done_own ? own_sum[done_rot] : edge_sum[done_rot];
                 gain_total <= gain_total + (&rise_seen ? 14'(rise_gap[9] ? -rise_gap : rise_gap) : 14'd0)
                                          + (&fall_seen ? 14'(fall_gap[9] ? -fall_gap : fall_gap) : 14'd0);
                 gain_count <= gain_count + 6'(&rise_seen) + 6'(&fall_seen);
@@ -645,7 +733,10 @@ module train_seq
     logic               pick_retry;
     logic               pick_again;
     logic               edge_mode;
-    logic signed [10:0] edge_offset;
+    logic signed [17:0] edge_scaled;
+    logic        [9:0]  edge_target;
+    logic        [9:0]  edge_shift;
+    logic        [9:0]  edge_offset;
     logic        [9:0]  edge_gap;
     logic        [7:0]  offset, gap;
     logic        [9:0]  distance;
@@ -660,8 +751,14 @@ module train_seq
 
     assign pick_out      = state == ST_PICK && phase_write;
     assign edge_mode     = edge_have_of[phase_lane] && !pick_retry;
-    assign edge_offset   = 11'(phase_asin) * 11'sd4 - 11'($signed(edge_sum_of[phase_lane]));
-    assign edge_gap      = edge_offset[10] ? 10'(-edge_offset) : 10'(edge_offset);
+    // Distances in edge mode are in 1/1024 UI. An edge centre taken from the other rot's failing run
+    // is moved by the rot-to-rot offset beyond half a UI, which the phase unit gives for the code.
+    assign edge_scaled   = $signed(edge_sum_of[phase_lane]) * $signed({10'd0, gain_used});
+    assign edge_target   = edge_scaled[15:6];
+    assign edge_shift    = edge_own_of[phase_lane] ? 10'd0 :
+                           phase_rot ? -10'($signed({phase_extra, 2'b00})) : 10'($signed({phase_extra, 2'b00}));
+    assign edge_offset   = {phase_swing, 2'b00} - edge_target - edge_shift;
+    assign edge_gap      = edge_offset[9] ? -edge_offset : edge_offset;
     assign offset        = phase_value - centre_of[phase_lane];
     assign gap           = offset[7] ? -offset : offset;
     assign distance      = edge_mode ? edge_gap : {2'b00, gap};
@@ -780,7 +877,10 @@ module train_seq
             end
 
             ST_PREP: begin
-                prep_start = timer == 16'd0;
+                meas_start = span_count && timer == 16'(SETTLE);
+                meas_end   = span_count && timer == measure_end;
+                step_eval  = span_count && timer == measure_end + 16'd2;
+                prep_start = !span_count && timer == 16'd0;
                 if (prep_done && lane == LAST_LANE) begin
                     next_state = ST_WAITDATA;
                     go         = 1'b1;
@@ -997,7 +1097,10 @@ module train_seq
 
                     // sweep only the codes that some lane uses
                     ST_PREP:
-                        if (prep_done) begin
+                        if (step_eval) begin
+                            timer <= '0;
+                            index <= 8'd1;
+                        end else if (prep_done) begin
                             timer <= '0;
                             lane  <= lane + 4'd1;
                             if (!prep_fail && (lock_first < sweep_first || !sweep_valid))
