@@ -4,6 +4,7 @@ import concurrent.futures
 import json
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -17,6 +18,8 @@ RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic"
 HAND_CARD = ROOT / "tests" / "cases" / "lane_card_hand.json"
 EDGE_CARD = ROOT / "tests" / "cases" / "lane_card_edge.json"
+STAGE0_CARD = ROOT / "tests" / "cases" / "lane_card_stage0.json"
+STAGE0_NARROW_CARD = ROOT / "tests" / "cases" / "lane_card_stage0_narrow.json"
 WORD_PS = 10_000
 TRAINING_LIMIT_WORDS = 20_000
 CENTRE_LIMIT_UI = 0.05
@@ -30,7 +33,16 @@ REGISTERS = {"status": 0x02, "range_limit": 0x04, "lane_failed": 0x05, "train_cl
              "no_window": 0x11}
 
 # Cases that the logic cannot pass yet: each still runs and counts its failures.
-KNOWN_MISSES = {}
+KNOWN_MISSES = {
+    "stage 0 injected alone, lanes within half their spread and half a code step (Q3)":
+        "the spread grows with abs(x), so a failing run's two ends see unequal spreads and its midpoint lies off "
+        "the other rot's centre",
+    "stage 0 injected alone at a deskew range of 0.57 UI and W = 0.7 UI, eye centre stepped over 1 UI (Q3, X2)":
+        "the spread grows with abs(x), so a failing run's two ends see unequal spreads and its midpoint lies off "
+        "the other rot's centre",
+    "eye centre stepped at W = 0.45 UI":
+        "the hand card's odd taps trail their even taps by a fixed 0.511 UI, not by one uninjected stage",
+}
 
 
 class BenchError(Exception):
@@ -121,6 +133,16 @@ def lock_offset_overrides(card):
 
 NEVER_LOCKS_LANE = 6
 
+# On the stage-0 cards lane 0 decides at random, so no code passes, and lanes 1 to 15 are judged
+# against their own spread. The narrow card's eye centre is stepped over a UI on lanes 1 to 15.
+NO_WINDOW_LANE = 0
+NO_WINDOW_NOISE_MV = 400.0
+STEPPED_LANES = range(1, LANES)
+
+
+def stepped_overrides():
+    return {str(lane): dict(skew_ui=round((lane - 1) / len(STEPPED_LANES), 6)) for lane in STEPPED_LANES}
+
 # The edge card's ring locks at codes 20 to 37 of band 7, and codes up to 41 beat slowly enough to pass
 # the short lock count. Its run stops in DESKEW, about 1,000 word clocks after the recounts end.
 EDGE_CODES = (20, 37)
@@ -151,13 +173,17 @@ def simulations(card_path, eye_step_ui=0.05, select=None):
         *lock_run,
         simulation("never_locks", 1, "train_error", 40_000,
                    overrides={"a": {str(NEVER_LOCKS_LANE): dict(lock_mhz=0.0)}}),
-        simulation("edge_recount", 1, "trained", EDGE_WORDS, edge_card=str(EDGE_CARD)),
+        simulation("edge_recount", 1, "trained", EDGE_WORDS, card_file=str(EDGE_CARD)),
+        simulation("stage0", 1, "trained", 24_000, card_file=str(STAGE0_CARD), stop_on_error=False,
+                   overrides={"a": {str(NO_WINDOW_LANE): dict(noise_mv=NO_WINDOW_NOISE_MV)}}),
+        simulation("stage0_eye", 1, "trained", 24_000, card_file=str(STAGE0_NARROW_CARD),
+                   overrides={"a": stepped_overrides()}),
     ] + eye_simulations(eye_step_ui)
     # A looped-back die is run only on request, to look at one die's mission path alone.
     if select and "loopback" in select:
         runs.append(simulation("loopback", 1, "mission", 24_000, mission_words=MISSION_WORDS))
     for run in runs:
-        run["card"] = run.pop("edge_card", None) or str(Path(card_path).resolve())
+        run["card"] = run.pop("card_file", None) or str(Path(card_path).resolve())
     if select:
         runs = [run for run in runs if wanted(run["name"])]
     return runs
@@ -173,11 +199,43 @@ def sources(rtl=RTL):
     return [str(path) for path in files] + [str(BENCH / "model_lane.sv"), str(BENCH / "tb_swaplane.sv")]
 
 
-def build(folder, dies, rtl=RTL):
+SIMULATORS = ("verilator", "icarus")
+VERILATOR_CONTROL = BENCH / "public.vlt"
+VERILATOR_JOBS = 2
+
+
+def build_verilator(build_dir, dies, rtl):
+    """Verilate with only the bench's own signals public, which the cocotb runner's build does not allow."""
+    import cocotb_tools.config
+
+    if shutil.which("verilator") is None:
+        raise BenchError("verilator is not on the PATH")
+    build_dir.mkdir(parents=True, exist_ok=True)
+    libraries = cocotb_tools.config.libs_dir
+    main = cocotb_tools.config.share_dir / "lib" / "verilator" / "verilator.cpp"
+    verilate = ["verilator", "-cc", "--exe", "-Mdir", str(build_dir), "--top-module", "tb_swaplane", "--vpi",
+                "--prefix", "Vtop", "-o", "tb_swaplane", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                "-LDFLAGS", f"-Wl,-rpath,{libraries} -L{libraries} -lcocotbvpi_verilator",
+                "--timescale", "1ps/1fs", f"-GDIES={dies}", str(main), str(VERILATOR_CONTROL), *sources(rtl)]
+    make = ["make", "-j", str(VERILATOR_JOBS), "-C", str(build_dir), "-f", "Vtop.mk"]
+    with open(build_dir / "build.log", "w") as handle:
+        for command in (verilate, make):
+            completed = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+            if completed.returncode:
+                raise BenchError(f"Verilator could not build the testbench (exit {completed.returncode}); "
+                                 f"see {build_dir / 'build.log'}")
+    if not (build_dir / "tb_swaplane").exists():
+        raise BenchError(f"Verilator left no tb_swaplane in {build_dir}")
+
+
+def build(folder, dies, rtl=RTL, simulator="icarus"):
     from cocotb_tools.runner import get_runner
 
-    build_dir = folder / f"build_dies{dies}"
-    log(f"compiling the testbench with {dies} die(s) in {build_dir}")
+    build_dir = folder / f"build_{simulator}_dies{dies}"
+    log(f"compiling the testbench with {dies} die(s) for {simulator} in {build_dir}")
+    if simulator == "verilator":
+        build_verilator(build_dir, dies, rtl)
+        return build_dir
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources(rtl), hdl_toplevel="tb_swaplane", build_dir=build_dir,
@@ -188,7 +246,7 @@ def build(folder, dies, rtl=RTL):
     return build_dir
 
 
-def run_simulation(spec, folder, build_dirs):
+def run_simulation(spec, folder, build_dirs, simulator="icarus"):
     from cocotb_tools.runner import get_runner
 
     run_dir = folder / spec["name"]
@@ -201,7 +259,7 @@ def run_simulation(spec, folder, build_dirs):
         "SWAPLANE_RESULT": str(result_path),
     }
     started = time.time()
-    runner = get_runner("icarus")
+    runner = get_runner(simulator)
     try:
         with spice.slot():
             runner.test(test_module="swaplane_cocotb", hdl_toplevel="tb_swaplane", hdl_toplevel_lang="verilog",
@@ -235,6 +293,17 @@ def training_words(result):
     if end is None:
         return None
     return (end - result["later_release_ps"]) / WORD_PS
+
+
+STEP_ORDER = ("calibration", "band scan", "edge search", "recount", "sweep", "link")
+
+
+def step_line(die):
+    """One die's word clocks per training step, in training order."""
+    words = die.get("step_words")
+    if not words:
+        return "no step times recorded"
+    return ", ".join(f"{step} {words.get(step, 0):,}" for step in STEP_ORDER)
 
 
 def worst_centre(lanes):
@@ -395,6 +464,46 @@ def check_edge_recount(result):
     return checks
 
 
+def spread_bound(lane):
+    """Half the lane's sampler spread at its code plus half the phase step to a neighbouring code."""
+    return 0.5 * (max(lane["phases_ui"]) - min(lane["phases_ui"])) + 0.5 * lane["step_ui"]
+
+
+def check_spread(result, label):
+    checks = []
+    die = result["dies"]["a"]
+    for lane in die["lanes"]:
+        if lane["lane"] not in STEPPED_LANES:
+            continue
+        error = lane["centre_error_ui"]
+        if error is None or lane.get("step_ui") is None:
+            check(checks, f"{label}: lane {lane['lane']} within half its spread and half a code step of its window "
+                  f"centre", False, "lane not locked")
+            continue
+        bound = spread_bound(lane)
+        check(checks, f"{label}: lane {lane['lane']} (skew {lane['skew_ui']:+.3f} UI) within half its spread and "
+              f"half a code step of its window centre", error <= bound + 1e-9,
+              f"{error:.3f} UI against {bound:.3f} UI at code {lane['detune']}, rot {lane['rot']}")
+    check(checks, f"{label}: die trained", die["trained"] == 1, f"trained = {die['trained']}")
+    return checks
+
+
+def check_no_window(result):
+    checks = []
+    die = result["dies"]["a"]
+    label = f"lane {NO_WINDOW_LANE} with no passing code"
+    flag = read_flag(die, "no_window", NO_WINDOW_LANE)
+    check(checks, f"{label}: its NO_WINDOW bit is set", flag is True,
+          "no NO_WINDOW register read" if flag is None else f"bit {int(flag)}")
+    failed = read_flag(die, "lane_failed", NO_WINDOW_LANE)
+    check(checks, f"{label}: its LANE_FAIL bit is set", failed is True,
+          "no LANE_FAIL register read" if failed is None else f"bit {int(failed)}")
+    others = [lane for lane in range(LANES) if lane != NO_WINDOW_LANE and read_flag(die, "no_window", lane)]
+    check(checks, f"{label}: no other lane's NO_WINDOW bit is set", not others and flag is not None,
+          f"other lanes flagged: {others}")
+    return checks
+
+
 def evaluate(results):
     """Cases and their checks from the simulation results, by case name."""
     by_name = {result["name"] if "error" in result else result["case"]: result for result in results}
@@ -432,20 +541,25 @@ def evaluate(results):
     case("lock centre away from mid-code (L3, V2)", ["lock_offset"], lambda runs: check_lock_offset(runs[0]))
     case("ring that never locks", ["never_locks"], lambda runs: check_never_locks(runs[0]))
     case("lock edges recounted (W1)", ["edge_recount"], lambda runs: check_edge_recount(runs[0]))
+    case("stage 0 injected alone, lanes within half their spread and half a code step (Q3)", ["stage0"],
+         lambda runs: check_spread(runs[0], "stage 0 alone"))
+    case("stage 0 injected alone at a deskew range of 0.57 UI and W = 0.7 UI, eye centre stepped over 1 UI (Q3, X2)",
+         ["stage0_eye"], lambda runs: check_spread(runs[0], "stage 0 alone, 0.57 UI range"))
+    case("lane with no passing code", ["stage0"], lambda runs: check_no_window(runs[0]))
     return cases
 
 
 # the train() call of the model bench
 
-def train(card_path, folder):
+def train(card_path, folder, simulator="icarus"):
     """Train both dies from reset against a lane card, and return die a's lanes and the figures."""
     # resolve the folder, because the simulator writes its result from inside its own run folder
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spec = next(run for run in simulations(card_path, select=["reset"]) if run["name"] == "reset")
-    build_dirs = {2: build(folder, 2)}
-    log("training both dies from reset")
-    result = run_simulation(spec, folder, build_dirs)
+    build_dirs = {2: build(folder, 2, simulator=simulator)}
+    log(f"training both dies from reset on {simulator}")
+    result = run_simulation(spec, folder, build_dirs, simulator)
     if "error" in result:
         raise BenchError(result["error"])
     return summarize_training(result, folder)
@@ -466,14 +580,15 @@ def summarize_training(result, folder):
     trained = [entry["times_ps"].get("trained") for entry in result["dies"].values()]
     deskew = None if None in trained else (max(trained) - result["later_release_ps"]) / WORD_PS
     return dict(lanes=lanes, flags=flags, training_word_clocks=words, deskew_word_clocks=deskew,
-                centre_error_ui=worst, train_error=die["train_error"], folder=str(folder))
+                centre_error_ui=worst, train_error=die["train_error"], folder=str(folder),
+                steps={name: step_line(entry) for name, entry in result["dies"].items()})
 
 
 # command line
 
-def print_training(card_path, folder):
+def print_training(card_path, folder, simulator):
     try:
-        outcome = train(card_path, folder)
+        outcome = train(card_path, folder, simulator)
     except (BenchError, lane_model.CardError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -484,6 +599,8 @@ def print_training(card_path, folder):
         print(f"| {lane['lane']} | {lane['band']} | {lane['detune']} | {lane['rot']} | {lane['trims']} | "
               f"{'unlocked' if error is None else f'{error:.3f}'} |")
     words, worst = outcome["training_word_clocks"], outcome["centre_error_ui"]
+    for name, line in outcome["steps"].items():
+        print(f"word clocks per step, die {name}: {line}")
     print(f"training_word_clocks = {'none' if words is None else f'{words:.0f}'}")
     print(f"centre_error_ui = {'none' if worst is None else f'{worst:.4f}'}")
     return 0 if words is not None and worst is not None else 1
@@ -521,16 +638,19 @@ def main(argv=None):
     parser.add_argument("--rtl", default=str(RTL), help="folder of the logic's SystemVerilog")
     parser.add_argument("--train", action="store_true", help="only train both dies from reset and print the codes")
     parser.add_argument("--strict", action="store_true", help="exit non-zero when any check fails")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator",
+                        help="simulator of the cocotb cases (the reset test always runs on Icarus)")
     arguments = parser.parse_args(argv)
     started = time.time()
     if arguments.train:
-        return print_training(arguments.card, arguments.folder)
+        return print_training(arguments.card, arguments.folder, arguments.simulator)
 
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         runs = simulations(arguments.card, arguments.eye_step, arguments.only)
-        build_dirs = {dies: build(folder, dies, arguments.rtl) for dies in sorted({run["dies"] for run in runs})}
+        build_dirs = {dies: build(folder, dies, arguments.rtl, arguments.simulator)
+                      for dies in sorted({run["dies"] for run in runs})}
     except (BenchError, lane_model.CardError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         print("failures = 1")
@@ -540,7 +660,8 @@ def main(argv=None):
     log(f"{len(runs)} simulations, {arguments.jobs} at a time, card {arguments.card}")
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {pool.submit(run_simulation, run, folder, build_dirs): run["name"] for run in runs}
+        futures = {pool.submit(run_simulation, run, folder, build_dirs, arguments.simulator): run["name"]
+                   for run in runs}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             result = future.result()
@@ -581,8 +702,11 @@ def main(argv=None):
         Path(arguments.record).write_text(header + table + every)
         log(f"case table written to {arguments.record}")
 
-    words = training_words(next((result for result in results if result.get("case") == "reset"), {"dies": {}})) \
-        if any(result.get("case") == "reset" for result in results) else None
+    reset_run = next((result for result in results if result.get("case") == "reset"), None)
+    words = training_words(reset_run) if reset_run else None
+    if reset_run:
+        for name, die in reset_run["dies"].items():
+            print(f"word clocks per step in the reset case, die {name}: {step_line(die)}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     if words is not None:

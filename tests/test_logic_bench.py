@@ -164,12 +164,12 @@ def test_training_runs_in_an_absolute_folder(monkeypatch, tmp_path):
     print("a relative run folder is resolved, because the simulator writes its result from its own folder")
     seen = {}
 
-    def run(spec, folder, build_dirs):
+    def run(spec, folder, build_dirs, simulator):
         seen["folder"] = folder
         return result(2_000_000, 2_000_000)
 
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(logic, "build", lambda folder, dies: folder / "build")
+    monkeypatch.setattr(logic, "build", lambda folder, dies, simulator: folder / "build")
     monkeypatch.setattr(logic, "run_simulation", run)
     found = logic.train(logic.HAND_CARD, "relative/train")
     assert seen["folder"].is_absolute()

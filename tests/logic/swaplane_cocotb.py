@@ -14,6 +14,11 @@ WORD_PS = 10_000
 SETTLE_CYCLES = 14
 ROT_SETTLE_CYCLES = 1
 MODE_GARBAGE, MODE_DATA, MODE_CAL = 0, 1, 2
+
+# training steps by sequencer state, the edge states split on the recount
+STEPS = {0: "calibration", 1: "calibration", 2: "band scan", 3: "band scan", 4: "band scan", 5: "edge search",
+         6: "edge search", 7: "sweep", 14: "sweep", 8: "sweep", 15: "sweep", 9: "sweep", 10: "sweep", 11: "sweep",
+         12: "link", 13: "mission"}
 LIMIT_SCALE = 1 << 16
 
 
@@ -141,6 +146,7 @@ class Die:
         self.trace = {}
         self.trace_limit = 600
         self.calibrating = False
+        self.steps = []
 
     def snapshot(self):
         bits = {key: signal.value.binstr for key, signal in self.signal.items()}
@@ -175,6 +181,29 @@ class Die:
                     if len(trace) < self.trace_limit:
                         trace.append([round(now / WORD_PS, 1), *lane_controls[:5], list(lane_controls[5]), lane_controls[6]])
 
+    async def follow_steps(self, sequencer):
+        """Word clocks spent in each training step, from the sequencer's state and recount flag."""
+        state, recount = sequencer.state, sequencer.recount
+        while True:
+            await First(state.value_change, recount.value_change)
+            await ReadOnly()
+            if state.value.is_resolvable and recount.value.is_resolvable:
+                code = int(state.value)
+                step = "recount" if code in (5, 6) and int(recount.value) else STEPS.get(code, f"state {code}")
+                if not self.steps or self.steps[-1][1] != step:
+                    self.steps.append([cocotb.utils.get_sim_time("ps"), step])
+            await Timer(1, "ps")
+
+    def step_words(self, end_ps):
+        """Word clocks of each step from this die's release, in the order the steps first ran."""
+        words = {}
+        if self.released_ps is None:
+            return words
+        marks = [[self.released_ps, "calibration"]] + [mark for mark in self.steps if mark[0] >= self.released_ps]
+        for (start, step), (end, _) in zip(marks, marks[1:] + [[end_ps, None]]):
+            words[step] = words.get(step, 0) + (end - start) / WORD_PS
+        return {step: round(value) for step, value in words.items()}
+
     async def stamp(self, key):
         signal = getattr(self.dut, f"{key}_{self.name}")
         while True:
@@ -195,6 +224,14 @@ class Die:
         await Timer(1, "ps")
         return int(value) if value.is_resolvable else None
 
+    @staticmethod
+    def code_step_ui(lane, band, code, rot):
+        """Larger phase move of sampler 0 to a locked neighbouring code, or None with no such code."""
+        here = lane.sampling_ui(band, code, rot, 0)
+        steps = [abs(lane.sampling_ui(band, other, rot, 0) - here) for other in (code - 1, code + 1)
+                 if 0 <= other < lane_model.CODES and lane.locked(band, other, True, True)]
+        return max(steps) if steps else None
+
     def lane_report(self):
         report = []
         for index, controls in enumerate(self.snapshot()):
@@ -206,7 +243,8 @@ class Die:
                 entry.update(locked=False, centre_error_ui=None)
             else:
                 entry.update(locked=True, centre_error_ui=lane.centre_error_ui(band, code, rot),
-                             phases_ui=[lane.bit_and_phase(band, code, rot, sampler)[1] for sampler in range(4)])
+                             phases_ui=[lane.bit_and_phase(band, code, rot, sampler)[1] for sampler in range(4)],
+                             step_ui=self.code_step_ui(lane, band, code, rot))
             if None not in trims:
                 entry["residual_mv"] = [lane.residual_mv(sampler, trims[sampler]) for sampler in range(4)]
                 entry["reference_trims"] = [
@@ -319,14 +357,17 @@ async def run_case(dut):
         overrides = {int(lane): settings for lane, settings in spec.get("overrides", {}).get(name, {}).items()}
         seed = card.seed if name == "a" else card.seed + 1
         lanes = lane_model.build_lanes(card, overrides, seed=seed)
-        shims = [getattr(getattr(dut.die_b_present if dies_count == 2 else dut.die_b_absent,
-                                 f"lane_{name}")[index], "shim") for index in range(LANES)]
+        # Verilator does not list a generate loop as an array, so each scope is named whole.
+        scope = dut.die_b_present if dies_count == 2 else dut.die_b_absent
+        shims = [scope._id(f"lane_{name}[{index}]", extended=False).shim for index in range(LANES)]
         dies[name] = Die(dut, name, shims, lanes, spec.get("phase_step_ps", 0.0))
     for name in ("a", "b"):
         getattr(dut, f"fwd_present_{name}").value = 1
 
-    for die in dies.values():
+    for name, die in dies.items():
         cocotb.start_soon(die.follow())
+        logic = dut.die_a if name == "a" else dut.die_b_present.die_b
+        cocotb.start_soon(die.follow_steps(logic.sequencer))
         for key in ("trained", "mission", "train_error"):
             cocotb.start_soon(die.stamp(key))
 
@@ -369,7 +410,8 @@ async def run_case(dut):
             times_ps=die.times, released_ps=die.released_ps, changes=die.changes,
             trained=die.flag("trained"), mission=die.flag("mission"), train_error=die.flag("train_error"),
             lanes=die.lane_report(), registers=registers,
-            trace={str(lane): die.trace.get(lane, []) for lane in spec.get("trace_lanes", [0])})
+            trace={str(lane): die.trace.get(lane, []) for lane in spec.get("trace_lanes", [0])},
+            step_words=die.step_words(die.times.get("mission", cocotb.utils.get_sim_time("ps"))))
 
     if spec.get("mission_words") and all("mission" in die.times for die in dies.values()):
         sender = dies["b"] if dies_count == 2 else dies["a"]
