@@ -141,3 +141,13 @@ def test_step_line_in_training_order():
     assert logic.step_line(die) == ("calibration 554, band scan 2,590, edge search 1,162, recount 865, "
                                     "sweep 7,000, link 900")
     assert logic.step_line({}) == "no step times recorded"
+
+
+def test_listed_misses_are_counted_apart():
+    print("one failed check in a listed case and two in an unlisted one")
+    listed = next(iter(logic.KNOWN_MISSES))
+    cases = {listed: [dict(check="a", ok=False, detail=""), dict(check="b", ok=True, detail="")],
+             "training from reset": [dict(check="c", ok=False, detail=""), dict(check="d", ok=False, detail="")]}
+    failures, misses, lines = logic.tally(cases)
+    assert (failures, misses) == (2, 1)
+    assert "listed miss" in lines[0] and "listed miss" not in lines[1]
