@@ -572,13 +572,13 @@ def tally(cases):
 
 # the train() call of the model bench
 
-def train(card_path, folder, simulator="icarus"):
+def train(card_path, folder, simulator="icarus", rtl=RTL):
     """Train both dies from reset against a lane card, and return die a's lanes and the figures."""
     # resolve the folder, because the simulator writes its result from inside its own run folder
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spec = next(run for run in simulations(card_path, select=["reset"]) if run["name"] == "reset")
-    build_dirs = {2: build(folder, 2, simulator=simulator)}
+    build_dirs = {2: build(folder, 2, rtl, simulator)}
     log(f"training both dies from reset on {simulator}")
     result = run_simulation(spec, folder, build_dirs, simulator)
     if "error" in result:
@@ -607,9 +607,9 @@ def summarize_training(result, folder):
 
 # command line
 
-def print_training(card_path, folder, simulator):
+def print_training(card_path, folder, simulator, rtl):
     try:
-        outcome = train(card_path, folder, simulator)
+        outcome = train(card_path, folder, simulator, rtl)
     except (BenchError, lane_model.CardError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -664,7 +664,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     started = time.time()
     if arguments.train:
-        return print_training(arguments.card, arguments.folder, arguments.simulator)
+        return print_training(arguments.card, arguments.folder, arguments.simulator, arguments.rtl)
 
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -169,7 +169,7 @@ def test_training_runs_in_an_absolute_folder(monkeypatch, tmp_path):
         return result(2_000_000, 2_000_000)
 
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(logic, "build", lambda folder, dies, simulator: folder / "build")
+    monkeypatch.setattr(logic, "build", lambda folder, dies, rtl, simulator: folder / "build")
     monkeypatch.setattr(logic, "run_simulation", run)
     found = logic.train(logic.HAND_CARD, "relative/train")
     assert seen["folder"].is_absolute()
