@@ -346,3 +346,34 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   puts equal off copies of those devices on the other six ring nodes, and the ring bench's spacing error and
   the lanes are then run again at every point.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
+
+## Rot-to-rot offset in the training centre
+
+- **The edge centre took the other rot's failing run as exactly half a UI away.** Rot 1 samples one
+  uninjected ring stage after rot 0, 0.5 f_inj/f_free UI, so with a ring injected at stage 0 alone the two tap
+  sets' midpoints differ by half a rot's spread and the worst sampler landed about a whole spread from its
+  centre. Each lane now counts its free-running clock at a lock edge with ien low at the start of PREP, and
+  the phase unit places rot 1 half a UI plus x times that span over 128 (in 1/256 UI) after rot 0, both in the
+  phase map and in the edge centre. A rot's own passing run, bounded by codes at which it fails and the other
+  rot passes, was first preferred, but on the tt card it spans about 23 codes into the ends of the lock range,
+  where the logic's asin law fits the card least well, and it moved lanes by two codes the wrong way. It is
+  now used only where no failing run is bounded. On the stage-0 cards the worst lane came in from 0.083 to
+  0.071 UI and the mean from 0.049 to 0.043 UI (`python3 -m benches.logic --only stage0 stage0_eye
+  --no-reset-test`, model, RTL of 2daef93 against 59879d2), and on the narrow card the worst stayed at 0.079 UI
+  and the mean came in from 0.042 to 0.039 UI.
+- **A ring injected at stage 0 alone spreads its samplers with abs(x).** The spread is about twice the
+  rot-to-rot offset, so the two ends of a failing run see unequal spreads and its midpoint lies up to about
+  0.03 UI off the other rot's centre. Taking that into the edge centre in a Python copy of the rule lowered the
+  mean on the stage-0 card from 0.040 to 0.033 UI but left the worst lane at 0.071 UI, and it would be wrong by
+  the same amount on a ring injected in quadrature, whose spread stays near zero. It was left out. Both
+  stage-0 cases are listed misses (10 of 15 and 9 of 15 lanes beyond half their spread plus half a code step).
+- **The hand card's odd taps do not follow the ring.** They trail their even taps by a fixed 0.511 UI, where
+  one uninjected stage gives 0.546 to 0.461 UI over its 36 MHz lock range. With the counted offset one lane of
+  the W = 0.45 UI eye case (centre +0.70 UI) ends 0.053 UI from its window centre, a listed miss. The card is
+  kept as it was written.
+- **The cocotb runner's Verilator build made the bench slower than Icarus.** The runner passes
+  `--public-flat-rw`, which keeps every signal reachable and evaluates much of the logic in every time slot,
+  and the 32 recovered clocks of a two-die run make many slots. A tt training run took 146 CPU s against
+  Icarus's 110. The bench now verilates the testbench itself with only the bench's own signals public
+  (`tests/logic/public.vlt`). The hand card's reset run then takes 73 s and a one-die run 3 to 6 s, and the
+  whole bench 6.1 CPU minutes against 60 to 65 on Icarus.

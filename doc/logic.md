@@ -45,15 +45,15 @@ in its `lane_train`. STATUS gives the current state.
 | RESET | 0 | holds des_rstn low for 8 word clocks, then releases it so the recovered clocks run |
 | CAL | 1 | offset calibration with cal high, samplers 0 to 3 in turn (below) |
 | WAITCLK | 2 | waits until fwd_present has been high for 64 word clocks |
-| BAND | 3 | ien low, detune 32, counts rx_clk over 128 word clocks in each band and keeps the band whose count lies nearest 256 (400 MHz) |
+| BAND | 3 | ien low, detune 32, counts rx_clk over 64 word clocks in each band and keeps the band whose count lies nearest 128 (400 MHz) |
 | CODE | 4 | ien low, binary search of the last code whose free-running count over 256 word clocks is at most 512 (code_400) |
 | EDGE_LO, EDGE_HI | 5, 6 | ien high, binary searches of the lowest and highest codes whose count over 64 word clocks is 128 within 2 (locked), then a recount of each found edge over 268 word clocks (below) |
-| PREP | 7 | takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
+| PREP | 7 | counts rx_clk with ien low over 64 word clocks at the high lock edge (the low one when only that is visible) for the lock span, then takes each side's half-width from its lock edge, or from the other side's when an edge lies outside the codes, and the codes with abs(x) below 0.8 |
 | WAITDATA | 14 | holds code_400 on rot 0 until every lane that has not failed sees 16 words in a row that are not constant, so that a far die still in reset is not deskewed against |
 | DESKEW | 8 | sweeps rot 0 then rot 1 over every locked code of every lane, 16 settle and 32 checked PRBS7 words a code (24 settle after a rot change), and keeps a pass bit for each locked code and rot |
 | SCAN | 15 | reads each lane's pass bits for window edges and sets the phase gain from them, then marks the phase bins of the failing codes with abs(x) below 0.8 and finds each lane's widest run of bins without an error, modulo 1 UI |
 | WINDOW | 9 | waits for the window search of the last lanes |
-| PICK | 10 | takes the passing locked code with abs(x) below 0.8 nearest the edge centre where the scan found one, else the one nearest the widest run's centre, preferring codes 11 to 52 |
+| PICK | 10 | takes the passing locked code with abs(x) below 0.8 nearest the edge centre where the scan found one, moved by the rot-to-rot offset, else the one nearest the widest run's centre, preferring codes 11 to 52 |
 | APPLY | 11 | sets the chosen rot and code and checks 32 words without an error |
 | LINK | 12 | handshake and marker alignment with the far die |
 | MISSION | 13 | mission words, or PRBS test when CONTROL asks for it |
@@ -77,18 +77,28 @@ The recovered-domain gearbox and FIFO are held in reset in every state before DE
 after every rot change and in APPLY, while des_rstn and the lock counter keep running.
 
 Each code's x is taken as linear in code between the 400 MHz crossing (half a code above code_400) and
-the lock edge of its side. A lane is centred from its window edges wherever it can be. Because rot 1 samples
-half a UI after rot 0, the codes at which the other rot fails are exactly those whose phase lies within half
-the failing arc of the window centre. In each rot's sweep the lane therefore looks for a run of codes at
-which the other rot fails, with a passing locked code on both sides. The centre is the code of that rot
-whose asin(x) lies nearest the mean of the asin(x) values on either side of the two edges. The phase gain
-cancels from this rule, so the ring's gain at the corner does not matter. When both rots show such a run,
-the longer run is used. The edge centre must pass in its own rot and have abs(x) below 0.8, which keeps
-lock margin for drift in mission, but it is not held to codes 11 to 52. A code that fails in both rots (a lock edge code that
-does not lock, for example) never counts as an edge.
+the lock edge of its side. A lane is centred from its window edges wherever it can be. Rot 1 samples one
+uninjected ring stage after rot 0, which is 0.5 f_inj/f_free UI, so the codes at which the other rot fails lie
+within half the failing arc of a point half a UI from the other rot's centre, and that point is off the centre
+by the rot-to-rot offset beyond half a UI. In each rot's sweep the lane looks for a run of codes at which the
+other rot fails, with a passing locked code on both sides. The edge centre is the code of that rot whose
+phase lies nearest the mean of the asin(x) values on either side of the two edges, moved by that offset.
+When both rots show such a run, the longer run is used. Where neither rot does, a rot's own passing run,
+bounded by codes at which it fails and the other rot passes, gives its centre directly. That run is used only
+as the second choice because it spans about twice as many codes and reaches further into the ends of the lock
+range, where the asin law fits the ring least well. The edge centre must pass in its own rot and have abs(x)
+below 0.8, which keeps lock margin for drift in mission, but it is not held to codes 11 to 52. A code that
+fails in both rots (a lock edge code that does not lock, for example) never counts as an edge.
+
+The rot-to-rot offset comes from the lane's own count. At the start of PREP every lane counts rx_clk with ien
+low over 64 word clocks at its high lock edge, or at its low edge when only that one is visible. The count's
+distance from 128 is the lock span, and 0.5 f_inj/f_free less half a UI is then x times the span over 128 in
+1/256 UI (the span is kept in counts of a 128-word window). A lane with no visible edge takes no offset. The
+rule holds when the three stages between even and odd taps keep the free-running delay, as with every stage
+carrying the same devices. The offset moves with x, by about 0.03 UI at abs(x) = 0.5 on a 40 MHz lock range.
 
 A lane without such a run is placed on the phase map. Each code with abs(x) below 0.8 is placed at the phase
-gain times asin(x), and rot 1 half a UI later. The phase is kept modulo 1 UI in 1/256 UI, and the map has 64
+gain times asin(x), and rot 1 half a UI and the rot-to-rot offset later. The phase is kept modulo 1 UI in 1/256 UI, and the map has 64
 bins. A bin holds a failing code, a passing code or no code at all. A bin that no code reached is unknown,
 not error-free, so a run spans only from its first to its last passing bin. It may bridge unknown bins
 between two passing ones, because adjacent codes lie up to three bins apart, and it ends at a failing bin.
@@ -97,8 +107,10 @@ but no passing one, or with no passing code to pick, sets its no-window flag (fa
 NO_WINDOW). The gain is measured during SCAN. A window edge seen in both rots lies half a UI apart in the two
 sweeps, so each lane whose rising (or falling) edge appears in both rots gives the asin distance of half a
 UI, and the gain is half a UI over the mean distance. With fewer than 4 such edges on the die, the map uses
-PHASE_GAIN, whose reset value is 0.42 UI per radian (108). The rot's direction makes no difference to the
-joined map, so only the gain's magnitude is needed.
+PHASE_GAIN, whose reset value is 0.42 UI per radian (108). The logic takes the sampling instant to fall as the code rises, as the ring's lead grows with its free-running
+frequency, and the offset's sign follows from that. The gain's own measure takes the edges as exactly half a UI
+apart, so it carries the offset over half a UI as a relative error, a few percent, which moves the edge centre
+by that fraction of the offset only.
 
 Offset calibration follows one rule. Each sampler starts at mid-scale (t4 = 1, magnitude 0) and takes 64
 decisions; the majority (a tie counts as 0) gives its side s and t4 = s. Magnitude bits 3 down to 0 are then
@@ -237,10 +249,38 @@ which also runs the reset test.
 
 ## Results
 
-These figures come from RTL simulation in Icarus against the lane model and from yosys synthesis with no
-placement. The hand-written card (`tests/cases/lane_card_hand.json`) is the logic bench's own. The tt, ss and
+These figures come from RTL simulation in Verilator (Icarus before 59879d2) against the lane model and from
+yosys synthesis with no placement. The hand-written card (`tests/cases/lane_card_hand.json`) is the logic bench's own. The tt, ss and
 ff cards are those that the lane bench built from its own clock measurement on the schematic, kept in
 `tests/cases/`. No figure comes from transistors or from an extracted layout.
+
+The logic bench on Verilator (`python3 -m benches.logic --jobs 2 --folder build/final`, hand card, bench of
+616a069, RTL of 59879d2) ran 17 cases with no failed check outside the three listed misses and no unknown
+output. Both dies reached mission 19,247 word clocks after release, and the worst lanes ended 0.032 UI
+(die a) and 0.040 UI (die b) from their window centres, against 0.025 and 0.028 UI before, because the hand
+card's odd taps do not follow the counted offset (`doc/failures.md`, Rot-to-rot offset in the training
+centre). The bench took 5.8 CPU minutes.
+
+With the rot-to-rot offset and the 64-word band scan (59879d2, bench of 616a069), training on the measured
+cards (`python3 -m benches.logic --train --simulator verilator --card tests/cases/lane_card_C.json`, model)
+took the word clocks below, against the RTL of 2daef93 on the same bench. The offset count adds 83 word
+clocks to the sweep and the shorter band scan saves 512. The steps are those of die a, from its release to
+mission.
+
+| card | RTL | calibration | band scan | edge search | recount | sweep | link | to mission | worst lane from its window centre |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2daef93 | 554 | 3,102 | 1,162 | 1,152 | 7,844 | 905 | 14,719 | 0.046 UI |
+| tt | 59879d2 | 554 | 2,590 | 1,162 | 1,439 | 7,927 | 903 | 14,575 | 0.046 UI |
+| ss | 2daef93 | 634 | 3,102 | 1,162 | 1,439 | 9,047 | 882 | 16,286 | 0.234 UI |
+| ss | 59879d2 | 634 | 2,590 | 1,162 | 1,439 | 9,130 | 852 | 15,807 | 0.253 UI |
+| ff | 2daef93 | 512 | 3,102 | 1,162 | 1,152 | 6,934 | 897 | 13,759 | 0.301 UI |
+| ff | 59879d2 | 512 | 2,590 | 1,162 | 1,152 | 7,017 | 909 | 13,342 | 0.292 UI |
+
+On the tt card the recount took one round more than before, from the edge's count only. The ss and ff
+cards still lock far from code_400 (below), so their worst lanes stay off, and on ss the offset, whose x is
+taken from code_400, moved the worst lane from 0.234 to 0.253 UI. Lane 0 ended at band 2, detune 34,
+rot 1 (tt, 0.016 UI), band 7, detune 25, rot 1 (ss, 0.122 UI) and band 0, detune 40, rot 0 (ff, 0.211 UI).
+The Verilator runs of 2daef93 gave the same figures as its Icarus runs.
 
 The logic bench (`python3 -m benches.logic --jobs 2 --folder build/logic_full`, hand card) passed all 14
 cases with no failed check and no unknown output on commit 8d89b3c, and again with the same figures on
@@ -295,6 +335,7 @@ rots, so the other lanes are placed on the map at the reset gain. `doc/failures.
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
 | cells, flip-flops and cell area on the slow-corner library | 45,542, 11,646 and 935,515 um2 | `python3 -m benches.logic_synth` on 8d89b3c and again on 759db3e |
+| the same with the rot-to-rot offset | 48,147, 11,896 and 970,115 um2 | `python3 -m benches.logic_synth` on 59879d2 |
 
 The cell count is still three times the 14,000 cells that the plan budgets for 16 lanes, and the
 flip-flops alone come close to the budget. The table splits the cells by module

@@ -1,7 +1,8 @@
 # Logic bench
 
-The logic bench runs `swaplane_logic` in Icarus Verilog under cocotb and closes its calibration, band scan
-and deskew loops on the 16-lane bit model in `model/lanes.py`. Two dies are built in one testbench
+The logic bench runs `swaplane_logic` in Verilator under cocotb and closes its calibration, band scan
+and deskew loops on the 16-lane bit model in `model/lanes.py`. The reset test runs on Icarus, because
+Verilator has no unknown values. Two dies are built in one testbench
 (`tests/logic/tb_swaplane.sv`), each lane of one die receiving the other die's transmitter through the model.
 A case that needs one die only loops die a's transmitters back to its own receivers.
 
@@ -55,10 +56,13 @@ shortening one high half of rx_clk.
 | `make train CARD=path` | both dies from reset on a lane card, and prints each lane's codes, trims and distance from its window centre |
 | `make logic-sweep` | the eye-centre case in 0.01 UI steps, and writes the results to `doc/logic_eye_sweep.md` |
 | `python3 -m benches.logic --only NAME` | some simulations only (names below, or a prefix such as `eye`) |
+| `python3 -m benches.logic --simulator icarus` | the cocotb cases on Icarus instead of Verilator |
 
 Each simulation writes `result.json` and `sim.log` in its own folder under `build/logic/`. The result holds
-each lane's final codes, its distance from its window centre, the status registers and a trace of the
-code changes of lanes 0 and 1. The model bench calls `benches.logic.train(card, folder)`, which runs the reset
+each lane's final codes, its distance from its window centre, the status registers, a trace of the
+code changes of lanes 0 and 1 and the word clocks of each training step. The bench prints those steps for
+both dies of the reset case (calibration, band scan, edge search, recount, sweep and link, where the band
+scan holds WAITCLK and the sweep runs from PREP to the end of APPLY). The model bench calls `benches.logic.train(card, folder)`, which runs the reset
 simulation and returns die a's lanes, the word clocks from the later release to mission on both dies, and
 the worst distance from a window centre over both dies.
 
@@ -78,6 +82,17 @@ Training is counted from the later die's release to the rising edge of `mission`
 | lock centre away from mid-code (L3, V2) | `lock_offset`: band spacing widened to 40 MHz and lanes shifted so the chosen band's lock centre lies 8 to 16 codes either side of mid-code, one lock edge outside the codes | the band nearest mid-code, and every shifted lane within 0.05 UI of its window centre |
 | ring that never locks | `never_locks`: lane 6's ring has no lock range | train_error within 40,000 word clocks and lane 6's bit in LANE_FAIL |
 | lock edges recounted (W1) | `edge_recount`: one die on `tests/cases/lane_card_edge.json`, run for 10,000 word clocks | lane 0's LANE_EDGES at codes 20 and 37, STATUS bit 7 clear, the edge search over and no training error |
+| stage 0 injected alone (Q3) | `stage0`: one die on `tests/cases/lane_card_stage0.json`, lanes 1 to 15 at the card's skews | every lane within half its sampler spread plus half a code step of its window centre, at its own code and rot |
+| stage 0 injected alone at a deskew range of 0.57 UI and W = 0.7 UI (Q3, X2) | `stage0_eye`: one die on `tests/cases/lane_card_stage0_narrow.json`, lanes 1 to 15 at skews of 0 to 14/15 UI | as above |
+| lane with no passing code | `stage0`: lane 0 with 400 mV of decision noise | lane 0's bits in NO_WINDOW and LANE_FAIL, and no other lane's NO_WINDOW bit |
+
+The stage-0 cards (`tests/cases/slow_stage_cards.py`) take the tt card's tap 0 and make every band's curve
+and the lock range 2.5 times wider about 400 MHz, so x stays the same at every code. The three uninjected
+stages keep 0.5 f_inj/f_free UI each and stage 0 takes the rest of the half period, as in a ring injected at
+stage 0 alone. At abs(x) = 0.8 a rot's four samplers then spread over 0.07 to 0.09 UI and rot 1 lies 0.04 UI
+off half a UI, and both fall to zero at x = 0. The narrow card scales tap 0's swing to 0.57 UI over the
+whole lock range and widens the window to 0.7 UI. A case's code step is the larger phase move of sampler 0
+to a locked neighbouring code.
 
 The edge card is the ss lane card with band 7 made linear at 0.683 MHz a code, 5.88 MHz of lock each way
 and 400 MHz at code 28.5, so codes 20 to 37 lock. Code 38 beats at 2.7 MHz and code 41 at 6.2 MHz, and the
@@ -90,8 +105,8 @@ so each rot change that training makes lands at a different point of its lane's 
 
 ## Results
 
-Every figure below comes from the bit model on the hand-written card, with the logic in Icarus. None comes
-from transistors.
+Every figure below comes from the bit model on the hand-written card, with the logic in Icarus up to 759db3e
+and in Verilator after it. None comes from transistors.
 
 | run | logic | result |
 |---|---|---|
@@ -102,6 +117,7 @@ from transistors.
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 8d89b3c (edge recount, beating model ring, pass bins in the map) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b) from its window centre, lane 0's edges at codes 20 and 37 on the edge card. 61.6 CPU minutes and 35 minutes of wall time with the machine at a load near 9 on 8 cores, with the edge case run on to `trained` (13,812 word clocks) |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full2` | 2c95adb (same logic, edge case stopped at 10,000 word clocks) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, 54.6 CPU minutes and 36 minutes of wall time at a load near 9 on 8 cores |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 759db3e (the recount back on main, the lock centre of the card in the model) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b), lane 0's edges at codes 20 and 37 on the edge card. 60.0 CPU minutes and 35 minutes of wall time, beside two lane benches in the same three simulation slots |
+| `python3 -m benches.logic --jobs 2 --folder build/final` | 616a069 (RTL of 59879d2: rot-to-rot offset, 64-word band scan), Verilator | 17 cases, 0 failures, 20 failed checks in the three listed misses (stage-0 cards and one W = 0.45 UI eye lane), 0 unknown outputs, mission 19,247 word clocks after release in the reset case (die a: calibration 574, band scan 2,590, edge search 1,162, recount 865, sweep 13,150, link 906), worst lane 0.032 UI (die a) and 0.040 UI (die b) from its window centre, lane 0's edges at codes 20 and 37 on the edge card. 5.8 CPU minutes and 3.7 minutes of wall time at a load near 9 on 8 cores |
 
 The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
@@ -124,10 +140,17 @@ The trained codes of die a in the reset run of 6aa9f3f are below. Every lane cho
 | 14 | 31 | 17, 1, 0, 0 | 0.017 |
 | 15 | 26 | 16, 17, 0, 16 | 0.011 |
 
-Icarus is the cost of the bench. On the first committed logic (5a00fe7), with the machine lightly loaded,
-one die took about 12 s of wall time per 1,000 word clocks and two dies about 23 s, so the reset run takes
-about 5 minutes and the 15,000-clock release gap is the longest run. With the machine loaded by other
-simulations (load average near 18 on 8 cores) the same runs took three to five times longer.
+The simulator is the cost of the bench. On Icarus a bare two-die run, with the model lanes idle, took 27.5
+CPU s per 5,000 word clocks, so about 80% of the 110 CPU s of a tt training run, while the model's Python
+took under 1% (cocotb's profiler). The bench therefore runs its cases on Verilator. The cocotb runner's own
+Verilator build passes `--public-flat-rw`, which keeps every signal reachable and evaluates much of the logic in
+every time slot, and the 32 recovered clocks of a two-die run make many slots, so a tt training run took 146
+CPU s there. The bench verilates the testbench itself and makes public only what `tests/logic/public.vlt`
+names (the testbench, the model lanes and the sequencer's state and recount flag). Each of the two builds
+(one and two dies) takes about a minute with two make jobs. A two-die reset run then takes 70 to 80 s and a
+one-die run 3 to 6 s. Verilator has no unknown values, so the reset test stays on Icarus, and
+`--simulator icarus` runs every case there. The Verilator runs of the RTL of 2daef93 on the tt, ss and ff
+cards gave exactly the word clocks and worst lanes of its Icarus runs.
 
 ## Limits of the model
 
