@@ -97,10 +97,10 @@ module phase_unit (
     assign swing        = scaled[13:6];
     assign signed_swing = negative1 ? -swing : swing;
 
-    // Rot 1 samples one uninjected stage, 0.5 f_inj/f_free UI, after rot 0. Less half a UI that is
-    // x times a quarter of the lock half-range in 256-word counts, here x times the span over 128.
-    // The phase rises with the code while the sampling instant falls, so the extra offset takes
-    // the sign of the code's side.
+    // Rot 1 samples one uninjected stage, 0.5 f_inj/f_free UI, after rot 0. Beyond half a UI that is
+    // half of x times the lock span, in 1/256 UI with the span in counts of a 128-word window. The
+    // phase rises with the code while the sampling instant falls, so the extra offset takes the
+    // sign of the code's side.
     logic [12:0] extra_product;
     logic [5:0]  extra;
     logic signed [6:0] signed_extra;

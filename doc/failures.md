@@ -353,7 +353,7 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   uninjected ring stage after rot 0, 0.5 f_inj/f_free UI, so with a ring injected at stage 0 alone the two tap
   sets' midpoints differ by half a rot's spread and the worst sampler landed about a whole spread from its
   centre. Each lane now counts its free-running clock at a lock edge with ien low at the start of PREP, and
-  the phase unit places rot 1 half a UI plus x times that span over 128 (in 1/256 UI) after rot 0, both in the
+  the phase unit places rot 1 half a UI plus half of x times that span (in 1/256 UI) after rot 0, both in the
   phase map and in the edge centre. A rot's own passing run, bounded by codes at which it fails and the other
   rot passes, was first preferred, but on the tt card it spans about 23 codes into the ends of the lock range,
   where the logic's asin law fits the card least well, and it moved lanes by two codes the wrong way. It is

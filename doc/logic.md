@@ -92,8 +92,8 @@ fails in both rots (a lock edge code that does not lock, for example) never coun
 
 The rot-to-rot offset comes from the lane's own count. At the start of PREP every lane counts rx_clk with ien
 low over 64 word clocks at its high lock edge, or at its low edge when only that one is visible. The count's
-distance from 128 is the lock span, and 0.5 f_inj/f_free less half a UI is then x times the span over 128 in
-1/256 UI (the span is kept in counts of a 128-word window). A lane with no visible edge takes no offset. The
+distance from 128 is the lock span, and 0.5 f_inj/f_free less half a UI is then half of x times the span in
+1/256 UI, with the span kept in counts of a 128-word window. A lane with no visible edge takes no offset. The
 rule holds when the three stages between even and odd taps keep the free-running delay, as with every stage
 carrying the same devices. The offset moves with x, by about 0.03 UI at abs(x) = 0.5 on a 40 MHz lock range.
 
