@@ -1,5 +1,6 @@
 # Sampler offset bench
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -298,15 +299,40 @@ def test_deck_stops_before_each_sampler_edge():
 
 
 def test_deck_saves_every_node_it_reads():
-    print("the control section reads only saved nodes, under KLU and the 20 ps step that the figures were taken at")
+    print("the control section reads only saved nodes, under KLU and the 60 ps step that the figures were taken at")
     text = sampler_offset.DECK.read_text()
     saves = re.findall(r"(?m)^\.save (.+)$", text)
     assert len(saves) == 1
     control = text.split("\n.control\n")[1]
     read = set(re.findall(r"\bv\((\w+)\)", control))
-    assert {"q0", "q1", "q2", "q3", "vref"} <= read <= set(saves[0].split())
+    assert {"q0", "q1", "q2", "q3", "vdd", "vref", "pad", "far_end"} <= read <= set(saves[0].split())
     assert "\n.option klu\n" in text
-    assert "\ntran 1p 400n 0 20p\n" in text
+    assert "\ntran 1p 400n 0 60p\n" in text
+
+
+def search_settings():
+    text = sampler_offset.DECK.read_text()
+    found = {}
+    for name in ["search_width", "search_steps"]:
+        for index in range(2):
+            values = re.findall(rf"(?m)^let {name}\[{index}\] = ([\d.]+)$", text)
+            assert len(values) == 1, f"{name}[{index}]"
+            found[name, index] = float(values[0])
+    return found
+
+
+def test_search_resolution_and_range():
+    print("untrimmed search 2 mV over +-128 mV, trimmed search 1 mV over +-32 mV")
+    found = search_settings()
+    resolution = [2 * found["search_width", index] / 2 ** found["search_steps", index] for index in range(2)]
+    assert resolution == pytest.approx([2e-3, 1e-3], rel=1e-9)
+    assert found["search_width", 0] == pytest.approx(0.128) and found["search_width", 1] == pytest.approx(0.032)
+
+    # Keep the trimmed search wide enough to print a trimmed offset of twice the limit
+    with spice.LIMITS.open("rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    limit = rows["offset_trimmed"]["max"] * 1e-3
+    assert found["search_width", 1] - resolution[1] > 2 * limit
 
 
 def test_deck_composes_with_the_cells_it_needs():
