@@ -71,22 +71,31 @@ xdes q0 q1 q2 q3 ck0 rstb d0 d1 d2 d3 d4 d5 d6 d7 ck200 vdd vss des4to8
 .save vdd vref pad far_end q0 q1 q2 q3
 
 .control
+* Read the supply, the reference and the pad divider
+* Keep this operating point, because the transient's own one starts from its solution, and without it
+* seed 4 moved sampler 3's untrimmed offset by 3 mV.
+op
+let supply_op = v(vdd)
+let vref_op = v(vref)
+let ratio_op = v(pad)/v(far_end)
+set supply_text = "$&supply_op"
+set vref_text = "$&vref_op"
+set ratio_text = "$&ratio_op"
+
 * Run one transient and stop it a quarter period apart
 * Stop n serves sampler n mod 4, 0.25 ns before its rising edge. It reads that sampler's last decision
 * from q, which the NOR latch holds through the reset half, sets din and the sampler's trim lines for the
 * coming edge and resumes. The other three samplers keep deciding on the same din and vref, as in the
 * lane, and din moves from 0.385 ns after the previous sampler's edge, as lane data does.
-* The step ceiling is 60 ps, which took fewer Newton iterations than 20, 40, 50 or 80 ps, because the clock
-* edges and din's ramps set the step around every decision.
+* A 60 ps step ceiling took the fewest Newton iterations of 20 to 80 ps, because the clock edges and din's
+* ramps set the step around every decision.
 stop when time > 2.45e-9
 tran 1p 400n 0 60p
 let first_stop = 2.45e-9
 let quarter = 0.625e-9
-
-* Read the supply, the reference and the pad divider at the transient's operating point
-let supply = v(vdd)[0]
-let vref_dc = v(vref)[0]
-let pad_ratio = v(pad)[0]/v(far_end)[0]
+let supply = $supply_text
+let vref_dc = $vref_text
+let pad_ratio = $ratio_text
 let half = supply/2
 echo "supply $&supply V, vref $&vref_dc V"
 
