@@ -25,7 +25,7 @@ AGGRESSOR_OFFSETS = (997, 2 * 997)
 
 # Take the model's offset spread from two mismatch seeds, eight samplers, because the spread only sets the
 # other lanes' offsets. Each seed runs the sampler_offset deck only up to the end of its untrimmed search
-# (about 100 CPU s at tt against 230 s for the whole deck), which gives the same untrimmed offsets.
+# (under half the cost of the whole deck), which gives the same untrimmed offsets.
 OFFSET_SEEDS = 2
 
 

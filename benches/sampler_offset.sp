@@ -73,7 +73,7 @@ xdes q0 q1 q2 q3 ck0 rstb d0 d1 d2 d3 d4 d5 d6 d7 ck200 vdd vss des4to8
 .control
 * Read the supply, the reference and the pad divider
 * Keep this operating point, because the transient's own one starts from its solution, and without it
-* seed 4 moved sampler 3's untrimmed offset by 3 mV.
+* seed 4 moved sampler 3's untrimmed offset by 2.75 mV.
 op
 let supply_op = v(vdd)
 let vref_op = v(vref)

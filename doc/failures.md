@@ -346,3 +346,26 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   puts equal off copies of those devices on the other six ring nodes, and the ring bench's spacing error and
   the lanes are then run again at every point.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
+
+## Sampler offset bench cost
+
+- **A mismatch sample cost 222 CPU s against 140.** The deck of 2daef93 runs 242 stops on seed 1, a quarter period apart: 2 periods of settling, 21 of untrimmed search (9 steps for each history over +-128 mV, 0.5 mV bins), 16 of calibration, 2 of settling and 19 of trimmed search (8 steps over +-64 mV). The 20 ps step ceiling set most of its 10,411 time points. The searches now take 7 steps over +-128 mV (2 mV bins) and 6 steps over +-32 mV (1 mV bins), which gives 194 to 213 stops, and the step ceiling is 60 ps. The load, the settling and the calibration are unchanged. Each variant below was run on seed 1 with ngspice's `rusage` (schematic). The transient iterations follow the CPU time at a given load, where the CPU seconds of one run vary by up to 30% with the machine's load.
+
+  | Searches (steps, range) | Step ceiling | Stops | Time points | Transient iterations | Seed 1 against 2daef93 |
+  |---|---|---|---|---|---|
+  | 9 and 8, +-128 and +-64 mV (2daef93, entry above) | 20 ps | 242 | 10,411 | 38,723 | |
+  | 8 and 6, +-128 and +-32 mV | 20 ps | 214 | 9,233 | 34,345 | same codes, offsets within 0.5 mV |
+  | 8 and 6, +-128 and +-32 mV | 40 ps | 214 | 6,907 | 28,173 | same codes, offsets within 0.75 mV |
+  | 7 and 6, +-128 and +-32 mV | 40 ps | 202 | 6,516 | 26,603 | same codes, offsets within 0.75 mV |
+  | 7 and 6, +-128 and +-32 mV | 50 ps | 202 | 6,222 | 25,565 | same codes, offsets within 0.75 mV |
+  | 7 and 6, +-128 and +-32 mV (kept) | 60 ps | 202 | 5,776 | 24,198 | same codes, offsets within 0.75 mV |
+  | 7 and 6, +-128 and +-32 mV | 80 ps | 202 | 5,507 | 25,737 | sampler 3 at code +2 instead of +3, trimmed -11.5 mV instead of -6.0 |
+  | 7 and 6, +-128 and +-32 mV, method gear | 60 ps | 202 | 7,484 | 32,253 | same codes, offsets within 0.75 mV |
+
+  Reading the supply, vref and the pad divider from the transient's first point instead of a separate operating point saved another 1,200 iterations on seed 1 with the same figures. On seed 4 it moved sampler 3's untrimmed threshold after a 0 from -5.25 to +1.0 mV (with a 20 ps or a 60 ps ceiling alike), so its test at vref's level came out the other way. The transient's operating point starts from the separate one's solution, so the separate operating point stays, and the figures of seed 4 then stay within 1.25 mV of 2daef93.
+
+  Seeds 1 to 4 (the 30-sample run below against single runs of the deck of 2daef93) keep every trim code. No threshold moved by more than 1.25 mV, of which the coarser bins account for up to 0.75 mV in the untrimmed search and 0.25 mV in the trimmed one. No offset moved by more than 1.0 mV (seed 4, sampler 2, trimmed -9.0 to -10.0 mV).
+
+  The 30 samples at tt (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff, schematic) took 2,170 CPU s, 72 s a sample, and 20 minutes of wall time at two at once, with a load of 6 to 8 on the 8 cores. A sample ran for 57 to 102 s of wall time. Sampler 0's untrimmed offset has a sigma of 13.6 mV and a mean of -12.8 mV, all 120 samplers give 12.4 mV, the worst trimmed offset is 11.0 mV (seed 8, sampler 0), none is above 12 mV and none is at the range limit. Every trimmed offset is still negative (mean -6.5 mV, sigma 2.6 mV). On the run of 53c2f76 the worst was 11.00 mV at seed 19, sampler 2. Seed 1 of both decks, started together on the same machine, took 95 CPU s (2daef93) and 57 CPU s (7b99bff), 0.61 of the old cost, so the 222 CPU s of the run of 53c2f76 correspond to about 135 CPU s a sample.
+
+  The lane and model benches run the deck up to the end of the untrimmed search for seeds 1 and 2. This part now ends after 73 and 71 stops (93 and 91 before) and took 26 and 24 CPU s, against 43 and 35 CPU s for the deck of 2daef93 run at the same time, and the untrimmed offsets equal those of the whole deck's run of the same seed.
