@@ -72,6 +72,8 @@ xdes q0 q1 q2 q3 ck0 rstb d0 d1 d2 d3 d4 d5 d6 d7 ck200 vdd vss des4to8
 
 .control
 * Read the supply, the reference and the pad divider
+* Keep this operating point, because the transient's own one starts from its solution, and without it
+* seed 4 moved sampler 3's untrimmed offset by 2.75 mV.
 op
 let supply_op = v(vdd)
 let vref_op = v(vref)
@@ -85,8 +87,10 @@ set ratio_text = "$&ratio_op"
 * from q, which the NOR latch holds through the reset half, sets din and the sampler's trim lines for the
 * coming edge and resumes. The other three samplers keep deciding on the same din and vref, as in the
 * lane, and din moves from 0.385 ns after the previous sampler's edge, as lane data does.
+* A 60 ps step ceiling took the fewest Newton iterations of 20 to 80 ps, because the clock edges and din's
+* ramps set the step around every decision.
 stop when time > 2.45e-9
-tran 1p 400n 0 20p
+tran 1p 400n 0 60p
 let first_stop = 2.45e-9
 let quarter = 0.625e-9
 let supply = $supply_text
@@ -99,15 +103,16 @@ echo "supply $&supply V, vref $&vref_dc V"
 * ngspice's devices are silent in transient, so every decision at one input is the same, and the
 * logic's 64 decisions a step repeat one short pattern. A search step therefore takes one decision. A
 * calibration step lets one decision settle the new code and counts the next two, which still shows a
-* sampler that alternates and so ties its majority.
+* sampler that alternates and so ties its majority. The untrimmed search resolves 2 mV over +-128 mV,
+* which is fine enough for a sigma, and the trimmed search 1 mV over +-32 mV, over twice the trimmed limit.
 let samplers = 4
 let settle_cycles = 2
 let search_width = vector(2)
 let search_width[0] = 0.128
-let search_width[1] = 0.064
+let search_width[1] = 0.032
 let search_steps = vector(2)
-let search_steps[0] = 9
-let search_steps[1] = 8
+let search_steps[0] = 7
+let search_steps[1] = 6
 let preset = 0.2
 let settle_per_step = 1
 let decisions_per_step = 2
