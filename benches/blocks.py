@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import clock_path, lane, ring, spice
+from benches import clock_measure
 from model import card, pulse
 from model import eye as eye_model
 
@@ -127,19 +128,17 @@ def checked_offsets(found):
 def clock_side(corner, folder, jobs, aperture=None, pool=None, cut=True, label="model"):
     """The lane bench's clock measurement: chosen band, its free-running codes and lock range, and every
     sampler's decision instant at the usable codes."""
-    from benches import signoff_bench
-
     def report(message):
         progress(f"{label} {message}")
 
     if pool is not None:
-        return signoff_bench.clock_measurement(corner, folder, jobs, pool, report, aperture, cut)
+        return clock_measure.clock_measurement(corner, folder, jobs, pool, report, aperture, cut)
     with ThreadPoolExecutor(max_workers=jobs) as own:
-        return signoff_bench.clock_measurement(corner, folder, jobs, own, report, aperture, cut)
+        return clock_measure.clock_measurement(corner, folder, jobs, own, report, aperture, cut)
 
 
 def clock_card(found):
-    """The ring and d_ck part of the card from a clock measurement of signoff_bench.clock_measurement."""
+    """The ring and d_ck part of the card from a clock measurement of clock_measure.clock_measurement."""
     band, edges = found["band"], found["edges"]
 
     # Shift the chosen band's curve to each other band's measured mid-code frequency, because the bands are

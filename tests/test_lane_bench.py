@@ -5,7 +5,7 @@ import types
 import numpy as np
 import pytest
 
-from benches import lane, signoff_bench
+from benches import clock_measure, lane, signoff_bench
 from model.prbs import prbs7
 
 UI = lane.UI
@@ -49,22 +49,22 @@ def test_anchor_codes_sit_either_side_of_the_centre():
     print("anchors: the usable codes nearest x = -0.4 and +0.4, in either order of the list")
     x = {code: (30 - code) / 20 for code in range(10, 51)}
     usable = list(range(16, 46, 2))
-    assert signoff_bench.anchor_codes(usable, x) == [22, 38]
-    assert signoff_bench.anchor_codes(list(reversed(usable)), x) == [22, 38]
+    assert clock_measure.anchor_codes(usable, x) == [22, 38]
+    assert clock_measure.anchor_codes(list(reversed(usable)), x) == [22, 38]
 
 
 def test_anchor_codes_need_two_codes():
     with pytest.raises(lane.LaneError):
-        signoff_bench.anchor_codes([30], {30: 0.0})
+        clock_measure.anchor_codes([30], {30: 0.0})
     with pytest.raises(lane.LaneError):
-        signoff_bench.anchor_codes([], {})
+        clock_measure.anchor_codes([], {})
 
 
 def test_placed_codes_keep_the_locked_codes_inside_x_limit():
     print("placing: lock edges from a strided curve, usable codes only where |x| < 0.8")
     f_free = 370e6 + 1e6 * np.arange(64)
     curve = {code: ([0.0] * 8 if 12 <= code <= 48 else None) for code in range(0, 64, 2)}
-    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    edges, x, usable = clock_measure.placed_codes(curve, f_free)
     assert edges["low_code"] == pytest.approx(12) and edges["high_code"] == pytest.approx(48)
     assert x[12] == pytest.approx(1.0) and x[48] == pytest.approx(-1.0)
     assert usable == [code for code in range(16, 46, 2)]
@@ -87,7 +87,7 @@ def test_placed_codes_take_both_edges_from_the_small_deck():
     print("placing: both edges seen on the small deck stay there, wherever the ring bench free-runs at 400 MHz")
     f_free = 390e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 10
     curve = {code: ([0.0] * 8 if 30 <= code <= 50 else None) for code in range(0, 64, 2)}
-    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    edges, x, usable = clock_measure.placed_codes(curve, f_free)
     assert (edges["low_code"], edges["high_code"]) == (30.0, 50.0)
     assert edges["centre_code"] == pytest.approx(40.0) and not edges["mirrored"]
     assert x[30] == pytest.approx(1.0) and x[40] == pytest.approx(0.0) and x[50] == pytest.approx(-1.0)
@@ -98,7 +98,7 @@ def test_placed_codes_mirror_a_hidden_low_edge_about_the_small_deck_centre():
     print("placing: low edge beyond code 0, mirrored about the centre that the small deck's phase shows")
     f_free = 380e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 20
     curve = small_deck_curve(centre=10.0, half=34.0, locked_codes=range(0, 45))
-    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    edges, x, usable = clock_measure.placed_codes(curve, f_free)
     assert edges["low_hidden"] and not edges["high_hidden"]
     assert edges["high_code"] == 44.0
     assert edges["centre_code"] == pytest.approx(10.0, abs=0.3)
@@ -112,7 +112,7 @@ def test_placed_codes_mirror_a_hidden_high_edge_about_the_small_deck_centre():
     print("placing: high edge beyond code 63, mirrored about the small deck's centre, not the 400 MHz code")
     f_free = 370e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 30
     curve = small_deck_curve(centre=50.0, half=30.0, locked_codes=range(20, 64))
-    edges, x, usable = signoff_bench.placed_codes(curve, f_free)
+    edges, x, usable = clock_measure.placed_codes(curve, f_free)
     assert edges["high_hidden"] and not edges["low_hidden"]
     assert edges["low_code"] == 20.0
     assert edges["centre_code"] == pytest.approx(50.0, abs=0.3)
@@ -124,9 +124,9 @@ def test_placed_codes_refuse_a_curve_without_edges():
     print("placing: no locked code, or both edges beyond the codes, is an error")
     f_free = 370e6 + 1e6 * np.arange(64)
     with pytest.raises(signoff_bench.ring.MeasurementError):
-        signoff_bench.placed_codes({code: None for code in range(0, 64, 2)}, f_free)
+        clock_measure.placed_codes({code: None for code in range(0, 64, 2)}, f_free)
     with pytest.raises(signoff_bench.ring.MeasurementError):
-        signoff_bench.placed_codes({code: [0.0] * 8 for code in range(0, 64, 2)}, f_free)
+        clock_measure.placed_codes({code: [0.0] * 8 for code in range(0, 64, 2)}, f_free)
 
 
 def words_waveform(words, level=1.2, period=5e-9, step=10e-12):
@@ -442,17 +442,17 @@ def test_buffer_delays_take_each_clock_from_its_own_tap():
     taps = [100.0 + 312.5 * tap for tap in range(8)]
     cut_found = {30: dict(clocks={0: [taps[0] + 40.0, taps[2] + 41.0, taps[4] + 42.0, taps[6] + 43.0],
                                   1: [taps[1] + 50.0, taps[3] + 51.0, taps[5] + 52.0, taps[7] + 53.0 - 2500.0]})}
-    found = signoff_bench.buffer_delays({30: taps}, cut_found)
+    found = clock_measure.buffer_delays({30: taps}, cut_found)
     assert found[30][0] == pytest.approx([40.0, 41.0, 42.0, 43.0])
     assert found[30][1] == pytest.approx([50.0, 51.0, 52.0, 53.0])
     with pytest.raises(signoff_bench.clock_path.ClockPathError):
-        signoff_bench.buffer_delays({30: None}, cut_found)
+        clock_measure.buffer_delays({30: None}, cut_found)
 
 
 def test_small_deck_instants_take_tap_2k_plus_rot():
     print("small deck alone: sampler 2 with rot 1 decides at tap 5 plus the aperture delay, unlocked codes drop out")
     taps = [100.0 + 312.5 * tap for tap in range(8)]
-    found = signoff_bench.small_deck_instants({30: taps, 32: None}, 35.0)
+    found = clock_measure.small_deck_instants({30: taps, 32: None}, 35.0)
     assert sorted(found) == [(0, 30), (1, 30)]
     assert found[(1, 30)][2] == pytest.approx(taps[5] + 35.0)
     assert found[(0, 30)] == pytest.approx([taps[0] + 35.0, taps[2] + 35.0, taps[4] + 35.0, taps[6] + 35.0])
@@ -487,7 +487,7 @@ def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
         aperture = concurrent.futures.Future()
         aperture.set_result(35.0)
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            results.append(signoff_bench.clock_measurement("tt", tmp_path, jobs, pool, print, aperture))
-    assert seen[0] == seen[1] == (signoff_bench.RING_PARTS, signoff_bench.FREE_STRIDE)
+            results.append(clock_measure.clock_measurement("tt", tmp_path, jobs, pool, print, aperture))
+    assert seen[0] == seen[1] == (clock_measure.RING_PARTS, clock_measure.FREE_STRIDE)
     assert results[0]["instants"] == results[1]["instants"]
     assert results[0]["instants"][(1, 30)][2] == pytest.approx(taps(30)[5] + 321.0 + 35.0)

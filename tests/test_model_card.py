@@ -186,14 +186,14 @@ def test_aggressor_delay_takes_the_driver_delay_off():
 
 def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency")
-    from benches import signoff_bench
+    from benches import clock_measure
     f_free = 380e6 + 0.5e6 * np.arange(64)
     instants = {(rot, code): [300.0 + 10 * code + rot * 312.5 + 625.0 * index for index in range(4)]
                 for rot in (0, 1) for code in (30, 32)}
     found = dict(band=2, f_bands={band: 350e6 + 20e6 * band for band in range(8)}, f_free=f_free,
                  edges=dict(low_code=10.0, high_code=50.0, f_low=385e6, f_high=405e6), instants=instants,
                  aperture_ps=40.0)
-    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda *arguments: found)
+    monkeypatch.setattr(clock_measure, "clock_measurement", lambda *arguments: found)
     assert blocks.clock_side("tt", tmp_path, 1) is found
     clock = blocks.clock_card(found)
     codes, curve = clock["free_running"][5]

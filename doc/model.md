@@ -4,9 +4,8 @@ The link model predicts the data eye at the sampler input from block simulations
 hands the logic's training a lane card that describes one corner's ring, clock path, data eye and
 samplers. It is plain NumPy in `model/` and imports no ngspice code. The benches that feed it are in
 `benches/blocks.py`, which runs them as parallel ngspice processes, one thread each. The lane and model benches
-of one corner share these runs with the card and the training (`benches/shared.py`): the first bench makes them
-and stores them in `build/shared` under a hash of the corner, the netlists and every source, and the other reads
-them. Nothing else is cached.
+each run their own block benches, clock side, card and training in their own run folder, and nothing is
+cached or read from another bench.
 
 ## Pulse responses
 
