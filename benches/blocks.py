@@ -380,7 +380,7 @@ def lane_card(blocks, figures):
         },
         "data": {
             "centre_ps": figures["centre_ps"],
-            "window_ui": figures["stat_width_ui"] - spread / UI,
+            "window_ui": figures["stat_width_ui"],
             "height_mv": figures["stat_height_mv"],
             "noise_mv": NOISE_V * 1e3,
             "jitter_ps": JITTER_S * 1e12,

@@ -84,6 +84,18 @@ def test_lane_card_keeps_to_the_contract(tmp_path):
     assert back["data"]["window_ui"] == pytest.approx(0.74)
 
 
+def test_lane_card_window_is_the_statistical_opening():
+    print("a sampler 20 ps off its 1 UI spacing moves its own tap, and the window stays the statistical opening")
+    found = fake_blocks()
+    for code in (20, 22, 24):
+        found.clock["delays"][(0, code)][2] += 20e-12
+    lane_card, spread = blocks.lane_card(found, dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0))
+    assert spread == pytest.approx(20e-12)
+    assert lane_card["data"]["window_ui"] == pytest.approx(0.74)
+    row = lane_card["ring"]["d_ck_ps"][0]
+    assert row[4] - row[0] == pytest.approx(2 * UI * 1e12 + 20.0)
+
+
 def test_lane_card_needs_the_clock_side():
     print("a card without the ring runs is refused")
     with pytest.raises(BlockError):

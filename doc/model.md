@@ -60,9 +60,9 @@ is checked on writing and on reading, so that a missing or malformed key stops b
 | `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, swept on every second code on the small deck (clk_rx with its 16 injection loads, the ring and clk_buf), half the distance between its lock edges, and the locked codes with abs(x) below 0.8 |
 | `ring.d_ck_ps` | the small deck's tap phases, plus each sampler clock's delay after its tap in two cuts of the lane deck (interpolated between them), plus the sampler's clock-to-aperture delay |
 | `data.centre_ps`, `height_mv` | statistical eye centre after the clock pad crossing (modulo 1 UI), and its vertical opening at 1e-12 there |
-| `data.window_ui` | statistical opening at 1e-12 less the largest spread of the four samplers about their 1 UI spacing |
+| `data.window_ui` | statistical opening at 1e-12, since each sampler's own row of `ring.d_ck_ps` already carries its tap's spacing error |
 | `sampler.trim_*`, `lane0_offsets_mv` | sampler bench at the corner, the same offset for all four samplers of lane 0 |
-| `sampler.offset_sigma_mv` | the mismatch bench when it exists, otherwise the sampler's 8 mV budget |
+| `sampler.offset_sigma_mv` | untrimmed offsets of the mismatch bench's first two seeds (eight samplers), and the card is not written when the mismatch bench gives fewer than two offsets |
 
 ## Results
 
@@ -90,7 +90,7 @@ The lane card's clock side at tt and ss comes from the same runs (ff was not run
 | curve band, one-sided lock range | 3, 15.7 MHz | 7, 17.3 MHz |
 | curve codes (every second code with abs(x) below 0.8) | 13, codes 6 to 30 | 23, codes 8 to 52 |
 | largest spread of the four samplers about 1 UI spacing | 0.059 UI | 0.095 UI |
-| error-free window (statistical opening less that spread) | 0.686 UI | 0.629 UI |
+| error-free window of those cards, which then held the statistical opening less that spread | 0.686 UI | 0.629 UI |
 | sampler offset at mid-scale, trim LSB | -6.3 mV, 4.69 mV | -4.2 mV, 3.49 mV |
 
 Every error rate assumes 8 ps rms clock jitter and 5 mV rms noise at the sampler, with the sampler's own
