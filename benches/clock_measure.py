@@ -4,11 +4,16 @@ from pathlib import Path
 import numpy as np
 
 from benches import clock_path, lane, ring, spice
+from model import adler
 
-# Keep free-running steps of two codes, because the ring bench settles each code for only two periods and
-# steps of eight codes then read up to 1.3 MHz low at tt.
-FREE_STRIDE = 2
+# Count the free-running curve at the fine range's ends and both neighbours of each major carry, and
+# interpolate between them.
+FREE_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
 CURVE_STRIDE = 2
+# Find the lock edges on the small deck every fourth code, and fit the locked phase at three of those codes.
+# A corner whose other usable codes miss the fit sweeps every second code instead.
+EDGE_STRIDE = 4
+FIT_X = (-0.6, 0.0, 0.6)
 # The ring sweeps are split into a fixed number of runs, so the job count never reaches the card.
 RING_PARTS = 2
 ANCHOR_X = (-0.4, 0.4)
@@ -148,6 +153,63 @@ def small_deck_instants(curve, aperture_ps):
             for code, taps in curve.items() if taps is not None for rot in (0, 1)}
 
 
+def free_codes(runner, temp, band, codes=FREE_CODES):
+    """Free-running frequency of every code from a count at the given codes, linear between them."""
+    codes = sorted(codes)
+    tasks = [runner.code_task(temp, band, part) for part in ring.split(codes, RING_PARTS)]
+    found = {}
+    for part in runner.parallel(tasks):
+        found.update(part)
+    return np.interp(np.arange(ring.CODES), codes, [found[code] for code in codes])
+
+
+def chosen_band(runner, temp):
+    """Band nearest f_inj at mid-code, its free-running curve and the code that free-runs at f_inj."""
+    runner.log(f"bands at mid code, {temp:g} C")
+    f_bands = ring.band_scan(runner, temp)
+    band = ring.choose_band(f_bands)
+    runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes "
+               f"{', '.join(str(code) for code in FREE_CODES)}")
+    f_free = free_codes(runner, temp, band)
+    return f_bands, band, f_free, ring.code_at_frequency(f_free)
+
+
+def stride_codes(start, stride):
+    return list(range(start % stride, ring.CODES, stride))
+
+
+def fit_codes(usable, x, targets=FIT_X):
+    """The usable codes nearest each target x, and the others to check the fit with."""
+    picks = sorted({min(usable, key=lambda code: (abs(x[code] - target), code)) for target in targets})
+    return picks, [code for code in sorted(usable) if code not in picks]
+
+
+def fitted_curve(curve, f_free, edges, x, usable, log=progress, label=""):
+    """Tap phases at every second code inside abs(x) < 0.8 from the extended Adler fit of three measured
+    codes, with the fit and its worst distance from the other measured codes, or None and the reason when
+    the fit cannot stand in for the sweep."""
+    picks, checks = fit_codes(usable, x)
+    if len(picks) < 3 or len(checks) < 2:
+        return None, None, f"only {len(usable)} usable codes on the small deck, five needed for the fit"
+    u = adler.detune_ratio(f_free)
+    try:
+        parameters = adler.fit(x[picks], u[picks], [curve[code] for code in picks])
+    except adler.AdlerError as error:
+        return None, None, f"the fit failed: {error}"
+    good, worst = adler.agrees(parameters, x[checks], u[checks], [curve[code] for code in checks])
+    log(f"{label}: Adler fit on codes {', '.join(map(str, picks))}: gain {parameters['gain_ps']:.1f} ps, "
+        f"asymmetry {parameters['asymmetry_ps']:.1f} ps, codes {', '.join(map(str, checks))} within "
+        f"{worst:.4f} UI of it")
+    fit = dict(parameters, fit_codes=picks, check_codes=checks, check_ui=worst)
+    if not good:
+        return None, fit, f"the fit misses a checked code by {worst:.4f} UI, more than {adler.AGREEMENT_UI} UI"
+    low, high = int(np.ceil(edges["low_code"])), int(np.floor(edges["high_code"]))
+    grid = [code for code in range(low, high + 1) if abs(x[code]) < ring.X_LIMIT
+            and (code - usable[0]) % CURVE_STRIDE == 0]
+    phases = adler.phases(parameters, x[grid], u[grid]) % adler.PERIOD_PS
+    return {code: [float(value) for value in row] for code, row in zip(grid, phases)}, fit, None
+
+
 def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, cut=True):
     """Band, lock edges, usable codes and every sampler's decision instant at them, from the ring's free-running
     codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes. aperture is a
@@ -159,16 +221,25 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, c
     pads_run = pool.submit(clock_path.pad_waveform, corner, folder / "clock_path" / "pads")
     # take the ring bench's deck, load and time step, under the same pad waveform as the small deck
     runner = ring.Runner(corner, temp, folder / "ring", pool, RING_PARTS, waveforms={temp: pads_run})
-    f_bands, band, f_free, centre = ring.chosen(runner, temp, FREE_STRIDE)
-    start = ring.MID_CODE + CURVE_STRIDE * int(round((centre - ring.MID_CODE) / CURVE_STRIDE))
-    codes = list(range(start % CURVE_STRIDE, ring.CODES, CURVE_STRIDE))
+    f_bands, band, f_free, centre = chosen_band(runner, temp)
+    start = ring.MID_CODE + EDGE_STRIDE * int(round((centre - ring.MID_CODE) / EDGE_STRIDE))
     log(f"{corner}: band {band}, {ring.F_INJ / 1e6:g} MHz free-runs at code {centre:.1f} on the ring bench")
-    curve = clock_path.ring_curve(corner, band, codes, folder / "clock_path", jobs, None, start, pool,
-                                  pads_run.result())
-    edges, x, usable = placed_codes(curve, f_free)
+    measured = clock_path.ring_curve(corner, band, stride_codes(start, EDGE_STRIDE), folder / "clock_path", jobs,
+                                     None, start, pool, pads_run.result())
+    edges, x, usable = placed_codes(measured, f_free)
+    curve, fit, reason = fitted_curve(measured, f_free, edges, x, usable, log, corner)
+    if curve is None:
+        log(f"{corner}: {reason}, so this corner falls back to the full lock sweep on every second code")
+        measured = clock_path.ring_curve(corner, band, stride_codes(start, CURVE_STRIDE), folder / "clock_path_full",
+                                         jobs, None, start, pool, pads_run.result())
+        edges, x, usable = placed_codes(measured, f_free)
+        curve = measured
+    else:
+        usable = sorted(curve)
     log(f"{corner}: the small deck's lock centre lies at code {edges['centre_code']:.1f}, "
         f"{edges['centre_code'] - centre:+.1f} codes from the ring bench's {ring.F_INJ / 1e6:g} MHz code")
-    found = dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable)
+    found = dict(band=band, f_bands=f_bands, f_free=f_free, edges=edges, usable=usable, fit=fit,
+                 fell_back=reason is not None)
     if not cut:
         log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
             f"clk_rx, {len(usable)} usable codes, no cut of the lane deck")

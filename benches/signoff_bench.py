@@ -175,6 +175,14 @@ def training(card_path, folder):
     return found
 
 
+def fit_figures(clock):
+    """The extended Adler fit of the small deck, and 1 in full_lock_sweep where the corner fell back."""
+    fit = clock.get("fit") or {}
+    return dict(full_lock_sweep=1 if clock.get("fell_back") else 0,
+                adler_gain_ps=fit.get("gain_ps", float("nan")), adler_asymmetry_ps=fit.get("asymmetry_ps", float("nan")),
+                adler_tap_term_ps=fit.get("tap_term_ps", float("nan")), adler_check_ui=fit.get("check_ui", float("nan")))
+
+
 def card_and_training(found, figures, folder, label="model"):
     """Write the lane card of the block and clock runs and train both dies on it."""
     corner = found.corner
@@ -187,6 +195,7 @@ def card_and_training(found, figures, folder, label="model"):
                         lock_mhz=lane_card["ring"]["lock_mhz"][str(lane_card["ring"]["curve_band"])],
                         curve_codes=len(lane_card["ring"]["curve_codes"]),
                         offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"])
+    card_figures.update(fit_figures(found.clock_found))
 
     progress(f"{label} {corner}: training both dies on the card in Icarus")
     started = time.time()

@@ -287,7 +287,7 @@ def stub_lane_bench(monkeypatch, tmp_path, lane0):
     f_free = 370e6 + 1e6 * np.arange(64)
     ring = signoff_bench.ring
     clock_path = signoff_bench.clock_path
-    monkeypatch.setattr(ring, "chosen", lambda runner, temp, stride=1, on_band=None:
+    monkeypatch.setattr(clock_measure, "chosen_band", lambda runner, temp:
                         ({band: 400e6 for band in range(8)}, 2, f_free, 30.0))
     monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
     monkeypatch.setattr(clock_path, "clock_to_aperture_ps",
@@ -465,8 +465,8 @@ def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
     clock_path = signoff_bench.clock_path
     seen = []
 
-    def chosen(runner, temp, stride=1, on_band=None):
-        seen.append((runner.jobs, stride))
+    def chosen(runner, temp):
+        seen.append(runner.jobs)
         return {band: 400e6 for band in range(8)}, 2, f_free, 30.0
 
     def taps(code):
@@ -477,7 +477,7 @@ def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
                                                         for index in range(4)] for rot in (0, 1)})
                 for code in anchors}
 
-    monkeypatch.setattr(ring, "chosen", chosen)
+    monkeypatch.setattr(clock_measure, "chosen_band", chosen)
     monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
     monkeypatch.setattr(clock_path, "ring_curve", lambda corner, band, codes, folder, jobs, temp, centre, pool,
                         waveform: {code: (taps(code) if 10 <= code <= 50 else None) for code in codes})
@@ -488,6 +488,6 @@ def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
         aperture.set_result(35.0)
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
             results.append(clock_measure.clock_measurement("tt", tmp_path, jobs, pool, print, aperture))
-    assert seen[0] == seen[1] == (clock_measure.RING_PARTS, clock_measure.FREE_STRIDE)
+    assert seen[0] == seen[1] == clock_measure.RING_PARTS
     assert results[0]["instants"] == results[1]["instants"]
     assert results[0]["instants"][(1, 30)][2] == pytest.approx(taps(30)[5] + 321.0 + 35.0)
