@@ -56,13 +56,40 @@ is checked on writing and on reading, so that a missing or malformed key stops b
 
 | key | source |
 |---|---|
-| `ring.free_running` | ring deck with the injection off, every second code of the chosen band; each other band is that curve moved to its own mid-code frequency |
-| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, swept on every second code on the small deck (clk_rx with its 16 injection loads, the ring and clk_buf), half the distance between its lock edges, and the locked codes with abs(x) below 0.8 |
-| `ring.d_ck_ps` | the small deck's tap phases, plus each sampler clock's delay after its tap in two cuts of the lane deck (interpolated between them), plus the sampler's clock-to-aperture delay |
+| `ring.free_running` | ring deck with ien low, counted at codes 0, 15, 16, 31, 32, 47, 48 and 63 of the chosen band and linear between them; each other band is that curve moved to its own mid-code frequency |
+| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, swept on every fourth code on the small deck (clk_rx with its 16 injection loads, the ring and clk_buf), half the distance between its lock edges, and every second code with abs(x) below 0.8 |
+| `ring.d_ck_ps` | the small deck's tap phases from the Adler fit below, plus each sampler clock's delay after its tap in two cuts of the lane deck (interpolated between them), plus the sampler's clock-to-aperture delay |
 | `data.centre_ps`, `height_mv` | statistical eye centre after the clock pad crossing (modulo 1 UI), and its vertical opening at 1e-12 there |
 | `data.window_ui` | statistical opening at 1e-12, since each sampler's own row of `ring.d_ck_ps` already carries its tap's spacing error |
 | `sampler.trim_*`, `lane0_offsets_mv` | sampler bench at the corner, the same offset for all four samplers of lane 0 |
 | `sampler.offset_sigma_mv` | untrimmed offsets of the mismatch bench's first two seeds (eight samplers), and the card is not written when the mismatch bench gives fewer than two offsets |
+
+### Locked phase from the extended Adler equation
+
+The card's tap phases come from a fit rather than from a lock sweep of every code. Inside the lock range,
+tap k of the ring locks at
+
+```
+phase_k = offset_k + gain * asin(x) + asymmetry * x^2 + tap_term * k * u
+x = (f_centre - f_free) / f_lock
+u = T_free / T_inj - 1
+```
+
+where f_free is the free-running frequency of the code with ien low, and f_centre and f_lock are the centre
+and half width of the small deck's lock edges. The offsets hold each tap's static delay, the gain and the
+asymmetry give the Adler phase and the difference between its two sides, and the tap term carries the
+uninjected stages, which keep T_free/8 each while the injected stage takes up the rest of the period. The
+fit (`model/adler.py`) is a linear least-squares solve of the eight offsets, the gain, the asymmetry and the
+tap term over every tap at three codes.
+
+The small deck is stepped outwards from the 400 MHz code on every fourth code until it unlocks, which gives
+the lock edges. The fit takes the measured codes nearest x = -0.6, 0 and 0.6, and every other measured code
+with abs(x) below 0.8 must lie within 0.01 UI of it on every tap. Where one does not, or fewer than five
+codes are usable, that corner falls back to the full lock sweep on every second code and prints that it
+did. The bench prints the fit as `adler_gain_ps`, `adler_asymmetry_ps`, `adler_tap_term_ps` and
+`adler_check_ui` (the worst checked code), and `full_lock_sweep` as 1 where the corner fell back.
+`tests/test_adler.py` checks that a curve made from known parameters is recovered exactly and that a curve
+with a 15 ps step at one checked code makes the corner fall back.
 
 ## Results
 
@@ -143,7 +170,7 @@ make model CORNER=ss JOBS=4
 
 The bench prints its progress, then its figures as `name = value` lines, and draws the bathtub to
 `build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. `make model` passes
-`--card`, which also measures the ring and the clock path exactly as the lane bench does, writes the lane
+`--card`, which also measures the ring and the clock path as the lane bench does, in its own runs, writes the lane
 card and trains both dies on it with `benches.logic.train`. It then prints `training_word_clocks`,
 `centre_error_ui` and lane 0's band, detune, rot and trims. Without `--card` the bench prints the eyes, the
 bathtub and `horizontal_margin_ui` only. The sign-off runs it with `--card`, at a cost of 36 to 56 CPU
