@@ -210,6 +210,14 @@ def fitted_curve(curve, f_free, edges, x, usable, log=progress, label=""):
     return {code: [float(value) for value in row] for code, row in zip(grid, phases)}, fit, None
 
 
+def merged(first, second):
+    """Two sweeps of interleaved codes as one curve."""
+    shared = set(first) & set(second)
+    if shared:
+        raise clock_path.ClockPathError(f"the two sweeps both ran codes {sorted(shared)}, so they do not interleave")
+    return {code: (first[code] if code in first else second[code]) for code in sorted(set(first) | set(second))}
+
+
 def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, cut=True):
     """Band, lock edges, usable codes and every sampler's decision instant at them, from the ring's free-running
     codes, the ring curve under clk_rx's own injection and the lane cut at two anchor codes. aperture is a
@@ -230,10 +238,11 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, c
     curve, fit, reason = fitted_curve(measured, f_free, edges, x, usable, log, corner)
     if curve is None:
         log(f"{corner}: {reason}, so this corner falls back to the full lock sweep on every second code")
-        measured = clock_path.ring_curve(corner, band, stride_codes(start, CURVE_STRIDE), folder / "clock_path_full",
-                                         jobs, None, start, pool, pads_run.result())
-        edges, x, usable = placed_codes(measured, f_free)
-        curve = measured
+        shifted = clock_path.ring_curve(corner, band, stride_codes(start + CURVE_STRIDE, EDGE_STRIDE),
+                                        folder / "clock_path_full", jobs, None, start + CURVE_STRIDE, pool,
+                                        pads_run.result())
+        curve = merged(measured, shifted)
+        edges, x, usable = placed_codes(curve, f_free)
     else:
         usable = sorted(curve)
     log(f"{corner}: the small deck's lock centre lies at code {edges['centre_code']:.1f}, "

@@ -123,3 +123,62 @@ def test_fit_figures_say_when_a_corner_fell_back():
     assert fell["full_lock_sweep"] == 1 and np.isnan(fell["adler_gain_ps"]) and np.isnan(fell["adler_check_ui"])
     held = signoff_bench.fit_figures(dict(fit=dict(KNOWN, check_ui=0.004), fell_back=False))
     assert held["full_lock_sweep"] == 0 and held["adler_gain_ps"] == 210.0 and held["adler_check_ui"] == 0.004
+
+
+def test_interleaved_sweeps_merge_and_refuse_a_shared_code():
+    print("clock side: sweeps on codes 0, 4, 8 and 2, 6 make one curve, and a code in both is refused")
+    first = {0: None, 4: [1.0] * 8, 8: [2.0] * 8}
+    second = {2: [1.5] * 8, 6: None}
+    assert clock_measure.merged(first, second) == {0: None, 2: [1.5] * 8, 4: [1.0] * 8, 6: None, 8: [2.0] * 8}
+    assert list(clock_measure.merged(second, first)) == [0, 2, 4, 6, 8]
+    with pytest.raises(clock_measure.clock_path.ClockPathError, match="interleave"):
+        clock_measure.merged(first, {4: [1.0] * 8})
+
+
+def stub_clock_side(monkeypatch, step_ps):
+    """The clock side with every simulation stubbed on the ramp: a small deck on the Adler form, with
+    step_ps added to every tap from code 32 up. Returns the codes of each small deck run."""
+    import concurrent.futures
+    from benches import clock_path
+    f_free, u, x = ramp()
+    runs = []
+
+    def curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool=None, waveform=None):
+        runs.append((list(codes), centre))
+        deck = small_deck(KNOWN, f_free, x, u, step=1)
+        return {code: (None if deck[code] is None else [value + (step_ps if code >= 32 else 0.0)
+                                                        for value in deck[code]]) for code in codes}
+
+    def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
+        return {code: dict(taps=[0.0] * 8, clocks={rot: [300.0] * 4 for rot in (0, 1)}) for code in anchors}
+
+    monkeypatch.setattr(clock_measure, "chosen_band", lambda runner, temp:
+                        ({band: 400e6 for band in range(8)}, 2, f_free, 28.0))
+    monkeypatch.setattr(clock_path, "pad_waveform", lambda corner, folder, temp=None: "pads")
+    monkeypatch.setattr(clock_path, "ring_curve", curve)
+    monkeypatch.setattr(clock_path, "cut", cut)
+    aperture = concurrent.futures.Future()
+    aperture.set_result(35.0)
+    return runs, aperture
+
+
+def test_clock_side_keeps_the_fit_on_the_form(monkeypatch, tmp_path):
+    print("clock side: a small deck on the form is swept once, every fourth code, and fitted")
+    import concurrent.futures
+    runs, aperture = stub_clock_side(monkeypatch, 0.0)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = clock_measure.clock_measurement("tt", tmp_path, 2, pool, print, aperture)
+    assert len(runs) == 1 and runs[0][1] == 28 and all(code % 4 == 0 for code in runs[0][0])
+    assert not found["fell_back"] and found["fit"]["check_ui"] < 1e-6
+    assert found["usable"] == list(range(14, 43, 2))
+
+
+def test_clock_side_falls_back_to_every_second_code(monkeypatch, tmp_path):
+    print("clock side: a 15 ps step at code 32 misses the fit, so the codes between are swept too")
+    import concurrent.futures
+    runs, aperture = stub_clock_side(monkeypatch, 15.0)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = clock_measure.clock_measurement("tt", tmp_path, 2, pool, print, aperture)
+    assert len(runs) == 2 and runs[1][1] == 30 and all(code % 4 == 2 for code in runs[1][0])
+    assert found["fell_back"] and found["fit"]["check_ui"] > 0.01
+    assert found["usable"] == list(range(14, 43, 2))

@@ -86,7 +86,8 @@ The small deck is stepped outwards from the 400 MHz code on every fourth code un
 the lock edges. The fit takes the measured codes nearest x = -0.6, 0 and 0.6, and every other measured code
 with abs(x) below 0.8 must lie within 0.01 UI of it on every tap. Where one does not, or fewer than five
 codes are usable, that corner falls back to the full lock sweep on every second code and prints that it
-did. The bench prints the fit as `adler_gain_ps`, `adler_asymmetry_ps`, `adler_tap_term_ps` and
+did. The fall-back runs the codes between the first sweep's, again every fourth code outwards from the
+400 MHz code, and takes both sweeps as one curve. The bench prints the fit as `adler_gain_ps`, `adler_asymmetry_ps`, `adler_tap_term_ps` and
 `adler_check_ui` (the worst checked code), and `full_lock_sweep` as 1 where the corner fell back.
 `tests/test_adler.py` checks that a curve made from known parameters is recovered exactly and that a curve
 with a 15 ps step at one checked code makes the corner fall back.
