@@ -346,3 +346,17 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   puts equal off copies of those devices on the other six ring nodes, and the ring bench's spacing error and
   the lanes are then run again at every point.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
+
+## Ring card from the extended Adler fit
+
+- **The locked phase at tt does not follow the fit within 0.01 UI.** The model bench at tt
+  (`signoff sim signoff/swaplane.toml model --corner tt -j 2` on 4f39f8b, schematic) swept the small deck every
+  fourth code (lock from 8 to 44, 4 and 48 unlocked) and fitted codes 16, 24 and 36. The other usable codes
+  (12, 20, 28, 32 and 40) lay up to 0.0226 UI from the fit, worst at code 12 (x = 0.77), with 0.015 UI at
+  code 32, just past the 31/32 carry. So tt fell back to the full lock sweep. Fits of the same phases with a
+  separate u term for each tap, with a tap term in asin(x), or on four codes instead of three all still missed
+  at code 32 or at the ends by 0.012 to 0.037 UI, because the carry moves the locked phase by more than the
+  free-running frequency at codes 31 and 32 accounts for. The fall-back now sweeps only the codes between
+  those of the first sweep and merges the two curves, where it swept every second code again before (422 s
+  instead of 672 s of small deck at tt). A ring whose locked phase is smooth across the carries, or a check
+  that allows for them, would let the fit stand at tt.
