@@ -360,3 +360,9 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   those of the first sweep and merges the two curves, where it swept every second code again before (422 s
   instead of 672 s of small deck at tt). A ring whose locked phase is smooth across the carries, or a check
   that allows for them, would let the fit stand at tt.
+- **Four-code steps lose the last code before the high lock edge.** In the lane bench at tt on 09d18ed
+  (`signoff sim signoff/swaplane.toml lane --corner tt -j 2`, schematic), the merged fall-back gave lock edges
+  6 and 44, where the model bench's sweep on every second code (4f39f8b) gave 6 and 46. The shifted sweep
+  reached code 46 in one step of four codes from 42 and read it unlocked, while the ring stepped two codes at
+  a time from 44 holds lock there. The card's lock range is then two codes narrower at that end, and the lane
+  centre moves from 25.4 to 24.4. Sweeping the outer codes of each side in steps of two would keep the edge.
