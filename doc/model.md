@@ -207,6 +207,27 @@ signoff/swaplane.toml model --corner tt` on 3b24188 with the machine fully loade
 minutes (35 of wall time), of which the clock measurement took 27, and trained in 13,311 word clocks with the
 worst lane 0.039 UI from its window centre.
 
+On the loaded ring the bench computes alone. `signoff sim signoff/swaplane.toml model --corner tt -j 2` on
+4f39f8b (schematic, two simulations at a time, other benches on the machine) took 2,133 CPU s and 20 minutes
+of wall time. The tt fit missed its check, so the corner swept every second code as well. Each run below was
+timed from its deck to its last output, one thread a run.
+
+| step | seconds, tt |
+|---|---|
+| block benches (sst_driver, sampler, pad_esd, vref_div) | 173 |
+| clock pad waveform | 20 |
+| ring band scan | 66 |
+| ring free-running codes (eight codes) | 104 |
+| small deck, every fourth code | 422 |
+| small deck, every second code (fall-back) | 672 |
+| two cuts of the lane deck | 514 |
+| mismatch bench, two seeds to the end of the untrimmed search | 73 |
+| training of both dies in Icarus | 156 |
+
+The fall-back now sweeps only the codes between the first sweep's, which took 420 s in the lane bench at tt
+on 09d18ed. With the fit held, the bench would come to about 1,460 CPU s at tt. The cuts still wait 20 to 25
+periods for lock from a cold start.
+
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
 `benches.blocks.aggressor_delay`, because the aggressors' alignment moves the PRBS7 eye's width by a few
