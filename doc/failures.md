@@ -366,3 +366,7 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   reached code 46 in one step of four codes from 42 and read it unlocked, while the ring stepped two codes at
   a time from 44 holds lock there. The card's lock range is then two codes narrower at that end, and the lane
   centre moves from 25.4 to 24.4. Sweeping the outer codes of each side in steps of two would keep the edge.
+- **ss misses the fit too.** The model bench at ss (`python3 -m benches.signoff_bench model --card --corner ss
+  --jobs 1` on 09d18ed, schematic) fitted codes 8, 24 and 40 of band 7, and the other usable codes lay up to
+  0.019 UI from the fit, so ss fell back as well. The merged sweeps gave lock edges at -11 (mirrored) and 54,
+  where the last lane benches at ss had -17.3 and 56, again two codes short at the high edge.
