@@ -84,6 +84,18 @@ def test_lane_card_keeps_to_the_contract(tmp_path):
     assert back["data"]["window_ui"] == pytest.approx(0.74)
 
 
+def test_lane_card_window_is_the_statistical_opening():
+    print("a sampler 20 ps off its 1 UI spacing moves its own tap, and the window stays the statistical opening")
+    found = fake_blocks()
+    for code in (20, 22, 24):
+        found.clock["delays"][(0, code)][2] += 20e-12
+    lane_card, spread = blocks.lane_card(found, dict(centre_ps=303.0, stat_width_ui=0.74, stat_height_mv=310.0))
+    assert spread == pytest.approx(20e-12)
+    assert lane_card["data"]["window_ui"] == pytest.approx(0.74)
+    row = lane_card["ring"]["d_ck_ps"][0]
+    assert row[4] - row[0] == pytest.approx(2 * UI * 1e12 + 20.0)
+
+
 def test_lane_card_needs_the_clock_side():
     print("a card without the ring runs is refused")
     with pytest.raises(BlockError):
@@ -186,14 +198,14 @@ def test_aggressor_delay_takes_the_driver_delay_off():
 
 def test_clock_side_takes_the_lane_bench_measurement(monkeypatch, tmp_path):
     print("clock side: other bands are the chosen band's curve moved to their own mid-code frequency")
-    from benches import signoff_bench
+    from benches import clock_measure
     f_free = 380e6 + 0.5e6 * np.arange(64)
     instants = {(rot, code): [300.0 + 10 * code + rot * 312.5 + 625.0 * index for index in range(4)]
                 for rot in (0, 1) for code in (30, 32)}
     found = dict(band=2, f_bands={band: 350e6 + 20e6 * band for band in range(8)}, f_free=f_free,
                  edges=dict(low_code=10.0, high_code=50.0, f_low=385e6, f_high=405e6), instants=instants,
                  aperture_ps=40.0)
-    monkeypatch.setattr(signoff_bench, "clock_measurement", lambda *arguments: found)
+    monkeypatch.setattr(clock_measure, "clock_measurement", lambda *arguments: found)
     assert blocks.clock_side("tt", tmp_path, 1) is found
     clock = blocks.clock_card(found)
     codes, curve = clock["free_running"][5]

@@ -400,3 +400,27 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   The 30 samples at tt (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff, schematic) took 2,170 CPU s, 72 s a sample, and 20 minutes of wall time at two at once, with a load of 6 to 8 on the 8 cores. A sample ran for 57 to 102 s of wall time. Sampler 0's untrimmed offset has a sigma of 13.6 mV and a mean of -12.8 mV, all 120 samplers give 12.4 mV, the worst trimmed offset is 11.0 mV (seed 8, sampler 0), none is above 12 mV and none is at the range limit. Every trimmed offset is still negative (mean -6.5 mV, sigma 2.6 mV). On the run of 53c2f76 the worst was 11.00 mV at seed 19, sampler 2. Seed 1 of both decks, started together on the same machine, took 95 CPU s (2daef93) and 57 CPU s (7b99bff), 0.61 of the old cost, so the 222 CPU s of the run of 53c2f76 correspond to about 135 CPU s a sample.
 
   The lane and model benches run the deck up to the end of the untrimmed search for seeds 1 and 2. This part now ends after 73 and 71 stops (93 and 91 before) and took 26 and 24 CPU s, against 43 and 35 CPU s for the deck of 2daef93 run at the same time, and the untrimmed offsets equal those of the whole deck's run of the same seed.
+
+## Ring card from the extended Adler fit
+
+- **The locked phase at tt does not follow the fit within 0.01 UI.** The model bench at tt
+  (`signoff sim signoff/swaplane.toml model --corner tt -j 2` on 4f39f8b, schematic) swept the small deck every
+  fourth code (lock from 8 to 44, 4 and 48 unlocked) and fitted codes 16, 24 and 36. The other usable codes
+  (12, 20, 28, 32 and 40) lay up to 0.0226 UI from the fit, worst at code 12 (x = 0.77), with 0.015 UI at
+  code 32, just past the 31/32 carry. So tt fell back to the full lock sweep. Fits of the same phases with a
+  separate u term for each tap, with a tap term in asin(x), or on four codes instead of three all still missed
+  at code 32 or at the ends by 0.012 to 0.037 UI, because the carry moves the locked phase by more than the
+  free-running frequency at codes 31 and 32 accounts for. The fall-back now sweeps only the codes between
+  those of the first sweep and merges the two curves, where it swept every second code again before (422 s
+  instead of 672 s of small deck at tt). A ring whose locked phase is smooth across the carries, or a check
+  that allows for them, would let the fit stand at tt.
+- **Four-code steps lose the last code before the high lock edge.** In the lane bench at tt on 09d18ed
+  (`signoff sim signoff/swaplane.toml lane --corner tt -j 2`, schematic), the merged fall-back gave lock edges
+  6 and 44, where the model bench's sweep on every second code (4f39f8b) gave 6 and 46. The shifted sweep
+  reached code 46 in one step of four codes from 42 and read it unlocked, while the ring stepped two codes at
+  a time from 44 holds lock there. The card's lock range is then two codes narrower at that end, and the lane
+  centre moves from 25.4 to 24.4. Sweeping the outer codes of each side in steps of two would keep the edge.
+- **ss misses the fit too.** The model bench at ss (`python3 -m benches.signoff_bench model --card --corner ss
+  --jobs 1` on 09d18ed, schematic) fitted codes 8, 24 and 40 of band 7, and the other usable codes lay up to
+  0.019 UI from the fit, so ss fell back as well. The merged sweeps gave lock edges at -11 (mirrored) and 54,
+  where the last lane benches at ss had -17.3 and 56, again two codes short at the high edge.

@@ -4,9 +4,8 @@ The link model predicts the data eye at the sampler input from block simulations
 hands the logic's training a lane card that describes one corner's ring, clock path, data eye and
 samplers. It is plain NumPy in `model/` and imports no ngspice code. The benches that feed it are in
 `benches/blocks.py`, which runs them as parallel ngspice processes, one thread each. The lane and model benches
-of one corner share these runs with the card and the training (`benches/shared.py`): the first bench makes them
-and stores them in `build/shared` under a hash of the corner, the netlists and every source, and the other reads
-them. Nothing else is cached.
+each run their own block benches, clock side, card and training in their own run folder, and nothing is
+cached or read from another bench.
 
 ## Pulse responses
 
@@ -57,13 +56,41 @@ is checked on writing and on reading, so that a missing or malformed key stops b
 
 | key | source |
 |---|---|
-| `ring.free_running` | ring deck with the injection off, every second code of the chosen band; each other band is that curve moved to its own mid-code frequency |
-| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, swept on every second code on the small deck (clk_rx with its 16 injection loads, the ring and clk_buf), half the distance between its lock edges, and the locked codes with abs(x) below 0.8 |
-| `ring.d_ck_ps` | the small deck's tap phases, plus each sampler clock's delay after its tap in two cuts of the lane deck (interpolated between them), plus the sampler's clock-to-aperture delay |
+| `ring.free_running` | ring deck with ien low, counted at codes 0, 15, 16, 31, 32, 47, 48 and 63 of the chosen band and linear between them; each other band is that curve moved to its own mid-code frequency |
+| `ring.lock_mhz`, `curve_band`, `curve_codes` | the band nearest 400 MHz at mid-code, swept on every fourth code on the small deck (clk_rx with its 16 injection loads, the ring and clk_buf), half the distance between its lock edges, and every second code with abs(x) below 0.8 |
+| `ring.d_ck_ps` | the small deck's tap phases from the Adler fit below, plus each sampler clock's delay after its tap in two cuts of the lane deck (interpolated between them), plus the sampler's clock-to-aperture delay |
 | `data.centre_ps`, `height_mv` | statistical eye centre after the clock pad crossing (modulo 1 UI), and its vertical opening at 1e-12 there |
-| `data.window_ui` | statistical opening at 1e-12 less the largest spread of the four samplers about their 1 UI spacing |
+| `data.window_ui` | statistical opening at 1e-12, since each sampler's own row of `ring.d_ck_ps` already carries its tap's spacing error |
 | `sampler.trim_*`, `lane0_offsets_mv` | sampler bench at the corner, the same offset for all four samplers of lane 0 |
-| `sampler.offset_sigma_mv` | the mismatch bench when it exists, otherwise the sampler's 8 mV budget |
+| `sampler.offset_sigma_mv` | untrimmed offsets of the mismatch bench's first two seeds (eight samplers), and the card is not written when the mismatch bench gives fewer than two offsets |
+
+### Locked phase from the extended Adler equation
+
+The card's tap phases come from a fit rather than from a lock sweep of every code. Inside the lock range,
+tap k of the ring locks at
+
+```
+phase_k = offset_k + gain * asin(x) + asymmetry * x^2 + tap_term * k * u
+x = (f_centre - f_free) / f_lock
+u = T_free / T_inj - 1
+```
+
+where f_free is the free-running frequency of the code with ien low, and f_centre and f_lock are the centre
+and half width of the small deck's lock edges. The offsets hold each tap's static delay, the gain and the
+asymmetry give the Adler phase and the difference between its two sides, and the tap term carries the
+uninjected stages, which keep T_free/8 each while the injected stage takes up the rest of the period. The
+fit (`model/adler.py`) is a linear least-squares solve of the eight offsets, the gain, the asymmetry and the
+tap term over every tap at three codes.
+
+The small deck is stepped outwards from the 400 MHz code on every fourth code until it unlocks, which gives
+the lock edges. The fit takes the measured codes nearest x = -0.6, 0 and 0.6, and every other measured code
+with abs(x) below 0.8 must lie within 0.01 UI of it on every tap. Where one does not, or fewer than five
+codes are usable, that corner falls back to the full lock sweep on every second code and prints that it
+did. The fall-back runs the codes between the first sweep's, again every fourth code outwards from the
+400 MHz code, and takes both sweeps as one curve. The bench prints the fit as `adler_gain_ps`, `adler_asymmetry_ps`, `adler_tap_term_ps` and
+`adler_check_ui` (the worst checked code), and `full_lock_sweep` as 1 where the corner fell back.
+`tests/test_adler.py` checks that a curve made from known parameters is recovered exactly and that a curve
+with a 15 ps step at one checked code makes the corner fall back.
 
 ## Results
 
@@ -91,7 +118,7 @@ The lane card's clock side at tt and ss comes from the same runs (ff was not run
 | curve band, one-sided lock range | 3, 15.7 MHz | 7, 17.3 MHz |
 | curve codes (every second code with abs(x) below 0.8) | 13, codes 6 to 30 | 23, codes 8 to 52 |
 | largest spread of the four samplers about 1 UI spacing | 0.059 UI | 0.095 UI |
-| error-free window (statistical opening less that spread) | 0.686 UI | 0.629 UI |
+| error-free window of those cards, which then held the statistical opening less that spread | 0.686 UI | 0.629 UI |
 | sampler offset at mid-scale, trim LSB | -6.3 mV, 4.69 mV | -4.2 mV, 3.49 mV |
 
 Every error rate assumes 8 ps rms clock jitter and 5 mV rms noise at the sampler, with the sampler's own
@@ -144,7 +171,7 @@ make model CORNER=ss JOBS=4
 
 The bench prints its progress, then its figures as `name = value` lines, and draws the bathtub to
 `build/model/CORNER/bathtub.png`. JOBS is the number of parallel ngspice runs. `make model` passes
-`--card`, which also measures the ring and the clock path exactly as the lane bench does, writes the lane
+`--card`, which also measures the ring and the clock path as the lane bench does, in its own runs, writes the lane
 card and trains both dies on it with `benches.logic.train`. It then prints `training_word_clocks`,
 `centre_error_ui` and lane 0's band, detune, rot and trims. Without `--card` the bench prints the eyes, the
 bathtub and `horizontal_margin_ui` only. The sign-off runs it with `--card`, at a cost of 36 to 56 CPU
@@ -179,6 +206,27 @@ number of jobs, and stops at the first code that fails to lock after one that lo
 signoff/swaplane.toml model --corner tt` on 3b24188 with the machine fully loaded, the whole bench took 56 CPU
 minutes (35 of wall time), of which the clock measurement took 27, and trained in 13,311 word clocks with the
 worst lane 0.039 UI from its window centre.
+
+On the loaded ring the bench computes alone. `signoff sim signoff/swaplane.toml model --corner tt -j 2` on
+4f39f8b (schematic, two simulations at a time, other benches on the machine) took 2,133 CPU s and 20 minutes
+of wall time. The tt fit missed its check, so the corner swept every second code as well. Each run below was
+timed from its deck to its last output, one thread a run.
+
+| step | seconds, tt |
+|---|---|
+| block benches (sst_driver, sampler, pad_esd, vref_div) | 173 |
+| clock pad waveform | 20 |
+| ring band scan | 66 |
+| ring free-running codes (eight codes) | 104 |
+| small deck, every fourth code | 422 |
+| small deck, every second code (fall-back) | 672 |
+| two cuts of the lane deck | 514 |
+| mismatch bench, two seeds to the end of the untrimmed search | 73 |
+| training of both dies in Icarus | 156 |
+
+The fall-back now sweeps only the codes between the first sweep's, which took 420 s in the lane bench at tt
+on 09d18ed. With the fit held, the bench would come to about 1,460 CPU s at tt. The cuts still wait 20 to 25
+periods for lock from a cold start.
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
