@@ -572,7 +572,7 @@ def tally(cases):
 
 # the train() call of the model bench
 
-def train(card_path, folder, simulator="icarus", rtl=RTL):
+def train(card_path, folder, simulator="verilator", rtl=RTL):
     """Train both dies from reset against a lane card, and return die a's lanes and the figures."""
     # resolve the folder, because the simulator writes its result from inside its own run folder
     folder = Path(folder).resolve()
