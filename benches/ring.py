@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spice
+from model import ring_phase
 
 DECK = spice.ROOT / "benches" / "ring.sp"
 CELLS = ["ilro", "clk_buf", "clk_rx", "pad_esd", "rx_term"]
@@ -63,6 +64,20 @@ LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
 # code's measure window and counts 3 p0 periods there, and a code counts as off when that count is
 # LOCK_STOP_TOLERANCE or more from f_inj, twice the lock rule's, so no code it passes over would lock.
 LOCK_PAST, LOCK_STOP_TOLERANCE = 3, 2e-3
+
+# The bench's lock sweep holds each code until its phase has settled (ring_phase.settled_phase), at least
+# SETTLE_HOLD periods and at most SETTLE_CAP. A code not settled by the cap, or whose phase travels more
+# than SETTLE_SLIP_UI after the step, has not held the lock. The first code of a transient acquires the lock
+# from the deck's start and gets LOCK_START periods more. The code stepped to across a major carry is held
+# as long as the fixed settle held it, so that its excursion and recovery are read as before.
+SETTLE_HOLD, START_HOLD, SETTLE_CAP = 5, 8, 20
+SETTLE_SLIP_UI = 1.0
+CARRY_HOLD = LOCK_SETTLE + LOCK_MEASURE
+
+# Count the free-running curve at the ends of the fine range and on both sides of each major carry, and
+# interpolate between, because the detune DAC is linear between its major carries.
+FREE_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
+STAGE_CODE = MID_CODE
 
 LOCK_FREQUENCY_TOLERANCE = 1e-3
 LOCK_SPREAD_UI = 0.05
@@ -358,14 +373,173 @@ def stop_script(windows, vdd, past=LOCK_PAST, tolerance=LOCK_STOP_TOLERANCE, f_i
     ]
 
 
-def deck_text(segments, initial=None, template=None, pads=None, spine=None, run_lines=None):
+def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, period=1 / F_INJ):
+    """Control lines that hold each code in turn until p0's phase has settled as ring_phase.settled_phase
+    decides, then step the detune sources to the next code. A code not settled by its cap, or whose phase
+    has slipped, counts as a miss, and the transient ends after past misses in a row. Each code taken is
+    echoed with its count of periods and its verdict (1 settled, 2 not held)."""
+    if not codes or len(holds) != len(codes) or len(caps) != len(codes):
+        raise MeasurementError("a settle sweep needs a hold and a cap for every code")
+    if min(holds) < ring_phase.SETTLE_SAMPLES + 1 or any(cap < hold for hold, cap in zip(holds, caps)):
+        raise MeasurementError(f"every hold must be over {ring_phase.SETTLE_SAMPLES} periods and within its cap")
+    bits = range(6)
+    lines = [
+        f"compose sweep_codes values {' '.join(str(code) for code in codes)}",
+        f"compose sweep_holds values {' '.join(str(hold) for hold in holds)}",
+        f"compose sweep_caps values {' '.join(str(cap) for cap in caps)}",
+        "let sweep_count = length(sweep_codes)",
+        "let index = 0",
+        "let misses = 0",
+        "let periods = 0",
+        "let travel = 0",
+        "let last_raw = 0",
+        "let x0 = 0",
+        "let x1 = 0",
+        "let x2 = 0",
+        "let x3 = 0",
+        *[f"let old{k} = {vdd * ((codes[0] >> k) & 1):g}" for k in bits],
+        f"let boundary = {period:.6g}",
+        "set stop_text = \"$&boundary\"",
+        "stop when time > $stop_text",
+        "run",
+        "while index < sweep_count",
+        "  let periods = periods + 1",
+        f"  meas tran p0_edge when v(p0)={vdd / 2:g} rise=last",
+        f"  let raw = {PERIOD_UI:g}*(p0_edge/{period:.6g} - floor(p0_edge/{period:.6g}))",
+        "  let change = raw - last_raw",
+        f"  let change = change - {PERIOD_UI:g}*floor((change + {PERIOD_UI / 2:g})/{PERIOD_UI:g})",
+        "  let last_raw = raw",
+        "  let x0 = x1",
+        "  let x1 = x2",
+        "  let x2 = x3",
+        "  let x3 = x3 + change",
+        "  if periods > 1",
+        "    let travel = travel + change",
+        "  end",
+        "  let verdict = 0",
+        "  if periods >= sweep_holds[index]",
+        "    let d1 = x1 - x0",
+        "    let d2 = x2 - x1",
+        "    let d3 = x3 - x2",
+        "    if d1*d2 > 0 and d2*d3 > 0 and abs(d2) < abs(d1) and abs(d3) < abs(d2)",
+        "      let early = x2 - d2*d2/(d2 - d1)",
+        "      let late = x3 - d3*d3/(d3 - d2)",
+        f"      if abs(late - early) < {ring_phase.SETTLE_AGREE_UI:g} and abs(late - x3) < {ring_phase.SETTLE_REACH_UI:g}",
+        "        let verdict = 1",
+        "      end",
+        "    end",
+        f"    if verdict = 0 and abs(d1) < {ring_phase.SETTLE_FLOOR_UI:g} and abs(d2) < {ring_phase.SETTLE_FLOOR_UI:g} "
+        f"and abs(d3) < {ring_phase.SETTLE_FLOOR_UI:g}",
+        "      let verdict = 1",
+        "    end",
+        "  end",
+        "  let over = 0",
+        "  if periods >= sweep_caps[index]",
+        "    let over = 1",
+        "  end",
+        f"  if index > 0 and abs(travel) > {slip:g}",
+        "    let over = 1",
+        "  end",
+        "  if verdict = 0 and over = 1",
+        "    let verdict = 2",
+        "  end",
+        "  if verdict > 0",
+        "    let code = sweep_codes[index]",
+        "    echo \"settle code $&code periods $&periods verdict $&verdict\"",
+        "    if verdict = 2",
+        "      let misses = misses + 1",
+        "    else",
+        "      let misses = 0",
+        "    end",
+        "    let index = index + 1",
+        f"    if misses >= {past}",
+        "      break",
+        "    end",
+        "    if index < sweep_count",
+        "      let code = sweep_codes[index]",
+        f"      let alter_at = time[length(time)-1] + {EDGE / 10:.6g}",
+        f"      let alter_end = alter_at + {EDGE:.6g}",
+    ]
+    for k in bits:
+        lines += [f"      let new{k} = {vdd:g}*(floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)}))",
+                  f"      alter vd{k} pwl = [ 0 $&old{k} $&alter_at $&old{k} $&alter_end $&new{k} ]",
+                  f"      let old{k} = new{k}"]
+    lines += [
+        "      let periods = 0",
+        "      let travel = 0",
+        "    end",
+        "  end",
+        f"  let boundary = boundary + {period:.6g}",
+        "  if index < sweep_count",
+        "    set stop_text = \"$&boundary\"",
+        "    delete all",
+        "    stop when time > $stop_text",
+        "    resume",
+        "  end",
+        "end",
+    ]
+    return lines
+
+
+SETTLE_LINE = re.compile(r"(?m)^settle code\s+(\S+)\s+periods\s+(\S+)\s+verdict\s+(\S+)\s*$")
+
+
+def settle_log(text, codes):
+    """Codes, periods and verdicts that a settle sweep echoed, checked against the codes it was given."""
+    found = []
+    for code, periods, verdict in SETTLE_LINE.findall(text):
+        try:
+            found.append((int(float(code)), int(float(periods)), int(float(verdict))))
+        except ValueError:
+            raise MeasurementError(f"unreadable settle line: code {code} periods {periods} verdict {verdict}") from None
+    if not found:
+        raise MeasurementError("the settle sweep took no code")
+    if [code for code, _, _ in found] != list(codes[:len(found)]):
+        raise MeasurementError(f"the settle sweep took codes {[code for code, _, _ in found]}, not in the order given")
+    if any(verdict not in (1, 2) or periods < 1 for _, periods, verdict in found):
+        raise MeasurementError("a settle line has no valid verdict or count of periods")
+    return found
+
+
+def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
+    """Lock flag and the eight tap phases of every code of a settle sweep. A code holds the lock when p0's
+    phase settled and every tap kept its distance from p0 within LOCK_SPREAD_UI over the code's last
+    periods. Neither the frequency nor the taps' own spread is checked, because a phase still settling by
+    a few mUI a period moves both by more than their tolerances over so short a window. Each tap's phase
+    in the last period is moved by p0's remaining settle, since the taps turn with p0 as the ring's phase
+    settles."""
+    time_axis = waves["time"]
+    reference = crossings(time_axis, waves["v(injp)"], vdd / 2)
+    taps = [crossings(time_axis, waves[f"v(p{k})"], vdd / 2) for k in range(TAPS)]
+    entries, boundary = [], 0.0
+    for segment, verdict in zip(segments, verdicts):
+        start, boundary = boundary, boundary + segment.cycles * period
+        samples = ring_phase.unwrap_periods(phase_samples(reference, taps[0], start + period, boundary))
+        final = ring_phase.settled_phase(samples) if samples.size >= ring_phase.SETTLE_SAMPLES else None
+        shift = 0.0 if final is None else final - samples[-1]
+        window = boundary - segment.measure * period
+        shapes = [phase_samples(reference, edges, start + period, boundary)[-segment.measure:] for edges in taps]
+        if any(shape.size != segment.measure for shape in shapes):
+            raise MeasurementError(f"code {segment.code} has fewer than {segment.measure} edges on a tap")
+        spread = max(mean_phase(shape - shapes[0])[1] for shape in shapes[1:])
+        last = [shape[-1] for shape in shapes]
+        entries.append(dict(code=segment.code, band=segment.band, f_ring=frequency(taps[0], window - period, boundary),
+                            phases=[float((phase + shift) % PERIOD_UI) for phase in last], settle_ui=float(shift),
+                            periods=segment.cycles, spread_ui=float(spread), measured=True,
+                            locked=bool(verdict == 1 and final is not None and spread < LOCK_SPREAD_UI)))
+    return entries
+
+
+def deck_text(segments, initial=None, template=None, pads=None, spine=None, run_lines=None, probes=()):
     """The bench template with stepped codes and, if given, its own initial state, the clock pad sources,
-    the spine's lines after clk_rx and the lines that run the transient in its control section, which
-    take the deck's measures out."""
+    the spine's lines after clk_rx, the lines that run the transient in its control section, which
+    take the deck's measures out, and further vectors to save and write."""
     text = template if template is not None else DECK.read_text()
     body, placed, padded, ran = [], False, False, False
     control = False
     for line in text.splitlines():
+        if probes and re.match(r"(?i)^(\.save|write)\s", line):
+            line = line + " " + " ".join(probes)
         if re.match(r"(?i)^\.control\b", line):
             control = True
         elif re.match(r"(?i)^\.endc\b", line):
@@ -402,7 +576,7 @@ def deck_text(segments, initial=None, template=None, pads=None, spine=None, run_
 
 
 def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
-             ten=10e-9, tstep=None, template=None, tmeasure=None, run_lines=None):
+             ten=10e-9, tstep=None, template=None, tmeasure=None, run_lines=None, probes=(), tstop=None):
     """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
     waveforms of injp, the taps and the current into the ring's injp. The deck's measures end at tmeasure,
     or at the end of the run."""
@@ -410,7 +584,7 @@ def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, 
     from benches import clock_path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    tstop = sum(segment.cycles for segment in segments) / F_INJ
+    tstop = tstop or sum(segment.cycles for segment in segments) / F_INJ
     params = dict(ien=ien, tstop=f"{tstop:.6g}", tstep=tstep or step(corner), finj=f"{F_INJ:g}", en_start=en_start,
                   ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code,
                   tmeasure=f"{tmeasure if tmeasure is not None else tstop:.6g}")
@@ -418,11 +592,13 @@ def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, 
     # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
     # doubled the cost of every run.
     pads = clock_path.pad_sources(waveform, breakpoints=False)
-    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load(), run_lines=run_lines)
+    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load(), run_lines=run_lines,
+                     probes=probes)
     deck = spice.compose(text, corner, temp, params)
-    text = spice.run(deck, folder, name, may_fail)
+    text, cpu_s = spice.run_timed(deck, folder, name, may_fail)
     waves = read_raw(folder / "ring.raw")
     waves["log"] = text
+    waves["cpu_s"] = cpu_s
     return waves
 
 
@@ -515,6 +691,8 @@ class Runner:
         if free_clock not in FREE_CLOCKS:
             raise MeasurementError(f"the clock of a free-running run is one of {', '.join(FREE_CLOCKS)}, not {free_clock!r}")
         self.free_clock = free_clock
+        self.cpu = {}
+        self.cpu_lock = threading.Lock()
 
     def waveform(self, temp):
         """The lane's clock pad waveform at a temperature, run once and shared by every ring run there. A
@@ -534,8 +712,12 @@ class Runner:
         if held:
             grid, ckp, ckn = waveform
             waveform = (grid, np.full_like(ckp, ckp[0]), np.full_like(ckn, ckn[0]))
-        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
-                        tstep=self.tstep, **options)
+        waves = simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
+                         tstep=self.tstep, **options)
+        part = name.split("_")[0]
+        with self.cpu_lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + waves["cpu_s"]
+        return waves
 
     def log(self, message):
         print(f"ring {self.corner} {self.temp:g} C: {message}", flush=True)
@@ -594,6 +776,55 @@ class Runner:
                 if entry["code"] in steps:
                     entry["carry"] = steps[entry["code"]]
             return entries
+        return task
+
+    def settle_task(self, temp, band, codes, tag):
+        """Hold the first code until the lock settles, then each further code in turn until its phase has
+        settled or its cap runs out."""
+        holds, caps = [], []
+        for index, code in enumerate(codes):
+            across = index > 0 and min(code, codes[index - 1]) in CARRIES and abs(code - codes[index - 1]) == 1
+            holds.append(START_HOLD if index == 0 else CARRY_HOLD if across else SETTLE_HOLD)
+            caps.append(LOCK_START + SETTLE_CAP if index == 0 else max(SETTLE_CAP, holds[-1]))
+        script = settle_script(codes, holds, caps, self.vdd)
+        cycles = sum(caps) + 2
+        name = f"lock_{temp:g}C_b{band}_{tag}"
+
+        def task():
+            waves = self.simulate(temp, [Segment(band, codes[0], cycles, 0)], 1, name, run_lines=script,
+                                  may_fail=STOP_MEASURES + ("p0_edge",))
+            taken = settle_log(waves["log"], codes)
+            segments = [Segment(band, code, periods, min(LOCK_MEASURE, periods)) for code, periods, _ in taken]
+            entries = settled_entries(waves, segments, [verdict for _, _, verdict in taken], self.vdd)
+            steps = carry_steps(waves, segments, self.vdd, hold=0)
+            for entry in entries:
+                if entry["code"] in steps:
+                    entry["carry"] = steps[entry["code"]]
+            misses = len(taken) >= LOCK_PAST and all(verdict == 2 for _, _, verdict in taken[-LOCK_PAST:])
+            self.log(f"the {tag} sweep took codes {taken[0][0]} to {taken[-1][0]} in "
+                     f"{sum(periods for _, periods, _ in taken)} periods"
+                     + (f", ending {LOCK_PAST} codes past the lock" if misses else ""))
+            return entries
+        return task
+
+    def free_task(self, temp, band, codes, probe_code=None):
+        """Free-running frequency of each code, and the stage delays at probe_code when it is among them."""
+        segments = [Segment(band, codes[0], START_CYCLES, 0)]
+        segments += [Segment(band, code, FREE_SETTLE + FREE_MEASURE, FREE_MEASURE) for code in codes]
+        name = f"free_{temp:g}C_b{band}_{codes[0]}"
+        instance = ilro_instance(DECK.read_text())[1][0].lower()
+        nodes = sorted({node for stage in ring_phase.STAGE_NODES for node in stage})
+        probes = [f"v({instance}.{node})" for node in nodes] if probe_code in codes else []
+
+        def task():
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held", probes=probes)
+            found = {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
+            delays = None
+            if probes:
+                (_, start, stop), = [window for window in windows(segments) if window[0].code == probe_code]
+                ring_waves = {node: waves[f"v({instance}.{node})"] for node in nodes}
+                delays = ring_phase.stage_delays(waves["time"], ring_waves, self.vdd, start, stop)
+            return found, delays
         return task
 
     def startup_task(self, temp, band, code, state, template):
@@ -704,10 +935,10 @@ def initial_state(levels, template=None):
     return state
 
 
-def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ):
+def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ, hold=LOCK_SETTLE):
     """Per-period p0 phases around every step of a sweep transient across a carry, by the code stepped to.
 
-    A step counts when the code before it was held for at least LOCK_SETTLE + tail periods. before holds
+    A step counts when the code before it was held for at least hold + tail periods. before holds
     the phases of the last tail periods at the old code, after those of every period at the new code."""
     reference = crossings(waves["time"], waves["v(injp)"], vdd / 2)
     edges = crossings(waves["time"], waves["v(p0)"], vdd / 2)
@@ -718,7 +949,7 @@ def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period
         low, high = sorted((previous.code, segment.code))
         if high != low + 1 or low not in carries or previous.band != segment.band:
             continue
-        if previous.cycles < LOCK_SETTLE + tail:
+        if previous.cycles < hold + tail:
             continue
         found[segment.code] = dict(carry=low, direction="up" if segment.code > previous.code else "down",
                                    before=phase_samples(reference, edges, boundary - tail * period, boundary),
@@ -996,6 +1227,58 @@ def sweep_curve(runner, stride=1, choice=None, on_band=None):
                 locked=locked, edges=edges, x=x, usable=usable, swept=(first, last))
 
 
+def free_points(runner, temp, band, codes=FREE_CODES, probe_code=STAGE_CODE):
+    """Free-running frequency of the given codes, and the stage delays at probe_code."""
+    found, delays = {}, None
+    for part, part_delays in runner.parallel([runner.free_task(temp, band, group, probe_code)
+                                              for group in split(list(codes), FREE_PARTS)]):
+        found.update(part)
+        delays = part_delays if part_delays is not None else delays
+    if delays is None and probe_code is not None:
+        raise MeasurementError(f"no free-running run measured the stage delays at code {probe_code}")
+    return found, delays
+
+
+def settle_sweep(runner, temp, band, start):
+    """Locked phases swept up and down from start, each side to three codes past its lock edge or to the end
+    of the codes; the sweep and the first and last code run."""
+    tasks = [runner.settle_task(temp, band, list(range(start, CODES)), "up"),
+             runner.settle_task(temp, band, list(range(start, -1, -1)), "down")]
+    up, down = runner.parallel(tasks)
+    # the down side's first code only acquires the lock, the up side measures it
+    found = {entry["code"]: entry for entry in down[1:]}
+    found.update({entry["code"]: entry for entry in up})
+    first, last = min(found), max(found)
+    return crop([found.get(code, dict(code=code, band=band)) for code in range(CODES)], first, last), first, last
+
+
+def settle_curve(runner, on_band=None):
+    """Band, free-running curve from the codes at the ends and carries, and the lock sweep with each code
+    held until it settles."""
+    temp = runner.temp
+    runner.log(f"bands at mid code, {temp:g} C")
+    f_bands = band_scan(runner, temp)
+    band = choose_band(f_bands)
+    if on_band:
+        on_band(band)
+    runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes "
+               f"{', '.join(map(str, FREE_CODES))} at {temp:g} C")
+    counted, delays = free_points(runner, temp, band)
+    f_free = np.interp(np.arange(CODES), FREE_CODES, [counted[code] for code in FREE_CODES])
+    centre = code_at_frequency(f_free)
+    start = int(round(centre))
+    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every code outwards from code {start}")
+    sweep, first, last = settle_sweep(runner, temp, band, start)
+    locked = np.array([entry["locked"] for entry in sweep])
+    edges = lock_edges(locked, f_free)
+    x = detune(f_free, edges["f_low"], edges["f_high"])
+    inside = codes_between(edges, len(sweep))
+    usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
+              for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
+    return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
+                locked=locked, edges=edges, x=x, usable=usable, swept=(first, last), delays=delays)
+
+
 def summary(found):
     """Band, lock edges, usable codes, and the tap phases of every code that was run and locked."""
     locked = {entry["code"]: [float(phase) for phase in entry["phases"]]
@@ -1090,7 +1373,7 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
 
         # sweep this temperature and, away from 27 C, find the code chosen there
         band_here = Future()
-        sweep = coordinators.submit(sweep_curve, runner, 1, None, band_here.set_result)
+        sweep = coordinators.submit(settle_curve, runner, band_here.set_result)
         reference = None
         if temp != REFERENCE_TEMP:
             reference = coordinators.submit(reference_code, runner, band_here)
@@ -1170,6 +1453,10 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
     phases = np.array([entry["phases_ui"] for entry in used]) if used else np.zeros((0, TAPS))
     deskew_range, max_step = deskew(phases[:, 0] if used else [], x)
     even, odd = spacing_errors(phases)
+    gap_even, gap_odd = ring_phase.gap_errors(phases)
+    offset = ring_phase.offset_errors(phases, found["f_free"][codes])
+    centre_code = ring_phase.nearest_centre(codes, x)
+    gaps = ring_phase.tap_gaps(phases[codes.index(centre_code)])
     edges = found["edges"]
     figures = {f"f_free_mhz_b{band}": found["f_bands"][band] / 1e6 for band in range(BANDS)}
     figures.update(
@@ -1191,9 +1478,25 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
     if disabled is None:
         raise MeasurementError("the enable run printed no disabled current")
     figures["i_disabled_ua"] = disabled
+
+    # stage delays with ien low, and the tap spacing of both sets
+    for stage, (rise, fall) in enumerate(found["delays"]):
+        figures[f"stage{stage}_rise_ps"] = rise * 1e12
+        figures[f"stage{stage}_fall_ps"] = fall * 1e12
+    figures["gap_code"] = centre_code
+    for index in range(TAPS // 2):
+        figures[f"gap_even{index}_ui"] = float(gaps[0][0, index])
+    for index in range(TAPS // 2):
+        figures[f"gap_odd{index}_ui"] = float(gaps[1][0, index])
+    figures.update(gap_error_even_ui=gap_even, gap_error_odd_ui=gap_odd, odd_offset_error_ui=offset)
+
+    # count the CPU time of each part of the bench, the clock pad runs among the rest
+    for part in sorted(runner.cpu):
+        figures[f"cpu_s_{part}"] = runner.cpu[part]
     # count the CPU time of every ngspice run
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s_rest"] = figures["cpu_s"] - sum(runner.cpu.values())
     figures["wall_s"] = time.time() - started
     return figures, found
 
@@ -1350,8 +1653,10 @@ def main(argv=None):
     first, last = found["swept"]
     for entry, f_free, x in zip(found["sweep"], found["f_free"], found["x"]):
         state = "locked" if entry["locked"] else "free  "
-        phase = f"p0 {entry['phases'][0]:.3f} UI" if first <= entry["code"] <= last else "not swept"
-        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz  x {x:+6.3f}  {state}  {phase}")
+        phase = (f"p0 {entry['phases'][0]:.3f} UI after {entry.get('periods', 0):2d} periods"
+                 if first <= entry["code"] <= last else "not swept")
+        counted = "counted" if entry["code"] in FREE_CODES else "       "
+        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz {counted}  x {x:+6.3f}  {state}  {phase}")
     if temp == REFERENCE_TEMP:
         print("# drift_ui is zero by definition at the reference temperature")
     else:

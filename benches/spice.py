@@ -182,23 +182,33 @@ def environment(folder):
 
 def run(deck, folder, name="run", may_fail=()):
     """Run one deck in its own folder and return what ngspice printed; any error voids the run."""
+    return run_timed(deck, folder, name, may_fail)[0]
+
+
+def run_timed(deck, folder, name="run", may_fail=()):
+    """As run, and also the CPU seconds of the ngspice process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     with slot():
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = done.stdout
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment(folder),
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        text = process.stdout.read()
+        process.stdout.close()
+        # reap the process here to read its own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0 or (found := ERROR.search(text)):
-        line = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+    if process.returncode != 0 or (found := ERROR.search(text)):
+        line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed in {path}: {line}; see {folder / (name + '.log')}")
     failed = [a or b for a, b in FAILED_MEASURE.findall(text)]
     failed = [measure for measure in failed if measure.lower() not in {m.lower() for m in may_fail}]
     if failed:
         raise SimulationError(f"measure {', '.join(failed)} failed in {path}")
-    return text
+    return text, cpu_s
 
 
 def values(text):

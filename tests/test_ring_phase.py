@@ -1,0 +1,197 @@
+# Ring phase arithmetic tests
+import numpy as np
+import pytest
+
+from benches import ring
+from model import ring_phase
+
+
+def exponential(final, step, ratio, count=24):
+    return final + step * ratio ** np.arange(count)
+
+
+def adler(offset, pull, count=400, start=0.0):
+    """Per-period phases of an injected ring, in UI, stepped with Adler's equation."""
+    phases = [start]
+    for _ in range(count - 1):
+        phases.append(phases[-1] + offset - pull * np.sin(2 * np.pi * phases[-1] / ring_phase.PERIOD_UI))
+    return np.array(phases)
+
+
+# settle
+
+@pytest.mark.parametrize("final, step, ratio", [(1.3, 0.4, 0.7), (0.2, -0.3, 0.85), (3.9, 0.05, 0.95)])
+def test_exponential_settle_gives_its_final_phase(final, step, ratio):
+    phases = exponential(final, step, ratio)
+    count, value = ring_phase.first_settled(phases, hold=5, cap=20)
+    assert value == pytest.approx(final, abs=1e-9)
+    assert abs(phases[count - 1] - final) < ring_phase.SETTLE_REACH_UI
+    assert count == max(5, int(np.ceil(np.log(ring_phase.SETTLE_REACH_UI / abs(step)) / np.log(ratio))) + 1)
+
+
+def test_settle_is_not_the_last_phase():
+    phases = exponential(1.0, 0.06, 0.9)
+    value = ring_phase.settled_phase(phases[:4])
+    assert abs(phases[3] - 1.0) > 0.04
+    assert value == pytest.approx(1.0, abs=1e-9)
+
+
+def test_settle_far_from_the_last_phase_is_not_taken():
+    assert ring_phase.settled_phase(exponential(1.0, 0.2, 0.9)[:4]) is None
+
+
+def test_locked_adler_settle_reaches_its_lock_point():
+    offset, pull = 0.02, 0.03
+    phases = adler(offset, pull)
+    lock = np.arcsin(offset / pull) / (2 * np.pi) * ring_phase.PERIOD_UI
+    count, value = ring_phase.first_settled(phases, hold=5, cap=len(phases))
+    assert value == pytest.approx(lock, abs=ring_phase.SETTLE_AGREE_UI)
+
+
+@pytest.mark.parametrize("offset", [0.031, 0.035, 0.05, -0.04])
+@pytest.mark.parametrize("start", [0.0, 0.5, 1.0, 2.0, 3.0, 3.5])
+def test_beating_phase_is_not_taken(offset, start):
+    phases = adler(offset, 0.03, count=1000, start=start)
+    assert np.ptp(phases) > ring_phase.PERIOD_UI
+    assert ring_phase.first_settled(phases, hold=5, cap=len(phases)) is None
+
+
+def test_drifting_and_ringing_phases_are_not_taken():
+    drift = 0.5 + 0.01 * np.arange(30)
+    ringing = 1.0 + 0.1 * (-0.8) ** np.arange(30)
+    assert ring_phase.first_settled(drift, hold=5, cap=30) is None
+    assert ring_phase.first_settled(ringing, hold=5, cap=30) is None
+
+
+def test_changes_below_the_floor_are_settled():
+    phases = 2.0 + np.array([0.0, 5e-5, -3e-5, 4e-5, 0.0])
+    assert ring_phase.settled_phase(phases) == pytest.approx(0.0 + 2.0, abs=1e-4)
+
+
+def test_settle_not_reached_by_the_cap_is_none():
+    phases = exponential(1.0, 0.4, 0.7)
+    phases[:12] += 0.3 * (-1) ** np.arange(12)
+    assert ring_phase.first_settled(phases, hold=5, cap=10) is None
+
+
+@pytest.mark.parametrize("phases", [[1.0, 1.1, 1.15], [], [1.0, np.nan, 1.2, 1.25], [[1.0, 1.1], [1.2, 1.3]]])
+def test_short_or_garbled_settle_input_fails(phases):
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.settled_phase(phases)
+
+
+def test_settle_run_shorter_than_its_cap_fails():
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.first_settled(0.1 * np.arange(8), hold=5, cap=20)
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.first_settled(exponential(1.0, 0.1, 0.5), hold=3, cap=20)
+
+
+def test_unwrap_periods_removes_whole_periods():
+    samples = np.array([3.9, 3.95, 0.02, 0.1])
+    assert np.allclose(ring_phase.unwrap_periods(samples), [3.9, 3.95, 4.02, 4.1])
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.unwrap_periods([1.0, np.inf])
+
+
+# stage delays
+
+def square(times, edges, vdd, rising_first):
+    """A wave that steps between the rails at each edge time, first up when rising_first."""
+    level = np.zeros_like(times) if rising_first else np.full_like(times, vdd)
+    for index, edge in enumerate(edges):
+        up = (index % 2 == 0) == rising_first
+        level = np.where(times >= edge, vdd if up else 0.0, level)
+    return level
+
+
+def stage_waves(rise, fall, vdd=1.2, period=2.5e-9, count=8):
+    times = np.arange(0, count * period, 1e-12)
+    falls_in = np.arange(count) * period + 0.3e-9
+    rises_in = falls_in + period / 2
+    input_edges = np.sort(np.concatenate([falls_in, rises_in]))
+    output_edges = np.sort(np.concatenate([falls_in + rise, rises_in + fall]))
+    waves = {"a": square(times, input_edges, vdd, False), "b": square(times, input_edges, vdd, False),
+             "c": square(times, output_edges, vdd, True), "d": square(times, output_edges, vdd, True)}
+    return times, waves
+
+
+@pytest.mark.parametrize("rise, fall", [(30e-12, 55e-12), (55e-12, 30e-12)])
+def test_stage_delays_tell_rise_from_fall(rise, fall):
+    times, waves = stage_waves(rise, fall)
+    (found_rise, found_fall), = ring_phase.stage_delays(times, waves, 1.2, 2.5e-9, 17e-9, stages=(("a", "b", "c", "d"),))
+    assert found_rise == pytest.approx(rise, abs=1.5e-12)
+    assert found_fall == pytest.approx(fall, abs=1.5e-12)
+
+
+def test_stage_delays_need_every_node_and_edge():
+    times, waves = stage_waves(30e-12, 40e-12)
+    del waves["d"]
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.stage_delays(times, waves, 1.2, 2.5e-9, 17e-9, stages=(("a", "b", "c", "d"),))
+    times, waves = stage_waves(30e-12, 40e-12)
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.stage_delays(times, waves, 1.2, 30e-9, 40e-9, stages=(("a", "b", "c", "d"),))
+
+
+def test_stage_nodes_follow_the_ring_netlist():
+    text = (ring.spice.ROOT / "circuits" / "ilro.sp").read_text().lower().splitlines()
+    stages = [line.split() for line in text if line.startswith("xs") and line.split()[-1] == "ilro_stage"]
+    assert [tuple(fields[1:5]) for fields in stages] == [tuple(nodes) for nodes in ring_phase.STAGE_NODES]
+
+
+# tap spacing
+
+EVEN = [0.0, 1.05, 2.0, 3.0]
+ODD = [0.5, 1.5, 2.6, 3.5]
+
+
+def taps(even, odd):
+    phases = np.empty(8)
+    phases[0::2], phases[1::2] = even, odd
+    return phases
+
+
+def test_tap_gaps_of_both_sets():
+    even, odd = ring_phase.tap_gaps(taps(EVEN, ODD))
+    assert np.allclose(even, [[1.05, 0.95, 1.0, 1.0]])
+    assert np.allclose(odd, [[1.0, 1.1, 0.9, 1.0]])
+
+
+def test_gap_errors_keep_each_set_apart_in_both_orders():
+    assert ring_phase.gap_errors(taps(EVEN, ODD)) == pytest.approx((0.05, 0.1))
+    assert ring_phase.gap_errors(taps(ODD, EVEN)) == pytest.approx((0.1, 0.05))
+    small, large = taps([0.0, 1.01, 2.0, 3.0], ODD), taps(EVEN, [0.5, 1.5, 2.5, 3.8])
+    assert ring_phase.gap_errors([small, large]) == pytest.approx((0.05, 0.3))
+    assert ring_phase.gap_errors([large, small]) == pytest.approx((0.05, 0.3))
+
+
+def test_gap_errors_wrap_around_the_period():
+    shifted = (taps(EVEN, ODD) + 3.5) % ring_phase.PERIOD_UI
+    assert ring_phase.gap_errors(shifted) == pytest.approx((0.05, 0.1))
+
+
+def test_offset_error_against_half_the_frequency_ratio():
+    phases = taps([0.0, 1.0, 2.0, 3.0], [0.55, 1.55, 2.55, 3.55])
+    assert ring_phase.offset_errors(phases, 380e6) == pytest.approx(0.55 - 0.5 * 400 / 380)
+    later = taps([0.0, 1.0, 2.0, 3.0], [0.45, 1.5, 2.5, 3.5])
+    assert ring_phase.offset_errors([phases, later], [380e6, 420e6]) == pytest.approx(0.5 * 400 / 420 - 0.45)
+    assert ring_phase.offset_errors([later, phases], [420e6, 380e6]) == pytest.approx(0.5 * 400 / 420 - 0.45)
+
+
+@pytest.mark.parametrize("phases, f_free", [(np.zeros(7), 400e6), (np.zeros(8), 0.0), (np.full(8, np.nan), 400e6),
+                                            (np.zeros((2, 8)), [400e6])])
+def test_garbled_spacing_input_fails(phases, f_free):
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.offset_errors(phases, f_free)
+    if np.asarray(phases).shape[-1] != 8 or not np.all(np.isfinite(phases)):
+        with pytest.raises(ring_phase.MeasurementError):
+            ring_phase.gap_errors(phases)
+
+
+def test_nearest_centre_code():
+    assert ring_phase.nearest_centre([10, 11, 12], [0.1, -0.05, -0.2]) == 11
+    assert ring_phase.nearest_centre([12, 11, 10], [-0.2, -0.05, 0.1]) == 11
+    assert ring_phase.nearest_centre([4, 5], [0.1, -0.1]) == 4
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.nearest_centre([], [])
