@@ -1,66 +1,29 @@
 # Receive clock path benches
 import argparse
-import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import lane, ring, spice
+from benches import lane, ring_deck, spice
+# the pad and spine names stay reachable here for the lane and model benches
+from benches.ring_deck import (PAD_CELLS, PAD_DELAY, PAD_RUN, PAD_STEP, PAD_TOLERANCE, SPINE_FARADS, SPINE_RINGS,
+                               ClockPathError, completed_netlist, injection_load, pad_deck, pad_sources, pad_waveform,
+                               simplified)
+from model import ring_phase
 
 SMALL_CELLS = ["pad_esd", "rx_term", "clk_rx", "ilro", "clk_buf"]
-PAD_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "clk_rx"]
 CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div", "cal_mux", "sampler",
              "des4to8", "clk_rx", "ilro", "clk_buf"]
 CLOCKS = lane.CLOCKS
-TAPS = ring.TAPS
-PERIOD = 1 / ring.F_INJ
+TAPS = ring_phase.TAPS
+PERIOD = 1 / ring_phase.F_INJ
 START_CYCLES, SETTLE_CYCLES, MEASURE_CYCLES = 24, 10, 4
 ROT_SETTLE, ROT_MEASURE = 3, 4
 TAP_VECTORS = [f"v(p{tap})" for tap in range(TAPS)]
-PAD_RUN = 25e-9
-PAD_STEP = 5e-12
-PAD_DELAY = 0.5e-9
-PAD_TOLERANCE = 2e-3
 VREF_SHARE = 0.192
 DATA_ABOVE_VREF = 0.03
-SPINE_FARADS = 100e-15
-SPINE_RINGS = (4, 4, 4, 3)
-
-
-class ClockPathError(RuntimeError):
-    pass
-
-
-def injection_load():
-    """clk_rx's spine on both outputs, in segments with the other 15 rings' injection inputs between them,
-    for this lane's ring at the far end. Each input is the gates of the ring's shaper pair (xpsha and
-    xnsha, or xpshb and xnshb)."""
-    lines = ["* Split the 1 mm spine into segments with the other rings between them, this lane's ring at the",
-             "* far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out, because the",
-             "* kit has no metal resistor, so every segment sits on the one node."]
-    for side in ("p", "n"):
-        for index, count in enumerate(SPINE_RINGS):
-            lines += [
-                f"xspine{side}{index} inj{side} 0 cparasitic c={SPINE_FARADS / len(SPINE_RINGS) * 1e15:g}f",
-                f"xother{side}{index}p vdd_clock inj{side} vdd_clock vdd_clock sg13_lv_pmos w=0.6u l=0.13u ng=1 "
-                f"m={count} as=0.204p ad=0.204p ps=1.88u pd=1.88u",
-                f"xother{side}{index}n 0 inj{side} 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m={count} as=0.102p "
-                f"ad=0.102p ps=1.28u pd=1.28u",
-            ]
-    return lines
-
-
-def completed_netlist(cells):
-    """The netlist of the named blocks, with the schematic of any block that signoff's own netlist lacks."""
-    text = spice.netlist(cells)
-    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    missing = [cell for cell in cells if cell.lower() not in defined]
-    if missing and os.environ.get("SIGNOFF_NETLIST"):
-        text += "\n" + "\n".join((spice.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in missing)
-    return text
 
 
 def log(message):
@@ -68,100 +31,6 @@ def log(message):
 
 
 # --- small deck: clk_rx and the ring
-
-def pad_deck(corner, temp=None):
-    """The clock lane of the lane deck alone: transmitters, package, pads, clk_rx and its 16 loads."""
-    lines = [
-        f"swaplane clock pads at {corner}",
-        spice.header(corner, temp),
-        ".include cells.spice",
-        f".include {lane.CHANNEL}",
-        "",
-        *lane.supplies(("clock",)),
-        "",
-        *lane.phase_sources(),
-        *lane.reset_source("rstb_tx", lane.TX_RESET_RELEASE),
-        "",
-        *lane.clock_lane(injection_load()),
-        "",
-        *lane.SETTINGS,
-        ".control",
-        f"tran 5p {PAD_RUN:.6g} 0 {lane.MAX_STEP:g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "wrdata pads.txt v(ckp_rx) v(ckn_rx)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def pad_waveform(corner, folder, temp=None):
-    """One period of the lane's clock pad voltages, starting at a rising crossing of their difference:
-    (time, ckp, ckn), sampled every PAD_STEP."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(completed_netlist(PAD_CELLS))
-    spice.run(pad_deck(corner, temp), folder, "pads")
-    columns = lane.read_columns(folder / "pads.txt")
-    t = columns["time"]
-    pads = lane.pad_crossings(t, columns["v(ckp_rx)"] - columns["v(ckn_rx)"])
-    pads = pads[pads < t[-1] - PERIOD - PAD_STEP]
-    if pads.size < 3:
-        raise ClockPathError(f"the clock pads crossed only {pads.size} times in {PAD_RUN * 1e9:g} ns")
-    periods = np.diff(pads[-3:])
-    if np.any(np.abs(periods - PERIOD) > 2e-12):
-        raise ClockPathError(f"the clock pads run at periods of {periods * 1e12} ps, not {PERIOD * 1e12:g} ps")
-    grid = np.arange(0, PERIOD, PAD_STEP)
-    start = pads[-1] - PERIOD
-    return grid, np.interp(start + grid, t, columns["v(ckp_rx)"]), np.interp(start + grid, t, columns["v(ckn_rx)"])
-
-
-def simplified(times, values, tolerance=PAD_TOLERANCE):
-    """Indices of the points that keep a piecewise-linear wave within tolerance (Ramer-Douglas-Peucker),
-    so that a PWL source sets few breakpoints on the flat parts."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.size < 2 or times.shape != values.shape:
-        raise ClockPathError("a wave to simplify needs two or more points and as many values as times")
-    keep = {0, times.size - 1}
-    stack = [(0, times.size - 1)]
-    while stack:
-        first, last = stack.pop()
-        if last - first < 2:
-            continue
-        inner = np.arange(first + 1, last)
-        line = values[first] + (values[last] - values[first]) * (times[inner] - times[first]) / (times[last] - times[first])
-        errors = np.abs(values[inner] - line)
-        worst = int(np.argmax(errors))
-        if errors[worst] > tolerance:
-            split = int(inner[worst])
-            keep.add(split)
-            stack += [(first, split), (split, last)]
-    return np.array(sorted(keep))
-
-
-def pad_sources(waveform, delay=PAD_DELAY, breakpoints=True):
-    """Sources that repeat the lane's clock pad waveform at twice its level through 50 ohm, so that the
-    pads' own 50 ohm termination brings it back to the lane's levels. Without breakpoints the same
-    piecewise-linear wave is a function of time in a behavioural source."""
-    grid, ckp, ckn = waveform
-    lines = ["* the lane's clock pad waveform through 50 ohm, repeated every period"]
-    for name, wave in (("ckp", ckp), ("ckn", ckn)):
-        times = np.append(grid, PERIOD)
-        levels = np.append(wave, wave[0])
-        kept = simplified(times, levels)
-        if breakpoints:
-            points = [f"0 {2 * levels[0]:.5g}"] + [f"{delay + times[index]:.6g} {2 * levels[index]:.5g}" for index in kept]
-            lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)}) r={delay:.6g}")
-        else:
-            points = ", ".join(f"{times[index]:.6g}, {2 * levels[index]:.5g}" for index in kept)
-            phase = f"time - {delay:.6g} - {PERIOD:.6g}*floor((time - {delay:.6g})/{PERIOD:.6g})"
-            lines.append(f"b{name} {name}_src 0 v = time < {delay:.6g} ? {2 * levels[0]:.5g} : pwl({phase}, {points})")
-        lines.append(f"r{name} {name}_src {name}_rx 50")
-    return lines
-
 
 def small_deck(corner, band, code, tstop, waveform, temp=None, control=True):
     """clk_rx with its 16 injection loads, one ring and its clk_buf, the clock pads driven with the lane's
@@ -218,11 +87,11 @@ def curve_parts(codes, centre):
 
 def curve_segments(band, centre, codes):
     """Settle at centre, walk to the first code, then settle and measure each code in turn."""
-    segments = [ring.Segment(band, centre, START_CYCLES, 0)]
+    segments = [ring_deck.Segment(band, centre, START_CYCLES, 0)]
     step = 1 if codes[0] >= centre else -1
     for code in range(centre + step, codes[0], step):
-        segments.append(ring.Segment(band, code, ring.WALK_CYCLES, 0))
-    segments += [ring.Segment(band, code, SETTLE_CYCLES + MEASURE_CYCLES, MEASURE_CYCLES) for code in codes]
+        segments.append(ring_deck.Segment(band, code, ring_deck.WALK_CYCLES, 0))
+    segments += [ring_deck.Segment(band, code, SETTLE_CYCLES + MEASURE_CYCLES, MEASURE_CYCLES) for code in codes]
     return segments
 
 
@@ -230,18 +99,18 @@ def window_phases(waves, start, stop, vdd):
     """Tap phases after the pad crossing in ps inside one window, or None when the ring is not locked."""
     pads = lane.pad_crossings(waves["time"], waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
     phases, spreads = [], []
-    taps = [ring.crossings(waves["time"], waves[vector], vdd / 2) for vector in TAP_VECTORS]
-    f_ring = ring.frequency(taps[0], start - PERIOD, stop)
+    taps = [ring_phase.crossings(waves["time"], waves[vector], vdd / 2) for vector in TAP_VECTORS]
+    f_ring = ring_phase.frequency(taps[0], start - PERIOD, stop)
     for edges in taps:
-        centre_ui, spread = ring.mean_phase(ring.phase_samples(pads, edges, start, stop))
+        centre_ui, spread = ring_phase.mean_phase(ring_phase.phase_samples(pads, edges, start, stop))
         phases.append(centre_ui * lane.UI * 1e12)
         spreads.append(spread)
-    return phases if ring.is_locked(f_ring, max(spreads)) else None
+    return phases if ring_phase.is_locked(f_ring, max(spreads)) else None
 
 
 def curve_phases(waves, segments, vdd):
     """Tap phases after the pad crossing, in ps, of each measuring segment, or None where it is not locked."""
-    return {segment.code: window_phases(waves, start, stop, vdd) for segment, start, stop in ring.windows(segments)}
+    return {segment.code: window_phases(waves, start, stop, vdd) for segment, start, stop in ring_deck.windows(segments)}
 
 
 def until_edge(windows, measure, to_edge=True):
@@ -260,7 +129,7 @@ def curve_deck(corner, band, centre, segments, waveform, temp):
     """The small deck with its codes stepped through the segments and its own clock pad sources."""
     tstop = sum(segment.cycles for segment in segments) * PERIOD
     template = small_deck(corner, band, centre, tstop, waveform, temp, control=False)
-    return ring.deck_text(segments, template=template, pads=pad_sources(waveform))
+    return ring_deck.deck_text(segments, template=template, pads=pad_sources(waveform))
 
 
 def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True):
@@ -287,7 +156,7 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
             transient.command(f"tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}" if index == 0 else "resume")
             return window_phases(transient.write("curve.txt", vectors), start, stop, vdd)
 
-        found = until_edge(ring.windows(segments), measure, to_edge)
+        found = until_edge(ring_deck.windows(segments), measure, to_edge)
     finally:
         transient.close()
     last = list(found)[-1]
@@ -306,8 +175,8 @@ def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool
     codes = sorted(set(int(code) for code in codes))
     if not codes:
         raise ClockPathError("no codes to run")
-    if any(not 0 <= code < ring.CODES for code in codes):
-        raise ClockPathError(f"detune codes must lie in 0..{ring.CODES - 1}: {codes}")
+    if any(not 0 <= code < ring_phase.CODES for code in codes):
+        raise ClockPathError(f"detune codes must lie in 0..{ring_phase.CODES - 1}: {codes}")
     centre = codes[len(codes) // 2] if centre is None else int(round(centre))
     folder = Path(folder)
     parts = curve_parts(codes, centre)
@@ -373,9 +242,9 @@ def delays(columns, vectors, start, stop, vdd):
     pads = lane.pad_crossings(t, columns["v(ckp_rx)"] - columns["v(ckn_rx)"])
     found = []
     for vector in vectors:
-        edges = ring.crossings(t, columns[vector], vdd / 2)
-        centre, spread = ring.mean_phase(ring.phase_samples(pads, edges, start, stop))
-        if spread > ring.LOCK_SPREAD_UI:
+        edges = ring_phase.crossings(t, columns[vector], vdd / 2)
+        centre, spread = ring_phase.mean_phase(ring_phase.phase_samples(pads, edges, start, stop))
+        if spread > ring_phase.LOCK_SPREAD_UI:
             raise ClockPathError(f"{vector} moved by {spread:.3f} UI between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
         found.append(centre * lane.UI * 1e12)
     return found
@@ -560,7 +429,7 @@ def main(argv=None):
     print(f"clock path at {args.corner}, band {args.band}, codes {codes}", flush=True)
     try:
         table = d_ck(args.corner, args.band, codes, folder, args.jobs, args.temp, anchors)
-    except (spice.SimulationError, ring.MeasurementError, lane.LaneError, ClockPathError) as error:
+    except (spice.SimulationError, ring_phase.MeasurementError, lane.LaneError, ClockPathError) as error:
         print(f"clock path: {error}", file=sys.stderr)
         return 1
     for (rot, code), instants in sorted(table.items()):

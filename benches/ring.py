@@ -9,25 +9,24 @@ import sys
 import threading
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from benches import spice
+# the deck and phase names stay reachable here for the lane, model and crossed-corner benches
+from benches.ring_deck import (DECK, EDGE, WALK_CYCLES, Segment, bit_sources, completed_netlist, deck_text,
+                               injection_load, pad_sources, pad_waveform, read_raw, windows)
 from model import ring_phase
+from model.ring_phase import (CARRIES, CODES, F_INJ, LOCK_FREQUENCY_TOLERANCE, LOCK_MEASURE, LOCK_SPREAD_UI,
+                              PERIOD_UI, SETTLED_UI, SUPPLY_STEP, TAPS, UI, X_LIMIT, MeasurementError,
+                              carry_codes, carry_settling, code_at_frequency, codes_between, crossings, deskew,
+                              detune, frequency, is_locked, lock_edges, mean_phase, phase_gain, phase_samples,
+                              spacing_errors, supply_sensitivity, unwrap_codes, worst_carry, wrap)
 
-DECK = spice.ROOT / "benches" / "ring.sp"
 CELLS = ["ilro", "clk_buf", "clk_rx", "pad_esd", "rx_term"]
-F_INJ = 400e6
-UI = 625e-12
-PERIOD_UI = 4.0
 BANDS = 8
-CODES = 64
 MID_CODE = 32
-TAPS = 8
-X_LIMIT = 0.8
-EDGE = 50e-12
 # Largest time step of every ring run, for the ring bench and the lane card alike. make ring-step checks a
 # step against half of it and records the result in doc/ring_step.md.
 TSTEPS = {"tt": "15p", "ss": "15p", "ff": "15p"}
@@ -38,8 +37,7 @@ BAND_SETTLE, BAND_MEASURE = 4, 6
 # beat between the two, about 1.5 MHz peak over 14 to 16 periods near the band ends, so a count over 4
 # periods read up to 1.3 MHz off, more than one fine step. The detune node settles within one period.
 FREE_SETTLE, FREE_MEASURE = 1, 16
-LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
-WALK_CYCLES = 2
+LOCK_START, LOCK_SETTLE = 24, 10
 # The ring runs at its own frequency from the first period, since the deck starts it from a differential
 # state, so a free-running run counts after 4 periods.
 START_CYCLES = 4
@@ -79,256 +77,16 @@ CARRY_HOLD = LOCK_SETTLE + LOCK_MEASURE
 FREE_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
 STAGE_CODE = MID_CODE
 
-LOCK_FREQUENCY_TOLERANCE = 1e-3
-LOCK_SPREAD_UI = 0.05
-
 STARTUP_BANDS = (0, BANDS - 1)
 STARTUP_STATES = ("high", "low", "latched", "enable")
 IEN_OFF_CYCLES, IEN_ON_CYCLES = 12, 32
-CARRIES = (15, 31, 47)
-SETTLED_UI = 0.01
-SUPPLY_STEP = 0.01
 # The supply steps follow the operating point in its own transient, each settling as long as a fresh
 # start does, because the step from +10 mV to -10 mV moves the phase by up to 0.3 UI at ss.
 SUPPLY_SETTLE = LOCK_START
 
 
-class MeasurementError(RuntimeError):
-    pass
-
-
-@dataclass
-class Segment:
-    band: int
-    code: int
-    cycles: int
-    measure: int = 0
-
-
-# --- waveforms
-
-def read_raw(path):
-    """Vectors of an ngspice binary raw file, by lower-case name."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"no waveform file {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasurementError(f"{path} is not a binary raw file")
-    header = data[:marker].decode("latin-1")
-    variables = re.search(r"No\. Variables:\s*(\d+)", header)
-    points = re.search(r"No\. Points:\s*(\d+)", header)
-    flags = re.search(r"Flags:\s*(.*)", header)
-    if not variables or not points or (flags and "complex" in flags.group(1)):
-        raise MeasurementError(f"{path} has no real-valued header")
-    count, length = int(variables.group(1)), int(points.group(1))
-    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1])
-    if len(names) != count:
-        raise MeasurementError(f"{path} lists {len(names)} of {count} variables")
-    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
-    if values.size < count * length:
-        raise MeasurementError(f"{path} is truncated")
-    table = values[: count * length].reshape(length, count)
-    return {name.lower(): table[:, k].copy() for k, name in enumerate(names)}
-
-
-def crossings(times, wave, level):
-    """Rising crossings of level, linearly interpolated."""
-    times = np.asarray(times, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if times.ndim != 1 or times.shape != wave.shape or times.size < 2:
-        raise MeasurementError("time and wave must be equal 1-d arrays")
-    if not np.all(np.isfinite(wave)) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("waveform is not finite or time is not increasing")
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
-
-
-def frequency(edges, start, stop):
-    """Average frequency from the rising edges inside a window."""
-    edges = np.asarray(edges, dtype=float)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise MeasurementError(f"only {inside.size} edges between {start:.4g} and {stop:.4g} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
-def wrap(phase, period=PERIOD_UI):
-    """Phase folded into [-period/2, period/2)."""
-    return (np.asarray(phase, dtype=float) + period / 2) % period - period / 2
-
-
-def phase_samples(reference, edges, start, stop, period=1 / F_INJ):
-    """Delay of each edge after the latest reference edge, in UI, for edges inside a window."""
-    reference = np.asarray(reference, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if reference.size < 2:
-        raise MeasurementError("too few reference edges to measure a phase")
-    inside = edges[(edges >= start) & (edges <= stop) & (edges > reference[0])]
-    if inside.size < 2:
-        raise MeasurementError("too few edges to measure a phase")
-    latest = reference[np.searchsorted(reference, inside, side="right") - 1]
-    return ((inside - latest) % period) / period * PERIOD_UI
-
-
-def mean_phase(samples, period=PERIOD_UI):
-    """Circular mean and spread (largest distance from the mean) of phase samples."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.size == 0 or not np.all(np.isfinite(samples)):
-        raise MeasurementError("no phase samples")
-    angle = 2 * np.pi * samples / period
-    centre = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) * period % period
-    spread = float(np.max(np.abs(wrap(samples - centre, period))))
-    return centre, spread
-
-
-def is_locked(f_ring, spread, f_inj=F_INJ):
-    return abs(f_ring / f_inj - 1) < LOCK_FREQUENCY_TOLERANCE and spread < LOCK_SPREAD_UI
-
-
-# --- lock range and deskew
-
-def code_at_frequency(f_free, f_target=F_INJ, codes=None):
-    """Fractional code whose free-running frequency is f_target, interpolated on the rising curve."""
-    f_free = np.asarray(f_free, dtype=float)
-    codes = np.arange(f_free.size) if codes is None else np.asarray(codes, dtype=float)
-    if f_free.size < 2 or not np.all(np.isfinite(f_free)):
-        raise MeasurementError("free-running curve is missing or not finite")
-    if np.any(np.diff(f_free) <= 0):
-        raise MeasurementError("free-running frequency does not rise with the code")
-    if not f_free[0] <= f_target <= f_free[-1]:
-        raise MeasurementError(f"{f_target / 1e6:g} MHz is outside {f_free[0] / 1e6:.1f} to {f_free[-1] / 1e6:.1f} MHz")
-    return float(np.interp(f_target, f_free, codes))
-
-
-def lock_edges(locked, f_free, f_inj=F_INJ):
-    """Lock edges as codes and frequencies, the hidden edge mirrored about the code free-running at f_inj."""
-    locked = np.asarray(locked, dtype=bool)
-    f_free = np.asarray(f_free, dtype=float)
-    if locked.shape != f_free.shape or locked.size < 2:
-        raise MeasurementError("lock flags and frequencies must cover the same codes")
-    centre = code_at_frequency(f_free, f_inj)
-    start = int(round(centre))
-    if not locked[start]:
-        nearby = np.nonzero(locked)[0]
-        if nearby.size == 0:
-            raise MeasurementError("no code locks")
-        start = int(nearby[np.argmin(np.abs(nearby - centre))])
-    # step over one unlocked code when the next one out locks again, because a carry in the
-    # detune DAC can upset a code near the edge for longer than its settle
-    low = start
-    while low > 0 and (locked[low - 1] or (low > 1 and locked[low - 2])):
-        low -= 1
-    high = start
-    last = locked.size - 1
-    while high < last and (locked[high + 1] or (high < last - 1 and locked[high + 2])):
-        high += 1
-    low_hidden = low == 0
-    high_hidden = high == locked.size - 1
-    if low_hidden and high_hidden:
-        raise MeasurementError("both lock edges lie beyond the codes")
-    f_low, f_high = f_free[low], f_free[high]
-    low_code, high_code = float(low), float(high)
-    if low_hidden:
-        low_code = 2 * centre - high
-        f_low = 2 * f_inj - f_high
-    if high_hidden:
-        high_code = 2 * centre - low
-        f_high = 2 * f_inj - f_low
-    upsets = [code for code in range(low + 1, high) if not locked[code]]
-    return dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high, centre_code=centre,
-                low_hidden=low_hidden, high_hidden=high_hidden, mirrored=low_hidden or high_hidden, upsets=upsets)
-
-
-def codes_between(edges, count=CODES):
-    """Codes from the low lock edge to the high one. A mirrored edge can lie beyond the codes, so the
-    range stops at the first and last code."""
-    return range(max(0, math.ceil(edges["low_code"])), min(count - 1, math.floor(edges["high_code"])) + 1)
-
-
-def detune(f_free, f_low, f_high):
-    """Position between the lock edges, +1 at the low edge and -1 at the high edge."""
-    half = (f_high - f_low) / 2
-    if not half > 0:
-        raise MeasurementError("lock range is empty")
-    # The lock range seen with ien high is not centred on the free-running frequency measured with ien
-    # low, so the centre of the edges stands in for f_inj.
-    return ((f_high + f_low) / 2 - np.asarray(f_free, dtype=float)) / half
-
-
-def unwrap_codes(phase, period=PERIOD_UI):
-    """Phase along adjacent codes with whole periods removed."""
-    phase = np.asarray(phase, dtype=float)
-    return phase[0] + np.concatenate([[0], np.cumsum(wrap(np.diff(phase), period))])
-
-
-def deskew(phase_p0, x, limit=X_LIMIT):
-    """Phase span and largest step of p0 over the adjacent codes with |x| below the limit."""
-    phase_p0 = np.asarray(phase_p0, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if phase_p0.shape != x.shape:
-        raise MeasurementError("phases and x must cover the same codes")
-    used = np.abs(x) < limit
-    if used.sum() < 2:
-        raise MeasurementError(f"fewer than two codes with |x| < {limit}")
-    index = np.nonzero(used)[0]
-    if np.any(np.diff(index) != 1):
-        raise MeasurementError("the codes with small |x| are not adjacent")
-    if not np.all(np.isfinite(phase_p0[index])):
-        raise MeasurementError("a used code has no phase")
-    path = unwrap_codes(phase_p0[index])
-    return float(path.max() - path.min()), float(np.max(np.abs(np.diff(path))))
-
-
-def phase_gain(phase_p0, x):
-    """Least-squares slope of the unwrapped p0 phase against x, in UI per unit of x, as a magnitude."""
-    phase_p0 = np.asarray(phase_p0, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if phase_p0.shape != x.shape or x.size < 2:
-        raise MeasurementError("phases and x must cover the same two or more codes")
-    if not np.all(np.isfinite(phase_p0)) or not np.all(np.isfinite(x)):
-        raise MeasurementError("a phase or x is not finite")
-    if np.ptp(x) <= 0:
-        raise MeasurementError("x does not vary over the codes")
-    return float(abs(np.polyfit(x, unwrap_codes(phase_p0), 1)[0]))
-
-
-def spacing_errors(phases):
-    """Worst even-tap error from 1 UI spacing and odd-tap error from its even tap plus 0.5 UI."""
-    phases = np.atleast_2d(np.asarray(phases, dtype=float))
-    if phases.shape[-1] != TAPS or phases.shape[0] == 0 or not np.all(np.isfinite(phases)):
-        raise MeasurementError(f"need {TAPS} finite tap phases per code")
-    even = phases[:, 0::2]
-    odd = phases[:, 1::2]
-    even_gap = (np.roll(even, -1, axis=1) - even) % PERIOD_UI
-    odd_gap = (odd - even) % PERIOD_UI
-    return float(np.max(np.abs(even_gap - 1.0))), float(np.max(np.abs(odd_gap - 0.5)))
-
 
 # --- decks
-
-def bit_sources(segments, period=1 / F_INJ):
-    """PWL sources for the band and detune bits that step at every segment boundary."""
-    lines = []
-    for name, width, field in [("b", 3, "band"), ("d", 6, "code")]:
-        for k in range(width):
-            level = [(getattr(segment, field) >> k) & 1 for segment in segments]
-            pwl = [f"0 {{vdd*{level[0]}}}"]
-            boundary = 0.0
-            for index in range(1, len(segments)):
-                boundary += segments[index - 1].cycles * period
-                if level[index] != level[index - 1]:
-                    pwl.append(f"{boundary:.6g} {{vdd*{level[index - 1]}}}")
-                    pwl.append(f"{boundary + EDGE:.6g} {{vdd*{level[index]}}}")
-            boundary += segments[-1].cycles * period
-            pwl.append(f"{boundary + 2 * EDGE:.6g} {{vdd*{level[-1]}}}")
-            lines.append(f"v{name}{k} {name}{k} 0 pwl({' '.join(pwl)})")
-    return lines
-
 
 def stop_script(windows, vdd, past=LOCK_PAST, tolerance=LOCK_STOP_TOLERANCE, f_inj=F_INJ):
     """Control lines that run the transient to the end of each measure window in turn and end it once
@@ -530,69 +288,22 @@ def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
     return entries
 
 
-def deck_text(segments, initial=None, template=None, pads=None, spine=None, run_lines=None, probes=()):
-    """The bench template with stepped codes and, if given, its own initial state, the clock pad sources,
-    the spine's lines after clk_rx, the lines that run the transient in its control section, which
-    take the deck's measures out, and further vectors to save and write."""
-    text = template if template is not None else DECK.read_text()
-    body, placed, padded, ran = [], False, False, False
-    control = False
-    for line in text.splitlines():
-        if probes and re.match(r"(?i)^(\.save|write)\s", line):
-            line = line + " " + " ".join(probes)
-        if re.match(r"(?i)^\.control\b", line):
-            control = True
-        elif re.match(r"(?i)^\.endc\b", line):
-            control = False
-        if control and run_lines is not None and line.strip().lower() == "run":
-            body.extend(run_lines)
-            ran = True
-            continue
-        # ngspice evaluates the deck's measures at every stop, where they fail before their window
-        if run_lines is not None and re.match(r"(?i)^\.meas\s", line):
-            continue
-        if re.match(r"(?i)^v[bd]\d\s", line):
-            if not placed:
-                body.extend(bit_sources(segments))
-                placed = True
-            continue
-        if re.match(r"(?i)^[vr]ck[pn]\s", line):
-            if pads is None:
-                raise MeasurementError("the ring template drives the clock pads, but no pad sources were given")
-            if not padded:
-                body.extend(pads)
-                padded = True
-            continue
-        if re.match(r"(?i)^\.ic\s", line) and initial is not None:
-            line = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
-        body.append(line)
-        if re.match(r"(?i)^xclkrx\s", line) and spine is not None:
-            body.extend(spine)
-    if not placed:
-        raise MeasurementError("the ring template holds no code sources")
-    if run_lines is not None and not ran:
-        raise MeasurementError("the ring template's control section has no run line to replace")
-    return "\n".join(body) + "\n"
-
-
 def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
              ten=10e-9, tstep=None, template=None, tmeasure=None, run_lines=None, probes=(), tstop=None):
     """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
     waveforms of injp, the taps and the current into the ring's injp. The deck's measures end at tmeasure,
     or at the end of the run."""
-    # clock_path builds on this module, so it is imported here
-    from benches import clock_path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tstop = tstop or sum(segment.cycles for segment in segments) / F_INJ
     params = dict(ien=ien, tstop=f"{tstop:.6g}", tstep=tstep or step(corner), finj=f"{F_INJ:g}", en_start=en_start,
                   ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code,
                   tmeasure=f"{tmeasure if tmeasure is not None else tstop:.6g}")
-    (folder / "cells.spice").write_text(clock_path.completed_netlist(CELLS))
+    (folder / "cells.spice").write_text(completed_netlist(CELLS))
     # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
     # doubled the cost of every run.
-    pads = clock_path.pad_sources(waveform, breakpoints=False)
-    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load(), run_lines=run_lines,
+    pads = pad_sources(waveform, breakpoints=False)
+    text = deck_text(segments, initial, template, pads=pads, spine=injection_load(), run_lines=run_lines,
                      probes=probes)
     deck = spice.compose(text, corner, temp, params)
     text, cpu_s = spice.run_timed(deck, folder, name, may_fail)
@@ -600,18 +311,6 @@ def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, 
     waves["log"] = text
     waves["cpu_s"] = cpu_s
     return waves
-
-
-def windows(segments, period=1 / F_INJ):
-    """Measurement window of every segment that measures."""
-    found = []
-    start = 0.0
-    for segment in segments:
-        stop = start + segment.cycles * period
-        if segment.measure:
-            found.append((segment, stop - segment.measure * period, stop))
-        start = stop
-    return found
 
 
 def vdd_of(corner):
@@ -700,8 +399,7 @@ class Runner:
         with self.waveform_lock:
             found = self.waveforms.get(temp)
             if found is None:
-                from benches import clock_path
-                found = clock_path.pad_waveform(self.corner, self.folder / f"pads_{temp:g}C", temp)
+                found = pad_waveform(self.corner, self.folder / f"pads_{temp:g}C", temp)
             elif hasattr(found, "result"):
                 found = found.result()
             self.waveforms[temp] = found
@@ -968,55 +666,6 @@ def sweep_carries(sweep, carries):
         entry = steps[0]
         found.append(dict(entry["carry"], held=bool(entry["locked"])))
     return found
-
-
-def carry_settling(before, after, settled=SETTLED_UI, tail=LOCK_MEASURE):
-    """Step, excursion and recovery of the p0 phase across one code change.
-
-    before holds the per-period phases settled at the old code, after those from the step on. The new
-    phase is the circular mean of the last tail periods. The excursion is the largest distance of any
-    period after the step from the new phase, and the recovery is the count of periods after the step
-    until every later period lies within settled of it."""
-    before = np.asarray(before, dtype=float)
-    after = np.asarray(after, dtype=float)
-    if before.size < 1 or after.size < tail + 1:
-        raise MeasurementError(f"need settled periods before the step and at least {tail + 1} after it")
-    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
-        raise MeasurementError("a carry phase is not finite")
-    old, _ = mean_phase(before)
-    new, spread = mean_phase(after[-tail:])
-    distance = np.abs(wrap(after - new))
-    outside = np.nonzero(distance > settled)[0]
-    recovery = int(outside[-1] + 1) if outside.size else 0
-    return dict(step=float(abs(wrap(new - old))), excursion=float(distance.max()), recovery=recovery,
-                settled=bool(spread <= settled and recovery < after.size - tail + 1))
-
-
-def worst_carry(settles):
-    """Largest excursion and recovery over the carry steps, and the count of steps that lost the lock."""
-    for settle in settles:
-        if not {"excursion", "recovery", "settled", "held"} <= set(settle):
-            raise MeasurementError("a carry step lacks its figures")
-    return dict(excursion=max((settle["excursion"] for settle in settles), default=0.0),
-                recovery=max((settle["recovery"] for settle in settles), default=0),
-                unlocks=sum(not (settle["held"] and settle["settled"]) for settle in settles))
-
-
-def supply_sensitivity(phase_high, phase_low, step=SUPPLY_STEP, ui=UI):
-    """Magnitude of the locked phase's change in ps per mV between supplies step above and below nominal."""
-    for phase in (phase_high, phase_low):
-        if not np.isfinite(phase):
-            raise MeasurementError("a supply run has no phase")
-    if not step > 0:
-        raise MeasurementError("the supply step must be positive")
-    return float(abs(wrap(phase_high - phase_low)) * ui * 1e12 / (2 * step * 1e3))
-
-
-def carry_codes(locked, carries=CARRIES):
-    """Carries whose two codes both lock in the sweep, and those that lie outside the lock."""
-    locked = np.asarray(locked, dtype=bool)
-    inside = [code for code in carries if 0 <= code and code + 1 < locked.size and locked[code] and locked[code + 1]]
-    return inside, [code for code in carries if code not in inside]
 
 
 def oscillates(waves, segments, vdd):

@@ -11,6 +11,10 @@ TAPS = 8
 X_LIMIT = 0.8
 LOCK_FREQUENCY_TOLERANCE = 1e-3
 LOCK_SPREAD_UI = 0.05
+LOCK_MEASURE = 4
+CARRIES = (15, 31, 47)
+SETTLED_UI = 0.01
+SUPPLY_STEP = 0.01
 
 # A code's phase is taken once two extrapolations agree within SETTLE_AGREE_UI. A beating ring's phase
 # slows down as it nears the point where it would lock, and there two extrapolations can agree a whole
@@ -89,6 +93,113 @@ def is_locked(f_ring, spread, f_inj=F_INJ):
     return abs(f_ring / f_inj - 1) < LOCK_FREQUENCY_TOLERANCE and spread < LOCK_SPREAD_UI
 
 
+# --- lock range and deskew
+
+def code_at_frequency(f_free, f_target=F_INJ, codes=None):
+    """Fractional code whose free-running frequency is f_target, interpolated on the rising curve."""
+    f_free = np.asarray(f_free, dtype=float)
+    codes = np.arange(f_free.size) if codes is None else np.asarray(codes, dtype=float)
+    if f_free.size < 2 or not np.all(np.isfinite(f_free)):
+        raise MeasurementError("free-running curve is missing or not finite")
+    if np.any(np.diff(f_free) <= 0):
+        raise MeasurementError("free-running frequency does not rise with the code")
+    if not f_free[0] <= f_target <= f_free[-1]:
+        raise MeasurementError(f"{f_target / 1e6:g} MHz is outside {f_free[0] / 1e6:.1f} to {f_free[-1] / 1e6:.1f} MHz")
+    return float(np.interp(f_target, f_free, codes))
+
+
+def lock_edges(locked, f_free, f_inj=F_INJ):
+    """Lock edges as codes and frequencies, the hidden edge mirrored about the code free-running at f_inj."""
+    locked = np.asarray(locked, dtype=bool)
+    f_free = np.asarray(f_free, dtype=float)
+    if locked.shape != f_free.shape or locked.size < 2:
+        raise MeasurementError("lock flags and frequencies must cover the same codes")
+    centre = code_at_frequency(f_free, f_inj)
+    start = int(round(centre))
+    if not locked[start]:
+        nearby = np.nonzero(locked)[0]
+        if nearby.size == 0:
+            raise MeasurementError("no code locks")
+        start = int(nearby[np.argmin(np.abs(nearby - centre))])
+    # step over one unlocked code when the next one out locks again, because a carry in the
+    # detune DAC can upset a code near the edge for longer than its settle
+    low = start
+    while low > 0 and (locked[low - 1] or (low > 1 and locked[low - 2])):
+        low -= 1
+    high = start
+    last = locked.size - 1
+    while high < last and (locked[high + 1] or (high < last - 1 and locked[high + 2])):
+        high += 1
+    low_hidden = low == 0
+    high_hidden = high == locked.size - 1
+    if low_hidden and high_hidden:
+        raise MeasurementError("both lock edges lie beyond the codes")
+    f_low, f_high = f_free[low], f_free[high]
+    low_code, high_code = float(low), float(high)
+    if low_hidden:
+        low_code = 2 * centre - high
+        f_low = 2 * f_inj - f_high
+    if high_hidden:
+        high_code = 2 * centre - low
+        f_high = 2 * f_inj - f_low
+    upsets = [code for code in range(low + 1, high) if not locked[code]]
+    return dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high, centre_code=centre,
+                low_hidden=low_hidden, high_hidden=high_hidden, mirrored=low_hidden or high_hidden, upsets=upsets)
+
+
+def codes_between(edges, count=CODES):
+    """Codes from the low lock edge to the high one. A mirrored edge can lie beyond the codes, so the
+    range stops at the first and last code."""
+    return range(max(0, math.ceil(edges["low_code"])), min(count - 1, math.floor(edges["high_code"])) + 1)
+
+
+def detune(f_free, f_low, f_high):
+    """Position between the lock edges, +1 at the low edge and -1 at the high edge."""
+    half = (f_high - f_low) / 2
+    if not half > 0:
+        raise MeasurementError("lock range is empty")
+    # The lock range seen with ien high is not centred on the free-running frequency measured with ien
+    # low, so the centre of the edges stands in for f_inj.
+    return ((f_high + f_low) / 2 - np.asarray(f_free, dtype=float)) / half
+
+
+def unwrap_codes(phase, period=PERIOD_UI):
+    """Phase along adjacent codes with whole periods removed."""
+    phase = np.asarray(phase, dtype=float)
+    return phase[0] + np.concatenate([[0], np.cumsum(wrap(np.diff(phase), period))])
+
+
+def deskew(phase_p0, x, limit=X_LIMIT):
+    """Phase span and largest step of p0 over the adjacent codes with |x| below the limit."""
+    phase_p0 = np.asarray(phase_p0, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if phase_p0.shape != x.shape:
+        raise MeasurementError("phases and x must cover the same codes")
+    used = np.abs(x) < limit
+    if used.sum() < 2:
+        raise MeasurementError(f"fewer than two codes with |x| < {limit}")
+    index = np.nonzero(used)[0]
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("the codes with small |x| are not adjacent")
+    if not np.all(np.isfinite(phase_p0[index])):
+        raise MeasurementError("a used code has no phase")
+    path = unwrap_codes(phase_p0[index])
+    return float(path.max() - path.min()), float(np.max(np.abs(np.diff(path))))
+
+
+def phase_gain(phase_p0, x):
+    """Least-squares slope of the unwrapped p0 phase against x, in UI per unit of x, as a magnitude."""
+    phase_p0 = np.asarray(phase_p0, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if phase_p0.shape != x.shape or x.size < 2:
+        raise MeasurementError("phases and x must cover the same two or more codes")
+    if not np.all(np.isfinite(phase_p0)) or not np.all(np.isfinite(x)):
+        raise MeasurementError("a phase or x is not finite")
+    if np.ptp(x) <= 0:
+        raise MeasurementError("x does not vary over the codes")
+    return float(abs(np.polyfit(x, unwrap_codes(phase_p0), 1)[0]))
+
+
 # --- settle
 
 def unwrap_periods(samples, period=PERIOD_UI):
@@ -147,6 +258,19 @@ def first_settled(phases, hold, cap):
 
 
 # --- stage delays and tap spacing
+
+def spacing_errors(phases):
+    """Worst even-tap error from 1 UI spacing and odd-tap error from its even tap plus 0.5 UI."""
+    phases = np.atleast_2d(np.asarray(phases, dtype=float))
+    if phases.shape[-1] != TAPS or phases.shape[0] == 0 or not np.all(np.isfinite(phases)):
+        raise MeasurementError(f"need {TAPS} finite tap phases per code")
+    even = phases[:, 0::2]
+    odd = phases[:, 1::2]
+    even_gap = (np.roll(even, -1, axis=1) - even) % PERIOD_UI
+    odd_gap = (odd - even) % PERIOD_UI
+    return float(np.max(np.abs(even_gap - 1.0))), float(np.max(np.abs(odd_gap - 0.5)))
+
+
 
 def stage_delays(times, waves, vdd, start, stop, stages=STAGE_NODES):
     """Mean rise and fall delay of every stage in a window, in s. A stage's rise delay runs from an input's
@@ -208,3 +332,54 @@ def nearest_centre(codes, x):
     if not codes or len(codes) != x.size or not np.all(np.isfinite(x)):
         raise MeasurementError("codes and their x must be given alike and finite")
     return min(zip(codes, x), key=lambda pair: (abs(pair[1]), pair[0]))[0]
+
+
+# --- carries and supply
+
+def carry_settling(before, after, settled=SETTLED_UI, tail=LOCK_MEASURE):
+    """Step, excursion and recovery of the p0 phase across one code change.
+
+    before holds the per-period phases settled at the old code, after those from the step on. The new
+    phase is the circular mean of the last tail periods. The excursion is the largest distance of any
+    period after the step from the new phase, and the recovery is the count of periods after the step
+    until every later period lies within settled of it."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if before.size < 1 or after.size < tail + 1:
+        raise MeasurementError(f"need settled periods before the step and at least {tail + 1} after it")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
+        raise MeasurementError("a carry phase is not finite")
+    old, _ = mean_phase(before)
+    new, spread = mean_phase(after[-tail:])
+    distance = np.abs(wrap(after - new))
+    outside = np.nonzero(distance > settled)[0]
+    recovery = int(outside[-1] + 1) if outside.size else 0
+    return dict(step=float(abs(wrap(new - old))), excursion=float(distance.max()), recovery=recovery,
+                settled=bool(spread <= settled and recovery < after.size - tail + 1))
+
+
+def worst_carry(settles):
+    """Largest excursion and recovery over the carry steps, and the count of steps that lost the lock."""
+    for settle in settles:
+        if not {"excursion", "recovery", "settled", "held"} <= set(settle):
+            raise MeasurementError("a carry step lacks its figures")
+    return dict(excursion=max((settle["excursion"] for settle in settles), default=0.0),
+                recovery=max((settle["recovery"] for settle in settles), default=0),
+                unlocks=sum(not (settle["held"] and settle["settled"]) for settle in settles))
+
+
+def supply_sensitivity(phase_high, phase_low, step=SUPPLY_STEP, ui=UI):
+    """Magnitude of the locked phase's change in ps per mV between supplies step above and below nominal."""
+    for phase in (phase_high, phase_low):
+        if not np.isfinite(phase):
+            raise MeasurementError("a supply run has no phase")
+    if not step > 0:
+        raise MeasurementError("the supply step must be positive")
+    return float(abs(wrap(phase_high - phase_low)) * ui * 1e12 / (2 * step * 1e3))
+
+
+def carry_codes(locked, carries=CARRIES):
+    """Carries whose two codes both lock in the sweep, and those that lie outside the lock."""
+    locked = np.asarray(locked, dtype=bool)
+    inside = [code for code in carries if 0 <= code and code + 1 < locked.size and locked[code] and locked[code + 1]]
+    return inside, [code for code in carries if code not in inside]

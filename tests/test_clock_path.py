@@ -1,7 +1,7 @@
 # Clock-path combination and checks
 import pytest
 
-from benches import clock_path
+from benches import clock_path, ring_deck
 
 UI_PS = 625.0
 
@@ -91,7 +91,7 @@ def test_ring_curve_splits_the_same_at_any_job_count(monkeypatch, tmp_path):
 
 
 def segment(code):
-    return clock_path.ring.Segment(2, code, 14, 4)
+    return ring_deck.Segment(2, code, 14, 4)
 
 
 def test_until_edge_stops_at_the_first_unlocked_code_after_a_lock():
