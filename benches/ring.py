@@ -135,7 +135,10 @@ def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, 
     """Control lines that hold each code in turn until p0's phase has settled as ring_phase.settled_phase
     decides, then step the detune sources to the next code. A code not settled by its cap, or whose phase
     has slipped, counts as a miss, and the transient ends after past misses in a row. Each code taken is
-    echoed with its count of periods and its verdict (1 settled, 2 not held)."""
+    echoed with its count of periods and its verdict (1 settled, 2 not held).
+
+    p0's last edge is measured from a whole period two periods back, because a measure keeps 7 digits,
+    and 7 digits of an absolute time late in the sweep shake the extrapolation by 0.002 UI."""
     if not codes or len(holds) != len(codes) or len(caps) != len(codes):
         raise MeasurementError("a settle sweep needs a hold and a cap for every code")
     if min(holds) < ring_phase.SETTLE_SAMPLES + 1 or any(cap < hold for hold, cap in zip(holds, caps)):
@@ -162,8 +165,13 @@ def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, 
         "run",
         "while index < sweep_count",
         "  let periods = periods + 1",
-        f"  meas tran p0_edge when v(p0)={vdd / 2:g} rise=last",
-        f"  let raw = {PERIOD_UI:g}*(p0_edge/{period:.6g} - floor(p0_edge/{period:.6g}))",
+        f"  let window = boundary - {2 * period:.6g}",
+        "  if window < 0",
+        "    let window = 0",
+        "  end",
+        "  set window_text = \"$&window\"",
+        f"  meas tran p0_delay trig at=$window_text targ v(p0) val={vdd / 2:g} rise=last",
+        f"  let raw = {PERIOD_UI:g}*(p0_delay/{period:.6g} - floor(p0_delay/{period:.6g}))",
         "  let change = raw - last_raw",
         f"  let change = change - {PERIOD_UI:g}*floor((change + {PERIOD_UI / 2:g})/{PERIOD_UI:g})",
         "  let last_raw = raw",
@@ -490,7 +498,7 @@ class Runner:
 
         def task():
             waves = self.simulate(temp, [Segment(band, codes[0], cycles, 0)], 1, name, run_lines=script,
-                                  may_fail=STOP_MEASURES + ("p0_edge",))
+                                  may_fail=STOP_MEASURES + ("p0_delay",))
             taken = settle_log(waves["log"], codes)
             segments = [Segment(band, code, periods, min(LOCK_MEASURE, periods)) for code, periods, _ in taken]
             entries = settled_entries(waves, segments, [verdict for _, _, verdict in taken], self.vdd)
