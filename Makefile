@@ -32,9 +32,14 @@ CROSSED ?= ss_cold ff_hot_low ss_res_bcs ff_res_wcs sf fs
 ring-crossed:
 	for corner in $(CROSSED); do $(PYTHON) -m benches.ring_crossed --corner $$corner --jobs 2 || exit 1; done
 
+# check the step at every process corner, or at CORNER alone when STEP_AT gives its anchors
+STEP_CORNERS ?= tt ss ff
+
 ring-step:
-	$(PYTHON) -m benches.ring --corner $(CORNER) --jobs $(JOBS_STEP) --step-check $(STEP) --free-clock $(FREE_CLOCK) \
-		$(if $(STEP_AT),--step-at $(STEP_AT)) --record doc/ring_step.md
+	for corner in $(if $(STEP_AT),$(CORNER),$(STEP_CORNERS)); do \
+		$(PYTHON) -m benches.ring --corner $$corner --jobs $(JOBS_STEP) --step-check $(STEP) --free-clock $(FREE_CLOCK) \
+			$(if $(STEP_AT),--step-at $(STEP_AT)) --record doc/ring_step.md || exit 1; \
+	done
 
 tx:
 	$(PYTHON) -m benches.tx --corner $(CORNER)

@@ -1352,7 +1352,8 @@ def main_step(args):
     print(f"step {result['tstep']} {'agrees' if result['agree'] else 'does NOT agree'} with {result['half']} at {args.corner}")
     print(f"cpu_s = {cpu_s:.6g}")
     if args.record:
-        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}" + (
+        where = f"CORNER={args.corner}" if args.step_at else f"STEP_CORNERS={args.corner}"
+        command = f"make ring-step {where} STEP={result['tstep']}" + (
             f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "") + (
             f" STEP_AT={args.step_at}" if args.step_at else "")
         record_step(args.record, result, command, cpu_s)

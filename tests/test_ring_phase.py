@@ -1,8 +1,10 @@
 # Ring phase arithmetic tests
+import re
+
 import numpy as np
 import pytest
 
-from benches import ring
+from benches import ring, ring_deck
 from model import ring_phase
 
 
@@ -195,3 +197,83 @@ def test_nearest_centre_code():
     assert ring_phase.nearest_centre([4, 5], [0.1, -0.1]) == 4
     with pytest.raises(ring_phase.MeasurementError):
         ring_phase.nearest_centre([], [])
+
+
+# settle sweep control and reading
+
+def test_settle_script_steps_every_detune_bit_and_echoes_each_code():
+    lines = ring.settle_script([31, 32, 33], [8, 14, 5], [44, 20, 20], 1.2)
+    text = "\n".join(lines)
+    assert "compose sweep_codes values 31 32 33" in text
+    assert "compose sweep_holds values 8 14 5" in text
+    assert all(f"alter vd{k} pwl" in text for k in range(6))
+    assert "settle code $&code periods $&periods verdict $&verdict" in text
+    assert f"abs(late - early) < {ring_phase.SETTLE_AGREE_UI:g}" in text
+    assert lines.count("run") == 1 and text.count("resume") == 1
+    assert sum(line.strip() in ("while index < sweep_count", "if index < sweep_count") for line in lines) == 3
+    assert sum(line.strip().startswith(("while", "if")) for line in lines) == sum(line.strip() == "end" for line in lines)
+
+
+@pytest.mark.parametrize("codes, holds, caps", [([], [], []), ([1, 2], [5], [20, 20]), ([1], [4], [20]), ([1], [8], [6])])
+def test_settle_script_refuses_bad_holds(codes, holds, caps):
+    with pytest.raises(ring_phase.MeasurementError):
+        ring.settle_script(codes, holds, caps, 1.2)
+
+
+def test_settle_log_reads_the_codes_in_order():
+    text = "noise\nsettle code 30 periods 16 verdict 1\nsettle code 31 periods 5 verdict 1\nsettle code 32 periods 20 verdict 2\n"
+    assert ring.settle_log(text, [30, 31, 32, 33]) == [(30, 16, 1), (31, 5, 1), (32, 20, 2)]
+
+
+@pytest.mark.parametrize("text", ["", "settle code 31 periods 5 verdict 1\n", "settle code 30 periods 5 verdict 3\n",
+                                  "settle code 30 periods 0 verdict 1\n", "settle code 30 periods x verdict 1\n"])
+def test_settle_log_refuses_missing_or_garbled_lines(text):
+    with pytest.raises(ring_phase.MeasurementError):
+        ring.settle_log(text, [30, 31])
+
+
+def ramps(times, rises, period, vdd, edge=20e-12):
+    """A wave that ramps up at each rise and down half a period later, crossing vdd/2 exactly there."""
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        for at, low_first in ((rise, True), (rise + period / 2, False)):
+            points += [at - edge / 2, at + edge / 2]
+            levels += [0.0, vdd] if low_first else [vdd, 0.0]
+    return np.interp(times, points, levels)
+
+
+def sweep_waves(paths, vdd=1.2, period=2.5e-9, step=5e-12):
+    """Taps whose p0 phase follows paths (UI per period, one list per code), the other taps at 0.5 UI
+    steps after p0, and injp rising at every period start."""
+    phases = np.concatenate(paths)
+    count = phases.size
+    times = np.arange(0, (count + 0.5) * period, step)
+    waves = {"time": times, "v(injp)": ramps(times, np.arange(1, count + 1) * period, period, vdd)}
+    for tap in range(8):
+        offset = (phases + 0.5 * tap) % ring_phase.PERIOD_UI / ring_phase.PERIOD_UI * period
+        waves[f"v(p{tap})"] = ramps(times, np.arange(count) * period + offset, period, vdd)
+    return waves
+
+
+def test_settled_entries_extrapolate_a_locked_code_and_refuse_a_beating_one():
+    settling = list(1.0 + 0.04 * 0.6 ** np.arange(1, 7))
+    beating = list(1.0 + 0.03 * np.arange(1, 9))
+    waves = sweep_waves([[1.2] * 8, settling, beating])
+    segments = [ring.Segment(3, 30, 8, 4), ring.Segment(3, 31, 6, 4), ring.Segment(3, 32, 8, 4)]
+    entries = ring.settled_entries(waves, segments, [1, 1, 2], 1.2)
+    assert [entry["locked"] for entry in entries] == [True, True, False]
+    assert entries[0]["phases"][0] == pytest.approx(1.2, abs=0.003)
+    assert entries[1]["phases"][0] == pytest.approx(1.0, abs=0.003)
+    assert entries[1]["phases"][2] == pytest.approx(2.0, abs=0.003)
+    assert abs(settling[-1] - 1.0) > 0.001
+    entries = ring.settled_entries(waves, segments, [1, 2, 1], 1.2)
+    assert [entry["locked"] for entry in entries] == [True, False, False]
+
+
+def test_ring_bench_lists_every_block_its_decks_instantiate():
+    import tomllib
+    config = tomllib.loads((ring.spice.ROOT / "signoff" / "swaplane.toml").read_text())
+    bench, = [bench for bench in config["bench"] if bench["name"] == "ring"]
+    included = re.findall(r"(?im)^\.include\s+circuits/(\w+)\.sp", ring.DECK.read_text())
+    assert set(included) == set(ring.CELLS)
+    assert set(ring.CELLS) | set(ring_deck.PAD_CELLS) <= set(bench["cell"])
