@@ -273,7 +273,11 @@ def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
     periods. Neither the frequency nor the taps' own spread is checked, because a phase still settling by
     a few mUI a period moves both by more than their tolerances over so short a window. Each tap's phase
     in the last period is moved by p0's remaining settle, since the taps turn with p0 as the ring's phase
-    settles."""
+    settles.
+
+    Whether p0 settled is the verdict of the sweep itself. The same rule on the crossings read here can
+    fall on the other side of SETTLE_AGREE_UI, because injp is not exactly periodic while the ring pulls on
+    it, so a second verdict here would unlock codes at random."""
     time_axis = waves["time"]
     reference = crossings(time_axis, waves["v(injp)"], vdd / 2)
     taps = [crossings(time_axis, waves[f"v(p{k})"], vdd / 2) for k in range(TAPS)]
@@ -281,8 +285,7 @@ def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
     for segment, verdict in zip(segments, verdicts):
         start, boundary = boundary, boundary + segment.cycles * period
         samples = ring_phase.unwrap_periods(phase_samples(reference, taps[0], start + period, boundary))
-        final = ring_phase.settled_phase(samples) if samples.size >= ring_phase.SETTLE_SAMPLES else None
-        shift = 0.0 if final is None else final - samples[-1]
+        shift = ring_phase.extrapolated(samples) - samples[-1] if verdict == 1 else 0.0
         window = boundary - segment.measure * period
         shapes = [phase_samples(reference, edges, start + period, boundary)[-segment.measure:] for edges in taps]
         if any(shape.size != segment.measure for shape in shapes):
@@ -292,7 +295,7 @@ def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
         entries.append(dict(code=segment.code, band=segment.band, f_ring=frequency(taps[0], window - period, boundary),
                             phases=[float((phase + shift) % PERIOD_UI) for phase in last], settle_ui=float(shift),
                             periods=segment.cycles, spread_ui=float(spread), measured=True,
-                            locked=bool(verdict == 1 and final is not None and spread < LOCK_SPREAD_UI)))
+                            locked=bool(verdict == 1 and spread < LOCK_SPREAD_UI)))
     return entries
 
 

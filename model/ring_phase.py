@@ -242,6 +242,21 @@ def settled_phase(phases, agree=SETTLE_AGREE_UI, reach=SETTLE_REACH_UI, floor=SE
     return None
 
 
+def extrapolated(phases, reach=SETTLE_REACH_UI):
+    """Final phase of a code already found settled: the Aitken estimate from the last three periods when
+    their changes shrink with one sign and it lies within reach, else the last phase."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 3 or not np.all(np.isfinite(phases)):
+        raise MeasurementError("an extrapolation needs three or more finite per-period phases")
+    last = phases[-3:]
+    first_change, second_change = np.diff(last)
+    if first_change * second_change > 0 and abs(second_change) < abs(first_change):
+        final = aitken(*last)
+        if abs(final - last[-1]) < reach:
+            return float(final)
+    return float(last[-1])
+
+
 def first_settled(phases, hold, cap):
     """Period count and final phase at the first period from hold on where the phase has settled, or None
     when it has not by cap periods. phases[k] is the phase at the end of period k + 1."""

@@ -267,7 +267,8 @@ def test_settled_entries_extrapolate_a_locked_code_and_refuse_a_beating_one():
     assert entries[1]["phases"][2] == pytest.approx(2.0, abs=0.003)
     assert abs(settling[-1] - 1.0) > 0.001
     entries = ring.settled_entries(waves, segments, [1, 2, 1], 1.2)
-    assert [entry["locked"] for entry in entries] == [True, False, False]
+    assert [entry["locked"] for entry in entries] == [True, False, True]
+    assert entries[1]["settle_ui"] == 0.0
 
 
 def test_ring_bench_lists_every_block_its_decks_instantiate():
@@ -277,3 +278,14 @@ def test_ring_bench_lists_every_block_its_decks_instantiate():
     included = re.findall(r"(?im)^\.include\s+circuits/(\w+)\.sp", ring.DECK.read_text())
     assert set(included) == set(ring.CELLS)
     assert set(ring.CELLS) | set(ring_deck.PAD_CELLS) <= set(bench["cell"])
+
+
+def test_extrapolated_phase_of_a_settled_code():
+    assert ring_phase.extrapolated(exponential(1.0, 0.04, 0.6)[:6]) == pytest.approx(1.0, abs=1e-9)
+    ringing = [1.0, 1.02, 0.99]
+    assert ring_phase.extrapolated(ringing) == 0.99
+    assert ring_phase.extrapolated(exponential(1.0, 0.5, 0.95)[:3]) == pytest.approx(exponential(1.0, 0.5, 0.95)[2])
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.extrapolated([1.0, 1.1])
+    with pytest.raises(ring_phase.MeasurementError):
+        ring_phase.extrapolated([1.0, np.nan, 1.1])
