@@ -346,3 +346,23 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   puts equal off copies of those devices on the other six ring nodes, and the ring bench's spacing error and
   the lanes are then run again at every point.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
+
+## Ring bench settle
+
+- **A measure in ngspice's control loop keeps 7 digits.** The settle sweep first read p0's last edge as an
+  absolute time. Late in a sweep (near 0.28 us) 7 digits resolve 0.1 ps, which is 1.6e-4 UI, and the Aitken
+  extrapolation magnifies that to about 0.002 UI, the size of its own agreement test. At tt -40 C on 825238a
+  the sweep then held codes 7 to 9 to the cap and took code 46 that the bench refused, so the lock edges came
+  out at 10 and 47 and the deskew range at 0.610 UI. The edge is now measured from a whole period two periods
+  back, which keeps 1e-15 s, and the edges came out at 9 and 50 (4e4dacd).
+- **Two readings of one settle rule disagree at its threshold.** With the edge measured exactly, ngspice
+  still took code 10 at tt -40 C whose two estimates the bench read 0.00203 UI apart (4e4dacd), because injp
+  is pulled by the ring and is not exactly periodic while the phase moves. The sweep's own verdict now decides
+  the lock, and the bench only extrapolates the phase of a code the sweep took.
+- **A beating phase can pass the Aitken test a whole UI from any lock point.** Past the lock edge the phase
+  slows down as it nears the point where it would lock, and there two estimates can agree while the
+  extrapolated phase lies up to 1 UI ahead (Adler's equation at 1.03 to 1.7 times the pull in
+  tests/test_ring_phase.py). A code is therefore taken only when the extrapolated phase lies within 0.05 UI
+  of the last period's. A code within about 0.3% of the edge still creeps through that point by less than
+  2e-4 UI a period and reads as settled, as code 50 did at tt -40 C on 825238a after 19 periods with codes
+  48 and 49 unlocked. The lock edge search steps over one unlocked code only, so such a code is not counted.
