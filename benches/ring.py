@@ -287,9 +287,11 @@ def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
         samples = ring_phase.unwrap_periods(phase_samples(reference, taps[0], start + period, boundary))
         shift = ring_phase.extrapolated(samples) - samples[-1] if verdict == 1 else 0.0
         window = boundary - segment.measure * period
-        shapes = [phase_samples(reference, edges, start + period, boundary)[-segment.measure:] for edges in taps]
-        if any(shape.size != segment.measure for shape in shapes):
-            raise MeasurementError(f"code {segment.code} has fewer than {segment.measure} edges on a tap")
+        shapes = [phase_samples(reference, edges, start, boundary) for edges in taps]
+        count = min(min(shape.size for shape in shapes), segment.measure)
+        if count < segment.measure and verdict == 1:
+            raise MeasurementError(f"code {segment.code} settled with fewer than {segment.measure} edges on a tap")
+        shapes = [shape[-count:] for shape in shapes]
         spread = max(mean_phase(shape - shapes[0])[1] for shape in shapes[1:])
         last = [shape[-1] for shape in shapes]
         entries.append(dict(code=segment.code, band=segment.band, f_ring=frequency(taps[0], window - period, boundary),
