@@ -9,24 +9,24 @@ import sys
 import threading
 import time
 from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from benches import spice
+# the deck and phase names stay reachable here for the lane, model and crossed-corner benches
+from benches.ring_deck import (DECK, EDGE, WALK_CYCLES, Segment, bit_sources, completed_netlist, deck_text,
+                               injection_load, pad_sources, pad_waveform, read_raw, windows)
+from model import ring_phase
+from model.ring_phase import (CARRIES, CODES, F_INJ, LOCK_FREQUENCY_TOLERANCE, LOCK_MEASURE, LOCK_SPREAD_UI,
+                              PERIOD_UI, SETTLED_UI, SUPPLY_STEP, TAPS, UI, X_LIMIT, MeasurementError,
+                              carry_codes, carry_settling, code_at_frequency, codes_between, crossings, deskew,
+                              detune, frequency, is_locked, lock_edges, mean_phase, phase_gain, phase_samples,
+                              spacing_errors, supply_sensitivity, unwrap_codes, worst_carry, wrap)
 
-DECK = spice.ROOT / "benches" / "ring.sp"
 CELLS = ["ilro", "clk_buf", "clk_rx", "pad_esd", "rx_term"]
-F_INJ = 400e6
-UI = 625e-12
-PERIOD_UI = 4.0
 BANDS = 8
-CODES = 64
 MID_CODE = 32
-TAPS = 8
-X_LIMIT = 0.8
-EDGE = 50e-12
 # Largest time step of every ring run, for the ring bench and the lane card alike. make ring-step checks a
 # step against half of it and records the result in doc/ring_step.md.
 TSTEPS = {"tt": "15p", "ss": "15p", "ff": "15p"}
@@ -37,8 +37,7 @@ BAND_SETTLE, BAND_MEASURE = 4, 6
 # beat between the two, about 1.5 MHz peak over 14 to 16 periods near the band ends, so a count over 4
 # periods read up to 1.3 MHz off, more than one fine step. The detune node settles within one period.
 FREE_SETTLE, FREE_MEASURE = 1, 16
-LOCK_START, LOCK_SETTLE, LOCK_MEASURE = 24, 10, 4
-WALK_CYCLES = 2
+LOCK_START, LOCK_SETTLE = 24, 10
 # The ring runs at its own frequency from the first period, since the deck starts it from a differential
 # state, so a free-running run counts after 4 periods.
 START_CYCLES = 4
@@ -64,256 +63,30 @@ LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
 # LOCK_STOP_TOLERANCE or more from f_inj, twice the lock rule's, so no code it passes over would lock.
 LOCK_PAST, LOCK_STOP_TOLERANCE = 3, 2e-3
 
-LOCK_FREQUENCY_TOLERANCE = 1e-3
-LOCK_SPREAD_UI = 0.05
+# The bench's lock sweep holds each code until its phase has settled (ring_phase.settled_phase), at least
+# SETTLE_HOLD periods and at most SETTLE_CAP. A code not settled by the cap, or whose phase travels more
+# than SETTLE_SLIP_UI after the step, has not held the lock. The first code of a transient acquires the lock
+# from the deck's start and gets LOCK_START periods more. The code stepped to across a major carry is held
+# as long as the fixed settle held it, so that its excursion and recovery are read as before.
+SETTLE_HOLD, START_HOLD, SETTLE_CAP = 5, 8, 20
+SETTLE_SLIP_UI = 1.0
+CARRY_HOLD = LOCK_SETTLE + LOCK_MEASURE
+
+# Count the free-running curve at the ends of the fine range and on both sides of each major carry, and
+# interpolate between, because the detune DAC is linear between its major carries.
+FREE_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
+STAGE_CODE = MID_CODE
 
 STARTUP_BANDS = (0, BANDS - 1)
 STARTUP_STATES = ("high", "low", "latched", "enable")
 IEN_OFF_CYCLES, IEN_ON_CYCLES = 12, 32
-CARRIES = (15, 31, 47)
-SETTLED_UI = 0.01
-SUPPLY_STEP = 0.01
 # The supply steps follow the operating point in its own transient, each settling as long as a fresh
 # start does, because the step from +10 mV to -10 mV moves the phase by up to 0.3 UI at ss.
 SUPPLY_SETTLE = LOCK_START
 
 
-class MeasurementError(RuntimeError):
-    pass
-
-
-@dataclass
-class Segment:
-    band: int
-    code: int
-    cycles: int
-    measure: int = 0
-
-
-# --- waveforms
-
-def read_raw(path):
-    """Vectors of an ngspice binary raw file, by lower-case name."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"no waveform file {path}")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasurementError(f"{path} is not a binary raw file")
-    header = data[:marker].decode("latin-1")
-    variables = re.search(r"No\. Variables:\s*(\d+)", header)
-    points = re.search(r"No\. Points:\s*(\d+)", header)
-    flags = re.search(r"Flags:\s*(.*)", header)
-    if not variables or not points or (flags and "complex" in flags.group(1)):
-        raise MeasurementError(f"{path} has no real-valued header")
-    count, length = int(variables.group(1)), int(points.group(1))
-    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1])
-    if len(names) != count:
-        raise MeasurementError(f"{path} lists {len(names)} of {count} variables")
-    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
-    if values.size < count * length:
-        raise MeasurementError(f"{path} is truncated")
-    table = values[: count * length].reshape(length, count)
-    return {name.lower(): table[:, k].copy() for k, name in enumerate(names)}
-
-
-def crossings(times, wave, level):
-    """Rising crossings of level, linearly interpolated."""
-    times = np.asarray(times, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if times.ndim != 1 or times.shape != wave.shape or times.size < 2:
-        raise MeasurementError("time and wave must be equal 1-d arrays")
-    if not np.all(np.isfinite(wave)) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("waveform is not finite or time is not increasing")
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
-
-
-def frequency(edges, start, stop):
-    """Average frequency from the rising edges inside a window."""
-    edges = np.asarray(edges, dtype=float)
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 3:
-        raise MeasurementError(f"only {inside.size} edges between {start:.4g} and {stop:.4g} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
-def wrap(phase, period=PERIOD_UI):
-    """Phase folded into [-period/2, period/2)."""
-    return (np.asarray(phase, dtype=float) + period / 2) % period - period / 2
-
-
-def phase_samples(reference, edges, start, stop, period=1 / F_INJ):
-    """Delay of each edge after the latest reference edge, in UI, for edges inside a window."""
-    reference = np.asarray(reference, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if reference.size < 2:
-        raise MeasurementError("too few reference edges to measure a phase")
-    inside = edges[(edges >= start) & (edges <= stop) & (edges > reference[0])]
-    if inside.size < 2:
-        raise MeasurementError("too few edges to measure a phase")
-    latest = reference[np.searchsorted(reference, inside, side="right") - 1]
-    return ((inside - latest) % period) / period * PERIOD_UI
-
-
-def mean_phase(samples, period=PERIOD_UI):
-    """Circular mean and spread (largest distance from the mean) of phase samples."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.size == 0 or not np.all(np.isfinite(samples)):
-        raise MeasurementError("no phase samples")
-    angle = 2 * np.pi * samples / period
-    centre = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi) * period % period
-    spread = float(np.max(np.abs(wrap(samples - centre, period))))
-    return centre, spread
-
-
-def is_locked(f_ring, spread, f_inj=F_INJ):
-    return abs(f_ring / f_inj - 1) < LOCK_FREQUENCY_TOLERANCE and spread < LOCK_SPREAD_UI
-
-
-# --- lock range and deskew
-
-def code_at_frequency(f_free, f_target=F_INJ, codes=None):
-    """Fractional code whose free-running frequency is f_target, interpolated on the rising curve."""
-    f_free = np.asarray(f_free, dtype=float)
-    codes = np.arange(f_free.size) if codes is None else np.asarray(codes, dtype=float)
-    if f_free.size < 2 or not np.all(np.isfinite(f_free)):
-        raise MeasurementError("free-running curve is missing or not finite")
-    if np.any(np.diff(f_free) <= 0):
-        raise MeasurementError("free-running frequency does not rise with the code")
-    if not f_free[0] <= f_target <= f_free[-1]:
-        raise MeasurementError(f"{f_target / 1e6:g} MHz is outside {f_free[0] / 1e6:.1f} to {f_free[-1] / 1e6:.1f} MHz")
-    return float(np.interp(f_target, f_free, codes))
-
-
-def lock_edges(locked, f_free, f_inj=F_INJ):
-    """Lock edges as codes and frequencies, the hidden edge mirrored about the code free-running at f_inj."""
-    locked = np.asarray(locked, dtype=bool)
-    f_free = np.asarray(f_free, dtype=float)
-    if locked.shape != f_free.shape or locked.size < 2:
-        raise MeasurementError("lock flags and frequencies must cover the same codes")
-    centre = code_at_frequency(f_free, f_inj)
-    start = int(round(centre))
-    if not locked[start]:
-        nearby = np.nonzero(locked)[0]
-        if nearby.size == 0:
-            raise MeasurementError("no code locks")
-        start = int(nearby[np.argmin(np.abs(nearby - centre))])
-    # step over one unlocked code when the next one out locks again, because a carry in the
-    # detune DAC can upset a code near the edge for longer than its settle
-    low = start
-    while low > 0 and (locked[low - 1] or (low > 1 and locked[low - 2])):
-        low -= 1
-    high = start
-    last = locked.size - 1
-    while high < last and (locked[high + 1] or (high < last - 1 and locked[high + 2])):
-        high += 1
-    low_hidden = low == 0
-    high_hidden = high == locked.size - 1
-    if low_hidden and high_hidden:
-        raise MeasurementError("both lock edges lie beyond the codes")
-    f_low, f_high = f_free[low], f_free[high]
-    low_code, high_code = float(low), float(high)
-    if low_hidden:
-        low_code = 2 * centre - high
-        f_low = 2 * f_inj - f_high
-    if high_hidden:
-        high_code = 2 * centre - low
-        f_high = 2 * f_inj - f_low
-    upsets = [code for code in range(low + 1, high) if not locked[code]]
-    return dict(low_code=low_code, high_code=high_code, f_low=f_low, f_high=f_high, centre_code=centre,
-                low_hidden=low_hidden, high_hidden=high_hidden, mirrored=low_hidden or high_hidden, upsets=upsets)
-
-
-def codes_between(edges, count=CODES):
-    """Codes from the low lock edge to the high one. A mirrored edge can lie beyond the codes, so the
-    range stops at the first and last code."""
-    return range(max(0, math.ceil(edges["low_code"])), min(count - 1, math.floor(edges["high_code"])) + 1)
-
-
-def detune(f_free, f_low, f_high):
-    """Position between the lock edges, +1 at the low edge and -1 at the high edge."""
-    half = (f_high - f_low) / 2
-    if not half > 0:
-        raise MeasurementError("lock range is empty")
-    # The lock range seen with ien high is not centred on the free-running frequency measured with ien
-    # low, so the centre of the edges stands in for f_inj.
-    return ((f_high + f_low) / 2 - np.asarray(f_free, dtype=float)) / half
-
-
-def unwrap_codes(phase, period=PERIOD_UI):
-    """Phase along adjacent codes with whole periods removed."""
-    phase = np.asarray(phase, dtype=float)
-    return phase[0] + np.concatenate([[0], np.cumsum(wrap(np.diff(phase), period))])
-
-
-def deskew(phase_p0, x, limit=X_LIMIT):
-    """Phase span and largest step of p0 over the adjacent codes with |x| below the limit."""
-    phase_p0 = np.asarray(phase_p0, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if phase_p0.shape != x.shape:
-        raise MeasurementError("phases and x must cover the same codes")
-    used = np.abs(x) < limit
-    if used.sum() < 2:
-        raise MeasurementError(f"fewer than two codes with |x| < {limit}")
-    index = np.nonzero(used)[0]
-    if np.any(np.diff(index) != 1):
-        raise MeasurementError("the codes with small |x| are not adjacent")
-    if not np.all(np.isfinite(phase_p0[index])):
-        raise MeasurementError("a used code has no phase")
-    path = unwrap_codes(phase_p0[index])
-    return float(path.max() - path.min()), float(np.max(np.abs(np.diff(path))))
-
-
-def phase_gain(phase_p0, x):
-    """Least-squares slope of the unwrapped p0 phase against x, in UI per unit of x, as a magnitude."""
-    phase_p0 = np.asarray(phase_p0, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if phase_p0.shape != x.shape or x.size < 2:
-        raise MeasurementError("phases and x must cover the same two or more codes")
-    if not np.all(np.isfinite(phase_p0)) or not np.all(np.isfinite(x)):
-        raise MeasurementError("a phase or x is not finite")
-    if np.ptp(x) <= 0:
-        raise MeasurementError("x does not vary over the codes")
-    return float(abs(np.polyfit(x, unwrap_codes(phase_p0), 1)[0]))
-
-
-def spacing_errors(phases):
-    """Worst even-tap error from 1 UI spacing and odd-tap error from its even tap plus 0.5 UI."""
-    phases = np.atleast_2d(np.asarray(phases, dtype=float))
-    if phases.shape[-1] != TAPS or phases.shape[0] == 0 or not np.all(np.isfinite(phases)):
-        raise MeasurementError(f"need {TAPS} finite tap phases per code")
-    even = phases[:, 0::2]
-    odd = phases[:, 1::2]
-    even_gap = (np.roll(even, -1, axis=1) - even) % PERIOD_UI
-    odd_gap = (odd - even) % PERIOD_UI
-    return float(np.max(np.abs(even_gap - 1.0))), float(np.max(np.abs(odd_gap - 0.5)))
-
 
 # --- decks
-
-def bit_sources(segments, period=1 / F_INJ):
-    """PWL sources for the band and detune bits that step at every segment boundary."""
-    lines = []
-    for name, width, field in [("b", 3, "band"), ("d", 6, "code")]:
-        for k in range(width):
-            level = [(getattr(segment, field) >> k) & 1 for segment in segments]
-            pwl = [f"0 {{vdd*{level[0]}}}"]
-            boundary = 0.0
-            for index in range(1, len(segments)):
-                boundary += segments[index - 1].cycles * period
-                if level[index] != level[index - 1]:
-                    pwl.append(f"{boundary:.6g} {{vdd*{level[index - 1]}}}")
-                    pwl.append(f"{boundary + EDGE:.6g} {{vdd*{level[index]}}}")
-            boundary += segments[-1].cycles * period
-            pwl.append(f"{boundary + 2 * EDGE:.6g} {{vdd*{level[-1]}}}")
-            lines.append(f"v{name}{k} {name}{k} 0 pwl({' '.join(pwl)})")
-    return lines
-
 
 def stop_script(windows, vdd, past=LOCK_PAST, tolerance=LOCK_STOP_TOLERANCE, f_inj=F_INJ):
     """Control lines that run the transient to the end of each measure window in turn and end it once
@@ -358,84 +131,199 @@ def stop_script(windows, vdd, past=LOCK_PAST, tolerance=LOCK_STOP_TOLERANCE, f_i
     ]
 
 
-def deck_text(segments, initial=None, template=None, pads=None, spine=None, run_lines=None):
-    """The bench template with stepped codes and, if given, its own initial state, the clock pad sources,
-    the spine's lines after clk_rx and the lines that run the transient in its control section, which
-    take the deck's measures out."""
-    text = template if template is not None else DECK.read_text()
-    body, placed, padded, ran = [], False, False, False
-    control = False
-    for line in text.splitlines():
-        if re.match(r"(?i)^\.control\b", line):
-            control = True
-        elif re.match(r"(?i)^\.endc\b", line):
-            control = False
-        if control and run_lines is not None and line.strip().lower() == "run":
-            body.extend(run_lines)
-            ran = True
-            continue
-        # ngspice evaluates the deck's measures at every stop, where they fail before their window
-        if run_lines is not None and re.match(r"(?i)^\.meas\s", line):
-            continue
-        if re.match(r"(?i)^v[bd]\d\s", line):
-            if not placed:
-                body.extend(bit_sources(segments))
-                placed = True
-            continue
-        if re.match(r"(?i)^[vr]ck[pn]\s", line):
-            if pads is None:
-                raise MeasurementError("the ring template drives the clock pads, but no pad sources were given")
-            if not padded:
-                body.extend(pads)
-                padded = True
-            continue
-        if re.match(r"(?i)^\.ic\s", line) and initial is not None:
-            line = ".ic " + " ".join(f"v({node})={value}" for node, value in initial.items())
-        body.append(line)
-        if re.match(r"(?i)^xclkrx\s", line) and spine is not None:
-            body.extend(spine)
-    if not placed:
-        raise MeasurementError("the ring template holds no code sources")
-    if run_lines is not None and not ran:
-        raise MeasurementError("the ring template's control section has no run line to replace")
-    return "\n".join(body) + "\n"
+def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, period=1 / F_INJ):
+    """Control lines that hold each code in turn until p0's phase has settled as ring_phase.settled_phase
+    decides, then step the detune sources to the next code. A code not settled by its cap, or whose phase
+    has slipped, counts as a miss, and the transient ends after past misses in a row. Each code taken is
+    echoed with its count of periods and its verdict (1 settled, 2 not held).
+
+    p0's last edge is measured from a whole period two periods back, because a measure keeps 7 digits,
+    and 7 digits of an absolute time late in the sweep shake the extrapolation by 0.002 UI."""
+    if not codes or len(holds) != len(codes) or len(caps) != len(codes):
+        raise MeasurementError("a settle sweep needs a hold and a cap for every code")
+    if min(holds) < ring_phase.SETTLE_SAMPLES + 1 or any(cap < hold for hold, cap in zip(holds, caps)):
+        raise MeasurementError(f"every hold must be over {ring_phase.SETTLE_SAMPLES} periods and within its cap")
+    bits = range(6)
+    lines = [
+        f"compose sweep_codes values {' '.join(str(code) for code in codes)}",
+        f"compose sweep_holds values {' '.join(str(hold) for hold in holds)}",
+        f"compose sweep_caps values {' '.join(str(cap) for cap in caps)}",
+        "let sweep_count = length(sweep_codes)",
+        "let index = 0",
+        "let misses = 0",
+        "let periods = 0",
+        "let travel = 0",
+        "let last_raw = 0",
+        "let x0 = 0",
+        "let x1 = 0",
+        "let x2 = 0",
+        "let x3 = 0",
+        *[f"let old{k} = {vdd * ((codes[0] >> k) & 1):g}" for k in bits],
+        f"let boundary = {period:.6g}",
+        "set stop_text = \"$&boundary\"",
+        "stop when time > $stop_text",
+        "run",
+        "while index < sweep_count",
+        "  let periods = periods + 1",
+        f"  let window = boundary - {2 * period:.6g}",
+        "  if window < 0",
+        "    let window = 0",
+        "  end",
+        "  set window_text = \"$&window\"",
+        f"  meas tran p0_delay trig at=$window_text targ v(p0) val={vdd / 2:g} rise=last",
+        f"  let raw = {PERIOD_UI:g}*(p0_delay/{period:.6g} - floor(p0_delay/{period:.6g}))",
+        "  let change = raw - last_raw",
+        f"  let change = change - {PERIOD_UI:g}*floor((change + {PERIOD_UI / 2:g})/{PERIOD_UI:g})",
+        "  let last_raw = raw",
+        "  let x0 = x1",
+        "  let x1 = x2",
+        "  let x2 = x3",
+        "  let x3 = x3 + change",
+        "  if periods > 1",
+        "    let travel = travel + change",
+        "  end",
+        "  let verdict = 0",
+        "  if periods >= sweep_holds[index]",
+        "    let d1 = x1 - x0",
+        "    let d2 = x2 - x1",
+        "    let d3 = x3 - x2",
+        "    if d1*d2 > 0 and d2*d3 > 0 and abs(d2) < abs(d1) and abs(d3) < abs(d2)",
+        "      let early = x2 - d2*d2/(d2 - d1)",
+        "      let late = x3 - d3*d3/(d3 - d2)",
+        f"      if abs(late - early) < {ring_phase.SETTLE_AGREE_UI:g} and abs(late - x3) < {ring_phase.SETTLE_REACH_UI:g}",
+        "        let verdict = 1",
+        "      end",
+        "    end",
+        f"    if verdict = 0 and abs(d1) < {ring_phase.SETTLE_FLOOR_UI:g} and abs(d2) < {ring_phase.SETTLE_FLOOR_UI:g} "
+        f"and abs(d3) < {ring_phase.SETTLE_FLOOR_UI:g}",
+        "      let verdict = 1",
+        "    end",
+        "  end",
+        "  let over = 0",
+        "  if periods >= sweep_caps[index]",
+        "    let over = 1",
+        "  end",
+        f"  if index > 0 and abs(travel) > {slip:g}",
+        "    let over = 1",
+        "  end",
+        "  if verdict = 0 and over = 1",
+        "    let verdict = 2",
+        "  end",
+        "  if verdict > 0",
+        "    let code = sweep_codes[index]",
+        "    echo \"settle code $&code periods $&periods verdict $&verdict\"",
+        "    if verdict = 2",
+        "      let misses = misses + 1",
+        "    else",
+        "      let misses = 0",
+        "    end",
+        "    let index = index + 1",
+        f"    if misses >= {past}",
+        "      break",
+        "    end",
+        "    if index < sweep_count",
+        "      let code = sweep_codes[index]",
+        f"      let alter_at = time[length(time)-1] + {EDGE / 10:.6g}",
+        f"      let alter_end = alter_at + {EDGE:.6g}",
+    ]
+    for k in bits:
+        lines += [f"      let new{k} = {vdd:g}*(floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)}))",
+                  f"      alter vd{k} pwl = [ 0 $&old{k} $&alter_at $&old{k} $&alter_end $&new{k} ]",
+                  f"      let old{k} = new{k}"]
+    lines += [
+        "      let periods = 0",
+        "      let travel = 0",
+        "    end",
+        "  end",
+        f"  let boundary = boundary + {period:.6g}",
+        "  if index < sweep_count",
+        "    set stop_text = \"$&boundary\"",
+        "    delete all",
+        "    stop when time > $stop_text",
+        "    resume",
+        "  end",
+        "end",
+    ]
+    return lines
+
+
+SETTLE_LINE = re.compile(r"(?m)^settle code\s+(\S+)\s+periods\s+(\S+)\s+verdict\s+(\S+)\s*$")
+
+
+def settle_log(text, codes):
+    """Codes, periods and verdicts that a settle sweep echoed, checked against the codes it was given."""
+    found = []
+    for code, periods, verdict in SETTLE_LINE.findall(text):
+        try:
+            found.append((int(float(code)), int(float(periods)), int(float(verdict))))
+        except ValueError:
+            raise MeasurementError(f"unreadable settle line: code {code} periods {periods} verdict {verdict}") from None
+    if not found:
+        raise MeasurementError("the settle sweep took no code")
+    if [code for code, _, _ in found] != list(codes[:len(found)]):
+        raise MeasurementError(f"the settle sweep took codes {[code for code, _, _ in found]}, not in the order given")
+    if any(verdict not in (1, 2) or periods < 1 for _, periods, verdict in found):
+        raise MeasurementError("a settle line has no valid verdict or count of periods")
+    return found
+
+
+def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
+    """Lock flag and the eight tap phases of every code of a settle sweep. A code holds the lock when p0's
+    phase settled and every tap kept its distance from p0 within LOCK_SPREAD_UI over the code's last
+    periods. Neither the frequency nor the taps' own spread is checked, because a phase still settling by
+    a few mUI a period moves both by more than their tolerances over so short a window. Each tap's phase
+    in the last period is moved by p0's remaining settle, since the taps turn with p0 as the ring's phase
+    settles.
+
+    Whether p0 settled is the verdict of the sweep itself. The same rule on the crossings read here can
+    fall on the other side of SETTLE_AGREE_UI, because injp is not exactly periodic while the ring pulls on
+    it, so a second verdict here would unlock codes at random."""
+    time_axis = waves["time"]
+    reference = crossings(time_axis, waves["v(injp)"], vdd / 2)
+    taps = [crossings(time_axis, waves[f"v(p{k})"], vdd / 2) for k in range(TAPS)]
+    entries, boundary = [], 0.0
+    for segment, verdict in zip(segments, verdicts):
+        start, boundary = boundary, boundary + segment.cycles * period
+        samples = ring_phase.unwrap_periods(phase_samples(reference, taps[0], start + period, boundary))
+        shift = ring_phase.extrapolated(samples) - samples[-1] if verdict == 1 else 0.0
+        window = boundary - segment.measure * period
+        shapes = [phase_samples(reference, edges, start, boundary) for edges in taps]
+        count = min(min(shape.size for shape in shapes), segment.measure)
+        if count < segment.measure and verdict == 1:
+            raise MeasurementError(f"code {segment.code} settled with fewer than {segment.measure} edges on a tap")
+        shapes = [shape[-count:] for shape in shapes]
+        spread = max(mean_phase(shape - shapes[0])[1] for shape in shapes[1:])
+        last = [shape[-1] for shape in shapes]
+        entries.append(dict(code=segment.code, band=segment.band, f_ring=frequency(taps[0], window - period, boundary),
+                            phases=[float((phase + shift) % PERIOD_UI) for phase in last], settle_ui=float(shift),
+                            periods=segment.cycles, spread_ui=float(spread), measured=True,
+                            locked=bool(verdict == 1 and spread < LOCK_SPREAD_UI)))
+    return entries
 
 
 def simulate(corner, temp, segments, ien, folder, name, waveform, initial=None, en_start=1, may_fail=(),
-             ten=10e-9, tstep=None, template=None, tmeasure=None, run_lines=None):
+             ten=10e-9, tstep=None, template=None, tmeasure=None, run_lines=None, probes=(), tstop=None):
     """One transient of the ring bench under clk_rx, driven with the lane's clock pad waveform; the
     waveforms of injp, the taps and the current into the ring's injp. The deck's measures end at tmeasure,
     or at the end of the run."""
-    # clock_path builds on this module, so it is imported here
-    from benches import clock_path
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    tstop = sum(segment.cycles for segment in segments) / F_INJ
+    tstop = tstop or sum(segment.cycles for segment in segments) / F_INJ
     params = dict(ien=ien, tstop=f"{tstop:.6g}", tstep=tstep or step(corner), finj=f"{F_INJ:g}", en_start=en_start,
                   ten=f"{ten:.6g}", band=segments[0].band, code=segments[0].code,
                   tmeasure=f"{tmeasure if tmeasure is not None else tstop:.6g}")
-    (folder / "cells.spice").write_text(clock_path.completed_netlist(CELLS))
+    (folder / "cells.spice").write_text(completed_netlist(CELLS))
     # Give the pad waveform as a function of time. As a PWL source its corners set breakpoints that
     # doubled the cost of every run.
-    pads = clock_path.pad_sources(waveform, breakpoints=False)
-    text = deck_text(segments, initial, template, pads=pads, spine=clock_path.injection_load(), run_lines=run_lines)
+    pads = pad_sources(waveform, breakpoints=False)
+    text = deck_text(segments, initial, template, pads=pads, spine=injection_load(), run_lines=run_lines,
+                     probes=probes)
     deck = spice.compose(text, corner, temp, params)
-    text = spice.run(deck, folder, name, may_fail)
+    text, cpu_s = spice.run_timed(deck, folder, name, may_fail)
     waves = read_raw(folder / "ring.raw")
     waves["log"] = text
+    waves["cpu_s"] = cpu_s
     return waves
-
-
-def windows(segments, period=1 / F_INJ):
-    """Measurement window of every segment that measures."""
-    found = []
-    start = 0.0
-    for segment in segments:
-        stop = start + segment.cycles * period
-        if segment.measure:
-            found.append((segment, stop - segment.measure * period, stop))
-        start = stop
-    return found
 
 
 def vdd_of(corner):
@@ -515,6 +403,8 @@ class Runner:
         if free_clock not in FREE_CLOCKS:
             raise MeasurementError(f"the clock of a free-running run is one of {', '.join(FREE_CLOCKS)}, not {free_clock!r}")
         self.free_clock = free_clock
+        self.cpu = {}
+        self.cpu_lock = threading.Lock()
 
     def waveform(self, temp):
         """The lane's clock pad waveform at a temperature, run once and shared by every ring run there. A
@@ -522,8 +412,7 @@ class Runner:
         with self.waveform_lock:
             found = self.waveforms.get(temp)
             if found is None:
-                from benches import clock_path
-                found = clock_path.pad_waveform(self.corner, self.folder / f"pads_{temp:g}C", temp)
+                found = pad_waveform(self.corner, self.folder / f"pads_{temp:g}C", temp)
             elif hasattr(found, "result"):
                 found = found.result()
             self.waveforms[temp] = found
@@ -534,8 +423,12 @@ class Runner:
         if held:
             grid, ckp, ckn = waveform
             waveform = (grid, np.full_like(ckp, ckp[0]), np.full_like(ckn, ckn[0]))
-        return simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
-                        tstep=self.tstep, **options)
+        waves = simulate(self.corner, temp, segments, ien, self.folder / name, "ring", waveform,
+                         tstep=self.tstep, **options)
+        part = name.split("_")[0]
+        with self.cpu_lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + waves["cpu_s"]
+        return waves
 
     def log(self, message):
         print(f"ring {self.corner} {self.temp:g} C: {message}", flush=True)
@@ -594,6 +487,55 @@ class Runner:
                 if entry["code"] in steps:
                     entry["carry"] = steps[entry["code"]]
             return entries
+        return task
+
+    def settle_task(self, temp, band, codes, tag):
+        """Hold the first code until the lock settles, then each further code in turn until its phase has
+        settled or its cap runs out."""
+        holds, caps = [], []
+        for index, code in enumerate(codes):
+            across = index > 0 and min(code, codes[index - 1]) in CARRIES and abs(code - codes[index - 1]) == 1
+            holds.append(START_HOLD if index == 0 else CARRY_HOLD if across else SETTLE_HOLD)
+            caps.append(LOCK_START + SETTLE_CAP if index == 0 else max(SETTLE_CAP, holds[-1]))
+        script = settle_script(codes, holds, caps, self.vdd)
+        cycles = sum(caps) + 2
+        name = f"lock_{temp:g}C_b{band}_{tag}"
+
+        def task():
+            waves = self.simulate(temp, [Segment(band, codes[0], cycles, 0)], 1, name, run_lines=script,
+                                  may_fail=STOP_MEASURES + ("p0_delay",))
+            taken = settle_log(waves["log"], codes)
+            segments = [Segment(band, code, periods, min(LOCK_MEASURE, periods)) for code, periods, _ in taken]
+            entries = settled_entries(waves, segments, [verdict for _, _, verdict in taken], self.vdd)
+            steps = carry_steps(waves, segments, self.vdd, hold=0)
+            for entry in entries:
+                if entry["code"] in steps:
+                    entry["carry"] = steps[entry["code"]]
+            misses = len(taken) >= LOCK_PAST and all(verdict == 2 for _, _, verdict in taken[-LOCK_PAST:])
+            self.log(f"the {tag} sweep took codes {taken[0][0]} to {taken[-1][0]} in "
+                     f"{sum(periods for _, periods, _ in taken)} periods"
+                     + (f", ending {LOCK_PAST} codes past the lock" if misses else ""))
+            return entries
+        return task
+
+    def free_task(self, temp, band, codes, probe_code=None):
+        """Free-running frequency of each code, and the stage delays at probe_code when it is among them."""
+        segments = [Segment(band, codes[0], START_CYCLES, 0)]
+        segments += [Segment(band, code, FREE_SETTLE + FREE_MEASURE, FREE_MEASURE) for code in codes]
+        name = f"free_{temp:g}C_b{band}_{codes[0]}"
+        instance = ilro_instance(DECK.read_text())[1][0].lower()
+        nodes = sorted({node for stage in ring_phase.STAGE_NODES for node in stage})
+        probes = [f"v({instance}.{node})" for node in nodes] if probe_code in codes else []
+
+        def task():
+            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held", probes=probes)
+            found = {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
+            delays = None
+            if probes:
+                (_, start, stop), = [window for window in windows(segments) if window[0].code == probe_code]
+                ring_waves = {node: waves[f"v({instance}.{node})"] for node in nodes}
+                delays = ring_phase.stage_delays(waves["time"], ring_waves, self.vdd, start, stop)
+            return found, delays
         return task
 
     def startup_task(self, temp, band, code, state, template):
@@ -704,10 +646,10 @@ def initial_state(levels, template=None):
     return state
 
 
-def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ):
+def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ, hold=LOCK_SETTLE):
     """Per-period p0 phases around every step of a sweep transient across a carry, by the code stepped to.
 
-    A step counts when the code before it was held for at least LOCK_SETTLE + tail periods. before holds
+    A step counts when the code before it was held for at least hold + tail periods. before holds
     the phases of the last tail periods at the old code, after those of every period at the new code."""
     reference = crossings(waves["time"], waves["v(injp)"], vdd / 2)
     edges = crossings(waves["time"], waves["v(p0)"], vdd / 2)
@@ -718,7 +660,7 @@ def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period
         low, high = sorted((previous.code, segment.code))
         if high != low + 1 or low not in carries or previous.band != segment.band:
             continue
-        if previous.cycles < LOCK_SETTLE + tail:
+        if previous.cycles < hold + tail:
             continue
         found[segment.code] = dict(carry=low, direction="up" if segment.code > previous.code else "down",
                                    before=phase_samples(reference, edges, boundary - tail * period, boundary),
@@ -737,55 +679,6 @@ def sweep_carries(sweep, carries):
         entry = steps[0]
         found.append(dict(entry["carry"], held=bool(entry["locked"])))
     return found
-
-
-def carry_settling(before, after, settled=SETTLED_UI, tail=LOCK_MEASURE):
-    """Step, excursion and recovery of the p0 phase across one code change.
-
-    before holds the per-period phases settled at the old code, after those from the step on. The new
-    phase is the circular mean of the last tail periods. The excursion is the largest distance of any
-    period after the step from the new phase, and the recovery is the count of periods after the step
-    until every later period lies within settled of it."""
-    before = np.asarray(before, dtype=float)
-    after = np.asarray(after, dtype=float)
-    if before.size < 1 or after.size < tail + 1:
-        raise MeasurementError(f"need settled periods before the step and at least {tail + 1} after it")
-    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(after))):
-        raise MeasurementError("a carry phase is not finite")
-    old, _ = mean_phase(before)
-    new, spread = mean_phase(after[-tail:])
-    distance = np.abs(wrap(after - new))
-    outside = np.nonzero(distance > settled)[0]
-    recovery = int(outside[-1] + 1) if outside.size else 0
-    return dict(step=float(abs(wrap(new - old))), excursion=float(distance.max()), recovery=recovery,
-                settled=bool(spread <= settled and recovery < after.size - tail + 1))
-
-
-def worst_carry(settles):
-    """Largest excursion and recovery over the carry steps, and the count of steps that lost the lock."""
-    for settle in settles:
-        if not {"excursion", "recovery", "settled", "held"} <= set(settle):
-            raise MeasurementError("a carry step lacks its figures")
-    return dict(excursion=max((settle["excursion"] for settle in settles), default=0.0),
-                recovery=max((settle["recovery"] for settle in settles), default=0),
-                unlocks=sum(not (settle["held"] and settle["settled"]) for settle in settles))
-
-
-def supply_sensitivity(phase_high, phase_low, step=SUPPLY_STEP, ui=UI):
-    """Magnitude of the locked phase's change in ps per mV between supplies step above and below nominal."""
-    for phase in (phase_high, phase_low):
-        if not np.isfinite(phase):
-            raise MeasurementError("a supply run has no phase")
-    if not step > 0:
-        raise MeasurementError("the supply step must be positive")
-    return float(abs(wrap(phase_high - phase_low)) * ui * 1e12 / (2 * step * 1e3))
-
-
-def carry_codes(locked, carries=CARRIES):
-    """Carries whose two codes both lock in the sweep, and those that lie outside the lock."""
-    locked = np.asarray(locked, dtype=bool)
-    inside = [code for code in carries if 0 <= code and code + 1 < locked.size and locked[code] and locked[code + 1]]
-    return inside, [code for code in carries if code not in inside]
 
 
 def oscillates(waves, segments, vdd):
@@ -996,6 +889,58 @@ def sweep_curve(runner, stride=1, choice=None, on_band=None):
                 locked=locked, edges=edges, x=x, usable=usable, swept=(first, last))
 
 
+def free_points(runner, temp, band, codes=FREE_CODES, probe_code=STAGE_CODE):
+    """Free-running frequency of the given codes, and the stage delays at probe_code."""
+    found, delays = {}, None
+    for part, part_delays in runner.parallel([runner.free_task(temp, band, group, probe_code)
+                                              for group in split(list(codes), FREE_PARTS)]):
+        found.update(part)
+        delays = part_delays if part_delays is not None else delays
+    if delays is None and probe_code is not None:
+        raise MeasurementError(f"no free-running run measured the stage delays at code {probe_code}")
+    return found, delays
+
+
+def settle_sweep(runner, temp, band, start):
+    """Locked phases swept up and down from start, each side to three codes past its lock edge or to the end
+    of the codes; the sweep and the first and last code run."""
+    tasks = [runner.settle_task(temp, band, list(range(start, CODES)), "up"),
+             runner.settle_task(temp, band, list(range(start, -1, -1)), "down")]
+    up, down = runner.parallel(tasks)
+    # the down side's first code only acquires the lock, the up side measures it
+    found = {entry["code"]: entry for entry in down[1:]}
+    found.update({entry["code"]: entry for entry in up})
+    first, last = min(found), max(found)
+    return crop([found.get(code, dict(code=code, band=band)) for code in range(CODES)], first, last), first, last
+
+
+def settle_curve(runner, on_band=None):
+    """Band, free-running curve from the codes at the ends and carries, and the lock sweep with each code
+    held until it settles."""
+    temp = runner.temp
+    runner.log(f"bands at mid code, {temp:g} C")
+    f_bands = band_scan(runner, temp)
+    band = choose_band(f_bands)
+    if on_band:
+        on_band(band)
+    runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes "
+               f"{', '.join(map(str, FREE_CODES))} at {temp:g} C")
+    counted, delays = free_points(runner, temp, band)
+    f_free = np.interp(np.arange(CODES), FREE_CODES, [counted[code] for code in FREE_CODES])
+    centre = code_at_frequency(f_free)
+    start = int(round(centre))
+    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every code outwards from code {start}")
+    sweep, first, last = settle_sweep(runner, temp, band, start)
+    locked = np.array([entry["locked"] for entry in sweep])
+    edges = lock_edges(locked, f_free)
+    x = detune(f_free, edges["f_low"], edges["f_high"])
+    inside = codes_between(edges, len(sweep))
+    usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
+              for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
+    return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
+                locked=locked, edges=edges, x=x, usable=usable, swept=(first, last), delays=delays)
+
+
 def summary(found):
     """Band, lock edges, usable codes, and the tap phases of every code that was run and locked."""
     locked = {entry["code"]: [float(phase) for phase in entry["phases"]]
@@ -1090,7 +1035,7 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
 
         # sweep this temperature and, away from 27 C, find the code chosen there
         band_here = Future()
-        sweep = coordinators.submit(sweep_curve, runner, 1, None, band_here.set_result)
+        sweep = coordinators.submit(settle_curve, runner, band_here.set_result)
         reference = None
         if temp != REFERENCE_TEMP:
             reference = coordinators.submit(reference_code, runner, band_here)
@@ -1170,6 +1115,10 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
     phases = np.array([entry["phases_ui"] for entry in used]) if used else np.zeros((0, TAPS))
     deskew_range, max_step = deskew(phases[:, 0] if used else [], x)
     even, odd = spacing_errors(phases)
+    gap_even, gap_odd = ring_phase.gap_errors(phases)
+    offset = ring_phase.offset_errors(phases, found["f_free"][codes])
+    centre_code = ring_phase.nearest_centre(codes, x)
+    gaps = ring_phase.tap_gaps(phases[codes.index(centre_code)])
     edges = found["edges"]
     figures = {f"f_free_mhz_b{band}": found["f_bands"][band] / 1e6 for band in range(BANDS)}
     figures.update(
@@ -1191,9 +1140,25 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
     if disabled is None:
         raise MeasurementError("the enable run printed no disabled current")
     figures["i_disabled_ua"] = disabled
+
+    # stage delays with ien low, and the tap spacing of both sets
+    for stage, (rise, fall) in enumerate(found["delays"]):
+        figures[f"stage{stage}_rise_ps"] = rise * 1e12
+        figures[f"stage{stage}_fall_ps"] = fall * 1e12
+    figures["gap_code"] = centre_code
+    for index in range(TAPS // 2):
+        figures[f"gap_even{index}_ui"] = float(gaps[0][0, index])
+    for index in range(TAPS // 2):
+        figures[f"gap_odd{index}_ui"] = float(gaps[1][0, index])
+    figures.update(gap_error_even_ui=gap_even, gap_error_odd_ui=gap_odd, odd_offset_error_ui=offset)
+
+    # count the CPU time of each part of the bench, the clock pad runs among the rest
+    for part in sorted(runner.cpu):
+        figures[f"cpu_s_{part}"] = runner.cpu[part]
     # count the CPU time of every ngspice run
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s_rest"] = figures["cpu_s"] - sum(runner.cpu.values())
     figures["wall_s"] = time.time() - started
     return figures, found
 
@@ -1350,8 +1315,10 @@ def main(argv=None):
     first, last = found["swept"]
     for entry, f_free, x in zip(found["sweep"], found["f_free"], found["x"]):
         state = "locked" if entry["locked"] else "free  "
-        phase = f"p0 {entry['phases'][0]:.3f} UI" if first <= entry["code"] <= last else "not swept"
-        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz  x {x:+6.3f}  {state}  {phase}")
+        phase = (f"p0 {entry['phases'][0]:.3f} UI after {entry.get('periods', 0):2d} periods"
+                 if first <= entry["code"] <= last else "not swept")
+        counted = "counted" if entry["code"] in FREE_CODES else "       "
+        print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz {counted}  x {x:+6.3f}  {state}  {phase}")
     if temp == REFERENCE_TEMP:
         print("# drift_ui is zero by definition at the reference temperature")
     else:
@@ -1390,7 +1357,8 @@ def main_step(args):
     print(f"step {result['tstep']} {'agrees' if result['agree'] else 'does NOT agree'} with {result['half']} at {args.corner}")
     print(f"cpu_s = {cpu_s:.6g}")
     if args.record:
-        command = f"make ring-step CORNER={args.corner} STEP={result['tstep']}" + (
+        where = f"CORNER={args.corner}" if args.step_at else f"STEP_CORNERS={args.corner}"
+        command = f"make ring-step {where} STEP={result['tstep']}" + (
             f" FREE_CLOCK={args.free_clock}" if args.free_clock != "running" else "") + (
             f" STEP_AT={args.step_at}" if args.step_at else "")
         record_step(args.record, result, command, cpu_s)
