@@ -1,6 +1,6 @@
 * Injection-locked ring oscillator
 
-.subckt ilro_stage ina inb oa ob pctl nctl en enb vdd vss
+.subckt ilro_stage ina inb oa ob pctl nctl en enb ga gb tgp tgn up dn cm vdd vss
 
 * starve both halves
 xps sp pctl vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same w and l as the control diode, so the stage copies the control current 1:1
@@ -20,9 +20,32 @@ xkpa oa ob kp vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u 
 xkna oa ob kn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the switch
 xkpb ob oa kp vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xkpa
 xknb ob oa kn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xkna
+
+* Inject through small switches from tails that are cut at their gates. Every stage carries the same
+* devices, and stages 1 and 3 hold theirs off, so that every ring node sees the same load.
+xtp jp tgp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half of attempt 3's tail, each quadrature pair carries half the injection
+xtn jn tgn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half of attempt 3's tail by length, a narrower one falls short at ss and -40 C
+xjpa oa ga jp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch, the tail sets the current
+xjna oa ga jn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum width
+xjpb ob gb jp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xjpa
+xjnb ob gb jn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches xjna
+
+* Sense the common mode of the outputs through small inverters into a node about four periods slow.
+* The rppd ends then sit on the inverter outputs, where their 7 fF of body capacitance stays off the ring.
+xspa ma oa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, about 0.7 fF on the ring node with the nmos
+xsna ma oa vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
+xspb mb ob vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xspa
+xsnb mb ob vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches xsna
+xrma ma cm vss rppd w=0.5u l=95u b=3 m=1 ; about 200 kohm, 3 uA from each inverter
+xrmb mb cm vss rppd w=0.5u l=95u b=3 m=1 ; matches xrma
+xccm cm vss cap_cmim w=8u l=8u ; about 100 fF, with the two resistors about 10 ns
+
+* pull a latched ring apart, held off in stages 1 to 3
+xbup oa up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; outdrives the starved stage holding oa low
+xbdn ob dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; outdrives the starved stage holding ob high
 .ends ilro_stage
 
-.subckt ilro injp injn ien b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+.subckt ilro injip injin injqp injqn ien b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
 * invert the enable
 xpen enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, en is a static pin
@@ -137,49 +160,56 @@ xpcoff pctl en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p 
 xncoff nctl enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starves everything while disabled
 
 * Ramp the injection over most of a half period before it reaches the ring. A square injection
-* current moves the locked phase by only about 0.5 UI across the whole lock range.
-xpshs hp pctl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current
-xnshs hn nctl vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current, wide and long so it keeps its share at ss and -40 C, where a narrow one slows the falling ramp
-xpsha sa injp hp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small, keeps the injp load near 1 fF
-xnsha sa injp hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small
-xpshb sb injn hp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpsha
-xnshb sb injn hn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xnsha
-xcsa sa vss cap_cmim w=2u l=2u ; about 6 fF, with the gates it sets a 1 ns ramp
-xcsb sb vss cap_cmim w=2u l=2u ; matches xcsa
+* current moves the locked phase by only about 0.5 UI across the whole lock range. I and Q ramps
+* overlap, so each pair has its own shaper tails.
+xpshi hip pctl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current
+xnshi hin nctl vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current, wide and long so it keeps its share at ss and -40 C
+xpshia sa injip hip vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small, keeps each spine load near 1 fF
+xnshia sa injip hin vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small
+xpshib sb injin hip vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpshia
+xnshib sb injin hin vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xnshia
+xcsia sa vss cap_cmim w=2u l=2u ; about 6 fF, with the gates it sets a 1 ns ramp
+xcsib sb vss cap_cmim w=2u l=2u ; matches xcsia
+xpshq hqp pctl vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current
+xnshq hqn nctl vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of a stage current, wide and long so it keeps its share at ss and -40 C
+xpshqa sc injqp hqp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small, keeps each spine load near 1 fF
+xnshqa sc injqp hqn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small
+xpshqb sd injqn hqp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpshqa
+xnshqb sd injqn hqn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xnshqa
+xcsqa sc vss cap_cmim w=2u l=2u ; about 6 fF, with the gates it sets a 1 ns ramp
+xcsqb sd vss cap_cmim w=2u l=2u ; matches xcsqa
 
-* Hold sa high and sb low unless both en and ien are high. Running ramps with the tails cut would
-* carry charge between r0 and r4 through the floating tail nodes and pull the free-running ring
-* towards the injection, and floating ramps could join the parked r0 and r4 the same way.
+* Hold sa and sc high and sb and sd low unless both en and ien are high. Every stage then carries
+* its injection devices alike while the ring runs free, as stages 1 and 3 always do.
 xphn hnm en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, nand of en and ien
 xphi hnm ien vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 xnhn hnm en hns vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair, twice minimum
 xnhi hns ien vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; series pair
-xphr run hnm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, run is high while the ramps may move
+xphr run hnm vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, run is high while the ring is injected
 xnhr run hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xhsa sa run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds sa against the shaper's quarter stage current
 xhsb sb hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds sb near vss likewise
+xhsc sc run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as xhsa
+xhsd sd hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xhsb
 xdsa sa vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; off, gives sa the junction of xhsb
 xdsb sb vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; off, gives sb the junction of xhsa
+xdsc sc vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xdsa
+xdsd sd vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as xdsb
 
-* cut the injection while ien is low
-xpien ienb ien vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum, ien is a static pin
-xnien ienb ien vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xpijc jps ienb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; four times the tail, drops a few mV in series with it
-xnijc jns ien vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; four times the tail
+* Cut the injection at the tail gates while run is low. A cut in the tails' sources would hang one
+* more node on every switch.
+xtpn igp run pctl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pass gate from pctl
+xtpp igp hnm pctl vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; pass gate from pctl
+xtpu igp run vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; turns the pmos tails off
+xtnn ign run nctl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pass gate from nctl
+xtnp ign hnm nctl vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; pass gate from nctl
+xtnd ign hnm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; turns the nmos tails off
 
-* inject into stage 0
-xpijs jp pctl jps vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.15 of a stage current, sets a lock range near 9%
-xnijs jn nctl jns vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 0.15 of a stage current, about 0.1 at ss and -40 C where the narrow device falls short
-xpija r0 sa jp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; small switch, the tail sets the current
-xnija r0 sa jn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch
-xpijb r4 sb jp vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xpija
-xnijb r4 sb jn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xnija
-
-* close the ring with one crossing
-xs0 r3 r7 r0 r4 pctl nctl en enb vdd vss ilro_stage
-xs1 r0 r4 r5 r1 pctl nctl en enb vdd vss ilro_stage
-xs2 r5 r1 r2 r6 pctl nctl en enb vdd vss ilro_stage
-xs3 r2 r6 r7 r3 pctl nctl en enb vdd vss ilro_stage
+* Close the ring with one crossing. I drives stage 0 and Q, a quarter period later, stage 2.
+xs0 r3 r7 r0 r4 pctl nctl en enb sa sb igp ign up0 dn0 cm0 vdd vss ilro_stage
+xs1 r0 r4 r5 r1 pctl nctl en enb vdd vss vdd vss vdd vss cm1 vdd vss ilro_stage
+xs2 r5 r1 r2 r6 pctl nctl en enb sc sd igp ign vdd vss cm2 vdd vss ilro_stage
+xs3 r2 r6 r7 r3 pctl nctl en enb vdd vss vdd vss vdd vss cm3 vdd vss ilro_stage
 
 * Park r0 to r3 low and r4 to r7 high while disabled. That is a snapshot of the running ring with its
 * one transition waiting at stage 0, so en starts a wave and never a common-mode latch.
@@ -192,13 +222,17 @@ xppk5 r5 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=
 xppk6 r6 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 xppk7 r7 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 
-* Break a common-mode latch of the ring. Only while r0 and r4 are both high does the nmos pair pull r4
-* down, and only while both are low does the pmos pair pull r0 up, so the running ring meets them only
-* near its crossings and a latched ring resolves within a few periods.
-xcbn1 r4 r0 cbn vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum width and long, a few uA against a stage current of tens
-xcbn2 cbn r4 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xcbn1
-xcbp1 r0 r4 cbp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xcbn1, so r0 and r4 carry the same gates
-xcbp2 cbp r0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as xcbn1
+* Break a common-mode latch of the ring. In a running ring r0 and r4 are complementary and cm0 sits
+* near vdd/2, while a latched ring takes cm0 to a rail within a few of its time constants. Only then
+* does the nmos pull r4 down (both high) or the pmos pull r0 up (both low).
+xhdp hdb cm0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against xhdn, trips near 0.75 V
+xhdn hdb cm0 vss vss sg13_lv_nmos w=0.3u l=4u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long
+xhop dn0 hdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
+xhon dn0 hdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+xldp lo0 cm0 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, trips near 0.4 V
+xldn lo0 cm0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against xldp
+xlop up0 lo0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
+xlon up0 lo0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
 * Buffer every tap with one equal inverter fed from the opposite ring node, which keeps the polarity.
 * What clk_buf hangs on the taps, and its rot setting, then stay off the ring and the injected node.
