@@ -5,13 +5,17 @@ vp sp 0 pulse(0 {swing} 0.5n {tedge} {tedge} {1.25n-tedge} 2.5n)
 vn sn 0 pulse({swing} 0 0.5n {tedge} {tedge} {1.25n-tedge} 2.5n)
 rp sp inp 25
 rn sn inn 25
-xdut inp inn injp injn vdd 0 clk_rx
-* spine wire, 1 mm past 16 lanes
+xdut inp inn injp injn injqp injqn vdd 0 clk_rx
+* spine wires, 1 mm past 16 lanes
 xwirep injp 0 cparasitic c=100f
 xwiren injn 0 cparasitic c=100f
+xwireqp injqp 0 cparasitic c=100f
+xwireqn injqn 0 cparasitic c=100f
 * 16 ring injection inputs at about 5 fF each
 cinjp injp 0 80f
 cinjn injn 0 80f
+cinjqp injqp 0 80f
+cinjqn injqn 0 80f
 .csparam half={vdd/2}
 .csparam inhalf={swing/2}
 .control

@@ -54,12 +54,13 @@ xc2n f2n vss cap_cmim w=23u l=23u ; matches xc2p
 xpf1 f2p f2p f2n f2n a0 a1 a2 a3 vss clk_rx_polyphase
 xpf2 a0 a1 a2 a3 q0 q1 q2 q3 vss clk_rx_polyphase
 
-* Couple the polyphase to the limiters through capacitors into a shared bias. The rounding chain
-* carries the receiver's duty error as a differential level of some 50 mV, as large as the sine.
-xrvu vcm vdd vss rppd w=0.5u l=95u b=1 m=1 ; about 100 kohm, divider to vdd/2 with xrvd
-xrvd vcm vss vss rppd w=0.5u l=95u b=1 m=1 ; matches xrvu
+* Couple the polyphase to the limiters through capacitors into a shared bias near 0.64 vdd, where
+* the nmos pairs keep their tails saturated at ss and -40 C. The rounding chain carries the
+* receiver's duty error as a differential level of some 50 mV, as large as the sine.
+xrvu vcm vdd vss rppd w=0.5u l=107u b=0 m=1 ; about 55 kohm, with xrvd sets 0.64 vdd
+xrvd vcm vss vss rppd w=0.5u l=95u b=1 m=1 ; about 98 kohm
 xcvm vcm vss cap_cmim w=20u l=20u ; about 600 fF, holds vcm against the four coupled sines
-xcm0 q0 m0 cap_cmim w=11.5u l=11.5u ; about 200 fF against the limiter's 50 fF
+xcm0 q0 m0 cap_cmim w=11.5u l=11.5u ; about 200 fF against the limiter's 40 fF
 xcm1 q1 m1 cap_cmim w=11.5u l=11.5u
 xcm2 q2 m2 cap_cmim w=11.5u l=11.5u
 xcm3 q3 m3 cap_cmim w=11.5u l=11.5u
@@ -68,18 +69,19 @@ xrm1 m1 vcm vss rppd w=0.5u l=9.5u b=0 m=1
 xrm2 m2 vcm vss rppd w=0.5u l=9.5u b=0 m=1
 xrm3 m3 vcm vss rppd w=0.5u l=9.5u b=0 m=1
 
-* Restore full swing in two stages of self-biased comparators, each stage comparing the two
-* outputs of one pair both ways. Every crossing then falls where the pair's two sides meet, whatever
-* the amplitude. The first stage's input devices of 4 square um keep the I and Q mismatch near 2 mV,
-* under 1 ps on the polyphase's sine. Q is taken from the polyphase's lagging pair.
-xli m0 m2 li0 vdd vss clk_rx_limiter
-xlib m2 m0 li2 vdd vss clk_rx_limiter
-xlq m3 m1 li1 vdd vss clk_rx_limiter
-xlqb m1 m3 li3 vdd vss clk_rx_limiter
-xl2i li0 li2 lj0 vdd vss clk_rx_comparator
-xl2ib li2 li0 lj2 vdd vss clk_rx_comparator
-xl2q li1 li3 lj1 vdd vss clk_rx_comparator
-xl2qb li3 li1 lj3 vdd vss clk_rx_comparator
+* bias the limiter tails from the receiver's reference
+xpnb nbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 with xmbias, 100 uA
+xnnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Restore full swing in one differential limiter for each pair. The input devices of 4 square um
+* keep the I and Q mismatch near 2 mV, under 1 ps on the polyphase's sine. Q is taken from the
+* polyphase's lagging pair.
+xli m0 m2 li0 li2 nbias vdd vss clk_rx_limiter
+xlq m3 m1 li1 li3 nbias vdd vss clk_rx_limiter
+xl2i lj0 li0 vdd vss clk_rx_inv wn=1u wp=2u
+xl2q lj1 li1 vdd vss clk_rx_inv wn=1u wp=2u
+xl2ib lj2 li2 vdd vss clk_rx_inv wn=1u wp=2u
+xl2qb lj3 li3 vdd vss clk_rx_inv wn=1u wp=2u
 
 * align the crossings of each pair
 xki0 lj0 lj2 vdd vss clk_rx_inv wn=0.3u wp=0.6u
@@ -106,24 +108,21 @@ xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1 as={wn*0.34u} ad={wn*0.34u}
 .ends clk_rx_inv
 
 * Limiter for clk_rx
-.subckt clk_rx_limiter a b y vdd vss
-xmpt pt bias vdd vdd sg13_lv_pmos w=6u l=0.34u ng=2 m=1 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; both tails follow the bias branch
-xmnt nt bias vss vss sg13_lv_nmos w=3u l=0.34u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmpa bias a pt vdd sg13_lv_pmos w=12u l=0.34u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 square um, wide and short for gain at 400 MHz
-xmna bias a nt vss sg13_lv_nmos w=12u l=0.34u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 square um
-xmpb y b pt vdd sg13_lv_pmos w=12u l=0.34u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xmpa
-xmnb y b nt vss sg13_lv_nmos w=12u l=0.34u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; matches xmna
+.subckt clk_rx_limiter a b y yb nbias vdd vss
+xmtail tail nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the reference, 200 uA
+xmina na a tail vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 square um
+xminb nb b tail vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 4 square um
+xmloada na na vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; low gm keeps the pair saturated
+xmloadb nb nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmupy y na vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 mirror of na, pulls y up while a is high
+xmmy py nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdioy py py vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nmos half the pmos width for equal edges
+xmdny y py vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmupyb yb nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmmyb pyb na vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdioyb pyb pyb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdnyb yb pyb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends clk_rx_limiter
-
-* Second comparator for clk_rx
-.subckt clk_rx_comparator a b y vdd vss
-xmpt pt bias vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; both tails follow the bias branch
-xmnt nt bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpa bias a pt vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; its offset is divided by the first stage's gain
-xmna bias a nt vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpb y b pt vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmpa
-xmnb y b nt vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches xmna
-.ends clk_rx_comparator
 
 * RC polyphase stage for clk_rx
 .subckt clk_rx_polyphase i0 i1 i2 i3 o0 o1 o2 o3 vss
