@@ -35,13 +35,13 @@ class ClockPathError(RuntimeError):
 
 
 def injection_load():
-    """clk_rx's spine on both outputs, in segments with the other 15 rings' injection inputs between them,
-    for this lane's ring at the far end. Each input is the gates of the ring's shaper pair (xpsha and
-    xnsha, or xpshb and xnshb)."""
+    """clk_rx's spine on its four outputs (I on injp and injn, Q on injqp and injqn), in segments with the
+    other 15 rings' injection inputs between them, for this lane's ring at the far end. Each input is the
+    gates of one of the ring's shaper pairs (xpshia and xnshia, for instance)."""
     lines = ["* Split the 1 mm spine into segments with the other rings between them, this lane's ring at the",
              "* far end. The wire's series resistance (about 100 ohm, some 10 ps of RC) is left out, because the",
              "* kit has no metal resistor, so every segment sits on the one node."]
-    for side in ("p", "n"):
+    for side in ("p", "n", "qp", "qn"):
         for index, count in enumerate(SPINE_RINGS):
             lines += [
                 f"xspine{side}{index} inj{side} 0 cparasitic c={SPINE_FARADS / len(SPINE_RINGS) * 1e15:g}f",
@@ -182,7 +182,7 @@ def small_deck(corner, band, code, tstop, waveform, temp=None, control=True):
         "* band and detune codes",
         *[f"vb{bit} b{bit} 0 {{vdd*bit({band},{bit})}}" for bit in range(3)],
         *[f"vd{bit} d{bit} 0 {{vdd*bit({code},{bit})}}" for bit in range(6)],
-        f"xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 vdd_ring "
+        f"xring injp injn injqp injqn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 vdd_ring "
         + " ".join(f"p{tap}" for tap in range(TAPS)) + " vdd_ring 0 ilro",
         "",
         "* The taps carry clk_buf itself, because 3 fF stand-ins let the ring run fast enough to move",

@@ -157,7 +157,7 @@ def clock_lane(injection_load):
         "xckpterm ckp_rx 0 rx_term",
         "xcknpad ckn_rx vdd_clock 0 pad_esd",
         "xcknterm ckn_rx 0 rx_term",
-        "xclkrx ckp_rx ckn_rx injp injn vdd_clock 0 clk_rx",
+        "xclkrx ckp_rx ckn_rx injp injn injqp injqn vdd_clock 0 clk_rx",
         *injection_load,
     ]
 
@@ -169,7 +169,7 @@ def ring_and_buffers(codes, rot=None):
     rot = rot or ("vdd_ring" if codes.rot else "0")
     return [
         "* this lane's ring and clock buffers",
-        f"xring injp injn vdd_ring {' '.join(band)} {' '.join(detune)} vdd_ring "
+        f"xring injp injn injqp injqn vdd_ring {' '.join(band)} {' '.join(detune)} vdd_ring "
         + " ".join(f"p{tap}" for tap in range(8)) + " vdd_ring 0 ilro",
         "xbuf " + " ".join(f"p{tap}" for tap in range(8)) + f" {rot} ck0 ck90 ck180 ck270 vdd_ring 0 clk_buf",
     ]

@@ -656,8 +656,8 @@ def stopped_at(entries, past=LOCK_PAST):
 
 STOP_MEASURES = ("cycles", "p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "i_before", "i_before_ua")
 OPTIONAL_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
-ILRO_PINS = 23
-IEN_PIN, SUPPLY_PIN = 2, 21
+ILRO_PINS = 25
+IEN_PIN, SUPPLY_PIN = 4, 23
 RING_NODE = "r{k}"
 
 

@@ -26,7 +26,7 @@ xckppad ckp_rx vdd_clock 0 pad_esd
 xckpterm ckp_rx 0 rx_term
 xcknpad ckn_rx vdd_clock 0 pad_esd
 xcknterm ckn_rx 0 rx_term
-xclkrx ckp_rx ckn_rx injp injn vdd_clock 0 clk_rx
+xclkrx ckp_rx ckn_rx injp injn injqp injqn vdd_clock 0 clk_rx
 
 * sense the charge into the ring's injection input
 vinjsense injp injp_ring 0
@@ -46,7 +46,7 @@ vd5 d5 0 {vdd*bit(code,5)}
 ven en 0 pwl(0 {vdd*en_start} {ten} {vdd*en_start} {ten+50p} {vdd})
 vien ien 0 {vdd*ien}
 
-xring injp_ring injn ien b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
+xring injp_ring injn injqp injqn ien b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
 
 * invert every tap as clk_buf does
 xtap0 p0 pb0 vdd_buf 0 clk_buf_tap

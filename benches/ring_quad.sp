@@ -225,6 +225,9 @@ let gap6_ui = (tp8 - tp6)/quarter
 echo "gap_p6_p0_ui = $&gap6_ui"
 let gap7_ui = (tp9 - tp7)/quarter
 echo "gap_p7_p1_ui = $&gap7_ui"
+meas tran tinj when v(injip)=$&half rise=1 td=$&tp0
+let p0_before_injip_ui = (tinj - tp0)/quarter
+echo "p0_before_injip_ui = $&p0_before_injip_ui"
 let offset_ui = (tp1 - tp0 + tp3 - tp2 + tp5 - tp4 + tp7 - tp6)/4/quarter
 echo "odd_after_even_ui = $&offset_ui"
 quit

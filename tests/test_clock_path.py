@@ -171,9 +171,9 @@ def test_pad_sources_without_breakpoints_hold_the_same_wave():
 
 
 def test_injection_load_is_the_spine_with_fifteen_shaper_inputs():
-    print("spine: 100 fF a side in four segments, with 15 rings' shaper gates between them, no MIM stand-in")
+    print("spine: 100 fF on each of the four wires in four segments, with 15 rings' shaper gates between them, no MIM stand-in")
     lines = clock_path.injection_load()
-    for side in ("p", "n"):
+    for side in ("p", "n", "qp", "qn"):
         spine = [line for line in lines if line.startswith(f"xspine{side}")]
         assert len(spine) >= 4
         assert sum(float(line.split("c=")[1].rstrip("f")) for line in spine) == pytest.approx(100)

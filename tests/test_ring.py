@@ -559,7 +559,7 @@ def test_ring_deck_carries_clk_rx_the_spine_and_the_tap_loads():
     clkrx = next(index for index, line in enumerate(lines) if line.startswith("xclkrx "))
     assert lines[clkrx + 1:clkrx + 1 + len(clock_path.injection_load())] == clock_path.injection_load()
     ring_line = next(line for line in lines if line.startswith("xring "))
-    assert ring_line.split()[3] == "ien" and "vien ien 0 {vdd*ien}" in lines
+    assert ring_line.split()[5] == "ien" and "vien ien 0 {vdd*ien}" in lines
     assert sum(line.startswith("xtap") and line.endswith("clk_buf_tap") for line in lines) == ring.TAPS
     for tap in range(ring.TAPS):
         assert any(line.split()[2:3] == [f"pb{tap}"] or f" pb{tap} " in line for line in lines if line.startswith("xg"))
@@ -593,7 +593,7 @@ def test_ring_deck_quits_after_its_write():
 
 TEMPLATE = """ring bench
 vring vdd_ring 0 {vdd}
-xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
+xring injp injn injqp injqn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 ilro
 .ic v(p0)=0 v(p4)={vdd}
 """
 
@@ -601,7 +601,7 @@ xring injp injn vdd_ring b0 b1 b2 d0 d1 d2 d3 d4 d5 en p0 p1 p2 p3 p4 p5 p6 p7 v
 def test_instance_edit_puts_ien_on_its_own_source():
     deck = ring.instance_edit(TEMPLATE, ien="pwl(0 0 1n {vdd})")
     line = next(line for line in deck.splitlines() if line.startswith("xring"))
-    assert line.split()[1:4] == ["injp", "injn", "ien_ring"]
+    assert line.split()[1:6] == ["injp", "injn", "injqp", "injqn", "ien_ring"]
     assert line.split()[-3:] == ["vdd_ring", "0", "ilro"]
     assert "vtoggle ien_ring 0 pwl(0 0 1n {vdd})" in deck
 
@@ -609,7 +609,7 @@ def test_instance_edit_puts_ien_on_its_own_source():
 def test_instance_edit_moves_the_ring_supply_only():
     deck = ring.instance_edit(TEMPLATE, supply_shift=-0.01)
     line = next(line for line in deck.splitlines() if line.startswith("xring"))
-    assert line.split()[3] == "vdd_ring"
+    assert line.split()[5] == "vdd_ring"
     assert line.split()[-3] == "vdd_moved"
     assert "vmove vdd_moved vdd_ring -0.01" in deck
     assert "vring vdd_ring 0 {vdd}" in deck
