@@ -346,3 +346,25 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   puts equal off copies of those devices on the other six ring nodes, and the ring bench's spacing error and
   the lanes are then run again at every point.
 - **The phase map counted unreached bins as error-free and could pick a failing code.** A bin that no code reached ended up inside the widest run, so a window could extend over phase that the ring cannot reach, and the map pick took the nearest code with abs(x) below 0.8 whether or not it had passed. A run now spans its passing bins only, the pick needs a code that locks and passes in its own rot, and a lane with no such window or code sets its no-window flag, which NO_WINDOW (0x11) shows for every lane.
+
+## Quadrature-injected ring (attempt 4)
+
+Attempt 4 (branch quadring) injects stages 0 and 2 in quadrature. clk_rx squares the received clock, rounds it towards a sine with two rppd and cap_cmim poles near 400 MHz (500 ohm and 800 fF each, shared by I and Q), splits it in two RC polyphase stages at 400 MHz (2 kohm and 200 fF) and restores I and Q to full swing in nmos-pair limiters whose input devices are 4 square um. The limiters are coupled through 200 fF into a shared bias at 0.64 vdd, because the rounding chain carries the receiver's duty error as a differential level about as large as the sine. Every ring stage carries the same injection devices (a 0.3 um pmos and a 0.15 um nmos switch on each output, one tail pair of half attempt 3's current cut at its gates), those of stages 1 and 3 held off. The latch breaker senses the common mode of each stage's outputs through small inverters and two 200 kohm rppd into a 100 fF node (about 10 ns), and only stage 0's pulls r0 up or r4 down once that node nears a rail. The figures below are schematic, from `python3 -m benches.spice benches/DECK.sp --corner C [--temp T] --param NAME=VALUE` with one run at a time for each point.
+
+| figure | point | result | plan |
+|---|---|---|---|
+| I and Q crossing error, rising and falling, 0 mm and 20 mm (`clk_rx_iq.sp`, 0bdd086) | tt, ss, ff at -40 and 125 C | -2.4 to 7.4 degrees, worst 7.43 (ss -40 C, 20 mm, falling) | within 10 degrees |
+| stage rise delays with ien low, band 6, code 32 (`ring_quad.sp`, 08da333) | ss -40 C | 295.4 to 296.0 ps | stages within 6 ps |
+| stage fall delays, same run | ss -40 C | 342.4 to 342.9 ps | stages within 6 ps |
+| free-running frequency, same run | ss -40 C | 391.6 MHz (attempt 3: 398.6 MHz) | |
+| free-running frequency with ien low, band 7, code 52 (08da333) | ss 125 C | 407.4 MHz, so 400 MHz lies more than 11 codes inside band 7 | at least 11 codes |
+| locked even gaps, band 6, code 44 (0bdd086) | ss -40 C | 1.0025, 0.9907, 1.0020, 1.0048 UI (worst 0.0093 UI) | within 0.01 UI |
+| locked odd gaps, same run | ss -40 C | 0.9984, 1.0072, 1.0049, 0.9894 UI (worst 0.0106 UI) | within 0.01 UI |
+| odd taps after the even ones, same run | ss -40 C | 0.530 UI | 0.5 f_inj/f_free, within 0.01 UI |
+
+Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the free-running frequency at code 32 and attempt 3's fine step, so its x is an estimate. Each gap is read over one ring period. The stage delays of the free-running run came from a deck whose clk_rx (the self-biased comparators of 08da333) did not toggle at ss and -40 C, so the ring ran without the running clock's pull there.
+
+- **Self-biased comparators as limiters.** Complementary self-biased comparators on a 0.6 V input level stopped at ss and -40 C, where vdd is 1.14 V and the nmos and pmos thresholds together leave no room for both tails. The limiters are now nmos pairs with pmos diode loads and mirrored outputs, biased at 0.64 vdd behind the coupling capacitors.
+- **Limiters fed straight from the polyphase.** The I and Q limiters first took the polyphase outputs at their own level. The receiver's duty error reached the polyphase as a differential level of about 50 mV, as large as the 400 MHz sine there, and the limiters stuck. Coupling capacitors into a shared bias removed it.
+- **clk_rx may settle slowly after the clock starts.** With the first rounding chain (2 kohm poles), the chain and the polyphase took about 10 ns a time constant to reach their running level from a stopped clock, so the clk_rx bench reads I and Q after 50 ns. The present chain's settling has not been measured. The ring bench and the lane cuts start their clock at t = 0, so their first periods may see a settling injection.
+- **Odd taps 0.03 UI late in lock.** At code 44 the odd taps trail the even ones by 0.530 UI where 0.5 f_inj/f_free is expected, and the odd gaps miss 0.01 UI by 0.0006 UI. In lock the injected stages take 291 and 299 ps to rise against 284 and 287 ps for stages 1 and 3, and the odd offset runs through the fall delay of the uninjected stages (329 and 331 ps) and the injected stages' own output skew. The fall delay of every stage is 46 ps longer than its rise delay, and the likely cause is that the injection's push does not split evenly between the two outputs of a stage. A stage whose rise and fall delays agree would be the next thing to try.
