@@ -222,17 +222,13 @@ xppk5 r5 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=
 xppk6 r6 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 xppk7 r7 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
 
-* Break a common-mode latch of the ring. In a running ring r0 and r4 are complementary and cm0 sits
-* near vdd/2, while a latched ring takes cm0 to a rail within a few of its time constants. Only then
-* does the nmos pull r4 down (both high) or the pmos pull r0 up (both low).
-xhdp hdb cm0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against xhdn, trips near 0.75 V
-xhdn hdb cm0 vss vss sg13_lv_nmos w=0.3u l=4u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long
-xhop dn0 hdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
-xhon dn0 hdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xldp lo0 cm0 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, trips near 0.4 V
-xldn lo0 cm0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against xldp
-xlop up0 lo0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; minimum
-xlon up0 lo0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+* Break a common-mode latch of the ring. Each stage's sense inverters drive its cm node, so cm0 sits
+* near vdd/2 in a running ring and moves towards the rail opposite to r0 and r4 once they latch. Only
+* then does the pmos pull r0 up (both low) or the nmos pull r4 down (both high).
+xhdp up0 cm0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against xhdn, trips near 0.75 V
+xhdn up0 cm0 vss vss sg13_lv_nmos w=0.3u l=4u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long
+xldp dn0 cm0 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, trips near 0.4 V
+xldn dn0 cm0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong against xldp
 
 * Buffer every tap with one equal inverter fed from the opposite ring node, which keeps the polarity.
 * What clk_buf hangs on the taps, and its rot setting, then stay off the ring and the injected node.
