@@ -31,7 +31,7 @@ xjpb ob gb jp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.
 xjnb ob gb jn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; matches xjna
 
 * Sense the common mode of the outputs through small inverters into a node about four periods slow.
-* The rppd ends then sit on the inverter outputs, where their 7 fF of body capacitance stays off the ring.
+* The rppd ends then sit on the inverter outputs, where their 18 fF of body capacitance stays off the ring.
 xspa ma oa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, about 0.7 fF on the ring node with the nmos
 xsna ma oa vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 xspb mb ob vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xspa
