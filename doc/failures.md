@@ -370,3 +370,4 @@ Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the fre
 - **Odd taps 0.03 UI late in lock.** At code 44 the odd taps trail the even ones by 0.530 UI where 0.5 f_inj/f_free is expected, and the odd gaps miss 0.01 UI by 0.0006 UI. In lock the injected stages take 291 and 299 ps to rise against 284 and 287 ps for stages 1 and 3, and the odd offset runs through the fall delay of the uninjected stages (329 and 331 ps) and the injected stages' own output skew. The fall delay of every stage is 46 ps longer than its rise delay, and the likely cause is that the injection's push does not split evenly between the two outputs of a stage. A stage whose rise and fall delays agree would be the next thing to try.
 - **The latch breaker pulled the wrong way.** The first breaker of attempt 4 read cm0 as if it followed r0 and r4, but the sense inverters turn the common mode over, so it pulled r0 up only while r0 was already high and r4 down only while r4 was already low. The ring bench (`python3 -m benches.ring --corner ss --temp -40 --jobs 2` on d4027dc, schematic) stopped at its first start-up case (band 0, every node high), where the ring stayed latched. The skewed inverters on cm0 now drive the pull devices directly, so the pmos on r0 conducts once cm0 rises past about 0.75 V (r0 and r4 low) and the nmos on r4 once it falls below about 0.4 V (both high). A running ring holds both pulls off either way, so the free-running and locked figures above are unchanged by the fix. On a31cd5f the bench's own start-up decks at ss and -40 C, rerun by hand, ran at 252.4 MHz (band 0, code 0) and 381.5 MHz (band 7, code 0) from every node high, every node low and the latched pattern. From every node low the ring first latches high, and cm0 takes about 20 ns to reach the breaker's trip, so the ring starts about 25 ns after the start of the run. The enable and ien toggle cases were not rerun.
 - **The ring bench on attempt 4, before it stopped.** On d4027dc at ss and -40 C the bench chose band 7 (406.1 MHz at mid code), where 400 MHz free-runs at code 23.9 at -40 C and 29.4 at 27 C. Every code from 24 down to 0 locked, so the low lock edge lies beyond code 0, and the up sweep ended at code 60, three codes past the high edge. The carries 15/16, 31/32 and 47/48 lie inside the lock. The bench stopped at the start-up cases (entry above) and printed no row, so deskew_range, deskew_step, startup_ok and the tap spacing over the used codes are not measured on attempt 4.
+- **Attempt 4's figures on its final circuits.** `python3 -m benches.spice benches/ring_quad.sp --corner ss --temp -40` on 0e71f13 (schematic) repeated the ring figures on the fixed breaker, with clk_rx now running at ss and -40 C. With ien low at band 6, code 32, the stages rose in 295.1 to 296.1 ps and fell in 342.6 to 343.6 ps (1.0 and 1.1 ps apart), at 391.4 MHz. Locked at code 44 (`--param ien=1 --param code=44 --param tstop=160n`), the even gaps were 1.0026, 0.9907, 1.0019 and 1.0048 UI (worst 0.0093 UI), the odd gaps 0.9986, 1.0072, 1.0048 and 0.9896 UI (worst 0.0104 UI, 0.0004 UI over), and the odd taps trailed the even ones by 0.530 UI, as before the fix.
