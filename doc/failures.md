@@ -371,3 +371,4 @@ Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the fre
 - **The latch breaker pulled the wrong way.** The first breaker of attempt 4 read cm0 as if it followed r0 and r4, but the sense inverters turn the common mode over, so it pulled r0 up only while r0 was already high and r4 down only while r4 was already low. The ring bench (`python3 -m benches.ring --corner ss --temp -40 --jobs 2` on d4027dc, schematic) stopped at its first start-up case (band 0, every node high), where the ring stayed latched. The skewed inverters on cm0 now drive the pull devices directly, so the pmos on r0 conducts once cm0 rises past about 0.75 V (r0 and r4 low) and the nmos on r4 once it falls below about 0.4 V (both high). A running ring holds both pulls off either way, so the free-running and locked figures above are unchanged by the fix. On a31cd5f the bench's own start-up decks at ss and -40 C, rerun by hand, ran at 252.4 MHz (band 0, code 0) and 381.5 MHz (band 7, code 0) from every node high, every node low and the latched pattern. From every node low the ring first latches high, and cm0 takes about 20 ns to reach the breaker's trip, so the ring starts about 25 ns after the start of the run. The enable and ien toggle cases were not rerun.
 - **The ring bench on attempt 4, before it stopped.** On d4027dc at ss and -40 C the bench chose band 7 (406.1 MHz at mid code), where 400 MHz free-runs at code 23.9 at -40 C and 29.4 at 27 C. Every code from 24 down to 0 locked, so the low lock edge lies beyond code 0, and the up sweep ended at code 60, three codes past the high edge. The carries 15/16, 31/32 and 47/48 lie inside the lock. The bench stopped at the start-up cases (entry above) and printed no row, so deskew_range, deskew_step, startup_ok and the tap spacing over the used codes are not measured on attempt 4.
 - **Attempt 4's figures on its final circuits.** `python3 -m benches.spice benches/ring_quad.sp --corner ss --temp -40` on 0e71f13 (schematic) repeated the ring figures on the fixed breaker, with clk_rx now running at ss and -40 C. With ien low at band 6, code 32, the stages rose in 295.1 to 296.1 ps and fell in 342.6 to 343.6 ps (1.0 and 1.1 ps apart), at 391.4 MHz. Locked at code 44 (`--param ien=1 --param code=44 --param tstop=160n`), the even gaps were 1.0026, 0.9907, 1.0019 and 1.0048 UI (worst 0.0093 UI), the odd gaps 0.9986, 1.0072, 1.0048 and 0.9896 UI (worst 0.0104 UI, 0.0004 UI over), and the odd taps trailed the even ones by 0.530 UI, as before the fix.
+- **Attempt 4's locked gaps away from x = 0.** On 0e71f13 at ss and -40 C (`--param ien=1 --param band=7 --param code=C --param tstop=160n`, schematic), band 7 codes 6 and 42, placed near x = +0.6 and -0.6 from the ring bench's 400 MHz code (23.9) and its partial lock sweep, both locked. Code 6 gave even gaps within 0.0107 UI and odd gaps within 0.0107 UI of 1 UI, with the odd taps 0.524 UI after the even ones. Code 42 gave 0.0123 and 0.0115 UI and 0.510 UI. p0 moved by 0.56 UI between the two codes. Their x is an estimate, because the low lock edge of band 7 lies beyond code 0 and was not found.
