@@ -444,3 +444,29 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
   of the last period's. A code within about 0.3% of the edge still creeps through that point by less than
   2e-4 UI a period and reads as settled, as code 50 did at tt -40 C on 825238a after 19 periods with codes
   48 and 49 unlocked. The lock edge search steps over one unlocked code only, so such a code is not counted.
+
+## Quadrature-injected ring (attempt 4)
+
+Attempt 4 (branch quadring, in main's history without its tree since merge 7036a15, so `circuits/` still holds attempt 3) injects stages 0 and 2 in quadrature. clk_rx squares the received clock, rounds it towards a sine with two rppd and cap_cmim poles near 400 MHz (500 ohm and 800 fF each, shared by I and Q), splits it in two RC polyphase stages at 400 MHz (2 kohm and 200 fF) and restores I and Q to full swing in nmos-pair limiters whose input devices are 4 square um. The limiters are coupled through 200 fF into a shared bias at 0.64 vdd, because the rounding chain carries the receiver's duty error as a differential level about as large as the sine. Every ring stage carries the same injection devices (a 0.3 um pmos and a 0.15 um nmos switch on each output, one tail pair of half attempt 3's current cut at its gates), those of stages 1 and 3 held off. The latch breaker senses the common mode of each stage's outputs through small inverters and two 200 kohm rppd into a 100 fF node (about 10 ns), and only stage 0's pulls r0 up or r4 down once that node nears a rail. The figures below are schematic, from `python3 -m benches.spice benches/DECK.sp --corner C [--temp T] --param NAME=VALUE` with one run at a time for each point.
+
+| figure | point | result | plan |
+|---|---|---|---|
+| I and Q crossing error, rising and falling, 0 mm and 20 mm (`clk_rx_iq.sp`, 0bdd086) | tt, ss, ff at -40 and 125 C | -2.4 to 7.4 degrees, worst 7.43 (ss -40 C, 20 mm, falling) | within 10 degrees |
+| stage rise delays with ien low, band 6, code 32 (`ring_quad.sp`, 08da333) | ss -40 C | 295.4 to 296.0 ps | stages within 6 ps |
+| stage fall delays, same run | ss -40 C | 342.4 to 342.9 ps | stages within 6 ps |
+| free-running frequency, same run | ss -40 C | 391.6 MHz (attempt 3: 398.6 MHz) | |
+| free-running frequency with ien low, band 7, code 52 (08da333) | ss 125 C | 407.4 MHz, so 400 MHz lies more than 11 codes inside band 7 | at least 11 codes |
+| locked even gaps, band 6, code 44 (0bdd086) | ss -40 C | 1.0025, 0.9907, 1.0020, 1.0048 UI (worst 0.0093 UI) | within 0.01 UI |
+| locked odd gaps, same run | ss -40 C | 0.9984, 1.0072, 1.0049, 0.9894 UI (worst 0.0106 UI) | within 0.01 UI |
+| odd taps after the even ones, same run | ss -40 C | 0.530 UI | 0.5 f_inj/f_free, within 0.01 UI |
+
+Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the free-running frequency at code 32 and attempt 3's fine step, so its x is an estimate. Each gap is read over one ring period. The stage delays of the free-running run came from a deck whose clk_rx (the self-biased comparators of 08da333) did not toggle at ss and -40 C, so the ring ran without the running clock's pull there.
+
+- **Self-biased comparators as limiters.** Complementary self-biased comparators on a 0.6 V input level stopped at ss and -40 C, where vdd is 1.14 V and the nmos and pmos thresholds together leave no room for both tails. The limiters are now nmos pairs with pmos diode loads and mirrored outputs, biased at 0.64 vdd behind the coupling capacitors.
+- **Limiters fed straight from the polyphase.** The I and Q limiters first took the polyphase outputs at their own level. The receiver's duty error reached the polyphase as a differential level of about 50 mV, as large as the 400 MHz sine there, and the limiters stuck. Coupling capacitors into a shared bias removed it.
+- **clk_rx may settle slowly after the clock starts.** With the first rounding chain (2 kohm poles), the chain and the polyphase took about 10 ns a time constant to reach their running level from a stopped clock, so the clk_rx bench reads I and Q after 50 ns. The present chain's settling has not been measured. The ring bench and the lane cuts start their clock at t = 0, so their first periods may see a settling injection.
+- **Odd taps 0.03 UI late in lock.** At code 44 the odd taps trail the even ones by 0.530 UI where 0.5 f_inj/f_free is expected, and the odd gaps miss 0.01 UI by 0.0006 UI. In lock the injected stages take 291 and 299 ps to rise against 284 and 287 ps for stages 1 and 3, and the odd offset runs through the fall delay of the uninjected stages (329 and 331 ps) and the injected stages' own output skew. The fall delay of every stage is 46 ps longer than its rise delay, and the likely cause is that the injection's push does not split evenly between the two outputs of a stage. A stage whose rise and fall delays agree would be the next thing to try.
+- **The latch breaker pulled the wrong way.** The first breaker of attempt 4 read cm0 as if it followed r0 and r4, but the sense inverters turn the common mode over, so it pulled r0 up only while r0 was already high and r4 down only while r4 was already low. The ring bench (`python3 -m benches.ring --corner ss --temp -40 --jobs 2` on d4027dc, schematic) stopped at its first start-up case (band 0, every node high), where the ring stayed latched. The skewed inverters on cm0 now drive the pull devices directly, so the pmos on r0 conducts once cm0 rises past about 0.75 V (r0 and r4 low) and the nmos on r4 once it falls below about 0.4 V (both high). A running ring holds both pulls off either way, so the free-running and locked figures above are unchanged by the fix. On a31cd5f the bench's own start-up decks at ss and -40 C, rerun by hand, ran at 252.4 MHz (band 0, code 0) and 381.5 MHz (band 7, code 0) from every node high, every node low and the latched pattern. From every node low the ring first latches high, and cm0 takes about 20 ns to reach the breaker's trip, so the ring starts about 25 ns after the start of the run. The enable and ien toggle cases were not rerun.
+- **The ring bench on attempt 4, before it stopped.** On d4027dc at ss and -40 C the bench chose band 7 (406.1 MHz at mid code), where 400 MHz free-runs at code 23.9 at -40 C and 29.4 at 27 C. Every code from 24 down to 0 locked, so the low lock edge lies beyond code 0, and the up sweep ended at code 60, three codes past the high edge. The carries 15/16, 31/32 and 47/48 lie inside the lock. The bench stopped at the start-up cases (entry above) and printed no row, so deskew_range, deskew_step, startup_ok and the tap spacing over the used codes are not measured on attempt 4.
+- **Attempt 4's figures on its final circuits.** `python3 -m benches.spice benches/ring_quad.sp --corner ss --temp -40` on 0e71f13 (schematic) repeated the ring figures on the fixed breaker, with clk_rx now running at ss and -40 C. With ien low at band 6, code 32, the stages rose in 295.1 to 296.1 ps and fell in 342.6 to 343.6 ps (1.0 and 1.1 ps apart), at 391.4 MHz. Locked at code 44 (`--param ien=1 --param code=44 --param tstop=160n`), the even gaps were 1.0026, 0.9907, 1.0019 and 1.0048 UI (worst 0.0093 UI), the odd gaps 0.9986, 1.0072, 1.0048 and 0.9896 UI (worst 0.0104 UI, 0.0004 UI over), and the odd taps trailed the even ones by 0.530 UI, as before the fix.
+- **Attempt 4's locked gaps away from x = 0.** On 0e71f13 at ss and -40 C (`--param ien=1 --param band=7 --param code=C --param tstop=160n`, schematic), band 7 codes 6 and 42, placed near x = +0.6 and -0.6 from the ring bench's 400 MHz code (23.9) and its partial lock sweep, both locked. Code 6 gave even gaps within 0.0107 UI and odd gaps within 0.0107 UI of 1 UI, with the odd taps 0.524 UI after the even ones. Code 42 gave 0.0123 and 0.0115 UI and 0.510 UI. p0 moved by 0.56 UI between the two codes. Their x is an estimate, because the low lock edge of band 7 lies beyond code 0 and was not found.
