@@ -442,19 +442,22 @@ this project now. A row that is not yet covered names the part that will cover i
      - A light injection on every stage, cut at the tail devices' gates, with stages 1 and 3 held off (Y3),
        and a latch breaker that senses the common mode of r0 and r4 through rppd (Y1). No dummy copies of
        heavy loads. The band plan keeps 400 MHz at least 11 codes inside band 7 at ss and 125 C.
-     - Not yet covered. The quadrature ring (``circuits/ilro.sp``, ``circuits/clk_rx.sp``) and the ring
-       bench's stage delays with ien low (within 6 ps of each other) and locked gaps at the code nearest
-       x = 0 (within 0.01 UI), at all six points in CI, will cover it (``ring-tap-spacing``).
+     - Partly, outside CI. Attempt 4 of the ring (branch quadring, in main's history without its tree since
+       7036a15) carries the light injection on every stage and the slow breaker. On its own deck at ss and -40 C
+       (``benches/ring_quad.sp`` on 0e71f13, schematic) its stage delays with ien low lie within 1.1 ps of each
+       other and its locked gaps near x = 0 within 0.0093 and 0.0104 UI. Its ring bench has not yet run to its
+       end, so the six points in CI on that ring are not yet covered (``ring-attempt4``, ``ring-tap-spacing``).
+       The ring bench in CI now prints the stage delays and locked gaps of attempt 3.
    * - Q2
      - With stage 0 injected alone, the gaps that hold stage 0 differ from the others by T_free/T_inj - 1,
        0.041 to 0.047 UI at abs(x) = 0.8, which no load balance removes.
      - Stages 0 and 2 injected in quadrature, each with half of the injection current, from a clk_rx that
        rounds the clock towards a sine (Y2), a two-stage RC polyphase at 400 MHz and limiters with input
        devices of at least 4 square um (X3). The spine carries both pairs to the 16 rings.
-     - Not yet covered. The clk_rx bench's I and Q crossing difference at every corner and both temperature
-       ends with 0 mm and 20 mm pad waveforms (within 10 degrees), a fixed-seed run of the I and Q skew, and
-       the ring bench's gaps of both tap sets against x (within 0.03 UI over the used codes) and odd-to-even
-       offset (within 0.01 UI) will cover it (``ring-tap-spacing``).
+     - Partly, outside CI. Attempt 4's clk_rx (branch quadring) puts I and Q -2.4 to 7.4 degrees off quadrature
+       at tt, ss and ff, -40 and 125 C, with 0 mm and 20 mm pad waveforms (``benches/clk_rx_iq.sp`` on 0bdd086,
+       schematic). The fixed-seed run of the I and Q skew is not built, and the ring bench's gaps against x on
+       that ring are not yet run (``clk_rx-iq-mismatch``, ``ring-attempt4``).
    * - Q3
      - The logic takes one rot's centre from the other rot's failing run, which holds only when the odd taps
        lie exactly 0.5 UI after the even ones, so with a slow stage 0 the worst sampler lands a whole spread
@@ -462,18 +465,23 @@ this project now. A row that is not yet covered names the part that will cover i
      - The logic removes the rot-to-rot offset measured by edges seen in both rots, or centres a rot on its
        own bounded pass run, and otherwise counts the offset as 0.5 f_inj/f_free UI (X2). window_ui is the
        statistical opening.
-     - Not yet covered. The logic's centring by the rot offset, with logic-bench cases on cards with a slow
-       stage 0, one at a deskew range of 0.57 UI and a window of 0.7 UI with the eye stepped over a UI, will
-       cover it (``training_centre``, ``sampling_point``).
+     - Partly. The logic counts the rot-to-rot offset at a lock edge with ien low and moves the centre by it
+       (f55cc40). The logic bench runs cards with a slow stage 0 (``stage0`` and ``stage0_eye``, one at a deskew
+       range of 0.57 UI and a 0.7 UI window with the eye stepped over a UI), and both are listed misses there: 10
+       of 15 and 9 of 15 lanes end beyond half their spread plus half a code step, because on a ring injected at
+       stage 0 alone the spread grows with abs(x) (``logic-stage0-centre``). window_ui is the statistical opening
+       in the lane card (cd2f404). The lanes' centres stay listed (``training_centre``, ``sampling_point``).
    * - Q4
      - The ss -40 C ring figures move with a fixed settle of 6, 8 or 10 periods (edges 9 and 60 to 8 and 62,
        range 0.870 to 0.941 UI), and the time step is checked at tt only.
      - Each code's final phase is extrapolated from three successive periods (Aitken's delta-squared) and
        taken once two estimates agree within 0.002 UI with shrinking changes of one sign. A code that does
        not settle by the cap counts as lock not held. The step is checked at each corner.
-     - Not yet covered. The ring bench's Aitken settle, with tests on a known exponential and on a beating
-       phase, and ``make ring-step`` at each corner will cover it. Today the lock sweep settles a fixed 10
-       periods, and ``doc/ring_step.md`` holds the step check at tt alone.
+     - Covered. The ring bench holds each lock-sweep code until two Aitken extrapolations of p0's phase agree
+       within 0.002 UI with shrinking changes of one sign, and counts a code not taken within 20 periods as lock
+       not held (``tests/test_ring_phase.py`` on a known exponential, a beating phase and garbled input). ``make
+       ring-step`` checks 15 ps against 7.5 ps at tt, ss and ff (``doc/ring_step.md``, 6323835). The six points
+       run in the clean-clone CI run named in the README.
    * - Q5
      - The lane and model benches share a corner's results through ``build/shared``, a later run with a
        matching key reads them, and a fault outside the key reads the clean result.
@@ -481,17 +489,21 @@ this project now. A row that is not yet covered names the part that will cover i
        the extended Adler equation fitted to a few free-running and locked codes, checked at two more codes
        within 0.01 UI or replaced by the full lock sweep, and the lane cuts start from the small deck's locked
        node voltages.
-     - Not yet covered. The lane and model benches in main still share their common part
-       (``benches/shared.py``). Benches that compute alone, and the model bench's Adler-fit card with a
-       known-answer test, will cover it (``lane-bench-cpu``).
+     - Partly. ``benches/shared.py`` and ``build/shared`` are gone, so each bench computes what it prints in its
+       own run folder. The model bench takes its ring card from the extended Adler fit with a known-answer test
+       (``tests/test_adler.py``), but the fit missed its 0.01 UI check at tt and ss on attempt 3 (0.0226 and
+       0.019 UI), so those corners swept the codes in between too (Design failures, Ring card from the extended
+       Adler fit). The lane cuts do not yet start from the small deck's node voltages (``lane-bench-cpu``).
    * - Q6
      - The ring deck costs 0.71 CPU s a simulated ns, the free-running curve and the lock sweep are three
        quarters of a point's 49 to 69 CPU minutes, and the bench lists ilro alone as its cell.
      - x from the lock edges the bench finds, free-running counts only for the band scan, the fine range's
        ends and the neighbours of each major carry, the lock sweep over the used codes and three past each
        edge with Q4's settle, and every block of the ring deck in the bench's cell list.
-     - Not yet covered. The ring bench's cuts and its cell list will cover it. The ring bench in
-       ``signoff/swaplane.toml`` still lists ilro alone (``lane-bench-cpu``).
+     - Covered. The ring bench counts free-running codes at 0, 15, 16, 31, 32, 47, 48 and 63 beside the band
+       scan, takes x from its own lock edges, sweeps lock from the 400 MHz code to three codes past each edge
+       with Q4's settle, and lists every block of its decks as its cells. It took 994 to 1,057 CPU s a point at
+       -40 C and 934 to 935 CPU s at 125 C outside CI (6323835 and 72ddc7e, schematic).
    * - Q7
      - The benches come to about 770 CPU minutes before the flow, the drawn ring and three faults exist, and
        bench time-outs of 240 minutes exceed the landing's 120.
@@ -499,11 +511,12 @@ this project now. A row that is not yet covered names the part that will cover i
        specification, the logic's cases on Verilator under cocotb, a short bench of its own for the second
        circuit fault, every bench time-out below 100 minutes, and a sign-off that ``.ci/run`` stops at 110
        minutes. A cut counts once a clean-clone CI run has measured it.
-     - Partly. ``.ci/run`` stops the sign-off 110 minutes after CI starts, with every process below it, then
-       fails and still prints the tests, the bench times and ``signoff/pending``
-       (``tests/test_ci_stop.py`` on the stop itself). The cost cuts, the bench time-outs below 100 minutes
-       (240 in ``signoff/swaplane.toml`` now), the logic on Verilator and the new CPU table are not yet
-       covered, and a clean-clone CI run will measure them (``lane-bench-cpu``, ``fault-circuit``).
+     - Partly. ``.ci/run`` stops the sign-off 110 minutes after CI starts (``tests/test_ci_stop.py``). Every
+       bench time-out is below 100 minutes, the logic's cases run on Verilator under cocotb (5.3 CPU minutes),
+       and the README's CPU table comes from the clean-clone CI run that it names. The second circuit fault's
+       short bench is not built (``fault-circuit``), and the model and lane benches stay above their budgets
+       (``lane-bench-cpu``).
+
 
 Review of the revision after the loaded ring
 --------------------------------------------
@@ -531,8 +544,9 @@ Review of the revision after the loaded ring
      - major
      - Where no edge shows in both rots and no run is bounded, the offset is counted by the logic as
        0.5 f_inj/f_free UI.
-     - Not yet covered. A logic-bench card with a slow stage 0 at a deskew range of 0.57 UI and a window of
-       0.7 UI, the eye stepped over a UI, will cover it (``training_centre``).
+     - Partly. The logic counts the offset as 0.5 f_inj/f_free UI from its own count at a lock edge, and the
+       ``stage0_eye`` case runs the narrow card (0.57 UI, 0.7 UI window, eye stepped over a UI). It is a listed
+       miss, worst lane 0.079 UI (``logic-stage0-centre``).
    * - X3
      - Sines of about 0.4 V reach the shapers at about 1 V/ns, so the shapers' threshold mismatch gives about
        30 ps sigma (0.048 UI) of I and Q skew within a lane.
@@ -546,17 +560,19 @@ Review of the revision after the loaded ring
      - major
      - Aitken's delta-squared extrapolation from three periods, two estimates within 0.002 UI and shrinking
        changes of one sign, or lock not held by the cap.
-     - Not yet covered. The ring bench at six points in CI with the Aitken settle, and a test of the
-       extrapolation on a known exponential and on a beating phase, will cover it (Q4).
+     - Covered by Q4's settle at six points in CI and by ``tests/test_ring_phase.py``. A beating phase also had
+       to be kept from passing up to 1 UI from any lock point, so the extrapolated phase must lie within 0.05 UI
+       of the last period's (Design failures, Ring bench settle).
    * - X5
      - The CPU table did not fit the landing's 120 minutes. The named cuts leave about 841 CPU minutes,
        about 134 minutes at the 79% packing of the clean-clone run of a5881c0.
      - blocking
      - The table rebuilt from measured costs at 79% packing against 110 minutes, with named cuts, each
        counted once a clean-clone CI run has measured it.
-     - Partly. The CI log gives each bench's CPU and wall time (``build/bench-times.txt``). The CPU budget
-       table in ``README.md`` is still that of a5881c0 against 90 minutes, and the next clean-clone CI run
-       after the cuts will replace it (``lane-bench-cpu``).
+     - Partly. The CI log gives each bench's CPU and wall time (``build/bench-times.txt``), and the README's CPU
+       table comes from the clean-clone CI run that it names. The model and lane benches stay above their budgets
+       (``lane-bench-cpu``).
+
 
 Check run and second review of Q1 and Q2
 ----------------------------------------

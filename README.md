@@ -5,8 +5,8 @@ Sixteen single-ended data lanes and a differential 400 MHz forwarded clock cross
 package. Each receive lane deskews the forwarded clock with its own injection-locked ring oscillator, whose
 locked phase moves when its free-running frequency is detuned inside the lock range. Every other block is a
 plain CMOS circuit. The circuits are hand-written SPICE subcircuits on the kit's devices, the logic is
-SystemVerilog, and the benches, the link model and the measurements are Python around ngspice, Icarus and
-cocotb.
+SystemVerilog, and the benches, the link model and the measurements are Python around ngspice, Verilator,
+Icarus and cocotb.
 
 ```
  logic (rtl/)     TX slice (one per lane)                               package             RX slice (one per lane)                         logic (rtl/)
@@ -26,8 +26,8 @@ follow its own detune code.
 
 Every transistor figure comes from schematic simulation in ngspice with the kit's models, junction areas and
 estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. Model figures come
-from the link model fed by schematic block benches at the same corner, and logic figures from the RTL in
-Icarus against the 16-lane bit model.
+from the link model fed by schematic block benches at the same corner, and logic figures from the RTL on
+Verilator under cocotb against the 16-lane bit model, with the reset test in Icarus.
 
 The lane figures come from `signoff sim signoff/swaplane.toml lane --corner C -j 2` on commit 02974f8
 (2026-12-22, tt and ss, each corner in its own clone) and 9ade281 (ff, whose waveform reader keeps the last of
@@ -78,14 +78,15 @@ every sampler clock's phase has stayed within 0.01 UI for eight periods, and fai
 periods after the first clock pad crossing.
 
 The ring bench (`python3 -m benches.ring`) loads the ring as the lane does. Each tap drives clk_buf's own tap
-inverter with the gates that it drives in the lane, clk_rx injects the ring from the clock pads through a
-segmented spine that carries the other 15 rings' shaper gates, the free-running curve is counted with ien low
-over 16 periods on every second code, and the lock sweep steps every code with lock held. The lane card's ring
-sweeps use the same deck, load and 15 ps time step (`make ring-step`, `doc/ring_step.md`). The ring is attempt 3
-(`circuits/ilro.sp`, `doc/failures.md`, ilro at the corners). The figures below come from `python3 -m
-benches.ring --corner C --temp T --jobs 2` (schematic) on d6091f5 at tt, ss and ff -40 C and tt 125 C, and on
-d10eb03 (the same ring and deck before the bench's cost cuts, which left the rows unchanged at the four points
-run on both) at ss and ff 125 C.
+inverter with the gates that it drives in the lane, and clk_rx injects the ring from the clock pads through a
+segmented spine that carries the other 15 rings' shaper gates. The free-running curve is counted with ien low
+over 16 periods at codes 0, 15, 16, 31, 32, 47, 48 and 63 and interpolated between them. The lock sweep steps
+every code from the 400 MHz code outwards to three codes past each lock edge. Each code is held until two
+Aitken extrapolations of p0's phase agree within 0.002 UI, the changes shrink with one sign and the
+extrapolated phase lies within 0.05 UI of the last period's. A code not taken within 20 periods has not held
+lock. The lane card's ring sweeps use the same deck, load and 15 ps time step, which `make ring-step` checks at
+tt, ss and ff against 7.5 ps (`doc/ring_step.md`). The ring is attempt 3 (`circuits/ilro.sp`, `doc/failures.md`,
+ilro at the corners). The figures below come from CI_RING_RUN.
 
 | ring on the lane's load (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
@@ -124,15 +125,19 @@ names its run. The next `make bathtub` adds a footer line with the make target a
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of 759db3e, except where named) | result |
+| logic figure (`python3 -m benches.logic --jobs 2`, hand-written lane card `tests/cases/lane_card_hand.json`, RTL of f55cc40, model, except where named) | result |
 |---|---|
-| cases and failed checks | 14 cases, 0 failed checks |
-| training from reset, both dies, to mission | 19,678 word clocks, limit 20,000 |
-| worst lane from its window centre after training | 0.025 UI (die a), 0.028 UI (die b), limit 0.05 |
-| lock edges recounted on the edge card (`edge_recount`) | codes 20 and 37, the true edges |
-| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 19,662 word clocks of the later release |
-| unknown outputs after reset (`python3 -m benches.logic_reset`) | 0 |
-| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`) | 45,542, of which 11,646 flip-flops, against the plan's budget of 35,000 |
+| cases, failed checks and listed misses | 17 cases, 0 failed checks, 20 failed checks in 3 listed misses |
+| training from reset, both dies, to mission | 19,247 word clocks, limit 20,000 |
+| word clocks of each step, die a: calibration, band scan, edge search, recount, sweep, link | 574, 2,590, 1,162, 865, 13,150, 906 |
+| worst lane from its window centre after training | 0.032 UI (die a), 0.040 UI (die b), limit 0.05 |
+| lock edges recounted on the edge card (`edge_recount`) | codes 20 and 37, the true edges (759db3e) |
+| release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 19,662 word clocks of the later release (759db3e) |
+| unknown outputs after reset (`python3 -m benches.logic_reset`, Icarus) | 0 |
+| cells on the kit's slow-corner library (`python3 -m benches.logic_synth`, 59879d2) | 48,147, of which 11,896 flip-flops, against the plan's budget of 35,000 |
+| CPU time of the bench | 5.3 minutes (3.0 minutes of wall time), against 60 to 65 on Icarus |
+
+The listed misses are the two cards with a slow stage 0 (a ring injected at stage 0 alone, `tests/cases/lane_card_stage0.json` and its 0.57 UI narrow copy), on which 10 of 15 and 9 of 15 lanes end more than half their sampler spread plus half a code step from their centre (worst 0.071 and 0.079 UI), and one eye lane of the hand card at a 0.45 UI window (0.053 UI). They stay in the bench and in `signoff/pending` (`logic-stage0-centre`).
 
 Each lock edge that the search finds is counted again over 268 word clocks, stepping one code inward while it
 reads unlocked, because a ring just outside lock beats towards 400 MHz and a 64-word count reads it as locked.
@@ -141,7 +146,8 @@ that the small deck measured, about which the model's ring locks and beats (`doc
 measured card).
 
 The logic centres each lane on the edges of its error-free window, seen as the codes at which the other rot
-fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the logic before the edge centring
+fails, so the ring's phase gain cancels, and moves that centre by the rot-to-rot offset that each lane counts
+at a lock edge with ien low (0.5 f_inj/f_free UI, the delay of one uninjected stage). `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
 | training on a measured card (model, the lane benches' own cards on 02974f8 and 9ade281, `signoff sim signoff/swaplane.toml lane --corner C -j 2`) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
@@ -152,17 +158,18 @@ fails, so the ring's phase gain cancels. `make logic-sweep` was last run on the 
 
 No code centres a lane on these cards, because the four sampler clocks of one rot are unevenly spaced on
 attempt 3's ring (the lane table above). `training_centre` stays in `signoff/pending` with these figures. The
-CI model bench reads the card and training of the lane bench at the same corner (or makes them first and the
-lane bench reads them), so both print the same training figures (`benches/shared.py`).
+lane and model benches each build their own card and train on it, so their training figures can differ by the
+card's small differences.
 
-| sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt` on aba63db, four samplers on one din and vref, 30 samples) | result |
+| sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff, four samplers on one din and vref, 30 samples, schematic) | result |
 |---|---|
-| offset before trim, sigma of 30 samples of sampler 0 (of all 120 samplers) | 13.6 mV (12.5 mV) |
+| offset before trim, sigma of 30 samples of sampler 0 (of all 120 samplers) | 13.6 mV (12.4 mV) |
 | offset after the logic's trim search, worst of 120 samplers | 11.0 mV (at most 12) |
 | samplers at the trim's range limit | 0 of 120 |
 
-Every trimmed offset of that run is negative (mean -6.4 mV), and the cause is not yet separated
-(`doc/failures.md`). The bench trims the four samplers at once, where the logic trims them in turn.
+Every trimmed offset of that run is negative (mean -6.5 mV), for the reasons recorded in `doc/failures.md`
+(Sampler offset bench). The search steps are 2 mV before trim and 1 mV after it, with a 60 ps step ceiling,
+which moved no trim code on seeds 1 to 4 against the finer deck of 2daef93. The bench trims the four samplers at once, where the logic trims them in turn.
 
 The block benches at tt below were run outside CI with `make tx`, `make mux` and `python3 -m benches.spice
 benches/DECK.sp --corner tt` for each deck (schematic). The figures were recorded on 685fe1f, and the rx_front
@@ -244,7 +251,7 @@ make test
 `make lane` measures the sampler's clock-to-aperture delay, finds the ring's band and free-running codes,
 measures the ring's locked phase under clk_rx's own injection on a small deck (clk_rx with its 16 injection
 loads, the ring and clk_buf, driven with the lane's own clock pad waveform), cuts the lane deck at two anchor
-codes to add clk_buf and the samplers, builds the lane card, trains the logic on it in Icarus, then runs the
+codes to add clk_buf and the samplers, builds the lane card, trains the logic on it on Verilator, then runs the
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
@@ -256,7 +263,7 @@ Other targets:
 |---|---|
 | `make model CORNER=ss` | the link model from same-corner block benches: eyes, bathtub, the lane card from the clock path and the logic's training on it |
 | `make train` | the logic's training of two dies against the 16-lane bit model, printing every lane's codes |
-| `make logic` | every case of the logic bench and the Icarus reset test |
+| `make logic` | every case of the logic bench on Verilator and the Icarus reset test |
 | `make logic-sweep` | the eye-centre case in 0.01 UI steps, recorded in `doc/logic_eye_sweep.md` |
 | `make ring CORNER=ss` | the ring bench: free-running frequency per band, lock edges, locked phase of all eight taps at every detune code, deskew range and steps, tap spacing, start-up from stuck states |
 | `make tx CORNER=ss` | ser8to4, mux4to1 and sst_driver into the pads and channel with PRBS7 |
@@ -277,7 +284,7 @@ SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `sign
 run of a5881c0 took 98 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
 
 signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench runs several simulations. To
-keep the machine to eight simulations in all, every ngspice process and every Icarus run of the logic bench
+keep the machine to eight simulations in all, every ngspice process and every simulator run of the logic bench
 first takes one of the lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets
 8). With `SWAPLANE_SLOTS` unset, as in `make` runs outside CI, there is no such limit. The sampler_offset deck
 is run by signoff itself and takes no slot.
