@@ -29,49 +29,42 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL on
 Verilator under cocotb against the 16-lane bit model, with the reset test in Icarus.
 
-The lane figures come from `signoff sim signoff/swaplane.toml lane --corner C -j 2` on commit 02974f8
-(2026-12-22, tt and ss, each corner in its own clone) and 9ade281 (ff, whose waveform reader keeps the last of
-repeated printed times), which run `python3 -m benches.signoff_bench lane`. The ring is attempt 3 (`circuits/ilro.sp`),
-and the lane card takes its band and free-running curve from the ring bench on the lane's load. Each lane bench
-trains the logic on its own same-corner lane card and runs the transistor lane on the band, detune, rot and
-trims that the logic left in lane 0.
+The lane figures come from the clean-clone CI run of 1a55b01 (`.ci/run` with an empty HOME, 2026-12-22, schematic), which runs `python3 -m benches.signoff_bench lane` at each corner. The
+ring is attempt 3 (`circuits/ilro.sp`), and the lane card takes its band and free-running curve from the ring
+bench's deck on the lane's load. Each lane bench computes its own blocks, clock side and card, trains the
+logic on that card on Verilator and runs the transistor lane on the band, detune, rot and trims that the
+logic left in lane 0.
 
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
-| eye height at the sampler input | 377 mV | 354 mV | 399 mV | at least 100 mV |
-| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.96 UI | at least 0.55 UI |
-| lane 0's codes from the logic (band, detune, rot) | 3, 13, 1 | 7, 27, 1 | 1, 28, 0 | |
-| lock edges that the small deck measured on that band | 6 and 46 | -17.3 (mirrored) and 56 | 16 and 50 | |
-| spread of the card's tap spacing from 0.5 UI | 0.149 UI | 0.141 UI | 0.161 UI | |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 16,222, 0.116 UI | 19,502, 0.110 UI | 14,703, 0.104 UI | at most 20,000 and 0.05 UI |
-| sampling point from the transistor eye centre | 0.088 UI | 0.069 UI | 0.060 UI | at most 0.05 (project row) |
-| the same, predicted by the model | 0.091 UI | 0.069 UI | 0.074 UI | |
-| periods waited for lock, phase movement over the compared bits | 29, 0.010 UI | 22, 0.013 UI | 16, 0.008 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.42 pJ/bit | 4.46 pJ/bit | 6.26 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.2%, +2.4% | +2.2%, +0.8% | +6.4%, +2.4% | within 20% |
-| CPU time of the bench | 89.9 min | 91.1 min | 82.1 min | |
+| PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 136 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
+| eye height at the sampler input | 378 mV | 354 mV | 395 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.97 UI | at least 0.55 UI |
+| lane 0's codes from the logic (band, detune, rot) | 3, 12, 1 | 7, 28, 1 | 1, 25, 0 | |
+| lock edges that the small deck measured on that band | 6 and 44 | -11 (mirrored) and 54 | 16 and 48 | |
+| spread of the card's tap spacing from 0.5 UI | 0.137 UI | 0.138 UI | 0.155 UI | |
+| extended Adler fit of the small deck's curve, worst miss at the check codes | 0.023 UI, fell back | 0.019 UI, fell back | 0.024 UI, fell back | within 0.01 UI (plan) |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 15,391, 0.087 UI | 18,623, 0.104 UI | 13,887, 0.095 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.063 UI | 0.083 UI | 0.096 UI | at most 0.05 (project row) |
+| the same, predicted by the model | 0.065 UI | 0.084 UI | 0.090 UI | |
+| periods waited for lock, phase movement over the compared bits | 31, 0.010 UI | 22, 0.013 UI | 16, 0.009 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.26 pJ/bit | 4.46 pJ/bit | 6.27 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +1.0%, +2.4% | +2.3%, +0.8% | +7.5%, +1.6% | within 20% |
+| CPU and wall time of the bench | 37.9 min, 44 min | 37.5 min, 48 min | 35.5 min, 41 min | 40 CPU min (plan) |
 
-The clean-clone CI run of fa164f2, whose ring deck solves with KLU and whose card therefore differs slightly,
-trained the tt lane to band 3, detune 38, rot 0 in 16,223 word clocks with the worst lane 0.095 UI from its
-window centre, and the transistor lane sampled 0.067 UI from its eye centre with 0 errors in 128 bits.
+The sampling point and the training centre miss at every corner, and the cause is the ring's tap spacing.
+Attempt 3 loads its injected stages more than the others, so the locked gaps of one tap set run from 0.93 to
+1.14 UI (ring table below), the four sampler clocks of one rot are unevenly spaced, and one code cannot centre
+all four samplers (at tt they sit -0.025, -0.063, +0.019 and -0.020 UI from the eye centre). The model
+predicts each lane's sampling point within 0.006 UI, so the card carries the spacing faithfully. The
+extended Adler fit misses its check at every corner for the same reason, so every corner also sweeps the
+codes between the fit's, every fourth code from the 400 MHz code, and merges the two sweeps. Stepping four
+codes at a time can lose the code just inside a lock edge (Design failures, Ring card from the extended
+Adler fit). Both rows stay in `signoff/pending` with the ring's tap spacing (`ring-tap-spacing`), and attempt
+4 of the ring, which injects stages 0 and 2 in quadrature, is built on its own branch (below).
 
-The sampling point and the training centre miss at every corner, and the cause is now the ring's tap spacing.
-With the card's curve and lock edges both from the lane's load, the small deck's lock centre lies 2.8 (tt),
-6.6 (ss) and 1.3 (ff) codes below the ring bench's 400 MHz code, against 15.7 and 11.2 codes at ss and ff on
-the 3 fF curve, and ss and ff improved from 0.234 and 0.301 UI (training) and 0.100 and 0.224 UI (sampling).
-But attempt 3 loads its injected stages more than the others, so on the card's tt curve p4 comes about 42 ps
-late (code 10: p3 to p4 355 ps, the other taps 295 to 318 ps apart, against 312.5 ps), the four sampler
-clocks of one rot are unevenly spaced, and one code cannot centre all four samplers (at tt the samplers sit
--0.048, -0.088, -0.003 and -0.044 UI from the eye centre). tt, met before with the old ring on the 3 fF curve
-(0.046 and 0.014 UI), now misses too. Both rows stay in `signoff/pending` with the ring's tap spacing
-(`ring-tap-spacing`).
-
-The lane bench now also counts the transmit phase sources' power in the energy and requires the received bits
-to match at one latency only. A tt lane transient on 5235c26 with lane 0's tt codes above and mid-scale trims
-(`benches.lane.run` called alone, schematic, 839 CPU s) gave 5.35 pJ/bit, of which 0.014 pJ/bit came from the
-phase sources, and matched its 128 bits at a latency of 15.6 bits with the next best latency 64 bits wrong.
-The phase sources also clock the clock lane's two transmitters, so that group is counted whole.
+The lane bench counts the transmit phase sources' power in the energy and requires the received bits to
+match at one latency only. The next best latency was 64 or 65 bits wrong at every corner.
 
 A run of about 130 bits proves that the lane works, not a low error rate. The lane compares bits only once
 every sampler clock's phase has stayed within 0.01 UI for eight periods, and fails if that takes more than 64
@@ -86,37 +79,49 @@ Aitken extrapolations of p0's phase agree within 0.002 UI, the changes shrink wi
 extrapolated phase lies within 0.05 UI of the last period's. A code not taken within 20 periods has not held
 lock. The lane card's ring sweeps use the same deck, load and 15 ps time step, which `make ring-step` checks at
 tt, ss and ff against 7.5 ps (`doc/ring_step.md`). The ring is attempt 3 (`circuits/ilro.sp`, `doc/failures.md`,
-ilro at the corners). The figures below come from CI_RING_RUN.
+ilro at the corners). The figures below come from the clean-clone CI run of 1a55b01 (`.ci/run` with an empty HOME, 2026-12-22, schematic).
 
 | ring on the lane's load (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
 | chosen band | 3 | 3 | 6 | 7 | 1 | 1 | |
-| deskew range with lock held | 0.712 UI | 0.637 UI | 0.940 UI | 0.756 UI | 0.570 UI | 0.602 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.039 UI | 0.029 UI | 0.032 UI | 0.025 UI | 0.032 UI | 0.029 UI | at most 0.05 UI |
+| lock edges | 9 and 51 | 2 and 48 | 8 and 61 | -5.7 (mirrored) and 58 | 15 and 52 | 6 and 45 | |
+| deskew range with lock held | 0.763 UI | 0.672 UI | 0.945 UI | 0.760 UI | 0.609 UI | 0.575 UI | at least 0.5 UI |
+| largest step between adjacent detune codes | 0.046 UI | 0.034 UI | 0.032 UI | 0.026 UI | 0.037 UI | 0.029 UI | at most 0.05 UI |
 | every start-up case (bands 0 and 7 from four states, ien toggle) | held | held | held | held | held | held | startup_ok |
-| codes used (abs(x) below 0.8) | 33 | 36 | 43 | 49 | 29 | 32 | |
-| fine range over lock range (k) | 1.53 | 1.37 | 1.18 | 1.02 (edge mirrored) | 1.75 | 1.56 | 1.2 to 1.45 (plan) |
-| phase gain per unit of x | 0.418 UI | 0.380 UI | 0.562 UI | 0.451 UI | 0.348 UI | 0.360 UI | within 1.5 times (plan) |
-| even and odd tap spacing errors | 0.085, 0.066 UI | 0.084, 0.050 UI | 0.099, 0.086 UI | 0.092, 0.066 UI | 0.072, 0.050 UI | 0.074, 0.064 UI | at most 0.03 UI (plan) |
-| worst carry across 15/16, 31/32, 47/48: excursion, periods to 0.01 UI | 0.059 UI, 9 | 0.036 UI, 4 | 0.038 UI, 5 | 0.038 UI, 7 | 0.045 UI, 6 | 0.035 UI, 3 | no unlock |
+| codes used (abs(x) below 0.8) | 34 | 37 | 43 | 49 | 30 | 31 | |
+| fine range over lock range (k) | 1.50 | 1.35 | 1.20 | 1.03 (edge mirrored) | 1.72 | 1.59 | 1.2 to 1.45 (plan) |
+| phase gain per unit of x | 0.438 UI | 0.393 UI | 0.553 UI | 0.449 UI | 0.355 UI | 0.346 UI | within 1.5 times (plan) |
+| stage 0 to 3 rise delay with ien low | 309, 291, 252, 253 ps | 308, 281, 242, 243 ps | 319, 300, 269, 265 ps | 315, 290, 259, 256 ps | 312, 293, 244, 247 ps | 312, 274, 228, 230 ps | within 6 ps (plan) |
+| locked even gaps at the code nearest x = 0 | 0.946, 1.073, 0.958, 1.023 UI | 0.943, 1.073, 0.965, 1.019 UI | 0.947, 1.070, 0.944, 1.039 UI | 0.942, 1.070, 0.947, 1.041 UI | 0.945, 1.069, 0.984, 1.002 UI | 0.948, 1.067, 0.995, 0.989 UI | within 0.01 UI of 1 (plan) |
+| worst gap error over the used codes, even and odd set | 0.085, 0.138 UI | 0.084, 0.151 UI | 0.097, 0.116 UI | 0.091, 0.130 UI | 0.073, 0.166 UI | 0.074, 0.179 UI | at most 0.03 UI (plan) |
+| odd-to-even offset, worst distance from 0.5 f_inj/f_free | 0.075 UI | 0.058 UI | 0.090 UI | 0.062 UI | 0.071 UI | 0.084 UI | within 0.01 UI (plan) |
+| worst carry across 15/16, 31/32, 47/48: excursion, periods to 0.01 UI | 0.083 UI, 10 | 0.103 UI, 14 | 0.046 UI, 6 | 0.043 UI, 7 | 0.050 UI, 6 | 0.037 UI, 3 | no unlock |
 | locked phase's supply sensitivity at the chosen code | 1.77 ps/mV | 1.51 ps/mV | 8.06 ps/mV | 4.37 ps/mV | 0.74 ps/mV | 0.56 ps/mV | |
 | phase drift at the code chosen at 27 C | 0.036 UI | -0.030 UI | -0.051 UI | 0.072 UI | 0.028 UI | -0.061 UI | |
-| CPU time | 3,388 s | 2,952 s | 3,200 s | 4,107 s | 3,237 s | 3,882 s | 900 s (plan) |
+| CPU time | 885 s | 890 s | 909 s | 873 s | 914 s | 886 s | 1,200 s (plan) |
 
-The clean-clone CI run of fa164f2 gave the same row figures at all six points, at 2,889 to 3,239 CPU s a
-point (48 to 54 CPU minutes, 63 to 82 minutes of wall time beside the other benches). No carry lost lock at
-any point. The carries are read from the lock sweep, which crosses 15/16 downwards and
-31/32 and 47/48 upwards, so each is stepped in one direction. The phase gain spreads 1.61 times over the
-points (`ring-detune-dac`), and the tap spacing misses by about 0.05 to 0.07 UI, because the injected stages
-carry more load than the others (`ring-tap-spacing`). That spacing reaches the lane card and is what keeps
-training and the sampling point off centre (above). A point costs 49 to 68 CPU minutes in the runs of the table
-and 48 to 54 in the clean-clone CI run of fa164f2, against the plan's 15 (`lane-bench-cpu`).
+No carry lost lock at any point. The carries are read from the lock sweep, which crosses 15/16 downwards
+and 31/32 and 47/48 upwards, so each is stepped in one direction. The phase gain spreads 1.60 times over the
+points (`ring-detune-dac`). Stage 0 rises 50 to 84 ps later than stage 2 with ien low, because the injection
+switches, tail nodes and latch breaker load r0 and r4 alone, and that is the tap spacing that reaches the lane
+card (`ring-tap-spacing`). The edges now depend on the 20-period cap, so a code just inside an edge can come
+and go between decks. At tt -40 C the high edge code 51 sets the largest step of 0.046 UI (Design failures,
+Ring bench settle).
 
-| model figure (`make model CORNER=C`, recorded in `doc/model.md` at 9d41da3, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss |
-|---|---|---|
-| peak-distortion eye | 390 mV, 0.906 UI | 356 mV, 0.883 UI |
-| statistical eye at 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI |
-| horizontal margin at 1e-12 (stretch, at least 0.25 UI) | 0.744 UI | 0.722 UI |
+Attempt 4 of the ring (branch quadring, in main's history without its tree since 7036a15) injects stages 0
+and 2 in quadrature from a clk_rx that makes I and Q through rounding poles, an RC polyphase and limiters,
+with the same light injection devices on every stage. On its own deck at ss and -40 C (`python3 -m
+benches.spice benches/ring_quad.sp` on 0e71f13, schematic) its stages lie within 1.1 ps of each other with
+ien low and its locked gaps near x = 0 within 0.0104 UI of 1 UI. Its ring bench has not yet run to its end,
+so it is not in `circuits/` (`ring-attempt4`, Design failures, Quadrature-injected ring).
+
+| model figure (the clean-clone CI run of 1a55b01 (`.ci/run` with an empty HOME, 2026-12-22, schematic), `python3 -m benches.signoff_bench model --card --jobs 2`, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss | ff |
+|---|---|---|---|
+| peak-distortion eye | 390 mV, 0.906 UI | 356 mV, 0.883 UI | 424 mV, 0.906 UI |
+| statistical eye at 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI | 345 mV, 0.745 UI |
+| horizontal margin at 1e-12 (stretch, at least 0.25 UI) | 0.744 UI | 0.722 UI | 0.743 UI |
+| training on its own card, word clocks and worst lane (model) | 15,391, 0.087 UI | 18,623, 0.104 UI | 13,887, 0.095 UI |
+| CPU and wall time of the bench | 26.7 min, 28 min | 28.4 min, 30 min | 26.8 min, 30 min |
 
 The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schematic block benches at tt), and
 its error rates are estimates with 8 ps rms clock jitter and 5 mV rms noise. `make bathtub` redraws it from the
@@ -150,16 +155,16 @@ fails, so the ring's phase gain cancels, and moves that centre by the rot-to-rot
 at a lock edge with ien low (0.5 f_inj/f_free UI, the delay of one uninjected stage). `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
-| training on a measured card (model, the lane benches' own cards on 02974f8 and 9ade281, `signoff sim signoff/swaplane.toml lane --corner C -j 2`) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+| training on a measured card (model, the lane benches' own cards in the clean-clone CI run of 1a55b01 (`.ci/run` with an empty HOME, 2026-12-22, schematic)) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
 |---|---|---|---|
-| tt | 16,222 | 0.116 UI | 3, 13, 1 |
-| ss | 19,502 | 0.110 UI | 7, 27, 1 |
-| ff | 14,703 | 0.104 UI | 1, 28, 0 |
+| tt | 15,391 | 0.087 UI | 3, 12, 1 |
+| ss | 18,623 | 0.104 UI | 7, 28, 1 |
+| ff | 13,887 | 0.095 UI | 1, 25, 0 |
 
 No code centres a lane on these cards, because the four sampler clocks of one rot are unevenly spaced on
 attempt 3's ring (the lane table above). `training_centre` stays in `signoff/pending` with these figures. The
-lane and model benches each build their own card and train on it, so their training figures can differ by the
-card's small differences.
+lane and model benches each build their own card and train on it, and in that run both printed the same
+training figures at every corner.
 
 | sampler mismatch figure (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff, four samplers on one din and vref, 30 samples, schematic) | result |
 |---|---|
@@ -255,7 +260,7 @@ codes to add clk_buf and the samplers, builds the lane card, trains the logic on
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One lane bench costs 82 to 91 CPU minutes (the lane table under Results).
+ss or ff. One lane bench costs 36 to 38 CPU minutes (the lane table under Results).
 
 Other targets:
 
@@ -281,7 +286,7 @@ each Python bench run (the sampler_offset deck's time is in signoff's own report
 `signoff/pending`. A CI run that lasts longer than 120 minutes does not land, so `.ci/run` stops the sign-off
 110 minutes after its own start, together with every bench that the sign-off started. It then prints
 SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The clean-clone
-run of a5881c0 took 98 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
+run of 1a55b01 took 49 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
 
 signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench runs several simulations. To
 keep the machine to eight simulations in all, every ngspice process and every simulator run of the logic bench
@@ -291,50 +296,29 @@ is run by signoff itself and takes no slot.
 
 ## CPU budget
 
-The table gives the CPU time of each bench in the clean-clone CI run of a5881c0 (`.ci/run`, schematic, 98
-minutes of wall time in all), beside the plan's budget. The whole run must stay below 90 minutes on 8 cores at
-85% packing, which is 612 CPU minutes.
+The table gives the CPU time of each bench in the clean-clone CI run of 1a55b01 (`.ci/run` with an empty HOME, 2026-12-22, schematic), which took 49 minutes of wall time and 320 CPU minutes
+on 8 cores and ended SIGNOFF OPEN, beside the budget of the plan's revision after the loaded ring. That budget
+holds every part of the specification at 79% packing against 110 minutes, about 700 CPU minutes on the
+slower machine on which it was set, so the figures below, from a faster machine, are not a measure of room.
 
-| bench | runs | CPU minutes a run | CPU minutes in all | budget a run | budget in all |
-|---|---|---|---|---|---|
-| lane | 3 corners | 68.0 to 68.8 | 205 | 45 | 135 |
-| model | 3 corners | 48.8 to 50.6 | 149 | 25 | 75 |
-| ring | 6 points | 13.3 to 15.8 | 86 | 15 | 90 |
-| logic | 1 | 64.8 | 65 | 60 | 60 |
-| sampler_offset | 30 samples | about 3.7 | about 111 | | |
-| flow | 1 | not built | | 30 | 30 |
-| total | | | about 616 | | 390 |
+| bench | runs | CPU minutes a run | CPU minutes in all | wall minutes a run | budget a run | budget in all |
+|---|---|---|---|---|---|---|
+| lane | 3 corners | 35.5 to 37.9 | 111 | 41 to 48 | 40 | 120 |
+| model | 3 corners | 26.7 to 28.4 | 82 | 28 to 30 | 20 | 60 |
+| ring | 6 points | 14.6 to 15.2 | 89 | 21 to 37 | 20 | 120 |
+| logic | 1 | 5.0 | 5 | 10.5 | 30 | 30 |
+| sampler_offset | 30 samples | about 1.2 | about 36 | | 70 in all | 70 |
+| logic fault | 1 | | | 1.0 | | |
+| flow | 1 | not built | | | 45 | 45 |
+| total | | | about 323 | 49 for the run | | |
 
 The sampler_offset deck's runs record no time in CI, so its figure comes from `signoff sim
-signoff/swaplane.toml sampler_offset --corner tt -j 2` on 53c2f76 (6,675 CPU s). The logic fault took 22 CPU s
-and the tests ran beside the sign-off on one core (392 passed in 14 minutes). The lane, model and logic benches
-are above their budgets, and the whole comes to about 616 CPU minutes against 612.
-
-In that run signoff started the benches in the order of their rows with 16 at once, so the 30 sampler_offset
-samples, whose deck runs take no simulation slot, held the places until about 30 minutes in, and the model and
-logic benches started only then.
-
-The lane and model benches run their two mismatch seeds only to the end of the untrimmed search, at 92 to 108
-CPU s a seed against about 236 s for the whole sampler_offset deck (seeds 1 to 4 at tt, c754f69 and 53c2f76). In
-the model bench at tt (`signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76, 52.1 CPU minutes)
-the clock side (ring band scan, free-running codes, small-deck curve and the two lane cuts) took 22 of the 30
-minutes of wall time, of which the two cuts took about 8, waiting 18 and 19 periods for lock before 11 periods
-of measurement. Training in Icarus took about 6 minutes and the two mismatch seeds 2.
-
-The lane and model benches of one corner make the same block benches, clock side, mismatch seeds, model eyes,
-lane card and training before they part, so they share that part. The first bench to reach it computes it in
-`build/shared/CORNER-KEY` and stores it there, and the other waits on that folder's lock and then reads it. KEY
-is a hash of the corner, signoff's header and netlist and every file under `benches/`, `model/`, `rtl/`,
-`circuits/` and `tests/cases/`, so any change to them, or the patched copy of a fault, gives a new folder. Each
-bench's log says whether it computed or read the part, and from which folder. With both benches started
-together at tt (`signoff sim signoff/swaplane.toml model --corner tt -j 2` and `signoff sim
-signoff/swaplane.toml lane --corner tt -j 2` on f4cfd90, schematic, 4 simulation slots), the lane bench computed
-the shared part in 4,146 CPU s (69.1 minutes) and 36 minutes of wall time, on the loaded ring's card sweeps.
-The model bench waited for it, read it and printed the same card and training figures as the lane bench that
-computed everything itself on 02974f8 (16,222 word clocks, 0.116 UI, lane 0 at band 3, detune 13, rot 1, model),
-at 0.1 CPU s of its own. The lane bench took 5,210 CPU s in all (54 minutes of wall time), so the pair cost 87 CPU
-minutes where two benches that compute alone would cost about 159, and every figure it printed equals that of
-the lane bench alone on 02974f8 (5,395 CPU s), except the times.
+signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff (2,170 CPU s). The tests ran beside the
+sign-off on one core (547 passed in 29 s). The lane and model benches are above their budgets
+(`lane-bench-cpu`), mostly because the extended Adler fit misses on attempt 3 and every corner also sweeps
+the codes between, and because the two lane cuts of each bench still wait 20 to 25 periods for lock from a
+cold start. The ss lane bench, which ran with two ngspice jobs, was the last to finish, so the lane bench now
+runs with its default of six.
 
 ## Channel
 
