@@ -470,3 +470,15 @@ Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the fre
 - **The ring bench on attempt 4, before it stopped.** On d4027dc at ss and -40 C the bench chose band 7 (406.1 MHz at mid code), where 400 MHz free-runs at code 23.9 at -40 C and 29.4 at 27 C. Every code from 24 down to 0 locked, so the low lock edge lies beyond code 0, and the up sweep ended at code 60, three codes past the high edge. The carries 15/16, 31/32 and 47/48 lie inside the lock. The bench stopped at the start-up cases (entry above) and printed no row, so deskew_range, deskew_step, startup_ok and the tap spacing over the used codes are not measured on attempt 4.
 - **Attempt 4's figures on its final circuits.** `python3 -m benches.spice benches/ring_quad.sp --corner ss --temp -40` on 0e71f13 (schematic) repeated the ring figures on the fixed breaker, with clk_rx now running at ss and -40 C. With ien low at band 6, code 32, the stages rose in 295.1 to 296.1 ps and fell in 342.6 to 343.6 ps (1.0 and 1.1 ps apart), at 391.4 MHz. Locked at code 44 (`--param ien=1 --param code=44 --param tstop=160n`), the even gaps were 1.0026, 0.9907, 1.0019 and 1.0048 UI (worst 0.0093 UI), the odd gaps 0.9986, 1.0072, 1.0048 and 0.9896 UI (worst 0.0104 UI, 0.0004 UI over), and the odd taps trailed the even ones by 0.530 UI, as before the fix.
 - **Attempt 4's locked gaps away from x = 0.** On 0e71f13 at ss and -40 C (`--param ien=1 --param band=7 --param code=C --param tstop=160n`, schematic), band 7 codes 6 and 42, placed near x = +0.6 and -0.6 from the ring bench's 400 MHz code (23.9) and its partial lock sweep, both locked. Code 6 gave even gaps within 0.0107 UI and odd gaps within 0.0107 UI of 1 UI, with the odd taps 0.524 UI after the even ones. Code 42 gave 0.0123 and 0.0115 UI and 0.510 UI. p0 moved by 0.56 UI between the two codes. Their x is an estimate, because the low lock edge of band 7 lies beyond code 0 and was not found.
+
+## Counted rot offset on the lanes' cards
+
+The logic's counted rot-to-rot offset (f55cc40) did not centre the lanes on attempt 3's cards. The tt lane
+bench on 09d18ed, with the logic before the offset, trained lane 0 to band 3, detune 11, rot 1 and sampled
+0.041 UI from the transistor eye centre. In the clean-clone CI run of 1a55b01, with the offset, the tt lane
+trained to detune 12 and sampled 0.063 UI, and the worst lane of training moved from 0.087 to 0.087 UI at tt
+and from 0.104 to 0.104 UI at ss, so the offset changed lane 0's pick by one code and the spread of the four
+samplers set the rest. The cause is the same as on the stage-0 cards of the logic bench. On a ring injected at
+stage 0 alone the spread between the samplers grows with abs(x), so no single offset removes it. The fix is
+the ring's own balance (attempt 4), after which the counted offset is 0.5 f_inj/f_free to within the ring
+bench's odd-to-even figure.
