@@ -476,8 +476,8 @@ Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the fre
 The logic's counted rot-to-rot offset (f55cc40) did not centre the lanes on attempt 3's cards. The tt lane
 bench on 09d18ed, with the logic before the offset, trained lane 0 to band 3, detune 11, rot 1 and sampled
 0.041 UI from the transistor eye centre. In the clean-clone CI run of 1a55b01, with the offset, the tt lane
-trained to detune 12 and sampled 0.063 UI, and the worst lane of training moved from 0.087 to 0.087 UI at tt
-and from 0.104 to 0.104 UI at ss, so the offset changed lane 0's pick by one code and the spread of the four
+trained to detune 12 and sampled 0.063 UI, while the worst lane of training stayed at 0.087 UI (tt) and
+0.104 UI (ss), so the offset changed lane 0's pick by one code and the spread of the four
 samplers set the rest. The cause is the same as on the stage-0 cards of the logic bench. On a ring injected at
 stage 0 alone the spread between the samplers grows with abs(x), so no single offset removes it. The fix is
 the ring's own balance (attempt 4), after which the counted offset is 0.5 f_inj/f_free to within the ring
