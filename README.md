@@ -286,7 +286,7 @@ each Python bench run (the sampler_offset deck's time is in signoff's own report
 `signoff/pending`. A CI run that lasts longer than 120 minutes does not land, so `.ci/run` stops the sign-off
 110 minutes after its own start, together with every bench that the sign-off started. It then prints
 SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The clean-clone
-run of 1a55b01 took 49 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
+runs of 1a55b01 and 1a67ee4 took 49 and 44 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
 
 signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench runs several simulations. To
 keep the machine to eight simulations in all, every ngspice process and every simulator run of the logic bench
@@ -319,6 +319,11 @@ sign-off on one core (547 passed in 29 s). The lane and model benches are above 
 the codes between, and because the two lane cuts of each bench still wait 20 to 25 periods for lock from a
 cold start. The ss lane bench, which ran with two ngspice jobs, was the last to finish, so the lane bench now
 runs with its default of six.
+
+The clean-clone CI run of 1a67ee4, the same benches with the lane bench on its default of six ngspice jobs,
+printed the same figures at every corner and point and ended SIGNOFF OPEN in 44 minutes of wall time and
+300 CPU minutes. Its lane benches took 33.6 to 35.5 CPU minutes and 34 to 43 minutes of wall time, the ff lane
+last, its model benches 24.8 to 26.1 CPU minutes, its ring points 13.8 to 14.5 and its logic bench 4.5.
 
 ## Channel
 
