@@ -6,9 +6,8 @@ import numpy as np
 from benches import clock_path, lane, ring, spice
 from model import adler
 
-# Count the free-running curve at the fine range's ends and both neighbours of each major carry, and
-# interpolate between them.
-FREE_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
+# Count the free-running curve at the ring bench's own codes and interpolate between them
+FREE_CODES = ring.FREE_CODES
 CURVE_STRIDE = 2
 # Find the lock edges on the small deck every fourth code, and fit the locked phase at three of those codes.
 # A corner whose other usable codes miss the fit sweeps every second code instead.
