@@ -85,8 +85,8 @@ ilro at the corners). The figures below come from the clean-clone CI run of 1a55
 |---|---|---|---|---|---|---|---|
 | chosen band | 3 | 3 | 6 | 7 | 1 | 1 | |
 | lock edges | 9 and 51 | 2 and 48 | 8 and 61 | -5.7 (mirrored) and 58 | 15 and 52 | 6 and 45 | |
-| deskew range with lock held | 0.763 UI | 0.672 UI | 0.945 UI | 0.760 UI | 0.609 UI | 0.575 UI | at least 0.5 UI |
-| largest step between adjacent detune codes | 0.046 UI | 0.034 UI | 0.032 UI | 0.026 UI | 0.037 UI | 0.029 UI | at most 0.05 UI |
+| deskew range with lock held, codes with abs(x) below 0.8 | 0.763 UI | 0.672 UI | 0.945 UI | 0.760 UI | 0.609 UI | 0.575 UI | at least 0.5 UI |
+| largest step between adjacent detune codes with abs(x) below 0.8 | 0.046 UI | 0.034 UI | 0.032 UI | 0.026 UI | 0.037 UI | 0.029 UI | at most 0.05 UI |
 | every start-up case (bands 0 and 7 from four states, ien toggle) | held | held | held | held | held | held | startup_ok |
 | codes used (abs(x) below 0.8) | 34 | 37 | 43 | 49 | 30 | 31 | |
 | fine range over lock range (k) | 1.50 | 1.35 | 1.20 | 1.03 (edge mirrored) | 1.72 | 1.59 | 1.2 to 1.45 (plan) |
@@ -100,6 +100,8 @@ ilro at the corners). The figures below come from the clean-clone CI run of 1a55
 | phase drift at the code chosen at 27 C | 0.036 UI | -0.030 UI | -0.051 UI | 0.072 UI | 0.028 UI | -0.061 UI | |
 | CPU time | 885 s | 890 s | 909 s | 873 s | 914 s | 886 s | 1,200 s (plan) |
 
+Towards each lock edge, past the codes that the logic's PICK takes, the step grows, since the locked phase
+steepens like asin(x) there.
 No carry lost lock at any point. The carries are read from the lock sweep, which crosses 15/16 downwards
 and 31/32 and 47/48 upwards, so each is stepped in one direction. The phase gain spreads 1.60 times over the
 points (`ring-detune-dac`). Stage 0 rises 50 to 84 ps later than stage 2 with ien low, because the injection
