@@ -316,7 +316,7 @@ slower machine on which it was set, so the figures below, from a faster machine,
 
 The sampler_offset deck's runs record no time in CI, so its figure comes from `signoff sim
 signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff (2,170 CPU s). The tests ran beside the
-sign-off on one core (547 passed in 29 s). The lane and model benches are above their budgets
+sign-off on one core (547 passed in 29 s). The model bench is above its budget
 (`lane-bench-cpu`), mostly because the extended Adler fit misses on attempt 3 and every corner also sweeps
 the codes between, and because the two lane cuts of each bench still wait 20 to 25 periods for lock from a
 cold start. The ss lane bench, which ran with two ngspice jobs, was the last to finish, so the lane bench now
@@ -326,6 +326,14 @@ The clean-clone CI run of 1a67ee4, the same benches with the lane bench on its d
 printed the same figures at every corner and point and ended SIGNOFF OPEN in 44 minutes of wall time and
 300 CPU minutes. Its lane benches took 33.6 to 35.5 CPU minutes and 34 to 43 minutes of wall time, the ff lane
 last, its model benches 24.8 to 26.1 CPU minutes, its ring points 13.8 to 14.5 and its logic bench 4.5.
+
+Two clean-clone CI runs of 035344d (`.ci/run` with an empty HOME, 2026-12-23, schematic) ran on a machine
+that took 1.8 to 2.7 times the CPU time of 1a55b01's run for the same benches. They used 751 and 691 CPU
+minutes and 106 and 97 minutes of wall time, and failed with SIGNOFF FAIL, because the lane bench reached
+its 95-minute time-out at every corner in the first run and at tt and ff in the second. In the second run
+the ss lane bench took 82 CPU minutes and 95 minutes of wall time (0 errors in 128 bits), the model benches
+62 to 66 CPU minutes, the ring points 33 to 37 and the logic bench 9.0, and 547 tests passed in 62 s. On a
+machine of that speed the CI does not fit within the 110-minute stop (`lane-bench-cpu`).
 
 ## Channel
 
