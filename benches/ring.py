@@ -1028,16 +1028,16 @@ def reference_code(runner, band_here):
     return band, int(round(centre))
 
 
-def bench(corner, temp, jobs, folder, free_clock="running"):
+def bench(corner, temp, jobs, folder, free_clock="running", drift=False):
     started = time.time()
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=3) as coordinators:
         runner = Runner(corner, temp, folder, pool, jobs, free_clock=free_clock)
 
-        # sweep this temperature and, away from 27 C, find the code chosen there
+        # sweep this temperature and, for the drift away from 27 C, find the code chosen there
         band_here = Future()
         sweep = coordinators.submit(settle_curve, runner, band_here.set_result)
         reference = None
-        if temp != REFERENCE_TEMP:
+        if drift and temp != REFERENCE_TEMP:
             reference = coordinators.submit(reference_code, runner, band_here)
 
         # check start-up with ien low at the slowest and fastest codes while the sweeps run
@@ -1066,12 +1066,12 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
         # raise ien on a free-running ring at the chosen code
         starts.append(pool.submit(runner.ien_toggle_task(temp, band_ref, code_ref, template)))
 
-        # settle at that code here, then move the supply, and settle at 27 C
+        # settle at that code here, then move the supply, and for the drift settle at 27 C
         runner.log(f"operating point at band {band_ref} code {code_ref}, then the supply {SUPPLY_STEP * 1e3:+g} and "
                    f"{-SUPPLY_STEP * 1e3:+g} mV")
         points = [coordinators.submit(operating_point, runner, temp, band_ref, code_ref, (SUPPLY_STEP, -SUPPLY_STEP),
                                       template)]
-        if temp != REFERENCE_TEMP:
+        if reference is not None:
             points.append(coordinators.submit(operating_point, runner, REFERENCE_TEMP, band_ref, code_ref))
         points = [point.result() for point in points]
 
@@ -1103,7 +1103,7 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
     for point in points:
         if not point["locked"]:
             raise MeasurementError(f"band {band_ref} code {code_ref} does not lock at {corner}")
-    drift = 0.0 if len(points) == 1 else float(wrap(points[0]["phases"][0] - points[1]["phases"][0]))
+    drift_found = float(wrap(points[0]["phases"][0] - points[1]["phases"][0])) if len(points) > 1 else 0.0
 
     # reduce the usable codes to figures
     used = found["usable"]
@@ -1132,11 +1132,13 @@ def bench(corner, temp, jobs, folder, free_clock="running"):
         usable_codes=len(used), usable_first=min(codes), usable_last=max(codes),
         phase_gain_ui=phase_gain(phases[:, 0], x), deskew_range_ui=deskew_range, max_step_ui=max_step,
         even_spacing_error_ui=even, odd_spacing_error_ui=odd, startup_ok=int(all(started_ok)),
-        drift_ui=drift, i_ring_ua=points[0]["i_ring_ua"], c_injp_ff=points[0]["c_injp_ff"],
+        i_ring_ua=points[0]["i_ring_ua"], c_injp_ff=points[0]["c_injp_ff"],
         carries_checked=carry["checked"], carries_not_applicable=carry["outside"],
         carry_excursion_ui=carry["excursion"], carry_recovery_periods=carry["recovery"],
         carry_unlocks=carry["unlocks"], supply_sensitivity_ps_per_mv=sensitivity,
     )
+    if drift:
+        figures["drift_ui"] = drift_found
     if disabled is None:
         raise MeasurementError("the enable run printed no disabled current")
     figures["i_disabled_ua"] = disabled
@@ -1291,6 +1293,9 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default build/runs/ring/CORNER_TEMPC)")
     parser.add_argument("--free-clock", choices=FREE_CLOCKS, default="running",
                         help="forwarded clock during the band scan and free-running codes (default running)")
+    parser.add_argument("--drift", action="store_true",
+                        help="also find the code chosen at 27 C and print the locked phase's drift from there "
+                             "(drift_ui), which no row judges")
     parser.add_argument("--step-check", metavar="STEP", help="check a time step (or 'table', the corner's own) "
                         "against half of it instead of running the bench")
     parser.add_argument("--record", help="with --step-check, the record to write the result into")
@@ -1301,6 +1306,7 @@ def main(argv=None):
         parser.error("--jobs must be 1 to 4")
     if args.step_check:
         return main_step(args)
+    spice.rank_as("ring")
     try:
         temp = float(spice.corner(args.corner)["temp"] if args.temp is None else args.temp)
         folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "runs" / "ring" / f"{args.corner}_{temp:g}C")
@@ -1308,7 +1314,7 @@ def main(argv=None):
         if args.free_clock != "running":
             print(f"the free-running codes run with the clock {args.free_clock} at the pads, which the logic never sees",
                   flush=True)
-        figures, found = bench(args.corner, temp, args.jobs, folder, args.free_clock)
+        figures, found = bench(args.corner, temp, args.jobs, folder, args.free_clock, args.drift)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -1319,7 +1325,10 @@ def main(argv=None):
                  if first <= entry["code"] <= last else "not swept")
         counted = "counted" if entry["code"] in FREE_CODES else "       "
         print(f"  code {entry['code']:2d}  f_free {f_free / 1e6:7.2f} MHz {counted}  x {x:+6.3f}  {state}  {phase}")
-    if temp == REFERENCE_TEMP:
+    if not args.drift:
+        print(f"# the operating point and supply figures are taken at the lock centre code here, and the drift "
+              f"from {REFERENCE_TEMP:g} C is not run (--drift runs it)")
+    elif temp == REFERENCE_TEMP:
         print("# drift_ui is zero by definition at the reference temperature")
     else:
         print(f"# drift_ui is the p0 phase here less its phase at {REFERENCE_TEMP:g} C, both at the code chosen at {REFERENCE_TEMP:g} C")

@@ -144,6 +144,7 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    spice.rank_as("lane")
     started = time.time()
     try:
         figures = lane_bench(args.corner, folder, args.jobs)
@@ -267,6 +268,7 @@ def model_main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / args.corner)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    spice.rank_as("model")
     started = time.time()
     try:
         figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut)

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -56,32 +57,90 @@ def slot_count():
     return count
 
 
+# The lane bench runs the model bench's chain and then the lane, and a ring point is the shortest chain
+SLOT_RANKS = {"lane": 0, "model": 1, "ring": 2}
+
+
+def rank_as(bench):
+    """Queue this process's simulations, and those of its threads, at the bench's rank."""
+    os.environ["SWAPLANE_SLOT_RANK"] = str(SLOT_RANKS[bench])
+
+
+def slot_rank():
+    """Rank of this process's simulations in the queue for slots, from $SWAPLANE_SLOT_RANK (unset: 0, the
+    first). A simulation waits while one of a lower rank waits."""
+    text = os.environ.get("SWAPLANE_SLOT_RANK", "").strip()
+    if not text:
+        return 0
+    try:
+        rank = int(text)
+    except ValueError:
+        raise SimulationError(f"SWAPLANE_SLOT_RANK must be a whole number, not {text!r}") from None
+    if rank < 0:
+        raise SimulationError(f"SWAPLANE_SLOT_RANK must be 0 or more, not {rank}")
+    return rank
+
+
+def waiting_before(folder, rank):
+    """Whether a simulation of a lower rank is waiting for a slot. A waiter holds a lock on its own file, so
+    the file of a process that has died is passed over."""
+    for path in folder.glob("wait-*"):
+        try:
+            other = int(path.name.split("-")[1])
+        except (IndexError, ValueError):
+            continue
+        if other >= rank:
+            continue
+        try:
+            with open(path) as handle:
+                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        except FileNotFoundError:
+            continue
+    return False
+
+
 @contextlib.contextmanager
-def slot(poll=0.2):
+def slot(poll=0.2, rank=None):
     """Hold one of $SWAPLANE_SLOTS lock files in $SWAPLANE_SLOT_DIR while a simulation runs.
 
     signoff runs several benches at once and each runs several simulations, so the benches share one
-    set of lock files to keep the machine's simulations to the count that CI sets.
+    set of lock files to keep the machine's simulations to the count that CI sets. A free slot goes to
+    the waiting simulation of the lowest rank, so that the benches with the longest chains of runs finish
+    first.
     """
     count = slot_count()
     if not count:
         yield None
         return
+    rank = slot_rank() if rank is None else rank
     folder = Path(os.environ.get("SWAPLANE_SLOT_DIR") or ROOT / "build" / "slots")
     folder.mkdir(parents=True, exist_ok=True)
+
+    # queue under a file of this rank, locked while waiting
+    queue = folder / f"wait-{rank}-{os.getpid()}-{threading.get_ident()}"
+    waiting = open(queue, "w")
+    fcntl.flock(waiting, fcntl.LOCK_EX)
     handle = None
-    while handle is None:
-        for number in range(count):
-            candidate = open(folder / f"slot{number}", "a")
-            try:
-                fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                candidate.close()
-                continue
-            handle = candidate
-            break
-        else:
-            time.sleep(poll)
+    try:
+        while handle is None:
+            if not waiting_before(folder, rank):
+                for number in range(count):
+                    candidate = open(folder / f"slot{number}", "a")
+                    try:
+                        fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        candidate.close()
+                        continue
+                    handle = candidate
+                    break
+            if handle is None:
+                time.sleep(poll)
+    finally:
+        queue.unlink(missing_ok=True)
+        fcntl.flock(waiting, fcntl.LOCK_UN)
+        waiting.close()
     try:
         yield number
     finally:
