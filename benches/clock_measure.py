@@ -258,7 +258,7 @@ def clock_measurement(corner, folder, jobs, pool, log=progress, aperture=None, c
     anchors = anchor_codes(usable, x)
     log(f"{corner}: lock edges at codes {edges['low_code']:.1f} and {edges['high_code']:.1f} under "
         f"clk_rx, {len(usable)} usable codes, cut of the lane deck at anchor codes {anchors[0]} and {anchors[1]}")
-    cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", jobs, None, pool)
+    cut_found = clock_path.cut(corner, band, anchors, folder / "clock_path", pads_run.result(), jobs, None, pool)
     aperture_ps = aperture_run.result()
     clock_path.report_check(corner, curve, cut_found)
     check = clock_path.curve_check(curve, cut_found)

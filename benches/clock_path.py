@@ -1,12 +1,13 @@
 # Receive clock path benches
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import lane, ring_deck, spice
+from benches import lane, ring, ring_deck, spice
 # the pad and spine names stay reachable here for the lane and model benches
 from benches.ring_deck import (PAD_CELLS, PAD_DELAY, PAD_RUN, PAD_STEP, PAD_TOLERANCE, SPINE_FARADS, SPINE_RINGS,
                                ClockPathError, completed_netlist, injection_load, pad_deck, pad_sources, pad_waveform,
@@ -19,7 +20,14 @@ CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div
 CLOCKS = lane.CLOCKS
 TAPS = ring_phase.TAPS
 PERIOD = 1 / ring_phase.F_INJ
-START_CYCLES, SETTLE_CYCLES, MEASURE_CYCLES = 24, 10, 4
+# Hold the centre START_CYCLES periods before a walk to a run's first code. Every code a run measures is
+# then held until p0's phase has settled, by the ring bench's rule and holds.
+START_CYCLES = 24
+# Cap each code at the 14 periods that the fixed settle and measure held it, not at the ring bench's 20, so
+# that a code that has not settled by then still counts as unlocked. Near an edge the phase settles ever
+# more slowly, and the longer cap locked a code past the edge of the fixed hold and moved the lock edge.
+HOLD_CAP = 14
+SETTLE_LINE = re.compile(r"(?m)^settle code\b.*$")
 ROT_SETTLE, ROT_MEASURE = 3, 4
 TAP_VECTORS = [f"v(p{tap})" for tap in range(TAPS)]
 VREF_SHARE = 0.192
@@ -32,9 +40,9 @@ def log(message):
 
 # --- small deck: clk_rx and the ring
 
-def small_deck(corner, band, code, tstop, waveform, temp=None, control=True):
+def small_deck(corner, band, code, tstop, waveform, temp=None):
     """clk_rx with its 16 injection loads, one ring and its clk_buf, the clock pads driven with the lane's
-    waveform."""
+    waveform, run to tstop by the run line of its control section."""
     lines = [
         f"swaplane ring under clk_rx at {corner}",
         spice.header(corner, temp),
@@ -61,15 +69,17 @@ def small_deck(corner, band, code, tstop, waveform, temp=None, control=True):
         "",
         ".ic v(p0)=0 v(p4)={vdd}",
         ".option method=gear",
+        f".save v(ckp_rx) v(ckn_rx) {' '.join(TAP_VECTORS)}",
+        f".tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}",
+        "",
+        "* Quit after the write, because batch mode otherwise runs the .tran line again.",
+        ".control",
+        "run",
+        "set filetype=binary",
+        f"write clock_path.raw v(ckp_rx) v(ckn_rx) {' '.join(TAP_VECTORS)}",
+        "quit",
+        ".endc",
     ]
-    if control:
-        lines += [
-            ".control",
-            f"tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}",
-            "set filetype=binary",
-            "write clock_path.raw v(ckp_rx) v(ckn_rx) v(injp) " + " ".join(TAP_VECTORS),
-            ".endc",
-        ]
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -86,31 +96,100 @@ def curve_parts(codes, centre):
 
 
 def curve_segments(band, centre, codes):
-    """Settle at centre, walk to the first code, then settle and measure each code in turn."""
+    """Settle at centre and walk to the first code, which the settle script then holds. A run whose first
+    code is centre has no lead, and its first code acquires the lock under the settle rule."""
+    if codes[0] == centre:
+        return []
     segments = [ring_deck.Segment(band, centre, START_CYCLES, 0)]
-    step = 1 if codes[0] >= centre else -1
+    step = 1 if codes[0] > centre else -1
     for code in range(centre + step, codes[0], step):
         segments.append(ring_deck.Segment(band, code, ring_deck.WALK_CYCLES, 0))
-    segments += [ring_deck.Segment(band, code, SETTLE_CYCLES + MEASURE_CYCLES, MEASURE_CYCLES) for code in codes]
     return segments
 
 
-def window_phases(waves, start, stop, vdd):
-    """Tap phases after the pad crossing in ps inside one window, or None when the ring is not locked."""
-    pads = lane.pad_crossings(waves["time"], waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
-    phases, spreads = [], []
-    taps = [ring_phase.crossings(waves["time"], waves[vector], vdd / 2) for vector in TAP_VECTORS]
-    f_ring = ring_phase.frequency(taps[0], start - PERIOD, stop)
-    for edges in taps:
-        centre_ui, spread = ring_phase.mean_phase(ring_phase.phase_samples(pads, edges, start, stop))
-        phases.append(centre_ui * lane.UI * 1e12)
-        spreads.append(spread)
-    return phases if ring_phase.is_locked(f_ring, max(spreads)) else None
+def across_carry(first, second):
+    """True when a step between two codes passes a major carry of the detune DAC."""
+    low, high = sorted((first, second))
+    return any(low <= carry < high for carry in ring_phase.CARRIES)
 
 
-def curve_phases(waves, segments, vdd):
-    """Tap phases after the pad crossing, in ps, of each measuring segment, or None where it is not locked."""
-    return {segment.code: window_phases(waves, start, stop, vdd) for segment, start, stop in ring_deck.windows(segments)}
+def curve_holds(centre, codes, lead):
+    """Least and most periods the settle script holds each code. The script counts the first code from the
+    deck's start, so its hold and cap take in the lead periods."""
+    holds, caps = [], []
+    previous = centre
+    for index, code in enumerate(codes):
+        hold = ring.CARRY_HOLD if across_carry(previous, code) else ring.SETTLE_HOLD
+        cap = max(HOLD_CAP, hold)
+        if index == 0 and not lead:
+            hold, cap = ring.START_HOLD, START_CYCLES + HOLD_CAP
+        elif index == 0:
+            hold, cap = hold + lead, cap + lead
+        holds.append(hold)
+        caps.append(cap)
+        previous = code
+    return holds, caps
+
+
+def taken_codes(text, codes, to_edge=True):
+    """Codes, periods and verdicts (1 settled, 2 not held) that the settle script of one run echoed. With
+    to_edge the script ends at its first miss, and without it the run takes every code."""
+    echoed = SETTLE_LINE.findall(text)
+    taken = ring.settle_log(text, codes)
+    if len(echoed) != len(taken):
+        raise ClockPathError(f"{len(echoed) - len(taken)} of {len(echoed)} settle lines are garbled")
+    misses = [code for code, _, verdict in taken if verdict == 2]
+    if to_edge and misses and misses[0] != taken[-1][0]:
+        raise ClockPathError(f"the settle script went on past code {misses[0]}, which it did not hold")
+    if len(taken) < len(codes) and not (to_edge and misses):
+        raise ClockPathError(f"the settle script ended at code {taken[-1][0]}, before code {codes[len(taken)]}, "
+                             "without a miss")
+    return taken
+
+
+def settled_taps(waves, segments, verdicts, vdd):
+    """Tap phases after the pad crossing, in ps, of every measuring segment, or None where it did not hold
+    the lock. A code holds it when the settle script took its phase as settled and every tap kept its
+    distance from p0 within LOCK_SPREAD_UI over the code's last periods. As in the ring bench, neither the
+    frequency nor a tap's own spread is checked, since a phase settling by a few mUI a period moves both
+    past their tolerances over so short a window."""
+    time_axis = waves["time"]
+    pads = lane.pad_crossings(time_axis, waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
+    taps = [ring_phase.crossings(time_axis, waves[vector], vdd / 2) for vector in TAP_VECTORS]
+    windows = ring_deck.windows(segments)
+    if len(verdicts) != len(windows):
+        raise ClockPathError(f"{len(verdicts)} verdicts for {len(windows)} measured codes")
+    if windows and time_axis[-1] < windows[-1][2] - PERIOD / 1000:
+        raise ClockPathError(f"the waveforms end at {time_axis[-1] * 1e9:.2f} ns, before code "
+                             f"{windows[-1][0].code} ends at {windows[-1][2] * 1e9:.2f} ns")
+    found = []
+    for (segment, _, stop), verdict in zip(windows, verdicts):
+        if verdict not in (1, 2):
+            raise ClockPathError(f"code {segment.code} has verdict {verdict}, not 1 or 2")
+        if verdict == 2:
+            found.append(None)
+            continue
+        start = stop - segment.cycles * PERIOD
+        shapes = [ring_phase.phase_samples(pads, edges, start, stop) for edges in taps]
+        needed = max(segment.measure, 2)
+        if min(shape.size for shape in shapes) < needed:
+            raise ClockPathError(f"code {segment.code} settled with fewer than {needed} edges on a tap")
+        last = [shape[-segment.measure:] for shape in shapes]
+        spread = max(ring_phase.mean_phase(shape - last[0])[1] for shape in last[1:])
+        if spread >= ring_phase.LOCK_SPREAD_UI:
+            found.append(None)
+            continue
+
+        # Carry each tap's last phase on by its own last change times p0's extrapolation over p0's last
+        # change. The taps settle at p0's rate, but their distance from p0 settles as well, so moving
+        # every tap by p0's remaining settle alone left some taps a few ps short after five periods.
+        samples = ring_phase.unwrap_periods(ring_phase.phase_samples(pads, taps[0], start + PERIOD, stop))
+        shift = ring_phase.extrapolated(samples) - samples[-1]
+        gain = shift / (samples[-1] - samples[-2]) if shift else 0.0
+        paths = [ring_phase.unwrap_periods(shape[-2:]) for shape in shapes]
+        found.append([float((path[-1] + gain * (path[-1] - path[-2])) % ring_phase.PERIOD_UI * lane.UI * 1e12)
+                      for path in paths])
+    return found
 
 
 def until_edge(windows, measure, to_edge=True):
@@ -125,42 +204,50 @@ def until_edge(windows, measure, to_edge=True):
     return found
 
 
-def curve_deck(corner, band, centre, segments, waveform, temp):
-    """The small deck with its codes stepped through the segments and its own clock pad sources."""
+def curve_deck(corner, band, centre, segments, waveform, temp, run_lines=None):
+    """The small deck with its codes stepped through the segments, its own clock pad sources and, if
+    given, the lines that run it in place of its run line."""
     tstop = sum(segment.cycles for segment in segments) * PERIOD
-    template = small_deck(corner, band, centre, tstop, waveform, temp, control=False)
-    return ring_deck.deck_text(segments, template=template, pads=pad_sources(waveform))
+    template = small_deck(corner, band, centre, tstop, waveform, temp)
+    # Give the pad waveform as a function of time, as the ring bench and the cut do, because the corners of
+    # a PWL source set breakpoints that cost three times the CPU of every run
+    pads = pad_sources(waveform, breakpoints=False)
+    return ring_deck.deck_text(segments, template=template, pads=pads, run_lines=run_lines)
 
 
 def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True):
-    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run. With to_edge the
-    run stops at the first code that fails to lock after one that locked, and codes beyond it are not run.
+    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run, each code held
+    until p0's phase has settled. With to_edge the run ends at the first code that does not settle, and
+    codes beyond it are not run; a code that settles without its taps in lock also ends the curve there.
     The codes that were run carry the same history as in a whole sweep, so the lock edge is the same."""
-    segments = curve_segments(band, centre, codes)
-    tstop = sum(segment.cycles for segment in segments) * PERIOD
+    lead = curve_segments(band, centre, codes)
+    lead_cycles = sum(segment.cycles for segment in lead)
+    holds, caps = curve_holds(centre, codes, lead_cycles)
+    vdd = float(spice.corner(corner)["vdd"])
+    script = ring.settle_script(codes, holds, caps, vdd, past=1 if to_edge else len(codes) + 1)
+
+    # hold the first code to the end in the sources; the script steps the codes from there
+    first = ring_deck.Segment(band, codes[0], sum(caps) + 2 - lead_cycles, 0)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
-    deck = curve_deck(corner, band, centre, segments, waveform, temp)
-    vdd = float(spice.corner(corner)["vdd"])
-    vectors = ["v(ckp_rx)", "v(ckn_rx)", *TAP_VECTORS]
-    transient = lane.Transient(deck, folder, "clock_path")
-    try:
-        transient.command(f"save {' '.join(vectors)}")
-        transient.command("option numdgt=7")
-        transient.command("set wr_singlescale")
-        transient.command("set wr_vecnames")
+    deck = curve_deck(corner, band, centre, lead + [first], waveform, temp, script)
+    text, cpu_s = spice.run_timed(deck, folder, "clock_path", may_fail=("p0_delay",))
+    waves = ring_deck.read_raw(folder / "clock_path.raw")
 
-        def measure(index, start, stop):
-            transient.pause_at(stop)
-            transient.command(f"tran 10p {tstop:.6g} 0 {lane.MAX_STEP:g}" if index == 0 else "resume")
-            return window_phases(transient.write("curve.txt", vectors), start, stop, vdd)
-
-        found = until_edge(ring_deck.windows(segments), measure, to_edge)
-    finally:
-        transient.close()
+    # split the first code's count into the lead and its own periods
+    taken = taken_codes(text, codes, to_edge)
+    if taken[0][1] - lead_cycles < ring.SETTLE_HOLD:
+        raise ClockPathError(f"code {taken[0][0]} was taken after {taken[0][1]} periods, within its "
+                             f"{lead_cycles}-period lead")
+    counts = [periods - (lead_cycles if index == 0 else 0) for index, (_, periods, _) in enumerate(taken)]
+    segments = lead + [ring_deck.Segment(band, code, count, min(ring_phase.LOCK_MEASURE, count))
+                       for (code, _, _), count in zip(taken, counts)]
+    phases = settled_taps(waves, segments, [verdict for _, _, verdict in taken], vdd)
+    found = until_edge(ring_deck.windows(segments), lambda index, start, stop: phases[index], to_edge)
     last = list(found)[-1]
-    log(f"clock path {corner}: run from code {centre} measured {len(found)} of {len(codes)} codes"
+    log(f"clock path {corner}: run from code {centre} measured {len(found)} of {len(codes)} codes in "
+        f"{lead_cycles + sum(counts)} periods, {cpu_s:.0f} s CPU"
         + (f", stopped past the lock edge at code {last}" if len(found) < len(codes) else ""))
     return found
 
@@ -200,9 +287,10 @@ def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool
 
 # --- cut of the lane deck
 
-def cut_deck(corner, band, code, temp=None):
-    """Clock transmitters, package, pads, clk_rx, this lane's ring, clk_buf and the receive side of the
-    lane deck, with rot from a bench source and the data pad held 30 mV above the reference."""
+def cut_deck(corner, band, code, waveform, temp=None):
+    """The receive side of the lane deck under the lane's clock pad waveform: pads, clk_rx with its 16
+    loads, this lane's ring, clk_buf, the samplers and des4to8, with rot from a bench source and the data
+    pad held 30 mV above the reference."""
     codes = lane.Codes(band=band, detune=code, rot=0)
     vdd = float(spice.corner(corner)["vdd"])
     # twice the pad level, because the 50 ohm source meets the 50 ohm termination
@@ -211,17 +299,18 @@ def cut_deck(corner, band, code, temp=None):
         f"swaplane clock path cut at {corner}",
         spice.header(corner, temp),
         ".include cells.spice",
-        f".include {lane.CHANNEL}",
         "",
         *lane.supplies(("rx", "ring", "clock")),
         "",
-        *lane.phase_sources(),
-        *lane.reset_source("rstb_tx", lane.TX_RESET_RELEASE),
         *lane.reset_source("rstb_rx", lane.RECEIVE_RELEASE),
         "vsrc_rot src_rot 0 pwl(0 0 1 0)",
         "rsrc_rot src_rot rot 100",
         "",
-        *lane.clock_lane(injection_load()),
+        "* Drive the clock pads with the transmitters' own waveform, as the small deck does, because the",
+        "* transmitters and the package cost half of every period and their start-up 17 ns of the run.",
+        *pad_sources(waveform, breakpoints=False),
+        *[line for line in lane.clock_lane([]) if line.startswith(("xckp", "xckn", "xclkrx"))],
+        *injection_load(),
         "",
         *lane.ring_and_buffers(codes, rot="rot"),
         "",
@@ -250,7 +339,7 @@ def delays(columns, vectors, start, stop, vdd):
     return found
 
 
-def cut_run(corner, band, code, folder, temp=None, plan=None):
+def cut_run(corner, band, code, folder, waveform, temp=None, plan=None):
     """Ring taps and sampler clocks of the cut at one code, in ps after the clock pad crossing, for both
     rot settings: the run waits for lock, measures rot 0, then raises rot and measures again."""
     plan = plan or lane.Plan()
@@ -261,7 +350,7 @@ def cut_run(corner, band, code, folder, temp=None, plan=None):
     label = f"clock path cut {corner} band {band} code {code}"
     vectors = lane.LOCK_VECTORS + TAP_VECTORS + ["v(rot)"]
     tmax = plan.latest_lock() + (lane.CHECK_PERIODS + 2 * ROT_MEASURE + ROT_SETTLE + 2) * PERIOD
-    transient = lane.Transient(cut_deck(corner, band, code, temp), folder, "cut")
+    transient = lane.Transient(cut_deck(corner, band, code, waveform, temp), folder, "cut")
     try:
         transient.command(f"save {' '.join(vectors)}")
         transient.command("option numdgt=7")
@@ -291,13 +380,14 @@ def cut_run(corner, band, code, folder, temp=None, plan=None):
     return dict(taps=taps, clocks={0: rot0, 1: rot1}, lock_periods=periods)
 
 
-def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
-    """The cut of the lane deck at each anchor code: {code: dict(taps, clocks={rot: [ck0..ck270]})} in ps."""
+def cut(corner, band, anchors, folder, waveform, jobs=2, temp=None, pool=None):
+    """The cut of the lane deck at each anchor code under the lane's clock pad waveform:
+    {code: dict(taps, clocks={rot: [ck0..ck270]})} in ps."""
     folder = Path(folder)
     own = pool is None
     pool = pool or ThreadPoolExecutor(max_workers=jobs)
     try:
-        futures = {code: pool.submit(cut_run, corner, band, code, folder / f"cut_{code}", temp)
+        futures = {code: pool.submit(cut_run, corner, band, code, folder / f"cut_{code}", waveform, temp)
                    for code in anchors}
         return {code: future.result() for code, future in futures.items()}
     finally:
@@ -382,11 +472,12 @@ def d_ck(corner, band, codes, folder, jobs=2, temp=None, anchors=None, aperture_
         aperture_run = None
         if aperture_ps is None:
             aperture_run = pool.submit(clock_to_aperture_ps, corner, folder / "sampler", temp)
-        cut_future = side.submit(cut, corner, band, anchors, folder, jobs, temp, pool) if anchors else None
-        curve = ring_curve(corner, band, codes, folder, jobs, temp, centre, pool)
+        waveform = pool.submit(pad_waveform, corner, folder / "pads", temp).result()
+        cut_future = side.submit(cut, corner, band, anchors, folder, waveform, jobs, temp, pool) if anchors else None
+        curve = ring_curve(corner, band, codes, folder, jobs, temp, centre, pool, waveform)
         if anchors is None:
             anchors = choose_anchors([code for code, taps in curve.items() if taps is not None])
-            cut_future = side.submit(cut, corner, band, anchors, folder, jobs, temp, pool)
+            cut_future = side.submit(cut, corner, band, anchors, folder, waveform, jobs, temp, pool)
         cut_found = cut_future.result()
         if aperture_run is not None:
             aperture_ps = aperture_run.result()

@@ -149,7 +149,7 @@ def stub_clock_side(monkeypatch, step_ps):
         return {code: (None if deck[code] is None else [value + (step_ps if code >= 32 else 0.0)
                                                         for value in deck[code]]) for code in codes}
 
-    def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
+    def cut(corner, band, anchors, folder, waveform, jobs=2, temp=None, pool=None):
         return {code: dict(taps=[0.0] * 8, clocks={rot: [300.0] * 4 for rot in (0, 1)}) for code in anchors}
 
     monkeypatch.setattr(clock_measure, "chosen_band", lambda runner, temp:

@@ -191,7 +191,7 @@ def test_every_deck_loads_clk_rx_alike():
     ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
     load = [line for line in clock_path.injection_load() if not line.startswith("*")]
     for deck in (clock_path.pad_deck("tt"), clock_path.small_deck("tt", 3, 32, 10e-9, (grid, ckp, 0.45 - ckp)),
-                 clock_path.cut_deck("tt", 3, 32)):
+                 clock_path.cut_deck("tt", 3, 32, (grid, ckp, 0.45 - ckp))):
         lines = deck.splitlines()
         assert [line for line in lines if line.startswith(("xspine", "xother"))] == load
 
@@ -201,9 +201,178 @@ def test_stepped_small_deck_keeps_its_clock_pads():
     import numpy as np
     grid = np.arange(0, 2.5e-9, 5e-12)
     ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
-    segments = clock_path.curve_segments(3, 32, [32, 33])
-    lines = clock_path.curve_deck("tt", 3, 32, segments, (grid, ckp, 0.45 - ckp), None).splitlines()
-    for name in ("vckp", "rckp", "vckn", "rckn"):
+    segments = clock_path.curve_segments(3, 32, [29]) + [ring_deck.Segment(3, 29, 10, 0)]
+    lines = clock_path.curve_deck("tt", 3, 32, segments, (grid, ckp, 0.45 - ckp), None, ["echo swept"]).splitlines()
+    for name in ("bckp", "rckp", "bckn", "rckn"):
         assert len([line for line in lines if line.split()[:1] == [name]]) == 1
-    assert "0.9" in next(line for line in lines if line.startswith("vckp"))
+    assert not any(line.split()[:1] in (["vckp"], ["vckn"]) for line in lines)
+    assert "0.9" in next(line for line in lines if line.startswith("bckp"))
     assert any(line.startswith("vd0 d0 0 pwl(") for line in lines)
+    assert "echo swept" in lines and "run" not in lines
+
+
+# --- settled curve runs
+
+PERIOD = clock_path.PERIOD
+PAD_AT = 0.16e-9
+VDD = 1.2
+
+
+def ramps(times, rises, level=VDD, edge=20e-12):
+    """A wave that ramps up at each rise and down half a period later, crossing level/2 exactly there."""
+    import numpy as np
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        points += [rise - edge / 2, rise + edge / 2, rise + PERIOD / 2 - edge / 2, rise + PERIOD / 2 + edge / 2]
+        levels += [0.0, level, level, 0.0]
+    return np.interp(times, points, levels)
+
+
+def small_deck_waves(paths, jitter_tap=None, p4_excess=None):
+    """Clock pads crossing PAD_AT into every period, p0 at the phases of paths (UI after the pad crossing,
+    one list per segment, one phase per period) and tap k 0.5 k UI after p0. A jittering tap moves
+    0.06 UI either way on alternate periods, and p4 lies p4_excess UI (one list like paths) further on."""
+    import numpy as np
+    phases = np.concatenate([np.asarray(path, dtype=float) for path in paths])
+    count = phases.size
+    times = np.arange(0, (count + 0.5) * PERIOD, 5e-12)
+    starts = PAD_AT + np.arange(count) * PERIOD
+    ckp = 0.45 + 0.45 * (ramps(times, starts, 2.0) - 1.0)
+    waves = {"time": times, "v(ckp_rx)": ckp, "v(ckn_rx)": 0.9 - ckp}
+    for tap in range(8):
+        offset = phases + 0.5 * tap
+        if tap == jitter_tap:
+            offset = offset + 0.06 * (-1.0) ** np.arange(count)
+        if tap == 4 and p4_excess is not None:
+            offset = offset + np.concatenate([np.asarray(path, dtype=float) for path in p4_excess])
+        waves[f"v(p{tap})"] = ramps(times, starts + offset / 4 * PERIOD)
+    return waves
+
+
+def settling(start, final, count, ratio=0.6):
+    return [final + (start - final) * ratio ** period for period in range(1, count + 1)]
+
+
+def expected_ps(p0_ui):
+    return [(p0_ui + 0.5 * tap) % 4 * UI_PS for tap in range(8)]
+
+
+def test_settled_taps_extrapolate_each_tap_with_p0():
+    print("settled taps: p0 settling from 0.15 to 0.05 UI reads 31.25 ps and the taps 312.5 ps apart")
+    lead = [ring_deck.Segment(3, 28, 6, 0)]
+    segments = lead + [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
+    waves = small_deck_waves([[0.2] * 6, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)])
+    found = clock_path.settled_taps(waves, segments, [1, 1], VDD)
+    assert found[0] == pytest.approx(expected_ps(0.15), abs=0.1)
+    assert found[1] == pytest.approx(expected_ps(0.05), abs=0.1)
+    # the last period still lies 0.0047 UI (2.9 ps) late, so the extrapolation is what brings it in
+    assert abs(settling(0.15, 0.05, 6)[-1] - 0.05) * UI_PS > 2.5
+
+
+def test_settled_taps_carry_a_settling_distance_from_p0_on():
+    print("settled taps: p4's distance from p0 settling from 2.1 to 2.0 UI at p0's rate reads 2.0 UI, not 2.003")
+    segments = [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
+    paths = [settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)]
+    excess = [settling(0.0, 0.0, 7), settling(0.1, 0.0, 6)]
+    found = clock_path.settled_taps(small_deck_waves(paths, p4_excess=excess), segments, [1, 1], VDD)
+    assert found[1] == pytest.approx(expected_ps(0.05), abs=0.1)
+    # moved by p0's remaining settle alone, p4 would read 0.1 * 0.6 ** 6 UI (2.9 ps) late
+    assert 0.1 * 0.6 ** 6 * UI_PS > 2.5
+
+
+def test_settled_taps_refuse_a_miss_and_a_tap_out_of_step():
+    print("settled taps: a code not held, or with p1 or p7 swinging 0.06 UI about p0, has no phases")
+    segments = [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
+    paths = [settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)]
+    found = clock_path.settled_taps(small_deck_waves(paths), segments, [2, 1], VDD)
+    assert found[0] is None and found[1] == pytest.approx(expected_ps(0.05), abs=0.1)
+    for tap in (1, 7):
+        assert clock_path.settled_taps(small_deck_waves(paths, jitter_tap=tap), segments, [1, 1], VDD) == [None, None]
+
+
+def test_settled_taps_refuse_short_or_mismatched_input():
+    print("settled taps: a verdict missing or unknown, or waveforms ending before the last code, fail")
+    segments = [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
+    waves = small_deck_waves([settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)])
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.settled_taps(waves, segments, [1], VDD)
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.settled_taps(waves, segments, [1, 3], VDD)
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.settled_taps(waves, segments + [ring_deck.Segment(3, 16, 5, 4)], [1, 1, 1], VDD)
+
+
+def test_curve_holds_follow_the_ring_bench_and_its_carries():
+    print("curve holds: the centre acquires under the start hold, a step across 31/32 or 15/16 gets the carry hold")
+    from benches import ring
+    holds, caps = clock_path.curve_holds(28, [28, 32, 36], 0)
+    assert holds == [ring.START_HOLD, ring.CARRY_HOLD, ring.SETTLE_HOLD]
+    assert caps == [clock_path.START_CYCLES + 14, 14, 14]
+    holds, caps = clock_path.curve_holds(28, [24, 20, 16, 12], 30)
+    assert holds == [30 + ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.CARRY_HOLD]
+    assert caps == [30 + 14, 14, 14, 14]
+    assert clock_path.across_carry(31, 32) and clock_path.across_carry(32, 31) and clock_path.across_carry(44, 48)
+    assert not clock_path.across_carry(32, 36) and not clock_path.across_carry(16, 20)
+
+
+def test_curve_segments_lead_only_a_run_off_the_centre():
+    print("curve segments: the down run settles at 28 and walks 27, 26, 25; the up run starts at its first code")
+    lead = clock_path.curve_segments(3, 28, [24, 20])
+    assert [(segment.code, segment.cycles, segment.measure) for segment in lead] == \
+        [(28, clock_path.START_CYCLES, 0), (27, 2, 0), (26, 2, 0), (25, 2, 0)]
+    assert clock_path.curve_segments(3, 28, [28, 32]) == []
+
+
+SETTLED_LOG = ("settle code 24 periods 37 verdict 1\nsettle code 20 periods 6 verdict 1\n"
+               "settle code 16 periods 14 verdict 2\n")
+
+
+def test_taken_codes_read_a_run_that_ends_at_its_first_miss():
+    print("taken codes: 24 and 20 settled, 16 not held after 14 periods ends the run")
+    assert clock_path.taken_codes("noise\n" + SETTLED_LOG, [24, 20, 16, 12]) == [(24, 37, 1), (20, 6, 1), (16, 14, 2)]
+    assert clock_path.taken_codes(SETTLED_LOG, [24, 20, 16], to_edge=False)[-1] == (16, 14, 2)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SETTLED_LOG.replace("periods 6 ", "periods "),
+    SETTLED_LOG.replace("periods 6 ", "periods six "),
+    SETTLED_LOG.replace("code 20", "code 12"),
+    "settle code 20 periods 6 verdict 1\nsettle code 24 periods 37 verdict 1\n",
+    SETTLED_LOG.replace("periods 6 verdict 1", "periods 6 verdict 2"),
+    "settle code 24 periods 37 verdict 1\nsettle code 20 periods 6 verdict 1\n",
+    SETTLED_LOG.replace("verdict 2", "verdict"),
+])
+def test_taken_codes_refuse_garbled_reordered_or_cut_logs(text):
+    print("taken codes: a garbled, reordered or cut settle log, or a run going on past a miss, fails")
+    from benches import ring
+    with pytest.raises((clock_path.ClockPathError, ring.MeasurementError)):
+        clock_path.taken_codes(text, [24, 20, 16, 12])
+
+
+def test_curve_run_splits_the_lead_from_the_first_code(monkeypatch, tmp_path):
+    print("curve run: the down run from 28 takes 24 and 20 settled and ends at 16, each code at its own phase")
+    import numpy as np
+    paths = [[0.2] * 30, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6), list(0.05 + 0.03 * np.arange(1, 15))]
+    waves = small_deck_waves(paths)
+    decks = []
+
+    def run_timed(deck, folder, name, may_fail=()):
+        decks.append(deck)
+        return SETTLED_LOG, 12.0
+
+    monkeypatch.setattr(clock_path.spice, "run_timed", run_timed)
+    monkeypatch.setattr(clock_path.ring_deck, "read_raw", lambda path: dict(waves))
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    found = clock_path.curve_run("tt", 3, 28, [24, 20, 16, 12], tmp_path, (grid, ckp, 0.45 - ckp), None)
+    assert list(found) == [24, 20, 16] and found[16] is None
+    assert found[24] == pytest.approx(expected_ps(0.15), abs=0.1)
+    assert found[20] == pytest.approx(expected_ps(0.05), abs=0.1)
+    lines = decks[0].splitlines()
+    assert "compose sweep_codes values 24 20 16 12" in lines and "compose sweep_holds values 35 5 5 14" in lines
+    assert "compose sweep_caps values 44 14 14 14" in lines
+    assert "run" in lines and lines.count("quit") == 1
+    monkeypatch.setattr(clock_path.spice, "run_timed", lambda *args, **options: (SETTLED_LOG.replace("37", "33"), 12.0))
+    with pytest.raises(clock_path.ClockPathError):
+        clock_path.curve_run("tt", 3, 28, [24, 20, 16, 12], tmp_path, (grid, ckp, 0.45 - ckp), None)

@@ -301,7 +301,7 @@ def stub_lane_bench(monkeypatch, tmp_path, lane0):
         assert waveform == "pads"
         return {code: (taps(code) if 10 <= code <= 50 else None) for code in codes}
 
-    def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
+    def cut(corner, band, anchors, folder, waveform, jobs=2, temp=None, pool=None):
         return {code: dict(taps=taps(code), clocks={rot: [taps(code)[2 * index + rot] + 2812.5 - 35.0 - 340.0
                                                         for index in range(4)] for rot in (0, 1)})
                 for code in anchors}
@@ -472,7 +472,7 @@ def test_clock_measurement_is_the_same_at_any_job_count(monkeypatch, tmp_path):
     def taps(code):
         return [10.0 * code + 0.5 * UI_PS * tap for tap in range(8)]
 
-    def cut(corner, band, anchors, folder, jobs=2, temp=None, pool=None):
+    def cut(corner, band, anchors, folder, waveform, jobs=2, temp=None, pool=None):
         return {code: dict(taps=taps(code), clocks={rot: [taps(code)[2 * index + rot] + 320.0 + rot
                                                         for index in range(4)] for rot in (0, 1)})
                 for code in anchors}

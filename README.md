@@ -97,7 +97,7 @@ ilro at the corners). The figures below come from the clean-clone CI run of 1a55
 | odd-to-even offset, worst distance from 0.5 f_inj/f_free | 0.075 UI | 0.058 UI | 0.090 UI | 0.062 UI | 0.071 UI | 0.084 UI | within 0.01 UI (plan) |
 | worst carry across 15/16, 31/32, 47/48: excursion, periods to 0.01 UI | 0.083 UI, 10 | 0.103 UI, 14 | 0.046 UI, 6 | 0.043 UI, 7 | 0.050 UI, 6 | 0.037 UI, 3 | no unlock |
 | locked phase's supply sensitivity at the chosen code | 1.77 ps/mV | 1.51 ps/mV | 8.06 ps/mV | 4.37 ps/mV | 0.74 ps/mV | 0.56 ps/mV | |
-| phase drift at the code chosen at 27 C | 0.036 UI | -0.030 UI | -0.051 UI | 0.072 UI | 0.028 UI | -0.061 UI | |
+| phase drift at the code chosen at 27 C (now `--drift` only) | 0.036 UI | -0.030 UI | -0.051 UI | 0.072 UI | 0.028 UI | -0.061 UI | |
 | CPU time | 885 s | 890 s | 909 s | 873 s | 914 s | 886 s | 1,200 s (plan) |
 
 Towards each lock edge, past the codes that the logic's PICK takes, the step grows, since the locked phase
@@ -257,8 +257,8 @@ make test
 
 `make lane` measures the sampler's clock-to-aperture delay, finds the ring's band and free-running codes,
 measures the ring's locked phase under clk_rx's own injection on a small deck (clk_rx with its 16 injection
-loads, the ring and clk_buf, driven with the lane's own clock pad waveform), cuts the lane deck at two anchor
-codes to add clk_buf and the samplers, builds the lane card, trains the logic on it on Verilator, then runs the
+loads, the ring and clk_buf, driven with the lane's own clock pad waveform), cuts the receive side of the
+lane deck under the same waveform at two anchor codes to add clk_buf's loads and the samplers, builds the lane card, trains the logic on it on Verilator, then runs the
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
@@ -294,7 +294,9 @@ signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench run
 keep the machine to eight simulations in all, every ngspice process and every simulator run of the logic bench
 first takes one of the lock files in `$SWAPLANE_SLOT_DIR`, up to `$SWAPLANE_SLOTS` of them (`.ci/run` sets
 8). With `SWAPLANE_SLOTS` unset, as in `make` runs outside CI, there is no such limit. The sampler_offset deck
-is run by signoff itself and takes no slot.
+is run by signoff itself and takes no slot. A freed slot goes to the waiting simulation of the lowest rank:
+the lane bench first, then the model bench, then the ring bench (`SLOT_RANKS` in `benches/spice.py`),
+because the lane bench's chain of runs is the longest and a ring point's the shortest.
 
 ## CPU budget
 
@@ -334,6 +336,13 @@ its 95-minute time-out at every corner in the first run and at tt and ff in the 
 the ss lane bench took 82 CPU minutes and 95 minutes of wall time (0 errors in 128 bits), the model benches
 62 to 66 CPU minutes, the ring points 33 to 37 and the logic bench 9.0, and 547 tests passed in 62 s. On a
 machine of that speed the CI does not fit within the 110-minute stop (`lane-bench-cpu`).
+
+Three changes since then cut the CPU time of the lane and model benches and of the ring points. The small
+deck now holds each code only until its phase settles, by the ring bench's rule, and gets its pad waveform
+from a behavioural source, as the ring bench does. The two cuts of the lane deck drive the clock pads with
+the same recorded waveform instead of the transmitters and the package, which cost about half of every
+period and 17 ns of start-up. The ring bench runs the drift from 27 C only when asked (`--drift`), so the CI
+no longer prints `drift_ui`, and the operating point is taken at the lock centre of the point's own sweep.
 
 ## Channel
 

@@ -482,3 +482,16 @@ samplers set the rest. The cause is the same as on the stage-0 cards of the logi
 stage 0 alone the spread between the samplers grows with abs(x), so no single offset removes it. The fix is
 the ring's own balance (attempt 4), after which the counted offset is 0.5 f_inj/f_free to within the ring
 bench's odd-to-even figure.
+
+## CI on a slower machine
+
+- **The lane benches reached their time-out.** On a machine that took about 2.3 times the CPU time of the
+  run of 1a55b01 for the same benches, two clean-clone CI runs of 035344d used 751 and 691 CPU minutes on
+  8 cores and the lane benches stopped at their 95-minute time-out, and the landing's CI of the same commit
+  failed after 97 minutes. The small deck curve and the two cuts were most of every lane and model bench.
+  The curve held every code for a fixed 14 periods under a PWL pad source, whose corners set breakpoints,
+  and each cut ran the clock transmitters and the package and waited for their 17 ns of start-up. The curve
+  now holds each code until it settles by the ring bench's rule (cap 14 periods, since a cap of 20 took
+  code 48 at tt, which the fixed hold never locked), and the curve and the cuts drive the pads with the
+  recorded waveform as a behavioural source. The ring bench runs the drift from 27 C only with `--drift`,
+  and the shared slots go to the lane bench first.
