@@ -26,6 +26,7 @@ START_CYCLES = 24
 # Cap each code at the 14 periods that the fixed settle and measure held it, not at the ring bench's 20, so
 # that a code that has not settled by then still counts as unlocked. Near an edge the phase settles ever
 # more slowly, and the longer cap locked a code past the edge of the fixed hold and moved the lock edge.
+# A step across a major carry is held 14 periods before its test starts, so it keeps the ring bench's cap.
 HOLD_CAP = 14
 SETTLE_LINE = re.compile(r"(?m)^settle code\b.*$")
 ROT_SETTLE, ROT_MEASURE = 3, 4
@@ -119,8 +120,9 @@ def curve_holds(centre, codes, lead):
     holds, caps = [], []
     previous = centre
     for index, code in enumerate(codes):
-        hold = ring.CARRY_HOLD if across_carry(previous, code) else ring.SETTLE_HOLD
-        cap = max(HOLD_CAP, hold)
+        carry = across_carry(previous, code)
+        hold = ring.CARRY_HOLD if carry else ring.SETTLE_HOLD
+        cap = max(ring.SETTLE_CAP, hold) if carry else max(HOLD_CAP, hold)
         if index == 0 and not lead:
             hold, cap = ring.START_HOLD, START_CYCLES + HOLD_CAP
         elif index == 0:

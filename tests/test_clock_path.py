@@ -303,14 +303,15 @@ def test_settled_taps_refuse_short_or_mismatched_input():
 
 
 def test_curve_holds_follow_the_ring_bench_and_its_carries():
-    print("curve holds: the centre acquires under the start hold, a step across 31/32 or 15/16 gets the carry hold")
+    print("curve holds: the centre acquires under the start hold, a step across 31/32 or 15/16 gets the carry hold "
+          "and the ring bench's cap")
     from benches import ring
     holds, caps = clock_path.curve_holds(28, [28, 32, 36], 0)
     assert holds == [ring.START_HOLD, ring.CARRY_HOLD, ring.SETTLE_HOLD]
-    assert caps == [clock_path.START_CYCLES + 14, 14, 14]
+    assert caps == [clock_path.START_CYCLES + 14, ring.SETTLE_CAP, 14]
     holds, caps = clock_path.curve_holds(28, [24, 20, 16, 12], 30)
     assert holds == [30 + ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.CARRY_HOLD]
-    assert caps == [30 + 14, 14, 14, 14]
+    assert caps == [30 + 14, 14, 14, ring.SETTLE_CAP]
     assert clock_path.across_carry(31, 32) and clock_path.across_carry(32, 31) and clock_path.across_carry(44, 48)
     assert not clock_path.across_carry(32, 36) and not clock_path.across_carry(16, 20)
 
@@ -353,6 +354,7 @@ def test_taken_codes_refuse_garbled_reordered_or_cut_logs(text):
 def test_curve_run_splits_the_lead_from_the_first_code(monkeypatch, tmp_path):
     print("curve run: the down run from 28 takes 24 and 20 settled and ends at 16, each code at its own phase")
     import numpy as np
+    from benches import ring
     paths = [[0.2] * 30, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6), list(0.05 + 0.03 * np.arange(1, 15))]
     waves = small_deck_waves(paths)
     decks = []
@@ -371,7 +373,7 @@ def test_curve_run_splits_the_lead_from_the_first_code(monkeypatch, tmp_path):
     assert found[20] == pytest.approx(expected_ps(0.05), abs=0.1)
     lines = decks[0].splitlines()
     assert "compose sweep_codes values 24 20 16 12" in lines and "compose sweep_holds values 35 5 5 14" in lines
-    assert "compose sweep_caps values 44 14 14 14" in lines
+    assert f"compose sweep_caps values 44 14 14 {ring.SETTLE_CAP}" in lines
     assert "run" in lines and lines.count("quit") == 1
     monkeypatch.setattr(clock_path.spice, "run_timed", lambda *args, **options: (SETTLED_LOG.replace("37", "33"), 12.0))
     with pytest.raises(clock_path.ClockPathError):

@@ -495,3 +495,8 @@ bench's odd-to-even figure.
   code 48 at tt, which the fixed hold never locked), and the curve and the cuts drive the pads with the
   recorded waveform as a behavioural source. The ring bench runs the drift from 27 C only with `--drift`,
   and the shared slots go to the lane bench first.
+- **A step across a major carry missed under the 14-period cap.** In the clean-clone CI run of 06e4dda the ff
+  lane bench's second curve sweep stepped from code 34 to 30 across the carry at 31/32, whose hold is already
+  14 periods, so its test had one period to pass. Code 30 missed, the run ended there, the card's lock
+  edges came out at 32 and 48 with 7 usable codes, and the training left a lane unlocked. A step across a
+  carry now keeps the ring bench's cap of 20 periods. Both sweeps at ff, band 1, then lock codes 16 to 50.
