@@ -98,7 +98,7 @@ def curve_parts(codes, centre):
 
 def curve_segments(band, centre, codes):
     """Settle at centre and walk to the first code, which the settle script then holds. A run whose first
-    code is centre has no lead, and its first code acquires the lock under the settle rule."""
+    code is centre has no approach, and its first code acquires the lock under the settle rule."""
     if codes[0] == centre:
         return []
     segments = [ring_deck.Segment(band, centre, START_CYCLES, 0)]
@@ -114,19 +114,19 @@ def across_carry(first, second):
     return any(low <= carry < high for carry in ring_phase.CARRIES)
 
 
-def curve_holds(centre, codes, lead):
+def curve_holds(centre, codes, approach):
     """Least and most periods the settle script holds each code. The script counts the first code from the
-    deck's start, so its hold and cap take in the lead periods."""
+    deck's start, so its hold and cap take in the approach periods."""
     holds, caps = [], []
     previous = centre
     for index, code in enumerate(codes):
         carry = across_carry(previous, code)
         hold = ring.CARRY_HOLD if carry else ring.SETTLE_HOLD
         cap = max(ring.SETTLE_CAP, hold) if carry else max(HOLD_CAP, hold)
-        if index == 0 and not lead:
+        if index == 0 and not approach:
             hold, cap = ring.START_HOLD, START_CYCLES + HOLD_CAP
         elif index == 0:
-            hold, cap = hold + lead, cap + lead
+            hold, cap = hold + approach, cap + approach
         holds.append(hold)
         caps.append(cap)
         previous = code
@@ -222,34 +222,34 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
     until p0's phase has settled. With to_edge the run ends at the first code that does not settle, and
     codes beyond it are not run; a code that settles without its taps in lock also ends the curve there.
     The codes that were run carry the same history as in a whole sweep, so the lock edge is the same."""
-    lead = curve_segments(band, centre, codes)
-    lead_cycles = sum(segment.cycles for segment in lead)
-    holds, caps = curve_holds(centre, codes, lead_cycles)
+    approach = curve_segments(band, centre, codes)
+    approach_cycles = sum(segment.cycles for segment in approach)
+    holds, caps = curve_holds(centre, codes, approach_cycles)
     vdd = float(spice.corner(corner)["vdd"])
     script = ring.settle_script(codes, holds, caps, vdd, past=1 if to_edge else len(codes) + 1)
 
     # hold the first code to the end in the sources; the script steps the codes from there
-    first = ring_deck.Segment(band, codes[0], sum(caps) + 2 - lead_cycles, 0)
+    first = ring_deck.Segment(band, codes[0], sum(caps) + 2 - approach_cycles, 0)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.netlist(SMALL_CELLS))
-    deck = curve_deck(corner, band, centre, lead + [first], waveform, temp, script)
+    deck = curve_deck(corner, band, centre, approach + [first], waveform, temp, script)
     text, cpu_s = spice.run_timed(deck, folder, "clock_path", may_fail=("p0_delay",))
     waves = ring_deck.read_raw(folder / "clock_path.raw")
 
-    # split the first code's count into the lead and its own periods
+    # split the first code's count into the approach and its own periods
     taken = taken_codes(text, codes, to_edge)
-    if taken[0][1] - lead_cycles < ring.SETTLE_HOLD:
+    if taken[0][1] - approach_cycles < ring.SETTLE_HOLD:
         raise ClockPathError(f"code {taken[0][0]} was taken after {taken[0][1]} periods, within its "
-                             f"{lead_cycles}-period lead")
-    counts = [periods - (lead_cycles if index == 0 else 0) for index, (_, periods, _) in enumerate(taken)]
-    segments = lead + [ring_deck.Segment(band, code, count, min(ring_phase.LOCK_MEASURE, count))
+                             f"{approach_cycles}-period approach")
+    counts = [periods - (approach_cycles if index == 0 else 0) for index, (_, periods, _) in enumerate(taken)]
+    segments = approach + [ring_deck.Segment(band, code, count, min(ring_phase.LOCK_MEASURE, count))
                        for (code, _, _), count in zip(taken, counts)]
     phases = settled_taps(waves, segments, [verdict for _, _, verdict in taken], vdd)
     found = until_edge(ring_deck.windows(segments), lambda index, start, stop: phases[index], to_edge)
     last = list(found)[-1]
     log(f"clock path {corner}: run from code {centre} measured {len(found)} of {len(codes)} codes in "
-        f"{lead_cycles + sum(counts)} periods, {cpu_s:.0f} s CPU"
+        f"{approach_cycles + sum(counts)} periods, {cpu_s:.0f} s CPU"
         + (f", stopped past the lock edge at code {last}" if len(found) < len(codes) else ""))
     return found
 

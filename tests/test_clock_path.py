@@ -259,8 +259,8 @@ def expected_ps(p0_ui):
 
 def test_settled_taps_extrapolate_each_tap_with_p0():
     print("settled taps: p0 settling from 0.15 to 0.05 UI reads 31.25 ps and the taps 312.5 ps apart")
-    lead = [ring_deck.Segment(3, 28, 6, 0)]
-    segments = lead + [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
+    approach = [ring_deck.Segment(3, 28, 6, 0)]
+    segments = approach + [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
     waves = small_deck_waves([[0.2] * 6, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)])
     found = clock_path.settled_taps(waves, segments, [1, 1], VDD)
     assert found[0] == pytest.approx(expected_ps(0.15), abs=0.1)
@@ -316,10 +316,10 @@ def test_curve_holds_follow_the_ring_bench_and_its_carries():
     assert not clock_path.across_carry(32, 36) and not clock_path.across_carry(16, 20)
 
 
-def test_curve_segments_lead_only_a_run_off_the_centre():
+def test_curve_segments_approach_only_a_run_off_the_centre():
     print("curve segments: the down run settles at 28 and walks 27, 26, 25; the up run starts at its first code")
-    lead = clock_path.curve_segments(3, 28, [24, 20])
-    assert [(segment.code, segment.cycles, segment.measure) for segment in lead] == \
+    approach = clock_path.curve_segments(3, 28, [24, 20])
+    assert [(segment.code, segment.cycles, segment.measure) for segment in approach] == \
         [(28, clock_path.START_CYCLES, 0), (27, 2, 0), (26, 2, 0), (25, 2, 0)]
     assert clock_path.curve_segments(3, 28, [28, 32]) == []
 
@@ -351,7 +351,7 @@ def test_taken_codes_refuse_garbled_reordered_or_cut_logs(text):
         clock_path.taken_codes(text, [24, 20, 16, 12])
 
 
-def test_curve_run_splits_the_lead_from_the_first_code(monkeypatch, tmp_path):
+def test_curve_run_splits_the_approach_from_the_first_code(monkeypatch, tmp_path):
     print("curve run: the down run from 28 takes 24 and 20 settled and ends at 16, each code at its own phase")
     import numpy as np
     from benches import ring
