@@ -262,7 +262,7 @@ lane deck under the same waveform at two anchor codes to add clk_buf's loads and
 whole transistor lane on lane 0's codes and trims and compares the bits. Beside it, it runs the model's block benches and compares the model's noiseless PRBS7 eye with the
 transistor eye. It prints its progress and ends with the figures as `name = value` lines. Its run folder is
 `build/lane/CORNER`, and it draws the eye at the sampler input to `build/lane/CORNER/eye.png`. CORNER is tt,
-ss or ff. One lane bench costs 36 to 38 CPU minutes (the lane table under Results).
+ss or ff. The lane table under Results gives one lane bench's CPU and wall time.
 
 Other targets:
 
@@ -287,8 +287,8 @@ sign-off on one core, runs `signoff run` on each configuration in `signoff/`, pr
 each Python bench run (the sampler_offset deck's time is in signoff's own report), and prints
 `signoff/pending`. A CI run that lasts longer than 120 minutes does not land, so `.ci/run` stops the sign-off
 110 minutes after its own start, together with every bench that the sign-off started. It then prints
-SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The clean-clone
-runs of 1a55b01 and 1a67ee4 took 49 and 44 minutes of wall time (CPU budget). The OpenROAD flow of the logic is not built yet.
+SIGNOFF STOPPED and fails, and still prints the tests, the bench times and `signoff/pending`. The CPU budget
+below gives the last clean-clone run's times. The OpenROAD flow of the logic is not built yet.
 
 signoff runs up to 16 benches at once (`-j 16` in `.ci/run`), and each bench runs several simulations. To
 keep the machine to eight simulations in all, every ngspice process and every simulator run of the logic bench
