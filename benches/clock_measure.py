@@ -152,25 +152,11 @@ def small_deck_instants(curve, aperture_ps):
             for code, taps in curve.items() if taps is not None for rot in (0, 1)}
 
 
-def free_codes(runner, temp, band, codes=FREE_CODES):
-    """Free-running frequency of every code from a count at the given codes, linear between them."""
-    codes = sorted(codes)
-    tasks = [runner.code_task(temp, band, part) for part in ring.split(codes, RING_PARTS)]
-    found = {}
-    for part in runner.parallel(tasks):
-        found.update(part)
-    return np.interp(np.arange(ring.CODES), codes, [found[code] for code in codes])
-
-
 def chosen_band(runner, temp):
-    """Band nearest f_inj at mid-code, its free-running curve and the code that free-runs at f_inj."""
-    runner.log(f"bands at mid code, {temp:g} C")
-    f_bands = ring.band_scan(runner, temp)
-    band = ring.choose_band(f_bands)
-    runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes "
-               f"{', '.join(str(code) for code in FREE_CODES)}")
-    f_free = free_codes(runner, temp, band)
-    return f_bands, band, f_free, ring.code_at_frequency(f_free)
+    """Band nearest f_inj at mid-code, its free-running curve and the code that free-runs at f_inj, chosen
+    as the ring bench chooses them but counted in RING_PARTS runs without the stage-delay probe."""
+    choice = ring.chosen(runner, temp, FREE_CODES, RING_PARTS, probe_code=None)
+    return choice["f_bands"], choice["band"], choice["f_free"], choice["centre"]
 
 
 def stride_codes(start, stride):

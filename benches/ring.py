@@ -42,10 +42,6 @@ LOCK_START, LOCK_SETTLE = 24, 10
 # state, so a free-running run counts after 4 periods.
 START_CYCLES = 4
 
-# Count every second code and interpolate between, since the lock sweep steps every code anyway. The
-# odd codes of attempt 1's whole-bench runs at ss and ff at -40 C moved no figure but the phase gain (1%).
-FREE_STRIDE = 2
-
 # Split every sweep into a fixed number of transients, whatever the number of jobs. Each transient
 # starts from its own first code, so a split that followed --jobs would move the figures with it.
 BAND_PARTS, FREE_PARTS = 2, 4
@@ -54,20 +50,15 @@ BAND_PARTS, FREE_PARTS = 2, 4
 # counts them. With the clock held at the pads clk_rx stands still, which only a diagnosis may ask for.
 FREE_CLOCKS = ("running", "held")
 
-# Lock-sweep the codes that free-run within 7% of f_inj and 2 codes beyond, the widest half lock range
-# being near 5%. A side where the lock reaches the cut is swept on to the end of the codes.
-LOCK_WINDOW, WINDOW_MARGIN = 0.07, 2
-
-# End a side's transient once LOCK_PAST codes in a row run clearly off f_inj. ngspice stops after each
-# code's measure window and counts 3 p0 periods there, and a code counts as off when that count is
-# LOCK_STOP_TOLERANCE or more from f_inj, twice the lock rule's, so no code it passes over would lock.
-LOCK_PAST, LOCK_STOP_TOLERANCE = 3, 2e-3
+# End a side's transient once LOCK_PAST codes in a row have not held the lock.
+LOCK_PAST = 3
 
 # The bench's lock sweep holds each code until its phase has settled (ring_phase.settled_phase), at least
 # SETTLE_HOLD periods and at most SETTLE_CAP. A code not settled by the cap, or whose phase travels more
 # than SETTLE_SLIP_UI after the step, has not held the lock. The first code of a transient acquires the lock
 # from the deck's start and gets LOCK_START periods more. The code stepped to across a major carry is held
-# as long as the fixed settle held it, so that its excursion and recovery are read as before.
+# LOCK_SETTLE + LOCK_MEASURE periods whether or not it settles sooner, so that its whole excursion and
+# recovery are read.
 SETTLE_HOLD, START_HOLD, SETTLE_CAP = 5, 8, 20
 SETTLE_SLIP_UI = 1.0
 CARRY_HOLD = LOCK_SETTLE + LOCK_MEASURE
@@ -87,49 +78,6 @@ SUPPLY_SETTLE = LOCK_START
 
 
 # --- decks
-
-def stop_script(windows, vdd, past=LOCK_PAST, tolerance=LOCK_STOP_TOLERANCE, f_inj=F_INJ):
-    """Control lines that run the transient to the end of each measure window in turn and end it once
-    past windows in a row count p0 clearly off f_inj. A stop stays set once met, so each is deleted
-    before the next is set."""
-    if not windows:
-        raise MeasurementError("a stopped sweep needs its measure windows")
-    starts = " ".join(f"{start - 1 / f_inj:.6g}" for start, stop in windows)
-    ends = " ".join(f"{stop:.6g}" for start, stop in windows)
-    return [
-        f"compose window_start values {starts}",
-        f"compose window_end values {ends}",
-        "let windows = length(window_end)",
-        "let index = 0",
-        "let misses = 0",
-        f"set stop_text = \"{windows[0][1]:.6g}\"",
-        "stop when time > $stop_text",
-        "run",
-        "while index < windows",
-        "  let here = window_start[index]",
-        "  set start_text = \"$&here\"",
-        f"  meas tran cycles trig v(p0) val={vdd / 2:g} rise=1 td=$start_text targ v(p0) val={vdd / 2:g} rise=4 td=$start_text",
-        f"  let off = abs(3/cycles/{f_inj:g} - 1)",
-        f"  if off > {tolerance:g}",
-        "    let misses = misses + 1",
-        "  else",
-        "    let misses = 0",
-        "  end",
-        "  let index = index + 1",
-        f"  if misses >= {past}",
-        "    echo \"sweep stopped after window $&index\"",
-        "    break",
-        "  end",
-        "  if index < windows",
-        "    let here = window_end[index]",
-        "    set stop_text = \"$&here\"",
-        "    delete all",
-        "    stop when time > $stop_text",
-        "    resume",
-        "  end",
-        "end",
-    ]
-
 
 def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, period=1 / F_INJ):
     """Control lines that hold each code in turn until p0's phase has settled as ring_phase.settled_phase
@@ -459,36 +407,6 @@ class Runner:
             return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
-    def lock_task(self, temp, band, start, codes, tag):
-        """Settle at start, walk quickly to the first code, then measure each code in turn."""
-        segments = [Segment(band, start, LOCK_START, 0)]
-        step = 1 if codes[0] >= start else -1
-        for code in range(start + step, codes[0], step):
-            segments.append(Segment(band, code, WALK_CYCLES, 0))
-        segments += [Segment(band, code, LOCK_SETTLE + LOCK_MEASURE, LOCK_MEASURE) for code in codes]
-        name = f"lock_{temp:g}C_b{band}_{tag}"
-        script = stop_script([(start_time, stop) for _, start_time, stop in windows(segments)], self.vdd)
-
-        def task():
-            waves = self.simulate(temp, segments, 1, name, run_lines=script, may_fail=STOP_MEASURES)
-            run_segments = segments_run(waves, segments)
-            entries = locked_phases(waves, run_segments, self.vdd)
-            if len(run_segments) < len(segments):
-                if stopped_at(entries):
-                    self.log(f"the {tag} sweep ended at code {entries[-1]['code']}, {LOCK_PAST} codes off the lock")
-                else:
-                    # run the whole side when a code the transient ended on locks after all
-                    self.log(f"the {tag} sweep ended at code {entries[-1]['code']} on a locked code, running it whole")
-                    waves = self.simulate(temp, segments, 1, f"{name}_whole")
-                    run_segments = segments
-                    entries = locked_phases(waves, run_segments, self.vdd)
-            steps = carry_steps(waves, run_segments, self.vdd)
-            for entry in entries:
-                if entry["code"] in steps:
-                    entry["carry"] = steps[entry["code"]]
-            return entries
-        return task
-
     def settle_task(self, temp, band, codes, tag):
         """Hold the first code until the lock settles, then each further code in turn until its phase has
         settled or its cap runs out."""
@@ -573,27 +491,6 @@ class Runner:
             entry, = locked_phases(waves, segments, self.vdd)
             return f"band {band} code {code}, ien low then high", bool(entry["locked"]), None
         return task
-
-
-def segments_run(waves, segments, period=1 / F_INJ):
-    """The segments up to the last whose measure window the transient reached."""
-    end = waves["time"][-1] + period / 1000
-    kept, boundary = [], 0.0
-    for index, segment in enumerate(segments):
-        boundary += segment.cycles * period
-        if boundary <= end:
-            kept = segments[:index + 1]
-    while kept and not kept[-1].measure:
-        kept = kept[:-1]
-    if not any(segment.measure for segment in kept):
-        raise MeasurementError("the sweep ended before its first measure window")
-    return kept
-
-
-def stopped_at(entries, past=LOCK_PAST):
-    """True when the codes a sweep ended on are the given count of unlocked codes in a row."""
-    last = entries[-past:]
-    return len(last) == past and not any(entry["locked"] for entry in last)
 
 
 STOP_MEASURES = ("cycles", "p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "i_before", "i_before_ua")
@@ -721,16 +618,6 @@ def strided(first, last, stride):
     return codes
 
 
-def free_curve(runner, temp, band, stride=1):
-    """Free-running frequency of every code, measured every stride codes and interpolated between."""
-    codes = strided(0, CODES - 1, stride)
-    tasks = [runner.code_task(temp, band, part) for part in split(codes, FREE_PARTS)]
-    found = {}
-    for part in runner.parallel(tasks):
-        found.update(part)
-    return np.interp(np.arange(CODES), codes, [found[code] for code in codes])
-
-
 def shares(lengths, parts):
     """Split parts among lists of the given lengths, in proportion and at least one each."""
     count = [1 if length else 0 for length in lengths]
@@ -765,47 +652,6 @@ def fill_between(entries):
     return [full[code] for code in range(CODES)]
 
 
-def lock_window(f_free, start, stride=1, window=LOCK_WINDOW, margin=WINDOW_MARGIN, f_inj=F_INJ):
-    """First and last code to lock-sweep, on the stride through start: margin codes beyond those that
-    free-run within window of f_inj, and never short of the start code."""
-    f_free = np.asarray(f_free, dtype=float)
-    inside = np.nonzero(np.abs(f_free / f_inj - 1) <= window)[0]
-    if inside.size == 0:
-        raise MeasurementError(f"no code free-runs within {window:.0%} of {f_inj / 1e6:g} MHz")
-    below = max(0, start - (int(inside[0]) - margin))
-    above = max(0, int(inside[-1]) + margin - start)
-    first = max(0, start - stride * math.ceil(below / stride))
-    last = min(f_free.size - 1, start + stride * math.ceil(above / stride))
-    return first, last
-
-
-def lock_parts(start, first=0, last=CODES - 1, stride=1):
-    """Tags and codes of the lock transients, one up from start and one down from below it.
-
-    Each side runs in one transient, stepped a code at a time from the centre. A transient that walked
-    quickly to its first code arrived with the phase trailing, and near a lock edge the ring then read
-    as unlocked for codes that lock when stepped to."""
-    if not first <= start <= last:
-        raise MeasurementError(f"start code {start} is outside the swept codes {first} to {last}")
-    found = [("up", strided(start, last, stride))]
-    if start - stride >= first:
-        found.append(("down", strided(start - stride, first, -stride)))
-    return found
-
-
-def reaches_cut(found, side, first, last):
-    """Outermost run code on a side that was cut short when either of its two outermost run codes locks,
-    else None."""
-    codes = sorted(found)
-    if side == "low":
-        ends, cut = codes[:2], first > 0
-    else:
-        ends, cut = codes[-2:][::-1], last < CODES - 1
-    if cut and any(found[code]["locked"] for code in ends):
-        return ends[0]
-    return None
-
-
 def crop(sweep, first, last):
     """The filled sweep with the codes outside first to last marked as not run and not locked."""
     cropped = []
@@ -818,36 +664,6 @@ def crop(sweep, first, last):
     return cropped
 
 
-def lock_sweep(runner, temp, band, start, stride=1, first=0, last=CODES - 1):
-    """Locked phases of the codes from first to last, swept outwards from start, and on to the end of the
-    codes on a side where the lock reaches the cut; the sweep and the codes it covers."""
-    tasks = [runner.lock_task(temp, band, start, codes, tag) for tag, codes in lock_parts(start, first, last, stride)]
-    found = {}
-    for part in runner.parallel(tasks):
-        for entry in part:
-            found[entry["code"]] = entry
-
-    # sweep a side again to the end of the codes when its lock reaches the cut
-    extra = []
-    if reaches_cut(found, "low", first, last) is not None:
-        runner.log(f"the lock reaches code {min(found)} at the low cut, sweeping down again to code 0")
-        first = 0
-        extra += [runner.lock_task(temp, band, start, codes, f"{tag}_wide")
-                  for tag, codes in lock_parts(start, first, last, stride) if tag == "down"]
-    if reaches_cut(found, "high", first, last) is not None:
-        runner.log(f"the lock reaches code {max(found)} at the high cut, sweeping up again to code {CODES - 1}")
-        last = CODES - 1
-        extra += [runner.lock_task(temp, band, start, codes, f"{tag}_wide")
-                  for tag, codes in lock_parts(start, first, last, stride) if tag == "up"]
-    for part in runner.parallel(extra):
-        for entry in part:
-            found[entry["code"]] = entry
-
-    # a side that ended past its lock edge was run only as far
-    first, last = max(first, min(found)), min(last, max(found))
-    return crop(fill_between(found), first, last), first, last
-
-
 def band_scan(runner, temp, bands=tuple(range(BANDS)), parts=BAND_PARTS):
     """Mid-code frequency of the given bands, in a fixed number of transients."""
     f_bands = {}
@@ -856,89 +672,78 @@ def band_scan(runner, temp, bands=tuple(range(BANDS)), parts=BAND_PARTS):
     return f_bands
 
 
-def chosen(runner, temp, stride=1, on_band=None):
-    """Band, free-running curve and the code that free-runs at f_inj; on_band hears the band once it is chosen."""
-    runner.log(f"bands at mid code, {temp:g} C")
-    f_bands = band_scan(runner, temp)
-    band = choose_band(f_bands)
-    if on_band:
-        on_band(band)
-    runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes at {temp:g} C")
-    f_free = free_curve(runner, temp, band, stride)
-    return f_bands, band, f_free, code_at_frequency(f_free)
-
-
-def sweep_curve(runner, stride=1, choice=None, on_band=None):
-    """Lock sweep of the chosen band, from a band choice already made or made here."""
-    temp = runner.temp
-    f_bands, band, f_free, centre = choice or chosen(runner, temp, max(stride, FREE_STRIDE), on_band)
-    # keep mid-code on the stride, since the lane bench measures its clock path there
-    start = int(round(centre)) if stride == 1 else MID_CODE + stride * int(round((centre - MID_CODE) / stride))
-    first, last = lock_window(f_free, start, stride)
-    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking "
-               + ("every code" if stride == 1 else f"every {stride} codes")
-               + f" from code {first} to {last} outwards from code {start}")
-    sweep, first, last = lock_sweep(runner, temp, band, start, stride, first, last)
-    locked = np.array([entry["locked"] for entry in sweep])
-    edges = lock_edges(locked, f_free)
-    x = detune(f_free, edges["f_low"], edges["f_high"])
-    inside = codes_between(edges, len(sweep))
-    usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
-              for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
-    return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
-                locked=locked, edges=edges, x=x, usable=usable, swept=(first, last))
-
-
-def free_points(runner, temp, band, codes=FREE_CODES, probe_code=STAGE_CODE):
-    """Free-running frequency of the given codes, and the stage delays at probe_code."""
+def free_points(runner, temp, band, codes=FREE_CODES, probe_code=STAGE_CODE, parts=FREE_PARTS):
+    """Free-running frequency of the given codes in a fixed number of transients, and the stage delays at
+    probe_code unless it is None."""
     found, delays = {}, None
     for part, part_delays in runner.parallel([runner.free_task(temp, band, group, probe_code)
-                                              for group in split(list(codes), FREE_PARTS)]):
+                                              for group in split(list(codes), parts)]):
         found.update(part)
         delays = part_delays if part_delays is not None else delays
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise MeasurementError(f"the free-running runs counted no frequency at codes {missing}")
     if delays is None and probe_code is not None:
         raise MeasurementError(f"no free-running run measured the stage delays at code {probe_code}")
     return found, delays
 
 
-def settle_sweep(runner, temp, band, start):
-    """Locked phases swept up and down from start, each side to three codes past its lock edge or to the end
-    of the codes; the sweep and the first and last code run."""
-    tasks = [runner.settle_task(temp, band, list(range(start, CODES)), "up"),
-             runner.settle_task(temp, band, list(range(start, -1, -1)), "down")]
-    up, down = runner.parallel(tasks)
-    # the down side's first code only acquires the lock, the up side measures it
-    found = {entry["code"]: entry for entry in down[1:]}
-    found.update({entry["code"]: entry for entry in up})
-    first, last = min(found), max(found)
-    return crop([found.get(code, dict(code=code, band=band)) for code in range(CODES)], first, last), first, last
-
-
-def settle_curve(runner, on_band=None):
-    """Band, free-running curve from the codes at the ends and carries, and the lock sweep with each code
-    held until it settles."""
-    temp = runner.temp
+def chosen(runner, temp, codes=FREE_CODES, parts=FREE_PARTS, probe_code=STAGE_CODE, on_band=None):
+    """Band nearest f_inj at mid-code, its free-running curve counted at the given codes and linear between
+    them, the code that free-runs at f_inj and the stage delays at probe_code. on_band hears the band as
+    soon as it is chosen."""
     runner.log(f"bands at mid code, {temp:g} C")
     f_bands = band_scan(runner, temp)
     band = choose_band(f_bands)
     if on_band:
         on_band(band)
+
+    # count the chosen band
+    codes = sorted(codes)
     runner.log(f"band {band} ({f_bands[band] / 1e6:.1f} MHz at mid code), free-running codes "
-               f"{', '.join(map(str, FREE_CODES))} at {temp:g} C")
-    counted, delays = free_points(runner, temp, band)
-    f_free = np.interp(np.arange(CODES), FREE_CODES, [counted[code] for code in FREE_CODES])
-    centre = code_at_frequency(f_free)
+               f"{', '.join(map(str, codes))} at {temp:g} C")
+    counted, delays = free_points(runner, temp, band, codes, probe_code, parts)
+    f_free = np.interp(np.arange(CODES), codes, [counted[code] for code in codes])
+    return dict(f_bands=f_bands, band=band, f_free=f_free, centre=code_at_frequency(f_free), delays=delays)
+
+
+def settle_sweep(runner, temp, band, start, stride=1):
+    """Locked phases swept up and down from start on every stride-th code, each side to three codes past
+    its lock edge or to the end of the codes, and filled in between; the sweep and the first and last code
+    run."""
+    tasks = [runner.settle_task(temp, band, strided(start, CODES - 1, stride), "up"),
+             runner.settle_task(temp, band, strided(start, 0, -stride), "down")]
+    up, down = runner.parallel(tasks)
+
+    # the down side's first code only acquires the lock, the up side measures it
+    found = {entry["code"]: entry for entry in down[1:]}
+    found.update({entry["code"]: entry for entry in up})
+    first, last = min(found), max(found)
+    return crop(fill_between(found), first, last), first, last
+
+
+def settle_curve(runner, on_band=None, stride=1):
+    """Band, free-running curve from the codes at the ends and carries, and the lock sweep of every
+    stride-th code outwards from the one nearest f_inj, each held until it settles. With a stride above 1
+    the usable codes are those run."""
+    temp = runner.temp
+    choice = chosen(runner, temp, on_band=on_band)
+    band, f_free, centre = choice["band"], choice["f_free"], choice["centre"]
     start = int(round(centre))
-    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking every code outwards from code {start}")
-    sweep, first, last = settle_sweep(runner, temp, band, start)
+    runner.log(f"{F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, locking "
+               + ("every code" if stride == 1 else f"every {stride} codes") + f" outwards from code {start}")
+    sweep, first, last = settle_sweep(runner, temp, band, start, stride)
+
+    # place the lock edges and the usable codes
     locked = np.array([entry["locked"] for entry in sweep])
     edges = lock_edges(locked, f_free)
     x = detune(f_free, edges["f_low"], edges["f_high"])
     inside = codes_between(edges, len(sweep))
     usable = [dict(code=code, x=float(x[code]), phases_ui=[float(p) for p in sweep[code]["phases"]])
               for code in inside if abs(x[code]) < X_LIMIT and sweep[code]["measured"]]
-    return dict(corner=runner.corner, temp=temp, band=band, f_bands=f_bands, f_free=f_free, sweep=sweep,
-                locked=locked, edges=edges, x=x, usable=usable, swept=(first, last), delays=delays)
+    return dict(corner=runner.corner, temp=temp, band=band, f_bands=choice["f_bands"], f_free=f_free,
+                centre=centre, sweep=sweep, locked=locked, edges=edges, x=x, usable=usable, swept=(first, last),
+                delays=choice["delays"])
 
 
 def summary(found):
@@ -958,7 +763,7 @@ def curve(corner, temp=None, jobs=4, folder=None, log=True, stride=1):
         runner = Runner(corner, temp, folder, pool, jobs)
         if not log:
             runner.log = lambda message: None
-        found = sweep_curve(runner, stride)
+        found = settle_curve(runner, stride=stride)
     return summary(found)
 
 
@@ -1170,7 +975,6 @@ def bench(corner, temp, jobs, folder, free_clock="running", drift=False):
 STEP_FREQUENCY_TOLERANCE = 1e-3
 STEP_PHASE_TOLERANCE_UI = 0.01
 STEP_ANCHOR_X = (-0.4, 0.4)
-STEP_STRIDE = 2
 
 
 def halved(tstep):
@@ -1202,8 +1006,8 @@ def step_agreement(coarse, fine):
 
 def step_check(corner, tstep, jobs, folder, free_clock="running", given=None):
     """Free-running frequency at the 400 MHz code and the locked tap phases at two anchor codes, run at a
-    time step and at half of it. The band, the code and the anchors come from sweeps at the given step,
-    or are given as (band, code, anchors) from such sweeps."""
+    time step and at half of it. The band, the code and the anchors come from the ring bench's band choice
+    and settle sweep at the given step, or are given as (band, code, anchors) from such a sweep."""
     temp = float(spice.corner(corner)["temp"])
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=4) as coordinators:
@@ -1214,15 +1018,10 @@ def step_check(corner, tstep, jobs, folder, free_clock="running", given=None):
             band, code, anchors = given
             x = np.full(CODES, np.nan)
         else:
-            f_bands, band, f_free, centre = chosen(runner, temp, STEP_STRIDE)
+            swept = settle_curve(runner)
+            band, centre, x = swept["band"], swept["centre"], swept["x"]
             code = int(round(centre))
-            first, last = lock_window(f_free, code, STEP_STRIDE)
-            sweep, first, last = lock_sweep(runner, temp, band, code, STEP_STRIDE, first, last)
-            locked = np.array([entry["locked"] for entry in sweep])
-            edges = lock_edges(locked, f_free)
-            x = detune(f_free, edges["f_low"], edges["f_high"])
-            measured = np.array([entry["measured"] and entry["locked"] for entry in sweep])
-            anchors = anchors_at(x, measured)
+            anchors = anchors_at(x, [entry["measured"] and entry["locked"] for entry in swept["sweep"]])
             runner.log(f"band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}, anchors {anchors[0]} "
                        f"(x {x[anchors[0]]:+.2f}) and {anchors[1]} (x {x[anchors[1]]:+.2f})")
 

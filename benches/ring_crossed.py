@@ -39,7 +39,7 @@ def check(corner, jobs, folder):
     temp = float(spice.corner(corner)["temp"])
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runner = ring.Runner(corner, temp, folder, pool, jobs)
-        found = ring.sweep_curve(runner, STRIDE)
+        found = ring.settle_curve(runner, stride=STRIDE)
         figures = reduce(found)
 
         # start from en rising at the code nearest the lock centre

@@ -342,7 +342,8 @@ def test_fill_between_interpolates_phases_the_short_way_round():
 # fixed split of the sweeps
 
 class Recorder:
-    """Runner whose transients only note their codes, answering from a lock map and a frequency table."""
+    """Runner whose transients only note their codes, answering from a lock map and a frequency table. A
+    settle sweep ends LOCK_PAST codes past the lock, as the settle script ends it."""
 
     def __init__(self, jobs, locked=None, f_bands=None):
         self.pool = ThreadPoolExecutor(max_workers=jobs)
@@ -357,17 +358,29 @@ class Recorder:
             return lambda: {band: f_bands[band] for band in bands}
 
         def code_task(temp, band, codes):
-            self.runs.append(("free", tuple(codes)))
+            self.runs.append(("code", tuple(codes)))
             return lambda: {code: 380e6 + 1e6 * code for code in codes}
 
-        def lock_task(temp, band, start, codes, tag):
-            self.runs.append((tag, tuple(codes)))
-            return lambda: [dict(code=code, band=band, f_ring=4e8, locked=bool(locked[code]),
-                                 phases=[0.01 * code] * ring.TAPS) for code in codes]
+        def free_task(temp, band, codes, probe_code=None):
+            self.runs.append(("free", tuple(codes), probe_code in codes))
+            delays = [(20e-12, 21e-12)] * 4 if probe_code in codes else None
+            return lambda: ({code: 380e6 + 1e6 * code for code in codes}, delays)
+
+        def settle_task(temp, band, codes, tag):
+            taken, misses = [], 0
+            for code in codes:
+                taken.append(code)
+                misses = 0 if locked[code] else misses + 1
+                if misses >= ring.LOCK_PAST:
+                    break
+            self.runs.append((tag, tuple(taken)))
+            return lambda: [dict(code=code, band=band, f_ring=4e8, locked=bool(locked[code]), measured=True,
+                                 periods=ring.SETTLE_HOLD, phases=[0.01 * code] * ring.TAPS) for code in taken]
 
         self.runner.band_task = band_task
         self.runner.code_task = code_task
-        self.runner.lock_task = lock_task
+        self.runner.free_task = free_task
+        self.runner.settle_task = settle_task
 
 
 def test_sweeps_split_alike_for_any_job_count():
@@ -378,81 +391,30 @@ def test_sweeps_split_alike_for_any_job_count():
         recorder = Recorder(jobs, (codes >= 10) & (codes <= 35))
         with recorder.pool:
             ring.band_scan(recorder.runner, 27.0)
-            ring.free_curve(recorder.runner, 27.0, 3)
-            ring.free_curve(recorder.runner, 27.0, 3, stride=2)
-            ring.lock_sweep(recorder.runner, 27.0, 3, 20, 1, 5, 40)
+            ring.free_points(recorder.runner, 27.0, 3)
+            ring.settle_sweep(recorder.runner, 27.0, 3, 20)
         seen.append(sorted(recorder.runs))
     assert seen[0] == seen[1] == seen[2]
-    assert sum(1 for kind, codes in seen[0] if kind == "free") == 2 * ring.FREE_PARTS
-    assert sorted(kind for kind, codes in seen[0] if kind.startswith(("up", "down"))) == ["down", "up"]
+    assert sum(1 for run in seen[0] if run[0] == "free") == ring.FREE_PARTS
+    assert sorted(run[0] for run in seen[0] if run[0] in ("up", "down")) == ["down", "up"]
 
 
-def test_bench_counts_every_second_code_and_locks_every_code():
-    print("bench sweep: free-running counts on even codes and code 63, lock steps on every code")
+def test_bench_counts_the_free_codes_and_locks_every_code():
+    print("bench sweep: free-running counts at the ends and carries, lock steps on every code")
     codes = np.arange(ring.CODES)
     recorder = Recorder(2, (codes >= 10) & (codes <= 45))
     with recorder.pool:
-        found = ring.sweep_curve(recorder.runner, 1)
-    counted = sorted(code for kind, part in recorder.runs if kind == "free" for code in part)
-    assert counted == list(range(0, ring.CODES - 1, 2)) + [ring.CODES - 1]
-    stepped = sorted(code for kind, part in recorder.runs if kind in ("up", "down") for code in part)
-    assert stepped == list(range(stepped[0], stepped[-1] + 1))
+        found = ring.settle_curve(recorder.runner)
+    counted = sorted(code for run in recorder.runs if run[0] == "free" for code in run[1])
+    assert counted == list(ring.FREE_CODES)
+    assert [run[1] for run in recorder.runs if run[0] == "free" and run[2]] == [(32, 47)]
+    up, = [run[1] for run in recorder.runs if run[0] == "up"]
+    down, = [run[1] for run in recorder.runs if run[0] == "down"]
+    assert up == tuple(range(20, 49)) and down == tuple(range(20, 6, -1))
+    assert found["centre"] == pytest.approx(20.0) and found["swept"] == (7, 48)
     assert found["f_free"][31] == pytest.approx(380e6 + 31e6)
     assert (found["edges"]["low_code"], found["edges"]["high_code"]) == (10, 45)
-
-
-def test_lock_parts_step_out_from_the_start_without_a_walk():
-    print("lock parts: each side steps a code at a time from the start code")
-    parts = dict(ring.lock_parts(20, 5, 40))
-    assert parts["up"] == list(range(20, 41)) and parts["down"] == list(range(19, 4, -1))
-    assert dict(ring.lock_parts(20, 0, 63, stride=4))["down"] == [16, 12, 8, 4, 0]
-    assert ring.lock_parts(40, 40, 63) == [("up", list(range(40, 64)))]
-    assert dict(ring.lock_parts(63, 40, 63))["up"] == [63]
-    with pytest.raises(MeasurementError):
-        ring.lock_parts(50, 5, 40)
-
-
-def test_lock_window_around_the_injection_code():
-    f_free = 380.5e6 + 1e6 * np.arange(64)
-    # codes 0 to 47 free-run within 7% of 400 MHz, and two codes beyond gives 49
-    assert ring.lock_window(f_free, 20) == (0, 49)
-    steep = 341e6 + 2e6 * np.arange(64)
-    # codes 16 to 43 free-run within 7%
-    assert ring.lock_window(steep, 30) == (14, 45)
-    assert ring.lock_window(steep, 30, stride=4) == (14, 46)
-    assert ring.lock_window(steep, 31, stride=4) == (11, 47)
-    assert ring.lock_window(steep, 50) == (14, 50)
-    with pytest.raises(MeasurementError):
-        ring.lock_window(f_free + 300e6, 20)
-
-
-@pytest.mark.parametrize("side", ["low", "high"])
-def test_lock_sweep_widens_a_side_whose_lock_reaches_the_cut(side):
-    print(f"window cut: a lock that runs past the {side} cut is swept on to the end of the codes")
-    codes = np.arange(64)
-    locked = (codes >= 3) & (codes <= 45) if side == "low" else (codes >= 15) & (codes <= 58)
-    recorder = Recorder(2, locked)
-    with recorder.pool:
-        sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 10, 50)
-    tags = [tag for tag, part in recorder.runs]
-    assert ("down_wide" in tags) == (side == "low") and ("up_wide" in tags) == (side == "high")
-    wide = [codes for tag, codes in recorder.runs if tag.endswith("_wide")][0]
-    assert wide[0] == (29 if side == "low" else 30) and wide[-1] == (0 if side == "low" else 63)
-    assert (first, last) == ((0, 50) if side == "low" else (10, 63))
-    f_free = 380e6 + 1e6 * codes
-    edges = ring.lock_edges(np.array([entry["locked"] for entry in sweep]), f_free)
-    assert (edges["low_code"], edges["high_code"]) == ((3, 45) if side == "low" else (15, 58))
-    assert not edges["mirrored"]
-
-
-def test_lock_sweep_keeps_the_cut_when_the_lock_ends_inside():
-    codes = np.arange(64)
-    recorder = Recorder(2, (codes >= 15) & (codes <= 45))
-    with recorder.pool:
-        sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 10, 50)
-    assert (first, last) == (10, 50)
-    assert not any(tag.endswith("wide") for tag, part in recorder.runs)
-    assert not sweep[5]["measured"] and not sweep[5]["locked"] and sweep[10]["measured"]
+    assert found["delays"] == [(20e-12, 21e-12)] * 4
 
 
 def test_lock_edges_flag_a_hidden_edge_at_either_end():
@@ -884,22 +846,6 @@ def test_operating_point_without_supply_steps_keeps_the_deck():
     assert len(segments) == 2 and "template" not in options and entry["supply"] == []
 
 
-# lock sweep that ends past its lock edge
-
-def test_stop_script_stops_after_every_window_and_counts_misses():
-    print("stop script: one stop a measure window, three periods counted from a period before it")
-    lines = ring.stop_script([(60e-9, 70e-9), (95e-9, 105e-9)], VDD)
-    assert lines[0] == "compose window_start values 5.75e-08 9.25e-08"
-    assert lines[1] == "compose window_end values 7e-08 1.05e-07"
-    assert 'set stop_text = "7e-08"' in lines and lines.index("run") > lines.index("stop when time > $stop_text")
-    meas = next(line for line in lines if "meas tran cycles" in line)
-    assert "val=0.6 rise=1" in meas and "val=0.6 rise=4" in meas
-    assert "  let off = abs(3/cycles/4e+08 - 1)" in lines and "  if off > 0.002" in lines
-    assert f"  if misses >= {ring.LOCK_PAST}" in lines and lines[-1] == "end"
-    with pytest.raises(MeasurementError):
-        ring.stop_script([], VDD)
-
-
 def test_deck_text_replaces_the_run_line_only_in_control():
     template = "title\nvb0 b0 0 0\n* run settings\n.meas tran f avg v(p0)\n.control\nrun\nwrite ring.raw v(p0)\nquit\n.endc\n"
     deck = ring.deck_text([Segment(1, 2, 4)], template=template, run_lines=["stop when time > 1n", "run", "resume"])
@@ -909,40 +855,3 @@ def test_deck_text_replaces_the_run_line_only_in_control():
     assert whole.count("\nrun\n") == 1 and ".meas tran f" in whole
     with pytest.raises(MeasurementError):
         ring.deck_text([Segment(1, 2, 4)], template="title\nvb0 b0 0 0\n.control\nquit\n.endc\n", run_lines=["run"])
-
-
-def test_segments_run_keep_the_windows_reached():
-    segments = [Segment(3, 30, 24, 0)] + [Segment(3, code, 14, 4) for code in range(31, 36)]
-    waves = {"time": np.linspace(0, (24 + 3 * 14) * PERIOD + 5e-12, 100)}
-    assert [segment.code for segment in ring.segments_run(waves, segments)] == [30, 31, 32, 33]
-    waves = {"time": np.linspace(0, (24 + 5 * 14) * PERIOD, 100)}
-    assert ring.segments_run(waves, segments) == segments
-    waves = {"time": np.linspace(0, (24 + 10) * PERIOD, 100)}
-    with pytest.raises(MeasurementError):
-        ring.segments_run(waves, segments)
-
-
-def test_stopped_at_needs_unlocked_codes_in_a_row():
-    entries = [dict(code=code, locked=code < 50) for code in range(45, 53)]
-    assert ring.stopped_at(entries, 3)
-    entries[-2]["locked"] = True
-    assert not ring.stopped_at(entries, 3)
-    assert not ring.stopped_at(entries[-2:], 3)
-
-
-def test_lock_sweep_reports_the_codes_a_stopped_side_ran():
-    print("stopped sweep: the codes past the side's end are marked not run")
-    codes = np.arange(64)
-    recorder = Recorder(2, (codes >= 15) & (codes <= 45))
-    run = recorder.runner.lock_task
-
-    def lock_task(temp, band, start, codes, tag):
-        whole = run(temp, band, start, codes, tag)
-        return lambda: [entry for entry in whole() if 12 <= entry["code"] <= 48]
-    recorder.runner.lock_task = lock_task
-    with recorder.pool:
-        sweep, first, last = ring.lock_sweep(recorder.runner, 27.0, 3, 30, 1, 5, 60)
-    assert (first, last) == (12, 48)
-    assert sweep[48]["measured"] and not sweep[49]["measured"] and not sweep[11]["measured"]
-    edges = ring.lock_edges(np.array([entry["locked"] for entry in sweep]), 380e6 + 1e6 * codes)
-    assert (edges["low_code"], edges["high_code"]) == (15, 45)
