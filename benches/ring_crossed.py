@@ -10,8 +10,8 @@ import numpy as np
 
 from benches import ring, spice
 
-# Every fourth code is enough to see whether a band reaches 400 MHz, where the lock edges fall and
-# whether the deskew range is there. The largest step between adjacent codes needs the full bench.
+# Lock every fourth code, which is enough to see where the lock edges fall and whether the deskew range
+# is there. The largest step between adjacent codes needs the full bench.
 STRIDE = 4
 
 

@@ -417,6 +417,99 @@ def test_bench_counts_the_free_codes_and_locks_every_code():
     assert found["delays"] == [(20e-12, 21e-12)] * 4
 
 
+def test_band_choice_known_answer_from_either_side():
+    print("band choice: the band nearest 400 MHz at mid-code, its curve linear between the counted codes")
+    for f_bands, best in (({band: 355e6 + 20e6 * band for band in range(ring.BANDS)}, 2),
+                          ({band: 445e6 - 20e6 * band for band in range(ring.BANDS)}, 2),
+                          ({band: 345e6 + 20e6 * band for band in range(ring.BANDS)}, 3)):
+        recorder = Recorder(2, f_bands=f_bands)
+        heard = []
+        with recorder.pool:
+            choice = ring.chosen(recorder.runner, 27.0, on_band=heard.append)
+        assert choice["band"] == best and heard == [best]
+        assert choice["centre"] == pytest.approx(20.0)
+        assert np.allclose(choice["f_free"], 380e6 + 1e6 * np.arange(ring.CODES))
+        assert choice["delays"] == [(20e-12, 21e-12)] * 4
+
+
+def test_lane_card_counts_the_same_runs_as_before():
+    print("lane card: the band choice counts codes 0 to 31 and 32 to 63 in two runs, without the probe")
+    from benches import clock_measure
+    recorder = Recorder(2, f_bands={band: 355e6 + 20e6 * band for band in range(ring.BANDS)})
+    with recorder.pool:
+        f_bands, band, f_free, centre = clock_measure.chosen_band(recorder.runner, 27.0)
+    free = [run for run in recorder.runs if run[0] == "free"]
+    assert sorted(free) == [("free", (0, 15, 16, 31), False), ("free", (32, 47, 48, 63), False)]
+    assert band == 2 and f_bands[band] == pytest.approx(395e6) and centre == pytest.approx(20.0)
+    assert f_free[40] == pytest.approx(420e6)
+
+
+def test_band_choice_fails_on_a_missing_count():
+    print("band choice: a free-running run that counts no frequency at one of its codes fails")
+    recorder = Recorder(2)
+    counted = recorder.runner.free_task
+
+    def free_task(temp, band, codes, probe_code=None):
+        whole = counted(temp, band, codes, probe_code)
+
+        def task():
+            found, delays = whole()
+            found.pop(47, None)
+            return found, delays
+        return task
+    recorder.runner.free_task = free_task
+    with recorder.pool, pytest.raises(MeasurementError, match="47"):
+        ring.chosen(recorder.runner, 27.0)
+    recorder = Recorder(2)
+    recorder.runner.free_task = lambda temp, band, codes, probe_code=None: (lambda: ({code: 4e8 for code in codes}, None))
+    with recorder.pool, pytest.raises(MeasurementError, match="stage delays"):
+        ring.chosen(recorder.runner, 27.0)
+
+
+def test_strided_settle_sweep_fills_between_the_run_codes():
+    print("strided settle sweep: every fourth code from the start, filled between, edges on run codes")
+    codes = np.arange(ring.CODES)
+    recorder = Recorder(2, (codes >= 10) & (codes <= 44))
+    with recorder.pool:
+        sweep, first, last = ring.settle_sweep(recorder.runner, 27.0, 3, 20, stride=4)
+    runs = dict(recorder.runs)
+    assert runs["up"] == tuple(range(20, 57, 4)) and runs["down"] == (20, 16, 12, 8, 4, 0)
+    assert (first, last) == (0, 56)
+    assert [code for code in range(ring.CODES) if sweep[code]["measured"]] == list(range(0, 57, 4))
+    assert sweep[14]["locked"] and not sweep[14]["measured"]
+    assert not sweep[10]["locked"] and not sweep[46]["locked"] and not sweep[60]["locked"]
+    edges = ring.lock_edges(np.array([entry["locked"] for entry in sweep]), 380e6 + 1e6 * codes)
+    assert (edges["low_code"], edges["high_code"]) == (12, 44)
+
+
+def install(monkeypatch, recorder):
+    """Make every runner of the module answer from the recorder, for the checks that build their own."""
+    for name in ("band_task", "code_task", "free_task", "settle_task"):
+        monkeypatch.setattr(ring.Runner, name, lambda self, *arguments, name=name: getattr(recorder.runner, name)(*arguments))
+
+
+def test_step_check_takes_its_anchors_from_the_settle_sweep(monkeypatch, tmp_path):
+    print("step check: band, 400 MHz code and anchors from the bench's settle sweep, then both steps")
+    codes = np.arange(ring.CODES)
+    recorder = Recorder(2, (codes >= 10) & (codes <= 44), {band: 355e6 + 20e6 * band for band in range(ring.BANDS)})
+    install(monkeypatch, recorder)
+    points = []
+
+    def operating_point(runner, temp, band, code):
+        points.append((runner.tstep, band, code))
+        return dict(phases=[0.5 + (0.004 if runner.tstep == "15p" else 0.0)] * ring.TAPS, locked=True)
+    monkeypatch.setattr(ring, "operating_point", operating_point)
+    with recorder.pool:
+        result = ring.step_check("tt", "15p", 2, tmp_path)
+    assert {run[0] for run in recorder.runs} >= {"up", "down"}
+    # lock edges 10 and 44 centre the lock on 407 MHz, so x = -0.4 and +0.4 fall nearest codes 34 and 20
+    assert (result["band"], result["code"], result["anchors"]) == (2, 20, [20, 34])
+    assert result["x"] == pytest.approx([7 / 17, -7 / 17])
+    assert sorted(points) == [("15p", 2, 20), ("15p", 2, 34), ("7.5p", 2, 20), ("7.5p", 2, 34)]
+    assert [run[1] for run in recorder.runs if run[0] == "code"] == [(20,), (20,)]
+    assert result["agree"] and result["phase_errors"] == {20: pytest.approx(0.004), 34: pytest.approx(0.004)}
+
+
 def test_lock_edges_flag_a_hidden_edge_at_either_end():
     f_free = 380e6 + 1e6 * np.arange(64)
     to_the_top = np.arange(64) >= 12

@@ -37,3 +37,23 @@ def test_one_usable_code_fails():
 def test_unknown_corner_fails(capsys):
     assert ring_crossed.main(["--corner", "nokit_cold"]) == 1
     assert "unknown corner" in capsys.readouterr().err
+
+
+def test_check_sweeps_every_fourth_code_with_the_settle_sweep(monkeypatch, tmp_path):
+    print("crossed check: the bench's band choice, then the settle sweep on every fourth code")
+    from tests.test_ring import Recorder, install
+    codes = np.arange(ring.CODES)
+    recorder = Recorder(2, (codes >= 10) & (codes <= 44), {band: 355e6 + 20e6 * band for band in range(ring.BANDS)})
+    install(monkeypatch, recorder)
+    starts = []
+    monkeypatch.setattr(ring.Runner, "startup_task", lambda self, temp, band, code, state, template:
+                        starts.append((band, code, state)) or (lambda: ("enable", True, None)))
+    with recorder.pool:
+        figures = ring_crossed.check("tt", 2, tmp_path)
+    runs = dict((run[0], run[1]) for run in recorder.runs if run[0] in ("up", "down"))
+    assert runs["up"] == tuple(range(20, 57, 4)) and runs["down"] == (20, 16, 12, 8, 4, 0)
+    assert figures["band"] == 2 and (figures["lock_low_code"], figures["lock_high_code"]) == (12, 44)
+    # codes 16 to 40 lie inside abs(x) < 0.8 of edges 12 and 44
+    assert figures["run_codes_used"] == 7 and figures["startup_ok"] == 1
+    assert figures["phase_gain_ui"] == pytest.approx(0.16, rel=1e-6)
+    assert starts == [(2, 20, "enable")]

@@ -45,10 +45,11 @@ python3 -m benches.spice benches/rx_front.sp --corner ff_res_wcs
 ```
 
 The ring check (`make ring-crossed`, or `python3 -m benches.ring_crossed --corner C --jobs 2` for one corner)
-runs the ring bench's own deck on the lane's load at a crossed corner. It scans the eight bands at mid-code,
-counts the chosen band's free-running curve and sweeps the lock on every fourth code, and starts the ring from
-enable at the code nearest the lock centre. It prints the band, the lock edges, k, the deskew range and phase
-gain over the run codes, and startup_ok. The largest step between adjacent codes needs the full ring bench.
+runs the ring bench's own deck on the lane's load at a crossed corner. It chooses the band and counts its
+free-running curve as the ring bench does, sweeps the lock on every fourth code with each code held until it
+settles, and starts the ring from enable at the code nearest the lock centre. It prints the band, the lock
+edges, k, the deskew range and phase gain over the run codes, and startup_ok. The largest step between
+adjacent codes needs the full ring bench.
 
 Before attempt 3 the ring check ran `benches/ring.sp` at code 32 with ideal injection, free-running two bands
 and then injecting for 80 ns from a running ring and from enable. The ilro rows of the table below come from
