@@ -708,9 +708,9 @@ def chosen(runner, temp, codes=FREE_CODES, parts=FREE_PARTS, probe_code=STAGE_CO
 
 
 def settle_sweep(runner, temp, band, start, stride=1):
-    """Locked phases swept up and down from start on every stride-th code, each side to three codes past
-    its lock edge or to the end of the codes, and filled in between; the sweep and the first and last code
-    run."""
+    """Locked phases swept up and down from start on every stride-th code, each side to LOCK_PAST swept
+    codes past its lock edge or to the end of the codes, and filled in between; the sweep and the first and
+    last code run."""
     tasks = [runner.settle_task(temp, band, strided(start, CODES - 1, stride), "up"),
              runner.settle_task(temp, band, strided(start, 0, -stride), "down")]
     up, down = runner.parallel(tasks)
