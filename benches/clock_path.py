@@ -20,14 +20,6 @@ CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div
 CLOCKS = lane.CLOCKS
 TAPS = ring_phase.TAPS
 PERIOD = 1 / ring_phase.F_INJ
-# Hold the centre START_CYCLES periods before a walk to a run's first code. Every code a run measures is
-# then held until p0's phase has settled, by the ring bench's rule and holds.
-START_CYCLES = 24
-# Cap each code at the 14 periods that the fixed settle and measure held it, not at the ring bench's 20, so
-# that a code that has not settled by then still counts as unlocked. Near an edge the phase settles ever
-# more slowly, and the longer cap locked a code past the edge of the fixed hold and moved the lock edge.
-# A step across a major carry is held 14 periods before its test starts, so it keeps the ring bench's cap.
-HOLD_CAP = 14
 SETTLE_LINE = re.compile(r"(?m)^settle code\b.*$")
 ROT_SETTLE, ROT_MEASURE = 3, 4
 TAP_VECTORS = [f"v(p{tap})" for tap in range(TAPS)]
@@ -101,7 +93,7 @@ def curve_segments(band, centre, codes):
     code is centre has no approach, and its first code acquires the lock under the settle rule."""
     if codes[0] == centre:
         return []
-    segments = [ring_deck.Segment(band, centre, START_CYCLES, 0)]
+    segments = [ring_deck.Segment(band, centre, ring.LOCK_START, 0)]
     step = 1 if codes[0] > centre else -1
     for code in range(centre + step, codes[0], step):
         segments.append(ring_deck.Segment(band, code, ring_deck.WALK_CYCLES, 0))
@@ -115,16 +107,15 @@ def across_carry(first, second):
 
 
 def curve_holds(centre, codes, approach):
-    """Least and most periods the settle script holds each code. The script counts the first code from the
-    deck's start, so its hold and cap take in the approach periods."""
+    """Least and most periods the settle script holds each code, by the ring bench's holds and caps. The
+    script counts the first code from the deck's start, so its hold and cap take in the approach periods."""
     holds, caps = [], []
     previous = centre
     for index, code in enumerate(codes):
-        carry = across_carry(previous, code)
-        hold = ring.CARRY_HOLD if carry else ring.SETTLE_HOLD
-        cap = max(ring.SETTLE_CAP, hold) if carry else max(HOLD_CAP, hold)
+        hold = ring.CARRY_HOLD if across_carry(previous, code) else ring.SETTLE_HOLD
+        cap = max(ring.SETTLE_CAP, hold)
         if index == 0 and not approach:
-            hold, cap = ring.START_HOLD, START_CYCLES + HOLD_CAP
+            hold, cap = ring.START_HOLD, ring.LOCK_START + ring.SETTLE_CAP
         elif index == 0:
             hold, cap = hold + approach, cap + approach
         holds.append(hold)
@@ -135,7 +126,8 @@ def curve_holds(centre, codes, approach):
 
 def taken_codes(text, codes, to_edge=True):
     """Codes, periods and verdicts (1 settled, 2 not held) that the settle script of one run echoed. With
-    to_edge the script ends at its first miss, and without it the run takes every code."""
+    to_edge the script ends at its first miss, and without it the run takes every code. A settle line that
+    the ring bench's reader skips, such as one cut short, fails here."""
     echoed = SETTLE_LINE.findall(text)
     taken = ring.settle_log(text, codes)
     if len(echoed) != len(taken):
@@ -147,63 +139,6 @@ def taken_codes(text, codes, to_edge=True):
         raise ClockPathError(f"the settle script ended at code {taken[-1][0]}, before code {codes[len(taken)]}, "
                              "without a miss")
     return taken
-
-
-def settled_taps(waves, segments, verdicts, vdd):
-    """Tap phases after the pad crossing, in ps, of every measuring segment, or None where it did not hold
-    the lock. A code holds it when the settle script took its phase as settled and every tap kept its
-    distance from p0 within LOCK_SPREAD_UI over the code's last periods. As in the ring bench, neither the
-    frequency nor a tap's own spread is checked, since a phase settling by a few mUI a period moves both
-    past their tolerances over so short a window."""
-    time_axis = waves["time"]
-    pads = lane.pad_crossings(time_axis, waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
-    taps = [ring_phase.crossings(time_axis, waves[vector], vdd / 2) for vector in TAP_VECTORS]
-    windows = ring_deck.windows(segments)
-    if len(verdicts) != len(windows):
-        raise ClockPathError(f"{len(verdicts)} verdicts for {len(windows)} measured codes")
-    if windows and time_axis[-1] < windows[-1][2] - PERIOD / 1000:
-        raise ClockPathError(f"the waveforms end at {time_axis[-1] * 1e9:.2f} ns, before code "
-                             f"{windows[-1][0].code} ends at {windows[-1][2] * 1e9:.2f} ns")
-    found = []
-    for (segment, _, stop), verdict in zip(windows, verdicts):
-        if verdict not in (1, 2):
-            raise ClockPathError(f"code {segment.code} has verdict {verdict}, not 1 or 2")
-        if verdict == 2:
-            found.append(None)
-            continue
-        start = stop - segment.cycles * PERIOD
-        shapes = [ring_phase.phase_samples(pads, edges, start, stop) for edges in taps]
-        needed = max(segment.measure, 2)
-        if min(shape.size for shape in shapes) < needed:
-            raise ClockPathError(f"code {segment.code} settled with fewer than {needed} edges on a tap")
-        last = [shape[-segment.measure:] for shape in shapes]
-        spread = max(ring_phase.mean_phase(shape - last[0])[1] for shape in last[1:])
-        if spread >= ring_phase.LOCK_SPREAD_UI:
-            found.append(None)
-            continue
-
-        # Carry each tap's last phase on by its own last change times p0's extrapolation over p0's last
-        # change. The taps settle at p0's rate, but their distance from p0 settles as well, so moving
-        # every tap by p0's remaining settle alone left some taps a few ps short after five periods.
-        samples = ring_phase.unwrap_periods(ring_phase.phase_samples(pads, taps[0], start + PERIOD, stop))
-        shift = ring_phase.extrapolated(samples) - samples[-1]
-        gain = shift / (samples[-1] - samples[-2]) if shift else 0.0
-        paths = [ring_phase.unwrap_periods(shape[-2:]) for shape in shapes]
-        found.append([float((path[-1] + gain * (path[-1] - path[-2])) % ring_phase.PERIOD_UI * lane.UI * 1e12)
-                      for path in paths])
-    return found
-
-
-def until_edge(windows, measure, to_edge=True):
-    """Measure each window in turn, {code: phases or None}. With to_edge the sweep ends at the first code
-    that does not lock after one that did."""
-    found, seen_lock = {}, False
-    for index, (segment, start, stop) in enumerate(windows):
-        found[segment.code] = measure(index, start, stop)
-        seen_lock = seen_lock or found[segment.code] is not None
-        if to_edge and seen_lock and found[segment.code] is None:
-            break
-    return found
 
 
 def curve_deck(corner, band, centre, segments, waveform, temp, run_lines=None):
@@ -218,10 +153,10 @@ def curve_deck(corner, band, centre, segments, waveform, temp, run_lines=None):
 
 
 def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True):
-    """Tap phases after the pad crossing, in ps, and a lock flag for each code of one run, each code held
-    until p0's phase has settled. With to_edge the run ends at the first code that does not settle, and
-    codes beyond it are not run; a code that settles without its taps in lock also ends the curve there.
-    The codes that were run carry the same history as in a whole sweep, so the lock edge is the same."""
+    """Tap phases after the pad crossing, in ps, of each code of one run, or None where it did not hold the
+    lock, each code held until p0's phase has settled. With to_edge the run ends at the first code that does
+    not settle, and codes beyond it are not run. The codes that were run carry the same history as in a
+    whole sweep, so the lock edge is the same."""
     approach = curve_segments(band, centre, codes)
     approach_cycles = sum(segment.cycles for segment in approach)
     holds, caps = curve_holds(centre, codes, approach_cycles)
@@ -245,8 +180,10 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
     counts = [periods - (approach_cycles if index == 0 else 0) for index, (_, periods, _) in enumerate(taken)]
     segments = approach + [ring_deck.Segment(band, code, count, min(ring_phase.LOCK_MEASURE, count))
                        for (code, _, _), count in zip(taken, counts)]
-    phases = settled_taps(waves, segments, [verdict for _, _, verdict in taken], vdd)
-    found = until_edge(ring_deck.windows(segments), lambda index, start, stop: phases[index], to_edge)
+    pads = lane.pad_crossings(waves["time"], waves["v(ckp_rx)"] - waves["v(ckn_rx)"])
+    entries = ring.settled_entries(waves, segments, [verdict for _, _, verdict in taken], pads, vdd)
+    found = {entry["code"]: [phase * lane.UI * 1e12 for phase in entry["phases"]] if entry["locked"] else None
+             for entry in entries}
     last = list(found)[-1]
     log(f"clock path {corner}: run from code {centre} measured {len(found)} of {len(codes)} codes in "
         f"{approach_cycles + sum(counts)} periods, {cpu_s:.0f} s CPU"
@@ -258,8 +195,8 @@ def ring_curve(corner, band, codes, folder, jobs=2, temp=None, centre=None, pool
     """Locked phase of all eight taps under clk_rx's own injection, in ps after the clock pad crossing:
     {code: [p0..p7]}, with None for a code that does not lock. The runs start at centre (default the
     middle of the codes) and sweep outwards, because a ring walked in from an unlocked code can stay
-    unlocked. With to_edge each run stops at the first unlocked code past the lock range, and the codes
-    beyond it are left out. waveform is the lane's clock pad waveform from pad_waveform, measured here if
+    unlocked. With to_edge each run stops at the first code that does not settle, and the codes beyond it
+    are left out. waveform is the lane's clock pad waveform from pad_waveform, measured here if
     not given. jobs sizes an own pool only and never the split."""
     codes = sorted(set(int(code) for code in codes))
     if not codes:

@@ -267,37 +267,57 @@ def settle_log(text, codes):
     return found
 
 
-def settled_entries(waves, segments, verdicts, vdd, period=1 / F_INJ):
-    """Lock flag and the eight tap phases of every code of a settle sweep. A code holds the lock when p0's
-    phase settled and every tap kept its distance from p0 within LOCK_SPREAD_UI over the code's last
-    periods. Neither the frequency nor the taps' own spread is checked, because a phase still settling by
-    a few mUI a period moves both by more than their tolerances over so short a window. Each tap's phase
-    in the last period is moved by p0's remaining settle, since the taps turn with p0 as the ring's phase
-    settles.
+def settled_entries(waves, segments, verdicts, reference, vdd, period=1 / F_INJ):
+    """Lock flag and the eight tap phases of every measuring segment of a settle sweep, in UI after the
+    reference crossings (v(injp) on the ring bench, the clock pads' difference on the small deck), from the
+    sweep's own verdict on each (1 settled, 2 not held). A code holds the lock when p0's phase settled and
+    every tap kept its distance from p0 within LOCK_SPREAD_UI over the code's last periods. Neither the
+    frequency nor the taps' own spread is checked, because a phase still settling by a few mUI a period
+    moves both by more than their tolerances over so short a window.
+
+    Each tap's last phase is carried on by its own last change times the ratio of p0's remaining settle to
+    p0's last change, because the ring settles at one rate while each tap's distance from p0 settles with
+    it, so a tap whose distance is still moving lands on its final phase, where p0's shift alone left it
+    a few ps short, and a tap whose distance has settled moves by exactly p0's shift.
 
     Whether p0 settled is the verdict of the sweep itself. The same rule on the crossings read here can
-    fall on the other side of SETTLE_AGREE_UI, because injp is not exactly periodic while the ring pulls on
-    it, so a second verdict here would unlock codes at random."""
+    fall on the other side of SETTLE_AGREE_UI, because the reference is not exactly periodic while the
+    ring pulls on it, so a second verdict here would unlock codes at random."""
+    missing = [name for name in ["time"] + [f"v(p{k})" for k in range(TAPS)] if name not in waves]
+    if missing:
+        raise MeasurementError(f"the settle sweep wrote no {', '.join(missing)}")
     time_axis = waves["time"]
-    reference = crossings(time_axis, waves["v(injp)"], vdd / 2)
     taps = [crossings(time_axis, waves[f"v(p{k})"], vdd / 2) for k in range(TAPS)]
-    entries, boundary = [], 0.0
-    for segment, verdict in zip(segments, verdicts):
-        start, boundary = boundary, boundary + segment.cycles * period
-        samples = ring_phase.unwrap_periods(phase_samples(reference, taps[0], start + period, boundary))
-        shift = ring_phase.extrapolated(samples) - samples[-1] if verdict == 1 else 0.0
-        window = boundary - segment.measure * period
+    measured = windows(segments, period)
+    if len(verdicts) != len(measured):
+        raise MeasurementError(f"{len(verdicts)} verdicts for {len(measured)} measured codes")
+    if measured and time_axis[-1] < measured[-1][2] - period / 1000:
+        raise MeasurementError(f"the waveforms end at {time_axis[-1] * 1e9:.2f} ns, before code "
+                               f"{measured[-1][0].code} ends at {measured[-1][2] * 1e9:.2f} ns")
+    entries = []
+    for (segment, window, boundary), verdict in zip(measured, verdicts):
+        if verdict not in (1, 2):
+            raise MeasurementError(f"code {segment.code} has verdict {verdict}, not 1 or 2")
+        start = boundary - segment.cycles * period
         shapes = [phase_samples(reference, edges, start, boundary) for edges in taps]
-        count = min(min(shape.size for shape in shapes), segment.measure)
-        if count < segment.measure and verdict == 1:
-            raise MeasurementError(f"code {segment.code} settled with fewer than {segment.measure} edges on a tap")
-        shapes = [shape[-count:] for shape in shapes]
-        spread = max(mean_phase(shape - shapes[0])[1] for shape in shapes[1:])
-        last = [shape[-1] for shape in shapes]
+        shortest = min(shape.size for shape in shapes)
+        if verdict == 1 and shortest < max(segment.measure, 2):
+            raise MeasurementError(f"code {segment.code} settled with fewer than {max(segment.measure, 2)} "
+                                   "edges on a tap")
+        last = [shape[-min(shortest, segment.measure):] for shape in shapes]
+        spread = max(mean_phase(shape - last[0])[1] for shape in last[1:])
+
+        # carry every tap on at p0's settling ratio
+        shift = gain = 0.0
+        if verdict == 1:
+            samples = ring_phase.unwrap_periods(phase_samples(reference, taps[0], start + period, boundary))
+            shift = ring_phase.extrapolated(samples) - samples[-1]
+            gain = shift / (samples[-1] - samples[-2]) if shift else 0.0
+        paths = [ring_phase.unwrap_periods(shape[-2:]) for shape in shapes]
+        phases = [float((path[-1] + gain * (path[-1] - path[0])) % PERIOD_UI) for path in paths]
         entries.append(dict(code=segment.code, band=segment.band, f_ring=frequency(taps[0], window - period, boundary),
-                            phases=[float((phase + shift) % PERIOD_UI) for phase in last], settle_ui=float(shift),
-                            periods=segment.cycles, spread_ui=float(spread), measured=True,
-                            locked=bool(verdict == 1 and spread < LOCK_SPREAD_UI)))
+                            phases=phases, settle_ui=float(shift), periods=segment.cycles, spread_ui=float(spread),
+                            measured=True, locked=bool(verdict == 1 and spread < LOCK_SPREAD_UI)))
     return entries
 
 
@@ -506,7 +526,8 @@ class Runner:
                                   may_fail=STOP_MEASURES + ("p0_delay",))
             taken = settle_log(waves["log"], codes)
             segments = [Segment(band, code, periods, min(LOCK_MEASURE, periods)) for code, periods, _ in taken]
-            entries = settled_entries(waves, segments, [verdict for _, _, verdict in taken], self.vdd)
+            reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
+            entries = settled_entries(waves, segments, [verdict for _, _, verdict in taken], reference, self.vdd)
             steps = carry_steps(waves, segments, self.vdd, hold=0)
             for entry in entries:
                 if entry["code"] in steps:

@@ -90,37 +90,6 @@ def test_ring_curve_splits_the_same_at_any_job_count(monkeypatch, tmp_path):
     assert sorted(seen) == ["curve_0", "curve_1"]
 
 
-def segment(code):
-    return ring_deck.Segment(2, code, 14, 4)
-
-
-def test_until_edge_stops_at_the_first_unlocked_code_after_a_lock():
-    print("small deck: codes 40 to 36 lock, 34 does not, so 32 and below are never run")
-    locked = {40, 38, 36, 30}
-    windows = [(segment(code), 0.0, 1.0) for code in (40, 38, 36, 34, 32, 30)]
-    asked = []
-
-    def measure(index, start, stop):
-        code = windows[index][0].code
-        asked.append(code)
-        return [float(code)] * 8 if code in locked else None
-
-    found = clock_path.until_edge(windows, measure)
-    assert asked == [40, 38, 36, 34] and found[34] is None and found[36] == [36.0] * 8
-    asked.clear()
-    assert list(clock_path.until_edge(windows, measure, to_edge=False)) == [40, 38, 36, 34, 32, 30]
-
-
-def test_until_edge_goes_on_until_a_first_lock():
-    print("small deck: a run that starts outside the lock range runs on until it has locked once")
-    windows = [(segment(code), 0.0, 1.0) for code in (20, 22, 24, 26, 28)]
-
-    def measure(index, start, stop):
-        return [0.0] * 8 if windows[index][0].code in (24, 26) else None
-
-    assert list(clock_path.until_edge(windows, measure)) == [20, 22, 24, 26, 28]
-
-
 def test_ring_curve_refuses_codes_outside_the_dac(tmp_path):
     with pytest.raises(clock_path.ClockPathError):
         clock_path.ring_curve("tt", 3, [10, 64], tmp_path)
@@ -228,10 +197,10 @@ def ramps(times, rises, level=VDD, edge=20e-12):
     return np.interp(times, points, levels)
 
 
-def small_deck_waves(paths, jitter_tap=None, p4_excess=None):
+def small_deck_waves(paths, jitter_tap=None):
     """Clock pads crossing PAD_AT into every period, p0 at the phases of paths (UI after the pad crossing,
     one list per segment, one phase per period) and tap k 0.5 k UI after p0. A jittering tap moves
-    0.06 UI either way on alternate periods, and p4 lies p4_excess UI (one list like paths) further on."""
+    0.06 UI either way on alternate periods."""
     import numpy as np
     phases = np.concatenate([np.asarray(path, dtype=float) for path in paths])
     count = phases.size
@@ -243,8 +212,6 @@ def small_deck_waves(paths, jitter_tap=None, p4_excess=None):
         offset = phases + 0.5 * tap
         if tap == jitter_tap:
             offset = offset + 0.06 * (-1.0) ** np.arange(count)
-        if tap == 4 and p4_excess is not None:
-            offset = offset + np.concatenate([np.asarray(path, dtype=float) for path in p4_excess])
         waves[f"v(p{tap})"] = ramps(times, starts + offset / 4 * PERIOD)
     return waves
 
@@ -257,81 +224,47 @@ def expected_ps(p0_ui):
     return [(p0_ui + 0.5 * tap) % 4 * UI_PS for tap in range(8)]
 
 
-def test_settled_taps_extrapolate_each_tap_with_p0():
-    print("settled taps: p0 settling from 0.15 to 0.05 UI reads 31.25 ps and the taps 312.5 ps apart")
-    approach = [ring_deck.Segment(3, 28, 6, 0)]
-    segments = approach + [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
-    waves = small_deck_waves([[0.2] * 6, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)])
-    found = clock_path.settled_taps(waves, segments, [1, 1], VDD)
-    assert found[0] == pytest.approx(expected_ps(0.15), abs=0.1)
-    assert found[1] == pytest.approx(expected_ps(0.05), abs=0.1)
-    # the last period still lies 0.0047 UI (2.9 ps) late, so the extrapolation is what brings it in
-    assert abs(settling(0.15, 0.05, 6)[-1] - 0.05) * UI_PS > 2.5
-
-
-def test_settled_taps_carry_a_settling_distance_from_p0_on():
-    print("settled taps: p4's distance from p0 settling from 2.1 to 2.0 UI at p0's rate reads 2.0 UI, not 2.003")
-    segments = [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
-    paths = [settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)]
-    excess = [settling(0.0, 0.0, 7), settling(0.1, 0.0, 6)]
-    found = clock_path.settled_taps(small_deck_waves(paths, p4_excess=excess), segments, [1, 1], VDD)
-    assert found[1] == pytest.approx(expected_ps(0.05), abs=0.1)
-    # moved by p0's remaining settle alone, p4 would read 0.1 * 0.6 ** 6 UI (2.9 ps) late
-    assert 0.1 * 0.6 ** 6 * UI_PS > 2.5
-
-
-def test_settled_taps_refuse_a_miss_and_a_tap_out_of_step():
-    print("settled taps: a code not held, or with p1 or p7 swinging 0.06 UI about p0, has no phases")
-    segments = [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
-    paths = [settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)]
-    found = clock_path.settled_taps(small_deck_waves(paths), segments, [2, 1], VDD)
-    assert found[0] is None and found[1] == pytest.approx(expected_ps(0.05), abs=0.1)
-    for tap in (1, 7):
-        assert clock_path.settled_taps(small_deck_waves(paths, jitter_tap=tap), segments, [1, 1], VDD) == [None, None]
-
-
-def test_settled_taps_refuse_short_or_mismatched_input():
-    print("settled taps: a verdict missing or unknown, or waveforms ending before the last code, fail")
-    segments = [ring_deck.Segment(3, 24, 7, 4), ring_deck.Segment(3, 20, 6, 4)]
-    waves = small_deck_waves([settling(0.2, 0.15, 7), settling(0.15, 0.05, 6)])
-    with pytest.raises(clock_path.ClockPathError):
-        clock_path.settled_taps(waves, segments, [1], VDD)
-    with pytest.raises(clock_path.ClockPathError):
-        clock_path.settled_taps(waves, segments, [1, 3], VDD)
-    with pytest.raises(clock_path.ClockPathError):
-        clock_path.settled_taps(waves, segments + [ring_deck.Segment(3, 16, 5, 4)], [1, 1, 1], VDD)
-
-
 def test_curve_holds_follow_the_ring_bench_and_its_carries():
-    print("curve holds: the centre acquires under the start hold, a step across 31/32 or 15/16 gets the carry hold "
-          "and the ring bench's cap")
+    print("curve holds: the centre acquires under the start hold, a step across 31/32 or 15/16 gets the carry hold, "
+          "and every code has the ring bench's cap")
     from benches import ring
     holds, caps = clock_path.curve_holds(28, [28, 32, 36], 0)
     assert holds == [ring.START_HOLD, ring.CARRY_HOLD, ring.SETTLE_HOLD]
-    assert caps == [clock_path.START_CYCLES + 14, ring.SETTLE_CAP, 14]
+    assert caps == [ring.LOCK_START + ring.SETTLE_CAP, ring.SETTLE_CAP, ring.SETTLE_CAP]
     holds, caps = clock_path.curve_holds(28, [24, 20, 16, 12], 30)
     assert holds == [30 + ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.CARRY_HOLD]
-    assert caps == [30 + 14, 14, 14, ring.SETTLE_CAP]
+    assert caps == [30 + ring.SETTLE_CAP, ring.SETTLE_CAP, ring.SETTLE_CAP, ring.SETTLE_CAP]
     assert clock_path.across_carry(31, 32) and clock_path.across_carry(32, 31) and clock_path.across_carry(44, 48)
     assert not clock_path.across_carry(32, 36) and not clock_path.across_carry(16, 20)
 
 
+@pytest.mark.parametrize("codes", [[30, 31, 32, 33], [17, 16, 15, 14]])
+def test_curve_holds_match_the_ring_bench_sweep(monkeypatch, codes):
+    print(f"curve holds: codes {codes[0]} to {codes[-1]} from their own centre get the ring bench sweep's holds and caps")
+    from benches import ring
+    seen = []
+    monkeypatch.setattr(ring, "settle_script", lambda codes, holds, caps, vdd: seen.append((holds, caps)) or [])
+    ring.Runner("tt", 27.0, "unused", None, 1).settle_task(27.0, 3, codes, "up")
+    assert seen == [clock_path.curve_holds(codes[0], codes, 0)]
+
+
 def test_curve_segments_approach_only_a_run_off_the_centre():
     print("curve segments: the down run settles at 28 and walks 27, 26, 25; the up run starts at its first code")
+    from benches import ring
     approach = clock_path.curve_segments(3, 28, [24, 20])
     assert [(segment.code, segment.cycles, segment.measure) for segment in approach] == \
-        [(28, clock_path.START_CYCLES, 0), (27, 2, 0), (26, 2, 0), (25, 2, 0)]
+        [(28, ring.LOCK_START, 0), (27, 2, 0), (26, 2, 0), (25, 2, 0)]
     assert clock_path.curve_segments(3, 28, [28, 32]) == []
 
 
 SETTLED_LOG = ("settle code 24 periods 37 verdict 1\nsettle code 20 periods 6 verdict 1\n"
-               "settle code 16 periods 14 verdict 2\n")
+               "settle code 16 periods 20 verdict 2\n")
 
 
 def test_taken_codes_read_a_run_that_ends_at_its_first_miss():
-    print("taken codes: 24 and 20 settled, 16 not held after 14 periods ends the run")
-    assert clock_path.taken_codes("noise\n" + SETTLED_LOG, [24, 20, 16, 12]) == [(24, 37, 1), (20, 6, 1), (16, 14, 2)]
-    assert clock_path.taken_codes(SETTLED_LOG, [24, 20, 16], to_edge=False)[-1] == (16, 14, 2)
+    print("taken codes: 24 and 20 settled, 16 not held after 20 periods ends the run")
+    assert clock_path.taken_codes("noise\n" + SETTLED_LOG, [24, 20, 16, 12]) == [(24, 37, 1), (20, 6, 1), (16, 20, 2)]
+    assert clock_path.taken_codes(SETTLED_LOG, [24, 20, 16], to_edge=False)[-1] == (16, 20, 2)
 
 
 @pytest.mark.parametrize("text", [
@@ -355,7 +288,7 @@ def test_curve_run_splits_the_approach_from_the_first_code(monkeypatch, tmp_path
     print("curve run: the down run from 28 takes 24 and 20 settled and ends at 16, each code at its own phase")
     import numpy as np
     from benches import ring
-    paths = [[0.2] * 30, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6), list(0.05 + 0.03 * np.arange(1, 15))]
+    paths = [[0.2] * 30, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6), list(0.05 + 0.03 * np.arange(1, 21))]
     waves = small_deck_waves(paths)
     decks = []
 
@@ -373,8 +306,22 @@ def test_curve_run_splits_the_approach_from_the_first_code(monkeypatch, tmp_path
     assert found[20] == pytest.approx(expected_ps(0.05), abs=0.1)
     lines = decks[0].splitlines()
     assert "compose sweep_codes values 24 20 16 12" in lines and "compose sweep_holds values 35 5 5 14" in lines
-    assert f"compose sweep_caps values 44 14 14 {ring.SETTLE_CAP}" in lines
+    assert "compose sweep_caps values 50 20 20 20" in lines
     assert "run" in lines and lines.count("quit") == 1
     monkeypatch.setattr(clock_path.spice, "run_timed", lambda *args, **options: (SETTLED_LOG.replace("37", "33"), 12.0))
     with pytest.raises(clock_path.ClockPathError):
         clock_path.curve_run("tt", 3, 28, [24, 20, 16, 12], tmp_path, (grid, ckp, 0.45 - ckp), None)
+
+
+def test_curve_run_keeps_every_code_the_script_took(monkeypatch, tmp_path):
+    print("curve run: with p3 swinging 0.06 UI about its place every code is unlocked, and the curve still ends "
+          "where the settle script ended")
+    import numpy as np
+    paths = [[0.2] * 30, settling(0.2, 0.15, 7), settling(0.15, 0.05, 6), list(0.05 + 0.03 * np.arange(1, 21))]
+    waves = small_deck_waves(paths, jitter_tap=3)
+    monkeypatch.setattr(clock_path.spice, "run_timed", lambda *args, **options: (SETTLED_LOG, 12.0))
+    monkeypatch.setattr(clock_path.ring_deck, "read_raw", lambda path: dict(waves))
+    grid = np.arange(0, 2.5e-9, 5e-12)
+    ckp = np.where(grid < 1.25e-9, 0.45, 0.0)
+    found = clock_path.curve_run("tt", 3, 28, [24, 20, 16, 12], tmp_path, (grid, ckp, 0.45 - ckp), None)
+    assert found == {24: None, 20: None, 16: None}

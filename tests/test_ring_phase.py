@@ -242,33 +242,122 @@ def ramps(times, rises, period, vdd, edge=20e-12):
     return np.interp(times, points, levels)
 
 
-def sweep_waves(paths, vdd=1.2, period=2.5e-9, step=5e-12):
-    """Taps whose p0 phase follows paths (UI per period, one list per code), the other taps at 0.5 UI
-    steps after p0, and injp rising at every period start."""
+def sweep_waves(paths, vdd=1.2, period=2.5e-9, step=5e-12, extra=None):
+    """Taps whose p0 phase follows paths (UI per period, one list per code), tap k 0.5 k UI after p0 plus
+    extra[k] (one phase per period) where given, and injp rising at every period start."""
     phases = np.concatenate(paths)
     count = phases.size
     times = np.arange(0, (count + 0.5) * period, step)
     waves = {"time": times, "v(injp)": ramps(times, np.arange(1, count + 1) * period, period, vdd)}
     for tap in range(8):
-        offset = (phases + 0.5 * tap) % ring_phase.PERIOD_UI / ring_phase.PERIOD_UI * period
+        tap_phases = phases + 0.5 * tap + np.asarray((extra or {}).get(tap, 0.0))
+        offset = tap_phases % ring_phase.PERIOD_UI / ring_phase.PERIOD_UI * period
         waves[f"v(p{tap})"] = ramps(times, np.arange(count) * period + offset, period, vdd)
     return waves
 
 
-def test_settled_entries_extrapolate_a_locked_code_and_refuse_a_beating_one():
-    settling = list(1.0 + 0.04 * 0.6 ** np.arange(1, 7))
-    beating = list(1.0 + 0.03 * np.arange(1, 9))
-    waves = sweep_waves([[1.2] * 8, settling, beating])
+def entries_of(waves, segments, verdicts, vdd=1.2):
+    reference = ring_phase.crossings(waves["time"], waves["v(injp)"], vdd / 2)
+    return ring.settled_entries(waves, segments, verdicts, reference, vdd)
+
+
+def off_by(phases, p0):
+    """Largest distance of the eight tap phases from p0 with taps 0.5 UI apart, across the period wrap."""
+    return float(np.max(np.abs(ring_phase.wrap(np.array(phases) - p0 - 0.5 * np.arange(8)))))
+
+
+def alternating(size, amount):
+    return amount * (-1.0) ** np.arange(size)
+
+
+SETTLING = list(1.0 + 0.04 * 0.6 ** np.arange(1, 7))
+BEATING = list(1.0 + 0.03 * np.arange(1, 9))
+
+
+def test_settled_entries_extrapolate_an_exponential_settle():
+    print("settled entries: p0 settling to 1.0 UI at a ratio of 0.6 reads 1.0, though its last period is 0.0019 UI off")
+    waves = sweep_waves([[1.2] * 8, SETTLING])
+    segments = [ring.Segment(3, 30, 8, 4), ring.Segment(3, 31, 6, 4)]
+    entries = entries_of(waves, segments, [1, 1])
+    assert [entry["locked"] for entry in entries] == [True, True]
+    assert off_by(entries[0]["phases"], 1.2) < 1e-4
+    assert off_by(entries[1]["phases"], 1.0) < 3e-4
+    assert entries[1]["settle_ui"] == pytest.approx(-(SETTLING[-1] - 1.0), rel=0.05)
+    assert SETTLING[-1] - 1.0 > 0.0015
+
+
+def test_settled_entries_carry_a_settling_tap_distance_at_p0s_rate():
+    print("settled entries: p4's distance from p0 settling from 2.1 to 2.0 UI at p0's rate reads 2.0 UI, p0's "
+          "shift alone would leave it 0.0047 UI late")
+    excess = np.concatenate([np.zeros(8), 0.1 * 0.6 ** np.arange(1, 7)])
+    waves = sweep_waves([[1.2] * 8, SETTLING], extra={4: excess})
+    segments = [ring.Segment(3, 30, 8, 4), ring.Segment(3, 31, 6, 4)]
+    entry = entries_of(waves, segments, [1, 1])[1]
+    assert entry["locked"]
+    assert entry["phases"][4] == pytest.approx(3.0, abs=3e-4)
+    assert entry["phases"][3] == pytest.approx(2.5, abs=3e-4) and entry["phases"][5] == pytest.approx(3.5, abs=3e-4)
+    assert 0.1 * 0.6 ** 6 > 0.004
+
+
+def test_settled_entries_take_the_sweeps_verdict_on_a_beating_code():
+    print("settled entries: a beating code not held is unlocked and keeps its last phase, a miss before it changes nothing")
+    waves = sweep_waves([[1.2] * 8, SETTLING, BEATING])
     segments = [ring.Segment(3, 30, 8, 4), ring.Segment(3, 31, 6, 4), ring.Segment(3, 32, 8, 4)]
-    entries = ring.settled_entries(waves, segments, [1, 1, 2], 1.2)
+    entries = entries_of(waves, segments, [1, 1, 2])
     assert [entry["locked"] for entry in entries] == [True, True, False]
-    assert entries[0]["phases"][0] == pytest.approx(1.2, abs=0.003)
-    assert entries[1]["phases"][0] == pytest.approx(1.0, abs=0.003)
-    assert entries[1]["phases"][2] == pytest.approx(2.0, abs=0.003)
-    assert abs(settling[-1] - 1.0) > 0.001
-    entries = ring.settled_entries(waves, segments, [1, 2, 1], 1.2)
+    assert entries[2]["settle_ui"] == 0.0 and entries[2]["phases"][0] == pytest.approx(BEATING[-1], abs=1e-4)
+    entries = entries_of(waves, segments, [1, 2, 1])
     assert [entry["locked"] for entry in entries] == [True, False, True]
-    assert entries[1]["settle_ui"] == 0.0
+    assert entries[1]["settle_ui"] == 0.0 and entries[1]["phases"][0] == pytest.approx(SETTLING[-1], abs=1e-4)
+
+
+def test_settled_entries_skip_segments_that_do_not_measure():
+    print("settled entries: an approach segment takes no verdict, and the code after it is read from its own start")
+    waves = sweep_waves([[0.6] * 6, [1.2] * 8, SETTLING])
+    segments = [ring.Segment(3, 28, 6, 0), ring.Segment(3, 30, 8, 4), ring.Segment(3, 31, 6, 4)]
+    entries = entries_of(waves, segments, [1, 1])
+    assert [entry["code"] for entry in entries] == [30, 31]
+    assert entries[1]["phases"][0] == pytest.approx(1.0, abs=3e-4)
+
+
+@pytest.mark.parametrize("amount, locked", [(0.049, True), (0.051, False)])
+@pytest.mark.parametrize("tap", [1, 7])
+def test_settled_entries_hold_the_tap_spread_limit(tap, amount, locked):
+    print(f"settled entries: p{tap} swinging {amount} UI about its place is {'in' if locked else 'out of'} lock")
+    assert ring_phase.LOCK_SPREAD_UI == 0.05
+    waves = sweep_waves([[1.2] * 8], extra={tap: alternating(8, amount)})
+    entry, = entries_of(waves, [ring.Segment(3, 30, 8, 4)], [1])
+    assert entry["locked"] is locked
+    assert entry["spread_ui"] == pytest.approx(amount, abs=2e-4)
+
+
+@pytest.mark.parametrize("worst", [1, 7])
+def test_settled_entries_report_the_worst_tap_spread_in_either_order(worst):
+    print(f"settled entries: p1 and p7 swinging 0.03 and 0.051 UI, the larger on p{worst}, read 0.051 UI")
+    extra = {1: alternating(8, 0.051 if worst == 1 else 0.03), 7: alternating(8, 0.051 if worst == 7 else 0.03)}
+    entry, = entries_of(sweep_waves([[1.2] * 8], extra=extra), [ring.Segment(3, 30, 8, 4)], [1])
+    assert entry["spread_ui"] == pytest.approx(0.051, abs=2e-4) and not entry["locked"]
+
+
+def test_settled_entries_refuse_missing_or_garbled_input():
+    print("settled entries: a verdict missing or unknown, a tap missing or not finite, or waveforms ending early, fail")
+    waves = sweep_waves([[1.2] * 8, SETTLING])
+    segments = [ring.Segment(3, 30, 8, 4), ring.Segment(3, 31, 6, 4)]
+    for verdicts in ([1], [1, 1, 1], [1, 3], [0, 1]):
+        with pytest.raises(ring_phase.MeasurementError):
+            entries_of(waves, segments, verdicts)
+    with pytest.raises(ring_phase.MeasurementError):
+        entries_of(waves, segments + [ring.Segment(3, 32, 6, 4)], [1, 1, 1])
+    with pytest.raises(ring_phase.MeasurementError):
+        entries_of(sweep_waves([[1.2] * 8, SETTLING[:3]]), [segments[0], ring.Segment(3, 31, 3, 4)], [1, 1])
+    without = {name: wave for name, wave in waves.items() if name != "v(p5)"}
+    with pytest.raises(ring_phase.MeasurementError):
+        entries_of(without, segments, [1, 1])
+    garbled = dict(waves, **{"v(p2)": np.where(waves["time"] > 10e-9, np.nan, waves["v(p2)"])})
+    with pytest.raises(ring_phase.MeasurementError):
+        entries_of(garbled, segments, [1, 1])
+    with pytest.raises(ring_phase.MeasurementError):
+        ring.settled_entries(waves, segments, [1, 1], np.array([1e-9]), 1.2)
 
 
 def test_ring_bench_lists_every_block_its_decks_instantiate():
