@@ -276,9 +276,9 @@ def settled_entries(waves, segments, verdicts, reference, vdd, period=1 / F_INJ)
     moves both by more than their tolerances over so short a window.
 
     Each tap's last phase is carried on by its own last change times the ratio of p0's remaining settle to
-    p0's last change, because the ring settles at one rate while each tap's distance from p0 settles with
-    it, so a tap whose distance is still moving lands on its final phase, where p0's shift alone left it
-    a few ps short, and a tap whose distance has settled moves by exactly p0's shift.
+    p0's last change. The ring settles at one rate and each tap's distance from p0 settles with it, so
+    this lands a tap whose distance is still moving on its final phase, where p0's shift alone left it a
+    few ps short, and moves a tap whose distance has settled by p0's shift.
 
     Whether p0 settled is the verdict of the sweep itself. The same rule on the crossings read here can
     fall on the other side of SETTLE_AGREE_UI, because the reference is not exactly periodic while the
