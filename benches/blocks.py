@@ -40,14 +40,7 @@ def progress(message):
 
 def figures_of(text, needed, bench):
     """The named figures of one bench run, refused when any is missing or not finite."""
-    found = spice.values(text)
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise BlockError(f"the {bench} bench printed no {', '.join(missing)}")
-    bad = [name for name in needed if not np.isfinite(found[name])]
-    if bad:
-        raise BlockError(f"the {bench} bench printed {', '.join(bad)} as nan or inf")
-    return {name: found[name] for name in needed}
+    return spice.figures(text, needed, BlockError, f"the {bench} bench")
 
 
 def deck_figures(deck, cell, needed, corner, folder):

@@ -1,6 +1,8 @@
 # Lane measurements
 import numpy as np
 
+from model.eye import open_run
+
 
 class MeasurementError(ValueError):
     pass
@@ -102,15 +104,8 @@ def eye(t, v, bits, ui, start, threshold, steps=128):
         low, high = samples[bits == 0].max(), samples[bits == 1].min()
         heights[index] = high - low
         open_[index] = low < threshold < high
-    run, best, best_end = 0, 0, -1
-    for index in range(2 * steps):
-        run = run + 1 if open_[index % steps] else 0
-        run = min(run, steps)
-        if run > best:
-            best, best_end = run, index
-    width = best / steps * ui
-    centre = ((best_end - (best - 1) / 2) % steps) * ui / steps if best else float("nan")
-    return {"height": float(max(heights.max(), 0.0)), "width": float(width), "centre": float(centre)}
+    share, centre = open_run(open_, steps)
+    return {"height": float(max(heights.max(), 0.0)), "width": float(share * ui), "centre": float(centre * ui / steps)}
 
 
 def phase_error(instant, centre, ui):

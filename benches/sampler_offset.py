@@ -75,17 +75,7 @@ def untrimmed_only(deck):
 
 def printed_figures(text, names, seed):
     """The named figures that one run of the deck printed, refused when any is garbled, missing or not finite."""
-    try:
-        found = spice.values(text)
-    except ValueError as error:
-        raise OffsetError(f"seed {seed}: a printed figure is garbled ({error})") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise OffsetError(f"seed {seed}: the deck printed no {', '.join(missing)}")
-    bad = [name for name in names if not np.isfinite(found[name])]
-    if bad:
-        raise OffsetError(f"seed {seed}: {', '.join(bad)} is not a number")
-    return {name: found[name] for name in names}
+    return spice.figures(text, names, OffsetError, f"seed {seed}: the deck")
 
 
 def parse_untrimmed(text, seed):

@@ -18,6 +18,40 @@ def progress(message):
     print(message, flush=True)
 
 
+BENCH_ERRORS = (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError,
+                clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError, card.CardError, OSError)
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_parser(bench, description, jobs):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("bench", choices=[bench])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", help=f"run folder (default: $SIGNOFF_DIR, else build/{bench}/CORNER)")
+    parser.add_argument("--jobs", type=int, default=jobs, help="parallel ngspice runs, one thread each")
+    return parser
+
+
+def bench_arguments(parser, argv):
+    """Parsed arguments with the run folder filled in, and this process queued at the bench's rank."""
+    args = parser.parse_args(argv)
+    args.folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / args.bench / args.corner)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    spice.rank_as(args.bench)
+    return args
+
+
+def bench_failed(bench, corner, started, error):
+    print(f"{bench} bench failed: {error}", file=sys.stderr)
+    spice.record_time(bench, f"{corner} (failed)", children_cpu_s(), time.time() - started)
+    return 1
+
+
 def stand_in(instants, target=0.5):
     """Rot and code whose worst sampler decides nearest the eye centre, target UI after a bit boundary.
     instants are decision instants in ps after the clock pad crossing."""
@@ -128,32 +162,18 @@ def lane_bench(corner, folder, jobs):
                    clock_to_aperture_ps=aperture_ps, anchor_low=anchors[0], anchor_high=anchors[1],
                    curve_error_ps=max(abs(value) for values in check.values() for value in values),
                    lock_low_code=edges["low_code"], lock_high_code=edges["high_code"])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = children_cpu_s()
     figures["wall_s"] = time.time() - started
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="swaplane benches on transistors")
-    parser.add_argument("bench", choices=["lane"])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/lane/CORNER)")
-    parser.add_argument("--jobs", type=int, default=6, help="parallel ngspice runs, one thread each")
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / args.corner)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-    spice.rank_as("lane")
+    args = bench_arguments(bench_parser("lane", "swaplane benches on transistors", 6), argv)
     started = time.time()
     try:
-        figures = lane_bench(args.corner, folder, args.jobs)
-    except (spice.SimulationError, lane.LaneError, measure.MeasurementError, ring.MeasurementError,
-            clock_path.ClockPathError, blocks.BlockError, pulse.PulseError, eye.EyeError, card.CardError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.record_time("lane", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
-        return 1
+        figures = lane_bench(args.corner, args.folder, args.jobs)
+    except BENCH_ERRORS as error:
+        return bench_failed("lane", args.corner, started, error)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     spice.record_time("lane", args.corner, figures["cpu_s"], figures["wall_s"])
@@ -247,44 +267,30 @@ def model_bench(corner, folder, jobs, with_card=False, cut=True):
     figures.update(training_word_clocks=trained["training_word_clocks"], centre_error_ui=trained["centre_error_ui"],
                    lane0_band=lane0["band"], lane0_detune=lane0["detune"], lane0_rot=lane0["rot"],
                    **{f"lane0_trim_s{index}": code for index, code in enumerate(lane0["trims"])})
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    figures["cpu_s"] = children_cpu_s()
     figures["wall_s"] = time.time() - started
     return figures, None
 
 
 def model_main(argv=None):
-    parser = argparse.ArgumentParser(description="swaplane statistical link model from same-corner block benches")
-    parser.add_argument("bench", choices=["model"])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR, else build/model/CORNER)")
-    parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, one thread each")
+    parser = bench_parser("model", "swaplane statistical link model from same-corner block benches", 4)
     parser.add_argument("--card", action="store_true",
                         help="also measure the clock path, write the lane card and train the logic on it")
     parser.add_argument("--no-cut", action="store_true",
                         help="with --card, take d_ck from the small deck's taps and the sampler's clock-to-aperture "
                              "delay, without the lane cuts, so clk_buf's delay is left out of the card")
-    args = parser.parse_args(argv)
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "model" / args.corner)
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
-    spice.rank_as("model")
+    args = bench_arguments(parser, argv)
     started = time.time()
     try:
-        figures, failure = model_bench(args.corner, folder, args.jobs, args.card, not args.no_cut)
-    except (spice.SimulationError, blocks.BlockError, card.CardError, pulse.PulseError, eye.EyeError,
-            ring.MeasurementError, lane.LaneError, clock_path.ClockPathError, OSError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.record_time("model", f"{args.corner} (failed)", usage.ru_utime + usage.ru_stime, time.time() - started)
-        return 1
+        figures, failure = model_bench(args.corner, args.folder, args.jobs, args.card, not args.no_cut)
+    except BENCH_ERRORS as error:
+        return bench_failed("model", args.corner, started, error)
     print(f"# Error rates are estimates with {figures['jitter_ps']:g} ps rms clock jitter and {figures['noise_mv']:g} mV "
           f"rms noise at the sampler. horizontal_margin_ui is the bathtub's opening at an estimated 1e-12 with "
           f"{figures['margin_offset_mv']:.2f} mV of offset left after trim, of the worse sign.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.record_time("model", args.corner, usage.ru_utime + usage.ru_stime, time.time() - started)
+    spice.record_time("model", args.corner, children_cpu_s(), time.time() - started)
     if failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 import argparse
 import contextlib
 import fcntl
+import math
 import os
 import re
 import subprocess
@@ -290,8 +291,26 @@ def values(text):
     """The figures a run printed as name = number."""
     found = {}
     for key, number in VALUE.findall(text):
-        found[key] = float(number)
+        try:
+            found[key] = float(number)
+        except ValueError:
+            raise SimulationError(f"the run printed a garbled figure: {key} = {number}") from None
     return found
+
+
+def figures(text, names, error=SimulationError, source="the run"):
+    """The named figures of one run, refused with error when any is garbled, missing or not finite."""
+    try:
+        found = values(text)
+    except SimulationError as garbled:
+        raise error(f"{source}: {garbled}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{source} printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise error(f"{source} printed {', '.join(bad)} as nan or inf")
+    return {name: found[name] for name in names}
 
 
 def compose(deck_text, corner_name, temp=None, params=None, netlist_file="cells.spice"):

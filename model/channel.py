@@ -10,6 +10,8 @@ import numpy as np
 import skrf
 from scipy.optimize import root
 
+from model import command
+
 ROOT = Path(__file__).resolve().parents[1]
 
 Z0 = 50.0
@@ -440,8 +442,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ChannelError as error:
-        print(f"model.channel: {error}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(command.run(main, ChannelError, "model.channel"))

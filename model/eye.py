@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import ndtr, ndtri
 
-from model import pulse
+from model import command, pulse
 from model.prbs import prbs7
 
 TARGET_BER = 1e-12
@@ -350,8 +350,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except EyeError as error:
-        print(f"model.eye: {error}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(command.run(main, EyeError, "model.eye"))

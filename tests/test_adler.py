@@ -162,23 +162,18 @@ def stub_clock_side(monkeypatch, step_ps):
     return runs, aperture
 
 
-def test_clock_side_keeps_the_fit_on_the_form(monkeypatch, tmp_path):
-    print("clock side: a small deck on the form is swept once, every fourth code, and fitted")
+@pytest.mark.parametrize("step_ps, sweeps, check_ui", [(0.0, 1, (0.0, 1e-6)), (15.0, 2, (0.01, 15.0 / 625))],
+                         ids=["on the form", "15 ps step"])
+def test_clock_side_sweeps_every_second_code_only_off_the_form(monkeypatch, tmp_path, step_ps, sweeps, check_ui):
+    print(f"clock side: a {step_ps:g} ps step at code 32 gives {sweeps} small deck sweeps, every fourth code first")
     import concurrent.futures
-    runs, aperture = stub_clock_side(monkeypatch, 0.0)
+    runs, aperture = stub_clock_side(monkeypatch, step_ps)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         found = clock_measure.clock_measurement("tt", tmp_path, 2, pool, print, aperture)
-    assert len(runs) == 1 and runs[0][1] == 28 and all(code % 4 == 0 for code in runs[0][0])
-    assert not found["fell_back"] and found["fit"]["check_ui"] < 1e-6
-    assert found["usable"] == list(range(14, 43, 2))
-
-
-def test_clock_side_falls_back_to_every_second_code(monkeypatch, tmp_path):
-    print("clock side: a 15 ps step at code 32 misses the fit, so the codes between are swept too")
-    import concurrent.futures
-    runs, aperture = stub_clock_side(monkeypatch, 15.0)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        found = clock_measure.clock_measurement("tt", tmp_path, 2, pool, print, aperture)
-    assert len(runs) == 2 and runs[1][1] == 30 and all(code % 4 == 2 for code in runs[1][0])
-    assert found["fell_back"] and found["fit"]["check_ui"] > 0.01
+    assert len(runs) == sweeps and runs[0][1] == 28 and all(code % 4 == 0 for code in runs[0][0])
+    if sweeps == 2:
+        assert runs[1][1] == 30 and all(code % 4 == 2 for code in runs[1][0])
+    assert found["fell_back"] == (sweeps == 2)
+    # the fit code 40 takes part of the step, so the miss lies between the 0.01 UI limit and the step
+    assert check_ui[0] <= found["fit"]["check_ui"] <= check_ui[1]
     assert found["usable"] == list(range(14, 43, 2))

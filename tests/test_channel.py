@@ -226,3 +226,17 @@ def test_command_line_reports_a_bad_length():
     print(done.stderr.strip())
     assert done.returncode == 2
     assert "positive number of mm" in done.stderr
+
+
+def test_command_run_turns_the_module_error_into_status_2(capsys):
+    print("a module's own error ends its command with status 2 and one line, any other error is left alone")
+    from model import command
+
+    def failing():
+        raise ChannelError("no length")
+
+    assert command.run(failing, ChannelError, "model.channel") == 2
+    assert capsys.readouterr().err == "model.channel: no length\n"
+    assert command.run(lambda: 0, ChannelError, "model.channel") == 0
+    with pytest.raises(ZeroDivisionError):
+        command.run(lambda: 1 / 0, ChannelError, "model.channel")

@@ -1,4 +1,8 @@
 # Eye checks
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.special import erfc, ndtr
@@ -195,3 +199,11 @@ def test_bad_receiver_is_refused(values):
     print(f"receiver {values} is refused")
     with pytest.raises(EyeError):
         Receiver(**values)
+
+
+def test_command_line_reports_a_missing_bathtub(tmp_path):
+    print("python3 -m model.eye on a missing bathtub file stops with status 2 and says which file")
+    done = subprocess.run([sys.executable, "-m", "model.eye", str(tmp_path / "none.npz"), str(tmp_path / "tub.png")],
+                          cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr == f"model.eye: no bathtub file at {tmp_path / 'none.npz'}\n"

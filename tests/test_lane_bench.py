@@ -12,24 +12,21 @@ UI = lane.UI
 UI_PS = lane.UI * 1e12
 
 
-def test_stand_in_picks_the_smallest_worst_error():
-    print("stand-in: the code whose worst sampler lies nearest the centre wins, in either order")
-    centred = [0.5 * UI_PS] * 4                                 # every decision at the eye centre
-    skewed = [0.5 * UI_PS + 0.2 * UI_PS, *centred[1:]]          # one sampler 0.2 UI late
-    for table in ({(0, 10): skewed, (1, 20): centred}, {(1, 20): centred, (0, 10): skewed}):
-        best, error = signoff_bench.stand_in(table)
-        assert best == (1, 20)
-        assert error == pytest.approx(0.0, abs=1e-9)
+CENTRED = [0.5 * UI_PS] * 4                                   # every decision at the eye centre
+SKEWED = [0.7 * UI_PS, *CENTRED[1:]]                            # one sampler 0.2 UI late
+EVEN = [0.6 * UI_PS] * 4                                        # all 0.1 UI late, worst 0.1
+UNEVEN = [0.8 * UI_PS] + [0.5 * UI_PS] * 3                      # mean 0.075 but worst 0.3
 
 
-def test_stand_in_judges_the_worst_sampler_not_the_mean():
-    print("stand-in: a code with a small mean but one far sampler loses to an even one")
-    even = [0.5 * UI_PS + 0.1 * UI_PS] * 4                      # all 0.1 UI late, worst 0.1
-    uneven = [0.5 * UI_PS + 0.3 * UI_PS] + [0.5 * UI_PS] * 3    # mean 0.075 but worst 0.3
-    for table in ({(0, 1): uneven, (0, 2): even}, {(0, 2): even, (0, 1): uneven}):
-        best, error = signoff_bench.stand_in(table)
-        assert best == (0, 2)
-        assert error == pytest.approx(0.1, abs=1e-9)
+@pytest.mark.parametrize("loser, winner, error", [(SKEWED, CENTRED, 0.0), (UNEVEN, EVEN, 0.1)],
+                         ids=["centred", "worst not mean"])
+@pytest.mark.parametrize("loser_key, winner_key", [((0, 10), (1, 20)), ((1, 20), (0, 10))],
+                         ids=["winner last", "winner first"])
+def test_stand_in_picks_the_smallest_worst_error(loser, winner, error, loser_key, winner_key):
+    print(f"stand-in: {winner_key} beats {loser_key} on its worst sampler")
+    best, found = signoff_bench.stand_in({loser_key: loser, winner_key: winner})
+    assert best == winner_key
+    assert found == pytest.approx(error, abs=1e-9)
 
 
 def test_stand_in_takes_instants_modulo_one_ui():

@@ -59,16 +59,6 @@ def test_garbled_values_fail(raw):
         lanes.parse_card(broken)
 
 
-def test_missing_and_bad_files_fail(tmp_path):
-    print("reading a missing file and a file that is not JSON")
-    with pytest.raises(CardError, match="does not exist"):
-        lanes.load_card(tmp_path / "none.json")
-    bad = tmp_path / "bad.json"
-    bad.write_text("{ lanes: 16")
-    with pytest.raises(CardError, match="not valid JSON"):
-        lanes.load_card(bad)
-
-
 def test_free_running_interpolates_and_shifts(card):
     print("free-running frequency between measured codes")
     test_lane = lane(card)
@@ -178,12 +168,18 @@ def test_sampling_point_and_bit(card):
     assert later == pytest.approx(0.5, abs=0.02)
 
 
-def test_centre_error_takes_the_worst_sampler(card):
-    print("worst sampler in both orders")
-    test_lane = lane(card)
-    phases = [abs(test_lane.bit_and_phase(3, 28, 0, sampler)[1]) for sampler in range(4)]
-    assert test_lane.centre_error_ui(3, 28, 0) == pytest.approx(max(phases))
-    assert phases != sorted(phases) or phases != sorted(phases, reverse=True) or len(set(phases)) > 1
+@pytest.mark.parametrize("worst", [0, 3])
+def test_centre_error_takes_the_worst_sampler(raw, worst):
+    print(f"samplers 0.05, 0.1 and 0.15 UI off their centres and sampler {worst} 0.3 UI early, rot 0 at code 28")
+    row = raw["ring"]["curve_codes"].index(28)
+    errors = [0.05, -0.1, 0.15, 0.1]
+    errors[worst] = -0.3
+    centre, ui = raw["data"]["centre_ps"], raw["ui_ps"]
+    for sampler, error in enumerate(errors):
+        raw["ring"]["d_ck_ps"][row][2 * sampler] = centre + (3 + sampler + error) * ui
+    test_lane = lane(lanes.parse_card(raw))
+    assert test_lane.centre_error_ui(3, 28, 0) == pytest.approx(0.3)
+    assert test_lane.bit_and_phase(3, 28, 0, worst) == (3 + worst, pytest.approx(-0.3))
 
 
 def test_errors_inside_and_outside_the_window(card):

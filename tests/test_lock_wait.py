@@ -35,10 +35,16 @@ def test_lock_follows_the_slowest_clock_in_either_order():
     print("lock: one clock settling slower sets the lock instant, wherever it sits in the list")
     pads, fast = settling_clocks([1.0, 2.0, 3.0, 0.3], settle=(5e-9,))
     _, slow = settling_clocks([1.0, 2.0, 3.0, 0.3], settle=(15e-9,))
-    only_fast = lane.lock_instant(pads, fast)
-    for clocks in ([slow[0], *fast[1:]], [*fast[:3], slow[3]]):
+    assert lane.lock_instant(pads, fast) == pytest.approx(pads[0] + 39.47e-9 + 3.0 * UI, abs=PERIOD)
+
+    # a 15 ns time constant moves 0.01 UI over the last 8 periods at 74.09 ns after the first crossing
+    for index in (0, 3):
+        clocks = list(fast)
+        clocks[index] = slow[index]
+        expected = pads[0] + 74.09e-9 + [1.0, 2.0, 3.0, 0.3][index] * UI
         instant = lane.lock_instant(pads, clocks)
-        assert instant is not None and instant > only_fast + 10e-9
+        assert instant is not None
+        assert expected - 1e-12 <= instant <= expected + PERIOD + 1e-12
 
 
 def test_no_lock_while_the_ring_runs_free():
@@ -53,7 +59,10 @@ def test_lock_sees_across_the_period_wrap():
     pads = 2e-9 + np.arange(30) * PERIOD
     jitter = 0.002 * UI * np.where(np.arange(30) % 2, 1, -1)
     clock = pads + jitter
-    assert lane.lock_instant(pads, [clock] * 4) is not None
+
+    # the first clock edge lies before the first pad crossing, so the ninth edge after it is the first with 8
+    # periods behind it
+    assert lane.lock_instant(pads, [clock] * 4) == pytest.approx(pads[9] + 0.002 * UI, abs=1e-15)
 
 
 def test_lock_needs_the_clock_pads():

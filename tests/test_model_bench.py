@@ -69,6 +69,7 @@ def test_model_bench_refuses_an_unknown_corner(tmp_path):
 
 def test_no_cut_reaches_the_model_bench(monkeypatch, tmp_path, capsys):
     print("--card --no-cut asks for the card without the lane cuts, and the figures are printed")
+    monkeypatch.setenv("SWAPLANE_SLOT_RANK", "")
     seen = {}
 
     def bench(corner, folder, jobs, with_card, cut):
@@ -79,3 +80,37 @@ def test_no_cut_reaches_the_model_bench(monkeypatch, tmp_path, capsys):
     assert signoff_bench.model_main(["model", "--card", "--no-cut", "--folder", str(tmp_path)]) == 0
     assert seen == dict(with_card=True, cut=False)
     assert "training_word_clocks = 13000" in capsys.readouterr().out
+
+
+def test_lane_bench_failure_is_reported_and_timed(monkeypatch, tmp_path, capsys):
+    print("lane bench: a lane error prints one line, returns 1 and records the failed corner's time")
+    times = tmp_path / "times.txt"
+    monkeypatch.setenv("SWAPLANE_TIMES", str(times))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SWAPLANE_SLOT_RANK", "")
+    seen = {}
+
+    def failing(corner, folder, jobs):
+        seen.update(corner=corner, folder=folder, jobs=jobs)
+        raise signoff_bench.lane.LaneError("no lock")
+
+    monkeypatch.setattr(signoff_bench, "lane_bench", failing)
+    assert signoff_bench.main(["lane", "--corner", "ff", "--jobs", "3"]) == 1
+    assert seen == dict(corner="ff", folder=signoff_bench.spice.ROOT / "build" / "lane" / "ff", jobs=3)
+    assert capsys.readouterr().err == "lane bench failed: no lock\n"
+    assert times.read_text().startswith("lane ff (failed) cpu ")
+
+
+@pytest.mark.parametrize("bench", ["lane", "model"])
+def test_benches_refuse_no_jobs_and_take_the_signoff_folder(monkeypatch, tmp_path, bench):
+    print(f"{bench} bench: --jobs 0 is a usage error, and $SIGNOFF_DIR is the default run folder")
+    monkeypatch.setenv("SWAPLANE_SLOT_RANK", "")
+    entry = signoff_bench.main if bench == "lane" else signoff_bench.model_main
+    with pytest.raises(SystemExit) as stopped:
+        entry([bench, "--jobs", "0"])
+    assert stopped.value.code == 2
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    parser = signoff_bench.bench_parser(bench, "test", 4)
+    args = signoff_bench.bench_arguments(parser, [bench])
+    assert (args.folder, args.jobs) == (tmp_path, 4)
+    assert signoff_bench.spice.slot_rank() == signoff_bench.spice.SLOT_RANKS[bench]

@@ -10,6 +10,8 @@ from benches import blocks, sampler_offset, spice
 from benches.sampler_offset import OffsetError, Sample
 
 PRINTED = (Path(__file__).parent / "cases" / "sampler_offset_printed.txt").read_text()
+UNTRIMMED = "\n".join(line for line in PRINTED.splitlines()
+                      if re.match(r"(supply|pass 0|sampler\d_untrimmed_mv|untrimmed_offset_mv|stops)", line)) + "\n"
 SEED_ONE = Sample(1, (-12.5, -6.75, -1.75, -20.75), (-8.0, -6.75, -2.75, -6.0), (1, 0, 0, 3), (False,) * 4)
 
 
@@ -86,34 +88,51 @@ def test_parse_sample_finds_the_worst_sampler_wherever_it_sits(worst):
     assert sample.worst_sampler == worst and sample.worst_trimmed_mv == 9.5
 
 
-@pytest.mark.parametrize("change, message", [
-    (("sampler3_trim_code", None), "sampler3_trim_code"),
-    (("untrimmed_offset_mv", None), "untrimmed_offset_mv"),
-    (("trimmed_offset_mv", "8.0.1"), "garbled"),
-    (("trimmed_offset_mv", "about 8"), "trimmed_offset_mv"),
-    (("trimmed_offset_mv", 16), "magnitude"),
-    (("trimmed_signed_offset_mv", -6.75), "worst sampler"),
-    (("untrimmed_offset_mv", -20.75), "sampler 0"),
-    (("sampler1_untrimmed_mv", "nan"), "not a number"),
-    (("sampler2_trim_code", 16), "trim_code"),
-    (("sampler2_trim_code", 2.5), "trim_code"),
-    (("sampler0_at_range_limit", 0.5), "at_range_limit"),
-    (("sampler0_at_range_limit", 1), "disagrees"),
-    (("sampler3_trim_code", 15), "disagrees"),
-])
-def test_parse_sample_rejects_missing_or_garbled_figures(change, message):
-    name, value = change
+def damaged(text, name, value):
+    """The printed run with one figure left out (value None) or replaced."""
     if value is None:
-        broken = re.sub(rf"(?m)^{name} = .*\n", "", PRINTED)
-    else:
-        broken = replace_figure(PRINTED, name, value)
+        return re.sub(rf"(?m)^{name} = .*\n", "", text)
+    return replace_figure(text, name, value)
+
+
+FULL_DAMAGE = [
+    ("sampler3_trim_code", None, "sampler3_trim_code"),
+    ("untrimmed_offset_mv", None, "untrimmed_offset_mv"),
+    ("trimmed_offset_mv", "8.0.1", "garbled"),
+    ("trimmed_offset_mv", "about 8", "trimmed_offset_mv"),
+    ("trimmed_offset_mv", 16, "magnitude"),
+    ("trimmed_signed_offset_mv", -6.75, "worst sampler"),
+    ("untrimmed_offset_mv", -20.75, "sampler 0"),
+    ("sampler1_untrimmed_mv", "nan", "nan or inf"),
+    ("sampler2_trim_code", 16, "trim_code"),
+    ("sampler2_trim_code", 2.5, "trim_code"),
+    ("sampler0_at_range_limit", 0.5, "at_range_limit"),
+    ("sampler0_at_range_limit", 1, "disagrees"),
+    ("sampler3_trim_code", 15, "disagrees"),
+]
+UNTRIMMED_DAMAGE = [
+    ("sampler2_untrimmed_mv", None, "sampler2_untrimmed_mv"),
+    ("untrimmed_offset_mv", None, "untrimmed_offset_mv"),
+    ("sampler0_untrimmed_mv", "-12.5.1", "garbled"),
+    ("sampler3_untrimmed_mv", "nan", "nan or inf"),
+    ("untrimmed_offset_mv", -6.75, "sampler 0"),
+]
+PARSERS = {"full": (sampler_offset.parse_sample, PRINTED), "untrimmed": (sampler_offset.parse_untrimmed, UNTRIMMED)}
+
+
+@pytest.mark.parametrize("run, name, value, message",
+                         [("full", *case) for case in FULL_DAMAGE] + [("untrimmed", *case) for case in UNTRIMMED_DAMAGE])
+def test_parsers_reject_missing_or_garbled_figures(run, name, value, message):
+    print(f"{run} run with {name} {'left out' if value is None else f'set to {value}'}")
+    parse, text = PARSERS[run]
     with pytest.raises(OffsetError, match=message):
-        sampler_offset.parse_sample(broken, 1)
+        parse(damaged(text, name, value), 1)
 
 
-def test_parse_sample_rejects_an_empty_log():
+@pytest.mark.parametrize("run", sorted(PARSERS))
+def test_parsers_reject_an_empty_log(run):
     with pytest.raises(OffsetError, match="printed no"):
-        sampler_offset.parse_sample("", 1)
+        PARSERS[run][0]("", 1)
 
 
 def sample(seed, untrimmed, trimmed, limits=(False,) * 4):
@@ -200,9 +219,6 @@ def test_offsets_hand_every_sampler_to_the_model(monkeypatch, tmp_path):
 
 # --- runs that end after the untrimmed search
 
-UNTRIMMED = "\n".join(line for line in PRINTED.splitlines()
-                      if re.match(r"(supply|pass 0|sampler\d_untrimmed_mv|untrimmed_offset_mv|stops)", line)) + "\n"
-
 
 def test_untrimmed_only_sets_one_pass():
     print("the deck's pass count goes from 2 to 1, and a deck without it fails")
@@ -220,25 +236,6 @@ def test_parse_untrimmed_reads_every_sampler_in_order():
     print("an untrimmed run of seed 1 gives sampler 0 to 3 in order, and the same with signs flipped")
     assert sampler_offset.parse_untrimmed(UNTRIMMED, 1) == Sample(1, (-12.5, -6.75, -1.75, -20.75))
     assert sampler_offset.parse_untrimmed(flip_signs(UNTRIMMED), 1).untrimmed_mv == (12.5, 6.75, 1.75, 20.75)
-
-
-@pytest.mark.parametrize("change, message", [
-    (("sampler2_untrimmed_mv", None), "sampler2_untrimmed_mv"),
-    (("untrimmed_offset_mv", None), "untrimmed_offset_mv"),
-    (("sampler0_untrimmed_mv", "-12.5.1"), "garbled"),
-    (("sampler3_untrimmed_mv", "nan"), "not a number"),
-    (("untrimmed_offset_mv", -6.75), "sampler 0"),
-])
-def test_parse_untrimmed_rejects_missing_or_garbled_figures(change, message):
-    name, value = change
-    if value is None:
-        broken = re.sub(rf"(?m)^{name} = .*\n", "", UNTRIMMED)
-    else:
-        broken = replace_figure(UNTRIMMED, name, value)
-    with pytest.raises(OffsetError, match=message):
-        sampler_offset.parse_untrimmed(broken, 1)
-    with pytest.raises(OffsetError, match="printed no"):
-        sampler_offset.parse_untrimmed("", 1)
 
 
 def test_an_untrimmed_run_fails_the_full_parse():
