@@ -397,10 +397,7 @@ def plot(path, length_mm, made_by="python3 -m model.channel"):
     axis.set_xlim(0, 4)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    plots.footer(figure, made_by, path)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save(figure, made_by, path)
 
 
 class Parser(argparse.ArgumentParser):

@@ -332,10 +332,7 @@ def plot_bathtub(source, target, made_by="python3 -m model.eye"):
                    f"{float(saved['noise_mv']):g} mV rms noise", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    plots.footer(figure, made_by, target)
-    Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
-    plt.close(figure)
+    plots.save(figure, made_by, target)
 
 
 def main(argv=None):

@@ -41,6 +41,14 @@ def footer(figure, made_by, picture=None):
     return text
 
 
+def save(figure, made_by, target):
+    """Write the figure with its footer to target and close it."""
+    footer(figure, made_by, target)
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def eye(npz, output, title, made_by="python3 -m model.plots"):
     """Eye of the sampler input over two UI, from the waveform that the lane bench kept."""
     data = np.load(npz)
@@ -59,9 +67,7 @@ def eye(npz, output, title, made_by="python3 -m model.plots"):
     axes.set_ylabel("sampler input (mV)")
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
-    footer(figure, made_by, output)
-    figure.savefig(output)
-    plt.close(figure)
+    save(figure, made_by, output)
 
 
 def main(argv=None):
