@@ -22,9 +22,20 @@ def _waveform(t, v):
     return t, v
 
 
+def _finite(name, *values):
+    if not all(np.isfinite(value) for value in values):
+        raise MeasurementError(f"{name} must be a finite number, not {', '.join(repr(value) for value in values)}")
+
+
+def _unit_interval(ui):
+    if not np.isfinite(ui) or ui <= 0:
+        raise MeasurementError(f"the unit interval must be a positive time, not {ui!r}")
+
+
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level upward (or downward), by linear interpolation."""
     t, v = _waveform(t, v)
+    _finite("the crossing level", level)
     above = v >= level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -77,6 +88,8 @@ def locate(t, v, bits, ui, earliest, latest, steps=64):
     """Start time of the first bit at this node: the shift at which the waveform best follows the bits."""
     t, v = _waveform(t, v)
     bits = _bits(bits)
+    _unit_interval(ui)
+    _finite("the search window", earliest, latest)
     if latest < earliest:
         raise MeasurementError("latest start lies before the earliest")
     signs = 2.0 * bits - 1.0
@@ -96,6 +109,8 @@ def eye(t, v, bits, ui, start, threshold, steps=128):
     bits = _bits(bits)
     if not (np.any(bits == 1) and np.any(bits == 0)):
         raise MeasurementError("an eye needs both ones and zeros")
+    _unit_interval(ui)
+    _finite("the eye threshold", threshold)
     phases = np.arange(steps) * ui / steps
     heights = np.empty(steps)
     open_ = np.empty(steps, dtype=bool)
@@ -110,6 +125,8 @@ def eye(t, v, bits, ui, start, threshold, steps=128):
 
 def phase_error(instant, centre, ui):
     """Signed distance of a sampling instant from the eye centre, wrapped into half a UI either way, in UI."""
+    _unit_interval(ui)
+    _finite("a sampling instant and its centre", instant, centre)
     error = (instant - centre) / ui
     return float(error - np.floor(error + 0.5))
 
@@ -124,7 +141,7 @@ def worst_magnitude(values):
 
 def energy_per_bit(power, bit_rate):
     """Energy per bit in pJ from an average power in W."""
-    if bit_rate <= 0 or not np.isfinite(power):
+    if not (np.isfinite(bit_rate) and bit_rate > 0 and np.isfinite(power)):
         raise MeasurementError("energy needs a finite power and a positive bit rate")
     return float(power / bit_rate * 1e12)
 
@@ -134,6 +151,7 @@ def jitter_pp(times, ui):
     times = np.asarray(times, dtype=float)
     if times.size < 2 or not np.all(np.isfinite(times)):
         raise MeasurementError("jitter needs at least two finite edges")
+    _unit_interval(ui)
     residual = times / ui
     residual = residual - np.floor(residual)
     reference = residual[0]
@@ -146,10 +164,12 @@ def window_margins(transitions, starts, ends):
     """Smallest setup and hold of a signal's transitions to the windows in which it must be stable."""
     transitions = np.sort(np.asarray(transitions, dtype=float))
     starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
-    if starts.size == 0 or starts.shape != ends.shape or np.any(ends <= starts):
+    if starts.size == 0 or starts.shape != ends.shape or not np.all(ends > starts):
         raise MeasurementError("windows need matching starts and later ends")
     if transitions.size == 0:
         raise MeasurementError("the signal never changed, so its margins are unknown")
+    if not np.all(np.isfinite(transitions)):
+        raise MeasurementError("a transition time is nan or inf")
     setup, hold = np.inf, np.inf
     for start, end in zip(starts, ends):
         before = transitions[transitions <= end]
@@ -158,4 +178,6 @@ def window_margins(transitions, starts, ends):
             setup = min(setup, start - before[-1])
         if after.size:
             hold = min(hold, after[0] - end)
+    if not (np.isfinite(setup) and np.isfinite(hold)):
+        raise MeasurementError("the signal changed only on one side of every window, so a margin is unknown")
     return float(setup), float(hold)

@@ -12,6 +12,7 @@ from model.prbs import prbs7
 CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term"]
 HALFWORDS = 20
 PHASES = ("ph0", "ph90", "ph180", "ph270")
+NODES = ["time", "v(tout)", "v(rx_pad)", *[f"v(tq{index})" for index in range(4)], *[f"v({phase})" for phase in PHASES]]
 
 
 def deck(corner, bits, ck200_edges, stop):
@@ -54,6 +55,9 @@ def deck(corner, bits, ck200_edges, stop):
 
 
 def analyse(columns, bits, first_bit, vdd):
+    missing = [name for name in NODES if name not in columns]
+    if missing:
+        raise lane.LaneError(f"the transmitter run saved no {', '.join(missing)}")
     t = columns["time"]
     half = vdd / 2
     figures = {}
@@ -88,6 +92,8 @@ def analyse(columns, bits, first_bit, vdd):
     start = measure.locate(t, out, bits[:64], lane.UI, first_bit - lane.PERIOD, first_bit + 3 * lane.PERIOD)
     first = int(np.ceil((settle - start) / lane.UI))
     last = int(np.floor((t[-1] - 3e-9 - start) / lane.UI))
+    if last > len(bits):
+        raise lane.LaneError(f"the run holds {last} bits at the mux output but only {len(bits)} were sent")
     sampled = np.interp(start + (np.arange(first, last) + 0.5) * lane.UI, t, out) > half
     figures["out_bit_errors"] = int(np.count_nonzero(sampled != bits[first:last]))
     figures["out_bits"] = last - first

@@ -164,3 +164,64 @@ def test_window_margins_worst_in_either_order():
     late = [10e-9 - 0.5 * UI, 12.5e-9 - 0.3 * UI]
     assert measure.window_margins(early, starts, ends)[0] / UI == pytest.approx(0.3)
     assert measure.window_margins(late, starts, ends)[0] / UI == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("corrupted, best", [(132 + 50, 5), (5 + 50, 132)], ids=["first best", "second best"])
+def test_compare_bits_takes_the_better_of_two_latencies_in_either_order(corrupted, best):
+    print(f"one planted error at latencies 5 and 132, a second one at bit {corrupted} of the sent stream")
+    sent = np.tile(prbs7(127), 3)
+    received = sent[5:5 + 127].copy()
+    received[10] ^= 1
+    sent[corrupted] ^= 1
+    assert measure.compare_bits(sent, received) == (1, 127, best)
+
+
+@pytest.mark.parametrize("position", ["first", "last"])
+def test_eye_height_takes_the_lowest_one_wherever_it_sits(position):
+    print(f"a one held 0.1 V low for a whole bit, the {position} one of the run")
+    bits = prbs7(127)
+    ones = np.nonzero(bits[1:-1] == 1)[0] + 1
+    low = ones[0] if position == "first" else ones[-1]
+    t, v = nrz(bits)
+    inside = (t >= 1e-9 + low * UI) & (t < 1e-9 + (low + 1) * UI)
+    v[inside] -= 0.1
+    found = measure.eye(t, v, bits, UI, 1e-9, 0.225, steps=200)
+    assert found["height"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_garbled_arguments_fail():
+    print("nan levels, instants and thresholds and a zero unit interval are refused")
+    bits = prbs7(127)
+    t, v = nrz(bits)
+    calls = [
+        lambda: measure.crossings(t, v, np.nan),
+        lambda: measure.locate(t, v, bits, UI, 1e-9, 0.5e-9),
+        lambda: measure.locate(t, v, bits, 0.0, 0.5e-9, 1e-9),
+        lambda: measure.locate(t, v, bits, UI, np.nan, 1e-9),
+        lambda: measure.eye(t, v, bits, UI, 1e-9, np.nan),
+        lambda: measure.eye(t, v, bits, -UI, 1e-9, 0.225),
+        lambda: measure.phase_error(np.nan, 0.5 * UI, UI),
+        lambda: measure.phase_error(0.7 * UI, 0.5 * UI, 0.0),
+        lambda: measure.energy_per_bit(1e-3, np.nan),
+        lambda: measure.energy_per_bit(np.inf, 1.6e9),
+        lambda: measure.jitter_pp([1e-9, 2e-9], 0.0),
+        lambda: measure.jitter_pp([1e-9, np.nan], UI),
+    ]
+    for index, call in enumerate(calls):
+        with pytest.raises(measure.MeasurementError):
+            call()
+            pytest.fail(f"call {index} passed")
+
+
+def test_window_margins_refuse_garbled_or_one_sided_transitions():
+    print("a nan transition, a nan window, and a signal that changed only before every window are refused")
+    starts = np.array([10e-9, 12.5e-9])
+    ends = starts + UI
+    with pytest.raises(measure.MeasurementError, match="nan"):
+        measure.window_margins([9e-9, np.nan], starts, ends)
+    with pytest.raises(measure.MeasurementError, match="windows"):
+        measure.window_margins([9e-9], [10e-9, np.nan], [11e-9, 13e-9])
+    with pytest.raises(measure.MeasurementError, match="one side"):
+        measure.window_margins([9e-9, 9.5e-9], starts, ends)
+    with pytest.raises(measure.MeasurementError, match="one side"):
+        measure.window_margins([20e-9], starts, ends)
