@@ -233,6 +233,8 @@ def pulse_response(frequencies, s21, ui=UI, edge=EDGE, amplitude=1.0, start=0.0)
     s21 = np.asarray(s21)
     if frequencies.ndim != 1 or frequencies.size < 3 or s21.shape != frequencies.shape:
         raise ChannelError("pulse_response needs S21 on a grid of at least 3 frequencies")
+    if not np.all(np.isfinite(s21)):
+        raise ChannelError("pulse_response needs a finite S21 at every frequency")
     df = frequencies[1] - frequencies[0]
     if frequencies[0] != 0 or df <= 0 or not np.allclose(np.diff(frequencies), df, rtol=1e-9, atol=0):
         raise ChannelError("pulse_response needs a uniform frequency grid that starts at 0 Hz")

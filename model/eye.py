@@ -116,6 +116,8 @@ def isi_distribution(cursors, step=VOLTAGE_STEP):
 
     Each cursor's weight is split between the two grid points around it, which keeps the mean exact."""
     cursors = np.asarray(cursors, dtype=float)
+    if not np.all(np.isfinite(cursors)):
+        raise EyeError("a cursor is nan or inf")
     cursors = cursors[np.abs(cursors) > SMALL_CURSOR]
     low = cursors[cursors < 0].sum()
     high = cursors[cursors > 0].sum()
@@ -177,7 +179,12 @@ def opening(rates, target, samples_per_ui):
     """Width of the phases where the error rate stays below target, in UI, edges placed on log(rate).
 
     Returns the width and the centre of the opening as a fractional phase index."""
-    rates = np.maximum(np.asarray(rates, dtype=float), 1e-300)
+    rates = np.asarray(rates, dtype=float)
+    if rates.ndim != 1 or rates.size == 0 or not np.all(np.isfinite(rates)) or np.any(rates < 0):
+        raise EyeError("error rates must be a non-empty list of finite values of 0 or more")
+    if not 0 < target < 1:
+        raise EyeError(f"the target error rate must lie between 0 and 1, not {target!r}")
+    rates = np.maximum(rates, 1e-300)
     below = rates < target
     if not below.any():
         return 0.0, float("nan")

@@ -36,6 +36,8 @@ def q_function(z):
 
 def beat_mhz(detune_mhz, lock_mhz):
     """Beat of an injected ring against f_inj, for detune = f_inj - f_free and lock = half the lock range."""
+    if not (math.isfinite(detune_mhz) and math.isfinite(lock_mhz)):
+        raise ValueError(f"detune {detune_mhz} MHz and lock range {lock_mhz} MHz must be finite")
     if lock_mhz < 0:
         raise ValueError(f"lock range {lock_mhz} MHz is negative")
     excess = detune_mhz * detune_mhz - lock_mhz * lock_mhz

@@ -141,7 +141,10 @@ def responses(link, samples_per_ui=SAMPLES_PER_UI, window_ui=WINDOW_UI):
 
 def fold(pulse, period):
     """A pulse response repeated every period samples, summed over one period."""
-    return np.asarray(pulse).reshape(-1, period).sum(axis=0)
+    pulse = np.asarray(pulse)
+    if period < 1 or pulse.ndim != 1 or pulse.size % period:
+        raise PulseError(f"a pulse of {pulse.size} samples does not fold into whole periods of {period}")
+    return pulse.reshape(-1, period).sum(axis=0)
 
 
 def clock_crossing(link, samples_per_ui=SAMPLES_PER_UI, window_ui=WINDOW_UI):
@@ -173,6 +176,8 @@ def clock_crossing(link, samples_per_ui=SAMPLES_PER_UI, window_ui=WINDOW_UI):
 
 def aperture_window(pulse, aperture_s, step):
     """The pulse as a sampler with a rectangular aperture of aperture_s sees it, centred on each instant."""
+    if not (np.isfinite(aperture_s) and aperture_s >= 0 and np.isfinite(step) and step > 0):
+        raise PulseError(f"an aperture of {aperture_s!r} s on a step of {step!r} s is not a window")
     width = int(round(aperture_s / step))
     if width <= 1:
         return np.asarray(pulse, dtype=float)

@@ -217,6 +217,10 @@ def test_bad_calls_raise():
         channel.pulse_response(frequencies[1:], np.ones(frequencies.size - 1))
     with pytest.raises(ChannelError):
         channel.pulse_response(frequencies, np.ones(frequencies.size - 1))
+    s21 = np.ones(frequencies.size, dtype=complex)
+    s21[7] = np.nan
+    with pytest.raises(ChannelError, match="finite"):
+        channel.pulse_response(frequencies, s21)
 
 
 def test_command_line_reports_a_bad_length():

@@ -207,3 +207,15 @@ def test_command_line_reports_a_missing_bathtub(tmp_path):
                           cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
     assert done.returncode == 2
     assert done.stderr == f"model.eye: no bathtub file at {tmp_path / 'none.npz'}\n"
+
+
+@pytest.mark.parametrize("rates, target", [([1e-15, np.nan, 1e-15], 1e-12), ([1e-15, -1e-3], 1e-12), ([], 1e-12),
+                                           ([1e-15, 1e-15], 0.0), ([1e-15, 1e-15], np.nan)])
+def test_opening_refuses_garbled_rates_or_target(rates, target):
+    with pytest.raises(EyeError):
+        eye.opening(rates, target, S)
+
+
+def test_isi_distribution_refuses_a_nan_cursor():
+    with pytest.raises(EyeError, match="nan"):
+        eye.isi_distribution([0.1, np.nan, -0.05])

@@ -292,3 +292,9 @@ def test_lock_centre_moves_the_lock_and_the_beat(raw):
     del raw["ring"]["lock_centre_mhz"]
     with pytest.raises(CardError, match="lock_centre_mhz"):
         lanes.parse_card(raw)
+
+
+@pytest.mark.parametrize("detune, lock", [(math.nan, 4.0), (5.0, math.nan), (math.inf, 4.0)])
+def test_beat_refuses_a_nan_detune_or_lock(detune, lock):
+    with pytest.raises(ValueError, match="finite"):
+        lanes.beat_mhz(detune, lock)

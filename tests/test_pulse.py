@@ -105,3 +105,38 @@ def test_bad_link_is_refused():
         pulse.Link(source, source, -1e-15)
     with pytest.raises(channel.ChannelError):
         pulse.Link(source, source, 0.0, length_mm=0)
+
+
+def test_aperture_window_averages_over_its_width():
+    print("an 8-sample aperture spreads a unit sample over 8 samples of 1/8, about where it stood, and wraps")
+    step = UI / pulse.SAMPLES_PER_UI
+    spike = np.zeros(512)
+    spike[100] = 1.0
+    seen = pulse.aperture_window(spike, 8 * step, step)
+    assert seen.sum() == pytest.approx(1.0)
+    assert np.count_nonzero(seen > 1e-12) == 8 and seen.max() == pytest.approx(1 / 8)
+    assert np.average(np.arange(512), weights=seen) == pytest.approx(100.0, abs=0.5)
+    edge = np.zeros(512)
+    edge[0] = 1.0
+    wrapped = pulse.aperture_window(edge, 8 * step, step)
+    assert wrapped[-3:].sum() + wrapped[:5].sum() == pytest.approx(1.0)
+    assert np.array_equal(pulse.aperture_window(spike, 0.4 * step, step), spike)
+
+
+@pytest.mark.parametrize("aperture", [float("nan"), -10e-12])
+def test_aperture_window_refuses_a_garbled_aperture(aperture):
+    with pytest.raises(PulseError):
+        pulse.aperture_window(np.zeros(64), aperture, UI / pulse.SAMPLES_PER_UI)
+
+
+def test_fold_sums_whole_periods_and_refuses_a_part():
+    print("a pulse of three periods folds to the sum of its periods")
+    assert pulse.fold(np.arange(12.0), 4) == pytest.approx([12.0, 15.0, 18.0, 21.0])
+    with pytest.raises(PulseError):
+        pulse.fold(np.arange(10.0), 4)
+
+
+def test_clock_crossing_needs_whole_clock_periods():
+    link = pulse.Link(pulse.Source(1.2, 50, 50e-12), pulse.Source(1.2, 50, 60e-12), 0.0)
+    with pytest.raises(PulseError, match="whole clock periods"):
+        pulse.clock_crossing(link, window_ui=62)
