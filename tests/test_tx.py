@@ -4,30 +4,10 @@ import pytest
 
 from benches import lane, tx
 from model.prbs import prbs7
+from waves import UI, nrz, toggling
 
-UI = lane.UI
 VDD = 1.2
 FIRST_BIT = 10e-9
-EDGE = 40e-12
-
-
-def levels(t, edges, values, start=0.0, high=VDD):
-    """Piecewise linear wave from start, moving to values[k] across edges[k] with a ramp of EDGE centred on it."""
-    points_t, points_v = [t[0]], [start * high]
-    previous = start
-    for when, value in zip(edges, values):
-        points_t += [when - EDGE / 2, when + EDGE / 2]
-        points_v += [previous * high, value * high]
-        previous = value
-    points_t.append(t[-1])
-    points_v.append(previous * high)
-    return np.interp(t, points_t, points_v)
-
-
-def nrz(t, bits, start, high, jitter=None, delay=0.0):
-    changes = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
-    edges = [start + delay + k * UI + (0.0 if jitter is None else jitter[k]) for k in changes]
-    return levels(t, edges, [bits[k] for k in changes], bits[0], high)
 
 
 def transmitter_columns(setups_ui, jitter_ui=0.0, flipped=(), delay=312.5e-12, pad_v=0.4):
@@ -38,10 +18,10 @@ def transmitter_columns(setups_ui, jitter_ui=0.0, flipped=(), delay=312.5e-12, p
     columns = {"time": t}
     for index, phase in enumerate(tx.PHASES):
         toggles = lane.PHASE_START + index * UI + np.arange(0, int(t[-1] / (2 * UI)) - 2) * 2 * UI
-        columns[f"v({phase})"] = levels(t, toggles, np.arange(1, toggles.size + 1) % 2)
+        columns[f"v({phase})"] = toggling(t, toggles)
         rises = toggles[::2]
         changes = rises - setups_ui[index] * UI
-        columns[f"v(tq{index})"] = levels(t, changes, np.arange(1, changes.size + 1) % 2)
+        columns[f"v(tq{index})"] = toggling(t, changes)
     bits = prbs7(220)
     start = FIRST_BIT + 2.3 * UI
     jitter = jitter_ui * UI * np.where(np.arange(bits.size) % 2, 1.0, -1.0)
