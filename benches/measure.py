@@ -95,10 +95,11 @@ def locate(t, v, bits, ui, earliest, latest, steps=64):
     signs = 2.0 * bits - 1.0
     shifts = np.arange(earliest, latest + ui / steps / 2, ui / steps)
     phases = (np.arange(16) + 0.5) * ui / 16
+    mean = np.mean(v)
 
     # Correlate over the whole bit, so that the score peaks at one shift and is not flat over the eye.
     def score(shift):
-        return sum(np.dot(signs, _samples(t, v, shift, bits.size, ui, phase) - np.mean(v)) for phase in phases)
+        return sum(np.dot(signs, _samples(t, v, shift, bits.size, ui, phase) - mean) for phase in phases)
 
     return float(shifts[int(np.argmax([score(shift) for shift in shifts]))])
 
