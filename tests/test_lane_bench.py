@@ -91,30 +91,26 @@ def test_placed_codes_take_both_edges_from_the_small_deck():
     assert usable == list(range(34, 48, 2))
 
 
-def test_placed_codes_mirror_a_hidden_low_edge_about_the_small_deck_centre():
-    print("placing: low edge beyond code 0, mirrored about the centre that the small deck's phase shows")
-    f_free = 380e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 20
-    curve = small_deck_curve(centre=10.0, half=34.0, locked_codes=range(0, 45))
-    edges, x, usable = clock_measure.placed_codes(curve, f_free)
-    assert edges["low_hidden"] and not edges["high_hidden"]
-    assert edges["high_code"] == 44.0
-    assert edges["centre_code"] == pytest.approx(10.0, abs=0.3)
-    assert edges["low_code"] == pytest.approx(-24.0, abs=0.6)
-    assert edges["f_high"] - edges["f_low"] == pytest.approx(68e6, abs=1.2e6)
-    assert x[10] == pytest.approx(0.0, abs=0.01) and x[44] == pytest.approx(-1.0)
-    assert usable == [code for code in range(0, 38, 2) if abs((10 - code) / 34) < 0.8]
-
-
-def test_placed_codes_mirror_a_hidden_high_edge_about_the_small_deck_centre():
-    print("placing: high edge beyond code 63, mirrored about the small deck's centre, not the 400 MHz code")
-    f_free = 370e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 30
-    curve = small_deck_curve(centre=50.0, half=30.0, locked_codes=range(20, 64))
-    edges, x, usable = clock_measure.placed_codes(curve, f_free)
-    assert edges["high_hidden"] and not edges["low_hidden"]
-    assert edges["low_code"] == 20.0
-    assert edges["centre_code"] == pytest.approx(50.0, abs=0.3)
-    assert edges["high_code"] == pytest.approx(80.0, abs=0.6)
-    assert x[50] == pytest.approx(0.0, abs=0.01) and x[20] == pytest.approx(1.0)
+# Code 26 of the second curve sits at |x| = 0.8 and is kept, because the placed centre lies a little below 50.
+@pytest.mark.parametrize("hidden, f_start, centre, half, locked, usable_codes", [
+    ("low", 380e6, 10.0, 34.0, range(0, 45), range(0, 38, 2)),
+    ("high", 370e6, 50.0, 30.0, range(20, 64), range(26, 64, 2)),
+])
+def test_placed_codes_mirror_a_hidden_edge_about_the_small_deck_centre(hidden, f_start, centre, half, locked,
+                                                                       usable_codes):
+    print(f"placing: {hidden} edge beyond the codes, mirrored about the small deck's centre at code {centre:g}, "
+          f"not the 400 MHz code {400 - f_start / 1e6:g}")
+    f_free = f_start + 1e6 * np.arange(64)
+    edges, x, usable = clock_measure.placed_codes(small_deck_curve(centre, half, locked), f_free)
+    seen = "high" if hidden == "low" else "low"
+    assert edges[f"{hidden}_hidden"] and not edges[f"{seen}_hidden"]
+    assert edges["centre_code"] == pytest.approx(centre, abs=0.3)
+    assert edges["low_code"] == pytest.approx(centre - half, abs=0 if seen == "low" else 0.6)
+    assert edges["high_code"] == pytest.approx(centre + half, abs=0 if seen == "high" else 0.6)
+    assert edges["f_high"] - edges["f_low"] == pytest.approx(2 * half * 1e6, abs=1.2e6)
+    assert x[int(centre)] == pytest.approx(0.0, abs=0.01)
+    assert x[int(edges[f"{seen}_code"])] == pytest.approx(1.0 if seen == "low" else -1.0)
+    assert usable == list(usable_codes)
 
 
 def test_placed_codes_refuse_a_curve_without_edges():

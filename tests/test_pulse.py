@@ -57,8 +57,11 @@ def test_driver_from_bench_levels_and_edge():
     assert found.high_v == pytest.approx(0.75 * 130 / 80)
     assert found.resistance_ohm == pytest.approx(50)
     assert found.ramp_s == pytest.approx(50e-12)
+
+    # 250 fF against 50 ohm of driver and 50 ohm of line is a 6.25 ps pole, taken out of the edge in quadrature
     loaded = pulse.driver_from_bench(0.75, 80, 50, 50, 30e-12, 250e-15)
-    assert loaded.ramp_s < found.ramp_s
+    own = np.sqrt(30e-12 ** 2 - (np.log(4) * 6.25e-12) ** 2)
+    assert loaded.ramp_s == pytest.approx(own / 0.6, rel=1e-6)
 
 
 def test_link_reaches_its_dc_level_and_crosstalk_is_small():
