@@ -189,28 +189,29 @@ def test_eye_height_takes_the_lowest_one_wherever_it_sits(position):
     assert found["height"] == pytest.approx(0.35, abs=0.005)
 
 
-def test_garbled_arguments_fail():
-    print("nan levels, instants and thresholds and a zero unit interval are refused")
-    bits = prbs7(127)
-    t, v = nrz(bits)
-    calls = [
-        lambda: measure.crossings(t, v, np.nan),
-        lambda: measure.locate(t, v, bits, UI, 1e-9, 0.5e-9),
-        lambda: measure.locate(t, v, bits, 0.0, 0.5e-9, 1e-9),
-        lambda: measure.locate(t, v, bits, UI, np.nan, 1e-9),
-        lambda: measure.eye(t, v, bits, UI, 1e-9, np.nan),
-        lambda: measure.eye(t, v, bits, -UI, 1e-9, 0.225),
-        lambda: measure.phase_error(np.nan, 0.5 * UI, UI),
-        lambda: measure.phase_error(0.7 * UI, 0.5 * UI, 0.0),
-        lambda: measure.energy_per_bit(1e-3, np.nan),
-        lambda: measure.energy_per_bit(np.inf, 1.6e9),
-        lambda: measure.jitter_pp([1e-9, 2e-9], 0.0),
-        lambda: measure.jitter_pp([1e-9, np.nan], UI),
-    ]
-    for index, call in enumerate(calls):
-        with pytest.raises(measure.MeasurementError):
-            call()
-            pytest.fail(f"call {index} passed")
+BITS = prbs7(127)
+WAVE = nrz(BITS)
+GARBLED = {
+    "crossing level nan": lambda: measure.crossings(*WAVE, np.nan),
+    "locate window backwards": lambda: measure.locate(*WAVE, BITS, UI, 1e-9, 0.5e-9),
+    "locate zero ui": lambda: measure.locate(*WAVE, BITS, 0.0, 0.5e-9, 1e-9),
+    "locate window nan": lambda: measure.locate(*WAVE, BITS, UI, np.nan, 1e-9),
+    "eye threshold nan": lambda: measure.eye(*WAVE, BITS, UI, 1e-9, np.nan),
+    "eye negative ui": lambda: measure.eye(*WAVE, BITS, -UI, 1e-9, 0.225),
+    "phase error nan instant": lambda: measure.phase_error(np.nan, 0.5 * UI, UI),
+    "phase error zero ui": lambda: measure.phase_error(0.7 * UI, 0.5 * UI, 0.0),
+    "energy nan bit rate": lambda: measure.energy_per_bit(1e-3, np.nan),
+    "energy infinite power": lambda: measure.energy_per_bit(np.inf, 1.6e9),
+    "jitter zero ui": lambda: measure.jitter_pp([1e-9, 2e-9], 0.0),
+    "jitter nan edge": lambda: measure.jitter_pp([1e-9, np.nan], UI),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_arguments_fail(case):
+    print(f"refused: {case}")
+    with pytest.raises(measure.MeasurementError):
+        GARBLED[case]()
 
 
 def test_window_margins_refuse_garbled_or_one_sided_transitions():
