@@ -4,9 +4,11 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import blocks, signoff_bench
+from model import pulse
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -114,3 +116,30 @@ def test_benches_refuse_no_jobs_and_take_the_signoff_folder(monkeypatch, tmp_pat
     args = signoff_bench.bench_arguments(parser, [bench])
     assert (args.folder, args.jobs) == (tmp_path, 4)
     assert signoff_bench.spice.slot_rank() == signoff_bench.spice.SLOT_RANKS[bench]
+
+
+@pytest.mark.parametrize("widths", [(0.42, 0.37), (0.37, 0.42)], ids=["lower offset worse", "higher offset worse"])
+def test_margin_takes_the_worse_sign_of_the_residual_offset(monkeypatch, widths):
+    print(f"statistical eyes {widths[0]} UI with +0.6 mV and {widths[1]} UI with -0.6 mV of offset: the margin is 0.37")
+    source = pulse.Source(1.2, 50, 50e-12)
+    found = types.SimpleNamespace(corner="tt", vref=dict(vref_v=0.24), link=lambda: pulse.Link(source, source, 0.0),
+                                  sampler=dict(aperture_ps=20.0, trim_lsb_mv=1.2))
+    victim = np.zeros(64)
+    victim[10] = 0.4
+    monkeypatch.setattr(blocks.pulse, "responses", lambda link: (np.arange(64), victim, [victim / 10, victim / 10]))
+    monkeypatch.setattr(blocks.pulse, "clock_crossing", lambda link: 0.0)
+    monkeypatch.setattr(blocks.eye_model, "peak_distortion", lambda *args: dict(height_v=0.3, width_ui=0.6))
+    monkeypatch.setattr(blocks, "prbs7_eye", lambda found, responses: dict(height_mv=350.0, width_ui=0.9, centre_ps=300.0))
+    offsets = []
+
+    def statistical(victim, crosstalk, receiver):
+        offsets.append(receiver.offset_v)
+        width = {0.0: 0.5, 0.6e-3: widths[0], -0.6e-3: widths[1]}[round(receiver.offset_v, 6)]
+        return dict(width_ui=width, height_v=0.2, centre_index=0.0, phase_ui=np.zeros(2), rates=np.full(2, width))
+
+    monkeypatch.setattr(blocks.eye_model, "statistical", statistical)
+    figures, bathtub = blocks.evaluate(found, progress=print)
+    assert offsets == pytest.approx([0.0, 0.6e-3, -0.6e-3])
+    assert figures["horizontal_margin_ui"] == 0.37 and figures["stat_width_ui"] == 0.5
+    assert figures["margin_offset_mv"] == pytest.approx(0.6)
+    assert bathtub["trimmed"] == pytest.approx([0.37, 0.37]) and bathtub["rates"] == pytest.approx([0.5, 0.5])
