@@ -10,6 +10,8 @@ import numpy as np
 import skrf
 from scipy.optimize import root
 
+from model import command
+
 ROOT = Path(__file__).resolve().parents[1]
 
 Z0 = 50.0
@@ -231,6 +233,8 @@ def pulse_response(frequencies, s21, ui=UI, edge=EDGE, amplitude=1.0, start=0.0)
     s21 = np.asarray(s21)
     if frequencies.ndim != 1 or frequencies.size < 3 or s21.shape != frequencies.shape:
         raise ChannelError("pulse_response needs S21 on a grid of at least 3 frequencies")
+    if not np.all(np.isfinite(s21)):
+        raise ChannelError("pulse_response needs a finite S21 at every frequency")
     df = frequencies[1] - frequencies[0]
     if frequencies[0] != 0 or df <= 0 or not np.allclose(np.diff(frequencies), df, rtol=1e-9, atol=0):
         raise ChannelError("pulse_response needs a uniform frequency grid that starts at 0 Hz")
@@ -395,10 +399,7 @@ def plot(path, length_mm, made_by="python3 -m model.channel"):
     axis.set_xlim(0, 4)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    plots.footer(figure, made_by, path)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    plots.save(figure, made_by, path)
 
 
 class Parser(argparse.ArgumentParser):
@@ -440,8 +441,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except ChannelError as error:
-        print(f"model.channel: {error}", file=sys.stderr)
-        sys.exit(2)
+    sys.exit(command.run(main, ChannelError, "model.channel"))

@@ -217,6 +217,10 @@ def test_bad_calls_raise():
         channel.pulse_response(frequencies[1:], np.ones(frequencies.size - 1))
     with pytest.raises(ChannelError):
         channel.pulse_response(frequencies, np.ones(frequencies.size - 1))
+    s21 = np.ones(frequencies.size, dtype=complex)
+    s21[7] = np.nan
+    with pytest.raises(ChannelError, match="finite"):
+        channel.pulse_response(frequencies, s21)
 
 
 def test_command_line_reports_a_bad_length():
@@ -226,3 +230,17 @@ def test_command_line_reports_a_bad_length():
     print(done.stderr.strip())
     assert done.returncode == 2
     assert "positive number of mm" in done.stderr
+
+
+def test_command_run_turns_the_module_error_into_status_2(capsys):
+    print("a module's own error ends its command with status 2 and one line, any other error is left alone")
+    from model import command
+
+    def failing():
+        raise ChannelError("no length")
+
+    assert command.run(failing, ChannelError, "model.channel") == 2
+    assert capsys.readouterr().err == "model.channel: no length\n"
+    assert command.run(lambda: 0, ChannelError, "model.channel") == 0
+    with pytest.raises(ZeroDivisionError):
+        command.run(lambda: 1 / 0, ChannelError, "model.channel")

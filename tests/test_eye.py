@@ -1,4 +1,8 @@
 # Eye checks
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.special import erfc, ndtr
@@ -195,3 +199,23 @@ def test_bad_receiver_is_refused(values):
     print(f"receiver {values} is refused")
     with pytest.raises(EyeError):
         Receiver(**values)
+
+
+def test_command_line_reports_a_missing_bathtub(tmp_path):
+    print("python3 -m model.eye on a missing bathtub file stops with status 2 and says which file")
+    done = subprocess.run([sys.executable, "-m", "model.eye", str(tmp_path / "none.npz"), str(tmp_path / "tub.png")],
+                          cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert done.stderr == f"model.eye: no bathtub file at {tmp_path / 'none.npz'}\n"
+
+
+@pytest.mark.parametrize("rates, target", [([1e-15, np.nan, 1e-15], 1e-12), ([1e-15, -1e-3], 1e-12), ([], 1e-12),
+                                           ([1e-15, 1e-15], 0.0), ([1e-15, 1e-15], np.nan)])
+def test_opening_refuses_garbled_rates_or_target(rates, target):
+    with pytest.raises(EyeError):
+        eye.opening(rates, target, S)
+
+
+def test_isi_distribution_refuses_a_nan_cursor():
+    with pytest.raises(EyeError, match="nan"):
+        eye.isi_distribution([0.1, np.nan, -0.05])

@@ -12,24 +12,21 @@ UI = lane.UI
 UI_PS = lane.UI * 1e12
 
 
-def test_stand_in_picks_the_smallest_worst_error():
-    print("stand-in: the code whose worst sampler lies nearest the centre wins, in either order")
-    centred = [0.5 * UI_PS] * 4                                 # every decision at the eye centre
-    skewed = [0.5 * UI_PS + 0.2 * UI_PS, *centred[1:]]          # one sampler 0.2 UI late
-    for table in ({(0, 10): skewed, (1, 20): centred}, {(1, 20): centred, (0, 10): skewed}):
-        best, error = signoff_bench.stand_in(table)
-        assert best == (1, 20)
-        assert error == pytest.approx(0.0, abs=1e-9)
+CENTRED = [0.5 * UI_PS] * 4                                   # every decision at the eye centre
+SKEWED = [0.7 * UI_PS, *CENTRED[1:]]                            # one sampler 0.2 UI late
+EVEN = [0.6 * UI_PS] * 4                                        # all 0.1 UI late, worst 0.1
+UNEVEN = [0.8 * UI_PS] + [0.5 * UI_PS] * 3                      # mean 0.075 but worst 0.3
 
 
-def test_stand_in_judges_the_worst_sampler_not_the_mean():
-    print("stand-in: a code with a small mean but one far sampler loses to an even one")
-    even = [0.5 * UI_PS + 0.1 * UI_PS] * 4                      # all 0.1 UI late, worst 0.1
-    uneven = [0.5 * UI_PS + 0.3 * UI_PS] + [0.5 * UI_PS] * 3    # mean 0.075 but worst 0.3
-    for table in ({(0, 1): uneven, (0, 2): even}, {(0, 2): even, (0, 1): uneven}):
-        best, error = signoff_bench.stand_in(table)
-        assert best == (0, 2)
-        assert error == pytest.approx(0.1, abs=1e-9)
+@pytest.mark.parametrize("loser, winner, error", [(SKEWED, CENTRED, 0.0), (UNEVEN, EVEN, 0.1)],
+                         ids=["centred", "worst not mean"])
+@pytest.mark.parametrize("loser_key, winner_key", [((0, 10), (1, 20)), ((1, 20), (0, 10))],
+                         ids=["winner last", "winner first"])
+def test_stand_in_picks_the_smallest_worst_error(loser, winner, error, loser_key, winner_key):
+    print(f"stand-in: {winner_key} beats {loser_key} on its worst sampler")
+    best, found = signoff_bench.stand_in({loser_key: loser, winner_key: winner})
+    assert best == winner_key
+    assert found == pytest.approx(error, abs=1e-9)
 
 
 def test_stand_in_takes_instants_modulo_one_ui():
@@ -94,30 +91,26 @@ def test_placed_codes_take_both_edges_from_the_small_deck():
     assert usable == list(range(34, 48, 2))
 
 
-def test_placed_codes_mirror_a_hidden_low_edge_about_the_small_deck_centre():
-    print("placing: low edge beyond code 0, mirrored about the centre that the small deck's phase shows")
-    f_free = 380e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 20
-    curve = small_deck_curve(centre=10.0, half=34.0, locked_codes=range(0, 45))
-    edges, x, usable = clock_measure.placed_codes(curve, f_free)
-    assert edges["low_hidden"] and not edges["high_hidden"]
-    assert edges["high_code"] == 44.0
-    assert edges["centre_code"] == pytest.approx(10.0, abs=0.3)
-    assert edges["low_code"] == pytest.approx(-24.0, abs=0.6)
-    assert edges["f_high"] - edges["f_low"] == pytest.approx(68e6, abs=1.2e6)
-    assert x[10] == pytest.approx(0.0, abs=0.01) and x[44] == pytest.approx(-1.0)
-    assert usable == [code for code in range(0, 38, 2) if abs((10 - code) / 34) < 0.8]
-
-
-def test_placed_codes_mirror_a_hidden_high_edge_about_the_small_deck_centre():
-    print("placing: high edge beyond code 63, mirrored about the small deck's centre, not the 400 MHz code")
-    f_free = 370e6 + 1e6 * np.arange(64)      # the ring bench's 400 MHz code is 30
-    curve = small_deck_curve(centre=50.0, half=30.0, locked_codes=range(20, 64))
-    edges, x, usable = clock_measure.placed_codes(curve, f_free)
-    assert edges["high_hidden"] and not edges["low_hidden"]
-    assert edges["low_code"] == 20.0
-    assert edges["centre_code"] == pytest.approx(50.0, abs=0.3)
-    assert edges["high_code"] == pytest.approx(80.0, abs=0.6)
-    assert x[50] == pytest.approx(0.0, abs=0.01) and x[20] == pytest.approx(1.0)
+# Code 26 of the second curve sits at |x| = 0.8 and is kept, because the placed centre lies a little below 50.
+@pytest.mark.parametrize("hidden, f_start, centre, half, locked, usable_codes", [
+    ("low", 380e6, 10.0, 34.0, range(0, 45), range(0, 38, 2)),
+    ("high", 370e6, 50.0, 30.0, range(20, 64), range(26, 64, 2)),
+])
+def test_placed_codes_mirror_a_hidden_edge_about_the_small_deck_centre(hidden, f_start, centre, half, locked,
+                                                                       usable_codes):
+    print(f"placing: {hidden} edge beyond the codes, mirrored about the small deck's centre at code {centre:g}, "
+          f"not the 400 MHz code {400 - f_start / 1e6:g}")
+    f_free = f_start + 1e6 * np.arange(64)
+    edges, x, usable = clock_measure.placed_codes(small_deck_curve(centre, half, locked), f_free)
+    seen = "high" if hidden == "low" else "low"
+    assert edges[f"{hidden}_hidden"] and not edges[f"{seen}_hidden"]
+    assert edges["centre_code"] == pytest.approx(centre, abs=0.3)
+    assert edges["low_code"] == pytest.approx(centre - half, abs=0 if seen == "low" else 0.6)
+    assert edges["high_code"] == pytest.approx(centre + half, abs=0 if seen == "high" else 0.6)
+    assert edges["f_high"] - edges["f_low"] == pytest.approx(2 * half * 1e6, abs=1.2e6)
+    assert x[int(centre)] == pytest.approx(0.0, abs=0.01)
+    assert x[int(edges[f"{seen}_code"])] == pytest.approx(1.0 if seen == "low" else -1.0)
+    assert usable == list(usable_codes)
 
 
 def test_placed_codes_refuse_a_curve_without_edges():
