@@ -25,8 +25,8 @@ Findings on the plan
        the package model, and the code choice uses it.
      - The lane bench measures the clock path at each corner, and prints the sampling point's distance from
        its eye centre (``lane.sampling_error_ui``) at tt, ss and ff, beside the model's prediction for the
-       same codes (``expected_sampling_error_ui``). In the clean-clone CI run of 2a364d5 the two agreed within
-       0.01 UI at every corner.
+       same codes (``expected_sampling_error_ui``). In the clean-clone CI run of 2a364d5 (schematic) the two
+       agreed within 0.01 UI at every corner.
    * - R2
      - Separate rot sweeps of a 0.8 UI ring leave eye centres 0.2 to 0.28 UI from nominal with no whole
        error-free window, so most 16-lane draws leave a lane untrained.
@@ -76,8 +76,9 @@ Findings on the plan
      - rppd's temperature coefficient moves f_free by 2 to 3%, which moves a trained lane 0.13 to 0.26 UI.
      - major
      - The ring bench prints the drift at the trained code, and a retrain command exists.
-     - The ring bench prints ``drift_ui`` at -40 and 125 C, and the logic's register 0x01 starts a
-       retrain (``doc/logic.md``). The model's drift case and tracking in mission are case A2 below.
+     - The ring bench prints ``drift_ui`` at -40 and 125 C when it is run with ``--drift``
+       (``python3 -m benches.ring --corner C --temp T --drift``), which CI does not pass, and the logic's
+       register 0x01 starts a retrain (``doc/logic.md``). The model's drift case and tracking in mission are case A2 below.
    * - R9
      - A calibration that fails restores mid-scale and throws away a usable rail code.
      - minor
@@ -93,8 +94,8 @@ Findings on the plan
      - 16 lanes of FIFOs, checkers and counters come to about 15,000 cells.
      - minor
      - One majority counter per lane, a 14,000-cell budget and a 20-minute flow.
-     - Not met. The logic maps to 43,317 cells against the 14,000-cell budget (``logic``), and the flow is
-       not built yet (``flow``).
+     - Not met. The budget became 35,000 cells in P10, which gives the logic's present cell count
+       (``logic``), and the flow is not built yet (``flow``).
 
 Cases from the second review
 ----------------------------
@@ -125,7 +126,8 @@ These cases came from a second reading of the plan and were checked against the 
      - major
      - An uninjected replica ring counted against clk_word in mission, with each lane's detune code shifted
        by the measured change.
-     - Still open. The ring bench prints the drift, and the replica and its tracking loop are listed
+     - Still open. The ring bench prints the drift when run with ``--drift``, and the replica and its
+       tracking loop are listed
        (``mission-drift-tracking``).
    * - A3
      - If des4to8's rstb is the recovered domain's reset, ck200 stops during the band scan, every code counts
@@ -140,12 +142,14 @@ These cases came from a second reading of the plan and were checked against the 
        beyond the detune codes, so asin placement has one edge only.
      - major
      - Find the code that free-runs at 400 MHz with injection off, and mirror the visible edge about it.
-     - The ring bench measures the free-running frequency of every code with the injection held, and mirrors
-       a missing edge (``tests/test_ring.py``). At ss and 125 C the fine range is about the lock range
-       (k = 0.99), so one edge always lies beyond the codes. There the low edge (code 1) is seen and the high
-       one is mirrored about the 400 MHz code, which gives 0.931 UI of deskew range (``python3 -m benches.ring
-       --corner ss --temp 125`` on 60a0670, the same figures in the clean-clone CI run of 8c752b6), so every
-       ring point has a deskew figure. The logic bench's ``lock_offset`` case trains with the lock centre 8
+     - The ring bench counts the free-running frequency with ien low at codes 0, 15, 16, 31, 32, 47, 48 and
+       63, interpolates between them, and mirrors a missing edge (``tests/test_ring.py``). On the 3 fF bench
+       at ss and 125 C the fine range was about the lock range (k = 0.99), the low edge (code 1) was seen and
+       the high one mirrored about the 400 MHz code, which gave 0.931 UI of deskew range (``python3 -m
+       benches.ring --corner ss --temp 125`` on 60a0670, schematic, the same figures in the clean-clone CI run
+       of 8c752b6). On the lane's load the low edge lies beyond code 0 there and is mirrored (-6.1 and 58,
+       k = 1.02, 0.756 UI, ``python3 -m benches.ring --corner ss --temp 125 --jobs 2`` on d10eb03, schematic),
+       so every ring point has a deskew figure. The logic bench's ``lock_offset`` case trains with the lock centre 8
        to 16 codes from mid-code and one edge outside.
    * - A5
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge start half a word apart and
@@ -182,11 +186,12 @@ now, or that it is not yet covered and which part will cover it.
        codes adds clk_buf and the sampler and checks the curve there.
      - The lane bench (``benches/clock_path.py``) prints ``curve_error_ps`` at the anchors and
        ``sampling_error_ui``, held at 0.05 UI by the project's row ``sampling_point`` at tt, ss and ff. In the
-       clean-clone CI run of 8c752b6 the lane sampled 0.021, 0.114 and 0.126 UI from its eye centre at tt, ss
+       clean-clone CI run of 8c752b6 (schematic) the lane sampled 0.021, 0.114 and 0.126 UI from its eye centre at tt, ss
        and ff, where the model predicted 0.017, 0.123 and 0.122 UI, so the clock path is measured right but
        the row is missed at ss and ff. The card then took its band and free-running curve from the ring
        bench's 3 fF tap load, which P1 below changed. On attempt 3's ring and the loaded ring's cards the lane
-       samples 0.088, 0.069 and 0.060 UI from its eye centre (lane benches on 02974f8 and 9ade281), now held
+       samples 0.088, 0.069 and 0.060 UI from its eye centre (``signoff sim signoff/swaplane.toml lane
+       --corner C -j 2`` on 02974f8 and 9ade281, schematic), now held
        off by the ring's tap spacing (``ring-tap-spacing``, ``sampling_point``).
    * - G1
      - At ss and 125 C every detune code of the top band locked, so no lock edge and no deskew figure.
@@ -207,7 +212,8 @@ now, or that it is not yet covered and which part will cover it.
      - The lane bench builds lane 0's card from its own clock measurement and the sampler bench's offsets,
        trains the logic on it and runs the transistor lane on lane 0's codes and trims at tt, ss and ff
        (``tests/test_lane_bench.py``). The model put lane 0 within 0.004 UI of where the transistor lane
-       sampled.
+       sampled (lane benches at tt, ss and ff, schematic, recorded in f20ccac with no commit named for the
+       runs).
    * - T1
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge can start a ph0 period apart.
      - major
@@ -246,7 +252,7 @@ now, or that it is not yet covered and which part will cover it.
      - k between 1.2 and 1.45 with one visible edge enough, phase gain within 1.5 times over corners.
      - Partly. The ring bench prints k (``fine_to_lock``) and the phase gain (``phase_gain_ui``). On the
        fixed detune unit k is 0.99 to 1.98 and the phase gain 0.33 to 0.61 UI at the six points
-       (``python3 -m benches.ring`` on 60a0670 and 70b81e6, table in ``README.md``). The logic now centres on window
+       (``python3 -m benches.ring`` on 60a0670 and 70b81e6, schematic, 3 fF tap load). The logic now centres on window
        edges, which cancels the phase gain (the logic bench's eye-centre cases, ``python3 -m benches.logic``).
        The detune unit that holds k comes with G1.
    * - V2
@@ -279,8 +285,8 @@ The trained lane showed that the ring rows were met on a bench that loads the ri
 the link could reach mission with every lane failed. The changes P1 to P11 follow from it, and the review of
 that revision found W1 to W4. The lane bench now also counts the transmit phase sources in its energy and
 asserts a single latency for the received bits, which ``tests/test_lane_bench.py`` checks on synthetic
-waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lane --corner tt``, with the lock recount
-and the card's band shift of that time) printed
+waveforms. The tt lane bench on 037a093 (``signoff sim signoff/swaplane.toml lane --corner tt``, schematic, with
+the lock recount and the card's band shift of that time) printed
 0.014 pJ/bit for the phase sources and a latency of 15.57 bits, the next best latency 65 of 136 bits wrong.
 
 .. list-table::
@@ -299,15 +305,17 @@ and the card's band shift of that time) printed
        is chosen in a recorded make target. Rows met on the 3 fF bench do not count.
      - The ring bench in CI (``python3 -m benches.ring``, six points), which carries this load since 36090d7,
        and ``make ring-step`` (``doc/ring_step.md``). The lane card takes its band and free-running curve from
-       the same deck. A point costs about 50 to 56 CPU minutes against the plan's 15 (``lane-bench-cpu``).
+       the same deck. A point cost 49 to 56 CPU minutes on d6091f5 against the plan's 15 (Design failures,
+       A ring point's cost on the loaded bench, and ``lane-bench-cpu``).
    * - P2
      - On the loaded ring the phase gain spreads 2 times over corners, and the injection current turns
        square at ff and starves at ss.
      - The injected node's load does not depend on the taps, the injection follows the ramp at every corner,
        and the phase gain stays within 1.5 times, with a 2-bit fine-range select or a code window that adapts
        to the measured gain where k cannot be held.
-     - Partly. The ring bench in CI prints the phase gain at every point. Attempt 3 (d6091f5) leaves the phase
-       gain at ss and -40 C 1.61 times that at ff and -40 C (``ring-detune-dac``), and its injected stages
+     - Partly. The ring bench in CI prints the phase gain at every point. Attempt 3 leaves the phase gain at
+       ss and -40 C 1.61 times that at ff and -40 C (``python3 -m benches.ring --corner C --temp -40 --jobs 2``
+       on d6091f5, schematic) (``ring-detune-dac``), and its injected stages
        carry more load than the others (``ring-tap-spacing``).
    * - P3
      - Each detune unit switches through a full swing, and its shared gate node carries upset codes next to
@@ -331,7 +339,7 @@ and the card's band shift of that time) printed
      - Each found edge is counted again for at least 267 word clocks, stepping inward while it reads
        unlocked, and the model's unlocked ring beats.
      - The logic bench's ``edge_recount`` case (edges 20 and 37 on the edge card, ``python3 -m benches.logic
-       --jobs 2`` on 759db3e, 14 cases passed) and the known-answer tests of the beating model ring in
+       --jobs 2`` on 759db3e, model, 14 cases passed) and the known-answer tests of the beating model ring in
        ``tests/test_lanes.py``. The lane card keeps the measured curves and gives the small deck's lock centre.
    * - P6
      - The link reaches mission with every lane failed, a confirm time-out loops, lane 0 stays the marker
@@ -363,15 +371,15 @@ and the card's band shift of that time) printed
    * - P10
      - The logic maps to 43,317 cells.
      - A 35,000-cell budget and a flow within 30 CPU minutes.
-     - Partly. ``python3 -m benches.logic_synth`` prints the cells (43,317 on ab8fd10, above the budget), and
-       the flow is not built yet (``flow``).
+     - Partly. ``python3 -m benches.logic_synth`` prints the cells, 48,147 on 59879d2 and above the budget
+       (``doc/logic.md``), and the flow is not built yet (``flow``).
    * - P11
      - The lane and model benches cost more CPU than the CI can carry once the flow, the drawn ring and the
        faults exist.
      - A table of measured CPU minutes per bench holds CI below 90 minutes at 85% packing on 8 cores, with
        budgets for each bench.
      - The CPU budget table in ``README.md``, from the CI log's bench times (``build/bench-times.txt``) of
-       the clean-clone CI run of 8c752b6. The lane and model benches are above their budgets there.
+       the clean-clone CI run that it names.
 
 Review of the revision after the trained lane
 ---------------------------------------------
@@ -393,7 +401,7 @@ Review of the revision after the trained lane
      - Each found edge is counted again for at least 267 word clocks, stepping one code inward while it reads
        unlocked.
      - The logic bench's ``edge_recount`` case, which expects edges 20 and 37 and got them
-       (``python3 -m benches.logic --jobs 2`` on 759db3e, P5).
+       (``python3 -m benches.logic --jobs 2`` on 759db3e, model, P5).
    * - W2
      - A retrain signalled by the far die's training pattern fires on PRBS test mode, so PRBS test can never
        be entered.
@@ -414,8 +422,9 @@ Review of the revision after the trained lane
      - blocking
      - clk_buf's tap inverters on the ring bench's taps, one time step a corner, lane cuts started from the
        small deck's node voltages, and a CPU table per bench.
-     - The CI log's CPU and wall time per bench and the CPU budget table in ``README.md``. The lane and model
-       benches still exceed their budgets.
+     - The CI log's CPU and wall time per bench and the CPU budget table in ``README.md``. The model bench
+       still exceeds its budget, and on a slower machine the lane bench reached its time-out
+       (``lane-bench-cpu``).
 
 Revision after the loaded ring
 ------------------------------
@@ -468,7 +477,8 @@ this project now. A row that is not yet covered names the part that will cover i
      - Partly. The logic counts the rot-to-rot offset at a lock edge with ien low and moves the centre by it
        (f55cc40). The logic bench runs cards with a slow stage 0 (``stage0`` and ``stage0_eye``, one at a deskew
        range of 0.57 UI and a 0.7 UI window with the eye stepped over a UI), and both are listed misses there: 10
-       of 15 and 9 of 15 lanes end beyond half their spread plus half a code step, because on a ring injected at
+       of 15 and 9 of 15 lanes end beyond half their spread plus half a code step (``python3 -m benches.logic
+       --jobs 2`` on f55cc40, model), because on a ring injected at
        stage 0 alone the spread grows with abs(x) (``logic-stage0-centre``). window_ui is the statistical opening
        in the lane card (cd2f404). The lanes' centres stay listed (``training_centre``, ``sampling_point``).
    * - Q4
@@ -503,7 +513,8 @@ this project now. A row that is not yet covered names the part that will cover i
      - Covered. The ring bench counts free-running codes at 0, 15, 16, 31, 32, 47, 48 and 63 beside the band
        scan, takes x from its own lock edges, sweeps lock from the 400 MHz code to three codes past each edge
        with Q4's settle, and lists every block of its decks as its cells. It took 994 to 1,057 CPU s a point at
-       -40 C and 934 to 935 CPU s at 125 C outside CI (6323835 and 72ddc7e, schematic).
+       -40 C and 934 to 935 CPU s at 125 C outside CI (``python3 -m benches.ring`` on 6323835 and 72ddc7e,
+       schematic, with the exact command lines not recorded).
    * - Q7
      - The benches come to about 770 CPU minutes before the flow, the drawn ring and three faults exist, and
        bench time-outs of 240 minutes exceed the landing's 120.
@@ -512,10 +523,10 @@ this project now. A row that is not yet covered names the part that will cover i
        circuit fault, every bench time-out below 100 minutes, and a sign-off that ``.ci/run`` stops at 110
        minutes. A cut counts once a clean-clone CI run has measured it.
      - Partly. ``.ci/run`` stops the sign-off 110 minutes after CI starts (``tests/test_ci_stop.py``). Every
-       bench time-out is below 100 minutes, the logic's cases run on Verilator under cocotb (5.3 CPU minutes),
+       bench time-out is below 100 minutes, the logic's cases run on Verilator under cocotb (5.3 CPU minutes in
+       ``python3 -m benches.logic --jobs 2`` on f55cc40),
        and the README's CPU table comes from the clean-clone CI run that it names. The second circuit fault's
-       short bench is not built (``fault-circuit``), and the model and lane benches stay above their budgets
-       (``lane-bench-cpu``).
+       short bench is not built (``fault-circuit``), and the bench costs stay listed (``lane-bench-cpu``).
 
 
 Review of the revision after the loaded ring
@@ -546,7 +557,8 @@ Review of the revision after the loaded ring
        0.5 f_inj/f_free UI.
      - Partly. The logic counts the offset as 0.5 f_inj/f_free UI from its own count at a lock edge, and the
        ``stage0_eye`` case runs the narrow card (0.57 UI, 0.7 UI window, eye stepped over a UI). It is a listed
-       miss, worst lane 0.079 UI (``logic-stage0-centre``).
+       miss, worst lane 0.079 UI (``python3 -m benches.logic --jobs 2`` on f55cc40, model,
+       ``logic-stage0-centre``).
    * - X3
      - Sines of about 0.4 V reach the shapers at about 1 V/ns, so the shapers' threshold mismatch gives about
        30 ps sigma (0.048 UI) of I and Q skew within a lane.
@@ -570,7 +582,7 @@ Review of the revision after the loaded ring
      - The table rebuilt from measured costs at 79% packing against 110 minutes, with named cuts, each
        counted once a clean-clone CI run has measured it.
      - Partly. The CI log gives each bench's CPU and wall time (``build/bench-times.txt``), and the README's CPU
-       table comes from the clean-clone CI run that it names. The model and lane benches stay above their budgets
+       table comes from the clean-clone CI run that it names. The bench costs stay listed
        (``lane-bench-cpu``).
 
 
@@ -588,7 +600,8 @@ Check run and second review of Q1 and Q2
      - Covered by
    * - Y1
      - With the injection devices removed and the breaker kept (ss, -40 C, band 6, code 32, ien low), stage
-       0 takes 333 and 355 ps against 283 to 299 ps for the others, and about 0.04 UI reaches the locked gaps.
+       0 takes 333 and 355 ps against 283 to 299 ps for the others, and about 0.04 UI reaches the locked gaps
+       (schematic check run, no recorded command or commit).
      - blocking
      - The breaker senses the common mode of r0 and r4 through rppd into a node slower than a period, so it
        conducts only in a latched ring.
@@ -597,7 +610,8 @@ Check run and second review of Q1 and Q2
        (``ring-tap-spacing``).
    * - Y2
      - The polyphase fed with a clock gives its 3rd and 5th harmonics no quarter-period delay, so I and Q
-       cross 21 to 29 degrees off quadrature at 20 mm and 31 to 49 degrees at 0 mm.
+       cross 21 to 29 degrees off quadrature at 20 mm and 31 to 49 degrees at 0 mm (schematic check run, no
+       recorded command or commit).
      - blocking
      - Two rppd and cap_cmim poles near 400 MHz, shared by I and Q, ahead of the polyphase.
      - Not yet covered. The clk_rx bench's I and Q crossing difference at every corner and both temperature
@@ -605,7 +619,7 @@ Check run and second review of Q1 and Q2
        with each ring's shapers and switches, will cover it (``ring-tap-spacing``).
    * - Y3
      - With injection devices on stages 0 and 2 only, stages 1 and 3 take 277 ps, so the logic's counted
-       offset of 0.5 f_inj/f_free is 0.074 UI off.
+       offset of 0.5 f_inj/f_free is 0.074 UI off (schematic check run, no recorded command or commit).
      - major
      - Stages 1 and 3 carry the same light injection devices, held off.
      - Not yet covered. The ring bench's locked odd-to-even offset at every used code against

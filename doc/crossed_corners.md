@@ -28,9 +28,11 @@ temperature and with the pad metal's cparasitic.
 At ss and -40 C the operating point of the decks with many dynamic latches (`des4to8_start.sp`, and the
 ser8to4 clock run of `benches.tx`) does not converge. `des4to8_start.sp` was still in gmin stepping when it
 was stopped after 42 minutes, and the ser8to4 clock run stops with "Timestep too small" at its first time
-point. `ss_cold_shunt` puts 1 Tohm from every node to ground, which lets the operating point
-converge in seconds. A dynamic node of a few fF loses about 1 mV to it over one 2.5 ns float, so use it
-only where `ss_cold` does not converge.
+point (`python3 -m benches.spice benches/des4to8_start.sp --corner ss_cold` and `python3 -m benches.tx
+--corner ss_cold`, schematic, recorded in efaff77 with no commit named). `ss_cold_shunt` puts 1 Tohm from
+every node to ground, which lets the operating point converge in seconds. A dynamic node of 3 fF at 1.2 V
+loses about 1 uV to it over one 2.5 ns float (1.2 pA for 2.5 ns, by hand and not simulated), so use it only
+where `ss_cold` does not converge.
 
 ## Running
 
@@ -49,17 +51,27 @@ runs the ring bench's own deck on the lane's load at a crossed corner. It scans 
 counts the chosen band's free-running curve and sweeps the lock on every fourth code, and starts the ring from
 enable at the code nearest the lock centre. It prints the band, the lock edges, k, the deskew range and phase
 gain over the run codes, and startup_ok. The largest step between adjacent codes needs the full ring bench.
+This check has no recorded run, so no figure below comes from it.
 
-Before attempt 3 the ring check ran `benches/ring.sp` at code 32 with ideal injection, free-running two bands
-and then injecting for 80 ns from a running ring and from enable. The ilro rows of the table below come from
-that check on the ring of that time. A running ring counted as locked when its p0 ran within 0.1 MHz of
-400 MHz over 60 to 80 ns.
+The ilro rows of the table below come from the earlier check on the ring of that time, which ran
+`benches/ring.sp` at code 32 with ideal injection. It free-ran two bands and then injected for 80 ns from a
+running ring and from enable, for example at ss_cold:
+
+```
+python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=0
+python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=1 --param tstop=80n
+python3 -m benches.spice benches/ring.sp --corner ss_cold --cells ilro --param band=6 --param code=32 --param inject=1 --param tstop=80n --param en_start=0
+```
+
+A running ring counted as locked when its p0 ran within 0.1 MHz of 400 MHz over 60 to 80 ns.
 
 ## Results
 
-Every figure comes from schematic simulation in ngspice on 2026-12-20, with the commands above and the
-circuits of this branch (cal_mux and vref_div as mended below). The decks are run once each, so the
-error counts prove that a block works there, not a low error rate. A cell reads "not run" where the
+Every figure comes from schematic simulation in ngspice on 2026-12-20, with the commands above. The
+commit of each run is not recorded. The runs were made on branch crossed, whose corners came in d1ce01d,
+with cal_mux and vref_div as mended in 9e178b1 (What changed, below), and the figures were recorded in
+efaff77, cc5e6d0 and 0ea016d. The decks are run once each, so the error counts prove that a block works
+there, not a low error rate. A cell reads "not run" where the
 deck was not run at that crossing. Misses are marked **miss**.
 
 | block, figure | budget | ss_cold | ff_hot_low | ss_res_bcs | ff_res_wcs | sf | fs |
@@ -90,7 +102,8 @@ Corners.
 Started from enable, the ring settles slowly at every corner run. At ss_cold, in a 200 ns run with enable
 at 10 ns, p0 runs at 408.3 MHz over 40 to 60 ns and 400.71 MHz over 80 to 100 ns, and it stays within
 0.1 MHz of 400 MHz from about 100 ns on. At tt, band 2 from enable runs at 408.9 MHz over 40 to 60 ns and
-401.65 MHz over 60 to 80 ns, so the slow settling from enable is not special to ss_cold.
+401.65 MHz over 60 to 80 ns, so the slow settling from enable is not special to ss_cold. These runs are the
+ring deck's start from enable above, schematic, recorded in efaff77 and cc5e6d0 with no commit named.
 
 The ring's frequency follows rppd more than the MOS corner. At code 32 band 6 runs at 456.4 MHz at
 ss_res_bcs (ss MOS with low rppd), while band 1 runs at 337.6 MHz at ff_res_wcs (ff MOS with high
@@ -100,22 +113,17 @@ from band 0 at ff to about band 3 at ff_res_wcs. In both cases a band still reac
 ## What changed
 
 Two blocks missed their budgets in the new `benches/rx_front.sp`, which had no bench before. Both misses
-showed at the signed-off corners as well as at the crossings, and both blocks were mended.
-
-| block | before | change | after (tt, ss, ff, ss_cold) |
-|---|---|---|---|
-| cal_mux | pole from pad to din 4.3 GHz at tt and 2.2 GHz at ss, with the pad at 0.45 V and two samplers evaluating | pass switch from 4 um in two fingers to 20 um in ten, inner strips on din | 20.1, 9.8, 34.5 and 5.5 GHz |
-| vref_div | kickback ripple 5.0 mV at tt and 6.4 mV at ff | cap_cmim from 36 um to 48 um square (1.9 to 3.5 pF) | 3.0, 2.3, 3.7 and 2.1 mV |
-
-Both changes load the lane. The wider switch adds a few fF of junction to the pad and to din, and
-neither the lane nor the ring bench was run again after them.
+showed at the signed-off corners as well as at the crossings. cal_mux's pass switch was widened and
+vref_div's capacitor enlarged, as given with their figures before and after in Design failures
+(`doc/failures.md`), sections cal_mux and vref_div. Both changes load the lane, because the wider switch adds a
+few fF of junction to the pad and to din. Every lane bench run since 9e178b1 carries them.
 
 The misses below are not mended.
 
 | block | crossing | figure | budget | reason |
 |---|---|---|---|---|
 | pad_esd | 125 C (ff_hot_low, ss_res_bcs, and the signed-off ss) | 221.8 fF of diode (266.8 fF less 45 fF of pad metal at cap bcs) | 200 fF within 10% | The ESD cells have no process corner, and their capacitance rises with temperature. The block is four kit cells of 52 fF at 27 C, and three would be 21% low, so the cell count cannot recentre it. |
-| sampler | ss_cold | clock-to-q 537 ps at 10 mV and 389 ps at 100 mV | 0.4 UI (250 ps) at ss | The signed-off ss gives 485 and 380 ps (`python3 -m benches.spice benches/sampler.sp --corner ss`), and tt gives 350 ps at 10 mV, so this is not a crossing-only miss. A faster sampler is a change of its latch and tail. The des4to8 row above gives its setup with the measured clock-to-q instead. |
+| sampler | ss_cold | clock-to-q 537 ps at 10 mV and 389 ps at 100 mV | 0.4 UI (250 ps) at ss | The signed-off ss gives 485 and 380 ps (`python3 -m benches.spice benches/sampler.sp --corner ss`, schematic, recorded in 0ea016d with no commit named for the run), and tt gives 350 ps at 10 mV (`make benches`, schematic, recorded in 685fe1f with no commit named), so this is not a crossing-only miss. A faster sampler is a change of its latch and tail. The des4to8 row above gives its setup with the measured clock-to-q instead. |
 
 ## What was not run
 

@@ -48,12 +48,12 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 ## cal_mux
 
-- **Pole at 2.2 GHz at ss.** The first bench of cal_mux (`benches/rx_front.sp`, with four real samplers on din) put the pole from pad to din at 4.3 GHz at tt and 2.2 GHz at ss with the pad at its 0.45 V high level, where the 4 um NMOS switch has the least overdrive. Slow and cold (ss, 1.14 V, -40 C) is worse still, because the threshold rises. The switch is now 20 um in ten fingers with the inner strips on din, which gives 5.5 GHz at ss and -40 C and 9.8 GHz at ss. At mid-level the pole is above 35 GHz at every corner run.
+- **Pole at 2.2 GHz at ss.** The first bench of cal_mux (`benches/rx_front.sp`, with four real samplers on din) put the pole from pad to din at 4.3 GHz at tt and 2.2 GHz at ss with the pad at its 0.45 V high level, where the 4 um NMOS switch has the least overdrive. Slow and cold (ss, 1.14 V, -40 C) is worse still, because the threshold rises. The switch is now 20 um in ten fingers with the inner strips on din, which gives 20.1, 9.8 and 34.5 GHz at tt, ss and ff and 5.5 GHz at ss and -40 C (ss_cold). At mid-level the pole is above 35 GHz at every corner run. These are schematic figures of `python3 -m benches.spice benches/rx_front.sp --corner C`. The figures after the change come from the tree of 9e178b1, which holds the change, the bench and the figures, and the runs before it name no commit. The ss_cold figure is from the crossed-corner runs (`doc/crossed_corners.md`).
 - **Trim found in calibration did not hold in mission.** The sampler_offset bench left 22 of 30 samples above 12 mV after trim at tt (worst 26 mV), 22 of them at the range limit. Each sampler's input device kicks its gate charge onto din at the clock edge. In mission din sits behind the pad switch, in calibration behind the 2 um vref switch, so the kick, and with it the offset, differed by some 20 mV between the two modes and the trim corrected the wrong one. The vref switch now has the pad switch's size, so din sees the same source resistance in both modes, and the same 30 samples give 10.75 mV at worst, none at the range limit (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`).
 
 ## vref_div
 
-- **Kickback ripple of 5.0 mV at tt and 6.4 mV at ff.** Four samplers clocked a quarter period apart kick vref at every clock edge, and 1.9 pF of cap_cmim held that ripple near the limit. The capacitor is now 48 um square (3.5 pF), which gives 3.0, 2.3 and 3.7 mV at tt, ss and ff.
+- **Kickback ripple of 5.0 mV at tt and 6.4 mV at ff.** Four samplers clocked a quarter period apart kick vref at every clock edge, and 1.9 pF of cap_cmim held that ripple near the limit. The capacitor is now 48 um square (3.5 pF), which gives 3.0, 2.3 and 3.7 mV at tt, ss and ff and 2.1 mV at ss_cold, from the same runs of `benches/rx_front.sp` as the cal_mux entry above (schematic, after the change on 9e178b1).
 
 ## sampler
 
@@ -252,7 +252,7 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 - **Training from the model bench wrote no result.** `benches.logic.train` handed cocotb a relative run folder, and the simulator, which runs inside that folder, then opened `build/.../result.json` relative to itself and found no such path. `make model` and `make train` both failed after the whole Icarus run (5 CPU minutes). The folder is now resolved before the run.
 - **The sampler bench ran twice in every card run.** The clock side started its own sampler bench for the clock-to-aperture delay while the block benches ran the same deck, at about 4 CPU minutes each at tt. The clock side now reads the delay from the block benches' run, and both share one pool of ngspice jobs.
 - **The logic's codes sample 0.058 UI from the eye centre at tt.** With lane 0's codes and trims from the training on its own tt card (band 2, detune 36, rot 1, trims 0x11), the transistor lane ran 128 bits without error, but its worst sampler decided 0.058 UI from the eye centre, against 0.041 UI with the stand-in's codes. The model put the same codes 0.059 UI from the window centre, so the card and the lane agree and the distance is the logic's own centring on a card whose four samplers spread by 0.067 UI. Not fixed yet.
-- **The card cost 42 CPU minutes at tt.** Each ngspice and Icarus process of `python3 -m benches.signoff_bench model --card --corner tt --jobs 2` was timed on its own. The small-deck curve took 17.5 CPU minutes, the two lane cuts 9.5, the ring's free-running codes 4.0 and its band scan 2.0, the block benches 4.5, training 2.2, the mismatch seeds 2.0 and the pad waveform 0.6 (42.4 in all, 26.6 minutes of wall time). The curve's down run swept all 22 codes below the 400 MHz code, although only codes 26 to 42 lock. Each small-deck run now runs in pipe mode and ends at the first code that fails to lock after one that locked, so the curve runs 20 codes at tt instead of 32. The codes that are still run read within 0.22 ps of the whole sweep, with the same lock flags, and the card's d_ck is unchanged. Under `signoff sim signoff/swaplane.toml model --corner tt` with `--card`, the card came out the same as before (d_ck within 0.005 ps, 9,998 word clocks, worst lane 0.080 UI) and the bench took 42.1 CPU minutes and 23.1 minutes of wall time, with 13.2 in the curve. That machine was fully loaded, and the same two cuts took 12.9 CPU minutes there against 9.5. At the first run's load the card costs about 36 CPU minutes, above the 25 that the CI can carry, so the CI model bench still runs without it.
+- **The card cost 42 CPU minutes at tt.** The small deck's down run swept all 22 codes below the 400 MHz code, although only codes 26 to 42 lock. Each small-deck run now runs in pipe mode and ends at the first code that fails to lock after one that locked, so the curve runs 20 codes at tt instead of 32. The codes that are still run read within 0.22 ps of the whole sweep, with the same lock flags, and the card came out as before (d_ck within 0.005 ps, 9,998 word clocks, worst lane 0.080 UI) under `signoff sim signoff/swaplane.toml model --corner tt` with `--card` (schematic card, bit model, recorded in 20e9ea2 with no commit named for the run). The cost of each step before and after is given in Link model (`doc/model.md`), Cost of the card.
 - **The ring sweeps depended on the number of jobs.** The free-running codes and the small-deck curve were split into as many runs as there were jobs, and each run starts from its own first code. The CI's lane bench, with six parts, read a free-running curve up to 0.3 MHz from that of a hand run with three. The split is now fixed by the sweep: two runs for the band scan and two for the free-running codes, and one small-deck run each way out of the 400 MHz code.
 - **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
 - **A short clk_buf bench cost as much as a lane cut.** The first bench let the ring free-run with its injection held off and put ck0 379 ps after its tap at code 36, against 301 ps in the cut, because clk_buf switches on tap edges that the injection shapes. Locked under clk_rx at the lane's clock pad waveform, with the receive side as clk_buf's load, the bench agreed with the cut's own clk_buf delay within 1.7 ps at codes 36 and 50. It still waited 27 and 30 periods for lock and took 5.1 and 5.6 CPU minutes, against 4.7 and 4.8 for the two cuts, so the card keeps the cuts.

@@ -1,6 +1,6 @@
 # Logic bench results
 
-Written by `python3 -m benches.logic --card tests/cases/lane_card_hand.json --folder build/logic_sweep --eye-step 0.01 --only eye --no-reset-test --record doc/logic_eye_sweep.md` (`make logic-sweep`) at commit 6aa9f3f, on the lane card lane_card_hand.json, eye centre step 0.01 UI. Every figure comes from the bit model, not from transistors.
+Written by `python3 -m benches.logic --card tests/cases/lane_card_hand.json --folder build/logic_sweep --eye-step 0.01 --only eye --no-reset-test --record doc/logic_eye_sweep.md` (`make logic-sweep`) at commit 6aa9f3f, on the lane card lane_card_hand.json, eye centre step 0.01 UI. Every figure comes from the bit model, not from transistors. The logic has changed since 6aa9f3f (the edge centring and the counted rot-to-rot offset), and this sweep has not been run on it.
 
 | case | checks passed | result |
 |---|---|---|

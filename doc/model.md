@@ -27,10 +27,13 @@ Its rising differential crossing gives the time origin of the lane card, because
 transmitter through the same blocks as the data.
 
 cal_mux, the samplers' input load and their kickback on `din` are not modelled. The kickback is not
-small. `benches/din_kickback.sp` holds the pad at a level and clocks four samplers behind cal_mux, and at
-tt, with the 4 um pad switch that cal_mux had then, it shows 52 mV peak to peak on `din` against 2.4 mV on the pad. With the pad at 0.4 V (every decision a
-one) `din` sags up to 14 mV in the middle of the UI, and at 0.05 V (every decision a zero) only 7 mV, so
-part of the kickback depends on the data and closes the eye.
+small. `benches/din_kickback.sp` holds the pad at a level and clocks four samplers behind cal_mux. At tt,
+with the 4 um pad switch that cal_mux had then, it shows 52 mV peak to peak on `din` against 2.4 mV on the
+pad. With the pad at 0.4 V (every decision a one) `din` sags up to 14 mV in the middle of the UI, and at
+0.05 V (every decision a zero) only 7 mV, so part of the kickback depends on the data and closes the eye.
+These are schematic figures of `python3 -m benches.spice benches/din_kickback.sp --corner tt --param
+level=0.4` (and `level=0.05`) on 0dcd66f, which added the deck and the figures together. The deck has not
+been run on the 20 um switch.
 
 ## Eyes
 
@@ -83,7 +86,7 @@ fit (`model/adler.py`) is a linear least-squares solve of the eight offsets, the
 tap term over every tap at three codes.
 
 The small deck is stepped outwards from the 400 MHz code on every fourth code until it unlocks, which gives
-the lock edges. The fit takes the measured codes nearest x = -0.6, 0 and 0.6, and every other measured code
+the lock edges. Each code is held until p0's phase settles by the ring bench's rule. The fit takes the measured codes nearest x = -0.6, 0 and 0.6, and every other measured code
 with abs(x) below 0.8 must lie within 0.01 UI of it on every tap. Where one does not, or fewer than five
 codes are usable, that corner falls back to the full lock sweep on every second code and prints that it
 did. The fall-back runs the codes between the first sweep's, again every fourth code outwards from the
@@ -95,9 +98,13 @@ with a 15 ps step at one checked code makes the corner fall back.
 ## Results
 
 The figures below come from the model on schematic block benches. tt and ss are from
-`make model CORNER=tt JOBS=1` and `make model CORNER=ss JOBS=1`. ff is from the same block benches and
-`benches.blocks.evaluate` without the ring runs. The transistor eyes are the lane bench's at the sampler
-input (CI run of the lane, 128 bits). No figure comes from an extracted layout.
+`make model CORNER=tt JOBS=1` and `make model CORNER=ss JOBS=1`, and ff is from the same block benches and
+`benches.blocks.evaluate` without the ring runs. The commit these runs were made on is not recorded. They
+were written down in 9d41da3 and 90b2692, on the circuits of that day. The transistor eyes are the lane
+bench's at the sampler input, 128 bits at each corner, from the CI run (`signoff run signoff/swaplane.toml
+-j 3`) whose figures 12e8ebc recorded, again with no commit named for the run. cal_mux (9e178b1) and the
+ring have changed since, and none of these runs was repeated on them. No figure comes from an extracted
+layout.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -126,8 +133,9 @@ aperture (34, 50 and 24 ps). The comparison uses the aggressors aligned with the
 width moves by up to 0.07 UI with that alignment.
 
 The model's eye is higher than the transistor eye at every corner. The driver, pads and channel are not the
-cause, because the transmitter bench's far-pad eye with quiet neighbours at tt (398 mV) is within 2% of the
-model under the same conditions (406 mV). The rest lies at `din`, where the samplers' kickback, which the
+cause, because the transmitter bench's far-pad eye with quiet neighbours at tt (398 mV, `make tx`,
+schematic, recorded in 685fe1f with no commit named) is within 2% of the model under the same conditions
+(406 mV, from the model runs above). The rest lies at `din`, where the samplers' kickback, which the
 model leaves out, moves the level by a data-dependent amount (see above).
 
 ### Training on the card of the same corner
@@ -155,12 +163,15 @@ common offset of that size is not modelled.
 The worst lane is outside the specification's 0.05 UI, and so is lane 0. Six lanes of die a and seven
 of die b end more than 0.05 UI from their window centres, although the card's sampler spread alone would
 leave a lane centred on its four samplers 0.034 UI from the centre. On the hand-written card, whose taps
-have no spread, the worst lane ends 0.028 UI from its centre. The logic now centres each lane on its window edges, and on this
-card it ends with the worst lane 0.039 UI from its centre (`doc/logic.md`).
+have no spread, the worst lane ends 0.028 UI from its centre. The logic now centres each lane on its window
+edges, and on this card (`tests/cases/lane_card_tt.json`) it ends with the worst lane 0.039 UI from its
+centre (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`, bit model, on 0d05829, where
+that logic and the card were added).
 
 A card from the small deck alone (`--no-cut`) moves every tap by clk_buf's delay of 300 to 345 ps, about
 half a UI, so the logic picks the other rot (lane 0 at detune 35, rot 0). Such a card at tt
-(`make model CUT=no`) trains in 9,998 word clocks and ends its worst lane 0.088 UI from its centre. The
+(`make model CUT=no`, schematic card and bit model, recorded in 96286d6 with no commit named for the run)
+trains in 9,998 word clocks and ends its worst lane 0.088 UI from its centre. The
 model's two training rows therefore barely depend on the cut, while lane 0's codes do.
 
 ## Running
@@ -184,7 +195,8 @@ clk_buf's own delay, about 300 to 345 ps at tt, so its codes must never be run o
 ### Cost of the card
 
 Each ngspice and Icarus process of `python3 -m benches.signoff_bench model --card --corner tt --jobs 2` was
-timed on its own, before and after the small deck curve was made to stop past each lock edge.
+timed on its own, before and after the small deck curve was made to stop past each lock edge (schematic).
+The two runs were recorded in 74e13ce and 20e9ea2, which name no commit for them.
 
 | step | CPU minutes, 32 curve codes | CPU minutes, curve stopped past the lock edges |
 |---|---|---|
@@ -202,9 +214,9 @@ The second run was made under `signoff sim signoff/swaplane.toml model --corner 
 loaded machine, where the same two cuts took a third more CPU time, so at the first run's load the card costs
 about 36 CPU minutes. The small deck runs once upward and once downward from the 400 MHz code whatever the
 number of jobs, and stops at the first code that fails to lock after one that locked. The ss and ff cards took
-49 and 47 CPU minutes (`--jobs 2` on 775ed09, with other runs on the machine). Under `signoff sim
-signoff/swaplane.toml model --corner tt` on 3b24188 with the machine fully loaded, the whole bench took 56 CPU
-minutes (35 of wall time), of which the clock measurement took 27, and trained in 13,311 word clocks with the
+49 and 47 CPU minutes (`--jobs 2` on 775ed09, schematic, with other runs on the machine). Under `signoff sim
+signoff/swaplane.toml model --corner tt` on 3b24188 (schematic card, bit model) with the machine fully loaded,
+the whole bench took 56 CPU minutes (35 of wall time), of which the clock measurement took 27, and trained in 13,311 word clocks with the
 worst lane 0.039 UI from its window centre.
 
 On the loaded ring the bench computes alone. `signoff sim signoff/swaplane.toml model --corner tt -j 2` on
@@ -225,8 +237,10 @@ timed from its deck to its last output, one thread a run.
 | training of both dies in Icarus | 156 |
 
 The fall-back now sweeps only the codes between the first sweep's, which took 420 s in the lane bench at tt
-on 09d18ed. With the fit held, the bench would come to about 1,460 CPU s at tt. The cuts still wait 20 to 25
-periods for lock from a cold start.
+on 09d18ed (schematic). With the fit held, the bench would come to about 1,460 CPU s at tt, an estimate from
+the table and not a run. The cuts of 4f39f8b waited 20 to 25 periods for lock from a cold start, behind the
+clock transmitters and the package. Since 06e4dda the cuts drive the clock pads with the recorded pad
+waveform and leave the transmitters and the package out, and their cost has not been measured again here.
 
 The lane bench compares the transistor eye with `benches.blocks.comparison`, which returns the model's
 PRBS7 eye and `model_height_error_pct` and `model_width_error_pct`. Pass it the aggressors' timing from
