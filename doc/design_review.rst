@@ -212,8 +212,8 @@ now, or that it is not yet covered and which part will cover it.
      - The lane bench builds lane 0's card from its own clock measurement and the sampler bench's offsets,
        trains the logic on it and runs the transistor lane on lane 0's codes and trims at tt, ss and ff
        (``tests/test_lane_bench.py``). The model put lane 0 within 0.004 UI of where the transistor lane
-       sampled (lane benches at tt, ss and ff, schematic, recorded in f20ccac with no commit named for the
-       runs).
+       sampled (``python3 -m benches.signoff_bench lane --corner C --jobs 3``, schematic, tt on 96286d6, ss
+       and ff on 08221a2).
    * - T1
      - Each ser8to4 divides its own ck200, so two lanes released near a ph0 edge can start a ph0 period apart.
      - major

@@ -1,6 +1,13 @@
 # Design failures
 
 Each entry names what failed, why, and what changed. Entries are grouped by block and kept after the fix.
+An entry names the run behind its figures where one was recorded, and otherwise the commit that recorded them.
+
+The entries from Channel to sampler were written with the first cut of the lane (fc46362), apart from cal_mux
+and vref_div. Their figures come from each block's own bench deck at the corners named (`benches/BLOCK.sp`,
+schematic), and those of the channel from the fit in `model/channel.py` (model). No commit was recorded for
+those runs. The figures after each change belong to the blocks as committed in fc46362, which main still
+holds, and the figures before a change come from states that were never committed.
 
 ## Channel
 
@@ -64,10 +71,13 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 - **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range. The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
 - **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
-- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`), against 2,420 to 2,890 CPU s in the CI.
-- **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again.
+- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`, schematic, recorded in 0f4abec with no commit named), against 2,420 to 2,890 CPU s in the CI.
+- **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again. These are ring bench runs at tt and -40 C (schematic), recorded in 169d3ff with no command line or commit named.
 
 ## Lane bench
+
+The figures of the first four entries come from lane and clock-path bench runs (schematic) recorded in e2067f7,
+685fe1f and ca8bf62, which name no command line or commit for them.
 
 - **Over 15 minutes at tt.** Sweeping the lock of all 64 detune codes took 8.5 minutes of wall time before the clock path and the lane itself started, and the first lane bench at tt took 24 minutes in all. The lane bench now locks every second code, spreads each sweep evenly over six runs, and measures the clock path at mid-code of the chosen band while the ring sweeps run. The lane transient waits 34 ns for lock (the ring's phase is within 0.01 UI of its final value by 33 ns at tt), compares 128 bits, and runs with trtol at 14. The ring bench still sweeps every code.
 - **The stand-in missed the eye centre by 0.09 and 0.12 UI at ss and ff.** The clock-path bench drove the far clock pads with ideal 150 ps edges of 0.92 V, twice the 0.45 V that the lane's pads see, so clk_rx's delay in the bench was not its delay in the lane. A side-by-side look at the lane's waveforms showed the data eye centre within 0.008 UI of 0.5 UI after the clock pad crossing at every corner, which left the clock side. The bench now drives the clock pair from two 50 ohm sources with 60 ps edges through the transmit pads and the package model, which brought ss to 0.056 UI. The ff lane still sampled 0.12 UI early with the same codes, and there the bench put the sampler clocks about 70 ps later than the lane did. The cause is given in the next entry.
@@ -79,17 +89,17 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 
 ## ilro at the corners
 
-- **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
+- **No lock edge at ss and 125 C.** At the slow corner and 125 C the ring needed its top band, and there every detune code locked once one carry-upset code was stepped over, so the ring bench found neither edge. With ien in the ring the injection tails are cut while ien is low, and the high edge now lies at code 62 (`python3 -m benches.ring --corner ss`, schematic, recorded in 685fe1f with no commit named: 0.83 UI, largest step 0.028 UI, low edge mirrored about the 400 MHz code). The detune range there is still about as wide as the lock range, against the plan's rule that it be wider.
 - **A detune unit that follows the ring's control current missed the fast corner (first attempt, branch `ring`).** A fine unit taken as a small fraction of a replica of the base and band current, with the shaper also held by ien and centring units switched in while ien is high, was run with the ring bench at all six ring points. It held k inside 1.2 to 1.45 at ss and 125 C only. Elsewhere the fine range came out too wide, because the ring's frequency-per-current slope, and with it the fine range, is much steeper at ff and -40 C while the lock range stays about the same. At ff the phase gain fell, and the deskew range with it fell below the specification's 0.5 UI. The lock centre also moved from below 400 MHz at -40 C to above it at 125 C. The fine unit needs a process and temperature share, and ff a slower injection ramp. The branch was not merged, and the figures of its runs are not quoted here.
 - **A fine unit with a temperature share still missed ff (second attempt, branch `ring3`).** The fine unit was taken from its own diode and fed with a quarter of the base and band replica less two steals: a long copy of the reference NMOS, which takes most at -40 C, and a short NMOS below threshold on the unit diode, which takes most at 125 C and at ff. Its sizes came from DC operating points of the bias path at the six points, and four of the six ring points were run with the ring bench (ss at -40 C and tt at 125 C were not). The spread of k between the extremes narrowed, but ss and 125 C fell just below 1.2 and ff and 125 C stayed well above 1.45, and no pair of steal currents tried matched all six points without cancelling more than half of the copy. The phase gain stayed low at ff at both temperatures, so the deskew range there was below the specification's 0.5 UI whatever k was. A slower and a quicker injection ramp at ff both lowered the phase gain further, so the ramp is not the way to a larger phase span at ff either. The branch was not merged, and the figures of its runs are not quoted here. The ring keeps its fixed detune unit.
-- **Which lock edge is seen at ss and 125 C depends on half a code.** The fine range there (38.3 MHz) is about the lock range (k = 0.99), so one edge always lies beyond the codes. The 25 ps step lowers the free-running curve by about 0.6 MHz, so code 0 falls out of lock and code 63 comes in. The low edge (code 1) is then seen and the high one mirrored about 400 MHz, where the CI saw the high edge (code 62) and mirrored the low one. Because the lock range is not centred on 400 MHz, the mirrored range is 9.69% against 9.19%, 52 codes are used against 48, and the deskew range is 0.931 UI against 0.829 UI (largest step 0.033 UI against 0.028 UI).
+- **Which lock edge is seen at ss and 125 C depends on half a code.** The fine range there (38.3 MHz) is about the lock range (k = 0.99), so one edge always lies beyond the codes. The 25 ps step lowers the free-running curve by about 0.6 MHz, so code 0 falls out of lock and code 63 comes in. The low edge (code 1) is then seen and the high one mirrored about 400 MHz, where the CI saw the high edge (code 62) and mirrored the low one. Because the lock range is not centred on 400 MHz, the mirrored range is 9.69% against 9.19%, 52 codes are used against 48, and the deskew range is 0.931 UI against 0.829 UI (largest step 0.033 UI against 0.028 UI). The run at 25 ps is the ring bench at ss and 125 C on 60a0670 (schematic, as in Design review, A4), and the CI run that saw code 62 is not named.
 - **The ring bench loaded its taps unlike the lane.** Each tap carries a 3 fF capacitor, while in the lane the taps drive clk_buf. The lane card takes its band, free-running curve and 400 MHz code from the ring bench, and the locked phase from the small deck under clk_rx, which carries clk_buf, so the two disagree. At ss the card chose band 7 with 400 MHz at code 30.1 on the 3 fF curve (clean-clone CI of 2a364d5), the small deck locked every code from 0 to 40, and the hidden low edge was mirrored to code 20.2. Only 8 codes were usable, one rot covered 0.33 UI, and training left the worst lane 0.236 UI from its window centre.
 
   An attempt on branch `tapload` loaded the ring bench's taps with clk_buf (rot low) and one sampler clock gate on each of its outputs, as the small deck does, and gave the injection source clk_rx's own edges. With that load the ring ran faster at ss and 125 C and slower at ff and -40 C, so another band was chosen at both. At ss the card then held many more usable codes, training on the ss and ff cards ended much nearer the window centres, and the ss lane ran without error with its sampling point inside the project's 0.05 UI. The odd samplers at ss still decided before the even ones, which alone keeps a lane a little off its centre, and the logic's rot 1 picks landed farther from the centre than the best codes of the card's curve. The branch was not merged, because at ss and -40 C its ring bench's largest step between adjacent codes missed the specification's 0.05 UI where the 3 fF bench met it, with a smooth free-running curve there, so the cause is not known, and because the lane bench was not run on it at tt and ff. Its figures are not quoted here.
 - **Every ring run was simulated twice.** In batch mode ngspice runs a deck's `.tran` line again once its `.control` section has ended, and that section had already run it. The ring deck, the clk_buf bench and the mux4to1 bench were built that way. The second run of the ring deck only printed failed parameter measures, so no figure changed, but every ring bench and lane card ring run cost twice its CPU time. Each of the three decks now ends its control section with `quit`.
 
 
-The entries below come from branch ringpark (the loaded ring bench of ringload and the repaired ring of ringfix), which is merged into main's history without its tree, so its commits can be checked out and its runs repeated while the ring bench in CI stays the 3 fF bench. They are kept in the order they were found.
+The entries below come from branch ringpark (the loaded ring bench of ringload and the repaired ring of ringfix), which is merged into main's history without its tree, so its commits can be checked out and its runs repeated while the ring bench in CI stays the 3 fF bench. They are kept in the order they were found. Figures that an entry gives without a command come from DC operating points, DC sweeps and stand-in runs on that branch (schematic), recorded in c90ffb8 with no command or commit.
 
 - **Parked taps joined through the stage that holds the pending edge.** With r0 to r3 parked low and r4 to r7 high, stage 0 holds the ring's one pending transition. Its input switches and cross-coupled keepers joined r0 and r4 through its floating sp and sn nodes, so the park devices fought and drew 59 uA while disabled, with r0 at 0.19 V (DC operating point at tt and 27 C). The keepers of every stage are now cut from sp and sn while en is low, which leaves 0.03 uA and both parked rails clean.
 - **Longer injection tails made the slow corner worse.** The 0.3 um NMOS tail, a 0.15 share of the 2 um nctl diode, carries 4.5 uA at ss and -40 C against 6.8 uA on the PMOS side, so the injection pulls a third less than it pushes there (DC sweep of the injector with a 45 uA control current). Tails of 1.2 and 0.6 um at 1 um length give 7.4 and 7.5 uA at ss and -40 C. On a stand-in ring bench with clk_buf on the taps and clk_rx driven from the pads (every second code, ring with the tap buffers), they widened the lock range at ss and -40 C from 7.4% to 11.7% and raised the phase gain from 0.45 to 0.60 UI per unit of x, and the fine range fell to the lock range (k from 1.61 to 1.00), so the low edge left the codes. The tails were put back to 0.6 and 0.3 um at 0.5 um.
@@ -203,9 +213,9 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 
 - **A whole des4to8 as the sampler's load.** It tripled the cost of every time point, and its floating latch nodes took over 3,000 iterations to reach an operating point, so one mismatch sample ran for minutes. The bench now loads q with the des4to8 input latch of sampler 0 and its two clock inverters, taken from des4to8.sp.
 - **One decision per transient.** Started from an operating point, every decision found the NOR latch metastable (q at 0.61 V) and vref without the kickback ripple that vref_div's 4.6 ns time constant builds up over several clock cycles. The bench now runs a single transient at 400 MHz and stops in every reset half to set the next input, so each decision carries the lane's history and ripple.
-- **One sampler on din and vref.** The bench put one sampler on din and vref, where the lane has four that kick both a quarter period apart. It now has four samplers, each with its own mismatch, clock (ck0 to ck270, pulse sources through 100 ohm, 0.625 ns apart) and trim lines, and one whole des4to8 on their four q. One transient stops 0.25 ns before each sampler's edge, reads that sampler's last decision and sets din and its trim lines, so all four are searched and calibrated at once while the other three keep deciding. The deck prints every sampler's figures, the worst trimmed offset of the four as `trimmed_offset_mv` and sampler 0's untrimmed offset as `untrimmed_offset_mv`. The logic calibrates the samplers one after another, and the bench calibrates all four at once, which changes only the trims that the other three hold meanwhile. A sample costs 235 CPU s on average (7,040 s for 30 on a loaded machine), against about 20 s for the one-sampler bench, so the bench's time limit is now 10 minutes a run.
+- **One sampler on din and vref.** The bench put one sampler on din and vref, where the lane has four that kick both a quarter period apart. It now has four samplers, each with its own mismatch, clock (ck0 to ck270, pulse sources through 100 ohm, 0.625 ns apart) and trim lines, and one whole des4to8 on their four q. One transient stops 0.25 ns before each sampler's edge, reads that sampler's last decision and sets din and its trim lines, so all four are searched and calibrated at once while the other three keep deciding. The deck prints every sampler's figures, the worst trimmed offset of the four as `trimmed_offset_mv` and sampler 0's untrimmed offset as `untrimmed_offset_mv`. The logic calibrates the samplers one after another, and the bench calibrates all four at once, which changes only the trims that the other three hold meanwhile. A sample costs 235 CPU s on average (7,040 s for 30 on a loaded machine, recorded in 5c68d1f with the 30-sample run of aba63db below), against about 20 s for the one-sampler bench, so the bench's time limit is now 10 minutes a run.
 - **Search decisions booked at another sampler's level.** The first four-sampler deck booked each decision at the din level set last, which belonged to the sampler served just before, so thresholds read up to 200 mV and the range check voided the run. Each sampler now keeps the level that it was tested at.
-- **The des4to8 cut is not des4to8.** With des4to8 in the bench's cell list, signoff refused the deck, because the input latches and clock inverters cut out of des4to8.sp do not instantiate des4to8. The four samplers now drive one whole des4to8 as in the lane, its reset released at 1 ns. Beside four samplers it costs about 1.2 to 1.3 times the cut (53 CPU s for 46 ns against 39 to 45 s), its operating point converges by gmin stepping, and seed 1 gives the same figures on either load.
+- **The des4to8 cut is not des4to8.** With des4to8 in the bench's cell list, signoff refused the deck, because the input latches and clock inverters cut out of des4to8.sp do not instantiate des4to8. The four samplers now drive one whole des4to8 as in the lane, its reset released at 1 ns. Beside four samplers it costs about 1.2 to 1.3 times the cut (53 CPU s for 46 ns against 39 to 45 s, no recorded run), its operating point converges by gmin stepping, and seed 1 gives the same figures on either load.
 
   Over 30 samples at tt (`signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on aba63db, schematic) the worst trimmed offset of the four samplers is 11.00 mV (seed 19, sampler 2), 0 of 30 samples are above 12 mV and 0 of 120 samplers end at the range limit. Sampler 0's untrimmed offset has a sigma of 13.6 mV and a mean of -12.8 mV, and all 120 samplers give 12.5 mV. Every trimmed offset is negative (mean -6.4 mV, sigma 2.5 mV), so every trimmed threshold sits a few mV low. In a 45 ns mission transient of the same circuit at seed 1 with din held at vref's level (a one-off run on aba63db, not kept as a bench), vref's mean moved by only 0.28 mV under the four samplers' kickback, so the shift does not come from the reference's level. Two causes remain and are not yet separated: a logic step that ties at one of two decisions drops its bit, which lowers the threshold whichever the sign, and the kick of each input device on din settles through the pad in mission and through vref's 3.5 pF in calibration.
 
@@ -248,25 +258,25 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 
 ## Link model
 
-- **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI.
-- **Training from the model bench wrote no result.** `benches.logic.train` handed cocotb a relative run folder, and the simulator, which runs inside that folder, then opened `build/.../result.json` relative to itself and found no such path. `make model` and `make train` both failed after the whole Icarus run (5 CPU minutes). The folder is now resolved before the run.
-- **The sampler bench ran twice in every card run.** The clock side started its own sampler bench for the clock-to-aperture delay while the block benches ran the same deck, at about 4 CPU minutes each at tt. The clock side now reads the delay from the block benches' run, and both share one pool of ngspice jobs.
-- **The logic's codes sample 0.058 UI from the eye centre at tt.** With lane 0's codes and trims from the training on its own tt card (band 2, detune 36, rot 1, trims 0x11), the transistor lane ran 128 bits without error, but its worst sampler decided 0.058 UI from the eye centre, against 0.041 UI with the stand-in's codes. The model put the same codes 0.059 UI from the window centre, so the card and the lane agree and the distance is the logic's own centring on a card whose four samplers spread by 0.067 UI. Not fixed yet.
+- **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI (model, recorded in 5006db4 with no command or commit named).
+- **Training from the model bench wrote no result.** `benches.logic.train` handed cocotb a relative run folder, and the simulator, which runs inside that folder, then opened `build/.../result.json` relative to itself and found no such path. `make model` and `make train` both failed after the whole Icarus run (5 CPU minutes, recorded in 6b17bb6 with no commit named). The folder is now resolved before the run.
+- **The sampler bench ran twice in every card run.** The clock side started its own sampler bench for the clock-to-aperture delay while the block benches ran the same deck, at about 4 CPU minutes each at tt (schematic, recorded in 6b17bb6 with no commit named). The clock side now reads the delay from the block benches' run, and both share one pool of ngspice jobs.
+- **The logic's codes sample 0.058 UI from the eye centre at tt.** With lane 0's codes and trims from the training on its own tt card (band 2, detune 36, rot 1, trims 0x11), the transistor lane (the lane bench on 96286d6 of Link model, Training on the card of the same corner, schematic) ran 128 bits without error, but its worst sampler decided 0.058 UI from the eye centre, against 0.041 UI with the stand-in's codes. The model put the same codes 0.059 UI from the window centre, so the card and the lane agree and the distance is the logic's own centring on a card whose four samplers spread by 0.067 UI. Not fixed yet.
 - **The card cost 42 CPU minutes at tt.** The small deck's down run swept all 22 codes below the 400 MHz code, although only codes 26 to 42 lock. Each small-deck run now runs in pipe mode and ends at the first code that fails to lock after one that locked, so the curve runs 20 codes at tt instead of 32. The codes that are still run read within 0.22 ps of the whole sweep, with the same lock flags, and the card came out as before (d_ck within 0.005 ps, 9,998 word clocks, worst lane 0.080 UI) under `signoff sim signoff/swaplane.toml model --corner tt` with `--card` (schematic card, bit model, recorded in 20e9ea2 with no commit named for the run). The cost of each step before and after is given in Link model (`doc/model.md`), Cost of the card.
-- **The ring sweeps depended on the number of jobs.** The free-running codes and the small-deck curve were split into as many runs as there were jobs, and each run starts from its own first code. The CI's lane bench, with six parts, read a free-running curve up to 0.3 MHz from that of a hand run with three. The split is now fixed by the sweep: two runs for the band scan and two for the free-running codes, and one small-deck run each way out of the 400 MHz code.
-- **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
-- **A short clk_buf bench cost as much as a lane cut.** The first bench let the ring free-run with its injection held off and put ck0 379 ps after its tap at code 36, against 301 ps in the cut, because clk_buf switches on tap edges that the injection shapes. Locked under clk_rx at the lane's clock pad waveform, with the receive side as clk_buf's load, the bench agreed with the cut's own clk_buf delay within 1.7 ps at codes 36 and 50. It still waited 27 and 30 periods for lock and took 5.1 and 5.6 CPU minutes, against 4.7 and 4.8 for the two cuts, so the card keeps the cuts.
+- **The ring sweeps depended on the number of jobs.** The free-running codes and the small-deck curve were split into as many runs as there were jobs, and each run starts from its own first code. The CI's lane bench, with six parts, read a free-running curve up to 0.3 MHz from that of a hand run with three (schematic, recorded in 74e13ce with no commit named for either run). The split is now fixed by the sweep: two runs for the band scan and two for the free-running codes, and one small-deck run each way out of the 400 MHz code.
+- **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`, schematic card and bit model, recorded in 74e13ce with no commit named). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
+- **A short clk_buf bench cost as much as a lane cut.** The first bench let the ring free-run with its injection held off and put ck0 379 ps after its tap at code 36, against 301 ps in the cut, because clk_buf switches on tap edges that the injection shapes. Locked under clk_rx at the lane's clock pad waveform, with the receive side as clk_buf's load, the bench agreed with the cut's own clk_buf delay within 1.7 ps at codes 36 and 50. It still waited 27 and 30 periods for lock and took 5.1 and 5.6 CPU minutes, against 4.7 and 4.8 for the two cuts, so the card keeps the cuts (schematic, recorded in 74e13ce with no command or commit named).
 
 - **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt), while the ring bench keeps 25 ps.
 
-- **The model bench cost 52 CPU minutes at tt.** With its two mismatch seeds cut short, `signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76 (schematic) took 3,126 CPU s and 30 minutes of wall time on a machine shared with two lane benches. It met training_time (13,359 word clocks), training_centre (0.039 UI) and margin_stretch (0.744 UI), with lane 0 at band 2, detune 33, rot 1 and trims 0x11. The clock side took 22 minutes of wall time, the two lane cuts about 8 of them, each waiting 18 to 19 periods for lock from a cold start before 11 periods of measurement. Starting the cuts from the small deck's locked node voltages was not built, so the bench stays about twice its budget of 25 CPU minutes.
+- **The model bench cost 52 CPU minutes at tt.** With its two mismatch seeds cut short, `signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76 (schematic) took 3,126 CPU s and 30 minutes of wall time on a machine shared with two lane benches. It met training_time (13,359 word clocks), training_centre (0.039 UI) and margin_stretch (0.744 UI), with lane 0 at band 2, detune 33, rot 1 and trims 0x11. The clock side took 22 minutes of wall time, the two lane cuts about 8 of them, each waiting 18 to 19 periods for lock from a cold start before 11 periods of measurement. Starting the cuts from the small deck's locked node voltages was not built, so on 53c2f76 the bench cost about twice its budget of that time (25 CPU minutes). Its cost since is listed in `signoff/pending` (`lane-bench-cpu`).
 
 ## The logic's cell budget
 
 - **63,937 cells against a budget of 14,000.** With the edge centring, the logic of commit 3b24188 mapped to 63,937 cells and 12,520 flip-flops (`python3 -m benches.logic_synth`). By module (`python3 -m benches.logic_synth --modules`), the 16 lane_train instances took 34,551 cells, rx_lane 13,008, prbs_check 5,481 and train_seq 4,147. Most of the edge centring's 13,262 cells were its 2,048 pass bits, each with a write enable and a code decoder, and two 64-to-1 read multiplexers a lane.
 - **What was changed.** The pass bits are now two rings a lane that turn one code a step, so the code being read is always at bit 0, and SCAN and PICK feed each code with both rots. The phase maps and the window search moved from the lanes into the sequencer, as two shared maps that are searched two bins a word clock while the next lane is marked. From branch `area` the FIFO entries, the checker's history and error count and the preparation results were put on latch-based clock gates, the transmit word selects were shared and the queried code offset is computed once in the sequencer. The reciprocals and the gain now use one divider module, and the edge pick and the map pick are one nearest-code search. Training on the hand, tt, ss and ff cards gives the same codes and trims on every lane as before and takes 32, 48, 272 and 208 word clocks longer. The logic now maps to 43,317 cells and 11,501 flip-flops (commit ab8fd10), with lane_train at 18,922 cells, rx_lane at 9,586 and prbs_check at 4,496.
 - **What was not done.** A sweep in code order (both rots at each code) with a few run registers a lane was weighed and not built. Lanes without an edge run are placed on the phase map, which needs the pass bit of every code in its own rot after the whole die's gain is known, so the 128 bits a lane stay in some form. Counting the run, edge and gain registers that such a sweep keeps for each lane and rot gives about 86 flip-flops a lane before the map's bits, against 128 in the rings, which need no multiplexer. Counting the band scan one lane a word clock was weighed on branch `area`, which was not merged. It saves cells in every lane but lengthens training, and training on the hand card already takes 18,815 of the 20,000 word clocks allowed (`python3 -m benches.logic` on ab8fd10), so it was left out.
-- **What is left.** The budget is still missed by a factor of three, and the flip-flops alone come close to it. Every lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word bits, besides its counters, trims and training results. A budget of 14,000 cells needs a smaller parts list or the per-lane state in memory macros, which is a change of the plan.
+- **What is left.** Against 14,000 cells the logic of ab8fd10 was three times over budget, and its flip-flops alone came close to it. Every lane keeps 128 FIFO bits, 128 pass bits, 38 PRBS generator bits, 48 checker bits and 16 transmit word bits, besides its counters, trims and training results. The plan's revision after the trained lane raised the budget to 35,000 cells (Design review, P10), and the logic with the counted rot-to-rot offset still misses it (48,147 cells, `python3 -m benches.logic_synth` on 59879d2, in `doc/logic.md`).
 
 ## Lock edge search
 
@@ -274,13 +284,13 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 
 ## Logic bench under signoff (CI of 9ab4f38)
 
-The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time).
+The logic bench printed its figures as `logic.failures = 0` and so on, with the bench's name in front. signoff reads a bench's figures by their own names (`failures`, `cases`, `unknown_outputs`) and found none, so the three logic rows had no value in CI although every case passed. The bench and the reset test now print the bare names, the reset test's output goes to the log and its figure is printed once, and the bench runs in the sign-off run's own folder. `signoff sim signoff/swaplane.toml logic --corner tt` then met all three rows (13 cases, 0 failures, 0 unknown outputs, 11 min of wall time, model, on the tree of 7399c4a, which holds the change and these figures).
 
 ## Training on a measured card
 
-- **The logic's centre misses on the same-corner cards.** With the lane card that the lane bench builds from its own clock measurement, training ends with its worst lane 0.080 UI (tt), 0.158 UI (ss) and 0.217 UI (ff) from the window centre, against 0.028 UI on the hand-written card, and lane 0's codes put the transistor lane's worst sampler 0.058, 0.137 and 0.111 UI from the eye centre (`python3 -m benches.signoff_bench lane`, 0 errors at every corner). The model predicted the lane within 0.004 UI, so the card is right and the placement is not. The cause is given in the next entry.
-- **Training on the CI's ss card stopped before it started.** The lane bench's training built every case of the logic bench before it picked the reset run, and the lock-offset case (lanes shifted 8 to 16 codes from mid-code) found no room on the ss card of the clean-clone CI run: lane 5's shifted ring put band 7 nearer mid-code than band 6, so the lane bench failed at ss. That run's lane bench split its sweeps into more parallel runs than a hand run with `--jobs 3` (its clock-path curve took 32 codes in 6 runs, not 3), and its card's free-running curve differs from the hand run's by up to 0.3 MHz, probably because each part of a split sweep starts from its own first code. The figures of the ring sweeps therefore depend a little on the number of jobs, which is not fixed yet. Training now builds only the reset run, and the lock-offset case is built only when it runs. On that same card, `benches.logic.train` then left lane 0 at band 7, detune 26, rot 1 and trims 0x11, the codes of the hand-run ss lane (9,118 word clocks, worst lane 0.157 UI).
-- **The logic's phase gain and code range did not fit the measured rings.** A Python copy of the logic's deskew rule was run on the lanes of both dies of each card, with three phase maps: the logic's own (x linear in code) and x from the card's free-running curve, both at the logic's 0.42 UI per radian, and the card's own phase curve (mean of the four sampler clocks). The table gives the worst lane's distance from its window centre.
+- **The logic's centre misses on the same-corner cards.** With the lane card that the lane bench builds from its own clock measurement, training ends with its worst lane 0.080 UI (tt), 0.158 UI (ss) and 0.217 UI (ff) from the window centre, against 0.028 UI on the hand-written card, and lane 0's codes put the transistor lane's worst sampler 0.058, 0.137 and 0.111 UI from the eye centre (`python3 -m benches.signoff_bench lane --corner C --jobs 3`, schematic, 0 errors at every corner). These are the lane benches whose cards `tests/cases` kept until 759db3e, tt from 96286d6 and ss and ff from 08221a2. The model predicted the lane within 0.004 UI, so the card is right and the placement is not. The cause is given in the next entry.
+- **Training on the CI's ss card stopped before it started.** The lane bench's training built every case of the logic bench before it picked the reset run, and the lock-offset case (lanes shifted 8 to 16 codes from mid-code) found no room on the ss card of the clean-clone CI run: lane 5's shifted ring put band 7 nearer mid-code than band 6, so the lane bench failed at ss. That run's lane bench split its sweeps into more parallel runs than a hand run with `--jobs 3` (its clock-path curve took 32 codes in 6 runs, not 3), and its card's free-running curve differs from the hand run's by up to 0.3 MHz, probably because each part of a split sweep starts from its own first code. The figures of the ring sweeps therefore depend a little on the number of jobs, which is not fixed yet. Training now builds only the reset run, and the lock-offset case is built only when it runs. On that same card, `benches.logic.train` then left lane 0 at band 7, detune 26, rot 1 and trims 0x11, the codes of the hand-run ss lane (9,118 word clocks, worst lane 0.157 UI, model, on the tree of b1cd894, which holds the change and these figures).
+- **The logic's phase gain and code range did not fit the measured rings.** A Python copy of the logic's deskew rule was run on the lanes of both dies of each card, with three phase maps: the logic's own (x linear in code) and x from the card's free-running curve, both at the logic's 0.42 UI per radian, and the card's own phase curve (mean of the four sampler clocks). The table gives the worst lane's distance from its window centre (model). The copy is not kept in the project, and its runs were recorded in 0d05829 with no command or commit.
 
   | card | ring's phase gain | logic's map | x from the free-running curve | card's curve, abs(x) < 0.8 | logic's map at the ring's gain | card's curve, every locked code |
   |---|---|---|---|---|---|---|
@@ -293,9 +303,9 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 
   The logic now centres a lane from its window edges wherever it can. The deskew sweep covers every locked code and keeps a pass bit per code and rot. Because rot 1 samples half a UI after rot 0, the codes at which the other rot fails lie symmetrically about the window centre, so a run of such codes bounded by passing codes gives the centre from the midpoint of its edges in asin(x), whatever the gain. Lanes without such a run fall back to the phase map, whose gain is now measured from the edges that both rots show (half a UI apart), or taken from PHASE_GAIN when the die shows fewer than 4 of them. A lock edge found by the count can be a code that does not lock. Such a code fails in both rots, so at first it gave the same edge in both sweeps, a false pair of zero width, and on the ss card the worst lane ended 0.285 UI from its centre. A code that fails in both rots is no longer taken as an edge, which brought ss back to 0.158 UI.
 
-  The first bench run of the edge centring then put lane 4 of die a 0.074 UI from its window centre when die b was released 500 word clocks later, against 0.021 UI with both dies released together. A dwell in which the far die's polarity turns counts as error-free, and at a failing code the random words show a clean word of the other polarity in about one dwell in 2,000, so one code inside the other rot's failing run passed and split the run. The old map hid such a code, because a code that passes marks no bin. A dwell with a polarity turn now still fails when it has three or more bad words, since a real turn spoils at most two.
+  The first bench run of the edge centring then put lane 4 of die a 0.074 UI from its window centre when die b was released 500 word clocks later, against 0.021 UI with both dies released together (logic bench, model, recorded in 0d05829 with no commit named, as are the 0.285 and 0.158 UI above). A dwell in which the far die's polarity turns counts as error-free, and at a failing code the random words show a clean word of the other polarity in about one dwell in 2,000, so one code inside the other rot's failing run passed and split the run. The old map hid such a code, because a code that passes marks no bin. A dwell with a polarity turn now still fails when it has three or more bad words, since a real turn spoils at most two.
 
-  Training on the tt card (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`) now ends with the worst lane 0.039 UI from its window centre after 13,311 word clocks, and on the hand card 0.028 UI after 18,783 word clocks. The ss and ff cards still end at 0.158 and 0.217 UI. In the Python copy, at most three lanes of a die there show a bounded run and fewer than 4 edges appear in both rots, so the map keeps the reset gain. Their rings would need more phase per rot over the locked codes, or a phase curve close to asin(x) near the lock edges, before the logic can centre them.
+  Training on the tt card (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json` on 0d05829, model, with the cards of 96286d6 and 08221a2 that `tests/cases` then held) now ends with the worst lane 0.039 UI from its window centre after 13,311 word clocks, and on the hand card 0.028 UI after 18,783 word clocks. The ss and ff cards still end at 0.158 and 0.217 UI. In the Python copy, at most three lanes of a die there show a bounded run and fewer than 4 edges appear in both rots, so the map keeps the reset gain. Their rings would need more phase per rot over the locked codes, or a phase curve close to asin(x) near the lock edges, before the logic can centre them.
 
 - **A lane card moved to the small deck's lock centre changed the band the logic chose.** Branch lockcount
   (merged in 45b9aad and taken out in 7c0e321) placed the card's lock edges from the small deck's own lock
@@ -364,19 +374,23 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 - **A ring injected at stage 0 alone spreads its samplers with abs(x).** The spread is about twice the
   rot-to-rot offset, so the two ends of a failing run see unequal spreads and its midpoint lies up to about
   0.03 UI off the other rot's centre. Taking that into the edge centre in a Python copy of the rule lowered the
-  mean on the stage-0 card from 0.040 to 0.033 UI but left the worst lane at 0.071 UI, and it would be wrong by
+  mean on the stage-0 card from 0.040 to 0.033 UI but left the worst lane at 0.071 UI (model, a copy not kept in
+  the project, recorded in 6bea53b with no command or commit), and it would be wrong by
   the same amount on a ring injected in quadrature, whose spread stays near zero. It was left out. Both
-  stage-0 cases are listed misses (10 of 15 and 9 of 15 lanes beyond half their spread plus half a code step).
+  stage-0 cases are listed misses (10 of 15 and 9 of 15 lanes beyond half their spread plus half a code step,
+  `python3 -m benches.logic --jobs 2` on f55cc40, model).
 - **The hand card's odd taps do not follow the ring.** They trail their even taps by a fixed 0.511 UI, where
   one uninjected stage gives 0.546 to 0.461 UI over its 36 MHz lock range. With the counted offset one lane of
-  the W = 0.45 UI eye case (centre +0.70 UI) ends 0.053 UI from its window centre, a listed miss. The card is
+  the W = 0.45 UI eye case (centre +0.70 UI) ends 0.053 UI from its window centre, a listed miss
+  (`python3 -m benches.logic --jobs 2` on f55cc40, model). The card is
   kept as it was written.
 - **The cocotb runner's Verilator build made the bench slower than Icarus.** The runner passes
   `--public-flat-rw`, which keeps every signal reachable and evaluates much of the logic in every time slot,
   and the 32 recovered clocks of a two-die run make many slots. A tt training run took 146 CPU s against
   Icarus's 110. The bench now verilates the testbench itself with only the bench's own signals public
   (`tests/logic/public.vlt`). The hand card's reset run then takes 73 s and a one-die run 3 to 6 s, and the
-  whole bench 6.1 CPU minutes against 60 to 65 on Icarus.
+  whole bench 6.1 CPU minutes against 60 to 65 on Icarus (model, recorded in 6bea53b with no command line or
+  commit named).
 
 ## Sampler offset bench cost
 
@@ -429,8 +443,8 @@ The logic bench printed its figures as `logic.failures = 0` and so on, with the 
 
 - **A measure in ngspice's control loop keeps 7 digits.** The settle sweep first read p0's last edge as an
   absolute time. Late in a sweep (near 0.28 us) 7 digits resolve 0.1 ps, which is 1.6e-4 UI, and the Aitken
-  extrapolation magnifies that to about 0.002 UI, the size of its own agreement test. At tt -40 C on 825238a
-  the sweep then held codes 7 to 9 to the cap and took code 46 that the bench refused, so the lock edges came
+  extrapolation magnifies that to about 0.002 UI, the size of its own agreement test. In the ring bench
+  at tt -40 C on 825238a (`benches.ring`, schematic) the sweep then held codes 7 to 9 to the cap and took code 46 that the bench refused, so the lock edges came
   out at 10 and 47 and the deskew range at 0.610 UI. The edge is now measured from a whole period two periods
   back, which keeps 1e-15 s, and the edges came out at 9 and 50 (4e4dacd).
 - **Two readings of one settle rule disagree at its threshold.** With the edge measured exactly, ngspice
@@ -474,8 +488,8 @@ Code 44 locked at 399.98 MHz and is taken as the code nearest x = 0 from the fre
 ## Counted rot offset on the lanes' cards
 
 The logic's counted rot-to-rot offset (f55cc40) did not centre the lanes on attempt 3's cards. The tt lane
-bench on 09d18ed, with the logic before the offset, trained lane 0 to band 3, detune 11, rot 1 and sampled
-0.041 UI from the transistor eye centre. In the clean-clone CI run of 1a55b01, with the offset, the tt lane
+bench on 09d18ed (`signoff sim signoff/swaplane.toml lane --corner tt -j 2`, schematic), with the logic before the offset, trained lane 0 to band 3, detune 11, rot 1 and sampled
+0.041 UI from the transistor eye centre. In the clean-clone CI run of 1a55b01 (schematic), with the offset, the tt lane
 trained to detune 12 and sampled 0.063 UI, while the worst lane of training stayed at 0.087 UI (tt) and
 0.104 UI (ss), so the offset changed lane 0's pick by one code and the spread of the four
 samplers set the rest. The cause is the same as on the stage-0 cards of the logic bench. On a ring injected at

@@ -31,9 +31,9 @@ small. `benches/din_kickback.sp` holds the pad at a level and clocks four sample
 with the 4 um pad switch that cal_mux had then, it shows 52 mV peak to peak on `din` against 2.4 mV on the
 pad. With the pad at 0.4 V (every decision a one) `din` sags up to 14 mV in the middle of the UI, and at
 0.05 V (every decision a zero) only 7 mV, so part of the kickback depends on the data and closes the eye.
-These are schematic figures of `python3 -m benches.spice benches/din_kickback.sp --corner tt --param
-level=0.4` (and `level=0.05`) on 0dcd66f, which added the deck and the figures together. The deck has not
-been run on the 20 um switch.
+These are schematic figures of the deck at tt through `python3 -m benches.spice`, with its `level`
+parameter at 0.4 and 0.05 V, on 0dcd66f, which added the deck and the figures together. The deck has not been
+run on the 20 um switch.
 
 ## Eyes
 
@@ -164,9 +164,9 @@ The worst lane is outside the specification's 0.05 UI, and so is lane 0. Six lan
 of die b end more than 0.05 UI from their window centres, although the card's sampler spread alone would
 leave a lane centred on its four samplers 0.034 UI from the centre. On the hand-written card, whose taps
 have no spread, the worst lane ends 0.028 UI from its centre. The logic now centres each lane on its window
-edges, and on this card (`tests/cases/lane_card_tt.json`) it ends with the worst lane 0.039 UI from its
-centre (`python3 -m benches.logic --train --card tests/cases/lane_card_tt.json`, bit model, on 0d05829, where
-that logic and the card were added).
+edges, and on this card it ends with the worst lane 0.039 UI from its centre (`python3 -m benches.logic
+--train --card tests/cases/lane_card_tt.json` on 0d05829, bit model). 0d05829 added that logic and kept this
+card as `tests/cases/lane_card_tt.json`, which the card of 759db3e has replaced since.
 
 A card from the small deck alone (`--no-cut`) moves every tap by clk_buf's delay of 300 to 345 ps, about
 half a UI, so the logic picks the other rot (lane 0 at detune 35, rot 0). Such a card at tt
