@@ -3,8 +3,8 @@
 Each entry names what failed, why, and what changed. Entries are grouped by block and kept after the fix.
 An entry names the run behind its figures where one was recorded, and otherwise the commit that recorded them.
 
-The entries from Channel to sampler were written with the first cut of the lane (fc46362), apart from cal_mux
-and vref_div. Their figures come from each block's own bench deck at the corners named (`benches/BLOCK.sp`,
+The entries from Channel to sampler, apart from cal_mux and vref_div, were written with the first cut of the
+lane (fc46362) or soon after it (e2067f7). Their figures come from each block's own bench deck at the corners named (`benches/BLOCK.sp`,
 schematic), and those of the channel from the fit in `model/channel.py` (model). No commit was recorded for
 those runs. The figures after each change belong to the blocks as committed in fc46362, which main still
 holds, and the figures before a change come from states that were never committed.
@@ -267,7 +267,7 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 - **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`, schematic card and bit model, recorded in 74e13ce with no commit named). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
 - **A short clk_buf bench cost as much as a lane cut.** The first bench let the ring free-run with its injection held off and put ck0 379 ps after its tap at code 36, against 301 ps in the cut, because clk_buf switches on tap edges that the injection shapes. Locked under clk_rx at the lane's clock pad waveform, with the receive side as clk_buf's load, the bench agreed with the cut's own clk_buf delay within 1.7 ps at codes 36 and 50. It still waited 27 and 30 periods for lock and took 5.1 and 5.6 CPU minutes, against 4.7 and 4.8 for the two cuts, so the card keeps the cuts (schematic, recorded in 74e13ce with no command or commit named).
 
-- **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt), while the ring bench keeps 25 ps.
+- **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt, schematic, with no recorded command or commit), while the ring bench keeps 25 ps.
 
 - **The model bench cost 52 CPU minutes at tt.** With its two mismatch seeds cut short, `signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76 (schematic) took 3,126 CPU s and 30 minutes of wall time on a machine shared with two lane benches. It met training_time (13,359 word clocks), training_centre (0.039 UI) and margin_stretch (0.744 UI), with lane 0 at band 2, detune 33, rot 1 and trims 0x11. The clock side took 22 minutes of wall time, the two lane cuts about 8 of them, each waiting 18 to 19 periods for lock from a cold start before 11 periods of measurement. Starting the cuts from the small deck's locked node voltages was not built, so on 53c2f76 the bench cost about twice its budget of that time (25 CPU minutes). Its cost since is listed in `signoff/pending` (`lane-bench-cpu`).
 

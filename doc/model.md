@@ -190,7 +190,8 @@ minutes a corner (see below).
 
 `make model CUT=no` passes `--no-cut`, which leaves out the two cuts of the lane deck and takes `d_ck`
 from the small deck's taps and the sampler's clock-to-aperture delay. Note that such a card lacks
-clk_buf's own delay, about 300 to 345 ps at tt, so its codes must never be run on the transistor lane.
+clk_buf's own delay (Training on the card of the same corner), so its codes must never be run on the
+transistor lane.
 
 ### Cost of the card
 
