@@ -71,7 +71,7 @@ holds, and the figures before a change come from states that were never committe
 
 - **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range. The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
 - **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
-- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It now caps the time step at 25 ps instead of 15 ps, lock-sweeps only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C scans only the chosen band and its neighbours, widening the scan while the best band lies at its edge. A side whose lock reaches the cut is swept again to the end of the codes. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`, schematic, recorded in 0f4abec with no commit named), against 2,420 to 2,890 CPU s in the CI.
+- **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It was then made to cap the time step at 25 ps instead of 15 ps, to lock-sweep only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C to scan only the chosen band and its neighbours, widening the scan while the best band lay at its edge. A side whose lock reached the cut was swept again to the end of the codes. The ring bench on the lane's load (36090d7) went back to 15 ps at every corner (`doc/ring_step.md`), and its sweeps are those of the later entries under ilro at the corners. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`, schematic, recorded in 0f4abec with no commit named), against 2,420 to 2,890 CPU s in the CI.
 - **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again. These are ring bench runs at tt and -40 C (schematic), recorded in 169d3ff with no command line or commit named.
 
 ## Lane bench
@@ -79,11 +79,11 @@ holds, and the figures before a change come from states that were never committe
 The figures of the first four entries come from lane and clock-path bench runs (schematic) recorded in e2067f7,
 685fe1f and ca8bf62, which name no command line or commit for them.
 
-- **Over 15 minutes at tt.** Sweeping the lock of all 64 detune codes took 8.5 minutes of wall time before the clock path and the lane itself started, and the first lane bench at tt took 24 minutes in all. The lane bench now locks every second code, spreads each sweep evenly over six runs, and measures the clock path at mid-code of the chosen band while the ring sweeps run. The lane transient waits 34 ns for lock (the ring's phase is within 0.01 UI of its final value by 33 ns at tt), compares 128 bits, and runs with trtol at 14. The ring bench still sweeps every code.
+- **Over 15 minutes at tt.** Sweeping the lock of all 64 detune codes took 8.5 minutes of wall time before the clock path and the lane itself started, and the first lane bench at tt took 24 minutes in all. The lane bench was then made to lock every second code, to spread each sweep evenly over six runs, and to measure the clock path at mid-code of the chosen band while the ring sweeps ran. Its transient waited 34 ns for lock (the ring's phase was within 0.01 UI of its final value by 33 ns at tt), compared 128 bits, and ran with trtol at 14, which it still does. The entries below replaced the sweeps and the fixed wait.
 - **The stand-in missed the eye centre by 0.09 and 0.12 UI at ss and ff.** The clock-path bench drove the far clock pads with ideal 150 ps edges of 0.92 V, twice the 0.45 V that the lane's pads see, so clk_rx's delay in the bench was not its delay in the lane. A side-by-side look at the lane's waveforms showed the data eye centre within 0.008 UI of 0.5 UI after the clock pad crossing at every corner, which left the clock side. The bench now drives the clock pair from two 50 ohm sources with 60 ps edges through the transmit pads and the package model, which brought ss to 0.056 UI. The ff lane still sampled 0.12 UI early with the same codes, and there the bench put the sampler clocks about 70 ps later than the lane did. The cause is given in the next entry.
-- **The clock-path bench measured a ring loaded unlike the lane's (revision C1).** The stand-in took its lock edges and phase-versus-code curve from the ring bench, whose taps carry a 3 fF capacitor each where the lane has clk_buf, and the clock-path bench measured the real path at mid-code only, then carried that delay to the chosen code along the ring bench's curve. A side-by-side run at ff (band 0, rot 1, circuits as of the injection enable) found the clock side of both decks alike. The clock pads swing to 0.44 V in the bench against 0.47 V in the lane, with 5.4 and 5.8 V/ns at the crossing. clk_rx's output crosses 238 and 234 ps after the pad crossing, every supply is an ideal source in both, and the loads on clk_rx are the same. Held at code 34 for 130 ns, the bench settles with ck0 1440 ps after the pad crossing and the lane with 1450 ps. The difference is the ring's tap load. Under clk_rx's injection with 3 fF on each tap, p0 locks 695 ps after the pad crossing at code 34 and every code from 26 to 42 locks. With clk_buf on the taps, p0 locks at 887 ps (the lane's is 885 ps) and code 32 does not lock at all. The bench's sweep therefore sat at code 32 on the edge of the lock range, where ck0 was still moving by 2.6 ps/ns when its window closed at 62 ns, and read 1551 ps there. Carried to code 34 along the ring bench's 20 ps step, this put ck0 at about 1530 ps, 80 ps later than in the lane. The lane bench now takes the curve from a small deck of clk_rx, its 16 injection loads, the ring and clk_buf, driven at the clock pads through 50 ohm with the lane's own pad waveform, and sweeps every second code there. It then cuts the lane deck at two locked codes near x = -0.4 and +0.4, waits in each cut for the lock detector below, measures both rot settings, and carries the cut's delay to the other codes along the small deck's taps. The ring bench's own curve still uses 3 fF tap loads. At ff the reworked stand-in chose band 0, code 52, rot 0, expecting its worst sampler within 0.024 UI of the eye centre, and the lane then sampled 0.020 UI from it with no error in 136 bits. The small deck lay within 6.6 ps of the cut at both anchors (codes 42 and 54).
+- **The clock-path bench measured a ring loaded unlike the lane's (revision C1).** The stand-in took its lock edges and phase-versus-code curve from the ring bench, whose taps carry a 3 fF capacitor each where the lane has clk_buf, and the clock-path bench measured the real path at mid-code only, then carried that delay to the chosen code along the ring bench's curve. A side-by-side run at ff (band 0, rot 1, circuits as of the injection enable) found the clock side of both decks alike. The clock pads swing to 0.44 V in the bench against 0.47 V in the lane, with 5.4 and 5.8 V/ns at the crossing. clk_rx's output crosses 238 and 234 ps after the pad crossing, every supply is an ideal source in both, and the loads on clk_rx are the same. Held at code 34 for 130 ns, the bench settles with ck0 1440 ps after the pad crossing and the lane with 1450 ps. The difference is the ring's tap load. Under clk_rx's injection with 3 fF on each tap, p0 locks 695 ps after the pad crossing at code 34 and every code from 26 to 42 locks. With clk_buf on the taps, p0 locks at 887 ps (the lane's is 885 ps) and code 32 does not lock at all. The bench's sweep therefore sat at code 32 on the edge of the lock range, where ck0 was still moving by 2.6 ps/ns when its window closed at 62 ns, and read 1551 ps there. Carried to code 34 along the ring bench's 20 ps step, this put ck0 at about 1530 ps, 80 ps later than in the lane. The lane bench now takes the curve from a small deck of clk_rx, its 16 injection loads, the ring and clk_buf, driven at the clock pads through 50 ohm with the lane's own pad waveform, and swept every second code there (now every fourth code with the fit of Link model, Locked phase from the extended Adler equation). It then cuts the lane deck at two locked codes near x = -0.4 and +0.4, waits in each cut for the lock detector below, measures both rot settings, and carries the cut's delay to the other codes along the small deck's taps. The ring bench's own curve still uses 3 fF tap loads. At ff the reworked stand-in chose band 0, code 52, rot 0, expecting its worst sampler within 0.024 UI of the eye centre, and the lane then sampled 0.020 UI from it with no error in 136 bits. The small deck lay within 6.6 ps of the cut at both anchors (codes 42 and 54).
 - **Fixed lock wait of 34 ns.** The clock lane's pads only start toggling about 17 ns into the run, once ser8to4 has passed its first words after reset, so the fixed wait left the ring about 7 periods to lock. At ss ck0 was still moving after it (1589 ps at 31 ns, 1537 ps at 41 ns, 1521 ps from 51 ns on), and the cut at tt needed 19 periods to hold its phase. The lane and the cut now run ngspice in pipe mode, pause every 4 periods from 20 ns, and start comparing once every sampler clock's phase after the clock pad crossing has stayed within 0.01 UI over the last 8 periods, as the logic's lock detector will. The wait is counted in periods from the first clock pad crossing with a limit of 64, and the bench fails if lock is not seen by then. 128 bits are compared after lock, and the bench prints the wait (lock_wait_periods) and the phase's movement over the compared bits (phase_drift_ui).
-- **Ring sweep figures followed the job count.** Each ring sweep was split into as many transients as there were jobs, and every transient settles at its own first code, so the free-running curve moved by up to 0.3 MHz between a 3-job and a 6-job lane bench. The band scan now always runs in two transients, the free-running curve in four and the lock sweep in one for each side, and `--jobs` only sets how many of them run at once. A sweep of every eighth code at tt and 27 C gave byte-identical results with 1 and 2 jobs. The small-deck curve of the clock-path bench is still split by the job count.
+- **Ring sweep figures followed the job count.** Each ring sweep was split into as many transients as there were jobs, and every transient settles at its own first code, so the free-running curve moved by up to 0.3 MHz between a 3-job and a 6-job lane bench. The band scan now always runs in two transients, the free-running curve in four and the lock sweep in one for each side, and `--jobs` only sets how many of them run at once. A sweep of every eighth code at tt and 27 C gave byte-identical results with 1 and 2 jobs. The small-deck curve of the clock-path bench was still split by the job count until the entry under Link model, The ring sweeps depended on the number of jobs.
 - **The clock side failed at every corner on the loaded ring deck.** The ring bench's template now drives the clock pads itself, and its deck_text refuses a template with pad sources unless the caller hands the pads in, so that a ring run never goes without its clock. The small deck of the lane card goes through the same deck_text and did not hand its own pads in, so the first lane benches on the loaded ring (`signoff sim signoff/swaplane.toml lane --corner C -j 2` on 36090d7) stopped at the small deck at tt, ss and ff. The small deck now hands its own pad sources in (`clock_path.curve_deck`, with a test).
 - **Repeated times in the small deck's waveforms at ff.** The small deck, the lane cuts and the lane write their waveforms with 7 digits, and a step beside a code edge late in a 400 ns run is shorter than the last digit, so the same time was printed three times and the ring's edge finder refused the waveform (`signoff sim signoff/swaplane.toml lane --corner ff -j 2` on 02974f8). The reader now keeps the last sample of each run of equal printed times, and a time that falls still fails.
 
@@ -267,7 +267,7 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 - **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`, schematic card and bit model, recorded in 74e13ce with no commit named). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
 - **A short clk_buf bench cost as much as a lane cut.** The first bench let the ring free-run with its injection held off and put ck0 379 ps after its tap at code 36, against 301 ps in the cut, because clk_buf switches on tap edges that the injection shapes. Locked under clk_rx at the lane's clock pad waveform, with the receive side as clk_buf's load, the bench agreed with the cut's own clk_buf delay within 1.7 ps at codes 36 and 50. It still waited 27 and 30 periods for lock and took 5.1 and 5.6 CPU minutes, against 4.7 and 4.8 for the two cuts, so the card keeps the cuts (schematic, recorded in 74e13ce with no command or commit named).
 
-- **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps now run at 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt, schematic, with no recorded command or commit), while the ring bench keeps 25 ps.
+- **The ring bench's 25 ps step tipped the tt card's band.** With the ring sweeps at the ring bench's new 25 ps step, the tt card put band 2's 400 MHz code at 43.6 and band 3's at 20.2, almost equally far from mid-code, and the logic's band scan on that card chose band 3, whose phase curve the card does not hold (lane 0 at band 3, detune 10, worst lane 0.052 UI, 18,158 word clocks; `python3 -m benches.signoff_bench model --card --corner tt --jobs 4` on 70b81e6). The card's ring sweeps were put back to 15 ps, which gives 43.1 and 19.7 as before (the band scan and free-running codes of the card alone, rerun at tt, schematic, with no recorded command or commit), while the ring bench kept 25 ps until 36090d7 brought it to 15 ps as well.
 
 - **The model bench cost 52 CPU minutes at tt.** With its two mismatch seeds cut short, `signoff sim signoff/swaplane.toml model --corner tt -j 2` on 53c2f76 (schematic) took 3,126 CPU s and 30 minutes of wall time on a machine shared with two lane benches. It met training_time (13,359 word clocks), training_centre (0.039 UI) and margin_stretch (0.744 UI), with lane 0 at band 2, detune 33, rot 1 and trims 0x11. The clock side took 22 minutes of wall time, the two lane cuts about 8 of them, each waiting 18 to 19 periods for lock from a cold start before 11 periods of measurement. Starting the cuts from the small deck's locked node voltages was not built, so on 53c2f76 the bench cost about twice its budget of that time (25 CPU minutes). Its cost since is listed in `signoff/pending` (`lane-bench-cpu`).
 
