@@ -181,7 +181,7 @@ The entries below come from branch ringland, which brings the loaded ring bench 
   | attempt 3, ff -40 C | 6, 8, 10 periods | 15 and 50, 15 and 51, 15 and 51 | 0.507, 0.569, 0.570 UI | 0.026, 0.032, 0.032 UI | 0.326, 0.347, 0.347 UI | 0.072, 0.072, 0.072 UI |
 
   So the lock sweep keeps its 10 periods, and at ss the range and gain near the edges are not yet settled at 10. The logic waits 16 words (64 periods) at each code before it checks, so a longer settle would move the ss figures towards the logic's, and would raise the gain spread further.
-- **Cost of a ring point.** From the start and end of every run of attempt 3's points above, a point spent (ss and -40 C): 2,523 s on the free-running curve, 1,787 s on the lock sweep, 421 s on start-up, 387 s on the carries, 313 s on the band scans, 174 s on the two operating points, 177 s on the supply runs and 185 s on the rest. The 16-period count more than doubled the curve (attempt 1 spent 638 to 853 s on it). The free-running curve is now counted on every second code and interpolated, because the lock sweep steps every code, and each free-running run starts counting 4 periods after t = 0 instead of 16, because the ring runs at its own frequency from the first period (counts from 4 and from 17 periods agree within 0.06 MHz). Recomputed from the same transients, the even-code curve left ff and -40 C as it was apart from the phase gain (0.347 to 0.343 UI), and at ss and -40 C it brought code 13 inside abs(x) < 0.8, which raised the deskew range from 0.941 to 0.972 UI and left the step, gain and spacing errors as they were. The lock sweep cannot be shortened by its settle (entry above), nor by its window, because the lock edges of attempts 1 and 3 lie up to 5.9% from 400 MHz on the curve counted with ien low, within 1.2% of the 7% window. The 15 CPU minutes a point of the plan are out of reach on this load at the 15 ps step: the lock sweep alone costs 18 to 30 minutes.
+- **Cost of a ring point.** From the start and end of every run of attempt 3's points above, a point spent (ss and -40 C): 2,523 s on the free-running curve, 1,787 s on the lock sweep, 421 s on start-up, 387 s on the carries, 313 s on the band scans, 174 s on the two operating points, 177 s on the supply runs and 185 s on the rest. The 16-period count more than doubled the curve (attempt 1 spent 638 to 853 s on it). The free-running curve was then counted on every second code and interpolated, because the lock sweep steps every code (since 825238a it is counted at codes 0, 15, 16, 31, 32, 47, 48 and 63, Design review, Q6), and each free-running run starts counting 4 periods after t = 0 instead of 16, because the ring runs at its own frequency from the first period (counts from 4 and from 17 periods agree within 0.06 MHz). Recomputed from the same transients, the even-code curve left ff and -40 C as it was apart from the phase gain (0.347 to 0.343 UI), and at ss and -40 C it brought code 13 inside abs(x) < 0.8, which raised the deskew range from 0.941 to 0.972 UI and left the step, gain and spacing errors as they were. The lock sweep cannot be shortened by its settle (entry above), nor by its window, because the lock edges of attempts 1 and 3 lie up to 5.9% from 400 MHz on the curve counted with ien low, within 1.2% of the 7% window. The 15 CPU minutes a point of the plan are out of reach on this load at the 15 ps step: the lock sweep alone costs 18 to 30 minutes.
 - **The tap spacing error sits in the injected stage.** Each tap's delay after the one before it, taken from attempt 3's whole-bench transients above, shows where the spacing error comes from. Stage 0, whose outputs r0 and r4 carry the injection switches and the latch breaker, takes 0.12 to 0.19 UI more than 0.5 UI from r3 to r0 and 0.08 to 0.15 UI more from r7 to r4 over the used codes at ss and -40 C (the more, the nearer the high lock edge), while stages 1 and 3 take 0.05 to 0.09 UI less. At ff and -40 C stage 0 takes 0.09 to 0.11 and 0.02 to 0.04 UI more. The free-running runs of the same points, with ien low and the ramps held, show most of it already: stage 0 takes 0.10 to 0.12 UI more at ss and 0.03 to 0.06 UI more at ff, so the larger part is load and not injection. Besides the wire and the next stage, r0 and r4 each carry two 0.3 um by 0.5 um breaker gates, a breaker drain and the drains of two injection switches, which no other ring node carries. A fix in ilro would give every ring node the same devices: off copies of the injection switches' drains and of the breaker's gates and drains on r1 to r3 and r5 to r7, or a breaker of minimum-length devices. The part that follows the detune, about 0.07 UI across the used codes at ss, comes from the injection correcting the period in stage 0 alone, and no load balance removes it.
 - **A ring point's cost on the loaded bench (branch ringcost).** At tt and -40 C a point of attempt 3's bench (280528c) simulated about 5,600 ns: 2,185 on the lock sweep, 1,665 on the free-running curve, 520 on start-up, 450 on the carries, 305 on the band scans, 190 on the operating points, 190 on the supply runs and 110 on the ien toggle. Every ring run steps at its 15 ps cap (76,517 points in the 1,145 ns of the up sweep), so the CPU time follows the simulated time. Four cuts were made, and none of them changes the load, a row or the rule of a row:
 
@@ -196,7 +196,7 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 
   Each carry is now stepped once, in the direction the sweep crosses it (down below the sweep's start code, up above it), with the 4 measured periods before the step and the 14 after it. Replayed on attempt 3's transients, the worst excursion fell from 0.066 to 0.059 UI at tt -40 C and from 0.065 to 0.045 UI at ff -40 C, where the worst step was 15 to 16 upwards, which the sweep now crosses downwards. The figures of the other direction are no longer measured.
 
-  A free-running curve counted on every fourth code would have saved about 700 ns, but it did not keep the figures of every second code. Replayed on the same transients, it dropped code 42 at tt and 125 C (x = -0.78 on the even-code curve), so the deskew range fell from 0.637 to 0.608 UI, and at ss and -40 C it moved the usable codes by one at each end and the largest step from 0.033 to 0.032 UI. The curve stays on every second code. Trapezoidal integration, which saved 4% on a 200 ns cut of the lock sweep, was not tried on the whole bench, and a 30 ps step is ruled out because 25 ps failed the step check.
+  A free-running curve counted on every fourth code would have saved about 700 ns, but it did not keep the figures of every second code. Replayed on the same transients, it dropped code 42 at tt and 125 C (x = -0.78 on the even-code curve), so the deskew range fell from 0.637 to 0.608 UI, and at ss and -40 C it moved the usable codes by one at each end and the largest step from 0.033 to 0.032 UI. The curve stayed on every second code until 825238a counted it at the ends and carries only. Trapezoidal integration, which saved 4% on a 200 ns cut of the lock sweep, was not tried on the whole bench, and a 30 ps step is ruled out because 25 ps failed the step check.
 
   `python3 -m benches.ring --corner C --temp T --jobs 2` on d6091f5 (schematic, 6-bit detune, 3-bit band, 15 ps step, two points at a time on a shared machine) gave:
 
