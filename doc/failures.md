@@ -261,7 +261,7 @@ The entries below come from branch ringland, which brings the loaded ring bench 
 - **Eye width of 0.59 UI on the first model.** Each decision was tied to the UI centred on the pulse's peak. Skin loss keeps the top of the pulse rising until its falling edge, so the peak sits late in the bit and the tied UI cut through the open eye. The model now ties each decision to the UI that holds the most of the pulse, as the lane bench's own bit search does, and the same tt blocks give 0.92 UI (model, recorded in 5006db4 with no command or commit named).
 - **Training from the model bench wrote no result.** `benches.logic.train` handed cocotb a relative run folder, and the simulator, which runs inside that folder, then opened `build/.../result.json` relative to itself and found no such path. `make model` and `make train` both failed after the whole Icarus run (5 CPU minutes, recorded in 6b17bb6 with no commit named). The folder is now resolved before the run.
 - **The sampler bench ran twice in every card run.** The clock side started its own sampler bench for the clock-to-aperture delay while the block benches ran the same deck, at about 4 CPU minutes each at tt (schematic, recorded in 6b17bb6 with no commit named). The clock side now reads the delay from the block benches' run, and both share one pool of ngspice jobs.
-- **The logic's codes sample 0.058 UI from the eye centre at tt.** With lane 0's codes and trims from the training on its own tt card (band 2, detune 36, rot 1, trims 0x11), the transistor lane (the lane bench on 96286d6 of Link model, Training on the card of the same corner, schematic) ran 128 bits without error, but its worst sampler decided 0.058 UI from the eye centre, against 0.041 UI with the stand-in's codes. The model put the same codes 0.059 UI from the window centre, so the card and the lane agree and the distance is the logic's own centring on a card whose four samplers spread by 0.067 UI. Not fixed yet.
+- **The logic's codes sample 0.058 UI from the eye centre at tt.** With lane 0's codes and trims from the training on its own tt card, the transistor lane ran 128 bits without error, but its worst sampler decided 0.058 UI from the eye centre, against 0.041 UI with the stand-in's codes (the lane bench on 96286d6, schematic). The model's figures on that card are given in Link model (`doc/model.md`), Training on the card of the same corner, and the cause under Training on a measured card below.
 - **The card cost 42 CPU minutes at tt.** The small deck's down run swept all 22 codes below the 400 MHz code, although only codes 26 to 42 lock. Each small-deck run now runs in pipe mode and ends at the first code that fails to lock after one that locked, so the curve runs 20 codes at tt instead of 32. The codes that are still run read within 0.22 ps of the whole sweep, with the same lock flags, and the card came out as before (d_ck within 0.005 ps, 9,998 word clocks, worst lane 0.080 UI) under `signoff sim signoff/swaplane.toml model --corner tt` with `--card` (schematic card, bit model, recorded in 20e9ea2 with no commit named for the run). The cost of each step before and after is given in Link model (`doc/model.md`), Cost of the card.
 - **The ring sweeps depended on the number of jobs.** The free-running codes and the small-deck curve were split into as many runs as there were jobs, and each run starts from its own first code. The CI's lane bench, with six parts, read a free-running curve up to 0.3 MHz from that of a hand run with three (schematic, recorded in 74e13ce with no commit named for either run). The split is now fixed by the sweep: two runs for the band scan and two for the free-running codes, and one small-deck run each way out of the 400 MHz code.
 - **Every eighth free-running code read up to 1.3 MHz low.** The ring bench settles each free-running code for two periods before it counts four. After a step of eight codes the ring was still speeding up, so codes 48 to 56 of band 2 at tt read 1.1 to 1.3 MHz below the run with steps of two, and the lock range came out at 15.99 MHz instead of 16.35 MHz. Training on that card ended its worst lane 0.094 UI from its window centre, against 0.080 UI (`signoff sim signoff/swaplane.toml model --corner tt` with `--card`, schematic card and bit model, recorded in 74e13ce with no commit named). The card keeps steps of two codes. Steps of two may also read a little low, which has not been measured.
