@@ -178,8 +178,8 @@ now, or that it is not yet covered and which part will cover it.
      - Covered by
    * - C1
      - At ff the clock-path bench put the sampler clocks about 70 ps later than the lane, so the chosen codes
-       sampled 0.12 UI early. The ring bench loads each tap with 3 fF where the lane has clk_buf, and the old
-       bench took its curve and lock edges from that load.
+       sampled 0.12 UI early (schematic, Design failures, Lane bench). The ring bench loads each tap with 3 fF
+       where the lane has clk_buf, and the old bench took its curve and lock edges from that load.
      - blocking
      - The ring's curve is measured on a deck of clk_rx with its 16 injection loads, the ring and clk_buf,
        driven at the clock pads with the lane's own pad waveform, and a cut of the lane deck at two anchor
@@ -445,9 +445,10 @@ this project now. A row that is not yet covered names the part that will cover i
      - Change
      - Covered by
    * - Q1
-     - Even and odd tap gaps miss 1 UI by 0.05 to 0.10 UI, because the injection switches, their tail nodes
-       and the latch breaker load r0 and r4 alone. Equal copies on the other six nodes slowed the ring below
-       band 7's reach at ss and -40 C and still left 0.025 UI of locked gap error at x = 0.
+     - Even and odd tap gaps miss 1 UI by 0.05 to 0.10 UI (ring bench on 993c3ee and d10eb03, schematic),
+       because the injection switches, their tail nodes and the latch breaker load r0 and r4 alone. Equal
+       copies on the other six nodes slowed the ring below band 7's reach at ss and -40 C and still left
+       0.025 UI of locked gap error at x = 0 (schematic check run, no recorded command or commit).
      - A light injection on every stage, cut at the tail devices' gates, with stages 1 and 3 held off (Y3),
        and a latch breaker that senses the common mode of r0 and r4 through rppd (Y1). No dummy copies of
        heavy loads. The band plan keeps 400 MHz at least 11 codes inside band 7 at ss and 125 C.
@@ -470,7 +471,7 @@ this project now. A row that is not yet covered names the part that will cover i
    * - Q3
      - The logic takes one rot's centre from the other rot's failing run, which holds only when the odd taps
        lie exactly 0.5 UI after the even ones, so with a slow stage 0 the worst sampler lands a whole spread
-       from its centre (tt: -0.048, -0.088, -0.003 and -0.044 UI).
+       from its centre (tt: -0.048, -0.088, -0.003 and -0.044 UI, lane bench on 02974f8, schematic).
      - The logic removes the rot-to-rot offset measured by edges seen in both rots, or centres a rot on its
        own bounded pass run, and otherwise counts the offset as 0.5 f_inj/f_free UI (X2). window_ui is the
        statistical opening.
@@ -483,7 +484,8 @@ this project now. A row that is not yet covered names the part that will cover i
        in the lane card (cd2f404). The lanes' centres stay listed (``training_centre``, ``sampling_point``).
    * - Q4
      - The ss -40 C ring figures move with a fixed settle of 6, 8 or 10 periods (edges 9 and 60 to 8 and 62,
-       range 0.870 to 0.941 UI), and the time step is checked at tt only.
+       range 0.870 to 0.941 UI, from the transients of 993c3ee, schematic), and the time step is checked at tt
+       only.
      - Each code's final phase is extrapolated from three successive periods (Aitken's delta-squared) and
        taken once two estimates agree within 0.002 UI with shrinking changes of one sign. A code that does
        not settle by the cap counts as lock not held. The step is checked at each corner.
