@@ -445,7 +445,7 @@ this project now. A row that is not yet covered names the part that will cover i
      - Change
      - Covered by
    * - Q1
-     - Even and odd tap gaps miss 1 UI by 0.05 to 0.10 UI (ring bench on 993c3ee and d10eb03, schematic),
+     - Even and odd tap gaps miss 1 UI by 0.05 to 0.10 UI (ring bench on 993c3ee, 280528c and d10eb03, schematic),
        because the injection switches, their tail nodes and the latch breaker load r0 and r4 alone. Equal
        copies on the other six nodes slowed the ring below band 7's reach at ss and -40 C and still left
        0.025 UI of locked gap error at x = 0 (schematic check run, no recorded command or commit).
@@ -471,7 +471,7 @@ this project now. A row that is not yet covered names the part that will cover i
    * - Q3
      - The logic takes one rot's centre from the other rot's failing run, which holds only when the odd taps
        lie exactly 0.5 UI after the even ones, so with a slow stage 0 the worst sampler lands a whole spread
-       from its centre (tt: -0.048, -0.088, -0.003 and -0.044 UI, lane bench on 02974f8, schematic).
+       from its centre (tt: -0.048, -0.088, -0.003 and -0.044 UI, lane benches on 02974f8 and 9ade281, schematic).
      - The logic removes the rot-to-rot offset measured by edges seen in both rots, or centres a rot on its
        own bounded pass run, and otherwise counts the offset as 0.5 f_inj/f_free UI (X2). window_ui is the
        statistical opening.
