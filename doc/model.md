@@ -185,8 +185,8 @@ The bench prints its progress, then its figures as `name = value` lines, and dra
 `--card`, which also measures the ring and the clock path as the lane bench does, in its own runs, writes the lane
 card and trains both dies on it with `benches.logic.train`. It then prints `training_word_clocks`,
 `centre_error_ui` and lane 0's band, detune, rot and trims. Without `--card` the bench prints the eyes, the
-bathtub and `horizontal_margin_ui` only. The sign-off runs it with `--card`, at a cost of 36 to 56 CPU
-minutes a corner (see below).
+bathtub and `horizontal_margin_ui` only. The sign-off runs it with `--card`. Its cost in CI is given in the
+README's CPU budget section, and the cost of each step at tt below.
 
 `make model CUT=no` passes `--no-cut`, which leaves out the two cuts of the lane deck and takes `d_ck`
 from the small deck's taps and the sampler's clock-to-aperture delay. Note that such a card lacks
