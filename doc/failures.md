@@ -4,10 +4,10 @@ Each entry names what failed, why, and what changed. Entries are grouped by bloc
 An entry names the run behind its figures where one was recorded, and otherwise the commit that recorded them.
 
 The entries from Channel to sampler, apart from cal_mux and vref_div, were written with the first cut of the
-lane (fc46362) or soon after it (e2067f7). Their figures come from each block's own bench deck at the corners named (`benches/BLOCK.sp`,
-schematic), and those of the channel from the fit in `model/channel.py` (model). No commit was recorded for
-those runs. The figures after each change belong to the blocks as committed in fc46362, which main still
-holds, and the figures before a change come from states that were never committed.
+lane (fc46362) or soon after it (e2067f7). Their figures come from each block's own bench deck at the corners
+named (`benches/BLOCK.sp`, schematic), and those of the channel from the fit in `model/channel.py` (model). No
+commit was recorded for those runs. The figures after each change belong to the blocks as committed in
+fc46362, which main still holds, and the figures before a change come from states that were never committed.
 
 ## Channel
 
@@ -69,7 +69,7 @@ holds, and the figures before a change come from states that were never committe
 
 ## ilro
 
-- **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range. The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
+- **Square injection gave too little deskew.** A square injection current moved the locked phase by only about 0.5 UI across the whole lock range (ring bench, schematic, recorded in e2067f7 with no command or commit). The injection now passes a shaper that ramps it over most of a half period before it reaches stage 0.
 - **DAC carries upset the control node.** With the unit switches in the drains, each carry dumped charge into pctl, and a switched-off unit with a floating source faded out over many cycles. Every unit is now switched at its source, and the source is pulled to vdd while the unit is off. A code next to a lock edge can still be upset by a carry for longer than its settle, so the lock-edge search steps over one unlocked code when the next one out locks again.
 - **Ring bench at 2,400 to 2,900 CPU s a point.** The ring bench was the largest part of the CI, which runs it at six points. It was then made to cap the time step at 25 ps instead of 15 ps, to lock-sweep only the codes that free-run within 7% of 400 MHz and two codes beyond, and at 27 C to scan only the chosen band and its neighbours, widening the scan while the best band lay at its edge. A side whose lock reached the cut was swept again to the end of the codes. The ring bench on the lane's load (36090d7) went back to 15 ps at every corner (`doc/ring_step.md`), and its sweeps are those of the later entries under ilro at the corners. The 25 ps step lowers the whole free-running curve by 0.1 to 0.2%, and at ff this moved the low lock edge in by one code at both temperatures. Held after the same walk from code 37, code 19 at ff and -40 C averaged 399.61 MHz over its measured cycles at 15 ps and 399.40 MHz at 25 ps, on either side of the 0.1% lock tolerance, so it lies on the lock boundary at both steps. One code fewer is then used, and the deskew range falls from 0.539 to 0.512 UI at -40 C and from 0.559 to 0.530 UI at 125 C, still above the specification's 0.5 UI. The same flip at tt and -40 C (code 6 no longer locks) takes the range from 0.717 to 0.675 UI. A point took 1,100 to 1,530 CPU s in these runs (`python3 -m benches.ring --corner C --temp T --jobs 1` or `--jobs 2`, schematic, recorded in 0f4abec with no commit named), against 2,420 to 2,890 CPU s in the CI.
 - **Lock sweeps that walked to their first code lost the lock near the edge.** With the lock sweep split into four transients, every transient but the two at the centre walked to its first code at two cycles a code. At tt and -40 C the second upward transient arrived at code 39, next to the high edge, with the phase trailing, and codes 39 and 40 read as unlocked. The high edge moved from code 40 to 38 and the deskew range fell to 0.602 UI. Each side is now swept in one transient, a code at a time from the centre, and codes 39 and 40 lock again. These are ring bench runs at tt and -40 C (schematic), recorded in 169d3ff with no command line or commit named.
