@@ -346,135 +346,47 @@ module train_seq
     // four times over, from the two codes on either side of each edge, and the pick moves it by
     // the rot-to-rot offset beyond half a UI.
     // Each code arrives with rot 0 and then rot 1, so every rot keeps its own run and longest edge.
-    logic              run_open       [0:1];
-    logic              run_bounded    [0:1];
-    logic              run_prev       [0:1];
-    logic [5:0]        run_length     [0:1];
-    logic signed [7:0] run_before     [0:1];
-    logic signed [7:0] run_first_asin [0:1];
-    logic signed [7:0] run_last_asin  [0:1];
-    logic              edge_have      [0:1];
-    logic [5:0]        edge_length    [0:1];
-    logic signed [9:0] edge_sum       [0:1];
-    logic              run_open_now, run_prev_now;
+    logic [1:0]      edge_have;
+    logic [1:0][5:0] edge_length;
+    logic [1:0][9:0] edge_sum;
 
-    assign run_open_now = run_open[phase_rot] && !rot_begin;
-    assign run_prev_now = run_prev[phase_rot] && !rot_begin;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int r = 0; r < 2; r++) begin
-                run_open[r]       <= 1'b0;
-                run_bounded[r]    <= 1'b0;
-                run_prev[r]       <= 1'b0;
-                run_length[r]     <= '0;
-                run_before[r]     <= '0;
-                run_first_asin[r] <= '0;
-                run_last_asin[r]  <= '0;
-                edge_have[r]      <= 1'b0;
-                edge_length[r]    <= '0;
-                edge_sum[r]       <= '0;
-            end
-        end else if (edge_out) begin
-            if (lane_begin) begin
-                edge_have[0] <= 1'b0;
-                edge_have[1] <= 1'b0;
-            end
-
-            if (!phase_lock) begin
-                run_open[phase_rot] <= 1'b0;
-                run_prev[phase_rot] <= 1'b0;
-            end else if (other_passed) begin
-                if (run_open_now && run_bounded[phase_rot]
-                        && (!edge_have[phase_rot] || run_length[phase_rot] > edge_length[phase_rot])) begin
-                    edge_have[phase_rot]   <= 1'b1;
-                    edge_length[phase_rot] <= run_length[phase_rot];
-                    edge_sum[phase_rot]    <= 10'(run_before[phase_rot]) + 10'(run_first_asin[phase_rot])
-                                              + 10'(run_last_asin[phase_rot]) + 10'(phase_asin);
-                end
-                run_open[phase_rot]   <= 1'b0;
-                run_prev[phase_rot]   <= 1'b1;
-                run_before[phase_rot] <= phase_asin;
-            end else begin
-                if (!run_open_now) begin
-                    run_open[phase_rot]       <= 1'b1;
-                    run_bounded[phase_rot]    <= run_prev_now;
-                    run_length[phase_rot]     <= '0;
-                    run_first_asin[phase_rot] <= phase_asin;
-                end else begin
-                    run_length[phase_rot] <= run_length[phase_rot] + 6'd1;
-                end
-                run_last_asin[phase_rot] <= phase_asin;
-            end
-        end
-    end
+    run_tracker failing_runs (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .step       (edge_out),
+        .lane_begin (lane_begin),
+        .rot_begin  (rot_begin),
+        .rot        (phase_rot),
+        .asin       (phase_asin),
+        .clear      (!phase_lock),
+        .bound      (other_passed),
+        .have       (edge_have),
+        .best       (edge_length),
+        .sum        (edge_sum)
+    );
 
     // A rot's own passing run, bounded by codes at which it fails and the other rot passes, is
     // centred on that rot's samplers whatever the rot-to-rot offset. It is used only where no
     // failing run of the other rot is bounded, because it spans about twice as many codes and
     // reaches further into the ends of the lock range, where the asin law fits the ring least well.
-    logic              own_open       [0:1];
-    logic              own_bounded    [0:1];
-    logic              own_prev       [0:1];
-    logic [5:0]        own_length     [0:1];
-    logic signed [7:0] own_before     [0:1];
-    logic signed [7:0] own_first_asin [0:1];
-    logic signed [7:0] own_last_asin  [0:1];
-    logic              own_have       [0:1];
-    logic [5:0]        own_best       [0:1];
-    logic signed [9:0] own_sum        [0:1];
-    logic              own_open_now, own_prev_now;
+    logic [1:0]      own_have;
+    logic [1:0][5:0] own_best;
+    logic [1:0][9:0] own_sum;
 
-    assign own_open_now = own_open[phase_rot] && !rot_begin;
-    assign own_prev_now = own_prev[phase_rot] && !rot_begin;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int r = 0; r < 2; r++) begin
-                own_open[r]       <= 1'b0;
-                own_bounded[r]    <= 1'b0;
-                own_prev[r]       <= 1'b0;
-                own_length[r]     <= '0;
-                own_before[r]     <= '0;
-                own_first_asin[r] <= '0;
-                own_last_asin[r]  <= '0;
-                own_have[r]       <= 1'b0;
-                own_best[r]       <= '0;
-                own_sum[r]        <= '0;
-            end
-        end else if (edge_out) begin
-            if (lane_begin) begin
-                own_have[0] <= 1'b0;
-                own_have[1] <= 1'b0;
-            end
-
-            if (!phase_lock || (!own_passed && !other_passed)) begin
-                own_open[phase_rot] <= 1'b0;
-                own_prev[phase_rot] <= 1'b0;
-            end else if (!own_passed) begin
-                if (own_open_now && own_bounded[phase_rot]
-                        && (!own_have[phase_rot] || own_length[phase_rot] > own_best[phase_rot])) begin
-                    own_have[phase_rot] <= 1'b1;
-                    own_best[phase_rot] <= own_length[phase_rot];
-                    own_sum[phase_rot]  <= 10'(own_before[phase_rot]) + 10'(own_first_asin[phase_rot])
-                                           + 10'(own_last_asin[phase_rot]) + 10'(phase_asin);
-                end
-                own_open[phase_rot]   <= 1'b0;
-                own_prev[phase_rot]   <= 1'b1;
-                own_before[phase_rot] <= phase_asin;
-            end else begin
-                if (!own_open_now) begin
-                    own_open[phase_rot]       <= 1'b1;
-                    own_bounded[phase_rot]    <= own_prev_now;
-                    own_length[phase_rot]     <= '0;
-                    own_first_asin[phase_rot] <= phase_asin;
-                end else begin
-                    own_length[phase_rot] <= own_length[phase_rot] + 6'd1;
-                end
-                own_last_asin[phase_rot] <= phase_asin;
-            end
-        end
-    end
+    run_tracker own_runs (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .step       (edge_out),
+        .lane_begin (lane_begin),
+        .rot_begin  (rot_begin),
+        .rot        (phase_rot),
+        .asin       (phase_asin),
+        .clear      (!phase_lock || (!own_passed && !other_passed)),
+        .bound      (!own_passed),
+        .have       (own_have),
+        .best       (own_best),
+        .sum        (own_sum)
+    );
 
     // Phase gain. A window edge seen in both rots lies half a UI apart in the two sweeps, so the
     // rising and the falling edge of a lane each give the asin distance of half a UI. A code that
