@@ -9,61 +9,9 @@ module lane_train
     input  logic        rst_n,
 
     // sequencer broadcast
-    input  logic [3:0]  state,
-    input  logic        state_init,
+    input  train_control_t control,
     input  logic [1:0]  cal_sampler,
     input  logic [2:0]  cal_step,
-    input  logic        cal_eval,
-    input  logic [2:0]  band_index,
-    input  logic        meas_start,
-    input  logic        meas_end,
-    input  logic        step_eval,
-    input  logic        recount,
-    input  logic        span_count,
-    input  logic        sweep_rot,
-    input  logic [5:0]  sweep_k,
-    input  logic        dwell_clear,
-    input  logic        dwell_active,
-    input  logic        dwell_watch,
-    input  logic        dwell_end,
-    input  logic [5:0]  query_k,
-
-    // shared window search result
-    input  logic        window_write,
-    input  logic [3:0]  window_lane,
-    input  logic [6:0]  window_width,
-    input  logic [7:0]  window_centre,
-    input  logic        window_any_fail,
-    input  logic        window_any_pass,
-
-    // pass-bit rings
-    input  logic        store_write,
-    input  logic        store_shift_all,
-    input  logic        store_shift_lane,
-    input  logic [3:0]  store_lane,
-
-    // shared pick result
-    input  logic        pick_write,
-    input  logic [3:0]  pick_lane,
-    input  logic        pick_found,
-    input  logic        pick_rot,
-    input  logic [5:0]  pick_k,
-
-    // shared scan preparation result
-    input  logic        prep_write,
-    input  logic [3:0]  prep_lane,
-    input  logic [11:0] prep_recip_lo,
-    input  logic [11:0] prep_recip_hi,
-    input  logic [5:0]  prep_first,
-    input  logic [5:0]  prep_last,
-    input  logic        prep_fail,
-
-    // alignment broadcast
-    input  logic [3:0]  slot,
-    input  logic        search_clear,
-    input  logic [3:0]  search_slip,
-    input  logic [3:0]  latest_slot,
-    input  logic        stall_start,
 
     // recovered-domain results
     input  logic [9:0]  clock_count,
@@ -156,12 +104,12 @@ module lane_train
             side      <= 1'b0;
             cal_limit <= '0;
             fail[F_CAL_TIMEOUT] <= 1'b0;
-        end else if (state == ST_CAL && state_init) begin
+        end else if (control.state == ST_CAL && control.state_init) begin
             for (int s = 0; s < 4; s++)
                 trims[s] <= 5'b10000;
             cal_limit <= '0;
             fail[F_CAL_TIMEOUT] <= 1'b0;
-        end else if (state == ST_CAL && cal_eval) begin
+        end else if (control.state == ST_CAL && control.cal_eval) begin
             if (!cal_ready)
                 fail[F_CAL_TIMEOUT] <= 1'b1;
             if (cal_step == 3'd0) begin
@@ -177,10 +125,10 @@ module lane_train
 
     always_comb begin
         for (int s = 0; s < 4; s++)
-            trim[5*s +: 5] = (state == ST_CAL && cal_sampler == 2'(s)) ? trial : trims[s];
+            trim[5*s +: 5] = (control.state == ST_CAL && cal_sampler == 2'(s)) ? trial : trims[s];
     end
 
-    assign cal = state == ST_CAL;
+    assign cal = control.state == ST_CAL;
 
     // frequency count over the sequencer's window, the start count kept in place
     logic [9:0] count;
@@ -188,9 +136,9 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             count <= '0;
-        else if (meas_start)
+        else if (control.meas_start)
             count <= clock_count;
-        else if (meas_end)
+        else if (control.meas_end)
             count <= clock_count - count;
     end
 
@@ -215,7 +163,8 @@ module lane_train
     assign middle_sum = 9'(low) + 9'(high);
     assign middle     = middle_sum[6:1];
     assign searching  = high - low > 8'sd1;
-    assign lock_offset = count - (recount ? 10'(RECOUNT_TARGET - LOCK_TOLERANCE) : 10'(LOCK_TARGET - LOCK_TOLERANCE));
+    assign lock_offset = count - (control.recount ? 10'(RECOUNT_TARGET - LOCK_TOLERANCE)
+                                                  : 10'(LOCK_TARGET - LOCK_TOLERANCE));
     assign locked      = lock_offset <= 10'(2 * LOCK_TOLERANCE);
     assign free_slow  = count <= 10'(FREE_TARGET);
 
@@ -231,8 +180,8 @@ module lane_train
             visible_lo    <= 1'b0;
             visible_hi    <= 1'b0;
             fail[F_NO_CODE] <= 1'b0;
-        end else if (state_init) begin
-            case (state)
+        end else if (control.state_init) begin
+            case (control.state)
                 ST_BAND: begin
                     best_distance   <= '1;
                     fail[F_NO_CODE] <= 1'b0;
@@ -261,12 +210,12 @@ module lane_train
                 end
                 default: ;
             endcase
-        end else if (step_eval) begin
-            case (state)
+        end else if (control.step_eval) begin
+            case (control.state)
                 ST_BAND:
                     if (distance < best_distance) begin
                         best_distance <= distance;
-                        best_band     <= band_index;
+                        best_band     <= control.band_index;
                     end
                 ST_CODE:
                     if (searching) begin
@@ -275,7 +224,7 @@ module lane_train
                     end
                 // a recount that reads unlocked moves the edge one code inward
                 ST_EDGE_LO:
-                    if (recount) begin
+                    if (control.recount) begin
                         if (!locked && !edge_home && !recount_settled) begin
                             low  <= {2'b00, recount_code};
                             high <= {2'b00, recount_step};
@@ -285,7 +234,7 @@ module lane_train
                         else        low  <= 8'(middle);
                     end
                 ST_EDGE_HI:
-                    if (recount) begin
+                    if (control.recount) begin
                         if (!locked && !edge_home && !recount_settled) begin
                             low  <= {2'b00, recount_step};
                             high <= {2'b00, recount_code};
@@ -301,16 +250,16 @@ module lane_train
 
     // Recount of the edge found by the search, done once a count reads locked or the edge
     // has come in to code_400.
-    assign recount_code = state == ST_EDGE_LO ? high[5:0] : low[5:0];
-    assign recount_step = recount_code + (state == ST_EDGE_LO ? 6'd1 : 6'd63);
+    assign recount_code = control.state == ST_EDGE_LO ? high[5:0] : low[5:0];
+    assign recount_step = recount_code + (control.state == ST_EDGE_LO ? 6'd1 : 6'd63);
     assign edge_home    = recount_code == code_400;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             recount_settled <= 1'b0;
-        else if (state_init)
+        else if (control.state_init)
             recount_settled <= 1'b0;
-        else if (recount && step_eval && (locked || edge_home))
+        else if (control.recount && control.step_eval && (locked || edge_home))
             recount_settled <= 1'b1;
     end
 
@@ -330,7 +279,7 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             lock_span <= '0;
-        else if (state == ST_PREP && step_eval)
+        else if (control.state == ST_PREP && control.step_eval)
             lock_span <= !(visible_hi || visible_lo) || span_offset[9] ? 7'd0 :
                          span_offset[8:6] != 3'd0 ? 7'd127 : {span_offset[5:0], 1'b0};
     end
@@ -339,7 +288,7 @@ module lane_train
     logic        in_range;
     logic        prep_clock;
 
-    clock_gate prep_gate (.clk(clk), .enable(prep_write && prep_lane == LANE), .gated(prep_clock));
+    clock_gate prep_gate (.clk(clk), .enable(control.prep_write && control.prep_lane == LANE), .gated(prep_clock));
 
     always_ff @(posedge prep_clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -349,15 +298,15 @@ module lane_train
             last_code  <= 6'd0;
             fail[F_NO_EDGE] <= 1'b0;
         end else begin
-            recip_lo   <= prep_recip_lo;
-            recip_hi   <= prep_recip_hi;
-            first_code <= prep_first;
-            last_code  <= prep_last;
-            fail[F_NO_EDGE] <= prep_fail;
+            recip_lo   <= control.prep_recip_lo;
+            recip_hi   <= control.prep_recip_hi;
+            first_code <= control.prep_first;
+            last_code  <= control.prep_last;
+            fail[F_NO_EDGE] <= control.prep_fail;
         end
     end
 
-    assign in_range       = !fail[F_NO_CODE] && query_k >= first_code && query_k <= last_code;
+    assign in_range       = !fail[F_NO_CODE] && control.query_k >= first_code && control.query_k <= last_code;
     assign query_in_range = in_range;
 
     // every locked code, for the sweep and the edge centring
@@ -366,7 +315,7 @@ module lane_train
 
     assign lock_first = visible_lo ? edge_lo[5:0] : 6'd0;
     assign lock_last  = visible_hi ? edge_hi[5:0] : 6'd63;
-    assign in_lock    = !fail[F_NO_CODE] && query_k >= lock_first && query_k <= lock_last;
+    assign in_lock    = !fail[F_NO_CODE] && control.query_k >= lock_first && control.query_k <= lock_last;
     assign query_lock = in_lock;
 
     // deskew dwell
@@ -379,18 +328,18 @@ module lane_train
             dwell_errors <= '0;
             dwell_flip   <= 1'b0;
         end else begin
-            if (dwell_clear)
+            if (control.dwell_clear)
                 dwell_errors <= '0;
-            else if (dwell_active && (!word_valid || word_bad) && dwell_errors != 2'd3)
+            else if (control.dwell_active && (!word_valid || word_bad) && dwell_errors != 2'd3)
                 dwell_errors <= dwell_errors + 2'd1;
 
             // The far die turning to inverted PRBS7 spoils up to two words, which the first
             // word of the new polarity follows, so such a dwell counts as error-free. Random
             // words at a failing code show a clean word of either polarity about once in 2,000
             // dwells, so a turn with three or more bad words still fails the dwell.
-            if (dwell_clear)
+            if (control.dwell_clear)
                 dwell_flip <= 1'b0;
-            else if (dwell_watch && polarity_flip)
+            else if (control.dwell_watch && polarity_flip)
                 dwell_flip <= 1'b1;
         end
     end
@@ -401,14 +350,14 @@ module lane_train
     logic       ring_turn_own;
     logic [1:0] ring_head;
 
-    assign ring_turn_own = store_shift_all || (store_shift_lane && store_lane == LANE);
+    assign ring_turn_own = control.store_shift_all || (control.store_shift_lane && control.store_lane == LANE);
 
     for (genvar r = 0; r < 2; r++) begin : ring
         logic [63:0] passed;
         logic        turn;
         logic        ring_clock;
 
-        assign turn = ring_turn_own || (store_write && sweep_rot == 1'(r));
+        assign turn = ring_turn_own || (control.store_write && control.sweep_rot == 1'(r));
 
         clock_gate turn_gate (.clk(clk), .enable(turn), .gated(ring_clock));
 
@@ -416,7 +365,7 @@ module lane_train
             if (!rst_n)
                 passed <= '0;
             else
-                passed <= {store_write ? in_lock && !dwell_failed : passed[0], passed[63:1]};
+                passed <= {control.store_write ? in_lock && !dwell_failed : passed[0], passed[63:1]};
         end
 
         assign ring_head[r] = passed[0];
@@ -429,7 +378,8 @@ module lane_train
     logic any_pass;
     logic window_clock;
 
-    clock_gate window_gate (.clk(clk), .enable(window_write && window_lane == LANE), .gated(window_clock));
+    clock_gate window_gate (.clk(clk), .enable(control.window_write && control.window_lane == LANE),
+                            .gated(window_clock));
 
     always_ff @(posedge window_clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -438,10 +388,10 @@ module lane_train
             any_fail <= 1'b0;
             any_pass <= 1'b0;
         end else begin
-            width    <= window_width;
-            centre   <= window_centre;
-            any_fail <= window_any_fail;
-            any_pass <= window_any_pass;
+            width    <= control.window_width;
+            centre   <= control.window_centre;
+            any_fail <= control.window_any_fail;
+            any_pass <= control.window_any_pass;
         end
     end
 
@@ -454,14 +404,14 @@ module lane_train
             chosen_rot <= 1'b0;
             chosen_k   <= 6'd32;
             fail[F_NO_WINDOW] <= 1'b0;
-        end else if (state == ST_CAL && state_init) begin
+        end else if (control.state == ST_CAL && control.state_init) begin
             fail[F_NO_WINDOW] <= 1'b0;
-        end else if (pick_write && pick_lane == LANE) begin
+        end else if (control.pick_write && control.pick_lane == LANE) begin
             // with no usable code the lane rests at its 400 MHz code
-            chosen_rot <= pick_found ? pick_rot : 1'b0;
-            chosen_k   <= pick_found ? pick_k : code_400;
+            chosen_rot <= control.pick_found ? control.pick_rot : 1'b0;
+            chosen_k   <= control.pick_found ? control.pick_k : code_400;
             // a map with no failing bin keeps the centre at the 400 MHz code on rot 0
-            fail[F_NO_WINDOW] <= !pick_found || (any_fail && !any_pass);
+            fail[F_NO_WINDOW] <= !control.pick_found || (any_fail && !any_pass);
         end
     end
 
@@ -469,9 +419,9 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             fail[F_VERIFY] <= 1'b0;
-        else if ((state == ST_APPLY || state == ST_CAL) && state_init)
+        else if ((control.state == ST_APPLY || control.state == ST_CAL) && control.state_init)
             fail[F_VERIFY] <= 1'b0;
-        else if (state == ST_APPLY && dwell_end)
+        else if (control.state == ST_APPLY && control.dwell_end)
             fail[F_VERIFY] <= dwell_failed;
     end
 
@@ -479,9 +429,9 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             fail[F_FIFO] <= 1'b0;
-        else if (state == ST_CAL && state_init)
+        else if (control.state == ST_CAL && control.state_init)
             fail[F_FIFO] <= 1'b0;
-        else if ((state == ST_LINK || state == ST_MISSION) && fifo_error)
+        else if ((control.state == ST_LINK || control.state == ST_MISSION) && fifo_error)
             fail[F_FIFO] <= 1'b1;
     end
 
@@ -493,7 +443,7 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             alive_run <= '0;
-        else if (state != ST_WAITDATA)
+        else if (control.state != ST_WAITDATA)
             alive_run <= '0;
         else if (word_valid && constant_word)
             alive_run <= '0;
@@ -509,7 +459,7 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             inverted_run <= '0;
-        else if (state != ST_LINK)
+        else if (control.state != ST_LINK)
             inverted_run <= '0;
         else if (inverted_clean)
             inverted_run <= inverted_run == 4'd8 ? inverted_run : inverted_run + 4'd1;
@@ -520,7 +470,7 @@ module lane_train
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             inverted_seen <= 1'b0;
-        else if (state != ST_LINK)
+        else if (control.state != ST_LINK)
             inverted_seen <= 1'b0;
         else if (inverted_run == 4'd8)
             inverted_seen <= 1'b1;
@@ -544,7 +494,7 @@ module lane_train
             stall_words      <= '0;
             stall_left       <= '0;
             fail[F_STALL]    <= 1'b0;
-        end else if (state != ST_LINK && state != ST_MISSION) begin
+        end else if (control.state != ST_LINK && control.state != ST_MISSION) begin
             slip             <= '0;
             marker_found     <= 1'b0;
             marker_confirmed <= 1'b0;
@@ -554,26 +504,26 @@ module lane_train
             stall_left       <= '0;
             fail[F_STALL]    <= 1'b0;
         end else begin
-            if (search_clear && !marker_found) begin
-                slip        <= search_slip;
+            if (control.search_clear && !marker_found) begin
+                slip        <= control.search_slip;
                 match_valid <= 1'b0;
             end else if (marker_now && !marker_found) begin
                 // a marker twice in the same slot fixes the slip
                 match_valid <= 1'b1;
-                marker_slot <= slot;
-                if (match_valid && marker_slot == slot)
+                marker_slot <= control.slot;
+                if (match_valid && marker_slot == control.slot)
                     marker_found <= 1'b1;
             end
 
-            if (stall_start) begin
-                stall_words   <= latest_slot - marker_slot;
-                stall_left    <= latest_slot - marker_slot;
-                fail[F_STALL] <= latest_slot - marker_slot > 4'd3;
+            if (control.stall_start) begin
+                stall_words   <= control.latest_slot - marker_slot;
+                stall_left    <= control.latest_slot - marker_slot;
+                fail[F_STALL] <= control.latest_slot - marker_slot > 4'd3;
             end else if (stall_left != 4'd0) begin
                 stall_left <= stall_left - 4'd1;
             end
 
-            if (marker_now && marker_found && stall_left == 4'd0 && slot == latest_slot) begin
+            if (marker_now && marker_found && stall_left == 4'd0 && control.slot == control.latest_slot) begin
                 marker_confirmed <= 1'b1;
                 if (word == MARK_B)
                     ack_seen <= 1'b1;
@@ -589,14 +539,14 @@ module lane_train
         detune = code_400;
         rot    = 1'b0;
         ien    = 1'b1;
-        case (state)
+        case (control.state)
             ST_RESET, ST_CAL, ST_WAITCLK: begin
                 band   = 3'd3;
                 detune = 6'd32;
                 ien    = 1'b0;
             end
             ST_BAND: begin
-                band   = band_index;
+                band   = control.band_index;
                 detune = 6'd32;
                 ien    = 1'b0;
             end
@@ -605,17 +555,18 @@ module lane_train
                 ien    = 1'b0;
             end
             ST_EDGE_LO, ST_EDGE_HI:
-                detune = recount ? recount_code : searching ? middle : code_400;
+                detune = control.recount ? recount_code : searching ? middle : code_400;
             ST_PREP:
-                if (span_count) begin
+                if (control.span_count) begin
                     detune = span_code;
                     ien    = 1'b0;
                 end
             ST_WAITDATA:
                 detune = code_400;
             ST_DESKEW: begin
-                rot    = sweep_rot;
-                detune = sweep_k < lock_first ? lock_first : sweep_k > lock_last ? lock_last : sweep_k;
+                rot    = control.sweep_rot;
+                detune = control.sweep_k < lock_first ? lock_first :
+                         control.sweep_k > lock_last ? lock_last : control.sweep_k;
             end
             ST_APPLY, ST_LINK, ST_MISSION: begin
                 rot    = chosen_rot;

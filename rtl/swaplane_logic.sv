@@ -48,37 +48,10 @@ module swaplane_logic #(
     localparam int VIEW = 9;
 
     // sequencer broadcast
-    logic [3:0]  state;
-    logic        state_init;
+    train_control_t control;
     logic [1:0]  cal_sampler;
     logic [2:0]  cal_step;
-    logic        cal_eval;
     logic        cal_req;
-    logic [2:0]  band_index;
-    logic        meas_start, meas_end, step_eval;
-    logic        recount;
-    logic        span_count;
-    logic        sweep_rot;
-    logic [5:0]  sweep_k;
-    logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
-    logic        window_write;
-    logic [3:0]  window_lane;
-    logic [6:0]  window_width;
-    logic [7:0]  window_centre;
-    logic        window_any_fail, window_any_pass;
-    logic [5:0]  query_k;
-    logic        store_write, store_shift_all, store_shift_lane;
-    logic [3:0]  store_lane;
-    logic        prep_write;
-    logic [3:0]  prep_lane;
-    logic [11:0] prep_recip_lo, prep_recip_hi;
-    logic [5:0]  prep_first, prep_last;
-    logic        prep_fail;
-    logic [3:0]  slot;
-    logic        search_clear;
-    logic [3:0]  search_slip;
-    logic [3:0]  latest_slot;
-    logic        stall_start;
     logic        hold;
     logic        des_rstn_all;
     logic [2:0]  tx_kind;
@@ -107,9 +80,6 @@ module swaplane_logic #(
     logic [LANES-1:0]          query_lock;
     logic [2*LANES-1:0]        query_pass;
     logic [8*LANES-1:0]        centre_all;
-    logic                      pick_write, pick_found, pick_rot;
-    logic [3:0]                pick_lane;
-    logic [5:0]                pick_k;
     logic [LANES-1:0]          far_alive, inverted_seen, marker_found, marker_confirmed, ack_seen;
     logic [LANES-1:0]          cal_limit_any;
     logic [LANES-1:0]          lane_fail;
@@ -148,52 +118,10 @@ module swaplane_logic #(
         .marker_confirmed (marker_confirmed),
         .ack_seen         (ack_seen),
         .lane_fail        (lane_fail),
-        .state            (state),
-        .state_init       (state_init),
+        .control          (control),
         .cal_sampler      (cal_sampler),
         .cal_step         (cal_step),
-        .cal_eval         (cal_eval),
         .cal_req          (cal_req),
-        .band_index       (band_index),
-        .meas_start       (meas_start),
-        .meas_end         (meas_end),
-        .step_eval        (step_eval),
-        .recount          (recount),
-        .span_count       (span_count),
-        .sweep_rot        (sweep_rot),
-        .sweep_k          (sweep_k),
-        .dwell_clear      (dwell_clear),
-        .dwell_active     (dwell_active),
-        .dwell_watch      (dwell_watch),
-        .dwell_end        (dwell_end),
-        .window_write     (window_write),
-        .window_lane      (window_lane),
-        .window_width     (window_width),
-        .window_centre    (window_centre),
-        .window_any_fail  (window_any_fail),
-        .window_any_pass  (window_any_pass),
-        .query_k          (query_k),
-        .store_write      (store_write),
-        .store_shift_all  (store_shift_all),
-        .store_shift_lane (store_shift_lane),
-        .store_lane       (store_lane),
-        .pick_write       (pick_write),
-        .pick_lane        (pick_lane),
-        .pick_found       (pick_found),
-        .pick_rot         (pick_rot),
-        .pick_k           (pick_k),
-        .prep_write       (prep_write),
-        .prep_lane        (prep_lane),
-        .prep_recip_lo    (prep_recip_lo),
-        .prep_recip_hi    (prep_recip_hi),
-        .prep_first       (prep_first),
-        .prep_last        (prep_last),
-        .prep_fail        (prep_fail),
-        .slot             (slot),
-        .search_clear     (search_clear),
-        .search_slip      (search_slip),
-        .latest_slot      (latest_slot),
-        .stall_start      (stall_start),
         .hold             (hold),
         .des_rstn         (des_rstn_all),
         .tx_kind          (tx_kind),
@@ -210,7 +138,7 @@ module swaplane_logic #(
 
     assign send_own      = tx_kind == TX_MISSION && !prbs_test;
     assign send_prbs31   = tx_kind == TX_MISSION && pattern31;
-    assign send_marker   = (tx_kind == TX_MARK_A || tx_kind == TX_MARK_B) && slot == 4'd0;
+    assign send_marker   = (tx_kind == TX_MARK_A || tx_kind == TX_MARK_B) && control.slot == 4'd0;
     assign send_inverted = tx_kind == TX_INV7 || tx_kind == TX_MARK_A || tx_kind == TX_MARK_B;
     assign marker        = tx_kind == TX_MARK_B ? MARK_B : MARK_A;
 
@@ -295,51 +223,9 @@ module swaplane_logic #(
             lane_train #(.LANE(4'(i))) trainer (
                 .clk              (clk_word),
                 .rst_n            (rst_n_word),
-                .state            (state),
-                .state_init       (state_init),
+                .control          (control),
                 .cal_sampler      (cal_sampler),
                 .cal_step         (cal_step),
-                .cal_eval         (cal_eval),
-                .band_index       (band_index),
-                .meas_start       (meas_start),
-                .meas_end         (meas_end),
-                .step_eval        (step_eval),
-                .recount          (recount),
-                .span_count       (span_count),
-                .sweep_rot        (sweep_rot),
-                .sweep_k          (sweep_k),
-                .dwell_clear      (dwell_clear),
-                .dwell_active     (dwell_active),
-                .dwell_watch      (dwell_watch),
-                .dwell_end        (dwell_end),
-                .window_write     (window_write),
-                .window_lane      (window_lane),
-                .window_width     (window_width),
-                .window_centre    (window_centre),
-                .window_any_fail  (window_any_fail),
-                .window_any_pass  (window_any_pass),
-                .query_k          (query_k),
-                .store_write      (store_write),
-                .store_shift_all  (store_shift_all),
-                .store_shift_lane (store_shift_lane),
-                .store_lane       (store_lane),
-                .pick_write       (pick_write),
-                .pick_lane        (pick_lane),
-                .pick_found       (pick_found),
-                .pick_rot         (pick_rot),
-                .pick_k           (pick_k),
-                .prep_write       (prep_write),
-                .prep_lane        (prep_lane),
-                .prep_recip_lo    (prep_recip_lo),
-                .prep_recip_hi    (prep_recip_hi),
-                .prep_first       (prep_first),
-                .prep_last        (prep_last),
-                .prep_fail        (prep_fail),
-                .slot             (slot),
-                .search_clear     (search_clear),
-                .search_slip      (search_slip),
-                .latest_slot      (latest_slot),
-                .stall_start      (stall_start),
                 .clock_count      (clock_count),
                 .cal_ready        (lane_cal_ready),
                 .cal_ones         (cal_ones),
@@ -428,7 +314,7 @@ module swaplane_logic #(
         .pattern31    (pattern31),
         .clear_errors (clear_errors),
         .gain         (gain),
-        .state        (state),
+        .state        (control.state),
         .trained      (trained),
         .mission      (mission),
         .train_error  (train_error),

@@ -51,4 +51,63 @@ package swaplane_pkg;
     // codes kept clear of either DAC end for tracking
     localparam int CODE_MARGIN = 11;
 
+    // Sequencer broadcast to every lane_train. The calibration sampler and step are not carried
+    // here but as ports of their own, because the planted fault in tests/cases/fault_logic.patch
+    // matches lane_train lines that read them by name.
+    typedef struct packed {
+        logic [3:0]  state;
+        logic        state_init;
+        logic        cal_eval;
+        logic [2:0]  band_index;
+        logic        meas_start;
+        logic        meas_end;
+        logic        step_eval;
+        logic        recount;
+        logic        span_count;
+        logic        sweep_rot;
+        logic [5:0]  sweep_k;
+        logic        dwell_clear;
+        logic        dwell_active;
+        logic        dwell_watch;
+        logic        dwell_end;
+        logic [5:0]  query_k;
+
+        // shared window search result
+        logic        window_write;
+        logic [3:0]  window_lane;
+        logic [6:0]  window_width;
+        logic [7:0]  window_centre;
+        logic        window_any_fail;
+        logic        window_any_pass;
+
+        // pass-bit rings
+        logic        store_write;
+        logic        store_shift_all;
+        logic        store_shift_lane;
+        logic [3:0]  store_lane;
+
+        // shared pick result
+        logic        pick_write;
+        logic [3:0]  pick_lane;
+        logic        pick_found;
+        logic        pick_rot;
+        logic [5:0]  pick_k;
+
+        // shared scan preparation result
+        logic        prep_write;
+        logic [3:0]  prep_lane;
+        logic [11:0] prep_recip_lo;
+        logic [11:0] prep_recip_hi;
+        logic [5:0]  prep_first;
+        logic [5:0]  prep_last;
+        logic        prep_fail;
+
+        // marker alignment
+        logic [3:0]  slot;
+        logic        search_clear;
+        logic [3:0]  search_slip;
+        logic [3:0]  latest_slot;
+        logic        stall_start;
+    } train_control_t;
+
 endpackage

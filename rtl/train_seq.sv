@@ -35,52 +35,10 @@ module train_seq
     input  logic [LANES-1:0]     lane_fail,
 
     // broadcast to the lanes
-    output logic [3:0]           state,
-    output logic                 state_init,
+    output train_control_t       control,
     output logic [1:0]           cal_sampler,
     output logic [2:0]           cal_step,
-    output logic                 cal_eval,
     output logic                 cal_req,
-    output logic [2:0]           band_index,
-    output logic                 meas_start,
-    output logic                 meas_end,
-    output logic                 step_eval,
-    output logic                 recount,
-    output logic                 span_count,
-    output logic                 sweep_rot,
-    output logic [5:0]           sweep_k,
-    output logic                 dwell_clear,
-    output logic                 dwell_active,
-    output logic                 dwell_watch,
-    output logic                 dwell_end,
-    output logic [5:0]           query_k,
-    output logic                 window_write,
-    output logic [3:0]           window_lane,
-    output logic [6:0]           window_width,
-    output logic [7:0]           window_centre,
-    output logic                 window_any_fail,
-    output logic                 window_any_pass,
-    output logic                 store_write,
-    output logic                 store_shift_all,
-    output logic                 store_shift_lane,
-    output logic [3:0]           store_lane,
-    output logic                 pick_write,
-    output logic [3:0]           pick_lane,
-    output logic                 pick_found,
-    output logic                 pick_rot,
-    output logic [5:0]           pick_k,
-    output logic                 prep_write,
-    output logic [3:0]           prep_lane,
-    output logic [11:0]          prep_recip_lo,
-    output logic [11:0]          prep_recip_hi,
-    output logic [5:0]           prep_first,
-    output logic [5:0]           prep_last,
-    output logic                 prep_fail,
-    output logic [3:0]           slot,
-    output logic                 search_clear,
-    output logic [3:0]           search_slip,
-    output logic [3:0]           latest_slot,
-    output logic                 stall_start,
 
     // recovered domain and transmitters
     output logic                 hold,
@@ -94,6 +52,30 @@ module train_seq
     output logic                 recount_late,
     output logic [15:0]          train_clocks
 );
+
+    // broadcast fields, packed into control at the end
+    logic [3:0]  state;
+    logic        state_init, cal_eval;
+    logic [2:0]  band_index;
+    logic        meas_start, meas_end, step_eval, recount, span_count;
+    logic        sweep_rot;
+    logic [5:0]  sweep_k, query_k;
+    logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
+    logic        window_write, window_any_fail, window_any_pass;
+    logic [3:0]  window_lane;
+    logic [6:0]  window_width;
+    logic [7:0]  window_centre;
+    logic        store_write, store_shift_all, store_shift_lane;
+    logic [3:0]  store_lane;
+    logic        pick_write, pick_found, pick_rot;
+    logic [3:0]  pick_lane;
+    logic [5:0]  pick_k;
+    logic        prep_write, prep_fail;
+    logic [3:0]  prep_lane;
+    logic [11:0] prep_recip_lo, prep_recip_hi;
+    logic [5:0]  prep_first, prep_last;
+    logic [3:0]  slot, search_slip, latest_slot;
+    logic        search_clear, stall_start;
 
     // link phases
     localparam logic [2:0] LK_INVERTED = 3'd0;
@@ -1183,5 +1165,50 @@ module train_seq
         else if (!trained && train_clocks != 16'hffff)
             train_clocks <= train_clocks + 16'd1;
     end
+
+    // pack the broadcast
+    assign control.state            = state;
+    assign control.state_init       = state_init;
+    assign control.cal_eval         = cal_eval;
+    assign control.band_index       = band_index;
+    assign control.meas_start       = meas_start;
+    assign control.meas_end         = meas_end;
+    assign control.step_eval        = step_eval;
+    assign control.recount          = recount;
+    assign control.span_count       = span_count;
+    assign control.sweep_rot        = sweep_rot;
+    assign control.sweep_k          = sweep_k;
+    assign control.dwell_clear      = dwell_clear;
+    assign control.dwell_active     = dwell_active;
+    assign control.dwell_watch      = dwell_watch;
+    assign control.dwell_end        = dwell_end;
+    assign control.query_k          = query_k;
+    assign control.window_write     = window_write;
+    assign control.window_lane      = window_lane;
+    assign control.window_width     = window_width;
+    assign control.window_centre    = window_centre;
+    assign control.window_any_fail  = window_any_fail;
+    assign control.window_any_pass  = window_any_pass;
+    assign control.store_write      = store_write;
+    assign control.store_shift_all  = store_shift_all;
+    assign control.store_shift_lane = store_shift_lane;
+    assign control.store_lane       = store_lane;
+    assign control.pick_write       = pick_write;
+    assign control.pick_lane        = pick_lane;
+    assign control.pick_found       = pick_found;
+    assign control.pick_rot         = pick_rot;
+    assign control.pick_k           = pick_k;
+    assign control.prep_write       = prep_write;
+    assign control.prep_lane        = prep_lane;
+    assign control.prep_recip_lo    = prep_recip_lo;
+    assign control.prep_recip_hi    = prep_recip_hi;
+    assign control.prep_first       = prep_first;
+    assign control.prep_last        = prep_last;
+    assign control.prep_fail        = prep_fail;
+    assign control.slot             = slot;
+    assign control.search_clear     = search_clear;
+    assign control.search_slip      = search_slip;
+    assign control.latest_slot      = latest_slot;
+    assign control.stall_start      = stall_start;
 
 endmodule
