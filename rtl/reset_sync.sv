@@ -6,17 +6,7 @@ module reset_sync (
     output logic rst_n_out
 );
 
-    logic stage;
-
     // assert at once, release on the second clock edge
-    always_ff @(posedge clk or negedge rst_n_in) begin
-        if (!rst_n_in) begin
-            stage     <= 1'b0;
-            rst_n_out <= 1'b0;
-        end else begin
-            stage     <= 1'b1;
-            rst_n_out <= stage;
-        end
-    end
+    sync_bit release_sync (.clk(clk), .rst_n(rst_n_in), .d(1'b1), .q(rst_n_out));
 
 endmodule

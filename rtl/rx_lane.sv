@@ -61,22 +61,7 @@ module rx_lane (
         end
     end
 
-    logic [9:0] gray_meta, gray_word;
-
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) begin
-            gray_meta <= '0;
-            gray_word <= '0;
-        end else begin
-            gray_meta <= count_gray;
-            gray_word <= gray_meta;
-        end
-    end
-
-    always_comb begin
-        for (int b = 9; b >= 0; b--)
-            clock_count[b] = ^(gray_word >> b);
-    end
+    gray_sync #(.WIDTH(10)) count_sync (.clk(clk_word), .rst_n(rst_n), .gray(count_gray), .binary(clock_count));
 
     // majority count of one sampler over 64 decisions
     logic       req_rx;
@@ -123,22 +108,14 @@ module rx_lane (
     assign cal_ready = done_word == cal_req;
 
     // bit slip and half-word pairing
-    logic [3:0]  slip_meta, slip_rx;
+    logic [3:0]  slip_rx;
     logic [7:0]  previous_half;
     logic [15:0] two_halves;
     logic [7:0]  aligned_half;
     logic [7:0]  first_half;
     logic        pair_phase;
 
-    always_ff @(posedge rx_clk or negedge rst_n_data) begin
-        if (!rst_n_data) begin
-            slip_meta <= '0;
-            slip_rx   <= '0;
-        end else begin
-            slip_meta <= slip;
-            slip_rx   <= slip_meta;
-        end
-    end
+    sync_bit #(.WIDTH(4)) slip_sync (.clk(rx_clk), .rst_n(rst_n_data), .d(slip), .q(slip_rx));
 
     assign two_halves   = {rx_half, previous_half};
     assign aligned_half = two_halves[slip_rx[2:0] +: 8];
@@ -188,25 +165,12 @@ module rx_lane (
     end
 
     // read the FIFO on clk_word
-    logic [3:0] write_meta, write_sync, write_word;
+    logic [3:0] write_word;
     logic [3:0] read_binary;
     logic [3:0] filled;
     logic       started;
 
-    always_ff @(posedge clk_word or negedge hold_n_word) begin
-        if (!hold_n_word) begin
-            write_meta <= '0;
-            write_sync <= '0;
-        end else begin
-            write_meta <= write_gray;
-            write_sync <= write_meta;
-        end
-    end
-
-    always_comb begin
-        for (int b = 3; b >= 0; b--)
-            write_word[b] = ^(write_sync >> b);
-    end
+    gray_sync #(.WIDTH(4)) write_sync (.clk(clk_word), .rst_n(hold_n_word), .gray(write_gray), .binary(write_word));
 
     assign filled = write_word - read_binary;
 

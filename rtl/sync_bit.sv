@@ -1,20 +1,20 @@
 // Two-flop synchroniser
 
 module sync_bit #(
-    parameter bit RESET_VALUE = 1'b0
+    parameter int WIDTH = 1
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic d,
-    output logic q
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
 );
 
-    logic meta;
+    logic [WIDTH-1:0] meta;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            meta <= RESET_VALUE;
-            q    <= RESET_VALUE;
+            meta <= '0;
+            q    <= '0;
         end else begin
             meta <= d;
             q    <= meta;
