@@ -356,12 +356,22 @@ def check_eye(results, window):
         for lane_index, (lane_window, centre) in enumerate(result["eye"], start=1):
             if lane_window != window:
                 continue
-            lane = lanes[lane_index]
-            error = lane["centre_error_ui"]
-            check(checks, f"{label}: centre {centre:+.2f} UI (run {result['case']}, lane {lane_index})",
-                  error is not None and error <= CENTRE_LIMIT_UI,
-                  f"{error:.3f} UI from the window centre" if error is not None else "lane not locked")
+            check_centre(checks, f"{label}: centre {centre:+.2f} UI (run {result['case']}, lane {lane_index})",
+                         lanes[lane_index], CENTRE_LIMIT_UI, " from the window centre")
     return checks
+
+
+def check_centre(checks, title, lane, bound, figure=""):
+    """One lane's distance from its window centre within bound, where an unlocked lane or a missing bound fails."""
+    error = lane["centre_error_ui"]
+    if error is None or bound is None:
+        check(checks, title, False, "lane not locked")
+    else:
+        check(checks, title, error <= bound, f"{error:.3f} UI{figure}")
+
+
+def check_trained(checks, label, die):
+    check(checks, f"{label}: die trained", die["trained"] == 1, f"trained = {die['trained']}")
 
 
 def read_flag(die, label, lane):
@@ -424,11 +434,9 @@ def check_lock_offset(result):
         lane = die["lanes"][int(lane_key)]
         check(checks, f"{label}: lane {lane_key} picks band {expected['band']} (400 MHz at code "
               f"{expected['centre_code']})", lane["band"] == expected["band"], f"band {lane['band']}")
-        error = lane["centre_error_ui"]
-        check(checks, f"{label}: lane {lane_key} within {CENTRE_LIMIT_UI} UI of its window centre",
-              error is not None and error <= CENTRE_LIMIT_UI,
-              f"{error:.3f} UI" if error is not None else "lane not locked")
-    check(checks, f"{label}: die trained", die["trained"] == 1, f"trained = {die['trained']}")
+        check_centre(checks, f"{label}: lane {lane_key} within {CENTRE_LIMIT_UI} UI of its window centre", lane,
+                     CENTRE_LIMIT_UI)
+    check_trained(checks, label, die)
     return checks
 
 
@@ -475,16 +483,16 @@ def check_spread(result, label):
     for lane in die["lanes"]:
         if lane["lane"] not in STEPPED_LANES:
             continue
-        error = lane["centre_error_ui"]
-        if error is None or lane.get("step_ui") is None:
-            check(checks, f"{label}: lane {lane['lane']} within half its spread and half a code step of its window "
-                  f"centre", False, "lane not locked")
+        title = (f"{label}: lane {lane['lane']} (skew {lane['skew_ui']:+.3f} UI) within half its spread and "
+                 f"half a code step of its window centre")
+        if lane["centre_error_ui"] is None or lane.get("step_ui") is None:
+            check_centre(checks, title, lane, None)
             continue
+        # the bound is a sum of model phases, so allow for its rounding
         bound = spread_bound(lane)
-        check(checks, f"{label}: lane {lane['lane']} (skew {lane['skew_ui']:+.3f} UI) within half its spread and "
-              f"half a code step of its window centre", error <= bound + 1e-9,
-              f"{error:.3f} UI against {bound:.3f} UI at code {lane['detune']}, rot {lane['rot']}")
-    check(checks, f"{label}: die trained", die["trained"] == 1, f"trained = {die['trained']}")
+        check_centre(checks, title, lane, bound + 1e-9,
+                     f" against {bound:.3f} UI at code {lane['detune']}, rot {lane['rot']}")
+    check_trained(checks, label, die)
     return checks
 
 

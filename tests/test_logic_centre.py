@@ -151,3 +151,26 @@ def test_listed_misses_are_counted_apart():
     failures, misses, lines = logic.tally(cases)
     assert (failures, misses) == (2, 1)
     assert "listed miss" in lines[0] and "listed miss" not in lines[1]
+
+
+def test_centre_check_takes_its_bound_and_fails_an_unlocked_lane():
+    print("0.040 UI against 0.05 UI passes, 0.051 UI and an unlocked lane fail")
+    checks = []
+    logic.check_centre(checks, "lane 1", lane(1, 0.040, None, None), 0.05, " from the window centre")
+    logic.check_centre(checks, "lane 2", lane(2, 0.051, None, None), 0.05)
+    logic.check_centre(checks, "lane 3", lane(3, None, None, None), 0.05)
+    logic.check_centre(checks, "lane 4", lane(4, 0.01, None, None), None)
+    assert [entry["ok"] for entry in checks] == [True, False, False, False]
+    assert checks[0]["detail"] == "0.040 UI from the window centre"
+    assert checks[1]["detail"] == "0.051 UI"
+    assert checks[2]["detail"] == checks[3]["detail"] == "lane not locked"
+
+
+def test_lock_offset_check_fails_a_lane_off_its_centre():
+    print("lock offset lanes 3 and 9, one 0.06 UI off its centre, in both orders")
+    for off in (3, 9):
+        entries = [dict(lane(index, 0.06 if index == off else 0.02, None, None), band=2) for index in range(16)]
+        result = dict(expected={"3": dict(band=2, centre_code=40), "9": dict(band=2, centre_code=24)},
+                      dies={"a": dict(lanes=entries, trained=1)})
+        failed = [entry for entry in logic.check_lock_offset(result) if not entry["ok"]]
+        assert len(failed) == 1 and f"lane {off} within" in failed[0]["check"]
