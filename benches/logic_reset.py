@@ -60,7 +60,8 @@ def run(rtl=ROOT / "rtl", folder=ROOT / "build" / "logic_reset"):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ResetTestError(f"{tool} is not installed")
-    folder = Path(folder)
+    # resolve the folder, because vvp runs from inside it
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "logic_reset.vvp"
 

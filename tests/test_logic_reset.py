@@ -67,6 +67,14 @@ def test_design_resets_every_output(tmp_path):
     assert sum(counts.values()) == 0, counts
 
 
+def test_relative_run_folder(tmp_path, monkeypatch):
+    print("reset test with the run folder given relative to the working folder")
+    monkeypatch.chdir(tmp_path)
+    counts = logic_reset.run(folder=Path("build") / "reset")
+    assert sum(counts.values()) == 0, counts
+    assert (tmp_path / "build" / "reset" / "logic_reset.log").exists()
+
+
 def test_planted_register_without_reset_is_caught(tmp_path):
     print("reset test on a copy of rtl/ with the phase-gain register's reset removed")
     copy = tmp_path / "rtl"
