@@ -5,6 +5,12 @@ The logic in `rtl/` trains the sixteen receive lanes of a die, aligns them to th
 written in the part of SystemVerilog that both Icarus Verilog (`iverilog -g2012`) and the flow's Yosys
 (`read_slang`) accept.
 
+The sequencer drives every lane through one packed struct, `train_control_t` in `swaplane_pkg`, and only
+the calibration sampler and step travel beside it as ports of their own. Icarus cannot assign a struct by
+field names, so `train_seq` assigns each field on its own. Icarus also prints a "sorry" note for every
+`always_comb` block of a lane that reads the struct, because it makes the block sensitive to the whole
+struct. The note does not change the simulation.
+
 ## Ports
 
 Lane i of a packed bus takes the slice shown, for example `detune[6*i +: 6]`.
@@ -335,7 +341,12 @@ rots, so the other lanes are placed on the map at the reset gain. `doc/failures.
 |---|---|---|
 | output bits unknown after reset | 0 | `python3 -m benches.logic_reset` |
 | cells, flip-flops and cell area on the slow-corner library | 45,542, 11,646 and 935,515 um2 | `python3 -m benches.logic_synth` on 8d89b3c and again on 759db3e |
-| the same with the rot-to-rot offset | 48,147, 11,896 and 970,115 um2 | `python3 -m benches.logic_synth` on 59879d2 |
+| the same with the rot-to-rot offset | 48,147, 11,896 and 970,115 um2 | `python3 -m benches.logic_synth` on 59879d2 and again on 0919b90 |
+| the same with the shared run tracker, broadcast struct and synchronisers | 48,178, 11,896 and 970,370 um2 | `python3 -m benches.logic_synth` on c25b6c0 |
+
+The last row holds the same registers and logic as 0919b90, and the logic bench gives the same results on
+both. Only abc's mapping of the flattened netlist moved, so the count moved by 31 cells and the flip-flops
+stayed the same. With the run tracker alone (4f325a5) the count was 47,821 cells.
 
 The cell count is still three times the 14,000 cells that the plan budgets for 16 lanes, and the
 flip-flops alone come close to the budget. The table splits the cells by module

@@ -118,6 +118,7 @@ and in Verilator after it. None comes from transistors.
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full2` | 2c95adb (same logic, edge case stopped at 10,000 word clocks) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, 54.6 CPU minutes and 36 minutes of wall time at a load near 9 on 8 cores |
 | `python3 -m benches.logic --jobs 2 --folder build/logic_full` | 759db3e (the recount back on main, the lock centre of the card in the model) | 14 cases, 0 failures, 0 unknown outputs, mission 19,678 word clocks after release in the reset case, worst lane 0.025 UI (die a) and 0.028 UI (die b), lane 0's edges at codes 20 and 37 on the edge card. 60.0 CPU minutes and 35 minutes of wall time, beside two lane benches in the same three simulation slots |
 | `python3 -m benches.logic --jobs 2 --folder build/final` | 616a069 (RTL of 59879d2: rot-to-rot offset, 64-word band scan), Verilator | 17 cases, 0 failures, 20 failed checks in the three listed misses (stage-0 cards and one W = 0.45 UI eye lane), 0 unknown outputs, mission 19,247 word clocks after release in the reset case (die a: calibration 574, band scan 2,590, edge search 1,162, recount 865, sweep 13,150, link 906), worst lane 0.032 UI (die a) and 0.040 UI (die b) from its window centre, lane 0's edges at codes 20 and 37 on the edge card. 5.8 CPU minutes and 3.7 minutes of wall time at a load near 9 on 8 cores |
+| `python3 -m benches.logic --jobs 2 --folder build/logic-after` | c25b6c0 (shared run tracker, broadcast struct, synchronisers and centre check), Verilator | the same figures as 0919b90 in every case: 17 cases, 0 failures, 20 failed checks in the three listed misses, 0 unknown outputs, mission 19,247 word clocks after release in the reset case. The result file of every simulation, with its trace of lanes 0 and 1, matched that of 0919b90. 11.5 CPU minutes and 6.0 minutes of wall time on a busier machine than the 8.8 CPU minutes and 4.5 minutes of 0919b90. Run side by side with `--only reset --no-reset-test`, the reset case took 139 s on 0919b90 and 140 s on c25b6c0 |
 
 The trained codes of die a in the reset run of 6aa9f3f are below. Every lane chose band 3 and rot 0.
 
