@@ -35,52 +35,10 @@ module train_seq
     input  logic [LANES-1:0]     lane_fail,
 
     // broadcast to the lanes
-    output logic [3:0]           state,
-    output logic                 state_init,
+    output train_control_t       control,
     output logic [1:0]           cal_sampler,
     output logic [2:0]           cal_step,
-    output logic                 cal_eval,
     output logic                 cal_req,
-    output logic [2:0]           band_index,
-    output logic                 meas_start,
-    output logic                 meas_end,
-    output logic                 step_eval,
-    output logic                 recount,
-    output logic                 span_count,
-    output logic                 sweep_rot,
-    output logic [5:0]           sweep_k,
-    output logic                 dwell_clear,
-    output logic                 dwell_active,
-    output logic                 dwell_watch,
-    output logic                 dwell_end,
-    output logic [5:0]           query_k,
-    output logic                 window_write,
-    output logic [3:0]           window_lane,
-    output logic [6:0]           window_width,
-    output logic [7:0]           window_centre,
-    output logic                 window_any_fail,
-    output logic                 window_any_pass,
-    output logic                 store_write,
-    output logic                 store_shift_all,
-    output logic                 store_shift_lane,
-    output logic [3:0]           store_lane,
-    output logic                 pick_write,
-    output logic [3:0]           pick_lane,
-    output logic                 pick_found,
-    output logic                 pick_rot,
-    output logic [5:0]           pick_k,
-    output logic                 prep_write,
-    output logic [3:0]           prep_lane,
-    output logic [11:0]          prep_recip_lo,
-    output logic [11:0]          prep_recip_hi,
-    output logic [5:0]           prep_first,
-    output logic [5:0]           prep_last,
-    output logic                 prep_fail,
-    output logic [3:0]           slot,
-    output logic                 search_clear,
-    output logic [3:0]           search_slip,
-    output logic [3:0]           latest_slot,
-    output logic                 stall_start,
 
     // recovered domain and transmitters
     output logic                 hold,
@@ -94,6 +52,30 @@ module train_seq
     output logic                 recount_late,
     output logic [15:0]          train_clocks
 );
+
+    // broadcast fields, packed into control at the end
+    logic [3:0]  state;
+    logic        state_init, cal_eval;
+    logic [2:0]  band_index;
+    logic        meas_start, meas_end, step_eval, recount, span_count;
+    logic        sweep_rot;
+    logic [5:0]  sweep_k, query_k;
+    logic        dwell_clear, dwell_active, dwell_watch, dwell_end;
+    logic        window_write, window_any_fail, window_any_pass;
+    logic [3:0]  window_lane;
+    logic [6:0]  window_width;
+    logic [7:0]  window_centre;
+    logic        store_write, store_shift_all, store_shift_lane;
+    logic [3:0]  store_lane;
+    logic        pick_write, pick_found, pick_rot;
+    logic [3:0]  pick_lane;
+    logic [5:0]  pick_k;
+    logic        prep_write, prep_fail;
+    logic [3:0]  prep_lane;
+    logic [11:0] prep_recip_lo, prep_recip_hi;
+    logic [5:0]  prep_first, prep_last;
+    logic [3:0]  slot, search_slip, latest_slot;
+    logic        search_clear, stall_start;
 
     // link phases
     localparam logic [2:0] LK_INVERTED = 3'd0;
@@ -346,135 +328,47 @@ module train_seq
     // four times over, from the two codes on either side of each edge, and the pick moves it by
     // the rot-to-rot offset beyond half a UI.
     // Each code arrives with rot 0 and then rot 1, so every rot keeps its own run and longest edge.
-    logic              run_open       [0:1];
-    logic              run_bounded    [0:1];
-    logic              run_prev       [0:1];
-    logic [5:0]        run_length     [0:1];
-    logic signed [7:0] run_before     [0:1];
-    logic signed [7:0] run_first_asin [0:1];
-    logic signed [7:0] run_last_asin  [0:1];
-    logic              edge_have      [0:1];
-    logic [5:0]        edge_length    [0:1];
-    logic signed [9:0] edge_sum       [0:1];
-    logic              run_open_now, run_prev_now;
+    logic [1:0]      edge_have;
+    logic [1:0][5:0] edge_length;
+    logic [1:0][9:0] edge_sum;
 
-    assign run_open_now = run_open[phase_rot] && !rot_begin;
-    assign run_prev_now = run_prev[phase_rot] && !rot_begin;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int r = 0; r < 2; r++) begin
-                run_open[r]       <= 1'b0;
-                run_bounded[r]    <= 1'b0;
-                run_prev[r]       <= 1'b0;
-                run_length[r]     <= '0;
-                run_before[r]     <= '0;
-                run_first_asin[r] <= '0;
-                run_last_asin[r]  <= '0;
-                edge_have[r]      <= 1'b0;
-                edge_length[r]    <= '0;
-                edge_sum[r]       <= '0;
-            end
-        end else if (edge_out) begin
-            if (lane_begin) begin
-                edge_have[0] <= 1'b0;
-                edge_have[1] <= 1'b0;
-            end
-
-            if (!phase_lock) begin
-                run_open[phase_rot] <= 1'b0;
-                run_prev[phase_rot] <= 1'b0;
-            end else if (other_passed) begin
-                if (run_open_now && run_bounded[phase_rot]
-                        && (!edge_have[phase_rot] || run_length[phase_rot] > edge_length[phase_rot])) begin
-                    edge_have[phase_rot]   <= 1'b1;
-                    edge_length[phase_rot] <= run_length[phase_rot];
-                    edge_sum[phase_rot]    <= 10'(run_before[phase_rot]) + 10'(run_first_asin[phase_rot])
-                                              + 10'(run_last_asin[phase_rot]) + 10'(phase_asin);
-                end
-                run_open[phase_rot]   <= 1'b0;
-                run_prev[phase_rot]   <= 1'b1;
-                run_before[phase_rot] <= phase_asin;
-            end else begin
-                if (!run_open_now) begin
-                    run_open[phase_rot]       <= 1'b1;
-                    run_bounded[phase_rot]    <= run_prev_now;
-                    run_length[phase_rot]     <= '0;
-                    run_first_asin[phase_rot] <= phase_asin;
-                end else begin
-                    run_length[phase_rot] <= run_length[phase_rot] + 6'd1;
-                end
-                run_last_asin[phase_rot] <= phase_asin;
-            end
-        end
-    end
+    run_tracker failing_runs (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .step       (edge_out),
+        .lane_begin (lane_begin),
+        .rot_begin  (rot_begin),
+        .rot        (phase_rot),
+        .asin       (phase_asin),
+        .clear      (!phase_lock),
+        .bound      (other_passed),
+        .have       (edge_have),
+        .best       (edge_length),
+        .sum        (edge_sum)
+    );
 
     // A rot's own passing run, bounded by codes at which it fails and the other rot passes, is
     // centred on that rot's samplers whatever the rot-to-rot offset. It is used only where no
     // failing run of the other rot is bounded, because it spans about twice as many codes and
     // reaches further into the ends of the lock range, where the asin law fits the ring least well.
-    logic              own_open       [0:1];
-    logic              own_bounded    [0:1];
-    logic              own_prev       [0:1];
-    logic [5:0]        own_length     [0:1];
-    logic signed [7:0] own_before     [0:1];
-    logic signed [7:0] own_first_asin [0:1];
-    logic signed [7:0] own_last_asin  [0:1];
-    logic              own_have       [0:1];
-    logic [5:0]        own_best       [0:1];
-    logic signed [9:0] own_sum        [0:1];
-    logic              own_open_now, own_prev_now;
+    logic [1:0]      own_have;
+    logic [1:0][5:0] own_best;
+    logic [1:0][9:0] own_sum;
 
-    assign own_open_now = own_open[phase_rot] && !rot_begin;
-    assign own_prev_now = own_prev[phase_rot] && !rot_begin;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int r = 0; r < 2; r++) begin
-                own_open[r]       <= 1'b0;
-                own_bounded[r]    <= 1'b0;
-                own_prev[r]       <= 1'b0;
-                own_length[r]     <= '0;
-                own_before[r]     <= '0;
-                own_first_asin[r] <= '0;
-                own_last_asin[r]  <= '0;
-                own_have[r]       <= 1'b0;
-                own_best[r]       <= '0;
-                own_sum[r]        <= '0;
-            end
-        end else if (edge_out) begin
-            if (lane_begin) begin
-                own_have[0] <= 1'b0;
-                own_have[1] <= 1'b0;
-            end
-
-            if (!phase_lock || (!own_passed && !other_passed)) begin
-                own_open[phase_rot] <= 1'b0;
-                own_prev[phase_rot] <= 1'b0;
-            end else if (!own_passed) begin
-                if (own_open_now && own_bounded[phase_rot]
-                        && (!own_have[phase_rot] || own_length[phase_rot] > own_best[phase_rot])) begin
-                    own_have[phase_rot] <= 1'b1;
-                    own_best[phase_rot] <= own_length[phase_rot];
-                    own_sum[phase_rot]  <= 10'(own_before[phase_rot]) + 10'(own_first_asin[phase_rot])
-                                           + 10'(own_last_asin[phase_rot]) + 10'(phase_asin);
-                end
-                own_open[phase_rot]   <= 1'b0;
-                own_prev[phase_rot]   <= 1'b1;
-                own_before[phase_rot] <= phase_asin;
-            end else begin
-                if (!own_open_now) begin
-                    own_open[phase_rot]       <= 1'b1;
-                    own_bounded[phase_rot]    <= own_prev_now;
-                    own_length[phase_rot]     <= '0;
-                    own_first_asin[phase_rot] <= phase_asin;
-                end else begin
-                    own_length[phase_rot] <= own_length[phase_rot] + 6'd1;
-                end
-                own_last_asin[phase_rot] <= phase_asin;
-            end
-        end
-    end
+    run_tracker own_runs (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .step       (edge_out),
+        .lane_begin (lane_begin),
+        .rot_begin  (rot_begin),
+        .rot        (phase_rot),
+        .asin       (phase_asin),
+        .clear      (!phase_lock || (!own_passed && !other_passed)),
+        .bound      (!own_passed),
+        .have       (own_have),
+        .best       (own_best),
+        .sum        (own_sum)
+    );
 
     // Phase gain. A window edge seen in both rots lies half a UI apart in the two sweeps, so the
     // rising and the falling edge of a lane each give the asin distance of half a UI. A code that
@@ -1271,5 +1165,50 @@ module train_seq
         else if (!trained && train_clocks != 16'hffff)
             train_clocks <= train_clocks + 16'd1;
     end
+
+    // pack the broadcast
+    assign control.state            = state;
+    assign control.state_init       = state_init;
+    assign control.cal_eval         = cal_eval;
+    assign control.band_index       = band_index;
+    assign control.meas_start       = meas_start;
+    assign control.meas_end         = meas_end;
+    assign control.step_eval        = step_eval;
+    assign control.recount          = recount;
+    assign control.span_count       = span_count;
+    assign control.sweep_rot        = sweep_rot;
+    assign control.sweep_k          = sweep_k;
+    assign control.dwell_clear      = dwell_clear;
+    assign control.dwell_active     = dwell_active;
+    assign control.dwell_watch      = dwell_watch;
+    assign control.dwell_end        = dwell_end;
+    assign control.query_k          = query_k;
+    assign control.window_write     = window_write;
+    assign control.window_lane      = window_lane;
+    assign control.window_width     = window_width;
+    assign control.window_centre    = window_centre;
+    assign control.window_any_fail  = window_any_fail;
+    assign control.window_any_pass  = window_any_pass;
+    assign control.store_write      = store_write;
+    assign control.store_shift_all  = store_shift_all;
+    assign control.store_shift_lane = store_shift_lane;
+    assign control.store_lane       = store_lane;
+    assign control.pick_write       = pick_write;
+    assign control.pick_lane        = pick_lane;
+    assign control.pick_found       = pick_found;
+    assign control.pick_rot         = pick_rot;
+    assign control.pick_k           = pick_k;
+    assign control.prep_write       = prep_write;
+    assign control.prep_lane        = prep_lane;
+    assign control.prep_recip_lo    = prep_recip_lo;
+    assign control.prep_recip_hi    = prep_recip_hi;
+    assign control.prep_first       = prep_first;
+    assign control.prep_last        = prep_last;
+    assign control.prep_fail        = prep_fail;
+    assign control.slot             = slot;
+    assign control.search_clear     = search_clear;
+    assign control.search_slip      = search_slip;
+    assign control.latest_slot      = latest_slot;
+    assign control.stall_start      = stall_start;
 
 endmodule
