@@ -505,8 +505,7 @@ bench's odd-to-even figure.
   failed after 97 minutes. The small deck curve and the two cuts were most of every lane and model bench.
   The curve held every code for a fixed 14 periods under a PWL pad source, whose corners set breakpoints,
   and each cut ran the clock transmitters and the package and waited for their 17 ns of start-up. The curve
-  now holds each code until it settles by the ring bench's rule (cap 14 periods, since a cap of 20 took
-  code 48 at tt, which the fixed hold never locked), and the curve and the cuts drive the pads with the
+  now holds each code until it settles by the ring bench's rule, and the curve and the cuts drive the pads with the
   recorded waveform as a behavioural source. The ring bench runs the drift from 27 C only with `--drift`,
   and the shared slots go to the lane bench first.
 - **A step across a major carry missed under the 14-period cap.** In the clean-clone CI run of 06e4dda the ff
@@ -515,3 +514,14 @@ bench's odd-to-even figure.
   edges came out at 32 and 48 with 7 usable codes, and the training left a lane unlocked. A step across a
   carry now keeps the ring bench's cap of 20 periods. In the clean-clone CI run of cfb04b2 the ff lane bench's
   card then held lock edges 16 and 50 with 14 usable codes, and the lane ran 0 errors in 128 bits.
+- **Two caps on one settle rule.** The small deck first capped each code at 14 periods, below the ring
+  bench's 20, only to keep the lock edges where the old fixed hold had put them, and it assembled the settled
+  tap phases with a carry rule of its own. Both now come from the ring bench (`ring.settled_entries`, with
+  the pad crossings as the small deck's reference, and the ring bench's holds and caps). Each tap is carried
+  by its own last change times p0's settling ratio, because the distance of a tap from p0 settles at the
+  ring's rate as well. On the small deck's curve alone (stride 4 with its fallback, outside CI, schematic, on
+  0919b90 and 1777ffe), ff kept lock edges 16 and 50 and 14 usable codes, and tt's high edge moved from 44
+  to 48 (16 usable codes against 15), because code 46 settles after 17 periods. The inner codes' tap phases
+  were the same to the bit at both corners. On the ring bench at tt and -40 C (`python3 -m benches.ring
+  --corner tt --temp -40 --jobs 2` on 1777ffe) p0 and with it every ring row is unchanged (deskew range
+  0.763 UI, largest step 0.046 UI), and the even gap error read from that run's waveforms is 0.085 UI by the old rule and 0.089 UI by the shared one.

@@ -348,8 +348,8 @@ The last row holds the same registers and logic as 0919b90, and the logic bench 
 both. Only abc's mapping of the flattened netlist moved, so the count moved by 31 cells and the flip-flops
 stayed the same. With the run tracker alone (4f325a5) the count was 47,821 cells.
 
-The cell count is still three times the 14,000 cells that the plan budgets for 16 lanes, and the
-flip-flops alone come close to the budget. The table splits the cells by module
+The cell count is still about 1.4 times the 35,000 cells that the plan's revision after the trained lane
+budgets for 16 lanes (its first budget was 14,000). The table splits the cells by module
 (`python3 -m benches.logic_synth --modules`), on commit 3b24188 before the pass-bit rings, on ab8fd10 and on
 8d89b3c. The edge recount added about 128 cells and one flip-flop a lane, and the pass bins of the two phase
 maps added 128 flip-flops to the sequencer. Every
