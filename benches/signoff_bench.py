@@ -218,7 +218,7 @@ def card_and_training(found, figures, folder, label="model"):
                         offset_sigma_mv=lane_card["sampler"]["offset_sigma_mv"])
     card_figures.update(fit_figures(found.clock_found))
 
-    progress(f"{label} {corner}: training both dies on the card in Icarus")
+    progress(f"{label} {corner}: training both dies on the card on Verilator")
     started = time.time()
     trained = training(card_path, Path(folder) / "training")
     progress(f"{label} {corner}: trained in {trained['training_word_clocks']:.0f} word clocks, worst lane "
