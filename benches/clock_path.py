@@ -1,6 +1,5 @@
 # Receive clock path benches
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +19,6 @@ CUT_CELLS = ["ser8to4", "mux4to1", "sst_driver", "pad_esd", "rx_term", "vref_div
 CLOCKS = lane.CLOCKS
 TAPS = ring_phase.TAPS
 PERIOD = 1 / ring_phase.F_INJ
-SETTLE_LINE = re.compile(r"(?m)^settle code\b.*$")
 ROT_SETTLE, ROT_MEASURE = 3, 4
 TAP_VECTORS = [f"v(p{tap})" for tap in range(TAPS)]
 VREF_SHARE = 0.192
@@ -100,38 +98,10 @@ def curve_segments(band, centre, codes):
     return segments
 
 
-def across_carry(first, second):
-    """True when a step between two codes passes a major carry of the detune DAC."""
-    low, high = sorted((first, second))
-    return any(low <= carry < high for carry in ring_phase.CARRIES)
-
-
-def curve_holds(centre, codes, approach):
-    """Least and most periods the settle script holds each code, by the ring bench's holds and caps. The
-    script counts the first code from the deck's start, so its hold and cap take in the approach periods."""
-    holds, caps = [], []
-    previous = centre
-    for index, code in enumerate(codes):
-        hold = ring.CARRY_HOLD if across_carry(previous, code) else ring.SETTLE_HOLD
-        cap = max(ring.SETTLE_CAP, hold)
-        if index == 0 and not approach:
-            hold, cap = ring.START_HOLD, ring.LOCK_START + ring.SETTLE_CAP
-        elif index == 0:
-            hold, cap = hold + approach, cap + approach
-        holds.append(hold)
-        caps.append(cap)
-        previous = code
-    return holds, caps
-
-
 def taken_codes(text, codes, to_edge=True):
     """Codes, periods and verdicts (1 settled, 2 not held) that the settle script of one run echoed. With
-    to_edge the script ends at its first miss, and without it the run takes every code. A settle line that
-    the ring bench's reader skips, such as one cut short, fails here."""
-    echoed = SETTLE_LINE.findall(text)
+    to_edge the script ends at its first miss, and without it the run takes every code."""
     taken = ring.settle_log(text, codes)
-    if len(echoed) != len(taken):
-        raise ClockPathError(f"{len(echoed) - len(taken)} of {len(echoed)} settle lines are garbled")
     misses = [code for code, _, verdict in taken if verdict == 2]
     if to_edge and misses and misses[0] != taken[-1][0]:
         raise ClockPathError(f"the settle script went on past code {misses[0]}, which it did not hold")
@@ -159,7 +129,9 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
     whole sweep, so the lock edge is the same."""
     approach = curve_segments(band, centre, codes)
     approach_cycles = sum(segment.cycles for segment in approach)
-    holds, caps = curve_holds(centre, codes, approach_cycles)
+    # Give a strided jump through a carry the carry hold as well, because it upsets the phase as the
+    # single step across that carry does.
+    holds, caps = ring.settle_holds(codes, approach, ring.passes_carry)
     vdd = float(spice.corner(corner)["vdd"])
     script = ring.settle_script(codes, holds, caps, vdd, past=1 if to_edge else len(codes) + 1)
 

@@ -79,6 +79,39 @@ SUPPLY_SETTLE = LOCK_START
 
 # --- decks
 
+def carry_step(first, second, carries=CARRIES):
+    """True when a step of one code crosses a major carry, the step that carry_steps reads."""
+    low, high = sorted((first, second))
+    return high == low + 1 and low in carries
+
+
+def passes_carry(first, second, carries=CARRIES):
+    """True when a step between two codes, of one code or several, passes a major carry."""
+    low, high = sorted((first, second))
+    return any(low <= carry < high for carry in carries)
+
+
+def settle_holds(codes, approach=(), across=carry_step):
+    """Least and most periods a settle sweep holds each code. The first code acquires the lock from the
+    deck's start, unless the approach segments walked the ring to it from the code they settled at. The
+    script counts the first code from the deck's start, so its hold and cap take in the approach periods."""
+    periods = sum(segment.cycles for segment in approach)
+    previous = approach[0].code if approach else None
+    holds, caps = [], []
+    for index, code in enumerate(codes):
+        if index == 0 and not approach:
+            hold, cap = START_HOLD, LOCK_START + SETTLE_CAP
+        else:
+            hold = CARRY_HOLD if across(previous, code) else SETTLE_HOLD
+            cap = max(SETTLE_CAP, hold)
+            if index == 0:
+                hold, cap = hold + periods, cap + periods
+        holds.append(hold)
+        caps.append(cap)
+        previous = code
+    return holds, caps
+
+
 def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, period=1 / F_INJ):
     """Control lines that hold each code in turn until p0's phase has settled as ring_phase.settled_phase
     decides, then step the detune sources to the next code. A code not settled by its cap, or whose phase
@@ -195,13 +228,19 @@ def settle_script(codes, holds, caps, vdd, past=LOCK_PAST, slip=SETTLE_SLIP_UI, 
     return lines
 
 
-SETTLE_LINE = re.compile(r"(?m)^settle code\s+(\S+)\s+periods\s+(\S+)\s+verdict\s+(\S+)\s*$")
+SETTLE_LINE = re.compile(r"settle code\s+(\S+)\s+periods\s+(\S+)\s+verdict\s+(\S+)\s*")
 
 
 def settle_log(text, codes):
     """Codes, periods and verdicts that a settle sweep echoed, checked against the codes it was given."""
     found = []
-    for code, periods, verdict in SETTLE_LINE.findall(text):
+    for line in text.splitlines():
+        if not line.startswith("settle code"):
+            continue
+        parsed = SETTLE_LINE.fullmatch(line)
+        if not parsed:
+            raise MeasurementError(f"cut or garbled settle line: {line!r}")
+        code, periods, verdict = parsed.groups()
         try:
             found.append((int(float(code)), int(float(periods)), int(float(verdict))))
         except ValueError:
@@ -417,24 +456,10 @@ class Runner:
             return {segment.band: f for segment, f in free_running(waves, segments, self.vdd)}
         return task
 
-    def code_task(self, temp, band, codes):
-        segments = [Segment(band, codes[0], START_CYCLES, 0)]
-        segments += [Segment(band, code, FREE_SETTLE + FREE_MEASURE, FREE_MEASURE) for code in codes]
-        name = f"free_{temp:g}C_b{band}_{codes[0]}"
-
-        def task():
-            waves = self.simulate(temp, segments, 0, name, held=self.free_clock == "held")
-            return {segment.code: f for segment, f in free_running(waves, segments, self.vdd)}
-        return task
-
     def settle_task(self, temp, band, codes, tag):
         """Hold the first code until the lock settles, then each further code in turn until its phase has
         settled or its cap runs out."""
-        holds, caps = [], []
-        for index, code in enumerate(codes):
-            across = index > 0 and min(code, codes[index - 1]) in CARRIES and abs(code - codes[index - 1]) == 1
-            holds.append(START_HOLD if index == 0 else CARRY_HOLD if across else SETTLE_HOLD)
-            caps.append(LOCK_START + SETTLE_CAP if index == 0 else max(SETTLE_CAP, holds[-1]))
+        holds, caps = settle_holds(codes)
         script = settle_script(codes, holds, caps, self.vdd)
         cycles = sum(caps) + 2
         name = f"lock_{temp:g}C_b{band}_{tag}"
@@ -446,7 +471,7 @@ class Runner:
             segments = [Segment(band, code, periods, min(LOCK_MEASURE, periods)) for code, periods, _ in taken]
             reference = crossings(waves["time"], waves["v(injp)"], self.vdd / 2)
             entries = settled_entries(waves, segments, [verdict for _, _, verdict in taken], reference, self.vdd)
-            steps = carry_steps(waves, segments, self.vdd, hold=0)
+            steps = carry_steps(waves, segments, self.vdd)
             for entry in entries:
                 if entry["code"] in steps:
                     entry["carry"] = steps[entry["code"]]
@@ -514,7 +539,7 @@ class Runner:
         return task
 
 
-STOP_MEASURES = ("cycles", "p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "i_before", "i_before_ua")
+STOP_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "i_before", "i_before_ua")
 OPTIONAL_MEASURES = ("p0_period", "f_p0_mhz", "i_ring", "i_ring_ua", "q_injp", "c_injp_ff", "i_before", "i_before_ua")
 ILRO_PINS = 23
 IEN_PIN, SUPPLY_PIN = 2, 21
@@ -564,7 +589,7 @@ def initial_state(levels, template=None):
     return state
 
 
-def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ, hold=LOCK_SETTLE):
+def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ, hold=0):
     """Per-period p0 phases around every step of a sweep transient across a carry, by the code stepped to.
 
     A step counts when the code before it was held for at least hold + tail periods. before holds
@@ -575,12 +600,12 @@ def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period
     boundary = 0.0
     for previous, segment in zip(segments, segments[1:]):
         boundary += previous.cycles * period
-        low, high = sorted((previous.code, segment.code))
-        if high != low + 1 or low not in carries or previous.band != segment.band:
+        if not carry_step(previous.code, segment.code, carries) or previous.band != segment.band:
             continue
         if previous.cycles < hold + tail:
             continue
-        found[segment.code] = dict(carry=low, direction="up" if segment.code > previous.code else "down",
+        direction = "up" if segment.code > previous.code else "down"
+        found[segment.code] = dict(carry=min(previous.code, segment.code), direction=direction,
                                    before=phase_samples(reference, edges, boundary - tail * period, boundary),
                                    after=phase_samples(reference, edges, boundary, boundary + segment.cycles * period))
     return found
@@ -637,15 +662,6 @@ def strided(first, last, stride):
     if not codes or codes[-1] != last:
         codes.append(last)
     return codes
-
-
-def shares(lengths, parts):
-    """Split parts among lists of the given lengths, in proportion and at least one each."""
-    count = [1 if length else 0 for length in lengths]
-    while sum(count) < parts:
-        loads = [length / number if number else 0 for length, number in zip(lengths, count)]
-        count[int(np.argmax(loads))] += 1
-    return count
 
 
 def fill_between(entries):
@@ -848,7 +864,7 @@ def reference_code(runner, band_here):
         runner.log(f"band {band} is best so far at {temp:g} C, adding band {', '.join(map(str, wider))}")
         f_bands.update(band_scan(runner, temp, wider, 1))
     codes = [0, 16, 32, 48, CODES - 1]
-    found = runner.parallel([runner.code_task(temp, band, codes)])[0]
+    found, _ = runner.parallel([runner.free_task(temp, band, codes)])[0]
     centre = code_at_frequency([found[code] for code in codes], F_INJ, codes)
     runner.log(f"{temp:g} C chooses band {band}, {F_INJ / 1e6:g} MHz free-runs at code {centre:.1f}")
     return band, int(round(centre))
@@ -1050,11 +1066,11 @@ def step_check(corner, tstep, jobs, folder, free_clock="running", given=None):
         runs = {}
         for step_here in (tstep, halved(tstep)):
             other = Runner(corner, temp, folder / f"step_{step_here}", pool, jobs, step_here, runner.waveforms, free_clock)
-            runs[step_here] = (pool.submit(other.code_task(temp, band, [code])),
+            runs[step_here] = (pool.submit(other.free_task(temp, band, [code])),
                                {anchor: coordinators.submit(operating_point, other, temp, band, anchor) for anchor in anchors})
         found = {}
         for step_here, (free, points) in runs.items():
-            found[step_here] = dict(f_free=free.result()[code],
+            found[step_here] = dict(f_free=free.result()[0][code],
                                     phases={anchor: point.result()["phases"] for anchor, point in points.items()},
                                     locked={anchor: point.result()["locked"] for anchor, point in points.items()})
     for step_here, entry in found.items():

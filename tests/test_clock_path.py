@@ -224,30 +224,6 @@ def expected_ps(p0_ui):
     return [(p0_ui + 0.5 * tap) % 4 * UI_PS for tap in range(8)]
 
 
-def test_curve_holds_follow_the_ring_bench_and_its_carries():
-    print("curve holds: the centre acquires under the start hold, a step across 31/32 or 15/16 gets the carry hold, "
-          "and every code has the ring bench's cap")
-    from benches import ring
-    holds, caps = clock_path.curve_holds(28, [28, 32, 36], 0)
-    assert holds == [ring.START_HOLD, ring.CARRY_HOLD, ring.SETTLE_HOLD]
-    assert caps == [ring.LOCK_START + ring.SETTLE_CAP, ring.SETTLE_CAP, ring.SETTLE_CAP]
-    holds, caps = clock_path.curve_holds(28, [24, 20, 16, 12], 30)
-    assert holds == [30 + ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.SETTLE_HOLD, ring.CARRY_HOLD]
-    assert caps == [30 + ring.SETTLE_CAP, ring.SETTLE_CAP, ring.SETTLE_CAP, ring.SETTLE_CAP]
-    assert clock_path.across_carry(31, 32) and clock_path.across_carry(32, 31) and clock_path.across_carry(44, 48)
-    assert not clock_path.across_carry(32, 36) and not clock_path.across_carry(16, 20)
-
-
-@pytest.mark.parametrize("codes", [[30, 31, 32, 33], [17, 16, 15, 14]])
-def test_curve_holds_match_the_ring_bench_sweep(monkeypatch, codes):
-    print(f"curve holds: codes {codes[0]} to {codes[-1]} from their own centre get the ring bench sweep's holds and caps")
-    from benches import ring
-    seen = []
-    monkeypatch.setattr(ring, "settle_script", lambda codes, holds, caps, vdd: seen.append((holds, caps)) or [])
-    ring.Runner("tt", 27.0, "unused", None, 1).settle_task(27.0, 3, codes, "up")
-    assert seen == [clock_path.curve_holds(codes[0], codes, 0)]
-
-
 def test_curve_segments_approach_only_a_run_off_the_centre():
     print("curve segments: the down run settles at 28 and walks 27, 26, 25; the up run starts at its first code")
     from benches import ring

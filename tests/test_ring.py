@@ -318,13 +318,6 @@ def test_strided_codes_keep_both_ends():
     assert ring.strided(0, 63, 1) == list(range(64))
 
 
-def test_shares_follow_the_lengths():
-    print("task split: the longer sweep gets more transients, in either order")
-    assert ring.shares([10, 30], 4) == [1, 3]
-    assert ring.shares([30, 10], 4) == [3, 1]
-    assert ring.shares([5, 0], 4) == [4, 0]
-
-
 def test_fill_between_interpolates_phases_the_short_way_round():
     print("filled codes: phases between 3.9 and 0.1 UI pass through 0, not through 2")
     entries = {code: dict(code=code, band=2, f_ring=4e8, locked=True, phases=[3.9 if code == 10 else 0.1] * 8)
@@ -357,10 +350,6 @@ class Recorder:
             self.runs.append(("bands", tuple(bands)))
             return lambda: {band: f_bands[band] for band in bands}
 
-        def code_task(temp, band, codes):
-            self.runs.append(("code", tuple(codes)))
-            return lambda: {code: 380e6 + 1e6 * code for code in codes}
-
         def free_task(temp, band, codes, probe_code=None):
             self.runs.append(("free", tuple(codes), probe_code in codes))
             delays = [(20e-12, 21e-12)] * 4 if probe_code in codes else None
@@ -378,7 +367,6 @@ class Recorder:
                                  periods=ring.SETTLE_HOLD, phases=[0.01 * code] * ring.TAPS) for code in taken]
 
         self.runner.band_task = band_task
-        self.runner.code_task = code_task
         self.runner.free_task = free_task
         self.runner.settle_task = settle_task
 
@@ -484,7 +472,7 @@ def test_strided_settle_sweep_fills_between_the_run_codes():
 
 def install(monkeypatch, recorder):
     """Make every runner of the module answer from the recorder, for the checks that build their own."""
-    for name in ("band_task", "code_task", "free_task", "settle_task"):
+    for name in ("band_task", "free_task", "settle_task"):
         monkeypatch.setattr(ring.Runner, name, lambda self, *arguments, name=name: getattr(recorder.runner, name)(*arguments))
 
 
@@ -506,7 +494,7 @@ def test_step_check_takes_its_anchors_from_the_settle_sweep(monkeypatch, tmp_pat
     assert (result["band"], result["code"], result["anchors"]) == (2, 20, [20, 34])
     assert result["x"] == pytest.approx([7 / 17, -7 / 17])
     assert sorted(points) == [("15p", 2, 20), ("15p", 2, 34), ("7.5p", 2, 20), ("7.5p", 2, 34)]
-    assert [run[1] for run in recorder.runs if run[0] == "code"] == [(20,), (20,)]
+    assert [run[1:] for run in recorder.runs if run[0] == "free" and run[1] == (20,)] == [((20,), False)] * 2
     assert result["agree"] and result["phase_errors"] == {20: pytest.approx(0.004), 34: pytest.approx(0.004)}
 
 
@@ -549,12 +537,12 @@ def test_reference_band_scan_widens_to_the_best_band(band_here, best):
     if best == 7:
         f_bands = {band: 300e6 + 10e6 * band for band in range(ring.BANDS)}
     recorder = Recorder(2, f_bands=f_bands)
-    recorder.runner.code_task = lambda temp, band, codes: (lambda: {code: 380e6 + 1e6 * code for code in codes})
     with recorder.pool:
         band, code = ring.reference_code(recorder.runner, band_here)
     assert (band, code) == (best, 20)
-    scanned = sorted(band for kind, bands in recorder.runs for band in bands)
+    scanned = sorted(band for run in recorder.runs if run[0] == "bands" for band in run[1])
     assert len(scanned) == len(set(scanned)) and best in scanned
+    assert [run for run in recorder.runs if run[0] == "free"] == [("free", (0, 16, 32, 48, ring.CODES - 1), False)]
 
 
 def test_runner_takes_the_corner_step_from_one_table():
