@@ -91,10 +91,11 @@ def passes_carry(first, second, carries=CARRIES):
     return any(low <= carry < high for carry in carries)
 
 
-def settle_holds(codes, approach=(), across=carry_step):
-    """Least and most periods a settle sweep holds each code. The first code acquires the lock from the
-    deck's start, unless the approach segments walked the ring to it from the code they settled at. The
-    script counts the first code from the deck's start, so its hold and cap take in the approach periods."""
+def settle_holds(codes, approach=()):
+    """Least and most periods a settle sweep holds each code. A step that passes a major carry, of one code
+    or of a stride, gets the carry hold. The first code acquires the lock from the deck's start, unless the
+    approach segments walked the ring to it from the code they settled at. The script counts the first code
+    from the deck's start, so its hold and cap take in the approach periods."""
     periods = sum(segment.cycles for segment in approach)
     previous = approach[0].code if approach else None
     holds, caps = [], []
@@ -102,7 +103,7 @@ def settle_holds(codes, approach=(), across=carry_step):
         if index == 0 and not approach:
             hold, cap = START_HOLD, LOCK_START + SETTLE_CAP
         else:
-            hold = CARRY_HOLD if across(previous, code) else SETTLE_HOLD
+            hold = CARRY_HOLD if passes_carry(previous, code) else SETTLE_HOLD
             cap = max(SETTLE_CAP, hold)
             if index == 0:
                 hold, cap = hold + periods, cap + periods

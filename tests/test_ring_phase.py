@@ -243,19 +243,18 @@ def test_settle_log_refuses_a_cut_or_garbled_line_after_a_good_one(last):
 
 def test_settle_holds_known_answers():
     print("settle holds: the start hold and cap, the carry hold on a one-code step across 31/32 or 15/16, "
-          "the plain hold elsewhere")
+          "a stride through a carry, the plain hold elsewhere")
     assert ring.settle_holds([30, 31, 32, 33]) == ([8, 5, 14, 5], [44, 20, 20, 20])
     assert ring.settle_holds([17, 16, 15, 14]) == ([8, 5, 14, 5], [44, 20, 20, 20])
 
-    # a strided jump through a carry is a carry step only for the small deck's rule
-    assert ring.settle_holds([28, 32, 36]) == ([8, 5, 5], [44, 20, 20])
-    assert ring.settle_holds([28, 32, 36], across=ring.passes_carry) == ([8, 14, 5], [44, 20, 20])
+    # hold a strided jump through a carry as a carry step
+    assert ring.settle_holds([28, 32, 36]) == ([8, 14, 5], [44, 20, 20])
 
     # an approach of 30 periods is counted in the first code's hold and cap
     walk = [ring.Segment(3, 28, 24, 0), ring.Segment(3, 27, 2, 0), ring.Segment(3, 26, 2, 0), ring.Segment(3, 25, 2, 0)]
-    assert ring.settle_holds([24, 20, 16, 12], walk, ring.passes_carry) == ([35, 5, 5, 14], [50, 20, 20, 20])
+    assert ring.settle_holds([24, 20, 16, 12], walk) == ([35, 5, 5, 14], [50, 20, 20, 20])
     walk = [ring.Segment(3, 34, 24, 0), ring.Segment(3, 33, 2, 0), ring.Segment(3, 32, 2, 0), ring.Segment(3, 31, 2, 0)]
-    assert ring.settle_holds([30, 26], walk, ring.passes_carry) == ([44, 5], [50, 20])
+    assert ring.settle_holds([30, 26], walk) == ([44, 5], [50, 20])
 
 
 def test_carry_tests_in_either_direction():
@@ -267,11 +266,11 @@ def test_carry_tests_in_either_direction():
 
 
 def test_settle_task_holds_by_the_one_rule(monkeypatch):
-    print("settle task: the bench's sweep from 28 in steps of four holds 8, 5, 5 periods, capped at 44, 20, 20")
+    print("settle task: the bench's sweep from 28 in steps of four holds 8, 14, 5 periods, capped at 44, 20, 20")
     seen = []
     monkeypatch.setattr(ring, "settle_script", lambda codes, holds, caps, vdd: seen.append((holds, caps)) or [])
     ring.Runner("tt", 27.0, "unused", None, 1).settle_task(27.0, 3, [28, 32, 36], "up")
-    assert seen == [([8, 5, 5], [44, 20, 20])]
+    assert seen == [([8, 14, 5], [44, 20, 20])]
 
 
 def ramps(times, rises, period, vdd, edge=20e-12):
