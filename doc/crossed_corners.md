@@ -54,7 +54,8 @@ edges, k, the deskew range and phase gain over the run codes, and startup_ok. Th
 adjacent codes needs the full ring bench.
 Its one recorded run so far is `python3 -m benches.ring_crossed --corner sf --jobs 2` on 6755861 (schematic),
 which chose band 2 and found lock edges 16 and 56, 8 codes used, a deskew range of 0.545 UI, a phase gain of
-0.372 UI, k of 1.60 and startup held, in 769 CPU s. The other crossed corners have not been run on it, so the
+0.372 UI, k of 1.60 and startup held, in 769 CPU s. That run held a stride through a major carry for the
+plain 5 periods, where the check now gives it the carry hold. The other crossed corners have not been run on it, so the
 table below holds no figure from it.
 
 The ilro rows of the table below come from the earlier check on the ring of that time, which ran
