@@ -100,7 +100,10 @@ def sampler_offsets(corner, folder, jobs, seeds=OFFSET_SEEDS):
         if error.name != "benches.sampler_offset":
             raise
         raise BlockError("the sampler_offset mismatch bench is missing, so there is no offset sigma") from None
-    found = module.offsets(corner, list(range(1, seeds + 1)), folder, jobs)
+    try:
+        found = module.offsets(corner, list(range(1, seeds + 1)), folder, jobs)
+    except module.OffsetError as error:
+        raise BlockError(f"the mismatch bench failed: {error}") from None
     return checked_offsets(found)
 
 
@@ -279,6 +282,8 @@ def prbs7_eye(blocks, aggressor_delay_s=0.0, responses=None):
 def tap_spread(delays):
     """Largest spread of the four samplers' decision instants about their ideal 1 UI spacing, over every
     code and rot, in s."""
+    if not delays:
+        raise BlockError("the clock measurement gave no code, so there is no tap spread")
     worst = 0.0
     for clocks in delays.values():
         errors = np.array([clocks[index] - clocks[0] - index * UI for index in range(len(clocks))])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import blocks, signoff_bench
+from benches import blocks, sampler_offset, signoff_bench
 from model import pulse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,6 +82,20 @@ def test_no_cut_reaches_the_model_bench(monkeypatch, tmp_path, capsys):
     assert signoff_bench.model_main(["model", "--card", "--no-cut", "--folder", str(tmp_path)]) == 0
     assert seen == dict(with_card=True, cut=False)
     assert "training_word_clocks = 13000" in capsys.readouterr().out
+
+
+def test_garbled_mismatch_run_fails_the_model_bench(monkeypatch, tmp_path, capsys):
+    print("a mismatch run that the offset parser refuses ends the model bench with its message, not a traceback")
+    monkeypatch.setenv("SWAPLANE_SLOT_RANK", "")
+    monkeypatch.delenv("SWAPLANE_TIMES", raising=False)
+    def garbled(corner, seeds, folder, jobs):
+        raise sampler_offset.OffsetError("seed 1: untrimmed_offset_mv is not sampler 0's untrimmed offset")
+
+    monkeypatch.setattr(blocks, "submit_benches", lambda pool, corner, folder, seconds: {})
+    monkeypatch.setattr(sampler_offset, "offsets", garbled)
+    assert signoff_bench.model_main(["model", "--jobs", "1", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == ("model bench failed: the mismatch bench failed: seed 1: untrimmed_offset_mv "
+                                       "is not sampler 0's untrimmed offset\n")
 
 
 def test_lane_bench_failure_is_reported_and_timed(monkeypatch, tmp_path, capsys):

@@ -51,6 +51,12 @@ def test_tap_spread_finds_the_worst_code_in_either_order(order):
     assert blocks.tap_spread(dict(entries)) == pytest.approx(12e-12)
 
 
+def test_tap_spread_of_no_codes_is_refused():
+    print("a clock measurement with no codes has no tap spread, which is an error and not 0")
+    with pytest.raises(BlockError, match="no code"):
+        blocks.tap_spread({})
+
+
 def test_tap_rows_put_rot_one_on_odd_taps():
     print("rot 0 gives taps 0, 2, 4, 6 and rot 1 taps 1, 3, 5, 7, each with the clock-to-aperture added")
     delays = {(0, 5): [(500 + 625 * index + index) * 1e-12 for index in range(4)],
