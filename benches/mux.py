@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import spice
+from benches import measure, spice
 
 UI = 625e-12
 PHASES = ("ph0", "ph90", "ph180", "ph270")
@@ -18,45 +18,42 @@ FIRST_WINDOW = 4
 WINDOWS = 132
 
 
-class MeasureError(ValueError):
-    pass
-
-
 def read_waves(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by node name."""
     path = Path(path)
     if not path.exists():
-        raise MeasureError(f"no waveform file at {path}")
+        raise measure.MeasurementError(f"no waveform file at {path}")
     lines = path.read_text().splitlines()
     if len(lines) < 3:
-        raise MeasureError(f"{path} holds no waveform")
+        raise measure.MeasurementError(f"{path} holds no waveform")
     names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in lines[0].split()]
     rows = [line.split() for line in lines[1:]]
     for number, row in enumerate(rows, start=2):
         if len(row) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(row)} values for {len(names)} columns")
+            raise measure.MeasurementError(f"{path}: line {number} has {len(row)} values for {len(names)} columns")
     try:
         table = np.array(rows, dtype=float)
     except ValueError as error:
-        raise MeasureError(f"{path}: unreadable value ({error})") from None
+        raise measure.MeasurementError(f"{path}: unreadable value ({error})") from None
     if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: non-finite sample")
+        raise measure.MeasurementError(f"{path}: non-finite sample")
     waves = dict(zip(names, table.T))
     missing = [name for name in ("time", "vdd", *PHASES, *DATA, "out") if name not in waves]
     if missing:
-        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+        raise measure.MeasurementError(f"{path}: missing columns {', '.join(missing)}")
     if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise measure.MeasurementError(f"{path}: time does not increase")
     return waves
 
 
 def crossings(time, wave, level):
-    """Linearly interpolated times where wave crosses level, with +1 for rising and -1 for falling."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    times = time[index] + fraction * (time[index + 1] - time[index])
-    return times, np.where(above[index + 1], 1, -1)
+    """Times where wave crosses level in time order, with +1 for rising and -1 for falling."""
+    rising = measure.crossings(time, wave, level, True)
+    falling = measure.crossings(time, wave, level, False)
+    times = np.concatenate([rising, falling])
+    directions = np.concatenate([np.ones(rising.size, dtype=int), -np.ones(falling.size, dtype=int)])
+    order = np.argsort(times, kind="stable")
+    return times[order], directions[order]
 
 
 def window_starts(waves, level, ui):
@@ -70,11 +67,11 @@ def window_starts(waves, level, ui):
     order = np.argsort(starts)
     starts, owners = np.array(starts)[order], np.array(owners)[order]
     if len(starts) < 8:
-        raise MeasureError("fewer than two clock cycles of phase edges")
+        raise measure.MeasurementError("fewer than two clock cycles of phase edges")
     if owners[0] != 0 or np.any(np.diff(owners) % 4 != 1):
-        raise MeasureError("phases do not rise in the order ph0, ph90, ph180, ph270")
+        raise measure.MeasurementError("phases do not rise in the order ph0, ph90, ph180, ph270")
     if np.any(np.abs(np.diff(starts) - ui) > 0.1 * ui):
-        raise MeasureError("phase edges are not one UI apart")
+        raise measure.MeasurementError("phase edges are not one UI apart")
     return starts, owners
 
 
@@ -90,20 +87,20 @@ def analyse(waves, ui=UI, first=FIRST_WINDOW, count=WINDOWS):
     level = float(np.median(waves["vdd"])) / 2
     starts, owners = window_starts(waves, level, ui)
     if first < 1 or first + count + 1 > len(starts):
-        raise MeasureError(f"need {first + count + 1} phase edges, found {len(starts)}")
+        raise measure.MeasurementError(f"need {first + count + 1} phase edges, found {len(starts)}")
 
     # Read the sent bits from each q in the middle of its window
     span = np.arange(first - 1, first + count + 1)
     sent = np.array([np.interp(starts[n] + ui / 2, time, waves[DATA[owners[n]]]) > level for n in span], dtype=int)
     analysed = sent[1:-1]
     if len(analysed) < 127 or not is_prbs7(analysed):
-        raise MeasureError("the q inputs do not carry PRBS7 in the order q0, q1, q2, q3")
+        raise measure.MeasurementError("the q inputs do not carry PRBS7 in the order q0, q1, q2, q3")
 
     # Find the typical delay from the out crossings
     times, directions = crossings(time, out, level)
     inside = (times > starts[first]) & (times < starts[first + count])
     if not inside.any():
-        raise MeasureError("out never crosses vdd/2")
+        raise measure.MeasurementError("out never crosses vdd/2")
     previous = np.searchsorted(starts, times[inside]) - 1
     typical = float(np.median(times[inside] - starts[previous]))
 
@@ -124,7 +121,7 @@ def analyse(waves, ui=UI, first=FIRST_WINDOW, count=WINDOWS):
         if not (level_ok and edge_ok):
             errors += 1
     if not edge:
-        raise MeasureError("no out edge matches a sent transition")
+        raise measure.MeasurementError("no out edge matches a sent transition")
 
     # Compare the edges with the ideal grid and the phase edges
     numbers = np.array(sorted(edge))
@@ -139,7 +136,7 @@ def analyse(waves, ui=UI, first=FIRST_WINDOW, count=WINDOWS):
         if len(means) > 1:
             skews.append(max(means) - min(means))
     if not skews:
-        raise MeasureError("too few matched edges to compare the four paths")
+        raise measure.MeasurementError("too few matched edges to compare the four paths")
 
     # Measure isolated ones and zeros
     pulse = {1: [], 0: []}
@@ -148,7 +145,7 @@ def analyse(waves, ui=UI, first=FIRST_WINDOW, count=WINDOWS):
         if isolated and n in edge and n + 1 in edge:
             pulse[int(sent[position])].append((edge[n + 1] - edge[n]) / ui - 1)
     if not pulse[1] or not pulse[0]:
-        raise MeasureError("no measured isolated one or zero")
+        raise measure.MeasurementError("no measured isolated one or zero")
     worst = max(np.max(np.abs(pulse[1])), np.max(np.abs(pulse[0])))
 
     return {
@@ -177,7 +174,7 @@ def main(argv=None):
         figures = spice.values(text)
         print(f"analysing {WAVES}", flush=True)
         figures.update(analyse(read_waves(folder / WAVES)))
-    except (spice.SimulationError, MeasureError) as error:
+    except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"mux bench: {error}", file=sys.stderr)
         return 1
     for key, number in figures.items():

@@ -3,31 +3,15 @@ import numpy as np
 import pytest
 
 from benches import mux
-from benches.mux import MeasureError, analyse, read_waves
+from benches.measure import MeasurementError
+from benches.mux import analyse, read_waves
+from model.prbs import prbs7
+from waves import levels, nrz
 
 UI = 625e-12
 T0 = 1e-9
 VDD = 1.2
 BITS = 136
-
-
-def prbs7(count):
-    state = [1] * 7
-    bits = []
-    for _ in range(count):
-        state = state[1:] + [state[-6] ^ state[-7]]
-        bits.append(state[-1])
-    return bits
-
-
-def ramp(time, start, changes, edge):
-    """Piecewise-linear wave from an initial level and (time, level) changes with the given edge."""
-    points, levels, level = [0.0], [start], start
-    for when, new in changes:
-        points += [when - edge / 2, when + edge / 2]
-        levels += [level, new]
-        level = new
-    return np.interp(time, points, levels)
 
 
 def synthetic(delay=lambda n, bits: 100e-12, bits=None, out_bits=None, order=(0, 1, 2, 3), phases=(0, 1, 2, 3)):
@@ -40,23 +24,20 @@ def synthetic(delay=lambda n, bits: 100e-12, bits=None, out_bits=None, order=(0,
     # Build the phases, ph180 and ph270 high at the start
     for slot, number in enumerate(phases):
         rise = T0 + number * UI
-        starts_high = number >= 2
         changes = []
         for cycle in range(-1, BITS // 4 + 2):
-            changes += [(rise + cycle * 4 * UI, VDD), (rise + cycle * 4 * UI + 2 * UI, 0.0)]
-        changes = [(when, level) for when, level in changes if when > 0]
-        waves[mux.PHASES[slot]] = ramp(time, VDD if starts_high else 0.0, changes, 50e-12)
+            changes += [(rise + cycle * 4 * UI, 1), (rise + cycle * 4 * UI + 2 * UI, 0)]
+        edges, values = zip(*[(when, value) for when, value in changes if when > 0])
+        waves[mux.PHASES[slot]] = levels(time, edges, values, int(number >= 2), VDD, 50e-12)
 
     # Launch each q one or two UI ahead of its window
     for q in range(4):
         lag = 1 if q in (0, 2) else 2
-        changes = [(T0 + (n - lag) * UI + 350e-12, VDD * bits[n]) for n in range(q + 4, BITS, 4)]
-        waves[mux.DATA[order[q]]] = ramp(time, VDD * bits[q], changes, 60e-12)
+        edges = [T0 + (n - lag) * UI + 350e-12 for n in range(q + 4, BITS, 4)]
+        waves[mux.DATA[order[q]]] = levels(time, edges, bits[q + 4::4], bits[q], VDD, 60e-12)
 
     # Switch out on every change of the bits it carries
-    changes = [(T0 + n * UI + delay(n, out_bits), VDD * out_bits[n])
-               for n in range(1, BITS) if out_bits[n] != out_bits[n - 1]]
-    waves["out"] = ramp(time, VDD * out_bits[0], changes, 40e-12)
+    waves["out"] = nrz(time, out_bits, T0, VDD, [delay(n, out_bits) for n in range(BITS)])
     return waves
 
 
@@ -104,7 +85,7 @@ def test_worst_isolated_pulse_is_taken(one, zero):
 
 def test_wrong_bit_is_counted():
     bits = prbs7(BITS)
-    wrong = list(bits)
+    wrong = bits.copy()
     wrong[60] ^= 1
     result = analyse(synthetic(bits=bits, out_bits=wrong))
     assert result["mux_errors"] == 2
@@ -119,27 +100,51 @@ def test_glitch_is_counted():
     assert analyse(waves)["mux_errors"] == 1
 
 
+def test_crossings_follow_the_lane_rule_on_the_level():
+    print("a wave that rests on vdd/2 rises where it reaches the level, as measure.crossings has it")
+    time = np.arange(7.0)
+    wave = np.array([0.0, 0.6, 0.6, 1.2, 1.2, 0.6, 0.0])
+    times, directions = mux.crossings(time, wave, 0.6)
+    assert times.tolist() == [1.0, 5.0] and directions.tolist() == [1, -1]
+
+
+def test_crossings_come_in_time_order():
+    print("a triangle through 0.6 V gives falling, rising, falling at 0.5, 1.5 and 3.5")
+    time = np.arange(6.0)
+    times, directions = mux.crossings(time, np.array([1.2, 0.0, 1.2, 1.2, 0.0, 0.0]), 0.6)
+    assert times.tolist() == [0.5, 1.5, 3.5] and directions.tolist() == [-1, 1, -1]
+
+
+def test_non_finite_out_fails_in_the_analysis():
+    print("a nan on out handed straight to the analysis is refused")
+    waves = synthetic()
+    waves["out"] = waves["out"].copy()
+    waves["out"][1000] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        analyse(waves)
+
+
 def test_stream_order_must_be_prbs7():
-    with pytest.raises(MeasureError, match="PRBS7"):
+    with pytest.raises(MeasurementError, match="PRBS7"):
         analyse(synthetic(order=(0, 3, 2, 1)))
 
 
 def test_phase_order_is_checked():
-    with pytest.raises(MeasureError, match="order"):
+    with pytest.raises(MeasurementError, match="order"):
         analyse(synthetic(phases=(0, 3, 2, 1)))
 
 
 def test_flat_out_fails():
     waves = synthetic()
     waves["out"] = np.zeros_like(waves["time"])
-    with pytest.raises(MeasureError, match="never crosses"):
+    with pytest.raises(MeasurementError, match="never crosses"):
         analyse(waves)
 
 
 def test_short_run_fails():
     waves = synthetic()
     keep = waves["time"] < T0 + 100 * UI
-    with pytest.raises(MeasureError, match="phase edges"):
+    with pytest.raises(MeasurementError, match="phase edges"):
         analyse({name: wave[keep] for name, wave in waves.items()})
 
 
@@ -151,14 +156,14 @@ def test_file_round_trip(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no waveform file"):
+    with pytest.raises(MeasurementError, match="no waveform file"):
         read_waves(tmp_path / "absent.txt")
 
 
 def test_missing_column_fails(tmp_path):
     names = ["time", "vdd", *mux.PHASES, "q0", "q1", "q2", "out"]
     write(tmp_path / "waves.txt", synthetic(), names)
-    with pytest.raises(MeasureError, match="missing columns q3"):
+    with pytest.raises(MeasurementError, match="missing columns q3"):
         read_waves(tmp_path / "waves.txt")
 
 
@@ -168,7 +173,7 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines))
-    with pytest.raises(MeasureError, match="unreadable value"):
+    with pytest.raises(MeasurementError, match="unreadable value"):
         read_waves(path)
 
 
@@ -178,7 +183,7 @@ def test_truncated_row_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[500] = " ".join(lines[500].split()[:-1])
     path.write_text("\n".join(lines))
-    with pytest.raises(MeasureError, match="line 501 has 10 values"):
+    with pytest.raises(MeasurementError, match="line 501 has 10 values"):
         read_waves(path)
 
 
@@ -187,5 +192,5 @@ def test_non_finite_sample_fails(tmp_path):
     waves["out"] = waves["out"].copy()
     waves["out"][1000] = np.nan
     write(tmp_path / "waves.txt", waves)
-    with pytest.raises(MeasureError, match="non-finite"):
+    with pytest.raises(MeasurementError, match="non-finite"):
         read_waves(tmp_path / "waves.txt")
