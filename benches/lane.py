@@ -346,11 +346,17 @@ def unwrapped(phases):
     return phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
 
 
+def checked_clocks(clocks):
+    if len(clocks) == 0:
+        raise LaneError("no sampler clock edges were given")
+    return clocks
+
+
 def lock_instant(pad_edges, clocks, tolerance=LOCK_TOLERANCE_UI, periods=LOCK_PERIODS):
     """First clock edge by which every clock's phase has stayed within tolerance for the last
     periods periods, or None while that has not happened."""
     steady = []
-    for edges in clocks:
+    for edges in checked_clocks(clocks):
         times, phases = clock_phases(pad_edges, edges)
         path = unwrapped(phases)
         flags = np.zeros(times.size, dtype=bool)
@@ -374,7 +380,7 @@ def lock_instant(pad_edges, clocks, tolerance=LOCK_TOLERANCE_UI, periods=LOCK_PE
 def phase_drift(pad_edges, clocks, start, stop):
     """Largest movement of any clock's phase between start and stop, in UI."""
     drift = 0.0
-    for edges in clocks:
+    for edges in checked_clocks(clocks):
         times, phases = clock_phases(pad_edges, edges)
         inside = (times >= start) & (times <= stop)
         if inside.sum() < 2:
@@ -397,6 +403,7 @@ def pad_crossings(t, difference, margin=PAD_MARGIN, span=PAD_SPAN):
 
 def edges_of(columns, vdd):
     """Rising crossings of the clock pads' difference and of each sampler clock."""
+    saved(columns, ["time", *LOCK_VECTORS])
     t = columns["time"]
     pads = pad_crossings(t, columns["v(ckp_rx)"] - columns["v(ckn_rx)"])
     clocks = [measure.crossings(t, columns[f"v({clock})"], vdd / 2) for clock in CLOCKS]
@@ -435,6 +442,12 @@ def run_to_lock(transient, vdd, plan, stop_after, tmax, progress=print, label="l
         transient.pause_at(stop)
         transient.command("resume")
     return lock, periods
+
+
+def saved(columns, names, run="the lane run"):
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise LaneError(f"{run} saved no {', '.join(missing)}")
 
 
 def read_columns(path):
@@ -506,6 +519,7 @@ def transmitter_clock(corner, folder):
 
 def readout_edges(columns, start, level):
     """Rising edges of des4to8's ck200 after start, each with its half-word settled."""
+    saved(columns, ["time", "v(rxck200)"])
     t = columns["time"]
     edges = measure.crossings(t, columns["v(rxck200)"], level)
     edges = edges[(edges > start) & (edges < t[-1] - 1e-10)]
@@ -516,6 +530,7 @@ def readout_edges(columns, start, level):
 
 def received_bits(columns, start, level):
     """Half-words of des4to8, read at each rising edge of its ck200 after start, d0 first."""
+    saved(columns, [f"v(rxd{pin})" for pin in range(8)])
     t = columns["time"]
     edges = readout_edges(columns, start, level)
     words = []
@@ -557,6 +572,9 @@ def match_latency(sent, received, offsets, margin=MATCH_MARGIN):
 def latency_offsets(launched, sent, received):
     """Candidate offsets for bits read out after launched bit periods of sending, at latencies above zero and
     up to one PRBS7 period, since PRBS7 repeats after that and a longer span would match twice."""
+    if not np.isfinite(launched):
+        raise LaneError(f"the first read-out lies {launched!r} bit periods after the first bit, so the latency "
+                        f"has no candidates")
     last = min(int(np.ceil(launched)) - 1, sent - received)
     first = max(0, int(np.ceil(launched - PRBS7_PERIOD)))
     return np.arange(first, last + 1)
@@ -574,10 +592,8 @@ def source_power(t, voltage, current, start, stop):
 
 def energy_groups(columns, start, stop, vdd):
     """Energy per bit of each group and of the lane's share, over start to stop."""
+    saved(columns, ["time", *(f"i(v{group})" for group in SUPPLIES), *PHASE_VECTORS])
     t = columns["time"]
-    missing = [name for name in [*(f"i(v{group})" for group in SUPPLIES), *PHASE_VECTORS] if name not in columns]
-    if missing:
-        raise LaneError(f"the lane run saved no {', '.join(missing)}")
 
     # supplies at their own level
     power = {}
@@ -597,6 +613,7 @@ def energy_groups(columns, start, stop, vdd):
 
 def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
     """Bit errors, eye at the sampler input, sampling error and supply energy of one lane run after lock."""
+    saved(columns, ["time", "v(tout)", "v(din)", "v(vref)"])
     t = columns["time"]
     stop = t[-1]
     figures = {}
@@ -617,8 +634,7 @@ def analyse(columns, bits, ck200_first, lock, vdd, clock_to_aperture):
     figures["runner_up_errors"] = runner_up
 
     # measure the eye after lock
-    first = int(np.ceil((lock - rx_start) / UI))
-    last = int(np.floor((stop - 2 * UI - rx_start) / UI))
+    first, last = measure.bit_range(rx_start, lock, stop - 2 * UI, UI)
     if last - first < 127:
         raise LaneError(f"only {last - first} bits at the sampler input after lock")
     threshold = measure.average(t, columns["v(vref)"], lock, stop)

@@ -55,6 +55,21 @@ def average(t, y, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
+# Take a bit span within a millionth of a UI of whole as whole. Spans from locate's grid are often whole
+# UI, and their rounding error alone would otherwise gain or lose a bit.
+WHOLE_UI_TOLERANCE = 1e-6
+
+
+def bit_range(start, begin, end, ui):
+    """Indices first and last of the bits on a grid of ui from start that lie wholly between begin and end,
+    last excluded."""
+    _unit_interval(ui)
+    _finite("a bit range", start, begin, end)
+    first = int(np.ceil((begin - start) / ui - WHOLE_UI_TOLERANCE))
+    last = int(np.floor((end - start) / ui + WHOLE_UI_TOLERANCE))
+    return first, last
+
+
 def _bits(bits):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0:

@@ -55,9 +55,7 @@ def deck(corner, bits, ck200_edges, stop):
 
 
 def analyse(columns, bits, first_bit, vdd):
-    missing = [name for name in NODES if name not in columns]
-    if missing:
-        raise lane.LaneError(f"the transmitter run saved no {', '.join(missing)}")
+    lane.saved(columns, NODES, "the transmitter run")
     t = columns["time"]
     half = vdd / 2
     figures = {}
@@ -90,8 +88,7 @@ def analyse(columns, bits, first_bit, vdd):
 
     # bits and eye at the far pad
     start = measure.locate(t, out, bits[:64], lane.UI, first_bit - lane.PERIOD, first_bit + 3 * lane.PERIOD)
-    first = int(np.ceil((settle - start) / lane.UI))
-    last = int(np.floor((t[-1] - 3e-9 - start) / lane.UI))
+    first, last = measure.bit_range(start, settle, t[-1] - 3e-9, lane.UI)
     if last > len(bits):
         raise lane.LaneError(f"the run holds {last} bits at the mux output but only {len(bits)} were sent")
     sampled = np.interp(start + (np.arange(first, last) + 0.5) * lane.UI, t, out) > half

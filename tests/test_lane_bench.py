@@ -1,5 +1,6 @@
 # Lane bench choices and read-out
 import concurrent.futures
+import re
 import types
 
 import numpy as np
@@ -145,6 +146,15 @@ def test_received_bits_fail_without_a_clock():
         lane.received_bits(columns, 0.0, 0.6)
 
 
+@pytest.mark.parametrize("name", ["v(rxd3)", "v(rxck200)"])
+def test_received_bits_fail_without_a_saved_node(name):
+    print(f"a lane run that saved no {name} is refused by name")
+    columns = words_waveform([[0] * 8] * 3)
+    del columns[name]
+    with pytest.raises(lane.LaneError, match=re.escape(name)):
+        lane.received_bits(columns, 0.0, 0.6)
+
+
 def test_read_columns_rejects_a_garbled_file(tmp_path):
     path = tmp_path / "lane.txt"
     path.write_text("time v(din)\n0 0.1\n1e-12 0.2 0.3\n")
@@ -189,6 +199,13 @@ def test_latency_offsets_hold_one_prbs7_period():
     assert (offsets[0], offsets[-1], offsets.size) == (173, 299, 127)
     assert lane.latency_offsets(400.5, 448, 128)[-1] == 320
     assert lane.latency_offsets(0.5, 448, 128).size == 1
+
+
+@pytest.mark.parametrize("launched", [float("nan"), float("inf")])
+def test_latency_offsets_refuse_an_unknown_launch(launched):
+    print(f"bit match: a read-out {launched} bit periods after the first bit gives no candidates")
+    with pytest.raises(lane.LaneError, match="no candidates"):
+        lane.latency_offsets(launched, 448, 128)
 
 
 def test_match_latency_fails_when_another_latency_also_matches():

@@ -70,6 +70,15 @@ def test_lock_needs_the_clock_pads():
         lane.lock_instant(np.array([1e-9]), [np.arange(10) * PERIOD] * 4)
 
 
+def test_lock_and_drift_need_the_sampler_clocks():
+    print("lock and drift with no sampler clocks are refused, never None or a drift of 0")
+    pads = np.arange(40) * PERIOD
+    with pytest.raises(lane.LaneError, match="no sampler clock"):
+        lane.lock_instant(pads, [])
+    with pytest.raises(lane.LaneError, match="no sampler clock"):
+        lane.phase_drift(pads, [], 0.0, pads[-1])
+
+
 def test_phase_drift_measures_the_movement():
     print("drift: a phase moving 0.03 UI over the window reads 0.03 UI, not twice or half of it")
     pads = np.arange(40) * PERIOD

@@ -120,6 +120,17 @@ def test_worst_magnitude_both_orders():
         measure.worst_magnitude([])
 
 
+def test_bit_range_whole_and_partial_spans():
+    print("bits from 5 ns: begin 16 UI on and end 20 UI on give 16 to 20, shorter spans lose a bit at each end")
+    start = 5e-9
+    begin, end = start + 16 * UI, start + 20 * UI
+    assert (begin - start) / UI > 16 and (end - start) / UI < 20
+    assert measure.bit_range(start, begin, end, UI) == (16, 20)
+    assert measure.bit_range(start, begin + 0.3 * UI, end - 0.3 * UI, UI) == (17, 19)
+    assert measure.bit_range(start, begin - 0.3 * UI, end + 0.3 * UI, UI) == (16, 20)
+    assert measure.bit_range(start, begin, end, 2 * UI) == (8, 10)
+
+
 def test_energy_per_bit():
     assert measure.energy_per_bit(10e-3, 1.6e9) == pytest.approx(6.25)
     with pytest.raises(measure.MeasurementError):
@@ -204,6 +215,8 @@ GARBLED = {
     "energy infinite power": lambda: measure.energy_per_bit(np.inf, 1.6e9),
     "jitter zero ui": lambda: measure.jitter_pp([1e-9, 2e-9], 0.0),
     "jitter nan edge": lambda: measure.jitter_pp([1e-9, np.nan], UI),
+    "bit range nan end": lambda: measure.bit_range(1e-9, 2e-9, np.nan, UI),
+    "bit range zero ui": lambda: measure.bit_range(1e-9, 2e-9, 9e-9, 0.0),
 }
 
 

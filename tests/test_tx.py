@@ -10,10 +10,10 @@ VDD = 1.2
 FIRST_BIT = 10e-9
 
 
-def transmitter_columns(setups_ui, jitter_ui=0.0, flipped=(), delay=312.5e-12, pad_v=0.4):
+def transmitter_columns(setups_ui, jitter_ui=0.0, flipped=(), delay=312.5e-12, pad_v=0.4, lead_ui=2.3):
     """Phases 1 UI apart, each tq changing setups_ui[k] UI before its window opens, tout carrying PRBS7
-    from FIRST_BIT + 2.3 UI with edges alternately jitter_ui early and late, and rx_pad the unflipped bits
-    delay later at pad_v."""
+    from FIRST_BIT + lead_ui UI with edges alternately jitter_ui early and late, and rx_pad the unflipped
+    bits delay later at pad_v."""
     t = np.arange(0, FIRST_BIT + 200 * UI, 10e-12)
     columns = {"time": t}
     for index, phase in enumerate(tx.PHASES):
@@ -23,7 +23,7 @@ def transmitter_columns(setups_ui, jitter_ui=0.0, flipped=(), delay=312.5e-12, p
         changes = rises - setups_ui[index] * UI
         columns[f"v(tq{index})"] = toggling(t, changes)
     bits = prbs7(220)
-    start = FIRST_BIT + 2.3 * UI
+    start = FIRST_BIT + lead_ui * UI
     jitter = jitter_ui * UI * np.where(np.arange(bits.size) % 2, 1.0, -1.0)
     sent = bits.copy()
     sent[list(flipped)] ^= 1
@@ -56,6 +56,14 @@ def test_known_jitter_errors_delay_and_pad_eye():
     assert figures["channel_delay_ps"] == pytest.approx(312.5, abs=UI / 64 * 1e12 + 0.1)
     assert figures["pad_eye_height_mv"] == pytest.approx(400.0, abs=1.0)
     assert figures["pad_eye_width_ui"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_whole_ui_start_keeps_its_first_bit():
+    print("tout starting exactly at the first bit: the bits from 8 UI on, 195 - 8 of them, are all compared")
+    columns, bits = transmitter_columns((0.3, 0.3, 0.3, 0.3), lead_ui=0.0)
+    figures = tx.analyse(columns, bits, FIRST_BIT, VDD)
+    assert figures["out_bits"] == 195 - 8
+    assert figures["out_bit_errors"] == 0
 
 
 def test_a_missing_node_fails():
