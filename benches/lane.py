@@ -506,7 +506,7 @@ def transmitter_clock(corner, folder):
     (folder / "cells.spice").write_text(spice.netlist(["ser8to4"]))
     spice.run(text, folder, "ck200")
     columns = read_columns(folder / "ck200.txt")
-    level = float(np.median(columns["v(ck200)"].max()) / 2)
+    level = float(columns["v(ck200)"].max() / 2)
     edges = measure.crossings(columns["time"], columns["v(ck200)"], level)
     edges = edges[edges > TX_RESET_RELEASE]
     if len(edges) < 2:

@@ -263,7 +263,7 @@ def model_bench(corner, folder, jobs, with_card=False, cut=True):
 
     _, card_figures, trained = card_and_training(found, figures, folder)
     figures.update(card_figures)
-    lane0 = next(entry for entry in trained["lanes"] if entry["lane"] == 0)
+    _, lane0 = logic_codes(trained)
     figures.update(training_word_clocks=trained["training_word_clocks"], centre_error_ui=trained["centre_error_ui"],
                    lane0_band=lane0["band"], lane0_detune=lane0["detune"], lane0_rot=lane0["rot"],
                    **{f"lane0_trim_s{index}": code for index, code in enumerate(lane0["trims"])})
