@@ -525,3 +525,8 @@ bench's odd-to-even figure.
   were the same to the bit at both corners. On the ring bench at tt and -40 C (`python3 -m benches.ring
   --corner tt --temp -40 --jobs 2` on 1777ffe) p0 and with it every ring row is unchanged (deskew range
   0.763 UI, largest step 0.046 UI), and the even gap error read from that run's waveforms is 0.085 UI by the old rule and 0.089 UI by the shared one.
+  In the clean-clone CI run of d38a468 (73 minutes of wall time, exit 0, SIGNOFF OPEN, schematic) the lane
+  bench took 3,119 to 3,196 CPU s a corner and the model bench 2,225 to 2,276, against 2,838 to 2,921 and
+  1,754 to 1,872 in the run of cfb04b2. Part of that is the longer cap, which cost the tt curve 16% more
+  CPU on its own runs, but the ring points, whose sweeps gave the same lock figures, also took 1,473 to 1,816 CPU s
+  against about 1,390 to 1,520, so CPU time under a full machine moves by about a fifth between runs.
