@@ -129,8 +129,6 @@ def curve_run(corner, band, centre, codes, folder, waveform, temp, to_edge=True)
     whole sweep, so the lock edge is the same."""
     approach = curve_segments(band, centre, codes)
     approach_cycles = sum(segment.cycles for segment in approach)
-    # Give a strided jump through a carry the carry hold as well, because it upsets the phase as the
-    # single step across that carry does.
     holds, caps = ring.settle_holds(codes, approach)
     vdd = float(spice.corner(corner)["vdd"])
     script = ring.settle_script(codes, holds, caps, vdd, past=1 if to_edge else len(codes) + 1)

@@ -590,10 +590,10 @@ def initial_state(levels, template=None):
     return state
 
 
-def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ, hold=0):
+def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period=1 / F_INJ):
     """Per-period p0 phases around every step of a sweep transient across a carry, by the code stepped to.
 
-    A step counts when the code before it was held for at least hold + tail periods. before holds
+    A step counts when the code before it was held for at least tail periods. before holds
     the phases of the last tail periods at the old code, after those of every period at the new code."""
     reference = crossings(waves["time"], waves["v(injp)"], vdd / 2)
     edges = crossings(waves["time"], waves["v(p0)"], vdd / 2)
@@ -603,7 +603,7 @@ def carry_steps(waves, segments, vdd, carries=CARRIES, tail=LOCK_MEASURE, period
         boundary += previous.cycles * period
         if not carry_step(previous.code, segment.code, carries) or previous.band != segment.band:
             continue
-        if previous.cycles < hold + tail:
+        if previous.cycles < tail:
             continue
         direction = "up" if segment.code > previous.code else "down"
         found[segment.code] = dict(carry=min(previous.code, segment.code), direction=direction,
