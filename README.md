@@ -178,9 +178,12 @@ Every trimmed offset of that run is negative (mean -6.5 mV), for the reasons rec
 (Sampler offset bench). The search steps are 2 mV before trim and 1 mV after it, with a 60 ps step ceiling,
 which moved no trim code on seeds 1 to 4 against the finer deck of 2daef93. The bench trims the four samplers at once, where the logic trims them in turn.
 
-The block benches at tt below were run outside CI with `make tx`, `make mux` and `python3 -m benches.spice
-benches/DECK.sp --corner tt` for each deck (schematic). The figures were recorded on 685fe1f, and the rx_front
-row on 4f38396 once cal_mux and vref_div had been mended. The table has not been updated since.
+The block benches at tt below were run outside CI on 467628e with `python3 -m benches.tx --corner tt`,
+`python3 -m benches.mux --corner tt` and `python3 -m benches.spice benches/DECK.sp --corner tt` for each deck
+(schematic), one run at a time, in 17 minutes of wall time. The transmitter sent 171 bits, mux4to1 132 and
+des4to8 136, all without error. Every figure agrees with the earlier record of 685fe1f to the digits given,
+except the rx_front row. There 4f38396 recorded 3.0 mV of ripple and a 20.1 GHz pole from the runs on
+9e178b1, made before cbc96af sized cal_mux's vref switch as its pad switch.
 
 | block bench at tt | result |
 |---|---|
@@ -189,7 +192,7 @@ row on 4f38396 once cal_mux and vref_div had been mended. The table has not been
 | mux4to1 data-dependent jitter | 0.0055 UI pp |
 | sst_driver pull-up and pull-down resistance, 20-80% edges at the pad | 49.3 and 49.0 ohm, 0.051 and 0.065 UI |
 | pad_esd capacitance at 0.3 V | 260 fF with the pad metal |
-| rx_term, vref_div ripple and current, cal_mux pole at 0.45 V (`benches/rx_front.sp`) | 49.9 ohm, 3.0 mV at 77 uA, 20.1 GHz |
+| rx_term, vref_div ripple and current, cal_mux pole at 0.45 V (`benches/rx_front.sp`) | 49.9 ohm, 2.9 mV at 77 uA, 17.0 GHz |
 | sampler clock-to-q at 10 mV, aperture, trim LSB and range | 350 ps, 34 ps, 4.7 mV, +64 and -56 mV |
 | sampler q held through the reset half | yes, 2.2 mV largest glitch |
 | des4to8 setup and hold at the sampler outputs | 0.91 and 1.09 UI |
