@@ -493,6 +493,7 @@ def transmitter_clock(corner, folder):
         "rsrc_rstb src_rstb rstb_tx 100",
         "xser 0 0 0 0 0 0 0 0 ph0 ph90 ph270 rstb_tx q0 q1 q2 q3 ck200 vdd 0 ser8to4",
         "xck200load ck200 0 cparasitic c=10f",
+        ".option klu",
         ".control",
         "tran 5p 30n",
         "set wr_singlescale",

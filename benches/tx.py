@@ -40,7 +40,7 @@ def deck(corner, bits, ck200_edges, stop):
         "xaggbrxterm aggb_rx 0 rx_term",
         "xrxpad rx_pad vdd_tx 0 pad_esd",
         "xrxterm rx_pad 0 rx_term",
-        ".option method=gear",
+        ".option method=gear klu",
         ".control",
         f"tran 10p {stop:.6g} 0 20p",
         "set wr_singlescale",
