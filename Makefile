@@ -10,7 +10,7 @@ DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start cl
 TOOLS := ngspice iverilog yosys verilator make
 SETUP := $(BUILD)/setup.done
 
-.PHONY: setup lane model ring ring-step ring-crossed tx mux benches eye bathtub channel test clean
+.PHONY: setup lane model ring ring-step ring-crossed crossed tx mux benches eye bathtub channel test clean
 
 # Check the tools and the kit, then install the Python packages once
 setup: $(SETUP)
@@ -48,10 +48,26 @@ FREE_CLOCK ?= running
 STEP_AT ?=
 JOBS_STEP ?= 2
 
-CROSSED ?= ss_cold ff_hot_low ss_res_bcs ff_res_wcs sf fs
+CROSSED ?= ss_cold ff_hot_low ss_res_bcs ff_res_wcs sf fs sf_cold sf_hot fs_cold fs_hot
 
 ring-crossed: $(SETUP)
 	for corner in $(CROSSED); do $(PYTHON) -m benches.ring_crossed --corner $$corner --jobs 2 || exit 1; done
+
+# run every block bench at every crossed corner, and list the runs that failed at the end
+crossed: $(SETUP)
+	@failed=""; for corner in $(CROSSED); do \
+		for deck in $(DECKS); do \
+			echo "== $$deck at $$corner"; \
+			$(PYTHON) -m benches.spice benches/$$deck.sp --corner $$corner --folder $(BUILD)/runs/$$deck/$$corner \
+				|| failed="$$failed $$deck@$$corner"; \
+		done; \
+		for bench in mux tx; do \
+			echo "== $$bench at $$corner"; \
+			$(PYTHON) -m benches.$$bench --corner $$corner --folder $(BUILD)/runs/$$bench/$$corner \
+				|| failed="$$failed $$bench@$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossed: failed runs:$$failed" >&2; exit 1; fi; echo "crossed: every run ended"
 
 # check the step at every process corner, or at CORNER alone when STEP_AT gives its anchors
 STEP_CORNERS ?= tt ss ff
