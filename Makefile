@@ -5,7 +5,7 @@ LENGTH_MM ?= 20
 JOBS ?= 4
 BUILD := build
 
-DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler
+DECKS := clk_rx pad_esd sst_driver ser8to4 des4to8 des4to8_hold des4to8_start clk_buf sampler rx_front din_kickback
 
 TOOLS := ngspice iverilog yosys verilator make
 SETUP := $(BUILD)/setup.done
