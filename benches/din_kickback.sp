@@ -36,15 +36,18 @@ xload2 q2 0 cparasitic c=3f
 xload3 q3 0 cparasitic c=3f
 
 .control
-tran 1p 15n
+tran 1p 22n
 
 * measure the ripple over three clock periods after start-up
 meas tran din_high max v(din) from=7.5n to=15n
 meas tran din_low min v(din) from=7.5n to=15n
 meas tran pad_high max v(rx_pad) from=7.5n to=15n
 meas tran pad_low min v(rx_pad) from=7.5n to=15n
-meas tran vref_high max v(vref) from=7.5n to=15n
-meas tran vref_low min v(vref) from=7.5n to=15n
+
+* measure vref over the last clock period
+* vref's mean still moves by about 2 mV from 7.5 to 15 ns as vref_div takes up the samplers' load, so an earlier window reads that drift as kickback.
+meas tran vref_high max v(vref) from=19.5n to=22n
+meas tran vref_low min v(vref) from=19.5n to=22n
 let din_kick_pp_mv = (din_high - din_low)*1000
 let pad_kick_pp_mv = (pad_high - pad_low)*1000
 let vref_kick_pp_mv = (vref_high - vref_low)*1000
