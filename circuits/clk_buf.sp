@@ -90,8 +90,8 @@ xbp qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u p
 .ends clk_buf_hold
 
 * Both candidates are low whenever sel moves, so the pass gates switch without a step on y. The mid
-* PMOS is wide to keep the rising delay 4 to 14 ps above the falling one, because a return to rot 0
-* leaves one low phase of 1.5 UI plus that difference.
+* inverter is skewed to keep the rising delay 12 to 36 ps above the falling one at every corner and
+* crossing run, because a return to rot 0 leaves one low phase of 1.5 UI plus that difference.
 .subckt clk_buf_select pbeven pbodd sel selb ck vdd vss
 * pass the even candidate while sel is low
 xen y selb pbeven vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; small, y carries one inverter
@@ -102,8 +102,8 @@ xon y sel pbodd vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=
 xop y selb pbodd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; same as the even side
 
 * drive the sampler
-xmn yb y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; fan-out about 2 into the last stage
-xmp yb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2.5 times the NMOS for the rise and fall offset
+xmn yb y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; slow fall of yb delays the rising ck, so the low phase after a return to rot 0 holds 1.5 UI at sf
+xmp yb y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 3.3 times the NMOS for the rise and fall offset
 xdn ck yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 20 fF with the wire in about 35 ps at tt
 xdp ck yb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
 .ends clk_buf_select

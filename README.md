@@ -182,8 +182,8 @@ The block benches at tt below were run outside CI on 467628e with `python3 -m be
 `python3 -m benches.mux --corner tt` and `python3 -m benches.spice benches/DECK.sp --corner tt` for each deck
 (schematic), one run at a time, in 17 minutes of wall time. The transmitter sent 171 bits, mux4to1 132 and
 des4to8 136, all without error. Every figure agrees with the earlier record of 685fe1f to the digits given,
-except the rx_front row. There 4f38396 recorded 3.0 mV of ripple and a 20.1 GHz pole from the runs on
-9e178b1, made before cbc96af sized cal_mux's vref switch as its pad switch.
+except the rx_front row. cal_mux's two switches have since grown to 24 um (1d807c1, Crossed corners), and
+that row comes from `python3 -m benches.spice benches/rx_front.sp --corner tt` on 1d807c1.
 
 | block bench at tt | result |
 |---|---|
@@ -192,7 +192,7 @@ except the rx_front row. There 4f38396 recorded 3.0 mV of ripple and a 20.1 GHz 
 | mux4to1 data-dependent jitter | 0.0055 UI pp |
 | sst_driver pull-up and pull-down resistance, 20-80% edges at the pad | 49.3 and 49.0 ohm, 0.051 and 0.065 UI |
 | pad_esd capacitance at 0.3 V | 260 fF with the pad metal |
-| rx_term, vref_div ripple and current, cal_mux pole at 0.45 V (`benches/rx_front.sp`) | 49.9 ohm, 2.9 mV at 77 uA, 17.0 GHz |
+| rx_term, vref_div ripple and current, cal_mux pole at 0.45 V (`benches/rx_front.sp`) | 49.9 ohm, 2.9 mV at 77 uA, 19.6 GHz |
 | sampler clock-to-q at 10 mV, aperture, trim LSB and range | 350 ps, 34 ps, 4.7 mV, +64 and -56 mV |
 | sampler q held through the reset half | yes, 2.2 mV largest glitch |
 | des4to8 setup and hold at the sampler outputs | 0.91 and 1.09 UI |
