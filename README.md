@@ -183,7 +183,8 @@ The block benches at tt below were run outside CI on 467628e with `python3 -m be
 (schematic), one run at a time, in 17 minutes of wall time. The transmitter sent 171 bits, mux4to1 132 and
 des4to8 136, all without error. Every figure agrees with the earlier record of 685fe1f to the digits given,
 except the rx_front row. cal_mux's two switches have since grown to 24 um (1d807c1, Crossed corners), and
-that row comes from `python3 -m benches.spice benches/rx_front.sp --corner tt` on 1d807c1.
+that row comes from `python3 -m benches.spice benches/rx_front.sp --corner tt` on 1d807c1. clk_buf's select
+stage changed on ac7bbe1, and its row comes from the same command on clk_buf.sp there.
 
 | block bench at tt | result |
 |---|---|
@@ -197,14 +198,15 @@ that row comes from `python3 -m benches.spice benches/rx_front.sp --corner tt` o
 | sampler q held through the reset half | yes, 2.2 mV largest glitch |
 | des4to8 setup and hold at the sampler outputs | 0.91 and 1.09 UI |
 | clk_rx delay and duty cycle | 303 ps, 0.50 |
-| clk_buf path mismatch, glitches over every rot change instant | 0.0062 UI, none |
+| clk_buf path mismatch, glitches over every rot change instant (ac7bbe1) | 0.0061 UI, none |
 
-Every block was also run at the crossed corners (slow and cold, fast and hot at low supply, passives
-against transistors, sf and fs), outside CI. The record (Crossed corners, Results) holds the runs of 2026-12-20,
-written on efaff77, cc5e6d0 and 0ea016d. Its ilro rows come from the ring check on the ring before attempt 3,
-and the check on the loaded ring bench's deck (`make ring-crossed`, 791264a) has no recorded run yet. cal_mux
-and vref_div were mended there. pad_esd's ESD diodes read 221.8 fF at 125 C, and the sampler's clock-to-q
-is 485 ps at 10 mV at ss, and both are listed in `signoff/pending`.
+Every block bench and the ring check were also run at the ten crossed corners (slow and cold, fast and hot
+at low supply, passives against transistors, sf and fs at both temperature ends), outside CI, on e6fa90d and
+the commits named in Crossed corners, Results (`doc/crossed_corners.md`, schematic). cal_mux and clk_buf
+missed there and were mended (1d807c1 and ac7bbe1), and the transmitter bench now solves with KLU. The full
+ring bench at ff_res_wcs and fs_hot gives a deskew range of 0.613 and 0.601 UI with steps of at most 0.035 UI.
+pad_esd at 125 C, the sampler's clock-to-q at ss and ss_cold, des4to8_start's operating point at ss_cold and
+the ring's detune unit stay listed in `signoff/pending`.
 
 The eye below comes from the tt lane run of `python3 -m benches.signoff_bench lane --corner tt --folder
 build/val/lane_tt --jobs 3` on 331f43b (schematic), on the stand-in codes of that day (band 2, detune 32,

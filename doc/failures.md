@@ -55,7 +55,7 @@ fc46362, which main still holds, and the figures before a change come from state
 
 ## cal_mux
 
-- **Pole at 2.2 GHz at ss.** The first bench of cal_mux (`benches/rx_front.sp`, with four real samplers on din) put the pole from pad to din at 4.3 GHz at tt and 2.2 GHz at ss with the pad at its 0.45 V high level, where the 4 um NMOS switch has the least overdrive. Slow and cold (ss, 1.14 V, -40 C) is worse still, because the threshold rises. The switch is now 20 um in ten fingers with the inner strips on din, which gives 20.1, 9.8 and 34.5 GHz at tt, ss and ff and 5.5 GHz at ss and -40 C (ss_cold). At mid-level the pole is above 35 GHz at every corner run. These are schematic figures of `python3 -m benches.spice benches/rx_front.sp --corner C`. The figures after the change come from the tree of 9e178b1, which holds the change, the bench and the figures, and the runs before it name no commit. The ss_cold figure is from the crossed-corner runs (`doc/crossed_corners.md`).
+- **Pole at 2.2 GHz at ss.** The first bench of cal_mux (`benches/rx_front.sp`, with four real samplers on din) put the pole from pad to din at 4.3 GHz at tt and 2.2 GHz at ss with the pad at its 0.45 V high level, where the 4 um NMOS switch has the least overdrive. Slow and cold (ss, 1.14 V, -40 C) is worse still, because the threshold rises. The switch is now 20 um in ten fingers with the inner strips on din, which gives 20.1, 9.8 and 34.5 GHz at tt, ss and ff and 5.5 GHz at ss and -40 C (ss_cold). At mid-level the pole is above 35 GHz at every corner run. These are schematic figures of `python3 -m benches.spice benches/rx_front.sp --corner C`. The figures after the change come from the tree of 9e178b1, which holds the change, the bench and the figures, and the runs before it name no commit. The ss_cold figure came from the crossed-corner runs of 2026-12-20 (recorded in efaff77). It later fell below 5 GHz, as given in the section Crossed corners below.
 - **Trim found in calibration did not hold in mission.** The sampler_offset bench left 22 of 30 samples above 12 mV after trim at tt (worst 26 mV), 22 of them at the range limit. Each sampler's input device kicks its gate charge onto din at the clock edge. In mission din sits behind the pad switch, in calibration behind the 2 um vref switch, so the kick, and with it the offset, differed by some 20 mV between the two modes and the trim corrected the wrong one. The vref switch now has the pad switch's size, so din sees the same source resistance in both modes, and the same 30 samples give 10.75 mV at worst, none at the range limit (`signoff sim signoff/swaplane.toml sampler_offset --corner tt --samples 30`).
 
 ## vref_div
@@ -530,3 +530,26 @@ bench's odd-to-even figure.
   1,754 to 1,872 in the run of cfb04b2. Part of that is the longer cap, which cost the tt curve 16% more
   CPU on its own runs, but the ring points, whose sweeps gave the same lock figures, also took 1,473 to 1,816 CPU s
   against about 1,390 to 1,520, so CPU time under a full machine moves by about a fifth between runs.
+
+## Crossed corners
+
+These came from one run of each block bench at the ten crossed corners (`doc/crossed_corners.md`, schematic,
+on e6fa90d unless named).
+
+- **cal_mux pole at 4.74 GHz at ss_cold.** Sizing the vref switch as the pad switch (cbc96af) added its
+  junction to din, and the pole at the 0.45 V level with two samplers evaluating fell from 5.5 GHz to
+  4.74 GHz at ss and -40 C (8.29 GHz at ss). Putting the vref switch back to 2 um in a copy of the netlist
+  gave 5.49 GHz, which named the cause. Both switches are now 24 um in twelve fingers (1d807c1), which gives
+  5.46 GHz at ss_cold, 9.57 GHz at ss and 19.6 GHz at tt, and at least 13.3 GHz at the other crossings.
+- **clk_buf low phase 6 ps short at sf.** A return to rot 0 leaves one low phase of 1.5 UI plus the rising
+  delay less the falling delay. At sf the rising path holds the fast NMOS and the falling path the slow PMOS,
+  so the low phase read 1.4958, 1.4935 and 1.4907 UI at sf, sf_cold and sf_hot, a short pulse on every output
+  at every return. The select stage's mid NMOS went from 0.8 to 0.6 um (ac7bbe1), which slows yb's fall and
+  gives 1.520 UI or more at every corner and crossing, for about 12 ps more from tap to sampler clock.
+- **Transmitter bench without an operating point at ss_cold.** Both of its decks (the ser8to4 clock run and
+  the transmitter) failed every gmin and source stepping with ngspice's sparse solver, and the bench ran only
+  at ss_cold_shunt. With KLU, as the lane deck already had, both converge (28fd1b4) and give the
+  ss_cold_shunt figures to the digits recorded. At tt the bench's figures are unchanged.
+- **Kickback read during vref_div's settling.** din_kickback read vref over 7.5 to 15 ns, while vref_div was
+  still taking up the samplers' load, and gave 5.0 to 5.4 mV at five crossings against a 5 mV budget. It now
+  reads the last period before 22 ns (850f5a5), as rx_front does, and gives 1.7 to 3.1 mV at every crossing.
