@@ -280,6 +280,8 @@ Other targets:
 | `make ring CORNER=ss` | the ring bench: free-running frequency per band, lock edges, locked phase of all eight taps at every detune code, deskew range and steps, tap spacing, start-up from stuck states |
 | `make tx CORNER=ss` | ser8to4, mux4to1 and sst_driver into the pads and channel with PRBS7 |
 | `make benches CORNER=ss` | every block deck in `benches/` |
+| `make crossed` | every block deck, the mux4to1 bench and the transmitter bench at the ten crossed corners, listing the runs that failed |
+| `make ring-crossed` | the short ring check at the ten crossed corners |
 | `make channel` | rewrites the channel ladder `benches/channel_20mm.sp` and `doc/channel_loss.png` |
 | `make eye` | redraws `doc/eye_tt.png` from the last tt lane run |
 | `make bathtub` | redraws `doc/bathtub_tt.png` from the last tt model run (`build/model/tt/bathtub.npz`) |
