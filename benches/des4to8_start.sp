@@ -64,6 +64,27 @@ let nm1 = n - 1
 let nm2 = n - 2
 let ii = vector(nm1)
 
+* check every copy started from its .ic state
+* Where no operating point is found, ngspice starts from a transient operating point that drops the .ic
+* states, and the figures below would then belong to other start states.
+echo "des4to8_start: start states"
+set ic_nodes = ( xfree00.half xfree00.half_lag xfree01.half xfree01.half_lag xfree10.half xfree10.half_lag xfree11.half xfree11.half_lag xfree_mid.half xfree_mid.half_lag xfree_mid.ck_load xheld.half xstill.half )
+compose ic_share values 0 0 0 1 1 0 1 1 0.5 0.5 0.5 1 1
+let supply = v(vdd)[0]
+let ic_error_mv = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
+  let start = v($ic_nodes[$k])[0]
+  let wanted = ic_share[$k - 1]*supply
+  let error_mv = abs(start - wanted)*1000
+  if error_mv > ic_error_mv
+    let ic_error_mv = error_mv
+  end
+  if error_mv > supply*100
+    echo "Error: $ic_nodes[$k] started at $&start V, not at its .ic state of $&wanted V"
+  end
+end
+echo "start_state_error_mv = $&ic_error_mv"
+
 * time the rising ck200 edges of each free copy
 echo "des4to8_start: ck200 edges"
 set free_nets = ( ck200_00 ck200_01 ck200_10 ck200_11 ck200_mid )

@@ -1,0 +1,33 @@
+# des4to8_start deck tests on known-answer stand-ins
+import shutil
+
+import pytest
+
+from benches import spice
+
+DECK = spice.ROOT / "benches" / "des4to8_start.sp"
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def run_on(stand_in, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    shutil.copy(CASES / stand_in, folder / "cells.spice")
+    deck = spice.compose(DECK.read_text(), "tt")
+    return spice.values(spice.run(deck, folder, "des4to8_start"))
+
+
+def test_start_states_that_hold_pass(tmp_path):
+    figures = run_on("des4to8_start_held.spice", tmp_path)
+    assert figures["start_state_error_mv"] < 1
+    assert figures["start_ck200_mhz_min"] == pytest.approx(200, rel=0.01)
+
+
+def test_start_state_that_did_not_hold_voids_the_run(tmp_path):
+    # the pinned nodes start at 0 V where the deck sets 1.2 V and 0.6 V
+    with pytest.raises(spice.SimulationError):
+        run_on("des4to8_start_pinned.spice", tmp_path)
+    log = (tmp_path / "des4to8_start.log").read_text()
+    assert "Error: xfree01.half_lag started at 0 V, not at its .ic state of 1.2 V" in log
+    assert "Error: xfree_mid.half started at 0 V, not at its .ic state of 0.6 V" in log
+    assert "xfree00.half started" not in log

@@ -12,6 +12,7 @@
 | `logic_reset_bug.patch` | deliberate test bug, a register without reset, for the Icarus reset test | written by hand |
 | `sampler_offset_printed.txt` | progress and figure lines of one run of `benches/sampler_offset.sp` at tt, seed 1 (schematic), used by `tests/test_sampler_offset.py` | `ngspice -b` on the deck composed by `benches.sampler_offset` at commit 685c440 (the run before its last comment edit) |
 | `rx_front_*.spice` | known-answer stand-ins for the cells of `benches/rx_front.sp`, used by `tests/test_rx_front.py` | written by hand |
+| `des4to8_start_held.spice`, `des4to8_start_pinned.spice` | stand-ins for des4to8 in `benches/des4to8_start.sp`, whose divider nodes keep their .ic states or are pinned at 0 V, used by `tests/test_des4to8_start.py` | written by hand |
 | `din_kickback_drift.spice` | stand-ins for the cells of `benches/din_kickback.sp` whose vref drifts after the clocks start and then holds, used by `tests/test_din_kickback.py` | written by hand |
 
 The three measured cards are kept as they were written and are not edited.
