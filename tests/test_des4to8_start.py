@@ -1,20 +1,14 @@
 # des4to8_start deck tests on known-answer stand-ins
-import shutil
 
 import pytest
 
 from benches import spice
 
-DECK = spice.ROOT / "benches" / "des4to8_start.sp"
-CASES = spice.ROOT / "tests" / "cases"
+import stand_ins
 
 
 def run_on(stand_in, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    shutil.copy(CASES / stand_in, folder / "cells.spice")
-    deck = spice.compose(DECK.read_text(), "tt")
-    return spice.values(spice.run(deck, folder, "des4to8_start"))
+    return stand_ins.run_on("des4to8_start", stand_in, folder)
 
 
 def test_start_states_that_hold_pass(tmp_path):

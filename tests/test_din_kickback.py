@@ -1,20 +1,11 @@
 # din_kickback deck tests on known-answer stand-ins
-import shutil
-
 import pytest
 
-from benches import spice
-
-DECK = spice.ROOT / "benches" / "din_kickback.sp"
-CASES = spice.ROOT / "tests" / "cases"
+import stand_ins
 
 
 def run_on(stand_in, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    shutil.copy(CASES / stand_in, folder / "cells.spice")
-    deck = spice.compose(DECK.read_text(), "tt")
-    return spice.values(spice.run(deck, folder, "din_kickback"))
+    return stand_ins.run_on("din_kickback", stand_in, folder)
 
 
 def test_settling_reference_is_not_read_as_kickback(tmp_path):

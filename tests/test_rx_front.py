@@ -1,21 +1,15 @@
 # rx_front deck tests on known-answer stand-ins
 import math
-import shutil
 
 import pytest
 
 from benches import spice
 
-DECK = spice.ROOT / "benches" / "rx_front.sp"
-CASES = spice.ROOT / "tests" / "cases"
+import stand_ins
 
 
 def run_on(stand_in, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    shutil.copy(CASES / stand_in, folder / "cells.spice")
-    deck = spice.compose(DECK.read_text(), "tt")
-    return spice.values(spice.run(deck, folder, "rx_front"))
+    return stand_ins.run_on("rx_front", stand_in, folder)
 
 
 @pytest.fixture(scope="module")

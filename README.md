@@ -205,7 +205,7 @@ at low supply, passives against transistors, sf and fs at both temperature ends)
 the commits named in Crossed corners, Results (`doc/crossed_corners.md`, schematic). cal_mux and clk_buf
 missed there and were mended (1d807c1 and ac7bbe1), and the transmitter bench now solves with KLU. The full
 ring bench at ff_res_wcs and fs_hot gives a deskew range of 0.613 and 0.601 UI with steps of at most 0.035 UI.
-pad_esd at 125 C, the sampler's clock-to-q at ss and ss_cold, des4to8_start's operating point at ss_cold and
+pad_esd at 125 C, the sampler's clock-to-q at ss and ss_cold, des4to8_start's operating point at ss_cold and fs_cold, and
 the ring's detune unit stay listed in `signoff/pending`.
 
 The eye below comes from the tt lane run of `python3 -m benches.signoff_bench lane --corner tt --folder

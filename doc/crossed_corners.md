@@ -29,8 +29,9 @@ point "ss at -40 C".
 At ss and -40 C the nodes of the dynamic latches float between clock edges, and only off-state leakage
 defines them at the operating point. ngspice's default sparse solver then finds no operating point for
 the transmitter bench's two decks, which now solve with KLU as the lane deck does. `des4to8_start.sp` finds
-none with either solver. `ss_cold_shunt` puts 1 Tohm from every node to ground, which lets that deck
-converge. A dynamic node of 3 fF at 1.2 V loses about 1 uV to it over one 2.5 ns float (1.2 pA for 2.5 ns,
+none with either solver at ss_cold, nor at fs_cold. ngspice then starts from a transient operating point
+that drops the deck's .ic start states, which the deck refuses since 9804d4c. `ss_cold_shunt` puts 1 Tohm
+from every node to ground, which lets that deck converge with its start states held. A dynamic node of 3 fF at 1.2 V loses about 1 uV to it over one 2.5 ns float (1.2 pA for 2.5 ns,
 by hand and not simulated), so use it only where `ss_cold` does not converge.
 
 ## Running
@@ -69,6 +70,7 @@ rate. Misses are marked **miss**.
 | rx_front and din_kickback, after the cal_mux and din_kickback changes below | 1d807c1 |
 | full ring bench at ff_res_wcs and fs_hot | 1d807c1 |
 | clk_buf, after its change below, and at tt, ss and ff | ac7bbe1 |
+| des4to8_start with its start-state check, at every crossing, ss_cold_shunt, ss and ff | 9804d4c |
 
 ### Transmit side
 
@@ -118,7 +120,7 @@ crossings with ss MOS are held to it. At tt the sampler gives 350 ps (README, Re
 | des4to8, largest sampler clock-to-q that leaves 0.3 UI (ps) | above the sampler's | 560 | 523 | 563 | 507 | 532 | 527 | 531 | 534 | 526 | 530 |
 | des4to8, bit errors in 136 | none | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | des4to8_hold, bit errors in 64 | none | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| des4to8_start, ck200 of the free copies (MHz), first pulse after release (UI) | 200 MHz, 4 UI | no operating point **miss**; 200, 3.968 at ss_cold_shunt | 200, 3.968 | 200, 3.944 | 200, 3.968 | 200, 3.976 | 200, 3.960 | 200, 3.968 | 200, 3.976 | 200, 3.960 | 200, 3.968 |
+| des4to8_start, ck200 of the free copies (MHz), first pulse after release (UI) | 200 MHz, 4 UI | start states not held **miss**; 200, 3.968 at ss_cold_shunt | 200, 3.968 | 200, 3.944 | 200, 3.968 | 200, 3.976 | 200, 3.960 | 200, 3.968 | 200, 3.976 | start states not held **miss** | 200, 3.968 |
 | clk_buf, path mismatch (UI) | below 0.02 UI | 0.0070 | 0.0058 | 0.0079 | 0.0047 | 0.0062 | 0.0059 | 0.0059 | 0.0065 | 0.0055 | 0.0062 |
 | clk_buf, narrowest low phase after a return to rot 0 (UI) | 1.5 UI | 1.558 | 1.525 | 1.555 | 1.523 | 1.523 | 1.558 | 1.521 | 1.520 | 1.555 | 1.553 |
 | clk_buf, glitches and select errors | none | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
@@ -174,7 +176,7 @@ Two blocks were mended where they missed at a crossing, and both changes load th
   path holds its slow PMOS. The select stage's mid NMOS is now 0.6 um (ac7bbe1), which holds 1.520 UI or
   more at every corner and crossing and adds about 12 ps from tap to sampler clock.
 
-Two benches were mended. The transmitter bench and the lane's ck200 deck solve with KLU (28fd1b4), and
+Three benches were mended. des4to8_start checks that every copy starts from its .ic state (9804d4c). The transmitter bench and the lane's ck200 deck solve with KLU (28fd1b4), and
 din_kickback reads vref over the last clock period (850f5a5), after vref_div has taken up the samplers'
 load. Before that change it read vref's settling as kickback (5.0 to 5.4 mV at five crossings).
 
@@ -187,7 +189,7 @@ Design failures (`doc/failures.md`), sections cal_mux and vref_div.
 |---|---|---|---|---|
 | pad_esd | every 125 C corner (ff_hot_low, ss_res_bcs, sf_hot, fs_hot and the signed-off ss) | 220.3 to 221.8 fF of diode | 200 fF within 10% | The ESD cells have no process corner, and their capacitance rises with temperature. One diode pair of the four is a step of 25%, so the pair count cannot recentre it (pad-esd-hot). |
 | sampler | ss_cold | clock-to-q 537 ps at 10 mV and 389 ps at 100 mV | 0.4 UI (250 ps) at ss | The signed-off ss gives 485 and 380 ps, so this is not a crossing-only miss (sampler-clk-to-q). Six resizes of the latch and NOR latch devices were slower. des4to8 keeps 0.3 UI of setup with 560 ps. |
-| des4to8_start | ss_cold | no operating point | converges | The floating latch nodes leave the DC matrix nearly singular. Fixed-count gmin and source stepping and the transient operating point all fail, and KLU fails as well. The deck runs at ss_cold_shunt (des4to8-start-ss-cold). |
+| des4to8_start | ss_cold, fs_cold | no operating point, so the copies do not start from their .ic states | every copy starts from its state | The floating latch nodes of the nine copies are held only by leakage. Gmin and source stepping fail with the sparse solver and with KLU (a copy of the deck with `.option klu`, 165 CPU s at ss_cold on 9804d4c). At ss_cold_shunt the states hold and the deck passes. fs_cold has no shunt corner, and a copy of the deck with 1 Tohm shunts held its states there and passed (200 MHz, 3.960 UI, on e6fa90d). Before 9804d4c the deck printed passing figures at fs_cold from other start states (des4to8-start-ss-cold). |
 | ilro | ss_res_bcs, ff_res_wcs and the sf and fs crossings | k of 0.91 to 1.77 on the check, 1.55 on the full bench at ff_res_wcs | 1.2 to 1.45 | The detune unit does not track the lock range over rppd against MOS (ring-detune-dac). The deskew rows hold on the full bench. |
 
 ## What was not run

@@ -553,3 +553,9 @@ on e6fa90d unless named).
 - **Kickback read during vref_div's settling.** din_kickback read vref over 7.5 to 15 ns, while vref_div was
   still taking up the samplers' load, and gave 5.0 to 5.4 mV at five crossings against a 5 mV budget. It now
   reads the last period before 22 ns (850f5a5), as rx_front does, and gives 1.7 to 3.1 mV at every crossing.
+- **des4to8_start passed at fs_cold from the wrong start states.** Its operating point failed every gmin and
+  source stepping at fs_cold, and ngspice's transient start that followed dropped the .ic states of the
+  copies (xfree00.half at 1.14 V where the deck sets 0 V), yet the deck printed passing figures. It now
+  reads every .ic node at the first time point and fails where one lies more than vdd/10 from its state
+  (9804d4c), so fs_cold and ss_cold fail plainly and every other crossing, ss and ff pass with their states
+  held to 1e-13 mV.
