@@ -29,7 +29,7 @@ estimated wire loads. No block is drawn yet, so no figure comes from an extracte
 from the link model fed by schematic block benches at the same corner, and logic figures from the RTL on
 Verilator under cocotb against the 16-lane bit model, with the reset test in Icarus.
 
-The lane figures come from the clean-clone CI run of d38a468 (`.ci/run` with an empty HOME, 2026-12-23, schematic), which runs `python3 -m benches.signoff_bench lane` at each corner. The
+The lane figures come from the clean-clone CI run of 01bf499 (`.ci/run` with an empty HOME, 2026-12-24, schematic), which runs `python3 -m benches.signoff_bench lane` at each corner. The
 ring is attempt 3 (`circuits/ilro.sp`), and the lane card takes its band and free-running curve from the ring
 bench's deck on the lane's load. Each lane bench computes its own blocks, clock side and card, trains the
 logic on that card on Verilator and runs the transistor lane on the band, detune, rot and trims that the
@@ -38,25 +38,25 @@ logic left in lane 0.
 | lane figure (schematic) | tt | ss | ff | specification |
 |---|---|---|---|---|
 | PRBS7 bit errors at 1.6 Gb/s over 20 mm | 0 of 128 bits | 0 of 128 bits | 0 of 128 bits | 0, at least 127 bits |
-| eye height at the sampler input | 370 mV | 354 mV | 395 mV | at least 100 mV |
-| eye width at the sampler input | 0.97 UI | 0.97 UI | 0.97 UI | at least 0.55 UI |
-| lane 0's codes from the logic (band, detune, rot) | 3, 38, 0 | 7, 28, 1 | 1, 25, 0 | |
-| lock edges that the small deck measured on that band | 6 and 48 | -33.4 (mirrored) and 58 | 16 and 50 | |
-| spread of the card's tap spacing from 0.5 UI | 0.149 UI | 0.138 UI | 0.163 UI | |
-| extended Adler fit of the small deck's curve, worst miss at the check codes | 0.058 UI, fell back | 0.026 UI, fell back | 0.020 UI, fell back | within 0.01 UI (plan) |
-| training on the lane card, word clocks and worst lane from its window centre (model) | 15,919, 0.099 UI | 19,135, 0.105 UI | 14,270, 0.113 UI | at most 20,000 and 0.05 UI |
-| sampling point from the transistor eye centre | 0.067 UI | 0.083 UI | 0.096 UI | at most 0.05 (project row) |
-| the same, predicted by the model | 0.064 UI | 0.083 UI | 0.093 UI | |
-| periods waited for lock, phase movement over the compared bits | 23, 0.011 UI | 22, 0.013 UI | 16, 0.009 UI | |
-| energy per bit, with 1/16 of the clock lane and clk_rx | 5.29 pJ/bit | 4.46 pJ/bit | 6.27 pJ/bit | at most 16 at tt (stretch 10) |
-| model's noiseless PRBS7 eye against the transistor eye, height and width | +3.3%, +2.4% | +2.3%, +0.8% | +7.5%, +1.6% | within 20% |
-| CPU and wall time of the bench | 52.5 min, 50 min | 53.3 min, 49 min | 52.0 min, 51 min | 40 CPU min (plan) |
+| eye height at the sampler input | 370 mV | 354 mV | 397 mV | at least 100 mV |
+| eye width at the sampler input | 0.97 UI | 0.96 UI | 0.97 UI | at least 0.55 UI |
+| lane 0's codes from the logic (band, detune, rot) | 3, 39, 0 | 7, 30, 1 | 1, 27, 0 | |
+| lock edges that the small deck measured on that band | 6 and 48 | -33.4 (mirrored) and 58 | 16 and 52 | |
+| spread of the card's tap spacing from 0.5 UI | 0.149 UI | 0.138 UI | 0.174 UI | |
+| extended Adler fit of the small deck's curve, worst miss at the check codes | 0.052 UI, fell back | 0.026 UI, fell back | 0.059 UI, fell back | within 0.01 UI (plan) |
+| training on the lane card, word clocks and worst lane from its window centre (model) | 15,919, 0.093 UI | 19,135, 0.101 UI | 14,671, 0.118 UI | at most 20,000 and 0.05 UI |
+| sampling point from the transistor eye centre | 0.073 UI | 0.081 UI | 0.081 UI | at most 0.05 (project row) |
+| the same, predicted by the model | 0.068 UI | 0.084 UI | 0.074 UI | |
+| periods waited for lock, phase movement over the compared bits | 22, 0.010 UI | 22, 0.014 UI | 16, 0.009 UI | |
+| energy per bit, with 1/16 of the clock lane and clk_rx | 5.33 pJ/bit | 4.46 pJ/bit | 6.27 pJ/bit | at most 16 at tt (stretch 10) |
+| model's noiseless PRBS7 eye against the transistor eye, height and width | +3.2%, +2.4% | +2.4%, +1.6% | +7.1%, +1.6% | within 20% |
+| CPU and wall time of the bench | 25.5 min, 25 min | 24.8 min, 25 min | 26.4 min, 24 min | 40 CPU min (plan) |
 
 The sampling point and the training centre miss at every corner, and the cause is the ring's tap spacing.
 Attempt 3 loads its injected stages more than the others, so the locked gaps of one tap set run from 0.92 to
 1.14 UI (ring table below), the four sampler clocks of one rot are unevenly spaced, and one code cannot centre
-all four samplers (at tt they sit +0.024, -0.067, +0.064 and -0.023 UI from the eye centre). The model
-predicts each lane's sampling point within 0.003 UI, so the card carries the spacing faithfully. The
+all four samplers (at tt they sit +0.019, -0.073, +0.060 and -0.029 UI from the eye centre). The model
+predicts each lane's sampling point within 0.007 UI, so the card carries the spacing faithfully. The
 extended Adler fit misses its check at every corner for the same reason, so every corner also sweeps the
 codes between the fit's, every fourth code from the 400 MHz code, and merges the two sweeps. Stepping four
 codes at a time can lose the code just inside a lock edge (Design failures, Ring card from the extended
@@ -80,7 +80,7 @@ extrapolated phase lies within 0.05 UI of the last period's. A code not taken wi
 lock. The lane card's ring sweeps use the same deck, load and 15 ps time step, which `make ring-step` checks at
 tt, ss and ff against 7.5 ps (`doc/ring_step.md`, recorded on the fixed-hold lock sweep of 6323835, before the step check
 moved to the settle sweep). The ring is attempt 3 (`circuits/ilro.sp`, `doc/failures.md`,
-ilro at the corners). The figures below come from the clean-clone CI run of d38a468 (`.ci/run` with an empty HOME, 2026-12-23, schematic).
+ilro at the corners). The figures below come from the clean-clone CI run of 01bf499 (`.ci/run` with an empty HOME, 2026-12-24, schematic).
 
 | ring on the lane's load (schematic) | tt -40 C | tt 125 C | ss -40 C | ss 125 C | ff -40 C | ff 125 C | specification |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ ilro at the corners). The figures below come from the clean-clone CI run of d38a
 | odd-to-even offset, worst distance from 0.5 f_inj/f_free | 0.075 UI | 0.058 UI | 0.087 UI | 0.062 UI | 0.071 UI | 0.082 UI | within 0.01 UI (plan) |
 | worst carry across 15/16, 31/32, 47/48: excursion, periods to 0.01 UI | 0.083 UI, 10 | 0.103 UI, 14 | 0.046 UI, 6 | 0.043 UI, 7 | 0.050 UI, 6 | 0.037 UI, 3 | no unlock |
 | locked phase's supply sensitivity at the lock centre code | 1.82 ps/mV | 1.46 ps/mV | 7.68 ps/mV | 4.71 ps/mV | 0.80 ps/mV | 0.47 ps/mV | |
-| CPU time | 1,816 s | 1,593 s | 1,806 s | 1,473 s | 1,648 s | 1,685 s | 1,200 s (plan) |
+| CPU time | 773 s | 748 s | 804 s | 761 s | 790 s | 743 s | 1,200 s (plan) |
 
 Towards each lock edge, past the codes that the logic's PICK takes, the step grows, since the locked phase
 steepens like asin(x) there.
@@ -117,13 +117,13 @@ benches.spice benches/ring_quad.sp` on 0e71f13, schematic) its stages lie within
 ien low and its locked gaps near x = 0 within 0.0104 UI of 1 UI. Its ring bench has not yet run to its end,
 so it is not in `circuits/` (`ring-attempt4`, Design failures, Quadrature-injected ring).
 
-| model figure (the clean-clone CI run of d38a468 (`.ci/run` with an empty HOME, 2026-12-23, schematic), `python3 -m benches.signoff_bench model --card --jobs 2`, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss | ff |
+| model figure (the clean-clone CI run of 01bf499 (`.ci/run` with an empty HOME, 2026-12-24, schematic), `python3 -m benches.signoff_bench model --card --jobs 2`, eyes at an estimated 1e-12 with 8 ps rms clock jitter and 5 mV rms noise) | tt | ss | ff |
 |---|---|---|---|
 | peak-distortion eye | 390 mV, 0.906 UI | 356 mV, 0.883 UI | 424 mV, 0.906 UI |
 | statistical eye at 1e-12 | 309 mV, 0.745 UI | 274 mV, 0.724 UI | 345 mV, 0.745 UI |
 | horizontal margin at 1e-12 (stretch, at least 0.25 UI) | 0.744 UI | 0.722 UI | 0.743 UI |
-| training on its own card, word clocks and worst lane (model) | 15,919, 0.099 UI | 19,135, 0.105 UI | 14,270, 0.113 UI |
-| CPU and wall time of the bench | 37.1 min, 35 min | 37.9 min, 35 min | 37.5 min, 33 min |
+| training on its own card, word clocks and worst lane (model) | 15,919, 0.093 UI | 19,135, 0.101 UI | 14,671, 0.118 UI |
+| CPU and wall time of the bench | 15.1 min, 13 min | 16.1 min, 16 min | 16.3 min, 14 min |
 
 The bathtub below comes from `make model CORNER=tt` on 2618ebb (model on schematic block benches at tt), and
 its error rates are estimates with 8 ps rms clock jitter and 5 mV rms noise. `make bathtub` redraws it from the
@@ -132,7 +132,7 @@ names its run. The next `make bathtub` adds a footer line with the make target a
 
 ![bathtub, tt](doc/bathtub_tt.png)
 
-| logic figure (`python3 -m benches.logic --jobs 4` in the clean-clone CI run of d38a468 (`.ci/run` with an empty HOME, 2026-12-23), hand-written lane card `tests/cases/lane_card_hand.json`, model, except where named) | result |
+| logic figure (`python3 -m benches.logic --jobs 4` in the clean-clone CI run of 01bf499 (`.ci/run` with an empty HOME, 2026-12-24), hand-written lane card `tests/cases/lane_card_hand.json`, model, except where named) | result |
 |---|---|
 | cases, failed checks and listed misses | 17 cases, 0 failed checks, 20 failed checks in 3 listed misses |
 | training from reset, both dies, to mission | 19,247 word clocks, limit 20,000 |
@@ -142,7 +142,7 @@ names its run. The next `make bathtub` adds a footer line with the make target a
 | release gaps of 0, plus and minus 500, 3,000 and 15,000 word clocks | every gap reaches mission within 19,662 word clocks of the later release (759db3e) |
 | unknown outputs after reset (`python3 -m benches.logic_reset`, Icarus) | 0 |
 | cells on the kit's slow-corner library (`python3 -m benches.logic_synth`, c25b6c0) | 48,178, of which 11,896 flip-flops, against the plan's budget of 35,000 |
-| CPU time of the bench | 11.2 minutes (7.7 minutes of wall time) beside the other benches |
+| CPU time of the bench | 4.7 minutes (3.2 minutes of wall time) beside the other benches |
 
 The listed misses are the two cards with a slow stage 0 (a ring injected at stage 0 alone, `tests/cases/lane_card_stage0.json` and its 0.57 UI narrow copy), on which 10 of 15 and 9 of 15 lanes end more than half their sampler spread plus half a code step from their centre (worst 0.071 and 0.079 UI), and one eye lane of the hand card at a 0.45 UI window (0.053 UI). They stay in the bench and in `signoff/pending` (`logic-stage0-centre`).
 
@@ -157,11 +157,11 @@ fails, so the ring's phase gain cancels, and moves that centre by the rot-to-rot
 at a lock edge with ien low (0.5 f_inj/f_free UI, the delay of one uninjected stage). `make logic-sweep` was last run on the logic before the edge centring
 (300 of 300 steps within 0.05 UI, worst 0.029 UI) and not since.
 
-| training on a measured card (model, the lane benches' own cards in the clean-clone CI run of d38a468 (`.ci/run` with an empty HOME, 2026-12-23, schematic)) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
+| training on a measured card (model, the lane benches' own cards in the clean-clone CI run of 01bf499 (`.ci/run` with an empty HOME, 2026-12-24, schematic)) | word clocks | worst lane from its window centre | lane 0 (band, detune, rot) |
 |---|---|---|---|
-| tt | 15,919 | 0.099 UI | 3, 38, 0 |
-| ss | 19,135 | 0.105 UI | 7, 28, 1 |
-| ff | 14,270 | 0.113 UI | 1, 25, 0 |
+| tt | 15,919 | 0.093 UI | 3, 39, 0 |
+| ss | 19,135 | 0.101 UI | 7, 30, 1 |
+| ff | 14,671 | 0.118 UI | 1, 27, 0 |
 
 No code centres a lane on these cards, because the four sampler clocks of one rot are unevenly spaced on
 attempt 3's ring (the lane table above). `training_centre` stays in `signoff/pending` with these figures. The
@@ -307,33 +307,32 @@ because the lane bench's chain of runs is the longest and a ring point's the sho
 
 ## CPU budget
 
-The table gives the CPU time of each bench in the clean-clone CI run of d38a468 (`.ci/run` with an empty
-HOME, 2026-12-23, schematic), which took 73 minutes of wall time and about 487 CPU minutes on 8 cores and
-ended SIGNOFF OPEN, beside the budget of the plan's revision after the loaded ring. That budget holds every
-part of the specification at 79% packing against 110 minutes, about 700 CPU minutes.
+The table gives the CPU time of each bench in the clean-clone CI run of 01bf499 (`.ci/run` with an empty
+HOME, 2026-12-24, schematic), which took 33 minutes of wall time and about 208 CPU minutes of timed benches
+on 8 cores and ended SIGNOFF OPEN, beside the budget of the plan's revision after the loaded ring. That budget
+holds every part of the specification at 79% packing against 110 minutes, about 700 CPU minutes.
 
 | bench | runs | CPU minutes a run | CPU minutes in all | wall minutes a run | budget a run | budget in all |
 |---|---|---|---|---|---|---|
-| lane | 3 corners | 52.0 to 53.3 | 158 | 49 to 51 | 40 | 120 |
-| model | 3 corners | 37.1 to 37.9 | 113 | 33 to 35 | 20 | 60 |
-| ring | 6 points | 24.6 to 30.3 | 167 | 62 to 70 | 20 | 120 |
-| logic | 1 | 11.2 | 11 | 7.7 | 30 | 30 |
+| lane | 3 corners | 24.8 to 26.4 | 77 | 24 to 25 | 40 | 120 |
+| model | 3 corners | 15.1 to 16.3 | 47 | 13 to 16 | 20 | 60 |
+| ring | 6 points | 12.4 to 13.4 | 77 | 28 to 32 | 20 | 120 |
+| logic | 1 | 4.7 | 5 | 3.2 | 30 | 30 |
 | sampler_offset | 30 samples | about 1.2 | about 36 | | 70 in all | 70 |
-| logic fault | 2 runs | 1.5 and 1.6 | 3 | 0.8 and 0.9 | | |
+| logic fault | 2 runs | 0.9 and 1.1 | 2 | 0.5 and 0.6 | | |
 | flow | 1 | not built | | | 45 | 45 |
-| total | | | about 487 | 73 for the run | | |
+| total | | | about 244 | 33 for the run | | |
 
 The ring points start with the lane and model benches but get a free simulation slot only after them (lowest
 rank), so their wall time is mostly waiting. The sampler_offset deck's runs record no time in CI, so its
-figure comes from `signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff (2,170 CPU s).
-The tests ran beside the sign-off on one core (650 passed in 69 s).
+figure comes from `signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff (2,170 CPU s)
+on a slower machine, and the total counts it at that figure. The tests ran beside the sign-off on one core
+(653 passed in 37 s).
 
-This machine takes about 2.2 times the CPU time of the faster one on which the runs of 1a55b01 were made, so
-the lane, model and ring benches are over their budgets a run (`lane-bench-cpu`). The model bench is over
-mostly because the extended Adler fit misses on attempt 3, so every corner also sweeps the codes between,
-and because the two lane cuts of each bench still wait about 20 periods for lock from a cold start. The
-runs on both machines and the changes that brought the CI back within its stop are recorded in
-`doc/failures.md` (CI on a slower machine).
+CPU time depends on the machine. The clean-clone CI run of d38a468, on a machine that took about 2.2 times
+as long, needed 52.0 to 53.3 CPU minutes a lane corner, 37.1 to 37.9 a model corner and 24.6 to 30.3 a ring
+point, over the plan's budgets (`lane-bench-cpu`), and 73 minutes of wall time in all. The runs on slower machines and the
+changes that brought the CI back within its stop are recorded in `doc/failures.md` (CI on a slower machine).
 
 ## Channel
 

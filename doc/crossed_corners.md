@@ -166,7 +166,9 @@ exceeds half the lock range at eight crossings and at the signed-off ff. Both be
 
 ## What changed
 
-Two blocks were mended where they missed at a crossing, and both changes load the lane.
+Two blocks were mended where they missed at a crossing, and both changes load the lane. With both, the
+clean-clone CI run of 01bf499 ran the lane without error in 128 bits at tt, ss and ff and met every ring row,
+and the sampling point moved from 0.067, 0.083 and 0.096 UI (d38a468) to 0.073, 0.081 and 0.081 UI.
 
 - cal_mux's pole at ss_cold had fallen to 4.74 GHz since the vref switch was sized as the pad switch
   (cbc96af), because its junction adds to din. Both switches are now 24 um in twelve fingers (1d807c1),
