@@ -1,5 +1,4 @@
 # des4to8_start deck tests on known-answer stand-ins
-
 import pytest
 
 from benches import spice

@@ -325,8 +325,8 @@ holds every part of the specification at 79% packing against 110 minutes, about 
 
 The ring points start with the lane and model benches but get a free simulation slot only after them (lowest
 rank), so their wall time is mostly waiting. The sampler_offset deck's runs record no time in CI, so its
-figure comes from `signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff (2,170 CPU s)
-on a slower machine, and the total counts it at that figure. The tests ran beside the sign-off on one core
+figure comes from `signoff sim signoff/swaplane.toml sampler_offset --corner tt -j 2` on 7b99bff (2,170 CPU s),
+and the total counts it at that figure. The tests ran beside the sign-off on one core
 (653 passed in 37 s).
 
 CPU time depends on the machine. The clean-clone CI run of d38a468, on a machine that took about 2.2 times
